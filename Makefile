@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG ?= signoff/asaro_phase.toml
+BENCH ?= loop
+CORNER ?= tt
+
+.PHONY: build sim test signoff check plots clean
+
+# Every block netlist must load in ngspice on its own
+build:
+	$(PYTHON) tools/check_netlists.py spice/*.spice spice/wires/*.spice
+
+# One bench at one corner while designing
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off on every configuration; SIGNOFF OPEN exits 0, FAIL and ERROR do not
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,93 @@
+"""ngspice runs for the benches, on the models and cells that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ngspice goes on after these, so a run that printed one is void
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"unable to open|could not find a valid modelname|undefined parameter|singular matrix|"
+    r"too (few|many) parameters for subcircuit",
+    re.IGNORECASE | re.MULTILINE,
+)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run the bench through 'signoff sim' or 'signoff run'")
+    return value
+
+
+def corner():
+    """The corner that signoff runs, as a dict."""
+    return {
+        "name": setting("SIGNOFF_CORNER"),
+        "process": setting("SIGNOFF_PROCESS"),
+        "vdd": float(setting("SIGNOFF_VDD")),
+        "temp": float(setting("SIGNOFF_TEMP")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def folder():
+    path = Path(setting("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def deck(name, bench, params=None, includes=(), control=None):
+    """Text of a deck: signoff's header and cells, the project's upper levels, the bench, then overrides.
+
+    The overrides come last because the last .param of a name wins, so a bench deck keeps its own
+    defaults for reading and running by hand.
+    """
+    lines = [f"* {name}", f'.include "{setting("SIGNOFF_HEADER")}"', f'.include "{setting("SIGNOFF_NETLIST")}"']
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    lines.append(f'.include "{ROOT / bench}"')
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    if control:
+        lines += [".control", *control, ".endc"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text, where=None, minutes=30, may_fail=()):
+    """Run one deck in batch mode. Returns the log; raises on any error or unexpected failed measure."""
+    where = Path(where or folder())
+    where.mkdir(parents=True, exist_ok=True)
+    path = where / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {where / (name + '.log')}")
+    if found := FATAL.search(log):
+        raise SimulationError(f"{name}: ngspice printed '{found.group(0).strip()}'; see {where / (name + '.log')}")
+    failed = [a or b for a, b in FAILED_MEASURE.findall(log)]
+    if unexpected := [measure for measure in failed if measure.lower() not in {m.lower() for m in may_fail}]:
+        raise SimulationError(f"{name}: measure {', '.join(unexpected)} failed")
+    return log
+
+
+def values(log):
+    """Figures that a deck printed as 'name = number'."""
+    found = {}
+    for key, number in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        found[key.lower()] = float(number)
+    return found

@@ -1,0 +1,94 @@
+"""Loop bench: the closed loop on transistors, from a preset band and vctrl with the reference 1 ns early."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from asaro import measure, spice, waves  # noqa: E402
+
+TARGET = 600e6
+REFERENCE_PERIOD = 20e-9
+RATIO = 3
+# Preset band at each corner, the one the search picks at mid-window in the ring bench's tuning
+PRESET_BAND = {"tt": 4, "ss": 6, "ff": 2}
+LEAD = 1e-9
+CLOSE = 70e-9
+STEP = "33p"
+RUN = 0.9e-6
+TOLERANCE = 100e-12
+INCLUDES = ["benches/sampler_load.sp", "spice/asaro_phase.spice"] + [
+    f"spice/wires/{block}_wires.spice" for block in ("bias", "pfd", "cp", "lpf", "vco_mirror", "ring_core", "phase_buffer", "divider")]
+
+
+def run(name, params, stop, nodes):
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop} 0 {STEP}", f"wrdata {name}.txt " + " ".join(nodes)]
+    spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, control), minutes=40)
+    return waves.read(spice.folder() / f"{name}.txt")
+
+
+def ring_frequency(data, start):
+    return measure.differential_frequency(data["time"], data["v(xclock.ph0)"], data["v(xclock.ph4)"], start=start, min_cycles=8)
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    band = PRESET_BAND[corner["name"]]
+    nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(fb_clk)", "v(xclock.vctrl)"]
+
+    # Oscillator gain at the preset band from the 0.9 V and 1.3 V taps, pump idle, no reference
+    base = {"band": band, "hold_level": 1, "thold": 1, "ref_on": 0}
+    probes = [("loop_mid", base | {"vinit": 0.9, "vzero": 0.9}), ("loop_high", base | {"vinit": 1.3, "vzero": 1.3, "high_tap": 1})]
+    with ThreadPoolExecutor(2) as pool:
+        mid, high = pool.map(lambda probe: run(*probe, CLOSE + 2 * REFERENCE_PERIOD, nodes), probes)
+    f_mid, f_high = ring_frequency(mid, CLOSE - 30e-9), ring_frequency(high, CLOSE - 30e-9)
+    v_mid = float(np.mean(mid["v(xclock.vctrl)"][mid["time"] > CLOSE - 30e-9]))
+    v_high = float(np.mean(high["v(xclock.vctrl)"][high["time"] > CLOSE - 30e-9]))
+    gain = (f_high - f_mid) / (v_high - v_mid)
+    if gain <= 0 or not f_mid - 0.1 * TARGET < TARGET < f_high:
+        raise measure.MeasureError(f"band {band} spans {f_mid / 1e6:.0f} to {f_high / 1e6:.0f} MHz from 0.9 to 1.3 V, so it cannot lock near mid-window")
+    vlock = v_mid + (TARGET - f_mid) / gain
+    edges = measure.crossings(mid["time"], mid["v(fb_clk)"], vdd / 2, "rise")
+    target = edges[edges > CLOSE + 2e-9][0]
+
+    # The mid-tap run again, with hold dropping at CLOSE, the large filter capacitor at the lock
+    # estimate and the reference placed 1 ns ahead of that edge. The pump idles until hold drops and the
+    # detector until that reference edge, so the loop closes with a 1 ns phase error.
+    params = base | {"vinit": 0.9, "vzero": vlock, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
+    closed = run("loop_closed", params, RUN, nodes + ["v(ref)", "v(xclock.vring)"])
+    t = closed["time"]
+    ref_edges = measure.crossings(t, closed["v(ref)"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, closed["v(fb_clk)"], vdd / 2, "rise")
+    first_ref = ref_edges[ref_edges > CLOSE][0]
+    first_fb = fb_edges[fb_edges > first_ref - REFERENCE_PERIOD / 2][0]
+    last = t >= t[-1] - 20 * REFERENCE_PERIOD
+    figures = {
+        "band": band,
+        "f_mid_mhz": f_mid / 1e6,
+        "gain_mhz_per_v": gain / 1e6,
+        "vctrl_start_v": vlock,
+        "initial_error_ns": (first_fb - first_ref) * 1e9,
+        "held_cycles": measure.lock_cycles(t, closed["v(ref)"], closed["v(fb_clk)"], vdd / 2, TOLERANCE),
+        "f_lock_mhz": ring_frequency(closed, t[-1] - 20 * REFERENCE_PERIOD) / 1e6,
+        "phase_error_ps": phase_error(ref_edges, fb_edges[-10:]) * 1e12,
+        "vctrl_lock_v": float(np.mean(closed["v(xclock.vctrl)"][last])),
+        "vring_lock_v": float(np.mean(closed["v(xclock.vring)"][last])),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def phase_error(ref_edges, fb_edges):
+    """Mean time from each feedback edge's nearest reference edge to it; positive when feedback lags."""
+    return float(np.mean([edge - ref_edges[np.argmin(np.abs(ref_edges - edge))] for edge in fb_edges]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

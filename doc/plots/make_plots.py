@@ -1,0 +1,75 @@
+"""Plots for the README and datasheet, from the run folders that signoff leaves under build/signoff."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from asaro import measure, waves  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+WINDOW = (0.5, 1.3)
+
+
+def figures(log):
+    return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)}
+
+
+def tuning(runs):
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
+    for axis, corner in zip(axes, ("tt", "ss", "ff")):
+        log = runs / "ring" / corner / "command.log"
+        if not log.exists():
+            raise SystemExit(f"make_plots: no ring run at {corner} in {runs}")
+        values = figures(log)
+        for band in range(8):
+            axis.plot(WINDOW, [values[f"f_b{band}_lo_mhz"], values[f"f_b{band}_hi_mhz"]], marker="o", markersize=3, label=f"band {band}")
+        axis.axhline(600, color="grey", linewidth=0.8, linestyle="--")
+        axis.axhline(450, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_title(f"{corner}")
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("frequency (MHz)")
+    axes[-1].legend(fontsize=6, loc="upper left")
+    fig.suptitle("Ring tuning at both window ends, ring bench on the schematic", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(HERE / "ring_tuning.png", dpi=80)
+
+
+def lock(runs):
+    path = runs / "loop" / "tt" / "loop_closed.txt"
+    if not path.exists():
+        raise SystemExit(f"make_plots: no loop run at tt in {runs}")
+    data = waves.read(path)
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], 0.9, "rise")
+    fb = measure.crossings(t, data["v(fb_clk)"], 0.9, "rise")
+    error = [(edge - ref[np.argmin(np.abs(ref - edge))]) * 1e12 for edge in fb]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    top.plot(t * 1e6, data["v(xclock.vctrl)"], linewidth=0.6)
+    top.set_ylabel("vctrl (V)")
+    top.grid(alpha=0.3)
+    bottom.plot(np.array(fb) * 1e6, error, marker=".", linewidth=0.8)
+    bottom.set_ylabel("fb_clk - ref (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    fig.suptitle("Lock from a preset band, reference 1 ns early, loop bench at tt on the schematic", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(HERE / "lock_transient.png", dpi=80)
+
+
+def main():
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "asaro_phase" / "spec"
+    tuning(runs)
+    lock(runs)
+
+
+if __name__ == "__main__":
+    main()

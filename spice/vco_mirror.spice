@@ -1,0 +1,50 @@
+* Oscillator current: filtered band current plus a fine V-to-I, both fed into the ring's supply
+.subckt vco_mirror vdd vss vctrl band0 band1 band2 start i_vco vring
+
+* band reference from the bias current
+xpref i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=2 ad=3.91 as=7.83 pd=0.58 ps=28.2 ; 50 uA at about 0.25 V overdrive, long for flicker
+
+* band bias low-pass near 40 kHz, bypassed while start is high so the search finds it settled
+xrlp i_vco vbias vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
+xclp1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
+xclp2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xclp3 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xclp4 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xbypn i_vco start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypp i_vco startb vbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartn startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstartp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* band current sources at the reference's density, 50 uA per 27 um
+xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=810 l=1 nf=30 ad=117.4 as=125.3 pd=8.7 ps=63.28 ; base 1.5 mA, always on
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=86.4 l=1 nf=4 ad=12.53 as=18.79 pd=1.16 ps=44.94 ; 0.16 mA a band step
+xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=172.8 l=1 nf=8 ad=25.06 as=31.32 pd=2.32 ps=46.1
+xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=345.6 l=1 nf=16 ad=50.11 as=56.38 pd=4.64 ps=48.42
+
+* band switches
+xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 ; under 60 mV at its current
+xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+xinv0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinv1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1p band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinv2n band2b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv2p band2b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* fine V-to-I: a native follower from vctrl drives the degeneration resistor into a low-threshold
+* diode, so the current stays linear down to the window's 0.5 V end, then folds up to the supply
+xfollow vdd vctrl fine_s vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 ; vgs near zero at 50 uA
+xrfine fine_s fine_n vss sky130_fd_pr__res_high_po w=1 l=21 ; 7.5 kOhm sets the oscillator gain
+xndiode fine_n fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xnmir fine_p fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=10.2 ; twice the diode
+xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.2
+
+* mirror gate filter, pole near 50 MHz with the output's own gate capacitance
+xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kOhm with about 1 pF of gate
+xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=20 ad=34.8 as=38.3 pd=5.8 ps=30.4 ; ten times the diode
+
+* supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm
+xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xdec2 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+.ends

@@ -1,0 +1,11 @@
+* Estimated wire loads of pfd, as plain capacitors the way extraction writes them
+
+.subckt pfd_wires vdd vss ref fb up upb dn dnb pe
+Cref ref vss 4f
+Cfb fb vss 8f
+Cup up vss 6f
+Cupb upb vss 6f
+Cdn dn vss 6f
+Cdnb dnb vss 6f
+Cpe pe vss 15f
+.ends pfd_wires

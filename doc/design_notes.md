@@ -1,0 +1,64 @@
+# Design notes
+
+Each design failure met while building Asaro-Phase, with its cause and its fix. Figures name the run that made them.
+
+
+## pfd
+
+- The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
+- In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. The cause is still open. The offset moves no limit. The `offset_ps` figure tracks it.
+
+## cp
+
+- The first pump delivered a 2% larger down current than up current, and its trim legs gave 5% more current than the reference diode. The legs were single devices of 2, 4 and 6 um against an 8 um diode, and narrow-width effects put them apart. Every leg and the diode are now repeated 20/4 um units, and the output stages are two copies of their bias stacks. The worst mismatch fell below 1% at every corner.
+- The reference device sat in triode (0.04 V across it at tt) because the 20 uA diode above it needed 1.4 V. Wider units brought that diode to about 1.1 V.
+- The reference amplifier held `rref` 0.45% below `vref` because its output sat 0.28 V above its diode node. Narrow, long loads (1/8 um) moved the diode node up to the output level, and the error fell to 0.1%.
+- The hold driver left `vctrl` stuck at 0.27 V from a 0 V start. Its source device had been sized against the old reference diode and gave only 24 uA, while the filter needs 100 uA through R. At 120 uA the middle tap settled in 80 ns, but the high tap (1.365 V at ff) still took 363 ns. The driver now sources about 200 uA with an 80 um sink. Every tap settles within 110 ns from either rail, and the driver runs only while `hold` is high.
+- Icp times the filter's R follows 0.2·vdd to within 1% at every corner, because both resistors are res_high_po of the same width. The supply's own ±5% therefore spends the whole ±5% budget. In the `cp` bench (schematic) it reads 0.357 V at tt, 0.340 V at ss (−5.5%) and 0.375 V at ff (+4.1%).
+- Scratch runs at two crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) kept up and down within 2% at trim codes 1 and 3. The hold driver failed at ss cold on the high tap, where it ended 21 mV above 1.235 V from a 0 V start and was still 7 mV short at 540 ns from 1.71 V. The pfet_01v8_lvt pair's threshold is near 0.6 V there, so a 1.235 V input leaves its tail no headroom. Comparing half of vctrl with taps at half the targets fixed the headroom, but it tripled the settled error at the locked corners (6 to 8 mV), so it was not kept. This case is not fixed yet. An NMOS-input amplifier for the high tap is the next attempt. The replica buffer uses the same pair, so near 1.3 V at ss cold it cannot hold `vrep` either. That affects only the pump's switching transients, not its steady currents.
+
+## lpf
+
+- The `cp` bench read the filter's R as 1/Re(Y) at 10 MHz. There C1's reactance is 265 Ω, so the reading was 7.8 Ω high. The test of the measurement caught it, and the bench now reads Y at 100 MHz, where the error is below 0.1 Ω.
+
+## bias
+
+The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
+
+The output devices are 4/4 um units at 10 uA each, long to keep flicker low, at gm/ID of 6.3 /V at tt, 5.1 at ss and 7.6 at ff. A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
+
+- The start-up pull-up was first a 0.42/20 um pfet_01v8, and at ss the kit's model stopped on it with a fatal error (Pclm not positive). It is now 0.42/10 um, which draws about 1 uA while the bias runs.
+- The first PMOS mirror was pfet_01v8 (12/4 um), which needs 1.3 V of Vsg at 10 uA. In a design-time sweep at ss and 125 °C that left the K device 0.19 V of drain-source, in triode. The mirror is now pfet_01v8_lvt of the same size, at about 0.87 V.
+- Design-time sweeps with the ss models and nominal resistors gave 68 uA on `i_vco`. The slow corner pairs ss with high resistors, and there the `bias` bench reads 51.7 uA. The current goes as 1/(µR²), so at the three corners the resistor nearly cancels the mobility change. At the crossings it does not. The `bias` bench run outside CI with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. Start-up took at most 265 ns in those runs. The oscillator's bands must cover 31 to 88 uA of `i_vco`, or the reference needs a part that falls with temperature. This stays open until the ring bench runs at the crossings.
+
+## divider
+
+- A plain six-stage Johnson counter (tap at J4 or J5, and a NAND of the last two bits for odd N) has parasitic cycles that a power-up state can fall into: 3 clocks long at N = 9, 2 at N = 10 and 4 at N = 12. A search over one added gate, on a gate-level model of all 64 states at every ratio, found that stage 4 taking J3 or (J2 and tap) removes every such cycle and leaves one cycle of N states, entered within 19 clocks. The netlist carries that gate. A design-time deck on the schematic, started with `.ic` in two of those states for each ratio (ss at 1.2 GHz and ff at 200 MHz), counted N from the 22nd clock on. The `divider` bench therefore counts only after 24 clocks.
+- The first `divider` bench ran 200, 600 and 1200 MHz, six periods each at 60 steps a clock, and took 7.8 minutes at ss and 6.4 at ff. It now runs 200 and 1200 MHz, four periods after the 24 start-up clocks, at 30 steps a clock, about 5 minutes a corner on a loaded machine. The 600 MHz cases counted right at ss and ff before they were dropped.
+- Crossings, in a design-time deck driven through 100 Ω with 60 ps edges and without the detector load: every ratio counted right at 100 MHz and 1.2 GHz at ff with 1.71 V and 125 °C, and at ss with 1.71 V and −40 °C. At ss, 1.71 V and 125 °C the same deck counted right up to 2.0 GHz and failed at 2.5 GHz for N = 9 and 10, so the divider has about 1.7 times the speed it needs.
+
+## ring_core
+
+The ring was settled first, at ss and 125 °C, because the non-overlap bound leaves it little supply. Each pump pairs a fast switch that carries the output current with a high-threshold switch that recharges the boost capacitor, and the bound is on the sum of the two thresholds: the clock's high level must stay below vth(mn2) + vth(mn3), and its swing below vring must stay below vth(mp2) + vth(mp3). The attempts below ran in design-time scratch decks on the schematic (ideal current or voltage on `vring`, 10 fF per ring node, margins from threshold tables made at the same corner), not in a bench.
+
+- Attempt 1, the device choice of the bootstrap ring paper's Section II with the plan's high-threshold switches: nfet_g5v0d10v5 and pfet_01v8_hvt recharge switches, every NMOS body at ground and every PMOS well at vdd. The thick-oxide switch gives only 6 uA/um at 1 V at ss, so the boosted rails were never restored, and the ring ran slower boosted than with `start` high. A random search over the widths, with the margin held at 50 mV, reached 464 MHz at ss with vring at the 1.15 V edge of the search; the search kept pushing vring up and the boost down, so boosting bought nothing with these switches.
+- Attempt 2, narrow-finger switches and the thick-oxide recharge switch in an isolated p-well at the low rail, with the PMOS wells at vring: 663 MHz at ss, but the high rail reached 1.56 V while its PMOS wells sat at vring, a junction forward-biased by 0.5 V. This was rejected because the plan keeps boosted rails within 0.3 V of the wells they sit in, and the well scheme was changed.
+- Attempt 3, the design kept: 0.42 um fingers for the NMOS switches (vth 0.70 V at ss against 0.63 V for wide fingers), the NMOS recharge switch in an isolated p-well tied to its own low rail so it sees no forward body bias at the crossing, the PMOS recharge switch pfet_01v8_hvt in the high rail's own well, the PMOS charge switch in a well at vdd (vth 0.75 V), and the core and keepers low-threshold in wells at their boosted rail. A search over the widths at 3.3 mA with all three corners in its objective (frequency at ss, margins of 40 mV and a clean differential mode at every corner) reached 647 MHz at ss with 54 mV margin. An earlier search at ss alone had found faster rings that ran in a wrong, non-differential mode at ff and -40 °C, with both outputs of a pair high together; the keepers are therefore sized at about half the core, and the mode is part of the objective.
+
+## phase_buffer
+
+Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.
+
+- A level shifter of nfet_01v8 inputs against cross-coupled PMOS loads switched only near the top of the input edge, with 373 and 458 ps of delay and 55% duty at tt. A 1 um nfet_01v8 has a threshold near 0.7 V, so it overcame the keeper only above about 1 V, and the rising side waited for the weak PMOS. It was dropped.
+- A PMOS pair with a tail and cross-coupled NMOS loads never flipped, because the loads sank more than the tail could give, and with long weak loads it took 800 ps and gave 33% duty. It was dropped.
+- Input inverters with a latch between their outputs switched at about 1.1 V of input, because the latch PMOS is fully on against the input NMOS. The latch moved one stage later, behind plain input inverters with a low-threshold NMOS, where both halves set each edge.
+- That version had a delay spread of 2.7 to 3.9 ps (one sigma over 20 mismatch samples at tt), too much beside the ring for the 45 ± 3° row. A sum of per-device sensitivities showed the input PMOS and the 0.42 and 0.84 um nfet_01v8 devices at L = 0.15 um on top; the kit scales nfet_01v8 threshold mismatch up steeply below 1 um by 0.15 um (about 55 mV sigma at 0.42/0.15). The input PMOS went to 1/0.3, the cross-coupled NMOS to L = 0.3, and the predriver NMOS to 2 um, for about 2.0 ps by the same sum at 4.4 fF of input.
+- With the shared sampler load the `phase_buffer` bench read 52.3% duty at ss and 1 GHz. The output PMOS went from 11 to 10 um, which centres the duty between ss and ff.
+
+## monitor_det
+
+- The diode that takes `i_mon` (pfet_01v8 2/2) needed about 1.45 V at 10 uA, so `i_mon` sat at 0.22 V and the bias block's sink left saturation. It is now 10/1.
+- The comparator held its last decision against 16 mV at the preamplifier output. The NOR latch that holds `cmp` swings its output against whichever of q1 and q2 would change the state, so its Miller charge slowed only that side. Inverters now sit between the comparator and a NAND latch.
+- Each step of the ladder code moved the averaging node by up to 9 mV (3 LSB at the comparator), because the preamplifier's tail follows the tap when the tap is the lower input, and the pair's gate charge then lands on the filter capacitor. The pair went from 16 to 8 um2 and the logic holds the code at 255 while the average settles, which leaves 0.2 to 1.2 mV (under half an LSB) at the last decisions of the two phase readings at tt, from a scratch run of the bench. The cost is an offset of about 3 mV sigma, near one LSB at the comparator, which is open.
+- The first `monitor_det` bench, one transient with all eight phases running and a 10 ps print step, took 11 minutes for 500 ns of its 3.4 us. The print step had capped the time step, and phases 2 to 7 doubled the edges. The bench now holds phases 2 to 7 low and runs each reading on its own, the self-tests from the operating point and the phase readings from the filter's steady state found by a short run before them.
+- Starting the filter from a set voltage on `avg` alone drained 6 mV into the resistor chain's parasitic capacitance in the first nanoseconds. The bench now starts every chain node at its mean.

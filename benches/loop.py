@@ -15,6 +15,9 @@ RATIO = 3
 # Preset band at each corner, the one the search picks at mid-window in the ring bench's tuning
 PRESET_BAND = {"tt": 4, "ss": 6, "ff": 2}
 LEAD = 1e-9
+# the plan's oscillator gain at lock, which the pump trim restores
+NOMINAL_GAIN = 300e6
+TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
 CLOSE = 70e-9
 STEP = "33p"
 RUN = 0.9e-6
@@ -39,25 +42,23 @@ def main():
     band = PRESET_BAND[corner["name"]]
     nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(fb_clk)", "v(xclock.vctrl)"]
 
-    # Oscillator gain at the preset band from the 0.9 V and 1.3 V taps, pump idle, no reference
+    # Tuning of the preset band on the three taps, pump idle and no reference, as calibration sees it
     base = {"band": band, "hold_level": 1, "thold": 1, "ref_on": 0}
-    probes = [("loop_mid", base | {"vinit": 0.9, "vzero": 0.9}), ("loop_high", base | {"vinit": 1.3, "vzero": 1.3, "high_tap": 1})]
-    with ThreadPoolExecutor(2) as pool:
-        mid, high = pool.map(lambda probe: run(*probe, CLOSE + 2 * REFERENCE_PERIOD, nodes), probes)
-    f_mid, f_high = ring_frequency(mid, CLOSE - 30e-9), ring_frequency(high, CLOSE - 30e-9)
-    v_mid = float(np.mean(mid["v(xclock.vctrl)"][mid["time"] > CLOSE - 30e-9]))
-    v_high = float(np.mean(high["v(xclock.vctrl)"][high["time"] > CLOSE - 30e-9]))
-    gain = (f_high - f_mid) / (v_high - v_mid)
-    if gain <= 0 or not f_mid - 0.1 * TARGET < TARGET < f_high:
-        raise measure.MeasureError(f"band {band} spans {f_mid / 1e6:.0f} to {f_high / 1e6:.0f} MHz from 0.9 to 1.3 V, so it cannot lock near mid-window")
-    vlock = v_mid + (TARGET - f_mid) / gain
+    taps = {"low": (0.5, {"low_tap": 1}), "mid": (0.9, {}), "high": (1.3, {"high_tap": 1})}
+    probes = [(f"loop_{name}", base | {"vinit": volts, "vzero": volts} | extra) for name, (volts, extra) in taps.items()]
+    with ThreadPoolExecutor(len(probes)) as pool:
+        low, mid, high = pool.map(lambda probe: run(*probe, CLOSE + 2 * REFERENCE_PERIOD, nodes), probes)
+    volts = [float(np.mean(data["v(xclock.vctrl)"][data["time"] > CLOSE - 30e-9])) for data in (low, mid, high)]
+    hertz = [ring_frequency(data, CLOSE - 30e-9) for data in (low, mid, high)]
+    vlock, gain = lock_point(volts, hertz)
+    trim = trim_code(gain)
     edges = measure.crossings(mid["time"], mid["v(fb_clk)"], vdd / 2, "rise")
     target = edges[edges > CLOSE + 2e-9][0]
 
     # The mid-tap run again, with hold dropping at CLOSE, the large filter capacitor at the lock
     # estimate and the reference placed 1 ns ahead of that edge. The pump idles until hold drops and the
     # detector until that reference edge, so the loop closes with a 1 ns phase error.
-    params = base | {"vinit": 0.9, "vzero": vlock, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
+    params = base | {"trim": trim, "vinit": 0.9, "vzero": vlock, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
     closed = run("loop_closed", params, RUN, nodes + ["v(ref)", "v(xclock.vring)"])
     t = closed["time"]
     ref_edges = measure.crossings(t, closed["v(ref)"], vdd / 2, "rise")
@@ -67,8 +68,9 @@ def main():
     last = t >= t[-1] - 20 * REFERENCE_PERIOD
     figures = {
         "band": band,
-        "f_mid_mhz": f_mid / 1e6,
+        "f_mid_mhz": hertz[1] / 1e6,
         "gain_mhz_per_v": gain / 1e6,
+        "trim": trim,
         "vctrl_start_v": vlock,
         "initial_error_ns": (first_fb - first_ref) * 1e9,
         "held_cycles": measure.lock_cycles(t, closed["v(ref)"], closed["v(fb_clk)"], vdd / 2, TOLERANCE),
@@ -79,6 +81,24 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def lock_point(volts, hertz):
+    """Control voltage where the quadratic through the three taps' frequencies reaches the target, and the gain there."""
+    if not all(np.diff(hertz) > 0):
+        raise measure.MeasureError(f"frequency does not rise over the taps: {[round(f / 1e6) for f in hertz]} MHz")
+    if not hertz[0] <= TARGET <= hertz[-1]:
+        raise measure.MeasureError(f"the preset band spans {hertz[0] / 1e6:.0f} to {hertz[-1] / 1e6:.0f} MHz, not the target")
+    curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
+    roots = [root.real for root in (curve - TARGET).roots() if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[-1]]
+    if len(roots) != 1:
+        raise measure.MeasureError("the tuning curve crosses the target more than once")
+    return roots[0], curve.deriv()(roots[0])
+
+
+def trim_code(gain):
+    """The pump trim (0.75, 1, 1.25, 1.5) that brings the loop gain nearest its nominal, as calibration picks it."""
+    return int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))
 
 
 def phase_error(ref_edges, fb_edges):

@@ -1,5 +1,5 @@
 * Loop bench: the whole clock path on transistors, closing from a preset band with a phase error
-.param band=4 ratio=3 trim=1 vinit=0.9 vzero=0.9 high_tap=0 hold_level=0 thold=1 tref=40n ref_on=1 tstart=3n
+.param band=4 ratio=3 trim=1 vinit=0.9 vzero=0.9 low_tap=0 high_tap=0 hold_level=0 thold=1 tref=40n ref_on=1 tstart=3n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,7 +22,7 @@ vt0 t0_src vss {vdd*(trim-2*floor(trim/2))}
 vt1 t1_src vss {vdd*floor(trim/2)}
 rt0 t0_src trim0 1k
 rt1 t1_src trim1 1k
-vslo slo_src vss 0
+vslo slo_src vss {vdd*low_tap}
 vshi shi_src vss {vdd*high_tap}
 rslo slo_src sel_lo 1k
 rshi shi_src sel_hi 1k

@@ -133,6 +133,13 @@ def startup(band, volts, level):
     return name, spice.deck(name, "benches/ring.sp", {"trel": release, "band": band, "vctrl_set": volts}, INCLUDES, control)
 
 
+def frequency(data, start, run):
+    try:
+        return measure.differential_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start=start, min_cycles=3)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{run}: {error}") from None
+
+
 def main():
     corner = spice.corner()
     table = thresholds(pump_switches(spice.setting("SIGNOFF_NETLIST")))
@@ -149,7 +156,7 @@ def main():
         for level in ("lo", "hi"):
             data = waves.read(spice.folder() / f"ring_b{band}_{level}.txt")
             start = RELEASE + SETTLE
-            hertz = measure.differential_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start=start, min_cycles=3)
+            hertz = frequency(data, start, f"band {band} at the window's {level} end")
             pair.append(hertz)
             figures[f"f_b{band}_{level}_mhz"] = hertz / 1e6
             for kind, value in margins(data, table, corner["vdd"], start).items():
@@ -160,7 +167,7 @@ def main():
     for band, level in ((7, "hi"), (0, "lo")):
         data = waves.read(spice.folder() / f"ring_start_b{band}_{level}.txt")
         start = release + SETTLE
-        hertz = measure.differential_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start=start, min_cycles=3)
+        hertz = frequency(data, start, f"start-up at band {band}")
         figures[f"startup_b{band}_mhz"] = hertz / 1e6
         for kind, value in margins(data, table, corner["vdd"], start).items():
             worst[kind] = min(worst[kind], value)

@@ -61,7 +61,10 @@ Xsb b_b b vdd vss monitor_inv_fast
 * XOR and filter driver
 Xxor a b a_b b_b xor vdd vss monitor_aoi22
 Xxor_b xor xor_b vdd vss monitor_inv_fast
-Xdrive xor_b drive vdd vss monitor_inv_drive
+Xdrive_a xor_b drive vdd vss monitor_inv_drive
+Xdrive_b xor_b drive vdd vss monitor_inv_drive
+Xdrive_c xor_b drive vdd vss monitor_inv_drive
+Xdrive_d xor_b drive vdd vss monitor_inv_drive
 
 * averaging filter, 0.4 of the XOR average at avg
 * Filter and ladder divide by the same unit ratio (12:8 here, 3:2 there), so their gains match.
@@ -96,14 +99,27 @@ Xcode4_b code4 en code4_b vdd vss monitor_nand2
 Xcode5_b code5 en code5_b vdd vss monitor_nand2
 Xcode6_b code6 en code6_b vdd vss monitor_nand2
 Xcode7_b code7 en code7_b vdd vss monitor_nand2
+* Leg k weighs 2^k in the tap, so its driver's resistance must shrink with it: the top three
+* bits repeat the driver 2, 4 and 8 times, which keeps each bit's error near half an LSB.
 Xleg0 code0_b leg0 vdd vss monitor_inv_drive
 Xleg1 code1_b leg1 vdd vss monitor_inv_drive
 Xleg2 code2_b leg2 vdd vss monitor_inv_drive
 Xleg3 code3_b leg3 vdd vss monitor_inv_drive
 Xleg4 code4_b leg4 vdd vss monitor_inv_drive
-Xleg5 code5_b leg5 vdd vss monitor_inv_drive
-Xleg6 code6_b leg6 vdd vss monitor_inv_drive
-Xleg7 code7_b leg7 vdd vss monitor_inv_drive
+Xleg5a code5_b leg5 vdd vss monitor_inv_drive
+Xleg5b code5_b leg5 vdd vss monitor_inv_drive
+Xleg6a code6_b leg6 vdd vss monitor_inv_drive
+Xleg6b code6_b leg6 vdd vss monitor_inv_drive
+Xleg6c code6_b leg6 vdd vss monitor_inv_drive
+Xleg6d code6_b leg6 vdd vss monitor_inv_drive
+Xleg7a code7_b leg7 vdd vss monitor_inv_drive
+Xleg7b code7_b leg7 vdd vss monitor_inv_drive
+Xleg7c code7_b leg7 vdd vss monitor_inv_drive
+Xleg7d code7_b leg7 vdd vss monitor_inv_drive
+Xleg7e code7_b leg7 vdd vss monitor_inv_drive
+Xleg7f code7_b leg7 vdd vss monitor_inv_drive
+Xleg7g code7_b leg7 vdd vss monitor_inv_drive
+Xleg7h code7_b leg7 vdd vss monitor_inv_drive
 
 * R-2R ladder of 10 kOhm units, tap code/256 of vdd at n7
 * We chose R-2R over a 256-tap string for its 25 units and constant 10 kOhm output, which the

@@ -62,3 +62,6 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - Each step of the ladder code moved the averaging node by up to 9 mV (3 LSB at the comparator), because the preamplifier's tail follows the tap when the tap is the lower input, and the pair's gate charge then lands on the filter capacitor. The pair went from 16 to 8 um2 and the logic holds the code at 255 while the average settles, which leaves 0.2 to 1.2 mV (under half an LSB) at the last decisions of the two phase readings at tt, from a scratch run of the bench. The cost is an offset of about 3 mV sigma, near one LSB at the comparator, which is open.
 - The first `monitor_det` bench, one transient with all eight phases running and a 10 ps print step, took 11 minutes for 500 ns of its 3.4 us. The print step had capped the time step, and phases 2 to 7 doubled the edges. The bench now holds phases 2 to 7 low and runs each reading on its own, the self-tests from the operating point and the phase readings from the filter's steady state found by a short run before them.
 - Starting the filter from a set voltage on `avg` alone drained 6 mV into the resistor chain's parasitic capacitance in the first nanoseconds. The bench now starts every chain node at its mean.
+- The ladder was not monotonic: code 128 gave a lower tap than code 127, about 4 LSB short at the MSB. Each leg's driver added about 1.3 kOhm (pull-up) or 0.8 kOhm (pull-down) to its 20 kOhm leg, and an R-2R ladder passes that error on with the bit's weight. The drivers of bits 5, 6 and 7 are now 2, 4 and 8 inverters in parallel, and a DC sweep at tt puts every single-bit code within half an LSB.
+- At ss and ff the bench still found the filter off its steady state by 0.7 to 1.2 LSB before the search. The first short run measures the XOR driver while it charges an empty filter, and its levels sag with that current. The bench now measures a second short run started from the first one's result.
+- Open: at ss the spacing reading is 35.3 deg for a true 50 deg (`monitor_det` bench at ss). The XOR gate takes each input with its complement, and the complement (the selector's NOR3 output) moves about 70 to 100 ps before the true signal at ss. One pulse of each period is then stretched by that skew and the other shortened, and the short one is nearly lost in the stages after the gate. A scratch run of the same input with a 2 ps step still read 4.9% of full scale low, so the cause is the circuit, and the bench's 0.1 ns step adds to it. Doubling the NOR3 halved the spacing error at ss but moved the duty reading by 1.4%, so it was not kept. Complements that switch together (a cross-coupled pair, as in the phase buffer) are the next attempt.

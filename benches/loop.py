@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import measure, spice, waves  # noqa: E402
@@ -13,12 +14,14 @@ TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
 # Preset band at each corner, the one the search picks at mid-window in the ring bench's tuning
-PRESET_BAND = {"tt": 4, "ss": 6, "ff": 2}
+PRESET_BAND = {"tt": 6, "ss": 7, "ff": 5}
 LEAD = 1e-9
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
-CLOSE = 70e-9
+CLOSE = 100e-9
+# R times C1 of the filter, over which the hold driver pulls C1 toward the 0.9 V tap before CLOSE
+FILTER_TAU = 9e3 * 60e-12
 STEP = "33p"
 RUN = 0.9e-6
 TOLERANCE = 100e-12
@@ -45,7 +48,7 @@ def main():
     # Tuning of the preset band on the three taps, pump idle and no reference, as calibration sees it
     base = {"band": band, "hold_level": 1, "thold": 1, "ref_on": 0}
     taps = {"low": (0.5, {"low_tap": 1}), "mid": (0.9, {}), "high": (1.3, {"high_tap": 1})}
-    probes = [(f"loop_{name}", base | {"vinit": volts, "vzero": volts} | extra) for name, (volts, extra) in taps.items()]
+    probes = [(f"loop_{name}", base | {"vinit": level * vdd / 1.8, "vzero": level * vdd / 1.8} | extra) for name, (level, extra) in taps.items()]
     with ThreadPoolExecutor(len(probes)) as pool:
         low, mid, high = pool.map(lambda probe: run(*probe, CLOSE + 2 * REFERENCE_PERIOD, nodes), probes)
     volts = [float(np.mean(data["v(xclock.vctrl)"][data["time"] > CLOSE - 30e-9])) for data in (low, mid, high)]
@@ -55,10 +58,12 @@ def main():
     edges = measure.crossings(mid["time"], mid["v(fb_clk)"], vdd / 2, "rise")
     target = edges[edges > CLOSE + 2e-9][0]
 
-    # The mid-tap run again, with hold dropping at CLOSE, the large filter capacitor at the lock
-    # estimate and the reference placed 1 ns ahead of that edge. The pump idles until hold drops and the
-    # detector until that reference edge, so the loop closes with a 1 ns phase error.
-    params = base | {"trim": trim, "vinit": 0.9, "vzero": vlock, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
+    # The mid-tap run again, with hold dropping at CLOSE and the reference placed 1 ns ahead of that
+    # edge. The pump idles until hold drops and the detector until that reference edge, so the loop
+    # closes with a 1 ns phase error. C1 starts high enough that the hold driver has pulled it to the
+    # lock estimate by CLOSE.
+    vzero = volts[1] + (vlock - volts[1]) * np.exp(CLOSE / FILTER_TAU)
+    params = base | {"trim": trim, "vinit": 0.9 * vdd / 1.8, "vzero": vzero, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
     closed = run("loop_closed", params, RUN, nodes + ["v(ref)", "v(xclock.vring)"])
     t = closed["time"]
     ref_edges = measure.crossings(t, closed["v(ref)"], vdd / 2, "rise")
@@ -89,11 +94,11 @@ def lock_point(volts, hertz):
         raise measure.MeasureError(f"frequency does not rise over the taps: {[round(f / 1e6) for f in hertz]} MHz")
     if not hertz[0] <= TARGET <= hertz[-1]:
         raise measure.MeasureError(f"the preset band spans {hertz[0] / 1e6:.0f} to {hertz[-1] / 1e6:.0f} MHz, not the target")
-    curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
-    roots = [root.real for root in (curve - TARGET).roots() if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[-1]]
-    if len(roots) != 1:
-        raise measure.MeasureError("the tuning curve crosses the target more than once")
-    return roots[0], curve.deriv()(roots[0])
+    curve = np.polynomial.Polynomial.fit(volts, np.array(hertz) / 1e6, 2).convert()
+    if np.any(curve.deriv()(np.linspace(volts[0], volts[-1], 50)) <= 0):
+        raise measure.MeasureError("the fitted tuning curve does not rise over the whole window")
+    lock = brentq(lambda volt: curve(volt) - TARGET / 1e6, volts[0], volts[-1])
+    return lock, curve.deriv()(lock) * 1e6
 
 
 def trim_code(gain):

@@ -159,7 +159,9 @@ def main():
             hertz = frequency(data, start, f"band {band} at the window's {level} end")
             pair.append(hertz)
             figures[f"f_b{band}_{level}_mhz"] = hertz / 1e6
-            for kind, value in margins(data, table, corner["vdd"], start).items():
+            run_margins = margins(data, table, corner["vdd"], start)
+            figures[f"nonoverlap_b{band}_{level}_mv"] = min(run_margins.values()) * 1e3
+            for kind, value in run_margins.items():
                 worst[kind] = min(worst[kind], value)
             vring_max = max(vring_max, float(np.max(data["v(vring)"][data["time"] >= start])))
         bands.append(tuple(pair))
@@ -169,7 +171,9 @@ def main():
         start = release + SETTLE
         hertz = frequency(data, start, f"start-up at band {band}")
         figures[f"startup_b{band}_mhz"] = hertz / 1e6
-        for kind, value in margins(data, table, corner["vdd"], start).items():
+        run_margins = margins(data, table, corner["vdd"], start)
+        figures[f"nonoverlap_startup_b{band}_mv"] = min(run_margins.values()) * 1e3
+        for kind, value in run_margins.items():
             worst[kind] = min(worst[kind], value)
 
     figures["f_low_mhz"] = bands[0][0] / 1e6

@@ -71,7 +71,8 @@ First round
        pumped below ground, so it drains the boost capacitor at 125 °C.
      - serious
      - The auxiliary NMOS gate is driven to the stage's own low rail once released (and the PMOS
-       one to its high rail).
+       one to its high rail). The release is spread over a few nanoseconds by an RC in the ring core,
+       because an abrupt release at ff and -40 °C could leave the ring in its common-mode latch.
      - ``ring`` bench start-up case, released after 32 reference cycles at the highest and lowest
        bands, every corner. Crossings: pending.
    * - 8
@@ -132,7 +133,9 @@ Second round
      - The band bias passes a low-pass of about 40 kHz (250 kΩ res_high_po with MIM and gate
        capacitance) before the fine current joins it, bypassed while ``start`` is high so the search
        finds it settled. The model must take bias, V-to-I and mirror noise.
-     - ``vco_mirror``; the jitter figure: pending with the model.
+     - A design-time ``.noise`` run of bias and mirror at tt: 1.49 nA/√Hz into ``vring`` at 1 MHz
+       bypassed, 0.12 nA/√Hz filtered (``doc/design_notes.md``). The jitter figure: pending with
+       the model.
    * - S2
      - A self-test that reads a phase against its complement measures the clocks' duty error, and
        fails good parts at 51.5% duty.

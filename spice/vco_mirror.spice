@@ -10,21 +10,28 @@ xclp1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
 xclp2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclp3 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclp4 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xbypn i_vco start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbypp i_vco startb vbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstartn startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xstartp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The bypass stays closed about 50 ns after start falls. Releasing start drops vring by up to
+* 0.6 V as the ring leaves its start mode, and through the band sources' drain overlap that step
+* would otherwise leave vbias 12 mV low, to recover over the filter's 3.5 us.
+xrdelay start start_rc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 140 kOhm
+xcdelay start_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, 70 ns with the resistor
+xdlyn start_dly start_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyp start_dly start_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyp_on_n bypass start_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbyp_on_p bypass start_dly vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; settles the filter in 50 ns with little charge injection
+xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * band current sources at the reference's density, 50 uA per 27 um
-xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=810 l=1 nf=30 ad=117.4 as=125.3 pd=8.7 ps=63.28 ; base 1.5 mA, always on
-xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=86.4 l=1 nf=4 ad=12.53 as=18.79 pd=1.16 ps=44.94 ; 0.16 mA a band step
-xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=172.8 l=1 nf=8 ad=25.06 as=31.32 pd=2.32 ps=46.1
-xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=345.6 l=1 nf=16 ad=50.11 as=56.38 pd=4.64 ps=48.42
+xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1053 l=1 nf=39 ad=156.6 as=156.6 pd=38.6 ps=38.6 ; base 1.95 mA, always on, so the ring never runs below 2 mA
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=1 nf=3 ad=15.66 as=15.66 pd=28.16 ps=28.16 ; 0.15 mA a band step
+xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=1 nf=6 ad=23.49 as=31.32 pd=1.74 ps=56.32
+xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=1 nf=12 ad=46.98 as=54.81 pd=3.48 ps=58.06
 
 * band switches
-xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 ; under 60 mV at its current
-xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; under 60 mV at its current
+xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 xinv0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

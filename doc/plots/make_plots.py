@@ -1,4 +1,4 @@
-"""Plots for the README and datasheet, from the run folders that signoff leaves under build/signoff."""
+"""Plots for the README, from the run folders that signoff leaves (default: those of the last signoff run)."""
 
 import re
 import sys
@@ -22,12 +22,18 @@ def figures(log):
     return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)}
 
 
+def find(roots, *parts):
+    """The first of the run folders that holds the file."""
+    for root in roots:
+        if (root.joinpath(*parts)).exists():
+            return root.joinpath(*parts)
+    raise SystemExit(f"make_plots: no {'/'.join(parts)} under {', '.join(map(str, roots))}")
+
+
 def tuning(runs):
     fig, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
     for axis, corner in zip(axes, ("tt", "ss", "ff")):
-        log = runs / "ring" / corner / "command.log"
-        if not log.exists():
-            raise SystemExit(f"make_plots: no ring run at {corner} in {runs}")
+        log = find(runs, "ring", corner, "command.log")
         values = figures(log)
         for band in range(8):
             axis.plot(WINDOW, [values[f"f_b{band}_lo_mhz"], values[f"f_b{band}_hi_mhz"]], marker="o", markersize=3, label=f"band {band}")
@@ -44,10 +50,7 @@ def tuning(runs):
 
 
 def lock(runs):
-    path = runs / "loop" / "tt" / "loop_closed.txt"
-    if not path.exists():
-        raise SystemExit(f"make_plots: no loop run at tt in {runs}")
-    data = waves.read(path)
+    data = waves.read(find(runs, "loop", "tt", "loop_closed.txt"))
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], 0.9, "rise")
     fb = measure.crossings(t, data["v(fb_clk)"], 0.9, "rise")
@@ -66,7 +69,7 @@ def lock(runs):
 
 
 def main():
-    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "asaro_phase" / "spec"
+    runs = [Path(arg) for arg in sys.argv[1:]] or [ROOT / "build" / "signoff" / "asaro_phase" / "spec"]
     tuning(runs)
     lock(runs)
 

@@ -65,3 +65,14 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - The ladder was not monotonic: code 128 gave a lower tap than code 127, about 4 LSB short at the MSB. Each leg's driver added about 1.3 kOhm (pull-up) or 0.8 kOhm (pull-down) to its 20 kOhm leg, and an R-2R ladder passes that error on with the bit's weight. The drivers of bits 5, 6 and 7 are now 2, 4 and 8 inverters in parallel, and a DC sweep at tt puts every single-bit code within half an LSB.
 - At ss and ff the bench still found the filter off its steady state by 0.7 to 1.2 LSB before the search. The first short run measures the XOR driver while it charges an empty filter, and its levels sag with that current. The bench now measures a second short run started from the first one's result.
 - Open: at ss the spacing reading is 35.3 deg for a true 50 deg (`monitor_det` bench at ss). The XOR gate takes each input with its complement, and the complement (the selector's NOR3 output) moves about 70 to 100 ps before the true signal at ss. One pulse of each period is then stretched by that skew and the other shortened, and the short one is nearly lost in the stages after the gate. A scratch run of the same input with a 2 ps step still read 4.9% of full scale low, so the cause is the circuit, and the bench's 0.1 ns step adds to it. Doubling the NOR3 halved the spacing error at ss but moved the duty reading by 1.4%, so it was not kept. Complements that switch together (a cross-coupled pair, as in the phase buffer) are the next attempt.
+- In the first `ring` bench runs (schematic, ss), the runs at the bottom of the window failed non-overlap by up to 194 mV while every run at the top passed. The pull-up through the PMOS pump is slower than the pull-down at low current, so the rising output of one half of a stage started before the falling output of the other half, and both complementary inputs of the next stage sat high together, turning on both NMOS pump switches. Keepers twice as strong held the halves together at ss but not at tt, and at ff and -40 °C the ring fell into its common-mode latch (both outputs of every stage equal) below 1.9 mA. The widths were searched again with low-current points at every corner (1.6 mA at ss, 1.5 mA at tt, 1.4 mA at ff) in the objective beside 3.8 to 4.0 mA; the keepers ended at about the core's size.
+- At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
+- With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet, so `nonoverlap` stays on the pending list with these figures.
+
+## vco_mirror
+
+- A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
+- The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
+- With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss.
+- Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current, that is about −73 dBc/Hz and −125 dBc/Hz at 1 MHz from 600 MHz, so the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget and the filter brings it 28 dB below.
+- In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's 3.5 us. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed about 50 ns after `start` falls (a 70 ns RC and two inverters), and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.

@@ -20,5 +20,5 @@ Csampler clk 0 80f
 Xdivider vdd 0 clk ratio0 ratio1 out divider
 Xdivider_wires vdd 0 clk ratio0 ratio1 out divider_wires
 Vref ref 0 0
-Xpfd vdd 0 ref out up upb dn dnb pe pfd
-Xpfd_wires vdd 0 ref out up upb dn dnb pe pfd_wires
+Xpfd vdd 0 ref out up upb dn dnb pe 0 pfd
+Xpfd_wires vdd 0 ref out up upb dn dnb pe 0 pfd_wires

@@ -14,16 +14,20 @@ TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
 # Preset band at each corner, the one the search picks at mid-window in the ring bench's tuning
-PRESET_BAND = {"tt": 6, "ss": 7, "ff": 5}
+PRESET_BAND = {"tt": 6, "ss": 7, "ff": 4}
 LEAD = 1e-9
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
+# start falls 3 ns after the operating point, not after the sequencer's 32 cycles, to keep the run
+# within its budget; the band bias then drifts slowly through the run (design notes, loop)
+START = 3e-9
+# the mirror's bypass opens about 90 ns after start falls; the taps are read after that
 CLOSE = 100e-9
 # R times C1 of the filter, over which the hold driver pulls C1 toward the 0.9 V tap before CLOSE
 FILTER_TAU = 9e3 * 60e-12
 STEP = "33p"
-RUN = 0.9e-6
+RUN = CLOSE + 0.8e-6
 TOLERANCE = 100e-12
 INCLUDES = ["benches/sampler_load.sp", "spice/asaro_phase.spice"] + [
     f"spice/wires/{block}_wires.spice" for block in ("bias", "pfd", "cp", "lpf", "vco_mirror", "ring_core", "phase_buffer", "divider")]
@@ -31,7 +35,7 @@ INCLUDES = ["benches/sampler_load.sp", "spice/asaro_phase.spice"] + [
 
 def run(name, params, stop, nodes):
     control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop} 0 {STEP}", f"wrdata {name}.txt " + " ".join(nodes)]
-    spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, control), minutes=40)
+    spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, control), minutes=55)
     return waves.read(spice.folder() / f"{name}.txt")
 
 
@@ -46,7 +50,7 @@ def main():
     nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(fb_clk)", "v(xclock.vctrl)"]
 
     # Tuning of the preset band on the three taps, pump idle and no reference, as calibration sees it
-    base = {"band": band, "hold_level": 1, "thold": 1, "ref_on": 0}
+    base = {"band": band, "hold_level": 1, "thold": 1, "ref_on": 0, "tstart": START}
     taps = {"low": (0.5, {"low_tap": 1}), "mid": (0.9, {}), "high": (1.3, {"high_tap": 1})}
     probes = [(f"loop_{name}", base | {"vinit": level * vdd / 1.8, "vzero": level * vdd / 1.8} | extra) for name, (level, extra) in taps.items()]
     with ThreadPoolExecutor(len(probes)) as pool:
@@ -59,9 +63,10 @@ def main():
     target = edges[edges > CLOSE + 2e-9][0]
 
     # The mid-tap run again, with hold dropping at CLOSE and the reference placed 1 ns ahead of that
-    # edge. The pump idles until hold drops and the detector until that reference edge, so the loop
-    # closes with a 1 ns phase error. C1 starts high enough that the hold driver has pulled it to the
-    # lock estimate by CLOSE.
+    # edge. Hold keeps the pump idle and the detector clear until CLOSE, which falls between two
+    # feedback edges as the logic drops hold between reference edges, so the detector's first edges
+    # are that reference edge and the feedback edge 1 ns after it. C1 starts high enough that the hold
+    # driver has pulled it to the lock estimate by CLOSE.
     vzero = volts[1] + (vlock - volts[1]) * np.exp(CLOSE / FILTER_TAU)
     params = base | {"trim": trim, "vinit": 0.9 * vdd / 1.8, "vzero": vzero, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
     closed = run("loop_closed", params, RUN, nodes + ["v(ref)", "v(xclock.vring)"])

@@ -12,8 +12,8 @@ Vsel_hi sel_hi 0 0
 Vtrim0 trim0 0 {vdd}
 Vtrim1 trim1 0 0
 
-Xpfd vdd 0 ref fb up upb dn dnb pe pfd
-Xpfd_wires vdd 0 ref fb up upb dn dnb pe pfd_wires
+Xpfd vdd 0 ref fb up upb dn dnb pe 0 pfd
+Xpfd_wires vdd 0 ref fb up upb dn dnb pe 0 pfd_wires
 Xcp vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
 Xcp_wires vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 

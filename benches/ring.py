@@ -13,11 +13,16 @@ from asaro import measure, spice, waves  # noqa: E402
 BANDS = range(8)
 WINDOW = (0.5, 1.3)
 RELEASE = 4e-9
-SETTLE = 10e-9
-RUN = 24e-9
+# Margins are taken from 10 ns after release, the settling included; the frequency only once the
+# band bias has recovered from the step that release puts on vring (about 90 ns, see the design notes)
+MARGIN_FROM = 10e-9
+SETTLE = 100e-9
+RUN = 20e-9
 REFERENCE_PERIOD = 20e-9
 START_CYCLES = 32
-STEP = "10p"
+THREADS = 5
+# 20 ps moved the frequency by under 0.1% against 10 ps in a design-time run at tt
+STEP = "20p"
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 
@@ -115,20 +120,19 @@ def record(band, level, kind=""):
     return f"wrdata ring{kind}_b{band}_{level}.txt " + " ".join(nodes)
 
 
-def tuning():
-    """Every band at both ends of the window, in one ngspice run."""
+def tuning(band):
+    """One band at both ends of the window, in one ngspice run."""
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for band in BANDS:
-        control.append(f"alterparam band={band}")
-        for level, volts in zip(("lo", "hi"), WINDOW):
-            control += [f"alterparam vctrl_set={volts}", "reset", f"tran {STEP} {RELEASE + RUN} 0 {STEP}", record(band, level)]
-    return "ring", spice.deck("ring", "benches/ring.sp", {"trel": RELEASE}, INCLUDES, control)
+    for level, volts in zip(("lo", "hi"), WINDOW):
+        control += [f"alterparam vctrl_set={volts}", "reset", f"tran {STEP} {RELEASE + SETTLE + RUN} 0 {STEP}", record(band, level)]
+    name = f"ring_b{band}"
+    return name, spice.deck(name, "benches/ring.sp", {"trel": RELEASE, "band": band}, INCLUDES, control)
 
 
 def startup(band, volts, level):
     """Start released after 32 reference cycles."""
     release = START_CYCLES * REFERENCE_PERIOD
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {release + RUN} 0 {STEP}", record(band, level, "_start")]
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {release + SETTLE + RUN} 0 {STEP}", record(band, level, "_start")]
     name = f"ring_start_b{band}"
     return name, spice.deck(name, "benches/ring.sp", {"trel": release, "band": band, "vctrl_set": volts}, INCLUDES, control)
 
@@ -143,9 +147,9 @@ def frequency(data, start, run):
 def main():
     corner = spice.corner()
     table = thresholds(pump_switches(spice.setting("SIGNOFF_NETLIST")))
-    # three ngspice runs, one thread each
-    decks = [tuning(), startup(7, WINDOW[1], "hi"), startup(0, WINDOW[0], "lo")]
-    with ThreadPoolExecutor(len(decks)) as pool:
+    # ten ngspice runs, one thread each, five at a time, the two long start-up runs first
+    decks = [startup(7, WINDOW[1], "hi"), startup(0, WINDOW[0], "lo")] + [tuning(band) for band in BANDS]
+    with ThreadPoolExecutor(THREADS) as pool:
         list(pool.map(lambda deck: spice.run(*deck, minutes=35), decks))
     release = START_CYCLES * REFERENCE_PERIOD
 
@@ -155,8 +159,8 @@ def main():
         pair = []
         for level in ("lo", "hi"):
             data = waves.read(spice.folder() / f"ring_b{band}_{level}.txt")
-            start = RELEASE + SETTLE
-            hertz = frequency(data, start, f"band {band} at the window's {level} end")
+            hertz = frequency(data, RELEASE + SETTLE, f"band {band} at the window's {level} end")
+            start = RELEASE + MARGIN_FROM
             pair.append(hertz)
             figures[f"f_b{band}_{level}_mhz"] = hertz / 1e6
             run_margins = margins(data, table, corner["vdd"], start)
@@ -168,16 +172,20 @@ def main():
 
     for band, level in ((7, "hi"), (0, "lo")):
         data = waves.read(spice.folder() / f"ring_start_b{band}_{level}.txt")
-        start = release + SETTLE
-        hertz = frequency(data, start, f"start-up at band {band}")
+        hertz = frequency(data, release + SETTLE, f"start-up at band {band}")
+        start = release + MARGIN_FROM
         figures[f"startup_b{band}_mhz"] = hertz / 1e6
         run_margins = margins(data, table, corner["vdd"], start)
         figures[f"nonoverlap_startup_b{band}_mv"] = min(run_margins.values()) * 1e3
         for kind, value in run_margins.items():
             worst[kind] = min(worst[kind], value)
 
-    figures["f_low_mhz"] = bands[0][0] / 1e6
-    figures["f_high_mhz"] = bands[-1][1] / 1e6
+    # The range ends come from the start-up runs, which hold start high for 32 reference cycles as the
+    # sequencer does, so the band bias has settled before release. The tuning runs release start 4 ns
+    # after the operating point, and their frequencies still read about 1.4% high at 100 ns (design
+    # notes); they serve the overlap of adjacent bands, which both read high alike, and the margins.
+    figures["f_low_mhz"] = figures["startup_b0_mhz"]
+    figures["f_high_mhz"] = figures["startup_b7_mhz"]
     figures["band_overlap_pct"] = measure.band_overlap_pct(bands)
     figures["nonoverlap_n_mv"] = worst["n"] * 1e3
     figures["nonoverlap_p_mv"] = worst["p"] * 1e3

@@ -7,8 +7,8 @@ xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 
 * detector, pump and filter
-xpfd vdd vss ref fb_clk up upb dn dnb pe pfd
-xpfd_wires vdd vss ref fb_clk up upb dn dnb pe pfd_wires
+xpfd vdd vss ref fb_clk up upb dn dnb pe hold pfd
+xpfd_wires vdd vss ref fb_clk up upb dn dnb pe hold pfd_wires
 xcp vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
 xcp_wires vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 xlpf vctrl vss lpf

@@ -24,14 +24,14 @@ xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 
 * band current sources at the reference's density, 50 uA per 27 um
 xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1053 l=1 nf=39 ad=156.6 as=156.6 pd=38.6 ps=38.6 ; base 1.95 mA, always on, so the ring never runs below 2 mA
-xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=1 nf=3 ad=15.66 as=15.66 pd=28.16 ps=28.16 ; 0.15 mA a band step
-xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=1 nf=6 ad=23.49 as=31.32 pd=1.74 ps=56.32
-xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=1 nf=12 ad=46.98 as=54.81 pd=3.48 ps=58.06
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=1 nf=4 ad=15.66 as=23.49 pd=1.16 ps=55.74 ; 0.2 mA a band step, so band 7 settles above 600 MHz at ss
+xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=1 nf=8 ad=31.32 as=39.15 pd=2.32 ps=56.9
+xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=1 nf=16 ad=62.64 as=70.47 pd=4.64 ps=59.22
 
 * band switches
-xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; under 60 mV at its current
-xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 ; under 60 mV at its current
+xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74
+xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=2.32 ps=16.9
 xinv0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

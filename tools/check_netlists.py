@@ -7,7 +7,7 @@ from pathlib import Path
 
 PORTS = {
     "bias": "vdd vss en i_vco i_mon",
-    "pfd": "vdd vss ref fb up upb dn dnb pe",
+    "pfd": "vdd vss ref fb up upb dn dnb pe hold",
     "cp": "vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1",
     "lpf": "vctrl vss",
     "vco_mirror": "vdd vss vctrl band0 band1 band2 start i_vco vring",

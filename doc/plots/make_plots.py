@@ -1,5 +1,6 @@
 """Plots for the README, from the run folders that signoff leaves (default: those of the last signoff run)."""
 
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -13,6 +14,12 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from asaro import measure, waves  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+_loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_loop)
+# when the loop bench drops hold
+CLOSE = _loop.CLOSE
 
 HERE = Path(__file__).resolve().parent
 WINDOW = (0.5, 1.3)
@@ -54,9 +61,13 @@ def lock(runs):
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], 0.9, "rise")
     fb = measure.crossings(t, data["v(fb_clk)"], 0.9, "rise")
+    # before hold drops at 100 ns the ring runs at the mid tap and slips against the reference
+    fb = fb[fb > CLOSE]
     error = [(edge - ref[np.argmin(np.abs(ref - edge))]) * 1e12 for edge in fb]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     top.plot(t * 1e6, data["v(xclock.vctrl)"], linewidth=0.6)
+    top.axvline(CLOSE * 1e6, color="grey", linewidth=0.8, linestyle="--")
+    top.text(CLOSE * 1e6 + 0.002, top.get_ylim()[0], " hold drops", fontsize=7, va="bottom")
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
     bottom.plot(np.array(fb) * 1e6, error, marker=".", linewidth=0.8)

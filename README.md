@@ -13,9 +13,30 @@ ref_clk ──► pfd ──────► cp ──► lpf ─────► 
 bias ──► i_vco to vco_mirror, i_mon to monitor_det
 ```
 
+`hold` from the logic idles the pump and also holds the detector clear, so the loop closes on a clean first comparison.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a `signoff sim` run of the named bench on the schematic (every block as transistors, no layout extracted), on 2026-12-21 and 22. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`.
+
+| Row | Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|---|
+| `range_low` | lowest band, 0.5 V, after a 32-cycle start | ≤ 450 MHz | 371.7 | 379.2 | 380.9 | `ring`, start-up run |
+| `range_high` | highest band, 1.3 V, after a 32-cycle start | ≥ 600 MHz | 673.6 | 625.7 | 747.3 | `ring`, start-up run |
+| `band_overlap` | least overlap of adjacent bands | ≥ 3% | 17.3 | 11.4 | 23.8 | `ring`, tuning runs |
+| `nonoverlap` | least pump margin, every stage, band and window end | ≥ 0 mV | 28.9 | **−49.0** (pending) | 25.1 | `ring` |
+| `lock_typical`, `lock_every_corner` | reference cycles held in lock at the end | ≥ 20 | LOOP_TT | LOOP_SS | LOOP_FF | `loop` |
+| `divider_counts` (project's own) | wrong counts, N = 9 to 12, up to 1.2 GHz | 0 | 0 | 0 | 0 | `divider` |
+
+Block figures at tt (`signoff sim` of each block's bench on the schematic): the pump gives 39.6 µA with Icp·R = 0.357 V and up/down matched within 0.8% (`cp`); the detector's reset pulse is 219 ps and its dead zone 5 ps (`pfd`); the bias gives 49.8 µA on `i_vco` and 10.0 µA on `i_mon` (`bias`); a phase buffer has 49.9% duty into the samplers' load (`phase_buffer`); the monitor reads code 0 and 255 in its two self-test selections, 49.0% for a true 48% duty and 50.1° for a true 50° spacing (`monitor_det`).
+
+The ring's tuning at each corner, and the loop locking at tt from a preset band with the reference 1 ns early:
+
+![Ring tuning](doc/plots/ring_tuning.png)
+
+![Lock transient](doc/plots/lock_transient.png)
+
+Both plots are made by `doc/plots/make_plots.py` from those runs' folders.
 
 Rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -7,6 +7,7 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 - The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
 - In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. The cause is still open. The offset moves no limit. The `offset_ps` figure tracks it.
+- In the first `loop` bench run at ss (schematic), the loop closed into a cycle slip. The detector ran while `hold` was high, so its state at close depended on the ring's history (634 MHz in the first 40 ns after `start` fell, 587 MHz at the mid tap), and `hold` fell with a down state left by a feedback edge. The first reference edge only cleared it, and each feedback edge 1.7 ns later set it again until the next reference edge, so the detector read a 1.7 ns lag as an 18.3 ns lead. `vctrl` fell from 0.86 to 0.55 V, the feedback slipped a whole reference period, and at the end of the 0.9 us run the ring was at 599.2 MHz with 3.65 ns of phase error (`held_cycles` 0). The runs at tt and ff had closed in the right state by chance. The detector now takes `hold`, which holds its reset while the pump idles, so it starts clear. The logic must then drop `hold` between reference edges (on the falling edge of `ref_clk`), so that the first edge after it is a reference edge. The plan's detector has no `hold` port; it is added.
 
 ## cp
 
@@ -16,6 +17,7 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 - The hold driver left `vctrl` stuck at 0.27 V from a 0 V start. Its source device had been sized against the old reference diode and gave only 24 uA, while the filter needs 100 uA through R. At 120 uA the middle tap settled in 80 ns, but the high tap (1.365 V at ff) still took 363 ns. The driver now sources about 200 uA with an 80 um sink. Every tap settles within 110 ns from either rail, and the driver runs only while `hold` is high.
 - Icp times the filter's R follows 0.2·vdd to within 1% at every corner, because both resistors are res_high_po of the same width. The supply's own ±5% therefore spends the whole ±5% budget. In the `cp` bench (schematic) it reads 0.357 V at tt, 0.340 V at ss (−5.5%) and 0.375 V at ff (+4.1%).
 - Scratch runs at two crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) kept up and down within 2% at trim codes 1 and 3. The hold driver failed at ss cold on the high tap, where it ended 21 mV above 1.235 V from a 0 V start and was still 7 mV short at 540 ns from 1.71 V. The pfet_01v8_lvt pair's threshold is near 0.6 V there, so a 1.235 V input leaves its tail no headroom. Comparing half of vctrl with taps at half the targets fixed the headroom, but it tripled the settled error at the locked corners (6 to 8 mV), so it was not kept. This case is not fixed yet. An NMOS-input amplifier for the high tap is the next attempt. The replica buffer uses the same pair, so near 1.3 V at ss cold it cannot hold `vrep` either. That affects only the pump's switching transients, not its steady currents.
+- Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so its `f_high_mhz` at ss is about 8 MHz above what calibration can reach (from the slope of band 7 in the same run). A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
 
 ## lpf
 
@@ -45,6 +47,10 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 - Attempt 2, narrow-finger switches and the thick-oxide recharge switch in an isolated p-well at the low rail, with the PMOS wells at vring: 663 MHz at ss, but the high rail reached 1.56 V while its PMOS wells sat at vring, a junction forward-biased by 0.5 V. This was rejected because the plan keeps boosted rails within 0.3 V of the wells they sit in, and the well scheme was changed.
 - Attempt 3, the design kept: 0.42 um fingers for the NMOS switches (vth 0.70 V at ss against 0.63 V for wide fingers), the NMOS recharge switch in an isolated p-well tied to its own low rail so it sees no forward body bias at the crossing, the PMOS recharge switch pfet_01v8_hvt in the high rail's own well, the PMOS charge switch in a well at vdd (vth 0.75 V), and the core and keepers low-threshold in wells at their boosted rail. A search over the widths at 3.3 mA with all three corners in its objective (frequency at ss, margins of 40 mV and a clean differential mode at every corner) reached 647 MHz at ss with 54 mV margin. An earlier search at ss alone had found faster rings that ran in a wrong, non-differential mode at ff and -40 °C, with both outputs of a pair high together; the keepers are therefore sized at about half the core, and the mode is part of the objective.
 
+- In the first `ring` bench runs (schematic, ss), the runs at the bottom of the window failed non-overlap by up to 194 mV while every run at the top passed. The pull-up through the PMOS pump is slower than the pull-down at low current, so the rising output of one half of a stage started before the falling output of the other half, and both complementary inputs of the next stage sat high together, turning on both NMOS pump switches. Keepers twice as strong held the halves together at ss but not at tt, and at ff and -40 °C the ring fell into its common-mode latch (both outputs of every stage equal) below 1.9 mA. The widths were searched again with low-current points at every corner (1.6 mA at ss, 1.5 mA at tt, 1.4 mA at ff) in the objective beside 3.8 to 4.0 mA; the keepers ended at about the core's size.
+- At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
+- With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet. With the mirror's delayed bypass and the 0.2 mA band step, the `ring` bench (schematic) reads +28.9 mV at tt and +25.1 mV at ff, but −49.0 mV at ss, on the NMOS pumps at band 7 and 1.3 V; at ss the margin is below zero from band 2 at 1.3 V (532 MHz in the tuning run) up, and −34.0 mV in the start-up run at band 7. The larger band step moved the ss figure from −33.8 mV (band 7 at 0.15 mA a step) to −49.0 mV. These are the best figures after the three recorded attempts and the two searches after them, so `nonoverlap` stays on the pending list for ss.
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.
@@ -65,10 +71,6 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - The ladder was not monotonic: code 128 gave a lower tap than code 127, about 4 LSB short at the MSB. Each leg's driver added about 1.3 kOhm (pull-up) or 0.8 kOhm (pull-down) to its 20 kOhm leg, and an R-2R ladder passes that error on with the bit's weight. The drivers of bits 5, 6 and 7 are now 2, 4 and 8 inverters in parallel, and a DC sweep at tt puts every single-bit code within half an LSB.
 - At ss and ff the bench still found the filter off its steady state by 0.7 to 1.2 LSB before the search. The first short run measures the XOR driver while it charges an empty filter, and its levels sag with that current. The bench now measures a second short run started from the first one's result.
 - Open: at ss the spacing reading is 35.3 deg for a true 50 deg (`monitor_det` bench at ss). The XOR gate takes each input with its complement, and the complement (the selector's NOR3 output) moves about 70 to 100 ps before the true signal at ss. One pulse of each period is then stretched by that skew and the other shortened, and the short one is nearly lost in the stages after the gate. A scratch run of the same input with a 2 ps step still read 4.9% of full scale low, so the cause is the circuit, and the bench's 0.1 ns step adds to it. Doubling the NOR3 halved the spacing error at ss but moved the duty reading by 1.4%, so it was not kept. Complements that switch together (a cross-coupled pair, as in the phase buffer) are the next attempt.
-- In the first `ring` bench runs (schematic, ss), the runs at the bottom of the window failed non-overlap by up to 194 mV while every run at the top passed. The pull-up through the PMOS pump is slower than the pull-down at low current, so the rising output of one half of a stage started before the falling output of the other half, and both complementary inputs of the next stage sat high together, turning on both NMOS pump switches. Keepers twice as strong held the halves together at ss but not at tt, and at ff and -40 °C the ring fell into its common-mode latch (both outputs of every stage equal) below 1.9 mA. The widths were searched again with low-current points at every corner (1.6 mA at ss, 1.5 mA at tt, 1.4 mA at ff) in the objective beside 3.8 to 4.0 mA; the keepers ended at about the core's size.
-- At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
-- With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet, so `nonoverlap` stays on the pending list with these figures.
-
 ## vco_mirror
 
 - A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
@@ -76,3 +78,8 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss.
 - Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current, that is about −73 dBc/Hz and −125 dBc/Hz at 1 MHz from 600 MHz, so the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget and the filter brings it 28 dB below.
 - In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's 3.5 us. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed about 50 ns after `start` falls (a 70 ns RC and two inverters), and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
+- The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
+
+## loop
+
+- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias closed its bypass only about 90 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the 2 us filter. The sequencer holds `start` high for 32 reference cycles, so the bench now holds it for 150 ns, reads the taps and closes the loop 100 ns after release, and runs 0.8 us after closing.

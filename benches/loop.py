@@ -14,7 +14,7 @@ TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
 # Preset band at each corner, the one the search picks at mid-window in the ring bench's tuning
-PRESET_BAND = {"tt": 6, "ss": 7, "ff": 4}
+PRESET_BAND = {"tt": 4, "ss": 5, "ff": 2}
 LEAD = 1e-9
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6

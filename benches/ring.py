@@ -13,8 +13,10 @@ from asaro import measure, spice, waves  # noqa: E402
 BANDS = range(8)
 WINDOW = (0.5, 1.3)
 RELEASE = 4e-9
-# Margins are taken from 10 ns after release, the settling included; the frequency only once the
-# band bias has recovered from the step that release puts on vring (about 90 ns, see the design notes)
+# The tuning runs release start 4 ns after the operating point, which the sequencer never does, so
+# their frequency and margins are read in the steady state, once the band bias has recovered from
+# that release (100 ns on). The start-up runs release start as the sequencer does, after 32 reference
+# cycles, and their margins are read from 10 ns after release, the release transient included.
 MARGIN_FROM = 10e-9
 SETTLE = 100e-9
 RUN = 20e-9
@@ -159,8 +161,8 @@ def main():
         pair = []
         for level in ("lo", "hi"):
             data = waves.read(spice.folder() / f"ring_b{band}_{level}.txt")
-            hertz = frequency(data, RELEASE + SETTLE, f"band {band} at the window's {level} end")
-            start = RELEASE + MARGIN_FROM
+            start = RELEASE + SETTLE
+            hertz = frequency(data, start, f"band {band} at the window's {level} end")
             pair.append(hertz)
             figures[f"f_b{band}_{level}_mhz"] = hertz / 1e6
             run_margins = margins(data, table, corner["vdd"], start)

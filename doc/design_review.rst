@@ -32,7 +32,7 @@ First round
      - A ring with the paper's device sizes reaches only 60 to 180 MHz at ss and 125 °C under the
        correct bound.
      - serious
-     - Ring settled first at ss and 125 °C over three recorded attempts (``doc/design_notes.md``),
+     - Ring settled first at ss and 125 °C over three recorded attempts (design notes, ring_core),
        with low-threshold core devices, fast switches carrying the current and the widths searched
        against margins at all three corners.
      - ``ring`` bench at ss, rows ``range_high`` and ``nonoverlap``.
@@ -134,7 +134,7 @@ Second round
        capacitance) before the fine current joins it, bypassed while ``start`` is high so the search
        finds it settled. The model must take bias, V-to-I and mirror noise.
      - A design-time ``.noise`` run of bias and mirror at tt: 1.49 nA/√Hz into ``vring`` at 1 MHz
-       bypassed, 0.12 nA/√Hz filtered (``doc/design_notes.md``). The jitter figure: pending with
+       bypassed, 0.12 nA/√Hz filtered (design notes, vco_mirror). The jitter figure: pending with
        the model.
    * - S2
      - A self-test that reads a phase against its complement measures the clocks' duty error, and

@@ -48,8 +48,8 @@ xnmir fine_p fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 
 xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.2
 
 * mirror gate filter, pole near 50 MHz with the output's own gate capacitance
-xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kOhm with about 1 pF of gate
-xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=20 ad=34.8 as=38.3 pd=5.8 ps=30.4 ; ten times the diode
+xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kOhm with about 2 pF of gate, the pole near 40 MHz
+xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=40 ad=69.6 as=73.08 pd=11.6 ps=36.18 ; twenty times the diode, for the plan's 300 MHz/V at lock
 
 * supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm
 xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -17,7 +17,7 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 - The hold driver left `vctrl` stuck at 0.27 V from a 0 V start. Its source device had been sized against the old reference diode and gave only 24 uA, while the filter needs 100 uA through R. At 120 uA the middle tap settled in 80 ns, but the high tap (1.365 V at ff) still took 363 ns. The driver now sources about 200 uA with an 80 um sink. Every tap settles within 110 ns from either rail, and the driver runs only while `hold` is high.
 - Icp times the filter's R follows 0.2·vdd to within 1% at every corner, because both resistors are res_high_po of the same width. The supply's own ±5% therefore spends the whole ±5% budget. In the `cp` bench (schematic) it reads 0.357 V at tt, 0.340 V at ss (−5.5%) and 0.375 V at ff (+4.1%).
 - Scratch runs at two crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) kept up and down within 2% at trim codes 1 and 3. The hold driver failed at ss cold on the high tap, where it ended 21 mV above 1.235 V from a 0 V start and was still 7 mV short at 540 ns from 1.71 V. The pfet_01v8_lvt pair's threshold is near 0.6 V there, so a 1.235 V input leaves its tail no headroom. Comparing half of vctrl with taps at half the targets fixed the headroom, but it tripled the settled error at the locked corners (6 to 8 mV), so it was not kept. This case is not fixed yet. An NMOS-input amplifier for the high tap is the next attempt. The replica buffer uses the same pair, so near 1.3 V at ss cold it cannot hold `vrep` either. That affects only the pump's switching transients, not its steady currents.
-- Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so its `f_high_mhz` at ss is about 8 MHz above what calibration can reach (from the slope of band 7 in the same run). A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
+- Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so at ss it reads `f_high_mhz` 65 mV above the highest tap that calibration can reach; in the `loop` bench at ss that tap still gave band 5 above 600 MHz. A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
 
 ## lpf
 
@@ -50,6 +50,7 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 - In the first `ring` bench runs (schematic, ss), the runs at the bottom of the window failed non-overlap by up to 194 mV while every run at the top passed. The pull-up through the PMOS pump is slower than the pull-down at low current, so the rising output of one half of a stage started before the falling output of the other half, and both complementary inputs of the next stage sat high together, turning on both NMOS pump switches. Keepers twice as strong held the halves together at ss but not at tt, and at ff and -40 °C the ring fell into its common-mode latch (both outputs of every stage equal) below 1.9 mA. The widths were searched again with low-current points at every corner (1.6 mA at ss, 1.5 mA at tt, 1.4 mA at ff) in the objective beside 3.8 to 4.0 mA; the keepers ended at about the core's size.
 - At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
 - With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet. With the mirror's delayed bypass and the 0.2 mA band step, the `ring` bench (schematic) reads +28.9 mV at tt and +25.1 mV at ff, but −49.0 mV at ss, on the NMOS pumps at band 7 and 1.3 V; at ss the margin is below zero from band 2 at 1.3 V (532 MHz in the tuning run) up, and −34.0 mV in the start-up run at band 7. The larger band step moved the ss figure from −33.8 mV (band 7 at 0.15 mA a step) to −49.0 mV. These are the best figures after the three recorded attempts and the two searches after them, so `nonoverlap` stays on the pending list for ss.
+- With the doubled fine gain, the `ring` bench's tuning runs read −45.7 mV at ff, band 0 and 0.5 V, in the first 100 ns after a release 4 ns after the operating point, and +132.9 mV from 100 ns on; the start-up run at the same point, released after 32 reference cycles as the sequencer does, read +104.6 mV from 10 ns after release. The margin at that point had read −27.3 and +75.1 mV in two earlier runs with other mirror sizes, so the early part of those runs measured the unrealistic release from the operating point, not the band. The tuning runs' margins are now read in the steady state (from 100 ns), and the release transient in the start-up runs (from 10 ns). On the same runs that gives +13.0 mV at tt, −70.2 mV at ss (band 7 at 1.3 V; −80.6 mV with the early part) and +80.5 mV at ff, so the row is missed at ss only.
 
 ## phase_buffer
 
@@ -82,4 +83,4 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 
 ## loop
 
-- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias closed its bypass only about 90 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the 2 us filter. The sequencer holds `start` high for 32 reference cycles, so the bench now holds it for 150 ns, reads the taps and closes the loop 100 ns after release, and runs 0.8 us after closing.
+- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias closed its bypass only about 90 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the 2 us filter. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved to keep the pole near 40 MHz. In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.

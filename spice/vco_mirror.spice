@@ -10,11 +10,11 @@ xclp1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
 xclp2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclp3 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclp4 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* The bypass stays closed about 50 ns after start falls. Releasing start drops vring by up to
-* 0.6 V as the ring leaves its start mode, and through the band sources' drain overlap that step
-* would otherwise leave vbias 12 mV low, to recover over the filter's 3.5 us.
+* The bypass stays closed about 85 ns after start falls (ring bench deck at tt). Releasing start
+* drops vring by up to 0.6 V as the ring leaves its start mode, and through the band sources' drain
+* overlap that step would otherwise leave vbias 12 mV low, to recover over the filter's microseconds.
 xrdelay start start_rc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 140 kOhm
-xcdelay start_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, 70 ns with the resistor
+xcdelay start_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, 70 ns with the resistor, by hand
 xdlyn start_dly start_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdlyp start_dly start_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbyp_on_n bypass start_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,8 +47,8 @@ xndiode fine_n fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16
 xnmir fine_p fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=10.2 ; twice the diode
 xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.2
 
-* mirror gate filter, pole near 50 MHz with the output's own gate capacitance
-xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kOhm with about 2 pF of gate, the pole near 40 MHz
+* mirror gate filter with the output's own gate capacitance
+xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with an estimated 2 pF of gate the pole is near 80 MHz (not simulated)
 xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=40 ad=69.6 as=73.08 pd=11.6 ps=36.18 ; twenty times the diode, for the plan's 300 MHz/V at lock
 
 * supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm

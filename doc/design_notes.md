@@ -78,9 +78,9 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
 - With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss.
 - Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current, that is about −73 dBc/Hz and −125 dBc/Hz at 1 MHz from 600 MHz, so the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget and the filter brings it 28 dB below.
-- In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's 3.5 us. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed about 50 ns after `start` falls (a 70 ns RC and two inverters), and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
+- In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
 - The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
 
 ## loop
 
-- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias closed its bypass only about 90 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the 2 us filter. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved to keep the pole near 40 MHz. In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
+- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias closed its bypass only about 90 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved to keep the pole near 40 MHz. In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.

@@ -13,21 +13,29 @@ from asaro import measure, spice, waves  # noqa: E402
 TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
-# Preset band at each corner, the one the search picks at mid-window in the ring bench's tuning
-PRESET_BAND = {"tt": 4, "ss": 5, "ff": 2}
+# Preset band at each corner, the one the search picks: the mid-tap probe of this bench read 583.0,
+# 606.1 and 629.0 MHz for bands 3, 4 and 5 at tt, 569.0, 589.6 and 609.7 MHz for bands 4, 5 and 6 at ss,
+# and 599.6, 625.0 and 650.8 MHz for bands 1, 2 and 3 at ff, and the search keeps the band nearest 600 MHz
+PRESET_BAND = {"tt": 4, "ss": 6, "ff": 1}
 LEAD = 1e-9
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
-# start falls 3 ns after the operating point, not after the sequencer's 32 cycles, to keep the run
-# within its budget; the band bias then drifts slowly through the run (design notes, loop)
-START = 3e-9
-# the mirror's bypass opens about 90 ns after start falls; the taps are read after that
-CLOSE = 100e-9
-# R times C1 of the filter, over which the hold driver pulls C1 toward the 0.9 V tap before CLOSE
+# start falls 150 ns after the operating point, not after the sequencer's 32 cycles (640 ns), to keep
+# the run within its budget; by then the band bias has settled from the ring's start closely enough
+# that the taps' lock estimate lands within a few mV of the locked vctrl (design notes, loop)
+START = 150e-9
+# the mirror's bypass opens about 85 ns after start falls; the taps are read from 100 ns after it
+TAPS_FROM = START + 100e-9
+# nominal close; hold drops on the reference's falling edge within 10 ns of it
+CLOSE = TAPS_FROM
+# R times C1 of the filter, over which the hold driver pulls C1 toward the 0.9 V tap before hold drops
 FILTER_TAU = 9e3 * 60e-12
 STEP = "33p"
-RUN = CLOSE + 0.8e-6
+# 1.6 us closed, short of the plan's 3 us to keep within 30 minutes a corner: a 1 ns step overshoots
+# by about 110 ps at tt and returns with the filter's zero, so 0.8 us held only 13 cycles within
+# the tolerance (design notes, loop)
+RUN = CLOSE + 1.6e-6
 TOLERANCE = 100e-12
 INCLUDES = ["benches/sampler_load.sp", "spice/asaro_phase.spice"] + [
     f"spice/wires/{block}_wires.spice" for block in ("bias", "pfd", "cp", "lpf", "vco_mirror", "ring_core", "phase_buffer", "divider")]
@@ -55,25 +63,33 @@ def main():
     probes = [(f"loop_{name}", base | {"vinit": level * vdd / 1.8, "vzero": level * vdd / 1.8} | extra) for name, (level, extra) in taps.items()]
     with ThreadPoolExecutor(len(probes)) as pool:
         low, mid, high = pool.map(lambda probe: run(*probe, CLOSE + 2 * REFERENCE_PERIOD, nodes), probes)
-    volts = [float(np.mean(data["v(xclock.vctrl)"][data["time"] > CLOSE - 30e-9])) for data in (low, mid, high)]
-    hertz = [ring_frequency(data, CLOSE - 30e-9) for data in (low, mid, high)]
+    volts = [float(np.mean(data["v(xclock.vctrl)"][data["time"] > TAPS_FROM])) for data in (low, mid, high)]
+    hertz = [ring_frequency(data, TAPS_FROM) for data in (low, mid, high)]
     vlock, gain = lock_point(volts, hertz)
     trim = trim_code(gain)
-    edges = measure.crossings(mid["time"], mid["v(fb_clk)"], vdd / 2, "rise")
+
+    # The closed run's start, with hold left high: the same deck up to the moment hold drops, so its
+    # feedback edges are those of the closed run. Its operating point differs from the mid-tap run's
+    # (C1 and the trim), so the ring and divider start at another phase, and that run's feedback edges
+    # sat 0.9 ns off the closed run's (design notes, loop). C1 starts high enough that the hold driver
+    # has pulled it to the lock estimate by CLOSE.
+    vzero = volts[1] + (vlock - volts[1]) * np.exp(CLOSE / FILTER_TAU)
+    start = base | {"trim": trim, "vinit": 0.9 * vdd / 1.8, "vzero": vzero}
+    before = run("loop_before", start, CLOSE + 2 * REFERENCE_PERIOD, nodes)
+    edges = measure.crossings(before["time"], before["v(fb_clk)"], vdd / 2, "rise")
     target = edges[edges > CLOSE + 2e-9][0]
 
-    # The mid-tap run again, with hold dropping at CLOSE and the reference placed 1 ns ahead of that
-    # edge. Hold keeps the pump idle and the detector clear until CLOSE, which falls between two
-    # feedback edges as the logic drops hold between reference edges, so the detector's first edges
-    # are that reference edge and the feedback edge 1 ns after it. C1 starts high enough that the hold
-    # driver has pulled it to the lock estimate by CLOSE.
-    vzero = volts[1] + (vlock - volts[1]) * np.exp(CLOSE / FILTER_TAU)
-    params = base | {"trim": trim, "vinit": 0.9 * vdd / 1.8, "vzero": vzero, "thold": CLOSE, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
+    # The same run closed: the reference 1 ns ahead of that feedback edge, and hold dropping on the
+    # falling edge of the reference pulse before it, as the logic drops it. Hold keeps the pump idle
+    # and the detector clear until then, so the detector's first edges are that reference edge and
+    # the feedback edge 1 ns after it.
+    thold = target - LEAD - REFERENCE_PERIOD / 2
+    params = start | {"thold": thold, "ref_on": 1, "tref": (target - LEAD) % REFERENCE_PERIOD}
     closed = run("loop_closed", params, RUN, nodes + ["v(ref)", "v(xclock.vring)"])
     t = closed["time"]
     ref_edges = measure.crossings(t, closed["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, closed["v(fb_clk)"], vdd / 2, "rise")
-    first_ref = ref_edges[ref_edges > CLOSE][0]
+    first_ref = ref_edges[ref_edges > thold][0]
     first_fb = fb_edges[fb_edges > first_ref - REFERENCE_PERIOD / 2][0]
     last = t >= t[-1] - 20 * REFERENCE_PERIOD
     figures = {

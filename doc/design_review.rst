@@ -130,8 +130,8 @@ Second round
      - Bias noise on ``i_vco`` is multiplied up into the band current and reaches the ring
        unfiltered, and the model that computes ``jitter_ps`` does not take it.
      - serious
-     - The band bias passes a low-pass of about 40 kHz (250 kΩ res_high_po with MIM and gate
-       capacitance) before the fine current joins it, bypassed while ``start`` is high so the search
+     - The band bias passes a low-pass of about 32 kHz (250 kΩ res_high_po with MIM and gate
+       capacitance; design-time AC run at tt) before the fine current joins it, bypassed while ``start`` is high so the search
        finds it settled. The model must take bias, V-to-I and mirror noise.
      - A design-time ``.noise`` run of bias and mirror at tt: 1.49 nA/√Hz into ``vring`` at 1 MHz
        bypassed, 0.12 nA/√Hz filtered (design notes, vco_mirror). The jitter figure: pending with

@@ -4,7 +4,8 @@
 * band reference from the bias current
 xpref i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=2 ad=3.91 as=7.83 pd=0.58 ps=28.2 ; 50 uA at about 0.25 V overdrive, long for flicker
 
-* band bias low-pass near 40 kHz, bypassed while start is high so the search finds it settled
+* band bias low-pass near 32 kHz with the sources' gate capacitance (design-time AC run at tt),
+* bypassed while start is high so the search finds it settled
 xrlp i_vco vbias vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
 xclp1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
 xclp2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -23,7 +24,7 @@ xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * band current sources at the reference's density, 50 uA per 27 um
-xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1053 l=1 nf=39 ad=156.6 as=156.6 pd=38.6 ps=38.6 ; base 1.95 mA, always on, so the ring never runs below 2 mA
+xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1053 l=1 nf=39 ad=156.6 as=156.6 pd=38.6 ps=38.6 ; base 1.95 mA by the reference's density (1.89 mA at tt with vring at 1.0 V, design-time operating point), always on, to keep the ring above the 1.9 mA below which it can latch at ff and -40 C
 xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=1 nf=4 ad=15.66 as=23.49 pd=1.16 ps=55.74 ; 0.2 mA a band step, so band 7 settles above 600 MHz at ss
 xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=1 nf=8 ad=31.32 as=39.15 pd=2.32 ps=56.9
 xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=1 nf=16 ad=62.64 as=70.47 pd=4.64 ps=59.22
@@ -48,7 +49,7 @@ xnmir fine_p fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 
 xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.2
 
 * mirror gate filter with the output's own gate capacitance
-xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with an estimated 2 pF of gate the pole is near 80 MHz (not simulated)
+xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with the output's gate the pole is at 74 MHz (design-time AC run at tt, vring held at 1.0 V)
 xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=40 ad=69.6 as=73.08 pd=11.6 ps=36.18 ; twenty times the diode, for the plan's 300 MHz/V at lock
 
 * supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm

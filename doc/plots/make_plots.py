@@ -1,6 +1,5 @@
 """Plots for the README, from the run folders that signoff leaves (default: those of the last signoff run)."""
 
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -14,12 +13,6 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from asaro import measure, waves  # noqa: E402
-
-_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-_loop = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(_loop)
-# when the loop bench drops hold
-CLOSE = _loop.CLOSE
 
 HERE = Path(__file__).resolve().parent
 WINDOW = (0.5, 1.3)
@@ -56,18 +49,27 @@ def tuning(runs):
     fig.savefig(HERE / "ring_tuning.png", dpi=80)
 
 
+def hold_drop(deck):
+    """The time at which the loop bench's closed run drops hold, from its deck."""
+    found = re.findall(r"^\.param thold=(\S+)$", deck.read_text(), re.MULTILINE)
+    if not found:
+        raise SystemExit(f"make_plots: no '.param thold=' in {deck}")
+    return float(found[-1])
+
+
 def lock(runs):
     data = waves.read(find(runs, "loop", "tt", "loop_closed.txt"))
+    close = hold_drop(find(runs, "loop", "tt", "loop_closed.sp"))
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], 0.9, "rise")
     fb = measure.crossings(t, data["v(fb_clk)"], 0.9, "rise")
-    # before hold drops at 100 ns the ring runs at the mid tap and slips against the reference
-    fb = fb[fb > CLOSE]
+    # before hold drops the ring runs at the mid tap and slips against the reference
+    fb = fb[fb > close]
     error = [(edge - ref[np.argmin(np.abs(ref - edge))]) * 1e12 for edge in fb]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     top.plot(t * 1e6, data["v(xclock.vctrl)"], linewidth=0.6)
-    top.axvline(CLOSE * 1e6, color="grey", linewidth=0.8, linestyle="--")
-    top.text(CLOSE * 1e6 + 0.002, top.get_ylim()[0], " hold drops", fontsize=7, va="bottom")
+    top.axvline(close * 1e6, color="grey", linewidth=0.8, linestyle="--")
+    top.text(close * 1e6 + 0.002, top.get_ylim()[0], " hold drops", fontsize=7, va="bottom")
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
     bottom.plot(np.array(fb) * 1e6, error, marker=".", linewidth=0.8)

@@ -25,8 +25,8 @@ Every figure below comes from a `signoff sim` run of the named bench on the sche
 | `range_high` | highest band, 1.3 V, after a 32-cycle start | ≥ 600 MHz | 779.6 | 704.8 | 886.3 | `ring`, start-up run |
 | `band_overlap` | least overlap of adjacent bands | ≥ 3% | 34.3 | 23.0 | 46.4 | `ring`, tuning runs |
 | `nonoverlap` | least pump margin, every stage, band and window end, and the release after start-up | ≥ 0 mV | 13.0 | **−70.2** (pending) | 80.5 | `ring` |
-| `lock_typical`, `lock_every_corner` | reference cycles held in lock at the end of 0.8 us closed | ≥ 20 | 26 | 24 | 29 | `loop` |
-| (loop detail) | preset band, oscillator gain at lock from the three taps, pump trim | | 4, 291 MHz/V, ×1 | 5, 198 MHz/V, ×1.5 | 2, 421 MHz/V, ×0.75 | `loop` |
+| `lock_typical`, `lock_every_corner` | reference cycles held in lock at the end of 1.6 us closed, from a 1 ns phase error | ≥ 20 | 53 | 66 | 60 | `loop` |
+| (loop detail) | preset band (the search's pick), oscillator gain at lock from the three taps, pump trim | | 4, 292 MHz/V, ×1 | 6, 187 MHz/V, ×1.5 | 1, 440 MHz/V, ×0.75 | `loop` |
 | `divider_counts` (project's own) | wrong counts, N = 9 to 12, up to 1.2 GHz | 0 | 0 | 0 | 0 | `divider` |
 
 Block figures at tt (`signoff sim` of each block's bench on the schematic): the pump gives 39.6 µA with Icp·R = 0.357 V and up/down matched within 0.8% (`cp`); the detector's reset pulse is 219 ps and its dead zone 5 ps (`pfd`); the bias gives 49.8 µA on `i_vco` and 10.0 µA on `i_mon` (`bias`); a phase buffer has 49.9% duty into the samplers' load (`phase_buffer`); the monitor reads code 0 and 255 in its two self-test selections, 49.0% for a true 48% duty and 50.1° for a true 50° spacing (`monitor_det`).

@@ -17,7 +17,7 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 - The hold driver left `vctrl` stuck at 0.27 V from a 0 V start. Its source device had been sized against the old reference diode and gave only 24 uA, while the filter needs 100 uA through R. At 120 uA the middle tap settled in 80 ns, but the high tap (1.365 V at ff) still took 363 ns. The driver now sources about 200 uA with an 80 um sink. Every tap settles within 110 ns from either rail, and the driver runs only while `hold` is high.
 - Icp times the filter's R follows 0.2·vdd to within 1% at every corner, because both resistors are res_high_po of the same width. The supply's own ±5% therefore spends the whole ±5% budget. In the `cp` bench (schematic) it reads 0.357 V at tt, 0.340 V at ss (−5.5%) and 0.375 V at ff (+4.1%).
 - Scratch runs at two crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) kept up and down within 2% at trim codes 1 and 3. The hold driver failed at ss cold on the high tap, where it ended 21 mV above 1.235 V from a 0 V start and was still 7 mV short at 540 ns from 1.71 V. The pfet_01v8_lvt pair's threshold is near 0.6 V there, so a 1.235 V input leaves its tail no headroom. Comparing half of vctrl with taps at half the targets fixed the headroom, but it tripled the settled error at the locked corners (6 to 8 mV), so it was not kept. This case is not fixed yet. An NMOS-input amplifier for the high tap is the next attempt. The replica buffer uses the same pair, so near 1.3 V at ss cold it cannot hold `vrep` either. That affects only the pump's switching transients, not its steady currents.
-- Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so at ss it reads `f_high_mhz` 65 mV above the highest tap that calibration can reach; in the `loop` bench at ss that tap still gave band 5 above 600 MHz. A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
+- Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so at ss it reads `f_high_mhz` 65 mV above the highest tap that calibration can reach; in the `loop` bench at ss that tap still gave 677.2 MHz on band 6, the band the search picks there. A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
 
 ## lpf
 
@@ -50,7 +50,7 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 - In the first `ring` bench runs (schematic, ss), the runs at the bottom of the window failed non-overlap by up to 194 mV while every run at the top passed. The pull-up through the PMOS pump is slower than the pull-down at low current, so the rising output of one half of a stage started before the falling output of the other half, and both complementary inputs of the next stage sat high together, turning on both NMOS pump switches. Keepers twice as strong held the halves together at ss but not at tt, and at ff and -40 °C the ring fell into its common-mode latch (both outputs of every stage equal) below 1.9 mA. The widths were searched again with low-current points at every corner (1.6 mA at ss, 1.5 mA at tt, 1.4 mA at ff) in the objective beside 3.8 to 4.0 mA; the keepers ended at about the core's size.
 - At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
 - With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet. With the mirror's delayed bypass and the 0.2 mA band step, the `ring` bench (schematic) reads +28.9 mV at tt and +25.1 mV at ff, but −49.0 mV at ss, on the NMOS pumps at band 7 and 1.3 V; at ss the margin is below zero from band 2 at 1.3 V (532 MHz in the tuning run) up, and −34.0 mV in the start-up run at band 7. The larger band step moved the ss figure from −33.8 mV (band 7 at 0.15 mA a step) to −49.0 mV. These are the best figures after the three recorded attempts and the two searches after them, so `nonoverlap` stays on the pending list for ss.
-- With the doubled fine gain, the `ring` bench's tuning runs read −45.7 mV at ff, band 0 and 0.5 V, in the first 100 ns after a release 4 ns after the operating point, and +132.9 mV from 100 ns on; the start-up run at the same point, released after 32 reference cycles as the sequencer does, read +104.6 mV from 10 ns after release. The margin at that point had read −27.3 and +75.1 mV in two earlier runs with other mirror sizes, so the early part of those runs measured the unrealistic release from the operating point, not the band. The tuning runs' margins are now read in the steady state (from 100 ns), and the release transient in the start-up runs (from 10 ns). On the same runs that gives +13.0 mV at tt, −70.2 mV at ss (band 7 at 1.3 V; −80.6 mV with the early part) and +80.5 mV at ff, so the row is missed at ss only.
+- With the doubled fine gain, the `ring` bench's tuning runs read −45.7 mV at ff, band 0 and 0.5 V, in the first 100 ns after a release 4 ns after the operating point, and +132.9 mV from 100 ns on; the start-up run at the same point, released after 32 reference cycles as the sequencer does, read +104.6 mV from 10 ns after release. The margin at that point had read −27.3 and +75.1 mV in two earlier runs with other mirror sizes, so the early part of those runs measured the unrealistic release from the operating point, not the band. The tuning runs' margins are now read in the steady state (from 100 ns), and the release transient in the start-up runs (from 10 ns). On the same runs that gives +13.0 mV at tt, −70.2 mV at ss (band 7 at 1.3 V; −80.6 mV with the early part) and +80.5 mV at ff, so the row is missed at ss only. In those tuning runs the margin at ss falls below zero above about 530 MHz in every band, and at 600 MHz it is about −25 mV in every band that reaches it (linear interpolation between the window ends), so at ss the pumps' two switches overlap at the lock point too.
 
 ## phase_buffer
 
@@ -76,11 +76,13 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 
 - A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
 - The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
-- With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss.
+- With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss. The ring core's later widths fall into their common-mode latch below 1.9 mA at ff and −40 °C (ring_core), so the base went back up to 1053 um (1.89 mA at tt with `vring` at 1.0 V, design-time operating point). With the 0.2 mA band step, band 0 at 0.5 V now reads 398.8 MHz at ss in the `ring` bench's start-up run (schematic), inside the 450 MHz limit.
 - Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current, that is about −73 dBc/Hz and −125 dBc/Hz at 1 MHz from 600 MHz, so the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget and the filter brings it 28 dB below.
 - In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
 - The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
 
 ## loop
 
-- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias closed its bypass only about 90 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved to keep the pole near 40 MHz. In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
+- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
+- The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner; a CI run that loads the machine more may pass it, which would call for the plan's two-run form.
+- A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.

@@ -4,7 +4,7 @@ CONFIG ?= signoff/asaro_phase.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: build sim test signoff check plots clean
+.PHONY: build sim test signoff check plots behavioural clean
 
 # Every block netlist must load in ngspice on its own
 build:
@@ -23,6 +23,12 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# Benches outside CI, from sweeps/sweeps.toml
+SWEEPS := sweeps/sweeps.toml
+
+behavioural:
+	signoff sim $(SWEEPS) behavioural --corner $(CORNER)
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

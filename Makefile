@@ -4,7 +4,7 @@ CONFIG ?= signoff/asaro_phase.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: build sim test signoff check plots behavioural clean
+.PHONY: build sim test signoff check plots behavioural crossings clean
 
 # Every block netlist must load in ngspice on its own
 build:
@@ -29,6 +29,13 @@ SWEEPS := sweeps/sweeps.toml
 
 behavioural:
 	signoff sim $(SWEEPS) behavioural --corner $(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+CROSSINGS := ss_cold,ff_hot,tt_cold,tt_hot
+CROSSING_BENCHES := bias pfd cp phase_buffer divider monitor_det
+
+crossings:
+	$(PYTHON) tools/record_sweep.py sweeps/crossings.toml doc/crossings.md --corner $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

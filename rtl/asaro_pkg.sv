@@ -11,16 +11,42 @@ package asaro_pkg;
   localparam int TRIAL_CYCLES = 64;
   localparam int WINDOW_CYCLES = 128;
 
+  // pump trim from the window-end span, (high count - low count) * N
+  // Thresholds sit midway between the trims 0.75, 1, 1.25 and 1.5 for a gain of 300 MHz/V, with the
+  // taps 0.8 V apart and 50 MHz counted over 128 cycles: span = 2.048 * gain in MHz/V.
+  localparam int TRIM_SPAN_075 = 702;
+  localparam int TRIM_SPAN_100 = 546;
+  localparam int TRIM_SPAN_125 = 447;
+
   // lock and loss of lock
   localparam int LOCK_WINDOW = 16;
   localparam int LOCK_WINDOWS = 4;
   localparam int LOSS_COUNT_OFF = 2;
   localparam int LOSS_PE_EDGES = 4;
+  localparam int LOCK_TIMEOUT_WINDOWS = 64;
+
+  // feedback counter crossing
+  localparam int GRAY_BITS = 6;
 
   // monitor selections: duty of phase k, spacing of k and k+1, self-test at 0 and 180 degrees
   localparam int MON_DUTY = 0;
   localparam int MON_SPACING = 8;
   localparam int MON_ZERO = 16;
   localparam int MON_FULL = 17;
+  localparam int MON_READINGS = 18;
+
+  // monitor timing and limits
+  localparam int MON_SETTLE_CYCLES = 48;
+  localparam int MON_FREQ_CYCLES = 128;
+  localparam int MON_FREQ_TOLERANCE = 1;
+  localparam int MON_SELFTEST_CODES = 1;
+  localparam int MON_DUTY_MIN_PCT = 47;
+  localparam int MON_DUTY_MAX_PCT = 53;
+  localparam int MON_SPACING_MIN_DEG = 42;
+  localparam int MON_SPACING_MAX_DEG = 48;
+
+  // divide ratio N = RATIO_MIN + ratio
+  localparam int RATIO_MIN = 9;
+  localparam int RATIO_MAX = 12;
 
 endpackage

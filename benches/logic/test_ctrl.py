@@ -1,0 +1,449 @@
+"""Cases of the control logic, closed around the plant."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model.tuning import TuningCurve  # noqa: E402
+from plant import REFERENCE_PS, TAPS, TRIM_SCALE, Plant  # noqa: E402
+
+VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+REFERENCE_HZ = 50e6
+NOMINAL_GAIN = 300e6
+
+# registers
+CONTROL, COMMAND, RATIO, STATUS, EVENTS, CALIBRATION, ENDS, LOCK, MON_FREQ, MON_CHECKS, MON_CODE = (
+    0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20, 0x24, 0x40)
+RESERVED = (0x28, 0x2C, 0x3C, 0x88, 0xFC, 0x02)
+
+OUTPUTS = ("prdata", "pready", "pslverr", "bias_en", "ring_en", "start", "hold", "sel_lo", "sel_hi", "trim", "band",
+           "ratio", "mon_en", "mon_sel", "mon_code", "mon_clk", "lock", "cal_fail", "mon_fail")
+
+
+class Checks:
+    """Tally of the checks of one case; a miss is recorded and the case goes on."""
+
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.count = 0
+        self.misses = []
+        self.unknown = 0
+
+    def __call__(self, condition, what):
+        self.count += 1
+        if not condition:
+            self.misses.append(what)
+            self.dut._log.error(f"miss: {what}")
+
+    def save(self):
+        path = os.environ.get("LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as file:
+                file.write(json.dumps({"case": self.name, "checks": self.count, "misses": self.misses,
+                                       "reset_unknown": self.unknown}) + "\n")
+
+
+def value(handle):
+    return int(handle.value)
+
+
+async def apb(dut, address, data=None):
+    """One APB3 transfer; returns (read data, pslverr)."""
+    await RisingEdge(dut.ref_clk)
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = int(data is not None)
+    dut.paddr.value = address
+    dut.pwdata.value = 0 if data is None else data
+    await RisingEdge(dut.ref_clk)
+    dut.penable.value = 1
+    await Timer(1, unit="ns")
+    read, error = value(dut.prdata), value(dut.pslverr)
+    await RisingEdge(dut.ref_clk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    return read, error
+
+
+async def read(dut, address):
+    return (await apb(dut, address))[0]
+
+
+def idle_inputs(dut):
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+
+
+async def bring_up(dut, corner="tt", seed=1, setup=None):
+    """Reset the controller with a new plant of the corner's tuning, and release it."""
+    plant = Plant(dut, TuningCurve.load(corner), vdd=VDD[corner], seed=seed)
+    if setup:
+        setup(plant)
+    idle_inputs(dut)
+    dut.rst_n.value = 0
+    plant.start()
+    for _ in range(4):
+        await RisingEdge(dut.ref_clk)
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    return plant
+
+
+async def wait_for(dut, condition, cycles):
+    """Reference cycles until condition() holds, or None after the given count."""
+    for cycle in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        if condition():
+            return cycle
+    return None
+
+
+def expected_bands(tuning, target, vdd):
+    """Bands a correct search may keep: the nearest to the target at the middle tap, and any other within
+    one count of the 64-cycle trial (1/64 of the target) of it."""
+    mid = TAPS["mid"] * vdd
+    errors = [abs(tuning.frequency(band, mid) - target) for band in range(8)]
+    return [band for band in range(8) if errors[band] <= min(errors) + target / 64]
+
+
+def expected_trim(tuning, band, vdd):
+    # the logic takes the taps as 0.8 V apart, as they are at 1.8 V
+    low, high = tuning.frequency(band, TAPS["lo"] * vdd), tuning.frequency(band, TAPS["hi"] * vdd)
+    gain = (high - low) / 0.8
+    return min(range(4), key=lambda code: abs(TRIM_SCALE[code] * gain - NOMINAL_GAIN)) if gain else None
+
+
+async def watch_start(dut, record):
+    """Lengths in reference cycles of every start pulse, and the search's first band after each."""
+    length = 0
+    while True:
+        await RisingEdge(dut.ref_clk)
+        if value(dut.start):
+            length += 1
+        elif length:
+            record.append(length)
+            length = 0
+
+
+async def watch_hold(dut, record):
+    """Times of every fall of hold, with the level of ref_clk at that moment."""
+    while True:
+        await FallingEdge(dut.hold)
+        record.append((cocotb.utils.get_sim_time("ps"), value(dut.ref_clk)))
+
+
+async def lock_and_hold(dut, check, plant, corner, ratio=3, hold_cycles=1200, lock_limit_cycles=3000):
+    """Cold start to lock at a ratio, checked against the plant's own tuning."""
+    target = (9 + ratio) * REFERENCE_HZ
+    vdd = VDD[corner]
+    starts, falls = [], []
+    cocotb.start_soon(watch_start(dut, starts))
+    cocotb.start_soon(watch_hold(dut, falls))
+    cycles = await wait_for(dut, lambda: value(dut.lock) or value(dut.cal_fail), lock_limit_cycles)
+    check(cycles is not None and value(dut.lock) == 1, f"{corner}: lock within {lock_limit_cycles} cycles")
+    if cycles is None or not value(dut.lock):
+        return None
+    band = value(dut.band)
+    allowed = expected_bands(plant.tuning, target / plant.frequency_scale, vdd)
+    check(band in allowed, f"{corner}: band {band}, among the nearest to {target / 1e6:.0f} MHz at the middle tap {allowed}")
+    trim = value(dut.trim)
+    ends = await read(dut, ENDS)
+    dut._log.info(f"{corner}: band {band}, window-end counts {ends & 0x3FF} and {ends >> 16}, trim {trim}")
+    check(trim == expected_trim(plant.tuning, band, vdd), f"{corner}: trim {trim} for the band's gain")
+    check(starts[:1] == [32], f"{corner}: start high for 32 cycles before the search ({starts})")
+    check(bool(falls) and all(level == 0 for _, level in falls), f"{corner}: hold falls while ref_clk is low")
+    locked_at = cycles
+
+    # lock holds, windows exact, and the frequency is the target
+    lost = await wait_for(dut, lambda: not value(dut.lock), hold_cycles)
+    check(lost is None, f"{corner}: lock held for {hold_cycles} cycles")
+    edges = [edge for edge in plant.edges if edge > plant.time - 150 * REFERENCE_PS]
+    if len(edges) > 2:
+        measured = (len(edges) - 1) / ((edges[-1] - edges[0]) * 1e-12) * (9 + ratio)
+        check(abs(measured / target - 1) < 1e-3, f"{corner}: ring at {measured / 1e6:.2f} MHz")
+    lock_register = await read(dut, LOCK)
+    check(lock_register & 0x3F == 16 and (lock_register >> 8) & 0xFF == 0,
+          f"{corner}: every window since lock counted exactly 16 (register {lock_register:#x})")
+    return locked_at
+
+
+async def monitor_done(dut, check, cycles=3000):
+    for _ in range(cycles // 50):
+        status = await read(dut, STATUS)
+        if status & 0x10:
+            return status
+        for _ in range(48):
+            await RisingEdge(dut.ref_clk)
+    check(False, "monitor finished its readings")
+    return None
+
+
+# cases
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every output known during and after reset, with the register reset values."""
+    check = Checks(dut, "reset_outputs")
+    plant = await bring_up(dut)
+    dut.rst_n.value = 0
+    for _ in range(3):
+        await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        for name in OUTPUTS:
+            if not getattr(dut, name).value.is_resolvable:
+                check.unknown += 1
+    expected = {"bias_en": 0, "ring_en": 0, "start": 0, "hold": 1, "lock": 0, "cal_fail": 0, "mon_fail": 0,
+                "mon_en": 0, "mon_clk": 0, "band": 0, "trim": 1, "ratio": 3}
+    for name, level in expected.items():
+        handle = getattr(dut, name)
+        check(handle.value.is_resolvable and value(handle) == level, f"{name} resets to {level}")
+    dut.rst_n.value = 1
+    for _ in range(20):
+        await FallingEdge(dut.ref_clk)
+        for name in OUTPUTS:
+            if not getattr(dut, name).value.is_resolvable:
+                check.unknown += 1
+    check(check.unknown == 0, "no unknown output around reset")
+    resets = {CONTROL: 3, RATIO: 12, EVENTS: 0, CALIBRATION: 0x10, ENDS: 0, MON_CHECKS: 0}
+    for address, level in resets.items():
+        got = await read(dut, address)
+        check(got == level, f"register {address:#04x} resets to {level:#x}, reads {got:#x}")
+    del plant
+    check.save()
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    check = Checks(dut, "cold_start_tt")
+    plant = await bring_up(dut, "tt", setup=lambda p: setattr(p, "monitor_offset", 1.5 / 256))
+    locked = await lock_and_hold(dut, check, plant, "tt")
+    status = await monitor_done(dut, check)
+    if status is not None:
+        check(status & 0x04 == 0, "tt: self-test within one code (zero at 1)")
+        check(status & 0x20 == 0, "tt: frequency, duty and spacing within limits")
+    zero, full = await read(dut, MON_CODE + 4 * 16), await read(dut, MON_CODE + 4 * 17)
+    check((zero, full) == (1, 255), f"tt: self-test codes {zero} and {full}")
+    dut._log.info(f"tt locked after {locked} cycles")
+    check.save()
+
+
+@cocotb.test()
+async def cold_start_ss(dut):
+    check = Checks(dut, "cold_start_ss")
+    plant = await bring_up(dut, "ss", seed=2)
+    await lock_and_hold(dut, check, plant, "ss")
+    check.save()
+
+
+@cocotb.test()
+async def cold_start_ff(dut):
+    check = Checks(dut, "cold_start_ff")
+    plant = await bring_up(dut, "ff", seed=3)
+    await lock_and_hold(dut, check, plant, "ff")
+    check.save()
+
+
+@cocotb.test()
+async def range_low_end(dut):
+    """450 MHz (N = 9) at ff, where band 0 must serve."""
+    check = Checks(dut, "range_low_end")
+    plant = await bring_up(dut, "ff", seed=4)
+    await apb(dut, RATIO, 9)
+    await FallingEdge(dut.ref_clk)
+    check(value(dut.ratio) == 0, "ratio 0 for N = 9")
+    await lock_and_hold(dut, check, plant, "ff", ratio=0)
+    check(value(dut.band) == 0, "band 0 at 450 MHz, ff")
+    check.save()
+
+
+@cocotb.test()
+async def range_high_end(dut):
+    """600 MHz on a ring 7% slower than ss, where only band 7 reaches it."""
+    check = Checks(dut, "range_high_end")
+    plant = await bring_up(dut, "ss", seed=5, setup=lambda p: setattr(p, "frequency_scale", 0.93))
+    await lock_and_hold(dut, check, plant, "ss")
+    check(value(dut.band) == 7, "band 7 on the slow ring")
+    check.save()
+
+
+@cocotb.test()
+async def search_cannot_succeed(dut):
+    """A ring 25% slow: no band reaches 600 MHz, so cal_fail, and the pump stays held."""
+    check = Checks(dut, "search_cannot_succeed")
+    await bring_up(dut, "tt", seed=6, setup=lambda p: setattr(p, "frequency_scale", 0.75))
+    cycles = await wait_for(dut, lambda: value(dut.cal_fail) or value(dut.lock), 3000)
+    check(cycles is not None and value(dut.cal_fail) == 1, "cal_fail set")
+    for _ in range(200):
+        await RisingEdge(dut.ref_clk)
+    check(value(dut.lock) == 0 and value(dut.hold) == 1, "no lock, hold high")
+    check((await read(dut, STATUS)) & 0x02 == 0x02, "cal_fail in the status register")
+    check.save()
+
+
+@cocotb.test()
+async def aligned_edges(dut):
+    """In lock fb_clk edges sit on ref_clk edges within a few ps; every window must still count 16."""
+    check = Checks(dut, "aligned_edges")
+    plant = await bring_up(dut, "tt", seed=7, setup=lambda p: setattr(p, "jitter_ps", 3))
+    await lock_and_hold(dut, check, plant, "tt", hold_cycles=2000)
+    recent = [edge for edge in plant.edges if edge > plant.time - 100 * REFERENCE_PS]
+    # ref_clk rises at odd multiples of half a period
+    offsets = [(edge % REFERENCE_PS) - REFERENCE_PS // 2 for edge in recent]
+    check(bool(offsets) and max(abs(offset) for offset in offsets) < 50,
+          f"feedback edges within 50 ps of the reference edges ({max(map(abs, offsets)) if offsets else None} ps)")
+    check.save()
+
+
+@cocotb.test()
+async def divider_drops_edges(dut):
+    """A divider that drops every other edge above 620 MHz: the fall is seen, the search restarts from
+    band 0, and calibration fails rather than closing on the top of the window."""
+    check = Checks(dut, "divider_drops_edges")
+    await bring_up(dut, "tt", seed=8, setup=lambda p: setattr(p, "divider_limit", 620e6))
+    bands = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.ref_clk)
+            if not bands or bands[-1] != value(dut.band):
+                bands.append(value(dut.band))
+    cocotb.start_soon(watch())
+    cycles = await wait_for(dut, lambda: value(dut.cal_fail) or value(dut.lock), 4000)
+    check(cycles is not None and value(dut.cal_fail) == 1 and value(dut.lock) == 0, "cal_fail, no lock")
+    events = await read(dut, EVENTS)
+    check(events & 0x02 == 0x02, "divider fault event set")
+    restarted = 0 in bands[1:] and bands.index(0, 1) > 0
+    check(restarted, f"search restarted from band 0 (bands {bands})")
+    check(value(dut.hold) == 1, "loop never closed")
+    check.save()
+
+
+@cocotb.test()
+async def relock_stopped_ring(dut):
+    """The ring stops in lock; lock is lost, start repeats for 32 cycles, and the loop locks again."""
+    check = Checks(dut, "relock_stopped_ring")
+    plant = await bring_up(dut, "tt", seed=9, setup=lambda p: setattr(p, "monitor_offset", 0.5 / 256))
+    starts = []
+    cocotb.start_soon(watch_start(dut, starts))
+    cycles = await wait_for(dut, lambda: value(dut.lock), 3000)
+    check(cycles is not None, "first lock")
+    for _ in range(100):
+        await RisingEdge(dut.ref_clk)
+    plant.stop_ring()
+    lost = await wait_for(dut, lambda: not value(dut.lock), 100)
+    check(lost is not None, "loss of lock seen")
+    check((await read(dut, EVENTS)) & 0x01 == 0x01, "lock_lost event set")
+    again = await wait_for(dut, lambda: value(dut.lock), 3000)
+    check(again is not None, "lock again after the stop")
+    check(starts == [32, 32], f"start high for 32 cycles at power-up and again before the new search ({starts})")
+    await apb(dut, EVENTS, 1)
+    check((await read(dut, EVENTS)) & 0x01 == 0, "lock_lost cleared by writing one")
+    check.save()
+
+
+@cocotb.test()
+async def unequal_duty(dut):
+    """Phase 1 rising 5 degrees late with its fall on time passes on the XOR mean (47.5 degrees),
+    and must fail once the duty difference is taken out; a pure duty imbalance must pass."""
+    check = Checks(dut, "unequal_duty")
+
+    def late(plant):
+        plant.duty[1] = 0.5 - 5 / 360
+        plant.spacing[0], plant.spacing[1] = 50.0, 40.0
+    plant = await bring_up(dut, "tt", seed=10, setup=late)
+    await wait_for(dut, lambda: value(dut.lock), 3000)
+    status = await monitor_done(dut, check)
+    checks = await read(dut, MON_CHECKS)
+    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
+    dut._log.info(f"monitor codes {codes}")
+    check(checks & 0xFF == 0, f"duties within 50 +- 3% (duty fails {checks & 0xFF:#x})")
+    check((checks >> 8) & 0xFF == 0x03, f"spacings 0-1 and 1-2 fail (spacing fails {(checks >> 8) & 0xFF:#x})")
+    check(status is not None and status & 0x20, "monitor error in the status register")
+
+    def imbalance(plant):
+        plant.duty[0], plant.duty[1] = 0.475, 0.525
+    plant.stop()
+    await bring_up(dut, "tt", seed=11, setup=imbalance)
+    await wait_for(dut, lambda: value(dut.lock), 3000)
+    status = await monitor_done(dut, check)
+    checks = await read(dut, MON_CHECKS)
+    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
+    dut._log.info(f"monitor codes {codes}")
+    check(status is not None and checks == 0, f"duty imbalance with even rising edges passes (checks {checks:#x})")
+    check.save()
+
+
+@cocotb.test()
+async def selftest_fail(dut):
+    """The zero self-test reads 3 codes up: mon_fail."""
+    check = Checks(dut, "selftest_fail")
+    await bring_up(dut, "tt", seed=12, setup=lambda p: setattr(p, "monitor_offset", 3.2 / 256))
+    await wait_for(dut, lambda: value(dut.lock), 3000)
+    status = await monitor_done(dut, check)
+    check(value(dut.mon_fail) == 1, "mon_fail set")
+    check(status is not None and status & 0x04, "mon_fail in the status register")
+    zero = await read(dut, MON_CODE + 4 * 16)
+    check(zero == 3, f"zero code reads 3 ({zero})")
+    check.save()
+
+
+@cocotb.test()
+async def reset_mid_search(dut):
+    """Reset during the search returns every output to its reset value, and the next start locks."""
+    check = Checks(dut, "reset_mid_search")
+    plant = await bring_up(dut, "tt", seed=13)
+    await wait_for(dut, lambda: False, 250)
+    check(value(dut.start) == 0 and value(dut.hold) == 1 and value(dut.ring_en) == 1, "in the search at cycle 250")
+    dut.rst_n.value = 0
+    await FallingEdge(dut.ref_clk)
+    for name in OUTPUTS:
+        if not getattr(dut, name).value.is_resolvable:
+            check.unknown += 1
+    check(check.unknown == 0, "no unknown output in reset")
+    check(value(dut.bias_en) == 0 and value(dut.ring_en) == 0 and value(dut.band) == 0 and value(dut.hold) == 1,
+          "outputs at their reset values")
+    await RisingEdge(dut.ref_clk)
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    await lock_and_hold(dut, check, plant, "tt", hold_cycles=200)
+    check.save()
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reserved addresses and an out-of-range ratio are refused with pslverr and change nothing."""
+    check = Checks(dut, "registers")
+    await bring_up(dut, "tt", seed=14)
+    before = {address: await read(dut, address) for address in (CONTROL, RATIO, EVENTS)}
+    for address in RESERVED:
+        _, error = await apb(dut, address, 0xFFFFFFFF)
+        check(error == 1, f"write to reserved {address:#04x} gives pslverr")
+        data, error = await apb(dut, address)
+        check(error == 1 and data == 0, f"read of reserved {address:#04x} gives pslverr and 0")
+    for ratio in (8, 13, 0, 0xFFFFFFFF):
+        _, error = await apb(dut, RATIO, ratio)
+        check(error == 1, f"ratio {ratio:#x} refused")
+    _, error = await apb(dut, STATUS, 0xFF)
+    check(error == 1, "write to the read-only status refused")
+    after = {address: await read(dut, address) for address in (CONTROL, RATIO, EVENTS)}
+    check(after == before, f"registers unchanged ({before} then {after})")
+    check(value(dut.ratio) == 3, "ratio output unchanged")
+    _, error = await apb(dut, RATIO, 10)
+    await FallingEdge(dut.ref_clk)
+    check(error == 0 and value(dut.ratio) == 1, "ratio 10 accepted")
+    _, error = await apb(dut, CONTROL, 0)
+    check(error == 0 and await read(dut, CONTROL) == 0, "control written")
+    check.save()

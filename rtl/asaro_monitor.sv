@@ -1,0 +1,195 @@
+// Monitor sequencer: self-test, frequency count, duty and spacing readings with their checks
+//
+// Each reading selects a detector input, holds the ladder at code 255 while the average settles, then
+// finds the code by an 8-bit binary search, one comparator clock per bit. The self-test reads 16 (zero)
+// and 17 (full scale) first, and their codes correct every later reading for offset and gain. The
+// rising spacing is the reading less 180 degrees times the difference of the two duty cycles, because
+// the XOR averages the rising and falling spacings.
+module asaro_monitor
+  import asaro_pkg::*;
+(
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 run,
+  input  logic                 abort,
+  input  logic [GRAY_BITS-1:0] edges,
+  input  logic                 mon_cmp,
+  input  logic [4:0]           read_index,
+  output logic                 mon_en,
+  output logic [4:0]           mon_sel,
+  output logic [7:0]           mon_code,
+  output logic                 mon_clk,
+  output logic                 busy,
+  output logic                 done,
+  output logic                 selftest_fail,
+  output logic                 freq_fail,
+  output logic [9:0]           freq_count,
+  output logic [7:0]           duty_fail,
+  output logic [7:0]           spacing_fail,
+  output logic [7:0]           read_code
+);
+
+  localparam logic [1:0] IDLE = 2'd0, SETTLE = 2'd1, CLOCK = 2'd2, DECIDE = 2'd3;
+
+  logic [1:0] state;
+  logic       clock_low;
+  logic [4:0] index;
+  logic [5:0] timer;
+  logic [7:0] result, bit_mask;
+  logic       cmp_q;
+  logic [7:0] codes [MON_READINGS];
+  logic [7:0] freq_timer;
+  logic       freq_busy;
+
+  logic [4:0] select;
+  logic [7:0] found;
+  logic       last_bit;
+
+  assign select = (index < 5'd2) ? 5'(MON_ZERO) + index : index - 5'd2;
+  assign last_bit = bit_mask[0];
+  assign found = (cmp_q ? (result | bit_mask) : result);
+  assign read_code = (read_index < 5'(MON_READINGS)) ? codes[read_index] : 8'd0;
+
+  // checks on the reading just found
+  int zero, full, span, value, duty_here, duty_next;
+  logic duty_bad, spacing_bad, selftest_bad;
+  always_comb begin
+    zero = int'(codes[MON_ZERO]);
+    full = (select == 5'(MON_FULL)) ? int'(found) : int'(codes[MON_FULL]);
+    span = full - zero;
+    value = int'(found) - zero;
+    duty_here = int'(codes[select[2:0]]);
+    duty_next = int'(codes[select[2:0] + 3'd1]);
+    selftest_bad = (zero > MON_SELFTEST_CODES) || (full < 255 - MON_SELFTEST_CODES);
+    duty_bad = (100 * value < MON_DUTY_MIN_PCT * span) || (100 * value > MON_DUTY_MAX_PCT * span);
+    spacing_bad = (180 * (value - (duty_next - duty_here)) < MON_SPACING_MIN_DEG * span)
+               || (180 * (value - (duty_next - duty_here)) > MON_SPACING_MAX_DEG * span);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_q <= 1'b0;
+    else cmp_q <= mon_cmp;
+  end
+
+  // frequency count over the first MON_FREQ_CYCLES of a run
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      freq_timer <= '0;
+      freq_busy <= 1'b0;
+      freq_count <= '0;
+      freq_fail <= 1'b0;
+    end else if (run && !busy) begin
+      freq_timer <= 8'(MON_FREQ_CYCLES - 1);
+      freq_busy <= 1'b1;
+      freq_count <= '0;
+      freq_fail <= 1'b0;
+    end else if (freq_busy) begin
+      freq_count <= freq_count + 10'(edges);
+      if (freq_timer == 8'd0) begin
+        freq_busy <= 1'b0;
+        freq_fail <= (int'(freq_count) + int'(edges) > MON_FREQ_CYCLES + MON_FREQ_TOLERANCE)
+                  || (int'(freq_count) + int'(edges) < MON_FREQ_CYCLES - MON_FREQ_TOLERANCE);
+      end else begin
+        freq_timer <= freq_timer - 8'd1;
+      end
+    end
+  end
+
+  // readings
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      clock_low <= 1'b0;
+      index <= '0;
+      timer <= '0;
+      result <= '0;
+      bit_mask <= '0;
+      mon_en <= 1'b0;
+      mon_sel <= '0;
+      mon_code <= 8'hff;
+      mon_clk <= 1'b0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      selftest_fail <= 1'b0;
+      duty_fail <= '0;
+      spacing_fail <= '0;
+      for (int i = 0; i < MON_READINGS; i++) codes[i] <= '0;
+    end else if (abort && busy) begin
+      state <= IDLE;
+      mon_en <= 1'b0;
+      mon_clk <= 1'b0;
+      mon_code <= 8'hff;
+      busy <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          if (run) begin
+            index <= '0;
+            mon_en <= 1'b1;
+            mon_sel <= 5'(MON_ZERO);
+            mon_code <= 8'hff;
+            timer <= 6'(MON_SETTLE_CYCLES - 1);
+            busy <= 1'b1;
+            done <= 1'b0;
+            selftest_fail <= 1'b0;
+            duty_fail <= '0;
+            spacing_fail <= '0;
+            state <= SETTLE;
+          end
+        end
+
+        SETTLE: begin
+          if (timer == 6'd0) begin
+            result <= '0;
+            bit_mask <= 8'h80;
+            mon_code <= 8'h80;
+            state <= CLOCK;
+          end else begin
+            timer <= timer - 6'd1;
+          end
+        end
+
+        // comparator clock high for one cycle, then low for one before the decision is read
+        CLOCK: begin
+          if (!clock_low) begin
+            mon_clk <= 1'b1;
+            clock_low <= 1'b1;
+          end else begin
+            mon_clk <= 1'b0;
+            clock_low <= 1'b0;
+            state <= DECIDE;
+          end
+        end
+
+        DECIDE: begin
+          if (!last_bit) begin
+            result <= found;
+            bit_mask <= bit_mask >> 1;
+            mon_code <= found | (bit_mask >> 1);
+            state <= CLOCK;
+          end else begin
+            codes[select] <= found;
+            if (select == 5'(MON_FULL)) selftest_fail <= selftest_bad;
+            if (select < 5'(MON_SPACING)) duty_fail[select[2:0]] <= duty_bad;
+            else if (select < 5'(MON_ZERO)) spacing_fail[select[2:0]] <= spacing_bad;
+
+            if (index == 5'(MON_READINGS - 1)) begin
+              mon_en <= 1'b0;
+              mon_code <= 8'hff;
+              busy <= 1'b0;
+              done <= 1'b1;
+              state <= IDLE;
+            end else begin
+              index <= index + 5'd1;
+              mon_sel <= (index + 5'd1 < 5'd2) ? 5'(MON_ZERO) + index + 5'd1 : index - 5'd1;
+              mon_code <= 8'hff;
+              timer <= 6'(MON_SETTLE_CYCLES - 1);
+              state <= SETTLE;
+            end
+          end
+        end
+      endcase
+    end
+  end
+
+endmodule

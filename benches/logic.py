@@ -22,11 +22,17 @@ def summarise(results, xml):
     records = {}
     for line in Path(results).read_text().splitlines():
         if line.strip():
-            record = json.loads(line)
-            if not {"case", "checks", "misses", "reset_unknown"} <= set(record):
+            try:
+                record = json.loads(line)
+            except json.JSONDecodeError:
+                raise BenchError(f"unreadable check record: {line}") from None
+            if not isinstance(record, dict) or not {"case", "checks", "misses", "reset_unknown"} <= set(record):
                 raise BenchError(f"check record lacks fields: {line}")
             records[record["case"]] = record
-    cases = ElementTree.parse(xml).getroot().iter("testcase")
+    try:
+        cases = list(ElementTree.parse(xml).getroot().iter("testcase"))
+    except ElementTree.ParseError as error:
+        raise BenchError(f"unreadable results: {error}") from None
     crashed, names = [], []
     for case in cases:
         names.append(case.get("name"))

@@ -447,3 +447,23 @@ async def registers(dut):
     _, error = await apb(dut, CONTROL, 0)
     check(error == 0 and await read(dut, CONTROL) == 0, "control written")
     check.save()
+
+
+@cocotb.test()
+async def relock_off(dut):
+    """With relock off a loss leaves the sequencer open until a recalibrate command."""
+    check = Checks(dut, "relock_off")
+    plant = await bring_up(dut, "tt", seed=15)
+    starts = []
+    cocotb.start_soon(watch_start(dut, starts))
+    await apb(dut, CONTROL, 0)
+    check(await wait_for(dut, lambda: value(dut.lock), 3000) is not None, "first lock")
+    plant.stop_ring()
+    check(await wait_for(dut, lambda: not value(dut.lock), 100) is not None, "loss of lock seen")
+    await wait_for(dut, lambda: False, 200)
+    status = await read(dut, STATUS)
+    check((status >> 8) & 0xF == 9 and starts == [32], f"open, no new start (state {(status >> 8) & 0xF}, starts {starts})")
+    await apb(dut, COMMAND, 1)
+    check(await wait_for(dut, lambda: value(dut.lock), 3000) is not None, "lock after the recalibrate command")
+    check(starts == [32, 32], f"start repeated for 32 cycles on the command ({starts})")
+    check.save()

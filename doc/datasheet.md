@@ -32,4 +32,4 @@ The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32
 | | | 15:8 | `spacing_fail` | read | 0 | Phases k and k + 1 have a rising spacing outside 45 ± 3° |
 | 0x40 + 4s | MON_CODE[s] | 7:0 | `code` | read | 0 | Raw ladder code of monitor selection s (0 to 17) |
 
-The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty cycle of phase k, 8 to 15 the spacing of phases k and k + 1 (8 + k), 16 the self-test zero (both XOR inputs low) and 17 the self-test full scale (a phase against its complement). The duty and spacing checks use the raw codes corrected by the two self-test codes, so a reading r stands for (r − zero) / (full − zero) of full scale, which is 100% for a duty cycle and 180° for a spacing. The XOR averages the rising and falling spacings, so the rising spacing of phases k and k + 1 is the spacing reading less 180° times (duty of k + 1 − duty of k).
+The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty cycle of phase k, 8 to 15 the spacing of phases k and k + 1 (8 + k), 16 the self-test zero (both XOR inputs low) and 17 the self-test full scale (one XOR input held high). The duty and spacing checks use the raw codes corrected by the two self-test codes, so a reading r stands for (r − zero) / (full − zero) of full scale, which is 100% for a duty cycle and 180° for a spacing. The XOR averages the rising and falling spacings, so the rising spacing of phases k and k + 1 is the spacing reading less 180° times (duty of k + 1 − duty of k).

@@ -92,7 +92,7 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 `asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/` (the `ring` bench's window ends and the `loop` bench's middle tap, schematic), and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench.
 
 - The first window-end count at tt read 67 edges on band 4 instead of about 105. The measurement task loaded its timer with the count length of the state it was called from, so the low tap was counted over 80 cycles with the settling time in them. Trial and window counts now have their own tasks.
-- The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (trim 0 or 1.5 where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.
+- The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (a trim of 1.5, and of 0.75 in a later run, where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.
 - At ss the search keeps band 5 (589.6 MHz at the middle tap), where the `loop` bench presets band 6 (609.7 MHz). Both read one edge from 64 in the 64-cycle trial and the tie keeps the lower band. Both bands reach 600 MHz inside the window (window-end counts 111 and 142 for band 5), so this is the search's resolution of 1/64, and the bench accepts any band within one count of the nearest.
-- A divider that drops every other edge above 620 MHz (design review, case 8) was not seen by the search at tt, whose trials stay near 600 MHz, but the high tap's count (730 MHz, halved) then fell below the low tap's, and the window check walked the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
+- Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
 - `signoff run --only faults` first reruns every bench of the configuration on a clean copy (ring, loop and divider among them), so it was stopped. The logic fault (the Gray counter sampled on the rising edge of `ref_clk`) was instead applied to a copy of the project, where the logic bench printed `failures = 7`, one for each case that checks that every window after lock counted exactly 16.

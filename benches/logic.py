@@ -40,7 +40,11 @@ def summarise(results, xml):
             crashed.append(case.get("name"))
     if not names:
         raise BenchError("the runner reported no case")
+    extra = {}
+    for record in records.values():
+        extra.update(record.get("figures", {}))
     return {
+        "figures": extra,
         "failures": sum(len(record["misses"]) for record in records.values()),
         "checks": sum(record["checks"] for record in records.values()),
         "reset_unknown": sum(record["reset_unknown"] for record in records.values()),
@@ -81,6 +85,9 @@ def main():
             print(f"miss in {name}: {miss}")
     for name in ("failures", "checks", "reset_unknown", "cases"):
         print(f"{name} = {figures[name]}")
+    # time from reset to lock in the cold-start cases, in microseconds on the plant
+    for name, number in sorted(figures["figures"].items()):
+        print(f"{name} = {number:.4g}")
     if figures["crashed"]:
         raise BenchError(f"cases crashed: {', '.join(figures['crashed'])}")
 

@@ -35,6 +35,12 @@ def test_figures_add_up_over_cases(tmp_path):
     assert figures["misses"] == {"first": ["a"], "second": ["b", "c"]}
 
 
+def test_case_figures_are_passed_on(tmp_path):
+    lines = [record("first", 1), json.dumps({"case": "second", "checks": 2, "misses": [], "reset_unknown": 0,
+                                             "figures": {"lock_us_tt": 17.9}})]
+    assert logic.summarise(*records(tmp_path, lines))["figures"] == {"lock_us_tt": 17.9}
+
+
 def test_case_without_record_crashed(tmp_path):
     figures = logic.summarise(*records(tmp_path, [record("first", 7)]))
     assert figures["crashed"] == ["second"]

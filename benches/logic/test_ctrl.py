@@ -37,6 +37,7 @@ class Checks:
         self.count = 0
         self.misses = []
         self.unknown = 0
+        self.figures = {}
 
     def __call__(self, condition, what):
         self.count += 1
@@ -49,7 +50,7 @@ class Checks:
         if path:
             with open(path, "a") as file:
                 file.write(json.dumps({"case": self.name, "checks": self.count, "misses": self.misses,
-                                       "reset_unknown": self.unknown}) + "\n")
+                                       "reset_unknown": self.unknown, "figures": self.figures}) + "\n")
 
 
 def value(handle):
@@ -127,7 +128,7 @@ def expected_trim(tuning, band, vdd):
 
 
 async def watch_start(dut, record):
-    """Lengths in reference cycles of every start pulse, and the search's first band after each."""
+    """Lengths in reference cycles of every start pulse."""
     length = 0
     while True:
         await RisingEdge(dut.ref_clk)
@@ -236,7 +237,8 @@ async def cold_start_tt(dut):
         check(status & 0x20 == 0, "tt: frequency, duty and spacing within limits")
     zero, full = await read(dut, MON_CODE + 4 * 16), await read(dut, MON_CODE + 4 * 17)
     check((zero, full) == (1, 255), f"tt: self-test codes {zero} and {full}")
-    dut._log.info(f"tt locked after {locked} cycles")
+    if locked is not None:
+        check.figures["lock_us_tt"] = locked * REFERENCE_PS * 1e-6
     check.save()
 
 
@@ -244,7 +246,9 @@ async def cold_start_tt(dut):
 async def cold_start_ss(dut):
     check = Checks(dut, "cold_start_ss")
     plant = await bring_up(dut, "ss", seed=2)
-    await lock_and_hold(dut, check, plant, "ss")
+    locked = await lock_and_hold(dut, check, plant, "ss")
+    if locked is not None:
+        check.figures["lock_us_ss"] = locked * REFERENCE_PS * 1e-6
     check.save()
 
 
@@ -252,7 +256,9 @@ async def cold_start_ss(dut):
 async def cold_start_ff(dut):
     check = Checks(dut, "cold_start_ff")
     plant = await bring_up(dut, "ff", seed=3)
-    await lock_and_hold(dut, check, plant, "ff")
+    locked = await lock_and_hold(dut, check, plant, "ff")
+    if locked is not None:
+        check.figures["lock_us_ff"] = locked * REFERENCE_PS * 1e-6
     check.save()
 
 

@@ -89,7 +89,7 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 
 ## logic
 
-`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/` (the `ring` bench's window ends and the `loop` bench's middle tap, schematic), and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench.
+`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/` (the `ring` bench's window ends and the `loop` bench's middle tap, schematic), and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench. From reset the sequence takes 784 reference cycles (15.7 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 17.9 us after reset at tt, 17.6 us at ss and 18.3 us at ff.
 
 - The first window-end count at tt read 67 edges on band 4 instead of about 105. The measurement task loaded its timer with the count length of the state it was called from, so the low tap was counted over 80 cycles with the settling time in them. Trial and window counts now have their own tasks.
 - The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (a trim of 1.5, and of 0.75 in a later run, where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.

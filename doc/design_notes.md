@@ -95,4 +95,4 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (a trim of 1.5, and of 0.75 in a later run, where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.
 - At ss the search keeps band 5 (589.6 MHz at the middle tap), where the `loop` bench presets band 6 (609.7 MHz). Both read one edge from 64 in the 64-cycle trial and the tie keeps the lower band. Both bands reach 600 MHz inside the window (window-end counts 111 and 142 for band 5), so this is the search's resolution of 1/64, and the bench accepts any band within one count of the nearest.
 - Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
-- `signoff run --only faults` first reruns every bench of the configuration on a clean copy (ring, loop and divider among them), so it was stopped. The logic fault (the Gray counter sampled on the rising edge of `ref_clk`) was instead applied to a copy of the project, where the logic bench printed `failures = 7`, one for each case that checks that every window after lock counted exactly 16.
+- `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.

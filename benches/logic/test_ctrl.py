@@ -88,16 +88,22 @@ def idle_inputs(dut):
     dut.pwdata.value = 0
 
 
-async def bring_up(dut, corner="tt", seed=1, setup=None):
-    """Reset the controller with a new plant of the corner's tuning, and release it."""
+async def bring_up(dut, corner="tt", seed=1, setup=None, check=None):
+    """Reset the controller with a new plant of the corner's tuning, and release it.
+
+    With check given, outputs still unknown at the second falling edge in reset are counted.
+    """
     plant = Plant(dut, TuningCurve.load(corner), vdd=VDD[corner], seed=seed)
     if setup:
         setup(plant)
     idle_inputs(dut)
     dut.rst_n.value = 0
     plant.start()
-    for _ in range(4):
+    for cycle in range(4):
         await RisingEdge(dut.ref_clk)
+        if cycle == 1 and check is not None:
+            await FallingEdge(dut.ref_clk)
+            check.unknown += sum(not getattr(dut, name).value.is_resolvable for name in OUTPUTS)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
     return plant
@@ -198,7 +204,7 @@ async def monitor_done(dut, check, cycles=3000):
 async def reset_outputs(dut):
     """Every output known during and after reset, with the register reset values."""
     check = Checks(dut, "reset_outputs")
-    plant = await bring_up(dut)
+    plant = await bring_up(dut, check=check)
     dut.rst_n.value = 0
     for _ in range(3):
         await RisingEdge(dut.ref_clk)

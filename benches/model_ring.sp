@@ -1,0 +1,55 @@
+* Model bench: bias, oscillator mirror, ring core and phase buffers at one band and control voltage
+.param band=4 vctrl_set=0.9 trel=3n
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* enables and band bits, static, through a real source impedance
+ven en_src vss {vdd}
+ren en_src en 1k
+vb0 b0_src vss {vdd*(band-2*floor(band/2))}
+vb1 b1_src vss {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 b2_src vss {vdd*floor(band/4)}
+rb0 b0_src band0 1k
+rb1 b1_src band1 1k
+rb2 b2_src band2 1k
+
+* The ring's start is released at trel. The mirror's start is held high, so the band bias's bypass
+* stays closed and vbias recovers from the release within tens of ns rather than the filter's
+* microseconds; in steady state vbias is the same either way, since its filter carries no current.
+vst start_src vss pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
+rst start_src start 500
+vst_mirror start_mirror vss {vdd}
+
+* control voltage from the pump's side, held
+vctl vctl_src vss {vctrl_set}
+rctl vctl_src vctrl 1k
+
+* the IP's analog path, the ring's current read by a sense source
+xbias vdd vss en i_vco i_mon bias
+xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmirror vdd vss vctrl band0 band1 band2 start_mirror i_vco vmirror vco_mirror
+xmirror_wires vdd vss vctrl band0 band1 band2 start_mirror i_vco vmirror vco_mirror_wires
+vsense vmirror vring 0
+xring vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core
+xring_wires vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core_wires
+
+* Every ring node drives two buffer inputs. The samplers behind the buffers are left out: they
+* moved the ring's frequency by under 0.01% in a design-time run at tt, and cost a sixth of the time.
+xbuf0 vdd vss ph0 ph4 clk_ph0 phase_buffer
+xbuf1 vdd vss ph1 ph5 clk_ph1 phase_buffer
+xbuf2 vdd vss ph2 ph6 clk_ph2 phase_buffer
+xbuf3 vdd vss ph3 ph7 clk_ph3 phase_buffer
+xbuf4 vdd vss ph4 ph0 clk_ph4 phase_buffer
+xbuf5 vdd vss ph5 ph1 clk_ph5 phase_buffer
+xbuf6 vdd vss ph6 ph2 clk_ph6 phase_buffer
+xbuf7 vdd vss ph7 ph3 clk_ph7 phase_buffer
+xbuf0_wires vdd vss ph0 ph4 clk_ph0 phase_buffer_wires
+xbuf1_wires vdd vss ph1 ph5 clk_ph1 phase_buffer_wires
+xbuf2_wires vdd vss ph2 ph6 clk_ph2 phase_buffer_wires
+xbuf3_wires vdd vss ph3 ph7 clk_ph3 phase_buffer_wires
+xbuf4_wires vdd vss ph4 ph0 clk_ph4 phase_buffer_wires
+xbuf5_wires vdd vss ph5 ph1 clk_ph5 phase_buffer_wires
+xbuf6_wires vdd vss ph6 ph2 clk_ph6 phase_buffer_wires
+xbuf7_wires vdd vss ph7 ph3 clk_ph7 phase_buffer_wires

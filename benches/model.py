@@ -38,14 +38,14 @@ STEP = "20p"
 # Probes release the ring's start at 3 ns and read 4-cycle blocks from 12 ns; the band bias is still
 # recovering from the release, so the settled frequency is fitted (model.ring.settled_frequency)
 RELEASE = 3e-9
-PROBE_RUN = 75e-9
+PROBE_RUN = 65e-9
 PROBE_FROM = 12e-9
 BLOCK = 4
 
-# Charge kicks into ph0 for the impulse sensitivity: 32 kicks of 5 fC, triangles 20 ps wide, each
-# 3 1/32 periods after the last, so that together they step once through the cycle. Their signs
+# Charge kicks into ph0 for the impulse sensitivity: 24 kicks of 5 fC, triangles 20 ps wide, each
+# 3 1/24 periods after the last, so that together they step once through the cycle. Their signs
 # alternate, so that the shifts do not add up to a ramp that the fit could take for a slow drift.
-KICKS = 32
+KICKS = 24
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 20e-12
 KICK_FIRST = 45e-9

@@ -181,7 +181,10 @@ class Loop:
         times = np.arange(count) * dt
         errors = np.empty(count)
         errors[0] = step
-        feedback, active = [], []
+        feedback, active = ([step], []) if step <= 0 else ([], [])
+        # the whole feedback cycle whose edge comes next, counted rather than found by rounding, so that
+        # an edge that lands on a step boundary is neither lost nor counted twice
+        following = 1 if step <= 0 else 0
         before = deviation(state)
         for index in range(1, count):
             start = times[index - 1]
@@ -193,10 +196,11 @@ class Loop:
             # feedback edges where its phase crosses a whole cycle, then the reference edge at the step's end
             events = []
             now = start / period + phase
-            for crossing in range(int(np.floor(now)) + 1, int(np.floor(now + travel)) + 1):
-                when = (crossing - now) / travel * dt
+            while now + travel >= following:
+                when = min(max((following - now) / travel, 0.0), 1.0) * dt
                 events.append((when, -1))
                 feedback.append(start + when)
+                following += 1
             if index % steps_per_cycle == 0:
                 events.append((dt, +1))
 

@@ -7,7 +7,7 @@ from model.loop import Loop
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
 NOMINAL_GAIN = 300e6
 # initial phases of the feedback against the first reference edge after hold drops, in reference periods
-PHASES = np.linspace(-0.45, 0.45, 7)
+PHASES = np.linspace(-0.45, 0.45, 5)
 
 
 class CalibrationError(RuntimeError):
@@ -95,7 +95,7 @@ def lock_flag(run, close, package, fref):
     return None
 
 
-def cold_start(frequency, taps, package, loop, band_frequency=None, closed_for=20e-6, steps_per_cycle=40):
+def cold_start(frequency, taps, package, loop, band_frequency=None, closed_for=20e-6, steps_per_cycle=20):
     """Power-up to lock through the logic's sequence. Returns a dict of the band, trim, counts and times.
 
     frequency(band, volts) gives the oscillator's frequency for the search and the counts; taps are

@@ -78,6 +78,21 @@ def _cycles(t, edges, min_cycles):
         raise MeasureError(f"no edge in the last {(t[-1] - edges[-1]) / period:.1f} periods, so the waveform stopped")
 
 
+def cycle_window(t, v, level, start, cycles):
+    """Times of the first rising crossing after start and of the rising crossing whole cycles later.
+
+    Raises when fewer than that many whole cycles follow start, or when the waveform stops before the
+    end of the data.
+    """
+    t, v = _time(t, v)
+    _check_start(t, start)
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasureError(f"cycles must be a whole number of at least one, not {cycles!r}")
+    rises = _edges(t, v, level, "rise", start)
+    _cycles(t, rises, cycles)
+    return float(rises[0]), float(rises[cycles])
+
+
 def frequency(t, v, level, start=None, min_cycles=4):
     """Mean frequency from the rising crossings after start.
 
@@ -328,3 +343,72 @@ def count_edges_between(t, clk, out, level):
         raise MeasureError(f"{edges_out.size} out rising edges, fewer than two")
     counts = np.diff(np.searchsorted(edges_clk, edges_out, side="left"))
     return [int(count) for count in counts]
+
+
+def tone_amplitude(t, v, frequency, start, cycles, harmonics=20):
+    """Peak amplitude of the component of v at frequency, over whole cycles from start.
+
+    A straight line and the harmonics up to the given order are fitted together with the tone, so a
+    slow drift of v and the sharp shape of each cycle do not leak into the answer. Raises when the
+    data does not cover the cycles.
+    """
+    t, v = _time(t, v)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError("frequency must be a positive number")
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasureError(f"cycles must be a whole number of at least one, not {cycles!r}")
+    stop = start + cycles / frequency
+    if not t[0] <= start < stop <= t[-1] * (1 + 1e-9):
+        raise MeasureError(f"{cycles} cycles from {start:g} s are not inside the data ({t[0]:g} to {t[-1]:g} s)")
+    if np.count_nonzero((t >= start) & (t <= stop)) < 4 * cycles:
+        raise MeasureError("fewer than four samples a cycle")
+
+    # Resample evenly, a whole number of points a cycle, so the harmonics stay apart
+    points = 64 * max(harmonics, 1) * cycles
+    grid = start + np.arange(points) * (stop - start) / points
+    values = np.interp(grid, t, v)
+    phase = 2 * np.pi * frequency * (grid - start)
+    columns = [np.ones(points), (grid - (start + stop) / 2) * frequency]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def sideband_dbc(gain, amplitude, reference):
+    """Each reference sideband against the carrier, in dBc, for narrow-band FM.
+
+    gain is the oscillator's gain in Hz/V, amplitude the peak ripple at the reference frequency in
+    volts, reference that frequency in Hz: the ratio is gain * amplitude / (2 * reference).
+    """
+    for name, value in (("gain", gain), ("amplitude", amplitude), ("reference", reference)):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be a positive number, not {value!r}")
+    return float(20 * np.log10(gain * amplitude / (2 * reference)))
+
+
+def zero_charge_offset(delays, charges):
+    """Reference-to-feedback offset, in the unit of delays, at which the net charge per cycle is zero.
+
+    delays[k] is the feedback edge's time after the reference edge, charges[k] the net charge into
+    the filter over that cycle. A late feedback edge must move charge up, so the line fitted through
+    the points must rise. Returns t_ref - t_fb at zero charge, the static offset, so a negative answer
+    means that the feedback edge lags the reference in lock. Raises on fewer than two delays, a
+    falling line, or a zero further outside the delays than their own span.
+    """
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or charges.shape != delays.shape:
+        raise MeasureError("delays and charges must be lists of equal length")
+    if np.unique(delays).size < 2:
+        raise MeasureError("fewer than two different delays")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a delay or charge is not a finite number")
+    slope, intercept = np.polyfit(delays, charges, 1)
+    if not slope > 0:
+        raise MeasureError("charge does not rise as the feedback edge comes later, so up and down are swapped")
+    zero = -intercept / slope
+    span = np.ptp(delays)
+    if not delays.min() - span <= zero <= delays.max() + span:
+        raise MeasureError(f"zero charge at {zero:g} lies far outside the delays tried")
+    return float(-zero)

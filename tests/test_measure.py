@@ -456,6 +456,7 @@ FLAT = [
     lambda t, v: measure.settling(t, v, MID, 0.01, 0.0),
     lambda t, v: measure.count_edges_between(t, square(t, 600e6), v, MID),
     lambda t, v: measure.count_edges_between(t, v, square(t, 600e6), MID),
+    lambda t, v: measure.cycle_window(t, v, MID, 0.0, 2),
 ]
 
 
@@ -476,3 +477,104 @@ def test_nan_raises():
     with pytest.raises(MeasureError, match="NaN"):
         measure.nonoverlap_margin(v, VDD - v, 0.5, 0.5)
     assert issubclass(MeasureError, ValueError)
+
+
+# Whole cycles
+
+def test_cycle_window_spans_exactly_the_cycles_asked_for():
+    t = grid(30e-9)
+    v = square(t, 600e6, delay=0.3e-9)
+    first, last = measure.cycle_window(t, v, MID, 1e-9, 12)
+    period = 1 / 600e6
+    assert first == pytest.approx(0.3e-9 + period, abs=1e-13)
+    assert last - first == pytest.approx(12 * period, abs=1e-13)
+
+
+def test_cycle_window_needs_the_cycles_and_a_whole_number():
+    t = grid(10e-9)
+    v = square(t, 600e6)
+    with pytest.raises(MeasureError, match="fewer than 12"):
+        measure.cycle_window(t, v, MID, 0.0, 12)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.cycle_window(t, v, MID, 0.0, 2.5)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.cycle_window(t, v, MID, 20e-9, 2)
+
+
+# Ripple and reference spur
+
+REFERENCE = 50e6
+
+
+def ripple(t, amplitude, drift=0.0, pulse=0.0):
+    """A 0.9 V control voltage with a tone at the reference, a slow drift and a sharp pulse each cycle."""
+    phase = (t * REFERENCE) % 1
+    return 0.9 + amplitude * np.sin(2 * np.pi * REFERENCE * t + 0.4) + drift * t + pulse * (phase < 0.01)
+
+
+@pytest.mark.parametrize("amplitude", [20e-6, 1e-3])
+def test_tone_amplitude_of_a_sine_under_drift(amplitude):
+    t = np.linspace(0, 240e-9, 24001)
+    v = ripple(t, amplitude, drift=5e3)
+    assert measure.tone_amplitude(t, v, REFERENCE, 20e-9, 8) == pytest.approx(amplitude, rel=0.01)
+
+
+def test_tone_amplitude_of_a_pulse_train():
+    # A 1% wide rectangular pulse of height h has a fundamental of 2 h sin(pi 0.01) / pi
+    t = np.linspace(0, 240e-9, 240001)
+    v = ripple(t, 0.0, pulse=10e-3)
+    expected = 2 * 10e-3 * np.sin(np.pi * 0.01) / np.pi
+    assert measure.tone_amplitude(t, v, REFERENCE, 20e-9, 8) == pytest.approx(expected, rel=0.02)
+
+
+def test_tone_amplitude_needs_the_cycles_in_the_data():
+    t = np.linspace(0, 100e-9, 10001)
+    v = ripple(t, 1e-3)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.tone_amplitude(t, v, REFERENCE, 20e-9, 8)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.tone_amplitude(t, v, 0.0, 0.0, 2)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.tone_amplitude(t, v, REFERENCE, 0.0, 1.5)
+    with pytest.raises(MeasureError, match="four samples"):
+        measure.tone_amplitude(t[::1000], v[::1000], REFERENCE, 0.0, 4)
+    garbled = v.copy()
+    garbled[300] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.tone_amplitude(t, garbled, REFERENCE, 0.0, 4)
+
+
+def test_sideband_of_narrow_band_fm():
+    # 300 MHz/V and 1 mV at 50 MHz: a deviation of 300 kHz, beta 6e-3, sidebands at 3e-3
+    assert measure.sideband_dbc(300e6, 1e-3, 50e6) == pytest.approx(20 * np.log10(3e-3), abs=1e-9)
+    assert measure.sideband_dbc(300e6, 2e-3, 50e6) - measure.sideband_dbc(300e6, 1e-3, 50e6) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain, amplitude, reference", [(0, 1e-3, 50e6), (300e6, -1e-3, 50e6), (300e6, 1e-3, 0), (np.nan, 1e-3, 50e6)])
+def test_sideband_refuses_a_quantity_that_is_not_positive(gain, amplitude, reference):
+    with pytest.raises(MeasureError, match="positive"):
+        measure.sideband_dbc(gain, amplitude, reference)
+
+
+# Static offset
+
+def test_zero_charge_offset_of_a_pump_that_leaks_down():
+    # 40 uA of pump current and -2 fC when aligned: zero charge with feedback 50 ps late
+    delays = np.array([-100e-12, 0.0, 100e-12])
+    charges = -2e-15 + 40e-6 * delays
+    assert measure.zero_charge_offset(delays, charges) == pytest.approx(-50e-12, abs=1e-15)
+    assert measure.zero_charge_offset(delays, 2e-15 + 40e-6 * delays) == pytest.approx(50e-12, abs=1e-15)
+
+
+def test_zero_charge_offset_refuses_swapped_or_garbled_points():
+    delays = [-100e-12, 0.0, 100e-12]
+    with pytest.raises(MeasureError, match="swapped"):
+        measure.zero_charge_offset(delays, [4e-15, 0.0, -4e-15])
+    with pytest.raises(MeasureError, match="far outside"):
+        measure.zero_charge_offset(delays, [100e-15, 101e-15, 102e-15])
+    with pytest.raises(MeasureError, match="two different"):
+        measure.zero_charge_offset([0.0, 0.0], [1e-15, 2e-15])
+    with pytest.raises(MeasureError, match="equal length"):
+        measure.zero_charge_offset(delays, [1e-15, 2e-15])
+    with pytest.raises(MeasureError, match="finite"):
+        measure.zero_charge_offset(delays, [1e-15, np.nan, 2e-15])

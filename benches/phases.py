@@ -1,0 +1,87 @@
+"""Phases bench: spacing and duty of the eight loaded buffer outputs, one mismatch sample a run."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from asaro import measure, spice, waves
+
+TARGET = 600e6
+# Ring current for 600 MHz without mismatch (design-time runs of this deck on the schematic, which
+# read 599.8, 609.2 at 4.4 mA and 594.5 MHz at 3.4 mA). Mismatch moves a sample by about 0.1%.
+CURRENT = {"tt": 3.72e-3, "ss": 4.14e-3, "ff": 3.43e-3}
+TOLERANCE = 0.03
+# The ring leaves its operating point and runs in its start mode from about 4 ns. Released at 2 ns
+# it fell into its common-mode latch at ff, and released at 6 or 10 ns it did so in one sample of 20
+# at tt, but not at 20 or 40 ns. The sequencer holds start for 32 reference cycles, so start falls
+# at 25 ns here.
+RELEASE = 25e-9
+# the period settles within 0.1% by 10 ns after release at ff
+SETTLE = RELEASE + 10e-9
+CYCLES = 12
+# 20 ps is about 83 steps a ring cycle, and crossings are interpolated between steps. Against a
+# 5 ps step (ff, sample 1) it moved the spacing by 0.03 deg and the duty by under 0.01%; 35 ps moved
+# the spacing by 0.7 deg.
+STEP = "20p"
+INCLUDES = ["benches/sampler_load.sp", "spice/wires/ring_core_wires.spice", "spice/wires/phase_buffer_wires.spice"]
+OUTPUTS = [f"v(clk_ph{k})" for k in range(8)]
+
+
+def control():
+    stop = SETTLE + (CYCLES + 3) / TARGET
+    return [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP} {stop:.6g} {SETTLE:.6g} {STEP}",
+        "wrdata phases.txt v(ph0) v(ph4) v(vring) " + " ".join(OUTPUTS),
+    ]
+
+
+def whole_cycles(data, vdd):
+    """The data from the first rising edge of clk_ph0 through CYCLES whole cycles of it."""
+    first, last = measure.cycle_window(data["time"], data["v(clk_ph0)"], vdd / 2, data["time"][0], CYCLES)
+    # a sample past each end keeps the edges at the window's ends inside the data
+    pad = 30e-12
+    return waves.window(data, max(first - pad, data["time"][0]), min(last + pad, data["time"][-1]))
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    current = CURRENT[corner["name"]]
+
+    params = {"iring": current, "trel": RELEASE}
+    spice.run("phases", spice.deck("phases", "benches/phases.sp", params, INCLUDES, control()))
+    data = whole_cycles(waves.read(spice.folder() / "phases.txt"), vdd)
+    t = data["time"]
+    start = t[0]
+
+    hertz = measure.differential_frequency(t, data["v(ph0)"], data["v(ph4)"], start=start, min_cycles=CYCLES - 1)
+    if abs(hertz / TARGET - 1) > TOLERANCE:
+        raise measure.MeasureError(f"the ring ran at {hertz / 1e6:.1f} MHz, not near {TARGET / 1e6:.0f} MHz, so its current needs setting again")
+    phases = [data[name] for name in OUTPUTS]
+    rise, fall = measure.spacing_errors(t, phases, vdd / 2, start)
+    duty = measure.duty_errors(t, phases, vdd / 2, start)
+
+    figures = {
+        "f_mhz": hertz / 1e6,
+        "iring_ma": current * 1e3,
+        "cycles": CYCLES,
+        "spacing_rise_deg": rise,
+        "spacing_fall_deg": fall,
+        "spacing_error_deg": max(rise, fall),
+        "duty_error_pct": duty,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
+        print(f"phases bench: {error}", file=sys.stderr)
+        sys.exit(1)

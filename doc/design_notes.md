@@ -25,13 +25,27 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 ## bias
 
-The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
+The bias is a threshold-referenced source. A loop holds the gate-source voltage of XMN1 (8/2 um, about 9 uA, in moderate inversion) across a 72 kOhm res_high_po, so the current is vgs/R. Four PMOS copies fold it into four 4/4 um NMOS units, from which `i_vco` takes five units and `i_mon` one. A weak start-up branch injects current while the loop is off. The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
 
-The output devices are 4/4 um units at 10 uA each, long to keep flicker low, at gm/ID of 6.3 /V at tt, 5.1 at ss and 7.6 at ff. A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
+The current falls with temperature, because vgs falls by about 0.5 mV/K and the resistor rises slightly. With the mirror's temperature sink (vco_mirror) that holds the ring's frequency at a fixed band and tap. We size it from the ring's own slope at a fixed current (ring_core), which is small, so the whole product of bias and mirror must be close to flat. `i_vco` from the `bias` bench (schematic, `signoff sim`, with `--at` for the crossings):
 
+| Corner | −40 °C, 1.71 V | −40 °C, 1.89 V | corner's own point | 125 °C, 1.71 V | 125 °C, 1.89 V |
+|---|---|---|---|---|---|
+| tt | 49.1 | 50.5 | 46.4 (27 °C) | 40.4 | 40.9 |
+| ss | 43.8 | 45.3 | 36.2 (125 °C) | 36.2 | 36.7 |
+| ff | 56.4 | 58.1 | 58.1 (−40 °C) | 46.5 | 47.2 |
+
+Start-up takes at most 257 ns in those runs, and `i_mon` is a fifth of `i_vco` (9.3 uA at tt, 7.3 to 11.6 uA over the table). The supply current rose from 80.9 to 112.6 uA at tt with the fold. At one temperature (42.5 °C, design-time DC sweep) ff gives 1.30 times the current of ss, against 1.69 for the beta multiplier before it, because the resistor's corner and the threshold's corner partly cancel in vgs/R.
+
+The noise figures below were taken on the beta multiplier and have not been rerun on this source. The output units and their 4/4 um size are the same.
+
+A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
+
+- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). It was replaced by the source above.
+- A first threshold-referenced core with XMN1 at 40/1 um (deep weak inversion) fell by a factor of 0.74 from −40 to 125 °C. Before the mirror's sink was added, that balanced the fine V-to-I's rise at most points, but band 0 at the low tap still rose by a factor of 1.156 at ff, to 495.0 MHz at 125 °C (design-time deck below). With the sink in place the same core over-corrected, and band 7 at the low tap fell by a factor of 0.837 at ss. XMN1 at 8/2 um gives the 0.81 that the table in the vco_mirror notes is run with.
 - The start-up pull-up was first a 0.42/20 um pfet_01v8, and at ss the kit's model stopped on it with a fatal error (Pclm not positive). It is now 0.42/10 um, which draws about 1 uA while the bias runs.
 - The first PMOS mirror was pfet_01v8 (12/4 um), which needs 1.3 V of Vsg at 10 uA. In a design-time sweep at ss and 125 °C that left the K device 0.19 V of drain-source, in triode. The mirror is now pfet_01v8_lvt of the same size, at about 0.87 V.
-- Design-time sweeps with the ss models and nominal resistors gave 68 uA on `i_vco`. The slow corner pairs ss with high resistors, and there the `bias` bench reads 51.7 uA. The current goes as 1/(µR²), so at the three corners the resistor nearly cancels the mobility change. At the crossings it does not. The `bias` bench run outside CI with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. Start-up took at most 265 ns in those runs. The oscillator's bands must cover 31 to 88 uA of `i_vco`, or the reference needs a part that falls with temperature. This stays open until the ring bench runs at the crossings.
+
 
 ## divider
 
@@ -51,6 +65,16 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 - At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
 - With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet. With the mirror's delayed bypass and the 0.2 mA band step, the `ring` bench (schematic) reads +28.9 mV at tt and +25.1 mV at ff, but −49.0 mV at ss, on the NMOS pumps at band 7 and 1.3 V; at ss the margin is below zero from band 2 at 1.3 V (532 MHz in the tuning run) up, and −34.0 mV in the start-up run at band 7. The larger band step moved the ss figure from −33.8 mV (band 7 at 0.15 mA a step) to −49.0 mV. These are the best figures after the three recorded attempts and the two searches after them, so `nonoverlap` stays on the pending list for ss.
 - With the doubled fine gain, the `ring` bench's tuning runs read −45.7 mV at ff, band 0 and 0.5 V, in the first 100 ns after a release 4 ns after the operating point, and +132.9 mV from 100 ns on; the start-up run at the same point, released after 32 reference cycles as the sequencer does, read +104.6 mV from 10 ns after release. The margin at that point had read −27.3 and +75.1 mV in two earlier runs with other mirror sizes, so the early part of those runs measured the unrealistic release from the operating point, not the band. The tuning runs' margins are now read in the steady state (from 100 ns), and the release transient in the start-up runs (from 10 ns). On the same runs that gives +13.0 mV at tt, −70.2 mV at ss (band 7 at 1.3 V; −80.6 mV with the early part) and +80.5 mV at ff, so the row is missed at ss only. In those tuning runs the margin at ss falls below zero above about 530 MHz in every band, and at 600 MHz it is about −25 mV in every band that reaches it (linear interpolation between the window ends), so at ss the pumps' two switches overlap at the lock point too.
+
+- The ring's own slope over temperature was measured at a fixed current, so the bias could be sized from it. A design-time deck drove `vring` from a bench current source with the mirror's 2.9 pF of decoupling, with the ring's wire loads, buffers and sampler loads as in the `ring` bench, `start` released at 10 ns and the frequency read from 60 to 110 ns (schematic, each corner's own supply):
+
+| Corner | 2.0 mA, −40 → 125 °C | 3.0 mA | 4.0 mA |
+|---|---|---|---|
+| tt | 365.1 → 384.4 MHz (×1.053) | 507.5 → 517.9 (×1.020) | 635.5 → 633.2 (×0.996) |
+| ss | 345.8 → 361.8 (×1.046) | 479.9 → 487.4 (×1.016) | 600.3 → 595.3 (×0.992) |
+| ff | 390.3 → 428.1 (×1.097) | 543.4 → 566.2 (×1.042) | 680.9 → 688.8 (×1.012) |
+
+At a fixed current the ring moves by less than 10%, and by less than 2% above 4 mA, because `vring` falls as the thresholds fall (0.983 to 0.888 V at 2 mA at tt) and the swing shrinks with it. The factor of 1.3 to 1.8 that the first bias gave came from the current, not from the ring. With the mirror fed 50 uA from a bench current source (same deck with the mirror, `start` released at 150 ns, read from 250 to 290 ns) the frequency still rose at tt from 353.8 to 444.7 MHz in band 0 at 0.5 V (×1.257), 552.9 to 644.6 MHz in band 4 at 0.9 V (×1.166) and 752.4 to 796.1 MHz in band 7 at 1.3 V (×1.058), so a further 10 to 25% came from the mirror (vco_mirror).
 
 ## phase_buffer
 
@@ -80,6 +104,32 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current, that is about −73 dBc/Hz and −125 dBc/Hz at 1 MHz from 600 MHz, so the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget and the filter brings it 28 dB below.
 - In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
 - The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
+
+
+### Temperature
+
+The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.
+
+Three changes hold it:
+
+- The bias falls by a factor of about 0.81 over the range (bias).
+- A one-unit sink from a local beta multiplier, whose current rises with temperature, takes 8 to 14 uA out of the fine V-to-I's diode, about 40 times that at the ring. It moves the fine path's knee up by about 0.1 V when cold and a little more when hot, which cancels the offset's fall.
+- The sink takes 0.35 to 0.4 mA from every band at the high tap, and the base current is 36 units of the reference instead of 39, so the band step went from 4 to 6 units (0.2 to about 0.28 mA at tt) to keep band 7 at the high tap above 600 MHz at ss and band 0 at the low tap below 450 MHz at ff.
+
+Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with the `ring` bench's circuit (schematic, corner's own supply, taps as fractions of it, `start` released at 150 ns, read from 250 to 290 ns, about 70 CPU-s a run):
+
+| Band, tap | tt | ss | ff |
+|---|---|---|---|
+| 0, low | 326.3 → 320.5 (×0.982) | 276.7 → 264.0 (×0.954) | 395.7 → 424.8 (×1.074) |
+| 7, low | 605.5 → 544.4 (×0.899) | 515.3 → 464.8 (×0.902) | 728.0 → 670.4 (×0.921) |
+| 4, middle | 550.4 → 562.5 (×1.022) | 439.6 → 456.3 (×1.038) | 710.7 → 707.0 (×0.995) |
+| 0, high | 559.7 → 586.7 (×1.048) | 421.5 → 464.9 (×1.103) | 745.6 → 736.0 (×0.987) |
+| 7, high | 781.3 → 744.2 (×0.953) | 624.2 → 613.3 (×0.983) | 988.7 → 907.2 (×0.918) |
+
+Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
+
+- With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
+- A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
 
 ## loop
 

@@ -182,7 +182,8 @@ def mirror(band, vctrl, vring):
 
 def mirror_pole(f, response, at=5e6):
     """Single pole that gives the mirror's lag at `at`, against its phase at the lowest frequency."""
-    lag = -(np.angle(np.interp(at, f, response.real) + 1j * np.interp(at, f, response.imag)) - np.angle(response[0]))
+    phase = np.unwrap(np.angle(response))
+    lag = -(np.interp(np.log(at), np.log(f), phase) - phase[0])
     if not 0 < lag < np.pi / 2:
         raise measure.MeasureError(f"the mirror's lag at {at / 1e6:g} MHz is {np.degrees(lag):.1f} degrees")
     return at / np.tan(lag)
@@ -287,6 +288,9 @@ def cpu_seconds():
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
+    # A fully-on nfet_g5v0d10v5 gives negative thermal noise in the kit, so .noise would read low
+    if "nfet_g5v0d10v5" in Path(spice.setting("SIGNOFF_NETLIST")).read_text().lower():
+        raise spice.SimulationError("a block holds nfet_g5v0d10v5, whose noise the kit gets wrong when it is fully on")
     counts = package.read()
     tuning = Tuning(vdd)
     low, middle, high = tuning.taps
@@ -347,6 +351,7 @@ def main():
     ring_1mhz = float(np.interp(np.log(1e6), np.log(OFFSETS), free_ring))
     oscillator_1mhz = ring_1mhz + float(np.interp(np.log(1e6), np.log(OFFSETS), free_mirror))
     power = vdd * kicked["current"]
+    isf_mean, isf_square = noise.isf_moments(kicked["phases"], kicked["sensitivity"])
     np.savez(spice.folder() / "model_phase_noise.npz", offsets=OFFSETS, corner=corner["name"],
              **{f"locked_{name}": value for name, value in sources.items()},
              **{f"lowest_{name}": value for name, value in sources_lowest.items()}, free_ring=free_ring, free_mirror=free_mirror)
@@ -372,8 +377,8 @@ def main():
         "acquire_us": cold["acquire"] * 1e6,
         "ring_mhz": kicked["hertz"] / 1e6,
         "ring_ma": kicked["current"] * 1e3,
-        "isf_mean_ps_per_fc": float(np.mean(kicked["sensitivity"])) * 1e-3,
-        "isf_rms_ps_per_fc": float(np.sqrt(np.mean(kicked["sensitivity"] ** 2))) * 1e-3,
+        "isf_mean_ps_per_fc": isf_mean * 1e-3,
+        "isf_rms_ps_per_fc": np.sqrt(isf_square) * 1e-3,
         "ring_core_pn_1mhz_dbc": 10 * np.log10(ring_1mhz),
         "ring_pn_1mhz_dbc": 10 * np.log10(oscillator_1mhz),
         "ring_core_fom_db": noise.figure_of_merit(ring_1mhz, 1e6, CARRIER, power),

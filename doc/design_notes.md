@@ -86,3 +86,59 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
+
+## model
+
+The phase-domain model (`model/`) takes every loop parameter from block simulations that the `model` bench runs at the same corner, through signoff's header and netlist. The open loop is Icp·Z(s)·Kvco/(s·N) with the filter's zero and pole, half a reference period of sampling delay, and single poles for the mirror's gate filter and the ring's supply node. The bandwidth row reads its unity-gain frequency, and the closed loop's −3 dB frequency is printed beside it. The step response and the closed loop of the cold start are time-stepped at 20 to 100 steps a reference period, with an event-driven tri-state detector whose pulses last exactly as long as the edges are apart, so the model samples once a period as the circuit does.
+
+The bench measures, in this order:
+
+| Quantity | Run |
+|---|---|
+| Icp by trim code and level | the `cp` bench's own operating points |
+| R, C1, C2 | AC admittance of the filter with the pump idle on it, at six frequencies, fitted (pump output conductance free) |
+| Band | the logic's binary search and neighbour comparison, on ring transients at the middle tap |
+| Kvco, vctrl at lock | the chosen band at the three hold taps (5/18, 9/18 and 13/18 of vdd), quadratic through them |
+| Mirror pole, noise into `vring` | AC and `.noise` of bias and mirror with `vring` held at its lock level |
+| Ring-node pole | dV/dI of `vring` from the tap runs, and the node's capacitance from AC |
+| Impulse sensitivity | 24 alternating 5 fC kicks into `ph0` in one transient at the lock point |
+| Ring node noise | `.noise` of the core at 16 points of one cycle, every phase and boosted rail held at its value there |
+| Pump noise | `.noise` into `vctrl` idle and with up and down both on, weighted by 250 ps of overlap a period |
+
+Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes. The boosted rails' own switches are held in the noise runs and are not kicked, so their share is not in it. Noise of the reference, the detector and the divider is not modelled.
+
+The cold start follows the plan's sequence with the counts read from `rtl/asaro_pkg.sv`: bias, start, five 64-cycle trials each after 16 settling cycles, two 128-cycle window-end counts that give the gain and the trim, then one settling interval back at the middle tap before `hold` drops on a falling edge. The logic is not built yet, so that last interval and the tie-break between equally near bands (the lower is kept) are the model's own choices. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts.
+
+`jitter_ps`, the row's figure, is the larger of the jitter with the trim the model's calibration picks and the jitter at the lowest loop gain the trim can leave (raw gains within ±35% of 300 MHz/V, the worst at 0.75 × 343 = 257 MHz/V), which is also where the lowest crossover is printed. `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
+
+Results of `signoff sim` of the `model` bench at each corner (schematic, model), 2026-12-22:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 4, ×1 | 6, ×1.5 | 1, ×0.75 |
+| Kvco at lock (MHz/V) | 289.3 | 186.3 | 436.8 |
+| Icp (uA), R (kOhm), C1 (pF), C2 (pF) | 39.7, 9.01, 60.0, 1.66 | 31.6, 10.78, 67.3, 1.85 | 49.9, 7.53, 53.1, 1.47 |
+| mirror pole, ring-node pole (MHz) | 67.5, 583 | 52.4, 430 | 86.5, 741 |
+| `bandwidth_mhz` (crossover) | 1.357 | 1.233 | 1.623 |
+| closed-loop −3 dB (MHz) | 2.097 | 1.919 | 2.550 |
+| `phase_margin_deg` | 64.5 | 65.4 | 62.9 |
+| lowest crossover (MHz), margin there | 1.215, 64.5 | 1.141, 65.7 | 1.299, 62.3 |
+| `lock_time_us` | 17.27 | 17.27 | 17.27 |
+| ring core, whole oscillator at 1 MHz (dBc/Hz) | −112.6, −96.2 | −113.8, −98.0 | −112.7, −94.4 |
+| `ring_fom_db` (core alone) | −143.4 (−159.8) | −144.9 (−160.7) | −141.8 (−160.1) |
+| jitter as calibrated, at the lowest crossover (ps) | 8.20, 8.81 | 7.57, 8.13 | 8.40, 9.50 |
+| of which ring, mirror chain, pump (ps, lowest crossover) | 1.15, 8.59, 1.57 | 1.05, 7.79, 2.08 | 1.09, 9.35, 1.26 |
+| bench CPU time (s), of it ngspice | 93.5, 85.7 | 79.9, 72.6 | 146.5, 139.1 |
+
+The lock time is almost all sequence: hold drops 15.99 us after power-up, and every closing phase held four clean windows at once. The bias, V-to-I and mirror chain sets the jitter at every corner, about 16 dB above the ring core at 1 MHz. The phase noise by source at ff, the worst corner, is in `doc/plots/phase_noise.png` (`doc/plots/phase_noise.py` from the three runs' folders).
+
+With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.patch`), the bench at tt on a patched copy read C2 = 15.05 pF, a crossover of 0.961 MHz, a phase margin of 35.4° and 12.9 ps of jitter, so `phase_margin` (and `jitter`) fail.
+
+- A ring started with `start` low from the operating point, from a running pattern set on its phases with `.ic`, made one transition and latched with `ph0` low and `ph4` high, because the boosted rails were never pumped. The bench releases `start` at 3 ns as the ring bench does.
+- After release the frequency fell from 622 to 607 MHz over 65 ns at band 4 and the middle tap (tt), with a time constant of about 50 ns, even with the mirror's bypass held closed. The band bias recovers through the reference diode's transconductance into the filter and the band sources' gates. Reading the run's end would put every band 1 to 2% high, so the bench fits f + A·exp(−t/τ) to 4-cycle blocks and keeps the settled value (599.2 MHz there). The loop bench's tap probe, read 100 ns after its release, gave 606.1 MHz for the same band, so the search in silicon sees frequencies about 1% above the ones the loop settles at.
+- With 2 fC kicks all of one sign the shifts (under 1 ps) added up to a ramp that the fitted drift absorbed, and the sensitivity changed sign with the order of the drift polynomial. Kicks of 5 fC with alternating signs, and a drift of order 8, give a sensitivity that moved by about 0.02 ps/fC between orders 6 and 14 (tt, 32 kicks). Its mean over the kicks, which sets flicker up-conversion, is still poorly pinned: −0.017, −0.076 and −0.133 ps/fC at tt, ss and ff, against an rms of 0.21 to 0.29 ps/fC. It changes the ring core's share of the jitter, which is small.
+- Under the header's KLU option `.noise` returned no spectrum at all. The three noise decks set `.options sparse`, and a test checks that it overrides the header.
+- ngspice numbers plots across analyses (after two AC runs the noise spectrum was `noise2`), so the mirror deck runs its noise analysis first.
+- The model's step simulation first found feedback edges by rounding the accumulated phase. An edge that fell exactly on a step boundary was counted twice, and the detector slipped a cycle. Edges are now counted one by one.
+- The vco_mirror notes give about −125 dBc/Hz at 1 MHz for 0.12 nA/√Hz of filtered bias noise. With the frequency proportional to the current (600 MHz over 2.9 mA, 2.1e11 Hz/A) that current gives 25 Hz/√Hz and −95 dBc/Hz. The model measures 1.0e11 Hz/A (Kvco over the V-to-I's transconductance) and 0.19 nA/√Hz into `vring` at tt, and finds the chain at −97 dBc/Hz, the largest source of jitter.
+- No block holds an nfet_g5v0d10v5 today, whose fully-on noise the kit gets wrong. The bench stops if one appears in its netlist, rather than print a jitter that reads low.

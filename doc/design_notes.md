@@ -7,6 +7,28 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 - The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
 - In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. The cause is still open. The offset moves no limit. The `offset_ps` figure tracks it.
+- The `spur` bench (schematic) finds the same offset in lock, with the pump at the trim that calibration picks: −41.4 ps at tt, −42.8 ps at ss and −40.2 ps at ff, from −1.89, −2.29 and −1.75 fC a cycle with aligned edges. Part of the cause is found. A design-time run of that bench's pump deck at tt (trim ×0.75, about 30 uA) with aligned edges read the gate drive of each output switch. The up switch (`Xsup`, gate `upb`) has more than 0.5 V of source-gate voltage for 179 ps, and the down switch (`Xsdn`, gate `dn`) for 196 ps. `upb` comes through the pass gate and one inverter, `dn` through two inverters. The pass gate was sized so that `upb` falls as `up` rises, but on the reset edge `upb` rises 16 ps before `up` falls (and `dnb` 19 ps before `dn`). At half the supply the low pulse of `upb` is therefore 199 ps wide against 220 ps for `dn`. The 17 ps by which the down switch outlasts the up switch gives about −0.5 fC at 30 uA. The earlier edge moves above shifted both edges of `upb` together, which leaves its width alone, and that is why they moved the charge so little.
+- Lengthening the pass gates' NMOS (`Xut_n`, `Xdt_n`) from 0.15 to 0.35 um brought the reset edge of `upb` to within 1 ps of `up`, but it also delayed the set edge by 11 ps, so the up switch still closed 9 ps early. The aligned charge went from −1.60 to −1.20 fC (−1.50 fC at 0.25 um) in the same deck. It was not kept, because it removes only part of the offset and the `pfd` bench was not rerun with it. Only the output switch's window sets the charge, so the next attempt drives `Xsup` from an inverter of `up`, a path like that of `dn`, and gives the pass-gate signal to the steering switch. The remaining −1 fC or so, of which the pump's own share with ideal pulses is −0.34 fC, is still open.
+
+## phases
+
+The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 12 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
+
+- With a 1:20 bench mirror the frequency was still drifting 10 ns after release. The Miller step from the output device's drain pulled the gate, and 150 uA recovered it only over about 10 ns. The diode is now as wide as the output.
+- Released 2 ns after the operating point, the ring fell into its common-mode latch at ff. Released at 6 or 10 ns, it did so in sample 12 of 20 at tt, but not at 20, 25 or 40 ns. The ring runs in its start mode from about 4 ns, and the release apparently must not come while that mode is still settling. The sequencer holds `start` for 32 reference cycles, so the bench releases at 25 ns. A release that is too early is a hazard of the ring core that no bench covers yet.
+- A 5 ps step (ff, sample 1) moved the spacing error by 0.03 deg and the duty error by under 0.01% against 20 ps. A 35 ps step moved the spacing error by 0.7 deg.
+
+## spur
+
+The `spur` bench first derives the oscillator gain at the locked band. Two runs of the ring and buffers at 5% either side of the current for 600 MHz give the ring's slope in MHz/mA and its `vring`. DC sweeps of the bias and oscillator mirror, with `vring` held there, give every band's current against `vctrl`. The bench picks the band nearest 600 MHz at the middle tap, as the search does, and takes the mirror's slope where that band carries the ring's current. The detector, pump and filter then run at three feedback delays to find the static offset, and once more with the feedback edge at that offset, with the mirror loading `vctrl`. The ripple's 50 MHz component over 8 reference cycles, fitted together with a straight line and 20 harmonics, gives the spur. The mirror's current into `vring` gives a second figure (`ref_spur_mirror_dbc`), which includes the mirror's gate filter.
+
+| Corner | Band | `vctrl` at lock | Gain | Trim | Offset | Ripple at 50 MHz | `ref_spur_dbc` |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.902 V | 341 MHz/V | ×1 | −41.4 ps | 16.3 uV | −85.1 dBc |
+| ss | 6 | 0.851 V | 213 MHz/V | ×1.5 | −42.8 ps | 26.7 uV | −84.9 dBc |
+| ff | 1 | 0.952 V | 528 MHz/V | ×0.75 | −40.2 ps | 39.4 uV | −73.6 dBc |
+
+The bands agree with the `loop` bench's picks at every corner. The gains are 10 to 20% above that bench's tap fits (292, 187 and 440 MHz/V), because the derivation uses the slopes at the lock point, not a quadratic over the whole window.
 - In the first `loop` bench run at ss (schematic), the loop closed into a cycle slip. The detector ran while `hold` was high, so its state at close depended on the ring's history (634 MHz in the first 40 ns after `start` fell, 587 MHz at the mid tap), and `hold` fell with a down state left by a feedback edge. The first reference edge only cleared it, and each feedback edge 1.7 ns later set it again until the next reference edge, so the detector read a 1.7 ns lag as an 18.3 ns lead. `vctrl` fell from 0.86 to 0.55 V, the feedback slipped a whole reference period, and at the end of the 0.9 us run the ring was at 599.2 MHz with 3.65 ns of phase error (`held_cycles` 0). The runs at tt and ff had closed in the right state by chance. The detector now takes `hold`, which holds its reset while the pump idles, so it starts clear. The logic must then drop `hold` between reference edges (on the falling edge of `ref_clk`), so that the first edge after it is a reference edge. The plan's detector has no `hold` port; it is added.
 
 ## cp

@@ -7,8 +7,8 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 - The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
 - In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. The cause is still open. The offset moves no limit. The `offset_ps` figure tracks it.
-- The `spur` bench (schematic) finds the same offset in lock, with the pump at the trim that calibration picks: −41.4 ps at tt, −42.8 ps at ss and −40.2 ps at ff, from −1.89, −2.29 and −1.75 fC a cycle with aligned edges. Part of the cause is found. A design-time run of that bench's pump deck at tt (trim ×0.75, about 30 uA) with aligned edges read the gate drive of each output switch. The up switch (`Xsup`, gate `upb`) has more than 0.5 V of source-gate voltage for 179 ps, and the down switch (`Xsdn`, gate `dn`) for 196 ps. `upb` comes through the pass gate and one inverter, `dn` through two inverters. The pass gate was sized so that `upb` falls as `up` rises, but on the reset edge `upb` rises 16 ps before `up` falls (and `dnb` 19 ps before `dn`). At half the supply the low pulse of `upb` is therefore 199 ps wide against 220 ps for `dn`. The 17 ps by which the down switch outlasts the up switch gives about −0.5 fC at 30 uA. The earlier edge moves above shifted both edges of `upb` together, which leaves its width alone, and that is why they moved the charge so little.
-- Lengthening the pass gates' NMOS (`Xut_n`, `Xdt_n`) from 0.15 to 0.35 um brought the reset edge of `upb` to within 1 ps of `up`, but it also delayed the set edge by 11 ps, so the up switch still closed 9 ps early. The aligned charge went from −1.60 to −1.20 fC (−1.50 fC at 0.25 um) in the same deck. It was not kept, because it removes only part of the offset and the `pfd` bench was not rerun with it. Only the output switch's window sets the charge, so the next attempt drives `Xsup` from an inverter of `up`, a path like that of `dn`, and gives the pass-gate signal to the steering switch. The remaining −1 fC or so, of which the pump's own share with ideal pulses is −0.34 fC, is still open.
+- The `spur` bench (schematic) finds the same offset in lock, with the pump at the trim that calibration picks: −41.4 ps at tt, −42.8 ps at ss and −40.2 ps at ff, from −1.89, −2.29 and −1.75 fC a cycle with aligned edges. Design-time runs of that bench's pump deck at tt (trim ×0.75, about 30 uA, aligned edges) read the gate drive of each output switch. The up switch (`Xsup`, gate `upb`) has more than 0.5 V of source-gate voltage for 179 ps, and the down switch (`Xsdn`, gate `dn`) for 196 ps, and the net charge is −1.60 fC. `upb` comes through the pass gate and one inverter, and `dn` through two inverters. On the reset edge `upb` rises 16 ps before `up` falls (and `dnb` 19 ps before `dn`), so the up switch closes first. The earlier edge moves shifted both edges of `upb` together, which leaves its window alone.
+- Equal windows do not remove the offset, though. With the pass gates' NMOS (`Xut_n`, `Xdt_n`) at L = 0.35 um and their PMOS at 0.84 um, the two switches' windows agreed within 2 ps at every level from 0.4 to 0.7 V, and the net charge was still −1.28 fC. With the PMOS at 1.2 um the up window was 4.5 ps the longer and the charge −1.39 fC. The NMOS alone at 0.25 and 0.35 um gave −1.50 and −1.20 fC. The window difference is therefore worth about 0.3 fC at most, and none of these sizes was kept. While both switches of a pair are off, `psrc` rises from 1.07 to 1.20 V and `nsnk` falls from 0.81 to 0.66 V, and the charge that restores them goes to `vctrl` or `vrep` depending on which switch closes first. That is the next suspect, but it has not been shown. The device-current probes of the output switches read zero in these runs, so the charge was not split between the two switches. The cause is still open.
 
 ## phases
 

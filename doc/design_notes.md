@@ -6,9 +6,10 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 ## pfd
 
 - The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
-- In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. The cause is still open. The offset moves no limit. The `offset_ps` figure tracks it.
+- In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. Its cause is traced in the notes below. The offset moves no limit. The `offset_ps` figure tracks it.
 - The `spur` bench (schematic) finds the same offset in lock, with the pump at the trim that calibration picks: −41.4 ps at tt, −42.8 ps at ss and −40.2 ps at ff, from −1.89, −2.29 and −1.75 fC a cycle with aligned edges. Design-time runs of that bench's pump deck at tt (trim ×0.75, about 30 uA, aligned edges) read the gate drive of each output switch. The up switch (`Xsup`, gate `upb`) has more than 0.5 V of source-gate voltage for 179 ps, and the down switch (`Xsdn`, gate `dn`) for 196 ps, and the net charge is −1.60 fC. `upb` comes through the pass gate and one inverter, and `dn` through two inverters. On the reset edge `upb` rises 16 ps before `up` falls (and `dnb` 19 ps before `dn`), so the up switch closes first. The earlier edge moves shifted both edges of `upb` together, which leaves its window alone.
-- Equal windows do not remove the offset, though. With the pass gates' NMOS (`Xut_n`, `Xdt_n`) at L = 0.35 um and their PMOS at 0.84 um, the two switches' windows agreed within 2 ps at every level from 0.4 to 0.7 V, and the net charge was still −1.28 fC. With the PMOS at 1.2 um the up window was 4.5 ps the longer and the charge −1.39 fC. The NMOS alone at 0.25 and 0.35 um gave −1.50 and −1.20 fC. The window difference is therefore worth about 0.3 fC at most, and none of these sizes was kept. While both switches of a pair are off, `psrc` rises from 1.07 to 1.20 V and `nsnk` falls from 0.81 to 0.66 V, and the charge that restores them goes to `vctrl` or `vrep` depending on which switch closes first. That is the next suspect, but it has not been shown. The device-current probes of the output switches read zero in these runs, so the charge was not split between the two switches. The cause is still open.
+- Equal windows do not remove the offset, though. With the pass gates' NMOS (`Xut_n`, `Xdt_n`) at L = 0.35 um and their PMOS at 0.84 um, the two switches' windows agreed within 2 ps at every level from 0.4 to 0.7 V, and the net charge was still −1.28 fC. With the PMOS at 1.2 um the up window was 4.5 ps the longer and the charge −1.39 fC. The NMOS alone at 0.25 and 0.35 um gave −1.50 and −1.20 fC. The window difference is therefore worth about 0.3 fC at most, and none of these sizes was kept. The device-current probes of the output switches read zero in those runs.
+- The charge splits as follows, from ammeters put in series with each output switch in a scratch copy of the pump (same deck, tt, trim ×0.75). The down switch carries 7.10 fC a cycle and the up switch 5.49 fC. Their steady currents (29.9 and 29.7 uA) over their windows would give 5.86 and 5.31 fC, so the down switch carries about 1.2 fC more than its current accounts for, and the up switch about 0.2 fC more. Both switches of the down pair need `dn` or `dnb` above about 1.4 V to conduct, because `nsnk` sits near 0.8 V and the threshold carries body bias. During the handover, from about 350 to 425 ps after the reference edge, the idle switch's current falls to 10 uA while the output switch has not yet turned on, and the sink pulls `nsnk` from 0.81 to 0.66 V. When `Xsdn` closes, `vctrl` recharges `nsnk`, at up to 60 uA, and that charge is the excess. The up pair has the mirror image of this gap, but `psrc` rises only from 1.08 to 1.18 V and returns less. So the static offset comes mostly from the down pair's break-before-make handover and the capacitance on `nsnk` (the drains of two 10 um cascodes and both switches), not from the pulse widths. Slowing the fall of `dnb` with `Xdt_p` at 0.42 um moved the net charge by only 0.03 fC, so the gap has to be closed on the switch side. A make-before-break drive of the down pair (`dnb` falling only once `dn` is high), or a smaller `nsnk`, is the fix to try. That is a change to the pump, so it is left for the pump's owner together with a rerun of the `cp`, `pfd` and `loop` benches.
 
 ## phases
 

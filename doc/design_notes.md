@@ -6,7 +6,30 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 ## pfd
 
 - The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
-- In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. The cause is still open. The offset moves no limit. The `offset_ps` figure tracks it.
+- In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. Its cause is traced in the notes below. The offset moves no limit. The `offset_ps` figure tracks it.
+- The `spur` bench (schematic) finds the same offset in lock, with the pump at the trim that calibration picks: −41.4 ps at tt, −42.8 ps at ss and −40.2 ps at ff, from −1.89, −2.29 and −1.75 fC a cycle with aligned edges. Design-time runs of that bench's pump deck at tt (trim ×0.75, about 30 uA, aligned edges) read the gate drive of each output switch. The up switch (`Xsup`, gate `upb`) has more than 0.5 V of source-gate voltage for 179 ps, and the down switch (`Xsdn`, gate `dn`) for 196 ps, and the net charge is −1.60 fC. `upb` comes through the pass gate and one inverter, and `dn` through two inverters. On the reset edge `upb` rises 16 ps before `up` falls (and `dnb` 19 ps before `dn`), so the up switch closes first. The earlier edge moves shifted both edges of `upb` together, which leaves its window alone.
+- Equal windows do not remove the offset, though. With the pass gates' NMOS (`Xut_n`, `Xdt_n`) at L = 0.35 um and their PMOS at 0.84 um, the two switches' windows agreed within 2 ps at every level from 0.4 to 0.7 V, and the net charge was still −1.28 fC. With the PMOS at 1.2 um the up window was 4.5 ps the longer and the charge −1.39 fC. The NMOS alone at 0.25 and 0.35 um gave −1.50 and −1.20 fC. The window difference is therefore worth about 0.3 fC at most, and none of these sizes was kept. The device-current probes of the output switches read zero in those runs.
+- The charge splits as follows, from ammeters put in series with each output switch in a scratch copy of the pump (same deck, tt, trim ×0.75). The down switch carries 7.10 fC a cycle and the up switch 5.49 fC. Their steady currents (29.9 and 29.7 uA) over their windows would give 5.86 and 5.31 fC, so the down switch carries about 1.2 fC more than its current accounts for, and the up switch about 0.2 fC more. Both switches of the down pair need `dn` or `dnb` above about 1.4 V to conduct, because `nsnk` sits near 0.8 V and the threshold carries body bias. During the handover, from about 350 to 425 ps after the reference edge, the idle switch's current falls to 10 uA while the output switch has not yet turned on, and the sink pulls `nsnk` from 0.81 to 0.66 V. When `Xsdn` closes, `vctrl` recharges `nsnk`, at up to 60 uA, and that charge is the excess. The up pair has the mirror image of this gap, but `psrc` rises only from 1.08 to 1.18 V and returns less. So the static offset comes mostly from the down pair's break-before-make handover and the capacitance on `nsnk` (the drains of two 10 um cascodes and both switches), not from the pulse widths. Slowing the fall of `dnb` with `Xdt_p` at 0.42 um moved the net charge by only 0.03 fC, so the gap has to be closed on the switch side. A make-before-break drive of the down pair (`dnb` falling only once `dn` is high), or a smaller `nsnk`, is the fix to try. That is a change to the pump, so it is left for the pump's owner together with a rerun of the `cp`, `pfd` and `loop` benches.
+
+## phases
+
+The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 12 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
+
+- With a 1:20 bench mirror the frequency was still drifting 10 ns after release. The Miller step from the output device's drain pulled the gate, and 150 uA recovered it only over about 10 ns. The diode is now as wide as the output.
+- Released 2 ns after the operating point, the ring fell into its common-mode latch at ff. Released at 6 or 10 ns, it did so in sample 12 of 20 at tt, but not at 20, 25 or 40 ns. The ring runs in its start mode from about 4 ns, and the release apparently must not come while that mode is still settling. The sequencer holds `start` for 32 reference cycles, so the bench releases at 25 ns. A release that is too early is a hazard of the ring core that no bench covers yet.
+- A 5 ps step (ff, sample 1) moved the spacing error by 0.03 deg and the duty error by under 0.01% against 20 ps. A 35 ps step moved the spacing error by 0.7 deg.
+
+## spur
+
+The `spur` bench first derives the oscillator gain at the locked band. Two runs of the ring and buffers at 5% either side of the current for 600 MHz give the ring's slope in MHz/mA and its `vring`. DC sweeps of the bias and oscillator mirror, with `vring` held there, give every band's current against `vctrl`. The bench picks the band nearest 600 MHz at the middle tap, as the search does, and takes the mirror's slope where that band carries the ring's current. The detector, pump and filter then run at three feedback delays to find the static offset, and once more with the feedback edge at that offset, with the mirror loading `vctrl`. The ripple's 50 MHz component over 8 reference cycles, fitted together with a straight line and 20 harmonics, gives the spur. The mirror's current into `vring` gives a second figure (`ref_spur_mirror_dbc`), which includes the mirror's gate filter.
+
+| Corner | Band | `vctrl` at lock | Gain | Trim | Offset | Ripple at 50 MHz | `ref_spur_dbc` |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.902 V | 341 MHz/V | ×1 | −41.4 ps | 16.3 uV | −85.1 dBc |
+| ss | 6 | 0.851 V | 213 MHz/V | ×1.5 | −42.8 ps | 26.7 uV | −84.9 dBc |
+| ff | 1 | 0.952 V | 528 MHz/V | ×0.75 | −40.2 ps | 39.4 uV | −73.6 dBc |
+
+The bands agree with the `loop` bench's picks at every corner. The gains are 10 to 20% above that bench's tap fits (292, 187 and 440 MHz/V), because the derivation uses the slopes at the lock point, not a quadratic over the whole window.
 - In the first `loop` bench run at ss (schematic), the loop closed into a cycle slip. The detector ran while `hold` was high, so its state at close depended on the ring's history (634 MHz in the first 40 ns after `start` fell, 587 MHz at the mid tap), and `hold` fell with a down state left by a feedback edge. The first reference edge only cleared it, and each feedback edge 1.7 ns later set it again until the next reference edge, so the detector read a 1.7 ns lag as an 18.3 ns lead. `vctrl` fell from 0.86 to 0.55 V, the feedback slipped a whole reference period, and at the end of the 0.9 us run the ring was at 599.2 MHz with 3.65 ns of phase error (`held_cycles` 0). The runs at tt and ff had closed in the right state by chance. The detector now takes `hold`, which holds its reset while the pump idles, so it starts clear. The logic must then drop `hold` between reference edges (on the falling edge of `ref_clk`), so that the first edge after it is a reference edge. The plan's detector has no `hold` port; it is added.
 
 ## cp

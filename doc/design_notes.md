@@ -25,13 +25,27 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 ## bias
 
-The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
+The bias is a threshold-referenced source. A loop holds the gate-source voltage of XMN1 (8/2 um, about 9 uA, in moderate inversion) across a 72 kOhm res_high_po, so the current is vgs/R. Four PMOS copies fold it into four 4/4 um NMOS units, from which `i_vco` takes five units and `i_mon` one. A weak start-up branch injects current while the loop is off. The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
 
-The output devices are 4/4 um units at 10 uA each, long to keep flicker low, at gm/ID of 6.3 /V at tt, 5.1 at ss and 7.6 at ff. A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
+The current falls with temperature, because vgs falls by about 0.5 mV/K and the resistor rises slightly. With the mirror's temperature sink (vco_mirror) that holds the ring's frequency at a fixed band and tap. We size it from the ring's own slope at a fixed current (ring_core), which is small, so the whole product of bias and mirror must be close to flat. `i_vco` from the `bias` bench (schematic, `signoff sim`, with `--at` for the crossings):
 
+| Corner | −40 °C, 1.71 V | −40 °C, 1.89 V | corner's own point | 125 °C, 1.71 V | 125 °C, 1.89 V |
+|---|---|---|---|---|---|
+| tt | 49.1 | 50.5 | 46.4 (27 °C) | 40.4 | 40.9 |
+| ss | 43.8 | 45.3 | 36.2 (125 °C) | 36.2 | 36.7 |
+| ff | 56.4 | 58.1 | 58.1 (−40 °C) | 46.5 | 47.2 |
+
+Start-up takes at most 257 ns in those runs, and `i_mon` is a fifth of `i_vco` (9.3 uA at tt, 7.3 to 11.6 uA over the table). The supply current rose from 80.9 to 112.6 uA at tt with the fold. At one temperature (42.5 °C, design-time DC sweep) ff gives 1.30 times the current of ss, against 1.69 for the beta multiplier before it, because the resistor's corner and the threshold's corner partly cancel in vgs/R.
+
+The noise figures below were taken on the beta multiplier and have not been rerun on this source. The output units and their 4/4 um size are the same.
+
+A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
+
+- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). It was replaced by the source above.
+- A first threshold-referenced core with XMN1 at 40/1 um (deep weak inversion) fell by a factor of 0.74 from −40 to 125 °C. Before the mirror's sink was added, that balanced the fine V-to-I's rise at most points, but band 0 at the low tap still rose by a factor of 1.156 at ff, to 495.0 MHz at 125 °C (design-time deck below). With the sink in place the same core over-corrected, and band 7 at the low tap fell by a factor of 0.837 at ss. XMN1 at 8/2 um gives the 0.81 that the table in the vco_mirror notes is run with.
 - The start-up pull-up was first a 0.42/20 um pfet_01v8, and at ss the kit's model stopped on it with a fatal error (Pclm not positive). It is now 0.42/10 um, which draws about 1 uA while the bias runs.
 - The first PMOS mirror was pfet_01v8 (12/4 um), which needs 1.3 V of Vsg at 10 uA. In a design-time sweep at ss and 125 °C that left the K device 0.19 V of drain-source, in triode. The mirror is now pfet_01v8_lvt of the same size, at about 0.87 V.
-- Design-time sweeps with the ss models and nominal resistors gave 68 uA on `i_vco`. The slow corner pairs ss with high resistors, and there the `bias` bench reads 51.7 uA. The current goes as 1/(µR²), so at the three corners the resistor nearly cancels the mobility change. At the crossings it does not. The `bias` bench run outside CI with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. Start-up took at most 265 ns in those runs. The oscillator's bands must cover 31 to 88 uA of `i_vco`, or the reference needs a part that falls with temperature. This stays open until the ring bench runs at the crossings.
+
 
 ## divider
 
@@ -51,6 +65,16 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 - At ff and -40 °C the ring oscillated with `start` high, but within three cycles of an abrupt release it fell into its common-mode latch and `vring` rose to 1.8 V, in a design-time deck with the real mirror and buffers at 2.0 to 3.0 mA. The same ring started from other initial states ran at 2.0 mA, so the latch and the oscillation are both stable there and the state at release picks one. Releasing `start` over about 5 ns let it run at every point tried (394 to 549 MHz), so `start` now reaches the keepers through a 3 ns RC (14 kOhm, 200 fF) inside the ring core.
 - With the widths of that last search, the `ring` bench (schematic) meets `range_low`, `range_high` and `band_overlap` at ss and ff, but not `nonoverlap`: at ss the NMOS pump margin falls with the band from +44 mV (band 0, 0.5 V) to −36 mV (band 7, 1.3 V), and is negative from about 535 MHz up; at ff it is −67 mV in the start-up case at band 0 and −23 mV at band 2, 0.5 V. The scratch search had scored one inverter with ideal 10 fF loads and an ideal current source, and the bench takes the least margin over all eight inverters with the real buffers, mirror and wiring, which reads 60 to 90 mV lower. An earlier set of widths (keepers at half the core) held a positive margin at every ss point (9.5 mV at worst, 54 mV in the tuning runs) up to 653 MHz, but lost the differential mode at low current at tt. Neither meets the row at every corner yet. With the mirror's delayed bypass and the 0.2 mA band step, the `ring` bench (schematic) reads +28.9 mV at tt and +25.1 mV at ff, but −49.0 mV at ss, on the NMOS pumps at band 7 and 1.3 V; at ss the margin is below zero from band 2 at 1.3 V (532 MHz in the tuning run) up, and −34.0 mV in the start-up run at band 7. The larger band step moved the ss figure from −33.8 mV (band 7 at 0.15 mA a step) to −49.0 mV. These are the best figures after the three recorded attempts and the two searches after them, so `nonoverlap` stays on the pending list for ss.
 - With the doubled fine gain, the `ring` bench's tuning runs read −45.7 mV at ff, band 0 and 0.5 V, in the first 100 ns after a release 4 ns after the operating point, and +132.9 mV from 100 ns on; the start-up run at the same point, released after 32 reference cycles as the sequencer does, read +104.6 mV from 10 ns after release. The margin at that point had read −27.3 and +75.1 mV in two earlier runs with other mirror sizes, so the early part of those runs measured the unrealistic release from the operating point, not the band. The tuning runs' margins are now read in the steady state (from 100 ns), and the release transient in the start-up runs (from 10 ns). On the same runs that gives +13.0 mV at tt, −70.2 mV at ss (band 7 at 1.3 V; −80.6 mV with the early part) and +80.5 mV at ff, so the row is missed at ss only. In those tuning runs the margin at ss falls below zero above about 530 MHz in every band, and at 600 MHz it is about −25 mV in every band that reaches it (linear interpolation between the window ends), so at ss the pumps' two switches overlap at the lock point too.
+
+- The ring's own slope over temperature was measured at a fixed current, so the bias could be sized from it. A design-time deck drove `vring` from a bench current source with the mirror's 2.9 pF of decoupling, with the ring's wire loads, buffers and sampler loads as in the `ring` bench, `start` released at 10 ns and the frequency read from 60 to 110 ns (schematic, each corner's own supply):
+
+| Corner | 2.0 mA, −40 → 125 °C | 3.0 mA | 4.0 mA |
+|---|---|---|---|
+| tt | 365.1 → 384.4 MHz (×1.053) | 507.5 → 517.9 (×1.020) | 635.5 → 633.2 (×0.996) |
+| ss | 345.8 → 361.8 (×1.046) | 479.9 → 487.4 (×1.016) | 600.3 → 595.3 (×0.992) |
+| ff | 390.3 → 428.1 (×1.097) | 543.4 → 566.2 (×1.042) | 680.9 → 688.8 (×1.012) |
+
+At a fixed current the ring moves by less than 10%, and by less than 2% above 4 mA, because `vring` falls as the thresholds fall (0.983 to 0.888 V at 2 mA at tt) and the swing shrinks with it. The factor of 1.3 to 1.8 that the first bias gave came from the current, not from the ring. With the mirror fed 50 uA from a bench current source (same deck with the mirror, `start` released at 150 ns, read from 250 to 290 ns) the frequency still rose at tt from 353.8 to 444.7 MHz in band 0 at 0.5 V (×1.257), 552.9 to 644.6 MHz in band 4 at 0.9 V (×1.166) and 752.4 to 796.1 MHz in band 7 at 1.3 V (×1.058), so a further 10 to 25% came from the mirror (vco_mirror).
 
 ## phase_buffer
 
@@ -81,11 +105,47 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
 - The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
 
+
+### Temperature
+
+The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.
+
+Three changes hold it:
+
+- The bias falls by a factor of about 0.81 over the range (bias).
+- A one-unit sink from a local beta multiplier, whose current rises with temperature, takes 8 to 14 uA out of the fine V-to-I's diode, about 40 times that at the ring. It moves the fine path's knee up by about 0.1 V when cold and a little more when hot, which cancels the offset's fall.
+- The sink takes 0.35 to 0.4 mA from every band at the high tap, and the base current is 36 units of the reference instead of 39, so the band step went from 4 to 6 units (0.2 to about 0.28 mA at tt) to keep band 7 at the high tap above 600 MHz at ss and band 0 at the low tap below 450 MHz at ff.
+
+Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with the `ring` bench's circuit (schematic, corner's own supply, taps as fractions of it, `start` released at 150 ns, read from 250 to 290 ns, about 70 CPU-s a run):
+
+| Band, tap | tt | ss | ff |
+|---|---|---|---|
+| 0, low | 326.3 → 320.5 (×0.982) | 276.7 → 264.0 (×0.954) | 395.7 → 424.8 (×1.074) |
+| 7, low | 605.5 → 544.4 (×0.899) | 515.3 → 464.8 (×0.902) | 728.0 → 670.4 (×0.921) |
+| 4, middle | 550.4 → 562.5 (×1.022) | 439.6 → 456.3 (×1.038) | 710.7 → 707.0 (×0.995) |
+| 0, high | 559.7 → 586.7 (×1.048) | 421.5 → 464.9 (×1.103) | 745.6 → 736.0 (×0.987) |
+| 7, high | 781.3 → 744.2 (×0.953) | 624.2 → 613.3 (×0.983) | 988.7 → 907.2 (×0.918) |
+
+Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
+
+- With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
+- A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
+
 ## loop
 
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
+
+## logic
+
+`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/` (the `ring` bench's window ends and the `loop` bench's middle tap, schematic), and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench. From reset the sequence takes 784 reference cycles (15.7 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 17.9 us after reset at tt, 17.6 us at ss and 18.3 us at ff.
+
+- The first window-end count at tt read 67 edges on band 4 instead of about 105. The measurement task loaded its timer with the count length of the state it was called from, so the low tap was counted over 80 cycles with the settling time in them. Trial and window counts now have their own tasks.
+- The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (a trim of 1.5, and of 0.75 in a later run, where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.
+- At ss the search keeps band 5 (589.6 MHz at the middle tap), where the `loop` bench presets band 6 (609.7 MHz). Both read one edge from 64 in the 64-cycle trial and the tie keeps the lower band. Both bands reach 600 MHz inside the window (window-end counts 111 and 142 for band 5), so this is the search's resolution of 1/64, and the bench accepts any band within one count of the nearest.
+- Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
+- `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.
 
 ## model
 

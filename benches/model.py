@@ -293,14 +293,14 @@ def main():
         raise spice.SimulationError("a block holds nfet_g5v0d10v5, whose noise the kit gets wrong when it is fully on")
     counts = package.read()
     tuning = Tuning(vdd)
-    low, middle, high = tuning.taps
 
     # Pump and filter
     with ThreadPoolExecutor(THREADS) as pool:
         currents, (r, c1, c2) = pool.map(lambda job: job(), (lambda: pump(vdd), filter_values))
 
-    # Band search at the middle tap, then the chosen band's taps; the model's own search picks the band
-    band, trials, _ = startup.search(tuning, middle, counts, N, FREF)
+    # The logic's search and window-end counts on the ring's own transients pick the band and the trim
+    calibration = startup.calibrate(tuning, tuning.taps, counts, N, FREF)
+    band, trim = calibration["band"], calibration["trim"]
     probes = tuning.measure_taps(band)
     volts = [tuning.taps[k] for k in range(3)]
     hertz = [probe["hertz"] for probe in probes]
@@ -326,13 +326,13 @@ def main():
     pole_mirror = mirror_pole(ac_f, ac_response)
     pole_ring = 1 / (2 * np.pi * ring_resistance * c_ring)
 
-    # Cold start through the logic's sequence, with its own trim
+    # Cold start through the logic's sequence, on the probes the calibration already ran
     base = Loop(icp, r, c1, c2, N, kvco, mirror_pole=pole_mirror, ring_pole=pole_ring, fref=FREF)
     cold = startup.cold_start(tuning, tuning.taps, counts, base)
-    trim = cold["trim"]
     with ThreadPoolExecutor(THREADS) as pool:
-        noise_f, ring_i = pool.submit(ring_noise, kicked["state"]).result()
-        pump_f, pump_i = pool.submit(pump_spectra, vlock, trim, vdd).result()
+        ringed = pool.submit(ring_noise, kicked["state"])
+        pumped = pool.submit(pump_spectra, vlock, trim, vdd)
+        (noise_f, ring_i), (pump_f, pump_i) = ringed.result(), pumped.result()
 
     # Loop as calibrated, and at the lowest gain that the trim can leave
     delay = 0.5 / FREF

@@ -33,12 +33,12 @@ def search(frequency, middle, package, n, fref):
     target = trial
     code, trials = 0, []
 
-    # keep a bit while the band still counts at or below the target
+    # keep a bit while the band still counts below the target
     for bit in reversed(range(bits)):
         band = code | (1 << bit)
         counted = count(frequency(band, middle), trial, n, fref)
         trials.append((band, counted))
-        if counted <= target:
+        if counted < target:
             code = band
 
     # the chosen band and its upper neighbour, the nearer kept (band 000 is counted here too)
@@ -52,12 +52,22 @@ def search(frequency, middle, package, n, fref):
     return chosen, trials, len(trials) * (settle + trial)
 
 
-def trim_from_counts(low, high, volts, n, fref, cycles):
-    """Oscillator gain read from the two window-end counts, and the trim whose scale brings it nearest nominal."""
+def trim_from_counts(low, high, volts, n, fref, cycles, package=None):
+    """Oscillator gain read from the two window-end counts, and the pump trim.
+
+    With the package's TRIM_SPAN_075, _100 and _125 the trim is picked as the logic picks it, from
+    the span (high - low) * N against those thresholds; without them, the scale that brings the gain
+    nearest nominal.
+    """
     gain = (high - low) * n * fref / cycles / (volts[1] - volts[0])
     if gain <= 0:
         raise CalibrationError("the window-end counts do not rise with the control voltage")
-    code = int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))
+    names = ("TRIM_SPAN_075", "TRIM_SPAN_100", "TRIM_SPAN_125")
+    if package is not None and all(name in package for name in names):
+        span = (high - low) * n
+        code = next((index for index, name in enumerate(names) if span > package[name]), len(names))
+    else:
+        code = int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))
     return gain, code
 
 
@@ -95,37 +105,52 @@ def lock_flag(run, close, package, fref):
     return None
 
 
-def cold_start(frequency, taps, package, loop, band_frequency=None, closed_for=20e-6, steps_per_cycle=20):
-    """Power-up to lock through the logic's sequence. Returns a dict of the band, trim, counts and times.
+def calibrate(frequency, taps, package, n, fref):
+    """The logic's start-up, search and window-end counts. Returns the band, trim, counts and cycles spent.
 
-    frequency(band, volts) gives the oscillator's frequency for the search and the counts; taps are
-    the hold driver's low, middle and high control voltages. loop carries the pump current at trim
-    scale 1, the filter, N and the poles; its kvco is replaced by the tuning curve of the chosen band.
-    The closed loop starts from the middle tap, with the feedback's phase at each of PHASES in turn,
-    and the latest lock counts.
+    frequency(band, volts) gives the oscillator's frequency; taps are the hold driver's low, middle
+    and high control voltages.
     """
-    fref, n = loop.fref, loop.n
-    period = 1 / fref
     low, middle, high = taps
     elapsed = package["BIAS_CYCLES"] + package["START_CYCLES"]
-
     band, trials, spent = search(frequency, middle, package, n, fref)
     elapsed += spent
 
-    # window-end counts
+    # Window-end counts; a band that misses the target is left for its neighbour, one way only
     window, settle = package["WINDOW_CYCLES"], package["SETTLE_CYCLES"]
-    count_low = count(frequency(band, low), window, n, fref)
-    count_high = count(frequency(band, high), window, n, fref)
-    elapsed += 2 * (settle + window)
     target = window
-    if not count_low <= target <= count_high:
-        raise CalibrationError(f"band {band} counts {count_low} to {count_high} over the window, not {target}")
-    gain, trim = trim_from_counts(count_low, count_high, (low, high), n, fref, window)
+    moved = 0
+    while True:
+        count_low = count(frequency(band, low), window, n, fref)
+        count_high = count(frequency(band, high), window, n, fref)
+        elapsed += 2 * (settle + window)
+        step = -1 if count_low > target else (1 if count_high < target else 0)
+        if step == 0:
+            break
+        if not 0 <= band + step < package["BANDS"] or moved == -step:
+            raise CalibrationError(f"band {band} counts {count_low} to {count_high} over the window, not {target}")
+        band, moved = band + step, step
+    gain, trim = trim_from_counts(count_low, count_high, (low, high), n, fref, window, package)
+    return {"band": band, "trials": trials, "count_low": count_low, "count_high": count_high, "gain": gain,
+            "trim": trim, "cycles": elapsed}
 
-    # Back to the middle tap for one settling interval, and hold drops on the falling edge before a
-    # reference edge, which is t = 0 of the closed run
-    elapsed += settle
-    close = (elapsed - 0.5) * period
+
+def cold_start(frequency, taps, package, loop, closed_for=20e-6, steps_per_cycle=20):
+    """Power-up to lock through the logic's sequence. Returns calibrate's dict with the close and lock times.
+
+    loop carries the pump current at trim scale 1, the filter, N and the poles; its kvco is replaced
+    by the tuning curve of the chosen band. The closed loop starts from the high tap, where the last
+    count left vctrl, with the feedback's phase at each of PHASES in turn, and the latest lock counts.
+    """
+    fref, n = loop.fref, loop.n
+    period = 1 / fref
+    high = taps[2]
+    result = calibrate(frequency, taps, package, n, fref)
+    band, trim = result["band"], result["trim"]
+
+    # Hold drops on the falling edge after the last count, with vctrl still at the high tap; the
+    # next reference edge is t = 0 of the closed run
+    close = (result["cycles"] + 0.5) * period
 
     closed = Loop(loop.icp * TRIM_SCALE[trim], loop.r, loop.c1, loop.c2, n, loop.kvco,
                   mirror_pole=loop.mirror_pole, ring_pole=loop.ring_pole, fref=fref)
@@ -134,21 +159,11 @@ def cold_start(frequency, taps, package, loop, band_frequency=None, closed_for=2
     for phase in PHASES:
         # a short run first, since most closes lock within a few microseconds
         for duration in (closed_for / 5, closed_for):
-            run = closed.simulate(duration, phase * period, steps_per_cycle, tuning=tuning, voltage=middle)
+            run = closed.simulate(duration, phase * period, steps_per_cycle, tuning=tuning, voltage=high)
             locked = lock_flag(run, 0.0, package, fref)
             if locked is not None:
                 break
         if locked is None:
             raise CalibrationError(f"no lock within {closed_for * 1e6:.0f} us of close from phase {phase:+.2f}")
         worst = max(worst, locked)
-    return {
-        "band": band,
-        "trials": trials,
-        "count_low": count_low,
-        "count_high": count_high,
-        "gain": gain,
-        "trim": trim,
-        "close": close,
-        "acquire": worst,
-        "lock_time": close + 0.5 * period + worst,
-    }
+    return result | {"close": close, "acquire": worst, "lock_time": close + 0.5 * period + worst}

@@ -22,10 +22,11 @@ def test_count():
 
 
 def test_search_keeps_the_band_nearest_the_target():
-    # band k at the middle tap runs 500 + 25k MHz, so band 4 is exactly 600 MHz
+    # band k at the middle tap runs 500 + 25k MHz, so band 4 is exactly 600 MHz; it counts 64, which
+    # is not below the target, so the search settles on band 3 and its neighbour wins
     chosen, trials, spent = startup.search(bands(), 0.9, PACKAGE, 12, 50e6)
     assert chosen == 4
-    assert [band for band, _ in trials] == [4, 6, 5, 4, 5]
+    assert [band for band, _ in trials] == [4, 2, 3, 3, 4]
     assert spent == 5 * (16 + 64)
 
 
@@ -58,23 +59,44 @@ def test_lowest_trimmed_gain():
 
 def test_cold_start_time():
     result = startup.cold_start(bands(), TAPS, PACKAGE, LOOP)
-    fixed = 64 + 32 + 5 * (16 + 64) + 2 * (16 + 128) + 16
+    fixed = 64 + 32 + 5 * (16 + 64) + 2 * (16 + 128)
+    assert fixed == 784
     assert result["band"] == 4
     assert result["trim"] == 1
-    assert result["close"] == pytest.approx((fixed - 0.5) * 20e-9)
+    assert result["close"] == pytest.approx((fixed + 0.5) * 20e-9)
     # four clean windows at least, the last ending on a falling edge
     assert result["acquire"] >= (4 * 16 - 0.5) * 20e-9
     assert result["lock_time"] == pytest.approx(result["close"] + 10e-9 + result["acquire"])
     assert result["lock_time"] < 30e-6
 
 
-def test_cold_start_far_off_takes_longer():
-    near = startup.cold_start(bands(), TAPS, PACKAGE, LOOP)
-    # bands 150 MHz apart leave the chosen one 60 MHz slow at the middle tap, 5 MHz at the
-    # feedback, and the phase error then runs past half a period before the loop holds it
-    far = startup.cold_start(bands(step=150e6, base=-30e6), TAPS, PACKAGE, LOOP)
-    assert far["band"] == 3
+def test_cold_start_from_farther_off_takes_longer():
+    # the loop closes from the high tap: 640 MHz with 200 MHz/V, 720 MHz with 300 MHz/V
+    near = startup.cold_start(bands(gain=200e6), TAPS, PACKAGE, LOOP)
+    far = startup.cold_start(bands(), TAPS, PACKAGE, LOOP)
     assert far["acquire"] >= near["acquire"] + 16 * 20e-9
+
+
+def test_trim_from_the_package_thresholds():
+    package = dict(PACKAGE, TRIM_SPAN_075=702, TRIM_SPAN_100=546, TRIM_SPAN_125=447)
+    # spans of 708, 696, 480 and 444 against 702, 546 and 447
+    assert [startup.trim_from_counts(100, 100 + d, (0.5, 1.3), 12, 50e6, 128, package)[1] for d in (59, 58, 40, 37)] == [0, 1, 2, 3]
+    assert [startup.trim_from_counts(100, 100 + d, (0.5, 1.3), 12, 50e6, 128, package)[1] for d in (37, 40, 58, 59)] == [3, 2, 1, 0]
+
+
+def test_window_check_moves_to_the_neighbour():
+    # the search picks band 2 (600 MHz at the middle tap), whose low tap already runs at 610 MHz,
+    # so the window check moves down to band 1, which spans 550 to 650 MHz
+    def ring(band, volts):
+        if volts < 0.6:
+            return 610e6 if band >= 2 else 550e6
+        return 590e6 + 5e6 * band if volts < 1.0 else 650e6
+    result = startup.cold_start(ring, TAPS, PACKAGE, LOOP)
+    assert result["trials"][-1] == (2, 64)
+    assert result["band"] == 1
+    with pytest.raises(startup.CalibrationError):
+        startup.cold_start(lambda band, volts: 700e6 + band, TAPS, PACKAGE, LOOP)
+    assert result["close"] == pytest.approx((784 + 2 * 144 + 0.5) * 20e-9)
 
 
 def test_cold_start_fails_when_no_band_reaches():

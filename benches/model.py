@@ -38,7 +38,7 @@ STEP = "20p"
 # Probes release the ring's start at 3 ns and read 4-cycle blocks from 12 ns; the band bias is still
 # recovering from the release, so the settled frequency is fitted (model.ring.settled_frequency)
 RELEASE = 3e-9
-PROBE_RUN = 65e-9
+PROBE_RUN = 100e-9
 PROBE_FROM = 12e-9
 BLOCK = 4
 
@@ -120,7 +120,7 @@ def ring_figures(data, start, what):
     edges = edges[edges >= start]
     try:
         times, hertz = ring.block_frequencies(edges, BLOCK)
-        settled = ring.settled_frequency(times, hertz)
+        settled = ring.settled_frequency(times, hertz, limit=0.05)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{what}: {error}") from None
     late = t >= t[-1] - (t[-1] - start) / 4
@@ -202,11 +202,15 @@ def kick_source(period, path):
     return centres, signs
 
 
-def sensitivity(band, vctrl):
-    """Kicked run at the lock point: the sensitivity of ph0, and the ring's state at points of one cycle."""
+def sensitivity(band, vctrl, hertz):
+    """Kicked run at the lock point: the sensitivity of ph0, and the ring's state at points of one cycle.
+
+    hertz is the ring's frequency while it is kicked, still settling from the release, which spaces
+    the kicks so that they step through the cycle.
+    """
     run = "model_kicks"
     path = spice.folder() / "model_kicks_source.sp"
-    period = 1 / CARRIER
+    period = 1 / hertz
     centres, signs = kick_source(period, path)
     stop = centres[-1] + 4 * period
     nodes = [f"v({node})" for node in RING_NODES + RAILS] + ["v(vring)", "i(vsense)"]
@@ -319,7 +323,7 @@ def main():
 
     # Sensitivity, mirror and pump noise at the lock point
     with ThreadPoolExecutor(THREADS) as pool:
-        kicked = pool.submit(sensitivity, band, vlock)
+        kicked = pool.submit(sensitivity, band, vlock, float(tuning.curve(band, "last_hertz")(vlock)))
         mirrored = pool.submit(mirror, band, vlock, float(vring(vlock)))
         kicked, mirrored = kicked.result(), mirrored.result()
     ac_f, ac_response, c_ring, mirror_f, mirror_i = mirrored

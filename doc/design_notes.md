@@ -167,32 +167,32 @@ The bench measures, in this order:
 
 Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes. The boosted rails' own switches are held in the noise runs and are not kicked, so their share is not in it. Noise of the reference, the detector and the divider is not modelled.
 
-The cold start follows the plan's sequence with the counts read from `rtl/asaro_pkg.sv`: bias, start, five 64-cycle trials each after 16 settling cycles, two 128-cycle window-end counts that give the gain and the trim, then one settling interval back at the middle tap before `hold` drops on a falling edge. The logic is not built yet, so that last interval and the tie-break between equally near bands (the lower is kept) are the model's own choices. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts.
+The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour, and the trim is picked from the span against the package's `TRIM_SPAN_` thresholds. `hold` then drops on a falling edge with `vctrl` still at the high tap, 784 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out.
 
 `jitter_ps`, the row's figure, is the larger of the jitter with the trim the model's calibration picks and the jitter at the lowest loop gain the trim can leave (raw gains within ±35% of 300 MHz/V, the worst at 0.75 × 343 = 257 MHz/V), which is also where the lowest crossover is printed. `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
 
-Results of `signoff sim` of the `model` bench at each corner (schematic, model), 2026-12-22:
+Results of `signoff sim` of the `model` bench at each corner (schematic, model), 2026-12-22, on the netlists with the bias that falls with temperature and the mirror's temperature sink:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim | 4, ×1 | 6, ×1.5 | 1, ×0.75 |
-| Kvco at lock (MHz/V) | 289.3 | 186.3 | 436.8 |
+| band, trim | 5, ×1.25 | 7, ×1.5 | 1, ×0.75 |
+| Kvco at lock (MHz/V) | 268.8 | 254.1 | 415.7 |
 | Icp (uA), R (kOhm), C1 (pF), C2 (pF) | 39.7, 9.01, 60.0, 1.66 | 31.6, 10.78, 67.3, 1.85 | 49.9, 7.53, 53.1, 1.47 |
-| mirror pole, ring-node pole (MHz) | 67.5, 583 | 52.4, 430 | 86.5, 741 |
-| `bandwidth_mhz` (crossover) | 1.357 | 1.233 | 1.623 |
-| closed-loop −3 dB (MHz) | 2.097 | 1.919 | 2.550 |
-| `phase_margin_deg` | 64.5 | 65.4 | 62.9 |
-| lowest crossover (MHz), margin there | 1.215, 64.5 | 1.141, 65.7 | 1.299, 62.3 |
-| `lock_time_us` | 17.27 | 17.27 | 17.27 |
-| ring core, whole oscillator at 1 MHz (dBc/Hz) | −112.6, −96.2 | −113.8, −98.0 | −112.7, −94.4 |
-| `ring_fom_db` (core alone) | −143.4 (−159.8) | −144.9 (−160.7) | −141.8 (−160.1) |
-| jitter as calibrated, at the lowest crossover (ps) | 8.20, 8.81 | 7.57, 8.13 | 8.40, 9.50 |
-| of which ring, mirror chain, pump (ps, lowest crossover) | 1.15, 8.59, 1.57 | 1.05, 7.79, 2.08 | 1.09, 9.35, 1.26 |
-| bench CPU time (s), of it ngspice | 93.5, 85.7 | 79.9, 72.6 | 146.5, 139.1 |
+| mirror pole, ring-node pole (MHz) | 59.9, 574 | 58.3, 402 | 82.4, 755 |
+| `bandwidth_mhz` (crossover) | 1.564 | 1.654 | 1.550 |
+| closed-loop −3 dB (MHz) | 2.506 | 2.790 | 2.417 |
+| `phase_margin_deg` | 63.9 | 63.2 | 62.8 |
+| lowest crossover (MHz), margin there | 1.215, 64.4 | 1.140, 65.8 | 1.299, 62.2 |
+| `lock_time_us` | 17.61 | 15.37 | 17.93 |
+| ring core, whole oscillator at 1 MHz (dBc/Hz) | −112.7, −92.2 | −114.3, −92.6 | −112.1, −90.5 |
+| `ring_fom_db` (core alone) | −139.4 (−159.8) | −139.5 (−161.2) | −137.9 (−159.5) |
+| jitter as calibrated, at the lowest crossover (ps) | 9.87, 11.50 | 9.40, 11.61 | 12.01, **13.28** |
+| of which ring, mirror chain, pump (ps, lowest crossover) | 1.14, 11.31, 1.77 | 0.98, 11.38, 2.08 | 1.17, 13.17, 1.26 |
+| bench CPU time (s), of it ngspice | 135.9, 128.0 | 118.7, 111.7 | 205.5, 197.4 |
 
-The lock time is almost all sequence: hold drops 15.99 us after power-up, and every closing phase held four clean windows at once. The bias, V-to-I and mirror chain sets the jitter at every corner, about 16 dB above the ring core at 1 MHz. The phase noise by source at ff, the worst corner, is in `doc/plots/phase_noise.png` (`doc/plots/phase_noise.py` from the three runs' folders).
+At ss band 7 is the search's top, so its upper neighbour is not counted and the close comes one trial earlier. The bias, V-to-I and mirror chain sets the jitter at every corner, about 20 dB above the ring core at 1 MHz, and at ff it takes the jitter past 12 ps (pending row `jitter`). The same bench on the earlier bias and mirror (commit 5b4d83b) read 8.8, 8.1 and 9.5 ps at tt, ss and ff, with the chain at −96, −98 and −94 dBc/Hz at 1 MHz, so the new chain added about 4 dB of noise. The ring's figure of merit misses its stretch limit of −141 dB for the same reason, while the core alone reads −160 dB. The phase noise by source at ff, the worst corner, is in `doc/plots/phase_noise.png` (`doc/plots/phase_noise.py` from the three runs' folders).
 
-With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.patch`), the bench at tt on a patched copy read C2 = 15.05 pF, a crossover of 0.961 MHz, a phase margin of 35.4° and 12.9 ps of jitter, so `phase_margin` (and `jitter`) fail.
+With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.patch`), the bench at tt on a patched copy of commit 8a516d1 (earlier bias and mirror) read C2 = 15.05 pF, a crossover of 0.961 MHz, a phase margin of 35.4° and 12.9 ps of jitter, so `phase_margin` (and `jitter`) fail.
 
 - A ring started with `start` low from the operating point, from a running pattern set on its phases with `.ic`, made one transition and latched with `ph0` low and `ph4` high, because the boosted rails were never pumped. The bench releases `start` at 3 ns as the ring bench does.
 - After release the frequency fell from 622 to 607 MHz over 65 ns at band 4 and the middle tap (tt), with a time constant of about 50 ns, even with the mirror's bypass held closed. The band bias recovers through the reference diode's transconductance into the filter and the band sources' gates. Reading the run's end would put every band 1 to 2% high, so the bench fits f + A·exp(−t/τ) to 4-cycle blocks and keeps the settled value (599.2 MHz there). The loop bench's tap probe, read 100 ns after its release, gave 606.1 MHz for the same band, so the search in silicon sees frequencies about 1% above the ones the loop settles at.
@@ -200,5 +200,5 @@ With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.p
 - Under the header's KLU option `.noise` returned no spectrum at all. The three noise decks set `.options sparse`, and a test checks that it overrides the header.
 - ngspice numbers plots across analyses (after two AC runs the noise spectrum was `noise2`), so the mirror deck runs its noise analysis first.
 - The model's step simulation first found feedback edges by rounding the accumulated phase. An edge that fell exactly on a step boundary was counted twice, and the detector slipped a cycle. Edges are now counted one by one.
-- The vco_mirror notes give about −125 dBc/Hz at 1 MHz for 0.12 nA/√Hz of filtered bias noise. With the frequency proportional to the current (600 MHz over 2.9 mA, 2.1e11 Hz/A) that current gives 25 Hz/√Hz and −95 dBc/Hz. The model measures 1.0e11 Hz/A (Kvco over the V-to-I's transconductance) and 0.19 nA/√Hz into `vring` at tt, and finds the chain at −97 dBc/Hz, the largest source of jitter.
+- The vco_mirror notes give about −125 dBc/Hz at 1 MHz for 0.12 nA/√Hz of filtered bias noise. With the frequency proportional to the current (600 MHz over 2.9 mA, 2.1e11 Hz/A) that current gives 25 Hz/√Hz and −95 dBc/Hz. The model measures 1.0e11 Hz/A (Kvco over the V-to-I's transconductance) and 0.19 nA/√Hz into `vring` at tt, and found the chain at −96 dBc/Hz (earlier bias and mirror), the largest source of jitter.
 - No block holds an nfet_g5v0d10v5 today, whose fully-on noise the kit gets wrong. The bench stops if one appears in its netlist, rather than print a jitter that reads low.

@@ -38,7 +38,7 @@ STEP = "20p"
 # Probes release the ring's start at 3 ns and read 4-cycle blocks from 12 ns; the band bias is still
 # recovering from the release, so the settled frequency is fitted (model.ring.settled_frequency)
 RELEASE = 3e-9
-PROBE_RUN = 65e-9
+PROBE_RUN = 100e-9
 PROBE_FROM = 12e-9
 BLOCK = 4
 
@@ -120,7 +120,7 @@ def ring_figures(data, start, what):
     edges = edges[edges >= start]
     try:
         times, hertz = ring.block_frequencies(edges, BLOCK)
-        settled = ring.settled_frequency(times, hertz)
+        settled = ring.settled_frequency(times, hertz, limit=0.05)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{what}: {error}") from None
     late = t >= t[-1] - (t[-1] - start) / 4
@@ -202,11 +202,15 @@ def kick_source(period, path):
     return centres, signs
 
 
-def sensitivity(band, vctrl):
-    """Kicked run at the lock point: the sensitivity of ph0, and the ring's state at points of one cycle."""
+def sensitivity(band, vctrl, hertz):
+    """Kicked run at the lock point: the sensitivity of ph0, and the ring's state at points of one cycle.
+
+    hertz is the ring's frequency while it is kicked, still settling from the release, which spaces
+    the kicks so that they step through the cycle.
+    """
     run = "model_kicks"
     path = spice.folder() / "model_kicks_source.sp"
-    period = 1 / CARRIER
+    period = 1 / hertz
     centres, signs = kick_source(period, path)
     stop = centres[-1] + 4 * period
     nodes = [f"v({node})" for node in RING_NODES + RAILS] + ["v(vring)", "i(vsense)"]
@@ -293,14 +297,14 @@ def main():
         raise spice.SimulationError("a block holds nfet_g5v0d10v5, whose noise the kit gets wrong when it is fully on")
     counts = package.read()
     tuning = Tuning(vdd)
-    low, middle, high = tuning.taps
 
     # Pump and filter
     with ThreadPoolExecutor(THREADS) as pool:
         currents, (r, c1, c2) = pool.map(lambda job: job(), (lambda: pump(vdd), filter_values))
 
-    # Band search at the middle tap, then the chosen band's taps; the model's own search picks the band
-    band, trials, _ = startup.search(tuning, middle, counts, N, FREF)
+    # The logic's search and window-end counts on the ring's own transients pick the band and the trim
+    calibration = startup.calibrate(tuning, tuning.taps, counts, N, FREF)
+    band, trim = calibration["band"], calibration["trim"]
     probes = tuning.measure_taps(band)
     volts = [tuning.taps[k] for k in range(3)]
     hertz = [probe["hertz"] for probe in probes]
@@ -319,20 +323,20 @@ def main():
 
     # Sensitivity, mirror and pump noise at the lock point
     with ThreadPoolExecutor(THREADS) as pool:
-        kicked = pool.submit(sensitivity, band, vlock)
+        kicked = pool.submit(sensitivity, band, vlock, float(tuning.curve(band, "last_hertz")(vlock)))
         mirrored = pool.submit(mirror, band, vlock, float(vring(vlock)))
         kicked, mirrored = kicked.result(), mirrored.result()
     ac_f, ac_response, c_ring, mirror_f, mirror_i = mirrored
     pole_mirror = mirror_pole(ac_f, ac_response)
     pole_ring = 1 / (2 * np.pi * ring_resistance * c_ring)
 
-    # Cold start through the logic's sequence, with its own trim
+    # Cold start through the logic's sequence, on the probes the calibration already ran
     base = Loop(icp, r, c1, c2, N, kvco, mirror_pole=pole_mirror, ring_pole=pole_ring, fref=FREF)
     cold = startup.cold_start(tuning, tuning.taps, counts, base)
-    trim = cold["trim"]
     with ThreadPoolExecutor(THREADS) as pool:
-        noise_f, ring_i = pool.submit(ring_noise, kicked["state"]).result()
-        pump_f, pump_i = pool.submit(pump_spectra, vlock, trim, vdd).result()
+        ringed = pool.submit(ring_noise, kicked["state"])
+        pumped = pool.submit(pump_spectra, vlock, trim, vdd)
+        (noise_f, ring_i), (pump_f, pump_i) = ringed.result(), pumped.result()
 
     # Loop as calibrated, and at the lowest gain that the trim can leave
     delay = 0.5 / FREF

@@ -16,30 +16,39 @@ BANDS = range(8)
 TAPS = {"low": 5 / 18, "mid": 9 / 18, "high": 13 / 18}
 
 # Start is held for 150 ns, and the first reading comes 100 ns after release, once the band bias's
-# bypass has opened. Each later band or tap is held for one slot, read after 5 ns.
+# bypass has opened. Each slot is read for 14 ns (four periods at 290 MHz), after 5 ns for a new band and 12 ns for a new tap,
+# because a tap step moves the fine current by up to 2 mA and the ring then takes about 10 ns to settle.
 RELEASE = 150e-9
 SETTLE = 100e-9
-SLOT = 15e-9
-SLOT_SETTLE = 5e-9
+READ = 14e-9
+BAND_SETTLE = 5e-9
+TAP_SETTLE = 12e-9
 EDGE = 100e-12
-STEP = "20p"
+# 25 ps read the same band frequencies as 20 ps within 0.1% at tt (design notes, vco_mirror)
+STEP = "25p"
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def windows(count):
-    """Start and end of the reading in each slot."""
-    first = RELEASE + SETTLE - SLOT_SETTLE
-    return [(first + k * SLOT + SLOT_SETTLE, first + (k + 1) * SLOT) for k in range(count)]
+def schedule(slots):
+    """Start of each slot's stimulus, and start and end of its reading."""
+    changes, spans = [], []
+    reading = RELEASE + SETTLE
+    for index, (band, tap) in enumerate(slots):
+        if index:
+            change = spans[-1][1]
+            changes.append(change)
+            reading = change + (TAP_SETTLE if tap != slots[index - 1][1] else BAND_SETTLE)
+        spans.append((reading, reading + READ))
+    return changes, spans
 
 
 def stimulus(slots, vdd):
     """Band bits and control voltage as piecewise-linear sources, one (band, tap) a slot."""
     if not slots:
         raise ValueError("no slots")
-    first = RELEASE + SETTLE - SLOT_SETTLE
     levels = {"b0_src": [], "b1_src": [], "b2_src": [], "vctl_src": []}
     for band, tap in slots:
         if band not in BANDS or tap not in TAPS:
@@ -48,11 +57,11 @@ def stimulus(slots, vdd):
             levels[f"b{bit}_src"].append(vdd * ((band >> bit) & 1))
         levels["vctl_src"].append(TAPS[tap] * vdd)
 
+    changes, _ = schedule(slots)
     lines = []
     for node, values in levels.items():
         points = [(0.0, values[0])]
-        for k in range(1, len(values)):
-            edge = first + k * SLOT
+        for k, edge in enumerate(changes, start=1):
             points += [(edge, values[k - 1]), (edge + EDGE, values[k])]
         text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
         lines.append(f"v{node} {node} vss pwl({text})")
@@ -77,13 +86,14 @@ def check_temperature(log, temp):
 def simulate(name, slots, temp, vdd):
     folder = spice.folder()
     (folder / f"{name}_stimulus.sp").write_text(stimulus(slots, vdd))
-    stop = windows(len(slots))[-1][1]
+    _, spans = schedule(slots)
+    stop = spans[-1][1]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6g} 0 {STEP}", f"wrdata {name}.txt " + " ".join(NODES)]
     text = spice.deck(name, "benches/drift.sp", {"trel": RELEASE}, INCLUDES + [str(folder / f"{name}_stimulus.sp")], control)
     log = spice.run(name, at_temperature(text, temp), minutes=20)
     check_temperature(log, temp)
     data = waves.read(folder / f"{name}.txt")
-    return slot_frequencies(data, windows(len(slots)), name)
+    return slot_frequencies(data, spans, name)
 
 
 def slot_frequencies(data, spans, name):
@@ -123,7 +133,7 @@ def main():
     # the chosen band's window at the other end
     def check(end):
         band = chosen[end]
-        return simulate(f"drift_check_{end}", [(band, "low"), (band, "mid"), (band, "high")], TEMPERATURES[OTHER[end]], vdd)
+        return simulate(f"drift_check_{end}", [(band, "low"), (band, "high")], TEMPERATURES[OTHER[end]], vdd)
 
     with ThreadPoolExecutor(2) as pool:
         checks = dict(zip(TEMPERATURES, pool.map(check, TEMPERATURES)))
@@ -131,13 +141,11 @@ def main():
     figures = {}
     for end in TEMPERATURES:
         band = chosen[end]
-        low, mid, high = checks[end]
+        low, high = checks[end]
         figures[f"band_{end}"] = band
         figures[f"mid_{end}_mhz"] = scans[end][band] / 1e6
         figures[f"low_{end}_to_{OTHER[end]}_mhz"] = low / 1e6
-        figures[f"mid_{end}_to_{OTHER[end]}_mhz"] = mid / 1e6
         figures[f"high_{end}_to_{OTHER[end]}_mhz"] = high / 1e6
-        figures[f"drift_mid_{end}_to_{OTHER[end]}_pct"] = (mid / scans[end][band] - 1) * 100
         figures[f"margin_{end}_to_{OTHER[end]}_pct"] = window_margin_pct(low, high)
     figures["drift_margin_pct"] = min(figures[f"margin_{end}_to_{OTHER[end]}_pct"] for end in TEMPERATURES)
     for name, value in figures.items():

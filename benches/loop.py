@@ -13,10 +13,11 @@ from asaro import measure, spice, waves  # noqa: E402
 TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
-# Preset band at each corner, the one the search picks: the mid-tap probe of this bench read 583.0,
-# 606.1 and 629.0 MHz for bands 3, 4 and 5 at tt, 569.0, 589.6 and 609.7 MHz for bands 4, 5 and 6 at ss,
-# and 599.6, 625.0 and 650.8 MHz for bands 1, 2 and 3 at ff, and the search keeps the band nearest 600 MHz
-PRESET_BAND = {"tt": 4, "ss": 6, "ff": 1}
+# Preset band at each corner, the one the search picks, the band nearest 600 MHz at the middle tap.
+# With the bias that falls with temperature and the wider band step, the drift bench's middle-tap scan
+# read 561.0, 607.5 and 654.4 MHz for bands 3, 4 and 5 at tt (scan at 27 C), 555.8 and 590.5 MHz
+# for bands 6 and 7 at ss (125 C, band 7 the highest), and 536.9, 593.4 and 651.3 MHz for bands 0, 1 and 2 at ff (-40 C)
+PRESET_BAND = {"tt": 4, "ss": 7, "ff": 1}
 LEAD = 1e-9
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6

@@ -27,7 +27,7 @@ def level_at(points, t):
 def test_stimulus_holds_each_slot():
     slots = [(5, "mid"), (2, "low"), (7, "high")]
     text = drift.stimulus(slots, 1.8)
-    for (start, stop), (band, tap) in zip(drift.windows(3), slots):
+    for (start, stop), (band, tap) in zip(drift.schedule(slots)[1], slots):
         middle = (start + stop) / 2
         bits = [level_at(source_points(text, f"b{bit}_src"), middle) for bit in range(3)]
         assert bits == [1.8 * ((band >> bit) & 1) for bit in range(3)]
@@ -36,15 +36,18 @@ def test_stimulus_holds_each_slot():
 
 def test_taps_follow_the_supply():
     text = drift.stimulus([(0, "low"), (0, "high")], 1.71)
-    (start, stop), (later, end) = drift.windows(2)
+    (start, stop), (later, end) = drift.schedule([(0, "low"), (0, "high")])[1]
     assert level_at(source_points(text, "vctl_src"), start) == pytest.approx(0.475)
     assert level_at(source_points(text, "vctl_src"), later) == pytest.approx(1.235)
 
 
-def test_windows_follow_release_and_slots():
-    spans = drift.windows(2)
-    assert spans[0] == pytest.approx((drift.RELEASE + drift.SETTLE, drift.RELEASE + drift.SETTLE + drift.SLOT - drift.SLOT_SETTLE))
-    assert spans[1][0] - spans[0][0] == pytest.approx(drift.SLOT)
+def test_schedule_settles_longer_after_a_tap_step():
+    changes, spans = drift.schedule([(3, "mid"), (4, "mid"), (4, "high")])
+    assert spans[0] == pytest.approx((drift.RELEASE + drift.SETTLE, drift.RELEASE + drift.SETTLE + drift.READ))
+    assert changes == pytest.approx([spans[0][1], spans[1][1]])
+    assert spans[1][0] - changes[0] == pytest.approx(drift.BAND_SETTLE)
+    assert spans[2][0] - changes[1] == pytest.approx(drift.TAP_SETTLE)
+    assert drift.TAP_SETTLE > drift.BAND_SETTLE
 
 
 def test_stimulus_rejects_unknown_tap():
@@ -115,16 +118,16 @@ def ring(t, pieces):
 
 
 def test_slot_frequencies_known_answer():
-    spans = drift.windows(2)
+    changes, spans = drift.schedule([(2, "mid"), (6, "mid")])
     t = np.arange(0, spans[-1][1] + 1e-12, 2e-12)
-    pieces = [(0.0, 500e6), (spans[1][0] - drift.SLOT_SETTLE, 700e6)]
+    pieces = [(0.0, 500e6), (changes[0], 700e6)]
     found = drift.slot_frequencies(ring(t, pieces), spans, "test")
     assert found[0] == pytest.approx(500e6, rel=2e-3)
     assert found[1] == pytest.approx(700e6, rel=2e-3)
 
 
 def test_slot_of_a_stopped_ring_fails():
-    spans = drift.windows(1)
+    _, spans = drift.schedule([(0, "mid")])
     t = np.arange(0, spans[-1][1] + 1e-12, 2e-12)
     data = {"time": t, "v(ph0)": np.full_like(t, 0.9), "v(ph4)": np.full_like(t, 0.1), "v(vring)": np.ones_like(t)}
     with pytest.raises(MeasureError):

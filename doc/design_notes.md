@@ -128,6 +128,26 @@ Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with
 
 Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
 
+
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
+
+| Bench | Runs | Figures |
+|---|---|---|
+| `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
+| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+
+The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
+
+`drift` bench results (schematic, `signoff sim`, CPU time from `/usr/bin/time` with two runs at once):
+
+| Corner | Band kept cold, its window hot | Band kept hot, its window cold | `drift_margin_pct` | CPU |
+|---|---|---|---|---|
+| tt | 4 (601.6 MHz), 455.8 to 677.5 MHz | 4 (597.2 MHz), 493.3 to 689.4 MHz | 12.9 | 218 s |
+| ss | 6 (578.2 MHz), 438.9 to 591.1 MHz | 7 (590.5 MHz), 515.0 to 623.1 MHz | **−1.5** | 203 s |
+| ff | 1 (593.4 MHz), 463.4 to 767.3 MHz | 0 (583.4 MHz), 395.6 to 744.5 MHz | 22.8 | 230 s |
+
+At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
+
 - With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
 - A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
 

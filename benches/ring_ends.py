@@ -27,7 +27,7 @@ ENDS = {"low": (0, LOW_TAP), "high": (7, HIGH_TAP)}
 RELEASE = 150e-9
 SETTLE = 100e-9
 MARGIN_FROM = 10e-9
-RUN = 20e-9
+RUN = 15e-9
 STEP = "20p"
 
 

@@ -148,6 +148,19 @@ The `drift` bench sets the temperature with a `.temp` line after signoff's heade
 
 At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
 
+`ring_ends` bench results (schematic, `signoff sim` with `--at`, one run at a time), at the crossings that bound each row:
+
+| Point | `f_low_mhz` | `f_high_mhz` | `nonoverlap_mv` (low end, high end) | CPU |
+|---|---|---|---|---|
+| ff, 125 °C, 1.89 V | 424.8 | 907.2 | **−333.9**, −68.0 | 101.3 s |
+| ff, −40 °C, 1.89 V | 395.7 | 988.7 | 45.1, 67.5 | 103.1 s |
+| ss, 125 °C, 1.71 V | 263.9 | 613.3 | 62.9, **−30.5** | 91.3 s |
+| ss, −40 °C, 1.71 V | 276.6 | 624.0 | **−19.7**, 71.0 | 102.1 s |
+
+The range rows hold at these points, which are the worst for each (fast and hot for the low end, slow and hot for the high end, fast and cold for the divider's 1.0 GHz). The first bias gave 702.9 MHz at the low end at ff, 125 °C and 1.89 V, and 519.3 MHz at the high end at ss, −40 °C and 1.71 V (`ring` bench at dd48ff6). The pump margin is missed at ff and 125 °C at the low end, where it was −417.0 mV with the first bias, at ss and 125 °C at the high end, and at ss and −40 °C at the low end. These are the non-overlap bound of the ring core (ring_core) and were not worked on here. The run at ff, 125 °C and 1.89 V read the frequency for 20 ns and took 101.3 CPU-s. The bench now reads 15 ns, and the runs at ss and at ff, −40 °C were made that way, but ff at −40 °C still took 103.1 CPU-s and ss at −40 °C 102.1 CPU-s, 2 to 3% over the 100 CPU-s a point that CI allows. Holding `start` for less than 150 ns is the next step, and it needs a check that the band bias has settled by then.
+
+- A 25 ps step in `ring_ends` read the same frequencies within 0.2% at ff, −40 °C and 1.89 V, but a low-end margin of −49.2 mV against +45.1 mV at 20 ps, and took 120.5 CPU-s against 103.1, so the bench keeps 20 ps. The margin in the release transient depends on the step, which is worth a closer look before the row is judged.
+
 - With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
 - A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
 

@@ -151,6 +151,44 @@ Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with
 
 Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
 
+
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
+
+| Bench | Runs | Figures |
+|---|---|---|
+| `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
+| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+
+The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
+
+`drift` bench results (schematic, `signoff sim`, CPU time from `/usr/bin/time` with two runs at once):
+
+| Corner | Band kept cold, its window hot | Band kept hot, its window cold | `drift_margin_pct` | CPU |
+|---|---|---|---|---|
+| tt | 4 (601.6 MHz), 455.8 to 677.5 MHz | 4 (597.2 MHz), 493.3 to 689.4 MHz | 12.9 | 218 s |
+| ss | 6 (578.2 MHz), 438.9 to 591.1 MHz | 7 (590.5 MHz), 515.0 to 623.1 MHz | **−1.5** | 203 s |
+| ff | 1 (593.4 MHz), 463.4 to 767.3 MHz | 0 (583.4 MHz), 395.6 to 744.5 MHz | 22.8 | 230 s |
+
+At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
+
+`ring_ends` bench results (schematic, `signoff sim` with `--at`, one run at a time), at the crossings that bound each row:
+
+| Point | `f_low_mhz` | `f_high_mhz` | `nonoverlap_mv` (low end, high end) | CPU |
+|---|---|---|---|---|
+| ff, 125 °C, 1.89 V | 424.8 | 907.2 | **−333.9**, −68.0 | 101.3 s |
+| ff, −40 °C, 1.89 V | 395.7 | 988.7 | 45.1, 67.5 | 103.1 s |
+| ss, 125 °C, 1.71 V | 263.9 | 613.3 | 62.9, **−30.5** | 91.3 s |
+| ss, −40 °C, 1.71 V | 276.6 | 624.0 | **−19.7**, 71.0 | 102.1 s |
+
+The range rows hold at these points, which are the worst for each (fast and hot for the low end, slow and hot for the high end, fast and cold for the divider's 1.0 GHz). The first bias gave 702.9 MHz at the low end at ff, 125 °C and 1.89 V, and 519.3 MHz at the high end at ss, −40 °C and 1.71 V (`ring` bench at dd48ff6). The pump margin is missed at ff and 125 °C at the low end, where it was −417.0 mV with the first bias, at ss and 125 °C at the high end, and at ss and −40 °C at the low end. These are the non-overlap bound of the ring core (ring_core) and were not worked on here. The run at ff, 125 °C and 1.89 V read the frequency for 20 ns and took 101.3 CPU-s. The bench now reads 15 ns, and the runs at ss and at ff, −40 °C were made that way, but ff at −40 °C still took 103.1 CPU-s and ss at −40 °C 102.1 CPU-s, 2 to 3% over the 100 CPU-s a point that CI allows. Holding `start` for less than 150 ns is the next step, and it needs a check that the band bias has settled by then.
+
+- A 25 ps step in `ring_ends` read the same frequencies within 0.2% at ff, −40 °C and 1.89 V, but a low-end margin of −49.2 mV against +45.1 mV at 20 ps, and took 120.5 CPU-s against 103.1, so the bench keeps 20 ps. The margin in the release transient depends on the step, which is worth a closer look before the row is judged.
+
+
+The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. The `divider` and `loop` benches have not been rerun on the mended ring yet.
+
+The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter, so its noise is not filtered. A `.noise` deck of bias and mirror into a held `vring` read only the thermal noise of its sense resistor, with no device noise at all, so the sink's noise is not measured yet. It is one 4/4 um unit at 8 to 14 uA, the same as the bias's units.
+
 - With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
 - A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
 

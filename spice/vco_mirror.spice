@@ -69,7 +69,12 @@ xqr qsrc vss vss sky130_fd_pr__res_high_po w=1 l=36 ; about 12 kOhm, 10 uA at tt
 xqs1 qs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqs2 qs qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqs3 qp qs qn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqsink fine_n qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 8 to 14 uA from -40 to 125 C at tt
+* sink gate low-pass near 160 kHz, so the beta multiplier's noise, which the fine mirror
+* multiplies by 40 into vring, stays below the loop's bandwidth where the loop removes it
+xqrf qn qn_f vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
+xqcf1 qn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 4 pF with the next
+xqcf2 qn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xqsink fine_n qn_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 8 to 14 uA from -40 to 125 C at tt
 
 * supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm
 xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -187,7 +187,7 @@ The range rows hold at these points, which are the worst for each (fast and hot 
 
 The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. The `divider` and `loop` benches have not been rerun on the mended ring yet.
 
-The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter, so its noise is not filtered. A `.noise` deck of bias and mirror into a held `vring` read only the thermal noise of its sense resistor, with no device noise at all, so the sink's noise is not measured yet. It is one 4/4 um unit at 8 to 14 uA, the same as the bias's units.
+The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter. A `.noise` deck of bias and mirror into a held `vring` first read only the thermal noise of its sense resistor, because it ran under the header's KLU option. Without KLU (a design-time `.noise` deck at tt, band 4, 0.9 V, `vring` held at 1.0 V) the sink's share of the noise current into `vring` was 770, 372, 244 and 45 pA/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the total at 1 MHz rose from 188 to 308 pA/√Hz with the sink in. The `model` bench then read 13.28 ps of jitter at ff, past the 12 ps limit (11.50 at tt and 11.61 at ss). The sink's gate now passes a low-pass of 250 kOhm and 4 pF (about 160 kHz by hand), which leaves its DC current and so the temperature figures unchanged, and the `model` bench at ff on that netlist (`signoff sim`, schematic, model) reads 8.95 ps at the lowest trimmed crossover and 8.18 ps as calibrated, with `ring_fom_db` at −142.0.
 
 - With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
 - A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.

@@ -124,7 +124,7 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
 - The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
 - With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss. The ring core's later widths fall into their common-mode latch below 1.9 mA at ff and −40 °C (ring_core), so the base went back up to 1053 um (1.89 mA at tt with `vring` at 1.0 V, design-time operating point). With the 0.2 mA band step, band 0 at 0.5 V now reads 398.8 MHz at ss in the `ring` bench's start-up run (schematic), inside the 450 MHz limit.
-- Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current, that is about −73 dBc/Hz and −125 dBc/Hz at 1 MHz from 600 MHz, so the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget and the filter brings it 28 dB below.
+- Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current (600 MHz over 2.9 mA, 2.1e11 Hz/A), that is about −73 dBc/Hz and −95 dBc/Hz at 1 MHz from 600 MHz. An earlier version of this note gave −125 dBc/Hz for the filtered case, an arithmetic slip that the `model` bench's figures exposed. So the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget, and the filter brings it 22 dB lower, to about that budget. This is why the bias, V-to-I and mirror chain sets most of the jitter in the `model` bench (model section).
 - In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
 - The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
 

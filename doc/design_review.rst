@@ -43,29 +43,34 @@ First round
      - Icp is 0.2·vdd forced across a res_high_po resistor of the filter's own width, so Icp·R
        follows the supply only (``cp`` bench: 0.340 to 0.375 V over the corners); 2-bit pump trim;
        C1/C2 = 40.
-     - ``cp`` bench, ``icp_r_v``. Rows ``bandwidth``, ``phase_margin`` and ``model_agreement``:
-       pending, the model is not built yet.
+     - ``cp`` bench, ``icp_r_v``; ``model`` bench, rows ``bandwidth`` and ``phase_margin`` with the
+       lowest crossover the trim allows; ``loop`` bench, row ``model_agreement``.
    * - 4
      - Jitter was budgeted at nominal bandwidth and 27 °C only; at the lowest crossover and 125 °C
        it exceeds 12 ps.
      - serious
      - Ring budget of −97 dBc/Hz at 1 MHz at the worst corner, crossover held at 0.9 MHz or above
        by the trim.
-     - Row ``jitter``: pending, the model is not built yet.
+     - ``model`` bench, row ``jitter``, at every corner, judged at the lowest loop gain that the trim
+       can leave; the lowest crossover and its margin are printed beside it.
    * - 5
      - The search judged ``cal_fail`` on a short count with too tight a limit, failed good parts and
        never counted band 000.
      - serious
      - 64-cycle trials, the chosen band and its upper neighbour both counted, 128-cycle counts at
        both window ends, ``cal_fail`` only when no band reaches the target.
-     - Pending: the logic and its bench are not built yet.
+     - ``logic`` bench cases at both range ends, a search that cannot succeed (``cal_fail``) and cold
+       starts on each corner's tuning; ``model`` bench, row ``cold_start_lock``, which runs the
+       logic's search with the counts read from the package.
    * - 6
      - In lock every ``fb_clk`` edge sits on a ``ref_clk`` edge, so a synchroniser sampling on the
        rising edge falls in its aperture and lock flickers.
      - serious
      - Sample the Gray counter on the falling edge of ``ref_clk``; lock and loss of lock on exact
        window counts.
-     - Pending: the logic and the flow are not built yet.
+     - ``logic`` bench case with ``fb_clk`` edges within 3 ps of ``ref_clk`` edges; every lock case
+       checks exact window counts; the planted fault that samples on the rising edge fails 7 cases.
+       The flow's timing of the crossing: pending with the flow.
    * - 7
      - After ``start`` is released, the auxiliary NMOS keeps its gate at 0 V while its source is
        pumped below ground, so it drains the boost capacitor at 125 °C.
@@ -81,8 +86,9 @@ First round
      - serious
      - TSPC Johnson counter good to 1.2 GHz with its wrong start-up cycles removed; the ring's
        highest frequency is kept below 1.0 GHz.
-     - ``divider`` bench, project row ``divider_counts``, every corner. The search's restart on a
-       falling count: pending with the logic.
+     - ``divider`` bench, project row ``divider_counts``, every corner; ``ring_ends`` bench, row
+       ``ring_ends_divider``, at every corner and crossing; ``logic`` bench case with a divider that
+       drops edges (the search restarts from band 0, then sets ``cal_fail``).
    * - 9
      - A ring that stops prints 0 MHz and passes ``range_low``.
      - serious
@@ -93,7 +99,8 @@ First round
      - The XOR reads the mean of the rising and falling spacings, so a late rising edge passes.
      - moderate
      - The rising spacing is the reading less 180° times the difference of the two duty cycles.
-     - Pending: the monitor sequencer and the ``monitor`` bench are not built yet.
+     - ``logic`` bench case with unequal duties (a rising edge 5° late fails, a pure duty imbalance
+       passes). The ``monitor`` bench: pending.
    * - 11
      - ``nonoverlap_mv`` needed device thresholds that a sign-off run cannot read.
      - moderate
@@ -112,7 +119,7 @@ First round
      - moderate
      - The row's figure is the open loop's unity-gain frequency, with the −3 dB frequency printed
        beside it.
-     - Pending: the model is not built yet.
+     - ``model`` bench prints ``bandwidth_mhz`` and ``closed_loop_3db_mhz``.
 
 Second round
 ------------
@@ -134,26 +141,103 @@ Second round
        capacitance; design-time AC run at tt) before the fine current joins it, bypassed while ``start`` is high so the search
        finds it settled. The model must take bias, V-to-I and mirror noise.
      - A design-time ``.noise`` run of bias and mirror at tt: 1.49 nA/√Hz into ``vring`` at 1 MHz
-       bypassed, 0.12 nA/√Hz filtered (design notes, vco_mirror). The jitter figure: pending with
-       the model.
+       bypassed, 0.12 nA/√Hz filtered (design notes, vco_mirror); the ``model`` bench takes bias,
+       V-to-I and mirror noise into ``jitter_ps``.
    * - S2
      - A self-test that reads a phase against its complement measures the clocks' duty error, and
        fails good parts at 51.5% duty.
      - moderate
      - The full-scale self-test holds the XOR inputs at opposite static levels (select 17), and the
        zero reading holds them both low (select 16).
-     - ``monitor_det`` bench, ``zero_code`` and ``full_code``. The self-test mode of the logic:
-       pending.
+     - ``monitor_det`` bench, ``zero_code`` and ``full_code``; ``logic`` bench case with a self-test
+       reading outside one code (``mon_fail``).
    * - S3
      - Loss of lock reruns only the search, so a ring that stopped while the reference paused is
        never restarted.
      - serious
      - On loss of lock the logic repeats the start-up step (``start`` and ``hold`` high for 32
        cycles) before the search.
-     - Pending: the logic is not built yet.
+     - ``logic`` bench case with the ring stopped after lock, then relock.
    * - S4
      - A 4-bit monitor select cannot encode the 18 readings.
      - moderate
      - The select is 5 bits, with one code map (duty 0 to 7, spacing 8 to 15, self-test 16 and 17)
        shared by the detector, the logic and the model.
-     - ``monitor_det`` (built with ``sel[4:0]``); the shared package: pending with the logic.
+     - ``monitor_det`` (built with ``sel[4:0]``) and ``rtl/asaro_pkg.sv``, which the logic and the
+       model read.
+
+Temperature
+-----------
+
+Later simulation of the project's own netlists found that the sign-off corners pair slow with hot and
+fast with cold, the benign pairing for a ring whose current rose with temperature. The fix (a bias that
+falls with temperature, a sink on the fine V-to-I that rises with it, and a wider band step) was then
+read by a reviewer who had no part in it, with design-time decks of its own under the kit's corners.
+Cases 14 and 15 come from the first review of the plan after the first loop, T1 to T6 from the review
+of the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Calibration at 125 °C picks band 0 at tt, and at −40 °C the same band reaches only 553.8 MHz,
+       so lock is lost as the die cools.
+     - serious
+     - ``i_vco`` from a threshold-referenced source that falls by about 0.81 over the range, and a
+       sink on the fine V-to-I that rises with temperature. A band and tap now move by ×0.899 to
+       ×1.103 from −40 to 125 °C at tt, ss and ff (design notes, vco_mirror).
+     - Project row ``drift`` at tt, ss and ff: met at tt and ff, missed at ss (−1.5%, pending).
+   * - 15
+     - At ss, 1.71 V and −40 °C no band reached 600 MHz; at ff, 1.71 V and 125 °C no band came down
+       to 450 MHz.
+     - serious
+     - As 14, with the band step widened from 4 to 6 units of the reference.
+     - Project rows ``ring_ends_low``, ``ring_ends_high``, ``ring_ends_divider`` and
+       ``ring_ends_nonoverlap`` at every corner with ``temp`` at −40 and 125 °C and ``vdd`` at 1.71
+       and 1.89 V. The pump margin misses at three crossings (pending).
+   * - T1
+     - At −40 °C and 1.71 V the bias core leaves saturation (ss: XMN2 has 34 mV of drain-source
+       against 83 mV of saturation voltage), the two branches differ by 23%, and ``i_vco`` moves by
+       27%/V between 1.8 and 1.71 V and 86%/V just below.
+     - moderate
+     - Not fixed yet: an lvt or wider XMN2 and wider PMOS mirrors, for 100 mV of margin on every
+       core device.
+     - ``bias`` bench at the crossings (figures only); pending row ``bias_headroom``.
+   * - T2
+     - The sink's noise reaches ``vring`` unfiltered (244 pA/√Hz of 308 at 1 MHz, tt), and the
+       ``model`` bench read 13.28 ps of jitter at ff.
+     - moderate
+     - The sink's gate passes a 250 kΩ, 4 pF low-pass (about 160 kHz); the ``model`` bench at ff
+       then reads 8.95 ps.
+     - ``model`` bench, row ``jitter``, every corner.
+   * - T3
+     - The sink moves the fine path's knee into the window when cold: at tt and −40 °C band 6 reads
+       564.8 to 565.3 MHz from 0.5 to 0.7 V, so the gain near the low tap is 5 to 50 MHz/V.
+     - moderate
+     - Not fixed yet: a sink that is near zero when cold, or a window that starts at the knee. No
+       calibrated lock point found in that zone (tt locks at 0.84 to 1.0 V).
+     - Pending row ``fine_knee``.
+   * - T4
+     - At ff, −40 °C and 1.89 V band 7 at the high tap reads 1012.5 MHz with ``vctrl`` driven
+       through 1 kΩ (the drift bench's circuit), against 988.7 MHz in ``ring_ends`` (through
+       20 kΩ into the filter), past the 1.0 GHz that the divider is sized against.
+     - moderate
+     - Not fixed yet: find the difference between the two circuits and bring band 7 down at ff.
+     - Row ``ring_ends_divider``; pending row ``ring_top``.
+   * - T5
+     - The drift bench reads a slot 1.5% differently after other slots in the same band (613.9
+       against 623.1 MHz at ss, −40 °C, band 7, 1.235 V).
+     - minor
+     - Not fixed yet: one run per tap, or longer settling.
+     - Pending row ``drift_history``.
+   * - T6
+     - The ``drift`` row runs each corner at its own supply only.
+     - minor
+     - Not fixed yet: ``at = {vdd = [1.71, 1.89]}`` on the row, which doubles its CPU time.
+     - Pending row ``drift_supply``.

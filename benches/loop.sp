@@ -1,5 +1,5 @@
 * Loop bench: the whole clock path on transistors, closing from a preset band with a phase error
-.param band=4 ratio=3 trim=1 vinit=0.9 vzero=0.9 low_tap=0 high_tap=0 hold_level=0 thold=1 tref=40n ref_on=1 tstart=3n
+.param band=4 ratio=3 trim=1 vinit=0.9 vzero=0.9 thigh=1 tlow=1 hold_level=1 thold=1 tref=40n ref_on=0 tstart=150n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,13 +22,14 @@ vt0 t0_src vss {vdd*(trim-2*floor(trim/2))}
 vt1 t1_src vss {vdd*floor(trim/2)}
 rt0 t0_src trim0 1k
 rt1 t1_src trim1 1k
-vslo slo_src vss {vdd*low_tap}
-vshi shi_src vss {vdd*high_tap}
+* hold taps: mid, then high from thigh and low from tlow (sel_lo wins)
+vslo slo_src vss pwl(0 0 {tlow} 0 {tlow+100p} {vdd})
+vshi shi_src vss pwl(0 0 {thigh} 0 {thigh+100p} {vdd})
 rslo slo_src sel_lo 1k
 rshi shi_src sel_hi 1k
 
 * hold drops at thold; start ties the ring's rails until tstart
-vhold hold_src vss pwl(0 {vdd*hold_level} {thold} {vdd*hold_level} {thold+100p} 0)
+vhold hold_src vss pulse({vdd*hold_level} 0 {thold} 100p 100p 1 2)
 rhold hold_src hold 1k
 vst start_src vss pwl(0 {vdd} {tstart} {vdd} {tstart+100p} 0)
 rst start_src start 500

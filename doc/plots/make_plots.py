@@ -49,17 +49,18 @@ def tuning(runs):
     fig.savefig(HERE / "ring_tuning.png", dpi=80)
 
 
-def hold_drop(deck):
-    """The time at which the loop bench's closed run drops hold, from its deck."""
-    found = re.findall(r"^\.param thold=(\S+)$", deck.read_text(), re.MULTILINE)
-    if not found:
-        raise SystemExit(f"make_plots: no '.param thold=' in {deck}")
-    return float(found[-1])
+def hold_drop(log):
+    """The time at which the loop bench's closed run drops hold, as its ngspice log prints it."""
+    found = re.findall(r"^hold_drop\s*=\s*(\S+)$", log.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"make_plots: {len(found)} 'hold_drop = ' lines in {log}, not one")
+    return float(found[0])
 
 
 def lock(runs):
     data = waves.read(find(runs, "loop", "tt", "loop_closed.txt"))
-    close = hold_drop(find(runs, "loop", "tt", "loop_closed.sp"))
+    close = hold_drop(find(runs, "loop", "tt", "loop_closed.log"))
+    step = waves.read(find(runs, "loop", "tt", "loop_step.txt"))
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], 0.9, "rise")
     fb = measure.crossings(t, data["v(fb_clk)"], 0.9, "rise")
@@ -68,15 +69,18 @@ def lock(runs):
     error = [(edge - ref[np.argmin(np.abs(ref - edge))]) * 1e12 for edge in fb]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     top.plot(t * 1e6, data["v(xclock.vctrl)"], linewidth=0.6)
-    top.axvline(close * 1e6, color="grey", linewidth=0.8, linestyle="--")
-    top.text(close * 1e6 + 0.002, top.get_ylim()[0], " hold drops", fontsize=7, va="bottom")
+    for when, label in ((close, "hold drops"), (step["time"][0], "reference 0.5 ns early")):
+        top.axvline(when * 1e6, color="grey", linewidth=0.8, linestyle="--")
+        top.text(when * 1e6 + 0.002, top.get_ylim()[0], f" {label}", fontsize=7, va="bottom")
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(np.array(fb) * 1e6, error, marker=".", linewidth=0.8)
+    bottom.plot(np.array(fb) * 1e6, error, marker=".", linewidth=0.8, label="transistors")
+    bottom.plot(step["time"] * 1e6, step["model"] * 1e12, linestyle="--", linewidth=1.0, label="model")
     bottom.set_ylabel("fb_clk - ref (ps)")
     bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    fig.suptitle("Lock from a preset band, reference 1 ns early, loop bench at tt on the schematic", fontsize=9)
+    fig.suptitle("Closing at a preset band and vctrl, then a 0.5 ns reference step, loop bench at tt on the schematic", fontsize=9)
     fig.tight_layout()
     fig.savefig(HERE / "lock_transient.png", dpi=80)
 

@@ -86,3 +86,6 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
+- The `loop` bench took 25, 24 and 34.6 CPU-minutes at tt, ss and ff in CI, past the specification's 30 minutes a corner at ff. Three tap probes and a run with `hold` left high, each 290 ns, were about 40% of it, and a ring run costs about 0.35 s of CPU per simulated ns at tt and 0.65 s at ff (design-time runs of this bench's decks with `rusage`). The `start` period is no cheaper, because the ring runs in its start mode. Loosening `reltol` to 2e-3 saved only 10%, and a 50 ps step limit was slower (more rejected steps), so both stayed as they were. The bench now reads the three taps in one run, switching the hold driver from mid to high to low (it takes about 40 ns to move `vctrl` between taps at ff, so each tap is read over the last 20 ns of its stay). The closed run places its own reference: it stops at 250 ns, predicts the next feedback edges from the last two, starts the reference on one of them and drops `hold` on the falling edge before it, then resumes. At tt the sequential taps read 497.9, 600.6 and 717.7 MHz against 491.8, 600.6 and 725.5 MHz from the separate probes, because `vctrl` is still moving at the window ends, which gave 287.3 against 291.9 MHz/V at lock and the same lock estimate within 0.1 mV.
+- Dropping `hold` kicks `vctrl` down by 33 mV within a few ns at tt (the closed run on the schematic), and it recovers through R into C1 over about 15 ns. The feedback falls behind by up to 180 ps four cycles later, and the error is still 44 ps twelve cycles on. With the earlier form, where the first comparison after `hold` was the 1 ns step itself, the error first grew from 1028 to 1109 ps, and the model (pump current and filter from the block deck, gain from the taps, same corner) missed the transistors by 33% of the step, the largest gap at the fourth cycle. The bench now closes with the reference on the feedback edge, lets the kick settle for 12 cycles and then moves the reference 0.5 ns early, which the model misses by 13.5% at tt, 11.9% at ss and 13.2% at ff (`signoff sim` of the `loop` bench, schematic). The largest gap at tt is 68 ps, seven cycles after the step, where the transistors run below the model by about the amount that the kick's own tail still falls after the step (from 44 ps to about −40 ps). The kick's source was not isolated. The hold amplifier's 100 um output device turning off is the likely one, and it belongs to the pump (cp), so it is listed here and left as it is.
+- A 0.5 ns step brings the error inside the 100 ps tolerance within seven cycles and overshoots by about 40 ps, where a 1 ns step overshot to −110 ps at tt and took 26 cycles to hold, so 34 cycles after the step hold 26 cycles at tt, 25 at ss and 29 at ff. The bench now takes 8.9, 7.3 and 13.0 CPU-minutes at tt, ss and ff (`signoff sim` with the three corners at once), and its longest run, the closed run at ff, about 9.5 minutes of wall time (the taps run 2.6, 2.1 and 3.4 minutes, the closed run 6.2, 5.1 and 9.5).

@@ -32,9 +32,9 @@ INCLUDES = ["benches/sampler_load.sp", "spice/asaro_phase.spice"] + [
 START = 150e-9
 SETTLED = START + 100e-9
 
-# Taps in one run: mid, then high, then low. The hold driver takes about 40 ns to move vctrl between
-# taps at ff (design-time run of this deck), so each tap is read over the last 20 ns of its stay.
-TAP_WINDOWS = {"mid": (SETTLED, SETTLED + 20e-9), "high": (SETTLED + 60e-9, SETTLED + 80e-9), "low": (SETTLED + 130e-9, SETTLED + 150e-9)}
+# Taps in one run: mid, then high, then low. The hold driver moves vctrl between taps with a time
+# constant of about 15 ns, and the ring lags it, so each tap is read over the last 20 ns of an 80 ns stay.
+TAP_WINDOWS = {"mid": (SETTLED, SETTLED + 20e-9), "high": (SETTLED + 80e-9, SETTLED + 100e-9), "low": (SETTLED + 180e-9, SETTLED + 200e-9)}
 
 CLOSE = SETTLED
 # Hold drops on a reference falling edge with the reference on the feedback's edge. Dropping hold

@@ -149,4 +149,4 @@ Every point moves by less than 11%, where the first bias moved them by a factor 
 - At ss the search keeps band 5 (589.6 MHz at the middle tap), where the `loop` bench presets band 6 (609.7 MHz). Both read one edge from 64 in the 64-cycle trial and the tie keeps the lower band. Both bands reach 600 MHz inside the window (window-end counts 111 and 142 for band 5), so this is the search's resolution of 1/64, and the bench accepts any band within one count of the nearest.
 - Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
 - `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.
-- On the netlists with the ring's temperature fix (bias falling with temperature, wider band step), the preset bands read 564.6 MHz at tt (band 4) and 583.5 MHz at ff (band 1) at the mid tap, and band 6 at ss reached only 585 MHz at the high tap, so the bench stopped at ss. With 600 MHz now 120 mV from the mid tap at tt, the taps read 20 ns after each switch were taken while `vctrl` was still moving (1.266 to 1.294 V at the high tap), and the lock estimate came out 19 mV above the locked `vctrl` at tt and 8 mV at ff. The loop then closed with a frequency error and held 0 cycles at tt and 13 at ff, and the model missed by 67% and 41% (`signoff sim` of the `loop` bench, schematic). Each tap is now read over the last 20 ns of an 80 ns stay.
+- On the netlists with the ring's temperature fix (bias falling with temperature, wider band step), the preset bands read 564.6 MHz at tt (band 4) and 583.5 MHz at ff (band 1) at the mid tap, and band 6 at ss reached only 585 MHz at the high tap, so the bench stopped at ss. With 600 MHz now 120 mV from the mid tap at tt, the taps read 20 ns after each switch were taken while `vctrl` was still moving (1.266 to 1.294 V at the high tap), and the lock estimate came out 19 mV above the locked `vctrl` at tt and 8 mV at ff. The loop then closed with a frequency error and held 0 cycles at tt and 13 at ff, and the model missed by 67% and 41% (`signoff sim` of the `loop` bench, schematic). Each tap is now read over the last 20 ns of an 80 ns stay, but that moved the lock estimate by less than 1 mV (1.0259 V at tt, 0.9887 V at ff), so the settling of the taps was not the cause. Either the tuning curve between the mid and high taps departs from the quadratic through the three taps, or the ring's frequency at a fixed `vctrl` moves between the taps and the lock about 1 us later. Which of them it is was not found, and the bench does not lock at tt on these netlists yet.

@@ -14,11 +14,10 @@ TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
 DIVIDE = 12
-# Preset band at each corner, the one the search picks (the band nearest 600 MHz at the middle tap).
-# On the bias that falls with temperature the model bench's search, run on ring transients at the
-# middle tap, keeps band 5 at tt, 7 at ss and 1 at ff; the drift bench's scan, driven through 1 kOhm
-# without the filter, had read band 4 at tt 7% faster than this bench's own tap probe does
-PRESET_BAND = {"tt": 5, "ss": 7, "ff": 1}
+# Preset band at each corner, the one the search picks: the mid-tap probe of this bench read 583.0,
+# 606.1 and 629.0 MHz for bands 3, 4 and 5 at tt, 569.0, 589.6 and 609.7 MHz for bands 4, 5 and 6 at ss,
+# and 599.6, 625.0 and 650.8 MHz for bands 1, 2 and 3 at ff, and the search keeps the band nearest 600 MHz
+PRESET_BAND = {"tt": 4, "ss": 6, "ff": 1}
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
@@ -35,7 +34,9 @@ SETTLED = START + 100e-9
 
 # Taps in one run: mid, then high, then low. The hold driver moves vctrl between taps with a time
 # constant of about 15 ns, and the ring lags it, so each tap is read over the last 20 ns of an 80 ns stay.
-TAP_WINDOWS = {"mid": (SETTLED, SETTLED + 20e-9), "high": (SETTLED + 80e-9, SETTLED + 100e-9), "low": (SETTLED + 180e-9, SETTLED + 200e-9)}
+# The low tap is read over 30 ns, because at ff band 1 runs near 400 MHz there and 20 ns held only 7
+# whole cycles, fewer than the 8 the measurement asks for.
+TAP_WINDOWS = {"mid": (SETTLED, SETTLED + 20e-9), "high": (SETTLED + 80e-9, SETTLED + 100e-9), "low": (SETTLED + 170e-9, SETTLED + 200e-9)}
 
 CLOSE = SETTLED
 # Hold drops on a reference falling edge with the reference on the feedback's edge. Dropping hold

@@ -172,7 +172,8 @@ Temperature
 Later simulation of the project's own netlists found that the sign-off corners pair slow with hot and
 fast with cold, the benign pairing for a ring whose current rose with temperature. The fix (a bias that
 falls with temperature, a sink on the fine V-to-I that rises with it, and a wider band step) was then
-read by a reviewer who had no part in it, with design-time decks of its own under the kit's corners.
+read by a reviewer who had no part in it, with design-time decks of its own under the kit's corners. The fix is kept at commit 12181dc and is not in the netlist yet, because the closed loop held only 13
+cycles at ff on it (design notes, loop), so its rows run in CI on the first bias and stay pending.
 Cases 14 and 15 come from the first review of the plan after the first loop, T1 to T6 from the review
 of the fix.
 
@@ -192,7 +193,8 @@ of the fix.
      - ``i_vco`` from a threshold-referenced source that falls by about 0.81 over the range, and a
        sink on the fine V-to-I that rises with temperature. A band and tap now move by ×0.899 to
        ×1.103 from −40 to 125 °C at tt, ss and ff (design notes, vco_mirror).
-     - Project row ``drift`` at tt, ss and ff: met at tt and ff, missed at ss (−1.5%, pending).
+     - Project row ``drift`` at tt, ss and ff: on the fix, met at tt and ff and missed at ss (−1.5%);
+       pending, with the first bias in the netlist (row ``temperature_fix``).
    * - 15
      - At ss, 1.71 V and −40 °C no band reached 600 MHz; at ff, 1.71 V and 125 °C no band came down
        to 450 MHz.
@@ -200,7 +202,8 @@ of the fix.
      - As 14, with the band step widened from 4 to 6 units of the reference.
      - Project rows ``ring_ends_low``, ``ring_ends_high``, ``ring_ends_divider`` and
        ``ring_ends_nonoverlap`` at every corner with ``temp`` at −40 and 125 °C and ``vdd`` at 1.71
-       and 1.89 V. The pump margin misses at three crossings (pending).
+       and 1.89 V. On the fix the range rows were met at all 12 points and the pump margin missed at
+       the six hot points; all pending with the first bias in the netlist.
    * - T1
      - At −40 °C and 1.71 V the bias core leaves saturation (ss: XMN2 has 34 mV of drain-source
        against 83 mV of saturation voltage), the two branches differ by 23%, and ``i_vco`` moves by
@@ -208,13 +211,13 @@ of the fix.
      - moderate
      - Not fixed yet: an lvt or wider XMN2 and wider PMOS mirrors, for 100 mV of margin on every
        core device.
-     - ``bias`` bench at the crossings (figures only); pending row ``bias_headroom``.
+     - ``bias`` bench at the crossings (figures only); pending row ``temperature_fix``.
    * - T2
      - The sink's noise reaches ``vring`` unfiltered (244 pA/√Hz of 308 at 1 MHz, tt), and the
        ``model`` bench read 13.28 ps of jitter at ff.
      - moderate
      - The sink's gate passes a 250 kΩ, 4 pF low-pass (about 160 kHz); the ``model`` bench at ff
-       then reads 8.95 ps.
+       then reads 8.95 ps (commit 12181dc).
      - ``model`` bench, row ``jitter``, every corner.
    * - T3
      - The sink moves the fine path's knee into the window when cold: at tt and −40 °C band 6 reads
@@ -222,22 +225,22 @@ of the fix.
      - moderate
      - Not fixed yet: a sink that is near zero when cold, or a window that starts at the knee. No
        calibrated lock point found in that zone (tt locks at 0.84 to 1.0 V).
-     - Pending row ``fine_knee``.
+     - pending row ``temperature_fix``.
    * - T4
      - At ff, −40 °C and 1.89 V band 7 at the high tap reads 1012.5 MHz with ``vctrl`` driven
        through 1 kΩ (the drift bench's circuit), against 988.7 MHz in ``ring_ends`` (through
        20 kΩ into the filter), past the 1.0 GHz that the divider is sized against.
      - moderate
      - Not fixed yet: find the difference between the two circuits and bring band 7 down at ff.
-     - Row ``ring_ends_divider``; pending row ``ring_top``.
+     - Row ``ring_ends_divider``; pending row ``temperature_fix``.
    * - T5
      - The drift bench reads a slot 1.5% differently after other slots in the same band (613.9
        against 623.1 MHz at ss, −40 °C, band 7, 1.235 V).
      - minor
      - Not fixed yet: one run per tap, or longer settling.
-     - Pending row ``drift_history``.
+     - pending row ``temperature_fix``.
    * - T6
      - The ``drift`` row runs each corner at its own supply only.
      - minor
      - Not fixed yet: ``at = {vdd = [1.71, 1.89]}`` on the row, which doubles its CPU time.
-     - Pending row ``drift_supply``.
+     - pending row ``temperature_fix``.

@@ -48,6 +48,8 @@ The bands agree with the `loop` bench's picks at every corner. The gains are 10 
 
 ## bias
 
+The netlist in `spice/bias.spice` is still the first bias, the beta multiplier described in the first entry below. The threshold-referenced source that follows, with the mirror's temperature sink (vco_mirror, Temperature), was built and measured, but the closed loop did not hold lock at ff on it (loop), so it is not in the netlist yet. Its netlists are those of commit 12181dc (`git show 12181dc:spice/bias.spice`, and the same for `spice/vco_mirror.spice`).
+
 The bias is a threshold-referenced source. A loop holds the gate-source voltage of XMN1 (8/2 um, about 9 uA, in moderate inversion) across a 72 kOhm res_high_po, so the current is vgs/R. Four PMOS copies fold it into four 4/4 um NMOS units, from which `i_vco` takes five units and `i_mon` one. A weak start-up branch injects current while the loop is off. The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
 
 The current falls with temperature, because vgs falls by about 0.5 mV/K and the resistor rises slightly. With the mirror's temperature sink (vco_mirror) that holds the ring's frequency at a fixed band and tap. We size it from the ring's own slope at a fixed current (ring_core), which is small, so the whole product of bias and mirror must be close to flat. `i_vco` from the `bias` bench (schematic, `signoff sim`, with `--at` for the crossings):
@@ -131,6 +133,8 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 
 ### Temperature
 
+This subsection describes the temperature fix of commit 12181dc, which is not in the netlist yet (bias).
+
 The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.
 
 Three changes hold it:
@@ -200,6 +204,7 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 - The `loop` bench took 25, 24 and 34.6 CPU-minutes at tt, ss and ff in CI, past the specification's 30 minutes a corner at ff. Three tap probes and a run with `hold` left high, each 290 ns, were about 40% of it, and a ring run costs about 0.35 s of CPU per simulated ns at tt and 0.65 s at ff (design-time runs of this bench's decks with `rusage`). The `start` period is no cheaper, because the ring runs in its start mode. Loosening `reltol` to 2e-3 saved only 10%, and a 50 ps step limit was slower (more rejected steps), so both stayed as they were. The bench now reads the three taps in one run, switching the hold driver from mid to high to low (it takes about 40 ns to move `vctrl` between taps at ff, so each tap is read over the last 20 ns of its stay). The closed run places its own reference: it stops at 250 ns, predicts the next feedback edges from the last two, starts the reference on one of them and drops `hold` on the falling edge before it, then resumes. At tt the sequential taps read 497.9, 600.6 and 717.7 MHz against 491.8, 600.6 and 725.5 MHz from the separate probes, because `vctrl` is still moving at the window ends, which gave 287.3 against 291.9 MHz/V at lock and the same lock estimate within 0.1 mV.
 - Dropping `hold` kicks `vctrl` down by 33 mV within a few ns at tt (the closed run on the schematic), and it recovers through R into C1 over about 15 ns. The feedback falls behind by up to 180 ps four cycles later, and the error is still 44 ps twelve cycles on. With the earlier form, where the first comparison after `hold` was the 1 ns step itself, the error first grew from 1028 to 1109 ps, and the model (pump current and filter from the block deck, gain from the taps, same corner) missed the transistors by 33% of the step, the largest gap at the fourth cycle. The bench now closes with the reference on the feedback edge, lets the kick settle for 12 cycles and then moves the reference 0.5 ns early, which the model misses by 13.5% at tt, 11.9% at ss and 13.2% at ff (`signoff sim` of the `loop` bench, schematic). The largest gap at tt is 68 ps, seven cycles after the step, where the transistors run below the model by about the amount that the kick's own tail still falls after the step (from 44 ps to about −40 ps). The kick's source was not isolated. The hold amplifier's 100 um output device turning off is the likely one, and it belongs to the pump (cp), so it is listed here and left as it is.
 - A 0.5 ns step brings the error inside the 100 ps tolerance within seven cycles and overshoots by about 40 ps, where a 1 ns step overshot to −110 ps at tt and took 26 cycles to hold, so 34 cycles after the step hold 26 cycles at tt, 25 at ss and 29 at ff. The bench now takes 8.9, 7.3 and 13.0 CPU-minutes at tt, ss and ff (`signoff sim` with the three corners at once), and its longest run, the closed run at ff, about 9.5 minutes of wall time (the taps run 2.6, 2.1 and 3.4 minutes, the closed run 6.2, 5.1 and 9.5).
+- On the temperature fix of commit 12181dc (bias), with the presets that the model bench's search picks there (bands 5, 7 and 1), the `loop` bench (`signoff sim`, schematic) held 28 cycles at tt, 20 at ss and 13 at ff, with `model_error_pct` 13.7, 152.4 and 39.5. The lock estimate from the three taps lay 7 to 8 mV above the locked `vctrl` at ss and ff (1.191 against 1.184 V, 0.989 against 0.981 V), because the lock points sit far from the middle tap (1.18 V at ss) and the new fine path bends near the low tap, so the quadratic through the taps misses. The loop then closes with a frequency error of about 2 MHz, is still pulling in when the 0.5 ns step comes, and the ff run does not settle within the tolerance in 34 cycles. Because `lock_every_corner` was met before, the fix stays out of the netlist until the bench closes from a better estimate (for example a fourth point near the lock) or the step comes later. With the first bias and the presets 4, 6 and 1 the bench is as in the entry above.
 
 ## logic
 

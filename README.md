@@ -25,9 +25,9 @@ Every figure below comes from a `signoff sim` run of the named bench on the sche
 | `range_high` | highest band, 1.3 V, after a 32-cycle start | ≥ 600 MHz | 779.6 | 704.8 | 886.3 | `ring`, start-up run |
 | `band_overlap` | least overlap of adjacent bands | ≥ 3% | 34.3 | 23.0 | 46.4 | `ring`, tuning runs |
 | `nonoverlap` | least pump margin, every stage, band and window end, and the release after start-up | ≥ 0 mV | 13.0 | **−70.2** (pending) | 80.5 | `ring` |
-| `lock_typical`, `lock_every_corner` | reference cycles held within 100 ps at the end of the closed run | ≥ 20 | 26 | 25 | @FFHELD@ | `loop`, closed run |
-| `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 13.3 | 10.5 | @FFERR@ | `loop`, closed run and model |
-| (loop detail) | preset band (the search's pick), gain at lock from the taps, pump trim | | 4, 289 MHz/V, ×1 | 6, 184 MHz/V, ×1.5 | 1, @FFGAIN@ MHz/V, ×0.75 | `loop`, taps run |
+| `lock_typical`, `lock_every_corner` | reference cycles held within 100 ps at the end of the closed run | ≥ 20 | 26 | 25 | 28 | `loop`, closed run |
+| `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 13.3 | 10.5 | 12.2 | `loop`, closed run and model |
+| (loop detail) | preset band (the search's pick), gain at lock from the taps, pump trim | | 4, 289 MHz/V, ×1 | 6, 184 MHz/V, ×1.5 | 1, 437 MHz/V, ×0.75 | `loop`, taps run |
 | `cold_start_lock` | power-up to the lock flag, search included | ≤ 30 µs | 17.93 | 17.61 | 17.93 | `model` (model) |
 | `bandwidth` | open-loop crossover (closed-loop −3 dB beside it) | 0.8 to 2.4 MHz | 1.37 (2.11) | 1.24 (1.93) | 1.63 (2.56) | `model` (model) |
 | `phase_margin` | phase margin at the crossover | ≥ 55° | 64.5 | 65.4 | 62.9 | `model` (model) |

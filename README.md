@@ -63,7 +63,7 @@ Rows not met yet, and the parts not built yet, are listed in `signoff/pending`, 
 
 ## CI time
 
-@CITIME@
+`.ci/run` on a clean clone with an empty HOME, on an idle machine with 8 cores, took 26.0 minutes of wall time and 156.7 minutes of CPU time (user 155.1, sys 1.6), with `signoff run` spending 22.5 minutes on the rows and 3.4 minutes on the two planted faults, and exited 0 with SIGNOFF OPEN. That is 6.7 CPU-minutes over the 150 that CI is allowed, which stays on the pending list (`ci_cpu_budget`). On a machine with 2 cores the same CPU time needs about 80 minutes, inside the 120 allowed. The longest benches, by their own runs while designing (`signoff sim`, schematic, CPU-minutes at tt, ss and ff): `loop` 8.9, 7.3 and 13.0; `ring` about 11 to 12.5 a corner; `ring_ends` about 1.7 for each of its twelve points; `drift` 3.6, 3.4 and 3.8; `model` 2.3, 2.0 and 3.4; `phases` 12.3 for all 60 samples; `spur` 1.0, 0.9 and 1.5; `logic` 0.7. The `pfd`, `cp`, `bias`, `phase_buffer` and `monitor_det` benches feed no row, so `signoff run` does not run them.
 
 ## Getting started
 

@@ -17,7 +17,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on the schematic (every block as transistors, no layout extracted), on 2026-12-21 and 22, except the rows marked model, which are estimates of the phase-domain model fed by block simulations at the same corner. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`.
+Every figure below comes from a `signoff sim` run of the named bench on the schematic (every block as transistors, no layout extracted), on 2026-12-21 and 22, except the rows marked model, which are estimates of the phase-domain model fed by block simulations at the same corner. The `loop`, `model` and `spur` figures are those of the CI run of commit 73e9c40. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from a `signoff sim` run of the named bench on the sche
 | `band_overlap` | least overlap of adjacent bands | ≥ 3% | 34.3 | 23.0 | 46.4 | `ring`, tuning runs |
 | `nonoverlap` | least pump margin, every stage, band and window end, and the release after start-up | ≥ 0 mV | 13.0 | **−70.2** (pending) | 80.5 | `ring` |
 | `lock_typical`, `lock_every_corner` | reference cycles held within 100 ps at the end of the closed run | ≥ 20 | 26 | 25 | 28 | `loop`, closed run |
-| `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 13.3 | 10.5 | 12.2 | `loop`, closed run and model |
+| `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 13.4 | 10.6 | 12.2 | `loop`, closed run and model |
 | (loop detail) | preset band (the search's pick), gain at lock from the taps, pump trim | | 4, 289 MHz/V, ×1 | 6, 184 MHz/V, ×1.5 | 1, 437 MHz/V, ×0.75 | `loop`, taps run |
 | `cold_start_lock` | power-up to the lock flag, search included | ≤ 30 µs | 17.93 | 17.61 | 17.93 | `model` (model) |
 | `bandwidth` | open-loop crossover (closed-loop −3 dB beside it) | 0.8 to 2.4 MHz | 1.37 (2.11) | 1.24 (1.93) | 1.63 (2.56) | `model` (model) |

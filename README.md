@@ -39,7 +39,7 @@ Every figure below comes from a `signoff sim` run of the named bench on the sche
 | `duty_cycle` | worst duty error of the eight outputs, 20 mismatch samples | ≤ 3% | 1.58 | 0.76 | 2.23 | `phases` |
 | `logic_bench`, `logic_checks`, `logic_reset` | failed checks, checks made, unknown outputs after reset | 0, ≥ 20, 0 | 0, 131, 0 | | | `logic` (RTL in Icarus around a plant) |
 | `divider_counts` (own) | wrong counts, N = 9 to 12, up to 1.2 GHz | 0 | 0 | 0 | 0 | `divider` |
-| `ring_ends_*`, `drift` (own) | range ends, divider bound and pump margin at −40 and 125 °C and 1.71 and 1.89 V; 600 MHz inside the calibrated band's window after the die crosses the range | see `signoff/asaro_phase.toml` | pending | pending | pending | `ring_ends`, `drift` |
+| `ring_ends_*`, `drift` (own) | range ends, divider bound and pump margin at −40 and 125 °C and 1.71 and 1.89 V; 600 MHz inside the calibrated band's window after the die crosses the range | see `signoff/asaro_phase.toml` | drift −18.3% (pending) | drift −21.3%, no figure at −40 °C and 1.71 V (pending) | drift −26.1%, 1118.2 MHz at 125 °C (pending) | `ring_ends`, `drift`, CI run of 73e9c40 |
 
 The `loop` bench closes the loop on transistors from the band that the search picks, with `vctrl` preset at the lock estimate from the three hold taps. The closed run stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the two responses to that step, as a percentage of the step. The transistors' response is the feedback-minus-reference time at every reference edge from the stepped one to the end of the run, less the error at the edge just before the step. The model's response is the phase-domain model's step response at the same times, with every parameter from the same bench at the same corner (pump current at the lock estimate with the chosen trim, R, C1 and C2 fitted to the filter's admittance, N = 12, and the gain from the taps).
 

@@ -66,7 +66,7 @@ The noise figures below were taken on the beta multiplier and have not been reru
 
 A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
 
-- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). It was replaced by the source above.
+- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). The source above replaces it at commit 12181dc, which is not in the netlist yet (first paragraph of this section).
 - A first threshold-referenced core with XMN1 at 40/1 um (deep weak inversion) fell by a factor of 0.74 from −40 to 125 °C. Before the mirror's sink was added, that balanced the fine V-to-I's rise at most points, but band 0 at the low tap still rose by a factor of 1.156 at ff, to 495.0 MHz at 125 °C (design-time deck below). With the sink in place the same core over-corrected, and band 7 at the low tap fell by a factor of 0.837 at ss. XMN1 at 8/2 um gives the 0.81 that the table in the vco_mirror notes is run with.
 - The start-up pull-up was first a 0.42/20 um pfet_01v8, and at ss the kit's model stopped on it with a fatal error (Pclm not positive). It is now 0.42/10 um, which draws about 1 uA while the bias runs.
 - The first PMOS mirror was pfet_01v8 (12/4 um), which needs 1.3 V of Vsg at 10 uA. In a design-time sweep at ss and 125 °C that left the K device 0.19 V of drain-source, in triode. The mirror is now pfet_01v8_lvt of the same size, at about 0.87 V.

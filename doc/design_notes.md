@@ -240,7 +240,9 @@ The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`
 
 `jitter_ps`, the row's figure, is the larger of the jitter with the trim the model's calibration picks and the jitter at the lowest loop gain the trim can leave (raw gains within ±35% of 300 MHz/V, the worst at 0.75 × 343 = 257 MHz/V), which is also where the lowest crossover is printed. `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
 
-Results of `signoff sim` of the `model` bench at each corner (schematic, model), 2026-12-22, on the netlists with the bias that falls with temperature and the mirror's temperature sink:
+On the netlist as it stands (the first bias, bias notes) the CI run of commit 73e9c40 read, at tt, ss and ff: band 4, 6 and 1; `bandwidth_mhz` 1.367, 1.241 and 1.628; `phase_margin_deg` 64.5, 65.4 and 62.9; `lock_time_us` 17.93, 17.61 and 17.93; `jitter_ps` 8.94, 8.27 and 9.55; `ring_fom_db` −143.2, −144.7 and −141.8.
+
+Results of `signoff sim` of the `model` bench at each corner (schematic, model), 2026-12-22, on the temperature fix of commit 12181dc before the sink's gate filter (bias notes), which is not in the netlist:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -42,3 +42,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# Datasheet figures from the last signoff run's tables in build/
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/fill_datasheet.py build

@@ -1,5 +1,85 @@
 # Asaro-Phase datasheet
 
+Asaro-Phase is the eight-phase receive clock of a four-lane serial receiver, on SKY130 at 1.8 V. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 9 to 12, so it runs at 450 to 600 MHz, and it drives eight phases 45° apart, each into 80 fF of sampler inputs and wire. At 600 MHz the quarter-rate samplers of each lane run at 2.4 Gb/s. It works from a 1.8 V ±5% supply over −40 to 125 °C.
+
+The oscillator is a four-stage pseudo-differential bootstrap ring. The embedded charge pumps of each stage are clocked by the complementary input phase, so the two switches of a pump do not conduct together and the boosted rails keep their charge. This keeps a full swing at the slow corner at a modest current. Control logic on the reference clock starts the ring, picks its band and the pump trim, watches lock, and runs an on-chip monitor that checks the frequency, every duty cycle and every adjacent spacing. Everything is reached through an APB3 register port.
+
+## Block diagram
+
+```
+                 up/dn            vctrl                 vring            ph0..ph7
+ref_clk ──► pfd ──────► cp ──► lpf ─────► vco_mirror ──────► ring_core ──────► phase_buffer x8 ──► clk_ph[7:0]
+             ▲  pe      ▲ hold, trim       ▲ band[2:0], start   ▲ start                 │
+             │          │                  │                    │                       ├──► divider /9..12 ──► fb_clk
+             │          │                  │                    │                       └──► monitor_det ──► mon_cmp
+             │          └────── asaro_ctrl (ref_clk)        ◄── fb_clk, pe, mon_cmp
+             └──────────────────────────────────────────────────────────── fb_clk
+bias ──► i_vco to vco_mirror, i_mon to monitor_det
+```
+
+| Block | Function |
+|---|---|
+| `pfd` | Tri-state phase detector. `pe` is high while `up` or `dn` is. `hold` keeps it reset while the pump idles. |
+| `cp` | Current-steering pump of 40 µA, scaled by the trim to 0.75, 1, 1.25 or 1.5 times. Its current is a fixed share of `vdd` across a resistor matched to the filter's, so Icp·R tracks the supply. While `hold` is high it idles and ties `vctrl` to a tap at 5/18, 9/18 or 13/18 of `vdd` (low, middle or high). |
+| `lpf` | Second-order passive filter (res_high_po and cap_mim_m3_1). |
+| `vco_mirror` | Fine V-to-I from `vctrl`, eight switched mirror bands and a filtered PMOS mirror that feeds the ring's supply node `vring`. |
+| `ring_core` | Four pseudo-differential bootstrap stages. `ph(k)` runs k·45° after `ph0`, and `ph(k+4)` is the complement of `ph(k)`. |
+| `phase_buffer` | Eight level-restoring buffers, each driving one output. |
+| `divider` | TSPC multi-modulus divider on `clk_ph[0]`, N = 9 + `ratio`. Dummy loads keep the eight outputs equally loaded. |
+| `monitor_det` | XOR of two phases (or one phase alone for its duty cycle), an averaging filter and a clocked comparator against a res_high_po ladder. |
+| `bias` | Beta multiplier with start-up, giving `i_vco` to the mirror and `i_mon` to the monitor. |
+| `asaro_ctrl` | SystemVerilog logic on `ref_clk`: start-up, band search and trim, lock detection, the monitor's sequence and the registers. |
+
+## Operation
+
+After reset the logic enables the bias for 64 reference cycles, then runs the ring for 32 cycles with `start` and `hold` high, and releases `start`. A binary search over the three band bits follows, with `vctrl` held at the middle tap. Each trial settles for 16 cycles and counts `fb_clk` over 64. The chosen band and its upper neighbour are both counted and the nearer one is kept. Two 128-cycle counts at the low and high taps then check that the band reaches the target and give the oscillator gain, from which the pump trim is picked. If no band reaches the target inside the window, `cal_fail` is set and the loop stays open. Otherwise `hold` drops on a falling edge of `ref_clk` and the loop closes.
+
+Lock is declared after four consecutive 16-cycle windows of exactly 16 feedback edges with `pe` low at every falling edge of `ref_clk`. A window two or more edges off, or `pe` high at four falling edges in a row, is a loss of lock. It clears `lock`, sets `lock_lost`, and repeats the start-up step and the search unless `relock` is off. The monitor runs after the first lock (with `monitor_auto` set) and on command, and reports through the MON registers and the `mon_error` and `mon_fail` bits.
+
+A count that falls as the band code rises means that the divider drops edges. The logic then sets `divider_fault` and restarts the search from band 0.
+
+## Pins
+
+The IP comes as two views that are connected at integration: the analog top `asaro_phase` in `spice/asaro_phase.spice`, and the control logic `asaro_ctrl` in `rtl/asaro_ctrl.sv`. These are the pins of the whole IP.
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| `vdd` | supply | | 1.8 V ±5% for the analog blocks |
+| `vss` | ground | | |
+| `ref_clk` | in | reference | 50 MHz reference, the logic's clock and the detector's `ref` input |
+| `rst_n` | in | `ref_clk` | Reset of the logic, active low, asserted asynchronously |
+| `psel`, `penable`, `pwrite` | in | `ref_clk` | APB3 control |
+| `paddr[7:0]` | in | `ref_clk` | APB3 byte address |
+| `pwdata[31:0]` | in | `ref_clk` | APB3 write data |
+| `prdata[31:0]` | out | `ref_clk` | APB3 read data |
+| `pready` | out | `ref_clk` | Always high |
+| `pslverr` | out | `ref_clk` | Error response (see Registers) |
+| `clk_ph[7:0]` | out | `vdd` | The eight phases, 0 to 1.8 V, each into 80 fF. `clk_ph[k]` runs k·45° after `clk_ph[0]`. |
+| `lock` | out | `ref_clk` | The loop is locked |
+| `cal_fail` | out | `ref_clk` | No band reaches the target |
+| `mon_fail` | out | `ref_clk` | The monitor's self-test failed |
+
+The logic and the analog top are connected as follows. The analog top's buses are split into single bits (`band0` is `band[0]`).
+
+| Logic port | Analog port | Direction | Meaning |
+|---|---|---|---|
+| `bias_en` | `en` | to analog | Enables the bias |
+| `ring_en` | | to analog | The analog top has no input for it, so the mirror is fed as soon as `en` enables the bias |
+| `start` | `start` | to analog | Holds the ring's start-up devices on |
+| `hold` | `hold` | to analog | Idles the pump with `vctrl` on a tap, and holds the detector reset |
+| `sel_lo`, `sel_hi` | `sel_lo`, `sel_hi` | to analog | Low or high tap in place of the middle one while `hold` is high (`sel_lo` wins) |
+| `trim[1:0]` | `trim1`, `trim0` | to analog | Pump current 0.75, 1, 1.25 or 1.5 times 40 µA |
+| `band[2:0]` | `band2` to `band0` | to analog | Mirror band |
+| `ratio[1:0]` | `ratio1`, `ratio0` | to analog | Divide ratio N = 9 + `ratio` |
+| `mon_en` | `mon_en` | to analog | Enables the monitor's detector |
+| `mon_sel[4:0]` | `mon_sel4` to `mon_sel0` | to analog | Monitor selection, 0 to 17 (see Registers) |
+| `mon_code[7:0]` | `mon_code7` to `mon_code0` | to analog | Ladder tap that the comparator reads against |
+| `mon_clk` | `mon_clk` | to analog | Comparator clock |
+| `fb_clk` | `fb_clk` | to logic | Divider output, a second clock domain that the logic samples on the falling edge of `ref_clk` |
+| `pe` | `pe` | to logic | High while the detector's `up` or `dn` is high |
+| `mon_cmp` | `mon_cmp` | to logic | Comparator output |
+| `ref_clk` | `ref` | from the pin | The same reference |
+
 ## Registers
 
 The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32-bit data. Every transfer completes in its access phase (`pready` is always high). A transfer to an address not listed below, a write to a read-only register and a write of a divide ratio outside 9 to 12 are answered with `pslverr` and change nothing, and a read of an unlisted address returns 0. Bits not listed read as 0.
@@ -33,3 +113,120 @@ The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32
 | 0x40 + 4s | MON_CODE[s] | 7:0 | `code` | read | 0 | Raw ladder code of monitor selection s (0 to 17) |
 
 The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty cycle of phase k, 8 to 15 the spacing of phases k and k + 1 (8 + k), 16 the self-test zero (both XOR inputs low) and 17 the self-test full scale (one XOR input held high). The duty and spacing checks use the raw codes corrected by the two self-test codes, so a reading r stands for (r − zero) / (full − zero) of full scale, which is 100% for a duty cycle and 180° for a spacing. The XOR averages the rising and falling spacings, so the rising spacing of phases k and k + 1 is the spacing reading less 180° times (duty of k + 1 − duty of k).
+
+## Performance
+
+The rows below are those of the specification and of the project's own checks, as `signoff run` judges them on `signoff/asaro_phase.toml`. A row names its bench, and says whether its figure comes from the model, the schematic or an extracted layout. The model rows come from the phase-domain model, whose parameters are measured by block benches on the same netlists at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Bench | What it runs |
+|---|---|
+| `ring` | Ring, mirror and loaded buffers in every band at both ends of the control window (0.5 and 1.3 V), and a start-up release after 32 reference cycles |
+| `loop` | The closed loop on transistors from the band that the search picks, with `vctrl` preset and a phase error, then a 0.5 ns reference step compared with the model |
+| `model` | Block benches at the corner, then the phase-domain model (loop gain, cold start, noise and jitter) |
+| `spur` | Detector, pump and filter in lock, with the ring's gain at the locked band |
+| `phases` | Ring and loaded buffers under mismatch, 20 samples a corner |
+| `logic` | The control logic in Icarus under cocotb, closed around a plant, with a search that cannot succeed and a reset test |
+| `divider` | The divider at every ratio with its clock at 1.2 times the ring's highest frequency |
+| `ring_ends` | Range ends and pump margin at −40 and 125 °C and 1.71 and 1.89 V at each corner |
+| `drift` | Calibration at one end of −40 to 125 °C, then 600 MHz sought in the same band at the other end |
+
+<!-- begin generated: results -->
+<!-- generated by tools/fill_datasheet.py; edit the script, not this section -->
+
+This section is generated by `tools/fill_datasheet.py` from the `signoff run` of commit 73e9c40 (signoff 1.6c, verdict OPEN, report written 2026-12-22 22:05 UTC), using its `spec/table.md` and `spec/values.csv`.
+The netlists and patches that the run hashed are the same as this tree's.
+
+The corners are these:
+
+| Corner | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss | ss | 1.71 | 125 | high |
+| ff | ff | 1.89 | −40 | low |
+
+Each figure is the worst at that corner, over its mismatch samples and supply and temperature points where the row has them. A figure outside its limit is in bold. A dash marks a corner at which the row is not run, and an empty cell a corner at which it printed no figure.
+
+| Row | Figure | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|---|
+| `range_low` | lowest frequency reached, lowest band at the low end of the control window | at most 450 MHz | 384.5 | 398.8 | 389 | `ring` bench, schematic | met on the schematic |
+| `range_high` | highest frequency reached, highest band at the high end of the control window | at least 600 MHz | 779.6 | 704.8 | 886.3 | `ring` bench, schematic | met on the schematic |
+| `band_overlap` | least overlap of two adjacent bands across the control window | at least 3% | 34.29 | 23.04 | 46.41 | `ring` bench, schematic | met on the schematic |
+| `nonoverlap` | least margin that keeps the two switches of every embedded pump from conducting together, over stages, bands and the control window | at least 0 mV | 12.99 | **−70.2** | 80.53 | `ring` bench, schematic | missed on the schematic, pending |
+| `lock_typical` | reference cycles held in lock at 600 MHz at the end of the run, from a preset band and a phase error | at least 20 cycles | 26 | — | — | `loop` bench, schematic | met on the schematic |
+| `lock_every_corner` | reference cycles held in lock at 600 MHz at the end of the run, from a preset band and a phase error | at least 20 cycles | 26 | 25 | 28 | `loop` bench, schematic | met on the schematic |
+| `model_agreement` | largest gap between the model's and the transistors' phase-step response, as a share of the step | at most 20% | 13.41 | 10.64 | 12.17 | `loop` bench, schematic | met on the schematic |
+| `cold_start_lock` | power-up to lock, band search included (model) | at most 30 µs | 17.93 | 17.61 | 17.93 | `model` bench, model, from blocks on the schematic | met on the schematic |
+| `bandwidth` | open-loop unity-gain frequency at 600 MHz (model) | at least 0.8 MHz and at most 2.4 MHz | 1.367 | 1.241 | 1.628 | `model` bench, model, from blocks on the schematic | met on the schematic |
+| `phase_margin` | phase margin at 600 MHz (model) | at least 55° | 64.52 | 65.37 | 62.89 | `model` bench, model, from blocks on the schematic | met on the schematic |
+| `jitter` | random jitter from device noise, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 12 ps rms | 8.94 | 8.272 | 9.548 | `model` bench, model, from blocks on the schematic | met on the schematic |
+| `ring_fom` | ring phase-noise figure of merit at 1 MHz offset (model estimate from the impulse sensitivity and .noise) | at most −141 dB | −143.2 | −144.7 | −141.8 | `model` bench, model, from blocks on the schematic | met on the schematic (stretch) |
+| `reference_spur` | reference spur at 600 MHz from the detector and pump bench, with the ring's gain at the locked band | at most −35 dBc | −85.07 | −84.9 | −73.63 | `spur` bench, schematic | met on the schematic |
+| `phase_spacing` | largest departure of an adjacent-phase spacing, over rising and over falling edges, from 45 deg (worst of 20 mismatch samples a corner) | at most 3° | 2.041 | 2.273 | 2.399 | `phases` bench, schematic | met on the schematic |
+| `duty_cycle` | largest departure of an output's duty cycle from 50% (worst of 20 mismatch samples a corner) | at most 3% | 1.578 | 0.7563 | 2.232 | `phases` bench, schematic | met on the schematic |
+| `monitor_spacing` | largest gap between the monitor's spacing readings and the same run's spacing at the buffer outputs | at most 2° |  |  |  | `monitor` bench, no figure | not measured (stretch) |
+| `power` | whole IP in lock at 600 MHz with loaded outputs and the monitor running (transistors) | at most 16 mW |  | — | — | `power` bench, no figure | not measured, pending |
+| `logic_bench` | failed checks of the self-checking bench, closed around the loop model | at most 0 failures | 0 | — | — | `logic` bench, RTL in Icarus | met |
+| `logic_checks` | checks that the bench made, the failing calibration case among them | at least 20 checks | 131 | — | — | `logic` bench, RTL in Icarus | met |
+| `logic_reset` | output bits unknown after reset | at most 0 bits | 0 | — | — | `logic` bench, RTL in Icarus | met |
+| `flow_routing` | violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 violations |  | — | — | `flow` bench, no figure | not measured, pending |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns |  | — | — | `flow` bench, no figure | not measured, pending |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns |  | — | — | `flow` bench, no figure | not measured, pending |
+| `divider_counts` | wrong output counts over ratios 9 to 12 with the clock at 1.2 times the ring's highest frequency (design review, case 8) | at most 0 errors | 0 | 0 | 0 | `divider` bench, schematic | met on the schematic |
+| `ring_ends_low` | lowest band at the hold driver's low tap after a start-up release, over temperature and supply (design review, later findings) | at most 450 MHz |  |  |  | `ring_ends` bench, no figure | not measured, a run gave no figure, pending |
+| `ring_ends_high` | highest band at the hold driver's high tap after a start-up release, over temperature and supply (design review, later findings) | at least 600 MHz |  |  |  | `ring_ends` bench, no figure | not measured, a run gave no figure, pending |
+| `ring_ends_divider` | highest frequency below the 1.0 GHz that the divider is sized against at 1.2 times, over temperature and supply (design review, divider) | at most 1000 MHz |  |  |  | `ring_ends` bench, no figure | not measured, a run gave no figure, pending |
+| `ring_ends_nonoverlap` | least pump margin at both range ends, release transient included, over temperature and supply | at least 0 mV |  |  |  | `ring_ends` bench, no figure | not measured, a run gave no figure, pending |
+| `drift` | least distance of 600 MHz inside the calibrated band's window after the die moves from one end of -40 to 125 C to the other, either way, as a share of 600 MHz (design review, later findings) | at least 0% | **−18.33** | **−21.31** | **−26.1** | `drift` bench, schematic | missed on the schematic, pending |
+<!-- end generated: results -->
+
+## Not met yet
+
+<!-- begin generated: pending -->
+<!-- generated by tools/fill_datasheet.py from signoff/pending; edit that file, not this section -->
+
+`signoff/pending` lists what is not met or not built yet, and CI prints it with every run. A row listed here is run and printed, but it is not signed off.
+
+| Item | Reason |
+|---|---|
+| row `nonoverlap` | missed at ss: -70.2 mV on the NMOS pumps at band 7 and 1.3 V in the ring bench on the schematic (met at tt, +13.0 mV, and ff, +80.5 mV); at ss the margin is below zero above about 530 MHz in every band, about -25 mV at 600 MHz by linear interpolation between the window ends; best of three recorded attempts and two width searches, see the design notes (ring_core) |
+| row `power` | the power bench is not built yet |
+| row `flow_routing` | the flow script for the control logic is not built yet |
+| row `flow_setup` | the flow script for the control logic is not built yet |
+| row `flow_hold` | the flow script for the control logic is not built yet |
+| part `flow` | the stock OpenROAD flow script for asaro_ctrl at slow and fast corners is not built yet |
+| part `monitor_bench` | the monitor bench with the sequencer in d_cosim is not built yet |
+| part `ring_core_layout` | the ring core and its boost capacitors are not drawn or extracted yet |
+| part `datasheet` | the datasheet holds only the register map so far, without the design, ports and performance tables |
+| part `fault_circuit` | the second circuit fault is not planted yet |
+| part `fault_layout` | the layout fault is not planted yet |
+| part `crossings` | the make target crossings (sweeps/crossings.toml) runs the block benches at ss cold, ff hot at 1.71 V and tt at both ends with the passives opposite, and has not been run on this commit; the ring's range ends and drift now run at the crossings in CI (ring_ends and drift rows); the hold driver ended 21 mV off its high tap at ss, -40 C and 1.71 V (scratch run, cp notes); i_vco spans 30.8 to 88.1 uA over the crossings with the first bias (bias bench with --at) |
+| part `hold_taps` | the hold driver's taps follow vdd (5/18, 9/18 and 13/18), not the plan's fixed 0.5, 0.9 and 1.3 V, so at ss calibration's window ends at 1.235 V; a tap from a supply-independent reference is not built yet |
+| part `monitor_det_spacing` | at ss the detector reads 35.3 deg for a true 50 deg spacing in the monitor_det bench on the schematic, because the selector's complement leads the true signal by 70 to 100 ps; the stretch row monitor_spacing allows 2 deg once the monitor bench exists |
+| row `ring_ends_low` | on the first bias the lowest band at the low tap runs above 450 MHz at 125 C (719.7 MHz at ff and 1.89 V, 669.0 at ff and 1.71 V, 535.6 and 506.1 at tt) and at ss, -40 C and 1.71 V band 0 gave only 2 whole cycles in the read window, so that run prints no figure (ring_ends bench, CI run of commit 73e9c40, schematic); the temperature fix of commit 12181dc met this row at all 12 points (424.5 MHz at worst) but is not in the netlist, see temperature_fix |
+| row `ring_ends_high` | on the first bias at ss and -40 C the highest band at the high tap reaches only 575.2 MHz at 1.89 V, and the 1.71 V point prints no figure (ring_ends bench, CI run of commit 73e9c40, schematic); met at all 12 points on the fix of commit 12181dc (613.3 MHz at worst), see temperature_fix |
+| row `ring_ends_divider` | on the first bias at ff and 125 C the highest band runs above 1.0 GHz (1118.2 MHz at 1.89 V, 1035.5 at 1.71 V; ring_ends bench, CI run of commit 73e9c40, schematic); 988.7 MHz at worst on the fix of commit 12181dc, see temperature_fix |
+| row `ring_ends_nonoverlap` | on the first bias the pump margin misses at every 125 C point and at ss, -40 C, 1.89 V (-429.3 mV at worst, ff, 125 C, 1.89 V; ring_ends bench, CI run of commit 73e9c40, schematic); on the fix of commit 12181dc it missed at the 6 points at 125 C (-330.3 mV at ff and 1.71 V at the low end, -66.7 mV at tt, -52.5 mV at ss at the high end); the ring core's pumps are not resized for the hot crossings yet |
+| row `drift` | on the first bias 600 MHz falls outside the calibrated band's window after the die crosses the range, by 18.3% at tt, 21.3% at ss and 26.1% at ff (drift bench, CI run of commit 73e9c40, schematic); the fix of commit 12181dc read +12.9% at tt, -1.5% at ss and +22.8% at ff, see temperature_fix |
+| part `temperature_fix` | the bias that falls with temperature and the mirror's temperature sink (commit 12181dc, design notes bias and vco_mirror) hold a band and tap within 10.3% over -40 to 125 C, but the loop bench held only 13 cycles at ff on them (lock estimate 8 mV off, loop notes), so they are not in the netlist; the review of the fix found the bias core out of saturation at -40 C and 1.71 V (XMN2 34 mV against 83 mV at ss), the sink moving the fine knee into the window when cold, band 7 at 1012.5 MHz at ff, -40 C, 1.89 V with vctrl through 1 kOhm, the drift bench's readings depending on slot history by 1.5%, and the drift row at one supply only |
+| part `ci_cpu_budget` | .ci/run took 156.7 CPU-minutes on a clean clone on an idle 8-core machine (26.0 minutes wall, exit 0), over the 150 allowed; the ring and ring_ends benches and the loop at ff are the largest shares and are not shortened yet |
+<!-- end generated: pending -->
+
+## Plots
+
+<!-- begin generated: plots -->
+<!-- generated by tools/fill_datasheet.py from the plots in doc/plots -->
+
+![Ring tuning](plots/ring_tuning.png)
+
+The ring's frequency in every band at both ends of the control window, at each corner, from the `ring` bench on the schematic. It is drawn by `doc/plots/make_plots.py`.
+
+![Lock transient](plots/lock_transient.png)
+
+The closed loop on transistors at tt from a preset band and `vctrl`, then a 0.5 ns reference step, with the model's step response over it (`loop` bench, schematic). It is drawn by `doc/plots/make_plots.py`.
+
+![Phase noise](plots/phase_noise.png)
+
+Phase noise in lock by source at the corner with the most jitter. It is a model estimate from the ring's impulse sensitivity and `.noise` of the blocks on the schematic (`model` bench), drawn by `doc/plots/phase_noise.py`.
+
+The ring core's layout is not drawn yet, so there is no layout plot.
+<!-- end generated: plots -->

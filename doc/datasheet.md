@@ -2,7 +2,7 @@
 
 Asaro-Phase is the eight-phase receive clock of a four-lane serial receiver, on SKY130 at 1.8 V. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 9 to 12, so it runs at 450 to 600 MHz, and it drives eight phases 45° apart, each into 80 fF of sampler inputs and wire. At 600 MHz the quarter-rate samplers of each lane run at 2.4 Gb/s. It works from a 1.8 V ±5% supply over −40 to 125 °C.
 
-The oscillator is a four-stage pseudo-differential bootstrap ring. The embedded charge pumps of each stage are clocked by the complementary input phase, so the two switches of a pump do not conduct together and the boosted rails keep their charge. This keeps a full swing at the slow corner at a modest current. Control logic on the reference clock starts the ring, picks its band and the pump trim, watches lock, and runs an on-chip monitor that checks the frequency, every duty cycle and every adjacent spacing. Everything is reached through an APB3 register port.
+The oscillator is a four-stage pseudo-differential bootstrap ring. The embedded charge pumps of each stage are clocked by the complementary input phase, so the two switches of a pump do not conduct together and the boosted rails keep their charge. Control logic on the reference clock starts the ring, picks its band and the pump trim, watches lock, and runs an on-chip monitor that checks the frequency, every duty cycle and every adjacent spacing. The logic is reached through an APB3 register port.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 | `ring_core` | Four pseudo-differential bootstrap stages. `ph(k)` runs k·45° after `ph0`, and `ph(k+4)` is the complement of `ph(k)`. |
 | `phase_buffer` | Eight level-restoring buffers, each driving one output. |
 | `divider` | TSPC multi-modulus divider on `clk_ph[0]`, N = 9 + `ratio`. Dummy loads keep the eight outputs equally loaded. |
-| `monitor_det` | XOR of two phases (or one phase alone for its duty cycle), an averaging filter and a clocked comparator against a res_high_po ladder. |
+| `monitor_det` | XOR of two phases (or one phase alone for its duty cycle), an averaging filter, and a clocked comparator against the tap of an R-2R ladder of res_high_po that `mon_code` sets. |
 | `bias` | Beta multiplier with start-up, giving `i_vco` to the mirror and `i_mon` to the monitor. |
 | `asaro_ctrl` | SystemVerilog logic on `ref_clk`: start-up, band search and trim, lock detection, the monitor's sequence and the registers. |
 
@@ -34,9 +34,9 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 
 After reset the logic enables the bias for 64 reference cycles, then runs the ring for 32 cycles with `start` and `hold` high, and releases `start`. A binary search over the three band bits follows, with `vctrl` held at the middle tap. Each trial settles for 16 cycles and counts `fb_clk` over 64. The chosen band and its upper neighbour are both counted and the nearer one is kept. Two 128-cycle counts at the low and high taps then check that the band reaches the target and give the oscillator gain, from which the pump trim is picked. If no band reaches the target inside the window, `cal_fail` is set and the loop stays open. Otherwise `hold` drops on a falling edge of `ref_clk` and the loop closes.
 
-Lock is declared after four consecutive 16-cycle windows of exactly 16 feedback edges with `pe` low at every falling edge of `ref_clk`. A window two or more edges off, or `pe` high at four falling edges in a row, is a loss of lock. It clears `lock`, sets `lock_lost`, and repeats the start-up step and the search unless `relock` is off. The monitor runs after the first lock (with `monitor_auto` set) and on command, and reports through the MON registers and the `mon_error` and `mon_fail` bits.
+Lock is declared after four consecutive 16-cycle windows of exactly 16 feedback edges with `pe` low at every falling edge of `ref_clk`. A window two or more edges off, or `pe` high at four falling edges in a row, is a loss of lock. It clears `lock`, sets `lock_lost`, and repeats the start-up step and the search unless `relock` is off. The monitor runs each time lock is reached (with `monitor_auto` set) and on command, and reports through the MON registers and the `mon_error` and `mon_fail` bits.
 
-A count that falls as the band code rises means that the divider drops edges. The logic then sets `divider_fault` and restarts the search from band 0.
+A count that falls as the band code or the control voltage rises means that the divider drops edges. The logic then sets `divider_fault` and searches again upward from band 0, one band at a time, and a second such fault ends in `cal_fail`.
 
 ## Pins
 

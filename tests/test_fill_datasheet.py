@@ -65,6 +65,7 @@ def test_sections_replaced_and_hand_text_kept(project):
         assert text.count(words) == 1
     assert "stale" not in text
     assert "from the test run (signoff 0.0, verdict OPEN, report written " in text
+    assert "No block has a layout in this tree's configuration yet" in text
     assert "| row `margin` | missed at tt by 2 mV in sample 2 |" in text
     assert "| part `layout` | the core is not drawn yet |" in text
     assert "![Ring tuning](plots/ring_tuning.png)" in text
@@ -80,6 +81,25 @@ def test_layout_plot_when_present(project):
     text = run(project)
     assert "![Ring core layout](plots/ring_core_layout.png)" in text
     assert "not drawn yet, so" not in text
+
+
+def test_drawn_block_is_named(project):
+    root, build = project
+    with open(root / "signoff" / "case.toml", "a") as stream:
+        stream.write('\n[[cell]]\nname = "ring_core"\nlayout = "layout/ring_core.gds"\n')
+    text = run(project)
+    assert "gives a layout for `ring_core`, which is simulated as extracted" in text
+    assert row_cells(text, "freq_low")[6] == "`ring` bench, extracted layout of ring_core, schematic of the rest"
+    assert row_cells(text, "bandwidth")[6] == "`model` bench, model, from blocks on the schematic"
+
+    # every block of the bench drawn
+    values = build / "signoff" / "case" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("MHz,schematic", "MHz,configured"))
+    with open(root / "signoff" / "case.toml", "a") as stream:
+        stream.write('\n[[cell]]\nname = "bias"\nlayout = "layout/bias.gds"\n')
+    text = run(project)
+    assert row_cells(text, "freq_low")[6] == "`ring` bench, extracted layout"
+    assert row_cells(text, "bandwidth")[6] == "`model` bench, model, from blocks on the extracted layout"
 
 
 def test_changed_input_is_named(project):

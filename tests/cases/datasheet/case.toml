@@ -24,6 +24,20 @@ temp = -40
 res = "low"
 cap = "low"
 
+[library]
+cells = ["bias", "ring_core"]
+schematic = "spice/{cell}.spice"
+
+[[bench]]
+name = "ring"
+command = "python3 benches/ring.py"
+cell = ["bias", "ring_core"]
+
+[[bench]]
+name = "model"
+command = "python3 benches/model.py"
+cell = ["bias"]
+
 [[spec]]
 name = "freq_low"
 figure = "ring.f_low_mhz"

@@ -276,3 +276,12 @@ With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.p
 - With the temperature change's bias and mirror the first runs failed at ss and ff. At ss band 6 was still falling at 65 ns (526 to 518 MHz), and the fitted settled value lay 3.8% below the last block, past the bench's 3% limit. At ff the kicks, spaced by 600 MHz, covered only a third of the cycle, because the ring was still well above its settled frequency while it was kicked. The probes now run 100 ns with a 5% limit, and the kicks are spaced by the probes' unsettled frequency at the lock point.
 
 - On the netlists with the ring's temperature fix (bias falling with temperature, wider band step), the preset bands read 564.6 MHz at tt (band 4) and 583.5 MHz at ff (band 1) at the mid tap, and band 6 at ss reached only 585 MHz at the high tap, so the bench stopped at ss. With 600 MHz now 120 mV from the mid tap at tt, the taps read 20 ns after each switch were taken while `vctrl` was still moving (1.266 to 1.294 V at the high tap), and the lock estimate came out 19 mV above the locked `vctrl` at tt and 8 mV at ff. The loop then closed with a frequency error and held 0 cycles at tt and 13 at ff, and the model missed by 67% and 41% (`signoff sim` of the `loop` bench, schematic). Each tap is now read over the last 20 ns of an 80 ns stay, but that moved the lock estimate by less than 1 mV (1.0259 V at tt, 0.9887 V at ff), so the settling of the taps was not the cause. Either the tuning curve between the mid and high taps departs from the quadratic through the three taps, or the ring's frequency at a fixed `vctrl` moves between the taps and the lock about 1 us later. Which of them it is was not found, and the bench does not lock at tt on these netlists yet.
+
+## datasheet
+
+The results, pending and plot sections of `doc/datasheet.md` are written by `tools/fill_datasheet.py` from a run's `spec/table.md`, `spec/values.csv` and `report.json`, with the rows' names and limits from the configuration.
+
+- `table.md` gives each row by its `about` text only, and `lock_typical` and `lock_every_corner` share theirs, so rows cannot be matched by text. The script walks the configuration's rows in order and stops when a row's text, unit or limit differs from the table's. A run from another configuration therefore fails rather than fill the wrong rows.
+- `values.csv` labels a figure "schematic" as soon as one block of its bench has no layout, and "configured" when all have one (kind models), and it says nothing about the model. The script takes "model" from the bench and names the drawn blocks from the configuration's `layout` keys.
+- `report.json` holds no commit or date. The script names the commit of the checkout that holds the build folder, and the report's file time.
+- An `about` text with a `|` broke the generated table until cells were escaped. The test case keeps such a row.

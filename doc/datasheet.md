@@ -116,7 +116,7 @@ The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty
 
 ## Performance
 
-The rows below are those of the specification and of the project's own checks, as `signoff run` judges them on `signoff/asaro_phase.toml`. A row names its bench, and says whether its figure comes from the model, the schematic or an extracted layout. The model rows come from the phase-domain model, whose parameters are measured by block benches on the same netlists at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The rows below are those of the specification and of the project's own checks, as `signoff run` judges them on `signoff/asaro_phase.toml`. A row names its bench, and says whether its figure comes from the model, the schematic or an extracted layout. The model rows come from the phase-domain model, whose parameters are measured by block benches on the same netlists at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. After a `signoff run`, `make datasheet` refills the tables below from `build/`, and `make plots` redraws the first two plots.
 
 | Bench | What it runs |
 |---|---|

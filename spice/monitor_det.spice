@@ -41,8 +41,11 @@ Xsa6 clk_ph6 d6 group_a na6 vdd vss monitor_nand3
 Xsa7 clk_ph7 d7 group_a na7 vdd vss monitor_nand3
 Xsa_lo na0 na1 na2 na3 xa0 vdd vss monitor_nand4
 Xsa_hi na4 na5 na6 na7 xa1 vdd vss monitor_nand4
-Xsa_or xa0 xa1 full a_b vdd vss monitor_nor3
-Xsa a_b a vdd vss monitor_inv_fast
+Xsa_or xa0 xa1 full sa vdd vss monitor_nor3
+Xsa_t sa ta vdd vss monitor_inv
+Xsa sa a vdd vss monitor_inv_fast
+Xsa_b ta a_b vdd vss monitor_inv_fast
+Xsa_keep a a_b vdd vss monitor_keeper
 
 * second XOR input, phase k+1 for reading 8+k
 Xsb0 clk_ph0 d7 group_b nb0 vdd vss monitor_nand3
@@ -55,8 +58,11 @@ Xsb6 clk_ph6 d5 group_b nb6 vdd vss monitor_nand3
 Xsb7 clk_ph7 d6 group_b nb7 vdd vss monitor_nand3
 Xsb_lo nb0 nb1 nb2 nb3 xb0 vdd vss monitor_nand4
 Xsb_hi nb4 nb5 nb6 nb7 xb1 vdd vss monitor_nand4
-Xsb_or xb0 xb1 vss b_b vdd vss monitor_nor3
-Xsb b_b b vdd vss monitor_inv_fast
+Xsb_or xb0 xb1 vss sb vdd vss monitor_nor3
+Xsb_t sb tb vdd vss monitor_inv
+Xsb sb b vdd vss monitor_inv_fast
+Xsb_b tb b_b vdd vss monitor_inv_fast
+Xsb_keep b b_b vdd vss monitor_keeper
 
 * XOR and filter driver
 Xxor a b a_b b_b xor vdd vss monitor_aoi22
@@ -212,6 +218,14 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 p
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends monitor_inv_fast
+
+* cross-coupled pair at half the forward strength
+.subckt monitor_keeper a b vdd vss
+XNa b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPa b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb a b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPb a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends monitor_keeper
 
 * pull-up and pull-down well below the 10 kOhm units they drive
 .subckt monitor_inv_drive a y vdd vss

@@ -1,0 +1,82 @@
+// Monitor sequencer in d_cosim, with one input and one output vector
+`timescale 1ns / 1ps
+
+module monitor_bench
+  import asaro_pkg::*;
+#(
+  parameter int FIRST_SPACING = 0
+) (
+  input  logic [2:0]  bench_in,
+  output logic [14:0] bench_out
+);
+
+  logic clk, rst_n, mon_cmp;
+  logic mon_en, mon_clk;
+  logic [4:0] mon_sel;
+  logic [7:0] mon_code;
+  assign {clk, rst_n, mon_cmp} = bench_in;
+  assign bench_out = {mon_en, mon_sel, mon_code, mon_clk};
+
+  logic run;
+  logic [4:0] read_index;
+  logic [7:0] read_code;
+  logic report;
+
+  asaro_monitor monitor (
+    .clk(clk),
+    .rst_n(rst_n),
+    .run(run),
+    .abort(1'b0),
+    .edges('0),
+    .mon_cmp(mon_cmp),
+    .read_index(read_index),
+    .mon_en(mon_en),
+    .mon_sel(mon_sel),
+    .mon_code(mon_code),
+    .mon_clk(mon_clk),
+    .busy(),
+    .done(),
+    .selftest_fail(),
+    .freq_fail(),
+    .freq_count(),
+    .duty_fail(),
+    .spacing_fail(),
+    .read_code(read_code)
+  );
+
+  // one run request after reset
+  logic requested;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run <= 1'b0;
+      requested <= 1'b0;
+    end else begin
+      run <= !requested;
+      requested <= 1'b1;
+    end
+  end
+
+  // The duty readings take 1.4 us each on transistors, so the bench leaves them out: half a cycle
+  // after the sequencer moves past the self-test, it jumps to the first spacing reading asked for.
+  always @(negedge clk) begin
+    if (rst_n && monitor.index == 5'd2) begin
+      force monitor.index = 5'd2 + 5'(MON_SPACING + FIRST_SPACING);
+      force monitor.mon_sel = 5'(MON_SPACING + FIRST_SPACING);
+      release monitor.index;
+      release monitor.mon_sel;
+    end
+  end
+
+  // each stored reading through the register port, on the cycle after it is stored
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_index <= '0;
+      report <= 1'b0;
+    end else begin
+      report <= (monitor.state == 2'd3) && monitor.last_bit;
+      if ((monitor.state == 2'd3) && monitor.last_bit) read_index <= monitor.select;
+      if (report) $display("monitor reading %0d code %0d", read_index, read_code);
+    end
+  end
+
+endmodule

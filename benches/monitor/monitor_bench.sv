@@ -1,5 +1,8 @@
 // Monitor sequencer in d_cosim, with one input and one output vector
-`timescale 1ns / 1ps
+
+// The Icarus shim takes the time precision as its tick, and reports an error whenever ngspice steps
+// back by more than one. A 100 ps tick holds the few-picosecond back-steps after a rejected step.
+`timescale 1ns / 100ps
 
 module monitor_bench
   import asaro_pkg::*;

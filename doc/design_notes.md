@@ -124,6 +124,17 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - The first mend put an always-on pass gate in the complement's path, matched to the true side's inverter, with a cross-coupled pair across both outputs. The pair pulled the complement through the pass gate against the NOR3's stack of three PMOS devices, so the operating point held the wrong state: the zero self-test read code 255 at tt and the duty reading 63% at ss (`monitor_det` bench). It was dropped.
 - Both outputs of each selector now come from inverters, the true one from the NOR3 output and the complement through one more small inverter, with a cross-coupled pair at half strength across them as in the phase buffer. Each node then has a forward driver twice as strong as the pair, so the pair can only pull the crossings together. A scratch run with a 2 ps step put the complement 17 to 20 ps behind the true signal at tt and 17 to 36 ps at ss, and the XOR's two pulses at 239 and 224 ps at tt for a true 231 ps. The `monitor_det` bench then read 50.12 deg at ss and at ff for a true 50 deg, and 47.29 deg at tt, with duty readings of 48.63, 48.63 and 48.24% for a true 48%. At tt the same bench with a 20 ps step in place of 0.1 ns read 48.00 deg and 47.84% (scratch copy of the bench), so about 2 deg of the tt error is the circuit's.
 
+## monitor
+
+The `monitor` bench runs the detector on the ring and its eight loaded buffers, with the bias block for `i_mon`, in one transient a corner. Its select, ladder code, enable and comparator clock come from `asaro_monitor` in ngspice's `d_cosim` under Icarus, through dac bridges with 100 ps edges and 1 kOhm of driver, and the comparator output goes back through an adc bridge. A thin wrapper (`benches/monitor/monitor_bench.sv`) packs the ports into one input and one output vector, requests one run after reset, and prints each reading through the sequencer's register port. The ring is fed its current for 600 MHz by the phases bench's mirror rather than closed in the loop. Every output carries the samplers' load and a copy of the divider's input.
+
+A reading takes 72 reference cycles (48 to settle and 3 for each bit), or 1.44 us, and the ring costs about 0.35 CPU-seconds a nanosecond on this circuit at tt, so the bench runs the self-test and one spacing reading (phases 0 and 1). The wrapper forces the sequencer's index past the eight duty readings once the self-test is stored, half a reference cycle into the first duty reading's settling. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs, which is what the XOR averages. The self-test readings are static, so the ring's current is switched on only 50 ns before the self-test ends.
+
+- With a fixed 20 ps step the static self-test alone needed 145,000 steps. The bench instead starts 20 ps breakpoints with the ring. Over 200 ns at tt they put the filter's average 0.2 LSB from a run at a fixed 10 ps step, where a fixed 20 ps step was 0.8 LSB off (scratch runs on the schematic).
+- The first run at tt stopped at signoff's 30-minute limit. ngspice cuts `trtol` to 1 when XSPICE devices are present, and the steps on the ring fell to about 12 ps. The bench sets `xtrtol=7`, because the bridges only carry the logic's slow signals, and the bench's limit is now 60 minutes.
+- The first complete run at ss was void, because the Icarus shim printed `time reversal` errors each time ngspice rejected a step a few picoseconds after a logic event. The wrapper's time precision went from 1 ps to 100 ps, which the shim takes as its tick, so those back-steps stay inside one tick. The logic acts on 20 ns clocks, so the coarser tick moves nothing.
+- Under the sequencer's clocking the comparator misjudges inputs that the `monitor_det` bench resolves. At ss the self-test read codes 4 and 246 in place of 0 and 255, and the spacing read 39.42 deg for 45.08 deg at the buffers (`monitor` bench at ss, schematic). A scratch run of the self-test at ss with the inner nodes written out showed the preamplifier's gain at about 3, with its output common mode moving from 0.36 V at the bottom of the range to 0.14 V at the top, and the latch deciding against 33 to 37 mV at its inputs. Each wrong decision went against the decision before it. The `monitor_det` bench clocks the comparator every 20 ns for 9.8 ns and sets each code 10 ns before the edge, where the sequencer holds the clock high for one cycle and low for two, so that bench never showed this. It is open.
+
 ## logic
 
 `asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/` (the `ring` bench's window ends and the `loop` bench's middle tap, schematic), and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench. From reset the sequence takes 784 reference cycles (15.7 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 17.9 us after reset at tt, 17.6 us at ss and 18.3 us at ff.

@@ -134,6 +134,8 @@ A reading takes 72 reference cycles (48 to settle and 3 for each bit), or 1.44 u
 - The first run at tt stopped at signoff's 30-minute limit. ngspice cuts `trtol` to 1 when XSPICE devices are present, and the steps on the ring fell to about 12 ps. The bench sets `xtrtol=7`, because the bridges only carry the logic's slow signals, and the bench's limit is now 60 minutes.
 - The first complete run at ss was void, because the Icarus shim printed `time reversal` errors each time ngspice rejected a step a few picoseconds after a logic event. The wrapper's time precision went from 1 ps to 100 ps, which the shim takes as its tick, so those back-steps stay inside one tick. The logic acts on 20 ns clocks, so the coarser tick moves nothing.
 - Under the sequencer's clocking the comparator misjudges inputs that the `monitor_det` bench resolves. At ss the self-test read codes 4 and 246 in place of 0 and 255, and the spacing read 39.42 deg for 45.08 deg at the buffers (`monitor` bench at ss, schematic). A scratch run of the self-test at ss with the inner nodes written out showed the preamplifier's gain at about 3, with its output common mode moving from 0.36 V at the bottom of the range to 0.14 V at the top, and the latch deciding against 33 to 37 mV at its inputs. Each wrong decision went against the decision before it. The `monitor_det` bench clocks the comparator every 20 ns for 9.8 ns and sets each code 10 ns before the edge, where the sequencer holds the clock high for one cycle and low for two, so that bench never showed this. It is open.
+- In the same scratch self-test at ss, five load resistors a side in place of three raised the preamplifier's gain to about 4.7 at the bottom of the range and 2.4 at the top, and the self-test read codes 2 and 254. The latch then decided against 29 mV at its inputs at the bottom and 7 mV at the top, each time in the direction of the ladder's last step, which points at something inside the comparator that settles over tens of nanoseconds. The change was not kept, because it could not be run through the `monitor_det` and `monitor` benches at every corner in time.
+- Three inverters in place of one between each latch output and the hold latch left the self-test at codes 4 and 246 at ss (same scratch run), so the hold latch's load on the latch is not the cause. Before every evaluation the latch's nodes and the sense inverters' outputs sat at equal levels on both sides.
 
 ## logic
 

@@ -130,6 +130,14 @@ The `monitor` bench runs the detector on the ring and its eight loaded buffers, 
 
 A reading takes 72 reference cycles (48 to settle and 3 for each bit), or 1.44 us, and the ring costs about 0.35 CPU-seconds a nanosecond on this circuit at tt, so the bench runs the self-test and one spacing reading (phases 0 and 1). The wrapper forces the sequencer's index past the eight duty readings once the self-test is stored, half a reference cycle into the first duty reading's settling. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs, which is what the XOR averages. The self-test readings are static, so the ring's current is switched on only 50 ns before the self-test ends.
 
+The bench's figures, from `signoff sim` of the `monitor` bench on the schematic, each on a machine loaded by other runs:
+
+| Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` | CPU-minutes |
+|---|---|---|---|---|---|
+| tt | 0, 243 | 44.44 deg | 44.95, 45.15 deg | 0.60 | 15.0 |
+| ss | 4, 246 | 39.42 deg | 45.23, 44.93 deg | 5.66 | 12.7 |
+| ff | 3, 251 | 42.82 deg | 45.02, 44.74 deg | 2.05 | 23.7 |
+
 - With a fixed 20 ps step the static self-test alone needed 145,000 steps. The bench instead starts 20 ps breakpoints with the ring. Over 200 ns at tt they put the filter's average 0.2 LSB from a run at a fixed 10 ps step, where a fixed 20 ps step was 0.8 LSB off (scratch runs on the schematic).
 - The first run at tt stopped at signoff's 30-minute limit. ngspice cuts `trtol` to 1 when XSPICE devices are present, and the steps on the ring fell to about 12 ps. The bench sets `xtrtol=7`, because the bridges only carry the logic's slow signals, and the bench's limit is now 60 minutes.
 - The first complete run at ss was void, because the Icarus shim printed `time reversal` errors each time ngspice rejected a step a few picoseconds after a logic event. The wrapper's time precision went from 1 ps to 100 ps, which the shim takes as its tick, so those back-steps stay inside one tick. The logic acts on 20 ns clocks, so the coarser tick moves nothing.

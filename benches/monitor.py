@@ -82,6 +82,13 @@ def readings(log):
     return found
 
 
+def reported(codes, select, what):
+    """The code of one reading, which the sequencer must have reported."""
+    if select not in codes:
+        raise measure.MeasureError(f"the sequencer reported no {what} reading {select}")
+    return codes[select]
+
+
 def corrected_deg(code, zero, full):
     """Spacing reading in degrees after the self-test's offset and gain, as the logic checks it."""
     if full <= zero:
@@ -143,34 +150,30 @@ def main():
     log = spice.run("monitor", spice.deck("monitor", "benches/monitor.sp", params, INCLUDES, control(times, outputs)))
     codes = readings(log)
 
-    zero, full = constants["MON_ZERO"], constants["MON_FULL"]
-    for select in (zero, full):
-        if select not in codes:
-            raise measure.MeasureError(f"the sequencer reported no self-test reading {select}")
+    zero = reported(codes, constants["MON_ZERO"], "self-test")
+    full = reported(codes, constants["MON_FULL"], "self-test")
     table = waves.read(spice.folder() / "monitor.txt")
 
     monitor, buffers, figures = {}, {}, {}
     for index, start in enumerate(times["spacing_starts"]):
         phase = phases[index]
-        select = constants["MON_SPACING"] + phase
-        if select not in codes:
-            raise measure.MeasureError(f"the sequencer reported no spacing reading {select}")
+        code = reported(codes, constants["MON_SPACING"] + phase, "spacing")
         # the buffers over the part of the reading that the average still holds at the search
         window = waves.window(table, start + times["settle"] / 2, start + times["reading"])
         hertz = measure.differential_frequency(window["time"], window["v(ph0)"], window["v(ph4)"], min_cycles=100)
         if abs(hertz / TARGET - 1) > TOLERANCE:
             raise measure.MeasureError(f"the ring ran at {hertz / 1e6:.1f} MHz, not near {TARGET / 1e6:.0f} MHz")
         rising, falling, mean = true_spacing(window, outputs[index], outputs[index + 1], vdd / 2, window["time"][0])
-        monitor[phase] = corrected_deg(codes[select], codes[zero], codes[full])
+        monitor[phase] = corrected_deg(code, zero, full)
         buffers[phase] = mean
         figures[f"f{phase}_mhz"] = hertz / 1e6
-        figures[f"spacing{phase}_code"] = codes[select]
+        figures[f"spacing{phase}_code"] = code
         figures[f"spacing{phase}_monitor_deg"] = monitor[phase]
         figures[f"spacing{phase}_rise_deg"] = rising
         figures[f"spacing{phase}_fall_deg"] = falling
 
-    print(f"zero_code = {codes[zero]}")
-    print(f"full_code = {codes[full]}")
+    print(f"zero_code = {zero}")
+    print(f"full_code = {full}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"spacing_error_deg = {spacing_error(monitor, buffers):.6g}")

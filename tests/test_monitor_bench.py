@@ -51,6 +51,13 @@ def test_garbled_reading_lines_are_not_taken():
     assert bench.readings("monitor reading 8 code\nmonitor reading x code 3\n") == {}
 
 
+def test_a_missing_reading_fails():
+    codes = bench.readings("monitor reading 16 code 1\nmonitor reading 8 code 64\n")
+    assert bench.reported(codes, 8, "spacing") == 64
+    with pytest.raises(MeasureError):
+        bench.reported(codes, 17, "self-test")
+
+
 def test_corrected_reading_in_degrees():
     # a quarter of the span above the zero code is 45 degrees
     assert bench.corrected_deg(70, 6, 262) == pytest.approx(45.0)

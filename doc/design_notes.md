@@ -120,91 +120,30 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - Starting the filter from a set voltage on `avg` alone drained 6 mV into the resistor chain's parasitic capacitance in the first nanoseconds. The bench now starts every chain node at its mean.
 - The ladder was not monotonic: code 128 gave a lower tap than code 127, about 4 LSB short at the MSB. Each leg's driver added about 1.3 kOhm (pull-up) or 0.8 kOhm (pull-down) to its 20 kOhm leg, and an R-2R ladder passes that error on with the bit's weight. The drivers of bits 5, 6 and 7 are now 2, 4 and 8 inverters in parallel, and a DC sweep at tt puts every single-bit code within half an LSB.
 - At ss and ff the bench still found the filter off its steady state by 0.7 to 1.2 LSB before the search. The first short run measures the XOR driver while it charges an empty filter, and its levels sag with that current. The bench now measures a second short run started from the first one's result.
-- Open: at ss the spacing reading is 35.3 deg for a true 50 deg (`monitor_det` bench at ss). The XOR gate takes each input with its complement, and the complement (the selector's NOR3 output) moves about 70 to 100 ps before the true signal at ss. One pulse of each period is then stretched by that skew and the other shortened, and the short one is nearly lost in the stages after the gate. A scratch run of the same input with a 2 ps step still read 4.9% of full scale low, so the cause is the circuit, and the bench's 0.1 ns step adds to it. Doubling the NOR3 halved the spacing error at ss but moved the duty reading by 1.4%, so it was not kept. Complements that switch together (a cross-coupled pair, as in the phase buffer) are the next attempt.
-## vco_mirror
+- At ss the spacing reading was 35.3 deg for a true 50 deg (`monitor_det` bench at ss). The XOR gate takes each input with its complement, and the complement (the selector's NOR3 output) moved about 70 to 100 ps before the true signal at ss. One pulse of each period was then stretched by that skew and the other shortened, and the short one was nearly lost in the stages after the gate. A scratch run of the same input with a 2 ps step still read 4.9% of full scale low, so the cause was the circuit. Doubling the NOR3 halved the spacing error at ss but moved the duty reading by 1.4%, so it was not kept.
+- The first mend put an always-on pass gate in the complement's path, matched to the true side's inverter, with a cross-coupled pair across both outputs. The pair pulled the complement through the pass gate against the NOR3's stack of three PMOS devices, so the operating point held the wrong state: the zero self-test read code 255 at tt and the duty reading 63% at ss (`monitor_det` bench). It was dropped.
+- Both outputs of each selector now come from inverters, the true one from the NOR3 output and the complement through one more small inverter, with a cross-coupled pair at half strength across them as in the phase buffer. Each node then has a forward driver twice as strong as the pair, so the pair can only pull the crossings together. A scratch run with a 2 ps step put the complement 17 to 20 ps behind the true signal at tt and 17 to 36 ps at ss, and the XOR's two pulses at 239 and 224 ps at tt for a true 231 ps. The `monitor_det` bench then read 50.12 deg at ss and at ff for a true 50 deg, and 47.29 deg at tt, with duty readings of 48.63, 48.63 and 48.24% for a true 48%. At tt the same bench with a 20 ps step in place of 0.1 ns read 48.00 deg and 47.84% (scratch copy of the bench), so about 2 deg of the tt error is the circuit's.
 
-- A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
-- The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
-- With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss. The ring core's later widths fall into their common-mode latch below 1.9 mA at ff and −40 °C (ring_core), so the base went back up to 1053 um (1.89 mA at tt with `vring` at 1.0 V, design-time operating point). With the 0.2 mA band step, band 0 at 0.5 V now reads 398.8 MHz at ss in the `ring` bench's start-up run (schematic), inside the 450 MHz limit.
-- Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current (600 MHz over 2.9 mA, 2.1e11 Hz/A), that is about −73 dBc/Hz and −95 dBc/Hz at 1 MHz from 600 MHz. An earlier version of this note gave −125 dBc/Hz for the filtered case, an arithmetic slip that the `model` bench's figures exposed. So the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget, and the filter brings it 22 dB lower, to about that budget. This is why the bias, V-to-I and mirror chain sets most of the jitter in the `model` bench (model section).
-- In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
-- The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
+## monitor
 
+The `monitor` bench runs the detector on the ring and its eight loaded buffers, with the bias block for `i_mon`, in one transient a corner. Its select, ladder code, enable and comparator clock come from `asaro_monitor` in ngspice's `d_cosim` under Icarus, through dac bridges with 100 ps edges and 1 kOhm of driver, and the comparator output goes back through an adc bridge. A thin wrapper (`benches/monitor/monitor_bench.sv`) packs the ports into one input and one output vector, requests one run after reset, and prints each reading through the sequencer's register port. The ring is fed its current for 600 MHz by the phases bench's mirror rather than closed in the loop. Every output carries the samplers' load and a copy of the divider's input.
 
-### Temperature
+A reading takes 72 reference cycles (48 to settle and 3 for each bit), or 1.44 us, and the ring costs about 0.35 CPU-seconds a nanosecond on this circuit at tt, so the bench runs the self-test and one spacing reading (phases 0 and 1). The wrapper forces the sequencer's index past the eight duty readings once the self-test is stored, half a reference cycle into the first duty reading's settling. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs, which is what the XOR averages. The self-test readings are static, so the ring's current is switched on only 50 ns before the self-test ends.
 
-This subsection describes the temperature fix of commit 12181dc, which is not in the netlist yet (bias).
+The bench's figures, from `signoff sim` of the `monitor` bench on the schematic, each on a machine loaded by other runs:
 
-The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.
+| Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` | CPU-minutes |
+|---|---|---|---|---|---|
+| tt | 0, 243 | 44.44 deg | 44.95, 45.15 deg | 0.60 | 15.0 |
+| ss | 4, 246 | 39.42 deg | 45.23, 44.93 deg | 5.66 | 12.7 |
+| ff | 3, 251 | 42.82 deg | 45.02, 44.74 deg | 2.05 | 23.7 |
 
-Three changes hold it:
-
-- The bias falls by a factor of about 0.81 over the range (bias).
-- A one-unit sink from a local beta multiplier, whose current rises with temperature, takes 8 to 14 uA out of the fine V-to-I's diode, about 40 times that at the ring. It moves the fine path's knee up by about 0.1 V when cold and a little more when hot, which cancels the offset's fall.
-- The sink takes 0.35 to 0.4 mA from every band at the high tap, and the base current is 36 units of the reference instead of 39, so the band step went from 4 to 6 units (0.2 to about 0.28 mA at tt) to keep band 7 at the high tap above 600 MHz at ss and band 0 at the low tap below 450 MHz at ff.
-
-Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with the `ring` bench's circuit (schematic, corner's own supply, taps as fractions of it, `start` released at 150 ns, read from 250 to 290 ns, about 70 CPU-s a run):
-
-| Band, tap | tt | ss | ff |
-|---|---|---|---|
-| 0, low | 326.3 → 320.5 (×0.982) | 276.7 → 264.0 (×0.954) | 395.7 → 424.8 (×1.074) |
-| 7, low | 605.5 → 544.4 (×0.899) | 515.3 → 464.8 (×0.902) | 728.0 → 670.4 (×0.921) |
-| 4, middle | 550.4 → 562.5 (×1.022) | 439.6 → 456.3 (×1.038) | 710.7 → 707.0 (×0.995) |
-| 0, high | 559.7 → 586.7 (×1.048) | 421.5 → 464.9 (×1.103) | 745.6 → 736.0 (×0.987) |
-| 7, high | 781.3 → 744.2 (×0.953) | 624.2 → 613.3 (×0.983) | 988.7 → 907.2 (×0.918) |
-
-Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
-
-
-Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
-
-| Bench | Runs | Figures |
-|---|---|---|
-| `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
-| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
-
-The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
-
-`drift` bench results (schematic, `signoff sim`, CPU time from `/usr/bin/time` with two runs at once):
-
-| Corner | Band kept cold, its window hot | Band kept hot, its window cold | `drift_margin_pct` | CPU |
-|---|---|---|---|---|
-| tt | 4 (601.6 MHz), 455.8 to 677.5 MHz | 4 (597.2 MHz), 493.3 to 689.4 MHz | 12.9 | 218 s |
-| ss | 6 (578.2 MHz), 438.9 to 591.1 MHz | 7 (590.5 MHz), 515.0 to 623.1 MHz | **−1.5** | 203 s |
-| ff | 1 (593.4 MHz), 463.4 to 767.3 MHz | 0 (583.4 MHz), 395.6 to 744.5 MHz | 22.8 | 230 s |
-
-At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
-
-`ring_ends` bench results (schematic, `signoff sim` with `--at`, one run at a time), at the crossings that bound each row:
-
-| Point | `f_low_mhz` | `f_high_mhz` | `nonoverlap_mv` (low end, high end) | CPU |
-|---|---|---|---|---|
-| ff, 125 °C, 1.89 V | 424.8 | 907.2 | **−333.9**, −68.0 | 101.3 s |
-| ff, −40 °C, 1.89 V | 395.7 | 988.7 | 45.1, 67.5 | 103.1 s |
-| ss, 125 °C, 1.71 V | 263.9 | 613.3 | 62.9, **−30.5** | 91.3 s |
-| ss, −40 °C, 1.71 V | 276.6 | 624.0 | **−19.7**, 71.0 | 102.1 s |
-
-The range rows hold at these points, which are the worst for each (fast and hot for the low end, slow and hot for the high end, fast and cold for the divider's 1.0 GHz). The first bias gave 702.9 MHz at the low end at ff, 125 °C and 1.89 V, and 519.3 MHz at the high end at ss, −40 °C and 1.71 V (`ring` bench at dd48ff6). The pump margin is missed at ff and 125 °C at the low end, where it was −417.0 mV with the first bias, at ss and 125 °C at the high end, and at ss and −40 °C at the low end. These are the non-overlap bound of the ring core (ring_core) and were not worked on here. The run at ff, 125 °C and 1.89 V read the frequency for 20 ns and took 101.3 CPU-s. The bench now reads 15 ns, and the runs at ss and at ff, −40 °C were made that way, but ff at −40 °C still took 103.1 CPU-s and ss at −40 °C 102.1 CPU-s, 2 to 3% over the 100 CPU-s a point that CI allows. Holding `start` for less than 150 ns is the next step, and it needs a check that the band bias has settled by then.
-
-- A 25 ps step in `ring_ends` read the same frequencies within 0.2% at ff, −40 °C and 1.89 V, but a low-end margin of −49.2 mV against +45.1 mV at 20 ps, and took 120.5 CPU-s against 103.1, so the bench keeps 20 ps. The margin in the release transient depends on the step, which is worth a closer look before the row is judged.
-
-
-The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. The `divider` and `loop` benches have not been rerun on the mended ring yet.
-
-The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter. A `.noise` deck of bias and mirror into a held `vring` first read only the thermal noise of its sense resistor, because it ran under the header's KLU option. Without KLU (a design-time `.noise` deck at tt, band 4, 0.9 V, `vring` held at 1.0 V) the sink's share of the noise current into `vring` was 770, 372, 244 and 45 pA/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the total at 1 MHz rose from 188 to 308 pA/√Hz with the sink in. The `model` bench then read 13.28 ps of jitter at ff, past the 12 ps limit (11.50 at tt and 11.61 at ss). The sink's gate now passes a low-pass of 250 kOhm and 4 pF (about 160 kHz by hand), which leaves its DC current and so the temperature figures unchanged, and the `model` bench at ff on that netlist (`signoff sim`, schematic, model) reads 8.95 ps at the lowest trimmed crossover and 8.18 ps as calibrated, with `ring_fom_db` at −142.0.
-
-- With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
-- A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
-
-## loop
-
-- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
-- The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
-- A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
-- The `loop` bench took 25, 24 and 34.6 CPU-minutes at tt, ss and ff in CI, past the specification's 30 minutes a corner at ff. Three tap probes and a run with `hold` left high, each 290 ns, were about 40% of it, and a ring run costs about 0.35 s of CPU per simulated ns at tt and 0.65 s at ff (design-time runs of this bench's decks with `rusage`). The `start` period is no cheaper, because the ring runs in its start mode. Loosening `reltol` to 2e-3 saved only 10%, and a 50 ps step limit was slower (more rejected steps), so both stayed as they were. The bench now reads the three taps in one run, switching the hold driver from mid to high to low (it takes about 40 ns to move `vctrl` between taps at ff, so each tap is read over the last 20 ns of its stay). The closed run places its own reference: it stops at 250 ns, predicts the next feedback edges from the last two, starts the reference on one of them and drops `hold` on the falling edge before it, then resumes. At tt the sequential taps read 497.9, 600.6 and 717.7 MHz against 491.8, 600.6 and 725.5 MHz from the separate probes, because `vctrl` is still moving at the window ends, which gave 287.3 against 291.9 MHz/V at lock and the same lock estimate within 0.1 mV.
-- Dropping `hold` kicks `vctrl` down by 33 mV within a few ns at tt (the closed run on the schematic), and it recovers through R into C1 over about 15 ns. The feedback falls behind by up to 180 ps four cycles later, and the error is still 44 ps twelve cycles on. With the earlier form, where the first comparison after `hold` was the 1 ns step itself, the error first grew from 1028 to 1109 ps, and the model (pump current and filter from the block deck, gain from the taps, same corner) missed the transistors by 33% of the step, the largest gap at the fourth cycle. The bench now closes with the reference on the feedback edge, lets the kick settle for 12 cycles and then moves the reference 0.5 ns early, which the model misses by 13.5% at tt, 11.9% at ss and 13.2% at ff (`signoff sim` of the `loop` bench, schematic). The largest gap at tt is 68 ps, seven cycles after the step, where the transistors run below the model by about the amount that the kick's own tail still falls after the step (from 44 ps to about −40 ps). The kick's source was not isolated. The hold amplifier's 100 um output device turning off is the likely one, and it belongs to the pump (cp), so it is listed here and left as it is.
-- A 0.5 ns step brings the error inside the 100 ps tolerance within seven cycles and overshoots by about 40 ps, where a 1 ns step overshot to −110 ps at tt and took 26 cycles to hold, so 34 cycles after the step hold 26 cycles at tt, 25 at ss and 29 at ff. The bench now takes 8.9, 7.3 and 13.0 CPU-minutes at tt, ss and ff (`signoff sim` with the three corners at once), and its longest run, the closed run at ff, about 9.5 minutes of wall time (the taps run 2.6, 2.1 and 3.4 minutes, the closed run 6.2, 5.1 and 9.5).
-- On the temperature fix of commit 12181dc (bias), with the presets that the model bench's search picks there (bands 5, 7 and 1), the `loop` bench (`signoff sim`, schematic) held 28 cycles at tt, 20 at ss and 13 at ff, with `model_error_pct` 13.7, 152.4 and 39.5. The lock estimate from the three taps lay 7 to 8 mV above the locked `vctrl` at ss and ff (1.191 against 1.184 V, 0.989 against 0.981 V), because the lock points sit far from the middle tap (1.18 V at ss) and the new fine path bends near the low tap, so the quadratic through the taps misses. The loop then closes with a frequency error of about 2 MHz, is still pulling in when the 0.5 ns step comes, and the ff run does not settle within the tolerance in 34 cycles. Because `lock_every_corner` was met before, the fix stays out of the netlist until the bench closes from a better estimate (for example a fourth point near the lock) or the step comes later. With the first bias and the presets 4, 6 and 1 the bench is as in the entry above.
+- With a fixed 20 ps step the static self-test alone needed 145,000 steps. The bench instead starts 20 ps breakpoints with the ring. Over 200 ns at tt they put the filter's average 0.2 LSB from a run at a fixed 10 ps step, where a fixed 20 ps step was 0.8 LSB off (scratch runs on the schematic).
+- The first run at tt stopped at signoff's 30-minute limit. ngspice cuts `trtol` to 1 when XSPICE devices are present, and the steps on the ring fell to about 12 ps. The bench sets `xtrtol=7`, because the bridges only carry the logic's slow signals, and the bench's limit is now 60 minutes.
+- The first complete run at ss was void, because the Icarus shim printed `time reversal` errors each time ngspice rejected a step a few picoseconds after a logic event. The wrapper's time precision went from 1 ps to 100 ps, which the shim takes as its tick, so those back-steps stay inside one tick. The logic acts on 20 ns clocks, so the coarser tick moves nothing.
+- Under the sequencer's clocking the comparator misjudges inputs that the `monitor_det` bench resolves. At ss the self-test read codes 4 and 246 in place of 0 and 255, and the spacing read 39.42 deg for 45.08 deg at the buffers (`monitor` bench at ss, schematic). A scratch run of the self-test at ss with the inner nodes written out showed the preamplifier's gain at about 3, with its output common mode moving from 0.36 V at the bottom of the range to 0.14 V at the top, and the latch deciding against 33 to 37 mV at its inputs. Each wrong decision went against the decision before it. The `monitor_det` bench clocks the comparator every 20 ns for 9.8 ns and sets each code 10 ns before the edge, where the sequencer holds the clock high for one cycle and low for two, so that bench never showed this. It is open.
+- In the same scratch self-test at ss, five load resistors a side in place of three raised the preamplifier's gain to about 4.7 at the bottom of the range and 2.4 at the top, and the self-test read codes 2 and 254. The latch then decided against 29 mV at its inputs at the bottom and 7 mV at the top, each time in the direction of the ladder's last step, which points at something inside the comparator that settles over tens of nanoseconds. The change was not kept, because it could not be run through the `monitor_det` and `monitor` benches at every corner in time.
+- Three inverters in place of one between each latch output and the hold latch left the self-test at codes 4 and 246 at ss (same scratch run), so the hold latch's load on the latch is not the cause. Before every evaluation the latch's nodes and the sense inverters' outputs sat at equal levels on both sides.
 
 ## logic
 

@@ -4,7 +4,7 @@ CONFIG ?= signoff/asaro_phase.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: build sim test signoff check plots behavioural crossings clean
+.PHONY: build sim test signoff check plots behavioural monitor crossings clean
 
 # Every block netlist must load in ngspice on its own
 build:
@@ -29,6 +29,10 @@ SWEEPS := sweeps/sweeps.toml
 
 behavioural:
 	signoff sim $(SWEEPS) behavioural --corner $(CORNER)
+
+# The monitor under the RTL sequencer, outside CI for its CPU time
+monitor:
+	signoff sim $(SWEEPS) monitor --corner $(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 CROSSINGS := ss_cold,ff_hot,tt_cold,tt_hot

@@ -30,11 +30,13 @@ OUTPUTS = [f"v(clk_ph{k})" for k in range(8)]
 
 def control():
     stop = SETTLE + (CYCLES + 3) / TARGET
+    nodes = "v(ph0) v(ph4) v(vring) " + " ".join(OUTPUTS)
     return [
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {nodes}",
         f"tran {STEP} {stop:.6g} {SETTLE:.6g} {STEP}",
-        "wrdata phases.txt v(ph0) v(ph4) v(vring) " + " ".join(OUTPUTS),
+        f"wrdata phases.txt {nodes}",
     ]
 
 

@@ -15,13 +15,21 @@ WINDOW = (0.5, 1.3)
 RELEASE = 4e-9
 # The tuning runs release start 4 ns after the operating point, which the sequencer never does, so
 # their frequency and margins are read in the steady state, once the band bias has recovered from
-# that release (100 ns on). The start-up runs release start as the sequencer does, after 32 reference
-# cycles, and their margins are read from 10 ns after release, the release transient included.
-MARGIN_FROM = 10e-9
+# that release (100 ns on). At ss the frequency is still falling by 0.3% in 15 ns then, so the read
+# window is part of their definition.
 SETTLE = 100e-9
-RUN = 20e-9
+RUN = 15e-9
+# The start-up runs hold start for 20 reference cycles rather than the sequencer's 32. With start
+# high the frequency settles with a time constant under 90 ns, and at 400 ns it is within 0.01% of
+# its value at 640 ns at tt and ss. After release the frequency is flat within 0.02% from 20 ns on,
+# so it is read from 20 to 45 ns, and the margins from 10 ns, the release transient included.
 REFERENCE_PERIOD = 20e-9
-START_CYCLES = 32
+START_CYCLES = 20
+START_FROM = 20e-9
+MARGIN_FROM = 10e-9
+START_RUN = 45e-9
+# waveforms are saved from a little before each read starts, so the first point lies ahead of it
+LEAD = 2e-9
 THREADS = 5
 # 20 ps moved the frequency by under 0.1% against 10 ps in a design-time run at tt
 STEP = "20p"
@@ -116,25 +124,33 @@ def margins(data, table, vdd, start):
     return worst
 
 
+NODES = [f"v(ph{k})" for k in range(8)] + ["v(vring)"] + [f"v(xring.vc{rail}_{name})" for name in INVERTERS for rail in "np"]
+
+
+def keep():
+    """Keep only the recorded nodes in memory."""
+    return "save " + " ".join(NODES)
+
+
 def record(band, level, kind=""):
-    nodes = [f"v(ph{k})" for k in range(8)] + ["v(vring)"]
-    nodes += [f"v(xring.vc{rail}_{name})" for name in INVERTERS for rail in "np"]
-    return f"wrdata ring{kind}_b{band}_{level}.txt " + " ".join(nodes)
+    return f"wrdata ring{kind}_b{band}_{level}.txt " + " ".join(NODES)
 
 
 def tuning(band):
     """One band at both ends of the window, in one ngspice run."""
     control = ["set wr_singlescale", "set wr_vecnames"]
     for level, volts in zip(("lo", "hi"), WINDOW):
-        control += [f"alterparam vctrl_set={volts}", "reset", f"tran {STEP} {RELEASE + SETTLE + RUN} 0 {STEP}", record(band, level)]
+        control += [f"alterparam vctrl_set={volts}", "reset", keep(), f"tran {STEP} {RELEASE + SETTLE + RUN} {RELEASE + SETTLE - LEAD} {STEP}",
+                    record(band, level)]
     name = f"ring_b{band}"
     return name, spice.deck(name, "benches/ring.sp", {"trel": RELEASE, "band": band}, INCLUDES, control)
 
 
 def startup(band, volts, level):
-    """Start released after 32 reference cycles."""
+    """Start released after START_CYCLES reference cycles."""
     release = START_CYCLES * REFERENCE_PERIOD
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {release + SETTLE + RUN} 0 {STEP}", record(band, level, "_start")]
+    control = ["set wr_singlescale", "set wr_vecnames", keep(), f"tran {STEP} {release + START_RUN} {release + MARGIN_FROM - LEAD} {STEP}",
+               record(band, level, "_start")]
     name = f"ring_start_b{band}"
     return name, spice.deck(name, "benches/ring.sp", {"trel": release, "band": band, "vctrl_set": volts}, INCLUDES, control)
 
@@ -174,7 +190,7 @@ def main():
 
     for band, level in ((7, "hi"), (0, "lo")):
         data = waves.read(spice.folder() / f"ring_start_b{band}_{level}.txt")
-        hertz = frequency(data, release + SETTLE, f"start-up at band {band}")
+        hertz = frequency(data, release + START_FROM, f"start-up at band {band}")
         start = release + MARGIN_FROM
         figures[f"startup_b{band}_mhz"] = hertz / 1e6
         run_margins = margins(data, table, corner["vdd"], start)
@@ -182,8 +198,8 @@ def main():
         for kind, value in run_margins.items():
             worst[kind] = min(worst[kind], value)
 
-    # The range ends come from the start-up runs, which hold start high for 32 reference cycles as the
-    # sequencer does, so the band bias has settled before release. The tuning runs release start 4 ns
+    # The range ends come from the start-up runs, which hold start high long enough for the band bias
+    # to settle before release, as the sequencer does. The tuning runs release start 4 ns
     # after the operating point, and their frequencies still read about 1.4% high at 100 ns (design
     # notes); they serve the overlap of adjacent bands, which both read high alike, and the margins.
     figures["f_low_mhz"] = figures["startup_b0_mhz"]

@@ -22,19 +22,20 @@ HIGH_TAP = 13 / 18
 ENDS = {"low": (0, LOW_TAP), "high": (7, HIGH_TAP)}
 
 # Start is held for 150 ns, not the sequencer's 32 reference cycles, to keep the bench short. The
-# frequency is read from 100 ns after release, once the band bias's bypass has opened and settled,
-# and the margins from 10 ns after release, so the release transient is in them.
+# margins are read from 10 ns after release, so the release transient is in them, and the frequency
+# from 20 ns after release over 25 ns, which holds four whole cycles down to 200 MHz.
 RELEASE = 150e-9
-SETTLE = 100e-9
+SETTLE = 20e-9
 MARGIN_FROM = 10e-9
-RUN = 15e-9
+RUN = 25e-9
 STEP = "20p"
 
 
 def deck(end, vdd):
     band, tap = ENDS[end]
     stop = RELEASE + SETTLE + RUN
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop} 0 {STEP}", ring.record(band, end, "_ends")]
+    control = ["set wr_singlescale", "set wr_vecnames", ring.keep(), f"tran {STEP} {stop} {RELEASE + MARGIN_FROM - ring.LEAD} {STEP}",
+               ring.record(band, end, "_ends")]
     name = f"ring_ends_{end}"
     params = {"trel": RELEASE, "band": band, "vctrl_set": f"{tap * vdd:.6g}"}
     return name, spice.deck(name, "benches/ring.sp", params, ring.INCLUDES, control)

@@ -15,19 +15,18 @@ WINDOW = (0.5, 1.3)
 RELEASE = 4e-9
 # The tuning runs release start 4 ns after the operating point, which the sequencer never does, so
 # their frequency and margins are read in the steady state, once the band bias has recovered from
-# that release (100 ns on). At ss the frequency is still falling by 0.3% in 15 ns then, so the read
-# window is part of their definition.
+# that release (100 ns on). The start-up runs release start after the band bias has settled, as the
+# sequencer does, and their margins are read from 10 ns after release, the release transient
+# included. Both read the frequency from 100 ns after release, after the bypass of the band bias has
+# opened, which moves it by up to 0.1% at ff.
+MARGIN_FROM = 10e-9
 SETTLE = 100e-9
 RUN = 15e-9
-# The start-up runs hold start for 20 reference cycles rather than the sequencer's 32. With start
-# high the frequency settles with a time constant under 90 ns, and at 400 ns it is within 0.01% of
-# its value at 640 ns at tt and ss. After release the frequency is flat within 0.02% from 20 ns on,
-# so it is read from 20 to 45 ns, and the margins from 10 ns, the release transient included.
+# The start-up runs hold start for 16 reference cycles, not the sequencer's 32, to keep the bench
+# short. With start high the frequency settles with a time constant under 90 ns, and at ss band 7
+# read the same within 0.01% after 16, 20 and 32 cycles.
 REFERENCE_PERIOD = 20e-9
-START_CYCLES = 20
-START_FROM = 20e-9
-MARGIN_FROM = 10e-9
-START_RUN = 45e-9
+START_CYCLES = 16
 # waveforms are saved from a little before each read starts, so the first point lies ahead of it
 LEAD = 2e-9
 THREADS = 5
@@ -149,7 +148,7 @@ def tuning(band):
 def startup(band, volts, level):
     """Start released after START_CYCLES reference cycles."""
     release = START_CYCLES * REFERENCE_PERIOD
-    control = ["set wr_singlescale", "set wr_vecnames", keep(), f"tran {STEP} {release + START_RUN} {release + MARGIN_FROM - LEAD} {STEP}",
+    control = ["set wr_singlescale", "set wr_vecnames", keep(), f"tran {STEP} {release + SETTLE + RUN} {release + MARGIN_FROM - LEAD} {STEP}",
                record(band, level, "_start")]
     name = f"ring_start_b{band}"
     return name, spice.deck(name, "benches/ring.sp", {"trel": release, "band": band, "vctrl_set": volts}, INCLUDES, control)
@@ -190,7 +189,7 @@ def main():
 
     for band, level in ((7, "hi"), (0, "lo")):
         data = waves.read(spice.folder() / f"ring_start_b{band}_{level}.txt")
-        hertz = frequency(data, release + START_FROM, f"start-up at band {band}")
+        hertz = frequency(data, release + SETTLE, f"start-up at band {band}")
         start = release + MARGIN_FROM
         figures[f"startup_b{band}_mhz"] = hertz / 1e6
         run_margins = margins(data, table, corner["vdd"], start)

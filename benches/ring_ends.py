@@ -22,12 +22,14 @@ HIGH_TAP = 13 / 18
 ENDS = {"low": (0, LOW_TAP), "high": (7, HIGH_TAP)}
 
 # Start is held for 150 ns, not the sequencer's 32 reference cycles, to keep the bench short. The
-# margins are read from 10 ns after release, so the release transient is in them, and the frequency
-# from 20 ns after release over 25 ns, which holds four whole cycles down to 200 MHz.
+# frequency is read from 100 ns after release, once the band bias's bypass has opened, and the
+# margins from 10 ns after release, so the release transient is in them. The band bias is still
+# settling then, so both times belong to the figures' definition. At ss and 27 C band 7 read 0.15%
+# higher after a 100 ns hold, and 0.3% higher from 20 ns after release.
 RELEASE = 150e-9
-SETTLE = 20e-9
+SETTLE = 100e-9
 MARGIN_FROM = 10e-9
-RUN = 25e-9
+RUN = 15e-9
 STEP = "20p"
 
 

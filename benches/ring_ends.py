@@ -29,13 +29,15 @@ ENDS = {"low": (0, LOW_TAP), "high": (7, HIGH_TAP)}
 RELEASE = 150e-9
 SETTLE = 100e-9
 MARGIN_FROM = 10e-9
-RUN = 15e-9
+# The low end reads for 25 ns, which holds three whole cycles down to 160 MHz. On the first bias
+# band 0 ran so slowly at ss, -40 C and 1.71 V that 15 ns held only two.
+RUN = {"low": 25e-9, "high": 15e-9}
 STEP = "20p"
 
 
 def deck(end, vdd):
     band, tap = ENDS[end]
-    stop = RELEASE + SETTLE + RUN
+    stop = RELEASE + SETTLE + RUN[end]
     control = ["set wr_singlescale", "set wr_vecnames", ring.keep(), f"tran {STEP} {stop} {RELEASE + MARGIN_FROM - ring.LEAD} {STEP}",
                ring.record(band, end, "_ends")]
     name = f"ring_ends_{end}"

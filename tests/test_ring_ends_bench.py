@@ -59,3 +59,10 @@ def test_stopped_end_fails():
         data[f"v(ph{k})"] = np.full_like(data["time"], 0.9 if k < 4 else 0.1)
     with pytest.raises(MeasureError):
         ends.measure_end(data, TABLE, 1.8, "high")
+
+
+def test_low_end_holds_three_cycles_at_160_mhz(signoff):
+    # three whole cycles need up to four periods after the read starts
+    _, text = ends.deck("low", 1.71)
+    stop = float(text.split("tran 20p ")[1].split()[0])
+    assert stop - (ends.RELEASE + ends.SETTLE) >= 0.999 * 4 / 160e6

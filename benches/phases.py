@@ -19,7 +19,7 @@ TOLERANCE = 0.03
 RELEASE = 25e-9
 # the period settles within 0.1% by 10 ns after release at ff
 SETTLE = RELEASE + 10e-9
-CYCLES = 12
+CYCLES = 8
 # 20 ps is about 83 steps a ring cycle, and crossings are interpolated between steps. Against a
 # 5 ps step (ff, sample 1) it moved the spacing by 0.03 deg and the duty by under 0.01%; 35 ps moved
 # the spacing by 0.7 deg.

@@ -22,11 +22,11 @@ RELEASE = 4e-9
 MARGIN_FROM = 10e-9
 SETTLE = 100e-9
 RUN = 15e-9
-# The start-up runs hold start for 16 reference cycles, not the sequencer's 32, to keep the bench
-# short. With start high the frequency settles with a time constant under 90 ns, and at ss band 7
-# read the same within 0.01% after 16, 20 and 32 cycles.
+# The start-up runs hold start for the sequencer's 32 reference cycles. The margin in the release
+# transient depends on where in its cycle the ring is released, and at ff band 0 read -12.7 mV after
+# 16 cycles against +104.6 mV after 32, so the hold is part of the figure.
 REFERENCE_PERIOD = 20e-9
-START_CYCLES = 16
+START_CYCLES = 32
 # waveforms are saved from a little before each read starts, so the first point lies ahead of it
 LEAD = 2e-9
 THREADS = 5

@@ -21,7 +21,8 @@ RELEASE = 4e-9
 # opened, which moves it by up to 0.1% at ff.
 MARGIN_FROM = 10e-9
 SETTLE = 100e-9
-RUN = 15e-9
+# the low end of the window reads longer, so that a slow band 0 still gives three whole cycles
+RUN = {"lo": 20e-9, "hi": 15e-9}
 # The start-up runs hold start for the sequencer's 32 reference cycles. The margin in the release
 # transient depends on where in its cycle the ring is released, and at ff band 0 read -12.7 mV after
 # 16 cycles against +104.6 mV after 32, so the hold is part of the figure.
@@ -139,7 +140,7 @@ def tuning(band):
     """One band at both ends of the window, in one ngspice run."""
     control = ["set wr_singlescale", "set wr_vecnames"]
     for level, volts in zip(("lo", "hi"), WINDOW):
-        control += [f"alterparam vctrl_set={volts}", "reset", keep(), f"tran {STEP} {RELEASE + SETTLE + RUN} {RELEASE + SETTLE - LEAD} {STEP}",
+        control += [f"alterparam vctrl_set={volts}", "reset", keep(), f"tran {STEP} {RELEASE + SETTLE + RUN[level]} {RELEASE + SETTLE - LEAD} {STEP}",
                     record(band, level)]
     name = f"ring_b{band}"
     return name, spice.deck(name, "benches/ring.sp", {"trel": RELEASE, "band": band}, INCLUDES, control)
@@ -148,7 +149,7 @@ def tuning(band):
 def startup(band, volts, level):
     """Start released after START_CYCLES reference cycles."""
     release = START_CYCLES * REFERENCE_PERIOD
-    control = ["set wr_singlescale", "set wr_vecnames", keep(), f"tran {STEP} {release + SETTLE + RUN} {release + MARGIN_FROM - LEAD} {STEP}",
+    control = ["set wr_singlescale", "set wr_vecnames", keep(), f"tran {STEP} {release + SETTLE + RUN[level]} {release + MARGIN_FROM - LEAD} {STEP}",
                record(band, level, "_start")]
     name = f"ring_start_b{band}"
     return name, spice.deck(name, "benches/ring.sp", {"trel": release, "band": band, "vctrl_set": volts}, INCLUDES, control)

@@ -101,6 +101,22 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 
 At a fixed current the ring moves by less than 10%, and by less than 2% above 4 mA, because `vring` falls as the thresholds fall (0.983 to 0.888 V at 2 mA at tt) and the swing shrinks with it. The factor of 1.3 to 1.8 that the first bias gave came from the current, not from the ring. With the mirror fed 50 uA from a bench current source (same deck with the mirror, `start` released at 150 ns, read from 250 to 290 ns) the frequency still rose at tt from 353.8 to 444.7 MHz in band 0 at 0.5 V (×1.257), 552.9 to 644.6 MHz in band 4 at 0.9 V (×1.166) and 752.4 to 796.1 MHz in band 7 at 1.3 V (×1.058), so a further 10 to 25% came from the mirror (vco_mirror).
 
+### Run time of the ring benches
+
+The `ring` bench took 10.3, 9.6 and 11.9 CPU-minutes at tt, ss and ff, and `ring_ends` 1.8 to 1.9 a point, before the changes below. Every change was checked against those runs (`signoff sim`, schematic, one ngspice run at a time, first bias).
+
+- The sampler load merges the four lanes' devices into one device of each kind, with one finger of the lane's width for each device it replaces. In a design-time deck it draws the same charge over a full swing as the four lanes within 0.06% at every corner (173.0 fC at tt), and it took a quarter off a 124 ns tuning run of band 7 at tt (23.9 to 17.6 CPU-s), which then read the same frequency within 0.001% and the same steady-state margins within 0.6 mV.
+- The runs keep only the nodes they record and write them only from just before each read starts. In design-time reruns of a tuning deck and a `ring_ends` deck this left the figures unchanged to the last printed digit.
+- The runs at the window's high end read 15 ns instead of 20. The low end keeps 20 ns, which holds three whole cycles down to 200 MHz, because band 0 at 0.5 V reads about 270 MHz at ss on the temperature fix of commit 12181dc (bias).
+
+Some other ways were tried and dropped, because they moved the figures:
+
+- A larger maximum step. At 30 and 40 ps a tuning run took 15 to 17% less time, since the error control then sets most steps itself, but band 7 read 0.15 and 0.3% slower and its NMOS margin 24 and 4 mV higher. Looser `reltol`, `vntol`, `abstol` or `chgtol`, and the device bypass, changed the run time by less than the spread between repeated runs. The Newton solver takes about 4.2 iterations a step in every case.
+- Earlier reads. At ss the tuning runs' frequency still falls by 0.3% every 15 ns at 100 ns after release. In the start-up runs the frequency is flat within 0.02% from 20 ns after release at ss, but at tt and ff it steps up by 0.05 to 0.1% when the band bias's bypass opens, 65 to 80 ns after release. In `ring_ends`, whose 150 ns hold leaves the band bias settling after release, a 100 ns hold read band 7 0.15% higher at ss (high tap, 27 °C) and a read from 20 ns after release 0.3% higher.
+- A shorter hold in the start-up runs. After 16 reference cycles instead of 32, band 7 at ss read within 0.01% of the 32-cycle run, but at ff band 0 read −12.7 mV in the release transient against +104.6 mV (`ring` bench at ff with a 16-cycle hold, schematic). The margin in the release transient depends on where in its cycle the ring is released, so the bench keeps the sequencer's 32 cycles. The same holds for `ring_ends`. With the merged sampler load the low end at tt, −40 °C and 1.71 V read 66.2 mV in the release transient against 51.9 mV, while the steady-state margins 50 ns later agreed within 1 mV (design-time rerun of the bench's deck). Such a margin is one sample of the release phase, and we have not looked for its worst case.
+
+RESULTS_TABLE
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.

@@ -13,11 +13,12 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 ## phases
 
-The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 12 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
+The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
 
 - With a 1:20 bench mirror the frequency was still drifting 10 ns after release. The Miller step from the output device's drain pulled the gate, and 150 uA recovered it only over about 10 ns. The diode is now as wide as the output.
 - Released 2 ns after the operating point, the ring fell into its common-mode latch at ff. Released at 6 or 10 ns, it did so in sample 12 of 20 at tt, but not at 20, 25 or 40 ns. The ring runs in its start mode from about 4 ns, and the release apparently must not come while that mode is still settling. The sequencer holds `start` for 32 reference cycles, so the bench releases at 25 ns. A release that is too early is a hazard of the ring core that no bench covers yet.
 - A 5 ps step (ff, sample 1) moved the spacing error by 0.03 deg and the duty error by under 0.01% against 20 ps. A 35 ps step moved the spacing error by 0.7 deg.
+- The bench measured 12 cycles until the 60 samples took 13.8 CPU-minutes on a loaded machine (`signoff sim`, one run at a time). Read over their first 8 cycles, the same waveforms gave spacing errors within 0.025, 0.012 and 0.056 deg of the 12-cycle figures at tt, ss and ff, and duty errors within 0.006, 0.004 and 0.030%. The bench now runs 8 cycles on the merged sampler load (ring_core, Run time of the ring benches) and took 8.9 CPU-minutes on the same loaded machine. The merged devices draw their own mismatch, one draw for each kind where the four lanes drew four. A device four times as wide draws half the spread, so the load's spread is the same, but the samples differ. Against the 12-cycle run on the old load, the spacing error of a sample moved by up to 0.025 deg at tt, 0.039 deg at ss and 0.103 deg at ff, and the duty error by up to 0.031%. The worst of 20 samples went from 2.04, 2.27 and 2.40 deg to 2.05, 2.24 and 2.48 deg at tt, ss and ff, and from 1.58, 0.76 and 2.23% to 1.57, 0.75 and 2.25%.
 
 ## spur
 
@@ -30,6 +31,7 @@ The `spur` bench first derives the oscillator gain at the locked band. Two runs 
 | ff | 1 | 0.952 V | 528 MHz/V | ×0.75 | −40.2 ps | 39.4 uV | −73.6 dBc |
 
 The bands agree with the `loop` bench's picks at every corner. The gains are 10 to 20% above that bench's tap fits (292, 187 and 440 MHz/V), because the derivation uses the slopes at the lock point, not a quadratic over the whole window.
+- On the merged sampler load (ring_core, Run time of the ring benches) the three corners took 210 CPU-s against 239 CPU-s on a loaded machine (`signoff sim`, one run at a time). `ref_spur_dbc` read −85.07, −84.82 and −73.63 dBc at tt, ss and ff, against −85.07, −84.90 and −73.63 dBc. The ring's slope at ss moved from 99.0 to 100.1 MHz/mA, because it is the difference of two frequencies only 10% apart in current.
 - In the first `loop` bench run at ss (schematic), the loop closed into a cycle slip. The detector ran while `hold` was high, so its state at close depended on the ring's history (634 MHz in the first 40 ns after `start` fell, 587 MHz at the mid tap), and `hold` fell with a down state left by a feedback edge. The first reference edge only cleared it, and each feedback edge 1.7 ns later set it again until the next reference edge, so the detector read a 1.7 ns lag as an 18.3 ns lead. `vctrl` fell from 0.86 to 0.55 V, the feedback slipped a whole reference period, and at the end of the 0.9 us run the ring was at 599.2 MHz with 3.65 ns of phase error (`held_cycles` 0). The runs at tt and ff had closed in the right state by chance. The detector now takes `hold`, which holds its reset while the pump idles, so it starts clear. The logic must then drop `hold` between reference edges (on the falling edge of `ref_clk`), so that the first edge after it is a reference edge. The plan's detector has no `hold` port; it is added.
 
 ## cp

@@ -117,7 +117,35 @@ Some other ways were tried and dropped, because they moved the figures:
 - Earlier reads. At ss the tuning runs' frequency still falls by 0.3% every 15 ns at 100 ns after release. In the start-up runs the frequency is flat within 0.02% from 20 ns after release at ss, but at tt and ff it steps up by 0.05 to 0.1% when the band bias's bypass opens, 65 to 80 ns after release. In `ring_ends`, whose 150 ns hold leaves the band bias settling after release, a 100 ns hold read band 7 0.15% higher at ss (high tap, 27 °C) and a read from 20 ns after release 0.3% higher.
 - A shorter hold in the start-up runs. After 16 reference cycles instead of 32, band 7 at ss read within 0.01% of the 32-cycle run, but at ff band 0 read −12.7 mV in the release transient against +104.6 mV (`ring` bench at ff with a 16-cycle hold, schematic). The margin in the release transient depends on where in its cycle the ring is released, so the bench keeps the sequencer's 32 cycles. The same holds for `ring_ends`. With the merged sampler load the low end at tt, −40 °C and 1.71 V read 66.2 mV in the release transient against 51.9 mV, while the steady-state margins 50 ns later agreed within 1 mV (design-time rerun of the bench's deck). Such a margin is one sample of the release phase, and we have not looked for its worst case.
 
-RESULTS_TABLE
+The runs before and after, on the first bias (`signoff sim`, schematic, one ngspice run at a time; the `ring` bench at tt before ran two at a time on a quiet machine, and every other run shared the machine with other work at a load of about 12 on 8 cores, which inflates CPU time):
+
+| `ring` | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `f_low_mhz` | 384.51 | 384.50 | 398.77 | SS_LOW | 388.96 | 388.96 |
+| `f_high_mhz` | 779.56 | 779.58 | 704.83 | SS_HIGH | 886.27 | 886.26 |
+| `band_overlap_pct` | 34.29 | 34.29 | 23.04 | SS_OVERLAP | 46.41 | 46.40 |
+| `nonoverlap_mv` | 13.0 | 12.4 | −70.2 | SS_NONOVERLAP | 80.5 | 81.1 |
+| margin in the release at band 0, band 7 (mV) | 69.5, 14.6 | 69.6, 14.7 | 40.8, −66.6 | SS_RELEASE | 104.6, 80.5 | 101.6, 81.1 |
+| CPU-minutes | 10.3 | 9.1 | 9.6 | SS_CPU | 11.9 | 9.6 |
+
+| `ring_ends` point | `f_low_mhz` before, after | `f_high_mhz` before, after | margin low end (mV) before, after | margin high end (mV) before, after |
+|---|---|---|---|---|
+| tt, −40 °C, 1.71 V | 278.52, 278.52 | 629.67, 629.66 | 51.9, 66.2 | 76.6, 76.7 |
+| tt, −40 °C, 1.89 V | 290.18, 290.18 | 715.36, 715.36 | 68.1, 59.6 | 62.0, 62.1 |
+| tt, 125 °C, 1.71 V | 506.15, 506.15 | 845.73, 845.72 | 19.4, 19.1 | −90.6, −90.7 |
+| tt, 125 °C, 1.89 V | 535.55, 535.56 | 904.96, 904.96 | 8.1, 8.2 | −112.1, −112.3 |
+| ss, −40 °C, 1.71 V | no figure, 221.36 | no figure, 500.81 | no figure, −96.6 | no figure, 77.4 |
+| ss, −40 °C, 1.89 V | 228.76, 228.79 | 575.22, 575.21 | −76.5, 59.4 | 64.8, 64.8 |
+| ss, 125 °C, 1.71 V | 394.58, 394.63 | 693.73, 693.74 | 41.7, 41.9 | −62.5, −62.2 |
+| ss, 125 °C, 1.89 V | 416.34, 416.38 | 744.49, 744.49 | 28.7, 28.3 | −86.4, −86.2 |
+| ff, −40 °C, 1.71 V | 373.61, 373.61 | 812.93, 812.93 | 73.6, 94.4 | 94.3, 94.2 |
+| ff, −40 °C, 1.89 V | 393.76, 393.76 | 911.39, 911.39 | 106.4, 21.4 | 77.9, 77.7 |
+| ff, 125 °C, 1.71 V | 669.03, 668.98 | 1035.45, 1035.44 | −25.8, −20.8 | −135.0, −135.3 |
+| ff, 125 °C, 1.89 V | 719.73, 719.86 | 1118.18, 1118.18 | −429.3, −413.9 | −171.1, −171.0 |
+
+`ring_ends` took 1.78, 1.93 and 1.93 CPU-minutes a point at tt, ss and ff before, and 1.44, 1.46 and 1.58 after, with the low end read 10 ns longer. The point at ss, −40 °C and 1.71 V now prints its figures, because the low end reads 25 ns. Every frequency and every margin at the high end agrees within 0.03% and 0.4 mV. The margins at the low end move by up to 135 mV where the release transient sets them (−40 °C), which is the release-phase dependence above, so the worst of a corner can move too. The rows' worst figures went from −112.1, −86.4 (three points) and −429.3 mV to −112.3, −96.6 and −413.9 mV at tt, ss and ff.
+
+The `ring` bench's figures hold. Its CPU time fell by 12 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
 
 ## phase_buffer
 

@@ -121,12 +121,12 @@ The runs before and after, on the first bias (`signoff sim`, schematic, one ngsp
 
 | `ring` | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| `f_low_mhz` | 384.51 | 384.50 | 398.77 | SS_LOW | 388.96 | 388.96 |
-| `f_high_mhz` | 779.56 | 779.58 | 704.83 | SS_HIGH | 886.27 | 886.26 |
-| `band_overlap_pct` | 34.29 | 34.29 | 23.04 | SS_OVERLAP | 46.41 | 46.40 |
-| `nonoverlap_mv` | 13.0 | 12.4 | −70.2 | SS_NONOVERLAP | 80.5 | 81.1 |
-| margin in the release at band 0, band 7 (mV) | 69.5, 14.6 | 69.6, 14.7 | 40.8, −66.6 | SS_RELEASE | 104.6, 80.5 | 101.6, 81.1 |
-| CPU-minutes | 10.3 | 9.1 | 9.6 | SS_CPU | 11.9 | 9.6 |
+| `f_low_mhz` | 384.51 | 384.50 | 398.77 | 398.78 | 388.96 | 388.96 |
+| `f_high_mhz` | 779.56 | 779.58 | 704.83 | 704.80 | 886.27 | 886.26 |
+| `band_overlap_pct` | 34.29 | 34.29 | 23.04 | 23.04 | 46.41 | 46.40 |
+| `nonoverlap_mv` | 13.0 | 12.4 | −70.2 | −70.4 | 80.5 | 81.1 |
+| margin in the release at band 0, band 7 (mV) | 69.5, 14.6 | 69.6, 14.7 | 40.8, −66.6 | 40.9, −66.6 | 104.6, 80.5 | 101.6, 81.1 |
+| CPU-minutes | 10.3 | 9.1 | 9.6 | 8.6 | 11.9 | 9.6 |
 
 | `ring_ends` point | `f_low_mhz` before, after | `f_high_mhz` before, after | margin low end (mV) before, after | margin high end (mV) before, after |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ The runs before and after, on the first bias (`signoff sim`, schematic, one ngsp
 
 `ring_ends` took 1.78, 1.93 and 1.93 CPU-minutes a point at tt, ss and ff before, and 1.44, 1.46 and 1.58 after, with the low end read 10 ns longer. The point at ss, −40 °C and 1.71 V now prints its figures, because the low end reads 25 ns. Every frequency and every margin at the high end agrees within 0.03% and 0.4 mV. The margins at the low end move by up to 135 mV where the release transient sets them (−40 °C), which is the release-phase dependence above, so the worst of a corner can move too. The rows' worst figures went from −112.1, −86.4 (three points) and −429.3 mV to −112.3, −96.6 and −413.9 mV at tt, ss and ff.
 
-The `ring` bench's figures hold. Its CPU time fell by 12 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
+The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
 
 ## phase_buffer
 

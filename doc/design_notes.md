@@ -147,6 +147,9 @@ The runs before and after, on the first bias (`signoff sim`, schematic, one ngsp
 
 The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
 
+The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.54 and 1.57 CPU-minutes a point at ss and ff on the loaded machine.
+NB_MORE
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.

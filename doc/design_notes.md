@@ -109,7 +109,7 @@ The `ring` bench took 10.3, 9.6 and 11.9 CPU-minutes at tt, ss and ff, and `ring
 
 - The sampler load merges the four lanes' devices into one device of each kind, with one finger of the lane's width for each device it replaces. In a design-time deck it draws the same charge over a full swing as the four lanes within 0.06% at every corner (173.0 fC at tt), and it took a quarter off a 124 ns tuning run of band 7 at tt (23.9 to 17.6 CPU-s), which then read the same frequency within 0.001% and the same steady-state margins within 0.6 mV.
 - The runs keep only the nodes they record and write them only from just before each read starts. In design-time reruns of a tuning deck and a `ring_ends` deck this left the figures unchanged to the last printed digit.
-- The runs at the window's high end read 15 ns instead of 20. The low end keeps 20 ns, which holds three whole cycles down to 200 MHz, because band 0 at 0.5 V reads about 270 MHz at ss on the temperature fix of commit 12181dc (bias).
+- The runs at the window's high end read 15 ns instead of 20. The low end keeps 20 ns, which holds three whole cycles down to 200 MHz, because band 0 at 0.5 V read 267.0 MHz in the tuning run at ss on the temperature fix of commit 12181dc (bias), where 15 ns would hold only four periods.
 
 Some other ways were tried and dropped, because they moved the figures:
 
@@ -147,8 +147,7 @@ The runs before and after, on the first bias (`signoff sim`, schematic, one ngsp
 
 The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
 
-The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.54 and 1.57 CPU-minutes a point at ss and ff on the loaded machine.
-NB_MORE
+The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.53, 1.54 and 1.57 CPU-minutes a point at tt, ss and ff on the loaded machine. At tt it read 313.9 to 328.7 MHz at the low end and 715.3 to 819.4 MHz at the high end. The `ring` bench at ss on the same netlists read `f_low_mhz` 265.94, `f_high_mhz` 625.47, `band_overlap_pct` 29.81 and `nonoverlap_mv` −37.1, against 265.9, 625.5, 29.8 and −37.3 in the vco_mirror notes, and took 8.4 CPU-minutes.
 
 ## phase_buffer
 

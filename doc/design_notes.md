@@ -105,7 +105,7 @@ At a fixed current the ring moves by less than 10%, and by less than 2% above 4 
 
 ### Run time of the ring benches
 
-The `ring` bench took 10.3, 9.6 and 11.9 CPU-minutes at tt, ss and ff, and `ring_ends` 1.8 to 1.9 a point, before the changes below. Every change was checked against those runs (`signoff sim`, schematic, one ngspice run at a time, first bias).
+The `ring` bench took 10.3, 9.6 and 11.9 CPU-minutes at tt, ss and ff, and `ring_ends` 1.8 to 1.9 a point, before the changes below. Every change was checked against those runs (`signoff sim`, schematic, first bias).
 
 - The sampler load merges the four lanes' devices into one device of each kind, with one finger of the lane's width for each device it replaces. In a design-time deck it draws the same charge over a full swing as the four lanes within 0.06% at every corner (173.0 fC at tt), and it took a quarter off a 124 ns tuning run of band 7 at tt (23.9 to 17.6 CPU-s), which then read the same frequency within 0.001% and the same steady-state margins within 0.6 mV.
 - The runs keep only the nodes they record and write them only from just before each read starts. In design-time reruns of a tuning deck and a `ring_ends` deck this left the figures unchanged to the last printed digit.
@@ -115,7 +115,7 @@ Some other ways were tried and dropped, because they moved the figures:
 
 - A larger maximum step. At 30 and 40 ps a tuning run took 15 to 17% less time, since the error control then sets most steps itself, but band 7 read 0.15 and 0.3% slower and its NMOS margin 24 and 4 mV higher. Looser `reltol`, `vntol`, `abstol` or `chgtol`, and the device bypass, changed the run time by less than the spread between repeated runs. The Newton solver takes about 4.2 iterations a step in every case.
 - Earlier reads. At ss the tuning runs' frequency still falls by 0.3% every 15 ns at 100 ns after release. In the start-up runs the frequency is flat within 0.02% from 20 ns after release at ss, but at tt and ff it steps up by 0.05 to 0.1% when the band bias's bypass opens, 65 to 80 ns after release. In `ring_ends`, whose 150 ns hold leaves the band bias settling after release, a 100 ns hold read band 7 0.15% higher at ss (high tap, 27 °C) and a read from 20 ns after release 0.3% higher.
-- A shorter hold in the start-up runs. After 16 reference cycles instead of 32, band 7 at ss read within 0.01% of the 32-cycle run, but at ff band 0 read −12.7 mV in the release transient against +104.6 mV (`ring` bench at ff with a 16-cycle hold, schematic). The margin in the release transient depends on where in its cycle the ring is released, so the bench keeps the sequencer's 32 cycles. The same holds for `ring_ends`. With the merged sampler load the low end at tt, −40 °C and 1.71 V read 66.2 mV in the release transient against 51.9 mV, while the steady-state margins 50 ns later agreed within 1 mV (design-time rerun of the bench's deck). Such a margin is one sample of the release phase, and we have not looked for its worst case.
+- A shorter hold in the start-up runs. After 16 reference cycles instead of 32, band 7 at ss read within 0.01% of the 32-cycle run, but at ff band 0 read −12.7 mV in the release transient against +104.6 mV (`ring` bench at ff with a 16-cycle hold and the merged load, schematic). The margin in the release transient depends on where in its cycle the ring is released, so the bench keeps the sequencer's 32 cycles. The same holds for `ring_ends`. With the merged sampler load the low end at tt, −40 °C and 1.71 V read 66.2 mV in the release transient against 51.9 mV, while the steady-state margins 50 ns later agreed within 1 mV (design-time rerun of the bench's deck). Such a margin is one sample of the release phase, and we have not looked for its worst case.
 
 The runs before and after, on the first bias (`signoff sim`, schematic, one ngspice run at a time; the `ring` bench at tt before ran two at a time on a quiet machine, and every other run shared the machine with other work at a load of about 12 on 8 cores, which inflates CPU time):
 
@@ -143,7 +143,7 @@ The runs before and after, on the first bias (`signoff sim`, schematic, one ngsp
 | ff, 125 °C, 1.71 V | 669.03, 668.98 | 1035.45, 1035.44 | −25.8, −20.8 | −135.0, −135.3 |
 | ff, 125 °C, 1.89 V | 719.73, 719.86 | 1118.18, 1118.18 | −429.3, −413.9 | −171.1, −171.0 |
 
-`ring_ends` took 1.78, 1.93 and 1.93 CPU-minutes a point at tt, ss and ff before, and 1.44, 1.46 and 1.58 after, with the low end read 10 ns longer. The point at ss, −40 °C and 1.71 V now prints its figures, because the low end reads 25 ns. Every frequency and every margin at the high end agrees within 0.03% and 0.4 mV. The margins at the low end move by up to 135 mV where the release transient sets them (−40 °C), which is the release-phase dependence above, so the worst of a corner can move too. The rows' worst figures went from −112.1, −86.4 (three points) and −429.3 mV to −112.3, −96.6 and −413.9 mV at tt, ss and ff.
+`ring_ends` took 1.78, 1.93 and 1.93 CPU-minutes a point at tt, ss and ff before, and 1.44, 1.46 and 1.58 after, with the low end read 10 ns longer. The point at ss, −40 °C and 1.71 V now prints its figures, because the low end reads 25 ns. Every frequency and every margin at the high end agrees within 0.03% and 0.4 mV. The margins at the low end move by up to 136 mV where the release transient sets them, mostly at −40 °C, which is the release-phase dependence above, so the worst of a corner can move too. The rows' worst figures went from −112.1, −86.4 (three points) and −429.3 mV to −112.3, −96.6 and −413.9 mV at tt, ss and ff.
 
 The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
 

@@ -19,7 +19,7 @@ TOLERANCE = 0.03
 RELEASE = 25e-9
 # the period settles within 0.1% by 10 ns after release at ff
 SETTLE = RELEASE + 10e-9
-CYCLES = 12
+CYCLES = 8
 # 20 ps is about 83 steps a ring cycle, and crossings are interpolated between steps. Against a
 # 5 ps step (ff, sample 1) it moved the spacing by 0.03 deg and the duty by under 0.01%; 35 ps moved
 # the spacing by 0.7 deg.
@@ -30,11 +30,13 @@ OUTPUTS = [f"v(clk_ph{k})" for k in range(8)]
 
 def control():
     stop = SETTLE + (CYCLES + 3) / TARGET
+    nodes = "v(ph0) v(ph4) v(vring) " + " ".join(OUTPUTS)
     return [
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {nodes}",
         f"tran {STEP} {stop:.6g} {SETTLE:.6g} {STEP}",
-        "wrdata phases.txt v(ph0) v(ph4) v(vring) " + " ".join(OUTPUTS),
+        f"wrdata phases.txt {nodes}",
     ]
 
 

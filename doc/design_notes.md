@@ -13,11 +13,12 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 ## phases
 
-The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 12 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
+The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
 
 - With a 1:20 bench mirror the frequency was still drifting 10 ns after release. The Miller step from the output device's drain pulled the gate, and 150 uA recovered it only over about 10 ns. The diode is now as wide as the output.
 - Released 2 ns after the operating point, the ring fell into its common-mode latch at ff. Released at 6 or 10 ns, it did so in sample 12 of 20 at tt, but not at 20, 25 or 40 ns. The ring runs in its start mode from about 4 ns, and the release apparently must not come while that mode is still settling. The sequencer holds `start` for 32 reference cycles, so the bench releases at 25 ns. A release that is too early is a hazard of the ring core that no bench covers yet.
 - A 5 ps step (ff, sample 1) moved the spacing error by 0.03 deg and the duty error by under 0.01% against 20 ps. A 35 ps step moved the spacing error by 0.7 deg.
+- The bench measured 12 cycles until the 60 samples took 13.8 CPU-minutes on a loaded machine (`signoff sim`, one run at a time). Read over their first 8 cycles, the same waveforms gave spacing errors within 0.025, 0.012 and 0.056 deg of the 12-cycle figures at tt, ss and ff, and duty errors within 0.006, 0.004 and 0.030%. The bench now runs 8 cycles on the merged sampler load (ring_core, Run time of the ring benches) and took 8.9 CPU-minutes on the same loaded machine. The merged devices draw their own mismatch, one draw for each kind where the four lanes drew four. A device four times as wide draws half the spread, so the load's spread is the same, but the samples differ. Against the 12-cycle run on the old load, the spacing error of a sample moved by up to 0.025 deg at tt, 0.039 deg at ss and 0.103 deg at ff, and the duty error by up to 0.031%. The worst of 20 samples went from 2.04, 2.27 and 2.40 deg to 2.05, 2.24 and 2.48 deg at tt, ss and ff, and from 1.58, 0.76 and 2.23% to 1.57, 0.75 and 2.25%.
 
 ## spur
 
@@ -30,6 +31,7 @@ The `spur` bench first derives the oscillator gain at the locked band. Two runs 
 | ff | 1 | 0.952 V | 528 MHz/V | ×0.75 | −40.2 ps | 39.4 uV | −73.6 dBc |
 
 The bands agree with the `loop` bench's picks at every corner. The gains are 10 to 20% above that bench's tap fits (292, 187 and 440 MHz/V), because the derivation uses the slopes at the lock point, not a quadratic over the whole window.
+- On the merged sampler load (ring_core, Run time of the ring benches) the three corners took 210 CPU-s against 239 CPU-s on a loaded machine (`signoff sim`, one run at a time). `ref_spur_dbc` read −85.07, −84.82 and −73.63 dBc at tt, ss and ff, against −85.07, −84.90 and −73.63 dBc. The ring's slope at ss moved from 99.0 to 100.1 MHz/mA, because it is the difference of two frequencies only 10% apart in current.
 - In the first `loop` bench run at ss (schematic), the loop closed into a cycle slip. The detector ran while `hold` was high, so its state at close depended on the ring's history (634 MHz in the first 40 ns after `start` fell, 587 MHz at the mid tap), and `hold` fell with a down state left by a feedback edge. The first reference edge only cleared it, and each feedback edge 1.7 ns later set it again until the next reference edge, so the detector read a 1.7 ns lag as an 18.3 ns lead. `vctrl` fell from 0.86 to 0.55 V, the feedback slipped a whole reference period, and at the end of the 0.9 us run the ring was at 599.2 MHz with 3.65 ns of phase error (`held_cycles` 0). The runs at tt and ff had closed in the right state by chance. The detector now takes `hold`, which holds its reset while the pump idles, so it starts clear. The logic must then drop `hold` between reference edges (on the falling edge of `ref_clk`), so that the first edge after it is a reference edge. The plan's detector has no `hold` port; it is added.
 
 ## cp
@@ -100,6 +102,52 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 | ff | 390.3 → 428.1 (×1.097) | 543.4 → 566.2 (×1.042) | 680.9 → 688.8 (×1.012) |
 
 At a fixed current the ring moves by less than 10%, and by less than 2% above 4 mA, because `vring` falls as the thresholds fall (0.983 to 0.888 V at 2 mA at tt) and the swing shrinks with it. The factor of 1.3 to 1.8 that the first bias gave came from the current, not from the ring. With the mirror fed 50 uA from a bench current source (same deck with the mirror, `start` released at 150 ns, read from 250 to 290 ns) the frequency still rose at tt from 353.8 to 444.7 MHz in band 0 at 0.5 V (×1.257), 552.9 to 644.6 MHz in band 4 at 0.9 V (×1.166) and 752.4 to 796.1 MHz in band 7 at 1.3 V (×1.058), so a further 10 to 25% came from the mirror (vco_mirror).
+
+### Run time of the ring benches
+
+The `ring` bench took 10.3, 9.6 and 11.9 CPU-minutes at tt, ss and ff, and `ring_ends` 1.8 to 1.9 a point, before the changes below. Every change was checked against those runs (`signoff sim`, schematic, first bias).
+
+- The sampler load merges the four lanes' devices into one device of each kind, with one finger of the lane's width for each device it replaces. In a design-time deck it draws the same charge over a full swing as the four lanes within 0.06% at every corner (173.0 fC at tt), and it took a quarter off a 124 ns tuning run of band 7 at tt (23.9 to 17.6 CPU-s), which then read the same frequency within 0.001% and the same steady-state margins within 0.6 mV.
+- The runs keep only the nodes they record and write them only from just before each read starts. In design-time reruns of a tuning deck and a `ring_ends` deck this left the figures unchanged to the last printed digit.
+- The runs at the window's high end read 15 ns instead of 20. The low end keeps 20 ns, which holds three whole cycles down to 200 MHz, because band 0 at 0.5 V read 267.0 MHz in the tuning run at ss on the temperature fix of commit 12181dc (bias), where 15 ns would hold only four periods.
+
+Some other ways were tried and dropped, because they moved the figures:
+
+- A larger maximum step. At 30 and 40 ps a tuning run took 15 to 17% less time, since the error control then sets most steps itself, but band 7 read 0.15 and 0.3% slower and its NMOS margin 24 and 4 mV higher. Looser `reltol`, `vntol`, `abstol` or `chgtol`, and the device bypass, changed the run time by less than the spread between repeated runs. The Newton solver takes about 4.2 iterations a step in every case.
+- Earlier reads. At ss the tuning runs' frequency still falls by 0.3% every 15 ns at 100 ns after release. In the start-up runs the frequency is flat within 0.02% from 20 ns after release at ss, but at tt and ff it steps up by 0.05 to 0.1% when the band bias's bypass opens, 65 to 80 ns after release. In `ring_ends`, whose 150 ns hold leaves the band bias settling after release, a 100 ns hold read band 7 0.15% higher at ss (high tap, 27 °C) and a read from 20 ns after release 0.3% higher.
+- A shorter hold in the start-up runs. After 16 reference cycles instead of 32, band 7 at ss read within 0.01% of the 32-cycle run, but at ff band 0 read −12.7 mV in the release transient against +104.6 mV (`ring` bench at ff with a 16-cycle hold and the merged load, schematic). The margin in the release transient depends on where in its cycle the ring is released, so the bench keeps the sequencer's 32 cycles. The same holds for `ring_ends`. With the merged sampler load the low end at tt, −40 °C and 1.71 V read 66.2 mV in the release transient against 51.9 mV, while the steady-state margins 50 ns later agreed within 1 mV (design-time rerun of the bench's deck). Such a margin is one sample of the release phase, and we have not looked for its worst case.
+
+The runs before and after, on the first bias (`signoff sim`, schematic, one ngspice run at a time; the `ring` bench at tt before ran two at a time on a quiet machine, and every other run shared the machine with other work at a load of about 12 on 8 cores, which inflates CPU time):
+
+| `ring` | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `f_low_mhz` | 384.51 | 384.50 | 398.77 | 398.78 | 388.96 | 388.96 |
+| `f_high_mhz` | 779.56 | 779.58 | 704.83 | 704.80 | 886.27 | 886.26 |
+| `band_overlap_pct` | 34.29 | 34.29 | 23.04 | 23.04 | 46.41 | 46.40 |
+| `nonoverlap_mv` | 13.0 | 12.4 | −70.2 | −70.4 | 80.5 | 81.1 |
+| margin in the release at band 0, band 7 (mV) | 69.5, 14.6 | 69.6, 14.7 | 40.8, −66.6 | 40.9, −66.6 | 104.6, 80.5 | 101.6, 81.1 |
+| CPU-minutes | 10.3 | 9.1 | 9.6 | 8.6 | 11.9 | 9.6 |
+
+| `ring_ends` point | `f_low_mhz` before, after | `f_high_mhz` before, after | margin low end (mV) before, after | margin high end (mV) before, after |
+|---|---|---|---|---|
+| tt, −40 °C, 1.71 V | 278.52, 278.52 | 629.67, 629.66 | 51.9, 66.2 | 76.6, 76.7 |
+| tt, −40 °C, 1.89 V | 290.18, 290.18 | 715.36, 715.36 | 68.1, 59.6 | 62.0, 62.1 |
+| tt, 125 °C, 1.71 V | 506.15, 506.15 | 845.73, 845.72 | 19.4, 19.1 | −90.6, −90.7 |
+| tt, 125 °C, 1.89 V | 535.55, 535.56 | 904.96, 904.96 | 8.1, 8.2 | −112.1, −112.3 |
+| ss, −40 °C, 1.71 V | no figure, 221.36 | no figure, 500.81 | no figure, −96.6 | no figure, 77.4 |
+| ss, −40 °C, 1.89 V | 228.76, 228.79 | 575.22, 575.21 | −76.5, 59.4 | 64.8, 64.8 |
+| ss, 125 °C, 1.71 V | 394.58, 394.63 | 693.73, 693.74 | 41.7, 41.9 | −62.5, −62.2 |
+| ss, 125 °C, 1.89 V | 416.34, 416.38 | 744.49, 744.49 | 28.7, 28.3 | −86.4, −86.2 |
+| ff, −40 °C, 1.71 V | 373.61, 373.61 | 812.93, 812.93 | 73.6, 94.4 | 94.3, 94.2 |
+| ff, −40 °C, 1.89 V | 393.76, 393.76 | 911.39, 911.39 | 106.4, 21.4 | 77.9, 77.7 |
+| ff, 125 °C, 1.71 V | 669.03, 668.98 | 1035.45, 1035.44 | −25.8, −20.8 | −135.0, −135.3 |
+| ff, 125 °C, 1.89 V | 719.73, 719.86 | 1118.18, 1118.18 | −429.3, −413.9 | −171.1, −171.0 |
+
+`ring_ends` took 1.78, 1.93 and 1.93 CPU-minutes a point at tt, ss and ff before, and 1.44, 1.46 and 1.58 after, with the low end read 10 ns longer. The point at ss, −40 °C and 1.71 V now prints its figures, because the low end reads 25 ns. Every frequency and every margin at the high end agrees within 0.03% and 0.4 mV. The margins at the low end move by up to 136 mV where the release transient sets them, mostly at −40 °C, which is the release-phase dependence above, so the worst of a corner can move too. The rows' worst figures went from −112.1, −86.4 (three points) and −429.3 mV to −112.3, −96.6 and −413.9 mV at tt, ss and ff.
+
+The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded machine, not to the 6 minutes a corner that CI wanted, because the sixteen tuning runs (about 1.9 us in all, each read 100 ns after its release) and the two 32-cycle start-up runs (0.76 us each) are part of the figures' definition. The release-transient margins would need runs from several release phases to be pinned, which costs more time, not less.
+
+The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.53, 1.54 and 1.57 CPU-minutes a point at tt, ss and ff on the loaded machine. At tt it read 313.9 to 328.7 MHz at the low end and 715.3 to 819.4 MHz at the high end. The `ring` bench at ss on the same netlists read `f_low_mhz` 265.94, `f_high_mhz` 625.47, `band_overlap_pct` 29.81 and `nonoverlap_mv` −37.1, against 265.9, 625.5, 29.8 and −37.3 in the vco_mirror notes, and took 8.4 CPU-minutes.
 
 ## phase_buffer
 

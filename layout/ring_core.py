@@ -257,9 +257,9 @@ class Column:
 HALF_SPINES = {name: 6.1 + index * SPINE_PITCH for index, name in enumerate(
     ["in", "inb", "out", "other", "gp", "gn", "start_slow", "startb", "vss", "vdd", "vring"])}
 HALF_SPINES.update({"xp": 14.6, "vcp": 16.2, "xn": 16.9, "vcn": 18.5})
-HALF_PITCH = 19.5
+HALF_PITCH = 20.2
 START_SPINES = {"start": 8.7, "startb": 9.4, "vdd": 10.1, "vss": 11.8, "start_slow": 13.4}
-START_PITCH = 14.4
+START_PITCH = 15.2
 DEVICE_WIDTH = 5.46
 BOOST_N, BOOST_P = 12.4, 12.8
 
@@ -353,6 +353,8 @@ def start_column(d, x, rows):
     """Start release: the RC low-pass and the inverter for the keepers."""
     nets = {name: name for name in START_SPINES}
     column = Column(d, x, START_SPINES, nets)
+    column.connect("vdd", x, tap_row(d, x, x + 1.5, rows["dnwell_top"] + 0.55, "n"))
+    column.connect("vss", x, tap_row(d, x, x + 1.5, rows["substrate"], "p"))
     place(column, x, rows["dnwell_top"] + 1.3, "p", 0.84, 0.15, 1, "svt", "vdd", "start_slow", "startb")
     cursor, device = place(column, x, rows["substrate"] + 0.75, "n", 0.42, 0.15, 1, "svt", "vss", "start_slow", "startb")
     ends = resistor(d, x + 0.95, cursor + 1.5, 15.0)
@@ -399,7 +401,7 @@ def build(halves):
         column, rows = half_stage(d, index * HALF_PITCH, stage_nets(k, half))
         columns.append(column)
     last = (len(order) - 1) * HALF_PITCH
-    left = -START_PITCH if halves == 8 else -0.5
+    left = -START_PITCH - 0.5 if halves == 8 else -0.5
 
     # deep n-well under the recharge switches, its ring and the split between columns at vdd
     low, high = -0.45 - 1.03, last + DEVICE_WIDTH + 0.45 + 1.03

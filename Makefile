@@ -9,6 +9,7 @@ CORNER ?= tt
 # Every block netlist must load in ngspice on its own
 build:
 	$(PYTHON) tools/check_netlists.py spice/*.spice spice/wires/*.spice
+	$(PYTHON) layout/ring_core.py build/layout/ring_core.gds
 
 # One bench at one corner while designing
 sim:

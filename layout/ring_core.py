@@ -252,12 +252,13 @@ class Column:
             d.box("met3", spine - 0.2, min(ys) - 0.2, spine + 0.2, max(ys) + 0.2)
 
 
-# Spines of a column, as offsets from its left edge. A MIM's bottom plate is widened over its own
-# spine, and the next spine keeps 1.2 um from that plate (capm.2b_a), hence the gaps before vcp and vcn.
-HALF_SPINES = {name: 6.1 + index * SPINE_PITCH for index, name in enumerate(
-    ["in", "inb", "out", "other", "gp", "gn", "start_slow", "startb", "vss", "vdd", "vring"])}
-HALF_SPINES.update({"xp": 14.6, "vcp": 16.2, "xn": 16.9, "vcn": 18.5})
-HALF_PITCH = 20.2
+# Spines of a column, as offsets from its left edge. Ring nodes alternate with quiet nets 1 um
+# apart, so no two ring spines run side by side. A MIM's bottom plate is widened over its own
+# spine, and the next spine keeps 1.2 um from that plate (capm.2b_a).
+HALF_SPINES = {name: 6.1 + index * 1.0 for index, name in enumerate(
+    ["in", "gp", "inb", "gn", "out", "start_slow", "other", "startb", "vss"])}
+HALF_SPINES.update({"vdd": 14.8, "vring": 15.5, "xp": 17.0, "vcp": 18.6, "xn": 19.3, "vcn": 20.9})
+HALF_PITCH = 22.6
 START_SPINES = {"start": 8.7, "startb": 9.4, "vdd": 10.1, "vss": 11.8, "start_slow": 13.4}
 START_PITCH = 15.2
 DEVICE_WIDTH = 5.46
@@ -381,13 +382,17 @@ def stage_nets(k, half):
 
 
 def bus_plan(bottom, names):
-    """Met4 buses stacked upward from bottom; rails wide, vring widest."""
+    """Met4 buses stacked upward from bottom; rails wide, vring widest.
+
+    Ring nodes keep 2.5 um between them, because at 0.6 um the two outputs of a stage
+    coupled by about 30 fF along the full length.
+    """
     widths = {"vss": 1.5, "vdd": 1.5, "vring": 3.0}
     buses, y = {}, bottom
     for name in names:
         width = widths.get(name, 0.4)
         buses[name] = (y, y + width)
-        y += width + 0.6
+        y += width + (2.5 if name.startswith("ph") else 0.6)
     return buses
 
 
@@ -420,7 +425,7 @@ def build(halves):
 
     if halves == 8:
         columns.append(start_column(d, -START_PITCH, rows))
-        names = ["vss", "ph0", "ph4", "ph1", "ph5", "ph2", "ph6", "ph3", "ph7", "start_slow", "startb", "vdd", "vring", "start"]
+        names = ["vss", "ph0", "ph1", "ph2", "ph3", "vdd", "ph4", "ph5", "ph6", "ph7", "vring", "start_slow", "startb", "start"]
         ports = PORTS
     else:
         names = ["vss", "in", "inb", "out", "other", "start_slow", "startb", "vdd", "vring"]
@@ -433,6 +438,8 @@ def build(halves):
     for name, (y0, y1) in buses.items():
         stop = -START_PITCH + START_SPINES["start"] + 0.5 if name == "start" else right
         d.box("met4", bus_left, y0, stop, y1)
+    for name in ports:
+        y0, y1 = buses[name]
         d.box("met4pin", bus_left, y0, bus_left + 1.0, y1)
         d.label(name, bus_left + 0.5, (y0 + y1) / 2)
     return d.cell, ports

@@ -1,0 +1,154 @@
+"""Core bench: start-up of the ring core alone, fed from a kit PMOS at the ring's lowest and highest currents."""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from asaro import measure, spice, waves  # noqa: E402
+
+BENCH = "benches/core.sp"
+INCLUDES = ["benches/sampler_load.sp"]
+
+# Mirror current into vring held at 1.0 V, band 0 at the window's low end and band 7 at its high end
+# (design-time DC deck of bias and vco_mirror on the schematic, each corner), in mA
+CURRENTS_MA = {"tt": (2.05, 5.55), "ss": (2.25, 5.41), "ff": (1.98, 6.06)}
+VRING = 1.0
+RELEASE = 5e-9
+RUN = 150e-9
+FINAL = 30e-9
+STEP = "20p"
+SPACING_TOLERANCE_DEG = 10.0
+PERIOD_TOLERANCE = 0.02
+
+
+def source_line(bench=BENCH):
+    """The bench's current-source device, with its drain renamed for the replica."""
+    text = (spice.ROOT / bench).read_text()
+    found = re.search(r"(?im)^xsource\s+vring\s+(.*)$", text)
+    if not found:
+        raise spice.SimulationError(f"{bench} has no xsource on vring")
+    return f"xsource drain {found.group(1)}"
+
+
+def gate_for_current(vgate, current, target):
+    """Gate voltage at which the source gives the target current, interpolated in a sweep."""
+    vgate, current = measure._arrays(vgate, current)
+    if not np.all(np.diff(vgate) > 0):
+        raise measure.MeasureError("the gate sweep must rise")
+    if not current.min() <= target <= current.max():
+        raise measure.MeasureError(f"{target * 1e3:.3g} mA is outside the swept {current.min() * 1e3:.3g} to {current.max() * 1e3:.3g} mA")
+    order = np.argsort(current)
+    return float(np.interp(target, current[order], vgate[order]))
+
+
+def settle_time(time, phases, release, final=FINAL, tolerance_deg=SPACING_TOLERANCE_DEG, period_tolerance=PERIOD_TOLERANCE):
+    """Seconds from release to the first cycle of ph0 after which every cycle is good.
+
+    A good cycle has each of ph1 to ph7 rising once, in order, each adjacent spacing (ph7 to the
+    next ph0 included) within 45 degrees by tolerance_deg, and its period within period_tolerance
+    of the final period, the median over the last `final` seconds.
+    """
+    if len(phases) != 8:
+        raise measure.MeasureError(f"{len(phases)} phases, not 8")
+    time, *phases = measure._time(time, *phases)
+    measure._check_start(time, release)
+    tail = time >= time[-1] - final
+    levels = []
+    for index, phase in enumerate(phases):
+        low, high = phase[tail].min(), phase[tail].max()
+        if high - low < 0.1:
+            raise measure.MeasureError(f"ph{index} swings only {high - low:.3g} V at the end: the ring stopped")
+        levels.append((low + high) / 2)
+    rises = [measure._edges(time, phase, level, "rise", start=release) for phase, level in zip(phases, levels)]
+    first = rises[0]
+    final_periods = np.diff(first[first >= time[-1] - final])
+    if final_periods.size < 3:
+        raise measure.MeasureError(f"{final_periods.size} whole cycles of ph0 at the end, fewer than 3")
+    period = float(np.median(final_periods))
+
+    good = []
+    for begin, end in zip(first[:-1], first[1:]):
+        edges = [begin]
+        for rise in rises[1:]:
+            inside = rise[(rise >= begin) & (rise < end)]
+            if inside.size != 1:
+                break
+            edges.append(inside[0])
+        else:
+            edges.append(end)
+            spacings = np.diff(edges) * 360.0 / (end - begin)
+            in_order = np.all(np.diff(edges) > 0)
+            good.append(bool(in_order and np.all(np.abs(spacings - 45.0) <= tolerance_deg)
+                             and abs(end - begin - period) <= period_tolerance * period))
+            continue
+        good.append(False)
+    if not good or not good[-1]:
+        raise measure.MeasureError("the last cycle is not in order, so the ring never settled")
+    bad = [index for index, value in enumerate(good) if not value]
+    start = first[bad[-1] + 1] if bad else first[0]
+    return float(start - release)
+
+
+def worse(*values):
+    """The longer of the settling times."""
+    if not values:
+        raise measure.MeasureError("no settling time")
+    return max(values)
+
+
+def gate_bias(targets):
+    """Gate voltages for the target currents, from a DC sweep of the source with its drain at VRING."""
+    lines = ["* current source replica", "vdd vdd 0 {vdd}", "vgate gate 0 0", f"vdrain drain 0 {VRING}", source_line()]
+    replica = spice.folder() / "source.cir"
+    replica.write_text("\n".join(lines) + "\n")
+    control = ["set wr_singlescale", "set wr_vecnames", "dc vgate 0 1.8 0.002", "wrdata source.txt i(vdrain)"]
+    spice.run("source", spice.deck("source", replica, control=control))
+    data = waves.read(spice.folder() / "source.txt", scale="v-sweep")
+    # current flows from the source into vdrain, which ngspice reports as positive
+    return [gate_for_current(data["v-sweep"], data["i(vdrain)"], target) for target in targets]
+
+
+def startup(level, vgate):
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {RELEASE + RUN} 0 {STEP}",
+               f"wrdata core_{level}.txt " + " ".join(f"v(ph{k})" for k in range(8)) + " i(vdd) v(vring)"]
+    name = f"core_{level}"
+    return name, spice.deck(name, BENCH, {"vgate": f"{vgate:.4f}", "trel": RELEASE}, INCLUDES, control)
+
+
+def main():
+    corner = spice.corner()
+    if corner["name"] not in CURRENTS_MA:
+        raise spice.SimulationError(f"no ring currents for corner {corner['name']}")
+    targets = [value * 1e-3 for value in CURRENTS_MA[corner["name"]]]
+    gates = gate_bias(targets)
+    decks = [startup(level, gate) for level, gate in zip(("low", "high"), gates)]
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda deck: spice.run(*deck, minutes=20), decks))
+
+    figures = {}
+    times = []
+    for level, gate in zip(("low", "high"), gates):
+        data = waves.read(spice.folder() / f"core_{level}.txt")
+        phases = [data[f"v(ph{k})"] for k in range(8)]
+        settle = settle_time(data["time"], phases, RELEASE)
+        times.append(settle)
+        tail = data["time"] >= data["time"][-1] - FINAL
+        figures[f"settle_{level}_ns"] = settle * 1e9
+        figures[f"f_{level}_mhz"] = measure.frequency(data["time"], data["v(ph0)"], float(np.mean(data["v(ph0)"][tail])), start=data["time"][-1] - FINAL, min_cycles=3) / 1e6
+        figures[f"vring_{level}_v"] = float(np.mean(data["v(vring)"][tail]))
+        figures[f"vgate_{level}_v"] = gate
+    figures["settle_ns"] = worse(*times) * 1e9
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
+        print(f"core bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -277,11 +277,19 @@ def half_stage(d, x, nets):
     column = Column(d, x, HALF_SPINES, nets)
     rows = {}
 
+    # The low pump's capacitor sits at the bottom, under its recharge switch, so the low rail's spine
+    # spans the bottom half of the column only; it was 59 fF when the capacitor sat on top.
+    plate = mim(d, x, 1.0, BOOST_N)
+    column.plate("xn", x - 0.2, 0.8, 1.2 + BOOST_N)
+    column.tab("vcn", plate[2], 1.0 + BOOST_N / 2)
+    floor = 1.2 + BOOST_N + 1.5
+    rows["dnwell_bottom"] = floor
+
     # isolated p-well of the recharge switch, tied to the low rail
-    rows["hole_bottom"] = 1.03
-    tap = tap_row(d, x, x + 5.0, 1.33, "p")
+    rows["hole_bottom"] = floor + 1.03
+    tap = tap_row(d, x, x + 5.0, floor + 1.33, "p")
     column.connect("vcn", x, tap)
-    cursor = 2.08
+    cursor = floor + 2.08
     for fingers in (11, 11):
         cursor, device = place(column, x, cursor, "n", 0.42, 0.15, fingers, "svt", "vss", "inb", "vcn")
     rows["hole_top"] = cursor
@@ -337,16 +345,12 @@ def half_stage(d, x, nets):
     d.box("nwell", x - 0.5, bottom, x + DEVICE_WIDTH + 0.5, cursor + 0.2)
     rows["devices_top"] = cursor
 
-    # boost capacitors above, high pump first
+    # the high pump's capacitor on top, over the well of its high rail
     base = cursor + 1.8
     plate = mim(d, x, base, BOOST_P)
     column.plate("xp", x - 0.2, base - 0.2, base + BOOST_P + 0.2)
     column.tab("vcp", plate[2], base + BOOST_P / 2)
-    base += BOOST_P + 1.8
-    plate = mim(d, x, base, BOOST_N)
-    column.plate("xn", x - 0.2, base - 0.2, base + BOOST_N + 0.2)
-    column.tab("vcn", plate[2], base + BOOST_N / 2)
-    rows["top"] = base + BOOST_N + 0.2
+    rows["top"] = base + BOOST_P + 0.2
     return column, rows
 
 
@@ -411,8 +415,9 @@ def build(halves):
     # deep n-well under the recharge switches, its ring and the split between columns at vdd
     low, high = -0.45 - 1.03, last + DEVICE_WIDTH + 0.45 + 1.03
     top = rows["dnwell_top"]
-    d.box("dnwell", low, 0, high, top)
-    d.box("nwell", low - 0.4, -0.4, high + 0.4, rows["hole_bottom"])
+    floor = rows["dnwell_bottom"]
+    d.box("dnwell", low, floor, high, top)
+    d.box("nwell", low - 0.4, floor - 0.4, high + 0.4, rows["hole_bottom"])
     d.box("nwell", low - 0.4, rows["hole_top"], high + 0.4, top + 0.4)
     edges = [low - 0.4] + [c.x + d_ for c in columns for d_ in (-0.45, DEVICE_WIDTH + 0.45)] + [high + 0.4]
     for start, stop in zip(edges[0::2], edges[1::2]):

@@ -101,6 +101,56 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 
 At a fixed current the ring moves by less than 10%, and by less than 2% above 4 mA, because `vring` falls as the thresholds fall (0.983 to 0.888 V at 2 mA at tt) and the swing shrinks with it. The factor of 1.3 to 1.8 that the first bias gave came from the current, not from the ring. With the mirror fed 50 uA from a bench current source (same deck with the mirror, `start` released at 150 ns, read from 250 to 290 ns) the frequency still rose at tt from 353.8 to 444.7 MHz in band 0 at 0.5 V (×1.257), 552.9 to 644.6 MHz in band 4 at 0.9 V (×1.166) and 752.4 to 796.1 MHz in band 7 at 1.3 V (×1.058), so a further 10 to 25% came from the mirror (vco_mirror).
 
+### Layout
+
+The ring core is drawn by `layout/ring_core.py`, a short gdstk script that `make build` runs to write `build/layout/ring_core.gds` (the GDS is not committed). Every device is drawn from the kit's rules in the script itself: diffusion with vertical gates, contacts, implants, threshold layers, wells and taps, li, three metals and the MIM capacitors. `doc/plots/ring_core_layout.py` plots it to `doc/plots/ring_core_layout.png`.
+
+Each half stage (one bootstrap inverter and its keeper) is one column, and the four stage pairs sit side by side in ring order, `a` before `b`, with the start release (the 14 kOhm res_high_po, its 200 fF MIM and the inverter) in a narrower column on the left. Inside a column every transistor has its own row, with its source strap below the diffusion, its drain strap above and its gate strap on top, all on met1 and all running right to a met3 spine for each net. The rows are grouped by well, from the bottom:
+
+| Group | Devices | Well and tie |
+|---|---|---|
+| low pump capacitor | `cbn`, 12.4 um square | top plate (`vcn`) on met4, bottom plate (`xn`) on met3 |
+| isolated p-well | `mn3`, two rows of eleven 0.42 um fingers | p-well at `vcn` in one deep n-well for the whole core, ring and column splits at `vdd` |
+| well at `vdd` | `mp8`, `mp2` | shares the deep n-well's ring |
+| substrate | `mn2` (four rows of 0.42 um fingers), `mn4`, `mn1`, `mn5`, `mn6`, `mn7`, `mn8` | three substrate tap rows at `vss` |
+| well at `vring` | `mp4` | one well for all columns |
+| well at the high rail | `mp1`, `mp3`, `mp5`, `mp6`, `mp7` | own well at `vcp`, taps at both ends |
+| high pump capacitor | `cbp`, 12.8 um square | top plate (`vcp`) on met4, bottom plate (`xp`) on met3 |
+
+The ring nodes, `start_slow`, `startb` and the supplies run across the whole core on met4, and each column drops a via onto the buses of its own nets. Every ring node therefore has the same length of bus, and the eight ports are labelled at the bus ends on the left, where the buffers connect. The ring-node buses are 2.5 um apart, with `vdd` between `ph3` and `ph4`, and `vring` is a 3 um strap. A MIM's bottom plate is widened over its own spine, so the spine ends inside the plate.
+
+In a column the ring-node spines alternate with the quiet nets (`gp`, `gn`, `start_slow`, `startb`), 1 um apart. The low pump's capacitor is placed at the bottom, below its recharge switch, and the high pump's at the top, above the high rail's well.
+
+`signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched uniquely with 160 devices) in 9 CPU-s, and `signoff extract` takes about 2 s. The layout is 20482 um² with 2668 fF of extracted wiring (capacitance only). By net, from that extraction:
+
+| Net | Extracted wiring | Estimate in `ring_core_wires` |
+|---|---|---|
+| `ph0` to `ph7` | 102.6 to 115.3 fF | 5 fF |
+| `vring` | 412.5 fF | 20 fF |
+| `vcn`, `vcp` (each half stage) | 54.3, 58.9 fF | none |
+| `xn`, `xp` | 48.8, 39.1 fF | none |
+
+About 40 fF of a ring node's load is to the substrate, spread over its bus, its four spines (one for the driving half stage's output, one for the sibling keeper's input and one for each input of the next pair) and some 13 straps. The rest is coupling, the largest parts to the neighbouring buses (7 to 8 fF each) and to the complementary node (8 fF, mostly gate straps beside drain straps in the keepers).
+
+The `core` bench (`signoff/ring_core.toml`, row `core_settle`) feeds `vring` from a kit PMOS (480/0.5 um) at a fixed gate bias, with the mirror's 2.9 pF of MIM decoupling, at the ring's lowest and highest currents. Those currents come from a design-time DC deck of `bias` and `vco_mirror` on the schematic into `vring` held at 1.0 V: band 0 at 0.5 V and band 7 at 1.3 V give 2.05 and 5.55 mA at tt, 2.25 and 5.41 mA at ss and 1.98 and 6.06 mA at ff. Each ring node drives two phase buffers, which drive their sampler loads. `start` falls 5 ns into the run through a kit inverter, and the run goes on for 150 ns. `settle_ns` is the time from the release to the first cycle of `ph0` after which every cycle has `ph1` to `ph7` rising once and in order, every spacing within 45 ± 10° and the period within 2% of the median of the last 30 ns.
+
+Results of `signoff sim signoff/ring_core.toml core` at tt:
+
+| Netlist | `settle_ns` (low, high current) | Frequency (low, high) | CPU |
+|---|---|---|---|
+| schematic (`--schematic`) | 5.20, 2.86 | 397.0, 820.3 MHz | 55 s |
+| extracted | no figure: never in order | 246.7, 519.7 MHz | 209 s |
+
+On the extracted core the ring runs at 0.62 to 0.63 of the schematic's frequency and settles into a skewed mode, with the phases at 0, 60, 90, 150, 180, 240, 270 and 330° for the whole run, so the stages of pairs 1 and 3 take 60° and those of pairs 0 and 2 take 30°. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
+
+Design failures met while drawing:
+
+- Contacts placed at centres off the 5 nm grid rounded to 0.165 um spacing (licon.2, li.5). The cut rows are now snapped to the grid before their pitch is added.
+- An mcon on every licon gave 0.17 um between mcons (mcon.2 needs 0.19). The mcons now have their own rows at 0.36 um pitch.
+- A column tall enough for the substrate devices put the middle ones more than 15 um from a tap (LU.2, LU.3). Each column now has three substrate tap rows and a tap at both ends of the high rail's well, and the start column has its own.
+- A met3 jog from a MIM's bottom plate to its spine, and spines ending just below a plate, broke capm.11 (1.34 um to unrelated met3) and capm.2b_a (1.2 um from the bottom plate). The plate is now widened over its own spine, and the next spine keeps 1.2 um from the plate.
+- With the buses 0.6 um apart and the two outputs of a stage side by side, `ph0` coupled 37 fF to `ph4` out of 127 fF in all. The buses are now 2.5 um apart and ordered by phase, and the ring-node spines no longer run side by side, which gave 115 fF with 8 fF to `ph4`.
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.

@@ -374,7 +374,9 @@ def start_column(d, x, rows):
 
 def stage_nets(k, half):
     """Nets of half a (or b) of stage k, with ph(k) out of a and ph(k+4) out of b."""
-    ph = lambda n: f"ph{n % 8}"
+    def ph(n):
+        return f"ph{n % 8}"
+
     local = {"vcp": f"vcp_{half}{k}", "vcn": f"vcn_{half}{k}", "xn": f"xn_{half}{k}", "xp": f"xp_{half}{k}",
              "gp": f"gp_{half}{k}", "gn": f"gn_{half}{k}"}
     rails = {name: name for name in ("vdd", "vss", "vring", "start_slow", "startb")}
@@ -419,7 +421,7 @@ def build(halves):
     d.box("dnwell", low, floor, high, top)
     d.box("nwell", low - 0.4, floor - 0.4, high + 0.4, rows["hole_bottom"])
     d.box("nwell", low - 0.4, rows["hole_top"], high + 0.4, top + 0.4)
-    edges = [low - 0.4] + [c.x + d_ for c in columns for d_ in (-0.45, DEVICE_WIDTH + 0.45)] + [high + 0.4]
+    edges = [low - 0.4] + [column.x + offset for column in columns for offset in (-0.45, DEVICE_WIDTH + 0.45)] + [high + 0.4]
     for start, stop in zip(edges[0::2], edges[1::2]):
         d.box("nwell", start, rows["hole_bottom"], stop, rows["hole_top"])
 

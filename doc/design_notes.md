@@ -143,6 +143,17 @@ Results of `signoff sim signoff/ring_core.toml core` at tt:
 
 On the extracted core the ring runs at 0.62 to 0.63 of the schematic's frequency and settles into a skewed mode, with the phases at 0, 60, 90, 150, 180, 240, 270 and 330° for the whole run, so the stages of pairs 1 and 3 take 60° and those of pairs 0 and 2 take 30°. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
 
+The extracted core was also run in the `ring` bench, with a scratch copy of `signoff/asaro_phase.toml` that gives `ring_core` its layout and drops `ring_core_wires` (`signoff sim`, two ngspice runs at a time). The bench as committed reads the pump switches' sizes from the `ring_inverter` subcircuit of the simulated netlist, which the flat extracted netlist lacks, so the scratch copy of the bench read them from `spice/ring_core.spice` instead. At ss the whole bench took 2425 CPU-s, against 11 to 12.5 CPU-minutes a corner on the schematic. Its figures, beside the schematic's from the CI run of commit 73e9c40:
+
+| Figure at ss | Extracted | Schematic | Ratio |
+|---|---|---|---|
+| `f_low_mhz` (start-up run, band 0 at 0.5 V) | 252.7 | 398.8 | 0.634 |
+| `f_high_mhz` (start-up run, band 7 at 1.3 V) | 447.7 | 704.8 | 0.635 |
+| `band_overlap_pct` | 21.8 | 23.0 | |
+| `nonoverlap_mv` | −81.3 (NMOS pumps, band 0 start-up) | −70.2 | |
+
+The extracted tuning runs at ss read 253.9 to 371.0 MHz in band 0 and 363.3 to 453.4 MHz in band 7 over the 0.8 V window, an oscillator gain of 146 MHz/V in band 0 falling to 113 MHz/V in band 7. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. At tt a bench that ran only the two start-up runs (1356 CPU-s) found no oscillation in band 0 after the release (0 whole cycles), so on the extracted core the lowest band stops at tt.
+
 Design failures met while drawing:
 
 - Contacts placed at centres off the 5 nm grid rounded to 0.165 um spacing (licon.2, li.5). The cut rows are now snapped to the grid before their pitch is added.

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import measure, spice, waves  # noqa: E402
 
 BENCH = "benches/core.sp"
-INCLUDES = ["benches/sampler_load.sp"]
+# the phase buffers are loads here, so their schematic comes in with the bench
+INCLUDES = ["spice/phase_buffer.spice", "benches/sampler_load.sp"]
 
 # Mirror current into vring held at 1.0 V, band 0 at the window's low end and band 7 at its high end
 # (design-time DC deck of bias and vco_mirror on the schematic, each corner), in mA

@@ -134,14 +134,18 @@ About 40 fF of a ring node's load is to the substrate, spread over its bus, its 
 
 The `core` bench (`signoff/ring_core.toml`, row `core_settle`) feeds `vring` from a kit PMOS (480/0.5 um) at a fixed gate bias, with the mirror's 2.9 pF of MIM decoupling, at the ring's lowest and highest currents. Those currents come from a design-time DC deck of `bias` and `vco_mirror` on the schematic into `vring` held at 1.0 V: band 0 at 0.5 V and band 7 at 1.3 V give 2.05 and 5.55 mA at tt, 2.25 and 5.41 mA at ss and 1.98 and 6.06 mA at ff. Each ring node drives two phase buffers, which drive their sampler loads. `start` falls 5 ns into the run through a kit inverter, and the run goes on for 150 ns. `settle_ns` is the time from the release to the first cycle of `ph0` after which every cycle has `ph1` to `ph7` rising once and in order, every spacing within 45 ± 10° and the period within 2% of the median of the last 30 ns.
 
-Results of `signoff sim signoff/ring_core.toml core` at tt:
+Results of the `core` bench, on the schematic (`signoff sim --schematic` at tt) and on the extracted core (`signoff run signoff/ring_core.toml`, all three corners):
 
-| Netlist | `settle_ns` (low, high current) | Frequency (low, high) | CPU |
-|---|---|---|---|
-| schematic (`--schematic`) | 5.20, 2.86 | 397.0, 820.3 MHz | 55 s |
-| extracted | no figure: never in order | 246.7, 519.7 MHz | 209 s |
+| Netlist, corner | `settle_ns` | Low current: frequency, phases | High current: frequency, phases | CPU |
+|---|---|---|---|---|
+| schematic, tt | 5.20 (2.86 at the high current) | 397.0 MHz, in order | 820.3 MHz, in order | 55 s |
+| extracted, tt | no figure: never in order | 247.2 MHz, 0, 63, 91, 152, 180, 243, 270, 332° | 529.2 MHz, 0, 78, 91, 168, 180, 258, 270, 348° | |
+| extracted, ss | no figure: never in order | 253.9 MHz, 0, 59, 90, 148, 180, 239, 270, 328° | 453.5 MHz, 0, 47, 90, 136, 180, 227, 270, 316° | |
+| extracted, ff | no figure: the ring stopped | latched, `vring` at 1.79 V | 634.3 MHz, 0, 87, 84, 183, 171, 266, 268, 353° | |
 
-On the extracted core the ring runs at 0.62 to 0.63 of the schematic's frequency and settles into a skewed mode, with the phases at 0, 60, 90, 150, 180, 240, 270 and 330° for the whole run, so the stages of pairs 1 and 3 take 60° and those of pairs 0 and 2 take 30°. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
+The whole `signoff run` of the configuration took 831 CPU-s (13.9 CPU-minutes, 3 corners of two runs each at once), of which the DRC, LVS, extraction and the fault took under a minute.
+
+On the extracted core the ring runs at 0.62 to 0.65 of the schematic's frequency at tt and settles into a skewed mode, in which the stages of pairs 1 and 3 take more than 45° and those of pairs 0 and 2 less, for the whole run. At ff the high current gives a wrong mode in which the two halves of a pair no longer switch apart, and the low current latches. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
 
 The extracted core was also run in the `ring` bench, with a scratch copy of `signoff/asaro_phase.toml` that gives `ring_core` its layout and drops `ring_core_wires` (`signoff sim`, two ngspice runs at a time). The bench as committed reads the pump switches' sizes from the `ring_inverter` subcircuit of the simulated netlist, which the flat extracted netlist lacks, so the scratch copy of the bench read them from `spice/ring_core.spice` instead. At ss the whole bench took 2425 CPU-s, against 11 to 12.5 CPU-minutes a corner on the schematic. Its figures, beside the schematic's from the CI run of commit 73e9c40:
 
@@ -152,7 +156,7 @@ The extracted core was also run in the `ring` bench, with a scratch copy of `sig
 | `band_overlap_pct` | 21.8 | 23.0 | |
 | `nonoverlap_mv` | −81.3 (NMOS pumps, band 0 start-up) | −70.2 | |
 
-The extracted tuning runs at ss read 253.9 to 371.0 MHz in band 0 and 363.3 to 453.4 MHz in band 7 over the 0.8 V window, an oscillator gain of 146 MHz/V in band 0 falling to 113 MHz/V in band 7. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. At tt a bench that ran only the two start-up runs (1356 CPU-s) found no oscillation in band 0 after the release (0 whole cycles), so on the extracted core the lowest band stops at tt.
+The extracted tuning runs at ss read 253.9 to 371.0 MHz in band 0 and 363.3 to 453.4 MHz in band 7 over the 0.8 V window, an oscillator gain of 146 MHz/V in band 0 falling to 113 MHz/V in band 7. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. A copy of the bench that ran only the two start-up runs found no oscillation in band 0 after the release at tt (0 whole cycles, 1356 CPU-s; the band 7 run of that bench was not kept) and at ff (1311 CPU-s), where the ring latched with `vring` at 1.79 V after running 236.8 MHz before the release. At ff band 7 at 1.3 V ran 595.8 MHz (886.3 on the schematic) in the wrong mode of the core bench, with the phases at 0, 94, 100, 185, 184, 282, 267 and 5°. So the extracted core loses its lowest band at tt and ff, its range at ss, and its mode at ff.
 
 Design failures met while drawing:
 

@@ -3,9 +3,8 @@ import re
 from collections import Counter
 from pathlib import Path
 
+import gdstk
 import pytest
-
-gdstk = pytest.importorskip("gdstk")
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("ring_core_layout", ROOT / "layout" / "ring_core.py")

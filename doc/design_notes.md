@@ -143,7 +143,7 @@ Results of the `core` bench, on the schematic (`signoff sim --schematic` at tt) 
 | extracted, ss | no figure: never in order | 253.9 MHz, 0, 59, 90, 148, 180, 239, 270, 328° | 453.5 MHz, 0, 47, 90, 136, 180, 227, 270, 316° | |
 | extracted, ff | no figure: the ring stopped | latched, `vring` at 1.79 V | 634.3 MHz, 0, 87, 84, 183, 171, 266, 268, 353° | |
 
-The whole `signoff run` of the configuration took 831 CPU-s (13.9 CPU-minutes, 3 corners of two runs each at once), of which the DRC, LVS, extraction and the fault took under a minute.
+The whole `signoff run signoff/ring_core.toml` took 791 CPU-s (13.2 CPU-minutes, 6.1 minutes of wall time with the three corners at once, two ngspice runs each) and ended SIGNOFF OPEN. The DRC, LVS, extraction and the fault took under a minute of it.
 
 On the extracted core the ring runs at 0.62 to 0.65 of the schematic's frequency at tt and settles into a skewed mode, in which the stages of pairs 1 and 3 take more than 45° and those of pairs 0 and 2 less, for the whole run. At ff the high current gives a wrong mode in which the two halves of a pair no longer switch apart, and the low current latches. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
 

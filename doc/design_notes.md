@@ -156,7 +156,20 @@ The extracted core was also run in the `ring` bench, with a scratch copy of `sig
 | `band_overlap_pct` | 21.8 | 23.0 | |
 | `nonoverlap_mv` | −81.3 (NMOS pumps, band 0 start-up) | −70.2 | |
 
-The extracted tuning runs at ss read 253.9 to 371.0 MHz in band 0 and 363.3 to 453.4 MHz in band 7 over the 0.8 V window, an oscillator gain of 146 MHz/V in band 0 falling to 113 MHz/V in band 7. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. A copy of the bench that ran only the two start-up runs found no oscillation in band 0 after the release at tt (0 whole cycles, 1356 CPU-s; the band 7 run of that bench was not kept) and at ff (1311 CPU-s), where the ring latched with `vring` at 1.79 V after running 236.8 MHz before the release. At ff band 7 at 1.3 V ran 595.8 MHz (886.3 on the schematic) in the wrong mode of the core bench, with the phases at 0, 94, 100, 185, 184, 282, 267 and 5°. So the extracted core loses its lowest band at tt and ff, its range at ss, and its mode at ff.
+The tuning runs at ss, band by band, at the window's ends (0.5 and 1.3 V), with the oscillator gain over the 0.8 V window. The schematic's are from a `signoff sim` of the bench as committed at ss (677 CPU-s, two ngspice runs at a time):
+
+| Band | Extracted (MHz) | Schematic (MHz) | Frequency ratio | Extracted gain (MHz/V) | Schematic gain (MHz/V) | Gain ratio |
+|---|---|---|---|---|---|---|
+| 0 | 253.9, 371.0 | 400.5, 588.5 | 0.634, 0.630 | 146 | 235 | 0.62 |
+| 1 | 270.9, 383.5 | 426.0, 607.4 | 0.636, 0.631 | 141 | 227 | 0.62 |
+| 2 | 287.3, 395.8 | 450.9, 625.9 | 0.637, 0.632 | 136 | 219 | 0.62 |
+| 3 | 303.2, 407.9 | 475.1, 644.1 | 0.638, 0.633 | 131 | 211 | 0.62 |
+| 4 | 318.7, 419.7 | 498.7, 661.9 | 0.639, 0.634 | 126 | 204 | 0.62 |
+| 5 | 333.9, 431.2 | 521.7, 679.4 | 0.640, 0.635 | 122 | 197 | 0.62 |
+| 6 | 348.8, 442.5 | 544.2, 696.5 | 0.641, 0.635 | 117 | 190 | 0.61 |
+| 7 | 363.3, 453.4 | 566.1, 713.3 | 0.642, 0.636 | 113 | 184 | 0.61 |
+
+No band reaches 600 MHz at ss on the extracted core, and its gain falls by the same 0.62, which the loop's trim (×0.75 to ×1.5) cannot make up. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. A copy of the bench that ran only the two start-up runs found no oscillation in band 0 after the release at tt (0 whole cycles, 1356 CPU-s; the band 7 run of that bench was not kept) and at ff (1311 CPU-s), where the ring latched with `vring` at 1.79 V after running 236.8 MHz before the release. At ff band 7 at 1.3 V ran 595.8 MHz (886.3 on the schematic) in the wrong mode of the core bench, with the phases at 0, 94, 100, 185, 184, 282, 267 and 5°. So the extracted core loses its lowest band at tt and ff, its range at ss, and its mode at ff.
 
 Design failures met while drawing:
 

@@ -40,7 +40,7 @@ def main(output=ROOT / "doc" / "plots" / "ring_core_layout.png"):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("ring_core: four stage pairs, start release on the left, boost capacitors on top", fontsize=9)
+    axes.set_title("ring_core: four stage pairs, start release on the left, high pump capacitors on top, low pump capacitors below", fontsize=9)
     handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=alpha) for _, colour, alpha in STYLE]
     axes.legend(handles, [name for name, _, _ in STYLE], fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     figure.tight_layout()

@@ -149,6 +149,84 @@ The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded ma
 
 The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.53, 1.54 and 1.57 CPU-minutes a point at tt, ss and ff on the loaded machine. At tt it read 313.9 to 328.7 MHz at the low end and 715.3 to 819.4 MHz at the high end. The `ring` bench at ss on the same netlists read `f_low_mhz` 265.94, `f_high_mhz` 625.47, `band_overlap_pct` 29.81 and `nonoverlap_mv` −37.1, against 265.9, 625.5, 29.8 and −37.3 in the vco_mirror notes, and took 8.4 CPU-minutes.
 
+### Layout
+
+The ring core is drawn by `layout/ring_core.py`, a short gdstk script that `make build` runs to write `build/layout/ring_core.gds` (the GDS is not committed). Every device is drawn from the kit's rules in the script itself: diffusion with vertical gates, contacts, implants, threshold layers, wells and taps, li, three metals and the MIM capacitors. `doc/plots/ring_core_layout.py` plots it to `doc/plots/ring_core_layout.png`.
+
+Each half stage (one bootstrap inverter and its keeper) is one column, and the four stage pairs sit side by side in ring order, `a` before `b`, with the start release (the 14 kOhm res_high_po, its 200 fF MIM and the inverter) in a narrower column on the left. Inside a column every transistor has its own row, with its source strap below the diffusion, its drain strap above and its gate strap on top, all on met1 and all running right to a met3 spine for each net. The rows are grouped by well, from the bottom:
+
+| Group | Devices | Well and tie |
+|---|---|---|
+| low pump capacitor | `cbn`, 12.4 um square | top plate (`vcn`) on met4, bottom plate (`xn`) on met3 |
+| isolated p-well | `mn3`, two rows of eleven 0.42 um fingers | p-well at `vcn` in one deep n-well for the whole core, ring and column splits at `vdd` |
+| well at `vdd` | `mp8`, `mp2` | shares the deep n-well's ring |
+| substrate | `mn2` (four rows of 0.42 um fingers), `mn4`, `mn1`, `mn5`, `mn6`, `mn7`, `mn8` | three substrate tap rows at `vss` |
+| well at `vring` | `mp4` | one well for all columns |
+| well at the high rail | `mp1`, `mp3`, `mp5`, `mp6`, `mp7` | own well at `vcp`, taps at both ends |
+| high pump capacitor | `cbp`, 12.8 um square | top plate (`vcp`) on met4, bottom plate (`xp`) on met3 |
+
+The ring nodes, `start_slow`, `startb` and the supplies run across the whole core on met4, and each column drops a via onto the buses of its own nets. Every ring node therefore has the same length of bus, and the eight ports are labelled at the bus ends on the left, where the buffers connect. The ring-node buses are 2.5 um apart, with `vdd` between `ph3` and `ph4`, and `vring` is a 3 um strap. A MIM's bottom plate is widened over its own spine, so the spine ends inside the plate.
+
+In a column the ring-node spines alternate with the quiet nets (`gp`, `gn`, `start_slow`, `startb`), 1 um apart. The low pump's capacitor is placed at the bottom, below its recharge switch, and the high pump's at the top, above the high rail's well.
+
+`signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched uniquely with 160 devices) in 9 CPU-s, and `signoff extract` takes about 2 s. The layout is 20482 um² with 2668 fF of extracted wiring (capacitance only). By net, from that extraction:
+
+| Net | Extracted wiring | Estimate in `ring_core_wires` |
+|---|---|---|
+| `ph0` to `ph7` | 102.6 to 115.3 fF | 5 fF |
+| `vring` | 412.5 fF | 20 fF |
+| `vcn`, `vcp` (each half stage) | 54.3, 58.9 fF | none |
+| `xn`, `xp` | 48.8, 39.1 fF | none |
+
+About 40 fF of a ring node's load is to the substrate, spread over its bus, its four spines (one for the driving half stage's output, one for the sibling keeper's input and one for each input of the next pair) and some 13 straps. The rest is coupling, the largest parts to the neighbouring buses (7 to 8 fF each) and to the complementary node (8 fF, mostly gate straps beside drain straps in the keepers).
+
+The `core` bench (`signoff/ring_core.toml`, row `core_settle`) feeds `vring` from a kit PMOS (480/0.5 um) at a fixed gate bias, with the mirror's 2.9 pF of MIM decoupling, at the ring's lowest and highest currents. Those currents come from a design-time DC deck of `bias` and `vco_mirror` on the schematic into `vring` held at 1.0 V: band 0 at 0.5 V and band 7 at 1.3 V give 2.05 and 5.55 mA at tt, 2.25 and 5.41 mA at ss and 1.98 and 6.06 mA at ff. Each ring node drives two phase buffers, which drive their sampler loads. `start` falls 5 ns into the run through a kit inverter, and the run goes on for 150 ns. `settle_ns` is the time from the release to the first cycle of `ph0` after which every cycle has `ph1` to `ph7` rising once and in order, every spacing within 45 ± 10° and the period within 2% of the median of the last 30 ns.
+
+Results of the `core` bench, on the schematic (`signoff sim --schematic` at tt) and on the extracted core (`signoff run signoff/ring_core.toml`, all three corners):
+
+| Netlist, corner | `settle_ns` | Low current: frequency, phases | High current: frequency, phases | CPU |
+|---|---|---|---|---|
+| schematic, tt | 5.20 (2.86 at the high current) | 397.0 MHz, in order | 820.3 MHz, in order | 55 s |
+| extracted, tt | no figure: never in order | 247.2 MHz, 0, 63, 91, 152, 180, 243, 270, 332° | 529.2 MHz, 0, 78, 91, 168, 180, 258, 270, 348° | |
+| extracted, ss | no figure: never in order | 253.9 MHz, 0, 59, 90, 148, 180, 239, 270, 328° | 453.5 MHz, 0, 47, 90, 136, 180, 227, 270, 316° | |
+| extracted, ff | no figure: the ring stopped | latched, `vring` at 1.79 V | 634.3 MHz, 0, 87, 84, 183, 171, 266, 268, 353° | |
+
+The whole `signoff run signoff/ring_core.toml` took 791 CPU-s (13.2 CPU-minutes, 6.1 minutes of wall time with the three corners at once, two ngspice runs each) and ended SIGNOFF OPEN. The DRC, LVS, extraction and the fault took under a minute of it.
+
+On the extracted core the ring runs at 0.62 to 0.65 of the schematic's frequency at tt and settles into a skewed mode, in which the stages of pairs 1 and 3 take more than 45° and those of pairs 0 and 2 less, for the whole run. At ff the high current gives a wrong mode in which the two halves of a pair no longer switch apart, and the low current latches. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
+
+The extracted core was also run in the `ring` bench, with a scratch copy of `signoff/asaro_phase.toml` that gives `ring_core` its layout and drops `ring_core_wires` (`signoff sim`, two ngspice runs at a time). The bench as committed reads the pump switches' sizes from the `ring_inverter` subcircuit of the simulated netlist, which the flat extracted netlist lacks, so the scratch copy of the bench read them from `spice/ring_core.spice` instead. At ss the whole bench took 2425 CPU-s, against 11 to 12.5 CPU-minutes a corner on the schematic. Its figures, beside the schematic's from the CI run of commit 73e9c40:
+
+| Figure at ss | Extracted | Schematic | Ratio |
+|---|---|---|---|
+| `f_low_mhz` (start-up run, band 0 at 0.5 V) | 252.7 | 398.8 | 0.634 |
+| `f_high_mhz` (start-up run, band 7 at 1.3 V) | 447.7 | 704.8 | 0.635 |
+| `band_overlap_pct` | 21.8 | 23.0 | |
+| `nonoverlap_mv` | −81.3 (NMOS pumps, band 0 start-up) | −70.2 | |
+
+The tuning runs at ss, band by band, at the window's ends (0.5 and 1.3 V), with the oscillator gain over the 0.8 V window. The schematic's are from a `signoff sim` of the bench as committed at ss (677 CPU-s, two ngspice runs at a time):
+
+| Band | Extracted (MHz) | Schematic (MHz) | Frequency ratio | Extracted gain (MHz/V) | Schematic gain (MHz/V) | Gain ratio |
+|---|---|---|---|---|---|---|
+| 0 | 253.9, 371.0 | 400.5, 588.5 | 0.634, 0.630 | 146 | 235 | 0.62 |
+| 1 | 270.9, 383.5 | 426.0, 607.4 | 0.636, 0.631 | 141 | 227 | 0.62 |
+| 2 | 287.3, 395.8 | 450.9, 625.9 | 0.637, 0.632 | 136 | 219 | 0.62 |
+| 3 | 303.2, 407.9 | 475.1, 644.1 | 0.638, 0.633 | 131 | 211 | 0.62 |
+| 4 | 318.7, 419.7 | 498.7, 661.9 | 0.639, 0.634 | 126 | 204 | 0.62 |
+| 5 | 333.9, 431.2 | 521.7, 679.4 | 0.640, 0.635 | 122 | 197 | 0.62 |
+| 6 | 348.8, 442.5 | 544.2, 696.5 | 0.641, 0.635 | 117 | 190 | 0.61 |
+| 7 | 363.3, 453.4 | 566.1, 713.3 | 0.642, 0.636 | 113 | 184 | 0.61 |
+
+No band reaches 600 MHz at ss on the extracted core, and its gain falls by the same 0.62, which the loop's trim (×0.75 to ×1.5) cannot make up. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. A copy of the bench that ran only the two start-up runs found no oscillation in band 0 after the release at tt (0 whole cycles, 1356 CPU-s; the band 7 run of that bench was not kept) and at ff (1311 CPU-s), where the ring latched with `vring` at 1.79 V after running 236.8 MHz before the release. At ff band 7 at 1.3 V ran 595.8 MHz (886.3 on the schematic) in the wrong mode of the core bench, with the phases at 0, 94, 100, 185, 184, 282, 267 and 5°. So the extracted core loses its lowest band at tt and ff, its range at ss, and its mode at ff.
+
+Design failures met while drawing:
+
+- Contacts placed at centres off the 5 nm grid rounded to 0.165 um spacing (licon.2, li.5). The cut rows are now snapped to the grid before their pitch is added.
+- An mcon on every licon gave 0.17 um between mcons (mcon.2 needs 0.19). The mcons now have their own rows at 0.36 um pitch.
+- A column tall enough for the substrate devices put the middle ones more than 15 um from a tap (LU.2, LU.3). Each column now has three substrate tap rows and a tap at both ends of the high rail's well, and the start column has its own.
+- A met3 jog from a MIM's bottom plate to its spine, and spines ending just below a plate, broke capm.11 (1.34 um to unrelated met3) and capm.2b_a (1.2 um from the bottom plate). The plate is now widened over its own spine, and the next spine keeps 1.2 um from the plate.
+- With the buses 0.6 um apart and the two outputs of a stage side by side, `ph0` coupled 37 fF to `ph4` out of 127 fF in all. The buses are now 2.5 um apart and ordered by phase, and the ring-node spines no longer run side by side, which gave 115 fF with 8 fF to `ph4`.
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.
@@ -192,6 +270,91 @@ The bench's figures, from `signoff sim` of the `monitor` bench on the schematic,
 - Under the sequencer's clocking the comparator misjudges inputs that the `monitor_det` bench resolves. At ss the self-test read codes 4 and 246 in place of 0 and 255, and the spacing read 39.42 deg for 45.08 deg at the buffers (`monitor` bench at ss, schematic). A scratch run of the self-test at ss with the inner nodes written out showed the preamplifier's gain at about 3, with its output common mode moving from 0.36 V at the bottom of the range to 0.14 V at the top, and the latch deciding against 33 to 37 mV at its inputs. Each wrong decision went against the decision before it. The `monitor_det` bench clocks the comparator every 20 ns for 9.8 ns and sets each code 10 ns before the edge, where the sequencer holds the clock high for one cycle and low for two, so that bench never showed this. It is open.
 - In the same scratch self-test at ss, five load resistors a side in place of three raised the preamplifier's gain to about 4.7 at the bottom of the range and 2.4 at the top, and the self-test read codes 2 and 254. The latch then decided against 29 mV at its inputs at the bottom and 7 mV at the top, each time in the direction of the ladder's last step, which points at something inside the comparator that settles over tens of nanoseconds. The change was not kept, because it could not be run through the `monitor_det` and `monitor` benches at every corner in time.
 - Three inverters in place of one between each latch output and the hold latch left the self-test at codes 4 and 246 at ss (same scratch run), so the hold latch's load on the latch is not the cause. Before every evaluation the latch's nodes and the sense inverters' outputs sat at equal levels on both sides.
+
+## vco_mirror
+
+- A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
+- The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
+- With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss. The ring core's later widths fall into their common-mode latch below 1.9 mA at ff and −40 °C (ring_core), so the base went back up to 1053 um (1.89 mA at tt with `vring` at 1.0 V, design-time operating point). With the 0.2 mA band step, band 0 at 0.5 V now reads 398.8 MHz at ss in the `ring` bench's start-up run (schematic), inside the 450 MHz limit.
+- Second-round review case S1 (bias noise) was checked with a design-time `.noise` deck on the schematic at tt (bias and mirror into a 1.1 V load, not a bench): the noise current into `vring` at 1 MHz is 1.49 nA/√Hz with the band-bias filter bypassed (`start` high) and 0.12 nA/√Hz with it in place, against 2.9 mA. Taking the frequency as proportional to the current (600 MHz over 2.9 mA, 2.1e11 Hz/A), that is about −73 dBc/Hz and −95 dBc/Hz at 1 MHz from 600 MHz. An earlier version of this note gave −125 dBc/Hz for the filtered case, an arithmetic slip that the `model` bench's figures exposed. So the unfiltered bias alone would have exceeded the ring's whole −97 dBc/Hz budget, and the filter brings it 22 dB lower, to about that budget. This is why the bias, V-to-I and mirror chain sets most of the jitter in the `model` bench (model section).
+- In the first `loop` bench runs (schematic, tt) the loop locked in frequency but held a phase error of 0.5 to 1 ns to the end, because the oscillator kept slowing by about 6 MHz/us at a fixed `vctrl`. A design-time deck traced it to the band bias: releasing `start` drops `vring` by up to 0.6 V as the ring leaves its start mode, and the drain overlap of the band sources coupled that step into `vbias`, which then sat 12 mV low and recovered over the filter's time constant, several microseconds with the sources' gate capacitance. A loop tracking that ramp keeps a constant phase error. The bypass now stays closed after `start` falls, through a 70 ns RC (by hand) and two inverters; a later run of the ring bench's deck at tt showed it opening about 85 ns after the fall, and its switches are 4 um, so `vbias` ends within 2.5 mV of the reference and the drift falls to under 2 MHz/us in the same deck.
+- The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
+
+
+### Temperature
+
+This subsection describes the temperature fix of commit 12181dc, which is not in the netlist yet (bias).
+
+The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.
+
+Three changes hold it:
+
+- The bias falls by a factor of about 0.81 over the range (bias).
+- A one-unit sink from a local beta multiplier, whose current rises with temperature, takes 8 to 14 uA out of the fine V-to-I's diode, about 40 times that at the ring. It moves the fine path's knee up by about 0.1 V when cold and a little more when hot, which cancels the offset's fall.
+- The sink takes 0.35 to 0.4 mA from every band at the high tap, and the base current is 36 units of the reference instead of 39, so the band step went from 4 to 6 units (0.2 to about 0.28 mA at tt) to keep band 7 at the high tap above 600 MHz at ss and band 0 at the low tap below 450 MHz at ff.
+
+Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with the `ring` bench's circuit (schematic, corner's own supply, taps as fractions of it, `start` released at 150 ns, read from 250 to 290 ns, about 70 CPU-s a run):
+
+| Band, tap | tt | ss | ff |
+|---|---|---|---|
+| 0, low | 326.3 → 320.5 (×0.982) | 276.7 → 264.0 (×0.954) | 395.7 → 424.8 (×1.074) |
+| 7, low | 605.5 → 544.4 (×0.899) | 515.3 → 464.8 (×0.902) | 728.0 → 670.4 (×0.921) |
+| 4, middle | 550.4 → 562.5 (×1.022) | 439.6 → 456.3 (×1.038) | 710.7 → 707.0 (×0.995) |
+| 0, high | 559.7 → 586.7 (×1.048) | 421.5 → 464.9 (×1.103) | 745.6 → 736.0 (×0.987) |
+| 7, high | 781.3 → 744.2 (×0.953) | 624.2 → 613.3 (×0.983) | 988.7 → 907.2 (×0.918) |
+
+Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
+
+
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
+
+| Bench | Runs | Figures |
+|---|---|---|
+| `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
+| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+
+The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
+
+`drift` bench results (schematic, `signoff sim`, CPU time from `/usr/bin/time` with two runs at once):
+
+| Corner | Band kept cold, its window hot | Band kept hot, its window cold | `drift_margin_pct` | CPU |
+|---|---|---|---|---|
+| tt | 4 (601.6 MHz), 455.8 to 677.5 MHz | 4 (597.2 MHz), 493.3 to 689.4 MHz | 12.9 | 218 s |
+| ss | 6 (578.2 MHz), 438.9 to 591.1 MHz | 7 (590.5 MHz), 515.0 to 623.1 MHz | **−1.5** | 203 s |
+| ff | 1 (593.4 MHz), 463.4 to 767.3 MHz | 0 (583.4 MHz), 395.6 to 744.5 MHz | 22.8 | 230 s |
+
+At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
+
+`ring_ends` bench results (schematic, `signoff sim` with `--at`, one run at a time), at the crossings that bound each row:
+
+| Point | `f_low_mhz` | `f_high_mhz` | `nonoverlap_mv` (low end, high end) | CPU |
+|---|---|---|---|---|
+| ff, 125 °C, 1.89 V | 424.8 | 907.2 | **−333.9**, −68.0 | 101.3 s |
+| ff, −40 °C, 1.89 V | 395.7 | 988.7 | 45.1, 67.5 | 103.1 s |
+| ss, 125 °C, 1.71 V | 263.9 | 613.3 | 62.9, **−30.5** | 91.3 s |
+| ss, −40 °C, 1.71 V | 276.6 | 624.0 | **−19.7**, 71.0 | 102.1 s |
+
+The range rows hold at these points, which are the worst for each (fast and hot for the low end, slow and hot for the high end, fast and cold for the divider's 1.0 GHz). The first bias gave 702.9 MHz at the low end at ff, 125 °C and 1.89 V, and 519.3 MHz at the high end at ss, −40 °C and 1.71 V (`ring` bench at dd48ff6). The pump margin is missed at ff and 125 °C at the low end, where it was −417.0 mV with the first bias, at ss and 125 °C at the high end, and at ss and −40 °C at the low end. These are the non-overlap bound of the ring core (ring_core) and were not worked on here. The run at ff, 125 °C and 1.89 V read the frequency for 20 ns and took 101.3 CPU-s. The bench now reads 15 ns, and the runs at ss and at ff, −40 °C were made that way, but ff at −40 °C still took 103.1 CPU-s and ss at −40 °C 102.1 CPU-s, 2 to 3% over the 100 CPU-s a point that CI allows. Holding `start` for less than 150 ns is the next step, and it needs a check that the band bias has settled by then.
+
+- A 25 ps step in `ring_ends` read the same frequencies within 0.2% at ff, −40 °C and 1.89 V, but a low-end margin of −49.2 mV against +45.1 mV at 20 ps, and took 120.5 CPU-s against 103.1, so the bench keeps 20 ps. The margin in the release transient depends on the step, which is worth a closer look before the row is judged.
+
+
+The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. The `divider` and `loop` benches have not been rerun on the mended ring yet.
+
+The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter. A `.noise` deck of bias and mirror into a held `vring` first read only the thermal noise of its sense resistor, because it ran under the header's KLU option. Without KLU (a design-time `.noise` deck at tt, band 4, 0.9 V, `vring` held at 1.0 V) the sink's share of the noise current into `vring` was 770, 372, 244 and 45 pA/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the total at 1 MHz rose from 188 to 308 pA/√Hz with the sink in. The `model` bench then read 13.28 ps of jitter at ff, past the 12 ps limit (11.50 at tt and 11.61 at ss). The sink's gate now passes a low-pass of 250 kOhm and 4 pF (about 160 kHz by hand), which leaves its DC current and so the temperature figures unchanged, and the `model` bench at ff on that netlist (`signoff sim`, schematic, model) reads 8.95 ps at the lowest trimmed crossover and 8.18 ps as calibrated, with `ring_fom_db` at −142.0.
+
+- With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
+- A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
+
+## loop
+
+- With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
+- The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
+- A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
+- The `loop` bench took 25, 24 and 34.6 CPU-minutes at tt, ss and ff in CI, past the specification's 30 minutes a corner at ff. Three tap probes and a run with `hold` left high, each 290 ns, were about 40% of it, and a ring run costs about 0.35 s of CPU per simulated ns at tt and 0.65 s at ff (design-time runs of this bench's decks with `rusage`). The `start` period is no cheaper, because the ring runs in its start mode. Loosening `reltol` to 2e-3 saved only 10%, and a 50 ps step limit was slower (more rejected steps), so both stayed as they were. The bench now reads the three taps in one run, switching the hold driver from mid to high to low (it takes about 40 ns to move `vctrl` between taps at ff, so each tap is read over the last 20 ns of its stay). The closed run places its own reference: it stops at 250 ns, predicts the next feedback edges from the last two, starts the reference on one of them and drops `hold` on the falling edge before it, then resumes. At tt the sequential taps read 497.9, 600.6 and 717.7 MHz against 491.8, 600.6 and 725.5 MHz from the separate probes, because `vctrl` is still moving at the window ends, which gave 287.3 against 291.9 MHz/V at lock and the same lock estimate within 0.1 mV.
+- Dropping `hold` kicks `vctrl` down by 33 mV within a few ns at tt (the closed run on the schematic), and it recovers through R into C1 over about 15 ns. The feedback falls behind by up to 180 ps four cycles later, and the error is still 44 ps twelve cycles on. With the earlier form, where the first comparison after `hold` was the 1 ns step itself, the error first grew from 1028 to 1109 ps, and the model (pump current and filter from the block deck, gain from the taps, same corner) missed the transistors by 33% of the step, the largest gap at the fourth cycle. The bench now closes with the reference on the feedback edge, lets the kick settle for 12 cycles and then moves the reference 0.5 ns early, which the model misses by 13.5% at tt, 11.9% at ss and 13.2% at ff (`signoff sim` of the `loop` bench, schematic). The largest gap at tt is 68 ps, seven cycles after the step, where the transistors run below the model by about the amount that the kick's own tail still falls after the step (from 44 ps to about −40 ps). The kick's source was not isolated. The hold amplifier's 100 um output device turning off is the likely one, and it belongs to the pump (cp), so it is listed here and left as it is.
+- A 0.5 ns step brings the error inside the 100 ps tolerance within seven cycles and overshoots by about 40 ps, where a 1 ns step overshot to −110 ps at tt and took 26 cycles to hold, so 34 cycles after the step hold 26 cycles at tt, 25 at ss and 29 at ff. The bench now takes 8.9, 7.3 and 13.0 CPU-minutes at tt, ss and ff (`signoff sim` with the three corners at once), and its longest run, the closed run at ff, about 9.5 minutes of wall time (the taps run 2.6, 2.1 and 3.4 minutes, the closed run 6.2, 5.1 and 9.5).
+- On the temperature fix of commit 12181dc (bias), with the presets that the model bench's search picks there (bands 5, 7 and 1), the `loop` bench (`signoff sim`, schematic) held 28 cycles at tt, 20 at ss and 13 at ff, with `model_error_pct` 13.7, 152.4 and 39.5. The lock estimate from the three taps lay 7 to 8 mV above the locked `vctrl` at ss and ff (1.191 against 1.184 V, 0.989 against 0.981 V), because the lock points sit far from the middle tap (1.18 V at ss) and the new fine path bends near the low tap, so the quadratic through the taps misses. The loop then closes with a frequency error of about 2 MHz, is still pulling in when the 0.5 ns step comes, and the ff run does not settle within the tolerance in 34 cycles. Because `lock_every_corner` was met before, the fix stays out of the netlist until the bench closes from a better estimate (for example a fourth point near the lock) or the step comes later. With the first bias and the presets 4, 6 and 1 the bench is as in the entry above.
 
 ## logic
 

@@ -37,6 +37,12 @@ CROSSING_BENCHES := bias pfd cp phase_buffer divider monitor_det
 crossings:
 	$(PYTHON) tools/record_sweep.py sweeps/crossings.toml doc/crossings.md --corner $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
+.PHONY: flow
+
+# asaro_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 

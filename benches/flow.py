@@ -147,6 +147,15 @@ def route_violations(drc_report, route_metrics):
     return counted
 
 
+def derates(sdc_text):
+    """The final constraints must still carry the 5% derate, early and late."""
+    found = {}
+    for kind, value in re.findall(r"^set_timing_derate\s+-(early|late)\s+(\S+)\s*$", sdc_text, re.M):
+        found[kind] = float(value)
+    if found != {"early": 0.95, "late": 1.05}:
+        raise BenchError(f"the final constraints carry derates {found}, not 0.95 early and 1.05 late")
+
+
 def figures(paths):
     report = paths["reports"] / "6_finish.rpt"
     metrics = paths["logs"] / "6_report.json"
@@ -157,6 +166,10 @@ def figures(paths):
         final = json.loads(metrics.read_text())
     except json.JSONDecodeError as error:
         raise BenchError(f"unreadable final metrics: {error}") from None
+    sdc = paths["results"] / "6_final.sdc"
+    if not sdc.is_file():
+        raise BenchError(f"no final constraints {sdc}")
+    derates(sdc.read_text())
     result = timing(report.read_text(), final)
     result["route_violations"] = route_violations(paths["reports"] / "5_route_drc.rpt",
                                                   paths["logs"] / "5_2_route.json")

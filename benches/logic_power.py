@@ -1,5 +1,6 @@
 """Logic power bench: the flow's final gate netlist on the kit's cell transistors, a few reference cycles in lock."""
 
+import argparse
 import re
 import shutil
 import subprocess
@@ -497,7 +498,9 @@ def figures(log, checks, vdd):
 
 
 def main():
-    result = measure()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=run_flow.WORK, help="the flow's work folder")
+    result = measure(parser.parse_args().work)
     for name in ("logic_ma", "logic_mw"):
         print(f"{name} = {result[name]:.4g}")
     print(f"mon_clk_checks = {result['mon_clk_checks']}")

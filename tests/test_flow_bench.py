@@ -14,13 +14,14 @@ spec.loader.exec_module(flow)
 
 @pytest.fixture
 def work(tmp_path):
-    paths = {"reports": tmp_path / "reports", "logs": tmp_path / "logs"}
+    paths = {"reports": tmp_path / "reports", "logs": tmp_path / "logs", "results": tmp_path / "results"}
     for path in paths.values():
         path.mkdir()
     for name in ("6_finish.rpt", "5_route_drc.rpt"):
         shutil.copy(CASE / name, paths["reports"] / name)
     for name in ("6_report.json", "5_2_route.json"):
         shutil.copy(CASE / name, paths["logs"] / name)
+    shutil.copy(CASE / "6_final.sdc", paths["results"] / "6_final.sdc")
     return paths
 
 
@@ -130,5 +131,17 @@ def test_missing_metric_fails(work):
 
 def test_router_against_its_report_fails(work):
     set_metric(work["logs"] / "5_2_route.json", "detailedroute__route__drc_errors", 3)
+    with pytest.raises(flow.BenchError):
+        flow.figures(work)
+
+
+def test_missing_derate_fails(work):
+    edit(work["results"] / "6_final.sdc", "set_timing_derate -late 1.0500\n", "")
+    with pytest.raises(flow.BenchError):
+        flow.figures(work)
+
+
+def test_smaller_derate_fails(work):
+    edit(work["results"] / "6_final.sdc", "-early 0.9500", "-early 0.9700")
     with pytest.raises(flow.BenchError):
         flow.figures(work)

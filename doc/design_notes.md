@@ -216,6 +216,26 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 - Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
 - `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.
 
+### flow
+
+`flow/run_flow.py` runs the kit's stock ORFS flow on `asaro_ctrl` (with `asaro_pkg`, `asaro_fb_counter` and `asaro_monitor`, read by slang) into `build/flow`, with the settings in `flow/config.mk` and the constraints in `flow/asaro_ctrl.sdc`. The flow loads the slow and fast Liberty together (CORNERS = slow fast) and repairs both, with a hold margin of 0.1 ns. The kit has no view at 125 °C or 1.71 V, so the slow corner is `ss_100C_1v60`, whose lower supply makes it slower than ss at 1.71 V, and the fast corner is `ff_n40C_1v95`. The SDC sets the 5% derate, early and late, and the `flow` bench fails if the final constraints lose it.
+
+`ref_clk` is held at 20 ns. `fb_clk` is its own clock at 7.5 ns, the fastest the divider can give (1.2 times the ring's highest 1.0 GHz at N = 9), because the search counts it anywhere in the range, although it runs at 50 MHz in lock. The Gray count's crossing into the falling-edge flip-flops is the only path from `fb_clk` to `ref_clk`. It gets a max delay of one `fb_clk` period without clock latency, so that a sample sees at most one bit in flight, and no hold check. The reset's path to the `fb_clk` counter gets a max delay of 10 ns and no removal check, because reset stops the ring and the first count is read 96 cycles after release. The port budgets are estimates: 30% of the period each way on the APB side, `pe` 0.1 to 1.0 ns after the reference edge as the detector gives it in lock, `mon_cmp` within 6 ns of the rising edge of `mon_clk`, and 2 ns of wire and input gate on every control to the analog blocks.
+
+`flow` bench (`signoff sim`, `signoff/asaro_phase.toml`), the flow's final reports, with parasitics extracted from the routed layout by the platform's one set of rules at both corners:
+
+| Figure | Value | Binds at |
+|---|---|---|
+| `route_violations` | 0 | |
+| `setup_slack_ns` | 1.593 | slow, `ref_clk` |
+| `hold_slack_ns` | 0.141 | fast, `ref_clk` |
+| Cells after synthesis, and placed with buffers | 5,572 and 5,752 | |
+| CPU time, wall time on two threads | 21.3 and 19.7 minutes | |
+
+- With the platform's adder map, synthesis built the monitor's duty and spacing checks from ripple chains of full adders. The path from the monitor's reading index through the select, the subtraction, the multiplication by 180 and the compare to `spacing_fail` took 19.5 ns at the slow corner, and the routed design missed setup by 0.09 ns (`ref_clk`, slow corner) after repair had spent about 4.5 CPU-minutes in global routing without closing it. With the adder map dropped and abc mapping for area, the same RTL closes with room to spare (table below), so the RTL is unchanged. Mapping for speed without the adder map also closed before placement, but its routing stalled at 6 violations for many iterations and that run was stopped.
+- The flow's CPU time is far above the 6 CPU-minutes that CI can spare for it. In the run in the table, detailed routing took 16.8 of the 21.3 CPU-minutes and global routing 2.3. Pin access takes about 2 CPU-minutes twice, once in global routing and once in detailed routing, detailed routing converges from 2,767 violations in five iterations, and the antenna repair then routes again for 2.3 CPU-minutes. Restricting synthesis to 47 simple cells did not shorten pin access (116 against 122 CPU-seconds in global routing), and a sparser floorplan (30% utilisation, density 0.45) saved about 1 CPU-minute but left 0.47 ns of setup slack instead of 1.59, so neither is kept. No step was skipped to save time.
+- The first transistor run of the gate netlist grew past 10.9 GB in ngspice before it was stopped. The kit wraps every transistor in a subcircuit that holds its own copy of the model bins, about 1 MB a device (1.9 GB for 1000 inverters). `benches/logic_power.py` now lifts each wrapper out once for every width and length in use, with only the bin that covers it, and the cells call those models directly. On a chain of 20 inverters and a flip-flop the lifted cells gave the same delay (544.2 ps), flip-flop clock-to-Q (172.5 ps) and mean supply current (15.97 uA) as the kit's, to every printed digit, and 1000 inverters took 85 MB.
+
 ## model
 
 The phase-domain model (`model/`) takes every loop parameter from block simulations that the `model` bench runs at the same corner, through signoff's header and netlist. The open loop is Icp·Z(s)·Kvco/(s·N) with the filter's zero and pole, half a reference period of sampling delay, and single poles for the mirror's gate filter and the ring's supply node. The bandwidth row reads its unity-gain frequency, and the closed loop's −3 dB frequency is printed beside it. The step response and the closed loop of the cold start are time-stepped at 20 to 100 steps a reference period, with an event-driven tri-state detector whose pulses last exactly as long as the edges are apart, so the model samples once a period as the circuit does.

@@ -19,7 +19,7 @@ CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PERIOD_NS = 20.0
 FB_DELAY_PS = 30
-CYCLES = 5
+CYCLES = 3
 SKIPPED_CYCLES = 1
 OUTPUT_LOAD_FF = 20
 
@@ -434,7 +434,7 @@ def bench_deck(ports, cells_path, subckt_path, samples, conditions, vdd):
     # whole cycles, each from a quarter period before a rising edge
     start_ps = lead + SKIPPED_CYCLES * period - lead // 2
     end_ps = start_ps + (CYCLES - SKIPPED_CYCLES) * period
-    lines += [f".tran 20p {stop_ps}p", f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
+    lines += [f".tran 20p {stop_ps}p 0 200p", f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
     # samples fall every quarter period from 5 ns before a rising edge; odd ones sit on a clock edge
     checks = [sample for number, sample in enumerate(samples)
               if number % 2 == 0 and start_ps < sample["time_ps"] < end_ps]
@@ -444,7 +444,7 @@ def bench_deck(ports, cells_path, subckt_path, samples, conditions, vdd):
 
 
 def measure(work=None):
-    paths = run_flow.flow_paths(work or run_flow.WORK)
+    paths = run_flow.flow_paths(Path(work or run_flow.WORK).resolve())
     netlist_path = paths["results"] / "6_final.v"
     spef_path = paths["results"] / "6_final.spef"
     for path in (netlist_path, spef_path):

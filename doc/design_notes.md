@@ -232,9 +232,12 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 | Cells after synthesis, and placed with buffers | 5,572 and 5,752 | |
 | CPU time, wall time on two threads | 21.3 and 19.7 minutes | |
 
+`benches/logic_power.py` (bench `logic_power`, no row yet) puts the flow's final netlist (`6_final.v`) on the kit's cell transistors, with every routed net loaded by its capacitance from `6_final.spef` and every output by 20 fF. Icarus first runs the same netlist on the kit's cell models around a small plant (the ring at 50 MHz at band 3 and the middle tap, 8 MHz either way at the taps, `fb_clk` on the reference edge once `hold` drops, and a comparator that reads 0, full scale, 50% and 45°) until the logic has locked and the monitor has started its first reading. It prints every flip-flop there, 5 ns before a rising edge of `ref_clk`, and those values set the flip-flops' storage nodes in ngspice. The transistor run then lasts three reference cycles with `ref_clk` and `fb_clk` at 50 MHz through kit buffers on their own supply, averages the logic's supply current over the last two, and fails unless `mon_clk` follows the gate-level run.
+
 - With the platform's adder map, synthesis built the monitor's duty and spacing checks from ripple chains of full adders. The path from the monitor's reading index through the select, the subtraction, the multiplication by 180 and the compare to `spacing_fail` took 19.5 ns at the slow corner, and the routed design missed setup by 0.09 ns (`ref_clk`, slow corner) after repair had spent about 4.5 CPU-minutes in global routing without closing it. With the adder map dropped and abc mapping for area, the same RTL closes with room to spare (table below), so the RTL is unchanged. Mapping for speed without the adder map also closed before placement, but its routing stalled at 6 violations for many iterations and that run was stopped.
 - The flow's CPU time is far above the 6 CPU-minutes that CI can spare for it. In the run in the table, detailed routing took 16.8 of the 21.3 CPU-minutes and global routing 2.3. Pin access takes about 2 CPU-minutes twice, once in global routing and once in detailed routing, detailed routing converges from 2,767 violations in five iterations, and the antenna repair then routes again for 2.3 CPU-minutes. Restricting synthesis to 47 simple cells did not shorten pin access (116 against 122 CPU-seconds in global routing), and a sparser floorplan (30% utilisation, density 0.45) saved about 1 CPU-minute but left 0.47 ns of setup slack instead of 1.59, so neither is kept. No step was skipped to save time.
 - The first transistor run of the gate netlist grew past 10.9 GB in ngspice before it was stopped. The kit wraps every transistor in a subcircuit that holds its own copy of the model bins, about 1 MB a device (1.9 GB for 1000 inverters). `benches/logic_power.py` now lifts each wrapper out once for every width and length in use, with only the bin that covers it, and the cells call those models directly. On a chain of 20 inverters and a flip-flop the lifted cells gave the same delay (544.2 ps), flip-flop clock-to-Q (172.5 ps) and mean supply current (15.97 uA) as the kit's, to every printed digit, and 1000 inverters took 85 MB.
+- The logic's power has no transistor figure yet. The run on the final netlist (5,752 cells, 42,599 transistors, 70 ns at tt with steps of at most 200 ps) had used 46 CPU-minutes without finishing when it was stopped, and an earlier run of five cycles with steps of at most 20 ps was stopped after 15 CPU-minutes. The gate-level part of the bench ran (lock at 17.5 us in Icarus, 489 flip-flops dumped). The flow's own vectorless estimate, with its default activity, is 1.81 mW at the slow corner and 2.63 mW at the fast one, 93% of it in the clock tree and the flip-flops, against the plan's 0.3 mW for the logic.
 
 ## model
 

@@ -130,13 +130,16 @@ def main():
             lambda end: simulate(f"drift_search_{end}", [(band, "mid") for band in BANDS], TEMPERATURES[end], vdd), TEMPERATURES)))
     chosen = {end: pick_band(dict(zip(BANDS, scans[end]))) for end in TEMPERATURES}
 
-    # the chosen band's window at the other end
-    def check(end):
-        band = chosen[end]
-        return simulate(f"drift_check_{end}", [(band, "low"), (band, "high")], TEMPERATURES[OTHER[end]], vdd)
+    # The chosen band's window at the other end, each tap in its own run. A tap read after another
+    # slot in the same run came out up to 1.5% off, because the step in vring reaches the band bias.
+    def check(item):
+        end, tap = item
+        return simulate(f"drift_check_{end}_{tap}", [(chosen[end], tap)], TEMPERATURES[OTHER[end]], vdd)[0]
 
+    items = [(end, tap) for end in TEMPERATURES for tap in ("low", "high")]
     with ThreadPoolExecutor(2) as pool:
-        checks = dict(zip(TEMPERATURES, pool.map(check, TEMPERATURES)))
+        readings = dict(zip(items, pool.map(check, items)))
+    checks = {end: (readings[end, "low"], readings[end, "high"]) for end in TEMPERATURES}
 
     figures = {}
     for end in TEMPERATURES:

@@ -14,10 +14,10 @@ TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
 RATIO = 3
 DIVIDE = 12
-# Preset band at each corner, the one the search picks: the mid-tap probe of this bench read 583.0,
-# 606.1 and 629.0 MHz for bands 3, 4 and 5 at tt, 569.0, 589.6 and 609.7 MHz for bands 4, 5 and 6 at ss,
-# and 599.6, 625.0 and 650.8 MHz for bands 1, 2 and 3 at ff, and the search keeps the band nearest 600 MHz
-PRESET_BAND = {"tt": 4, "ss": 6, "ff": 1}
+# Preset band at each corner, the one the search picks (the band nearest 600 MHz at the middle tap).
+# The model bench's search and the spur bench's pick, both run at the corner, keep band 5 at tt, 7 at
+# ss and 1 at ff, where this bench's mid tap reads 600.6, 531.0 and 587.0 MHz.
+PRESET_BAND = {"tt": 5, "ss": 7, "ff": 1}
 # the plan's oscillator gain at lock, which the pump trim restores
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
@@ -48,6 +48,24 @@ STEP_CYCLES = 34
 # the reference pulse before the closing edge starts at least this long after CLOSE
 PLACE_AFTER = 2e-9
 
+# the hold driver's ladder taps; the mirror's DC sweep runs a little past them
+TAPS = (5 / 18, 9 / 18, 13 / 18)
+MIRROR_MARGIN = 0.05
+MIRROR_STEP = 0.002
+MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires.spice"]
+
+# Hold release, in a run of the pump and filter alone. Dropping hold kicks vctrl down (loop notes),
+# and vctrl moves from the tap to C1 through R with C2. Both shift the ring's phase within about
+# 40 ns, like a phase step at the close, and the kick also takes charge from C1. The closed run
+# starts C1 that much higher and places the reference where the feedback will be once they are over.
+RELEASE_DROP = 10e-9
+RELEASE_SPAN = 70e-9
+RELEASE_STEP = "20p"
+RELEASE_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice", "spice/wires/bias_wires.spice",
+                    "spice/wires/vco_mirror_wires.spice"]
+# hold drops on average this long after CLOSE
+DROP_AFTER = PLACE_AFTER + REFERENCE_PERIOD
+
 # Pump and filter at the corner, read by the model
 FILTER_FREQUENCIES = (30e3, 3e6, 100e6)
 PUMP_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
@@ -69,24 +87,26 @@ def probe_taps(band, vdd):
     """The preset band's tuning at the three taps, pump idle and no reference, as calibration sees it."""
     params = {"band": band, "vinit": 0.9 * vdd / 1.8, "vzero": 0.9 * vdd / 1.8,
               "thigh": TAP_WINDOWS["mid"][1], "tlow": TAP_WINDOWS["high"][1]}
-    data, _ = simulate("loop_taps", params, TAP_WINDOWS["low"][1], ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)"])
+    data, _ = simulate("loop_taps", params, TAP_WINDOWS["low"][1], ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"])
     t = data["time"]
-    volts, hertz = [], []
+    volts, hertz, rings = [], [], []
     for name in ("low", "mid", "high"):
         start, stop = TAP_WINDOWS[name]
         inside = (t >= start) & (t <= stop)
         volts.append(float(np.mean(data["v(xclock.vctrl)"][inside])))
+        rings.append(float(np.mean(data["v(xclock.vring)"][inside])))
         hertz.append(ring_frequency(data, start, stop))
-    return volts, hertz
+    return volts, hertz, rings
 
 
-def closing_control(vdd):
+def closing_control(vdd, offset=0.0):
     """ngspice lines that place the reference against the run's own feedback edge, drop hold, then step the reference.
 
     The run stops at CLOSE; the reference's first edge comes one reference period ahead of a feedback
     edge predicted from the last two, so that hold drops on its falling edge and the detector's first
     edges are that feedback edge and the reference edge on it. A second stop moves the reference
-    PHASE_STEP early while it is low, SETTLE_CYCLES later.
+    PHASE_STEP early while it is low, SETTLE_CYCLES later. The reference comes offset later than the
+    predicted feedback edge, where the hold release will have moved it.
     """
     half = vdd / 2
     pulse = lambda start: f"alter @vref[pulse] = [ 0 {vdd} {start} 100p 100p 9.9n 20n ]"
@@ -96,7 +116,7 @@ def closing_control(vdd):
         f"meas tran fb_period trig v(fb_clk) val={half} rise=1 from={CLOSE - 2.2 * REFERENCE_PERIOD} "
         f"targ v(fb_clk) val={half} rise=2 from={CLOSE - 2.2 * REFERENCE_PERIOD}",
         f"let close_edge = fb_last + ceil(({CLOSE + PLACE_AFTER + REFERENCE_PERIOD} - fb_last) / fb_period) * fb_period",
-        f"let first_ref = close_edge - {REFERENCE_PERIOD}",
+        f"let first_ref = close_edge - {REFERENCE_PERIOD} + {offset:.6g}",
         f"let hold_drop = first_ref + {REFERENCE_PERIOD / 2}",
         f"let step_stop = close_edge + {SETTLE_CYCLES * REFERENCE_PERIOD + 0.6 * REFERENCE_PERIOD}",
         f"let stepped_ref = first_ref - {PHASE_STEP}",
@@ -118,18 +138,22 @@ def main():
     vdd = corner["vdd"]
     band = PRESET_BAND[corner["name"]]
 
-    volts, hertz = probe_taps(band, vdd)
-    vlock, gain = lock_point(volts, hertz)
+    volts, hertz, rings = probe_taps(band, vdd)
+    vlock, gain = lock_through_current(volts, hertz, rings, mirror_curves(band, vdd, rings))
+    vquadratic, _ = lock_point(volts, hertz)
     trim = trim_code(gain)
     icp, r, c1, c2 = pump_and_filter(vdd, vlock, trim)
 
-    # C1 starts far enough out that the hold driver, through R, has pulled it to the lock estimate by CLOSE
-    vmid = volts[1]
-    vzero = vmid + (vlock - vmid) * np.exp(CLOSE / (r * c1))
-    params = {"band": band, "trim": trim, "vinit": 0.9 * vdd / 1.8, "vzero": vzero}
+    # The hold driver holds vctrl at the mid tap until the close. C1 starts far enough out that the
+    # driver, through R, has pulled it to the lock estimate, less what the release will add, by the
+    # time hold drops, and the reference comes where the release will have moved the feedback.
+    c1_shift, area, held = release(band, trim, vlock, float(np.interp(vlock, volts, rings)))
+    offset = -gain * area / TARGET
+    vzero = held + (vlock - c1_shift - held) * np.exp((CLOSE + DROP_AFTER) / (r * c1))
+    params = {"band": band, "trim": trim, "vinit": TAPS[1] * vdd, "vzero": vzero}
     stop = CLOSE + PLACE_AFTER + (2 + SETTLE_CYCLES + STEP_CYCLES) * REFERENCE_PERIOD
     nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(fb_clk)", "v(ref)", "v(xclock.vctrl)", "v(xclock.vring)"]
-    closed, printed = simulate("loop_closed", params, stop, nodes, *closing_control(vdd))
+    closed, printed = simulate("loop_closed", params, stop, nodes, *closing_control(vdd, offset))
     for key in ("close_edge", "hold_drop"):
         if key not in printed:
             raise spice.SimulationError(f"loop_closed printed no {key}")
@@ -150,7 +174,10 @@ def main():
         "f_mid_mhz": hertz[1] / 1e6,
         "gain_mhz_per_v": gain / 1e6,
         "trim": trim,
+        "release_c1_mv": c1_shift * 1e3,
+        "release_offset_ps": offset * 1e12,
         "vctrl_start_v": vlock,
+        "vctrl_quadratic_v": vquadratic,
         "icp_ua": icp * 1e6,
         "r_kohm": r / 1e3,
         "c1_pf": c1 * 1e12,
@@ -171,6 +198,34 @@ def main():
                header="time error model", comments="")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def release(band, trim, vlock, vring):
+    """What dropping hold does to the filter: C1's change, and the integral of vctrl less its end value.
+
+    The hold driver holds vctrl at the mid tap with C1 at the lock estimate; the pump stays idle.
+    """
+    params = {"band": band, "trim": trim, "vzero": vlock, "vring_hold": f"{vring:.6g}", "tdrop": RELEASE_DROP}
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {RELEASE_STEP} {RELEASE_DROP + RELEASE_SPAN} 0 {RELEASE_STEP}",
+               "wrdata loop_release.txt v(vctrl) v(xlpf.zero)"]
+    spice.run("loop_release", spice.deck("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES, control))
+    data = waves.read(spice.folder() / "loop_release.txt")
+    return release_figures(data["time"], data["v(vctrl)"], data["v(xlpf.zero)"], RELEASE_DROP)
+
+
+def release_figures(t, vctrl, zero, drop):
+    """C1's change across the hold release, the area of vctrl above its end value after it (V*s), and vctrl held before it."""
+    t, vctrl, zero = (np.asarray(values, dtype=float) for values in (t, vctrl, zero))
+    if t.ndim != 1 or not (t.shape == vctrl.shape == zero.shape) or t.size < 3:
+        raise measure.MeasureError("the release run's waveforms are empty or of unequal length")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(zero)) and np.all(np.diff(t) > 0)):
+        raise measure.MeasureError("the release run's waveforms are garbled")
+    if not t[0] < drop < t[-1] - (t[-1] - t[0]) / 4:
+        raise measure.MeasureError("hold drops outside the release run, or too near its end")
+    before = float(np.interp(drop, t, zero))
+    after = t >= drop
+    area = float(np.trapezoid(vctrl[after] - zero[-1], t[after]))
+    return float(zero[-1]) - before, area, float(np.interp(drop, t, vctrl))
 
 
 def pump_and_filter(vdd, vctrl, trim):
@@ -271,6 +326,73 @@ def model_error_pct(response, predicted, step):
     if not (np.isfinite(step) and step != 0):
         raise measure.MeasureError("the step is zero or not a number")
     return float(np.max(np.abs(response - predicted)) / abs(step) * 100)
+
+
+def mirror_curves(band, vdd, rings):
+    """Current into vring against vctrl for the band, one DC sweep for each vring level given."""
+    low, high = TAPS[0] * vdd - MIRROR_MARGIN, TAPS[-1] * vdd + MIRROR_MARGIN
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, level in enumerate(rings):
+        control += [f"alter vring dc={level:.6g}", f"dc vctl {low:.4f} {high:.4f} {MIRROR_STEP}", f"wrdata loop_mirror{index}.txt i(vring)"]
+    spice.run("loop_mirror", spice.deck("loop_mirror", "benches/loop_mirror.sp", {"band": band}, MIRROR_INCLUDES, control))
+    curves = []
+    for index in range(len(rings)):
+        data = waves.read(spice.folder() / f"loop_mirror{index}.txt", scale="v-sweep")
+        # the mirror drives current into the holding source's positive end
+        curves.append((data["v-sweep"], data["i(vring)"]))
+    return curves
+
+
+def lock_through_current(volts, hertz, rings, curves):
+    """Control voltage where the ring reaches the target, and the gain there, through the mirror's DC current.
+
+    volts, hertz and rings are vctrl, the frequency and vring at the three taps, and curves holds for
+    each tap the mirror's current against vctrl with vring held at that tap's level. The frequency is
+    fitted as a quadratic in the ring's current, which is smooth, and the fine path's knee near the
+    low tap stays in the DC curves, which a quadratic in vctrl would have to follow.
+    """
+    volts, hertz, rings = (np.asarray(values, dtype=float) for values in (volts, hertz, rings))
+    if not (volts.shape == hertz.shape == rings.shape == (3,)) or len(curves) != 3:
+        raise measure.MeasureError("need vctrl, frequency, vring and a mirror curve at each of the three taps")
+    if not all(np.all(np.isfinite(values)) for values in (volts, hertz, rings)):
+        raise measure.MeasureError("a tap reading is not a finite number")
+    grids, currents = [], []
+    for grid, current in curves:
+        grid, current = np.asarray(grid, dtype=float), np.asarray(current, dtype=float)
+        if grid.ndim != 1 or grid.shape != current.shape or grid.size < 3 or not np.all(np.isfinite(current)):
+            raise measure.MeasureError("a mirror curve is empty or garbled")
+        if np.any(np.diff(grid) <= 0) or np.any(np.diff(current) < 0):
+            raise measure.MeasureError("a mirror curve does not rise with vctrl")
+        grids.append(grid)
+        currents.append(current)
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the taps' vctrl does not rise from low to high")
+    if any(not grid[0] <= volt <= grid[-1] for grid, volt in zip(grids, volts)):
+        raise measure.MeasureError("a tap lies outside its mirror curve")
+
+    at_taps = np.array([np.interp(volt, grid, current) for volt, grid, current in zip(volts, grids, currents)])
+    if not (np.all(np.diff(at_taps) > 0) and np.all(np.diff(hertz) > 0)):
+        raise measure.MeasureError(f"frequency does not rise with current over the taps: {[round(f / 1e6) for f in hertz]} MHz")
+    if not hertz[0] <= TARGET <= hertz[-1]:
+        raise measure.MeasureError(f"the preset band spans {hertz[0] / 1e6:.0f} to {hertz[-1] / 1e6:.0f} MHz, not the target")
+    ring = np.polynomial.Polynomial.fit(at_taps * 1e3, hertz / 1e6, 2).convert()
+    if np.any(ring.deriv()(np.linspace(at_taps[0], at_taps[-1], 50) * 1e3) <= 0):
+        raise measure.MeasureError("the fitted frequency does not rise with current over the whole window")
+    current = brentq(lambda milliamps: ring(milliamps) - TARGET / 1e6, at_taps[0] * 1e3, at_taps[-1] * 1e3) / 1e3
+
+    # vctrl for that current on each curve, then between the curves at the vring that goes with it
+    order = np.argsort(rings)
+    ring_lock = float(np.interp(current, at_taps, rings))
+    crossing = np.array([np.interp(current, level, grid) for grid, level in zip(grids, currents)])
+    slopes = []
+    for grid, level, volt in zip(grids, currents, crossing):
+        index = int(np.clip(np.searchsorted(grid, volt), 1, grid.size - 1))
+        slopes.append((level[index] - level[index - 1]) / (grid[index] - grid[index - 1]))
+    volt = float(np.interp(ring_lock, rings[order], crossing[order]))
+    slope = float(np.interp(ring_lock, rings[order], np.array(slopes)[order]))
+    if slope <= 0:
+        raise measure.MeasureError("the mirror's current is flat at the lock point")
+    return volt, float(ring.deriv()(current * 1e3)) * 1e9 * slope
 
 
 def lock_point(volts, hertz):

@@ -24,15 +24,15 @@ xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * band current sources at the reference's density, 50 uA per 27 um
-xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1053 l=1 nf=39 ad=156.6 as=156.6 pd=38.6 ps=38.6 ; base 1.95 mA by the reference's density (1.89 mA at tt with vring at 1.0 V, design-time operating point), always on, to keep the ring above the 1.9 mA below which it can latch at ff and -40 C
-xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=1 nf=4 ad=15.66 as=23.49 pd=1.16 ps=55.74 ; 0.2 mA a band step, so band 7 settles above 600 MHz at ss
-xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=1 nf=8 ad=31.32 as=39.15 pd=2.32 ps=56.9
-xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=1 nf=16 ad=62.64 as=70.47 pd=4.64 ps=59.22
+xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=972 l=1 nf=36 ad=144.5 as=148.4 pd=37.1 ps=64.2 ; base 36 units of the reference, always on, to keep the ring above the current below which it can latch at ff and -40 C
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=1 nf=6 ad=23.49 as=27.41 pd=1.74 ps=57.48 ; six units a band step, wide enough that band 0 stays under 450 MHz and band 7 over 600 MHz at every crossing
+xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=1 nf=12 ad=46.98 as=50.89 pd=3.48 ps=58.64
+xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=648 l=1 nf=24 ad=93.96 as=97.88 pd=6.96 ps=62.12
 
 * band switches
-xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 ; under 60 mV at its current
-xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74
-xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=2.32 ps=16.9
+xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=3 ad=3.045 as=4.06 pd=0.87 ps=15.45 ; under 60 mV at its current
+xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
+xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.18 as=14.21 pd=3.48 ps=18.06
 xinv0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -51,6 +51,30 @@ xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.
 * mirror gate filter with the output's own gate capacitance
 xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with the output's gate the pole is at 74 MHz (design-time AC run at tt, vring held at 1.0 V)
 xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=40 ad=69.6 as=73.08 pd=11.6 ps=36.18 ; twenty times the diode, for the plan's 300 MHz/V at lock
+
+* The fine V-to-I's offset, the two gate-source drops below vctrl, falls by 50 to 130 mV from -40 to
+* 125 C, which would add up to 0.7 mA to the ring at every band and tap when hot. A sink that rises
+* with temperature takes that back at the diode. It is a beta multiplier, whose current goes as
+* 1/(mu R^2), with no enable because it draws only from the mirror's own supply.
+xqp1 qp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xqp2 qn qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xqn1 qn qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqn2a qp qn qsrc vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqn2b qp qn qsrc vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqn2c qp qn qsrc vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqn2d qp qn qsrc vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqr qsrc vss vss sky130_fd_pr__res_high_po w=1 l=36 ; about 12 kOhm, 10 uA at tt
+
+* start-up of the sink: while qn is low, qs is high and pulls qp toward qn
+xqs1 qs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqs2 qs qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqs3 qp qs qn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink gate low-pass near 160 kHz, so the beta multiplier's noise, which the fine mirror
+* multiplies by 40 into vring, stays below the loop's bandwidth where the loop removes it
+xqrf qn qn_f vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
+xqcf1 qn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 4 pF with the next
+xqcf2 qn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xqsink fine_n qn_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 8 to 14 uA from -40 to 125 C at tt
 
 * supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm
 xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27

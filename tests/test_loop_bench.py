@@ -166,3 +166,129 @@ def test_model_error_fails_on_garbled_input():
         loop.model_error_pct(a, a, 0.0)
     with pytest.raises(MeasureError):
         loop.model_error_pct(a, np.array([500e-12, np.nan, 0.0]), 0.5e-9)
+
+
+# Lock point through the mirror's current
+GRID = np.linspace(0.45, 1.35, 451)
+
+
+def mirror_current(v, vring):
+    # a knee near 0.6 V, then 3 mA/V, plus 2% a volt of output conductance against vring
+    return (2e-3 + 3e-3 * np.logaddexp(0, (v - 0.6) / 0.05) * 0.05) * (1 + 0.02 * (1.2 - vring))
+
+
+def ring_hertz(current):
+    return 150e6 + 160e9 * current - 4e12 * current**2
+
+
+def ring_volts(current):
+    return 0.8 + 60 * current
+
+
+def tap_readings(volts):
+    currents = [mirror_current(v, ring_volts(mirror_current(v, 1.0))) for v in volts]
+    # vring follows the ring's current; one fixed-point pass settles it well inside the test's tolerance
+    rings = [ring_volts(current) for current in currents]
+    currents = [mirror_current(v, r) for v, r in zip(volts, rings)]
+    rings = [ring_volts(current) for current in currents]
+    currents = [mirror_current(v, r) for v, r in zip(volts, rings)]
+    return [ring_hertz(c) for c in currents], rings, [(GRID, mirror_current(GRID, r)) for r in rings]
+
+
+def true_lock():
+    from scipy.optimize import brentq as solve
+
+    def hertz(v):
+        current = mirror_current(v, 1.0)
+        for _ in range(20):
+            current = mirror_current(v, ring_volts(current))
+        return ring_hertz(current)
+
+    volt = solve(lambda v: hertz(v) - 600e6, 0.6, 1.3, xtol=1e-9)
+    return volt, (hertz(volt + 1e-5) - hertz(volt - 1e-5)) / 2e-5
+
+
+def test_lock_through_current_known_answer():
+    volts = [0.5, 0.9, 1.3]
+    hertz, rings, curves = tap_readings(volts)
+    volt, gain = loop.lock_through_current(volts, hertz, rings, curves)
+    expected_volt, expected_gain = true_lock()
+    assert volt == pytest.approx(expected_volt, abs=0.5e-3)
+    assert gain == pytest.approx(expected_gain, rel=0.03)
+
+
+def test_lock_through_current_beats_the_quadratic_in_vctrl():
+    # the knee bends the quadratic through the taps, and the current's curve does not
+    volts = [0.5, 0.9, 1.3]
+    hertz, rings, curves = tap_readings(volts)
+    expected, _ = true_lock()
+    old, _ = loop.lock_point(volts, hertz)
+    new, _ = loop.lock_through_current(volts, hertz, rings, curves)
+    assert abs(new - expected) < abs(old - expected) / 3
+
+
+def test_lock_through_current_needs_the_target_inside():
+    volts = [0.5, 0.9, 1.3]
+    hertz, rings, curves = tap_readings(volts)
+    with pytest.raises(MeasureError):
+        loop.lock_through_current(volts, [h - 200e6 for h in hertz], rings, curves)
+
+
+def test_lock_through_current_fails_on_a_falling_curve():
+    volts = [0.5, 0.9, 1.3]
+    hertz, rings, curves = tap_readings(volts)
+    falling = [(grid, current[::-1]) for grid, current in curves]
+    with pytest.raises(MeasureError):
+        loop.lock_through_current(volts, hertz, rings, falling)
+    with pytest.raises(MeasureError):
+        loop.lock_through_current(volts, hertz[::-1], rings, curves)
+
+
+@pytest.mark.parametrize("garble", ["nan", "missing", "short"])
+def test_lock_through_current_fails_on_garbled_input(garble):
+    volts = [0.5, 0.9, 1.3]
+    hertz, rings, curves = tap_readings(volts)
+    if garble == "nan":
+        hertz[1] = float("nan")
+    elif garble == "missing":
+        curves = curves[:2]
+    else:
+        curves[0] = (GRID[:2], curves[0][1][:2])
+    with pytest.raises(MeasureError):
+        loop.lock_through_current(volts, hertz, rings, curves)
+
+
+# Hold release
+def release_waves(kick=-0.02, settle=0.97, c1_before=0.9705, start=0.95, tau=10e-9, drop=30e-9):
+    t = np.linspace(0, 110e-9, 11001)
+    after = np.clip(t - drop, 0, None)
+    vctrl = np.where(t < drop + 1e-12, start, settle + (start + kick - settle) * np.exp(-after / tau))
+    zero = c1_before + (settle - c1_before) * np.clip(after / 1e-9, 0, 1)
+    return t, vctrl, zero, drop
+
+
+def test_release_known_answer():
+    # vctrl 40 mV under C1's end value, decaying with 10 ns: an area of -0.4 mV*us
+    shift, area, held = loop.release_figures(*release_waves(kick=-0.02, start=0.95, settle=0.97, c1_before=0.9705))
+    assert shift == pytest.approx(-0.5e-3)
+    assert area == pytest.approx(-0.04 * 10e-9, rel=0.01)
+    assert held == pytest.approx(0.95)
+
+
+def test_release_area_sign_follows_vctrl():
+    _, below, _ = loop.release_figures(*release_waves(start=0.95, kick=0.0, settle=0.97))
+    _, above, _ = loop.release_figures(*release_waves(start=0.99, kick=0.0, settle=0.97))
+    assert below == pytest.approx(-above, rel=1e-6)
+    assert below < 0
+
+
+def test_release_fails_on_garbled_input():
+    t, vctrl, zero, drop = release_waves()
+    with pytest.raises(MeasureError):
+        loop.release_figures(t, vctrl[:-1], zero, drop)
+    vctrl = vctrl.copy()
+    vctrl[5] = np.nan
+    with pytest.raises(MeasureError):
+        loop.release_figures(t, vctrl, zero, drop)
+    with pytest.raises(MeasureError):
+        loop.release_figures(*release_waves()[:3], 105e-9)

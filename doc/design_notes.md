@@ -48,7 +48,7 @@ The bands agree with the `loop` bench's picks at every corner. The gains are 10 
 
 ## bias
 
-The netlist in `spice/bias.spice` is still the first bias, the beta multiplier described in the first entry below. The threshold-referenced source that follows, with the mirror's temperature sink (vco_mirror, Temperature), was built and measured, but the closed loop did not hold lock at ff on it (loop), so it is not in the netlist yet. Its netlists are those of commit 12181dc (`git show 12181dc:spice/bias.spice`, and the same for `spice/vco_mirror.spice`).
+The netlist holds the threshold-referenced source below, with the mirror's temperature sink (vco_mirror, Temperature). It replaced the first bias, the beta multiplier of the first entry below.
 
 The bias is a threshold-referenced source. A loop holds the gate-source voltage of XMN1 (8/2 um, about 9 uA, in moderate inversion) across a 72 kOhm res_high_po, so the current is vgs/R. Four PMOS copies fold it into four 4/4 um NMOS units, from which `i_vco` takes five units and `i_mon` one. A weak start-up branch injects current while the loop is off. The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
 
@@ -56,19 +56,20 @@ The current falls with temperature, because vgs falls by about 0.5 mV/K and the 
 
 | Corner | −40 °C, 1.71 V | −40 °C, 1.89 V | corner's own point | 125 °C, 1.71 V | 125 °C, 1.89 V |
 |---|---|---|---|---|---|
-| tt | 49.1 | 50.5 | 46.4 (27 °C) | 40.4 | 40.9 |
-| ss | 43.8 | 45.3 | 36.2 (125 °C) | 36.2 | 36.7 |
-| ff | 56.4 | 58.1 | 58.1 (−40 °C) | 46.5 | 47.2 |
+| tt | 50.2 | 51.0 | 47.0 (27 °C) | 41.0 | 41.5 |
+| ss | 45.0 | 45.8 | 36.8 (125 °C) | 36.8 | 37.2 |
+| ff | 57.8 | 58.7 | 58.7 (−40 °C) | 47.5 | 48.0 |
 
-Start-up takes at most 257 ns in those runs, and `i_mon` is a fifth of `i_vco` (9.3 uA at tt, 7.3 to 11.6 uA over the table). The supply current rose from 80.9 to 112.6 uA at tt with the fold. At one temperature (42.5 °C, design-time DC sweep) ff gives 1.30 times the current of ss, against 1.69 for the beta multiplier before it, because the resistor's corner and the threshold's corner partly cancel in vgs/R.
+Start-up takes at most 527 ns in those runs (ss, −40 °C, 1.71 V), inside the 64 reference cycles that the sequencer allows the bias, and `i_mon` is a fifth of `i_vco` (9.4 uA at tt, 7.4 to 11.8 uA over the table). The supply current is 114 uA at tt, against 80.9 uA before the fold. At one temperature (42.5 °C, design-time DC sweep) ff gives 1.30 times the current of ss, against 1.69 for the beta multiplier before it, because the resistor's corner and the threshold's corner partly cancel in vgs/R.
 
 The noise figures below were taken on the beta multiplier and have not been rerun on this source. The output units and their 4/4 um size are the same.
 
 A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
 
-- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). The source above replaces it at commit 12181dc, which is not in the netlist yet (first paragraph of this section).
+- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). The source above replaced it.
 - A first threshold-referenced core with XMN1 at 40/1 um (deep weak inversion) fell by a factor of 0.74 from −40 to 125 °C. Before the mirror's sink was added, that balanced the fine V-to-I's rise at most points, but band 0 at the low tap still rose by a factor of 1.156 at ff, to 495.0 MHz at 125 °C (design-time deck below). With the sink in place the same core over-corrected, and band 7 at the low tap fell by a factor of 0.837 at ss. XMN1 at 8/2 um gives the 0.81 that the table in the vco_mirror notes is run with.
 - The start-up pull-up was first a 0.42/20 um pfet_01v8, and at ss the kit's model stopped on it with a fatal error (Pclm not positive). It is now 0.42/10 um, which draws about 1 uA while the bias runs.
+- At ss, −40 °C and 1.71 V the core left saturation. XMN2 had 34 mV of drain-source against 83 mV of saturation voltage and XMP2 had 148 mV against 232 mV (design-time operating points of the bias alone into the `bias` bench's loads). XMN1's gate-source drop sits under XMN2's source and the PMOS diode's drop above its drain, and both grow when cold. XMN2 is now nfet_01v8_lvt, which lowers XMN1's drain by about 0.25 V, and the six PMOS of the core and the fold are 48/4 um instead of 12/4 um, which raises XMN2's drain by about 0.12 V. XMN2 then has 168 mV against 68 mV and XMP2 292 mV there, and at least 240 mV at every other crossing. `i_vco` rose by 1 to 2.6% at the crossings (44.96 uA at ss, −40 °C and 1.71 V, 50.2 uA at tt, −40 °C and 1.71 V, 48.0 uA at ff, 125 °C and 1.89 V), and its change from 1.71 to 1.89 V at ss and −40 °C fell from 3.5% to 1.8%.
 - The first PMOS mirror was pfet_01v8 (12/4 um), which needs 1.3 V of Vsg at 10 uA. In a design-time sweep at ss and 125 °C that left the K device 0.19 V of drain-source, in triode. The mirror is now pfet_01v8_lvt of the same size, at about 0.87 V.
 
 
@@ -133,8 +134,6 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 
 ### Temperature
 
-This subsection describes the temperature fix of commit 12181dc, which is not in the netlist yet (bias).
-
 The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.
 
 Three changes hold it:
@@ -161,7 +160,7 @@ Two benches of our own keep this in CI. Both read the window at the hold driver'
 | Bench | Runs | Figures |
 |---|---|---|
 | `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
-| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
 
 The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
 
@@ -172,6 +171,11 @@ The `drift` bench sets the temperature with a `.temp` line after signoff's heade
 | tt | 4 (601.6 MHz), 455.8 to 677.5 MHz | 4 (597.2 MHz), 493.3 to 689.4 MHz | 12.9 | 218 s |
 | ss | 6 (578.2 MHz), 438.9 to 591.1 MHz | 7 (590.5 MHz), 515.0 to 623.1 MHz | **−1.5** | 203 s |
 | ff | 1 (593.4 MHz), 463.4 to 767.3 MHz | 0 (583.4 MHz), 395.6 to 744.5 MHz | 22.8 | 230 s |
+
+On the netlist with the bias core's saturation mend (bias) and each window end in its own run, the bench reads 13.8% at tt (band 4 kept either way, 460.3 to 682.9 MHz hot and 498.2 to 694.6 MHz cold) and −0.55% at ss (band 6 kept cold tops out at 596.7 MHz when hot, band 7 kept hot spans 525.4 to 632.9 MHz cold), in 455 and 477 CPU-s on a machine loaded with twice as many runs as cores. The separate runs add about 34% of simulated time (1860 against 1384 ns a corner).
+
+- The review found a window end read after another slot of the same band 1.5% off its reading alone (613.9 against 623.1 MHz at ss, −40 °C, band 7, 1.235 V). At ff, −40 °C and 1.89 V, band 7 at the high tap read 1017.2 MHz alone and 1013.9 MHz after the low tap (design-time runs of the bench's own deck, 100 and 126 ns after release), so the history is worth 0.3% there. A tap step moves `vring`, and through the band sources' drain overlap the band bias, which then recovers over microseconds (vco_mirror, and loop for the same effect in the closed loop). Each window end now has its own run from the operating point, read at the same time after release as `ring_ends`.
+- The review also read band 7 at the high tap at ff, −40 °C and 1.89 V as 1012.5 MHz in the drift bench's circuit (`vctrl` through 1 kOhm) against 988.7 MHz in `ring_ends` (20 kOhm into the filter). On this netlist the two decks agree: 1017.2 MHz through 1 kOhm and 1018.6 MHz through the filter (design-time runs of each bench's deck at that point, read 100 to 115 ns after release), and the filter's deck holds `vctrl` at 1.365 V, as the other does. The 988.7 MHz of the table below could not be reproduced. Band 7 at that point is now past the 1.0 GHz that the divider is sized against (row `ring_ends_divider`).
 
 At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
 
@@ -204,7 +208,11 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 - The `loop` bench took 25, 24 and 34.6 CPU-minutes at tt, ss and ff in CI, past the specification's 30 minutes a corner at ff. Three tap probes and a run with `hold` left high, each 290 ns, were about 40% of it, and a ring run costs about 0.35 s of CPU per simulated ns at tt and 0.65 s at ff (design-time runs of this bench's decks with `rusage`). The `start` period is no cheaper, because the ring runs in its start mode. Loosening `reltol` to 2e-3 saved only 10%, and a 50 ps step limit was slower (more rejected steps), so both stayed as they were. The bench now reads the three taps in one run, switching the hold driver from mid to high to low (it takes about 40 ns to move `vctrl` between taps at ff, so each tap is read over the last 20 ns of its stay). The closed run places its own reference: it stops at 250 ns, predicts the next feedback edges from the last two, starts the reference on one of them and drops `hold` on the falling edge before it, then resumes. At tt the sequential taps read 497.9, 600.6 and 717.7 MHz against 491.8, 600.6 and 725.5 MHz from the separate probes, because `vctrl` is still moving at the window ends, which gave 287.3 against 291.9 MHz/V at lock and the same lock estimate within 0.1 mV.
 - Dropping `hold` kicks `vctrl` down by 33 mV within a few ns at tt (the closed run on the schematic), and it recovers through R into C1 over about 15 ns. The feedback falls behind by up to 180 ps four cycles later, and the error is still 44 ps twelve cycles on. With the earlier form, where the first comparison after `hold` was the 1 ns step itself, the error first grew from 1028 to 1109 ps, and the model (pump current and filter from the block deck, gain from the taps, same corner) missed the transistors by 33% of the step, the largest gap at the fourth cycle. The bench now closes with the reference on the feedback edge, lets the kick settle for 12 cycles and then moves the reference 0.5 ns early, which the model misses by 13.5% at tt, 11.9% at ss and 13.2% at ff (`signoff sim` of the `loop` bench, schematic). The largest gap at tt is 68 ps, seven cycles after the step, where the transistors run below the model by about the amount that the kick's own tail still falls after the step (from 44 ps to about −40 ps). The kick's source was not isolated. The hold amplifier's 100 um output device turning off is the likely one, and it belongs to the pump (cp), so it is listed here and left as it is.
 - A 0.5 ns step brings the error inside the 100 ps tolerance within seven cycles and overshoots by about 40 ps, where a 1 ns step overshot to −110 ps at tt and took 26 cycles to hold, so 34 cycles after the step hold 26 cycles at tt, 25 at ss and 29 at ff. The bench now takes 8.9, 7.3 and 13.0 CPU-minutes at tt, ss and ff (`signoff sim` with the three corners at once), and its longest run, the closed run at ff, about 9.5 minutes of wall time (the taps run 2.6, 2.1 and 3.4 minutes, the closed run 6.2, 5.1 and 9.5).
-- On the temperature fix of commit 12181dc (bias), with the presets that the model bench's search picks there (bands 5, 7 and 1), the `loop` bench (`signoff sim`, schematic) held 28 cycles at tt, 20 at ss and 13 at ff, with `model_error_pct` 13.7, 152.4 and 39.5. The lock estimate from the three taps lay 7 to 8 mV above the locked `vctrl` at ss and ff (1.191 against 1.184 V, 0.989 against 0.981 V), because the lock points sit far from the middle tap (1.18 V at ss) and the new fine path bends near the low tap, so the quadratic through the taps misses. The loop then closes with a frequency error of about 2 MHz, is still pulling in when the 0.5 ns step comes, and the ff run does not settle within the tolerance in 34 cycles. Because `lock_every_corner` was met before, the fix stays out of the netlist until the bench closes from a better estimate (for example a fourth point near the lock) or the step comes later. With the first bias and the presets 4, 6 and 1 the bench is as in the entry above.
+- On the temperature fix of commit 12181dc (bias), with the presets that the model bench's search picks there (bands 5, 7 and 1), the `loop` bench (`signoff sim`, schematic) held 28 cycles at tt, 20 at ss and 13 at ff, with `model_error_pct` 13.7, 152.4 and 39.5. The lock estimate from the three taps lay 7 to 8 mV above the locked `vctrl` at ss and ff (1.191 against 1.184 V, 0.989 against 0.981 V), because the lock points sit far from the middle tap (1.18 V at ss) and the new fine path bends near the low tap, so the quadratic through the taps misses. The loop then closes with a frequency error of about 2 MHz, is still pulling in when the 0.5 ns step comes, and the ff run does not settle within the tolerance in 34 cycles. That run was repeated on the netlist with the fix and the bias core's saturation mend (bias) before the changes below: 28, 21 and 13 cycles and 14.2, 149.3 and 40.3% at tt, ss and ff (`signoff sim`, schematic, 504, 435 and 861 CPU-s).
+- The quadratic through the three taps misses because the fine path's knee, which the temperature sink moves up, bends the tuning curve near the low tap. The ring's frequency against its own current has no knee, so the bench now fits that instead. A DC sweep of the bias and mirror for the preset band, with `vring` held at each tap's level from the taps run, gives the current at each tap; a quadratic through current and frequency gives the current for 600 MHz; and the sweeps map it back to `vctrl`, between the two sweeps nearest the `vring` that goes with it. On the taps of the runs above the estimate lands 0.01 mV from the locked `vctrl` at tt, 2.3 mV at ss and 0.4 mV at ff (the sweeps run afterwards on the same netlists, with `vring` at the taps estimated from the closed runs), against 2.3, 7.5 and 8.0 mV for the quadratic. The gain at lock comes from the same fit (329, 237 and 530 MHz/V), and agrees within 3% with the `spur` bench's slopes at the locked band (339, 238 and 539 MHz/V), where the quadratic gave 256, 244 and 412. The sweeps cost about 5 s of a run.
+- With the better estimate ss still held only 13 cycles (`model_error_pct` 166%), because the lock lies 0.31 V above the mid tap, where the hold driver holds `vctrl` until the close. When `hold` drops, `vctrl` moves to C1 through R in about 20 ns (R with C2), and the ring, slow meanwhile, left the feedback 2 ns behind within ten cycles. Holding the high tap instead, the nearest to the lock at ss, was tried twice. In the first try the high tap's select rose just after the operating point, where the hold driver had settled toward the mid tap, and it dragged `vctrl` from 1.235 to 0.08 V within 1 ns, so C1 lost 50 mV. With the select set from the operating point on, the loop locked 8 mV below the estimate (1.1606 against 1.169 V) and held no cycle, because the band bias recovers over microseconds from the `vring` it saw when its bypass opened (vco_mirror), and the taps had been read after the mid tap. The bench therefore holds the mid tap, as the taps run starts, and corrects for the release as below.
+- Dropping `hold` also kicks `vctrl` down by 18 to 31 mV (a hold release of the pump and filter alone, below), and the kick and the move from the tap to C1 shift the ring's phase within about 40 ns, much like a phase step at the close. At ff, with only the estimate mended, that left the error at 450 ps five cycles after the close and 163 ps at the step, and the model, which only sees the step, missed by 24.4% (26 cycles held). The bench now runs the release first on the pump, filter and mirror alone (80 ns, `hold` dropping at 10 ns with the detector idle and C1 at the lock estimate). It reads how much C1 moves across the release and the area of `vctrl` about its final value, starts C1 higher by the first and places the reference later by the area times the gain over 600 MHz (+106, +2473 and +403 ps at tt, ss and ff). Forcing `vctrl` with `.ic` in that run upset the hold driver's operating point, and it swung by up to 0.1 V for 30 ns, so only C1 is set there.
+- With both, the `loop` bench (`signoff sim`, schematic) holds 26, 26 and 27 cycles at tt, ss and ff, with `model_error_pct` 5.0, 17.4 and 6.7, and locks 0.45, 2.0 and 0.42 mV from the estimate (`vctrl` 0.9017, 1.1670 and 0.9740 V). The runs took 835, 547 and 1337 CPU-s, on a machine that ran about twice as many simulations as it has cores; the unchanged bench took 504, 435 and 861 CPU-s there an hour earlier with fewer runs beside it, so the figures are not comparable with the 8.9, 7.3 and 13.0 CPU-minutes of the entry above. By content the bench adds the DC sweeps (about 5 s) and the 80 ns release run of the pump, filter, bias and mirror.
 
 ## logic
 

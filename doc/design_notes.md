@@ -172,7 +172,7 @@ The `drift` bench sets the temperature with a `.temp` line after signoff's heade
 | ss | 6 (578.2 MHz), 438.9 to 591.1 MHz | 7 (590.5 MHz), 515.0 to 623.1 MHz | **−1.5** | 203 s |
 | ff | 1 (593.4 MHz), 463.4 to 767.3 MHz | 0 (583.4 MHz), 395.6 to 744.5 MHz | 22.8 | 230 s |
 
-On the netlist with the bias core's saturation mend (bias) and each window end in its own run, the bench reads 13.8% at tt (band 4 kept either way, 460.3 to 682.9 MHz hot and 498.2 to 694.6 MHz cold) and −0.55% at ss (band 6 kept cold tops out at 596.7 MHz when hot, band 7 kept hot spans 525.4 to 632.9 MHz cold), in 455 and 477 CPU-s on a machine loaded with twice as many runs as cores. The separate runs add about 34% of simulated time (1860 against 1384 ns a corner).
+On the netlist with the bias core's saturation mend (bias) and each window end in its own run, the bench reads 13.8% at tt (band 4 kept either way, 460.3 to 682.9 MHz hot and 498.2 to 694.6 MHz cold), −0.55% at ss (band 6 kept cold tops out at 596.7 MHz when hot, band 7 kept hot spans 525.4 to 632.9 MHz cold) and 22.0% at ff (band 1 kept cold spans 467.9 to 765.0 MHz hot, band 0 kept hot 399.3 to 748.4 MHz cold), in 455, 477 and 472 CPU-s on a machine loaded with about twice as many runs as cores. The separate runs add about 34% of simulated time (1860 against 1384 ns a corner).
 
 - The review found a window end read after another slot of the same band 1.5% off its reading alone (613.9 against 623.1 MHz at ss, −40 °C, band 7, 1.235 V). At ff, −40 °C and 1.89 V, band 7 at the high tap read 1017.2 MHz alone and 1013.9 MHz after the low tap (design-time runs of the bench's own deck, 100 and 126 ns after release), so the history is worth 0.3% there. A tap step moves `vring`, and through the band sources' drain overlap the band bias, which then recovers over microseconds (vco_mirror, and loop for the same effect in the closed loop). Each window end now has its own run from the operating point, read at the same time after release as `ring_ends`.
 - The review also read band 7 at the high tap at ff, −40 °C and 1.89 V as 1012.5 MHz in the drift bench's circuit (`vctrl` through 1 kOhm) against 988.7 MHz in `ring_ends` (20 kOhm into the filter). On this netlist the two decks agree: 1017.2 MHz through 1 kOhm and 1018.6 MHz through the filter (design-time runs of each bench's deck at that point, read 100 to 115 ns after release), and the filter's deck holds `vctrl` at 1.365 V, as the other does. The 988.7 MHz of the table below could not be reproduced. Band 7 at that point is now past the 1.0 GHz that the divider is sized against (row `ring_ends_divider`).
@@ -193,7 +193,7 @@ The range rows hold at these points, which are the worst for each (fast and hot 
 - A 25 ps step in `ring_ends` read the same frequencies within 0.2% at ff, −40 °C and 1.89 V, but a low-end margin of −49.2 mV against +45.1 mV at 20 ps, and took 120.5 CPU-s against 103.1, so the bench keeps 20 ps. The margin in the release transient depends on the step, which is worth a closer look before the row is judged.
 
 
-The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. The `divider` and `loop` benches have not been rerun on the mended ring yet.
+The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. On the netlist with the bias core's saturation mend (bias) the `ring` bench at tt reads 322.7 MHz, 778.4 MHz, 27.5% and +13.97 mV (`signoff sim`, schematic, 885 CPU-s on the loaded machine of the loop notes). The `loop` bench is in the loop notes. The `divider` and `phases` benches do not instantiate the bias or the mirror, so they were not rerun.
 
 The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter. A `.noise` deck of bias and mirror into a held `vring` first read only the thermal noise of its sense resistor, because it ran under the header's KLU option. Without KLU (a design-time `.noise` deck at tt, band 4, 0.9 V, `vring` held at 1.0 V) the sink's share of the noise current into `vring` was 770, 372, 244 and 45 pA/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the total at 1 MHz rose from 188 to 308 pA/√Hz with the sink in. The `model` bench then read 13.28 ps of jitter at ff, past the 12 ps limit (11.50 at tt and 11.61 at ss). The sink's gate now passes a low-pass of 250 kOhm and 4 pF (about 160 kHz by hand), which leaves its DC current and so the temperature figures unchanged, and the `model` bench at ff on that netlist (`signoff sim`, schematic, model) reads 8.95 ps at the lowest trimmed crossover and 8.18 ps as calibrated, with `ring_fom_db` at −142.0.
 

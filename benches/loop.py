@@ -54,7 +54,7 @@ MIRROR_MARGIN = 0.05
 MIRROR_STEP = 0.002
 MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires.spice"]
 
-# Hold release, in a run of the pump and filter alone. Dropping hold kicks vctrl down (loop notes),
+# Hold release, in a run of the pump, filter and mirror alone. Dropping hold kicks vctrl down (loop notes),
 # and vctrl moves from the tap to C1 through R with C2. Both shift the ring's phase within about
 # 40 ns, like a phase step at the close, and the kick also takes charge from C1. The closed run
 # starts C1 that much higher and places the reference where the feedback will be once they are over.

@@ -175,7 +175,7 @@ The `drift` bench sets the temperature with a `.temp` line after signoff's heade
 On the netlist with the bias core's saturation mend (bias) and each window end in its own run, the bench reads 13.8% at tt (band 4 kept either way, 460.3 to 682.9 MHz hot and 498.2 to 694.6 MHz cold), −0.55% at ss (band 6 kept cold tops out at 596.7 MHz when hot, band 7 kept hot spans 525.4 to 632.9 MHz cold) and 22.0% at ff (band 1 kept cold spans 467.9 to 765.0 MHz hot, band 0 kept hot 399.3 to 748.4 MHz cold), in 455, 477 and 472 CPU-s on a machine loaded with about twice as many runs as cores. The separate runs add about 34% of simulated time (1860 against 1384 ns a corner).
 
 - The review found a window end read after another slot of the same band 1.5% off its reading alone (613.9 against 623.1 MHz at ss, −40 °C, band 7, 1.235 V). At ff, −40 °C and 1.89 V, band 7 at the high tap read 1017.2 MHz alone and 1013.9 MHz after the low tap (design-time runs of the bench's own deck, 100 and 126 ns after release), so the history is worth 0.3% there. A tap step moves `vring`, and through the band sources' drain overlap the band bias, which then recovers over microseconds (vco_mirror, and loop for the same effect in the closed loop). Each window end now has its own run from the operating point, read at the same time after release as `ring_ends`.
-- The review also read band 7 at the high tap at ff, −40 °C and 1.89 V as 1012.5 MHz in the drift bench's circuit (`vctrl` through 1 kOhm) against 988.7 MHz in `ring_ends` (20 kOhm into the filter). On this netlist the two decks agree: 1017.2 MHz through 1 kOhm and 1018.6 MHz through the filter (design-time runs of each bench's deck at that point, read 100 to 115 ns after release), and the filter's deck holds `vctrl` at 1.365 V, as the other does. The 988.7 MHz of the table below could not be reproduced. Band 7 at that point is now past the 1.0 GHz that the divider is sized against (row `ring_ends_divider`).
+- The review also read band 7 at the high tap at ff, −40 °C and 1.89 V as 1012.5 MHz in the drift bench's circuit (`vctrl` through 1 kOhm) against 988.7 MHz in `ring_ends` (20 kOhm into the filter). On this netlist the two circuits agree: 1017.2 MHz through 1 kOhm and 1018.6 MHz through the filter (design-time runs of each bench's deck at that point, read 100 to 115 ns after release, outside `signoff`), and the filter's deck holds `vctrl` at 1.365 V, as the other does. Under `signoff` the `ring_ends` bench reads 993.4 MHz there (below), so the gap the review saw is between runs with and without signoff's ngspice settings, not between the circuits.
 
 At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.
 
@@ -190,10 +190,20 @@ At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot
 
 The range rows hold at these points, which are the worst for each (fast and hot for the low end, slow and hot for the high end, fast and cold for the divider's 1.0 GHz). The first bias gave 702.9 MHz at the low end at ff, 125 °C and 1.89 V, and 519.3 MHz at the high end at ss, −40 °C and 1.71 V (`ring` bench at dd48ff6). The pump margin is missed at ff and 125 °C at the low end, where it was −417.0 mV with the first bias, at ss and 125 °C at the high end, and at ss and −40 °C at the low end. These are the non-overlap bound of the ring core (ring_core) and were not worked on here. The run at ff, 125 °C and 1.89 V read the frequency for 20 ns and took 101.3 CPU-s. The bench now reads 15 ns, and the runs at ss and at ff, −40 °C were made that way, but ff at −40 °C still took 103.1 CPU-s and ss at −40 °C 102.1 CPU-s, 2 to 3% over the 100 CPU-s a point that CI allows. Holding `start` for less than 150 ns is the next step, and it needs a check that the band bias has settled by then.
 
+On the netlist with the fix and the bias core's saturation mend, the `ring_ends` bench (`signoff sim` with `--at`, schematic) reads:
+
+| Corner | −40 °C, 1.71 V | −40 °C, 1.89 V | 125 °C, 1.71 V | 125 °C, 1.89 V |
+|---|---|---|---|---|
+| tt | 327.4, 749.0, +66.8 | 331.6, 823.2, +49.3 | 317.4, 719.6, **−47.9** | 331.6, 776.9, **−67.9** |
+| ss | 282.6, 633.0, +68.2 | 286.2, 696.1, +54.7 | 266.7, 616.7, **−31.3** | 275.4, 665.8, **−53.4** |
+| ff | 393.4, 906.0, +83.0 | 399.4, 993.4, +66.5 | 408.0, 845.7, **−340.7** | 428.8, 912.4, **−343.2** |
+
+Each cell gives `f_low_mhz`, `f_high_mhz` and `nonoverlap_mv`. The range rows and the divider bound are met at all twelve points (428.8 MHz at worst against 450, 616.7 against 600, 993.4 against 1000), and the pump margin is missed at every 125 °C point. These runs and the earlier table were made under `signoff`, whose ngspice settings include `ngbehavior=hsa`. Design-time decks of the same circuits run without those settings read band 7 at the high tap at ff, −40 °C and 1.89 V about 2.5% higher (1017.2 MHz through 1 kOhm, 1018.6 MHz through the filter), which is likely where the review's 1012.5 MHz came from. That explanation was not checked by a rerun with the settings.
+
 - A 25 ps step in `ring_ends` read the same frequencies within 0.2% at ff, −40 °C and 1.89 V, but a low-end margin of −49.2 mV against +45.1 mV at 20 ps, and took 120.5 CPU-s against 103.1, so the bench keeps 20 ps. The margin in the release transient depends on the step, which is worth a closer look before the row is judged.
 
 
-The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. On the netlist with the bias core's saturation mend (bias) the `ring` bench at tt reads 322.7 MHz, 778.4 MHz, 27.5% and +13.97 mV (`signoff sim`, schematic, 885 CPU-s on the loaded machine of the loop notes). The `loop` bench is in the loop notes. The `divider` and `phases` benches do not instantiate the bias or the mirror, so they were not rerun.
+The `ring` bench at tt on the mended ring (schematic, `signoff sim`, run with three threads to share the machine, 669 CPU-s, each run the only bench of ours on the machine) reads `f_low_mhz` 319.6 (was 384.5), `f_high_mhz` 774.3 (was 779.6), `band_overlap_pct` 28.0 (was 34.3) and `nonoverlap_mv` 12.6 (was 13.0). At ff (750 CPU-s) it reads 395.3 (was 389.0), 964.8 (was 886.3), 27.2 (was 46.4) and 69.1 mV (was 80.5). At ss (629 CPU-s) it reads 265.9 (was 398.8), 625.5 (was 704.8), 29.8 (was 23.0) and −37.3 mV (was −70.2, still missed). Every row met before is still met at tt and ff, but the pump margin is 0.4 mV lower at tt and 11.4 mV lower at ff than before, because band 7 now carries more current. On the netlist with the bias core's saturation mend (bias) the `ring` bench at tt reads 322.7 MHz, 778.4 MHz, 27.5% and +13.97 mV (`signoff sim`, schematic, 885 CPU-s on the loaded machine of the loop notes). The `loop` bench is in the loop notes. The `divider` and `phases` benches do not instantiate the bias or the mirror, so they were not rerun. At ff the same bench reads 399.0 MHz, 969.7 MHz and 26.8%, but `nonoverlap_mv` −5.7 mV, in the release transient of the start-up run at band 0 (from 10 ns after release), where every tuning run keeps 69 mV or more (990 CPU-s). The same start-up deck with the bias core of commit 12181dc, before the saturation mend, reads +106.2 mV there (a design-time run of the bench's deck, margins from the bench's own threshold table), with the ring at 395.3 against 399.0 MHz. So the mend, which adds about 1% of current at ff, takes this margin below zero. The row was met before, so either the mend is taken back (and the review's case T1 stays open) or the release transient's margin is understood first (ring_ends notes, the margin there also moved with the time step).
 
 The temperature sink's current reaches the ring through the fine V-to-I's mirror, not through the band bias's 32 kHz filter. A `.noise` deck of bias and mirror into a held `vring` first read only the thermal noise of its sense resistor, because it ran under the header's KLU option. Without KLU (a design-time `.noise` deck at tt, band 4, 0.9 V, `vring` held at 1.0 V) the sink's share of the noise current into `vring` was 770, 372, 244 and 45 pA/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the total at 1 MHz rose from 188 to 308 pA/√Hz with the sink in. The `model` bench then read 13.28 ps of jitter at ff, past the 12 ps limit (11.50 at tt and 11.61 at ss). The sink's gate now passes a low-pass of 250 kOhm and 4 pF (about 160 kHz by hand), which leaves its DC current and so the temperature figures unchanged, and the `model` bench at ff on that netlist (`signoff sim`, schematic, model) reads 8.95 ps at the lowest trimmed crossover and 8.18 ps as calibrated, with `ring_fom_db` at −142.0.
 

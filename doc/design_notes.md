@@ -174,7 +174,7 @@ The `drift` bench sets the temperature with a `.temp` line after signoff's heade
 
 On the netlist with the bias core's saturation mend (bias) and each window end in its own run, the bench reads 13.8% at tt (band 4 kept either way, 460.3 to 682.9 MHz hot and 498.2 to 694.6 MHz cold), −0.55% at ss (band 6 kept cold tops out at 596.7 MHz when hot, band 7 kept hot spans 525.4 to 632.9 MHz cold) and 22.0% at ff (band 1 kept cold spans 467.9 to 765.0 MHz hot, band 0 kept hot 399.3 to 748.4 MHz cold), in 455, 477 and 472 CPU-s on a machine loaded with about twice as many runs as cores. The separate runs add about 34% of simulated time (1860 against 1384 ns a corner).
 
-- The review found a window end read after another slot of the same band 1.5% off its reading alone (613.9 against 623.1 MHz at ss, −40 °C, band 7, 1.235 V). At ff, −40 °C and 1.89 V, band 7 at the high tap read 1017.2 MHz alone and 1013.9 MHz after the low tap (design-time runs of the bench's own deck, 100 and 126 ns after release), so the history is worth 0.3% there. A tap step moves `vring`, and through the band sources' drain overlap the band bias, which then recovers over microseconds (vco_mirror, and loop for the same effect in the closed loop). Each window end now has its own run from the operating point, read at the same time after release as `ring_ends`.
+- The review found a window end read after another slot of the same band 1.5% off its reading alone (613.9 against 623.1 MHz at ss, −40 °C, band 7, 1.235 V). At ff, −40 °C and 1.89 V, band 7 at the high tap read 1017.2 MHz alone and 1013.9 MHz after the low tap (design-time runs of the bench's own deck outside `signoff`, 100 and 126 ns after release), so the history is worth 0.3% there. A tap step moves `vring`, and through the band sources' drain overlap the band bias, which then recovers over microseconds (vco_mirror, and loop for the same effect in the closed loop). Each window end now has its own run from the operating point, read at the same time after release as `ring_ends`.
 - The review also read band 7 at the high tap at ff, −40 °C and 1.89 V as 1012.5 MHz in the drift bench's circuit (`vctrl` through 1 kOhm) against 988.7 MHz in `ring_ends` (20 kOhm into the filter). On this netlist the two circuits agree: 1017.2 MHz through 1 kOhm and 1018.6 MHz through the filter (design-time runs of each bench's deck at that point, read 100 to 115 ns after release, outside `signoff`), and the filter's deck holds `vctrl` at 1.365 V, as the other does. Under `signoff` the `ring_ends` bench reads 993.4 MHz there (below), so the gap the review saw is between runs with and without signoff's ngspice settings, not between the circuits.
 
 At ss the bands at the middle tap are 46 MHz apart when cold and 34 MHz when hot, and band 7 reaches only 590.5 MHz there at 125 °C. The band kept cold (band 6) then tops out at 591.1 MHz when hot. The fix is a wider total span at ss, but band 7 at the high tap at ff and −40 °C is already 988.7 MHz, so a larger step alone would break the divider's 1.0 GHz. A bias with less spread between ff and ss, or binary-weighted band currents with a smaller base, is the next attempt.

@@ -172,8 +172,9 @@ Temperature
 Later simulation of the project's own netlists found that the sign-off corners pair slow with hot and
 fast with cold, the benign pairing for a ring whose current rose with temperature. The fix (a bias that
 falls with temperature, a sink on the fine V-to-I that rises with it, and a wider band step) was then
-read by a reviewer who had no part in it, with design-time decks of its own under the kit's corners. The fix is kept at commit 12181dc and is not in the netlist yet, because the closed loop held only 13
-cycles at ff on it (design notes, loop), so its rows run in CI on the first bias and stay pending.
+read by a reviewer who had no part in it, with design-time decks of its own under the kit's corners.
+The fix is in the netlist, and the closed loop holds lock on it at every corner once the ``loop``
+bench estimates lock through the mirror's current (design notes, loop).
 Cases 14 and 15 come from the first review of the plan after the first loop, T1 to T6 from the review
 of the fix.
 
@@ -193,8 +194,8 @@ of the fix.
      - ``i_vco`` from a threshold-referenced source that falls by about 0.81 over the range, and a
        sink on the fine V-to-I that rises with temperature. A band and tap now move by ×0.899 to
        ×1.103 from −40 to 125 °C at tt, ss and ff (design notes, vco_mirror).
-     - Project row ``drift`` at tt, ss and ff: on the fix, met at tt and ff and missed at ss (−1.5%);
-       pending, with the first bias in the netlist (row ``temperature_fix``).
+     - Project row ``drift`` at tt, ss and ff: met at tt (13.8%) and ff (22.0%), missed at ss
+       (−0.55%, pending) in the ``drift`` bench with each window end in its own run.
    * - 15
      - At ss, 1.71 V and −40 °C no band reached 600 MHz; at ff, 1.71 V and 125 °C no band came down
        to 450 MHz.
@@ -202,22 +203,24 @@ of the fix.
      - As 14, with the band step widened from 4 to 6 units of the reference.
      - Project rows ``ring_ends_low``, ``ring_ends_high``, ``ring_ends_divider`` and
        ``ring_ends_nonoverlap`` at every corner with ``temp`` at −40 and 125 °C and ``vdd`` at 1.71
-       and 1.89 V. On the fix the range rows were met at all 12 points and the pump margin missed at
-       the six hot points; all pending with the first bias in the netlist.
+       and 1.89 V. The range rows and the divider bound are met at all 12 points (428.8 MHz, 616.7 MHz
+       and 993.4 MHz at worst); the pump margin misses at the six 125 °C points (pending).
    * - T1
      - At −40 °C and 1.71 V the bias core leaves saturation (ss: XMN2 has 34 mV of drain-source
        against 83 mV of saturation voltage), the two branches differ by 23%, and ``i_vco`` moves by
        27%/V between 1.8 and 1.71 V and 86%/V just below.
      - moderate
-     - Not fixed yet: an lvt or wider XMN2 and wider PMOS mirrors, for 100 mV of margin on every
-       core device.
-     - ``bias`` bench at the crossings (figures only); pending row ``temperature_fix``.
+     - XMN2 is an lvt device and the six PMOS of the core and fold are 48/4 µm. At ss, −40 °C and
+       1.71 V XMN2 now has 168 mV against 68 mV of saturation voltage. This added about 1% to the
+       ring's current at ff and took the ``ring`` bench's release-transient margin at ff to −5.7 mV
+       (design notes, vco_mirror).
+     - ``bias`` bench at the crossings (figures only); row ``nonoverlap`` for the ff margin (pending).
    * - T2
      - The sink's noise reaches ``vring`` unfiltered (244 pA/√Hz of 308 at 1 MHz, tt), and the
        ``model`` bench read 13.28 ps of jitter at ff.
      - moderate
      - The sink's gate passes a 250 kΩ, 4 pF low-pass (about 160 kHz); the ``model`` bench at ff
-       then reads 8.95 ps (commit 12181dc).
+       then reads 8.90 ps.
      - ``model`` bench, row ``jitter``, every corner.
    * - T3
      - The sink moves the fine path's knee into the window when cold: at tt and −40 °C band 6 reads
@@ -225,22 +228,85 @@ of the fix.
      - moderate
      - Not fixed yet: a sink that is near zero when cold, or a window that starts at the knee. No
        calibrated lock point found in that zone (tt locks at 0.84 to 1.0 V).
-     - pending row ``temperature_fix``.
+     - pending row ``temperature_knee``.
    * - T4
      - At ff, −40 °C and 1.89 V band 7 at the high tap reads 1012.5 MHz with ``vctrl`` driven
        through 1 kΩ (the drift bench's circuit), against 988.7 MHz in ``ring_ends`` (through
        20 kΩ into the filter), past the 1.0 GHz that the divider is sized against.
      - moderate
-     - Not fixed yet: find the difference between the two circuits and bring band 7 down at ff.
-     - Row ``ring_ends_divider``; pending row ``temperature_fix``.
+     - None needed in the circuit. The two circuits agree; decks run outside ``signoff`` without its
+       ngspice settings read about 2.5% high (1017 to 1019 MHz), where ``ring_ends`` under ``signoff``
+       reads 993.4 MHz. That explanation was not confirmed by a rerun with those settings.
+     - Row ``ring_ends_divider``, met at every corner and crossing.
    * - T5
      - The drift bench reads a slot 1.5% differently after other slots in the same band (613.9
        against 623.1 MHz at ss, −40 °C, band 7, 1.235 V).
      - minor
-     - Not fixed yet: one run per tap, or longer settling.
-     - pending row ``temperature_fix``.
+     - Each window end is read in its own run, which adds about a third to the bench's simulated time.
+     - Row ``drift``.
    * - T6
      - The ``drift`` row runs each corner at its own supply only.
      - minor
      - Not fixed yet: ``at = {vdd = [1.71, 1.89]}`` on the row, which doubles its CPU time.
-     - pending row ``temperature_fix``.
+     - pending row ``drift_supply``.
+
+Later findings
+--------------
+
+Cases found while the ring core was drawn, the control logic went through the stock flow and the
+monitor ran under its sequencer. No reviewer outside the work has read them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drawn ring core loads each ring node with 103 to 115 fF of wiring, against the 5 fF of the
+       wire estimate, and the core as sized tolerates 40 to 70 fF. Extracted at ss, band 7 reaches
+       447.7 MHz; band 0 stops at tt and ff, and band 7 runs in a wrong mode at ff.
+     - serious
+     - Not fixed yet: a compact floorplan under about 40 fF a node, or a core resized for the
+       extracted load. The loop configuration simulates the schematic until then.
+     - ``core`` bench, row ``core_settle`` (pending); ``ring`` bench on the extracted core (design
+       notes, ring_core, Layout).
+   * - L2
+     - The ``ring`` bench reads the pump switches' sizes from the ``ring_inverter`` subcircuit, which
+       a flat extracted netlist lacks, so it fails once the core has its layout.
+     - moderate
+     - Not fixed yet: read the sizes from ``spice/ring_core.spice``.
+     - ``ring`` bench on a configuration that gives ``ring_core`` its layout; pending row
+       ``ring_core_layout``.
+   * - L3
+     - The control logic drives ``ring_en``, but the analog top has no pin for it, so the mirror runs
+       as soon as ``en`` enables the bias.
+     - minor
+     - Not fixed yet: an enable input on the mirror.
+     - pending row ``ring_enable``.
+   * - L4
+     - Under the sequencer's clocking (comparator clock one cycle high, two low) the monitor's
+       comparator misjudges inputs of 33 to 37 mV, so the self-test reads 0 and 243 at tt, 4 and 246
+       at ss and 3 and 251 at ff, and ``mon_fail`` would be set.
+     - moderate
+     - Not fixed yet; the cause is not found (design notes, monitor).
+     - ``monitor`` bench (``make monitor``); pending rows ``monitor_det_spacing`` and ``monitor_row``.
+   * - L5
+     - The start-up release's pump margin depends on where in its cycle the ring is released: a
+       16-cycle hold instead of 32 turned band 0 at ff from +104.6 to −12.7 mV, and a 1% change of
+       the ring's current moved it by about 110 mV.
+     - moderate
+     - Not fixed yet: the worst case over release phases is not searched.
+     - ``ring`` and ``ring_ends`` benches, rows ``nonoverlap`` and ``ring_ends_nonoverlap``
+       (pending).
+   * - L6
+     - The CPU time of CI is over its 150 minutes with the stock flow and the monitor under the
+       sequencer, which take 21.3 and 13 to 24 CPU-minutes a corner.
+     - minor
+     - The sampler load is merged into one device of each kind and the ring benches keep only
+       the nodes they read (design notes, ring_core, Run time of the ring benches). The flow and the
+       monitor run as make targets outside CI until they fit.
+     - CI time in the README; pending rows ``ci_cpu_budget``, ``flow_*`` and ``monitor_row``.

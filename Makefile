@@ -37,7 +37,7 @@ monitor:
 
 # Each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 CROSSINGS := ss_cold,ff_hot,tt_cold,tt_hot
-CROSSING_BENCHES := bias pfd cp phase_buffer divider monitor_det
+CROSSING_BENCHES := bias pfd cp phase_buffer divider monitor_det ring
 
 crossings:
 	$(PYTHON) tools/record_sweep.py sweeps/crossings.toml doc/crossings.md --corner $(CROSSINGS) --benches $(CROSSING_BENCHES)

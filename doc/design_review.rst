@@ -204,7 +204,8 @@ of the fix.
      - Project rows ``ring_ends_low``, ``ring_ends_high``, ``ring_ends_divider`` and
        ``ring_ends_nonoverlap`` at every corner with ``temp`` at −40 and 125 °C and ``vdd`` at 1.71
        and 1.89 V. The range rows and the divider bound are met at all 12 points (428.8 MHz, 616.7 MHz
-       and 993.4 MHz at worst); the pump margin misses at the six 125 °C points (pending).
+       and 993.4 MHz at worst); the pump margin misses at the six 125 °C points and at ff, −40 °C and 1.89 V
+       (−37.0 mV in CI, pending).
    * - T1
      - At −40 °C and 1.71 V the bias core leaves saturation (ss: XMN2 has 34 mV of drain-source
        against 83 mV of saturation voltage), the two branches differ by 23%, and ``i_vco`` moves by

@@ -42,7 +42,7 @@ Every figure below comes from the CI run of commit b702732 (`signoff run` on a c
 | `ring_ends_low` (own) | lowest band at the low tap, worst of −40 and 125 °C and 1.71 and 1.89 V | ≤ 450 MHz | 331.6 | 286.2 | 428.9 | `ring_ends` |
 | `ring_ends_high` (own) | highest band at the high tap, same points | ≥ 600 MHz | 719.6 | 616.7 | 845.7 | `ring_ends` |
 | `ring_ends_divider` (own) | highest band at the high tap, same points | ≤ 1000 MHz | 823.2 | 696.2 | 993.4 | `ring_ends` |
-| `ring_ends_nonoverlap` (own) | pump margin at both range ends, same points | ≥ 0 mV | **−68.1** | **−53.7** | **−343.6** (pending, every miss at 125 °C) | `ring_ends` |
+| `ring_ends_nonoverlap` (own) | pump margin at both range ends, same points | ≥ 0 mV | **−68.1** | **−53.7** | **−343.6** (pending: every 125 °C point and ff at −40 °C and 1.89 V) | `ring_ends` |
 | `drift` (own) | 600 MHz inside the calibrated band's window after the die crosses −40 to 125 °C, either way | ≥ 0% | 13.8 | **−0.55** (pending) | 22.0 | `drift` |
 | `flow_routing`, `flow_setup`, `flow_hold` | stock flow on `asaro_ctrl`, slow and fast corners, 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 1.593 ns, 0.141 ns | | | `flow` (`make flow`, outside CI, routed layout; pending in CI) |
 | `monitor_spacing` (stretch) | monitor reading of phases 0 and 1 after the self-test correction against the buffers | ≤ 2° | 0.60 | **5.66** | **2.05** | `monitor` (`make monitor`, outside CI; pending) |

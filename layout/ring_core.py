@@ -21,16 +21,67 @@ GRID = 0.005
 # Ports in the schematic's order
 PORTS = ["vdd", "vss", "vring", "start", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7"]
 
+# Transistors as drawn: polarity, threshold flavour, fingers, finger width and length (um). The total
+# width of each is the schematic's; a resize is an edit of this table and of the schematic.
+DEVICES = {
+    "mp1": ("p", "lvt", 4, 2.225, 0.35),
+    "mn1": ("n", "lvt", 4, 1.6, 0.15),
+    "mp4": ("p", "svt", 10, 1.67, 0.15),
+    "mn2": ("n", "svt", 47, 0.42, 0.15),
+    "mn3": ("n", "svt", 22, 0.42, 0.15),
+    "mn4": ("n", "svt", 4, 1.2, 0.15),
+    "mp2": ("p", "svt", 10, 1.85, 0.15),
+    "mp3": ("p", "hvt", 8, 1.9, 0.15),
+    "mp5": ("p", "lvt", 2, 1.75, 0.35),
+    "mn5": ("n", "lvt", 4, 1.55, 0.15),
+    "mp6": ("p", "lvt", 2, 2.0, 0.35),
+    "mn6": ("n", "lvt", 2, 1.0, 0.15),
+    "mp7": ("p", "svt", 1, 0.42, 0.15),
+    "mn7": ("n", "svt", 1, 0.42, 0.15),
+    "mp8": ("p", "svt", 1, 0.42, 0.15),
+    "mn8": ("n", "svt", 1, 0.42, 0.15),
+    "startn": ("n", "svt", 1, 0.42, 0.15),
+    "startp": ("p", "svt", 1, 0.84, 0.15),
+}
+
+# MIM capacitor sides (um), square as in the schematic
+CAPACITORS = {"cbn": 12.4, "cbp": 12.8, "cstart": 10.0}
+START_RESISTOR = 15.0
+
+# Source, gate and drain of each device of a half stage, by the half stage's own net names
+TERMINALS = {
+    "mp1": ("vcp", "in", "out"), "mn1": ("vcn", "in", "out"),
+    "mp4": ("vring", "in", "xn"), "mn2": ("vss", "in", "xn"), "mn3": ("vss", "inb", "vcn"),
+    "mn4": ("vss", "in", "xp"), "mp2": ("vring", "in", "xp"), "mp3": ("vring", "inb", "vcp"),
+    "mp5": ("vcp", "other", "out"), "mn5": ("vcn", "other", "out"),
+    "mp6": ("vring", "gp", "vcp"), "mn6": ("vss", "gn", "vcn"),
+    "mp7": ("vcp", "start_slow", "gp"), "mn7": ("vss", "start_slow", "gp"),
+    "mp8": ("vdd", "startb", "gn"), "mn8": ("vcn", "startb", "gn"),
+    "startn": ("vss", "start_slow", "startb"), "startp": ("vdd", "start_slow", "startb"),
+}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
 class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
+    """Boxes and labels in a local frame, mapped to the cell by x' = ox + sx*x and y' = oy + sy*y."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.frame = (0.0, 0.0, 1, 1)
+
+    def place(self, x, y, sx=1, sy=1):
+        self.frame = (x, y, sx, sy)
+
+    def map(self, x, y):
+        ox, oy, sx, sy = self.frame
+        return ox + sx * x, oy + sy * y
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0 = self.map(x0, y0)
+        x1, y1 = self.map(x1, y1)
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         number, datatype = LAYERS[layer]
@@ -40,6 +91,7 @@ class Drawing:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, text, x, y, layer="met4pin"):
+        x, y = self.map(x, y)
         number, datatype = LAYERS[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
 
@@ -53,9 +105,9 @@ def contact_centres(start, stop, size, space, margin):
     return [round(first + i * pitch, 3) for i in range(count)]
 
 
-# Device rows: S strap below the diffusion, D strap above it, gate strap on top.
-# Every strap is a 0.3 um met1 bar that runs right to the column's spines.
+# Device rows: S strap below the diffusion, D strap above it, gate strap on top, each a 0.3 um met1 bar
 STRAP = 0.3
+GATE_GAP = 0.8
 END_SD = 0.29
 MID_SD = 0.28
 
@@ -63,16 +115,16 @@ MID_SD = 0.28
 class Mos:
     """A multi-finger transistor with vertical gates, drawn with its lower left diffusion corner at (x, y)."""
 
-    def __init__(self, drawing, x, y, polarity, finger, length, fingers, flavour="svt"):
+    def __init__(self, drawing, x, y, polarity, finger, length, fingers, flavour="svt", height=None):
         self.drawing = drawing
         self.x, self.y = x, y
         self.polarity, self.finger, self.length, self.fingers = polarity, finger, length, fingers
         self.width = 2 * END_SD + fingers * length + (fingers - 1) * MID_SD
+        height = max(height or finger, finger)
         self.source_y = y - 0.6
-        self.drain_y = y + finger + 0.3
-        self.gate_y = y + finger + 0.8
+        self.drain_y = y + height + 0.3
+        self.gate_y = y + height + GATE_GAP
         self.top = self.gate_y + STRAP
-        self.bottom = self.source_y
         self.draw(flavour)
 
     def draw(self, flavour):
@@ -94,8 +146,7 @@ class Mos:
         strap_left = min(gates[0], x + END_SD + self.length / 2 - 0.165)
         strap_right = max(gates[-1] + self.length, strap_left + 0.33)
         d.box("poly", strap_left, self.gate_y - 0.015, strap_right, self.gate_y + STRAP + 0.015)
-        cuts = contact_centres(strap_left, strap_right, 0.17, 0.17, 0.08)
-        for cut in cuts:
+        for cut in contact_centres(strap_left, strap_right, 0.17, 0.17, 0.08):
             d.square("licon", cut, self.gate_y + STRAP / 2, 0.17)
         d.box("npc", strap_left - 0.1, self.gate_y - 0.1, strap_right + 0.1, self.gate_y + STRAP + 0.1)
         d.box("li", strap_left, self.gate_y + 0.065, strap_right, self.gate_y + STRAP - 0.065)
@@ -120,19 +171,19 @@ class Mos:
                 d.box("met1", column - 0.115, self.source_y, column + 0.115, rows[-1] + 0.145)
             else:
                 d.box("met1", column - 0.115, rows[0] - 0.145, column + 0.115, self.drain_y + STRAP)
-        self.columns = columns
-        self.strap_left = min(columns[0], strap_left) - 0.115
+        self.left = min(columns[0], strap_left) - 0.115
+        self.right = max(columns[-1], strap_right) + 0.115
 
-    def straps(self, column, source, gate, drain):
-        """Run the three met1 straps right to their nets' spines in the column."""
-        left = self.columns[0] - 0.115
-        column.connect(source, left, self.source_y + STRAP / 2)
-        column.connect(drain, left, self.drain_y + STRAP / 2)
-        column.connect(gate, self.strap_left, self.gate_y + STRAP / 2)
+    def straps(self, spines, source, gate, drain):
+        """Run the three met1 straps to their nets' spines; returns each strap's net and extent."""
+        spans = []
+        for role, y in ((source, self.source_y), (drain, self.drain_y), (gate, self.gate_y)):
+            spans.append((role, y) + spines.connect(role, self.left, self.right, y + STRAP / 2))
+        return spans
 
 
 def tap_row(drawing, x0, x1, y, polarity):
-    """A well or substrate tap bar of 0.4 um with its met1 strap above; returns the strap's centre."""
+    """A well or substrate tap bar of 0.4 um with its met1 strap; returns the strap's centre."""
     d = drawing
     d.box("tap", x0, y, x1, y + 0.4)
     implant = "nsdm" if polarity == "n" else "psdm"
@@ -146,15 +197,12 @@ def tap_row(drawing, x0, x1, y, polarity):
     return y + 0.2
 
 
-def via_stack(drawing, x, y, top="met3"):
-    """met1 to met3 (or met4) at one point."""
+def via_stack(drawing, x, y):
+    """met1 to met3 at one point; the spine's met3 covers the via2."""
     d = drawing
     d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     d.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
     d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    if top == "met4":
-        d.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
 def via3(drawing, x, y):
@@ -162,17 +210,12 @@ def via3(drawing, x, y):
 
 
 def mim(drawing, x, y, side):
-    """A square MIM capacitor of the given side with its lower left capm corner at (x, y).
-
-    The met4 top plate is returned as a box so the caller can run a tab from it.
-    """
+    """A square MIM capacitor with its lower left capm corner at (x, y); returns the met4 top plate."""
     d = drawing
     d.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
     d.box("capm", x, y, x + side, y + side)
-    cuts = contact_centres(x, x + side, 0.2, 0.2, 0.3)
-    rows = contact_centres(y, y + side, 0.2, 0.2, 0.3)
-    for cx in cuts:
-        for cy in rows:
+    for cx in contact_centres(x, x + side, 0.2, 0.2, 0.3):
+        for cy in contact_centres(y, y + side, 0.2, 0.2, 0.3):
             via3(d, cx, cy)
     d.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
     return (x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
@@ -202,174 +245,211 @@ def resistor(drawing, x, y, length):
     return centres
 
 
-SPINE_PITCH = 0.7
+class Spines:
+    """Vertical met3 spines at fixed x, one for each net of a group of devices."""
 
-
-class Column:
-    """One column of devices with a met3 spine for each of its nets on the right."""
-
-    def __init__(self, drawing, x, spines, nets):
+    def __init__(self, drawing, positions, nets):
         self.drawing = drawing
-        self.x = x
+        self.x = dict(positions)
         self.nets = nets
-        self.spine = {local: x + offset for local, offset in spines.items()}
-        self.points = {local: [] for local in spines}
-        self.right = max(self.spine.values()) + 0.2
+        self.points = {role: [] for role in positions}
+        self.width = {role: 0.4 for role in positions}
 
-    def connect(self, local, left, y):
-        spine = self.spine[local]
-        self.drawing.box("met1", left, y - STRAP / 2, spine + 0.2, y + STRAP / 2)
+    def connect(self, role, left, right, y):
+        spine = self.x[role]
+        left, right = min(left, spine - 0.2), max(right, spine + 0.2)
+        self.drawing.box("met1", left, y - STRAP / 2, right, y + STRAP / 2)
         via_stack(self.drawing, spine, y)
-        self.points[local].append(y)
+        self.points[role].append(y)
+        return left, right
 
-    def plate(self, local, left, bottom, top):
-        """Widen a MIM bottom plate over its own spine, which ends inside it."""
-        spine = self.spine[local]
-        self.drawing.box("met3", left, bottom, spine + 0.2, top)
-        self.points[local].append(bottom + 0.2)
+    def via(self, role, y):
+        """A via3 from the spine up to a met4 line crossing it at y."""
+        via3(self.drawing, self.x[role], y)
+        self.points[role].append(y)
 
-    def tab(self, local, right, y):
-        """Join a MIM top plate to its spine with a met4 tab and a via3 at height y."""
-        spine = self.spine[local]
-        self.drawing.box("met4", right, y - 0.25, spine + 0.25, y + 0.25)
-        via3(self.drawing, spine, y)
-        self.points[local].append(y)
+    def reach(self, role, y):
+        self.points[role].append(y)
 
-    def finish(self, buses):
-        d = self.drawing
-        for local, ys in self.points.items():
+    def finish(self):
+        """Draw every spine; returns its extent in the local frame for the collision check."""
+        drawn = []
+        for role, ys in self.points.items():
             if not ys:
                 continue
-            spine = self.spine[local]
-            name = self.nets[local]
-            if name in buses:
-                low, high = buses[name]
-                count = max(1, int((high - low - 0.2) / 0.4))
-                cuts = contact_centres(low, high, 0.2, 0.2, 0.065)[:count]
-                for cut in cuts:
-                    via3(d, spine, cut)
-                ys = ys + [cuts[0], cuts[-1]]
-            d.box("met3", spine - 0.2, min(ys) - 0.2, spine + 0.2, max(ys) + 0.2)
+            x = self.x[role]
+            half = self.width[role] / 2
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            if high - low < 0.8:
+                low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
+            self.drawing.box("met3", x - half, low, x + half, high)
+            drawn.append((self.nets[role], x - half, low, x + half, high))
+        return drawn
 
 
-# Spines of a column, as offsets from its left edge. Ring nodes alternate with quiet nets 1 um
-# apart, so no two ring spines run side by side. A MIM's bottom plate is widened over its own
-# spine, and the next spine keeps 1.2 um from that plate (capm.2b_a).
-HALF_SPINES = {name: 6.1 + index * 1.0 for index, name in enumerate(
-    ["in", "gp", "inb", "gn", "out", "start_slow", "other", "startb", "vss"])}
-HALF_SPINES.update({"vdd": 14.8, "vring": 15.5, "xp": 17.0, "vcp": 18.6, "xn": 19.3, "vcn": 20.9})
-HALF_PITCH = 22.6
-START_SPINES = {"start": 8.7, "startb": 9.4, "vdd": 10.1, "vss": 11.8, "start_slow": 13.4}
-START_PITCH = 15.2
-DEVICE_WIDTH = 5.46
-BOOST_N, BOOST_P = 12.4, 12.8
+# Half stage geometry (um), in the frame of a block of the upper row: x from the block's left edge,
+# y from the middle of the channel, upward. The lower row is the same block turned by 180 degrees.
+BLOCK_WIDTH = 29.5
+BLOCK_PITCH = 30.7
+LEFT_DEVICES = 0.7
+RIGHT_WELL = 15.6
+RIGHT_DEVICES = 16.3
+RIGHT_WELL_END = 28.6
+
+# Spines over the substrate devices on the left and over the wells on the right. Ring nodes keep a quiet
+# spine between them, and each ring spine of one row falls between those of the other row where they
+# pass in the channel. vcn and vcp run in the gap between the two capacitors, 1.2 um from each plate.
+LEFT_SPINES = {"in": 1.1, "xp": 2.5, "out": 3.4, "gp": 4.25, "other": 5.1, "vss": 5.95, "inb": 6.8,
+               "start_slow": 7.65, "gn": 8.5, "startb": 9.35, "xn": 10.2, "vcn": 14.2}
+RIGHT_SPINES = {"vcp": 14.9, "in": 16.5, "vring": 17.35, "inb": 18.2, "xp": 19.05, "out": 19.9, "other": 21.7,
+                "gp": 22.55, "vdd": 23.4, "startb": 24.25, "gn": 25.1, "xn": 25.95, "start_slow": 26.8}
+
+# Second device of a shared row, on the left and on the right
+LEFT_PAIRED = 3.6
+RIGHT_PAIRED = 21.7
+
+# Channel: one deep n-well for the whole core holding every mn3, with the ring nodes on met4 above it
+HOLE = 1.8
+DNWELL = HOLE + 1.03
+RING_WELL = DNWELL + 0.4
+LINES = {"ph1": 3.5, "ph3": 2.1, "ph0": 0.7, "ph2": 0.7, "ph5": -0.7, "ph7": -2.1, "ph4": -3.5, "ph6": -3.5}
+ROWS = RING_WELL + 0.8
+LINE_WIDTH = 0.4
+
+# Supplies and start lines across each row on met4, outside the devices, widest first
+BUSES = [("vring", 3.0), ("vss", 1.5), ("vdd", 1.5), ("startb", 0.4), ("start_slow", 0.4)]
+BUS_SPACE = 0.6
 
 
-def place(column, x, cursor, polarity, finger, length, fingers, flavour, source, gate, drain):
-    """A transistor whose source strap starts at cursor; returns the next free height and the device."""
-    device = Mos(column.drawing, x, cursor + 0.6, polarity, finger, length, fingers, flavour)
-    device.straps(column, source, gate, drain)
-    return device.top + 0.3, device
+def device(d, spines, name, x, y, fingers=None):
+    """One transistor of the table, or some of its fingers, with its straps; returns the next free height."""
+    polarity, flavour, count, finger, length = DEVICES[name]
+    mos = Mos(d, x, y + 0.6, polarity, finger, length, fingers or count, flavour)
+    mos.straps(spines, *TERMINALS[name])
+    return mos.top + 0.3
 
 
-def half_stage(d, x, nets):
-    """Bootstrap inverter and its keeper in one column; returns the column, its rows and its wells."""
-    column = Column(d, x, HALF_SPINES, nets)
-    rows = {}
+def pair(d, spines, first, second, x, y):
+    """Two transistors side by side on one row, the second at x; their straps share three heights.
 
-    # The low pump's capacitor sits at the bottom, under its recharge switch, so the low rail's spine
-    # spans the bottom half of the column only; it was 59 fF when the capacitor sat on top.
-    plate = mim(d, x, 1.0, BOOST_N)
-    column.plate("xn", x - 0.2, 0.8, 1.2 + BOOST_N)
-    column.tab("vcn", plate[2], 1.0 + BOOST_N / 2)
-    floor = 1.2 + BOOST_N + 1.5
-    rows["dnwell_bottom"] = floor
+    Where the two nets at a height differ, the first device's spine must lie over or left of it and
+    the second's over or right of it, so the straps cannot meet.
+    """
+    height = max(DEVICES[first][3], DEVICES[second][3])
+    spans, top = [], 0.0
+    for name, left in ((first, LEFT_DEVICES if x < RIGHT_WELL else RIGHT_DEVICES), (second, x)):
+        polarity, flavour, count, finger, length = DEVICES[name]
+        mos = Mos(d, left, y + 0.6, polarity, finger, length, count, flavour, height)
+        spans.append(mos.straps(spines, *TERMINALS[name]))
+        top = mos.top
+    for (role_a, y_a, left_a, right_a), (role_b, y_b, left_b, right_b) in zip(*spans):
+        if role_a != role_b and right_a + 0.14 > left_b:
+            raise ValueError(f"straps of {first} ({role_a}) and {second} ({role_b}) meet")
+    return top + 0.3
 
-    # isolated p-well of the recharge switch, tied to the low rail
-    rows["hole_bottom"] = floor + 1.03
-    tap = tap_row(d, x, x + 5.0, floor + 1.33, "p")
-    column.connect("vcn", x, tap)
-    cursor = floor + 2.08
-    for fingers in (11, 11):
-        cursor, device = place(column, x, cursor, "n", 0.42, 0.15, fingers, "svt", "vss", "inb", "vcn")
-    rows["hole_top"] = cursor
-    rows["dnwell_top"] = cursor + 1.03
 
-    # well at vdd
-    top = rows["dnwell_top"]
-    tap = tap_row(d, x, x + 5.0, top + 0.55, "n")
-    column.connect("vdd", x, tap)
-    cursor = top + 1.3
-    cursor, device = place(column, x, cursor, "p", 0.42, 0.15, 1, "svt", "vdd", "startb", "gn")
-    cursor, device = place(column, x, cursor, "p", 3.7, 0.15, 5, "svt", "vring", "in", "xp")
-    rows["vdd_well_top"] = device.y + device.finger + 0.4
+def half_stage(d, nets):
+    """Bootstrap inverter and its keeper in the block frame; returns the spines drawn and the block's heights."""
+    left = Spines(d, LEFT_SPINES, nets)
+    right = Spines(d, RIGHT_SPINES, nets)
+    heights = {}
 
-    # substrate
-    tap = tap_row(d, x, x + 5.0, cursor, "p")
-    column.connect("vss", x, tap)
-    rows["substrate"] = cursor
-    cursor += 0.75
-    for fingers in (12, 12, 12, 11):
-        cursor, device = place(column, x, cursor, "n", 0.42, 0.15, fingers, "svt", "vss", "in", "xn")
-    cursor, device = place(column, x, cursor, "n", 1.2, 0.15, 4, "svt", "vss", "in", "xp")
-    column.connect("vss", x, tap_row(d, x, x + 5.0, cursor, "p"))
-    cursor += 0.75
-    cursor, device = place(column, x, cursor, "n", 1.6, 0.15, 4, "lvt", "vcn", "in", "out")
-    cursor, device = place(column, x, cursor, "n", 1.55, 0.15, 4, "lvt", "vcn", "other", "out")
-    cursor, device = place(column, x, cursor, "n", 1.0, 0.15, 2, "lvt", "vss", "gn", "vcn")
-    cursor, device = place(column, x, cursor, "n", 0.42, 0.15, 1, "svt", "vss", "start_slow", "gp")
-    cursor, device = place(column, x, cursor, "n", 0.42, 0.15, 1, "svt", "vcn", "startb", "gn")
-    column.connect("vss", x, tap_row(d, x, x + 5.0, cursor, "p"))
-    cursor += 0.75
+    # isolated p-well of mn3 in the channel, tied to the low rail
+    hole_left = LEFT_DEVICES - 0.4
+    tap = tap_row(d, LEFT_DEVICES, LEFT_DEVICES + 5.0, -1.5, "p")
+    left.connect("vcn", LEFT_DEVICES, LEFT_DEVICES + 5.0, tap)
+    polarity, flavour, count, finger, length = DEVICES["mn3"]
+    mos = Mos(d, LEFT_DEVICES, -0.4, polarity, finger, length, count, flavour)
+    mos.straps(left, "vss", "inb", "vcn")
+    heights["hole"] = (hole_left, mos.x + mos.width + 0.4)
 
-    # well at vring
-    rows["vring_well_bottom"] = cursor + 0.05
-    tap = tap_row(d, x, x + 5.0, cursor + 0.45, "n")
-    column.connect("vring", x, tap)
-    cursor += 1.2
-    cursor, device = place(column, x, cursor, "p", 3.34, 0.15, 5, "svt", "vring", "in", "xn")
-    rows["vring_well_top"] = device.y + device.finger + 0.4
+    # substrate devices on the left, ring outputs nearest the channel
+    y = ROWS + 0.6
+    left.connect("vss", LEFT_DEVICES, LEFT_DEVICES + 4.0, tap_row(d, LEFT_DEVICES, LEFT_DEVICES + 4.0, y, "p"))
+    y += 0.75
+    y = pair(d, left, "mn1", "mn5", LEFT_PAIRED, y)
+    y = pair(d, left, "mn4", "mn6", LEFT_PAIRED, y)
+    rows = DEVICES["mn2"][2]
+    y = device(d, left, "mn2", LEFT_DEVICES, y, (rows + 1) // 2)
+    left.connect("vss", LEFT_DEVICES, LEFT_DEVICES + 4.0, tap_row(d, LEFT_DEVICES, LEFT_DEVICES + 4.0, y, "p"))
+    y += 0.75
+    y = device(d, left, "mn2", LEFT_DEVICES, y, rows // 2)
+    for name in ("mn7", "mn8"):
+        y = device(d, left, name, LEFT_DEVICES, y)
+    left.connect("vss", LEFT_DEVICES, LEFT_DEVICES + 4.0, tap_row(d, LEFT_DEVICES, LEFT_DEVICES + 4.0, y, "p"))
+    heights["left"] = y + 0.4
+
+    # well at vdd, merged with the channel's ring
+    x = RIGHT_DEVICES
+    y = ROWS - 0.3
+    right.connect("vdd", x, x + 4.0, tap_row(d, x, x + 4.0, y, "n"))
+    y += 0.75
+    y = pair(d, right, "mp2", "mp8", RIGHT_PAIRED, y)
+    d.box("nwell", RIGHT_WELL, HOLE, RIGHT_WELL_END, y)
+    vdd_top = y
 
     # well at the high rail
-    bottom = rows["vring_well_top"] + 1.3
-    tap = tap_row(d, x, x + 5.0, bottom + 0.4, "n")
-    column.connect("vcp", x, tap)
-    cursor = bottom + 1.15
-    cursor, device = place(column, x, cursor, "p", 2.225, 0.35, 4, "lvt", "vcp", "in", "out")
-    cursor, device = place(column, x, cursor, "p", 3.04, 0.15, 5, "hvt", "vring", "inb", "vcp")
-    cursor, device = place(column, x, cursor, "p", 1.75, 0.35, 2, "lvt", "vcp", "other", "out")
-    cursor, device = place(column, x, cursor, "p", 2.0, 0.35, 2, "lvt", "vring", "gp", "vcp")
-    cursor, device = place(column, x, cursor, "p", 0.42, 0.15, 1, "svt", "vcp", "start_slow", "gp")
-    column.connect("vcp", x, tap_row(d, x, x + 5.0, cursor, "n"))
-    cursor += 0.75
-    d.box("nwell", x - 0.5, bottom, x + DEVICE_WIDTH + 0.5, cursor + 0.2)
-    rows["devices_top"] = cursor
+    bottom = vdd_top + 1.3
+    y = bottom + 0.4
+    right.connect("vcp", x, x + 4.0, tap_row(d, x, x + 4.0, y, "n"))
+    y += 0.75
+    y = pair(d, right, "mp1", "mp5", RIGHT_PAIRED, y)
+    y = pair(d, right, "mp3", "mp6", RIGHT_PAIRED, y)
+    y = device(d, right, "mp7", x, y)
+    right.connect("vcp", x, x + 4.0, tap_row(d, x, x + 4.0, y, "n"))
+    y += 0.75
+    d.box("nwell", RIGHT_WELL, bottom, RIGHT_WELL_END, y + 0.2)
 
-    # the high pump's capacitor on top, over the well of its high rail
-    base = cursor + 1.8
-    plate = mim(d, x, base, BOOST_P)
-    column.plate("xp", x - 0.2, base - 0.2, base + BOOST_P + 0.2)
-    column.tab("vcp", plate[2], base + BOOST_P / 2)
-    rows["top"] = base + BOOST_P + 0.2
-    return column, rows
+    # well at vring
+    bottom = y + 0.2 + 1.3
+    y = bottom + 0.4
+    right.connect("vring", x, x + 4.0, tap_row(d, x, x + 4.0, y, "n"))
+    y += 0.75
+    y = device(d, right, "mp4", x, y)
+    d.box("nwell", RIGHT_WELL, bottom, RIGHT_WELL_END, y)
+    heights["right"] = y
+    return left, right, heights
 
 
-def start_column(d, x, rows):
-    """Start release: the RC low-pass and the inverter for the keepers."""
-    nets = {name: name for name in START_SPINES}
-    column = Column(d, x, START_SPINES, nets)
-    column.connect("vdd", x, tap_row(d, x, x + 1.5, rows["dnwell_top"] + 0.55, "n"))
-    column.connect("vss", x, tap_row(d, x, x + 1.5, rows["substrate"], "p"))
-    place(column, x, rows["dnwell_top"] + 1.3, "p", 0.84, 0.15, 1, "svt", "vdd", "start_slow", "startb")
-    cursor, device = place(column, x, rows["substrate"] + 0.75, "n", 0.42, 0.15, 1, "svt", "vss", "start_slow", "startb")
-    ends = resistor(d, x + 0.95, cursor + 1.5, 15.0)
-    column.connect("start", x + 0.95 - 0.125, ends[0])
-    column.connect("start_slow", x + 0.95 - 0.125, ends[1])
-    base = rows["devices_top"] + 1.8
-    plate = mim(d, x, base, 10.0)
-    column.plate("vss", x - 0.2, base - 0.2, base + 10.2)
-    column.tab("start_slow", plate[2], base + 5.0)
-    return column
+def join(d, left, right, role, y):
+    """A met4 bar joining a net's left and right spines at height y."""
+    d.box("met4", left.x[role] - 0.2, y - 0.2, right.x[role] + 0.2, y + 0.2)
+    left.via(role, y)
+    right.via(role, y)
+
+
+def finish_block(d, left, right, top, buses, lines, flip):
+    """Joins, buses, capacitors and ring-node vias of a half stage above the device rows."""
+    for index, role in enumerate(("xn", "xp", "gp", "gn")):
+        join(d, left, right, role, top + 0.5 + index * 0.8)
+
+    # buses: every spine of a supply or start net reaches its bus
+    for spines in (left, right):
+        for role in spines.x:
+            name = spines.nets.get(role, role)
+            if name in buses and spines.points[role]:
+                low, high = buses[name]
+                for cut in contact_centres(low, high, 0.2, 0.2, 0.1)[:3]:
+                    spines.via(role, cut)
+
+    # ring nodes: every ring spine drops into the channel onto its node's line
+    for spines in (left, right):
+        for role in ("in", "inb", "out", "other"):
+            if spines.points[role]:
+                spines.via(role, flip * lines[spines.nets[role]])
+
+    # capacitors over the outer end: the low pump's on the left, the high pump's on the right
+    base = max(high for low, high in buses.values()) + 1.6
+    side_n, side_p = CAPACITORS["cbn"], CAPACITORS["cbp"]
+    plate = mim(d, 0.2, base, side_n)
+    left.reach("xn", base + 0.2)
+    d.box("met4", plate[2], base + 2.0 - 0.25, left.x["vcn"] + 0.25, base + 2.0 + 0.25)
+    left.via("vcn", base + 2.0)
+    plate = mim(d, BLOCK_WIDTH - 0.2 - side_p, base, side_p)
+    right.reach("xp", base + 0.2)
+    d.box("met4", right.x["vcp"] - 0.25, base + 3.0 - 0.25, plate[0], base + 3.0 + 0.25)
+    right.via("vcp", base + 3.0)
+    return base + max(side_n, side_p) + 0.2
 
 
 def stage_nets(k, half):
@@ -387,69 +467,176 @@ def stage_nets(k, half):
     return {**local, **rails, **ring}
 
 
-def bus_plan(bottom, names):
-    """Met4 buses stacked upward from bottom; rails wide, vring widest.
+# Stage pairs along the row, folded so that every pair sits at most two places from the pair it drives:
+# a(k) in the upper row and b(k) below it
+ORDER = [0, 1, 3, 2]
 
-    Ring nodes keep 2.5 um between them, because at 0.6 um the two outputs of a stage
-    coupled by about 30 fF along the full length.
-    """
-    widths = {"vss": 1.5, "vdd": 1.5, "vring": 3.0}
+
+def bus_plan(bottom):
     buses, y = {}, bottom
-    for name in names:
-        width = widths.get(name, 0.4)
+    for name, width in BUSES:
         buses[name] = (y, y + width)
-        y += width + (2.5 if name.startswith("ph") else 0.6)
+        y += width + BUS_SPACE
     return buses
 
 
-def build(halves):
-    """The ring core, or the first few half stages of it for a partial check."""
-    d = Drawing("ring_core")
-    columns = []
-    rows = None
-    order = [(k, half) for k in range(4) for half in "ab"][:halves]
+def build(halves=8):
+    """The ring core, or the first few half stages of it (a0, b0, a1, ...) for a partial check."""
+    cell = gdstk.Cell("ring_core")
+    d = Drawing(cell)
+    order = [(k, half) for k in ORDER for half in "ab"][:halves]
+
+    # device rows first, to find the common height of the buses
+    blocks = []
+    top = 0.0
     for index, (k, half) in enumerate(order):
-        column, rows = half_stage(d, index * HALF_PITCH, stage_nets(k, half))
-        columns.append(column)
-    last = (len(order) - 1) * HALF_PITCH
-    left = -START_PITCH - 0.5 if halves == 8 else -0.5
+        column = ORDER.index(k)
+        if half == "a":
+            d.place(column * BLOCK_PITCH, 0.0)
+        else:
+            d.place(column * BLOCK_PITCH + BLOCK_WIDTH, 0.0, -1, -1)
+        left, right, heights = half_stage(d, stage_nets(k, half))
+        blocks.append((column, half, d.frame, left, right, heights))
+        top = max(top, heights["left"], heights["right"])
+    buses = bus_plan(top + 3.8)
 
-    # deep n-well under the recharge switches, its ring and the split between columns at vdd
-    low, high = -0.45 - 1.03, last + DEVICE_WIDTH + 0.45 + 1.03
-    top = rows["dnwell_top"]
-    floor = rows["dnwell_bottom"]
-    d.box("dnwell", low, floor, high, top)
-    d.box("nwell", low - 0.4, floor - 0.4, high + 0.4, rows["hole_bottom"])
-    d.box("nwell", low - 0.4, rows["hole_top"], high + 0.4, top + 0.4)
-    edges = [low - 0.4] + [column.x + offset for column in columns for offset in (-0.45, DEVICE_WIDTH + 0.45)] + [high + 0.4]
+    spines = []
+    outer = 0.0
+    for column, half, frame, left, right, heights in blocks:
+        d.frame = frame
+        outer = finish_block(d, left, right, top, buses, LINES, frame[3])
+        for spine in left.finish() + right.finish():
+            spines.append((frame,) + spine)
+    d.place(0.0, 0.0)
+
+    # deep n-well under the channel, its ring at vdd and a split between the p-well holes
+    columns = max(column for column, *_ in blocks) + 1
+    width = (columns - 1) * BLOCK_PITCH + BLOCK_WIDTH
+    holes = []
+    for column, half, frame, left, right, heights in blocks:
+        x0, x1 = heights["hole"]
+        ox, oy, sx, sy = frame
+        holes.append(tuple(sorted((ox + sx * x0, ox + sx * x1))))
+    holes.sort()
+    low, high = holes[0][0] - 1.03, holes[-1][1] + 1.03
+    d.box("dnwell", low, -DNWELL, high, DNWELL)
+    d.box("nwell", low - 0.4, -RING_WELL, high + 0.4, -HOLE)
+    d.box("nwell", low - 0.4, HOLE, high + 0.4, RING_WELL)
+    edges = [low - 0.4] + [x for hole in holes for x in hole] + [high + 0.4]
     for start, stop in zip(edges[0::2], edges[1::2]):
-        d.box("nwell", start, rows["hole_bottom"], stop, rows["hole_top"])
+        d.box("nwell", start, -HOLE, stop, HOLE)
 
-    # shared wells
-    right = columns[-1].right + 0.5
-    d.box("nwell", min(left, low - 0.4), top - 1.03, right, rows["vdd_well_top"])
-    d.box("nwell", -0.5, rows["vring_well_bottom"], right, rows["vring_well_top"])
+    # ring nodes on met4 along the channel, out to the left or right edge where the buffers connect
+    reach = {}
+    for column, half, frame, left, right, heights in blocks:
+        ox, oy, sx, sy = frame
+        for spines_group in (left, right):
+            for role in ("in", "inb", "out", "other"):
+                if spines_group.points[role]:
+                    net = spines_group.nets[role]
+                    reach.setdefault(net, []).append(ox + sx * spines_group.x[role])
+    edge_left, edge_right = -1.5, width + 1.5
+    ports_left = {"ph0", "ph4", "ph3", "ph7"}
+    for net, xs in reach.items():
+        if halves == 8:
+            xs = xs + ([edge_left] if net in ports_left else [edge_right])
+        y = LINES[net]
+        d.box("met4", min(xs) - 0.2, y - LINE_WIDTH / 2, max(xs) + 0.2, y + LINE_WIDTH / 2)
+    check_spines(spines)
 
+    ports = PORTS
     if halves == 8:
-        columns.append(start_column(d, -START_PITCH, rows))
-        names = ["vss", "ph0", "ph1", "ph2", "ph3", "vdd", "ph4", "ph5", "ph6", "ph7", "vring", "start_slow", "startb", "start"]
-        ports = PORTS
+        for net in reach:
+            x = edge_left if net in ports_left else edge_right
+            d.label(net, x, LINES[net])
+        start = width + 5.5
+        right = start_block(d, start, buses)
+        right = supply_joins(d, right + 1.2, buses)
     else:
-        names = ["vss", "in", "inb", "out", "other", "start_slow", "startb", "vdd", "vring"]
-        names = [columns[0].nets.get(n, n) for n in names]
-        ports = names
-    buses = bus_plan(rows["substrate"] + 1.0, names)
-    for column in columns:
-        column.finish(buses)
-    bus_left = -START_PITCH - 0.5 if halves == 8 else -1.0
+        right = width
+        ports = sorted(reach) + [name for name, _ in BUSES]
+        for net in reach:
+            d.label(net, min(reach[net]), LINES[net])
+        for name, (y0, y1) in buses.items():
+            d.label(name, 0.0, (y0 + y1) / 2)
+    for sign in (1, -1):
+        for name, (y0, y1) in buses.items():
+            d.box("met4", -1.0, sign * y0, right, sign * y1)
+    if halves == 8:
+        for name in ("vdd", "vss", "vring"):
+            y0, y1 = buses[name]
+            d.label(name, right - 0.5, (y0 + y1) / 2)
+    return cell, ports
+
+
+def check_spines(spines):
+    """Spines of different nets from the two rows must not meet where they cross the channel."""
+    boxes = []
+    for (ox, oy, sx, sy), net, x0, y0, x1, y1 in spines:
+        xa, xb = sorted((ox + sx * x0, ox + sx * x1))
+        ya, yb = sorted((oy + sy * y0, oy + sy * y1))
+        boxes.append((net, xa, ya, xb, yb))
+    for index, (net, xa, ya, xb, yb) in enumerate(boxes):
+        for other, xc, yc, xd, yd in boxes[index + 1:]:
+            if net != other and xa < xd + 0.3 and xc < xb + 0.3 and ya < yd + 0.3 and yc < yb + 0.3:
+                raise ValueError(f"spines of {net} and {other} meet near ({xa:.2f}, {ya:.2f})")
+
+
+START_SPINES = {"start": 2.2, "start_slow": 3.0, "startb": 3.8, "vdd": 4.6, "vss": 5.4}
+
+
+def start_block(d, x, buses):
+    """Start release beside the upper row: the RC low-pass and the inverter for the keepers."""
+    d.place(x, 0.0)
+    nets = {name: name for name in START_SPINES}
+    spines = Spines(d, START_SPINES, nets)
+    y = ROWS + 0.6
+    spines.connect("vss", 0.5, 1.5, tap_row(d, 0.5, 1.5, y, "p"))
+    y = device(d, spines, "startn", 0.5, y + 0.75)
+    bottom = y + 0.5
+    spines.connect("vdd", 0.5, 1.5, tap_row(d, 0.5, 1.5, bottom + 0.4, "n"))
+    y = device(d, spines, "startp", 0.5, bottom + 1.15)
+    d.box("nwell", 0.0, bottom, 1.9, y + 0.2)
+
+    ends = resistor(d, 7.2, ROWS + 1.0, START_RESISTOR)
+    spines.connect("start", 7.075, 7.325, ends[0])
+    spines.connect("start_slow", 7.075, 7.325, ends[1])
+
+    # the start port on met4 at the foot of its spine
+    spine = START_SPINES["start"]
+    foot = ends[0] - 1.5
+    spines.via("start", foot)
+    d.box("met4", spine - 0.5, foot - 0.5, spine + 0.5, foot + 0.5)
+    d.label("start", spine, foot)
+
+    for role in ("start_slow", "startb", "vdd", "vss"):
+        low, high = buses[role]
+        for cut in contact_centres(low, high, 0.2, 0.2, 0.1)[:3]:
+            spines.via(role, cut)
+
+    # the filter capacitor over the buses' far side, its top plate dropped onto the start_slow bus
+    base = max(high for low, high in buses.values()) + 1.6
+    side = CAPACITORS["cstart"]
+    plate = mim(d, 0.2, base, side)
+    spines.reach("vss", base + 0.2)
+    low, high = buses["start_slow"]
+    d.box("met4", plate[0], low, plate[0] + 1.0, plate[1] + 0.5)
+    spines.finish()
+    d.place(0.0, 0.0)
+    return x + side + 0.4
+
+
+def supply_joins(d, x, buses):
+    """Met3 straps joining each bus of the upper row to its twin in the lower row; returns the right edge."""
     for name, (y0, y1) in buses.items():
-        stop = -START_PITCH + START_SPINES["start"] + 0.5 if name == "start" else right
-        d.box("met4", bus_left, y0, stop, y1)
-    for name in ports:
-        y0, y1 = buses[name]
-        d.box("met4pin", bus_left, y0, bus_left + 1.0, y1)
-        d.label(name, bus_left + 0.5, (y0 + y1) / 2)
-    return d.cell, ports
+        width = y1 - y0
+        d.box("met3", x, -y1, x + width, y1)
+        for sign in (1, -1):
+            for cx in contact_centres(x, x + width, 0.2, 0.2, 0.1):
+                for cy in contact_centres(y0, y1, 0.2, 0.2, 0.1):
+                    via3(d, cx, sign * cy)
+        x += width + 0.6
+    return x
 
 
 def main():

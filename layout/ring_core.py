@@ -105,9 +105,11 @@ def contact_centres(start, stop, size, space, margin):
     return [round(first + i * pitch, 3) for i in range(count)]
 
 
-# Device rows: S strap below the diffusion, D strap above it, gate strap on top, each a 0.3 um met1 bar
+# Device rows: source strap (met1) below the diffusion, drain strap (met2) over it and gate strap on top,
+# right above the diffusion, so the gate fingers run over as little field as they can
 STRAP = 0.3
-GATE_GAP = 0.8
+GATE_GAP = 0.25
+DRAIN_Y = 0.21
 END_SD = 0.29
 MID_SD = 0.28
 
@@ -122,7 +124,7 @@ class Mos:
         self.width = 2 * END_SD + fingers * length + (fingers - 1) * MID_SD
         height = max(height or finger, finger)
         self.source_y = y - 0.6
-        self.drain_y = y + height + 0.3
+        self.drain_y = y + DRAIN_Y - STRAP / 2
         self.gate_y = y + height + GATE_GAP
         self.top = self.gate_y + STRAP
         self.draw(flavour)
@@ -153,11 +155,12 @@ class Mos:
         for cut in contact_centres(strap_left, strap_right, 0.17, 0.19, 0.0):
             d.square("mcon", cut, self.gate_y + STRAP / 2, 0.17)
 
-        # source and drain columns, alternating, source first
+        # source and drain columns, alternating, source first; each drain drops a via onto the met2 strap
         columns = [x + END_SD - 0.055 - 0.085]
         columns += [gate + self.length + MID_SD / 2 for gate in gates[:-1]]
         columns.append(gates[-1] + self.length + 0.055 + 0.085)
         rows = contact_centres(y, y + w, 0.17, 0.17, 0.06)
+        middle = self.drain_y + STRAP / 2
         for index, column in enumerate(columns):
             for row in rows:
                 d.square("licon", column, row, 0.17)
@@ -170,15 +173,17 @@ class Mos:
             if index % 2 == 0:
                 d.box("met1", column - 0.115, self.source_y, column + 0.115, rows[-1] + 0.145)
             else:
-                d.box("met1", column - 0.115, rows[0] - 0.145, column + 0.115, self.drain_y + STRAP)
-        self.left = min(columns[0], strap_left) - 0.115
-        self.right = max(columns[-1], strap_right) + 0.115
+                d.box("met1", column - 0.13, min(rows[0] - 0.145, middle - 0.16), column + 0.13,
+                      max(rows[-1] + 0.145, middle + 0.16))
+                d.box("via", column - 0.075, middle - 0.075, column + 0.075, middle + 0.075)
+        self.left = min(columns[0], strap_left) - 0.13
+        self.right = max(columns[-1], strap_right) + 0.13
 
     def straps(self, spines, source, gate, drain):
-        """Run the three met1 straps to their nets' spines; returns each strap's net and extent."""
-        spans = []
-        for role, y in ((source, self.source_y), (drain, self.drain_y), (gate, self.gate_y)):
-            spans.append((role, y) + spines.connect(role, self.left, self.right, y + STRAP / 2))
+        """Run the three straps to their nets' spines; returns each strap's net, height and extent."""
+        spans = [(source, self.source_y) + spines.connect(source, self.left, self.right, self.source_y + STRAP / 2)]
+        spans.append((drain, self.drain_y) + spines.connect(drain, self.left - 0.03, self.right + 0.03, self.drain_y + STRAP / 2, "met2"))
+        spans.append((gate, self.gate_y) + spines.connect(gate, self.left, self.right, self.gate_y + STRAP / 2))
         return spans
 
 
@@ -255,11 +260,14 @@ class Spines:
         self.points = {role: [] for role in positions}
         self.width = {role: 0.4 for role in positions}
 
-    def connect(self, role, left, right, y):
+    def connect(self, role, left, right, y, layer="met1"):
         spine = self.x[role]
         left, right = min(left, spine - 0.2), max(right, spine + 0.2)
-        self.drawing.box("met1", left, y - STRAP / 2, right, y + STRAP / 2)
-        via_stack(self.drawing, spine, y)
+        self.drawing.box(layer, left, y - STRAP / 2, right, y + STRAP / 2)
+        if layer == "met1":
+            via_stack(self.drawing, spine, y)
+        else:
+            self.drawing.box("via2", spine - 0.1, y - 0.1, spine + 0.1, y + 0.1)
         self.points[role].append(y)
         return left, right
 
@@ -598,7 +606,7 @@ def start_block(d, x, buses):
     y = device(d, spines, "startp", 0.5, bottom + 1.15)
     d.box("nwell", 0.0, bottom, 1.9, y + 0.2)
 
-    ends = resistor(d, 7.2, ROWS + 1.0, START_RESISTOR)
+    ends = resistor(d, 7.2, y + 1.5, START_RESISTOR)
     spines.connect("start", 7.075, 7.325, ends[0])
     spines.connect("start_slow", 7.075, 7.325, ends[1])
 

@@ -24,7 +24,7 @@ PORTS = ["vdd", "vss", "vring", "start", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5
 # Transistors as drawn: polarity, threshold flavour, fingers, finger width and length (um). The total
 # width of each is the schematic's; a resize is an edit of this table and of the schematic.
 DEVICES = {
-    "mp1": ("p", "lvt", 4, 2.225, 0.35),
+    "mp1": ("p", "lvt", 5, 1.78, 0.35),
     "mn1": ("n", "lvt", 4, 1.6, 0.15),
     "mp4": ("p", "svt", 10, 1.67, 0.15),
     "mn2": ("n", "svt", 47, 0.42, 0.15),
@@ -258,7 +258,7 @@ class Spines:
         self.x = dict(positions)
         self.nets = nets
         self.points = {role: [] for role in positions}
-        self.width = {role: 0.4 for role in positions}
+        self.width = {role: 0.34 for role in positions}
 
     def connect(self, role, left, right, y, layer="met1"):
         spine = self.x[role]
@@ -307,10 +307,10 @@ RIGHT_WELL_END = 28.6
 # Spines over the substrate devices on the left and over the wells on the right. Ring nodes keep a quiet
 # spine between them, and each ring spine of one row falls between those of the other row where they
 # pass in the channel. vcn and vcp run in the gap between the two capacitors, 1.2 um from each plate.
-LEFT_SPINES = {"in": 1.1, "xp": 2.5, "out": 3.4, "gp": 4.25, "other": 5.1, "vss": 5.95, "inb": 6.8,
-               "start_slow": 7.65, "gn": 8.5, "startb": 9.35, "xn": 10.2, "vcn": 14.2}
-RIGHT_SPINES = {"vcp": 14.9, "in": 16.5, "vring": 17.35, "inb": 18.2, "xp": 19.05, "out": 19.9, "other": 21.7,
-                "gp": 22.55, "vdd": 23.4, "startb": 24.25, "gn": 25.1, "xn": 25.95, "start_slow": 26.8}
+LEFT_SPINES = {"in": 1.1, "xp": 2.5, "out": 3.9, "other": 5.3, "gp": 6.6, "start_slow": 7.3, "gn": 8.0,
+               "startb": 8.7, "xn": 9.4, "inb": 10.9, "vss": 12.5, "vcn": 14.2}
+RIGHT_SPINES = {"vcp": 14.9, "vring": 16.5, "in": 17.9, "inb": 19.3, "xp": 20.0, "out": 21.7, "other": 23.1,
+                "gp": 24.5, "vdd": 25.2, "startb": 25.9, "gn": 26.6, "xn": 27.3, "start_slow": 28.0}
 
 # Second device of a shared row, on the left and on the right
 LEFT_PAIRED = 3.6
@@ -321,8 +321,8 @@ HOLE = 1.8
 DNWELL = HOLE + 1.03
 RING_WELL = DNWELL + 0.4
 LINES = {"ph1": 3.5, "ph3": 2.1, "ph0": 0.7, "ph2": 0.7, "ph5": -0.7, "ph7": -2.1, "ph4": -3.5, "ph6": -3.5}
-ROWS = RING_WELL + 0.8
-LINE_WIDTH = 0.4
+ROWS = RING_WELL + 1.0
+LINE_WIDTH = 0.34
 
 # Supplies and start lines across each row on met4, outside the devices, widest first
 BUSES = [("vring", 3.0), ("vss", 1.5), ("vdd", 1.5), ("startb", 0.4), ("start_slow", 0.4)]

@@ -109,6 +109,7 @@ def contact_centres(start, stop, size, space, margin):
 # right above the diffusion, so the gate fingers run over as little field as they can
 STRAP = 0.3
 GATE_GAP = 0.25
+GATE_STUB = 0.75
 DRAIN_Y = 0.21
 END_SD = 0.29
 MID_SD = 0.28
@@ -152,8 +153,7 @@ class Mos:
             d.square("licon", cut, self.gate_y + STRAP / 2, 0.17)
         d.box("npc", strap_left - 0.1, self.gate_y - 0.1, strap_right + 0.1, self.gate_y + STRAP + 0.1)
         d.box("li", strap_left, self.gate_y + 0.065, strap_right, self.gate_y + STRAP - 0.065)
-        for cut in contact_centres(strap_left, strap_right, 0.17, 0.19, 0.0):
-            d.square("mcon", cut, self.gate_y + STRAP / 2, 0.17)
+        self.strap = (strap_left, strap_right)
 
         # source and drain columns, alternating, source first; each drain drops a via onto the met2 strap
         columns = [x + END_SD - 0.055 - 0.085]
@@ -183,7 +183,17 @@ class Mos:
         """Run the three straps to their nets' spines; returns each strap's net, height and extent."""
         spans = [(source, self.source_y) + spines.connect(source, self.left, self.right, self.source_y + STRAP / 2)]
         spans.append((drain, self.drain_y) + spines.connect(drain, self.left - 0.03, self.right + 0.03, self.drain_y + STRAP / 2, "met2"))
-        spans.append((gate, self.gate_y) + spines.connect(gate, self.left, self.right, self.gate_y + STRAP / 2))
+        # The gate runs along the device on li alone, and met1 only joins its end nearest the spine,
+        # because a met1 bar over the whole strap adds about 0.1 fF/um to a ring node.
+        left, right = self.strap
+        if right - left > 2 * GATE_STUB:
+            if spines.x[gate] < (left + right) / 2:
+                right = left + GATE_STUB
+            else:
+                left = right - GATE_STUB
+        for cut in contact_centres(left, right, 0.17, 0.19, 0.0):
+            self.drawing.square("mcon", cut, self.gate_y + STRAP / 2, 0.17)
+        spans.append((gate, self.gate_y) + spines.connect(gate, left, right, self.gate_y + STRAP / 2))
         return spans
 
 

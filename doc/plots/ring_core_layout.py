@@ -19,14 +19,15 @@ spec.loader.exec_module(layout)
 # drawn bottom to top
 STYLE = [
     ("dnwell", "#c8b4e0", 0.5), ("nwell", "#e8d8a0", 0.5), ("diff", "#5fa05f", 0.8), ("tap", "#2f7f2f", 0.8),
-    ("poly", "#d04040", 0.8), ("polyres", "#802020", 0.9), ("met1", "#4060d0", 0.35), ("met3", "#30a0a0", 0.35),
+    ("poly", "#d04040", 0.8), ("polyres", "#802020", 0.9), ("met1", "#4060d0", 0.35), ("met2", "#8080e0", 0.3),
+    ("met3", "#30a0a0", 0.35),
     ("met4", "#a040a0", 0.35), ("capm", "#f0a030", 0.5),
 ]
 
 
 def main(output=ROOT / "doc" / "plots" / "ring_core_layout.png"):
     cell, _ = layout.build(8)
-    figure, axes = plt.subplots(figsize=(9, 5.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(9, 6.6), dpi=110)
     for name, colour, alpha in STYLE:
         number, datatype = layout.LAYERS[name]
         for polygon in cell.polygons:
@@ -40,7 +41,8 @@ def main(output=ROOT / "doc" / "plots" / "ring_core_layout.png"):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("ring_core: four stage pairs, start release on the left, high pump capacitors on top, low pump capacitors below", fontsize=9)
+    axes.set_title("ring_core: a halves above the channel, b halves turned below it, pairs 0, 1, 3, 2 from the left;\n"
+                   "ring nodes along the channel, capacitors at the outer edges, start release on the right", fontsize=9)
     handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=alpha) for _, colour, alpha in STYLE]
     axes.legend(handles, [name for name, _, _ in STYLE], fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     figure.tight_layout()

@@ -152,81 +152,59 @@ The shortened benches were also run on the temperature fix of commit 12181dc (it
 
 ### Layout
 
-The ring core is drawn by `layout/ring_core.py`, a short gdstk script that `make build` runs to write `build/layout/ring_core.gds` (the GDS is not committed). Every device is drawn from the kit's rules in the script itself: diffusion with vertical gates, contacts, implants, threshold layers, wells and taps, li, three metals and the MIM capacitors. `doc/plots/ring_core_layout.py` plots it to `doc/plots/ring_core_layout.png`.
+The ring core is drawn by `layout/ring_core.py`, a gdstk script that `make build` runs to write `build/layout/ring_core.gds` (the GDS is not committed). Every device is drawn from the kit's rules in the script itself: diffusion with vertical gates, contacts, implants, threshold layers, wells and taps, li, four metals and the MIM capacitors. The sizes come from two tables at the top of the script, `DEVICES` (fingers, finger width and length of every transistor) and `CAPACITORS`, which mirror `spice/ring_core.spice`, so a resize is an edit of both files. A test holds every total width, length and model of the table to the schematic, and counts the drawn gate fingers against it. `doc/plots/ring_core_layout.py` plots the layout to `doc/plots/ring_core_layout.png`.
 
-Each half stage (one bootstrap inverter and its keeper) is one column, and the four stage pairs sit side by side in ring order, `a` before `b`, with the start release (the 14 kOhm res_high_po, its 200 fF MIM and the inverter) in a narrower column on the left. Inside a column every transistor has its own row, with its source strap below the diffusion, its drain strap above and its gate strap on top, all on met1 and all running right to a met3 spine for each net. The rows are grouped by well, from the bottom:
+The eight half stages (a bootstrap inverter and its keeper each) are blocks 29.5 um wide in two rows that face a shared channel. The `a` halves sit above the channel and the `b` halves below it, each `b` block turned by 180°, so a stage pair is one column. The pairs run 0, 1, 3, 2 from the left, so every pair drives either its neighbour or the pair two columns on (1 to 2 and 3 to 0). The channel holds one deep n-well for the whole core, with the eight `mn3` in their own isolated p-wells, and the ring nodes on met4 above it. Nodes `ph0`, `ph3`, `ph4` and `ph7` leave at the left end of the channel and the other four at the right end, where the phase buffers connect. The supplies and the two start lines run along the outer edge of each row on met4, the boost capacitors sit beyond them, and met3 straps to the right of the start release join the two rows' buses. The start release (the 14 kOhm res_high_po, the inverter and the 200 fF MIM) stands to the right of the upper row.
+
+Inside a block the substrate devices fill the left half and the PMOS wells the right half, with the ring devices nearest the channel. From the channel outward:
 
 | Group | Devices | Well and tie |
 |---|---|---|
-| low pump capacitor | `cbn`, 12.4 um square | top plate (`vcn`) on met4, bottom plate (`xn`) on met3 |
-| isolated p-well | `mn3`, two rows of eleven 0.42 um fingers | p-well at `vcn` in one deep n-well for the whole core, ring and column splits at `vdd` |
-| well at `vdd` | `mp8`, `mp2` | shares the deep n-well's ring |
-| substrate | `mn2` (four rows of 0.42 um fingers), `mn4`, `mn1`, `mn5`, `mn6`, `mn7`, `mn8` | three substrate tap rows at `vss` |
-| well at `vring` | `mp4` | one well for all columns |
-| well at the high rail | `mp1`, `mp3`, `mp5`, `mp6`, `mp7` | own well at `vcp`, taps at both ends |
-| high pump capacitor | `cbp`, 12.8 um square | top plate (`vcp`) on met4, bottom plate (`xp`) on met3 |
+| channel | `mn3`, one row of 22 fingers of 0.42 um | isolated p-well at `vcn` with its own tap row, in the core's deep n-well, whose ring is at `vdd` |
+| substrate, left | `mn1` beside `mn5`, `mn4` beside `mn6`, `mn2` in rows of 24 and 23 fingers of 0.42 um, `mn7`, `mn8` | three substrate tap rows at `vss` |
+| well at `vdd`, right | `mp2` beside `mp8` | joins the deep n-well's ring, tap row at `vdd` |
+| well at the high rail, right | `mp1` beside `mp5`, `mp3` beside `mp6`, `mp7` | own well at `vcp`, taps at both ends |
+| well at `vring`, right | `mp4` | own well, tap row at `vring` |
+| joins and buses | met4 bars that join the two halves' `xn`, `xp`, `gp` and `gn`, then `vring` (3 um), `vss`, `vdd`, `startb`, `start_slow` | |
+| capacitors | `cbn` over the left half, `cbp` over the right | bottom plates on the `xn` and `xp` spines, top plates tabbed to the `vcn` and `vcp` spines in the 3.5 um gap between the plates |
 
-The ring nodes, `start_slow`, `startb` and the supplies run across the whole core on met4, and each column drops a via onto the buses of its own nets. Every ring node therefore has the same length of bus, and the eight ports are labelled at the bus ends on the left, where the buffers connect. The ring-node buses are 2.5 um apart, with `vdd` between `ph3` and `ph4`, and `vring` is a 3 um strap. A MIM's bottom plate is widened over its own spine, so the spine ends inside the plate.
+A transistor row has its source strap on met1 below the diffusion, its drain strap on met2 across the diffusion with a via on every drain column, and its gate strap of poly and li right above the diffusion. Met1 joins the gate strap only at the end nearest the gate's spine. Every net of a half block has its own met3 spine, and a ring node's spine keeps at least 1 um from its neighbours. Two transistors share a row where the first one's spines lie over or left of it and the second one's over or right of it, which the script checks. Where the spines of the two rows cross the channel to reach their nodes, those of one row fall between those of the other, and the script refuses a layout in which two of them meet.
 
-In a column the ring-node spines alternate with the quiet nets (`gp`, `gn`, `start_slow`, `startb`), 1 um apart. The low pump's capacitor is placed at the bottom, below its recharge switch, and the high pump's at the top, above the high rail's well.
+`signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched with 148 devices after merging). In the full run DRC took 22 s, LVS 6 s and the extraction 5 s, and `signoff extract` takes about 3 s. The core is 15951 um² with 1946 fF of extracted wiring (capacitance only). The extracted netlist has 1012 devices: 994 transistors, one per drawn gate finger, 17 MIM capacitors and the resistor. Magic writes a transistor for every finger whether or not the fingers share diffusion, as they already did in the earlier floorplan, so only fewer fingers would shorten the list. By net, counted as the sum of the capacitors on the net in the extracted netlist:
 
-`signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched uniquely with 160 devices) in 9 CPU-s, and `signoff extract` takes about 2 s. The layout is 20482 um² with 2668 fF of extracted wiring (capacitance only). By net, from that extraction:
-
-| Net | Extracted wiring | Estimate in `ring_core_wires` |
+| Net | Wiring | Earlier floorplan |
 |---|---|---|
-| `ph0` to `ph7` | 102.6 to 115.3 fF | 5 fF |
-| `vring` | 412.5 fF | 20 fF |
-| `vcn`, `vcp` (each half stage) | 54.3, 58.9 fF | none |
-| `xn`, `xp` | 48.8, 39.1 fF | none |
+| `ph0`, `ph2`, `ph4`, `ph6` | 52.2, 50.9, 50.4, 50.9 fF | 102.6 to 115.3 fF |
+| `ph1`, `ph3`, `ph5`, `ph7` | 54.4, 55.7, 56.3, 56.1 fF | |
+| `vring` | 300.2 fF | 412.5 fF |
+| `vcn`, `vcp` (each half stage) | 44.5 to 44.9, 53.2 to 53.5 fF | 54.3, 58.9 fF |
+| `xn`, `xp` | 37.8 to 38.0, 35.0 to 35.3 fF | 48.8, 39.1 fF |
+| `start_slow`, `startb` | 153.1, 178.3 fF | 143.1, 144.9 fF |
 
-About 40 fF of a ring node's load is to the substrate, spread over its bus, its four spines (one for the driving half stage's output, one for the sibling keeper's input and one for each input of the next pair) and some 13 straps. The rest is coupling, the largest parts to the neighbouring buses (7 to 8 fF each) and to the complementary node (8 fF, mostly gate straps beside drain straps in the keepers).
+The odd nodes carry about 4 fF more than the even ones, because their met4 run along the channel spans two columns instead of one. Of the 52 fF on `ph0`, 18 fF is to the supplies (11 fF of it to the substrate), 19 fF to the local nets of the half stages, mostly the wells under its spines and the boosted rails, and 15 fF to other ring nodes. Much of it sits in the transistors themselves. A half stage's input alone carried 26.5 fF (Magic on a single drawn half stage, before the gates were strapped on li), and by Magic's poly coefficients (106 aF/um² and 55 aF/um of edge) about 12 fF of that is the poly of its 79 gate fingers and their straps, which no floorplan removes.
 
 The `core` bench (`signoff/ring_core.toml`, row `core_settle`) feeds `vring` from a kit PMOS (480/0.5 um) at a fixed gate bias, with the mirror's 2.9 pF of MIM decoupling, at the ring's lowest and highest currents. Those currents come from a design-time DC deck of `bias` and `vco_mirror` on the schematic into `vring` held at 1.0 V: band 0 at 0.5 V and band 7 at 1.3 V give 2.05 and 5.55 mA at tt, 2.25 and 5.41 mA at ss and 1.98 and 6.06 mA at ff. Each ring node drives two phase buffers, which drive their sampler loads. `start` falls 5 ns into the run through a kit inverter, and the run goes on for 150 ns. `settle_ns` is the time from the release to the first cycle of `ph0` after which every cycle has `ph1` to `ph7` rising once and in order, every spacing within 45 ± 10° and the period within 2% of the median of the last 30 ns.
 
-Results of the `core` bench, on the schematic (`signoff sim --schematic` at tt) and on the extracted core (`signoff run signoff/ring_core.toml`, all three corners):
+Results of the `core` bench on the extracted core (`signoff run signoff/ring_core.toml`, all three corners), beside the schematic's (`signoff sim --schematic` at tt):
 
-| Netlist, corner | `settle_ns` | Low current: frequency, phases | High current: frequency, phases | CPU |
-|---|---|---|---|---|
-| schematic, tt | 5.20 (2.86 at the high current) | 397.0 MHz, in order | 820.3 MHz, in order | 55 s |
-| extracted, tt | no figure: never in order | 247.2 MHz, 0, 63, 91, 152, 180, 243, 270, 332° | 529.2 MHz, 0, 78, 91, 168, 180, 258, 270, 348° | |
-| extracted, ss | no figure: never in order | 253.9 MHz, 0, 59, 90, 148, 180, 239, 270, 328° | 453.5 MHz, 0, 47, 90, 136, 180, 227, 270, 316° | |
-| extracted, ff | no figure: the ring stopped | latched, `vring` at 1.79 V | 634.3 MHz, 0, 87, 84, 183, 171, 266, 268, 353° | |
-
-The whole `signoff run signoff/ring_core.toml` took 791 CPU-s (13.2 CPU-minutes, 6.1 minutes of wall time with the three corners at once, two ngspice runs each) and ended SIGNOFF OPEN. The DRC, LVS, extraction and the fault took under a minute of it.
-
-On the extracted core the ring runs at 0.62 to 0.65 of the schematic's frequency at tt and settles into a skewed mode, in which the stages of pairs 1 and 3 take more than 45° and those of pairs 0 and 2 less, for the whole run. At ff the high current gives a wrong mode in which the two halves of a pair no longer switch apart, and the low current latches. The parasitics of the eight half stages agree within 1%, so the layout gives no stage a heavier load. A design-time copy of the core bench on the schematic with a lumped capacitor on every ring node settled in 4.3 ns with 40 fF (333.9 and 696.9 MHz at tt), but with 70 fF the ring latched at the low current, with the even phases low, the odd phases high and `vring` at 1.71 V. So the core as sized tolerates somewhere between 40 and 70 fF a ring node, and this floorplan gives about 105 fF. The row stays pending until the core is either drawn more compactly (devices abutted in shared diffusion, so a ring node keeps under about 40 fF) or resized for the extracted load.
-
-The extracted core was also run in the `ring` bench, with a scratch copy of `signoff/asaro_phase.toml` that gives `ring_core` its layout and drops `ring_core_wires` (`signoff sim`, two ngspice runs at a time). The bench as committed reads the pump switches' sizes from the `ring_inverter` subcircuit of the simulated netlist, which the flat extracted netlist lacks, so the scratch copy of the bench read them from `spice/ring_core.spice` instead. At ss the whole bench took 2425 CPU-s, against 11 to 12.5 CPU-minutes a corner on the schematic. Its figures, beside the schematic's from the CI run of commit 73e9c40:
-
-| Figure at ss | Extracted | Schematic | Ratio |
+| Netlist, corner | `settle_ns` | Low current: settling, frequency | High current: settling, frequency |
 |---|---|---|---|
-| `f_low_mhz` (start-up run, band 0 at 0.5 V) | 252.7 | 398.8 | 0.634 |
-| `f_high_mhz` (start-up run, band 7 at 1.3 V) | 447.7 | 704.8 | 0.635 |
-| `band_overlap_pct` | 21.8 | 23.0 | |
-| `nonoverlap_mv` | −81.3 (NMOS pumps, band 0 start-up) | −70.2 | |
+| schematic, tt (earlier run) | 5.20 | 397.0 MHz | 2.86 ns, 820.3 MHz |
+| extracted, tt | 9.43 | 8.44 ns, 292.8 MHz | 9.43 ns, 607.3 MHz |
+| extracted, ss | 12.96 | 12.96 ns, 299.7 MHz | 10.70 ns, 535.3 MHz |
+| extracted, ff | 17.04 | 17.04 ns, 298.9 MHz | 7.01 ns, 701.9 MHz |
 
-The tuning runs at ss, band by band, at the window's ends (0.5 and 1.3 V), with the oscillator gain over the 0.8 V window. The schematic's are from a `signoff sim` of the bench as committed at ss (677 CPU-s, two ngspice runs at a time):
-
-| Band | Extracted (MHz) | Schematic (MHz) | Frequency ratio | Extracted gain (MHz/V) | Schematic gain (MHz/V) | Gain ratio |
-|---|---|---|---|---|---|---|
-| 0 | 253.9, 371.0 | 400.5, 588.5 | 0.634, 0.630 | 146 | 235 | 0.62 |
-| 1 | 270.9, 383.5 | 426.0, 607.4 | 0.636, 0.631 | 141 | 227 | 0.62 |
-| 2 | 287.3, 395.8 | 450.9, 625.9 | 0.637, 0.632 | 136 | 219 | 0.62 |
-| 3 | 303.2, 407.9 | 475.1, 644.1 | 0.638, 0.633 | 131 | 211 | 0.62 |
-| 4 | 318.7, 419.7 | 498.7, 661.9 | 0.639, 0.634 | 126 | 204 | 0.62 |
-| 5 | 333.9, 431.2 | 521.7, 679.4 | 0.640, 0.635 | 122 | 197 | 0.62 |
-| 6 | 348.8, 442.5 | 544.2, 696.5 | 0.641, 0.635 | 117 | 190 | 0.61 |
-| 7 | 363.3, 453.4 | 566.1, 713.3 | 0.642, 0.636 | 113 | 184 | 0.61 |
-
-No band reaches 600 MHz at ss on the extracted core, and its gain falls by the same 0.62, which the loop's trim (×0.75 to ×1.5) cannot make up. The PMOS pump margin stays above −10 mV, so the NMOS pumps set the figure, as on the schematic. In the band 7 start-up run the phases sit at 0, 47, 90, 136, 180, 227, 270 and 316°, and in band 0 at 0, 62, 91, 151, 180, 242, 270 and 331°, the skewed mode of the core bench. A copy of the bench that ran only the two start-up runs found no oscillation in band 0 after the release at tt (0 whole cycles, 1356 CPU-s; the band 7 run of that bench was not kept) and at ff (1311 CPU-s), where the ring latched with `vring` at 1.79 V after running 236.8 MHz before the release. At ff band 7 at 1.3 V ran 595.8 MHz (886.3 on the schematic) in the wrong mode of the core bench, with the phases at 0, 94, 100, 185, 184, 282, 267 and 5°. So the extracted core loses its lowest band at tt and ff, its range at ss, and its mode at ff.
+The row is met at every corner (at most 50 ns). At tt the extracted ring runs at 0.74 of the schematic's frequency at both currents, against 0.62 to 0.65 in the earlier floorplan. The whole run took 21.0 CPU-minutes (13.2 minutes of wall time, three corners at once with two ngspice runs each, on a machine shared with other runs), and the DRC, LVS, extraction and the fault took under a minute of it. An earlier `signoff sim` of the bench at tt alone, on a draft of this floorplan with about 6 fF more on every node, took 5.6 CPU-minutes and settled in 9.78 ns.
 
 Design failures met while drawing:
 
-- Contacts placed at centres off the 5 nm grid rounded to 0.165 um spacing (licon.2, li.5). The cut rows are now snapped to the grid before their pitch is added.
-- An mcon on every licon gave 0.17 um between mcons (mcon.2 needs 0.19). The mcons now have their own rows at 0.36 um pitch.
-- A column tall enough for the substrate devices put the middle ones more than 15 um from a tap (LU.2, LU.3). Each column now has three substrate tap rows and a tap at both ends of the high rail's well, and the start column has its own.
-- A met3 jog from a MIM's bottom plate to its spine, and spines ending just below a plate, broke capm.11 (1.34 um to unrelated met3) and capm.2b_a (1.2 um from the bottom plate). The plate is now widened over its own spine, and the next spine keeps 1.2 um from the plate.
-- With the buses 0.6 um apart and the two outputs of a stage side by side, `ph0` coupled 37 fF to `ph4` out of 127 fF in all. The buses are now 2.5 um apart and ordered by phase, and the ring-node spines no longer run side by side, which gave 115 fF with 8 fF to `ph4`.
+- The first floorplan put each half stage in a tall column (two 12 um MIMs with every device of the half stage stacked between them, each in its own row) and ran every ring node on a met4 bus across the whole core, with four met3 spines the height of a column. Each ring node carried 103 to 115 fF of wiring, the extracted ring ran at 0.62 to 0.65 of the schematic's frequency, and the `core` bench never settled: the ring kept a skewed mode at tt and ss and latched at ff at the low current. A design-time copy of the bench on the schematic with lumped capacitors on the ring nodes settled with 40 fF and latched with 70 fF. The core was redrawn in the floorplan above. The blocks, the channel and the shared rows alone gave 66 to 70 fF a node, drawing the gate strap right above the diffusion with the drain strap on met2 took off about 7 fF, more room between the ring spines about 2 fF, and strapping the gates on li with a met1 stub about 6 fF, for 50 to 56 fF.
+- Contacts placed at centres off the 5 nm grid rounded to 0.165 um spacing (licon.2, li.5). The cut rows are snapped to the grid before their pitch is added.
+- An mcon on every licon gave 0.17 um between mcons (mcon.2 needs 0.19). The mcons have their own rows at 0.36 um pitch.
+- A met3 jog from a MIM's bottom plate to its spine broke capm.11 and capm.2b_a. The plate is widened over its own spine, every other spine ends 1.4 um short of the plates, and the top plates' spines run in a gap 1.2 um from each plate.
+- Two transistors side by side with their implants 0.33 um apart broke nsdm.1, psdm.1 and lvtn.2 (0.38 um). The second device of a shared row now starts 0.6 um further on.
+- A spine that met its node only once was shorter than met3's least area (met3.6), and a drain strap that ended at its last via left 0.055 um of met2 (m2.5). Spines are at least 0.8 um long, and drain straps run 0.03 um past their end columns.
+- A spine's via stack sat under the start inverter's drain strap, which shorted `start` to `startb` (LVS). The resistor now starts above the inverter's rows.
 
 ## phase_buffer
 

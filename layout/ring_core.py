@@ -314,9 +314,9 @@ RIGHT_WELL = 15.6
 RIGHT_DEVICES = 16.3
 RIGHT_WELL_END = 28.6
 
-# Spines over the substrate devices on the left and over the wells on the right. Ring nodes keep a quiet
-# spine between them, and each ring spine of one row falls between those of the other row where they
-# pass in the channel. vcn and vcp run in the gap between the two capacitors, 1.2 um from each plate.
+# Spines over the substrate devices on the left and over the wells on the right. A ring node's spine keeps
+# 1 um or more from its neighbours, and falls between the other row's ring spines where both cross the
+# channel. vcn and vcp run in the gap between the two capacitors, 1.2 um from each plate.
 LEFT_SPINES = {"in": 1.1, "xp": 2.5, "out": 3.9, "other": 5.3, "gp": 6.6, "start_slow": 7.3, "gn": 8.0,
                "startb": 8.7, "xn": 9.4, "inb": 10.9, "vss": 12.5, "vcn": 14.2}
 RIGHT_SPINES = {"vcp": 14.9, "vring": 16.5, "in": 17.9, "inb": 19.3, "xp": 20.0, "out": 21.7, "other": 23.1,
@@ -467,7 +467,6 @@ def finish_block(d, left, right, top, buses, lines, flip):
     right.reach("xp", base + 0.2)
     d.box("met4", right.x["vcp"] - 0.25, base + 3.0 - 0.25, plate[0], base + 3.0 + 0.25)
     right.via("vcp", base + 3.0)
-    return base + max(side_n, side_p) + 0.2
 
 
 def stage_nets(k, half):
@@ -507,7 +506,7 @@ def build(halves=8):
     # device rows first, to find the common height of the buses
     blocks = []
     top = 0.0
-    for index, (k, half) in enumerate(order):
+    for k, half in order:
         column = ORDER.index(k)
         if half == "a":
             d.place(column * BLOCK_PITCH, 0.0)
@@ -519,10 +518,9 @@ def build(halves=8):
     buses = bus_plan(top + 3.8)
 
     spines = []
-    outer = 0.0
     for column, half, frame, left, right, heights in blocks:
         d.frame = frame
-        outer = finish_block(d, left, right, top, buses, LINES, frame[3])
+        finish_block(d, left, right, top, buses, LINES, frame[3])
         for spine in left.finish() + right.finish():
             spines.append((frame,) + spine)
     d.place(0.0, 0.0)
@@ -548,11 +546,11 @@ def build(halves=8):
     reach = {}
     for column, half, frame, left, right, heights in blocks:
         ox, oy, sx, sy = frame
-        for spines_group in (left, right):
+        for side in (left, right):
             for role in ("in", "inb", "out", "other"):
-                if spines_group.points[role]:
-                    net = spines_group.nets[role]
-                    reach.setdefault(net, []).append(ox + sx * spines_group.x[role])
+                if side.points[role]:
+                    net = side.nets[role]
+                    reach.setdefault(net, []).append(ox + sx * side.x[role])
     edge_left, edge_right = -1.5, width + 1.5
     ports_left = {"ph0", "ph4", "ph3", "ph7"}
     for net, xs in reach.items():

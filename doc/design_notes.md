@@ -168,7 +168,7 @@ Inside a block the substrate devices fill the left half and the PMOS wells the r
 | joins and buses | met4 bars that join the two halves' `xn`, `xp`, `gp` and `gn`, then `vring` (3 um), `vss`, `vdd`, `startb`, `start_slow` | |
 | capacitors | `cbn` over the left half, `cbp` over the right | bottom plates on the `xn` and `xp` spines, top plates tabbed to the `vcn` and `vcp` spines in the 3.5 um gap between the plates |
 
-A transistor row has its source strap on met1 below the diffusion, its drain strap on met2 across the diffusion with a via on every drain column, and its gate strap of poly and li right above the diffusion. Met1 joins the gate strap only at the end nearest the gate's spine. Every net of a half block has its own met3 spine, and a ring node's spine keeps at least 1 um from its neighbours. Two transistors share a row where the first one's spines lie over or left of it and the second one's over or right of it, which the script checks. Where the spines of the two rows cross the channel to reach their nodes, those of one row fall between those of the other, and the script refuses a layout in which two of them meet.
+A transistor row has its source strap on met1 below the diffusion, its drain strap on met2 across the diffusion with a via on every drain column, and its gate strap of poly and li right above the diffusion. Met1 joins the gate strap only at the end nearest the gate's spine. Each net has a met3 spine on each half of the block that uses it, and a ring node's spine keeps at least 1 um from its neighbours. Two transistors share a row where the first one's spines lie over or left of it and the second one's over or right of it, which the script checks. Where the spines of the two rows cross the channel to reach their nodes, those of one row fall between those of the other, and the script refuses a layout in which two of them meet.
 
 `signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched with 148 devices after merging). In the full run DRC took 22 s, LVS 6 s and the extraction 5 s, and `signoff extract` takes about 3 s. The core is 15951 um² with 1946 fF of extracted wiring (capacitance only). The extracted netlist has 1012 devices: 994 transistors, one per drawn gate finger, 17 MIM capacitors and the resistor. Magic writes a transistor for every finger whether or not the fingers share diffusion, as they already did in the earlier floorplan, so only fewer fingers would shorten the list. By net, counted as the sum of the capacitors on the net in the extracted netlist:
 

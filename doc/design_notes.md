@@ -196,6 +196,17 @@ Results of the `core` bench on the extracted core (`signoff run signoff/ring_cor
 
 The row is met at every corner (at most 50 ns). At tt the extracted ring runs at 0.74 of the schematic's frequency at both currents, against 0.62 to 0.65 in the earlier floorplan. The whole run took 21.0 CPU-minutes (13.2 minutes of wall time, three corners at once with two ngspice runs each, on a machine shared with other runs), and the DRC, LVS, extraction and the fault took under a minute of it. An earlier `signoff sim` of the bench at tt alone, on a draft of this floorplan with about 6 fF more on every node, took 5.6 CPU-minutes and settled in 9.78 ns.
 
+The extracted core was also run in the `ring` bench at ss (`signoff sim`), with a scratch copy of `signoff/asaro_phase.toml` that gives `ring_core` its layout and drops `ring_core_wires`. The scratch copy of the bench read the pump switches' sizes from `spice/ring_core.spice`, because the flat extracted netlist has no `ring_inverter`, and ran two ngspice runs at a time. It took 45.6 CPU-minutes on the shared machine, against 2425 CPU-s for the earlier floorplan's 900 devices and 677 CPU-s on the schematic. The time rose with the device count (1012 against 900) although the wiring fell, but the machine was busier than in the earlier run, so the two times compare only roughly. Its figures, beside the schematic's from the CI run of commit b702732:
+
+| Figure at ss | Extracted | Schematic |
+|---|---|---|
+| `f_low_mhz` (start-up run, band 0 at 0.5 V) | 200.9 | 268.7 |
+| `f_high_mhz` (start-up run, band 7 at 1.3 V) | 468.9 | 628.8 |
+| `band_overlap_pct` | 27.9 | 29.2 |
+| `nonoverlap_mv` | −61.3 (band 7, 1.3 V) | −38.7 |
+
+The extracted ring runs at 0.75 of the schematic's frequency with its phases 45° apart in both start-up runs, where the earlier floorplan ran at 0.63 in a skewed mode. In the tuning runs band 7 reaches 477.6 MHz at 1.3 V, so no band reaches 600 MHz at ss and `range_high` cannot be met on the extracted core as sized. The margin at each band's high end is below zero from band 1 up (−3.1 mV) and at each low end positive (6.5 to 56.5 mV).
+
 Design failures met while drawing:
 
 - The first floorplan put each half stage in a tall column (two 12 um MIMs with every device of the half stage stacked between them, each in its own row) and ran every ring node on a met4 bus across the whole core, with four met3 spines the height of a column. Each ring node carried 103 to 115 fF of wiring, the extracted ring ran at 0.62 to 0.65 of the schematic's frequency, and the `core` bench never settled: the ring kept a skewed mode at tt and ss and latched at ff at the low current. A design-time copy of the bench on the schematic with lumped capacitors on the ring nodes settled with 40 fF and latched with 70 fF. The core was redrawn in the floorplan above. The blocks, the channel and the shared rows alone gave 66 to 70 fF a node, drawing the gate strap right above the diffusion with the drain strap on met2 took off about 7 fF, more room between the ring spines about 2 fF, and strapping the gates on li with a met1 stub about 6 fF, for 50 to 56 fF.

@@ -21,13 +21,15 @@ TOLERANCE = 0.03
 # Ring current for 600 MHz at each corner, as in the phases bench
 CURRENT = {"tt": 3.72e-3, "ss": 4.14e-3, "ff": 3.43e-3}
 
-# reference edges at 10 ns and every 20 ns after, reset released at 35 ns (monitor.sp)
-REF_PERIOD = 20e-9
-REF_FIRST = 10e-9
+# The sequencer's clock in this bench, in place of the 50 MHz reference. At 5 ns the settling wait
+# is 240 ns, 6.3 of the filter's time constants at ss, and the ladder and comparator have 5 ns
+# for each step, where they settle in about 1 ns. The first edge is half a period in, and reset is
+# released at 35 ns (monitor.sp).
+CLOCK_PERIOD = 5e-9
 RESET = 35e-9
 BITS = 8
 
-# Spacing readings from phase FIRST_SPACING on. Each takes 1.44 us of ring time, about 8 CPU-minutes.
+# Spacing readings from phase FIRST_SPACING on. Each takes 360 ns of ring time, about 3 CPU-minutes.
 FIRST_SPACING = 0
 SPACINGS = 1
 
@@ -47,25 +49,28 @@ class ScheduleError(ValueError):
     pass
 
 
-def schedule(constants, spacings=SPACINGS):
+def schedule(constants, spacings=SPACINGS, period=CLOCK_PERIOD):
     """Times of the run, from the sequencer's counts: when each reading starts, and the end of the last.
 
-    The wrapper requests a run on the first reference edge after reset, and the sequencer starts on
-    the next. A reading is the settling wait and three reference cycles for each bit of the search.
+    The wrapper requests a run on the first clock edge after reset, and the sequencer starts on
+    the next. A reading is the settling wait and three clock cycles for each bit of the search.
     """
     if spacings < 1:
         raise ScheduleError("the bench needs at least one spacing reading")
+    if period <= 0:
+        raise ScheduleError(f"clock period {period} is not positive")
     cycles = constants["MON_SETTLE_CYCLES"] + 3 * BITS
     if constants["MON_SETTLE_CYCLES"] < 1:
         raise ScheduleError("the settling wait must be at least one cycle")
+    first = period / 2
     edge = 0
-    while REF_FIRST + edge * REF_PERIOD <= RESET:
+    while first + edge * period <= RESET:
         edge += 1
-    begin = REF_FIRST + (edge + 1) * REF_PERIOD
-    length = cycles * REF_PERIOD
+    begin = first + (edge + 1) * period
+    length = cycles * period
     selftest_end = begin + 2 * length
     starts = [selftest_end + index * length for index in range(spacings)]
-    return {"begin": begin, "reading": length, "settle": constants["MON_SETTLE_CYCLES"] * REF_PERIOD,
+    return {"begin": begin, "reading": length, "settle": constants["MON_SETTLE_CYCLES"] * period,
             "selftest_end": selftest_end, "spacing_starts": starts, "end": starts[-1] + length}
 
 
@@ -127,12 +132,15 @@ def compile_sequencer(where):
 def control(times, outputs):
     # ngspice cuts trtol to 1 when XSPICE devices are present, which took steps of about 12 ps
     # on the ring and three times the CPU; the bridges here only carry the logic's slow signals.
+    # Only the written vectors are kept, in place of every node of the ring and buffers.
+    nodes = "v(ph0) v(ph4) " + " ".join(outputs)
     return [
         "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 20p {times['end'] + 2 * REF_PERIOD:.6g} 0 {LONGEST_STEP}",
-        "wrdata monitor.txt v(ph0) v(ph4) " + " ".join(outputs),
+        f"save {nodes}",
+        f"tran 20p {times['end'] + 2 * CLOCK_PERIOD:.6g} 0 {LONGEST_STEP}",
+        f"wrdata monitor.txt {nodes}",
     ]
 
 
@@ -146,7 +154,8 @@ def main():
     phases = [(FIRST_SPACING + index) % 8 for index in range(SPACINGS + 1)]
     outputs = [f"v(clk_ph{phase})" for phase in phases]
     compile_sequencer(spice.folder())
-    params = {"iring": CURRENT[corner["name"]], "ton": f"{ring_on:.6g}", "trel": f"{ring_on + RELEASE:.6g}"}
+    params = {"iring": CURRENT[corner["name"]], "ton": f"{ring_on:.6g}", "trel": f"{ring_on + RELEASE:.6g}",
+              "tclk": f"{CLOCK_PERIOD:.6g}"}
     log = spice.run("monitor", spice.deck("monitor", "benches/monitor.sp", params, INCLUDES, control(times, outputs)))
     codes = readings(log)
 

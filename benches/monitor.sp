@@ -1,5 +1,5 @@
 * Monitor bench: detector on the ring and loaded buffers, its controls from the RTL sequencer in d_cosim
-.param iring=3.72m ton=2.5u trel={ton+25n} stop=4.5u
+.param iring=3.72m ton=2.5u trel={ton+25n} stop=4.5u tclk=20n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -74,8 +74,8 @@ xmon_wires vdd vss clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_p
 xff_n ff_b mon_cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xff_p ff_b mon_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 50 MHz reference, rising at 10 ns and every 20 ns after, and reset released at 35 ns
-vref ref_src vss pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+* sequencer clock, rising at half a period and every period after, and reset released at 35 ns
+vref ref_src vss pulse(0 {vdd} {tclk/2-100p} 200p 200p {tclk/2-200p} {tclk})
 vrst rst_src vss pwl(0 0 35n 0 35.2n {vdd})
 aref [ref_src rst_src mon_cmp] [ref_d rst_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

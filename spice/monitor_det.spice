@@ -94,7 +94,7 @@ XRg5 g4 g5 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg6 g5 g6 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg7 g6 g7 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg8 g7 vss vss sky130_fd_pr__res_high_po w=1 l=29.6
-XCf avg vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 $ 1.77 pF on 48 kOhm: 85 ns at tt, 63 ns at ff, 114 ns at ss
+XCf avg vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 0.59 pF on 48 kOhm: about 28 ns at tt, 21 ns at ff, 38 ns at ss
 
 * code drivers
 Xcode0_b code0 en code0_b vdd vss monitor_nand2
@@ -174,8 +174,10 @@ Xtail2 tail i_mon vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 p
 * loads are resistors, which keep its drains low enough at the bottom of the range.
 * Each move of the tap moves the tail, and the pair's gate charge then shifts the average, so the
 * pair is kept at 8 um2 and the logic holds the code at 255 while the average settles.
-Xpre1 o1 avg tail tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xpre2 o2 tap tail tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* The pair is low-threshold so that the tail stays clear of vdd at the top of the range, where a
+* standard pair left the tail source in triode and the gain near 1.4 at ss.
+Xpre1 o1 avg tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xpre2 o2 tap tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRo1a o1 o1a vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRo1b o1a o1b vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRo1c o1b vss vss sky130_fd_pr__res_high_po w=1 l=29.6
@@ -184,10 +186,13 @@ XRo2b o2a o2b vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRo2c o2b vss vss sky130_fd_pr__res_high_po w=1 l=29.6
 
 * clocked comparator, evaluating while clk is high
+* Keep the input pair small. Node s floats down during reset and steps to vdd at each evaluation,
+* and with a 4/0.5 pair that step kicked o1 and o2 by 0.34 V, which reached the tap (far less
+* capacitance than avg) and made the latch misjudge up to 37 mV.
 Xclock_b clk en clock_b vdd vss monitor_nand2
 Xlt s clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xl1 x1 o1 s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xl2 x2 o2 s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xl1 x1 o1 s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl2 x2 o2 s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xl3 q1 q2 x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl4 q2 q1 x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl5 q1 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

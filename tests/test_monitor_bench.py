@@ -17,7 +17,7 @@ CONSTANTS = {"MON_SPACING": 8, "MON_ZERO": 16, "MON_FULL": 17, "MON_SETTLE_CYCLE
 
 def test_schedule_follows_the_sequencer():
     # reset at 35 ns, run requested on the edge at 50 ns, first reading from 70 ns, 72 cycles each
-    times = bench.schedule(CONSTANTS, spacings=2)
+    times = bench.schedule(CONSTANTS, spacings=2, period=20e-9)
     assert times["begin"] == pytest.approx(70e-9)
     assert times["reading"] == pytest.approx(1.44e-6)
     assert times["selftest_end"] == pytest.approx(2.95e-6)
@@ -25,9 +25,24 @@ def test_schedule_follows_the_sequencer():
     assert times["end"] == pytest.approx(5.83e-6)
 
 
+def test_schedule_at_the_bench_clock():
+    # edges at 2.5 ns and every 5 ns: run requested at 37.5 ns, first reading from 42.5 ns
+    times = bench.schedule(CONSTANTS, period=5e-9)
+    assert times["begin"] == pytest.approx(42.5e-9)
+    assert times["reading"] == pytest.approx(360e-9)
+    assert times["settle"] == pytest.approx(240e-9)
+    assert times["spacing_starts"] == pytest.approx([762.5e-9])
+    assert times["end"] == pytest.approx(1122.5e-9)
+
+
 def test_schedule_takes_the_settling_wait_from_the_package():
     longer = dict(CONSTANTS, MON_SETTLE_CYCLES=96)
-    assert bench.schedule(longer)["reading"] == pytest.approx(2.4e-6)
+    assert bench.schedule(longer, period=20e-9)["reading"] == pytest.approx(2.4e-6)
+
+
+def test_schedule_refuses_a_clock_without_a_period():
+    with pytest.raises(bench.ScheduleError):
+        bench.schedule(CONSTANTS, period=0)
 
 
 def test_schedule_refuses_no_spacing_reading():

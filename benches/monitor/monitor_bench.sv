@@ -59,8 +59,9 @@ module monitor_bench
     end
   end
 
-  // The duty readings take 1.4 us each on transistors, so the bench leaves them out: half a cycle
-  // after the sequencer moves past the self-test, it jumps to the first spacing reading asked for.
+  // Each duty reading would add a reading's length of ring time, and the spacing row needs none,
+  // so the bench leaves them out: half a cycle after the sequencer moves past the self-test, it
+  // jumps to the first spacing reading asked for.
   always @(negedge clk) begin
     if (rst_n && monitor.index == 5'd2) begin
       force monitor.index = 5'd2 + 5'(MON_SPACING + FIRST_SPACING);

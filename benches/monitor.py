@@ -21,21 +21,22 @@ TOLERANCE = 0.03
 # Ring current for 600 MHz at each corner, as in the phases bench
 CURRENT = {"tt": 3.72e-3, "ss": 4.14e-3, "ff": 3.43e-3}
 
-# The sequencer's clock in this bench, in place of the 50 MHz reference. At 5 ns the settling wait
-# is 240 ns, 6.3 of the filter's time constants at ss, and the ladder and comparator have 5 ns
+# The sequencer's clock in this bench, in place of the 50 MHz reference. At 4 ns the settling wait
+# is 192 ns, five of the filter's time constants at ss, and the ladder and comparator have 4 ns
 # for each step, where they settle in about 1 ns. The first edge is half a period in, and reset is
 # released at 35 ns (monitor.sp).
-CLOCK_PERIOD = 5e-9
+CLOCK_PERIOD = 4e-9
 RESET = 35e-9
 BITS = 8
 
-# Spacing readings from phase FIRST_SPACING on. Each takes 360 ns of ring time, about 3 CPU-minutes.
+# Spacing readings from phase FIRST_SPACING on, between the zero and full-scale self-test readings.
+# Each takes 288 ns of ring time, about 2.5 CPU-minutes at tt.
 FIRST_SPACING = 0
 SPACINGS = 1
 
-# The ring is powered this long before the self-test ends: 25 ns in its start mode, as the phases
-# bench found safe, and 10 ns to settle, with margin.
-RING_LEAD = 50e-9
+# The ring is powered this long before the first spacing reading: 25 ns in its start mode, as the
+# phases bench found safe, and 15 ns to settle. It is switched off after the last one.
+RING_LEAD = 40e-9
 RELEASE = 25e-9
 # The deck's breakpoints set the step once the ring runs. Over 200 ns of this circuit at tt they
 # put the filter's average 0.2 LSB from a run at a fixed 10 ps step, where a fixed 20 ps step
@@ -54,6 +55,8 @@ def schedule(constants, spacings=SPACINGS, period=CLOCK_PERIOD):
 
     The wrapper requests a run on the first clock edge after reset, and the sequencer starts on
     the next. A reading is the settling wait and three clock cycles for each bit of the search.
+    The wrapper runs the spacing readings after the zero reading, so that their average starts
+    from 0 V rather than from full scale, and the full-scale reading last.
     """
     if spacings < 1:
         raise ScheduleError("the bench needs at least one spacing reading")
@@ -68,10 +71,10 @@ def schedule(constants, spacings=SPACINGS, period=CLOCK_PERIOD):
         edge += 1
     begin = first + (edge + 1) * period
     length = cycles * period
-    selftest_end = begin + 2 * length
-    starts = [selftest_end + index * length for index in range(spacings)]
+    starts = [begin + (index + 1) * length for index in range(spacings)]
+    full = starts[-1] + length
     return {"begin": begin, "reading": length, "settle": constants["MON_SETTLE_CYCLES"] * period,
-            "selftest_end": selftest_end, "spacing_starts": starts, "end": starts[-1] + length}
+            "spacing_starts": starts, "full_start": full, "end": full + length}
 
 
 def readings(log):
@@ -118,7 +121,8 @@ def spacing_error(monitor, buffers):
 
 def compile_sequencer(where):
     target = Path(where) / "monitor.vvp"
-    command = ["iverilog", "-g2012", f"-Pmonitor_bench.FIRST_SPACING={FIRST_SPACING}", "-s", "monitor_bench",
+    command = ["iverilog", "-g2012", f"-Pmonitor_bench.FIRST_SPACING={FIRST_SPACING}",
+               f"-Pmonitor_bench.SPACINGS={SPACINGS}", "-s", "monitor_bench",
                "-o", str(target), *[str(ROOT / source) for source in SOURCES]]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
@@ -149,13 +153,13 @@ def main():
     vdd = corner["vdd"]
     constants = package.read(needed=CONSTANTS)
     times = schedule(constants)
-    ring_on = times["selftest_end"] - RING_LEAD
+    ring_on = times["spacing_starts"][0] - RING_LEAD
 
     phases = [(FIRST_SPACING + index) % 8 for index in range(SPACINGS + 1)]
     outputs = [f"v(clk_ph{phase})" for phase in phases]
     compile_sequencer(spice.folder())
     params = {"iring": CURRENT[corner["name"]], "ton": f"{ring_on:.6g}", "trel": f"{ring_on + RELEASE:.6g}",
-              "tclk": f"{CLOCK_PERIOD:.6g}"}
+              "toff": f"{times['full_start']:.6g}", "tclk": f"{CLOCK_PERIOD:.6g}"}
     log = spice.run("monitor", spice.deck("monitor", "benches/monitor.sp", params, INCLUDES, control(times, outputs)))
     codes = readings(log)
 

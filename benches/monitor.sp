@@ -1,13 +1,13 @@
 * Monitor bench: detector on the ring and loaded buffers, its controls from the RTL sequencer in d_cosim
-.param iring=3.72m ton=2.5u trel={ton+25n} stop=4.5u tclk=20n
+.param iring=3.72m ton=2.5u trel={ton+25n} toff=4u stop=4.5u tclk=20n
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Ring current from the phases bench's 1:1 PMOS mirror, off until ton. The self-test readings are
-* static, so the ring starts only near the end of the full-scale reading, which saves most of the run.
-iref ref vss pwl(0 0 {ton} 0 {ton+1n} {iring})
+* Ring current from the phases bench's 1:1 PMOS mirror, on from ton to toff. The self-test readings
+* are static, so the ring runs only for the spacing readings, which saves most of the run.
+iref ref vss pwl(0 0 {ton} 0 {ton+1n} {iring} {toff} {iring} {toff+1n} 0)
 xdiode ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=2160 l=1 nf=80 ad=313.2 as=321.0 pd=23.2 ps=82.2
 xsource vring ref vdd vdd sky130_fd_pr__pfet_01v8 w=2160 l=1 nf=80 ad=313.2 as=321.0 pd=23.2 ps=82.2
 xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27

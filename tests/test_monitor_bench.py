@@ -16,23 +16,25 @@ CONSTANTS = {"MON_SPACING": 8, "MON_ZERO": 16, "MON_FULL": 17, "MON_SETTLE_CYCLE
 
 
 def test_schedule_follows_the_sequencer():
-    # reset at 35 ns, run requested on the edge at 50 ns, first reading from 70 ns, 72 cycles each
+    # reset at 35 ns, run requested on the edge at 50 ns, zero reading from 70 ns, 72 cycles each,
+    # then the spacing readings and the full-scale reading last
     times = bench.schedule(CONSTANTS, spacings=2, period=20e-9)
     assert times["begin"] == pytest.approx(70e-9)
     assert times["reading"] == pytest.approx(1.44e-6)
-    assert times["selftest_end"] == pytest.approx(2.95e-6)
-    assert times["spacing_starts"] == pytest.approx([2.95e-6, 4.39e-6])
+    assert times["spacing_starts"] == pytest.approx([1.51e-6, 2.95e-6])
+    assert times["full_start"] == pytest.approx(4.39e-6)
     assert times["end"] == pytest.approx(5.83e-6)
 
 
 def test_schedule_at_the_bench_clock():
-    # edges at 2.5 ns and every 5 ns: run requested at 37.5 ns, first reading from 42.5 ns
-    times = bench.schedule(CONSTANTS, period=5e-9)
-    assert times["begin"] == pytest.approx(42.5e-9)
-    assert times["reading"] == pytest.approx(360e-9)
-    assert times["settle"] == pytest.approx(240e-9)
-    assert times["spacing_starts"] == pytest.approx([762.5e-9])
-    assert times["end"] == pytest.approx(1122.5e-9)
+    # edges at 2 ns and every 4 ns: run requested at 38 ns, zero reading from 42 ns
+    times = bench.schedule(CONSTANTS, period=4e-9)
+    assert times["begin"] == pytest.approx(42e-9)
+    assert times["reading"] == pytest.approx(288e-9)
+    assert times["settle"] == pytest.approx(192e-9)
+    assert times["spacing_starts"] == pytest.approx([330e-9])
+    assert times["full_start"] == pytest.approx(618e-9)
+    assert times["end"] == pytest.approx(906e-9)
 
 
 def test_schedule_takes_the_settling_wait_from_the_package():

@@ -7,7 +7,8 @@
 module monitor_bench
   import asaro_pkg::*;
 #(
-  parameter int FIRST_SPACING = 0
+  parameter int FIRST_SPACING = 0,
+  parameter int SPACINGS = 1
 ) (
   input  logic [2:0]  bench_in,
   output logic [14:0] bench_out
@@ -60,14 +61,25 @@ module monitor_bench
   end
 
   // Each duty reading would add a reading's length of ring time, and the spacing row needs none,
-  // so the bench leaves them out: half a cycle after the sequencer moves past the self-test, it
-  // jumps to the first spacing reading asked for.
-  always @(negedge clk) begin
-    if (rst_n && monitor.index == 5'd2) begin
+  // so the bench leaves them out. Half a cycle after the zero reading is stored, the sequencer jumps
+  // to the spacing readings asked for, and after the last of them back to the full-scale reading.
+  // The spacing readings then settle from the zero reading's 0 V rather than from full scale.
+  logic [1:0] stage;
+  always @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage <= 2'd0;
+    end else if (stage == 2'd0 && monitor.index == 5'd1) begin
       force monitor.index = 5'd2 + 5'(MON_SPACING + FIRST_SPACING);
       force monitor.mon_sel = 5'(MON_SPACING + FIRST_SPACING);
       release monitor.index;
       release monitor.mon_sel;
+      stage <= 2'd1;
+    end else if (stage == 2'd1 && monitor.index == 5'd2 + 5'(MON_SPACING + FIRST_SPACING + SPACINGS)) begin
+      force monitor.index = 5'd1;
+      force monitor.mon_sel = 5'(MON_FULL);
+      release monitor.index;
+      release monitor.mon_sel;
+      stage <= 2'd2;
     end
   end
 

@@ -170,14 +170,16 @@ Xtail1 tail i_mon vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 p
 Xtail2 tail i_mon vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * preamplifier, 20 uA
-* The inputs sit between 0 and 0.4 of vdd, so the pair is PMOS with its own well at the tail and the
-* loads are resistors, which keep its drains low enough at the bottom of the range.
+* The inputs sit between 0 and 0.4 of vdd, so the pair is PMOS and the loads are resistors, which
+* keep its drains low enough at the bottom of the range.
 * Each move of the tap moves the tail, and the pair's gate charge then shifts the average, so the
 * pair is kept at 8 um2 and the logic holds the code at 255 while the average settles.
 * The pair is low-threshold so that the tail stays clear of vdd at the top of the range, where a
-* standard pair left the tail source in triode and the gain near 1.4 at ss.
-Xpre1 o1 avg tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xpre2 o2 tap tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* standard pair left the tail source in triode and the gain near 1.4 at ss. Its well is at vdd,
+* not at the tail: the body effect then raises its threshold most at the bottom of the range,
+* where a low-threshold pair in its own well sat at the edge of triode at ff and 125 C.
+Xpre1 o1 avg tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xpre2 o2 tap tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRo1a o1 o1a vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRo1b o1a o1b vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRo1c o1b vss vss sky130_fd_pr__res_high_po w=1 l=29.6

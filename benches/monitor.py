@@ -30,7 +30,7 @@ RESET = 35e-9
 BITS = 8
 
 # Spacing readings from phase FIRST_SPACING on, between the zero and full-scale self-test readings.
-# Each takes 288 ns of ring time, about 2.5 CPU-minutes at tt.
+# Each takes 288 ns of ring time, most of the run's 3 CPU-minutes at tt.
 FIRST_SPACING = 0
 SPACINGS = 1
 

@@ -252,10 +252,10 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - Both outputs of each selector now come from inverters, the true one from the NOR3 output and the complement through one more small inverter, with a cross-coupled pair at half strength across them as in the phase buffer. Each node then has a forward driver twice as strong as the pair, so the pair can only pull the crossings together. A scratch run with a 2 ps step put the complement 17 to 20 ps behind the true signal at tt and 17 to 36 ps at ss, and the XOR's two pulses at 239 and 224 ps at tt for a true 231 ps. The `monitor_det` bench then read 50.12 deg at ss and at ff for a true 50 deg, and 47.29 deg at tt, with duty readings of 48.63, 48.63 and 48.24% for a true 48%. At tt the same bench with a 20 ps step in place of 0.1 ns read 48.00 deg and 47.84% (scratch copy of the bench), so about 2 deg of the tt error is the circuit's.
 
 - Under the sequencer's clocking in the `monitor` bench, the self-test read codes 0 and 243 at tt, 4 and 246 at ss and 3 and 251 at ff. A scratch copy of the self-test at ss, with the inner nodes written, showed settled inputs and the latch deciding 0 against −32.8 and −35.5 mV at o1 and o2 (1 was right), and 1 against −40 and −49 mV. The latch's tail node `s` floats down to about 0.8 V during reset and steps to vdd at each evaluation. Through the gate charge of the 4/0.5 input pair that step kicked o1 and o2 up by 0.34 V while the latch decided, and through the preamplifier pair's drain overlap the kick moved the tap by about 16 mV and `avg` by about 1 mV, because `avg` carries the filter capacitor and the tap does not. At the top of the range the preamplifier also had little gain (about 1.4), because its tail sat at 1.62 V with a 1.71 V supply, which put the tail source in triode and the outputs near 0.13 V.
-- Taking the hold latch out (cmp straight from q1) left the codes at 0 and 246 at ss, so the hold latch is not the cause. A 0.8 pF capacitor on the tap brought the misjudged inputs down to about 10 mV at the latch, but it gave the ladder's output a time constant near 10 ns against the 20 ns from a code step to the clock, so it was dropped. A low-threshold preamplifier pair alone kept the tail at 1.23 V at the top, with gain near 2, and read codes 3 and 254. With the low-threshold pair and a latch input pair of 1/0.15 the same run read 0 and 255, with every decision right down to 1.1 LSB, and the `monitor` bench reads 0 and 255 at tt, ss and ff and at ss, −40 °C and 1.71 V (table under monitor). The small latch pair has more offset from mismatch, which the self-test's zero and full-scale codes take out of every reading, but no mismatch run of the detector has been made.
+- Taking the hold latch out (cmp straight from q1) left the codes at 0 and 246 at ss, so the hold latch is not the cause. A 0.8 pF capacitor on the tap brought the misjudged inputs down to about 10 mV at the latch, but it gave the ladder's output a time constant near 10 ns against the 20 ns from a code step to the clock, so it was dropped. A low-threshold preamplifier pair alone kept the tail at 1.23 V at the top, with gain near 2, and read codes 3 and 254. With the low-threshold pair and a latch input pair of 1/0.15 the same run read 0 and 255, with every decision right down to 1.1 LSB, and with the pair's well at vdd (below) the `monitor` bench reads 0 and 255 at tt, ss and ff and at both crossings (table under monitor). The small latch pair has more offset from mismatch, which the self-test's zero and full-scale codes take out of every reading, but no mismatch run of the detector has been made.
 - The filter capacitor went from 1.77 to 0.59 pF, so the filter settles from full scale within 192 ns at ss and the `monitor` bench can clock the sequencer at 4 ns. At the chip's 20 ns clock the 48-cycle wait is now about 25 time constants at ss. The gate charge of the preamplifier pair now moves `avg` three times as far at each ladder step, by up to 2 LSB at the search's middle steps at a 4 ns clock, and that disturbance decays within one 60 ns step of the chip's clock.
 - With both changes the `monitor_det` bench read codes 0 and 255 at tt and ss, 48.63% and 49.41% for a true 48% duty, and 48.71 and 51.53 deg for a true 50 deg spacing.
-- At ff, 125 °C and 1.71 V the zero self-test reads code 5 in the `monitor` bench. A scratch copy of the self-test there showed the preamplifier's gain near 0.9 at the bottom of the range and the latch deciding 1 against 12.5 and 13.5 mV at its inputs. With the inputs near 0 V the low-threshold pair's tail sits only about 0.47 V up, and the outputs at 0.26 V leave the pair at the edge of triode, because its threshold is lowest when fast and hot. Two load resistors a side in place of three lowered the outputs to 0.17 V and read code 2 in the same run, with the latch still deciding 1 against 6.5 mV and the gain still near 0.9. This is not mended. A pair whose threshold suits both ends of the range at every crossing, or a larger swing into the latch, is the next step.
+- With the low-threshold pair in its own well at the tail, the zero self-test read code 5 at ff, 125 °C and 1.71 V in the `monitor` bench. A scratch copy of the self-test there showed the preamplifier's gain near 0.9 at the bottom of the range and the latch deciding 1 against 12.5 and 13.5 mV at its inputs. With the inputs near 0 V the tail sat only 0.47 V up, and the outputs at 0.26 V left the pair at the edge of triode, because its threshold is lowest when fast and hot. Two load resistors a side in place of three lowered the outputs to 0.17 V but still read code 2, with the gain still near 0.9, and were not kept. The pair's well is now at vdd. The body effect then raises its threshold most where the tail is lowest, so at the bottom of the range the tail sits at 0.63 V, the gain is about 1.9 and every decision of the same run was right down to 1.3 LSB. At the top at ss the tail sits at 1.31 V, and the full-scale reading still read 255 (scratch self-test at ss).
 
 ## monitor
 
@@ -263,17 +263,17 @@ The `monitor` bench runs the detector on the ring and its eight loaded buffers, 
 
 The bench runs the zero self-test reading, the spacing reading of phases 0 and 1, and the full-scale self-test reading, in that order, and leaves out the eight duty readings and the other seven spacing readings. The wrapper moves the sequencer's index from the zero reading to the spacing reading, and from there back to the full-scale reading, half a clock cycle after each reading is stored, so the spacing reading's average settles from 0 V (64 LSB away) rather than from full scale (192 LSB away). The sequencer is clocked at 4 ns in place of the 50 MHz reference, which gives the filter 192 ns to settle (five time constants at ss) and the ladder and comparator 4 ns a step. The ring's current is on from 40 ns before the spacing reading to its end, and only the written vectors are saved. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs of the same run, which is what the XOR averages.
 
-The bench's figures, from `signoff sim` of the `monitor` bench on the schematic (sweeps configuration), with CPU time from `/usr/bin/time` on a machine at a load of 13 on 8 cores:
+The bench's figures, from `signoff sim` of the `monitor` bench on the schematic (sweeps configuration), with CPU time from `/usr/bin/time` on a machine at a load of 9 to 14 on 8 cores:
 
 | Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` | CPU-minutes |
 |---|---|---|---|---|---|
-| tt | 0, 255 | 43.77 deg | 45.01, 45.07 deg | 1.27 | 3.8 |
-| ss | 0, 255 | 40.94 deg | 45.12, 44.95 deg | 4.10 | 3.4 |
-| ff | 0, 255 | 44.47 deg | 45.00, 44.77 deg | 0.41 | 5.4 |
-| ss, −40 °C, 1.71 V | 0, 255 | 39.53 deg | 44.92, 44.93 deg | 5.40 | 3.5 |
-| ff, 125 °C, 1.71 V | **5**, 255 | 55.44 deg | 39.97, 70.66 deg | 0.12 | 3.1 |
+| tt | 0, 255 | 43.06 deg | 45.00, 45.04 deg | 1.96 | 3.1 |
+| ss | 0, 255 | 40.94 deg | 45.02, 44.97 deg | 4.06 | 2.6 |
+| ff | 0, 255 | 44.47 deg | 44.99, 44.80 deg | 0.42 | 4.4 |
+| ss, −40 °C, 1.71 V | 0, 255 | 39.53 deg | 44.98, 44.95 deg | 5.43 | 2.5 |
+| ff, 125 °C, 1.71 V | 0, 255 | 57.18 deg | 40.05, 70.62 deg | 1.84 | 2.8 |
 
-At ff, 125 °C and 1.71 V the buffers' rising and falling spacings of phases 0 and 1 differ by 31 deg, which we have not traced (the ring misses its pump margin at the hot crossings, ring_core), and the reading follows their mean. The zero code of 5 there is under monitor_det.
+At ff, 125 °C and 1.71 V the buffers' rising and falling spacings of phases 0 and 1 differ by 31 deg, which we have not traced (the ring misses its pump margin at the hot crossings, ring_core), and the reading follows their mean. Before the preamplifier pair's well went to vdd the zero code there was 5 (monitor_det). That change also moved the reading at tt from 43.77 to 43.06 deg (1.27 to 1.96 deg off), one code, which we have not traced.
 
 The bench on the first comparator, with the 50 MHz clock and the ring on for the whole spacing reading, read self-test codes 0 and 243 at tt, 4 and 246 at ss and 3 and 251 at ff, and took 15.0, 12.7 and 23.7 CPU-minutes.
 
@@ -281,7 +281,7 @@ The bench on the first comparator, with the 50 MHz clock and the ring on for the
 - The first run at tt stopped at signoff's 30-minute limit. ngspice cuts `trtol` to 1 when XSPICE devices are present, and the steps on the ring fell to about 12 ps. The bench sets `xtrtol=7`, because the bridges only carry the logic's slow signals.
 - The first complete run at ss was void, because the Icarus shim printed `time reversal` errors each time ngspice rejected a step a few picoseconds after a logic event. The wrapper's time precision went from 1 ps to 100 ps, which the shim takes as its tick, so those back-steps stay inside one tick. The logic acts on whole clock cycles, so the coarser tick moves nothing.
 - Under the sequencer's clocking the first comparator misjudged inputs that the `monitor_det` bench resolved, so the self-test codes above were off by up to 12. The cause and the fix are under monitor_det. The `monitor_det` bench clocks the comparator every 20 ns for 9.8 ns through 2 kOhm and sets each code 10 ns before the edge, and it did not show the fault. We did not isolate which of these differences hid it.
-- The first bench took 13 to 24 CPU-minutes a corner, which CI has no room for. The ring costs about 0.5 CPU-seconds a nanosecond at tt on a loaded machine (a 200 ns scratch run of this deck took 103 s) and about twice that at ff, where the run takes 14,000 time points for 330 ns against 11,000 at tt, and the static self-test costs about 4,000 points at every corner. The ring used to run for 1.53 us (the whole reading at 20 ns a cycle and 50 ns of start), and now runs for 330 ns. Saving only the written vectors cut the memory from every node of the ring and buffers.
+- The first bench took 13 to 24 CPU-minutes a corner, which CI has no room for. The ring costs about 0.5 CPU-seconds a nanosecond at tt on a loaded machine (a 200 ns scratch run of this deck took 103 s) and 1.4 to 2 times that at ff, where the run takes 14,000 time points for 330 ns against 11,000 at tt, and the static self-test costs about 4,000 points at every corner. The ring used to run for 1.53 us (the whole reading at 20 ns a cycle and 50 ns of start), and now runs for 330 ns. Saving only the written vectors cut the memory from every node of the ring and buffers.
 - The 4 ns clock costs accuracy that the chip's 20 ns clock does not. At ss the average at the search's middle steps fell up to 2 LSB below its settled value and returned to within 0.5 LSB by the last steps, because each ladder step moves the preamplifier's tail, which the pair's gate charge couples onto the smaller filter capacitor, and 12 ns between steps is less than a time constant (scratch copy of the bench at ss with a second AOI22 as below and the inner nodes written). The spacing reading at ss is then about one code lower than with the ring on for a 5 ns clock from full scale (40.94 against 41.65 deg).
 - At ss the reading is 4.1 deg low, and most of it is the selector and XOR path. In a scratch copy of the bench at ss (5 ns clock, spacing reading after the full-scale one, inner nodes written) the XOR driver's mean over the search was 41.0 deg against 44.8 deg at the buffer outputs, and the filter and comparator found that driver's mean within half an LSB. The second selector's path from `clk_ph1` to `b` was 30 ps slower on rising edges and 19 ps slower on falling edges than the first selector's path from `clk_ph0` to `a`, because phase 1 enters its NAND4 on the second input of the stack and phase 0 on the first. The XOR and its drivers then shortened every pulse by about 42 ps against the spacing of `a` and `b`, and we take most of that to be the AOI22's output rising through two PMOS in series (not isolated). The two errors partly cancel, by a different amount for each pair of phases. A second AOI22 with its inputs swapped, tied to the first one's output, did not help (3.53 deg in the same kind of run) and was not kept. Matching the selector's input positions and the XOR's edges is not done yet, so the row stays open at ss.
 

@@ -250,12 +250,10 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - At ss the spacing reading was 35.3 deg for a true 50 deg (`monitor_det` bench at ss). The XOR gate takes each input with its complement, and the complement (the selector's NOR3 output) moved about 70 to 100 ps before the true signal at ss. One pulse of each period was then stretched by that skew and the other shortened, and the short one was nearly lost in the stages after the gate. A scratch run of the same input with a 2 ps step still read 4.9% of full scale low, so the cause was the circuit. Doubling the NOR3 halved the spacing error at ss but moved the duty reading by 1.4%, so it was not kept.
 - The first mend put an always-on pass gate in the complement's path, matched to the true side's inverter, with a cross-coupled pair across both outputs. The pair pulled the complement through the pass gate against the NOR3's stack of three PMOS devices, so the operating point held the wrong state: the zero self-test read code 255 at tt and the duty reading 63% at ss (`monitor_det` bench). It was dropped.
 - Both outputs of each selector now come from inverters, the true one from the NOR3 output and the complement through one more small inverter, with a cross-coupled pair at half strength across them as in the phase buffer. Each node then has a forward driver twice as strong as the pair, so the pair can only pull the crossings together. A scratch run with a 2 ps step put the complement 17 to 20 ps behind the true signal at tt and 17 to 36 ps at ss, and the XOR's two pulses at 239 and 224 ps at tt for a true 231 ps. The `monitor_det` bench then read 50.12 deg at ss and at ff for a true 50 deg, and 47.29 deg at tt, with duty readings of 48.63, 48.63 and 48.24% for a true 48%. At tt the same bench with a 20 ps step in place of 0.1 ns read 48.00 deg and 47.84% (scratch copy of the bench), so about 2 deg of the tt error is the circuit's.
-
 - Under the sequencer's clocking in the `monitor` bench, the self-test read codes 0 and 243 at tt, 4 and 246 at ss and 3 and 251 at ff. A scratch copy of the self-test at ss, with the inner nodes written, showed settled inputs and the latch deciding 0 against −32.8 and −35.5 mV at o1 and o2 (1 was right), and 1 against −40 and −49 mV. The latch's tail node `s` floats down to about 0.8 V during reset and steps to vdd at each evaluation. Through the gate charge of the 4/0.5 input pair that step kicked o1 and o2 up by 0.34 V while the latch decided, and through the preamplifier pair's drain overlap the kick moved the tap by about 16 mV and `avg` by about 1 mV, because `avg` carries the filter capacitor and the tap does not. At the top of the range the preamplifier also had little gain (about 1.4), because its tail sat at 1.62 V with a 1.71 V supply, which put the tail source in triode and the outputs near 0.13 V.
 - Taking the hold latch out (cmp straight from q1) left the codes at 0 and 246 at ss, so the hold latch is not the cause. A 0.8 pF capacitor on the tap brought the misjudged inputs down to about 10 mV at the latch, but it gave the ladder's output a time constant near 10 ns against the 20 ns from a code step to the clock, so it was dropped. A low-threshold preamplifier pair alone kept the tail at 1.23 V at the top, with gain near 2, and read codes 3 and 254. With the low-threshold pair and a latch input pair of 1/0.15 the same run read 0 and 255, with every decision right down to 1.1 LSB, and with the pair's well at vdd (below) the `monitor` bench reads 0 and 255 at tt, ss and ff and at both crossings (table under monitor). The small latch pair has more offset from mismatch, which the self-test's zero and full-scale codes take out of every reading, but no mismatch run of the detector has been made.
-- The filter capacitor went from 1.77 to 0.59 pF, so the filter settles from full scale within 192 ns at ss and the `monitor` bench can clock the sequencer at 4 ns. At the chip's 20 ns clock the 48-cycle wait is now about 25 time constants at ss. The gate charge of the preamplifier pair now moves `avg` three times as far at each ladder step, by up to 2 LSB at the search's middle steps at a 4 ns clock, and that disturbance decays within one 60 ns step of the chip's clock.
+- The filter capacitor went from 1.77 to 0.59 pF (time constants of about 28, 38 and 21 ns at tt, ss and ff, scaled from the old ones), so that the `monitor` bench can clock the sequencer at 4 ns. Its full-scale reading, which settles 192 LSB in 192 ns after the spacing reading, read 255 at every corner. At the chip's 20 ns clock the 48-cycle wait is now about 25 time constants at ss. The gate charge of the preamplifier pair now moves `avg` three times as far at each ladder step, by up to 2 LSB at the search's middle steps at a 4 ns clock, and that disturbance decays within one 60 ns step of the chip's clock.
 - With the low-threshold pair in its own well at the tail, the zero self-test read code 5 at ff, 125 °C and 1.71 V in the `monitor` bench. A scratch copy of the self-test there showed the preamplifier's gain near 0.9 at the bottom of the range and the latch deciding 1 against 12.5 and 13.5 mV at its inputs. With the inputs near 0 V the tail sat only 0.47 V up, and the outputs at 0.26 V left the pair at the edge of triode, because its threshold is lowest when fast and hot. Two load resistors a side in place of three lowered the outputs to 0.17 V but still read code 2, with the gain still near 0.9, and were not kept. The pair's well is now at vdd. The body effect then raises its threshold most where the tail is lowest, so at the bottom of the range the tail sits at 0.63 V, the gain is about 1.9 and every decision of the same run was right down to 1.3 LSB. At the top at ss the tail sits at 1.31 V, and the full-scale reading still read 255 (scratch self-test at ss).
-
 - With the final preamplifier and latch (low-threshold pair with its well at vdd, latch pair 1/0.15, 0.59 pF filter) the `monitor_det` bench read the self-test codes 0 and 255 at tt, ss, ff and ff, 125 °C, 1.71 V. It read 48.63, 49.02 and 49.41% for a true 48% duty and 48.71, 51.53 and 50.82 deg for a true 50 deg spacing at tt, ss and ff, and 47.84% and 55.76 deg at ff, 125 °C, 1.71 V, where the crossings had recorded 55.5 deg on the first comparator. That spacing error is the selector and XOR path (monitor) and is not mended.
 
 ## monitor

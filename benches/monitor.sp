@@ -1,13 +1,13 @@
 * Monitor bench: detector on the ring and loaded buffers, its controls from the RTL sequencer in d_cosim
-.param iring=3.72m ton=2.5u trel={ton+25n} stop=4.5u
+.param iring=3.72m ton=2.5u trel={ton+25n} toff=4u stop=4.5u tclk=20n
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Ring current from the phases bench's 1:1 PMOS mirror, off until ton. The self-test readings are
-* static, so the ring starts only near the end of the full-scale reading, which saves most of the run.
-iref ref vss pwl(0 0 {ton} 0 {ton+1n} {iring})
+* Ring current from the phases bench's 1:1 PMOS mirror, on from ton to toff. The self-test readings
+* are static, so the ring runs only for the spacing readings, which saves most of the run.
+iref ref vss pwl(0 0 {ton} 0 {ton+1n} {iring} {toff} {iring} {toff+1n} 0)
 xdiode ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=2160 l=1 nf=80 ad=313.2 as=321.0 pd=23.2 ps=82.2
 xsource vring ref vdd vdd sky130_fd_pr__pfet_01v8 w=2160 l=1 nf=80 ad=313.2 as=321.0 pd=23.2 ps=82.2
 xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -74,8 +74,8 @@ xmon_wires vdd vss clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_p
 xff_n ff_b mon_cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xff_p ff_b mon_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 50 MHz reference, rising at 10 ns and every 20 ns after, and reset released at 35 ns
-vref ref_src vss pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+* sequencer clock, rising at half a period and every period after, and reset released at 35 ns
+vref ref_src vss pulse(0 {vdd} {tclk/2-100p} 200p 200p {tclk/2-200p} {tclk})
 vrst rst_src vss pwl(0 0 35n 0 35.2n {vdd})
 aref [ref_src rst_src mon_cmp] [ref_d rst_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

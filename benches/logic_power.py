@@ -29,7 +29,13 @@ SLAVE_NODES = {
     "dfrtp": {"a_1108_47#": True, "a_1283_21#": False},
     "dfrtn": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
     "dfstp": {"a_1032_413#": True, "a_1182_261#": False, "a_1602_47#": False},
+    "edfxtp": {"a_791_264#": True, "a_1591_413#": False},
+    "dfxtp": {"a_891_413#": True, "a_1059_315#": False},
 }
+
+# Flip-flops without reset hold data that is read only after it is written (stored band counts, monitor
+# codes), so they may still be unknown in the gate-level run. They start low.
+UNRESET = ("edfxtp", "dfxtp")
 
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|[\w$]+)\s*\((.*?)\)\s*;", re.S | re.M)
 PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
@@ -367,8 +373,8 @@ def parse_state(text):
             continue
         if words[0] == "timeout":
             raise BenchError("the gate netlist did not reach lock and the monitor in the plant")
-        if words[0] == "flop" and len(words) == 3 and words[2] in ("0", "1"):
-            flops[words[1]] = words[2] == "1"
+        if words[0] == "flop" and len(words) == 3 and words[2] in ("0", "1", "x"):
+            flops[words[1]] = None if words[2] == "x" else words[2] == "1"
         elif words[0] == "start" and len(words) == 2:
             start = int(words[1])
         elif words[0] == "at" and len(words) == 8 and start is not None:
@@ -391,10 +397,15 @@ def initial_conditions(instances, flops, vdd):
             continue
         if name not in flops:
             raise BenchError(f"no state for flip-flop {name}")
+        state = flops[name]
+        if state is None:
+            if kind not in UNRESET:
+                raise BenchError(f"flip-flop {name} with a reset is unknown in the gate-level run")
+            state = False
         for storage, same in SLAVE_NODES[kind].items():
-            high = flops[name] == same
+            high = state == same
             lines.append(f".ic v(xlogic.x{node(name)}.{storage})={vdd if high else 0}")
-        lines.append(f".ic v(xlogic.{node(connections['Q'])})={vdd if flops[name] else 0}")
+        lines.append(f".ic v(xlogic.{node(connections['Q'])})={vdd if state else 0}")
     return lines
 
 
@@ -434,7 +445,10 @@ def bench_deck(ports, cells_path, subckt_path, samples, conditions, vdd):
     # whole cycles, each from a quarter period before a rising edge
     start_ps = lead + SKIPPED_CYCLES * period - lead // 2
     end_ps = start_ps + (CYCLES - SKIPPED_CYCLES) * period
-    lines += [f".tran 20p {stop_ps}p 0 200p", f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
+    # Only the supply current and mon_clk are kept: saving every node of the netlist costs more memory
+    # and time than the solution itself.
+    lines += [".save i(vlogic) v(mon_clk)", f".tran 20p {stop_ps}p 0 200p",
+              f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
     # samples fall every quarter period from 5 ns before a rising edge; odd ones sit on a clock edge
     checks = [sample for number, sample in enumerate(samples)
               if number % 2 == 0 and start_ps < sample["time_ps"] < end_ps]

@@ -96,7 +96,7 @@ module asaro_ctrl
   logic       moved_up, moved_down;
   logic [2:0] best_band;
   logic [9:0] best_error;
-  logic [9:0] counts [BANDS];
+  logic [7:0] counts [BANDS];
   logic [BANDS-1:0] valid;
   logic [9:0] ends_low, ends_high;
   logic [2:0] band_q;
@@ -122,25 +122,55 @@ module asaro_ctrl
     return (int'(count) > target) ? 10'(int'(count) - target) : 10'(target - int'(count));
   endfunction
 
-  // a count below that of a lower band, or above that of a higher one, is a divider fault
-  logic falls;
-  always_comb begin
-    falls = 1'b0;
-    for (int j = 0; j < BANDS; j++) begin
-      if (valid[j] && (j < int'(band_q)) && (counts[j] > total)) falls = 1'b1;
-      if (valid[j] && (j > int'(band_q)) && (counts[j] < total)) falls = 1'b1;
+  // A count below that of a lower band, or above that of a higher one, is a divider fault. While a trial
+  // settles, we scan the stored counts (each twice, by the timer's low bits) for the largest below the
+  // band and the smallest above it, so the trial's end needs only two compares. Trial counts stay below
+  // 171 up to the divider's 1.2 GHz, and are stored to 8 bits, saturated.
+  logic [7:0] trial_count, below_max, above_min;
+  logic [2:0] scan;
+  logic       scanning, scan_first, below_hit, above_hit, falls;
+  assign trial_count = (total > 10'd255) ? 8'd255 : total[7:0];
+  assign scan = timer[2:0];
+  assign scanning = (state == TRIAL || state == NEIGHBOUR || state == LINEAR) && timer >= 8'(TRIAL_CYCLES);
+  assign scan_first = (timer == 8'(SETTLE_CYCLES + TRIAL_CYCLES - 1));
+  assign below_hit = valid[scan] && (scan < band_q) && (scan_first || counts[scan] > below_max);
+  assign above_hit = valid[scan] && (scan > band_q) && (scan_first || counts[scan] < above_min);
+  assign falls = (trial_count < below_max) || (trial_count > above_min);
+
+  // The first scan step loads both, so they need no reset.
+  always_ff @(posedge ref_clk) begin
+    if (scanning) begin
+      if (below_hit) below_max <= counts[scan];
+      else if (scan_first) below_max <= '0;
+      if (above_hit) above_min <= counts[scan];
+      else if (scan_first) above_min <= '1;
     end
   end
 
-  // trim from the window-end span, taken as the high-tap count ends
-  logic [13:0] span;
-  logic [1:0]  trim_pick;
-  assign span = 14'(total - ends_low) * 14'(divide);
+  // The counts are read only where valid is set, so they need no reset.
+  always_ff @(posedge ref_clk) begin
+    if ((state == TRIAL || state == NEIGHBOUR || state == LINEAR) && timer == 8'd0) counts[band_q] <= trial_count;
+  end
+
+  // Trim from the window-end span (high count - low count) * N, taken as the high-tap count ends. The
+  // span passes a threshold when the count difference passes the threshold over N, rounded down.
+  function automatic logic [9:0] span_limit(input int threshold, input logic [3:0] divisor);
+    case (divisor)
+      4'd9: return 10'(threshold / 9);
+      4'd10: return 10'(threshold / 10);
+      4'd11: return 10'(threshold / 11);
+      default: return 10'(threshold / 12);
+    endcase
+  endfunction
+
+  logic [9:0] span;
+  logic [1:0] trim_pick;
+  assign span = total - ends_low;
   always_comb begin
     if (total < ends_low) trim_pick = 2'd3;
-    else if (int'(span) > TRIM_SPAN_075) trim_pick = 2'd0;
-    else if (int'(span) > TRIM_SPAN_100) trim_pick = 2'd1;
-    else if (int'(span) > TRIM_SPAN_125) trim_pick = 2'd2;
+    else if (span > span_limit(TRIM_SPAN_075, divide)) trim_pick = 2'd0;
+    else if (span > span_limit(TRIM_SPAN_100, divide)) trim_pick = 2'd1;
+    else if (span > span_limit(TRIM_SPAN_125, divide)) trim_pick = 2'd2;
     else trim_pick = 2'd3;
   end
 
@@ -185,7 +215,6 @@ module asaro_ctrl
       best_band <= '0;
       best_error <= '0;
       valid <= '0;
-      for (int j = 0; j < BANDS; j++) counts[j] <= '0;
       ends_low <= '0;
       ends_high <= '0;
       band_q <= '0;
@@ -241,7 +270,6 @@ module asaro_ctrl
 
         TRIAL: begin
           if (timer == 8'd0) begin
-            counts[band_q] <= total;
             valid[band_q] <= 1'b1;
             if (falls) begin
               divider_fault <= 1'b1;
@@ -265,7 +293,6 @@ module asaro_ctrl
         // the chosen band and its upper neighbour, nearer count kept
         NEIGHBOUR: begin
           if (timer == 8'd0) begin
-            counts[band_q] <= total;
             valid[band_q] <= 1'b1;
             if (falls) begin
               divider_fault <= 1'b1;
@@ -299,7 +326,6 @@ module asaro_ctrl
         // after a divider fault: up from band 0 to the first band that reaches the target
         LINEAR: begin
           if (timer == 8'd0) begin
-            counts[band_q] <= total;
             valid[band_q] <= 1'b1;
             if (falls || linear_done) begin
               cal_fail_q <= 1'b1;

@@ -38,6 +38,8 @@ module asaro_monitor
   logic [7:0] result, bit_mask;
   logic       cmp_q;
   logic [7:0] codes [MON_READINGS];
+  logic [MON_READINGS-1:0] written;
+  logic       store;
   logic [7:0] freq_timer;
   logic       freq_busy;
 
@@ -48,23 +50,67 @@ module asaro_monitor
   assign select = (index < 5'd2) ? 5'(MON_ZERO) + index : index - 5'd2;
   assign last_bit = bit_mask[0];
   assign found = (cmp_q ? (result | bit_mask) : result);
-  assign read_code = (read_index < 5'(MON_READINGS)) ? codes[read_index] : 8'd0;
 
   // checks on the reading just found
-  int zero, full, span, value, duty_here, duty_next;
-  logic duty_bad, spacing_bad, selftest_bad;
+  //
+  // The limits are centred on 50% and 45 degrees. With s the self-test span, v the corrected code and a
+  // tolerance t, the duty check (50 - t) s <= 100 v <= (50 + t) s becomes 50 |2 v - s| <= t s, and the
+  // spacing check (45 - t) s <= 180 (v - d) <= (45 + t) s becomes 45 |4 (v - d) - s| <= t s, with d the
+  // rise of the duty code from phase k to k + 1. One offset serves both, and a table gives the least
+  // span that admits each offset up to 31, so no product is formed. Both fail when the span is negative.
+  localparam int DUTY_TOLERANCE = (MON_DUTY_MAX_PCT - MON_DUTY_MIN_PCT) / 2;
+  localparam int SPACING_TOLERANCE = (MON_SPACING_MAX_DEG - MON_SPACING_MIN_DEG) / 2;
+
+  function automatic logic [8:0] least_span(input int scale, input int tolerance, input int offset);
+    int least;
+    least = (scale * offset + tolerance - 1) / tolerance;
+    return (least > 255) ? 9'd256 : 9'(least);
+  endfunction
+
+  logic [7:0] zero, duty_here, duty_next;
+  logic signed [9:0] span, rise, shifted_code;
+  logic signed [12:0] offset;
+  logic [12:0] offset_size;
+  logic [8:0] span_needed;
+  logic spacing, reading_bad, selftest_bad;
+
+  assign zero = codes[MON_ZERO];
+  assign span = 10'(codes[MON_FULL]) - 10'(zero);
+  assign spacing = select[3];
+
+  // Reads as AND-OR selections: an indexed read of the array maps to a shifter of all its bits.
   always_comb begin
-    zero = int'(codes[MON_ZERO]);
-    full = (select == 5'(MON_FULL)) ? int'(found) : int'(codes[MON_FULL]);
-    span = full - zero;
-    value = int'(found) - zero;
-    duty_here = int'(codes[select[2:0]]);
-    duty_next = int'(codes[select[2:0] + 3'd1]);
-    selftest_bad = (zero > MON_SELFTEST_CODES) || (full < 255 - MON_SELFTEST_CODES);
-    duty_bad = (100 * value < MON_DUTY_MIN_PCT * span) || (100 * value > MON_DUTY_MAX_PCT * span);
-    spacing_bad = (180 * (value - (duty_next - duty_here)) < MON_SPACING_MIN_DEG * span)
-               || (180 * (value - (duty_next - duty_here)) > MON_SPACING_MAX_DEG * span);
+    read_code = '0;
+    duty_here = '0;
+    duty_next = '0;
+    for (int i = 0; i < MON_READINGS; i++) begin
+      if (read_index == 5'(i) && written[i]) read_code |= codes[i];
+    end
+    for (int i = 0; i < 8; i++) begin
+      if (select[2:0] == 3'(i)) duty_here |= codes[i];
+      if (select[2:0] == 3'(i - 1)) duty_next |= codes[i];
+    end
   end
+
+  assign rise = spacing ? 10'(duty_next) - 10'(duty_here) : 10'd0;
+  assign shifted_code = 10'(found) - rise;
+
+  // 2 v - s for a duty cycle, 4 (v - d) - s for a spacing
+  assign offset = spacing ? 13'(4 * 13'(shifted_code)) - 13'(3 * 13'(zero)) - 13'(codes[MON_FULL])
+                          : 13'(2 * 13'(shifted_code)) - 13'(zero) - 13'(codes[MON_FULL]);
+  assign offset_size = offset[12] ? 13'(-offset) : 13'(offset);
+
+  always_comb begin
+    span_needed = 9'd256;
+    for (int size = 0; size < 32; size++) begin
+      if (offset_size[4:0] == 5'(size))
+        span_needed = spacing ? least_span(45, SPACING_TOLERANCE, size) : least_span(50, DUTY_TOLERANCE, size);
+    end
+    if (offset_size[12:5] != '0) span_needed = 9'd256;
+  end
+
+  assign reading_bad = span[9] || (span[8:0] < span_needed);
+  assign selftest_bad = (int'(zero) > MON_SELFTEST_CODES) || (int'(found) < 255 - MON_SELFTEST_CODES);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cmp_q <= 1'b0;
@@ -95,6 +141,14 @@ module asaro_monitor
     end
   end
 
+  // The codes have no reset, so that they map to enable flip-flops with no gate of their own. A code reads
+  // 0 until its first reading, and every check uses codes taken earlier in the same run.
+  assign store = !(abort && busy) && state == DECIDE && last_bit;
+
+  always_ff @(posedge clk) begin
+    if (store) codes[select] <= found;
+  end
+
   // readings
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -113,7 +167,7 @@ module asaro_monitor
       selftest_fail <= 1'b0;
       duty_fail <= '0;
       spacing_fail <= '0;
-      for (int i = 0; i < MON_READINGS; i++) codes[i] <= '0;
+      written <= '0;
     end else if (abort && busy) begin
       state <= IDLE;
       mon_en <= 1'b0;
@@ -168,10 +222,10 @@ module asaro_monitor
             mon_code <= found | (bit_mask >> 1);
             state <= CLOCK;
           end else begin
-            codes[select] <= found;
+            written[select] <= 1'b1;
             if (select == 5'(MON_FULL)) selftest_fail <= selftest_bad;
-            if (select < 5'(MON_SPACING)) duty_fail[select[2:0]] <= duty_bad;
-            else if (select < 5'(MON_ZERO)) spacing_fail[select[2:0]] <= spacing_bad;
+            if (select < 5'(MON_SPACING)) duty_fail[select[2:0]] <= reading_bad;
+            else if (select < 5'(MON_ZERO)) spacing_fail[select[2:0]] <= reading_bad;
 
             if (index == 5'(MON_READINGS - 1)) begin
               mon_en <= 1'b0;

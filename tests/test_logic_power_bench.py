@@ -123,11 +123,27 @@ def test_state_dump():
     assert samples[1]["mon_cmp"] == "1"
 
 
-@pytest.mark.parametrize("text", [STATE + "timeout\n", STATE.replace("flop b 0", "flop b x"),
+@pytest.mark.parametrize("text", [STATE + "timeout\n", STATE.replace("flop b 0", "flop b z"),
                                   STATE.replace("mon_clk 0", "mon_clk x"), STATE.replace("start 1000\n", ""), ""])
 def test_bad_state_dump_fails(text):
     with pytest.raises(power.BenchError):
         power.parse_state(text)
+
+
+def test_unknown_flop_without_reset_starts_low():
+    instances = [("sky130_fd_sc_hd__edfxtp_1", "count", {"Q": "count_q"}),
+                 ("sky130_fd_sc_hd__dfrtp_1", "state", {"Q": "state_q"})]
+    lines = power.initial_conditions(instances, {"count": None, "state": True}, 1.8)
+    assert ".ic v(xlogic.xcount.a_1591_413#)=1.8" in lines
+    assert ".ic v(xlogic.xcount.a_791_264#)=0" in lines
+    assert ".ic v(xlogic.count_q)=0" in lines
+    assert ".ic v(xlogic.xstate.a_1108_47#)=1.8" in lines
+
+
+def test_unknown_flop_with_reset_fails():
+    instances = [("sky130_fd_sc_hd__dfrtp_1", "state", {"Q": "state_q"})]
+    with pytest.raises(power.BenchError):
+        power.initial_conditions(instances, {"state": None}, 1.8)
 
 
 CHECKS = [{"time_ps": 40000, "mon_clk": "1"}, {"time_ps": 60000, "mon_clk": "0"}]

@@ -19,5 +19,12 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
-export ADDER_MAP_FILE :=
-export ABC_AREA = 1
+export ABC_AREA = 0
+
+# Global routing takes met1 at half its tracks, where the platform takes every layer at 80%. The cells'
+# pins and rails crowd met1, and at 80% the detailed router started from half again as many violations.
+export FASTROUTE_TCL = $(ASARO_ROOT)/flow/fastroute.tcl
+
+# The detailed router reuses the access points that global routing found, rather than spend the same
+# two CPU-minutes again on the kit's li1 pins.
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5

@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
-THREADS = 2
+# one thread: CI counts CPU time, and the router's second thread adds to it
+THREADS = 1
 
 
 def flow_paths(work=WORK):

@@ -384,28 +384,57 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 - Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
 - `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.
 
+### Size
+
+The first version synthesised to 5,572 cells (5,752 placed), of which 489 were flip-flops, and its routing took 21.3 CPU-minutes. Most of the logic came from arithmetic repeated in parallel and from the monitor's codes. We cut it to 2,732 cells after synthesis (2,997 placed, without the 6,242 fill and 940 tap cells) with every register, command and status bit kept. A random comparison of the new RTL against the first version in Icarus, cycle by cycle on every output and on the status held inside (20 seeds of 300,000 reference cycles with random APB traffic, band tunings, divider faults, ring stops and comparator codes), found no difference. That comparison was a design-time run and is not kept. The rewritten inequalities of the monitor's checks were also compared with the old products for every zero, full-scale and reading code, and every span and corrected spacing, with no difference.
+
+| Change | Why |
+|---|---|
+| The monitor's checks compare the size of one offset (2v − s for a duty cycle, 4(v − d) − s for a spacing) with a table of the least span that admits it | Four products of 32-bit integers, formed in parallel, became one subtraction chain and a 32-entry table |
+| The divider-fault check scans the stored band counts while a trial settles, for the largest count below the band and the smallest above it | Sixteen 10-bit compares at the trial's end became two compares in the scan and two at the end |
+| Band counts are stored to 8 bits, saturated | A 64-cycle trial counts below 171 edges up to the divider's 1.2 GHz |
+| The trim compares the count difference with each threshold over N, rounded down, picked by the ratio | This replaced a 10 × 4-bit multiplier |
+| Band counts, the scan's results and the 18 monitor codes have no reset, and a code reads 0 until its first reading | Enable flip-flops without reset (`edfxtp`) take one cell, where a reset flip-flop needs a gate for its enable |
+| Reads of the code array are AND-OR selections | An indexed read maps to a shifter of all 144 bits |
+| Synthesis maps for speed and keeps the platform's adder map | Mapping for area built the logic from small gates, 3,751 cells against 2,732 |
+
+| Cells | First version | Now |
+|---|---|---|
+| Reset flip-flops (`dfrtp`, `dfstp`, `dfrtn`) | 489 | 283 |
+| Enable flip-flops without reset (`edfxtp`) | 0 | 224 |
+| Full and half adders | 0 | 166 |
+| Two-input gates and inverters (`nand2`, `nor2`, `inv`) | 2,924 | 636 |
+| Every cell after synthesis | 5,572 | 2,732 |
+| Placed, with buffers, without fill and tap cells | 5,752 | 2,997 |
+
 ### flow
 
 `flow/run_flow.py` runs the kit's stock ORFS flow on `asaro_ctrl` (with `asaro_pkg`, `asaro_fb_counter` and `asaro_monitor`, read by slang) into `build/flow`, with the settings in `flow/config.mk` and the constraints in `flow/asaro_ctrl.sdc`. The flow loads the slow and fast Liberty together (CORNERS = slow fast) and repairs both, with a hold margin of 0.1 ns. The kit has no view at 125 °C or 1.71 V, so the slow corner is `ss_100C_1v60`, whose lower supply makes it slower than ss at 1.71 V, and the fast corner is `ff_n40C_1v95`. The SDC sets the 5% derate, early and late, and the `flow` bench fails if the final constraints lose it.
 
 `ref_clk` is held at 20 ns. `fb_clk` is its own clock at 7.5 ns, the fastest the divider can give (1.2 times the ring's highest 1.0 GHz at N = 9), because the search counts it anywhere in the range, although it runs at 50 MHz in lock. The Gray count's crossing into the falling-edge flip-flops is the only path from `fb_clk` to `ref_clk`. It gets a max delay of one `fb_clk` period without clock latency, so that a sample sees at most one bit in flight, and no hold check. The reset's path to the `fb_clk` counter gets a max delay of 10 ns and no removal check, because reset stops the ring and the first count is read 96 cycles after release. The port budgets are estimates: 30% of the period each way on the APB side, `pe` 0.1 to 1.0 ns after the reference edge as the detector gives it in lock, `mon_cmp` within 6 ns of the rising edge of `mon_clk`, and 2 ns of wire and input gate on every control to the analog blocks.
 
-`flow` bench (`signoff sim`, `signoff/asaro_phase.toml`), the flow's final reports, with parasitics extracted from the routed layout by the platform's one set of rules at both corners:
+Three settings differ from the platform's. Synthesis maps for speed with the adder map (`ABC_AREA = 0`). Global routing keeps met1 at half its tracks (`flow/fastroute.tcl`), because the cells' pins and rails crowd it. The detailed router reuses the access points that global routing found (`-no_pin_access`), so the kit's li1 pins are analysed once. The flow runs on one thread, because CI counts CPU time.
+
+Figures of the design-time run of these settings and this RTL (make on a copy, one thread, final reports read by `benches/flow.py`, routed layout with parasitics extracted by the platform's rules at both corners):
 
 | Figure | Value | Binds at |
 |---|---|---|
 | `route_violations` | 0 | |
-| `setup_slack_ns` | 1.593 | slow, `ref_clk` |
+| `setup_slack_ns` | 0.743 | slow, `ref_clk` |
 | `hold_slack_ns` | 0.141 | fast, `ref_clk` |
-| Cells after synthesis, and placed with buffers | 5,572 and 5,752 | |
-| CPU time, wall time on two threads | 21.3 and 19.7 minutes | |
+| Antenna violations after routing | 0 | |
+| Cells after synthesis, and placed with buffers | 2,732 and 2,997 | |
+| CPU time, one thread | 16.6 minutes | |
 
-`benches/logic_power.py` (bench `logic_power`, no row yet) puts the flow's final netlist (`6_final.v`) on the kit's cell transistors, with every routed net loaded by its capacitance from `6_final.spef` and every output by 20 fF. Icarus first runs the same netlist on the kit's cell models around a small plant (the ring at 50 MHz at band 3 and the middle tap, 8 MHz either way at the taps, `fb_clk` on the reference edge once `hold` drops, and a comparator that reads 0, full scale, 50% and 45°) until the logic has locked and the monitor has started its first reading. It prints every flip-flop there, 5 ns before a rising edge of `ref_clk`, and those values set the flip-flops' storage nodes in ngspice. The transistor run then lasts three reference cycles with `ref_clk` and `fb_clk` at 50 MHz through kit buffers on their own supply, averages the logic's supply current over the last two, and fails unless `mon_clk` follows the gate-level run.
+The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 mW at the fast one, 96% of it in the clock tree and the flip-flops.
 
-- With the platform's adder map, synthesis built the monitor's duty and spacing checks from ripple chains of full adders. The path from the monitor's reading index through the select, the subtraction, the multiplication by 180 and the compare to `spacing_fail` took 19.5 ns at the slow corner, and the routed design missed setup by 0.09 ns (`ref_clk`, slow corner) after repair had spent about 4.5 CPU-minutes in global routing without closing it. With the adder map dropped and abc mapping for area, the same RTL closes with room to spare (table below), so the RTL is unchanged. Mapping for speed without the adder map also closed before placement, but its routing stalled at 6 violations for many iterations and that run was stopped.
-- The flow's CPU time is far above the 6 CPU-minutes that CI can spare for it. In the run in the table, detailed routing took 16.8 of the 21.3 CPU-minutes and global routing 2.3. Pin access takes about 2 CPU-minutes twice, once in global routing and once in detailed routing, detailed routing converges from 2,767 violations in five iterations, and the antenna repair then routes again for 2.3 CPU-minutes. Restricting synthesis to 47 simple cells did not shorten pin access (116 against 122 CPU-seconds in global routing), and a sparser floorplan (30% utilisation, density 0.45) saved about 1 CPU-minute but left 0.47 ns of setup slack instead of 1.59, so neither is kept. No step was skipped to save time.
+- With the platform's adder map, synthesis of the first version built the monitor's duty and spacing checks from ripple chains of full adders. The path from the monitor's reading index through the select, the subtraction, the multiplication by 180 and the compare to `spacing_fail` took 19.5 ns at the slow corner, and the routed design missed setup by 0.09 ns (`ref_clk`, slow corner). That version closed with the adder map dropped and abc mapping for area (1.593 ns of setup slack, 0.141 ns of hold slack, 21.3 CPU-minutes). The checks of the present version have no products, and with the adder map and mapping for speed it closes with 0.743 ns.
+- The flow is still far above the 6 CPU-minutes that CI can spare for it. Pin access takes 2.2 to 3.1 CPU-minutes for about 210 unique instances whatever the cell count (2.4 at 4,090 cells and at 2,732), and it ran twice, once in global routing and once in detailed routing, until the router was told to reuse the first. In the run in the table, global routing took 3.0 CPU-minutes and detailed routing 12.1. Routing started from 1,613 violations and reached 2 shorts on met1 after seven iterations, and one iteration then spent 5.0 CPU-minutes clearing them. With met1 at the platform's 80%, the router started from 2,276 violations and had 1,279 left after three iterations, where the run with met1 at half had 950, so that run was stopped. A sparser floorplan (35% utilisation, density 0.45) left 14 met3 spacing violations between pins on the right edge and VSS that did not clear after eight iterations, so it was stopped too. No step was skipped.
 - The first transistor run of the gate netlist grew past 10.9 GB in ngspice before it was stopped. The kit wraps every transistor in a subcircuit that holds its own copy of the model bins, about 1 MB a device (1.9 GB for 1000 inverters). `benches/logic_power.py` now lifts each wrapper out once for every width and length in use, with only the bin that covers it, and the cells call those models directly. On a chain of 20 inverters and a flip-flop the lifted cells gave the same delay (544.2 ps), flip-flop clock-to-Q (172.5 ps) and mean supply current (15.97 uA) as the kit's, to every printed digit, and 1000 inverters took 85 MB.
-- The logic's power has no transistor figure yet. The run on the final netlist (5,752 cells, 42,599 transistors, 70 ns at tt with steps of at most 200 ps) had used 46 CPU-minutes without finishing when it was stopped, and an earlier run of five cycles with steps of at most 20 ps was stopped after 15 CPU-minutes. The gate-level part of the bench ran (lock at 17.5 us in Icarus, 489 flip-flops dumped). The flow's own vectorless estimate, with its default activity, is 1.81 mW at the slow corner and 2.63 mW at the fast one, 93% of it in the clock tree and the flip-flops, against the plan's 0.3 mW for the logic.
+
+`benches/logic_power.py` (bench `logic_power`, no row yet) puts the flow's final netlist (`6_final.v`) on the kit's cell transistors, with every routed net loaded by its capacitance from `6_final.spef` and every output by 20 fF. Icarus first runs the same netlist on the kit's cell models around a small plant (the ring at 50 MHz at band 3 and the middle tap, 8 MHz either way at the taps, `fb_clk` on the reference edge once `hold` drops, and a comparator that reads 0, full scale, 50% and 45°) until the logic has locked and the monitor has started its first reading. It prints every flip-flop there, 5 ns before a rising edge of `ref_clk`, and those values set the flip-flops' storage nodes in ngspice. Flip-flops without reset that are still unknown there (band counts not measured, codes not read yet) start low. The transistor run then lasts three reference cycles with `ref_clk` and `fb_clk` at 50 MHz through kit buffers on their own supply, keeps only the supply current and `mon_clk`, averages the current over the last two cycles, and fails unless `mon_clk` follows the gate-level run.
+
+- The logic's power has no transistor figure yet. The run on the first version's netlist (5,752 cells, 42,599 transistors, 70 ns at tt with steps of at most 200 ps) had used 46 CPU-minutes without finishing when it was stopped.
 
 ## model
 

@@ -23,6 +23,10 @@ CYCLES = 3
 SKIPPED_CYCLES = 1
 OUTPUT_LOAD_FF = 20
 
+# Most of the netlist is idle between clock edges, so devices whose terminals have not moved keep their
+# last evaluation (bypass), and the tolerance is relaxed from 1e-3, to keep the run to minutes.
+RELTOL = 3e-3
+
 # Storage nodes of each flip-flop, as the value they hold relative to Q. The slave holds Q while its
 # clock is low, and so does the master of a falling-edge flip-flop, which is the state at the start.
 SLAVE_NODES = {
@@ -447,6 +451,8 @@ def bench_deck(ports, cells_path, subckt_path, samples, conditions, vdd):
     end_ps = start_ps + (CYCLES - SKIPPED_CYCLES) * period
     # Only the supply current and mon_clk are kept: saving every node of the netlist costs more memory
     # and time than the solution itself.
+    # The run starts from an operating point with the dumped states. A start without it (uic) leaves every
+    # other net at 0 V for the first steps, and the reset nets then clear the flip-flops.
     lines += [".save i(vlogic) v(mon_clk)", f".tran 20p {stop_ps}p 0 200p",
               f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
     # samples fall every quarter period from 5 ns before a rising edge; odd ones sit on a clock edge
@@ -481,7 +487,7 @@ def measure(work=None):
                            + subcircuit(ports, instances, pins, wire_caps(spef_path.read_text())))
     deck, checks = bench_deck(ports, cells_path, subckt_path, samples, initial_conditions(instances, flops, vdd), vdd)
     text = "\n".join(["* logic_power", f'.include "{spice.setting("SIGNOFF_HEADER")}"', deck.rstrip(),
-                      ".control", "set num_threads=1", "option klu", "run", ".endc", ".end"]) + "\n"
+                      ".control", "set num_threads=1", f"option klu bypass=1 reltol={RELTOL}", "run", ".endc", ".end"]) + "\n"
     log = spice.run("logic_power", text, where=where, minutes=120)
     return figures(log, checks, vdd)
 

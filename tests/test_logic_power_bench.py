@@ -168,3 +168,13 @@ def test_outputs_off_the_gate_level_run_fail():
 def test_missing_or_wrong_signed_measure_fails(log):
     with pytest.raises(power.BenchError):
         power.figures(log, CHECKS, 1.8)
+
+
+def test_deck_keeps_two_vectors_and_solves_the_start():
+    ports = {"ref_clk": "input", "rst_n": "input", "mon_clk": "output"}
+    samples = [{"time_ps": 5000 * k, "mon_cmp": "0", "mon_clk": "0", "mon_code": "0"} for k in range(16)]
+    deck, checks = power.bench_deck(ports, "cells.spice", "gates.spice", samples, [".ic v(xlogic.q)=1.8"], 1.8)
+    assert ".save i(vlogic) v(mon_clk)" in deck
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert checks and all(22500 < check["time_ps"] < 62500 for check in checks)

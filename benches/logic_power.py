@@ -486,8 +486,10 @@ def measure(work=None):
     subckt_path.write_text("* asaro_ctrl gates, written by benches/logic_power.py from the flow's netlist\n"
                            + subcircuit(ports, instances, pins, wire_caps(spef_path.read_text())))
     deck, checks = bench_deck(ports, cells_path, subckt_path, samples, initial_conditions(instances, flops, vdd), vdd)
+    # Batch mode runs the .tran by itself, and a run command in .control would run it a second time.
     text = "\n".join(["* logic_power", f'.include "{spice.setting("SIGNOFF_HEADER")}"', deck.rstrip(),
-                      ".control", "set num_threads=1", f"option klu bypass=1 reltol={RELTOL}", "run", ".endc", ".end"]) + "\n"
+                      f".options klu bypass=1 reltol={RELTOL}",
+                      ".control", "set num_threads=1", ".endc", ".end"]) + "\n"
     log = spice.run("logic_power", text, where=where, minutes=120)
     return figures(log, checks, vdd)
 

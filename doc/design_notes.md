@@ -386,7 +386,7 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 
 ### Size
 
-The first version synthesised to 5,572 cells (5,752 placed), of which 489 were flip-flops, and its routing took 21.3 CPU-minutes. Most of the logic came from arithmetic repeated in parallel and from the monitor's codes. We cut it to 2,732 cells after synthesis (2,997 placed, without the 6,242 fill and 940 tap cells) with every register, command and status bit kept. A random comparison of the new RTL against the first version in Icarus, cycle by cycle on every output and on the status held inside (20 seeds of 300,000 reference cycles with random APB traffic, band tunings, divider faults, ring stops and comparator codes), found no difference. That comparison was a design-time run and is not kept. The rewritten inequalities of the monitor's checks were also compared with the old products for every zero, full-scale and reading code, and every span and corrected spacing, with no difference.
+The first version synthesised to 5,572 cells (5,752 placed), of which 489 were flip-flops, and its flow took 21.3 CPU-minutes. Most of the logic came from arithmetic repeated in parallel and from the monitor's codes. We cut it to 2,732 cells after synthesis (2,997 placed, without the 6,242 fill and 940 tap cells) with every register, command and status bit kept. A random comparison of the new RTL against the first version in Icarus, cycle by cycle on every output and on the status held inside (20 seeds of 300,000 reference cycles with random APB traffic, band tunings, divider faults, ring stops and comparator codes), found no difference. That comparison was a design-time run and is not kept. The rewritten inequalities of the monitor's checks were also compared with the old products for every zero, full-scale and reading code, and every span and corrected spacing, with no difference.
 
 | Change | Why |
 |---|---|

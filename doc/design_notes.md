@@ -435,7 +435,7 @@ The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 
 `benches/logic_power.py` (bench `logic_power`, no row yet) puts the flow's final netlist (`6_final.v`) on the kit's cell transistors, with every routed net loaded by its capacitance from `6_final.spef` and every output by 20 fF. Icarus first runs the same netlist on the kit's cell models around a small plant (the ring at 50 MHz at band 3 and the middle tap, 8 MHz either way at the taps, `fb_clk` on the reference edge once `hold` drops, and a comparator that reads 0, full scale, 50% and 45°) until the logic has locked and the monitor has started its first reading. It prints every flip-flop there, 5 ns before a rising edge of `ref_clk`, and those values set the flip-flops' storage nodes in ngspice. Flip-flops without reset that are still unknown there (band counts not measured, codes not read yet) start low. The transistor run then lasts three reference cycles with `ref_clk` and `fb_clk` at 50 MHz through kit buffers on their own supply, keeps only the supply current and `mon_clk`, averages the current over the last two cycles, and fails unless `mon_clk` follows the gate-level run.
 
 - The logic's power has no transistor figure yet. The run on the first version's netlist (5,752 cells, 42,599 transistors, 70 ns at tt with steps of at most 200 ps) had used 46 CPU-minutes without finishing when it was stopped. Its deck also ran the transient twice, once in batch mode and once more for the run command in its control section, so that command is gone.
-- On the present netlist (2,997 cells) the transient alone took about 5.5 CPU-minutes at tt with device bypass and a tolerance of 3e-3, when it started without an operating point (uic). That start is void: every net without an initial value begins at 0 V, so the reset tree clears the flip-flops in the first steps, and `mon_clk` stayed low at 50 ns where the gate-level run had it high (it read 0.830 mA, 1.49 mW, which is not the logic's figure). The bench therefore keeps the operating point with the flip-flops' states, which for this netlist had not converged after 4 CPU-minutes in a design-time run.
+- On the present netlist (2,997 cells) the transient alone took about 5.5 CPU-minutes at tt with device bypass and a tolerance of 3e-3, when it started without an operating point (uic). That start is void: every net without an initial value begins at 0 V, so the reset tree clears the flip-flops in the first steps, and `mon_clk` stayed low at 50 ns where the gate-level run had it high (it read 0.830 mA, 1.49 mW, which is not the logic's figure). The bench therefore keeps the operating point with the flip-flops' states, and with it the same deck had not left the operating point after 13 CPU-minutes in a design-time run (tt, one thread), so the bench still does not finish in a few minutes. Giving every net its gate-level value as a starting guess (`.nodeset`) is the next step, not tried yet.
 
 ## model
 

@@ -23,13 +23,23 @@ CYCLES = 3
 SKIPPED_CYCLES = 1
 OUTPUT_LOAD_FF = 20
 
+# Most of the netlist is idle between clock edges, so devices whose terminals have not moved keep their
+# last evaluation (bypass), and the tolerance is relaxed from 1e-3, to keep the run to minutes.
+RELTOL = 3e-3
+
 # Storage nodes of each flip-flop, as the value they hold relative to Q. The slave holds Q while its
 # clock is low, and so does the master of a falling-edge flip-flop, which is the state at the start.
 SLAVE_NODES = {
     "dfrtp": {"a_1108_47#": True, "a_1283_21#": False},
     "dfrtn": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
     "dfstp": {"a_1032_413#": True, "a_1182_261#": False, "a_1602_47#": False},
+    "edfxtp": {"a_791_264#": True, "a_1591_413#": False},
+    "dfxtp": {"a_891_413#": True, "a_1059_315#": False},
 }
+
+# Flip-flops without reset hold data that is read only after it is written (stored band counts, monitor
+# codes), so they may still be unknown in the gate-level run. They start low.
+UNRESET = ("edfxtp", "dfxtp")
 
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|[\w$]+)\s*\((.*?)\)\s*;", re.S | re.M)
 PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
@@ -367,8 +377,8 @@ def parse_state(text):
             continue
         if words[0] == "timeout":
             raise BenchError("the gate netlist did not reach lock and the monitor in the plant")
-        if words[0] == "flop" and len(words) == 3 and words[2] in ("0", "1"):
-            flops[words[1]] = words[2] == "1"
+        if words[0] == "flop" and len(words) == 3 and words[2] in ("0", "1", "x"):
+            flops[words[1]] = None if words[2] == "x" else words[2] == "1"
         elif words[0] == "start" and len(words) == 2:
             start = int(words[1])
         elif words[0] == "at" and len(words) == 8 and start is not None:
@@ -391,10 +401,15 @@ def initial_conditions(instances, flops, vdd):
             continue
         if name not in flops:
             raise BenchError(f"no state for flip-flop {name}")
+        state = flops[name]
+        if state is None:
+            if kind not in UNRESET:
+                raise BenchError(f"flip-flop {name} with a reset is unknown in the gate-level run")
+            state = False
         for storage, same in SLAVE_NODES[kind].items():
-            high = flops[name] == same
+            high = state == same
             lines.append(f".ic v(xlogic.x{node(name)}.{storage})={vdd if high else 0}")
-        lines.append(f".ic v(xlogic.{node(connections['Q'])})={vdd if flops[name] else 0}")
+        lines.append(f".ic v(xlogic.{node(connections['Q'])})={vdd if state else 0}")
     return lines
 
 
@@ -434,7 +449,12 @@ def bench_deck(ports, cells_path, subckt_path, samples, conditions, vdd):
     # whole cycles, each from a quarter period before a rising edge
     start_ps = lead + SKIPPED_CYCLES * period - lead // 2
     end_ps = start_ps + (CYCLES - SKIPPED_CYCLES) * period
-    lines += [f".tran 20p {stop_ps}p 0 200p", f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
+    # Only the supply current and mon_clk are kept: saving every node of the netlist costs more memory
+    # and time than the solution itself.
+    # The run starts from an operating point with the dumped states. A start without it (uic) leaves every
+    # other net at 0 V for the first steps, and the reset nets then clear the flip-flops.
+    lines += [".save i(vlogic) v(mon_clk)", f".tran 20p {stop_ps}p 0 200p",
+              f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
     # samples fall every quarter period from 5 ns before a rising edge; odd ones sit on a clock edge
     checks = [sample for number, sample in enumerate(samples)
               if number % 2 == 0 and start_ps < sample["time_ps"] < end_ps]
@@ -466,8 +486,10 @@ def measure(work=None):
     subckt_path.write_text("* asaro_ctrl gates, written by benches/logic_power.py from the flow's netlist\n"
                            + subcircuit(ports, instances, pins, wire_caps(spef_path.read_text())))
     deck, checks = bench_deck(ports, cells_path, subckt_path, samples, initial_conditions(instances, flops, vdd), vdd)
+    # Batch mode runs the .tran by itself, and a run command in .control would run it a second time.
     text = "\n".join(["* logic_power", f'.include "{spice.setting("SIGNOFF_HEADER")}"', deck.rstrip(),
-                      ".control", "set num_threads=1", "option klu", "run", ".endc", ".end"]) + "\n"
+                      f".options klu bypass=1 reltol={RELTOL}",
+                      ".control", "set num_threads=1", ".endc", ".end"]) + "\n"
     log = spice.run("logic_power", text, where=where, minutes=120)
     return figures(log, checks, vdd)
 

@@ -476,3 +476,40 @@ The results, pending and plot sections of `doc/datasheet.md` are written by `too
 - `values.csv` labels a figure "schematic" as soon as one block of its bench has no layout, and "configured" when all have one (kind models), and it says nothing about the model. The script takes "model" from the bench and names the drawn blocks from the configuration's `layout` keys.
 - `report.json` holds no commit or date. The script names the commit of the checkout that holds the build folder, and the report's file time.
 - An `about` text with a `|` broke the generated table until cells were escaped. The test case keeps such a row.
+
+## power
+
+The `power` bench runs the whole analog top (`asaro_phase`, every block as transistors with its wire estimates) in lock at 600 MHz at tt, N = 12 and a 50 MHz reference. It takes the lock point from the `loop` bench's own functions (the taps run, the mirror's DC current, the trim and the hold release), closes the loop the way that bench does, and stops three reference cycles after one cycle of settling. Each output carries the samplers' load, and the monitor detector converts the spacing reading of phases 0 and 1 (select 8): the ladder code steps through the search every three reference cycles and the comparator clock is high for the first cycle after each step, as the sequencer drives them. Those controls and the static ones are sources through 1 kOhm, because they are the logic's output pins.
+
+The bench splits the top's one `vdd` by part. It writes a copy of `spice/asaro_phase.spice` into its run folder in which each instance of `asaro_clock` and `asaro_phase` takes the supply of its part, and the deck feeds each part from `vdd` through a zero-volt source. Every instance must fall in exactly one part, so a block added to the top stops the bench until it is given one. The parts are:
+
+| Part | Instances |
+|---|---|
+| `ring` | bias, vco_mirror and ring_core, with their wires |
+| `pump` | pfd, cp (its hold driver included) and lpf |
+| `buffers` | the eight phase buffers with their wires, the seven copies of the divider's input, and the samplers' load |
+| `divider` | the divider |
+| `monitor` | the monitor detector |
+
+The samplers' load sits on the buffers' supply because its PMOS gates return their charge to `vdd`. Each figure is the mean of the part's supply current over three whole reference cycles (60 ns) from the first reference edge a cycle after the close, times `vdd`.
+
+`power` bench at tt (`signoff sim`, schematic), 10.3 CPU-minutes in all on a machine loaded with twice as many runs as it has cores (about 3.5 for the loop bench's taps run and 6 for the 372 ns closed run):
+
+| Figure | Value | Plan |
+|---|---|---|
+| `ring_mw` | 6.90 | 4.5 with the mirror |
+| `buffers_mw` | 3.18 | 2.8 |
+| `divider_mw` | 0.17 | 1.2 with the pump and the bias |
+| `pump_mw` | 0.26 | |
+| `monitor_mw` | 0.64 | 1.0 |
+| `analog_mw` | 11.15 | |
+| `logic_mw` | no figure | 0.3 |
+| `f_lock_mhz`, `phase_error_ps` | 598.66, 121.6 | |
+
+The ring's 3.72 mA at 600 MHz (the phases bench's current) is 6.7 mW alone, which is where the plan's budget was short. Read cycle by cycle, every part stays within 0.5% of its mean over the three cycles except the pump, which draws 0.61 mW while `hold` runs the hold driver and 0.26 mW once it drops. The analog part leaves 4.85 mW for the logic under the specification's 16 mW.
+
+The logic's part comes from `benches/logic_power.py`, which the bench starts as a sub-step beside the analog run (its own run folder, `logic/`) and whose `logic_mw` line it reads. That bench needs the flow's final netlist and SPEF under `build/flow`, which CI does not build, so in CI the power bench prints the analog parts and then fails without `ip_mw`.
+
+- The first closed run ended at the loop bench's close. The loop bench's closing lines end with its phase step, which would come after this run stops, and the bench had cut them before the step's stop and with it the `resume` that follows. It now adds one `resume` after the lines it keeps.
+- The loop is not in lock from the first cycle. The feedback sits 151 ps ahead of the reference at the edge before `hold` drops and 122 ps behind it four cycles later, so the ring runs at 598.7 MHz over the measured cycles. The lock estimate is right on the clock path alone (the loop bench locks 0.45 mV from it at tt), and the monitor's load on `i_mon` is not the cause: a DC run of the bias and mirror with the monitor in place of the loop bench's diode gave the same 3.738 mA into `vring`. The hold release still pulls the ring's phase for about 40 ns (loop notes), and the loop bench counts its held cycles only at the end of a 1 us run. A longer run would cost about 1.6 CPU-minutes for every 100 ns, so the bench holds the ring to 0.5% of 600 MHz and the feedback to 250 ps over the measured cycles, and prints both. A 0.3% lower frequency moves the dynamic power by about as much.
+- The bench's CPU time is about twice the 5 minutes aimed at. The taps run is the loop bench's own and takes about a third. In the closed run the monitor detector doubles the time a step takes against the loop bench's clock path (38 against 72 written steps a second in the first run), and the 33 ps step of the loop bench holds over the whole 372 ns, 250 ns of which is the start-up before the close.

@@ -307,7 +307,8 @@ def main():
         data, close_edge = closed_run(vdd, params, offset)
         result = figures(data, close_edge, vdd)
     except BaseException:
-        os.killpg(logic.pid, signal.SIGTERM)
+        if logic.poll() is None:
+            os.killpg(logic.pid, signal.SIGTERM)
         logic.wait()
         raise
     output, _ = logic.communicate()
@@ -325,6 +326,7 @@ def main():
     logic_mw = logic_power(output, logic.returncode)
     print(f"logic_mw = {logic_mw:.6g}")
     print(f"ip_mw = {result['analog_mw'] + logic_mw:.6g}")
+
 
 if __name__ == "__main__":
     try:

@@ -508,7 +508,9 @@ The samplers' load sits on the buffers' supply because its PMOS gates return the
 
 The ring's 3.72 mA at 600 MHz (the phases bench's current) is 6.7 mW alone, which is where the plan's budget was short. Read cycle by cycle, every part stays within 0.5% of its mean over the three cycles except the pump, which draws 0.61 mW while `hold` runs the hold driver and 0.26 mW once it drops. The analog part leaves 4.85 mW for the logic under the specification's 16 mW.
 
-The logic's part comes from `benches/logic_power.py`, which the bench starts as a sub-step beside the analog run (its own run folder, `logic/`) and whose `logic_mw` line it reads. That bench needs the flow's final netlist and SPEF under `build/flow`, which CI does not build, so in CI the power bench prints the analog parts and then fails without `ip_mw`.
+The logic's part comes from `benches/logic_power.py`, which the bench starts as a sub-step beside the analog run (its own run folder, `logic/`) and whose `logic_mw` line it reads. That bench needs the flow's final netlist and SPEF under `build/flow`, which CI does not build, so in CI the power bench prints the analog parts and then fails without `ip_mw`. Run that way at tt, the bench printed the analog parts above and failed with the logic bench's own message (no `6_final.v`).
+
+To try the sub-step on a gate netlist, a stand-in for the flow's was synthesised from `rtl/` by Yosys to the kit's sky130_fd_sc_hd cells at tt (3,621 cells, 489 flip-flops, no lpflow cells), with a SPEF of 2 fF a net plus 1 fF a pin in place of routed wiring, and the logic power bench was run on it by hand into a scratch folder. Its gate-level part reached lock and the monitor's first reading in Icarus (18.5 us) and dumped every flip-flop, and the subcircuit on lifted cell models loaded in ngspice, but the transistor run had used 86.5 CPU-minutes without finishing when it was stopped. So no logic figure was obtained, and the power bench's reading of `logic_mw` is tested only on the bench's output format (tests of the power bench) and on the failing runs above.
 
 - The first closed run ended at the loop bench's close. The loop bench's closing lines end with its phase step, which would come after this run stops, and the bench had cut them before the step's stop and with it the `resume` that follows. It now adds one `resume` after the lines it keeps.
 - The loop is not in lock from the first cycle. The feedback sits 151 ps ahead of the reference at the edge before `hold` drops and 122 ps behind it four cycles later, so the ring runs at 598.7 MHz over the measured cycles. The lock estimate is right on the clock path alone (the loop bench locks 0.45 mV from it at tt), and the monitor's load on `i_mon` is not the cause: a DC run of the bias and mirror with the monitor in place of the loop bench's diode gave the same 3.738 mA into `vring`. The hold release still pulls the ring's phase for about 40 ns (loop notes), and the loop bench counts its held cycles only at the end of a 1 us run. A longer run would cost about 1.6 CPU-minutes for every 100 ns, so the bench holds the ring to 0.5% of 600 MHz and the feedback to 250 ps over the measured cycles, and prints both. A 0.3% lower frequency moves the dynamic power by about as much.

@@ -514,4 +514,4 @@ To try the sub-step on a gate netlist, a stand-in for the flow's was synthesised
 
 - The first closed run ended at the loop bench's close. The loop bench's closing lines end with its phase step, which would come after this run stops, and the bench had cut them before the step's stop and with it the `resume` that follows. It now adds one `resume` after the lines it keeps.
 - The loop is not in lock from the first cycle. The feedback sits 151 ps ahead of the reference at the edge before `hold` drops and 122 ps behind it four cycles later, so the ring runs at 598.7 MHz over the measured cycles. The lock estimate is right on the clock path alone (the loop bench locks 0.45 mV from it at tt), and the monitor's load on `i_mon` is not the cause: a DC run of the bias and mirror with the monitor in place of the loop bench's diode gave the same 3.738 mA into `vring`. The hold release still pulls the ring's phase for about 40 ns (loop notes), and the loop bench counts its held cycles only at the end of a 1 us run. A longer run would cost about 1.6 CPU-minutes for every 100 ns, so the bench holds the ring to 0.5% of 600 MHz and the feedback to 250 ps over the measured cycles, and prints both. A 0.3% lower frequency moves the dynamic power by about as much.
-- The bench's CPU time is about twice the 5 minutes aimed at. The taps run is the loop bench's own and takes about a third. In the closed run the monitor detector doubles the time a step takes against the loop bench's clock path (38 against 72 written steps a second in the first run), and the 33 ps step of the loop bench holds over the whole 372 ns, 250 ns of which is the start-up before the close. A scratch run of the bench with a 50 ps step in the closed run wrote 7% fewer steps and took 9.3 CPU-minutes (on the same loaded machine), with every part within 0.1% of the figures above but the feedback error at 83 ps in place of 122 ps, so the bench keeps the loop bench's step.
+- The bench takes about 10 CPU-minutes, where 5 would suit CI's remaining time. The taps run is the loop bench's own and takes about a third. In the closed run the monitor detector doubles the time a step takes against the loop bench's clock path (38 against 72 written steps a second in the first run), and the 33 ps step of the loop bench holds over the whole 372 ns, 250 ns of which is the start-up before the close. A scratch run of the bench with a 50 ps step in the closed run wrote 7% fewer steps and took 9.3 CPU-minutes (on the same loaded machine), with every part within 0.1% of the figures above but the feedback error at 83 ps in place of 122 ps, so the bench keeps the loop bench's step.

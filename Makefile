@@ -42,11 +42,15 @@ CROSSING_BENCHES := bias pfd cp phase_buffer divider monitor_det ring
 crossings:
 	$(PYTHON) tools/record_sweep.py sweeps/crossings.toml doc/crossings.md --corner $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
-.PHONY: flow
+.PHONY: flow power
 
 # asaro_ctrl through the stock OpenROAD flow, into build/flow
 flow:
 	signoff sim $(SWEEPS) flow
+
+# Whole IP power at tt, outside CI until the flow's netlist is built there
+power:
+	signoff sim $(SWEEPS) power --corner tt
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

@@ -228,6 +228,128 @@ Design failures met while drawing:
 - A met3 jog from a MIM's bottom plate to its spine, and spines ending just below a plate, broke capm.11 (1.34 um to unrelated met3) and capm.2b_a (1.2 um from the bottom plate). The plate is now widened over its own spine, and the next spine keeps 1.2 um from the plate.
 - With the buses 0.6 um apart and the two outputs of a stage side by side, `ph0` coupled 37 fF to `ph4` out of 127 fF in all. The buses are now 2.5 um apart and ordered by phase, and the ring-node spines no longer run side by side, which gave 115 fF with 8 fF to `ph4`.
 
+### Load tolerance
+
+The extracted core puts 103 to 115 fF of wiring on each ring node, where the schematic's wire estimate has 5 fF, so the core's own tolerance to that load was studied on the schematic. The decks were design-time copies of the `core` bench (its circuit, its currents at each corner, release at 5 ns, 150 ns run, 20 ps step and its `settle_ns` definition) with one plain capacitor from every ring node to `vss`, as the wire estimate has, and with the inner rails recorded. Nothing of them is in the repository.
+
+The core as committed settles only up to 40 fF at tt and ss and not even at 40 fF at ff (schematic, corner's own temperature and supply):
+
+| Load a node | tt low | tt high | ss low | ss high | ff low | ff high |
+|---|---|---|---|---|---|---|
+| 0 fF | 5.8 ns, 397.0 MHz | 3.2 ns, 820.3 MHz | 5.8 ns, 410.2 MHz | 4.7 ns, 735.2 MHz | 7.7 ns, 400.6 MHz | 2.2 ns, 941.7 MHz |
+| 40 fF | 8.5 ns, 333.9 MHz | 3.4 ns, 696.9 MHz | 3.6 ns, 346.5 MHz | 5.0 ns, 625.7 MHz | latched | latched |
+| 70 fF | latched | wrong mode, 653.3 MHz | 10.7 ns, 312.1 MHz | 3.3 ns, 565.0 MHz | latched | latched |
+| 110 fF | latched | wrong mode, 587.3 MHz | skewed, 284.4 MHz | skewed, 506.4 MHz | latched | latched |
+| 150 fF | latched | latched | skewed, 259.3 MHz | skewed, 454.3 MHz | latched | latched |
+
+"Latched" is the common-mode latch of the extracted core (two pairs with both outputs high, two with both low, `vring` at 1.71 to 1.83 V). In the skewed and wrong modes the odd phases sit next to the following even phase: at ss and 110 fF the rising edges were at 0, 96, 90, 186, 180, 276, 270 and 6°, and at tt and 70 fF at 0, 92, 90, 182, 180, 272, 270 and 2°. At 0 fF and tt the copy read 5.76 ns where the bench itself reads 5.18 ns, with the same frequency; the cause of that difference was not looked into.
+
+None of these failures comes from the release. The ring runs in order in its start mode at every load, and after the release it keeps running for 10 to 30 ns before it falls out of order. Over that time the duty cycles of the two halves of a pair move the same way, the even outputs' up and the odd outputs' down, so each pair gains a common-mode part that grows from stage to stage until it latches. At tt, 110 fF and the low current (duty of `ph0` to `ph7` over 4 ns windows, %):
+
+| From release | ph0 | ph1 | ph2 | ph3 | ph4 | ph5 | ph6 | ph7 |
+|---|---|---|---|---|---|---|---|---|
+| 0 to 4 ns | 52 | 43 | 46 | 50 | 50 | 54 | 50 | 49 |
+| 4 to 8 ns | 66 | 41 | 60 | 36 | 56 | 33 | 62 | 44 |
+| 8 to 12 ns | 74 | 42 | 76 | 26 | 63 | 24 | 66 | 25 |
+| 12 to 16 ns | 100 | 0 | 100 | 0 | 100 | 0 | 92 | 0 |
+
+What changes with load is the boost. A boost capacitor shares its charge with the ring node that its half stage drives, and each node already carries about 160 fF of gate area alone (the next stage's inverter, pumps and keeper, by hand from the devices' areas), besides its own drains and the two buffers. With 5 fF of wiring and the high current the low rails reach 0.25 to 0.29 V below ground at the three corners. With 110 fF at tt and the low current they reached only 0.05 to 0.12 V below it before the latch, and the high rails 0 to 0.1 V above `vring`. The rails then carry almost no charge beyond what each half cycle's recharge puts back, and each edge's strength follows the duty cycle of the stage before. We read the common-mode growth as that coupling, but the loop gain was not computed, so this is an explanation of the runs rather than a proof.
+
+Attempts, each screened at 110 or 150 fF at the hardest points (ff at both currents, tt and ss at the low current) before anything else was run:
+
+- Keepers twice as wide (`mp5` 7/0.35, `mn5` 12.4/0.15): at 110 fF the ring still latched at ff and at tt's low current, and stayed skewed at ss. Half as wide, with the capacitors doubled, it latched at ff and ss at 150 fF and took 44.6 ns at tt. With the capacitors tripled, twice the keeper took 75.8 ns to settle at ff and 110 fF against 8.8 ns without. The keepers are therefore left as they are.
+- Recharge switches 1.5 and 2 times as wide (`mp3`, `mn3`): no change at 110 fF and 150 fF. With the capacitors doubled, 1.5 times did settle every point at 150 fF, but only while `mn3` had 0.63 um fingers. With its 0.42 um fingers kept (33 fingers) it latched at ff and 150 fF at the low current, so the gain came from the lower threshold of the wider fingers, which is a pump margin.
+- Rail clamps (a low-threshold PMOS diode from `vring` to the high rail and an NMOS diode from the low rail to `vss`, 5/0.35 and 2.5/0.15 um, and twice that) and rail ties (10.8 um of res_high_po, about 10 kOhm, in the same places): latched at 150 fF as before. So the rails' droop below `vring` and above ground is not what drives the latch.
+- Core devices 1.5 and 0.7 times as wide (`mp1`, `mn1`): latched at ff and 150 fF, and at tt latched or skewed.
+- Pump switches 0.7 times as wide (`mn2`, `mp2`, `mp4`, `mn4`, the NMOS in whole 0.42 um fingers), which takes about 15 fF of gate off each node, with the capacitors 1.5 or 2 times as large: tt settled at 150 fF, ff at the low current latched.
+- Boost capacitors 2, 2.5, 3 and 4 times the area: 2 times settled tt and ss at 110 fF and ff at the high current, but latched at ff at the low current. 2.5 times and more settled every point tried at 150 fF (ff at the low current in 20.0 ns with 2.5 times, 13.5 ns with 3 times).
+
+Larger capacitors cost the most at light load, because with 5 fF of wiring they boost deeper. In the same deck at ss with the high current and 5 fF, the committed core runs at 719.1 MHz with the low rail at −0.29 V, while 2.5 times the capacitors give 663.4 MHz and −0.50 V and 3 times 655.6 MHz and −0.53 V. The deeper rail both leaves the plan's 0.3 V bound beyond the supply rails and turns the NMOS pump switches on harder while their partners conduct, and the slower ring at a given current moves the bands down.
+
+The candidate kept for the figures below has both boost capacitors at 2.5 times the area (`cbn` 19.6 um and `cbp` 20.2 um square, about 770 and 820 fF) and every other device as committed. Its `settle_ns` in the same deck (schematic, corner's own temperature and supply, ns, with the frequency of `ph0` in MHz):
+
+| Load a node | tt low | tt high | ss low | ss high | ff low | ff high |
+|---|---|---|---|---|---|---|
+| 5 fF | 9.25, 363.1 | 5.18, 739.9 | 11.64, 374.5 | 6.87, 663.5 | 5.54, 363.8 | 5.17, 839.0 |
+| 40 fF | 8.26, 308.5 | 5.70, 634.3 | 11.61, 320.0 | 6.97, 571.9 | 11.49, 309.0 | not run |
+| 70 fF | 8.33, 273.7 | 6.03, 566.3 | 7.56, 284.9 | 7.29, 512.3 | 6.28, 274.1 | 4.29, 642.1 |
+| 110 fF | 9.56, 238.4 | 5.23, 496.7 | 13.72, 249.2 | 8.63, 451.0 | **latched** | 5.39, 563.6 |
+| 150 fF | 9.79, 211.6 | 5.77, 443.4 | 14.23, 221.8 | 6.27, 403.7 | 10.09, 212.1 | 4.51, 503.8 |
+
+At the crossings, with the corner's currents:
+
+| Point | 5 fF low | 5 fF high | 150 fF low | 150 fF high |
+|---|---|---|---|---|
+| ss, −40 °C, 1.71 V | 7.84 | 9.01 | 20.76 | 6.57 |
+| ss, −40 °C, 1.89 V | 9.11 | 7.83 | 19.91 | 7.83 |
+| ss, 125 °C, 1.71 V | 11.64 | 6.87 | 14.23 | 6.27 |
+| ss, 125 °C, 1.89 V | 12.12 | 7.82 | 13.40 | 7.17 |
+| ff, −40 °C, 1.71 V | 5.27 | 4.36 | 25.37 | 4.85 |
+| ff, −40 °C, 1.89 V | 5.54 | 5.17 | 10.09 | 4.51 |
+| ff, 125 °C, 1.71 V | 6.80 | 4.56 | 17.66 | 5.58 |
+| ff, 125 °C, 1.89 V | 8.41 | 4.22 | 11.00 | 5.25 |
+
+So 2.5 times the capacitance settles at 150 fF and at 5 fF at every point, but it latched at ff with 110 fF at the low current, between a 70 fF and a 150 fF run that both settle. The latch at ff's low current is therefore not a simple threshold in load. It depends on the state the ring is in when the common-mode part starts to grow, so a run that settles is one sample and does not prove the margin. The earlier screening copy, with 19.61 and 20.24 um capacitors, settled at ff and 150 fF in 20.0 ns where this one took 10.1 ns. Three times the capacitance settled at ff's low current with 40, 70, 110 and 150 fF (11.9, 6.8, 8.8 and 13.5 ns). For the compact floorplan's 40 fF alone, 1.5 and 2 times settled at ff at both currents (1.5 times: 11.1 and 1.7 ns; 2 times: 10.8 and 4.4 ns, and 8.5 and 4.1 ns at 70 fF), where the committed core latches.
+
+The `ring` bench was run with the candidate by `signoff sim signoff/asaro_phase.toml ring` in scratch copies of the project. Each copy differs only in the candidate core, in the bench running two ngspice runs at a time, and for 40 and 110 fF in the ring-node capacitors of the wire estimate. The figures are from the schematic, with CPU time from `/usr/bin/time` on a machine loaded with about 12 runs on 8 cores:
+
+| Figure | today, 5 fF (CI run of commit b702732) | candidate, 5 fF | candidate, 40 fF | candidate, 110 fF |
+|---|---|---|---|---|
+| ss `f_low_mhz` | 268.7 | 252.6 | 215.4 | 167.2 |
+| ss `f_high_mhz` | 628.8 | **587.0** | **504.9** | **396.5** |
+| ss `band_overlap_pct` | 29.2 | 30.2 | 30.5 | 30.7 |
+| ss `nonoverlap_mv` | −38.7 | **−129.1** | **−124.2** | **−108.0** |
+| ss CPU | | 577 s | 552 s | 535 s |
+| ff `f_low_mhz` | 399.0 | 368.2 | | not run |
+| ff `f_high_mhz` | 969.7 | 896.6 | | not run |
+| ff `band_overlap_pct` | 26.8 | 29.5 | | not run |
+| ff `nonoverlap_mv` | 31.5 | **−56.4** | | not run |
+| ff CPU | | 726 s | |  |
+
+At ss and 110 fF band 0 at 0.5 V runs at 167 MHz, and the bench's 20 ns read at the window's low end then holds only two whole cycles, so the bench stopped without printing. Those figures were read from the bench's own waveforms and threshold tables with two whole cycles allowed, by a scratch script that reproduces the bench's figures exactly at ff and 5 fF. The ff runs at 40 and 110 fF were not made. Every worst margin is on the NMOS pumps at band 7 and 1.3 V, as in today's core.
+
+Oscillator gain per band, (f(1.3 V) − f(0.5 V))/0.8 V from the tuning runs, MHz/V:
+
+| Run | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ss, 5 fF | 258.8 | 246.9 | 236.0 | 225.8 | 216.3 | 207.4 | 198.9 | 190.8 |
+| ss, 40 fF | 222.4 | 212.5 | 203.4 | 194.9 | 186.9 | 179.4 | 172.3 | 165.4 |
+| ss, 110 fF | 174.0 | 166.6 | 159.7 | 153.4 | 147.4 | 141.7 | 136.3 | 131.1 |
+| ff, 5 fF | 388.9 | 371.9 | 356.2 | 341.7 | 327.3 | 314.0 | 301.2 | 288.8 |
+
+Today's core was not rerun in the `ring` bench here, so its gain per band is not in the table. The loop's gain at lock in the CI run of commit b702732 was 330 MHz/V at tt (band 5), 237 MHz/V at ss (band 7) and 530 MHz/V at ff (band 1).
+
+The current the candidate needs for 600 MHz at ss, −40 °C and 1.71 V was read in the `core` bench's deck (kit PMOS source, buffers and sampler loads, lumped load on every node): with 40 fF, 5.5 and 6.5 mA gave 602.1 and 673.1 MHz, so about 5.47 mA; with 110 fF, 6.5, 8.0, 9.5 and 11.0 mA gave 521.4, 593.3, 647.4 and 682.2 MHz, so about 8.2 mA. The `core` bench takes 5.41 mA for the highest band at 1.3 V at ss (125 °C), so by that comparison the bands would need about 1.5 times their current with 110 fF a node.
+
+The candidate is not committed, because with the 5 fF estimate it misses `range_high` at ss (587.0 against 600 MHz) and takes the pump margin from −38.7 to −129.1 mV at ss and from +31.5 to −56.4 mV at ff. With more wiring it is slower still at a given current, and its margin at ss stays near −110 to −125 mV. The trade is the one above: the capacitance that keeps the boost under 110 to 150 fF boosts too deep under 5 fF, and no other handle tried held the ring in order. A core sized for the drawn load should therefore be judged with the drawn load, so the wire estimate of the ring nodes (and the `core` bench, which has none) would have to follow the layout, and the mirror's bands would have to be rescaled with it. The pump switches would then need their thresholds set against the deeper low rail, which is the open margin at ss already.
+
+Device sizes of the candidate, per half stage (the start release is once per core):
+
+| Subcircuit | Device | Model | W (um) | L (um) | nf |
+|---|---|---|---|---|---|
+| `ring_core` | `rstart` | res_high_po | 0.35 | 15 | 1 |
+| `ring_core` | `cstart` | cap_mim_m3_1 | 10 | 10 | 1 |
+| `ring_core` | `startn` | nfet_01v8 | 0.42 | 0.15 | 1 |
+| `ring_core` | `startp` | pfet_01v8 | 0.84 | 0.15 | 1 |
+| `ring_inverter` | `mp1` | pfet_01v8_lvt | 8.9 | 0.35 | 1 |
+| `ring_inverter` | `mn1` | nfet_01v8_lvt | 6.4 | 0.15 | 1 |
+| `ring_inverter` | `mp4` | pfet_01v8 | 16.7 | 0.15 | 1 |
+| `ring_inverter` | `mn2` | nfet_01v8 | 19.74 | 0.15 | 47 |
+| `ring_inverter` | `mn3` | nfet_01v8 | 9.24 | 0.15 | 22 |
+| `ring_inverter` | `cbn` | cap_mim_m3_1 | 19.6 | 19.6 | 1 |
+| `ring_inverter` | `mn4` | nfet_01v8 | 4.8 | 0.15 | 1 |
+| `ring_inverter` | `mp2` | pfet_01v8 | 18.5 | 0.15 | 1 |
+| `ring_inverter` | `mp3` | pfet_01v8_hvt | 15.2 | 0.15 | 1 |
+| `ring_inverter` | `cbp` | cap_mim_m3_1 | 20.2 | 20.2 | 1 |
+| `ring_keeper` | `mp5` | pfet_01v8_lvt | 3.5 | 0.35 | 1 |
+| `ring_keeper` | `mn5` | nfet_01v8_lvt | 6.2 | 0.15 | 1 |
+| `ring_keeper` | `mp6` | pfet_01v8_lvt | 4 | 0.35 | 1 |
+| `ring_keeper` | `mn6` | nfet_01v8_lvt | 2 | 0.15 | 1 |
+| `ring_keeper` | `mp7` | pfet_01v8 | 0.42 | 0.15 | 1 |
+| `ring_keeper` | `mn7` | nfet_01v8 | 0.42 | 0.15 | 1 |
+| `ring_keeper` | `mp8` | pfet_01v8 | 0.42 | 0.15 | 1 |
+| `ring_keeper` | `mn8` | nfet_01v8 | 0.42 | 0.15 | 1 |
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.

@@ -242,7 +242,7 @@ The core as committed settles only up to 40 fF at tt and ss and not even at 40 f
 | 110 fF | latched | wrong mode, 587.3 MHz | skewed, 284.4 MHz | skewed, 506.4 MHz | latched | latched |
 | 150 fF | latched | latched | skewed, 259.3 MHz | skewed, 454.3 MHz | latched | latched |
 
-"Latched" is the common-mode latch of the extracted core (two pairs with both outputs high, two with both low, `vring` at 1.71 to 1.83 V). In the skewed and wrong modes the odd phases sit next to the following even phase: at ss and 110 fF the rising edges were at 0, 96, 90, 186, 180, 276, 270 and 6°, and at tt and 70 fF at 0, 92, 90, 182, 180, 272, 270 and 2°. At 0 fF and tt the copy read 5.76 ns where the bench itself reads 5.18 ns, with the same frequency; the cause of that difference was not looked into.
+"Latched" is the common-mode latch of the extracted core (two pairs with both outputs high, two with both low, `vring` at 1.71 to 1.83 V). In the skewed and wrong modes the odd phases sit next to the following even phase: at ss, 110 fF and the low current the rising edges were at 0, 96, 90, 186, 180, 276, 270 and 6°, and at tt, 70 fF and the high current at 0, 92, 90, 182, 180, 272, 270 and 2°. At 0 fF and tt the copy read 5.76 ns where the bench itself reads 5.18 ns, with the same frequency; the cause of that difference was not looked into.
 
 None of these failures comes from the release. The ring runs in order in its start mode at every load, and after the release it keeps running for 10 to 30 ns before it falls out of order. Over that time the duty cycles of the two halves of a pair move the same way, the even outputs' up and the odd outputs' down, so each pair gains a common-mode part that grows from stage to stage until it latches. At tt, 110 fF and the low current (duty of `ph0` to `ph7` over 4 ns windows, %):
 
@@ -259,10 +259,10 @@ Attempts, each screened at 110 or 150 fF at the hardest points (ff at both curre
 
 - Keepers twice as wide (`mp5` 7/0.35, `mn5` 12.4/0.15): at 110 fF the ring still latched at ff and at tt's low current, and stayed skewed at ss. Half as wide, with the capacitors doubled, it latched at ff and ss at 150 fF and took 44.6 ns at tt. With the capacitors tripled, twice the keeper took 75.8 ns to settle at ff and 110 fF against 8.8 ns without. The keepers are therefore left as they are.
 - Recharge switches 1.5 and 2 times as wide (`mp3`, `mn3`): no change at 110 fF and 150 fF. With the capacitors doubled, 1.5 times did settle every point at 150 fF, but only while `mn3` had 0.63 um fingers. With its 0.42 um fingers kept (33 fingers) it latched at ff and 150 fF at the low current, so the gain came from the lower threshold of the wider fingers, which is a pump margin.
-- Rail clamps (a low-threshold PMOS diode from `vring` to the high rail and an NMOS diode from the low rail to `vss`, 5/0.35 and 2.5/0.15 um, and twice that) and rail ties (10.8 um of res_high_po, about 10 kOhm, in the same places): latched at 150 fF as before. So the rails' droop below `vring` and above ground is not what drives the latch.
+- Rail clamps (a low-threshold PMOS diode from `vring` to the high rail and an NMOS diode from the low rail to `vss`, 5/0.35 and 2.5/0.15 um, and twice that) and rail ties (10.8 um of res_high_po, about 10 kOhm, in the same places): latched at tt and ff and skewed at ss at 150 fF, as before. So the rails' droop below `vring` and above ground is not what drives the latch.
 - Core devices 1.5 and 0.7 times as wide (`mp1`, `mn1`): latched at ff and 150 fF, and at tt latched or skewed.
-- Pump switches 0.7 times as wide (`mn2`, `mp2`, `mp4`, `mn4`, the NMOS in whole 0.42 um fingers), which takes about 15 fF of gate off each node, with the capacitors 1.5 or 2 times as large: tt settled at 150 fF, ff at the low current latched.
-- Boost capacitors 2, 2.5, 3 and 4 times the area: 2 times settled tt and ss at 110 fF and ff at the high current, but latched at ff at the low current. 2.5 times and more settled every point tried at 150 fF (ff at the low current in 20.0 ns with 2.5 times, 13.5 ns with 3 times).
+- Pump switches 0.7 times as wide (`mn2`, `mp2`, `mp4`, `mn4`, the NMOS in whole 0.42 um fingers), which takes about 20 fF of gate off each node, with the capacitors 1.5 or 2 times as large: tt settled at 150 fF, ff at the low current latched.
+- Boost capacitors 2, 2.5, 3 and 4 times the area: 2 times settled tt and ss at 110 fF and ff at the high current, but latched at ff at the low current. 2.5 and 3 times settled every point tried at 150 fF (ff at the low current in 20.0 ns with 2.5 times, 13.5 ns with 3 times), and 4 times settled at ff, 110 fF and the low current in 13.0 ns.
 
 Larger capacitors cost the most at light load, because with 5 fF of wiring they boost deeper. In the same deck at ss with the high current and 5 fF, the committed core runs at 719.1 MHz with the low rail at −0.29 V, while 2.5 times the capacitors give 663.4 MHz and −0.50 V and 3 times 655.6 MHz and −0.53 V. The deeper rail both leaves the plan's 0.3 V bound beyond the supply rails and turns the NMOS pump switches on harder while their partners conduct, and the slower ring at a given current moves the bands down.
 
@@ -300,13 +300,13 @@ The `ring` bench was run with the candidate by `signoff sim signoff/asaro_phase.
 | ss `band_overlap_pct` | 29.2 | 30.2 | 30.5 | 30.7 |
 | ss `nonoverlap_mv` | −38.7 | **−129.1** | **−124.2** | **−108.0** |
 | ss CPU | | 577 s | 552 s | 535 s |
-| ff `f_low_mhz` | 399.0 | 368.2 | | not run |
-| ff `f_high_mhz` | 969.7 | 896.6 | | not run |
-| ff `band_overlap_pct` | 26.8 | 29.5 | | not run |
-| ff `nonoverlap_mv` | 31.5 | **−56.4** | | not run |
-| ff CPU | | 726 s | |  |
+| ff `f_low_mhz` | 399.0 | 368.2 | not run | 243.4 |
+| ff `f_high_mhz` | 969.7 | 896.6 | not run | 601.8 |
+| ff `band_overlap_pct` | 26.8 | 29.5 | not run | 29.1 |
+| ff `nonoverlap_mv` | 31.5 | **−56.4** | not run | **−306.0** |
+| ff CPU | | 726 s | | 540 s |
 
-At ss and 110 fF band 0 at 0.5 V runs at 167 MHz, and the bench's 20 ns read at the window's low end then holds only two whole cycles, so the bench stopped without printing. Those figures were read from the bench's own waveforms and threshold tables with two whole cycles allowed, by a scratch script that reproduces the bench's figures exactly at ff and 5 fF. The ff runs at 40 and 110 fF were not made. Every worst margin is on the NMOS pumps at band 7 and 1.3 V, as in today's core.
+At ss and 110 fF band 0 at 0.5 V runs at 167 MHz, and the bench's 20 ns read at the window's low end then holds only two whole cycles, so the bench stopped without printing. Those figures were read from the bench's own waveforms and threshold tables with two whole cycles allowed, by a scratch script that reproduces the bench's figures exactly at ff and 5 fF. The ff run at 40 fF was not made. Every worst margin is on the NMOS pumps, at band 7 and 1.3 V as in today's core, except at ff with 110 fF. There the release transient of the band 0 start-up run reads −306.0 mV, while the tuning runs keep −22.0 mV or more (band 7 at 1.3 V), so the release at ff's lowest band is close to the latch found in the `core` bench's deck.
 
 Oscillator gain per band, (f(1.3 V) − f(0.5 V))/0.8 V from the tuning runs, MHz/V:
 
@@ -316,6 +316,7 @@ Oscillator gain per band, (f(1.3 V) − f(0.5 V))/0.8 V from the tuning runs, MH
 | ss, 40 fF | 222.4 | 212.5 | 203.4 | 194.9 | 186.9 | 179.4 | 172.3 | 165.4 |
 | ss, 110 fF | 174.0 | 166.6 | 159.7 | 153.4 | 147.4 | 141.7 | 136.3 | 131.1 |
 | ff, 5 fF | 388.9 | 371.9 | 356.2 | 341.7 | 327.3 | 314.0 | 301.2 | 288.8 |
+| ff, 110 fF | 256.1 | 245.5 | 235.6 | 226.4 | 217.7 | 209.3 | 201.4 | 193.6 |
 
 Today's core was not rerun in the `ring` bench here, so its gain per band is not in the table. The loop's gain at lock in the CI run of commit b702732 was 330 MHz/V at tt (band 5), 237 MHz/V at ss (band 7) and 530 MHz/V at ff (band 1).
 

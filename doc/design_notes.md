@@ -300,13 +300,13 @@ The `ring` bench was run with the candidate by `signoff sim signoff/asaro_phase.
 | ss `band_overlap_pct` | 29.2 | 30.2 | 30.5 | 30.7 |
 | ss `nonoverlap_mv` | −38.7 | **−129.1** | **−124.2** | **−108.0** |
 | ss CPU | | 577 s | 552 s | 535 s |
-| ff `f_low_mhz` | 399.0 | 368.2 | not run | 243.4 |
-| ff `f_high_mhz` | 969.7 | 896.6 | not run | 601.8 |
-| ff `band_overlap_pct` | 26.8 | 29.5 | not run | 29.1 |
-| ff `nonoverlap_mv` | 31.5 | **−56.4** | not run | **−306.0** |
-| ff CPU | | 726 s | | 540 s |
+| ff `f_low_mhz` | 399.0 | 368.2 | 313.6 | 243.4 |
+| ff `f_high_mhz` | 969.7 | 896.6 | 769.2 | 601.8 |
+| ff `band_overlap_pct` | 26.8 | 29.5 | 29.4 | 29.1 |
+| ff `nonoverlap_mv` | 31.5 | **−56.4** | **−52.4** | **−306.0** |
+| ff CPU | | 726 s | 520 s | 540 s |
 
-At ss and 110 fF band 0 at 0.5 V runs at 167 MHz, and the bench's 20 ns read at the window's low end then holds only two whole cycles, so the bench stopped without printing. Those figures were read from the bench's own waveforms and threshold tables with two whole cycles allowed, by a scratch script that reproduces the bench's figures exactly at ff and 5 fF. The ff run at 40 fF was not made. Every worst margin is on the NMOS pumps, at band 7 and 1.3 V as in today's core, except at ff with 110 fF. There the release transient of the band 0 start-up run reads −306.0 mV, while the tuning runs keep −22.0 mV or more (band 7 at 1.3 V), so the release at ff's lowest band is close to the latch found in the `core` bench's deck.
+At ss and 110 fF band 0 at 0.5 V runs at 167 MHz, and the bench's 20 ns read at the window's low end then holds only two whole cycles, so the bench stopped without printing. Those figures were read from the bench's own waveforms and threshold tables with two whole cycles allowed, by a scratch script that reproduces the bench's figures exactly at ff and 5 fF. Every worst margin is on the NMOS pumps, at band 7 and 1.3 V as in today's core, except at ff with 40 fF, where it is the release transient of the band 0 start-up run (−52.4 mV against −45.8 mV at band 7), and at ff with 110 fF. There the release transient of the band 0 start-up run reads −306.0 mV, while the tuning runs keep −22.0 mV or more (band 7 at 1.3 V), so the release at ff's lowest band is close to the latch found in the `core` bench's deck.
 
 Oscillator gain per band, (f(1.3 V) − f(0.5 V))/0.8 V from the tuning runs, MHz/V:
 
@@ -316,6 +316,7 @@ Oscillator gain per band, (f(1.3 V) − f(0.5 V))/0.8 V from the tuning runs, MH
 | ss, 40 fF | 222.4 | 212.5 | 203.4 | 194.9 | 186.9 | 179.4 | 172.3 | 165.4 |
 | ss, 110 fF | 174.0 | 166.6 | 159.7 | 153.4 | 147.4 | 141.7 | 136.3 | 131.1 |
 | ff, 5 fF | 388.9 | 371.9 | 356.2 | 341.7 | 327.3 | 314.0 | 301.2 | 288.8 |
+| ff, 40 fF | 331.5 | 317.3 | 304.2 | 291.9 | 280.1 | 269.1 | 258.5 | 248.2 |
 | ff, 110 fF | 256.1 | 245.5 | 235.6 | 226.4 | 217.7 | 209.3 | 201.4 | 193.6 |
 
 Today's core was not rerun in the `ring` bench here, so its gain per band is not in the table. The loop's gain at lock in the CI run of commit b702732 was 330 MHz/V at tt (band 5), 237 MHz/V at ss (band 7) and 530 MHz/V at ff (band 1).

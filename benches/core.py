@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import measure, spice, waves  # noqa: E402
+from asaro import bench, measure, spice, waves  # noqa: E402
 
 BENCH = "benches/core.sp"
 # the phase buffers are loads here, so their schematic comes in with the bench
@@ -148,8 +148,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
-        print(f"core bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("core", main)

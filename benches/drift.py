@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import measure, spice, waves  # noqa: E402
+from asaro import bench, measure, spice, waves  # noqa: E402
 
 TARGET = 600e6
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
@@ -156,8 +156,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError, ValueError) as error:
-        print(f"drift bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("drift", main, errors=(ValueError,))

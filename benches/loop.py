@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import measure, spice, waves  # noqa: E402
+from asaro import bench, measure, spice, waves  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
 TARGET = 600e6
@@ -419,8 +419,4 @@ def phase_error(ref_edges, fb_edges):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("loop", main)

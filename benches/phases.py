@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from asaro import measure, spice, waves
+from asaro import bench, measure, spice, waves
 
 TARGET = 600e6
 # Ring current for 600 MHz without mismatch (design-time runs of this deck on the schematic, which
@@ -80,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
-        print(f"phases bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("phases", main)

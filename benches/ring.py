@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import measure, spice, waves  # noqa: E402
+from asaro import bench, measure, spice, waves  # noqa: E402
 
 BANDS = range(8)
 WINDOW = (0.5, 1.3)
@@ -44,15 +44,18 @@ for stage in range(4):
     INVERTERS[f"b{stage}"] = (second, first)
 
 SWITCHES = {"mn2": "n", "mn3": "n", "mp2": "p", "mp3": "p"}
+# The sizes come from the schematic, which LVS ties to the layout, because an extracted core is flat
+# and has no ring_inverter to read them from.
+SCHEMATIC = spice.ROOT / "spice" / "ring_core.spice"
 BIAS_POINTS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0]
 
 
-def pump_switches(netlist):
-    """Model, W, L and fingers of the four pump switches, read from the simulated ring_inverter."""
+def pump_switches(netlist=SCHEMATIC):
+    """Model, W, L and fingers of the four pump switches, read from the ring_inverter of the core's schematic."""
     text = Path(netlist).read_text().replace("\n+", " ")
     body = re.search(r"(?ims)^\.subckt\s+ring_inverter\b(.*?)^\.ends", text)
     if not body:
-        raise spice.SimulationError("the netlist has no ring_inverter")
+        raise spice.SimulationError(f"{netlist} has no ring_inverter")
     found = {}
     for line in body.group(1).splitlines():
         words = line.split()
@@ -164,7 +167,7 @@ def frequency(data, start, run):
 
 def main():
     corner = spice.corner()
-    table = thresholds(pump_switches(spice.setting("SIGNOFF_NETLIST")))
+    table = thresholds(pump_switches())
     # ten ngspice runs, one thread each, five at a time, the two long start-up runs first
     decks = [startup(7, WINDOW[1], "hi"), startup(0, WINDOW[0], "lo")] + [tuning(band) for band in BANDS]
     with ThreadPoolExecutor(THREADS) as pool:
@@ -214,8 +217,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
-        print(f"ring bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("ring", main)

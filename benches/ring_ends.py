@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from asaro import measure, spice, waves  # noqa: E402
+from asaro import bench, measure, spice, waves  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
 ring = importlib.util.module_from_spec(spec)
@@ -56,7 +56,7 @@ def measure_end(data, table, vdd, end):
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
-    table = ring.thresholds(ring.pump_switches(spice.setting("SIGNOFF_NETLIST")))
+    table = ring.thresholds(ring.pump_switches())
     decks = [deck(end, vdd) for end in ENDS]
     with ThreadPoolExecutor(len(decks)) as pool:
         list(pool.map(lambda item: spice.run(*item, minutes=20), decks))
@@ -74,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
-        print(f"ring_ends bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("ring_ends", main)

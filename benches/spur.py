@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from asaro import measure, spice, waves
+from asaro import bench, measure, spice, waves
 from asaro.pump import charge
 from phases import CURRENT, RELEASE, SETTLE
 
@@ -161,8 +161,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, waves.WaveError) as error:
-        print(f"spur bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("spur", main)

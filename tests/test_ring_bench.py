@@ -91,3 +91,36 @@ def test_margins_negative_when_switches_overlap():
 def test_margins_of_a_stopped_ring_fail():
     with pytest.raises(MeasureError):
         ring.margins(nodes(swing=0.0), TABLE, 1.8, 0.0)
+
+
+FLAT_CORE = """* extracted ring core, flat
+.subckt ring_core vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+X0 ph0 ph3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+
+class Stop(Exception):
+    pass
+
+
+def test_switches_come_from_the_schematic_on_an_extracted_core(tmp_path, monkeypatch):
+    flat = tmp_path / "cells.spice"
+    flat.write_text(FLAT_CORE)
+    for key, value in {"SIGNOFF_NETLIST": flat, "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+                       "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": tmp_path}.items():
+        monkeypatch.setenv(key, str(value))
+    seen = {}
+
+    def read(switches):
+        seen.update(switches)
+        raise Stop
+
+    monkeypatch.setattr(ring, "thresholds", read)
+    with pytest.raises(Stop):
+        ring.main()
+    assert set(seen) == set(ring.SWITCHES)
+    assert seen == ring.pump_switches(ring.SCHEMATIC)
+    assert seen["mn2"][0] == "sky130_fd_pr__nfet_01v8" and seen["mp3"][0] == "sky130_fd_pr__pfet_01v8_hvt"
+    with pytest.raises(spice.SimulationError):
+        ring.pump_switches(flat)

@@ -66,3 +66,24 @@ def test_low_end_holds_three_cycles_at_160_mhz(signoff):
     _, text = ends.deck("low", 1.71)
     stop = float(text.split("tran 20p ")[1].split()[0])
     assert stop - (ends.RELEASE + ends.SETTLE) >= 0.999 * 4 / 160e6
+
+
+def test_switches_come_from_the_schematic_on_an_extracted_core(tmp_path, monkeypatch):
+    flat = tmp_path / "cells.spice"
+    flat.write_text(".subckt ring_core vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n.ends\n")
+    for key, value in {"SIGNOFF_NETLIST": flat, "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.71",
+                       "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": tmp_path}.items():
+        monkeypatch.setenv(key, str(value))
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def read(switches):
+        seen.update(switches)
+        raise Stop
+
+    monkeypatch.setattr(ends.ring, "thresholds", read)
+    with pytest.raises(Stop):
+        ends.main()
+    assert seen == ends.ring.pump_switches(ends.ring.SCHEMATIC)

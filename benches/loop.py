@@ -22,7 +22,11 @@ PRESET_BAND = {"tt": 5, "ss": 7, "ff": 1}
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
 TOLERANCE = 100e-12
-STEP = "33p"
+# Step limit at each corner. At tt and ss the runs take 33 ps steps, 50 a cycle. At ff, -40 C and
+# 1.89 V the error control sets most steps itself below 33 ps and throws away about a quarter of
+# them, and a 20 ps limit took 19% fewer Newton iterations over the first 100 ns of the taps run.
+# At tt a 25 ps limit took 16% more, so it stays at 33 ps there.
+STEP = {"tt": "33p", "ss": "33p", "ff": "20p"}
 INCLUDES = ["benches/sampler_load.sp", "spice/asaro_phase.spice"] + [
     f"spice/wires/{block}_wires.spice" for block in ("bias", "pfd", "cp", "lpf", "vco_mirror", "ring_core", "phase_buffer", "divider")]
 
@@ -72,7 +76,9 @@ PUMP_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
 
 
 def simulate(name, params, stop, nodes, before=(), after=()):
-    lines = ["set wr_singlescale", "set wr_vecnames", *before, f"tran {STEP} {stop} 0 {STEP}", *after, f"wrdata {name}.txt " + " ".join(nodes)]
+    step = STEP[spice.corner()["name"]]
+    lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes), *before, f"tran {step} {stop} 0 {step}", *after,
+             f"wrdata {name}.txt " + " ".join(nodes)]
     log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=40)
     return waves.read(spice.folder() / f"{name}.txt"), spice.values(log)
 
@@ -206,7 +212,7 @@ def release(band, trim, vlock, vring):
     The hold driver holds vctrl at the mid tap with C1 at the lock estimate; the pump stays idle.
     """
     params = {"band": band, "trim": trim, "vzero": vlock, "vring_hold": f"{vring:.6g}", "tdrop": RELEASE_DROP}
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {RELEASE_STEP} {RELEASE_DROP + RELEASE_SPAN} 0 {RELEASE_STEP}",
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xlpf.zero)", f"tran {RELEASE_STEP} {RELEASE_DROP + RELEASE_SPAN} 0 {RELEASE_STEP}",
                "wrdata loop_release.txt v(vctrl) v(xlpf.zero)"]
     spice.run("loop_release", spice.deck("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES, control))
     data = waves.read(spice.folder() / "loop_release.txt")

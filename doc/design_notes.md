@@ -150,6 +150,15 @@ The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded ma
 
 The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.53, 1.54 and 1.57 CPU-minutes a point at tt, ss and ff on the loaded machine. At tt it read 313.9 to 328.7 MHz at the low end and 715.3 to 819.4 MHz at the high end. The `ring` bench at ss on the same netlists read `f_low_mhz` 265.94, `f_high_mhz` 625.47, `band_overlap_pct` 29.81 and `nonoverlap_mv` −37.1, against 265.9, 625.5, 29.8 and −37.3 in the vco_mirror notes, and took 8.4 CPU-minutes.
 
+The ring benches read the pump switches' sizes from the ring core's schematic (`spice/ring_core.spice`), which LVS ties to the layout, and no longer from the simulated netlist, because an extracted core is flat and has no `ring_inverter` to read. On the schematic nothing changes: the ten decks of the `ring` bench at tt came out the same, character for character, before and after, and so do the switch sizes behind the threshold tables. The margins still read the core's rails (`xring.vcn_a0` and the others) by name. The layout labels only the ports, so whether the extracted netlist keeps those names was not checked, because no extracted netlist was at hand.
+
+Other cuts were looked at for the ring benches and left out:
+
+- The `ring` bench runs band 0 at 0.5 V and band 7 at 1.3 V twice, in a tuning run and in a start-up run. They are not the same measurement. At tt `nonoverlap_mv` (12.27 mV) comes from the tuning run at band 7 and 1.3 V, where the start-up run reads 15.06 mV, so dropping the tuning run would move the row.
+- `signoff` runs `ring_ends` once for each point, and benches share no results, so two points cannot share a run. Within a point the two ends differ in band and `vctrl` from the operating point on. At ss the tuning runs take every step at the 20 ps limit and reject none (4.0 Newton iterations a step), so a smaller limit would only add steps, unlike the loop at ff.
+- Each window end of the `drift` bench needs its own release. The band bias takes in `vring` when its bypass opens after release, so a tap read after a step in the same run came out up to 1.5% off (vco_mirror, Temperature). The drift runs still keep every node in memory. Keeping only the three they write would leave the figures alone and save little, and it waits for a run of the bench at every corner.
+- The `phases` bench runs the 20 samples a corner that the locked limits set, so it cannot choose fewer.
+
 ### Layout
 
 The ring core is drawn by `layout/ring_core.py`, a short gdstk script that `make build` runs to write `build/layout/ring_core.gds` (the GDS is not committed). Every device is drawn from the kit's rules in the script itself: diffusion with vertical gates, contacts, implants, threshold layers, wells and taps, li, three metals and the MIM capacitors. `doc/plots/ring_core_layout.py` plots it to `doc/plots/ring_core_layout.png`.
@@ -373,6 +382,24 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 - With the better estimate ss still held only 13 cycles (`model_error_pct` 166%), because the lock lies 0.31 V above the mid tap, where the hold driver holds `vctrl` until the close. When `hold` drops, `vctrl` moves to C1 through R in about 20 ns (R with C2), and the ring, slow meanwhile, left the feedback 2 ns behind within ten cycles. Holding the high tap instead, the nearest to the lock at ss, was tried twice. In the first try the high tap's select rose just after the operating point, where the hold driver had settled toward the mid tap, and it dragged `vctrl` from 1.235 to 0.08 V within 1 ns, so C1 lost 50 mV. With the select set from the operating point on, the loop locked 8 mV below the estimate (1.1606 against 1.169 V) and held no cycle, because the band bias recovers over microseconds from the `vring` it saw when its bypass opened (vco_mirror), and the taps had been read after the mid tap. The bench therefore holds the mid tap, as the taps run starts, and corrects for the release as below.
 - Dropping `hold` also kicks `vctrl` down by 18 to 31 mV (a hold release of the pump and filter alone, below), and the kick and the move from the tap to C1 shift the ring's phase within about 40 ns, much like a phase step at the close. At ff, with only the estimate mended, that left the error at 450 ps five cycles after the close and 163 ps at the step, and the model, which only sees the step, missed by 24.4% (26 cycles held). The bench now runs the release first on the pump, filter and mirror alone (80 ns, `hold` dropping at 10 ns with the detector idle and C1 at the lock estimate). It reads how much C1 moves across the release and the area of `vctrl` about its final value, starts C1 higher by the first and places the reference later by the area times the gain over 600 MHz (+106, +2473 and +403 ps at tt, ss and ff). Forcing `vctrl` with `.ic` in that run upset the hold driver's operating point, and it swung by up to 0.1 V for 30 ns, so only C1 is set there.
 - With both, the `loop` bench (`signoff sim`, schematic) holds 26, 26 and 27 cycles at tt, ss and ff, with `model_error_pct` 5.0, 17.4 and 6.7, and locks 0.45, 2.0 and 0.42 mV from the estimate (`vctrl` 0.9017, 1.1670 and 0.9740 V). The runs took 835, 547 and 1337 CPU-s, on a machine that ran about twice as many simulations as it has cores; the unchanged bench took 504, 435 and 861 CPU-s there an hour earlier with fewer runs beside it, so the figures are not comparable with the 8.9, 7.3 and 13.0 CPU-minutes of the entry above. By content the bench adds the DC sweeps (about 5 s) and the 80 ns release run of the pump, filter, bias and mirror.
+
+### Run time
+
+Nearly all of the `loop` bench's CPU time goes into two transients of the whole clock path (646 MOSFETs, 3623 equations): the taps run (450 ns) and the closed run (1212 ns). The mirror's three DC sweeps, the hold release and the pump deck take 15 to 50 s together. Each run reads up to its own end, and the start hold and the 100 ns after it are needed (notes above), so the simulated time stays as it is. The bench took 13.3, 11.2 and 20.1 CPU-minutes at tt, ss and ff before the changes below (`signoff sim`, schematic, one bench at a time, on a machine shared with other work at a load of 10 to 16 on 8 cores, which inflates CPU time by up to a third: two runs of a 100 ns deck with the same iteration counts took 195 and 238 CPU-s).
+
+The ff corner costs twice as much per nanosecond as ss because of the truncation error, not the step limit. At ss the closed run takes nearly every step at the 33 ps limit (37770 steps, 770 rejected, 5.1 Newton iterations a step). At ff, −40 °C and 1.89 V the edges are faster, and the error control sets the step itself: 25 ps on average, with only 6% of the steps at the limit. Over the first 100 ns of the taps deck it threw away 27% of its steps (1573 of 5745) and took 8.3 iterations for each step kept, where tt threw away 5% and took 6.3. Raising `itl4` from 10 to 30 left every count the same, so no step failed to converge, and every rejection came from the error estimate. tt lies between the two (the closed run kept 39570 steps and rejected 5335).
+
+| Deck, first 100 ns of the taps run | Step limit | Newton iterations | Steps kept, rejected |
+|---|---|---|---|
+| ff | 33 ps | 34764 | 4172, 1573 |
+| ff | 25 ps | 29963 | 4359, 875 |
+| ff | 20 ps | 28293 | 5050, 29 |
+| tt | 33 ps | 19616 | 3124, 168 |
+| tt | 25 ps | 22788 | 4035, 88 |
+
+The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A smaller limit is at least as accurate, so it can only move the ff figures toward their converged values. The runs now keep only the nodes they write, where ngspice had reserved about 0.8 GB for the closed run's vectors. The reference pulse also stays flat until the bench places it, because a pulse of zero height still cut the step at each of its edges (0.8% of the iterations at ff).
+
+Not changed: the mirror's DC sweeps fall back to gmin stepping at nearly every point (1413 times at ff), which costs 43 s at ff and 7 to 13 s at tt and ss.
 
 ## logic
 

@@ -1,5 +1,5 @@
 * Loop bench: the whole clock path on transistors, closing from a preset band with a phase error
-.param band=4 ratio=3 trim=1 vinit=0.9 vzero=0.9 thigh=1 tlow=1 hold_level=1 thold=1 tref=1 ref_on=0 tstart=150n
+.param band=4 ratio=3 trim=1 vinit=0.9 vzero=0.9 thigh=1 tlow=1 hold_level=1 thold=1 tref=40n ref_on=0 tstart=150n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -34,8 +34,7 @@ rhold hold_src hold 1k
 vst start_src vss pwl(0 {vdd} {tstart} {vdd} {tstart+100p} 0)
 rst start_src start 500
 
-* 50 MHz reference with 100 ps edges through the pad's impedance. It starts only where the bench
-* places it, because a pulse of zero height still cuts the time step at each of its edges.
+* 50 MHz reference with 100 ps edges through the pad's impedance
 vref ref_src vss pulse(0 {vdd*ref_on} {tref} 100p 100p 9.9n 20n)
 rref ref_src ref 200
 

@@ -397,9 +397,12 @@ The ff corner costs twice as much per nanosecond as ss because of the truncation
 | tt | 33 ps | 19616 | 3124, 168 |
 | tt | 25 ps | 22788 | 4035, 88 |
 
-The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A smaller limit is at least as accurate, so it can only move the ff figures toward their converged values. The runs now keep only the nodes they write, where ngspice had reserved about 0.8 GB for the closed run's vectors. The reference pulse also stays flat until the bench places it, because a pulse of zero height still cut the step at each of its edges (0.8% of the iterations at ff).
+The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A smaller limit is at least as accurate, so it can only move the ff figures toward their converged values. The runs now keep only the nodes they write, where ngspice had reserved about 0.8 GB for the closed run's vectors.
 
-Not changed: the mirror's DC sweeps fall back to gmin stepping at nearly every point (1413 times at ff), which costs 43 s at ff and 7 to 13 s at tt and ss.
+Not changed:
+
+- The reference pulse runs at zero height from 40 ns until the bench places it, and each of its edges still cuts the step. A pulse that starts only when placed took 0.8% fewer iterations at ff, but at tt, with no other change, it moved the reference's placement so that `close_error_ps` went from −104.3 to −90.9 ps and `model_error_pct` from 4.77 to 6.31% (`signoff sim`, schematic). That is a large move for 1% of the work, so the pulse stays as it was. It also shows that `model_error_pct` moves by a point or more with the phase at the close.
+- The mirror's DC sweeps fall back to gmin stepping at nearly every point (1413 times at ff), which costs 43 to 56 s at ff and 6 to 13 s at tt and ss.
 
 ## logic
 

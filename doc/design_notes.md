@@ -397,7 +397,25 @@ The ff corner costs twice as much per nanosecond as ss because of the truncation
 | tt | 33 ps | 19616 | 3124, 168 |
 | tt | 25 ps | 22788 | 4035, 88 |
 
-The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A smaller limit is at least as accurate, so it can only move the ff figures toward their converged values. The runs now keep only the nodes they write, where ngspice had reserved about 0.8 GB for the closed run's vectors.
+The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A smaller limit is at least as accurate, so it can only move the ff figures toward their converged values. The runs now keep only the nodes they write, where ngspice had reserved about 0.8 GB for the closed run's vectors. That leaves the arithmetic alone: at tt and ss the runs took exactly the same Newton iterations and steps as before and printed every figure to the last digit.
+
+| `loop` (schematic, `signoff sim`) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `held_cycles` | 26 | 26 | 27 | 27 | 27 | 27 |
+| `model_error_pct` | 4.774 | 4.774 | 16.31 | 16.31 | 4.581 | 4.616 |
+| `close_error_ps` | −104.3 | −104.3 | −2457.8 | −2457.8 | −369.2 | −367.9 |
+| `f_mid_mhz` (mid tap) | 600.557 | 600.557 | 531.019 | 531.019 | 587.036 | 587.463 |
+| `gain_mhz_per_v` | 329.52 | 329.52 | 236.70 | 236.70 | 529.92 | 530.23 |
+| `vctrl_start_v` (lock estimate) | 0.90129 | 0.90129 | 1.16922 | 1.16922 | 0.97359 | 0.97272 |
+| `vctrl_lock_v` | 0.90169 | 0.90169 | 1.16695 | 1.16695 | 0.97363 | 0.97262 |
+| `f_lock_mhz` | 599.955 | 599.955 | 599.978 | 599.978 | 599.951 | 599.936 |
+| `phase_error_ps` | −10.99 | −10.99 | −72.80 | −72.80 | 5.54 | 5.80 |
+| `model_crossover_mhz`, `model_margin_deg` | 1.535, 65.64 | 1.535, 65.64 | 1.299, 66.66 | 1.299, 66.66 | 1.950, 63.91 | 1.951, 63.91 |
+| Newton iterations, taps and closed runs | 311572 | 311572 | 266804 | 266804 | FFBEFORE | 433307 |
+| CPU-minutes | 13.28 | 9.03 | 11.16 | 7.05 | 20.08 | 11.99 |
+
+Every other printed figure agrees to the last digit at tt and ss. At ff the 20 ps limit moves the ring's frequency at the mid tap by 0.07%, the lock point by 1 mV and the release's correction of the reference from 402.7 to 394.7 ps, while `held_cycles` stays at 27 and `model_error_pct` moves by 0.04 points. The CPU times before ran at a load of 10 to 16 and those after at 4 to 10, so at tt and ss, where the work was the same, the whole gap is the load, and only the iteration counts compare the work. FFNOTE
+
 
 Not changed:
 

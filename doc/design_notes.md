@@ -387,7 +387,7 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 
 Nearly all of the `loop` bench's CPU time goes into two transients of the whole clock path (646 MOSFETs, 3623 equations): the taps run (450 ns) and the closed run (1212 ns). The mirror's three DC sweeps, the hold release and the pump deck take 15 to 50 s together. Each run reads up to its own end, and the start hold and the 100 ns after it are needed (notes above), so the simulated time stays as it is. The bench took 13.3, 11.2 and 20.1 CPU-minutes at tt, ss and ff before the changes below (`signoff sim`, schematic, one bench at a time, on a machine shared with other work at a load of 10 to 16 on 8 cores, which inflates CPU time by up to a third: two runs of a 100 ns deck with the same iteration counts took 195 and 238 CPU-s).
 
-The ff corner costs twice as much per nanosecond as ss because of the truncation error, not the step limit. At ss the closed run takes nearly every step at the 33 ps limit (37770 steps, 770 rejected, 5.1 Newton iterations a step). At ff, −40 °C and 1.89 V the edges are faster, and the error control sets the step itself: 25 ps on average, with only 6% of the steps at the limit. Over the first 100 ns of the taps deck it threw away 27% of its steps (1573 of 5745) and took 8.3 iterations for each step kept, where tt threw away 5% and took 6.3. Raising `itl4` from 10 to 30 left every count the same, so no step failed to converge, and every rejection came from the error estimate. tt lies between the two (the closed run kept 39570 steps and rejected 5335).
+The ff corner costs twice as much per nanosecond as ss because of the truncation error, not the step limit. At ss the closed run takes nearly every step at the 33 ps limit (37770 steps, 770 rejected, 5.1 Newton iterations a step). At ff, −40 °C and 1.89 V the edges are faster, and the error control sets the step itself: 25 ps on average, with only 6% of the steps at the limit. Over the first 100 ns of the taps deck it threw away 27% of its steps (1573 of 5745) and took 8.3 iterations for each step kept, where tt threw away 5% and took 6.3. Raising `itl4` from 10 to 30 left every count the same, so no step failed to converge, and every rejection came from the error estimate. Over the whole closed run ff kept 48184 steps, rejected 15076 and took 7.6 iterations for each step kept. tt lies between the two (39570 kept, 5335 rejected).
 
 | Deck, first 100 ns of the taps run | Step limit | Newton iterations | Steps kept, rejected |
 |---|---|---|---|
@@ -411,10 +411,10 @@ The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A s
 | `f_lock_mhz` | 599.955 | 599.955 | 599.978 | 599.978 | 599.951 | 599.936 |
 | `phase_error_ps` | −10.99 | −10.99 | −72.80 | −72.80 | 5.54 | 5.80 |
 | `model_crossover_mhz`, `model_margin_deg` | 1.535, 65.64 | 1.535, 65.64 | 1.299, 66.66 | 1.299, 66.66 | 1.950, 63.91 | 1.951, 63.91 |
-| Newton iterations, taps and closed runs | 311572 | 311572 | 266804 | 266804 | FFBEFORE | 433307 |
-| CPU-minutes | 13.28 | 9.03 | 11.16 | 7.05 | 20.08 | 11.99 |
+| Newton iterations, taps and closed runs | 311572 | 311572 | 266804 | 266804 | 506508 | 433307 |
+| CPU-minutes | 13.28 | 9.03 | 11.16 | 7.05 | 20.08 (13.09 rerun) | 11.99 |
 
-Every other printed figure agrees to the last digit at tt and ss. At ff the 20 ps limit moves the ring's frequency at the mid tap by 0.07%, the lock point by 1 mV and the release's correction of the reference from 402.7 to 394.7 ps, while `held_cycles` stays at 27 and `model_error_pct` moves by 0.04 points. The CPU times before ran at a load of 10 to 16 and those after at 4 to 10, so at tt and ss, where the work was the same, the whole gap is the load, and only the iteration counts compare the work. FFNOTE
+Every other printed figure agrees to the last digit at tt and ss. At ff the 20 ps limit moves the ring's frequency at the mid tap by 0.07%, the lock point by 1 mV and the release's correction of the reference from 402.7 to 394.7 ps, while `held_cycles` stays at 27 and `model_error_pct` moves by 0.04 points. The CPU times before ran at a load of 10 to 16 and those after at 4 to 10, so at tt and ss, where the work was the same, the whole gap is the load, and only the iteration counts compare the work. At ff the bench as it was, rerun at the same load as the run after, printed the same figures again and took 13.09 CPU-minutes against 11.99, with 506508 Newton iterations against 433307 (15% fewer) and 20412 rejected steps against 91.
 
 
 Not changed:

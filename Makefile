@@ -10,6 +10,8 @@ CORNER ?= tt
 build:
 	$(PYTHON) tools/check_netlists.py spice/*.spice spice/wires/*.spice
 	$(PYTHON) layout/ring_core.py build/layout/ring_core.gds
+	signoff extract layout/magic_extract.toml ring_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ring_core.spice build/layout/ring_core_pex.spice
 
 # One bench at one corner while designing
 sim:

@@ -45,14 +45,63 @@ def folder():
     return path
 
 
+WIRES = re.compile(r"^spice/wires/(\w+)_wires\.spice$")
+
+
+def drawn_cells(text):
+    """Cells whose subcircuit in a netlist is extracted from a layout.
+
+    An extracted netlist holds plain capacitors for its wiring, which no schematic of the project has
+    (its capacitors are the kit's MIM devices), so a subcircuit with a plain C element is taken as drawn.
+    """
+    drawn, cell = set(), None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            cell = words[1]
+        elif head == ".ends":
+            cell = None
+        elif cell and head.startswith("c"):
+            drawn.add(cell)
+    return drawn
+
+
+def wiring(includes, netlist_text):
+    """The includes with each drawn block's wire estimate swapped for its drawn form.
+
+    A block's wire estimate (spice/wires/BLOCK_wires.spice) stands for wiring that its extracted
+    netlist already holds, so where BLOCK is drawn the deck takes spice/wires/BLOCK_drawn.spice,
+    which defines the same subcircuit with only what the layout does not draw.
+    """
+    drawn = drawn_cells(netlist_text)
+    swapped = []
+    for path in includes:
+        found = WIRES.match(str(path))
+        if found and found.group(1) in drawn:
+            path = f"spice/wires/{found.group(1)}_drawn.spice"
+            if not (ROOT / path).is_file():
+                raise SimulationError(f"{found.group(1)} is drawn, but {path} is missing")
+        swapped.append(path)
+    return swapped
+
+
 def deck(name, bench, params=None, includes=(), control=None):
     """Text of a deck: signoff's header and cells, the project's upper levels, the bench, then overrides.
 
     The overrides come last because the last .param of a name wins, so a bench deck keeps its own
-    defaults for reading and running by hand.
+    defaults for reading and running by hand. A drawn block's wire estimate is swapped for its drawn
+    form (wiring).
     """
-    lines = [f"* {name}", f'.include "{setting("SIGNOFF_HEADER")}"', f'.include "{setting("SIGNOFF_NETLIST")}"']
-    lines += [f'.include "{ROOT / path}"' for path in includes]
+    netlist = setting("SIGNOFF_NETLIST")
+    try:
+        netlist_text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the cells' netlist {netlist}: {error}") from error
+    lines = [f"* {name}", f'.include "{setting("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / path}"' for path in wiring(includes, netlist_text)]
     lines.append(f'.include "{ROOT / bench}"')
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     if control:

@@ -17,6 +17,7 @@ TABLE = {name: np.full(len(ends.ring.BIAS_POINTS), value) for name, value in (("
 def signoff(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text("* cells\n")
 
 
 @pytest.mark.parametrize("vdd, low, high", [(1.71, 0.475, 1.235), (1.89, 0.525, 1.365)])

@@ -65,7 +65,9 @@ def check(path):
 
     block = path.stem
     if "wires" in path.parts:
-        owner = block.removesuffix("_wires")
+        # BLOCK_drawn.spice is the drawn block's form of BLOCK_wires.spice and defines the same subcircuit
+        owner = block.removesuffix("_wires").removesuffix("_drawn")
+        block = f"{owner}_wires"
         if block not in subckts:
             problems.append(f"no .subckt {block}")
         elif owner in PORTS and " ".join(subckts[block]["ports"]) != PORTS[owner]:

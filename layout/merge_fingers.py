@@ -18,6 +18,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+PASSIVE = re.compile(r"sky130_fd_pr__(cap|res)_\w+$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
@@ -84,7 +85,7 @@ def merge(text):
         elif kind == "C" and len(words) == 4:
             pair = tuple(sorted(words[1:3]))
             caps[pair] = caps.get(pair, 0.0) + number(words[3])
-        elif kind in "XR":
+        elif kind == "X" and any(PASSIVE.match(word) for word in words[1:]) and not any(MOS.match(word) for word in words):
             kept.append(line)
         else:
             raise NetlistError(f"unexpected line '{line}'")

@@ -216,6 +216,19 @@ The extracted core was also run in the `ring` bench at ss (`signoff sim`), with 
 
 The extracted ring runs at 0.75 of the schematic's frequency with its phases 45° apart in both start-up runs, where the earlier floorplan ran at 0.63 in a skewed mode. In the tuning runs band 7 reaches 477.6 MHz at 1.3 V, so no band reaches 600 MHz at ss and `range_high` cannot be met on the extracted core as sized. The margin at each band's high end is below zero from band 1 up (−3.1 mV) and at each low end positive (6.5 to 56.5 mV).
 
+### Netlist for simulation
+
+Magic writes one transistor for every drawn gate finger, so the extracted core has 994 transistors where the schematic has 130 devices with nf fingers, and every bench that holds the core paid for it: the `core` bench took 224 CPU-s at tt on Magic's netlist against 50 CPU-s on the merged one below, and the `ring` bench at ss took 45.6 CPU-minutes against 677 CPU-s on the schematic (run above). `make build` therefore writes the project's own extracted netlist, `build/layout/ring_core_pex.spice`, and both configurations point `extracted` at it. `layout/magic_extract.toml` is a configuration used only by `signoff extract`, which writes Magic's netlist with the schematic's port order and net names; `signoff/ring_core.toml` cannot serve for it, because with its own `extracted` key set `signoff extract` writes that netlist back. `layout/merge_fingers.py` then writes every group of fingers with the same four terminals, model and length as one device with the summed width, drain and source areas and perimeters and nf set to the count, as the schematic writes its devices, and keeps Magic's 727 capacitors, the MIMs and the resistor as they are. The 994 fingers become 130 transistors, and the wiring stays 1946.1 fF to the last digit. `signoff run --only drc,lvs,pex` passes on it (the pex check holds it to the schematic and to Magic's capacitance).
+
+| `core` bench at tt (`signoff sim`, same machine load, one after the other) | `settle_ns` | Low current: settling, frequency | High current: settling, frequency | CPU |
+|---|---|---|---|---|
+| Magic's netlist, a transistor a finger | 9.43 | 8.44 ns, 292.78 MHz | 9.43 ns, 607.33 MHz | 224 s |
+| Merged fingers | 9.51 | 9.36 ns, 292.84 MHz | 9.51 ns, 607.36 MHz | 50 s |
+
+The frequencies agree within 0.02%. The settling times differ by up to one cycle of the low current, because `settle_ns` counts whole cycles from where the ring falls into order, which moves with the last digits of a run.
+
+The benches swap a drawn block's wire estimate (`spice/wires/BLOCK_wires.spice`) for `spice/wires/BLOCK_drawn.spice` when the cells' netlist that signoff hands over holds BLOCK with plain capacitors, which only an extraction has (`asaro/spice.py`, `wiring`). The ring core's drawn form adds nothing: its extraction holds the runs from stage to stage and to the channel's ends where the buffers connect.
+
 Design failures met while drawing:
 
 - The first floorplan put each half stage in a tall column (two 12 um MIMs with every device of the half stage stacked between them, each in its own row) and ran every ring node on a met4 bus across the whole core, with four met3 spines the height of a column. Each ring node carried 103 to 115 fF of wiring, the extracted ring ran at 0.62 to 0.65 of the schematic's frequency, and the `core` bench never settled: the ring kept a skewed mode at tt and ss and latched at ff at the low current. A design-time copy of the bench on the schematic with lumped capacitors on the ring nodes settled with 40 fF and latched with 70 fF. The core was redrawn in the floorplan above. The blocks, the channel and the shared rows alone gave 66 to 70 fF a node, drawing the gate strap right above the diffusion with the drain strap on met2 took off about 7 fF, more room between the ring spines about 2 fF, and strapping the gates on li with a met1 stub about 6 fF, for 50 to 56 fF.

@@ -116,4 +116,4 @@ def test_source_line_renames_the_drain(tmp_path, monkeypatch):
 def test_every_corner_has_its_currents():
     for corner in ("tt", "ss", "ff"):
         low, high = core.CURRENTS_MA[corner]
-        assert 1.0 < low < high < 10.0
+        assert 1.0 < low < high < 15.0

@@ -271,17 +271,23 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        wire estimate, and the core as sized tolerates 40 to 70 fF. Extracted at ss, band 7 reaches
        447.7 MHz; band 0 stops at tt and ff, and band 7 runs in a wrong mode at ff.
      - serious
-     - Not fixed yet: a compact floorplan under about 40 fF a node, or a core resized for the
-       extracted load. The loop configuration simulates the schematic until then.
-     - ``core`` bench, row ``core_settle`` (pending); ``ring`` bench on the extracted core (design
-       notes, ring_core, Layout).
+     - Partly fixed. The compact floorplan brings the ring nodes to 50 to 56 fF, and the extracted
+       core settles at every corner. It runs at 0.75 of the schematic's frequency for the same
+       current. With a mirror sized for it (base 52 units, band step 10.5 units, fine output 30 times
+       its diode) the ranges and the lock rows held on the extracted core, but the core latched after
+       release at ff, 125 °C and 1.71 V at the lowest current and in one mismatch sample at ss, and
+       its pump margin fell (L7). The loop configuration simulates the schematic core until the core
+       is resized for its drawn load.
+     - ``core`` bench, row ``core_settle``; ``ring`` bench on the extracted core, rows
+       ``range_low``, ``range_high`` and ``band_overlap`` (design notes, ring_core, Layout, and
+       vco_mirror, Sized for the extracted ring core); pending row ``ring_core_layout``.
    * - L2
      - The ``ring`` bench reads the pump switches' sizes from the ``ring_inverter`` subcircuit, which
        a flat extracted netlist lacks, so it fails once the core has its layout.
      - moderate
-     - Not fixed yet: read the sizes from ``spice/ring_core.spice``.
-     - ``ring`` bench on a configuration that gives ``ring_core`` its layout; pending row
-       ``ring_core_layout``.
+     - Fixed: the ring benches read the sizes from ``spice/ring_core.spice``, which LVS ties to the
+       layout.
+     - ``ring``, ``ring_ends`` and ``drift`` benches on the extracted core (``signoff run``).
    * - L3
      - The control logic drives ``ring_en``, but the analog top has no pin for it, so the mirror runs
        as soon as ``en`` enables the bias.
@@ -293,8 +299,10 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        comparator misjudges inputs of 33 to 37 mV, so the self-test reads 0 and 243 at tt, 4 and 246
        at ss and 3 and 251 at ff, and ``mon_fail`` would be set.
      - moderate
-     - Not fixed yet; the cause is not found (design notes, monitor).
-     - ``monitor`` bench (``make monitor``); pending rows ``monitor_det_spacing`` and ``monitor_row``.
+     - Fixed: the latch gets a kick, the preamplifier a low-threshold pair with its well at ``vdd``,
+       and the filter 0.59 pF; the self-test reads codes 0 and 255 at every corner and crossing
+       (design notes, monitor_det and monitor). The spacing reading still misses at ss.
+     - ``monitor`` bench (``make monitor``); pending row ``monitor_row``.
    * - L5
      - The start-up release's pump margin depends on where in its cycle the ring is released: a
        16-cycle hold instead of 32 turned band 0 at ff from +104.6 to −12.7 mV, and a 1% change of
@@ -311,3 +319,23 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        the nodes they read (design notes, ring_core, Run time of the ring benches). The flow and the
        monitor run as make targets outside CI until they fit.
      - CI time in the README; pending rows ``ci_cpu_budget``, ``flow_*`` and ``monitor_row``.
+   * - L7
+     - On the extracted core the ring needs 1.46 to 1.53 times the schematic's current for 600 MHz,
+       with ``vring`` higher for the same frequency, and the NMOS pumps' margin falls with it: with
+       the mirror sized for the extracted core ``nonoverlap`` read −45.2, −123.9 and +1.1 mV at tt,
+       ss and ff, against 12.3, −38.7 and 31.5 mV on the schematic.
+     - serious
+     - Not fixed yet: the core resized for its drawn load (boost capacitors, pump switch
+       thresholds), with the mirror sized again for it.
+     - ``ring`` bench on the extracted core (design notes, vco_mirror, Sized for the extracted ring
+       core); pending rows ``asaro_phase:spec:nonoverlap`` and ``ring_core_layout``.
+   * - L8
+     - Magic writes one transistor for every gate finger, so a bench on the extracted core took
+       four times the CPU of the same bench on the schematic (the ``ring`` bench at ss 45.6
+       CPU-minutes), which CI has no room for.
+     - moderate
+     - Fixed: ``make build`` merges the fingers of each transistor into one device with nf, as
+       the schematic writes it, and both configurations can point ``extracted`` at that netlist;
+       the ``core`` bench reads the same frequencies within 0.02% in a quarter of the time.
+     - ``signoff run signoff/ring_core.toml`` (``pex`` and ``core_settle`` on the merged netlist);
+       tests of ``layout/merge_fingers.py``.

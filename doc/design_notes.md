@@ -429,6 +429,43 @@ The bench on the first comparator, with the 50 MHz clock and the ring on for the
 - The `ring` bench first measured each band 10 to 24 ns after `start` fell, while the frequency was still falling. Releasing `start` moves `vring`, and through the band sources' drain overlap `vbias`, which recovers through the bypass over about 90 ns. A design-time run of the ring bench's deck at band 7 and 1.3 V (schematic) read 667.5 MHz at tt and 621.5 MHz at ss in the 15 ns after 10 ns, and 643.7 and 599.5 MHz from 100 ns on. The loop bench's tap probes measure after 70 ns and saw the settled values: at ss its preset band 7 reached only 593 MHz at the hold driver's high tap. The band step went from 0.15 to 0.2 mA so that band 7 settles above 600 MHz at ss, and the bench now measures frequency from 100 ns after release (margins still from 10 ns). Even at 100 ns a release 4 ns after the operating point reads high: in the `ring` bench (schematic) band 7 at 1.3 V read 683.0 MHz at tt and 634.3 MHz at ss in those runs, and was still falling at ss, while the start-up runs, which hold `start` high for 32 reference cycles as the sequencer does, settle within 15 ns of release at 673.6 and 625.7 MHz. With `start` high the ring starts from the operating point and its frequency settles over about 200 ns (714 MHz in the first 40 ns at tt, 640.6 MHz from 440 ns on), so the band bias needs that long before release. `f_low_mhz` and `f_high_mhz` now come from the start-up runs, which are the rows' own points; the sixteen tuning runs, about 1.4% high alike, give the band overlap and the margins.
 
 
+### Sized for the extracted ring core
+
+The extracted core runs at 0.75 of the schematic's frequency for the same current (the `ring` bench at ss on Magic's netlist, layout notes), so with the schematic's mirror no band reached 600 MHz at ss. A mirror for the extracted core was sized from the extracted core's own runs (`signoff sim signoff/asaro_phase.toml ring`, merged-finger extraction of the core, other blocks on the schematic). Scaling every band source, band switch and the fine output by 1.33 and by 1.5 gave:
+
+| Mirror | ss `range_high` | ss `nonoverlap` | ff `range_low` | ff `range_high` | ff `band_overlap` |
+|---|---|---|---|---|---|
+| ×1.33 (base 48, step 8 units, fine 26.5 times its diode) | **563.8** MHz | −84.2 mV | 379.8 MHz | 862.9 MHz | 20.2% |
+| ×1.5 (base 54, step 9 units, fine 30 times) | 601.5 MHz | −112.6 mV | 417.3 MHz | 924.8 MHz | 18.3% |
+| kept: base 52, step 10.5 units, fine 30 times | 616.8 MHz | −123.9 mV | 404.9 MHz | 952.2 MHz | 15.2% |
+
+At ss the top end rose only 6.7% for 12.5% more current, against 10.2% for band 0 at ff. A DC deck of the bias and the ×1.5 mirror at ss into a held `vring` (design-time, not a bench) gave 6.70 mA at 1.0 V and 6.16 mA at 1.3 V for band 7 at 1.3 V, with the knee near 1.45 V; `vring` sat at 1.367 V in that run, so the mirror gives up about 10% to its output conductance there and the rest of the shortfall is the ring's own frequency against current. Uniform scaling could not serve both ends: the top needs about 4% more frequency at ss, while band 0 at ff had to come down 3% to leave room under 450 MHz for the `ring_ends` points, which read about 7.5% above the start-up run on the schematic. The kept mirror therefore lowers the base to 52 units and widens the band step to 10.5 units (band 7 about 5% more current than ×1.5), and keeps the fine output at 30 times its diode for the gain at lock. The ring's currents for 600 MHz, read by design-time runs of the `phases` deck on the extracted core, are 5.49 mA at tt, 6.36 mA at ss and 5.01 mA at ff, 1.46 to 1.53 times the schematic's 3.72, 4.14 and 3.43 mA.
+
+The margin on the NMOS pumps falls as the current rises, because the extracted ring needs a higher `vring` for the same frequency (1.257 V at tt and 1.342 V at ss at 600 MHz in those runs) and its boosted rails go deeper. With the kept mirror `nonoverlap` reads −45.2 mV at tt (band 5 and 6 at 1.3 V, above 700 MHz), −123.9 mV at ss and +1.1 mV at ff, where the schematic read 12.3, −38.7 and 31.5 mV. That is a design failure of the core on its drawn load (ring_core, Load tolerance), which the mirror cannot mend; the row stays pending.
+
+With that mirror (commit 875cb80) the whole loop configuration ran once on the extracted core (`signoff run signoff/asaro_phase.toml`, merged-finger extraction, every other block on the schematic, 137.6 CPU-minutes on 8 cores). What held:
+
+| Row or figure | tt | ss | ff |
+|---|---|---|---|
+| `range_low`, `range_high` (MHz) | 328.6, 770.8 | 272.4, 616.8 | 404.9, 952.2 |
+| `band_overlap` (%) | 16.5 | 18.3 | 15.2 |
+| `nonoverlap` (mV) | **−45.2** | **−123.9** | 1.1 |
+| `held_cycles` | 24 | 21 | 28 |
+| `model_error_pct` | 14.8 | 15.1 | 7.6 |
+| gain at lock, `loop` (MHz/V) | 243.4 | 183.0 | not read |
+| `ref_spur_dbc` | −86.5 | −86.9 | −73.6 |
+| `drift_margin_pct` | 7.8 | **−4.87** | 21.7 |
+| `ring_ends`, lowest low end and highest high end over the four points | 321.5 to 338.4, 713.0 to 821.5 MHz | 271.0 to 291.3, 612.5 to 699.8 MHz | 400.2 to 428.7, 893.0 to 972.5 MHz (three points) |
+
+What failed, so the loop configuration went back to the schematic core and the schematic's mirror:
+
+- At ff, 125 °C and 1.71 V the `ring_ends` bench found band 0 at the low tap in the common-mode latch after the start-up release (even phases near 0.05 V, odd ones near 1.2 to 1.5 V, `vring` at 1.59 V), so that point printed nothing for three rows that were met before. At ff, 125 °C and 1.89 V the release read −491 mV of pump margin.
+- In the `phases` bench at ss, mismatch sample 18 latched after the release at 6.35 mA (`vring` 1.50 to 1.68 V, one whole cycle), so `phase_spacing` and `duty_cycle` printed nothing.
+- The `model` bench stopped at tt and ss because a tap's frequency was still moving at the end of its read (band 5 at 0.5 V toward 542.2 MHz at tt, 5.6% from its last block; band 4 at 0.855 V toward 444.7 MHz at ss, 7.4%), so `cold_start_lock`, `bandwidth`, `phase_margin` and `jitter` had no tt or ss figure, and the filter fault could not be judged.
+
+The latches are the common-mode latch of the Load tolerance study, now on the drawn load and under mismatch. That study's candidates (boost capacitors 1.5 to 3 times as large) settled the schematic core with 40 fF a node at ff at both currents, so the next attempt is the core resized and redrawn, with the mirror sized again for it.
+
+
 ### Temperature
 
 The mirror with its bias must hold the ring's frequency at a fixed band and tap within about 12% from −40 to 125 °C, at every corner and supply end, so that a band calibrated at one temperature still reaches 600 MHz at the other. With 50 uA from a bench current source, a design-time DC sweep of temperature (mirror alone, `vring` held at 1.0 V) shows two parts. The band current rose by 3% at tt and up to 10% at ff, and the fine V-to-I's offset, the native follower's and the diode's gate-source drops, fell by 50 to 130 mV, which adds a nearly constant 0.6 to 0.7 mA at every tap when hot (tt and ff). Near the low tap that share is large: at ff the fine current there went from 0.1 to 0.7 mA.

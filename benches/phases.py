@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import bench, measure, spice, waves
 
 TARGET = 600e6
-# Ring current for 600 MHz without mismatch (design-time runs of this deck on the schematic, which
-# read 599.8, 609.2 at 4.4 mA and 594.5 MHz at 3.4 mA). Mismatch moves a sample by about 0.1%.
-CURRENT = {"tt": 3.72e-3, "ss": 4.14e-3, "ff": 3.43e-3}
+# Ring current for 600 MHz without mismatch, on the extracted core with its first boost capacitors
+# (design-time runs of this deck, which read 600.5 MHz at 5.49 mA at tt, 600.5 at 6.36 mA at ss and
+# 600.1 at 5.01 mA at ff; the schematic took 3.72, 4.14 and 3.43 mA). Mismatch moves a sample by about 0.1%.
+CURRENT = {"tt": 5.48e-3, "ss": 6.35e-3, "ff": 5.01e-3}
 TOLERANCE = 0.03
 # The ring leaves its operating point and runs in its start mode from about 4 ns. Released at 2 ns
 # it fell into its common-mode latch at ff, and released at 6 or 10 ns it did so in one sample of 20

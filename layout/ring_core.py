@@ -44,8 +44,8 @@ DEVICES = {
     "startp": ("p", "svt", 1, 0.84, 0.15),
 }
 
-# MIM capacitor sides (um), square as in the schematic
-CAPACITORS = {"cbn": 12.4, "cbp": 12.8, "cstart": 10.0}
+# MIM capacitors, width across the block and length up it (um), as w and l in the schematic
+CAPACITORS = {"cbn": (12.4, 24.8), "cbp": (12.8, 25.6), "cstart": (10.0, 10.0)}
 START_RESISTOR = 15.0
 
 # Source, gate and drain of each device of a half stage, by the half stage's own net names
@@ -224,16 +224,16 @@ def via3(drawing, x, y):
     drawing.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def mim(drawing, x, y, side):
-    """A square MIM capacitor with its lower left capm corner at (x, y); returns the met4 top plate."""
+def mim(drawing, x, y, width, length):
+    """A MIM capacitor with its lower left capm corner at (x, y); returns the met4 top plate."""
     d = drawing
-    d.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    d.box("capm", x, y, x + side, y + side)
-    for cx in contact_centres(x, x + side, 0.2, 0.2, 0.3):
-        for cy in contact_centres(y, y + side, 0.2, 0.2, 0.3):
+    d.box("met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    d.box("capm", x, y, x + width, y + length)
+    for cx in contact_centres(x, x + width, 0.2, 0.2, 0.3):
+        for cy in contact_centres(y, y + length, 0.2, 0.2, 0.3):
             via3(d, cx, cy)
-    d.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
-    return (x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    d.box("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    return (x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
 
 
 def resistor(drawing, x, y, length):
@@ -458,12 +458,12 @@ def finish_block(d, left, right, top, buses, lines, flip):
 
     # capacitors over the outer end: the low pump's on the left, the high pump's on the right
     base = max(high for low, high in buses.values()) + 1.6
-    side_n, side_p = CAPACITORS["cbn"], CAPACITORS["cbp"]
-    plate = mim(d, 0.2, base, side_n)
+    (width_n, length_n), (width_p, length_p) = CAPACITORS["cbn"], CAPACITORS["cbp"]
+    plate = mim(d, 0.2, base, width_n, length_n)
     left.reach("xn", base + 0.2)
     d.box("met4", plate[2], base + 2.0 - 0.25, left.x["vcn"] + 0.25, base + 2.0 + 0.25)
     left.via("vcn", base + 2.0)
-    plate = mim(d, BLOCK_WIDTH - 0.2 - side_p, base, side_p)
+    plate = mim(d, BLOCK_WIDTH - 0.2 - width_p, base, width_p, length_p)
     right.reach("xp", base + 0.2)
     d.box("met4", right.x["vcp"] - 0.25, base + 3.0 - 0.25, plate[0], base + 3.0 + 0.25)
     right.via("vcp", base + 3.0)
@@ -632,14 +632,14 @@ def start_block(d, x, buses):
 
     # the filter capacitor over the buses' far side, its top plate dropped onto the start_slow bus
     base = max(high for low, high in buses.values()) + 1.6
-    side = CAPACITORS["cstart"]
-    plate = mim(d, 0.2, base, side)
+    width, length = CAPACITORS["cstart"]
+    plate = mim(d, 0.2, base, width, length)
     spines.reach("vss", base + 0.2)
     low, high = buses["start_slow"]
     d.box("met4", plate[0], low, plate[0] + 1.0, plate[1] + 0.5)
     spines.finish()
     d.place(0.0, 0.0)
-    return x + side + 0.4
+    return x + width + 0.4
 
 
 def supply_joins(d, x, buses):

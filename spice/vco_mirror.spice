@@ -24,15 +24,15 @@ xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * band current sources at the reference's density, 50 uA per 27 um
-xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=972 l=1 nf=36 ad=144.5 as=148.4 pd=37.1 ps=64.2 ; base 36 units of the reference, always on, to keep the ring above the current below which it can latch at ff and -40 C
-xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=1 nf=6 ad=23.49 as=27.41 pd=1.74 ps=57.48 ; six units a band step, wide enough that band 0 stays under 450 MHz and band 7 over 600 MHz at every crossing
-xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=1 nf=12 ad=46.98 as=50.89 pd=3.48 ps=58.64
-xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=648 l=1 nf=24 ad=93.96 as=97.88 pd=6.96 ps=62.12
+xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1404 l=1 nf=52 ad=208.8 as=214.3 pd=53.6 ps=92.7 ; base 52 units of the reference, always on; it keeps the ring above the current below which it can latch at ff and -40 C, and with the step below sets band 0 at the window's low end under 450 MHz at ff on the extracted core (36 units on the schematic core)
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=283.5 l=1 nf=21 ad=41.1 as=47.96 pd=6.09 ps=100.6 ; 10.5 units a band step in 13.5 um fingers, so that band 7 at the window's high end reaches 600 MHz at ss on the extracted core, which needs about 1.5 times the schematic's current (6 units on the schematic core)
+xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=567 l=1 nf=21 ad=82.2 as=89.1 pd=6.09 ps=102.6
+xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1134 l=1 nf=42 ad=164.4 as=171.3 pd=12.2 ps=108.7
 
 * band switches
-xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=3 ad=3.045 as=4.06 pd=0.87 ps=15.45 ; under 60 mV at its current
-xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
-xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.18 as=14.21 pd=3.48 ps=18.06
+xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=5.075 as=6.77 pd=1.45 ps=25.75 ; under 60 mV at its current (7 um a finger per 1.5 units)
+xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=77 l=0.15 nf=11 ad=11.17 as=14.89 pd=3.19 ps=29.9
+xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=147 l=0.15 nf=21 ad=21.3 as=24.87 pd=6.09 ps=31.6
 xinv0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,7 +50,7 @@ xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.
 
 * mirror gate filter with the output's own gate capacitance
 xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with the output's gate the pole is at 74 MHz (design-time AC run at tt, vring held at 1.0 V)
-xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=40 ad=69.6 as=73.08 pd=11.6 ps=36.18 ; twenty times the diode, for the plan's 300 MHz/V at lock
+xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=60 ad=104.4 as=109.6 pd=17.4 ps=54.27 ; thirty times the diode, for the plan's 300 MHz/V at lock on the extracted core, whose frequency rises more slowly with current (twenty on the schematic core)
 
 * The fine V-to-I's offset, the two gate-source drops below vctrl, falls by 50 to 130 mV from -40 to
 * 125 C, which would add up to 0.7 mA to the ring at every band and tap when hot. A sink that rises

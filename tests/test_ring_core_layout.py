@@ -51,10 +51,10 @@ def test_device_table_has_the_schematic_sizes():
         assert fingers * finger == pytest.approx(values["w"], abs=1e-6), name
         assert length == pytest.approx(values["l"]), name
         assert abs(round(finger / 0.005) * 0.005 - finger) < 1e-9, name
-    for name, side in layout.CAPACITORS.items():
+    for name, (width, length) in layout.CAPACITORS.items():
         model, values = schematic[name]
         assert model == "cap_mim_m3_1"
-        assert (values["w"], values["l"]) == (side, side)
+        assert (values["w"], values["l"]) == (width, length), name
 
 
 def test_every_finger_of_the_table_is_drawn(core):
@@ -96,7 +96,7 @@ def test_ring_ports_sit_at_the_left_and_right_ends(core):
 
 def test_boost_and_start_capacitors_have_the_schematic_sizes(core):
     cell, _ = core
-    sides = Counter(round(x1 - x0, 3) for (x0, y0), (x1, y1) in boxes(cell, "capm") if abs((x1 - x0) - (y1 - y0)) < 1e-6)
+    sides = Counter((round(x1 - x0, 3), round(y1 - y0, 3)) for (x0, y0), (x1, y1) in boxes(cell, "capm"))
     assert sides == Counter({layout.CAPACITORS["cbn"]: 8, layout.CAPACITORS["cbp"]: 8, layout.CAPACITORS["cstart"]: 1})
 
 

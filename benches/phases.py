@@ -8,10 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import bench, measure, spice, waves
 
 TARGET = 600e6
-# Ring current for 600 MHz without mismatch, on the extracted core with its first boost capacitors
-# (design-time runs of this deck, which read 600.5 MHz at 5.49 mA at tt, 600.5 at 6.36 mA at ss and
-# 600.1 at 5.01 mA at ff; the schematic took 3.72, 4.14 and 3.43 mA). Mismatch moves a sample by about 0.1%.
-CURRENT = {"tt": 5.48e-3, "ss": 6.35e-3, "ff": 5.01e-3}
+# Ring current for 600 MHz without mismatch, on the extracted core with boost capacitors of twice the
+# first area (design-time runs of this deck, which read 600.2 MHz at 6.35 mA at tt, 599.8 at 7.52 mA at
+# ss and 600.4 at 5.86 mA at ff; the first capacitors took 5.48, 6.35 and 5.01 mA, the schematic 3.72,
+# 4.14 and 3.43 mA). Mismatch moves a sample by about 0.1%.
+CURRENT = {"tt": 6.35e-3, "ss": 7.52e-3, "ff": 5.86e-3}
 TOLERANCE = 0.03
 # The ring leaves its operating point and runs in its start mode from about 4 ns. Released at 2 ns
 # it fell into its common-mode latch at ff, and released at 6 or 10 ns it did so in one sample of 20

@@ -179,7 +179,7 @@ Inside a block the substrate devices fill the left half and the PMOS wells the r
 
 A transistor row has its source strap on met1 below the diffusion, its drain strap on met2 across the diffusion with a via on every drain column, and its gate strap of poly and li right above the diffusion. Met1 joins the gate strap only at the end nearest the gate's spine. Each net has a met3 spine on each half of the block that uses it, and a ring node's spine keeps at least 1 um from its neighbours. Two transistors share a row where the first one's spines lie over or left of it and the second one's over or right of it, which the script checks. Where the spines of the two rows cross the channel to reach their nodes, those of one row fall between those of the other, and the script refuses a layout in which two of them meet.
 
-`signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched with 148 devices after merging). In the full run DRC took 22 s, LVS 6 s and the extraction 5 s, and `signoff extract` takes about 3 s. The core is 15951 um² with 1946 fF of extracted wiring (capacitance only). The extracted netlist has 1012 devices: 994 transistors, one per drawn gate finger, 17 MIM capacitors and the resistor. Magic writes a transistor for every finger whether or not the fingers share diffusion, as they already did in the earlier floorplan, so only fewer fingers would shorten the list. By net, counted as the sum of the capacitors on the net in the extracted netlist:
+`signoff run signoff/ring_core.toml --only drc,lvs,pex` passes (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched with 148 devices after merging). In the full run DRC took 22 s, LVS 6 s and the extraction 5 s, and `signoff extract` takes about 3 s. The core is 15951 um² with 1946 fF of extracted wiring (capacitance only), and 19796 um² with 2219 fF with the larger boost capacitors of Load tolerance. The extracted netlist has 1012 devices: 994 transistors, one per drawn gate finger, 17 MIM capacitors and the resistor. Magic writes a transistor for every finger whether or not the fingers share diffusion, as they already did in the earlier floorplan, so only fewer fingers would shorten the list. By net, counted as the sum of the capacitors on the net in the extracted netlist:
 
 | Net | Wiring | Earlier floorplan |
 |---|---|---|
@@ -362,6 +362,48 @@ Device sizes of the candidate, per half stage (the start release is once per cor
 | `ring_keeper` | `mn7` | nfet_01v8 | 0.42 | 0.15 | 1 |
 | `ring_keeper` | `mp8` | pfet_01v8 | 0.42 | 0.15 | 1 |
 | `ring_keeper` | `mn8` | nfet_01v8 | 0.42 | 0.15 | 1 |
+
+#### Larger boost capacitors on the drawn core
+
+Both boost capacitors were then doubled in area on the drawn core, with every other device as before: `cbn` is 12.4 by 24.8 um (620 fF) and `cbp` 12.8 by 25.6 um (660 fF). Each MIM keeps its width across the 29.5 um block and doubles its length, so each row grows by 12.8 um and the core is 150.2 by 131.8 um (19796 um² against 15951 um²). Nothing else in the script had to move, and `signoff run signoff/ring_core.toml --only drc,lvs,pex` passed on the first build (no DRC errors in the KLayout deck or in Magic's full rules, LVS matched with 148 devices), so no design failure was added to the Layout list. The extracted wiring rose from 1946 to 2219 fF, all of it on the capacitors' own nodes. By net, as the sum of the capacitors on the net in the merged-finger extraction:
+
+| Net | Larger capacitors | First capacitors |
+|---|---|---|
+| `ph0`, `ph2`, `ph4`, `ph6` | 52.2, 50.9, 50.4, 50.9 fF | the same |
+| `ph1`, `ph3`, `ph5`, `ph7` | 54.4, 55.7, 56.3, 56.1 fF | the same |
+| `vring` | 300.2 fF | 300.2 fF |
+| `vcn`, `vcp` (each half stage) | 58.5 to 59.0, 68.1 to 68.5 fF | 44.5 to 44.9, 53.2 to 53.5 fF |
+| `xn`, `xp` | 53.9 to 54.3, 52.2 to 52.6 fF | 37.8 to 38.0, 35.0 to 35.3 fF |
+| `start_slow`, `startb` | 153.1, 178.3 fF | the same |
+
+Every run below is on that extraction with the mirror sized for the extracted core (vco_mirror, Sized for the extracted ring core), every other block on the schematic. The `core` bench ran with the currents of that mirror (DC deck at each corner's temperature and supply: 2.39 and 8.65 mA at tt, 1.94 and 7.01 mA at ss, 2.96 and 10.77 mA at ff). The first capacitors were not run in the `core` bench at these currents, so the table has no column for them.
+
+| `core` bench (`signoff sim signoff/ring_core.toml core --corner C`) | `settle_ns` | Low current: settling, frequency | High current: settling, frequency |
+|---|---|---|---|
+| tt | 12.28 | 12.28 ns, 304.0 MHz | 10.81 ns, 726.8 MHz |
+| ss | 16.98 | 16.98 ns, 253.6 MHz | 13.57 ns, 578.1 MHz |
+| ff | 9.42 | 9.42 ns, 366.2 MHz | 8.24 ns, 892.9 MHz |
+
+The `phases` bench at the first capacitors' currents read 544.6 MHz at tt (5.48 mA), 547.7 MHz at ss (6.35 mA) and 536.3 MHz at ff (5.01 mA), without mismatch (`signoff sim --samples 0`). Design-time copies of its deck, scanned in steps of 0.4 mA and checked at the interpolated point, put 600 MHz at 6.35 mA at tt (600.2 MHz), 7.52 mA at ss (599.8 MHz) and 5.86 mA at ff (600.4 MHz), 16 to 18% more current than the first capacitors took. The bench now uses those currents.
+
+The runs of the loop configuration, one after the other (`signoff sim signoff/asaro_phase.toml`), beside the full run on the first capacitors (commit 875cb80, vco_mirror):
+
+| Figure | Run | Larger capacitors | First capacitors |
+|---|---|---|---|
+| band 0 at the low tap, ff, 125 °C, 1.71 V | `ring_ends --corner ff --at temp=125 --at vdd=1.71` | 354.9 MHz, in order, `vring` 0.905 V | latched, nothing printed |
+| band 7 at the high tap, same point | same | 757.0 MHz, `vring` 1.292 V | nothing printed |
+| `nonoverlap` at that point (low tap, high tap) | same | −63.1, −221.9 mV | nothing printed |
+| `range_low`, ss | `ring --corner ss` | 251.8 MHz | 272.4 MHz |
+| `range_high`, ss | same | **571.5 MHz** | 616.8 MHz |
+| `band_overlap`, ss | same | 20.0% | 18.3% |
+| `nonoverlap`, ss (NMOS pumps, PMOS pumps) | same | **−227.9**, −64.9 mV | −123.9 mV |
+| frequency over 20 samples, ss | `phases --corner ss` | 599.4 to 601.5 MHz at 7.52 mA | |
+| `phase_spacing`, ss | same | 1.08 to 2.13° (worst sample 12) | sample 18 latched |
+| `duty_cycle`, ss | same | 0.68 to 1.35% (worst sample 8) | sample 18 latched |
+
+Both cases that latched now run. At ff, 125 °C and 1.71 V the start-up runs of both ends ran in order after the release (rising edges 39 to 50° apart at the low tap and 44 to 46° at the high tap), and every one of the 20 mismatch samples at ss ran, sample 18 with 2.02° and 1.03%.
+
+The `ring` run at ss misses `range_high` because the ring is too slow, not latched or in a wrong mode. The start-up run of band 7 at 1.3 V settles at 571.5 MHz with the phases in order (44.6 to 47.2° apart), `vring` at 1.23 V and the low rails swinging down to −0.47 V. The mirror was sized for the first capacitors, with 616.8 MHz at the top of ss, and the larger capacitors need 18% more current for 600 MHz at ss in the `phases` deck. The larger capacitors therefore cost about 16 to 18% of current for the same frequency at every corner, 7.3% of the top band at ss with today's mirror (616.8 to 571.5 MHz), and 104 mV of NMOS pump margin at ss (−123.9 to −227.9 mV, now worst at band 7 and 1.3 V), because the low rails are pumped deeper. Meeting `range_high` at ss would take a mirror sized again for the higher current, and in the mirror's own runs the margin fell as the current rose (vco_mirror), so this attempt meets neither `range_high` nor `nonoverlap` at ss.
 
 ## phase_buffer
 

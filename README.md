@@ -44,9 +44,10 @@ Every figure below comes from the CI run of commit b702732 (`signoff run` on a c
 | `ring_ends_divider` (own) | highest band at the high tap, same points | ≤ 1000 MHz | 823.2 | 696.2 | 993.4 | `ring_ends` |
 | `ring_ends_nonoverlap` (own) | pump margin at both range ends, same points | ≥ 0 mV | **−68.1** | **−53.7** | **−343.6** (pending: every 125 °C point and ff at −40 °C and 1.89 V) | `ring_ends` |
 | `drift` (own) | 600 MHz inside the calibrated band's window after the die crosses −40 to 125 °C, either way | ≥ 0% | 13.8 | **−0.55** (pending) | 22.0 | `drift` |
-| `flow_routing`, `flow_setup`, `flow_hold` | stock flow on `asaro_ctrl`, slow and fast corners, 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 1.593 ns, 0.141 ns | | | `flow` (`make flow`, outside CI, routed layout; pending in CI) |
-| `monitor_spacing` (stretch) | monitor reading of phases 0 and 1 after the self-test correction against the buffers | ≤ 2° | 0.60 | **5.66** | **2.05** | `monitor` (`make monitor`, outside CI; pending) |
-| `core_settle` (ring core) | start-up of the extracted core alone | ≤ 50 ns | no figure | no figure | no figure | `core`, extracted layout (pending) |
+| `flow_routing`, `flow_setup`, `flow_hold` | stock flow on `asaro_ctrl`, slow and fast corners, 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.743 ns, 0.141 ns | | | `flow` settings, design-time run outside CI, routed layout; pending in CI |
+| `monitor_spacing` (stretch) | monitor reading of phases 0 and 1 after the self-test correction against the buffers | ≤ 2° | 1.96 | **4.06** | 0.42 | `monitor` (`make monitor`, outside CI, schematic; pending) |
+| `power` | whole IP in lock at tt | ≤ 16 mW | analog 11.15, logic no figure | | | `power` (`make power`, outside CI, schematic; pending) |
+| `core_settle` (ring core) | start-up of the extracted core alone at the ring's lowest and highest currents | ≤ 50 ns | 13.67 | 13.28 | 14.69 | `core`, extracted layout (`signoff sim`, merged fingers) |
 
 The `loop` bench closes the loop on transistors from the band that the search picks, with `vctrl` preset at the lock estimate, found from the taps' frequencies against the mirror's DC current at each tap. The closed run stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the two responses to that step, as a percentage of the step. The transistors' response is the feedback-minus-reference time at every reference edge from the stepped one to the end of the run, less the error at the edge just before the step. The model's response is the phase-domain model's step response at the same times, with every parameter from the same bench at the same corner (pump current at the lock estimate with the chosen trim, R, C1 and C2 fitted to the filter's admittance, N = 12, and the gain at lock from the mirror's current).
 
@@ -54,17 +55,30 @@ The model's cold start runs the logic's own sequence with the counts read from `
 
 The ring's current falls with temperature (a threshold-referenced bias with a sink on the fine V-to-I that rises with temperature), so a band and tap move by less than about 11% from −40 to 125 °C where the first bias moved them by a factor of 1.3 to 1.8 (design notes, bias and vco_mirror). The `loop` bench estimates lock through the mirror's DC current and corrects C1 and the reference for the hold release (design notes, loop).
 
-The ring core is drawn by `layout/ring_core.py` (gdstk; `make build` writes `build/layout/ring_core.gds`) and has its own configuration, `signoff/ring_core.toml`. It passes DRC in the kit's KLayout deck and Magic's full rules, and LVS, and is extracted with Magic (20482 µm², 2668 fF of wiring). Each ring node carries 103 to 115 fF of wiring against the 5 fF of the wire estimate, so the extracted ring runs at about 0.63 of the schematic's frequency at ss and does not run in order at the low current; its row `core_settle` is pending (design notes, ring_core, Layout). The loop configuration still simulates the schematic with estimated wires.
+The ring core is drawn by `layout/ring_core.py` (gdstk; `make build` writes `build/layout/ring_core.gds`) and has its own configuration, `signoff/ring_core.toml`. It passes DRC in the kit's KLayout deck and Magic's full rules, and LVS, and is 15951 µm² with 1946 fF of extracted wiring, 50 to 56 fF on each ring node. `make build` extracts it with Magic and merges each transistor's fingers into one device (`layout/merge_fingers.py`), which gives the same frequencies as Magic's netlist in a quarter of the CPU time, and the `core` bench simulates that netlist: the extracted core settles at every corner (row `core_settle`). The extracted ring runs at 0.75 of the schematic's frequency for the same current. With a mirror sized for it, the ranges and the lock rows held on the extracted core, but the core fell into its common-mode latch after the release at ff, 125 °C and 1.71 V and in one mismatch sample at ss. The loop configuration (`signoff/asaro_phase.toml`) therefore still simulates the schematic ring core with estimated wires (design notes, ring_core and vco_mirror; pending row `ring_core_layout`).
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 
 The layout plot is made by `doc/plots/ring_core_layout.py`.
 
-The control logic goes through the kit's stock OpenROAD flow (`make flow`, sky130hd, slow and fast corners with a 5% derate) with no routing violation, 1.593 ns of setup slack at the slow corner and 0.141 ns of hold slack at the fast corner (`signoff sim` of the `flow` bench, routed layout). The flow takes 21.3 CPU-minutes, which CI has no room for, so its rows stay on the pending list with these figures. The monitor under the RTL's sequencer in `d_cosim` (`make monitor`) reads the spacing of phases 0 and 1 within 0.60° at tt and 5.66° and 2.05° off at ss and ff (`signoff sim` of the `monitor` bench, schematic; the stretch row is pending), and takes 13 to 24 CPU-minutes a corner, so it also runs outside CI.
+The control logic goes through the kit's stock OpenROAD flow (`make flow`, sky130hd, slow and fast corners with a 5% derate) with no routing violation, 0.743 ns of setup slack at the slow corner and 0.141 ns of hold slack at the fast corner (design-time run of the `flow` bench's settings on one thread, routed layout). The flow takes 16.6 CPU-minutes, which CI has no room for, so its rows stay on the pending list with these figures. The monitor under the RTL's sequencer in `d_cosim` (`make monitor`) reads the self-test codes 0 and 255 at every corner, and the spacing of phases 0 and 1 within 1.96° at tt and 0.42° at ff but 4.06° off at ss (`signoff sim` of the `monitor` bench, schematic; the stretch row is pending). It takes 2.6 to 4.4 CPU-minutes a corner and also runs outside CI.
+
+The whole IP's power (`make power`, the `power` bench at tt, outside CI) is 11.15 mW for the analog IP in lock with the monitor converting (`signoff sim`, schematic):
+
+| Part | Power |
+|---|---|
+| ring, mirror and bias | 6.90 mW |
+| phase buffers into the samplers' load | 3.18 mW |
+| monitor | 0.64 mW |
+| detector and pump | 0.26 mW |
+| divider | 0.17 mW |
+| control logic | no figure yet |
+
+The logic's part runs its gate netlist from the flow on the kit's cell transistors, which CI does not build and which has not finished in 13 CPU-minutes, so the row `power` is pending.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the registers and every row's figure at each corner with its bench and source. After a `signoff run`, `make datasheet` refills its tables from `build/` with `tools/fill_datasheet.py`.
 
-Block figures at tt (`signoff sim` of each block's bench on the schematic): the pump gives 39.6 µA with Icp·R = 0.357 V and up/down matched within 0.8% (`cp`); the detector's reset pulse is 219 ps and its dead zone 5 ps (`pfd`); the bias gives 49.8 µA on `i_vco` and 10.0 µA on `i_mon` (`bias`); a phase buffer has 49.9% duty into the samplers' load (`phase_buffer`); the monitor reads code 0 and 255 in its two self-test selections, 49.0% for a true 48% duty and 50.1° for a true 50° spacing (`monitor_det`).
+Block figures at tt (`signoff sim` of each block's bench on the schematic): the pump gives 39.6 µA with Icp·R = 0.357 V and up/down matched within 0.8% (`cp`); the detector's reset pulse is 219 ps and its dead zone 5 ps (`pfd`); the bias gives 49.8 µA on `i_vco` and 10.0 µA on `i_mon` (`bias`); a phase buffer has 49.9% duty into the samplers' load (`phase_buffer`); the monitor reads code 0 and 255 in its two self-test selections, 48.63% for a true 48% duty and 48.71° for a true 50° spacing (`monitor_det`).
 
 The ring's tuning at each corner, the loop's closing and step at tt with the model's step response over it, and the phase noise by source at the corner with the most jitter:
 
@@ -88,7 +102,7 @@ The project needs ngspice 45, Python 3.11 and the SKY130 PDK under `$PDK_ROOT`, 
 
 The project also needs Icarus Verilog and Yosys for the logic, OpenROAD with ORFS at `$FLOW_HOME` for the flow, Magic, Netgen and KLayout for the drawn ring core, and takes NumPy, SciPy, matplotlib, pytest, cocotb and gdstk from PyPI (`requirements.txt`).
 
-Run the closed loop on transistors at the typical corner and print its figures (about 14 minutes on one core; it prints one line of figures, among them `held_cycles` and `model_error_pct`, and a line for each row, and exits 0 when the loop locks):
+Run the closed loop on transistors at the typical corner and print its figures (about 9 CPU-minutes; it prints one line of figures, among them `held_cycles` and `model_error_pct`, and a line for each row, and exits 0 when the loop locks):
 
 ```
 python3 -m pip install -r requirements.txt && make sim BENCH=loop CORNER=tt
@@ -100,14 +114,14 @@ Install everything and pass the tests (this is what CI runs; the test command is
 .ci/run
 ```
 
-`make sim BENCH=<bench> CORNER=<tt|ss|ff>` runs any one bench at one corner while designing. Four make targets run outside CI: `make flow` runs the stock flow on `asaro_ctrl` and prints its three figures, `make monitor CORNER=<tt|ss|ff>` runs the monitor under the RTL sequencer, `make behavioural` runs the behavioural stepping-stone loop, and `make crossings` runs each block's bench at the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, typical at both ends with the passives at the other extreme) and records what they print in `doc/crossings.md`.
+`make sim BENCH=<bench> CORNER=<tt|ss|ff>` runs any one bench at one corner while designing. Five make targets run outside CI: `make flow` runs the stock flow on `asaro_ctrl` and prints its three figures, `make monitor CORNER=<tt|ss|ff>` runs the monitor under the RTL sequencer, `make power` runs the whole IP's power bench at tt, `make behavioural` runs the behavioural stepping-stone loop, and `make crossings` runs each block's bench at the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, typical at both ends with the passives at the other extreme) and records what they print in `doc/crossings.md`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per block, and `asaro_phase.spice`, which wires them |
-| `spice/wires/` | Estimated wire loads of each block's ports, instantiated beside the block |
+| `spice/wires/` | Estimated wire loads of each block's ports, instantiated beside the block, and the drawn ring core's form of them |
 | `benches/` | Benches: Python measurement scripts and the plain ngspice decks they run |
 | `benches/behavioural/` | Behavioural stand-ins used as stepping stones when the loop was first closed |
 | `rtl/` | SystemVerilog control logic (`asaro_ctrl`), its package of counts and the monitor's select map |
@@ -115,7 +129,7 @@ Install everything and pass the tests (this is what CI runs; the test command is
 | `asaro/` | Shared measurement code and the ngspice runner |
 | `tests/` | pytest tests of the measurement code and the model, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `sweeps/` | Configurations of the benches that run outside CI |
-| `layout/` | gdstk script that draws the ring core |
+| `layout/` | gdstk script that draws the ring core, and the merge of its extracted transistors' fingers |
 | `flow/` | Stock ORFS settings, constraints and the script that runs the flow on `asaro_ctrl` |
 | `tools/` | Netlist check, the sweep recorder and the datasheet filler |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |

@@ -16,8 +16,8 @@ C2 = 1.5e-12
 HOLD_TAU = 20e-9
 TAPS = {"lo": 5 / 18, "mid": 9 / 18, "hi": 13 / 18}
 PFD_RESET_PS = 220
-# averaging filter of the detector, 85 ns at tt
-MONITOR_TAU = 85e-9
+# averaging filter of the detector, about 28 ns at tt with its 0.59 pF (monitor_det notes)
+MONITOR_TAU = 28e-9
 MAX_STEP_PS = 2000
 
 

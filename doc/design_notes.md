@@ -218,7 +218,7 @@ The extracted ring runs at 0.75 of the schematic's frequency with its phases 45Â
 
 ### Netlist for simulation
 
-Magic writes one transistor for every drawn gate finger, so the extracted core has 994 transistors where the schematic has 130 devices with nf fingers, and every bench that holds the core paid for it: the `core` bench took 224 CPU-s at tt on Magic's netlist against 50 CPU-s on the merged one below, and the `ring` bench at ss took 45.6 CPU-minutes against 677 CPU-s on the schematic (run above). `make build` therefore writes the project's own extracted netlist, `build/layout/ring_core_pex.spice`, and both configurations point `extracted` at it. `layout/magic_extract.toml` is a configuration used only by `signoff extract`, which writes Magic's netlist with the schematic's port order and net names; `signoff/ring_core.toml` cannot serve for it, because with its own `extracted` key set `signoff extract` writes that netlist back. `layout/merge_fingers.py` then writes every group of fingers with the same four terminals, model and length as one device with the summed width, drain and source areas and perimeters and nf set to the count, as the schematic writes its devices, and keeps Magic's 727 capacitors, the MIMs and the resistor as they are. The 994 fingers become 130 transistors, and the wiring stays 1946.1 fF to the last digit. `signoff run --only drc,lvs,pex` passes on it (the pex check holds it to the schematic and to Magic's capacitance).
+Magic writes one transistor for every drawn gate finger, so the extracted core has 994 transistors where the schematic has 130 devices with nf fingers, and every bench that holds the core paid for it: the `core` bench took 224 CPU-s at tt on Magic's netlist against 50 CPU-s on the merged one below, and the `ring` bench at ss took 45.6 CPU-minutes against 677 CPU-s on the schematic (run above). `make build` therefore writes the project's own extracted netlist, `build/layout/ring_core_pex.spice`, and both configurations point `extracted` at it. `layout/magic_extract.toml` is a configuration used only by `signoff extract`, which writes Magic's netlist with the schematic's port order and net names; `signoff/ring_core.toml` cannot serve for it, because with its own `extracted` key set `signoff extract` writes that netlist back. `layout/merge_fingers.py` then writes every group of fingers with the same four terminals, model and length as one device with the summed width, drain and source areas and perimeters and nf set to the count, as the schematic writes its devices, and keeps Magic's 727 capacitors, the MIMs and the resistor as they are. The 994 fingers become 130 transistors, and the wiring stays 1946.1 fF to the last digit. `signoff run --only drc,lvs,pex` passes on it (the pex check holds it to the schematic and to Magic's capacitance). `signoff extract` refuses a layout that LVS does not match, so `make build` stops on one, and the layout fault therefore rebuilds only the GDS, which LVS then refuses (a first version of the fault rebuilt everything and failed in its build, which catches nothing).
 
 | `core` bench at tt (`signoff sim`, same machine load, one after the other) | `settle_ns` | Low current: settling, frequency | High current: settling, frequency | CPU |
 |---|---|---|---|---|

@@ -17,7 +17,7 @@ INCLUDES = ["spice/phase_buffer.spice", "benches/sampler_load.sp"]
 # Mirror current into vring held at 1.0 V, band 0 at the window's low end and band 7 at its high end
 # (design-time DC deck of bias and vco_mirror on the schematic at each corner's temperature and
 # supply, mirror sized for the extracted core), in mA
-CURRENTS_MA = {"tt": (2.39, 8.65), "ss": (1.94, 7.01), "ff": (2.96, 10.77)}
+CURRENTS_MA = {"tt": (2.66, 10.05), "ss": (2.17, 8.14), "ff": (3.30, 12.52)}
 VRING = 1.0
 RELEASE = 5e-9
 RUN = 150e-9

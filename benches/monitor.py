@@ -18,8 +18,8 @@ CONSTANTS = ("MON_SPACING", "MON_ZERO", "MON_FULL", "MON_SETTLE_CYCLES")
 
 TARGET = 600e6
 TOLERANCE = 0.03
-# Ring current for 600 MHz at each corner, as in the phases bench
-CURRENT = {"tt": 3.72e-3, "ss": 4.14e-3, "ff": 3.43e-3}
+# Ring current for 600 MHz at each corner, as in the phases bench (extracted core)
+CURRENT = {"tt": 6.35e-3, "ss": 7.52e-3, "ff": 5.86e-3}
 
 # The sequencer's clock in this bench, in place of the 50 MHz reference. At 4 ns the settling wait
 # is 192 ns, five of the filter's time constants at ss, and the ladder and comparator have 4 ns

@@ -405,6 +405,23 @@ Both cases that latched now run. At ff, 125 °C and 1.71 V the start-up runs of 
 
 The `ring` run at ss misses `range_high` because the ring is too slow, not latched or in a wrong mode. The start-up run of band 7 at 1.3 V settles at 571.5 MHz with the phases in order (44.6 to 47.2° apart), `vring` at 1.23 V and the low rails swinging down to −0.47 V. The mirror was sized for the first capacitors, with 616.8 MHz at the top of ss, and the larger capacitors need 18% more current for 600 MHz at ss in the `phases` deck. The larger capacitors therefore cost about 16 to 18% of current for the same frequency at every corner, 7.3% of the top band at ss with today's mirror (616.8 to 571.5 MHz), and 104 mV of NMOS pump margin at ss (−123.9 to −227.9 mV, now worst at band 7 and 1.3 V), because the low rails are pumped deeper. Meeting `range_high` at ss would take a mirror sized again for the higher current, and in the mirror's own runs the margin fell as the current rose (vco_mirror), so this attempt meets neither `range_high` nor `nonoverlap` at ss.
 
+The mirror was then sized again for the larger capacitors (vco_mirror, Sized for the extracted ring core), and the whole loop configuration ran on this core (design-time `signoff run signoff/asaro_phase.toml`, stopped after every bench had run, with the model bench fixed as below in separate runs):
+
+| Row or figure | tt | ss | ff |
+|---|---|---|---|
+| `range_low`, `range_high` (MHz) | 327.6, 769.6 | 273.2, 616.0 | 396.2, 940.1 |
+| `band_overlap` (%) | 15.8 | 17.3 | 15.1 |
+| `nonoverlap` (mV) | **−201.5** | **−271.5** | **−137.5** |
+| `held_cycles`, `model_error_pct` | 24, 7.9 | 24, 14.9 | not read |
+| gain at lock, `loop` (MHz/V) | 239.8 | 173.8 | not read |
+| `ref_spur_dbc` | −86.7 | −87.3 | −73.3 |
+| `drift_margin_pct` | 7.10 | **−4.35** | 20.48 |
+| `phase_spacing`, `duty_cycle`, 20 samples | 2.13°, 1.35% | 2.13°, 1.35% | 2.33°, 2.13% |
+| `ring_ends`, low ends and high ends over the four points (MHz) | 318.1 to 339.6, 708.3 to 828.6 | 271.8 to 296.7, 613.9 to 713.6 | 385.0 to 404.1, 815.0 to 960.3 |
+| `ring_ends` pump margin over the four points (mV) | −97.4 to −292.9 | −87.2 to −285.7 | −98.6 to −283.3 |
+
+Every point of every bench now runs. The `model` bench stopped at tt and ss, because the ring's frequency at a fixed `vctrl` was still falling at the end of its 100 ns probe (band 4 at 0.9 V, tt: 629 MHz at 24 ns and 605 MHz at 89 ns, fitted toward 537 MHz). A design-time copy of the probe with `vbias` written showed the cause. The release steps `vring` from 1.70 to about 1.2 V, and through the drain overlap of the band sources (now 3928 um of gate at L = 1 um, 1.9 times the schematic's) it kicks `vbias` and `i_vco` down by 22 mV. They recover through the reference diode's impedance into about 40 pF with a time constant near 100 ns, because the bypass ties `vbias` to `i_vco` for the whole probe. Widening the bypass switches from 4 to 12 um moved the fitted answer from 11.5% to 7.1% off the last block, since the diode and not the switch sets the recovery. The probes now read 300 ns, after which the fit lies within its 3%. `signoff sim` of the `model` bench with both changes met every row (cold start 17.61, 15.37 us at tt and ss, crossover 1.40 and 1.23 MHz, phase margin 63.5 and 64.7°, jitter 6.78 and 6.64 ps) in 5.2 and 4.5 CPU-minutes, against 2.4 and 2.1 before. The same kick reaches the chip at every release, and the bypass, which stays closed for about 85 ns after `start` falls, opens before `vbias` has recovered, so the rest decays through the band filter's microseconds. A longer bypass delay, or band sources that couple less of `vring` into `vbias`, is the fix, and is not built yet.
+
 ## phase_buffer
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.

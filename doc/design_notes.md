@@ -516,13 +516,13 @@ With that mirror (commit 875cb80) the whole loop configuration ran once on the e
 | `drift_margin_pct` | 7.8 | **−4.87** | 21.7 |
 | `ring_ends`, lowest low end and highest high end over the four points | 321.5 to 338.4, 713.0 to 821.5 MHz | 271.0 to 291.3, 612.5 to 699.8 MHz | 400.2 to 428.7, 893.0 to 972.5 MHz (three points) |
 
-What failed, so the loop configuration went back to the schematic core and the schematic's mirror:
+What failed, so the loop configuration went back to the schematic core and the schematic's mirror until the core was resized:
 
 - At ff, 125 °C and 1.71 V the `ring_ends` bench found band 0 at the low tap in the common-mode latch after the start-up release (even phases near 0.05 V, odd ones near 1.2 to 1.5 V, `vring` at 1.59 V), so that point printed nothing for three rows that were met before. At ff, 125 °C and 1.89 V the release read −491 mV of pump margin.
 - In the `phases` bench at ss, mismatch sample 18 latched after the release at 6.35 mA (`vring` 1.50 to 1.68 V, one whole cycle), so `phase_spacing` and `duty_cycle` printed nothing.
 - The `model` bench stopped at tt and ss because a tap's frequency was still moving at the end of its read (band 5 at 0.5 V toward 542.2 MHz at tt, 5.6% from its last block; band 4 at 0.855 V toward 444.7 MHz at ss, 7.4%), so `cold_start_lock`, `bandwidth`, `phase_margin` and `jitter` had no tt or ss figure, and the filter fault could not be judged.
 
-The latches are the common-mode latch of the Load tolerance study, now on the drawn load and under mismatch. That study's candidates (boost capacitors 1.5 to 3 times as large) settled the schematic core with 40 fF a node at ff at both currents, so the next attempt is the core resized and redrawn, with the mirror sized again for it.
+The latches are the common-mode latch of the Load tolerance study, now on the drawn load and under mismatch. That study's candidates (boost capacitors 1.5 to 3 times as large) settled the schematic core with 40 fF a node at ff at both currents, so the next attempt was the core resized and redrawn, with the mirror sized again for it. With boost capacitors of twice the area (ring_core, Larger boost capacitors on the drawn core) the ring needs 16 to 18% more current again, and the mirror became base 58 units, a band step of 12.5 units and a fine output of 35 times its diode (ring bench: `range_high` 616.0 MHz at ss, `range_low` 396.2 MHz at ff, 940.1 MHz at ff's top). The DC deck gives 2.66 and 10.05 mA at tt, 2.17 and 8.14 mA at ss and 3.30 and 12.52 mA at ff for the `core` bench's two currents. An intermediate step (base 56, step 11.5 units, fine 33 times) read 597.6 MHz at ss.
 
 
 ### Temperature

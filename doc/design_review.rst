@@ -271,16 +271,16 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        wire estimate, and the core as sized tolerates 40 to 70 fF. Extracted at ss, band 7 reaches
        447.7 MHz; band 0 stops at tt and ff, and band 7 runs in a wrong mode at ff.
      - serious
-     - Partly fixed. The compact floorplan brings the ring nodes to 50 to 56 fF, and the extracted
-       core settles at every corner. It runs at 0.75 of the schematic's frequency for the same
-       current. With a mirror sized for it (base 52 units, band step 10.5 units, fine output 30 times
-       its diode) the ranges and the lock rows held on the extracted core, but the core latched after
-       release at ff, 125 °C and 1.71 V at the lowest current and in one mismatch sample at ss, and
-       its pump margin fell (L7). The loop configuration simulates the schematic core until the core
-       is resized for its drawn load.
-     - ``core`` bench, row ``core_settle``; ``ring`` bench on the extracted core, rows
-       ``range_low``, ``range_high`` and ``band_overlap`` (design notes, ring_core, Layout, and
-       vco_mirror, Sized for the extracted ring core); pending row ``ring_core_layout``.
+     - Fixed, at a cost in pump margin (L7). The compact floorplan brings the ring nodes to 50 to 56
+       fF. With them the first core still latched after release at ff, 125 °C and 1.71 V and in one
+       mismatch sample at ss, so its boost capacitors are now twice the area. The extracted ring
+       runs at 0.75 of the schematic's frequency for the same current and needs 16 to 18% more for
+       the larger capacitors, so the mirror was sized again (base 58 units, band step 12.5 units,
+       fine output 35 times its diode). Every bench of the loop configuration simulates the
+       extracted core.
+     - ``core`` bench, row ``core_settle``; every bench of ``signoff run
+       signoff/asaro_phase.toml`` that holds the ring core (design notes, ring_core, Layout and
+       Load tolerance, and vco_mirror, Sized for the extracted ring core).
    * - L2
      - The ``ring`` bench reads the pump switches' sizes from the ``ring_inverter`` subcircuit, which
        a flat extracted netlist lacks, so it fails once the core has its layout.
@@ -320,15 +320,15 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        monitor run as make targets outside CI until they fit.
      - CI time in the README; pending rows ``ci_cpu_budget``, ``flow_*`` and ``monitor_row``.
    * - L7
-     - On the extracted core the ring needs 1.46 to 1.53 times the schematic's current for 600 MHz,
-       with ``vring`` higher for the same frequency, and the NMOS pumps' margin falls with it: with
-       the mirror sized for the extracted core ``nonoverlap`` read −45.2, −123.9 and +1.1 mV at tt,
-       ss and ff, against 12.3, −38.7 and 31.5 mV on the schematic.
+     - On the extracted core the ring needs more current for 600 MHz, with ``vring`` higher for the
+       same frequency, and the larger boost capacitors that keep it out of its latch pump the low
+       rails deeper, so the NMOS pumps' margin falls: ``nonoverlap`` reads about −200, −270 and
+       −140 mV at tt, ss and ff, against 12.3, −38.7 and 31.5 mV on the schematic core.
      - serious
-     - Not fixed yet: the core resized for its drawn load (boost capacitors, pump switch
-       thresholds), with the mirror sized again for it.
-     - ``ring`` bench on the extracted core (design notes, vco_mirror, Sized for the extracted ring
-       core); pending rows ``asaro_phase:spec:nonoverlap`` and ``ring_core_layout``.
+     - Not fixed yet: pump switches with their thresholds set against the deeper rails, with the
+       mirror sized again for the resized core.
+     - ``ring`` and ``ring_ends`` benches on the extracted core; pending rows
+       ``asaro_phase:spec:nonoverlap`` and ``asaro_phase:spec:ring_ends_nonoverlap``.
    * - L8
      - Magic writes one transistor for every gate finger, so a bench on the extracted core took
        four times the CPU of the same bench on the schematic (the ``ring`` bench at ss 45.6
@@ -339,3 +339,12 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        the ``core`` bench reads the same frequencies within 0.02% in a quarter of the time.
      - ``signoff run signoff/ring_core.toml`` (``pex`` and ``core_settle`` on the merged netlist);
        tests of ``layout/merge_fingers.py``.
+   * - L9
+     - The release kicks ``vbias`` by about 22 mV through the drain overlap of the band sources,
+       which are nearly twice the schematic's size for the extracted core, and it recovers over
+       about 100 ns, so the ``model`` bench's 100 ns probes could not fit a settled frequency. On
+       the chip the bypass opens 85 ns after the release, before ``vbias`` has recovered.
+     - moderate
+     - Bench: the probes read 300 ns. Circuit: the bypass switches are 12 um; a longer bypass delay
+       or band sources that couple less of ``vring`` is not built yet.
+     - ``model`` bench (design notes, ring_core, Larger boost capacitors on the drawn core).

@@ -55,7 +55,7 @@ The model's cold start runs the logic's own sequence with the counts read from `
 
 The ring's current falls with temperature (a threshold-referenced bias with a sink on the fine V-to-I that rises with temperature), so a band and tap move by less than about 11% from −40 to 125 °C where the first bias moved them by a factor of 1.3 to 1.8 (design notes, bias and vco_mirror). The `loop` bench estimates lock through the mirror's DC current and corrects C1 and the reference for the hold release (design notes, loop).
 
-The ring core is drawn by `layout/ring_core.py` (gdstk; `make build` writes `build/layout/ring_core.gds`) and has its own configuration, `signoff/ring_core.toml`. It passes DRC in the kit's KLayout deck and Magic's full rules, and LVS, and is 15951 µm² with 1946 fF of extracted wiring, 50 to 56 fF on each ring node. `make build` extracts it with Magic and merges each transistor's fingers into one device (`layout/merge_fingers.py`), which gives the same frequencies as Magic's netlist in a quarter of the CPU time, and the `core` bench simulates that netlist: the extracted core settles at every corner (row `core_settle`). The extracted ring runs at 0.75 of the schematic's frequency for the same current. With a mirror sized for it, the ranges and the lock rows held on the extracted core, but the core fell into its common-mode latch after the release at ff, 125 °C and 1.71 V and in one mismatch sample at ss. The loop configuration (`signoff/asaro_phase.toml`) therefore still simulates the schematic ring core with estimated wires (design notes, ring_core and vco_mirror; pending row `ring_core_layout`).
+The ring core is drawn by `layout/ring_core.py` (gdstk; `make build` writes `build/layout/ring_core.gds`) and has its own configuration, `signoff/ring_core.toml`. It passes DRC in the kit's KLayout deck and Magic's full rules, and LVS, and is 19796 µm² with 2219 fF of extracted wiring, 50 to 56 fF on each ring node. `make build` extracts it with Magic and merges each transistor's fingers into one device (`layout/merge_fingers.py`), which gives the same frequencies as Magic's netlist in a quarter of the CPU time. Every bench that holds the ring core, in both configurations, simulates that netlist in place of the schematic and its wire estimate, and the table marks those rows extracted. The extracted ring runs at 0.75 of the schematic's frequency for the same current, and on its drawn load the first core fell into a common-mode latch after release at ff, 125 °C and 1.71 V and in one mismatch sample at ss. Its boost capacitors are now twice the area, which keeps it running in order everywhere, and the mirror gives it about 1.7 times the schematic core's current (base 58 units of the reference, a band step of 12.5 units and a fine output of 35 times its diode). The deeper-pumped rails cost pump margin, so `nonoverlap` and `ring_ends_nonoverlap` now miss at every corner (design notes, ring_core and vco_mirror).
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 

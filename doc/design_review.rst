@@ -318,7 +318,7 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
      - The sampler load is merged into one device of each kind and the ring benches keep only
        the nodes they read (design notes, ring_core, Run time of the ring benches). The flow and the
        monitor run as make targets outside CI until they fit.
-     - CI time in the README; pending rows ``ci_cpu_budget``, ``flow_*`` and ``monitor_row``.
+     - CI time in the README; pending rows ``flow_*``, ``power`` and ``monitor_row``.
    * - L7
      - On the extracted core the ring needs more current for 600 MHz, with ``vring`` higher for the
        same frequency, and the larger boost capacitors that keep it out of its latch pump the low

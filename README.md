@@ -17,33 +17,33 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 
 ## Results
 
-Every figure below comes from the CI run of commit b702732 (`signoff run` on a clean clone, 2026-12-23), on the schematic (every block as transistors, no layout extracted), except the rows marked model, which are estimates of the phase-domain model fed by block simulations at the same corner. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`.
+Every figure below comes from the CI run of commit 7a342e8 (`signoff run` on a clean clone, 2026-12-23) unless its row names another run. Every bench that holds the ring core simulates its extracted layout (Magic, capacitance only, fingers merged), with every other block as transistors on the schematic and its estimated wires; the rows marked model are estimates of the phase-domain model fed by block simulations at the same corner. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`. The `ring_fom` stretch row, which gates nothing, misses at ff on the extracted core (−142.1 dB on the schematic core).
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
-| `range_low` | lowest band, 0.5 V, after a 32-cycle start | ≤ 450 MHz | 322.7 | 268.7 | 399.0 | `ring`, start-up run |
-| `range_high` | highest band, 1.3 V, after a 32-cycle start | ≥ 600 MHz | 778.4 | 628.8 | 969.7 | `ring`, start-up run |
-| `band_overlap` | least overlap of adjacent bands | ≥ 3% | 27.5 | 29.2 | 26.8 | `ring`, tuning runs |
-| `nonoverlap` | least pump margin, every stage, band and window end, and the release after start-up | ≥ 0 mV | 12.3 | **−38.7** (pending) | 31.5 | `ring` |
-| `lock_typical`, `lock_every_corner` | reference cycles held within 100 ps at the end of the closed run | ≥ 20 | 26 | 27 | 27 | `loop`, closed run |
-| `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 4.8 | 16.3 | 4.6 | `loop`, closed run and model |
-| (loop detail) | preset band (the search's pick), gain at lock from the mirror's current, pump trim | | 5, 330 MHz/V, ×1 | 7, 237 MHz/V, ×1.25 | 1, 530 MHz/V, ×0.75 | `loop`, taps run |
+| `range_low` | lowest band, 0.5 V, after a 32-cycle start | ≤ 450 MHz | 328.0 | 273.2 | 396.8 | `ring`, start-up run |
+| `range_high` | highest band, 1.3 V, after a 32-cycle start | ≥ 600 MHz | 770.1 | 615.9 | 940.7 | `ring`, start-up run |
+| `band_overlap` | least overlap of adjacent bands | ≥ 3% | 16.2 | 17.7 | 15.4 | `ring`, tuning runs |
+| `nonoverlap` | least pump margin, every stage, band and window end, and the release after start-up | ≥ 0 mV | **−195.8** | **−253.2** | **−132.6** (pending) | `ring` |
+| `lock_typical`, `lock_every_corner` | reference cycles held within 100 ps at the end of the closed run | ≥ 20 | 25 | 23 | 26 | `loop`, closed run |
+| `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 6.6 | 17.0 | 5.0 | `loop`, closed run and model |
+| (loop detail) | preset band (the search's pick), gain at lock from the mirror's current, pump trim | | 5, 242 MHz/V, ×1.25 | 7, 176 MHz/V, ×1.5 | 1, 483 MHz/V, ×0.75 | `loop`, taps run |
 | `cold_start_lock` | power-up to the lock flag, search included | ≤ 30 µs | 17.61 | 15.37 | 17.93 | `model` (model) |
-| `bandwidth` | open-loop crossover | 0.8 to 2.4 MHz | 1.54 | 1.60 | 1.53 | `model` (model) |
-| `phase_margin` | phase margin at the crossover | ≥ 55° | 64.0 | 63.6 | 62.8 | `model` (model) |
-| `jitter` | random jitter 10 kHz to 25 MHz at the lowest loop gain the trim can leave, from the impulse sensitivity and `.noise` | ≤ 12 ps | 7.54 | 8.32 | 8.90 | `model` (model estimate) |
-| `ring_fom` (stretch) | oscillator figure of merit at 1 MHz | ≤ −141 dB | −144.2 | −143.4 | −142.1 | `model` (model estimate) |
-| `reference_spur` | 50 MHz sideband from the ripple on `vctrl` in lock, with the gain at the locked band | ≤ −35 dBc | −85.1 | −85.2 | −72.7 | `spur` |
-| (spur detail) | static phase offset in lock | | −41.0 ps | −57.0 ps | −41.5 ps | `spur` |
-| `phase_spacing` | worst adjacent spacing error, rising or falling edges, 20 mismatch samples | ≤ 3° | 2.05 | 2.24 | 2.48 | `phases` |
-| `duty_cycle` | worst duty error of the eight outputs, 20 mismatch samples | ≤ 3% | 1.57 | 0.75 | 2.25 | `phases` |
+| `bandwidth` | open-loop crossover | 0.8 to 2.4 MHz | 1.40 | 1.23 | 1.38 | `model` (model) |
+| `phase_margin` | phase margin at the crossover | ≥ 55° | 63.5 | 64.7 | 61.9 | `model` (model) |
+| `jitter` | random jitter 10 kHz to 25 MHz at the lowest loop gain the trim can leave, from the impulse sensitivity and `.noise` | ≤ 12 ps | 6.78 | 6.64 | 8.02 | `model` (model estimate) |
+| `ring_fom` (stretch) | oscillator figure of merit at 1 MHz | ≤ −141 dB | −142.4 | −142.6 | **−140.6** | `model` (model estimate) |
+| `reference_spur` | 50 MHz sideband from the ripple on `vctrl` in lock, with the gain at the locked band | ≤ −35 dBc | −86.7 | −87.3 | −73.3 | `spur` |
+| (spur detail) | static phase offset in lock | | −43.0 ps | −66.4 ps | −41.1 ps | `spur` |
+| `phase_spacing` | worst adjacent spacing error, rising or falling edges, 20 mismatch samples | ≤ 3° | 2.13 | 2.13 | 2.33 | `phases` |
+| `duty_cycle` | worst duty error of the eight outputs, 20 mismatch samples | ≤ 3% | 1.35 | 1.35 | 2.13 | `phases` |
 | `logic_bench`, `logic_checks`, `logic_reset` | failed checks, checks made, unknown outputs after reset | 0, ≥ 20, 0 | 0, 131, 0 | | | `logic` (RTL in Icarus around a plant) |
 | `divider_counts` (own) | wrong counts, N = 9 to 12, up to 1.2 GHz | 0 | 0 | 0 | 0 | `divider` |
-| `ring_ends_low` (own) | lowest band at the low tap, worst of −40 and 125 °C and 1.71 and 1.89 V | ≤ 450 MHz | 331.6 | 286.2 | 428.9 | `ring_ends` |
-| `ring_ends_high` (own) | highest band at the high tap, same points | ≥ 600 MHz | 719.6 | 616.7 | 845.7 | `ring_ends` |
-| `ring_ends_divider` (own) | highest band at the high tap, same points | ≤ 1000 MHz | 823.2 | 696.2 | 993.4 | `ring_ends` |
-| `ring_ends_nonoverlap` (own) | pump margin at both range ends, same points | ≥ 0 mV | **−68.1** | **−53.7** | **−343.6** (pending: every 125 °C point and ff at −40 °C and 1.89 V) | `ring_ends` |
-| `drift` (own) | 600 MHz inside the calibrated band's window after the die crosses −40 to 125 °C, either way | ≥ 0% | 13.8 | **−0.55** (pending) | 22.0 | `drift` |
+| `ring_ends_low` (own) | lowest band at the low tap, worst of −40 and 125 °C and 1.71 and 1.89 V | ≤ 450 MHz | 339.8 | 296.6 | 404.2 | `ring_ends` |
+| `ring_ends_high` (own) | highest band at the high tap, same points | ≥ 600 MHz | 706.9 | 611.9 | 813.8 | `ring_ends` |
+| `ring_ends_divider` (own) | highest band at the high tap, same points | ≤ 1000 MHz | 827.8 | 712.3 | 959.9 | `ring_ends` |
+| `ring_ends_nonoverlap` (own) | pump margin at both range ends, same points | ≥ 0 mV | **−293.1** | **−284.1** | **−284.3** (pending: every point) | `ring_ends` |
+| `drift` (own) | 600 MHz inside the calibrated band's window after the die crosses −40 to 125 °C, either way | ≥ 0% | 7.04 | **−4.59** (pending) | 20.46 | `drift` |
 | `flow_routing`, `flow_setup`, `flow_hold` | stock flow on `asaro_ctrl`, slow and fast corners, 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.743 ns, 0.141 ns | | | `flow` settings, design-time run outside CI, routed layout; pending in CI |
 | `monitor_spacing` (stretch) | monitor reading of phases 0 and 1 after the self-test correction against the buffers | ≤ 2° | 1.96 | **4.06** | 0.42 | `monitor` (`make monitor`, outside CI, schematic; pending) |
 | `power` | whole IP in lock at tt | ≤ 16 mW | analog 11.15, logic no figure | | | `power` (`make power`, outside CI, schematic; pending) |

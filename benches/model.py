@@ -38,9 +38,10 @@ STEP = "20p"
 # Probes release the ring's start at 3 ns and read 4-cycle blocks from 12 ns; the band bias is still
 # recovering from the release, so the settled frequency is fitted (model.ring.settled_frequency).
 # The release kicks vbias by about 20 mV through the band sources, which recovers over about 100 ns,
-# so a 100 ns probe left the fit 7% from its last block at tt; 300 ns reads within the fit's 3%.
+# so a 100 ns probe left the fit 7% from its last block at tt and 200 ns 5.5% at ss; 250 ns reads
+# within the fit's 3% at every corner and moves the rows by under 1% against 300 ns.
 RELEASE = 3e-9
-PROBE_RUN = 300e-9
+PROBE_RUN = 250e-9
 PROBE_FROM = 12e-9
 BLOCK = 4
 

@@ -345,6 +345,6 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        about 100 ns, so the ``model`` bench's 100 ns probes could not fit a settled frequency. On
        the chip the bypass opens 85 ns after the release, before ``vbias`` has recovered.
      - moderate
-     - Bench: the probes read 300 ns. Circuit: the bypass switches are 12 um; a longer bypass delay
+     - Bench: the probes read 250 ns. Circuit: the bypass switches are 12 um; a longer bypass delay
        or band sources that couple less of ``vring`` is not built yet.
      - ``model`` bench (design notes, ring_core, Larger boost capacitors on the drawn core).

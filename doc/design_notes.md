@@ -420,7 +420,7 @@ The mirror was then sized again for the larger capacitors (vco_mirror, Sized for
 | `ring_ends`, low ends and high ends over the four points (MHz) | 318.1 to 339.6, 708.3 to 828.6 | 271.8 to 296.7, 613.9 to 713.6 | 385.0 to 404.1, 815.0 to 960.3 |
 | `ring_ends` pump margin over the four points (mV) | −97.4 to −292.9 | −87.2 to −285.7 | −98.6 to −283.3 |
 
-Every point of every bench now runs. The `model` bench stopped at tt and ss, because the ring's frequency at a fixed `vctrl` was still falling at the end of its 100 ns probe (band 4 at 0.9 V, tt: 629 MHz at 24 ns and 605 MHz at 89 ns, fitted toward 537 MHz). A design-time copy of the probe with `vbias` written showed the cause. The release steps `vring` from 1.70 to about 1.2 V, and through the drain overlap of the band sources (now 3928 um of gate at L = 1 um, 1.9 times the schematic's) it kicks `vbias` and `i_vco` down by 22 mV. They recover through the reference diode's impedance into about 40 pF with a time constant near 100 ns, because the bypass ties `vbias` to `i_vco` for the whole probe. Widening the bypass switches from 4 to 12 um moved the fitted answer from 11.5% to 7.1% off the last block, since the diode and not the switch sets the recovery. The probes now read 300 ns, after which the fit lies within its 3%. `signoff sim` of the `model` bench with both changes met every row (cold start 17.61, 15.37 us at tt and ss, crossover 1.40 and 1.23 MHz, phase margin 63.5 and 64.7°, jitter 6.78 and 6.64 ps) in 5.2 and 4.5 CPU-minutes, against 2.4 and 2.1 before. The same kick reaches the chip at every release, and the bypass, which stays closed for about 85 ns after `start` falls, opens before `vbias` has recovered, so the rest decays through the band filter's microseconds. A longer bypass delay, or band sources that couple less of `vring` into `vbias`, is the fix, and is not built yet.
+Every point of every bench now runs. The `model` bench stopped at tt and ss, because the ring's frequency at a fixed `vctrl` was still falling at the end of its 100 ns probe (band 4 at 0.9 V, tt: 629 MHz at 24 ns and 605 MHz at 89 ns, fitted toward 537 MHz). A design-time copy of the probe with `vbias` written showed the cause. The release steps `vring` from 1.70 to about 1.2 V, and through the drain overlap of the band sources (now 3928 um of gate at L = 1 um, 1.9 times the schematic's) it kicks `vbias` and `i_vco` down by 22 mV. They recover through the reference diode's impedance into about 40 pF with a time constant near 100 ns, because the bypass ties `vbias` to `i_vco` for the whole probe. Widening the bypass switches from 4 to 12 um moved the fitted answer from 11.5% to 7.1% off the last block, since the diode and not the switch sets the recovery. The probes now read 250 ns, after which the fit lies within its 3% at every corner (200 ns left it 5.5% off at ss; 300 ns moved the rows by under 1% against 250 ns and cost 7 CPU-minutes more in CI, counting the filter fault's rerun). `signoff sim` of the `model` bench with both changes met every row (cold start 17.61, 15.37 us at tt and ss, crossover 1.40 and 1.23 MHz, phase margin 63.5 and 64.7°, jitter 6.78 and 6.64 ps) in 5.2 and 4.5 CPU-minutes, against 2.4 and 2.1 before. The same kick reaches the chip at every release, and the bypass, which stays closed for about 85 ns after `start` falls, opens before `vbias` has recovered, so the rest decays through the band filter's microseconds. A longer bypass delay, or band sources that couple less of `vring` into `vbias`, is the fix, and is not built yet.
 
 ## phase_buffer
 

@@ -498,7 +498,7 @@ The extracted core runs at 0.75 of the schematic's frequency for the same curren
 | ×1.5 (base 54, step 9 units, fine 30 times) | 601.5 MHz | −112.6 mV | 417.3 MHz | 924.8 MHz | 18.3% |
 | first kept: base 52, step 10.5 units, fine 30 times | 616.8 MHz | −123.9 mV | 404.9 MHz | 952.2 MHz | 15.2% |
 
-At ss the top end rose only 6.7% for 12.5% more current, against 10.2% for band 0 at ff. A DC deck of the bias and the ×1.5 mirror at ss into a held `vring` (design-time, not a bench) gave 6.70 mA at 1.0 V and 6.16 mA at 1.3 V for band 7 at 1.3 V, with the knee near 1.45 V; `vring` sat at 1.367 V in that run, so the mirror gives up about 10% to its output conductance there and the rest of the shortfall is the ring's own frequency against current. Uniform scaling could not serve both ends: the top needs about 4% more frequency at ss, while band 0 at ff had to come down 3% to leave room under 450 MHz for the `ring_ends` points, which read about 7.5% above the start-up run on the schematic. The first mirror kept therefore lowered the base to 52 units and widens the band step to 10.5 units (band 7 about 5% more current than ×1.5), and keeps the fine output at 30 times its diode for the gain at lock. The ring's currents for 600 MHz, read by design-time runs of the `phases` deck on the extracted core, are 5.49 mA at tt, 6.36 mA at ss and 5.01 mA at ff, 1.46 to 1.53 times the schematic's 3.72, 4.14 and 3.43 mA.
+At ss the top end rose only 6.7% for 12.5% more current, against 10.2% for band 0 at ff. A DC deck of the bias and the ×1.5 mirror at ss into a held `vring` (design-time, not a bench) gave 6.70 mA at 1.0 V and 6.16 mA at 1.3 V for band 7 at 1.3 V, with the knee near 1.45 V; `vring` sat at 1.367 V in that run, so the mirror gives up about 10% to its output conductance there and the rest of the shortfall is the ring's own frequency against current. Uniform scaling could not serve both ends: the top needs about 4% more frequency at ss, while band 0 at ff had to come down 3% to leave room under 450 MHz for the `ring_ends` points, which read about 7.5% above the start-up run on the schematic. The first mirror kept therefore lowered the base to 52 units and widened the band step to 10.5 units (band 7 about 5% more current than ×1.5), and kept the fine output at 30 times its diode for the gain at lock. The ring's currents for 600 MHz, read by design-time runs of the `phases` deck on the extracted core, are 5.49 mA at tt, 6.36 mA at ss and 5.01 mA at ff, 1.46 to 1.53 times the schematic's 3.72, 4.14 and 3.43 mA.
 
 The margin on the NMOS pumps falls as the current rises, because the extracted ring needs a higher `vring` for the same frequency (1.257 V at tt and 1.342 V at ss at 600 MHz in those runs) and its boosted rails go deeper. With the kept mirror `nonoverlap` reads −45.2 mV at tt (band 5 and 6 at 1.3 V, above 700 MHz), −123.9 mV at ss and +1.1 mV at ff, where the schematic read 12.3, −38.7 and 31.5 mV. That is a design failure of the core on its drawn load (ring_core, Load tolerance), which the mirror cannot mend; the row stays pending.
 

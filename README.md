@@ -17,7 +17,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 
 ## Results
 
-Every figure below comes from the CI run of commit 7a342e8 (`signoff run` on a clean clone, 2026-12-23) unless its row names another run. Every bench that holds the ring core simulates its extracted layout (Magic, capacitance only, fingers merged), with every other block as transistors on the schematic and its estimated wires; the rows marked model are estimates of the phase-domain model fed by block simulations at the same corner. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`. The `ring_fom` stretch row, which gates nothing, misses at ff on the extracted core (−142.1 dB on the schematic core).
+Every figure below comes from the CI run of commit a234698 (`signoff run` on a clean clone, 2026-12-23) unless its row names another run. Every bench that holds the ring core simulates its extracted layout (Magic, capacitance only, fingers merged), with every other block as transistors on the schematic and its estimated wires; the rows marked model are estimates of the phase-domain model fed by block simulations at the same corner. `signoff run` reruns all of them in CI and holds them to the specification; its report is in `build/signoff/asaro_phase/`. The `ring_fom` stretch row, which gates nothing, misses at ff on the extracted core (−142.1 dB on the schematic core).
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -29,10 +29,10 @@ Every figure below comes from the CI run of commit 7a342e8 (`signoff run` on a c
 | `model_agreement` | largest gap between the model's and the transistors' response to a 0.5 ns reference step, as a share of the step | ≤ 20% | 6.6 | 17.0 | 5.0 | `loop`, closed run and model |
 | (loop detail) | preset band (the search's pick), gain at lock from the mirror's current, pump trim | | 5, 242 MHz/V, ×1.25 | 7, 176 MHz/V, ×1.5 | 1, 483 MHz/V, ×0.75 | `loop`, taps run |
 | `cold_start_lock` | power-up to the lock flag, search included | ≤ 30 µs | 17.61 | 15.37 | 17.93 | `model` (model) |
-| `bandwidth` | open-loop crossover | 0.8 to 2.4 MHz | 1.40 | 1.23 | 1.38 | `model` (model) |
-| `phase_margin` | phase margin at the crossover | ≥ 55° | 63.5 | 64.7 | 61.9 | `model` (model) |
-| `jitter` | random jitter 10 kHz to 25 MHz at the lowest loop gain the trim can leave, from the impulse sensitivity and `.noise` | ≤ 12 ps | 6.78 | 6.64 | 8.02 | `model` (model estimate) |
-| `ring_fom` (stretch) | oscillator figure of merit at 1 MHz | ≤ −141 dB | −142.4 | −142.6 | **−140.6** | `model` (model estimate) |
+| `bandwidth` | open-loop crossover | 0.8 to 2.4 MHz | 1.41 | 1.22 | 1.38 | `model` (model) |
+| `phase_margin` | phase margin at the crossover | ≥ 55° | 63.5 | 64.8 | 61.9 | `model` (model) |
+| `jitter` | random jitter 10 kHz to 25 MHz at the lowest loop gain the trim can leave, from the impulse sensitivity and `.noise` | ≤ 12 ps | 6.79 | 6.54 | 8.02 | `model` (model estimate) |
+| `ring_fom` (stretch) | oscillator figure of merit at 1 MHz | ≤ −141 dB | −142.4 | −142.7 | **−140.6** | `model` (model estimate) |
 | `reference_spur` | 50 MHz sideband from the ripple on `vctrl` in lock, with the gain at the locked band | ≤ −35 dBc | −86.7 | −87.3 | −73.3 | `spur` |
 | (spur detail) | static phase offset in lock | | −43.0 ps | −66.4 ps | −41.1 ps | `spur` |
 | `phase_spacing` | worst adjacent spacing error, rising or falling edges, 20 mismatch samples | ≤ 3° | 2.13 | 2.13 | 2.33 | `phases` |
@@ -47,7 +47,7 @@ Every figure below comes from the CI run of commit 7a342e8 (`signoff run` on a c
 | `flow_routing`, `flow_setup`, `flow_hold` | stock flow on `asaro_ctrl`, slow and fast corners, 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.743 ns, 0.141 ns | | | `flow` settings, design-time run outside CI, routed layout; pending in CI |
 | `monitor_spacing` (stretch) | monitor reading of phases 0 and 1 after the self-test correction against the buffers | ≤ 2° | 1.96 | **4.06** | 0.42 | `monitor` (`make monitor`, outside CI, schematic; pending) |
 | `power` | whole IP in lock at tt | ≤ 16 mW | analog 11.15, logic no figure | | | `power` (`make power`, outside CI, schematic; pending) |
-| `core_settle` (ring core) | start-up of the extracted core alone at the ring's lowest and highest currents | ≤ 50 ns | 13.67 | 13.28 | 14.69 | `core`, extracted layout (`signoff sim`, merged fingers) |
+| `core_settle` (ring core) | start-up of the extracted core alone at the ring's lowest and highest currents | ≤ 50 ns | 13.86 | 15.76 | 8.37 | `core`, extracted layout (`signoff run signoff/ring_core.toml`, merged fingers) |
 
 The `loop` bench closes the loop on transistors from the band that the search picks, with `vctrl` preset at the lock estimate, found from the taps' frequencies against the mirror's DC current at each tap. The closed run stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the two responses to that step, as a percentage of the step. The transistors' response is the feedback-minus-reference time at every reference edge from the stepped one to the end of the run, less the error at the edge just before the step. The model's response is the phase-domain model's step response at the same times, with every parameter from the same bench at the same corner (pump current at the lock estimate with the chosen trim, R, C1 and C2 fitted to the filter's admittance, N = 12, and the gain at lock from the mirror's current).
 
@@ -94,7 +94,7 @@ Rows not met yet, and the parts not built yet, are listed in `signoff/pending`, 
 
 ## CI time
 
-`.ci/run` on a clean clone of commit b702732 with an empty HOME, on an idle machine with 8 cores, took 25.7 minutes of wall time and 136.0 minutes of CPU time (user 134.6, sys 1.4), and exited 0 with SIGNOFF OPEN on both configurations (`asaro_phase`: spec 20 of 27 items, faults 3 of 3 caught; `ring_core`: DRC, LVS and pex passed, spec 1 of 2, fault 1 of 1 caught). That is inside the 150 CPU-minutes that CI is allowed; on a machine with 2 cores the same CPU time needs about 70 minutes, inside the 120 allowed. The longest benches, by their own runs while designing (`signoff sim`, schematic, CPU-minutes at tt, ss and ff, several on a loaded machine): `loop` 13.9, 9.1 and 22.3; `ring` 9.1, 8.6 and 9.6; `ring_ends` 1.4 to 1.6 for each of its twelve points; `drift` 7.6, 8.0 and 7.9; `model` 2.4, 2.1 and 4.6; `phases` 8.9 for all 60 samples; `spur` 3.5 in all; `logic` 0.7; `core` (ring core) about 4.4 a corner. The `pfd`, `cp`, `bias`, `phase_buffer` and `monitor_det` benches feed no row, so `signoff run` does not run them. The stock flow (21.3 CPU-minutes) and the monitor under its sequencer (13 to 24 a corner) run outside CI as make targets.
+`.ci/run` on a clean clone of commit a234698 with an empty HOME, on an idle machine with 8 cores, took 28.5 minutes of wall time and 145.3 minutes of CPU time (user 144.0, sys 1.3), and exited 0 with SIGNOFF OPEN on `asaro_phase` (spec 20 of 27 items, the other seven on the pending list; faults 3 of 3 caught) and SIGNOFF PASS on `ring_core` (DRC, LVS, pex, `core_settle` and the layout fault). That is inside the 150 CPU-minutes that CI is allowed, with little room; on a machine with 2 cores the same CPU time needs about 75 minutes, inside the 120 allowed. No single simulation takes over 25 CPU-minutes. The longest benches on the extracted ring core, by their own runs while designing (`signoff sim`, CPU-minutes at tt, ss and ff): `ring` about 11.5, 8.7 and 10.1; `model` 4.2, 3.6 and 7.4, run twice in CI because the filter fault reruns `phase_margin`; `loop` 9.0, 7.1 and 12.0 (on the schematic core, before the core was drawn); `core` (ring core) under 1 a corner. The spec checks took 16.2 minutes of wall time and the faults 11.7. The `pfd`, `cp`, `bias`, `phase_buffer` and `monitor_det` benches feed no row, so `signoff run` does not run them. The stock flow (16.6 CPU-minutes), the monitor under its sequencer (2.6 to 4.4 a corner) and the power bench run outside CI as make targets.
 
 ## Getting started
 

@@ -46,7 +46,7 @@ xmn1 out in vcn vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 p
 xmp4 xn in vring vring sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 ad=4.843 as=4.843 pd=33.98 ps=33.98 ; recharges the capacitor within half a cycle
 xmn2 xn in vss vss sky130_fd_pr__nfet_01v8 w=19.74 l=0.15 nf=47 ad=2.923 as=2.923 pd=14.34 ps=14.34 ; carries the pull-down current, 0.42 um fingers for 0.70 V vth at ss
 xmn3 vcn inb vss vcn sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=22 ad=1.34 as=1.462 pd=6.38 ps=7.8 ; isolated p-well at the low rail, so no forward body bias at the crossing
-xcbn vcn xn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=24.8 ; 620 fF, low rail about 0.47 V below ground at band 7 (ring bench, ss, extracted)
+xcbn vcn xn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=24.8 ; 620 fF, twice the first size to keep the drawn core out of its common-mode latch; low rail about 0.47 V below ground at band 7 (ring bench at ss on the extracted core, first mirror for it)
 
 * high pump
 xmn4 xp in vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; discharges the capacitor within half a cycle

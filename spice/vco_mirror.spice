@@ -20,17 +20,17 @@ xdlyn start_dly start_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 xdlyp start_dly start_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbyp_on_n bypass start_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbyp_on_p bypass start_dly vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 um against the band sources' 40 pF of gate; the reference diode then sets the recovery, about 100 ns
+xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 um against about 33 pF of band-source gate beside the filter's 8 pF; the reference diode then sets the recovery after a release, about 100 ns
 xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * band current sources at the reference's density, 50 uA per 27 um
 xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1566 l=1 nf=58 ad=232.9 as=239.1 pd=59.8 ps=103.5 ; base 58 units of the reference, always on; with the step below it puts band 0 at the window's low end under 450 MHz at ff on the extracted core, and keeps the ring above its latch current
-xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=337.5 l=1 nf=25 ad=48.9 as=57.1 pd=7.25 ps=119.8 ; 12.5 units a band step in 13.5 um fingers, so that band 7 at the window's high end reaches 600 MHz at ss on the extracted core, which takes about 1.7 times the schematic core's current
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=337.5 l=1 nf=25 ad=48.9 as=57.1 pd=7.25 ps=119.8 ; 12.5 units a band step in 13.5 um fingers, so that band 7 at the window's high end reaches 600 MHz at ss on the extracted core, which takes 1.7 to 1.8 times the schematic core's current for 600 MHz
 xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=675 l=1 nf=25 ad=97.9 as=106.1 pd=7.25 ps=122.2
 xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1350 l=1 nf=50 ad=195.8 as=203.9 pd=14.5 ps=129.3
 
 * band switches
-xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=1.74 ps=30.9 ; under 60 mV at its current
+xsw0 vring band0b s0 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=1.74 ps=30.9 ; scaled with the band step from switches that dropped under 60 mV; the drop was not rerun
 xsw1 vring band1b s1 vdd sky130_fd_pr__pfet_01v8 w=91 l=0.15 nf=13 ad=13.2 as=17.6 pd=3.77 ps=35.3
 xsw2 vring band2b s2 vdd sky130_fd_pr__pfet_01v8 w=175 l=0.15 nf=25 ad=25.4 as=29.6 pd=7.25 ps=37.6
 xinv0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,7 +50,7 @@ xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.
 
 * mirror gate filter with the output's own gate capacitance
 xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with the output's gate the pole is at 74 MHz (design-time AC run at tt, vring held at 1.0 V)
-xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.35 nf=70 ad=121.8 as=127.9 pd=20.3 ps=63.3 ; 35 times the diode, for a gain near 300 MHz/V at lock on the extracted core
+xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.35 nf=70 ad=121.8 as=127.9 pd=20.3 ps=63.3 ; 35 times the diode; on the extracted core the gain at lock reads 242, 176 and 483 MHz/V at tt, ss and ff (loop bench), and the pump trim takes up the spread
 
 * The fine V-to-I's offset, the two gate-source drops below vctrl, falls by 50 to 130 mV from -40 to
 * 125 C, which would add up to 0.7 mA to the ring at every band and tap when hot. A sink that rises

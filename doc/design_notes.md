@@ -666,6 +666,8 @@ Not changed:
 - Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
 - `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.
 
+The plant's tuning curves in `tests/cases` are still the schematic ring's from before the temperature fix. With the curves of the extracted ring under its first mirror (ring bench, signoff sim), the bench read 7 failures in 124 checks. Three were the trim check, whose expected trim ignores the count resolution at a trim boundary (tt band 4 at 220 MHz/V, where one count spans about 6 MHz/V). The other four came from the cases' slow-downs: a ring 7% slower than ss no longer reaches 600 MHz at band 7's high tap, and a ring 25% slower than tt still does, because they were set for the old curves. The curves are not replaced yet (pending, logic_plant_curves).
+
 ### Size
 
 The first version synthesised to 5,572 cells (5,752 placed), of which 489 were flip-flops, and its flow took 21.3 CPU-minutes. Most of the logic came from arithmetic repeated in parallel and from the monitor's codes. We cut it to 2,732 cells after synthesis (2,997 placed, without the 6,242 fill and 940 tap cells) with every register, command and status bit kept. A random comparison of the new RTL against the first version in Icarus, cycle by cycle on every output and on the status held inside (20 seeds of 300,000 reference cycles with random APB traffic, band tunings, divider faults, ring stops and comparator codes), found no difference. That comparison was a design-time run and is not kept. The rewritten inequalities of the monitor's checks were also compared with the old products for every zero, full-scale and reading code, and every span and corrected spacing, with no difference.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from asaro import spice, waves
+from asaro import bench, spice, waves
 from asaro.division import clock_to_output, division_errors
 
 FREQUENCIES_MHZ = (200, 1200)
@@ -59,4 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bench.run("divider", main)

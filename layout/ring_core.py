@@ -3,6 +3,7 @@
 
 import argparse
 import math
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
@@ -666,7 +667,8 @@ def main():
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.output)
+    # a fixed timestamp, so that the GDS's hash changes only with its drawing
+    library.write_gds(args.output, timestamp=datetime(2000, 1, 1))
     print(" ".join(ports))
 
 

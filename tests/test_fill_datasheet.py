@@ -27,6 +27,14 @@ def project(tmp_path):
     shutil.copy(CASE / "table.md", spec_folder / "table.md")
     shutil.copy(CASE / "values.csv", spec_folder / "values.csv")
     shutil.copy(CASE / "report.json", spec_folder.parent / "report.json")
+    shutil.copy(CASE / "README.md", root / "README.md")
+    # each run's deck record and log, as signoff leaves them
+    for bench, seconds in (("ring", 60.0), ("model", 30.0)):
+        for corner in ("tt", "ss", "ff"):
+            run_folder = spec_folder / bench / corner
+            run_folder.mkdir(parents=True)
+            shutil.copy(CASE / f"{bench}_cells.spice", run_folder / "cells.spice")
+            (run_folder / "command.log").write_text(f"f_low_mhz = 400\ncpu_s = {seconds * (2 if corner == 'ss' else 1)}\n")
     return root, build
 
 
@@ -45,7 +53,8 @@ def row_cells(text, name):
 def test_known_table(project):
     text = run(project)
     # row, figure, limit, tt, ss, ff, from, status
-    assert row_cells(text, "freq_low")[2:] == ["at most 450 MHz", "400", "**460**", "420.2", "`ring` bench, schematic",
+    assert row_cells(text, "freq_low")[2:] == ["at most 450 MHz", "400", "**460**", "420.2",
+                                               "`ring` bench, extracted ring_core, the rest schematic (signoff's label: schematic)",
                                                "missed on the schematic"]
     margin = row_cells(text, "margin")
     assert margin[1].endswith("(worst of 3 mismatch samples a corner)")
@@ -53,7 +62,7 @@ def test_known_table(project):
     assert margin[-1] == "missed on the schematic, pending"
     bandwidth = row_cells(text, "bandwidth")
     assert bandwidth[3:6] == ["1", "2.35", "0.9"]
-    assert bandwidth[6] == "`model` bench, model, from blocks on the schematic"
+    assert bandwidth[6] == "`model` bench, model, from blocks on the schematic (signoff's label: schematic)"
     power = text.splitlines()[[line.startswith("| `power` |") for line in text.splitlines()].index(True)]
     assert "whole IP | in lock" not in power and r"whole IP \| in lock" in power
     assert power.endswith("| — | — | `power` bench, no figure | not measured, pending |")
@@ -89,17 +98,57 @@ def test_drawn_block_is_named(project):
         stream.write('\n[[cell]]\nname = "ring_core"\nlayout = "layout/ring_core.gds"\n')
     text = run(project)
     assert "gives a layout for `ring_core`, which is simulated as extracted" in text
-    assert row_cells(text, "freq_low")[6] == "`ring` bench, extracted layout of ring_core, schematic of the rest"
-    assert row_cells(text, "bandwidth")[6] == "`model` bench, model, from blocks on the schematic"
 
-    # every block of the bench drawn
-    values = build / "signoff" / "case" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("MHz,schematic", "MHz,configured"))
-    with open(root / "signoff" / "case.toml", "a") as stream:
-        stream.write('\n[[cell]]\nname = "bias"\nlayout = "layout/bias.gds"\n')
-    text = run(project)
-    assert row_cells(text, "freq_low")[6] == "`ring` bench, extracted layout"
-    assert row_cells(text, "bandwidth")[6] == "`model` bench, model, from blocks on the extracted layout"
+    # the words follow the decks, not the configuration
+    for corner in ("tt", "ss", "ff"):
+        cells = build / "signoff" / "case" / "spec" / "ring" / corner / "cells.spice"
+        cells.write_text(cells.read_text().replace("* ring_core, extracted by the project\n", ""))
+    assert row_cells(run(project), "freq_low")[6] == "`ring` bench, schematic (signoff's label: schematic)"
+
+
+def test_deck_held_both_ways_fails(project):
+    _, build = project
+    cells = build / "signoff" / "case" / "spec" / "ring" / "ss" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* ring_core, extracted by the project\n", ""))
+    with pytest.raises(fill_datasheet.DatasheetError, match="held as extracted in one run of ring and schematic"):
+        run(project)
+
+
+def test_readme_gets_the_same_results_and_the_cpu(project):
+    root, build = project
+    datasheet = run(project)
+    readme = (root / "README.md").read_text()
+    block = lambda text: text.split("<!-- begin generated: results -->")[1].split("<!-- end generated: results -->")[0]
+    assert block(readme) == block(datasheet)
+    assert "Hand-written text." in readme and "stale" not in readme
+    lines = [line for line in readme.splitlines() if line.startswith("| case |")]
+    # ring printed 60, 120 and 60 s at tt, ss and ff; model half that
+    assert "| case | `model` | 3 | 0.5 | 1.0 | 0.5 | 2.0 |" in lines
+    assert "| case | `ring` | 3 | 1.0 | 2.0 | 1.0 | 4.0 |" in lines
+    assert "6.0 CPU-minutes in all" in readme
+    assert "holds no `ci_time.txt`" in readme
+
+    (build / "ci_time.txt").write_text("wall_s = 1710\nchildren = 140m12.500s 1m30.000s\n")
+    readme = (root / "README.md").read_text() if run(project) else ""
+    assert "took 28.5 minutes of wall time and 141.7 CPU-minutes (user 140.2, system 1.5)" in readme
+
+
+@pytest.mark.parametrize("text, message", [
+    ("f_low_mhz = 400\n", "prints no cpu_s"),
+    ("cpu_s = fast\n", "is not a number"),
+])
+def test_garbled_cpu_fails(project, text, message):
+    _, build = project
+    (build / "signoff" / "case" / "spec" / "model" / "tt" / "command.log").write_text(text)
+    with pytest.raises(fill_datasheet.DatasheetError, match=message):
+        run(project)
+
+
+def test_garbled_ci_time_fails(project):
+    _, build = project
+    (build / "ci_time.txt").write_text("wall_s = 1710\nchildren = soon\n")
+    with pytest.raises(fill_datasheet.DatasheetError, match="lacks wall_s or a children line"):
+        run(project)
 
 
 def test_changed_input_is_named(project):

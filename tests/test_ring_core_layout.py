@@ -1,5 +1,8 @@
 import importlib.util
 import re
+import struct
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -131,3 +134,15 @@ def test_written_gds_reads_back(tmp_path, core):
     path = tmp_path / "ring_core.gds"
     library.write_gds(path)
     assert [c.name for c in gdstk.read_gds(path).top_level()] == ["ring_core"]
+
+
+def test_written_gds_has_a_fixed_date(tmp_path):
+    script = ROOT / "layout" / "ring_core.py"
+    path = tmp_path / "ring_core.gds"
+    subprocess.run([sys.executable, str(script), str(path)], check=True, capture_output=True)
+    data = path.read_bytes()
+    # HEADER, then BGNLIB with its modification and access dates
+    assert data[6:10] == b"\x00\x1c\x01\x02"
+    dates = struct.unpack(">12h", data[10:34])
+    # the year counts from 1900
+    assert dates == (100, 1, 1, 0, 0, 0) * 2

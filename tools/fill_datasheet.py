@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rewrites the generated sections of doc/datasheet.md from a sign-off run's tables and signoff/pending."""
+"""Rewrites the generated sections of doc/datasheet.md and README.md from a sign-off run's folders and signoff/pending."""
 
 import argparse
 import csv
@@ -15,10 +15,13 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from asaro import runs  # noqa: E402
+
 SCRIPT = "tools/fill_datasheet.py"
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured"}
 CONFIGURED = {"logic": "RTL in Icarus", "flow": "gate netlist"}
 UNITS = {"deg": "°", "%": "%", "us": "µs"}
 LAYOUT_PLOT = "ring_core_layout.png"
@@ -245,20 +248,25 @@ def limit_words(row):
     return " and ".join(with_unit(f"at {side} {number(row[key])}", unit) for key, side in (("min", "least"), ("max", "most")) if key in row)
 
 
-def source(row, found, cells, drawn):
-    """Where a row's figures come from: the model, schematics, extracted layouts or the RTL."""
+def source(row, found, cells, spec_folder):
+    """Where a row's figures come from, by the netlists that the run's decks held, with signoff's own label beside them.
+
+    A models configuration labels every figure "schematic" even where a deck held a drawn block's extraction,
+    so the words come from each run's cells.spice, not from the configuration.
+    """
     bench = row["figure"].split(".")[0]
-    words = []
-    for netlist in sorted({value["netlist"] for value in found}):
-        if netlist == "schematic" and set(cells) & drawn:
-            words.append(f"extracted layout of {', '.join(sorted(set(cells) & drawn))}, schematic of the rest")
-        elif netlist == "configured" and cells and set(cells) <= drawn:
-            words.append("extracted layout")
-        else:
-            words.append(NETLISTS.get(netlist) or CONFIGURED.get(bench, "configured netlist"))
-    if bench == "model":
-        return "model, from blocks on the " + " and ".join(words) if words else "model"
-    return ", ".join(words) if words else "no figure"
+    if not found:
+        return "no figure"
+    if cells:
+        try:
+            words = runs.describe(runs.bench_netlists(spec_folder, bench))
+        except runs.RunError as error:
+            fail(str(error))
+    else:
+        words = CONFIGURED.get(bench, "configured netlist")
+    labels = ", ".join(NETLISTS[netlist] for netlist in sorted({value["netlist"] for value in found}))
+    words = f"{words} (signoff's label: {labels})"
+    return "model, from blocks on the " + words if bench == "model" else words
 
 
 def is_pending(config_name, row_name, pending):
@@ -273,7 +281,7 @@ def failed_runs(report):
     return {item["name"] for item in items if item.get("status") == "error"}
 
 
-def results_section(config_name, setup, table, values, pending, run, changed, errors=()):
+def results_section(config_name, setup, table, values, pending, run, changed, spec_folder, errors=()):
     corners, rows = setup["corners"], setup["rows"]
     if len(table) != len(rows):
         fail(f"table.md has {len(table)} rows and the configuration {len(rows)}; the run was made from another configuration")
@@ -346,7 +354,7 @@ def results_section(config_name, setup, table, values, pending, run, changed, er
         status = line["Status"] + (", a run gave no figure" if row["name"] in errors else "")
         status += ", pending" if is_pending(config_name, row["name"], pending) else ""
         lines.append(f"| `{row['name']}` | {escape(figure)} | {limit_words(row)} | " + " | ".join(cells)
-                     + f" | `{bench}` bench, {source(row, found, setup['benches'].get(bench, []), setup['drawn'])} | {status} |")
+                     + f" | `{bench}` bench, {source(row, found, setup['benches'].get(bench, []), spec_folder)} | {status} |")
     return lines
 
 
@@ -382,15 +390,80 @@ def replace_sections(text, sections):
     for name, body in sections.items():
         begin, end = f"<!-- begin generated: {name} -->", f"<!-- end generated: {name} -->"
         if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-            fail(f"the datasheet needs exactly one '{begin}' before one '{end}'")
+            fail(f"the document needs exactly one '{begin}' before one '{end}'")
         head, rest = text.split(begin)
         tail = rest.split(end)[1]
         text = head + begin + "\n" + "\n".join(body) + "\n" + end + tail
     return text
 
 
-def fill(build, root=ROOT, config="signoff/asaro_phase.toml", datasheet=None, plots=None, label=None):
+def bench_cpu(folder, corners):
+    """CPU seconds and run count for each (group, bench, corner), from the cpu_s in every command.log under a run folder."""
+    totals = {}
+    for log in sorted(folder.rglob("command.log")):
+        parts = log.relative_to(folder).parts[:-1]
+        at = [index for index, part in enumerate(parts) if part in corners]
+        if not at or at[0] == 0:
+            fail(f"{log}: no bench and corner in its path")
+        group = "/".join(part for part in parts[:at[0] - 1] if part != "spec")
+        key = (group, parts[at[0] - 1], parts[at[0]])
+        try:
+            seconds = runs.cpu_seconds(log)
+        except runs.RunError as error:
+            fail(str(error))
+        spent, count = totals.get(key, (0.0, 0))
+        totals[key] = (spent + seconds, count + 1)
+    if not totals:
+        fail(f"no command.log under {folder}")
+    return totals
+
+
+def ci_time(path):
+    """Wall seconds and the children's user and system seconds that .ci/run recorded."""
+    found = {}
+    for line in need(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (.*)", line.strip())
+        if not match:
+            fail(f"{path}: unparsed line '{line}'")
+        found[match[1]] = match[2]
+    try:
+        wall = float(found["wall_s"])
+        user, system = (int(minutes) * 60 + float(seconds) for minutes, seconds in re.findall(r"(\d+)m([0-9.]+)s", found["children"]))
+    except (KeyError, ValueError):
+        fail(f"{path} lacks wall_s or a children line of two times")
+    return wall, user, system
+
+
+def cpu_section(build, configs, corner_names):
+    lines = [f"<!-- generated by {SCRIPT} from the cpu_s that each bench prints in signoff's command.log -->", ""]
+    times = build / "ci_time.txt"
+    if times.is_file():
+        wall, user, system = ci_time(times)
+        lines += [f"The CI run took {wall / 60:.1f} minutes of wall time and {(user + system) / 60:.1f} CPU-minutes "
+                  f"(user {user / 60:.1f}, system {system / 60:.1f}), as `.ci/run` recorded them.", ""]
+    else:
+        lines += ["This build folder holds no `ci_time.txt`, so the run's wall and total CPU time are not given.", ""]
+    lines += ["| Configuration | Bench | Runs | " + " | ".join(corner_names) + " | Total |", "|---" * (4 + len(corner_names)) + "|"]
+    overall = 0.0
+    for config in configs:
+        name = Path(config).stem
+        totals = bench_cpu(build / "signoff" / name, corner_names)
+        for group, bench in sorted({(group, bench) for group, bench, _ in totals}):
+            here = {corner: totals.get((group, bench, corner)) for corner in corner_names}
+            spent = sum(value[0] for value in here.values() if value)
+            overall += spent
+            count = sum(value[1] for value in here.values() if value)
+            label = f"`{bench}`" + (f" ({group})" if group else "")
+            cells = [f"{value[0] / 60:.1f}" if value else "—" for value in here.values()]
+            lines.append(f"| {name} | {label} | {count} | " + " | ".join(cells) + f" | {spent / 60:.1f} |")
+    lines += ["", f"The benches printed {overall / 60:.1f} CPU-minutes in all, in minutes at each corner above; the rest of "
+              "CI's time is the build, the tests and signoff's own checks."]
+    return lines
+
+
+def fill(build, root=ROOT, config="signoff/asaro_phase.toml", datasheet=None, plots=None, label=None, readme=None, configs=None):
     datasheet = datasheet or root / "doc" / "datasheet.md"
+    readme = readme or root / "README.md"
     plots = plots or root / "doc" / "plots"
     config_name = Path(config).stem
     folder = build / "signoff" / config_name
@@ -401,23 +474,31 @@ def fill(build, root=ROOT, config="signoff/asaro_phase.toml", datasheet=None, pl
     report = read_report(folder / "report.json")
     run = describe_run(build, folder / "report.json", report, label)
     prefix = Path(os.path.relpath(plots, datasheet.parent))
+    results = results_section(config_name, setup, table, values, pending, run, changed_inputs(root, report), folder / "spec",
+                              failed_runs(report))
     sections = {
-        "results": results_section(config_name, setup, table, values, pending, run,
-                                   changed_inputs(root, report), failed_runs(report)),
+        "results": results,
         "pending": pending_section(config_name, pending),
         "plots": plots_section(plots, f"{prefix.as_posix()}/"),
     }
+    names = [corner["name"] for corner in setup["corners"]]
+    readme_sections = {"results": results, "cpu": cpu_section(build, configs or [config], names)}
     datasheet.write_text(replace_sections(need(datasheet).read_text(), sections))
+    if readme.is_file():
+        readme.write_text(replace_sections(readme.read_text(), readme_sections))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", type=Path, help="the build folder that holds signoff/asaro_phase/")
     parser.add_argument("--run", help="words naming the run, in place of its checkout's commit")
-    parser.add_argument("--config", default="signoff/asaro_phase.toml")
+    parser.add_argument("--config", default="signoff/asaro_phase.toml", help="the configuration whose rows are tabulated")
+    parser.add_argument("--cpu", nargs="*", default=sorted(str(path.relative_to(ROOT)) for path in (ROOT / "signoff").glob("*.toml")
+                                                          if not path.name.endswith(".limits.toml")),
+                        help="configurations whose benches' CPU time is tabulated")
     args = parser.parse_args(argv)
     try:
-        fill(args.build, config=args.config, label=args.run)
+        fill(args.build, config=args.config, label=args.run, configs=args.cpu)
     except DatasheetError as error:
         print(f"fill_datasheet: {error}", file=sys.stderr)
         return 1

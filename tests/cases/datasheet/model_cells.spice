@@ -1,0 +1,4 @@
+* The cells of bench model
+* bias
+.subckt bias vdd vss
+.ends

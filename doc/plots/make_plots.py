@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from asaro import measure, waves  # noqa: E402
+from asaro.runs import describe, held_netlists  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 WINDOW = (0.5, 1.3)
@@ -44,7 +45,8 @@ def tuning(runs):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("frequency (MHz)")
     axes[-1].legend(fontsize=6, loc="upper left")
-    fig.suptitle("Ring tuning at both window ends, ring bench on the schematic", fontsize=9)
+    held = describe(held_netlists(find(runs, "ring", "tt", "cells.spice")))
+    fig.suptitle(f"Ring tuning at both window ends, ring bench ({held})", fontsize=9)
     fig.tight_layout()
     fig.savefig(HERE / "ring_tuning.png", dpi=80)
 
@@ -80,7 +82,8 @@ def lock(runs):
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    fig.suptitle("Closing at a preset band and vctrl, then a 0.5 ns reference step, loop bench at tt on the schematic", fontsize=9)
+    held = describe(held_netlists(find(runs, "loop", "tt", "cells.spice")))
+    fig.suptitle(f"Closing at a preset band and vctrl, then a 0.5 ns reference step, loop bench at tt ({held})", fontsize=9)
     fig.tight_layout()
     fig.savefig(HERE / "lock_transient.png", dpi=80)
 

@@ -46,20 +46,20 @@ xmn1 out in vcn vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 p
 xmp4 xn in vring vring sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 ad=4.843 as=4.843 pd=33.98 ps=33.98 ; recharges the capacitor within half a cycle
 xmn2 xn in vss vss sky130_fd_pr__nfet_01v8 w=19.74 l=0.15 nf=47 ad=2.923 as=2.923 pd=14.34 ps=14.34 ; carries the pull-down current, 0.42 um fingers for 0.70 V vth at ss
 xmn3 vcn inb vss vcn sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=22 ad=1.34 as=1.462 pd=6.38 ps=7.8 ; isolated p-well at the low rail, so no forward body bias at the crossing
-xcbn vcn xn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=24.8 ; 620 fF, twice the first size to keep the drawn core out of its common-mode latch; low rail about 0.47 V below ground at band 7 (ring bench at ss on the extracted core, first mirror for it)
+xcbn vcn xn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=24.8 ; 620 fF, twice the first size to keep the drawn core out of its common-mode latch
 
 * high pump
 xmn4 xp in vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; discharges the capacitor within half a cycle
 xmp2 xp in vring vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.15 ad=5.365 as=5.365 pd=37.58 ps=37.58 ; carries the pull-up current, well at vdd for 0.75 V vth
 xmp3 vcp inb vring vcp sky130_fd_pr__pfet_01v8_hvt w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98 ; high vth, well at the high rail
-xcbp vcp xp sky130_fd_pr__cap_mim_m3_1 w=12.8 l=25.6 ; 660 fF, high rail about 0.37 V above vring at band 7 (same run)
+xcbp vcp xp sky130_fd_pr__cap_mim_m3_1 w=12.8 l=25.6 ; 660 fF, matched to the low pump's boost
 .ends
 
 * Cross-coupled inverter on the driven inverter's boosted rails, with the auxiliary start-up devices.
 * Once start falls, the auxiliary gates follow their own rails, so mn6 sees no gate drive when the
 * low rail is pumped below ground.
 .subckt ring_keeper vdd vss vring start startb in out vcp vcn
-xmp5 out in vcp vcp sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; holds the pair differential down to 1.4 mA at ff and -40 C
+xmp5 out in vcp vcp sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; holds the pair differential down to the lowest band's current at ff and -40 C
 xmn5 out in vcn vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98
 
 * start-up ties

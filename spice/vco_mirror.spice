@@ -4,28 +4,28 @@
 * band reference from the bias current
 xpref i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=2 ad=3.91 as=7.83 pd=0.58 ps=28.2 ; 50 uA at about 0.25 V overdrive, long for flicker
 
-* band bias low-pass near 32 kHz with the sources' gate capacitance (design-time AC run at tt),
+* band bias low-pass in the tens of kilohertz with the sources' gate capacitance,
 * bypassed while start is high so the search finds it settled
 xrlp i_vco vbias vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
 xclp1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
 xclp2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclp3 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclp4 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* The bypass stays closed about 85 ns after start falls (ring bench deck at tt). Releasing start
-* drops vring by up to 0.6 V as the ring leaves its start mode, and through the band sources' drain
-* overlap that step would otherwise leave vbias 12 mV low, to recover over the filter's microseconds.
+* The bypass stays closed for the delay below after start falls. Releasing start drops vring as the
+* ring leaves its start mode, and through the band sources' drain overlap that step would otherwise
+* pull vbias low, to recover over the filter's microseconds (design notes, vco_mirror).
 xrdelay start start_rc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 140 kOhm
 xcdelay start_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, 70 ns with the resistor, by hand
 xdlyn start_dly start_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdlyp start_dly start_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbyp_on_n bypass start_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbyp_on_p bypass start_dly vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 um against about 33 pF of band-source gate beside the filter's 8 pF; the reference diode then sets the recovery after a release, about 100 ns
+xbypn i_vco bypass vbias vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide against the band sources' gate capacitance, which is several times the filter's; the reference diode then sets the recovery after a release
 xbypp i_vco start_dly vbias vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * band current sources at the reference's density, 50 uA per 27 um
 xbase vring vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1566 l=1 nf=58 ad=232.9 as=239.1 pd=59.8 ps=103.5 ; base 58 units of the reference, always on; with the step below it puts band 0 at the window's low end under 450 MHz at ff on the extracted core, and keeps the ring above its latch current
-xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=337.5 l=1 nf=25 ad=48.9 as=57.1 pd=7.25 ps=119.8 ; 12.5 units a band step in 13.5 um fingers, so that band 7 at the window's high end reaches 600 MHz at ss on the extracted core, which takes 1.7 to 1.8 times the schematic core's current for 600 MHz
+xsrc0 s0 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=337.5 l=1 nf=25 ad=48.9 as=57.1 pd=7.25 ps=119.8 ; 12.5 units a band step in 13.5 um fingers, so that band 7 at the window's high end reaches 600 MHz at ss on the extracted core
 xsrc1 s1 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=675 l=1 nf=25 ad=97.9 as=106.1 pd=7.25 ps=122.2
 xsrc2 s2 vbias vdd vdd sky130_fd_pr__pfet_01v8 w=1350 l=1 nf=50 ad=195.8 as=203.9 pd=14.5 ps=129.3
 
@@ -49,8 +49,8 @@ xnmir fine_p fine_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 
 xpdiode fine_p fine_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.2
 
 * mirror gate filter with the output's own gate capacitance
-xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm; with the output's gate the pole is at 74 MHz (design-time AC run at tt, vring held at 1.0 V)
-xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.35 nf=70 ad=121.8 as=127.9 pd=20.3 ps=63.3 ; 35 times the diode; on the extracted core the gain at lock reads 242, 176 and 483 MHz/V at tt, ss and ff (loop bench), and the pump trim takes up the spread
+xrgate fine_p fine_g vss sky130_fd_pr__res_high_po w=1 l=2.5 ; about 1 kOhm, with the output's gate a pole above the plan's 40 MHz
+xpout vring fine_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.35 nf=70 ad=121.8 as=127.9 pd=20.3 ps=63.3 ; 35 times the diode; the pump trim takes up the gain's spread over corners
 
 * The fine V-to-I's offset, the two gate-source drops below vctrl, falls by 50 to 130 mV from -40 to
 * 125 C, which would add up to 0.7 mA to the ring at every band and tap when hot. A sink that rises
@@ -74,7 +74,7 @@ xqs3 qp qs qn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 xqrf qn qn_f vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
 xqcf1 qn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 4 pF with the next
 xqcf2 qn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xqsink fine_n qn_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 8 to 14 uA from -40 to 125 C at tt
+xqsink fine_n qn_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit
 
 * supply decoupling of the ring node, pole near 100 MHz with the ring's 400 Ohm
 xdec1 vring vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -1,9 +1,13 @@
 # Design notes
 
-Each design failure met while building Asaro-Phase, with its cause and its fix. Figures name the run that made them.
+Each block's section opens with how the block works now and why, and its History lists the failures met while building it, with their causes and fixes. Figures name the run that made them.
 
 
 ## pfd
+
+The detector is the usual tri-state pair of static flip-flops, clocked by buffered `ref` and `fb` and reset together through a delay, so that `up` and `dn` both pulse for a short time on every comparison and the pump has no dead zone. It gives complementary outputs for the pump's steering switches and `pe`, which is `up` or `dn`, for the logic's lock detector. `hold` holds the reset while the pump idles, so the detector starts clear when the loop closes (spur, History).
+
+### History
 
 - The aligned-edge bench first failed on its opening cycle, which held one rise and two falls on `up`. The flip-flops power up in any state, so the bench now leaves two warm-up cycles out of every measurement.
 - In the `pfd` bench (schematic, tt), aligned edges leave about −2 fC a cycle in the filter, a static offset of −52 ps. Driven by ideal complementary pulses, the pump alone leaves only −0.34 fC, so most of the offset comes from how the detector's outputs meet the switch thresholds. Moving the `upb` and `dnb` edges against `up` and `dn` by −19 to +8 ps, and resizing the steering switches, each moved it by less than 0.2 fC. Its cause is traced in the notes below. The offset moves no limit. The `offset_ps` figure tracks it.
@@ -36,6 +40,10 @@ The bands agree with the `loop` bench's picks at every corner. The gains are 10 
 
 ## cp
 
+The pump steers a reference current between its output and a replica-driven idle branch, one stack for up and one for down, each cascoded. The reference is a fraction of `vdd` across a res_high_po resistor of the filter's width, so Icp·R follows the supply and not the resistor's corner. Every leg is a repeated unit, and the trim adds legs for ×0.75, ×1, ×1.25 and ×1.5. With `hold` high the pump idles and a driver ties `vctrl` to one of the ladder taps that calibration uses.
+
+### History
+
 - The first pump delivered a 2% larger down current than up current, and its trim legs gave 5% more current than the reference diode. The legs were single devices of 2, 4 and 6 um against an 8 um diode, and narrow-width effects put them apart. Every leg and the diode are now repeated 20/4 um units, and the output stages are two copies of their bias stacks. The worst mismatch fell below 1% at every corner.
 - The reference device sat in triode (0.04 V across it at tt) because the 20 uA diode above it needed 1.4 V. Wider units brought that diode to about 1.1 V.
 - The reference amplifier held `rref` 0.45% below `vref` because its output sat 0.28 V above its diode node. Narrow, long loads (1/8 um) moved the diode node up to the output level, and the error fell to 0.1%.
@@ -45,6 +53,10 @@ The bands agree with the `loop` bench's picks at every corner. The gains are 10 
 - Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so at ss it reads `f_high_mhz` 65 mV above the highest tap that calibration can reach; in the `loop` bench at ss that tap still gave 677.2 MHz on band 6, the band the search picks there. A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
 
 ## lpf
+
+The filter is R in series with C1, with C2 in shunt, sized for the plan's zero and pole at the nominal loop gain. R is res_high_po at the width that the pump's reference resistor shares, and C1 is 33 equal MIM units with C2 a fortieth of it.
+
+### History
 
 - The `cp` bench read the filter's R as 1/Re(Y) at 10 MHz. There C1's reactance is 265 Ω, so the reading was 7.8 Ω high. The test of the measurement caught it, and the bench now reads Y at 100 MHz, where the error is below 0.1 Ω.
 
@@ -76,6 +88,10 @@ A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not 
 
 
 ## divider
+
+The divider is a TSPC Johnson counter of six stages clocked from `clk_ph[0]`, with the tap and one added gate chosen by `ratio` for N = 9 to 12. The added gate removes every parasitic cycle that a power-up state could fall into, so the counter reaches its single cycle within 19 clocks from any state. A small first inverter keeps its load on the phase buffer close to the dummies on the other seven outputs.
+
+### History
 
 - A plain six-stage Johnson counter (tap at J4 or J5, and a NAND of the last two bits for odd N) has parasitic cycles that a power-up state can fall into: 3 clocks long at N = 9, 2 at N = 10 and 4 at N = 12. A search over one added gate, on a gate-level model of all 64 states at every ratio, found that stage 4 taking J3 or (J2 and tap) removes every such cycle and leaves one cycle of N states, entered within 19 clocks. The netlist carries that gate. A design-time deck on the schematic, started with `.ic` in two of those states for each ratio (ss at 1.2 GHz and ff at 200 MHz), counted N from the 22nd clock on. The `divider` bench therefore counts only after 24 clocks.
 - The first `divider` bench ran 200, 600 and 1200 MHz, six periods each at 60 steps a clock, and took 7.8 minutes at ss and 6.4 at ff. It now runs 200 and 1200 MHz, four periods after the 24 start-up clocks, at 30 steps a clock, about 5 minutes a corner on a loaded machine. The 600 MHz cases counted right at ss and ff before they were dropped.
@@ -423,6 +439,10 @@ The mirror was then sized again for the larger capacitors (vco_mirror, Sized for
 Every point of every bench now runs. The `model` bench stopped at tt and ss, because the ring's frequency at a fixed `vctrl` was still falling at the end of its 100 ns probe (band 4 at 0.9 V, tt: 629 MHz at 24 ns and 605 MHz at 89 ns, fitted toward 537 MHz). A design-time copy of the probe with `vbias` written showed the cause. The release steps `vring` from 1.70 to about 1.2 V, and through the drain overlap of the band sources (now 3928 um of gate at L = 1 um, 1.9 times the schematic's) it kicks `vbias` and `i_vco` down by 22 mV. They recover through the reference diode's impedance into about 40 pF with a time constant near 100 ns, because the bypass ties `vbias` to `i_vco` for the whole probe. Widening the bypass switches from 4 to 12 um moved the fitted answer from 11.5% to 7.1% off the last block, since the diode and not the switch sets the recovery. The probes now read 250 ns, after which the fit lies within its 3% at every corner (200 ns left it 5.5% off at ss; 300 ns moved the rows by under 1% against 250 ns and cost 7 CPU-minutes more in CI, counting the filter fault's rerun). `signoff sim` of the `model` bench with both changes met every row (cold start 17.61, 15.37 us at tt and ss, crossover 1.40 and 1.23 MHz, phase margin 63.5 and 64.7°, jitter 6.78 and 6.64 ps) in 5.2 and 4.5 CPU-minutes, against 2.4 and 2.1 before. The same kick reaches the chip at every release, and the bypass, which stays closed for about 85 ns after `start` falls, opens before `vbias` has recovered, so the rest decays through the band filter's microseconds. A longer bypass delay, or band sources that couple less of `vring` into `vbias`, is the fix, and is not built yet.
 
 ## phase_buffer
+
+Each buffer restores a ring-node pair to a full-swing clock. Plain input inverters with low-threshold NMOS take the two nodes, a latch behind them lets both halves set each edge, and a predriver and output stage drive the 80 fF of sampler inputs and wire. The input devices are long enough to keep the delay mismatch inside the spacing row's budget, at about 4.4 fF on each ring node.
+
+### History
 
 Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node pair through 2 kOhm, 80 fF of sampler gates and wire), except where a bench is named.
 
@@ -784,10 +804,12 @@ With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.p
 
 ## datasheet
 
-The results, pending and plot sections of `doc/datasheet.md` are written by `tools/fill_datasheet.py` from a run's `spec/table.md`, `spec/values.csv` and `report.json`, with the rows' names and limits from the configuration.
+The results, pending and plot sections of `doc/datasheet.md`, and the results and CPU sections of the README, are written by `tools/fill_datasheet.py` from one sign-off run's folder. Rows, limits and figures come from its `spec/table.md`, `spec/values.csv` and `report.json`, with the rows' names and limits from the configuration. The netlist that each bench's decks held comes from every run's `cells.spice`, and each bench's CPU time from the `cpu_s` that it prints in signoff's `command.log`. `.ci/run` records its own wall and CPU time in `build/ci_time.txt`.
+
+### History
 
 - `table.md` gives each row by its `about` text only, and `lock_typical` and `lock_every_corner` share theirs, so rows cannot be matched by text. The script walks the configuration's rows in order and stops when a row's text, unit or limit differs from the table's. A run from another configuration therefore fails rather than fill the wrong rows.
-- `values.csv` labels a figure "schematic" as soon as one block of its bench has no layout, and "configured" when all have one (kind models), and it says nothing about the model. The script takes "model" from the bench and names the drawn blocks from the configuration's `layout` keys.
+- `values.csv` labels a figure "schematic" as soon as one block of its bench has no layout, and "configured" when all have one (kind models), and it says nothing about the model. The script first named the drawn blocks from the configuration's `layout` keys, but in the models configuration signoff labels the figures of benches whose decks held the extracted ring core "schematic" (a `tool:` row on the pending list). The script now reads each run's `cells.spice` and prints what the decks held beside signoff's own label.
 - `report.json` holds no commit or date. The script names the commit of the checkout that holds the build folder, and the report's file time.
 - An `about` text with a `|` broke the generated table until cells were escaped. The test case keeps such a row.
 

@@ -6,8 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from asaro import bench, measure, spice, waves
+from asaro.ring_deck import LOAD_INCLUDES, PRELUDE, TARGET
 
-TARGET = 600e6
 # Ring current for 600 MHz without mismatch, on the extracted core with boost capacitors of twice the
 # first area (design-time runs of this deck, which read 600.2 MHz at 6.35 mA at tt, 599.8 at 7.52 mA at
 # ss and 600.4 at 5.86 mA at ff; the first capacitors took 5.48, 6.35 and 5.01 mA, the schematic 3.72,
@@ -26,7 +26,7 @@ CYCLES = 8
 # 5 ps step (ff, sample 1) it moved the spacing by 0.03 deg and the duty by under 0.01%; 35 ps moved
 # the spacing by 0.7 deg.
 STEP = "20p"
-INCLUDES = ["benches/sampler_load.sp", "spice/wires/ring_core_wires.spice", "spice/wires/phase_buffer_wires.spice"]
+INCLUDES = LOAD_INCLUDES + ["spice/wires/ring_core_wires.spice", "spice/wires/phase_buffer_wires.spice"]
 OUTPUTS = [f"v(clk_ph{k})" for k in range(8)]
 
 
@@ -34,8 +34,7 @@ def control():
     stop = SETTLE + (CYCLES + 3) / TARGET
     nodes = "v(ph0) v(ph4) v(vring) " + " ".join(OUTPUTS)
     return [
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *PRELUDE,
         f"save {nodes}",
         f"tran {STEP} {stop:.6g} {SETTLE:.6g} {STEP}",
         f"wrdata phases.txt {nodes}",

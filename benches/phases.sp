@@ -44,12 +44,5 @@ xbuf5_wires vdd vss ph5 ph1 clk_ph5 phase_buffer_wires
 xbuf6_wires vdd vss ph6 ph2 clk_ph6 phase_buffer_wires
 xbuf7_wires vdd vss ph7 ph3 clk_ph7 phase_buffer_wires
 
-* samplers of the four lanes on every output
-xload0 clk_ph0 vdd vss sampler_load
-xload1 clk_ph1 vdd vss sampler_load
-xload2 clk_ph2 vdd vss sampler_load
-xload3 clk_ph3 vdd vss sampler_load
-xload4 clk_ph4 vdd vss sampler_load
-xload5 clk_ph5 vdd vss sampler_load
-xload6 clk_ph6 vdd vss sampler_load
-xload7 clk_ph7 vdd vss sampler_load
+* samplers, divider or its dummy, and the monitor's selector on every output
+xloads clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 vdd vss clock_loads

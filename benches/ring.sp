@@ -27,8 +27,12 @@ xlpf vctrl vss lpf
 * the IP's analog path
 xbias vdd vss en i_vco i_mon bias
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror_wires
+xmirror vdd vss vctrl band0 band1 band2 start i_vco feed vco_mirror
+xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco feed vco_mirror_wires
+
+* ammeter of the ring's current
+vsense feed vring 0
+
 xring vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core
 xring_wires vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core_wires
 
@@ -50,12 +54,5 @@ xbuf5_wires vdd vss ph5 ph1 clk_ph5 phase_buffer_wires
 xbuf6_wires vdd vss ph6 ph2 clk_ph6 phase_buffer_wires
 xbuf7_wires vdd vss ph7 ph3 clk_ph7 phase_buffer_wires
 
-* samplers of the four lanes on every output
-xload0 clk_ph0 vdd vss sampler_load
-xload1 clk_ph1 vdd vss sampler_load
-xload2 clk_ph2 vdd vss sampler_load
-xload3 clk_ph3 vdd vss sampler_load
-xload4 clk_ph4 vdd vss sampler_load
-xload5 clk_ph5 vdd vss sampler_load
-xload6 clk_ph6 vdd vss sampler_load
-xload7 clk_ph7 vdd vss sampler_load
+* samplers, divider or its dummy, and the monitor's selector on every output
+xloads clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 vdd vss clock_loads

@@ -10,7 +10,7 @@ spec = importlib.util.spec_from_file_location("ring_ends_bench", Path(__file__).
 ends = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ends)
 
-TABLE = {name: np.full(len(ends.ring.BIAS_POINTS), value) for name, value in (("mn2", 0.7), ("mn3", 0.7), ("mp2", 0.75), ("mp3", 0.8))}
+TABLE = {name: np.full(len(ends.ring_deck.BIAS_POINTS), value) for name, value in (("mn2", 0.7), ("mn3", 0.7), ("mp2", 0.75), ("mp3", 0.8))}
 
 
 @pytest.fixture
@@ -34,7 +34,7 @@ def nodes(hertz, start, low_rail=-0.1):
     data = {"time": t, "v(vring)": np.full_like(t, 1.0)}
     for k in range(8):
         data[f"v(ph{k})"] = 0.5 + 0.6 * np.sin(2 * np.pi * hertz * t - k * np.pi / 4)
-    for name in ends.ring.INVERTERS:
+    for name in ends.ring_deck.INVERTERS:
         data[f"v(xring.vcn_{name})"] = np.full_like(t, low_rail)
         data[f"v(xring.vcp_{name})"] = np.full_like(t, 1.2)
     return data
@@ -84,7 +84,7 @@ def test_switches_come_from_the_schematic_on_an_extracted_core(tmp_path, monkeyp
         seen.update(switches)
         raise Stop
 
-    monkeypatch.setattr(ends.ring, "thresholds", read)
+    monkeypatch.setattr(ends.ring_deck, "thresholds", read)
     with pytest.raises(Stop):
         ends.main()
-    assert seen == ends.ring.pump_switches(ends.ring.SCHEMATIC)
+    assert seen == ends.ring_deck.pump_switches(ends.ring_deck.SCHEMATIC)

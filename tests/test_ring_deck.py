@@ -1,0 +1,88 @@
+import re
+
+import numpy as np
+import pytest
+
+from asaro import ring_deck, spice
+from asaro.measure import MeasureError
+
+ROOT = spice.ROOT
+
+
+def ring(hertz=600e6, stop=40e-9, current=5e-3, vring=1.2):
+    t = np.linspace(0, stop, 40001)
+    data = {"time": t, "i(vsense)": current + 1e-4 * np.sin(2 * np.pi * hertz * t), "v(vring)": vring + 0.01 * np.sin(2 * np.pi * hertz * t)}
+    for k in range(8):
+        data[f"v(ph{k})"] = 0.5 + 0.6 * np.sin(2 * np.pi * hertz * t - k * np.pi / 4)
+    return data
+
+
+@pytest.mark.parametrize("hertz", [300e6, 600e6])
+def test_operating_point_known_answer(hertz):
+    found, current, vring = ring_deck.operating_point(ring(hertz), 5e-9, 8, "run")
+    assert found == pytest.approx(hertz, rel=1e-4)
+    assert current == pytest.approx(5e-3, rel=1e-3)
+    assert vring == pytest.approx(1.2, rel=1e-4)
+
+
+def test_operating_point_of_a_stopped_or_short_run_fails():
+    data = ring()
+    for k in range(8):
+        data[f"v(ph{k})"] = np.full_like(data["time"], 0.9 if k < 4 else 0.1)
+    with pytest.raises(MeasureError, match="stopped run"):
+        ring_deck.operating_point(data, 5e-9, 8, "stopped run")
+    with pytest.raises(MeasureError):
+        ring_deck.operating_point(ring(stop=12e-9), 5e-9, 8, "short run")
+    with pytest.raises(KeyError):
+        ring_deck.operating_point({key: value for key, value in ring().items() if key != "i(vsense)"}, 5e-9, 8, "run")
+
+
+def devices(text, names):
+    lines = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            lines[words[0].lower()] = words
+    return lines
+
+
+def test_divider_buffer_copy_matches_the_divider():
+    loads = devices((ROOT / "benches" / "clock_loads.sp").read_text(), {"xck1n", "xck1p", "xck2n", "xck2p"})
+    divider = devices((ROOT / "spice" / "divider.spice").read_text(), {"xmck1n", "xmck1p", "xmck2n", "xmck2p"})
+    assert len(loads) == len(divider) == 4
+    for name, words in loads.items():
+        original = divider["xm" + name[1:]]
+        # same model and sizes, and the first inverter's gate on phase 0
+        assert words[5:] == original[5:]
+        assert words[2] == ("clk_ph0" if name.startswith("xck1") else "ckb")
+
+
+def test_every_phase_carries_its_next_stages():
+    text = (ROOT / "benches" / "clock_loads.sp").read_text()
+    body = re.search(r"(?ms)^\.subckt clock_loads(.*?)^\.ends", text).group(1)
+    for k in range(8):
+        phase = f"clk_ph{k}"
+        instances = [line.split() for line in body.splitlines() if line.split() and not line.startswith(("*", "+"))]
+        samplers = [words for words in instances if words[-1] == "sampler_load" and words[1] == phase]
+        selectors = [words for words in instances if words[-1] == "monitor_nand3" and words[1] == phase]
+        dummies = [words for words in instances if words[-1] == "clock_dummy" and words[3] == phase]
+        divider = [words for words in instances if words[0].lower() == "xck1n" and words[2] == phase]
+        assert len(samplers) == 1 and len(selectors) == 2
+        assert len(dummies) + len(divider) == 1
+        assert (k == 0) == bool(divider)
+
+
+def test_run_deck_holds_the_loads_and_the_ammeter(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    name, text = ring_deck.run_deck("probe", 5, 0.9, 4e-9, 104e-9, 124e-9)
+    assert name == "probe"
+    for include in ("benches/clock_loads.sp", "spice/asaro_phase.spice", "spice/wires/divider_wires.spice",
+                    "spice/wires/monitor_det_wires.spice", "benches/ring.sp"):
+        assert include in text
+    assert ".param band=5\n" in text and ".param vctrl_set=0.9\n" in text
+    assert "tran 20p 1.24e-07 1.02e-07 20p" in text
+    assert "i(vsense)" in text
+    deck = (ROOT / "benches" / "ring.sp").read_text()
+    assert re.search(r"(?m)^vsense feed vring 0$", deck) and re.search(r"(?m)^xloads .* clock_loads$", deck)

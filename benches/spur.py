@@ -1,17 +1,17 @@
 """Spur bench: reference spur from the ripple on vctrl in lock, with the oscillator gain at the locked band."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from asaro import bench, measure, spice, waves
+from asaro import bench, measure, ring_deck, spice, waves
 from asaro.pump import charge
-from phases import CURRENT, RELEASE, SETTLE
+from asaro.ring_deck import PRELUDE, TAPS, TARGET
 
-TARGET = 600e6
 REFERENCE = 50e6
 PERIOD = 1 / REFERENCE
 FIRST = 5e-9
@@ -19,46 +19,57 @@ WARM_CYCLES = 2
 OFFSET_CYCLES = 2
 RIPPLE_CYCLES = 8
 DELAYS = (-100e-12, 0.0, 100e-12)
-# the ring's current at 600 MHz, and 5% either side of it for the gain
-SPREAD = 0.05
-RING_CYCLES = 10
-RING_STEP = "20p"
-# the hold driver's taps, which bound the window that calibration sees
-TAPS = (5 / 18, 9 / 18, 13 / 18)
+# The ring runs are the ring bench's tuning runs, read for 8 cycles from 100 ns after release. The
+# first pair, at the middle tap and 0.1 V above it in a middle band, gives the ring's frequency
+# against its current for the band search. The second pair sits 50 mV either side of the lock point.
+FIRST_BAND = 4
+PROBE = 0.1
+SPAN = 0.05
+RING_CYCLES = 8
+RING_RUN = 20e-9
 NOMINAL_GAIN = 300e6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
-RING_INCLUDES = ["benches/sampler_load.sp", "spice/wires/ring_core_wires.spice", "spice/wires/phase_buffer_wires.spice"]
 MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires.spice"]
 PUMP_INCLUDES = MIRROR_INCLUDES + ["spice/wires/pfd_wires.spice", "spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
 
 
-def ring(current):
-    """Frequency, mean current and mean vring of the ring and its loaded buffers at two currents."""
-    low, high = current * (1 - SPREAD), current * (1 + SPREAD)
-    stop = SETTLE + (RING_CYCLES + 2) / TARGET
-    nodes = "v(ph0) v(ph4) v(vring) i(vsense)"
-    control = ["set wr_singlescale", "set wr_vecnames",
-               f"tran {RING_STEP} {stop:.6g} {SETTLE:.6g} {RING_STEP}", f"wrdata ring_low.txt {nodes}",
-               f"alter iref dc = {high:.6g}",
-               f"tran {RING_STEP} {stop:.6g} {SETTLE:.6g} {RING_STEP}", f"wrdata ring_high.txt {nodes}"]
-    params = {"iring": f"{low:.6g}", "trel": RELEASE}
-    spice.run("spur_ring", spice.deck("spur_ring", "benches/phases.sp", params, RING_INCLUDES, control))
+def ring(points):
+    """Frequency, ring current and vring of the mirror-fed ring at each (band, vctrl), two runs at a time."""
+    start = ring_deck.TUNING_RELEASE + ring_deck.SETTLE
+    decks = [ring_deck.run_deck(f"spur_ring_b{band}_{index}", band, volts, ring_deck.TUNING_RELEASE, start, start + RING_RUN)
+             for index, (band, volts) in enumerate(points)]
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda deck: spice.run(*deck, minutes=10), decks))
+    found = []
+    for (name, _), (band, volts) in zip(decks, points):
+        data = waves.read(spice.folder() / f"{name}.txt")
+        found.append(ring_deck.operating_point(data, start, RING_CYCLES, f"band {band} at {volts:.3f} V"))
+    return found
 
-    points = []
-    for name in ("low", "high"):
-        data = waves.read(spice.folder() / f"ring_{name}.txt")
-        t, difference = data["time"], data["v(ph0)"] - data["v(ph4)"]
-        first, last = measure.cycle_window(t, difference, 0.0, t[0], RING_CYCLES)
-        window = waves.window(data, first, last)
-        hertz = RING_CYCLES / (last - first)
-        mean = lambda v: float(np.trapezoid(v, window["time"]) / (last - first))
-        points.append((hertz, mean(window["i(vsense)"]), mean(window["v(vring)"])))
-    return points
+
+def lock_point(volts, points, target=TARGET):
+    """Lock point of a band from the ring at two control voltages.
+
+    volts are the two control voltages and points the (frequency, current, vring) read at each. Returns
+    the control voltage for the target, the gain in Hz/V, the ring's slope in Hz/A, the mirror's
+    transconductance in A/V, and the ring's current and vring at the lock point, all by straight lines
+    through the two runs.
+    """
+    (low, high), ((f_low, i_low, v_low), (f_high, i_high, v_high)) = volts, points
+    if not high > low:
+        raise measure.MeasureError("the ring runs must be in rising order of vctrl")
+    gain = (f_high - f_low) / (high - low)
+    transconductance = (i_high - i_low) / (high - low)
+    if not gain > 0 or not transconductance > 0:
+        raise measure.MeasureError("the ring does not speed up with vctrl")
+    lock = low + (target - f_low) / gain
+    share = (lock - low) / (high - low)
+    return lock, gain, gain / transconductance, transconductance, i_low + share * (i_high - i_low), v_low + share * (v_high - v_low)
 
 
 def mirror(vdd, vring):
     """Current into vring over the control window for every band, vring held at the ring's voltage."""
-    control = ["set wr_singlescale", "set wr_vecnames"]
+    control = list(PRELUDE)
     for band in range(8):
         control += [f"alterparam band={band}", "reset", f"dc vctl {TAPS[0] * vdd - 0.1:.4f} {TAPS[-1] * vdd + 0.1:.4f} 0.005",
                     f"wrdata mirror_b{band}.txt i(vring)"]
@@ -97,7 +108,7 @@ def locked_band(curves, vdd, current, slope):
 def pump(params, delays, cycles, nodes):
     """One transient of the detector, pump and filter for each feedback delay, in one ngspice run."""
     stop = FIRST + (WARM_CYCLES + cycles) * PERIOD
-    control = ["set wr_singlescale", "set wr_vecnames"]
+    control = list(PRELUDE)
     for index, delay in enumerate(delays):
         control += [f"alterparam delay={delay:.6g}", "reset", f"tran 1p {stop:.6g} 0 20p", f"wrdata pump_{index}.txt {nodes}"]
     name = f"spur_pump_{cycles}"
@@ -114,15 +125,27 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
 
-    # Oscillator gain: the ring's slope against current, times the mirror's slope at the lock point
-    (f_low, i_low, v_low), (f_high, i_high, v_high) = ring(CURRENT[corner["name"]])
-    slope = (f_high - f_low) / (i_high - i_low)
-    if not slope > 0:
-        raise measure.MeasureError("the ring does not speed up with current")
-    current = i_low + (TARGET - f_low) / slope
-    vring = float(np.interp(current, [i_low, i_high], [v_low, v_high]))
-    band, vlock, transconductance = locked_band(mirror(vdd, vring), vdd, current, slope)
-    gain = slope * transconductance
+    # Band search: the ring's frequency against its current in a middle band, and every band's current
+    # at the middle tap from the mirror with vring held where the ring ran
+    middle = TAPS[1] * vdd
+    probes = [middle, middle + PROBE]
+    _, _, slope, _, current, vring = lock_point(probes, ring([(FIRST_BAND, volts) for volts in probes]))
+    curves = mirror(vdd, vring)
+    band, vlock, _ = locked_band(curves, vdd, current, slope)
+
+    # Gain: the mirror-fed ring either side of the lock point of that band. The pick is made again
+    # with the ring's slope there, and a band that changes is measured once more.
+    for _ in range(2):
+        volts = (vlock - SPAN, vlock + SPAN)
+        vlock, gain, slope, transconductance, current, vring = lock_point(volts, ring([(band, value) for value in volts]))
+        again, estimate, _ = locked_band(curves, vdd, current, slope)
+        if again == band:
+            break
+        band, vlock = again, estimate
+    else:
+        raise measure.MeasureError(f"the band search moved to band {band} twice")
+    if not TAPS[0] * vdd <= vlock <= TAPS[-1] * vdd:
+        raise measure.MeasureError(f"band {band} reaches the target at {vlock:.3f} V, outside the hold driver's taps")
     trim = int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))
     params = {"trim": trim, "vlock": f"{vlock:.6g}", "band": band, "vring_lock": f"{vring:.6g}"}
 

@@ -31,7 +31,7 @@ vsense vctrl filter 0
 xlpf filter vss lpf
 xlpf_wires filter vss lpf_wires
 
-* the oscillator mirror at the locked band loads vctrl, with vring held at its locked value
+* the oscillator mirror at the locked band loads vctrl, with vring held where the mirror-fed ring sits at lock
 vb0 b0_src vss {vdd*(band-2*floor(band/2))}
 vb1 b1_src vss {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2_src vss {vdd*floor(band/4)}

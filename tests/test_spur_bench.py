@@ -55,3 +55,31 @@ def test_locked_band_refuses_a_falling_mirror():
 def test_cycle_windows_open_before_each_reference_edge():
     assert bench.cycle_start(2) == pytest.approx(bench.FIRST + 2 * bench.PERIOD - bench.PERIOD / 4)
     assert bench.cycle_start(3) - bench.cycle_start(2) == pytest.approx(bench.PERIOD)
+
+
+def test_lock_point_known_answer():
+    # 580 and 620 MHz at 0.85 and 0.95 V: 600 MHz at 0.9 V, 400 MHz/V, 4 mA/V, so 100 MHz/mA
+    points = [(580e6, 5.0e-3, 1.20), (620e6, 5.4e-3, 1.24)]
+    lock, gain, slope, transconductance, current, vring = bench.lock_point((0.85, 0.95), points)
+    assert lock == pytest.approx(0.9)
+    assert gain == pytest.approx(400e6)
+    assert slope == pytest.approx(100e9)
+    assert transconductance == pytest.approx(4e-3)
+    assert current == pytest.approx(5.2e-3)
+    assert vring == pytest.approx(1.22)
+
+
+def test_lock_point_off_the_pair_extrapolates():
+    lock, *_, current, _ = bench.lock_point((0.85, 0.95), [(560e6, 5.0e-3, 1.2), (580e6, 5.4e-3, 1.24)])
+    assert lock == pytest.approx(1.05)
+    assert current == pytest.approx(5.8e-3)
+
+
+def test_lock_point_refuses_swapped_or_falling_runs():
+    points = [(580e6, 5.0e-3, 1.20), (620e6, 5.4e-3, 1.24)]
+    with pytest.raises(MeasureError, match="rising order"):
+        bench.lock_point((0.95, 0.85), points)
+    with pytest.raises(MeasureError, match="speed up"):
+        bench.lock_point((0.85, 0.95), points[::-1])
+    with pytest.raises(MeasureError, match="speed up"):
+        bench.lock_point((0.85, 0.95), [(580e6, 5.4e-3, 1.2), (620e6, 5.0e-3, 1.24)])

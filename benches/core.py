@@ -9,15 +9,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import bench, measure, spice, waves  # noqa: E402
+from asaro.ring_deck import PRELUDE, TAPS  # noqa: E402
 
 BENCH = "benches/core.sp"
 # the phase buffers are loads here, so their schematic comes in with the bench
 INCLUDES = ["spice/phase_buffer.spice", "benches/sampler_load.sp"]
 
-# Mirror current into vring held at 1.0 V, band 0 at the window's low end and band 7 at its high end
-# (design-time DC deck of bias and vco_mirror on the schematic at each corner's temperature and
-# supply, mirror sized for the extracted core), in mA
-CURRENTS_MA = {"tt": (2.66, 10.05), "ss": (2.17, 8.14), "ff": (3.30, 12.52)}
+# The ring's lowest and highest currents are the mirror's at the corner: band 0 at the hold driver's
+# low tap and band 7 at its high tap, into vring held at the source's drain voltage. The ring core's
+# configuration lists only the core, so the bias and mirror come in from their schematics.
+MIRROR = "benches/core_mirror.sp"
+MIRROR_INCLUDES = ["spice/bias.spice", "spice/vco_mirror.spice", "spice/wires/bias_wires.spice",
+                   "spice/wires/vco_mirror_wires.spice"]
+ENDS = {"low": (0, TAPS[0]), "high": (7, TAPS[-1])}
 VRING = 1.0
 RELEASE = 5e-9
 RUN = 150e-9
@@ -102,12 +106,33 @@ def worse(*values):
     return max(values)
 
 
+def mirror_currents(vdd):
+    """The mirror's current into vring at each end, in amperes, from one DC run."""
+    control = list(PRELUDE)
+    for level, (band, tap) in ENDS.items():
+        control += [f"alterparam band={band}", f"alterparam vctrl_set={tap * vdd:.6g}", "reset", "op",
+                    f"let i_{level} = i(vring)", f"print i_{level}"]
+    log = spice.run("core_mirror", spice.deck("core_mirror", MIRROR, {"vring_set": VRING}, MIRROR_INCLUDES, control))
+    return [ring_current(log, level) for level in ENDS]
+
+
+def ring_current(log, level):
+    """The current a mirror run printed for one end; it must flow into vring."""
+    found = spice.values(log)
+    if f"i_{level}" not in found:
+        raise spice.SimulationError(f"the mirror run printed no current for the {level} end")
+    current = found[f"i_{level}"]
+    if not current > 0:
+        raise measure.MeasureError(f"the mirror gives {current * 1e3:.3g} mA at the {level} end, not a current into vring")
+    return current
+
+
 def gate_bias(targets):
     """Gate voltages for the target currents, from a DC sweep of the source with its drain at VRING."""
     lines = ["* current source replica", "vdd vdd 0 {vdd}", "vgate gate 0 0", f"vdrain drain 0 {VRING}", source_line()]
     replica = spice.folder() / "source.cir"
     replica.write_text("\n".join(lines) + "\n")
-    control = ["set wr_singlescale", "set wr_vecnames", "dc vgate 0 1.8 0.002", "wrdata source.txt i(vdrain)"]
+    control = [*PRELUDE, "dc vgate 0 1.8 0.002", "wrdata source.txt i(vdrain)"]
     spice.run("source", spice.deck("source", replica, control=control))
     data = waves.read(spice.folder() / "source.txt", scale="v-sweep")
     # current flows from the source into vdrain, which ngspice reports as positive
@@ -115,7 +140,7 @@ def gate_bias(targets):
 
 
 def startup(level, vgate):
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {RELEASE + RUN} 0 {STEP}",
+    control = [*PRELUDE, f"tran {STEP} {RELEASE + RUN} 0 {STEP}",
                f"wrdata core_{level}.txt " + " ".join(f"v(ph{k})" for k in range(8)) + " i(vdd) v(vring)"]
     name = f"core_{level}"
     return name, spice.deck(name, BENCH, {"vgate": f"{vgate:.4f}", "trel": RELEASE}, INCLUDES, control)
@@ -123,9 +148,7 @@ def startup(level, vgate):
 
 def main():
     corner = spice.corner()
-    if corner["name"] not in CURRENTS_MA:
-        raise spice.SimulationError(f"no ring currents for corner {corner['name']}")
-    targets = [value * 1e-3 for value in CURRENTS_MA[corner["name"]]]
+    targets = mirror_currents(corner["vdd"])
     gates = gate_bias(targets)
     decks = [startup(level, gate) for level, gate in zip(("low", "high"), gates)]
     with ThreadPoolExecutor(2) as pool:
@@ -133,7 +156,7 @@ def main():
 
     figures = {}
     times = []
-    for level, gate in zip(("low", "high"), gates):
+    for level, gate, target in zip(("low", "high"), gates, targets):
         data = waves.read(spice.folder() / f"core_{level}.txt")
         phases = [data[f"v(ph{k})"] for k in range(8)]
         settle = settle_time(data["time"], phases, RELEASE)
@@ -143,6 +166,7 @@ def main():
         figures[f"f_{level}_mhz"] = measure.frequency(data["time"], data["v(ph0)"], float(np.mean(data["v(ph0)"][tail])), start=data["time"][-1] - FINAL, min_cycles=3) / 1e6
         figures[f"vring_{level}_v"] = float(np.mean(data["v(vring)"][tail]))
         figures[f"vgate_{level}_v"] = gate
+        figures[f"iring_{level}_ma"] = target * 1e3
     figures["settle_ns"] = worse(*times) * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -113,7 +113,40 @@ def test_source_line_renames_the_drain(tmp_path, monkeypatch):
         core.source_line("bench.sp")
 
 
-def test_every_corner_has_its_currents():
-    for corner in ("tt", "ss", "ff"):
-        low, high = core.CURRENTS_MA[corner]
-        assert 1.0 < low < high < 15.0
+@pytest.mark.parametrize("low, high", [(2.66e-3, 10.05e-3), (10.05e-3, 2.66e-3)])
+def test_ring_current_reads_each_end(low, high):
+    log = f"Circuit: core_mirror\ni_low = {low:e}\n\ni_high = {high:e}\n"
+    assert core.ring_current(log, "low") == pytest.approx(low)
+    assert core.ring_current(log, "high") == pytest.approx(high)
+
+
+def test_ring_current_missing_garbled_or_reversed_fails():
+    with pytest.raises(core.spice.SimulationError):
+        core.ring_current("i_low = 2.66e-03\n", "high")
+    with pytest.raises(core.spice.SimulationError):
+        core.ring_current("i_high = nan\n", "high")
+    with pytest.raises(MeasureError):
+        core.ring_current("i_high = -1.0e-03\n", "high")
+
+
+@pytest.mark.parametrize("vdd, low, high", [(1.71, 0.475, 1.235), (1.89, 0.525, 1.365)])
+def test_mirror_runs_band_0_at_the_low_tap_and_band_7_at_the_high_tap(tmp_path, monkeypatch, vdd, low, high):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    for key, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                       "SIGNOFF_DIR": tmp_path}.items():
+        monkeypatch.setenv(key, str(value))
+    decks = []
+
+    def run(name, text, **options):
+        decks.append(text)
+        return "i_low = 2.5e-03\ni_high = 9.5e-03\n"
+
+    monkeypatch.setattr(core.spice, "run", run)
+    assert core.mirror_currents(vdd) == pytest.approx([2.5e-3, 9.5e-3])
+    (text,) = decks
+    for include in ("spice/bias.spice", "spice/vco_mirror.spice", "benches/core_mirror.sp"):
+        assert include in text
+    control = text.split(".control")[1]
+    assert control.index("alterparam band=0") < control.index(f"alterparam vctrl_set={low:g}") < control.index("print i_low")
+    assert control.index("alterparam band=7") < control.index(f"alterparam vctrl_set={high:g}") < control.index("print i_high")
+    assert control.index("print i_low") < control.index("alterparam band=7")

@@ -33,10 +33,10 @@ MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires
 PUMP_INCLUDES = MIRROR_INCLUDES + ["spice/wires/pfd_wires.spice", "spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
 
 
-def ring(points):
+def ring(label, points):
     """Frequency, ring current and vring of the mirror-fed ring at each (band, vctrl), two runs at a time."""
     start = ring_deck.TUNING_RELEASE + ring_deck.SETTLE
-    decks = [ring_deck.run_deck(f"spur_ring_b{band}_{index}", band, volts, ring_deck.TUNING_RELEASE, start, start + RING_RUN)
+    decks = [ring_deck.run_deck(f"spur_{label}_b{band}_{index}", band, volts, ring_deck.TUNING_RELEASE, start, start + RING_RUN)
              for index, (band, volts) in enumerate(points)]
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(lambda deck: spice.run(*deck, minutes=10), decks))
@@ -129,7 +129,7 @@ def main():
     # at the middle tap from the mirror with vring held where the ring ran
     middle = TAPS[1] * vdd
     probes = [middle, middle + PROBE]
-    _, _, slope, _, current, vring = lock_point(probes, ring([(FIRST_BAND, volts) for volts in probes]))
+    _, _, slope, _, current, vring = lock_point(probes, ring("search", [(FIRST_BAND, volts) for volts in probes]))
     curves = mirror(vdd, vring)
     band, vlock, _ = locked_band(curves, vdd, current, slope)
 
@@ -137,7 +137,7 @@ def main():
     # with the ring's slope there, and a band that changes is measured once more.
     for _ in range(2):
         volts = (vlock - SPAN, vlock + SPAN)
-        vlock, gain, slope, transconductance, current, vring = lock_point(volts, ring([(band, value) for value in volts]))
+        vlock, gain, slope, transconductance, current, vring = lock_point(volts, ring("lock", [(band, value) for value in volts]))
         again, estimate, _ = locked_band(curves, vdd, current, slope)
         if again == band:
             break

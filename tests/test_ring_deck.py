@@ -64,10 +64,10 @@ def test_every_phase_carries_its_next_stages():
         phase = f"clk_ph{k}"
         instances = [line.split() for line in body.splitlines() if line.split() and not line.startswith(("*", "+"))]
         samplers = [words for words in instances if words[-1] == "sampler_load" and words[1] == phase]
-        selectors = [words for words in instances if words[-1] == "monitor_nand3" and words[1] == phase]
+        selectors = [words for words in instances if words[-1] == "selector_input" and words[1] == phase]
         dummies = [words for words in instances if words[-1] == "clock_dummy" and words[3] == phase]
         divider = [words for words in instances if words[0].lower() == "xck1n" and words[2] == phase]
-        assert len(samplers) == 1 and len(selectors) == 2
+        assert len(samplers) == 1 and len(selectors) == 1
         assert len(dummies) + len(divider) == 1
         assert (k == 0) == bool(divider)
 
@@ -86,3 +86,25 @@ def test_run_deck_holds_the_loads_and_the_ammeter(tmp_path, monkeypatch):
     assert "i(vsense)" in text
     deck = (ROOT / "benches" / "ring.sp").read_text()
     assert re.search(r"(?m)^vsense feed vring 0$", deck) and re.search(r"(?m)^xloads .* clock_loads$", deck)
+
+
+def sizes(words):
+    values = dict(word.lower().split("=") for word in words if "=" in word)
+    return words[5], float(values["w"]) / float(values.get("nf", 1)), float(values["l"])
+
+
+def test_selector_input_merges_two_of_the_monitors_gates():
+    text = (ROOT / "benches" / "clock_loads.sp").read_text()
+    body = re.search(r"(?ms)^\.subckt selector_input(.*?)^\.ends", text).group(1)
+    merged = devices(body, {"xna", "xpa", "xnb"})
+    nand = re.search(r"(?ms)^\.subckt monitor_nand3(.*?)^\.ends", (ROOT / "spice" / "monitor_det.spice").read_text()).group(1)
+    original = devices(nand, {"xna", "xpa", "xnb"})
+    for name, words in merged.items():
+        # one finger of the gate's own width for each of the two gates, on the phase where input a sits
+        assert sizes(words) == sizes(original[name])
+        assert "nf=2" in words
+        values = dict(word.split("=") for word in words if "=" in word)
+        first = dict(word.split("=") for word in original[name] if "=" in word)
+        assert float(values["ad"]) == pytest.approx(2 * float(first["ad"]))
+        assert float(values["pd"]) == pytest.approx(2 * float(first["pd"]))
+    assert merged["xna"][2] == "a" and merged["xpa"][2] == "a" and merged["xnb"][2] == "vss"

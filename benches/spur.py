@@ -19,11 +19,11 @@ WARM_CYCLES = 2
 OFFSET_CYCLES = 2
 RIPPLE_CYCLES = 8
 DELAYS = (-100e-12, 0.0, 100e-12)
-# The ring runs are the ring bench's tuning runs, read for 8 cycles from 100 ns after release. The
-# first pair, at the middle tap and 0.1 V above it in a middle band, gives the ring's frequency
-# against its current for the band search. The second pair sits 50 mV either side of the lock point.
+# The ring runs are the ring bench's tuning runs, read for 8 cycles from 100 ns after release, in
+# pairs 50 mV either side of a control voltage. The first pair, about the middle tap in a middle band,
+# gives the ring's frequency against its current for the band search, and serves as the lock pair
+# too where the search keeps that band and its lock point falls inside the pair.
 FIRST_BAND = 4
-PROBE = 0.1
 SPAN = 0.05
 RING_CYCLES = 8
 RING_RUN = 20e-9
@@ -128,16 +128,19 @@ def main():
     # Band search: the ring's frequency against its current in a middle band, and every band's current
     # at the middle tap from the mirror with vring held where the ring ran
     middle = TAPS[1] * vdd
-    probes = [middle, middle + PROBE]
-    _, _, slope, _, current, vring = lock_point(probes, ring("search", [(FIRST_BAND, volts) for volts in probes]))
+    volts = (middle - SPAN, middle + SPAN)
+    found = lock_point(volts, ring("search", [(FIRST_BAND, value) for value in volts]))
+    measured, (_, _, slope, _, current, vring) = FIRST_BAND, found
     curves = mirror(vdd, vring)
     band, vlock, _ = locked_band(curves, vdd, current, slope)
 
     # Gain: the mirror-fed ring either side of the lock point of that band. The pick is made again
     # with the ring's slope there, and a band that changes is measured once more.
     for _ in range(2):
-        volts = (vlock - SPAN, vlock + SPAN)
-        vlock, gain, slope, transconductance, current, vring = lock_point(volts, ring("lock", [(band, value) for value in volts]))
+        if not (band == measured and volts[0] <= found[0] <= volts[1]):
+            volts = (vlock - SPAN, vlock + SPAN)
+            measured, found = band, lock_point(volts, ring("lock", [(band, value) for value in volts]))
+        vlock, gain, slope, transconductance, current, vring = found
         again, estimate, _ = locked_band(curves, vdd, current, slope)
         if again == band:
             break

@@ -50,25 +50,64 @@ The bands agree with the `loop` bench's picks at every corner. The gains are 10 
 
 ## bias
 
-The netlist holds the threshold-referenced source below, with the mirror's temperature sink (vco_mirror, Temperature). It replaced the first bias, the beta multiplier of the first entry below.
+The bias is a threshold-referenced branch less a share of a beta multiplier's current, with the mirror's temperature sink beside it (vco_mirror, Temperature). A loop holds the gate-source voltage of XMN1 (nfet_01v8_lvt, 2/2 um, about 10.6 uA at tt and 27 °C, near strong inversion) across a 70 kOhm res_high_po, so that branch's current is vgs/R. Four PMOS copies fold it into four 4/4 um NMOS units. A beta multiplier (4/4 um units, K = 4, 12 kOhm, 10 uA a side at tt and 27 °C) drives a 2.2/4 um copy of its diode, XMSUB, which takes about half of the beta multiplier's current out of the units at the fold. `i_vco` takes five units and `i_mon` one. Each loop has its own weak start-up branch, and the enable pulls every gate to its rail. The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
 
-The bias is a threshold-referenced source. A loop holds the gate-source voltage of XMN1 (8/2 um, about 9 uA, in moderate inversion) across a 72 kOhm res_high_po, so the current is vgs/R. Four PMOS copies fold it into four 4/4 um NMOS units, from which `i_vco` takes five units and `i_mon` one. A weak start-up branch injects current while the loop is off. The plan's `i_buf` and `i_div` outputs are not built, because the phase buffers and the divider are static CMOS with no bias port.
+The ring needs `i_vco` to fall by a factor of about 0.81 from −40 to 125 °C, and ff over ss to stay at or under 1.30 at one temperature. A beta multiplier rises with temperature, as 1/(µR²), and has a wide process spread, so adding it to a falling branch can only flatten the sum. Subtracting it works the other way. With the fold current F falling by r_F, the subtracted current S rising by r_S and x = S/F at −40 °C, the units fall by
 
-The current falls with temperature, because vgs falls by about 0.5 mV/K and the resistor rises slightly. With the mirror's temperature sink (vco_mirror) that holds the ring's frequency at a fixed band and tap. We size it from the ring's own slope at a fixed current (ring_core), which is small, so the whole product of bias and mirror must be close to flat. `i_vco` from the `bias` bench (schematic, `signoff sim`, with `--at` for the crossings):
+(r_F − r_S·x) / (1 − x).
 
-| Corner | −40 °C, 1.71 V | −40 °C, 1.89 V | corner's own point | 125 °C, 1.71 V | 125 °C, 1.89 V |
+At tt the fold carries 44.83, 43.19 and 39.93 uA at −40, 27 and 125 °C (r_F = 0.891) and XMSUB 3.93, 5.19 and 6.99 uA (r_S = 1.78), so x = 0.088 and the units fall by (0.891 − 1.78 × 0.088) / 0.912 = 0.806. The same form gives the spread, with the ff and ss currents in place of hot and cold. At −40 °C the fold's ff over ss is 1.297 (51.93 against 40.05 uA) and XMSUB's 1.68 (5.24 against 3.12 uA), with S/F = 0.078 at ss, so the units' spread is (1.297 − 1.68 × 0.078) / 0.922 = 1.265. The subtracted share grows with temperature and towards ff (8.8% of the fold at tt and −40 °C, 17.5% at tt and 125 °C, 20.9% at ff and 125 °C), so the units fall a little faster at ff than at ss. These branch currents come from a design-time run of the `bias` bench's deck at each corner's own supply (device currents of XMC1 and XMSUB), and the units' figures agree with the bench within 1%.
+
+A stronger-inverted XMN1 is what brings the branch's fall to about 0.9. XMN1 as nfet_01v8 gave 0.82 at 8/2 um, 0.85 at 4/2 um and 0.88 at 2/2 um, but ff over ss rose with it to 1.34, because the resistor's corner then dominates vgs/R. As nfet_01v8_lvt at 2/2 um the branch alone fell by 0.905 with a spread of 1.31 to 1.33, which the subtraction brings under 1.30 (design-time runs of the bench's deck, threshold branch alone).
+
+`bias` bench results (schematic, `signoff sim`, each corner at its own supply; currents in uA):
+
+| Corner | `i_vco` −40 °C | 27 °C | 125 °C | `i_vco_ratio` | beta multiplier −40 °C | 27 °C | 125 °C | `i_beta_ratio` | `start_ns`, worst of the three |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 50.41 | 47.09 | 41.08 | 0.815 | 7.73 | 10.04 | 13.33 | 1.72 | 585.4 (125 °C) |
+| ss, 1.71 V | 45.22 | 42.50 | 37.42 | 0.828 | 6.27 | 8.03 | 10.44 | 1.67 | 690.0 (−40 °C) |
+| ff, 1.89 V | 57.86 | 53.73 | 46.38 | 0.802 | 10.10 | 13.42 | 18.38 | 1.82 | 528.1 (125 °C) |
+
+ff over ss is 1.280 at −40 °C, 1.264 at 27 °C and 1.239 at 125 °C, and the beta multiplier alone gives 1.61, 1.67 and 1.76. At one supply the spread is lower still (1.255 at −40 °C with both corners at 1.71 V, design-time run). The threshold-referenced source before it read, in the same bench with `--at temp=-40,27,125`:
+
+| Corner | `i_vco` −40 °C | 27 °C | 125 °C | ratio | `start_ns`, worst |
 |---|---|---|---|---|---|
-| tt | 50.2 | 51.0 | 47.0 (27 °C) | 41.0 | 41.5 |
-| ss | 45.0 | 45.8 | 36.8 (125 °C) | 36.8 | 37.2 |
-| ff | 57.8 | 58.7 | 58.7 (−40 °C) | 47.5 | 48.0 |
+| tt | 50.63 | 46.99 | 41.29 | 0.816 | 431.6 |
+| ss | 44.96 | 41.82 | 36.75 | 0.817 | 526.8 |
+| ff | 58.73 | 54.50 | 48.01 | 0.817 | 382.7 |
 
-Start-up takes at most 527 ns in those runs (ss, −40 °C, 1.71 V), inside the 64 reference cycles that the sequencer allows the bias, and `i_mon` is a fifth of `i_vco` (9.4 uA at tt, 7.4 to 11.8 uA over the table). The supply current is 114 uA at tt, against 80.9 uA before the fold. At one temperature (42.5 °C, design-time DC sweep) ff gives 1.30 times the current of ss, against 1.69 for the beta multiplier before it, because the resistor's corner and the threshold's corner partly cancel in vgs/R.
+with ff over ss 1.306, 1.303 and 1.306. So `i_vco` moved by −0.5 to +0.2% at tt, +0.6 to +1.8% at ss and −1.5 to −3.4% at ff, and the mirror's bands and the loop were left as they were. The bench's figures at each corner's own temperature are `start_ns`, `i_vco_ua`, `i_mon_ua`, `i_beta_ua`, `supply_ua` and `off_na`, and the three temperatures add `start_*_ns`, `i_vco_*_ua`, `i_beta_*_ua` (cold, room, hot) and the hot over cold ratios. The bench sets the temperature with a `.temp` line after signoff's header and checks in each log that ngspice ran at it. It takes about 5 CPU-s a corner.
 
-The noise figures below were taken on the beta multiplier and have not been rerun on this source. The output units and their 4/4 um size are the same.
+Start-up takes at most 690 ns (ss, −40 °C), inside the 64 reference cycles that the sequencer allows the bias. It is slower than before, 527 ns there, because the threshold branch's PMOS are wider (below). The supply current is 143 uA at tt and 27 °C, against 114 uA before, the beta multiplier and its share adding about 29 uA. The off current is 0.27 nA at tt and 27 °C and at most 0.32 uA (ff, 125 °C, leakage of the wider PMOS).
+
+Every device sits inside its rating: no node leaves the rails, every NMOS body is at `vss` and every PMOS well at `vdd`. At ss, −40 °C and 1.71 V (design-time operating point into the bench's loads) XMN2 has 156 mV of drain-source against 58 mV of saturation voltage and XMP2 275 mV against 114 mV, about the margins of the source before (168 mV against 68 mV and 292 mV). XMN1's larger gate-source drop (0.763 V there, against 0.726 V) needed the PMOS of the branch and the fold at 72/4 um instead of 48/4 um and XMN2 at 32/1 um instead of 16/1 um. At 48/4 um XMN2 had only 52 mV of margin.
+
+The noise figures below were taken on the first beta multiplier and have not been rerun on this source, nor has the `model` bench's jitter. The output units and their 4/4 um size are the same, and the subtracted share adds the beta multiplier's noise.
 
 A design-time `.noise` deck on the schematic at tt (not a bench, so CI does not rerun it) gave a short-circuit noise current on `i_vco` of 115 pA/√Hz at 10 kHz, 34 pA/√Hz at 1 MHz and 9 pA/√Hz at 10 MHz, that is −123 dB/Hz against 50 uA at 1 MHz. Filtering it is left to the oscillator mirror.
 
-- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). The source above replaced it.
+### Rows on the ring
+
+With this bias the ring's benches (`signoff sim`, extracted ring core, every other block on the schematic) read:
+
+| Row | tt | ss | ff | CI run of commit a234698 (tt, ss, ff) |
+|---|---|---|---|---|
+| `range_low` (MHz) | not run | 276.6 | 392.2 | 328.0, 273.2, 396.8 |
+| `range_high` (MHz) | not run | 619.5 | 935.7 | 770.1, 615.9, 940.7 |
+| `band_overlap` (%) | not run | 17.1 | 15.8 | 16.2, 17.7, 15.4 |
+| `nonoverlap` (mV) | not run | **−260.5** | **−117.2** | −195.8, −253.2, −132.6 |
+| `ring_ends_low` (MHz) | 338.8 | 298.3 | 396.5 | 339.8, 296.6, 404.2 |
+| `ring_ends_high` (MHz) | 705.8 | 615.6 | 806.1 | 706.9, 611.9, 813.8 |
+| `ring_ends_divider` (MHz) | 826.7 | 714.3 | 955.1 | 827.8, 712.3, 959.9 |
+| `ring_ends_nonoverlap` (mV) | **−292.1** | **−287.0** | **−279.1** | −293.1, −284.1, −284.3 |
+| `drift` (%) | 6.90 | **−4.02** | 19.60 | 7.04, −4.59, 20.46 |
+
+The `ring` bench took 620 and 727 CPU-s at ss and ff, `ring_ends` 442, 358 and 412 CPU-s and `drift` 294, 269 and 371 CPU-s (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `loop` bench and the `model` bench's jitter were not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
+
+### History
+
+- The source before this one was the threshold branch alone, XMN1 as nfet_01v8 at 8/2 um in moderate inversion, which fell by 0.816 from −40 to 125 °C with ff over ss at 1.30. It met the ring's needs but was not the beta multiplier that the specification names, so the beta multiplier came back as the subtracted share and XMN1 moved to 2/2 um lvt.
+- The first bias was a beta multiplier, whose current goes as 1/(µR²). The `bias` bench run with `--at` read 30.8 uA at ss and −40 °C, 38.2 uA at tt and −40 °C, 66.1 uA at tt and 125 °C, and 88.1 uA at ff, 125 °C and 1.71 V. The ring's frequency at a fixed band and tap rose with it by a factor of 1.3 to 1.8 from −40 to 125 °C, so at ss, 1.71 V and −40 °C no band reached 600 MHz and at ff, 1.89 V and 125 °C band 0 ran 702.9 MHz at the low end (`ring` bench at those crossings). The threshold-referenced source replaced it.
 - A first threshold-referenced core with XMN1 at 40/1 um (deep weak inversion) fell by a factor of 0.74 from −40 to 125 °C. Before the mirror's sink was added, that balanced the fine V-to-I's rise at most points, but band 0 at the low tap still rose by a factor of 1.156 at ff, to 495.0 MHz at 125 °C (design-time deck below). With the sink in place the same core over-corrected, and band 7 at the low tap fell by a factor of 0.837 at ss. XMN1 at 8/2 um gives the 0.81 that the table in the vco_mirror notes is run with.
 - The start-up pull-up was first a 0.42/20 um pfet_01v8, and at ss the kit's model stopped on it with a fatal error (Pclm not positive). It is now 0.42/10 um, which draws about 1 uA while the bias runs.
 - At ss, −40 °C and 1.71 V the core left saturation. XMN2 had 34 mV of drain-source against 83 mV of saturation voltage and XMP2 had 148 mV against 232 mV (design-time operating points of the bias alone into the `bias` bench's loads). XMN1's gate-source drop sits under XMN2's source and the PMOS diode's drop above its drain, and both grow when cold. XMN2 is now nfet_01v8_lvt, which lowers XMN1's drain by about 0.25 V, and the six PMOS of the core and the fold are 48/4 um instead of 12/4 um, which raises XMN2's drain by about 0.12 V. XMN2 then has 168 mV against 68 mV and XMP2 292 mV there, and at least 240 mV at every other crossing. `i_vco` rose by 1 to 2.6% at the crossings (44.96 uA at ss, −40 °C and 1.71 V, 50.2 uA at tt, −40 °C and 1.71 V, 48.0 uA at ff, 125 °C and 1.89 V), and its change from 1.71 to 1.89 V at ss and −40 °C fell from 3.5% to 1.8%.

@@ -1,5 +1,6 @@
 """Bias start-up from the enable edge, output currents into their consumers, and supply current on and off."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from asaro import measure, spice, waves
+from asaro import bench, measure, spice, waves
 
 ENABLE_AT = 100e-9
 STOP = 3.1e-6
@@ -17,26 +18,41 @@ SETTLED = 0.05
 # A tenth of the nominal 50 uA, far above any leakage, so a bias that never started raises
 STARTED = 5e-6
 
+# ends and middle of the temperature range, each in its own run
+TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 
-def main():
-    corner = spice.corner()
-    name = "bias"
-    data = f"{name}.txt"
-    control = [
-        f"tran 0.5n {STOP:g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} v(en) i(vsense_vco) i(vsense_mon) i(vdd)",
-    ]
-    spice.run(name, spice.deck(name, "benches/bias.sp", {"enable_at": f"{ENABLE_AT:g}"}, ["spice/wires/bias_wires.spice"], control))
+# drain current of the beta multiplier's diode, whose share is subtracted at the fold
+BETA = "@m.xbias.xmbn1.msky130_fd_pr__nfet_01v8[id]"
+COLUMNS = ["v(en)", "i(vsense_vco)", "i(vsense_mon)", "i(vdd)", BETA]
 
-    table = waves.read(spice.folder() / data)
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def at_temperature(text, temp):
+    """The deck with its temperature set after signoff's header, whose own .temp it overrides."""
+    if ".control" not in text:
+        raise ValueError("the deck has no control section")
+    return text.replace(".control", f".temp {temp:g}\n.control", 1)
+
+
+def check_temperature(log, temp):
+    found = [float(value) for value in TEMPERATURE_LINE.findall(log)]
+    if not found:
+        raise spice.SimulationError("the log does not say at which temperature it ran")
+    if any(abs(value - temp) > 1e-6 for value in found):
+        raise spice.SimulationError(f"the run was at {found[0]:g} C, not {temp:g} C")
+
+
+def figures(table, vdd):
+    """Start-up time, settled currents and the supply current before the enable edge, in ns, uA and nA."""
+    for column in ["time", *COLUMNS]:
+        if column not in table:
+            raise waves.WaveError(f"no column {column}")
     t = table["time"]
     i_vco = table["i(vsense_vco)"]
-    i_mon = table["i(vsense_mon)"]
     supply = -table["i(vdd)"]
 
-    enabled = measure.crossings(t, table["v(en)"], corner["vdd"] / 2, "rise")[0]
+    enabled = measure.crossings(t, table["v(en)"], vdd / 2, "rise")[0]
     last = t >= t[-1] - FINAL
     off = (t > ENABLE_AT / 2) & (t < ENABLE_AT - 5e-9)
     if not np.any(off):
@@ -45,13 +61,59 @@ def main():
     if not final > STARTED:
         raise measure.MeasureError(f"i_vco settles at {final * 1e6:.3g} uA, so the bias did not start")
     settled = measure.settling(t, i_vco, final, SETTLED * final, enabled)
+    return {
+        "start_ns": (settled - enabled) * 1e9,
+        "i_vco_ua": final * 1e6,
+        "i_mon_ua": float(np.mean(table["i(vsense_mon)"][last])) * 1e6,
+        "i_beta_ua": float(np.mean(table[BETA.lower()][last])) * 1e6,
+        "supply_ua": float(np.mean(supply[last])) * 1e6,
+        "off_na": float(np.mean(supply[off])) * 1e9,
+    }
 
-    print(f"start_ns = {(settled - enabled) * 1e9:.1f}")
-    print(f"i_vco_ua = {final * 1e6:.2f}")
-    print(f"i_mon_ua = {np.mean(i_mon[last]) * 1e6:.2f}")
-    print(f"supply_ua = {np.mean(supply[last]) * 1e6:.2f}")
-    print(f"off_na = {np.mean(supply[off]) * 1e9:.3f}")
+
+def simulate(name, temp, vdd):
+    data = f"{name}.txt"
+    control = [
+        "save " + " ".join(COLUMNS),
+        f"tran 0.5n {STOP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} " + " ".join(COLUMNS),
+    ]
+    text = spice.deck(name, "benches/bias.sp", {"enable_at": f"{ENABLE_AT:g}"}, ["spice/wires/bias_wires.spice"], control)
+    if temp is None:
+        spice.run(name, text)
+    else:
+        check_temperature(spice.run(name, at_temperature(text, temp)), temp)
+    return figures(waves.read(spice.folder() / data), vdd)
+
+
+def ratios(found):
+    """i_vco and the beta multiplier's current at 125 C over -40 C."""
+    return {
+        "i_vco_ratio": found["hot"]["i_vco_ua"] / found["cold"]["i_vco_ua"],
+        "i_beta_ratio": found["hot"]["i_beta_ua"] / found["cold"]["i_beta_ua"],
+    }
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    found = {label: simulate(f"bias_{label}", temp, vdd) for label, temp in TEMPERATURES.items()}
+    same = [label for label, temp in TEMPERATURES.items() if temp == corner["temp"]]
+    own = found[same[0]] if same else simulate("bias", None, vdd)
+
+    print(f"start_ns = {own['start_ns']:.1f}")
+    for key in ["i_vco_ua", "i_mon_ua", "i_beta_ua", "supply_ua"]:
+        print(f"{key} = {own[key]:.2f}")
+    print(f"off_na = {own['off_na']:.3f}")
+    for label, values in found.items():
+        print(f"start_{label}_ns = {values['start_ns']:.1f}")
+        print(f"i_vco_{label}_ua = {values['i_vco_ua']:.2f}")
+        print(f"i_beta_{label}_ua = {values['i_beta_ua']:.3f}")
+    for key, value in ratios(found).items():
+        print(f"{key} = {value:.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    bench.run("bias", main)

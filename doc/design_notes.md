@@ -92,17 +92,24 @@ With this bias the ring's benches (`signoff sim`, extracted ring core, every oth
 
 | Row | tt | ss | ff | CI run of commit a234698 (tt, ss, ff) |
 |---|---|---|---|---|
-| `range_low` (MHz) | not run | 276.6 | 392.2 | 328.0, 273.2, 396.8 |
-| `range_high` (MHz) | not run | 619.5 | 935.7 | 770.1, 615.9, 940.7 |
-| `band_overlap` (%) | not run | 17.1 | 15.8 | 16.2, 17.7, 15.4 |
-| `nonoverlap` (mV) | not run | **−260.5** | **−117.2** | −195.8, −253.2, −132.6 |
+| `range_low` (MHz) | 328.5 | 276.6 | 392.2 | 328.0, 273.2, 396.8 |
+| `range_high` (MHz) | 770.7 | 619.5 | 935.7 | 770.1, 615.9, 940.7 |
+| `band_overlap` (%) | 16.1 | 17.1 | 15.8 | 16.2, 17.7, 15.4 |
+| `nonoverlap` (mV) | **−187.7** | **−260.5** | **−117.2** | −195.8, −253.2, −132.6 |
 | `ring_ends_low` (MHz) | 338.8 | 298.3 | 396.5 | 339.8, 296.6, 404.2 |
 | `ring_ends_high` (MHz) | 705.8 | 615.6 | 806.1 | 706.9, 611.9, 813.8 |
 | `ring_ends_divider` (MHz) | 826.7 | 714.3 | 955.1 | 827.8, 712.3, 959.9 |
 | `ring_ends_nonoverlap` (mV) | **−292.1** | **−287.0** | **−279.1** | −293.1, −284.1, −284.3 |
 | `drift` (%) | 6.90 | **−4.02** | 19.60 | 7.04, −4.59, 20.46 |
+| `lock_typical`, `lock_every_corner` (cycles held) | 25 | not run | not run | 25, 23, 26 |
+| `model_agreement` (%) | 7.32 | not run | not run | 6.6, 17.0, 5.0 |
+| `jitter` (ps, model estimate) | not run | not run | 7.17 | 6.79, 6.54, 8.02 |
+| `bandwidth` (MHz, model) | not run | not run | 1.18 | 1.41, 1.22, 1.38 |
+| `phase_margin` (°, model) | not run | not run | 60.7 | 63.5, 64.8, 61.9 |
+| `cold_start_lock` (µs, model) | not run | not run | 18.25 | 17.61, 15.37, 17.93 |
+| `ring_fom` (dB, model estimate, stretch) | not run | not run | −142.5 | −142.4, −142.7, **−140.6** |
 
-The `ring` bench took 620 and 727 CPU-s at ss and ff, `ring_ends` 442, 358 and 412 CPU-s and `drift` 294, 269 and 371 CPU-s (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `loop` bench and the `model` bench's jitter were not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
+The `ring` bench took 692, 620 and 727 CPU-s at tt, ss and ff, `ring_ends` 442, 358 and 412 CPU-s and `drift` 294, 269 and 371 CPU-s `loop` 452 CPU-s at tt and `model` 517 CPU-s at ff (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `model` bench at ff picked band 2 with 308.5 MHz/V at lock. The band and gain of the CI run were not compared, so the cause of its lower bandwidth is not known. The `model` bench at tt and ss was not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
 
 ### History
 

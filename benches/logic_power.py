@@ -1,11 +1,15 @@
-"""Logic power bench: the flow's final gate netlist on the kit's cell transistors, a few reference cycles in lock."""
+"""Logic power bench: cell energies from the kit's transistors times toggle counts of the gate netlist in lock."""
 
 import argparse
+import itertools
+import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -16,76 +20,99 @@ import run_flow  # noqa: E402
 
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-PERIOD_NS = 20.0
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+RTL = ["asaro_pkg.sv", "asaro_fb_counter.sv", "asaro_monitor.sv", "asaro_ctrl.sv"]
+DRIVER = "sky130_fd_sc_hd__buf_2"
+CLOCK_PORTS = ("ref_clk", "fb_clk")
+
+# lock in the gate-level run
+PERIOD_PS = 20000
 FB_DELAY_PS = 30
-CYCLES = 3
-SKIPPED_CYCLES = 1
+SETTLE_CYCLES = 64
+CYCLES = 1024
+TIMEOUT_CYCLES = 40000
 OUTPUT_LOAD_FF = 20
 
-# Most of the netlist is idle between clock edges, so devices whose terminals have not moved keep their
-# last evaluation (bypass), and the tolerance is relaxed from 1e-3, to keep the run to minutes.
-RELTOL = 3e-3
+# Wire estimate for a netlist without routing, in fF: a base and a share per fanout pin, from a fit to
+# the routed nets of the flow's netlist (design notes, power)
+WIRE_BASE_FF = 0.0
+WIRE_PER_PIN_FF = 2.5
 
-# Storage nodes of each flip-flop, as the value they hold relative to Q. The slave holds Q while its
-# clock is low, and so does the master of a falling-edge flip-flop, which is the state at the start.
-SLAVE_NODES = {
-    "dfrtp": {"a_1108_47#": True, "a_1283_21#": False},
-    "dfrtn": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
-    "dfstp": {"a_1032_413#": True, "a_1182_261#": False, "a_1602_47#": False},
-    "edfxtp": {"a_791_264#": True, "a_1591_413#": False},
-    "dfxtp": {"a_891_413#": True, "a_1059_315#": False},
-}
-
-# Flip-flops without reset hold data that is read only after it is written (stored band counts, monitor
-# codes), so they may still be unknown in the gate-level run. They start low.
-UNRESET = ("edfxtp", "dfxtp")
-
-INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|[\w$]+)\s*\((.*?)\)\s*;", re.S | re.M)
-PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
-PORT = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", re.M)
+# Characterisation times in ns. A combinational copy toggles one input at each of EDGES_NS. A
+# flip-flop copy is clocked at CLOCK_NS, and its data copy changes D at DATA_NS, between edges.
+EDGES_NS = (5, 10, 15, 20)
+CLOCK_NS = (5, 10, 15, 20, 25, 30, 35)
+DATA_NS = (12, 22)
+STOP_NS = 40
+WINDOWS = {"comb": (4, 24), "flop": (12, 32)}
+# Leakage is read before the first edge, from the operating point. After an edge, floating nodes inside
+# a cell's stacks keep charging for many nanoseconds and read as leakage a thousand times the kit's.
+# A flip-flop has no defined state before its first clock, so its figure after the last edge is high.
+LEAK_WINDOWS = {"comb": [(1, 4.9)], "flop": [(36.5, 39.5)], "static": [(1, 39)]}
+EDGE_PS = 50
 
 
 class BenchError(RuntimeError):
     pass
 
 
+# gate netlist
+
+NET = r"(?:\\\S+(?:\s*\[\d+\])?|[\w$.]+(?:\s*\[\d+\])?|\d+'[bh][0-9a-fx]+)"
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|[\w$]+)\s*\((.*?)\)\s*;", re.S | re.M)
+PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+PORT = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", re.M)
+ASSIGN = re.compile(rf"^\s*assign\s+({NET})\s*=\s*({NET})\s*;", re.M)
+CONSTANT = re.compile(r"^\d+'[bh][0-9a-fx]+$")
+
+
 def net_name(text):
-    """One spelling for a net in Verilog (escaped or not) and in SPEF (with backslashes)."""
+    """One spelling for a net in Verilog (escaped or not, bit-selected or not), in SPEF and in VCD."""
     text = text.strip()
     if text.startswith("\\"):
-        text = text[1:]
-    return text.replace("\\", "")
+        name, _, rest = text[1:].partition(" ")
+        text = name + rest.strip()
+    return re.sub(r"\s+(?=\[)", "", text).replace("\\", "")
 
 
 def read_netlist(text):
-    """Ports and instances of the flat gate netlist: ({name: direction}, [(cell, name, {pin: net})])."""
+    """Ports, instances and aliases of the flat gate netlist.
+
+    Returns ({port: direction}, [(cell, name, {pin: net})], {net: net it is assigned from}).
+    """
     ports = {}
     for direction, high, low, name in PORT.findall(text):
         if high:
-            for bit in range(int(low), int(high) + 1):
+            for bit in range(min(int(low), int(high)), max(int(low), int(high)) + 1):
                 ports[f"{name}[{bit}]"] = direction
         else:
             ports[name] = direction
     instances = []
     for cell, name, body in INSTANCE.findall(text):
-        pins = {pin: net_name(net) for pin, net in PIN.findall(body) if net.strip()}
+        pins = {}
+        for pin, net in PIN.findall(body):
+            if not net.strip():
+                continue
+            if "{" in net or "," in net:
+                raise BenchError(f"instance {name} has a concatenation on pin {pin}")
+            pins[pin] = net_name(net)
         if not pins:
             raise BenchError(f"instance {name} has no connection")
         instances.append((cell, net_name(name), pins))
+    aliases = {net_name(left): net_name(right) for left, right in ASSIGN.findall(text)}
     if not ports or not instances:
         raise BenchError("the netlist has no ports or no cells")
-    return ports, instances
+    return ports, instances, aliases
 
 
-def cell_pins(text):
-    """Pin order of every subcircuit in the kit's cell netlist."""
-    pins = {}
-    for line in text.splitlines():
-        if line.lower().startswith(".subckt"):
-            words = line.split()
-            pins[words[1]] = words[2:]
-    return pins
+def resolve(net, aliases):
+    seen = set()
+    while net in aliases:
+        if net in seen:
+            raise BenchError(f"assignments loop through {net}")
+        seen.add(net)
+        net = aliases[net]
+    return net
 
 
 def wire_caps(text):
@@ -104,43 +131,243 @@ def wire_caps(text):
     return caps
 
 
-def node(net):
-    return re.sub(r"[^\w]", "_", net)
+# Liberty: pin capacitances, output functions and flip-flops
+
+def group_body(text, start):
+    """The text inside the braces that open at or after start."""
+    opening = text.index("{", start)
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:index]
+    raise BenchError("unbalanced braces in the Liberty file")
 
 
-def flop_kind(cell):
-    for kind in SLAVE_NODES:
-        if f"__{kind}_" in cell:
-            return kind
-    return None
+def own_lines(body):
+    """A group's own attributes, without its nested groups."""
+    out, depth = [], 0
+    for char in body:
+        if char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+        elif depth == 0:
+            out.append(char)
+    return "".join(out)
 
 
-def subcircuit(ports, instances, pins, caps):
-    """The netlist as an ngspice subcircuit on the kit's cells, with each net's routed capacitance."""
-    order = sorted(ports)
-    lines = [f".subckt asaro_ctrl_gates vdd vss {' '.join(node(port) for port in order)}"]
-    nets = set()
-    for index, (cell, name, connections) in enumerate(instances):
-        if cell not in pins:
-            raise BenchError(f"no transistor netlist for cell {cell}")
-        terminals = []
-        for pin in pins[cell]:
-            if pin in SUPPLY_PINS:
-                terminals.append(SUPPLY_PINS[pin])
-            elif pin in connections:
-                terminals.append(node(connections[pin]))
-                nets.add(connections[pin])
-            else:
-                terminals.append(f"open_{index}_{pin}")
-        lines.append(f"x{node(name)} {' '.join(terminals)} {cell}")
-    missing = [net for net in caps if net not in nets and net not in ports]
-    if missing:
-        raise BenchError(f"SPEF nets not in the netlist: {', '.join(sorted(missing)[:5])}")
-    for net, value in sorted(caps.items()):
-        if value > 0:
-            lines.append(f"cw_{node(net)} {node(net)} vss {value:.4f}f")
-    lines.append(".ends asaro_ctrl_gates")
-    return "\n".join(lines) + "\n"
+def attribute(body, name):
+    match = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]*)\"?\s*;", own_lines(body), re.M)
+    return match.group(1).strip() if match else None
+
+
+def liberty_cells(text, wanted):
+    """Inputs with their capacitance in fF, outputs with their function, and the flip-flop, of each cell."""
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    scale = {"pf": 1e3, "ff": 1.0}.get(unit.group(2).lower()) if unit else None
+    if scale is None:
+        raise BenchError("the Liberty file has no capacitance unit in pF or fF")
+    scale *= float(unit.group(1))
+    cells = {}
+    for match in re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text, re.M):
+        if match.group(1) not in wanted:
+            continue
+        body = group_body(text, match.end())
+        cell = {"inputs": {}, "outputs": {}, "flop": None}
+        for pin in re.finditer(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)', body, re.M):
+            pin_body = group_body(body, pin.end())
+            direction = attribute(pin_body, "direction")
+            if direction == "input":
+                cell["inputs"][pin.group(1)] = float(attribute(pin_body, "capacitance") or 0) * scale
+            elif direction == "output":
+                function = attribute(pin_body, "function")
+                if function is None:
+                    raise BenchError(f"output {pin.group(1)} of {match.group(1)} has no function")
+                cell["outputs"][pin.group(1)] = function
+        flops = list(re.finditer(r'^\s*ff\s*\(\s*"?(\w+)"?\s*,\s*"?(\w+)"?\s*\)', body, re.M))
+        if re.search(r"^\s*(latch|statetable)\s*\(", body, re.M) or len(flops) > 1:
+            raise BenchError(f"{match.group(1)} is a latch or holds more than one flip-flop, which the bench does not handle")
+        if flops:
+            flop_body = group_body(body, flops[0].end())
+            cell["flop"] = {"state": flops[0].group(1), "inverse": flops[0].group(2),
+                            **{key: attribute(flop_body, key) for key in ("clocked_on", "next_state", "clear", "preset")}}
+        cells[match.group(1)] = cell
+    if missing := set(wanted) - set(cells):
+        raise BenchError(f"the Liberty file has no cell {', '.join(sorted(missing))}")
+    return cells
+
+
+TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[01]|[!&*|+^()'])")
+
+
+def logic_function(text):
+    """A Liberty function as a Python function of a {pin: 0 or 1} dict."""
+    tokens = []
+    position = 0
+    stripped = text.strip()
+    while position < len(stripped):
+        match = TOKEN.match(stripped, position)
+        if not match:
+            raise BenchError(f"unreadable function {text!r}")
+        tokens.append(match.group(1))
+        position = match.end()
+        while position < len(stripped) and stripped[position].isspace():
+            position += 1
+    index = 0
+
+    def peek():
+        return tokens[index] if index < len(tokens) else None
+
+    def take():
+        nonlocal index
+        index += 1
+        return tokens[index - 1]
+
+    def either():
+        terms = [exclusive()]
+        while peek() in ("|", "+"):
+            take()
+            terms.append(exclusive())
+        return lambda values: int(any(term(values) for term in terms))
+
+    def exclusive():
+        terms = [both()]
+        while peek() == "^":
+            take()
+            terms.append(both())
+        return lambda values: sum(term(values) for term in terms) % 2
+
+    def both():
+        terms = [negation()]
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            terms.append(negation())
+        return lambda values: int(all(term(values) for term in terms))
+
+    def negation():
+        if peek() == "!":
+            take()
+            inner = negation()
+            return lambda values: 1 - inner(values)
+        term = atom()
+        while peek() == "'":
+            take()
+            term = (lambda inner: lambda values: 1 - inner(values))(term)
+        return term
+
+    def atom():
+        token = take() if peek() is not None else None
+        if token == "(":
+            inner = either()
+            if take() != ")":
+                raise BenchError(f"unbalanced function {text!r}")
+            return inner
+        if token in ("0", "1"):
+            return lambda values: int(token)
+        if token is None or not re.fullmatch(r"[A-Za-z_]\w*", token):
+            raise BenchError(f"unreadable function {text!r}")
+        return lambda values: values[token]
+
+    try:
+        result = either()
+    except IndexError:
+        raise BenchError(f"unbalanced function {text!r}") from None
+    if index != len(tokens):
+        raise BenchError(f"unreadable function {text!r}")
+    return result
+
+
+def combinational_arcs(cell):
+    """Toggle arcs of a combinational cell: (input, other inputs' levels, outputs that toggle).
+
+    Each input gets one arc for every distinct set of outputs that its toggle can move.
+    """
+    inputs = sorted(cell["inputs"])
+    functions = {pin: logic_function(text) for pin, text in cell["outputs"].items()}
+    arcs = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        seen = set()
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            static = dict(zip(others, levels))
+            low = {out: function({**static, pin: 0}) for out, function in functions.items()}
+            high = {out: function({**static, pin: 1}) for out, function in functions.items()}
+            toggled = tuple(sorted(out for out in functions if low[out] != high[out]))
+            if toggled and toggled not in seen:
+                seen.add(toggled)
+                arcs.append((pin, static, toggled))
+    return arcs
+
+
+def flop_setup(name, cell):
+    """Clock pin, its active edge, data pin and the other inputs' levels that make the flip-flop load D."""
+    flop = cell["flop"]
+    clock = (flop["clocked_on"] or "").replace("(", "").replace(")", "").strip()
+    rising = not clock.startswith("!")
+    clock = clock.lstrip("!").strip()
+    if clock not in cell["inputs"] or "D" not in cell["inputs"]:
+        raise BenchError(f"{name} has no plain clock and D input")
+    for text, label in ((flop["next_state"], "next_state"),):
+        if not text:
+            raise BenchError(f"{name} has no {label}")
+    state, inverse = flop["state"], flop["inverse"]
+    next_state = logic_function(flop["next_state"])
+    clear = logic_function(flop["clear"]) if flop["clear"] else (lambda values: 0)
+    preset = logic_function(flop["preset"]) if flop["preset"] else (lambda values: 0)
+    others = sorted(pin for pin in cell["inputs"] if pin not in (clock, "D"))
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        static = dict(zip(others, levels))
+        cases = [{**static, "D": data, state: held, inverse: 1 - held} for data in (0, 1) for held in (0, 1)]
+        if all(not clear(case) and not preset(case) and next_state(case) == case["D"] for case in cases):
+            return clock, rising, static
+    raise BenchError(f"no input levels make {name} load D")
+
+
+# net loads
+
+def net_loads(ports, instances, aliases, library, wires=None):
+    """Each driven net's capacitance in fF: its sinks' input pins, its wire and any output port's load."""
+    loads, fanout = {}, {}
+    for cell, _, pins in instances:
+        for pin, net in pins.items():
+            if pin in library[cell]["inputs"]:
+                net = resolve(net, aliases)
+                loads[net] = loads.get(net, 0.0) + library[cell]["inputs"][pin]
+                fanout[net] = fanout.get(net, 0) + 1
+    for port, direction in ports.items():
+        if direction == "output":
+            net = resolve(port, aliases)
+            loads[net] = loads.get(net, 0.0) + OUTPUT_LOAD_FF
+            fanout[net] = fanout.get(net, 0) + 1
+    drivers = {resolve(net, aliases) for cell, _, pins in instances for pin, net in pins.items()
+               if pin in library[cell]["outputs"]}
+    nets = drivers | set(loads) | {port for port, direction in ports.items() if direction == "input"}
+    nets = {net for net in nets if not CONSTANT.match(net)}
+    if wires is None:
+        wire = {net: WIRE_BASE_FF + WIRE_PER_PIN_FF * fanout.get(net, 0) for net in nets}
+    else:
+        wire = {}
+        for net, value in wires.items():
+            resolved = resolve(net, aliases)
+            if resolved not in nets:
+                raise BenchError(f"SPEF net {net} is not in the netlist")
+            wire[resolved] = wire.get(resolved, 0.0) + value
+    return {net: loads.get(net, 0.0) + wire.get(net, 0.0) for net in nets}
+
+
+def cell_pins(text):
+    """Pin order of every subcircuit in the kit's cell netlist."""
+    pins = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            pins[words[1]] = words[2:]
+    return pins
 
 
 # The kit wraps every transistor in a subcircuit that holds its own copy of the model bins, which costs
@@ -282,13 +509,175 @@ def lifted_cells(cell_text, used, header):
     return "\n".join(models + text) + "\n"
 
 
-def state_bench(ports, instances):
-    """Verilog testbench that brings the gate netlist into lock with a plant, then prints every flip-flop."""
-    flops = [(name, flop_kind(cell)) for cell, name, _ in instances if flop_kind(cell)]
+# cell characterisation on transistors
+
+def typical_loads(instances, aliases, library, loads):
+    """Mean load in fF on each output pin of each cell type, over the instances where it is connected."""
+    found = {}
+    for cell, _, pins in instances:
+        for pin in library[cell]["outputs"]:
+            if pin in pins and not CONSTANT.match(pins[pin]):
+                found.setdefault((cell, pin), []).append(loads[resolve(pins[pin], aliases)])
+    return {key: float(np.mean(values)) for key, values in found.items()}
+
+
+def copies(library, typical):
+    """The characterisation copies: (cell, kind, toggled pin, static levels, outputs that toggle, loads in fF)."""
+    result = []
+    for name in sorted(library):
+        cell = library[name]
+        load = {pin: typical.get((name, pin), 1.0) for pin in cell["outputs"]}
+        if cell["flop"]:
+            clock, rising, static = flop_setup(name, cell)
+            for kind in ("clock", "data"):
+                result.append({"cell": name, "kind": kind, "pin": clock, "rising": rising, "static": static,
+                               "toggled": tuple(sorted(cell["outputs"])) if kind == "data" else (), "load": load})
+        elif cell["inputs"] and cell["outputs"]:
+            for pin, static, toggled in combinational_arcs(cell):
+                result.append({"cell": name, "kind": "arc", "pin": pin, "static": static, "toggled": toggled,
+                               "load": load})
+        else:
+            result.append({"cell": name, "kind": "static", "pin": None, "static": {pin: 0 for pin in cell["inputs"]},
+                           "toggled": (), "load": load})
+    return result
+
+
+def steps(times_ns, vdd):
+    """PWL text of a level that flips at each time, starting low."""
+    level, points = 0, ["0 0"]
+    for time in times_ns:
+        points += [f"{time}n {level * vdd}", f"{time * 1000 + EDGE_PS}p {(1 - level) * vdd}"]
+        level = 1 - level
+    return " ".join(points)
+
+
+def characterisation_deck(plan, pins, cells_path, vdd):
+    """One deck for every copy, each on its own supply, its toggled input through a kit buffer on another."""
+    lines = [f'.include "{cells_path}"', f"vhigh high 0 {vdd}", f"vdrive drive 0 {vdd}"]
+    for index, copy in enumerate(plan):
+        cell = copy["cell"]
+        lines.append(f"vsupply{index} supply{index} 0 {vdd}")
+        nodes = {"VPWR": f"supply{index}", "VPB": f"supply{index}", "VGND": "0", "VNB": "0"}
+        nodes.update({pin: "high" if level else "0" for pin, level in copy["static"].items()})
+        if copy["kind"] in ("arc", "clock", "data"):
+            times = EDGES_NS if copy["kind"] == "arc" else CLOCK_NS
+            # a falling-edge flip-flop gets the same clock, so it loads at 10, 20 and 30 ns
+            lines.append(f"vsource{index} source{index} 0 pwl({steps(times, vdd)})")
+            driver = {"A": f"source{index}", "X": f"toggle{index}", "VPWR": "drive", "VPB": "drive", "VGND": "0", "VNB": "0"}
+            lines.append(f"xdrive{index} {' '.join(driver[pin] for pin in pins[DRIVER])} {DRIVER}")
+            nodes[copy["pin"]] = f"toggle{index}"
+        if copy["kind"] in ("clock", "data"):
+            data = steps(DATA_NS, vdd) if copy["kind"] == "data" else "0 0"
+            lines.append(f"vdata{index} data{index} 0 pwl({data})")
+            driver = {"A": f"data{index}", "X": f"d{index}", "VPWR": "drive", "VPB": "drive", "VGND": "0", "VNB": "0"}
+            lines.append(f"xdata{index} {' '.join(driver[pin] for pin in pins[DRIVER])} {DRIVER}")
+            nodes["D"] = f"d{index}"
+        for pin, load in copy["load"].items():
+            nodes[pin] = f"out{index}_{pin}"
+            lines.append(f"cload{index}_{pin} out{index}_{pin} 0 {load:.4f}f")
+        if cell not in pins:
+            raise BenchError(f"no transistor netlist for cell {cell}")
+        missing = [pin for pin in pins[cell] if pin not in nodes]
+        if missing:
+            raise BenchError(f"pins {', '.join(missing)} of {cell} are not driven in its copy")
+        lines.append(f"xcell{index} {' '.join(nodes[pin] for pin in pins[cell])} {cell}")
+        kind = "comb" if copy["kind"] == "arc" else "flop" if copy["kind"] in ("clock", "data") else "static"
+        if kind != "static":
+            start, stop = WINDOWS[kind]
+            lines.append(f".meas tran charge{index} integ i(vsupply{index}) from={start}n to={stop}n")
+        for number, (start, stop) in enumerate(LEAK_WINDOWS[kind]):
+            lines.append(f".meas tran leak{index}_{number} avg i(vsupply{index}) from={start}n to={stop}n")
+    lines.append(f".tran 10p {STOP_NS}n")
+    return "\n".join(lines) + "\n"
+
+
+def cell_energies(plan, printed, vdd):
+    """Energies in fJ and leakage in nW of each cell type from the deck's measures.
+
+    Returns {cell: {"leak_nw", "internal_fj": {output: fJ}, "clock_fj", "data_fj"}}. Internal energies are
+    the energy drawn per output transition less the half of C V^2 that the characterisation load took.
+    """
+    def value(name):
+        if name not in printed:
+            raise BenchError(f"ngspice printed no {name}")
+        return printed[name]
+
+    energies = {}
+    windows = {}
+    for index, copy in enumerate(plan):
+        kind = "comb" if copy["kind"] == "arc" else "flop" if copy["kind"] in ("clock", "data") else "static"
+        leaks = [-value(f"leak{index}_{number}") * vdd for number in range(len(LEAK_WINDOWS[kind]))]
+        leak = float(np.mean(leaks))
+        entry = energies.setdefault(copy["cell"], {"leaks": [], "arcs": [], "internal_fj": {}})
+        entry["leaks"].append(leak)
+        if kind == "static":
+            continue
+        start, stop = WINDOWS[kind]
+        windows[index] = (-value(f"charge{index}") * vdd - leak * (stop - start) * 1e-9) * 1e15
+    for index, copy in enumerate(plan):
+        entry = energies[copy["cell"]]
+        half_load = {pin: 0.5 * load * vdd ** 2 for pin, load in copy["load"].items()}
+        if copy["kind"] == "arc":
+            entry["arcs"].append((copy["toggled"], windows[index] / len(EDGES_NS)))
+        elif copy["kind"] == "clock":
+            entry["clock_fj"] = windows[index] / 2
+        elif copy["kind"] == "data":
+            data = [other for other, twin in enumerate(plan) if twin["cell"] == copy["cell"] and twin["kind"] == "clock"]
+            event = (windows[index] - windows[data[0]]) / len(DATA_NS)
+            entry["data_fj"] = event - sum(half_load.values())
+        entry["half_load"] = half_load
+    for name, entry in energies.items():
+        entry["leak_nw"] = float(np.mean(entry.pop("leaks"))) * 1e9
+        arcs = entry.pop("arcs")
+        half_load = entry.pop("half_load")
+        if arcs:
+            outputs = sorted({pin for toggled, _ in arcs for pin in toggled})
+            matrix = np.array([[1.0 if pin in toggled else 0.0 for pin in outputs] for toggled, _ in arcs])
+            events = np.array([energy for _, energy in arcs])
+            if np.linalg.matrix_rank(matrix) < len(outputs):
+                raise BenchError(f"the arcs of {name} do not separate its outputs")
+            solved = np.linalg.lstsq(matrix, events, rcond=None)[0]
+            entry["internal_fj"] = {pin: float(energy) - half_load[pin] for pin, energy in zip(outputs, solved)}
+        for key in ("clock_fj", "data_fj"):
+            if key in entry and not entry[key] > 0:
+                raise BenchError(f"{name} drew {entry[key]:.3g} fJ per {key.split('_')[0]} event")
+        if any(not energy > -0.05 * max(half_load.values(), default=1) for energy in entry["internal_fj"].values()):
+            raise BenchError(f"{name} returned more energy than its load took: {entry['internal_fj']}")
+        if entry["leak_nw"] < -1e-3:
+            raise BenchError(f"{name} leaks {entry['leak_nw']:.3g} nW")
+    return energies
+
+
+def characterise(library, typical, vdd, where):
+    """One ngspice run for every cell type in use, on lifted transistor models."""
+    pdk = Path(spice.setting("PDK_ROOT"))
+    cell_text = (pdk / CELLS).read_text()
+    pins = cell_pins(cell_text)
+    plan = copies(library, typical)
+    cells_path = Path(where) / "cells_lifted.spice"
+    cells_path.write_text("* kit cells on lifted transistor models, written by benches/logic_power.py\n"
+                          + lifted_cells(cell_text, set(library) | {DRIVER}, spice.setting("SIGNOFF_HEADER")))
+    deck = characterisation_deck(plan, pins, cells_path, vdd)
+    text = "\n".join(["* logic_power cell characterisation", f'.include "{spice.setting("SIGNOFF_HEADER")}"',
+                      deck.rstrip(), ".control", "set num_threads=1", ".endc", ".end"]) + "\n"
+    log = spice.run("cells", text, where=where, minutes=30)
+    return cell_energies(plan, measures(log), vdd), len(plan)
+
+
+def measures(log):
+    """Measures that ngspice printed as 'name = number', with or without their window after it."""
+    return {name.lower(): float(number)
+            for name, number in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)", log, re.M)}
+
+
+# toggle counts in lock from Icarus
+
+def toggle_bench(ports):
+    """Verilog testbench: the gate netlist locks around a plant, finishes its monitor run, then is dumped."""
     connections = ", ".join(f".{port}({port})" for port in sorted({port.split("[")[0] for port in ports}))
-    dumps = "\n".join(f'    $fdisplay(out, "flop {name} %b", dut.\\{name} .Q);' for name, _ in flops)
+    half = PERIOD_PS // 2
     return f"""`timescale 1ps/1ps
-module power_state;
+module power_toggles;
   reg ref_clk = 0, rst_n = 0, pe = 0, mon_cmp = 0, fb_free = 0, psel = 0, penable = 0, pwrite = 0;
   reg [7:0] paddr = 0;
   reg [31:0] pwdata = 0;
@@ -298,16 +687,15 @@ module power_state;
   wire [4:0] mon_sel;
   wire [7:0] mon_code;
   wire [31:0] prdata;
-  integer out, cycle, fb_mhz, target;
+  integer out, fb_mhz, target, cycle;
 
   asaro_ctrl dut ({connections});
 
-  always #{int(PERIOD_NS * 500)} ref_clk = ~ref_clk;
+  always #{half} ref_clk = ~ref_clk;
 
   // ring and divider at N = 12: 50 MHz at band 3 and the middle tap, 8 MHz either way at the taps
   always begin
     fb_mhz = 41 + 3 * band + (sel_hi ? 8 : 0) - (sel_lo ? 8 : 0);
-    // unknown controls before reset reaches the flip-flops would give a zero delay
     if (^{{band, sel_lo, sel_hi}} === 1'bx) fb_mhz = 50;
     #(500000 / fb_mhz) fb_free = ~fb_free;
   end
@@ -322,26 +710,26 @@ module power_state;
   end
 
   initial begin
-    out = $fopen("state.txt");
+    out = $fopen("toggles.txt");
     #100000 rst_n = 1;
     fork
       begin
         wait (lock);
-        @(posedge mon_clk);
-        @(posedge mon_clk);
-        @(negedge ref_clk);
-        #{int(PERIOD_NS * 250)};
-{dumps}
+        wait (mon_en);
+        wait (!mon_en);
+        for (cycle = 0; cycle < {SETTLE_CYCLES}; cycle = cycle + 1) @(posedge ref_clk);
+        #{half // 2};
         $fdisplay(out, "start %0t", $time);
-        for (cycle = 0; cycle < {CYCLES * 4}; cycle = cycle + 1) begin
-          $fdisplay(out, "at %0t mon_cmp %b mon_clk %b mon_code %b", $time, mon_cmp, mon_clk, mon_code);
-          #{int(PERIOD_NS * 250)};
-        end
+        $dumpfile("toggles.vcd");
+        $dumpvars(1, dut);
+        #{CYCLES * PERIOD_PS};
+        $dumpflush;
+        $fdisplay(out, "stop %0t lock %b mon_en %b", $time, lock, mon_en);
         $fclose(out);
         $finish;
       end
       begin
-        #200000000;
+        #{TIMEOUT_CYCLES * PERIOD_PS};
         $fdisplay(out, "timeout");
         $fclose(out);
         $finish;
@@ -352,180 +740,252 @@ endmodule
 """
 
 
-def logic_state(netlist_text, netlist_path, ports, instances, where):
-    """Flip-flop values in lock, the comparator's input and the expected outputs, from Icarus on the gate netlist."""
+def run_icarus(netlist_path, ports, where):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     models = Path(spice.setting("PDK_ROOT")) / CELL_MODELS
-    bench = Path(where) / "power_state.v"
-    bench.write_text(state_bench(ports, instances))
-    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "power_state", bench.name,
+    bench = Path(where) / "power_toggles.v"
+    bench.write_text(toggle_bench(ports))
+    # Combinational cells have no delay in the kit's functional models, and UNIT_DELAY gives the
+    # flip-flops 1 ns, so the zero-delay clock tree can't race the data.
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "power_toggles", bench.name,
                        str(netlist_path), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")]
-    for command in (compile_command, ["vvp", "-n", "power_state"]):
+    for command in (compile_command, ["vvp", "-n", "power_toggles"]):
         done = subprocess.run(command, cwd=where, capture_output=True, text=True)
         if done.returncode != 0:
             raise BenchError(f"{command[0]} failed: {done.stderr[-500:]}")
-    return parse_state((Path(where) / "state.txt").read_text())
+    check_run((Path(where) / "toggles.txt").read_text())
+    return read_vcd((Path(where) / "toggles.vcd").read_text())
 
 
-def parse_state(text):
-    flops, samples, start = {}, [], None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "timeout":
-            raise BenchError("the gate netlist did not reach lock and the monitor in the plant")
-        if words[0] == "flop" and len(words) == 3 and words[2] in ("0", "1", "x"):
-            flops[words[1]] = None if words[2] == "x" else words[2] == "1"
-        elif words[0] == "start" and len(words) == 2:
-            start = int(words[1])
-        elif words[0] == "at" and len(words) == 8 and start is not None:
-            samples.append({"time_ps": int(words[1]) - start, "mon_cmp": words[3], "mon_clk": words[5],
-                            "mon_code": words[7]})
-        else:
-            raise BenchError(f"unparsed state line: {line!r}")
-    if start is None or not flops or not samples:
-        raise BenchError("the state dump is incomplete")
-    if any(value not in ("0", "1") for sample in samples for value in (sample["mon_cmp"], sample["mon_clk"])):
-        raise BenchError("unknown values in the state dump")
-    return flops, samples
-
-
-def initial_conditions(instances, flops, vdd):
-    lines = []
-    for cell, name, connections in instances:
-        kind = flop_kind(cell)
-        if kind is None:
-            continue
-        if name not in flops:
-            raise BenchError(f"no state for flip-flop {name}")
-        state = flops[name]
-        if state is None:
-            if kind not in UNRESET:
-                raise BenchError(f"flip-flop {name} with a reset is unknown in the gate-level run")
-            state = False
-        for storage, same in SLAVE_NODES[kind].items():
-            high = state == same
-            lines.append(f".ic v(xlogic.x{node(name)}.{storage})={vdd if high else 0}")
-        lines.append(f".ic v(xlogic.{node(connections['Q'])})={vdd if state else 0}")
-    return lines
-
-
-def pwl(events, vdd, rise_ps=100):
-    """PWL text from (time in ps, level) steps, starting low."""
-    points = ["0 0"]
-    level = 0
-    for time, value in events:
-        if value != level:
-            points += [f"{time}p {level * vdd}", f"{time + rise_ps}p {value * vdd}"]
-            level = value
-    return " ".join(points)
-
-
-def bench_deck(ports, cells_path, subckt_path, samples, conditions, vdd):
-    """Top level: the gate subcircuit, its inputs through kit buffers on their own supply, loaded outputs."""
-    period = int(PERIOD_NS * 1000)
-    lead = period // 4
-    stop_ps = CYCLES * period + 2 * lead
-    ref = [(lead + period * k // 2, (k + 1) % 2) for k in range(2 * CYCLES + 2)]
-    fb = [(time + FB_DELAY_PS, value) for time, value in ref]
-    cmp_events = [(sample["time_ps"], int(sample["mon_cmp"])) for sample in samples]
-    sources = {"ref_clk": pwl(ref, vdd), "fb_clk": pwl(fb, vdd), "mon_cmp": pwl(cmp_events, vdd),
-               "rst_n": f"0 {vdd}"}
-    lines = [f'.include "{cells_path}"', f'.include "{subckt_path}"',
-             f"vlogic vdd 0 {vdd}", f"vdrive vdrv 0 {vdd}", "vground vss 0 0"]
-    for port, direction in sorted(ports.items()):
-        if direction == "output":
-            lines.append(f"cload_{node(port)} {node(port)} vss {OUTPUT_LOAD_FF}f")
-            continue
-        source = sources.get(port, "0 0")
-        driver = "sky130_fd_sc_hd__clkbuf_4" if port.endswith("_clk") else "sky130_fd_sc_hd__buf_2"
-        lines.append(f"vsource_{node(port)} source_{node(port)} 0 pwl({source})")
-        lines.append(f"xdrive_{node(port)} source_{node(port)} vss vss vdrv vdrv {node(port)} {driver}")
-    lines.append(f"xlogic vdd vss {' '.join(node(port) for port in sorted(ports))} asaro_ctrl_gates")
-    lines += conditions
-    # whole cycles, each from a quarter period before a rising edge
-    start_ps = lead + SKIPPED_CYCLES * period - lead // 2
-    end_ps = start_ps + (CYCLES - SKIPPED_CYCLES) * period
-    # Only the supply current and mon_clk are kept: saving every node of the netlist costs more memory
-    # and time than the solution itself.
-    # The run starts from an operating point with the dumped states. A start without it (uic) leaves every
-    # other net at 0 V for the first steps, and the reset nets then clear the flip-flops.
-    lines += [".save i(vlogic) v(mon_clk)", f".tran 20p {stop_ps}p 0 200p",
-              f".meas tran logic_current avg i(vlogic) from={start_ps}p to={end_ps}p"]
-    # samples fall every quarter period from 5 ns before a rising edge; odd ones sit on a clock edge
-    checks = [sample for number, sample in enumerate(samples)
-              if number % 2 == 0 and start_ps < sample["time_ps"] < end_ps]
-    for index, sample in enumerate(checks):
-        lines.append(f".meas tran mon_clk_{index} find v(mon_clk) at={sample['time_ps']}p")
-    return "\n".join(lines) + "\n", checks
-
-
-def measure(work=None):
-    paths = run_flow.flow_paths(Path(work or run_flow.WORK).resolve())
-    netlist_path = paths["results"] / "6_final.v"
-    spef_path = paths["results"] / "6_final.spef"
-    for path in (netlist_path, spef_path):
-        if not path.is_file():
-            raise BenchError(f"no {path.name}: run the flow first (make flow)")
-    pdk = Path(spice.setting("PDK_ROOT"))
-    vdd = float(spice.setting("SIGNOFF_VDD"))
-    netlist_text = netlist_path.read_text()
-    ports, instances = read_netlist(netlist_text)
-    where = spice.folder()
-    flops, samples = logic_state(netlist_text, netlist_path, ports, instances, where)
-    cell_text = (pdk / CELLS).read_text()
-    pins = cell_pins(cell_text)
-    used = {cell for cell, _, _ in instances} | {"sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"}
-    cells_path = where / "cells_lifted.spice"
-    cells_path.write_text("* kit cells on lifted transistor models, written by benches/logic_power.py\n"
-                          + lifted_cells(cell_text, used, spice.setting("SIGNOFF_HEADER")))
-    subckt_path = where / "asaro_ctrl_gates.spice"
-    subckt_path.write_text("* asaro_ctrl gates, written by benches/logic_power.py from the flow's netlist\n"
-                           + subcircuit(ports, instances, pins, wire_caps(spef_path.read_text())))
-    deck, checks = bench_deck(ports, cells_path, subckt_path, samples, initial_conditions(instances, flops, vdd), vdd)
-    # Batch mode runs the .tran by itself, and a run command in .control would run it a second time.
-    text = "\n".join(["* logic_power", f'.include "{spice.setting("SIGNOFF_HEADER")}"', deck.rstrip(),
-                      f".options klu bypass=1 reltol={RELTOL}",
-                      ".control", "set num_threads=1", ".endc", ".end"]) + "\n"
-    log = spice.run("logic_power", text, where=where, minutes=120)
-    return figures(log, checks, vdd)
-
-
-def measured(log, name):
-    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+def check_run(text):
+    """The testbench's own report: a window of exactly CYCLES periods, in lock with the monitor off."""
+    words = text.split()
+    if "timeout" in words:
+        raise BenchError("the gate netlist did not lock and finish its monitor run in the plant")
+    match = re.fullmatch(r"start (\d+)\s+stop (\d+) lock ([01xz]) mon_en ([01xz])\s*", text)
     if not match:
-        raise BenchError(f"ngspice printed no {name}")
-    return float(match.group(1))
+        raise BenchError(f"unparsed testbench report: {text.strip()!r}")
+    start, stop, lock, mon_en = match.groups()
+    if int(stop) - int(start) != CYCLES * PERIOD_PS:
+        raise BenchError("the dumped window is not the set number of cycles")
+    if lock != "1" or mon_en != "0":
+        raise BenchError(f"lock is {lock} and mon_en {mon_en} at the end of the window")
 
 
-def figures(log, checks, vdd):
-    """Mean supply current and power, once the outputs have followed the gate-level run."""
-    if not checks:
-        raise BenchError("no comparator clock sample inside the measured window")
-    wrong = []
-    for index, sample in enumerate(checks):
-        level = measured(log, f"mon_clk_{index}") / vdd
-        expected = int(sample["mon_clk"])
-        if abs(level - expected) > 0.2:
-            wrong.append(f"{sample['time_ps']} ps: mon_clk {level * vdd:.2f} V against {expected}")
-    if wrong:
-        raise BenchError("the transistor run left the gate-level run: " + "; ".join(wrong))
-    current = -measured(log, "logic_current")
-    if current <= 0:
-        raise BenchError(f"the logic drew no current ({current} A)")
-    return {"logic_ma": current * 1e3, "logic_mw": current * vdd * 1e3, "mon_clk_checks": len(checks)}
+def read_vcd(text):
+    """Transitions between 0 and 1 of every bit in the dump, and its values at the start.
+
+    Returns ({net: transitions}, {net: first value}). A bit that leaves or reaches x or z after the
+    start fails, because its transitions can't be counted.
+    """
+    codes, header = {}, True
+    for match in re.finditer(r"\$var\s+\w+\s+(\d+)\s+(\S+)\s+(.+?)\s+\$end", text):
+        size, code, name = int(match.group(1)), match.group(2), match.group(3).strip()
+        bits = re.match(r"^(.*?)\s*\[(\d+):(\d+)\]$", name)
+        if size > 1:
+            if not bits:
+                raise BenchError(f"vector {name} has no range")
+            high, low = int(bits.group(2)), int(bits.group(3))
+            step = -1 if high >= low else 1
+            codes[code] = [net_name(f"{bits.group(1)}[{bit}]") for bit in range(high, low + step, step)]
+        else:
+            codes[code] = [net_name(name)]
+    if not codes:
+        raise BenchError("the dump declares no net")
+    body = text.split("$enddefinitions", 1)
+    if len(body) != 2:
+        raise BenchError("the dump has no definitions")
+    values, first, counts, unknown = {}, {}, {}, set()
+    started = False
+    for line in body[1].split("\n"):
+        line = line.strip()
+        if not line or line.startswith("$"):
+            if line.endswith("$end") and values:
+                started = True
+            continue
+        if line.startswith("#"):
+            if values:
+                started = True
+            continue
+        if line[0] in "bB":
+            bits, _, code = line[1:].partition(" ")
+            code = code.strip()
+        elif line[0] in "01xzXZ":
+            bits, code = line[0], line[1:].strip()
+        else:
+            raise BenchError(f"unparsed dump line {line!r}")
+        if code not in codes:
+            raise BenchError(f"dump line for undeclared net {code!r}")
+        names = codes[code]
+        bits = bits.lower()
+        fill = bits[0] if bits[0] in "xz" else "0"
+        bits = bits.rjust(len(names), fill)[-len(names):]
+        for name, bit in zip(names, bits):
+            previous = values.get(name)
+            if not started or previous is None:
+                values[name] = bit
+                first.setdefault(name, bit)
+                continue
+            if bit == previous:
+                continue
+            if bit in "01" and previous in "01":
+                counts[name] = counts.get(name, 0) + 1
+            else:
+                unknown.add(name)
+            values[name] = bit
+    if not started:
+        raise BenchError("the dump holds no value change after its start")
+    if unknown:
+        raise BenchError(f"nets go unknown in the window: {', '.join(sorted(unknown)[:5])}")
+    return {name: counts.get(name, 0) for name in first}, first
+
+
+# power
+
+def clock_nets(instances, aliases, library):
+    """Nets of the clock tree: the clock ports and every net that buffers or inverters drive from them."""
+    tree = set(CLOCK_PORTS)
+    grown = True
+    while grown:
+        grown = False
+        for cell, _, pins in instances:
+            entry = library[cell]
+            if entry["flop"] or len(entry["inputs"]) != 1 or len(entry["outputs"]) != 1:
+                continue
+            (source,), (output,) = entry["inputs"], entry["outputs"]
+            if source in pins and output in pins and resolve(pins[source], aliases) in tree:
+                net = resolve(pins[output], aliases)
+                if net not in tree:
+                    tree.add(net)
+                    grown = True
+    return tree
+
+
+def logic_power(ports, instances, aliases, library, energies, loads, toggles, vdd, seconds):
+    """The logic's power in mW by part: switching, clock tree and flip-flop clocks, leakage, and inputs.
+
+    Inputs are the nets of the input ports other than the clocks, charged by the blocks that drive them,
+    so they are printed beside the logic's figure and not in it. The clock ports' nets are counted in the
+    clock part, because in a netlist without a clock tree they carry every flip-flop's clock pin.
+    """
+    tree = clock_nets(instances, aliases, library)
+    parts = {"switching": 0.0, "clock": 0.0, "leakage": 0.0, "inputs": 0.0}
+
+    def transitions(net):
+        net = resolve(net, aliases)
+        if CONSTANT.match(net):
+            return 0
+        if net not in toggles:
+            raise BenchError(f"net {net} is not in the dump")
+        return toggles[net]
+
+    for cell, name, pins in instances:
+        entry, energy = library[cell], energies[cell]
+        parts["leakage"] += energy["leak_nw"] * 1e-9
+        outputs = [pin for pin in entry["outputs"] if pin in pins]
+        if entry["flop"]:
+            clock, _, _ = flop_setup(cell, entry)
+            if clock not in pins:
+                raise BenchError(f"flip-flop {name} has no clock")
+            parts["clock"] += transitions(pins[clock]) / 2 * energy["clock_fj"] * 1e-15 / seconds
+            events = max((transitions(pins[pin]) for pin in outputs), default=0)
+            charge = sum(0.5 * loads[resolve(pins[pin], aliases)] * vdd ** 2 for pin in outputs)
+            parts["switching"] += events * (energy["data_fj"] + charge) * 1e-15 / seconds
+            continue
+        for pin in outputs:
+            net = resolve(pins[pin], aliases)
+            if CONSTANT.match(net):
+                continue
+            joules = transitions(net) * (energy["internal_fj"].get(pin, 0.0) + 0.5 * loads[net] * vdd ** 2) * 1e-15
+            parts["clock" if net in tree else "switching"] += joules / seconds
+        # Clock tree synthesis adds buffers with no output as dummy loads. Their output follows their
+        # input, and only their internal energy is drawn.
+        idle = [pin for pin in entry["outputs"] if pin not in pins]
+        if idle and entry["inputs"]:
+            (source,) = entry["inputs"] if len(entry["inputs"]) == 1 else (None,)
+            if source is None or source not in pins:
+                raise BenchError(f"{name} has an open output and more than one input, so its toggles are unknown")
+            net = resolve(pins[source], aliases)
+            joules = sum(transitions(net) * energy["internal_fj"].get(pin, 0.0) for pin in idle) * 1e-15
+            parts["clock" if net in tree else "switching"] += joules / seconds
+    for port, direction in ports.items():
+        if direction == "input":
+            part = "clock" if port in CLOCK_PORTS else "inputs"
+            parts[part] += transitions(port) * 0.5 * loads.get(port, 0.0) * vdd ** 2 * 1e-15 / seconds
+    result = {f"{part}_mw": value * 1e3 for part, value in parts.items()}
+    result["logic_mw"] = result["switching_mw"] + result["clock_mw"] + result["leakage_mw"]
+    return result
+
+
+# netlists
+
+def synthesise(where):
+    """asaro_ctrl through Yosys to the kit's cells at tt, without the low-power and probe cells."""
+    if shutil.which("yosys") is None:
+        raise BenchError("yosys is not installed")
+    liberty = Path(spice.setting("PDK_ROOT")) / LIBERTY
+    netlist = Path(where) / "asaro_ctrl_synth.v"
+    script = "\n".join([
+        "read_slang " + " ".join(str(ROOT / "rtl" / name) for name in RTL) + " --top asaro_ctrl",
+        "synth -top asaro_ctrl -flatten",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty} -dont_use *lpflow* -dont_use *probe*",
+        "opt_clean -purge",
+        "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
+        "insbuf -buf sky130_fd_sc_hd__buf_1 A X",
+        "opt_clean -purge",
+        f"write_verilog -noattr -noexpr -nohex -nodec {netlist}",
+    ]) + "\n"
+    (Path(where) / "synth.ys").write_text(script)
+    # abc hangs with a long TMPDIR and no TERM
+    environment = dict(os.environ, TMPDIR="/tmp", TERM="dumb")
+    done = subprocess.run(["yosys", "-q", "-l", "synth.log", "synth.ys"], cwd=where, capture_output=True, text=True,
+                          env=environment)
+    if done.returncode != 0 or not netlist.is_file():
+        raise BenchError(f"yosys failed: {(done.stdout + done.stderr)[-500:]}")
+    return netlist
+
+
+def measure(source, work=None):
+    where = spice.folder()
+    vdd = float(spice.setting("SIGNOFF_VDD"))
+    if source == "flow":
+        paths = run_flow.flow_paths(Path(work or run_flow.WORK).resolve())
+        netlist_path, spef_path = paths["results"] / "6_final.v", paths["results"] / "6_final.spef"
+        for path in (netlist_path, spef_path):
+            if not path.is_file():
+                raise BenchError(f"no {path.name}: run the flow first (make flow)")
+        wires = wire_caps(spef_path.read_text())
+    else:
+        netlist_path, wires = synthesise(where), None
+    ports, instances, aliases = read_netlist(netlist_path.read_text())
+    used = {cell for cell, _, _ in instances}
+    library = liberty_cells((Path(spice.setting("PDK_ROOT")) / LIBERTY).read_text(), used)
+    loads = net_loads(ports, instances, aliases, library, wires)
+    energies, copy_count = characterise(library, typical_loads(instances, aliases, library, loads), vdd, where)
+    toggles, _ = run_icarus(netlist_path, ports, where)
+    if toggles.get("ref_clk") != 2 * CYCLES:
+        raise BenchError(f"ref_clk made {toggles.get('ref_clk')} transitions in {CYCLES} cycles")
+    result = logic_power(ports, instances, aliases, library, energies, loads, toggles, vdd, CYCLES * PERIOD_PS * 1e-12)
+    result.update({"cells": len(instances), "cell_types": len(used), "copies": copy_count, "cycles": CYCLES,
+                   "transitions_per_cycle": sum(toggles.values()) / CYCLES})
+    return result
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", choices=("flow", "synth"), default="flow",
+                        help="the flow's routed netlist with its SPEF, or a Yosys netlist with estimated wires")
     parser.add_argument("--work", type=Path, default=run_flow.WORK, help="the flow's work folder")
-    result = measure(parser.parse_args().work)
-    for name in ("logic_ma", "logic_mw"):
+    arguments = parser.parse_args()
+    result = measure(arguments.netlist, arguments.work)
+    for name in ("logic_mw", "switching_mw", "clock_mw", "leakage_mw", "inputs_mw"):
         print(f"{name} = {result[name]:.4g}")
-    print(f"mon_clk_checks = {result['mon_clk_checks']}")
+    for name in ("cells", "cell_types", "copies", "cycles"):
+        print(f"{name} = {result[name]}")
+    print(f"transitions_per_cycle = {result['transitions_per_cycle']:.4g}")
 
 
 if __name__ == "__main__":

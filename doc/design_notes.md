@@ -822,10 +822,39 @@ The samplers' load sits on the buffers' supply because its PMOS gates return the
 
 The ring's 3.72 mA at 600 MHz (the phases bench's current) is 6.7 mW alone, which is where the plan's budget was short. Read cycle by cycle, every part stays within 0.5% of its mean over the three cycles except the pump, which draws 0.61 mW while `hold` runs the hold driver and 0.26 mW once it drops. The analog part leaves 4.85 mW for the logic under the specification's 16 mW.
 
-The logic's part comes from `benches/logic_power.py`, which the bench starts as a sub-step beside the analog run (its own run folder, `logic/`) and whose `logic_mw` line it reads. That bench needs the flow's final netlist and SPEF under `build/flow`, which CI does not build, so in CI the power bench prints the analog parts and then fails without `ip_mw`. Run that way at tt, the bench printed the analog parts above and failed with the logic bench's own message (no `6_final.v`).
+### Logic
 
-To try the sub-step on a gate netlist, a stand-in for the flow's was synthesised from `rtl/` by Yosys to the kit's sky130_fd_sc_hd cells at tt (3,621 cells, 489 flip-flops, no lpflow cells), with a SPEF of 2 fF a net plus 1 fF a pin in place of routed wiring, and the logic power bench was run on it by hand into a scratch folder. Its gate-level part reached lock and the monitor's first reading in Icarus (18.5 us) and dumped every flip-flop, and the subcircuit on lifted cell models loaded in ngspice, but the transistor run had used 86.5 CPU-minutes without finishing when it was stopped. So no logic figure was obtained, and the power bench's reading of `logic_mw` is tested only on the bench's output format (tests of the power bench) and on the failing runs above.
+The power bench starts `benches/logic_power.py` as a sub-step beside the analog run (its own run folder, `logic/`) and reads its `logic_mw` line. The logic bench never simulates the gate netlist on transistors. It measures each cell type once on the kit's transistors and multiplies by the toggle counts of the gate netlist in lock:
 
+1. The netlist is the flow's routed `6_final.v` with its SPEF (bench `logic_power`, needs `make flow`), or a Yosys synthesis of `rtl/` to the kit's tt Liberty without the lpflow and probe cells (bench `logic_power_synth`, needs nothing built).
+2. Each net's load is the Liberty capacitance of the input pins it drives, its wire, and 20 fF for an output port. The wire is the SPEF's total for the flow's netlist. For the Yosys netlist it is estimated at 2.5 fF for every pin on the net, a fit to the routed nets of the flow's run (their mean was 1.6, 3.6, 6.8, 11.3 and 26 fF at a fanout of 1, 2, 3, 5 and 10 or more).
+3. One ngspice run at the corner's supply and temperature holds a copy of every cell type for every arc it has. Each copy has its own supply, its toggled input is driven through a kit `buf_2` on another supply, and each output is loaded by the mean load of that pin in the netlist. A combinational cell gets one arc for each input and each set of outputs that input moves, so a full adder's `COUT` is separated from its `SUM` by a least-squares fit. A flip-flop gets a copy clocked with D held (energy per clock cycle) and one whose D changes twice (energy per change of Q). Energies are taken per output transition with both edges averaged, less half of C·V² of the characterisation load, and each net then adds half of its own C·V². Leakage is read before the first edge.
+4. Icarus runs the netlist on the kit's functional cell models around the plant of the earlier transistor bench (ring at 50 MHz at band 3, `fb_clk` 30 ps after `ref_clk` once `hold` drops, a comparator that reads 0, full scale, 50% and 45°). It waits for lock and for the end of the monitor's run after it (`mon_en` low again), lets 64 cycles pass and dumps 1024 reference cycles. The bench counts every net's changes between 0 and 1 there. It fails if a net goes unknown, if `lock` is not high and `mon_en` low at the end, or if `ref_clk` did not change exactly 2048 times.
+5. The power is split into switching, clock and leakage. The clock part holds the clock ports' nets, every net that buffers and inverters drive from them, the flip-flops' clock energy, and the dummy loads that clock tree synthesis hangs on the tree. Input ports other than the clocks are charged by the blocks that drive them and are printed apart (`inputs_mw`, zero in lock).
+
+The RTL gates no clock, so every flip-flop sees all 50 MHz of `ref_clk`. Tap cells have no transistors and the flow's Verilog holds no fill or decap cells, so none of them leaks here.
+
+`logic_power` and `logic_power_synth` at tt (`signoff sim`, design-time runs of commit 4153ee0, outside CI; the flow's netlist from a `make flow` of the same RTL, 14.5 CPU-minutes on one thread):
+
+| Figure | Flow's routed netlist | Yosys netlist |
+|---|---|---|
+| Cells, cell types, characterisation copies | 2,997, 140, 446 | 2,601, 71, 252 |
+| `switching_mw` | 0.081 | 0.096 |
+| `clock_mw` | 1.401 | 0.783 |
+| `leakage_mw` | 0.0009 | 0.0009 |
+| `logic_mw` | 1.483 | 0.880 |
+| Transitions a reference cycle | 195.5 | 75.4 |
+| CPU time | 294.6 s | 147.4 s |
+
+The clock part is most of the logic. The 486 flip-flops draw about 17 fJ a clock cycle each (0.41 mW at 50 MHz), and the routed clock tree's nets carry 2.6 pF. The Yosys netlist has no clock tree, so its `ref_clk` drives every clock pin through an estimated wire and no buffer, and it reads 41% below the routed netlist. A figure for CI from it would need the tree's buffers, wire and dummy loads added.
+
+Three parts of the figure are estimates or are left out. The Yosys netlist's wires are estimated as above. Glitches are not counted, because the kit's functional models have no gate delays, so the toggles are those of a netlist without hazards. An input toggle that moves no output, such as the D pin of a flip-flop whose enable is low, costs nothing here. Flip-flop leakage is read after the last clock edge, while floating nodes inside the stacks still settle, so it reads high, but leakage is under 1 uW in all.
+
+### History
+
+- The first logic bench put the whole gate netlist on the kit's transistors, with the flip-flops' states from Icarus as initial conditions. On a Yosys stand-in for the flow's netlist (3,621 cells, 489 flip-flops, 2 fF a net plus 1 fF a pin) it had used 86.5 CPU-minutes without finishing when it was stopped, and on the flow's netlist of the present RTL it had not left the operating point after 13 CPU-minutes. The present bench measures each cell type once and counts toggles instead (above), and takes 2.5 to 5 CPU-minutes.
+- The first characterisation read leakage over a quiet window after each input edge as well as before the first. After an edge, floating nodes inside a cell's stacks keep charging for many nanoseconds, and that window read up to 22 nA on an `a2111o_1`, about a thousand times its leakage before the edge. Only the window before the first edge is kept for the combinational cells.
+- The first count left out the dummy loads that clock tree synthesis adds (48 buffers and inverters with no output, `clkload*`), because the bench counted energy only on the nets that a cell drives. They follow their input, and adding their internal energy raised the flow's figure from 1.326 to 1.483 mW.
 - The first closed run ended at the loop bench's close. The loop bench's closing lines end with its phase step, which would come after this run stops, and the bench had cut them before the step's stop and with it the `resume` that follows. It now adds one `resume` after the lines it keeps.
 - The loop is not in lock from the first cycle. The feedback sits 151 ps ahead of the reference at the edge before `hold` drops and 122 ps behind it four cycles later, so the ring runs at 598.7 MHz over the measured cycles. The lock estimate is right on the clock path alone (the loop bench locks 0.45 mV from it at tt), and the monitor's load on `i_mon` is not the cause: a DC run of the bias and mirror with the monitor in place of the loop bench's diode gave the same 3.738 mA into `vring`. The hold release still pulls the ring's phase for about 40 ns (loop notes), and the loop bench counts its held cycles only at the end of a 1 us run. A longer run would cost about 1.6 CPU-minutes for every 100 ns, so the bench holds the ring to 0.5% of 600 MHz and the feedback to 250 ps over the measured cycles, and prints both. A 0.3% lower frequency moves the dynamic power by about as much.
 - The bench takes about 10 CPU-minutes, where 5 would suit CI's remaining time. The taps run is the loop bench's own and takes about a third. In the closed run the monitor detector doubles the time a step takes against the loop bench's clock path (38 against 72 written steps a second in the first run), and the 33 ps step of the loop bench holds over the whole 372 ns, 250 ns of which is the start-up before the close. A scratch run of the bench with a 50 ps step in the closed run wrote 7% fewer steps and took 9.3 CPU-minutes (on the same loaded machine), with every part within 0.1% of the figures above but the feedback error at 83 ps in place of 122 ps, so the bench keeps the loop bench's step.

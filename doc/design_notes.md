@@ -850,6 +850,8 @@ The clock part is most of the logic. The 486 flip-flops draw about 17 fJ a clock
 
 Three parts of the figure are estimates or are left out. The Yosys netlist's wires are estimated as above. Glitches are not counted, because the kit's functional models have no gate delays, so the toggles are those of a netlist without hazards. An input toggle that moves no output, such as the D pin of a flip-flop whose enable is low, costs nothing here. Flip-flop leakage is read after the last clock edge, while floating nodes inside the stacks still settle, so it reads high, but leakage is under 1 uW in all.
 
+The method was checked once against a direct transistor run of a small circuit, in a scratch run that is not kept: a `dfrtp_1` toggling through an `inv_1`, with a `nand2_1`, an `xor2_1` and a tie cell on its outputs, the same loads as plain capacitors, clocked at 50 MHz for 10 cycles at tt. The direct run drew 6.16 uW from the cells' supply and the method gave 6.35 uW, 3% high, leaving out the clock port's net, which the direct run's clock driver charged from its own supply.
+
 ### History
 
 - The first logic bench put the whole gate netlist on the kit's transistors, with the flip-flops' states from Icarus as initial conditions. On a Yosys stand-in for the flow's netlist (3,621 cells, 489 flip-flops, 2 fF a net plus 1 fF a pin) it had used 86.5 CPU-minutes without finishing when it was stopped, and on the flow's netlist of the present RTL it had not left the operating point after 13 CPU-minutes. The present bench measures each cell type once and counts toggles instead (above), and takes 2.5 to 5 CPU-minutes.

@@ -256,13 +256,14 @@ def closed_run(vdd, params, offset):
     if step not in after:
         raise PowerError("the loop bench's closing lines have changed: no stop for the step")
     after = after[:after.index(step)] + ["resume"]
+    time_step = loop.STEP[spice.corner()["name"]]
     nodes = ["v(ref)", "v(fb_clk)", "v(xip.xclock.ph0)", "v(xip.xclock.ph4)", "v(mon_clk)"] + [f"i(vprobe_{part})" for part in PARTS]
     top = spice.folder() / "asaro_phase_probed.spice"
     top.write_text("* Analog top with a supply pin for each part, written by benches/power.py from " + TOP + "\n"
                    + probed_top((ROOT / TOP).read_text()))
     sources = spice.folder() / "power_monitor.sp"
     sources.write_text("* Monitor controls, written by benches/power.py\n" + monitor_sources(vdd, stop))
-    control = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(nodes)}", *before, f"tran {loop.STEP} {stop:.6g} 0 {loop.STEP}", *after,
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(nodes)}", *before, f"tran {time_step} {stop:.6g} 0 {time_step}", *after,
                f"wrdata power.txt {' '.join(nodes)}"]
     log = spice.run("power", spice.deck("power", "benches/power.sp", params, [*INCLUDES, str(top), str(sources)], control), minutes=30)
     printed = spice.values(log)

@@ -522,7 +522,7 @@ def typical_loads(instances, aliases, library, loads):
 
 
 def copies(library, typical):
-    """The characterisation copies: (cell, kind, toggled pin, static levels, outputs that toggle, loads in fF)."""
+    """The characterisation copies, each with its cell, kind, toggled pin, static levels, toggled outputs and loads in fF."""
     result = []
     for name in sorted(library):
         cell = library[name]
@@ -641,6 +641,7 @@ def cell_energies(plan, printed, vdd):
         for key in ("clock_fj", "data_fj"):
             if key in entry and not entry[key] > 0:
                 raise BenchError(f"{name} drew {entry[key]:.3g} fJ per {key.split('_')[0]} event")
+        # At a heavy load the internal energy is a small difference, so 5% of the load's share below zero passes
         if any(not energy > -0.05 * max(half_load.values(), default=1) for energy in entry["internal_fj"].values()):
             raise BenchError(f"{name} returned more energy than its load took: {entry['internal_fj']}")
         if entry["leak_nw"] < -1e-3:

@@ -35,7 +35,7 @@ PART_OF = {
 }
 
 # Closed run: the loop bench's start-up and close, then the reference cycles measured
-SETTLE_CYCLES = 1
+SETTLE_CYCLES = 2
 CYCLES = 3
 REFERENCE_PERIOD = loop.REFERENCE_PERIOD
 # The loop is still pulling in from the hold release over the measured cycles (feedback about

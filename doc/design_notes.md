@@ -793,7 +793,7 @@ The results, pending and plot sections of `doc/datasheet.md` are written by `too
 
 ## power
 
-The `power` bench runs the whole analog top (`asaro_phase`, every block as transistors with its wire estimates) in lock at 600 MHz at tt, N = 12 and a 50 MHz reference. It takes the lock point from the `loop` bench's own functions (the taps run, the mirror's DC current, the trim and the hold release), closes the loop the way that bench does, and stops three reference cycles after one cycle of settling. Each output carries the samplers' load, and the monitor detector converts the spacing reading of phases 0 and 1 (select 8): the ladder code steps through the search every three reference cycles and the comparator clock is high for the first cycle after each step, as the sequencer drives them. Those controls and the static ones are sources through 1 kOhm, because they are the logic's output pins.
+The `power` bench runs the whole analog top (`asaro_phase`, every block as transistors with its wire estimates) in lock at 600 MHz at tt, N = 12 and a 50 MHz reference. It takes the lock point from the `loop` bench's own functions (the taps run, the mirror's DC current, the trim and the hold release), closes the loop the way that bench does, and stops three reference cycles after two cycles of settling. Each output carries the samplers' load, and the monitor detector converts the spacing reading of phases 0 and 1 (select 8): the ladder code steps through the search every three reference cycles and the comparator clock is high for the first cycle after each step, as the sequencer drives them. Those controls and the static ones are sources through 1 kOhm, because they are the logic's output pins.
 
 The bench splits the top's one `vdd` by part. It writes a copy of `spice/asaro_phase.spice` into its run folder in which each instance of `asaro_clock` and `asaro_phase` takes the supply of its part, and the deck feeds each part from `vdd` through a zero-volt source. Every instance must fall in exactly one part, so a block added to the top stops the bench until it is given one. The parts are:
 
@@ -805,22 +805,23 @@ The bench splits the top's one `vdd` by part. It writes a copy of `spice/asaro_p
 | `divider` | the divider |
 | `monitor` | the monitor detector |
 
-The samplers' load sits on the buffers' supply because its PMOS gates return their charge to `vdd`. Each figure is the mean of the part's supply current over three whole reference cycles (60 ns) from the first reference edge a cycle after the close, times `vdd`.
+The samplers' load sits on the buffers' supply because its PMOS gates return their charge to `vdd`. Each figure is the mean of the part's supply current over three whole reference cycles (60 ns) from the first reference edge two cycles after the close, times `vdd`.
 
-`power` bench at tt (`signoff sim`, schematic), 10.3 CPU-minutes in all on a machine loaded with twice as many runs as it has cores (about 3.5 for the loop bench's taps run and 6 for the 372 ns closed run):
+`power` bench at tt (`signoff sim`), first on the schematic ring core with one settling cycle, 10.3 CPU-minutes on a machine loaded with twice as many runs as it has cores (about 3.5 for the loop bench's taps run and 6 for the 372 ns closed run). Then by `make power` on the drawn ring core (extracted, the other blocks schematic) with two settling cycles and the logic from the flow's netlist, design-time run of commit 49510a5 outside CI, 607.9 CPU-seconds in all with the logic sub-step beside it:
 
-| Figure | Value | Plan |
-|---|---|---|
-| `ring_mw` | 6.90 | 4.5 with the mirror |
-| `buffers_mw` | 3.18 | 2.8 |
-| `divider_mw` | 0.17 | 1.2 with the pump and the bias |
-| `pump_mw` | 0.26 | |
-| `monitor_mw` | 0.64 | 1.0 |
-| `analog_mw` | 11.15 | |
-| `logic_mw` | no figure | 0.3 |
-| `f_lock_mhz`, `phase_error_ps` | 598.66, 121.6 | |
+| Figure | Schematic core | Drawn core | Plan |
+|---|---|---|---|
+| `ring_mw` | 6.90 | 11.47 | 8.5 with the mirror and bias |
+| `buffers_mw` | 3.18 | 3.18 | 3 |
+| `divider_mw` | 0.17 | 0.17 | 0.5 with the pump |
+| `pump_mw` | 0.26 | 0.29 | |
+| `monitor_mw` | 0.64 | 0.65 | 0.7, and off in lock |
+| `analog_mw` | 11.15 | 15.76 | |
+| `logic_mw` | no figure | 1.48 | 1.5 |
+| `ip_mw` | no figure | 17.24 | 13.5, at most 16 |
+| `f_lock_mhz`, `phase_error_ps` | 598.66, 121.6 | 600.44, 238.1 | |
 
-The ring's 3.72 mA at 600 MHz (the phases bench's current) is 6.7 mW alone, which is where the plan's budget was short. Read cycle by cycle, every part stays within 0.5% of its mean over the three cycles except the pump, which draws 0.61 mW while `hold` runs the hold driver and 0.26 mW once it drops. The analog part leaves 4.85 mW for the logic under the specification's 16 mW.
+The ring's 3.72 mA at 600 MHz on the schematic (the phases bench's current) is 6.7 mW alone. On the drawn core the ring part draws 11.47 mW, 3 mW over the plan's 8.5, and the IP misses the specification's 16 mW by 1.24 mW, with the monitor still converting. The monitor's 0.65 mW would come off in lock, which still leaves 16.59 mW. Read cycle by cycle on the schematic core, every part stays within 0.5% of its mean over the three cycles except the pump, which draws 0.61 mW while `hold` runs the hold driver and 0.26 mW once it drops.
 
 ### Logic
 
@@ -854,6 +855,8 @@ The method was checked once against a direct transistor run of a small circuit, 
 
 ### History
 
+- On the drawn core the bench first failed its own lock check. With one settling cycle the feedback was 305 ps off the reference at the first measured edge, and 1314, 577, 305, 238, 220 and 209 ps at the edges from the close on, so the loop was still pulling in. The bench now settles two cycles, where it reads 238 ps against its 250 ps, and the run costs 20 ns more.
+- The closed run stopped with ngspice errors once the loop bench kept a time step for each corner, because the bench wrote that table into its `tran` line. It now takes the corner's step.
 - The first logic bench put the whole gate netlist on the kit's transistors, with the flip-flops' states from Icarus as initial conditions. On a Yosys stand-in for the flow's netlist (3,621 cells, 489 flip-flops, 2 fF a net plus 1 fF a pin) it had used 86.5 CPU-minutes without finishing when it was stopped, and on the flow's netlist of the present RTL it had not left the operating point after 13 CPU-minutes. The present bench measures each cell type once and counts toggles instead (above), and takes 2.5 to 5 CPU-minutes.
 - The first characterisation read leakage over a quiet window after each input edge as well as before the first. After an edge, floating nodes inside a cell's stacks keep charging for many nanoseconds, and that window read up to 22 nA on an `a2111o_1`, about a thousand times its leakage before the edge. Only the window before the first edge is kept for the combinational cells.
 - The first count left out the dummy loads that clock tree synthesis adds (48 buffers and inverters with no output, `clkload*`), because the bench counted energy only on the nets that a cell drives. They follow their input, and adding their internal energy raised the flow's figure from 1.326 to 1.483 mW.

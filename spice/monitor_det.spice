@@ -48,14 +48,17 @@ Xsa_b ta a_b vdd vss monitor_inv_fast
 Xsa_keep a a_b vdd vss monitor_keeper
 
 * second XOR input, phase k+1 for reading 8+k
-Xsb0 clk_ph0 d7 group_b nb0 vdd vss monitor_nand3
-Xsb1 clk_ph1 d0 group_b nb1 vdd vss monitor_nand3
-Xsb2 clk_ph2 d1 group_b nb2 vdd vss monitor_nand3
-Xsb3 clk_ph3 d2 group_b nb3 vdd vss monitor_nand3
-Xsb4 clk_ph4 d3 group_b nb4 vdd vss monitor_nand3
-Xsb5 clk_ph5 d4 group_b nb5 vdd vss monitor_nand3
-Xsb6 clk_ph6 d5 group_b nb6 vdd vss monitor_nand3
-Xsb7 clk_ph7 d6 group_b nb7 vdd vss monitor_nand3
+* Each gate here sits at the same position of its NAND4 and NOR3 as the first selector's gate for
+* phase k, so both XOR inputs of a reading take the same path. By phase index, phase 1 entered the
+* second input of its NAND4 while phase 0 entered the first, and b lagged a by 19 to 30 ps at ss.
+Xsb0 clk_ph1 d0 group_b nb0 vdd vss monitor_nand3
+Xsb1 clk_ph2 d1 group_b nb1 vdd vss monitor_nand3
+Xsb2 clk_ph3 d2 group_b nb2 vdd vss monitor_nand3
+Xsb3 clk_ph4 d3 group_b nb3 vdd vss monitor_nand3
+Xsb4 clk_ph5 d4 group_b nb4 vdd vss monitor_nand3
+Xsb5 clk_ph6 d5 group_b nb5 vdd vss monitor_nand3
+Xsb6 clk_ph7 d6 group_b nb6 vdd vss monitor_nand3
+Xsb7 clk_ph0 d7 group_b nb7 vdd vss monitor_nand3
 Xsb_lo nb0 nb1 nb2 nb3 xb0 vdd vss monitor_nand4
 Xsb_hi nb4 nb5 nb6 nb7 xb1 vdd vss monitor_nand4
 Xsb_or xb0 xb1 vss sb vdd vss monitor_nor3
@@ -65,12 +68,14 @@ Xsb_b tb b_b vdd vss monitor_inv_fast
 Xsb_keep b b_b vdd vss monitor_keeper
 
 * XOR and filter driver
+* A 45 deg pulse is 208 ps at 600 MHz, not much longer than these edges at ss, so each stage is sized
+* for equal rise and fall. The XOR rises through two PMOS in series, and its inverter has a low
+* threshold to meet that slower edge early. Driven by a smaller XOR into four drivers, the pulses
+* came out 42 ps short at ss.
 Xxor a b a_b b_b xor vdd vss monitor_aoi22
-Xxor_b xor xor_b vdd vss monitor_inv_fast
+Xxor_b xor xor_b vdd vss monitor_inv_xor
 Xdrive_a xor_b drive vdd vss monitor_inv_drive
 Xdrive_b xor_b drive vdd vss monitor_inv_drive
-Xdrive_c xor_b drive vdd vss monitor_inv_drive
-Xdrive_d xor_b drive vdd vss monitor_inv_drive
 
 * averaging filter, 0.4 of the XOR average at avg
 * Filter and ladder divide by the same unit ratio (12:8 here, 3:2 there), so their gains match.
@@ -234,6 +239,11 @@ XNb a b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 XPb a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends monitor_keeper
 
+.subckt monitor_inv_xor a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends monitor_inv_xor
+
 * pull-up and pull-down well below the 10 kOhm units they drive
 .subckt monitor_inv_drive a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -287,12 +297,12 @@ XPA y a m1 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.
 
 * y = not (a and b or c and d)
 .subckt monitor_aoi22 a b c d y vdd vss
-XNA y a m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB m1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNC y c m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND m2 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA p a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB p b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC y c p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD y d p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA y a m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNB m1 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNC y c m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XND m2 d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPA p a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB p b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPC y c p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD y d p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends monitor_aoi22

@@ -103,13 +103,13 @@ With this bias the ring's benches (`signoff sim`, extracted ring core, every oth
 | `drift` (%) | 6.90 | **−4.02** | 19.60 | 7.04, −4.59, 20.46 |
 | `lock_typical`, `lock_every_corner` (cycles held) | 25 | not run | not run | 25, 23, 26 |
 | `model_agreement` (%) | 7.32 | not run | not run | 6.6, 17.0, 5.0 |
-| `jitter` (ps, model estimate) | not run | not run | 7.17 | 6.79, 6.54, 8.02 |
-| `bandwidth` (MHz, model) | not run | not run | 1.18 | 1.41, 1.22, 1.38 |
-| `phase_margin` (°, model) | not run | not run | 60.7 | 63.5, 64.8, 61.9 |
-| `cold_start_lock` (µs, model) | not run | not run | 18.25 | 17.61, 15.37, 17.93 |
-| `ring_fom` (dB, model estimate, stretch) | not run | not run | −142.5 | −142.4, −142.7, **−140.6** |
+| `jitter` (ps, model estimate) | 6.76 | 6.35 | 7.17 | 6.79, 6.54, 8.02 |
+| `bandwidth` (MHz, model) | 1.40 | 1.16 | 1.18 | 1.41, 1.22, 1.38 |
+| `phase_margin` (°, model) | 63.6 | 65.0 | 60.7 | 63.5, 64.8, 61.9 |
+| `cold_start_lock` (µs, model) | 17.61 | 15.37 | 18.25 | 17.61, 15.37, 17.93 |
+| `ring_fom` (dB, model estimate, stretch) | −142.5 | −143.0 | −142.5 | −142.4, −142.7, **−140.6** |
 
-The `ring` bench took 692, 620 and 727 CPU-s at tt, ss and ff, `ring_ends` 442, 358 and 412 CPU-s and `drift` 294, 269 and 371 CPU-s `loop` 452 CPU-s at tt and `model` 517 CPU-s at ff (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `model` bench at ff picked band 2 with 308.5 MHz/V at lock. The band and gain of the CI run were not compared, so the cause of its lower bandwidth is not known. The `model` bench at tt and ss was not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
+The `ring` bench took 692, 620 and 727 CPU-s at tt, ss and ff, `ring_ends` 442, 358 and 412 CPU-s and `drift` 294, 269 and 371 CPU-s `loop` 452 CPU-s at tt and `model` 296, 261 and 517 CPU-s (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `model` bench at ff picked band 2 with 308.5 MHz/V at lock. The band and gain of the CI run were not compared, so the cause of its lower bandwidth is not known. The `loop` bench at ss and ff was not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
 
 ### History
 

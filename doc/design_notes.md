@@ -109,7 +109,7 @@ With this bias the ring's benches (`signoff sim`, extracted ring core, every oth
 | `cold_start_lock` (µs, model) | 17.61 | 15.37 | 18.25 | 17.61, 15.37, 17.93 |
 | `ring_fom` (dB, model estimate, stretch) | −142.5 | −143.0 | −142.5 | −142.4, −142.7, **−140.6** |
 
-The `ring` bench took 692, 620 and 727 CPU-s at tt, ss and ff, `ring_ends` 442, 358 and 412 CPU-s and `drift` 294, 269 and 371 CPU-s `loop` 452 CPU-s at tt and `model` 296, 261 and 517 CPU-s (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `model` bench at ff picked band 2 with 308.5 MHz/V at lock. The band and gain of the CI run were not compared, so the cause of its lower bandwidth is not known. The `loop` bench at ss and ff was not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
+The `ring` bench took 692, 620 and 727 CPU-s at tt, ss and ff, `ring_ends` 442, 358 and 412 CPU-s, `drift` 294, 269 and 371 CPU-s, `model` 296, 261 and 517 CPU-s, and `loop` 452 CPU-s at tt (`/usr/bin/time`, one thread each, on a machine loaded with about three times as many runs as cores). The `model` bench at ff picked band 2 with 308.5 MHz/V at lock. The band and gain of the CI run were not compared, so the cause of its lower bandwidth is not known. The `loop` bench at ss and ff was not run on this bias. `core_settle` does not see it, because the `core` bench feeds the ring core from a kit PMOS at a fixed gate bias.
 
 ### History
 

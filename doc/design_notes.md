@@ -434,6 +434,35 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 
 ## monitor_det
 
+The detector turns the spacing of two phases, or the duty of one, into a voltage, and the logic finds that voltage with the ladder by a binary search. Each reading selects its inputs as below.
+
+| Reading | XOR inputs | Average measures |
+|---|---|---|
+| 0 to 7 | phase k, and 0 | duty of phase k |
+| 8 to 15 | phases k and k + 1 | mean of the rising and falling spacings |
+| 16 | both held low | zero of the self-test |
+| 17 | first held high | full scale of the self-test |
+
+Each of the two selectors is a one-hot decoder, eight NAND3 gates, two NAND4 gates and a NOR3, and gives its phase as a true and complement pair from two inverters with a half-strength cross-coupled pair between them. The second selector's gates are grouped by reading, not by phase, so for every spacing reading both XOR inputs pass the same input positions of their NAND4 and NOR3. An AOI22 forms the XOR, and an inverter with a low threshold and two drivers feed the averaging filter, a 12:8 res_high_po divider with 0.59 pF at its tap (`avg`, 0.4 of the XOR average). A low-threshold PMOS preamplifier with resistor loads and a clocked latch compare `avg` with the R-2R ladder's tap, which is divided by 0.4 as well. The logic holds the code at 255 while the average settles and then decides one bit a comparator clock.
+
+The `monitor_det` bench (signoff sim, schematic of the detector and bias block, phases from sources through 300 Ohm) read the following after the mend of the selector and XOR path below. The true values are 48% and 50 deg.
+
+| Corner | Self-test codes | Duty reading | Spacing reading | CPU-seconds |
+|---|---|---|---|---|
+| tt | 0, 255 | 49.41% | 50.12 deg | 135 |
+| ss | 0, 255 | 49.80% | 52.24 deg | 115 |
+| ff | 0, 255 | 49.41% | 52.24 deg (true 49.99) | 208 |
+| ff, 125 °C, 1.71 V (crossings configuration) | 0, 255 | 49.80% | 55.06 deg | 132 |
+| ss, −40 °C, 1.71 V (crossings configuration) | 0, 255 | 51.37% | 50.12 deg (true 50.01) | 118 |
+
+Before the mend the same bench read 48.63, 49.02 and 49.41% and 48.71, 51.53 and 50.82 deg at tt, ss and ff, and 47.84% and 55.76 deg at ff, 125 °C, 1.71 V. The mend brought the 45 deg reading of the `monitor` bench within 1 deg at every corner (monitor), but at 50 deg this bench now reads 2.2 deg high at ss and ff, and 5.1 deg high at ff, 125 °C, 1.71 V, which is not mended. At tt, 125 °C, 1.71 V with the passives low (crossings configuration) the bench stopped at its own check, because the average moved 0.51 LSB before the spacing search (limit 0.5), so it printed no figures there (117 CPU-seconds).
+
+The duty readings moved up by 0.4 to 2.4% with the mend and read 1.4 to 1.8% high at the three corners and 3.4% high at ss, −40 °C, 1.71 V, against 0.6 to 1.4% and 1.0% before. A scratch deck of the detector alone at ss, −40 °C, 1.71 V (phase 0 at 48%, phase 1 50 deg later, phases 2 to 7 held low) put `a` at 48.77% and the XOR output at 50.33% high time, where the previous XOR gave 48.91 and 49.13%. With `b` held low the larger XOR rises through its 4 um PMOS sooner than it falls, so it lengthens every high pulse of `a` by about 26 ps there. This duty error is not mended.
+
+At ss the reading rises faster than the spacing. A scratch deck of the detector alone (ideal phases with 50 ps edges through 300 Ohm, the filter driver's mean over four cycles, 2 ps steps) put the driver 0.29 deg low at 42 deg and 0.36, 0.85 and 1.12 deg high at 45, 48 and 50 deg at ss, and within 0.13 to 0.40 deg at tt and 0.72 to 0.76 deg at ff over 42 to 48 deg. The XOR output rises through two PMOS in series over about 150 ps at ss, so a 200 ps pulse does not reach its full level before it falls. With the bench's own inputs (48% duty, 50 deg, phases 2 to 7 held low) the driver read 1.17 deg high at ss and 3.04 deg high at ff, 125 °C, 1.71 V, so about 1 and 2 deg of the bench's errors there arise after the driver, in the filter, ladder or comparator, which we have not split further.
+
+### History
+
 - The diode that takes `i_mon` (pfet_01v8 2/2) needed about 1.45 V at 10 uA, so `i_mon` sat at 0.22 V and the bias block's sink left saturation. It is now 10/1.
 - The comparator held its last decision against 16 mV at the preamplifier output. The NOR latch that holds `cmp` swings its output against whichever of q1 and q2 would change the state, so its Miller charge slowed only that side. Inverters now sit between the comparator and a NAND latch.
 - Each step of the ladder code moved the averaging node by up to 9 mV (3 LSB at the comparator), because the preamplifier's tail follows the tap when the tap is the lower input, and the pair's gate charge then lands on the filter capacitor. The pair went from 16 to 8 um2 and the logic holds the code at 255 while the average settles, which leaves 0.2 to 1.2 mV (under half an LSB) at the last decisions of the two phase readings at tt, from a scratch run of the bench. The cost is an offset of about 3 mV sigma, near one LSB at the comparator, which is open.
@@ -449,6 +478,7 @@ Attempts ran in design-time scratch decks on the schematic (trapezoid ring-node 
 - The filter capacitor went from 1.77 to 0.59 pF (time constants of about 28, 38 and 21 ns at tt, ss and ff, scaled from the old ones), so that the `monitor` bench can clock the sequencer at 4 ns. Its full-scale reading, which settles 192 LSB in 192 ns after the spacing reading, read 255 at every corner. At the chip's 20 ns clock the 48-cycle wait is now about 25 time constants at ss. The gate charge of the preamplifier pair now moves `avg` three times as far at each ladder step, by up to 2 LSB at the search's middle steps at a 4 ns clock, and that disturbance decays within one 60 ns step of the chip's clock.
 - With the low-threshold pair in its own well at the tail, the zero self-test read code 5 at ff, 125 °C and 1.71 V in the `monitor` bench. A scratch copy of the self-test there showed the preamplifier's gain near 0.9 at the bottom of the range and the latch deciding 1 against 12.5 and 13.5 mV at its inputs. With the inputs near 0 V the tail sat only 0.47 V up, and the outputs at 0.26 V left the pair at the edge of triode, because its threshold is lowest when fast and hot. Two load resistors a side in place of three lowered the outputs to 0.17 V but still read code 2, with the gain still near 0.9, and were not kept. The pair's well is now at vdd. The body effect then raises its threshold most where the tail is lowest, so at the bottom of the range the tail sits at 0.63 V, the gain is about 1.9 and every decision of the same run was right down to 1.3 LSB. At the top at ss the tail sits at 1.31 V, and the full-scale reading still read 255 (scratch self-test at ss).
 - With the final preamplifier and latch (low-threshold pair with its well at vdd, latch pair 1/0.15, 0.59 pF filter) the `monitor_det` bench read the self-test codes 0 and 255 at tt, ss, ff and ff, 125 °C, 1.71 V. It read 48.63, 49.02 and 49.41% for a true 48% duty and 48.71, 51.53 and 50.82 deg for a true 50 deg spacing at tt, ss and ff, and 47.84% and 55.76 deg at ff, 125 °C, 1.71 V, where the crossings had recorded 55.5 deg on the first comparator. That spacing error is the selector and XOR path (monitor) and is not mended.
+- The selector and XOR path is now mended. In a scratch deck of the detector alone at ss (ideal phases 45 deg apart, 2 ps steps) the second selector's `b` lagged `a` by 27 ps on rising and 19 ps on falling edges, because phase 1 entered its NAND4 on the second input and phase 0 on the first, and the XOR, its inverter and four drivers shortened each pulse by about 23 ps. The driver's mean read 40.16 deg for 45. Grouping the second selector's gates by reading took the lag to within 1.4 ps, but alone it left the driver at 30.5 deg, because the lag had hidden most of the shortening. The XOR output then rose through two 2 um PMOS in series to only 1.58 V before it fell, and the inverter after it, loaded by four drivers, fell only to 0.51 V. The XOR's devices went to 1.5 and 4 um, its inverter to 1.25 and 2.5 um, and two drivers replaced four. The XOR's PMOS width is steep: 6 um read 6.7 deg high at ss. With these sizes the same deck read 0.36, 0.29 and 0.75 deg high at ss, tt and ff for 45 deg on readings 8, 11 and 15 alike, and 2.79 deg low at ss, −40 °C, 1.71 V and 2.89 deg high at ff, 125 °C, 1.71 V, where the XOR's rise moves with temperature. An XOR of three NAND2 gates driving the filter directly was tried as well. It read nearly in proportion to the spacing (0.95 and 1.04 deg high at 45 and 50 deg at ss) but spread from −0.85 to +0.95 deg over the corners and −2.48 deg at ss, −40 °C, so it was not kept.
 
 ## monitor
 
@@ -456,20 +486,21 @@ The `monitor` bench runs the detector on the ring and its eight loaded buffers, 
 
 The bench runs the zero self-test reading, the spacing reading of phases 0 and 1, and the full-scale self-test reading, in that order, and leaves out the eight duty readings and the other seven spacing readings. The wrapper moves the sequencer's index from the zero reading to the spacing reading, and from there back to the full-scale reading, half a clock cycle after each reading is stored, so the spacing reading's average settles from 0 V (64 LSB away) rather than from full scale (192 LSB away). The sequencer is clocked at 4 ns in place of the 50 MHz reference, which gives the filter 192 ns to settle (five time constants at ss) and the ladder and comparator 4 ns a step. The ring's current is on from 40 ns before the spacing reading to its end, and only the written vectors are saved. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs of the same run, which is what the XOR averages.
 
-The bench's figures, from `signoff sim` of the `monitor` bench on the schematic (sweeps configuration), with CPU time from `/usr/bin/time` on a machine at a load of 9 to 14 on 8 cores:
+The bench's figures below come from `signoff sim` of the `monitor` bench in the sweeps configuration, with the ring core extracted and the other blocks on the schematic, after the mend of the selector and XOR path (monitor_det). CPU time is from `/usr/bin/time` on a machine shared with other runs.
 
-| Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` | CPU-minutes |
+| Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` | CPU-seconds |
 |---|---|---|---|---|---|
-| tt | 0, 255 | 43.06 deg | 45.00, 45.04 deg | 1.96 | 3.1 |
-| ss | 0, 255 | 40.94 deg | 45.02, 44.97 deg | 4.06 | 2.6 |
-| ff | 0, 255 | 44.47 deg | 44.99, 44.80 deg | 0.42 | 4.4 |
-| ss, −40 °C, 1.71 V | 0, 255 | 39.53 deg | 44.98, 44.95 deg | 5.43 | 2.5 |
-| ff, 125 °C, 1.71 V | 0, 255 | 57.18 deg | 40.05, 70.62 deg | 1.84 | 2.8 |
+| tt | 0, 255 | 46.59 deg | 45.59, 45.73 deg | 0.93 | 151 |
+| ss | 0, 255 | 45.88 deg | 45.42, 45.44 deg | 0.45 | 131 |
+| ff | 0, 255 | 45.88 deg | 45.17, 45.52 deg | 0.54 | 270 |
 
-At ff, 125 °C and 1.71 V the buffers' rising and falling spacings of phases 0 and 1 differ by 31 deg, which we have not traced (the ring misses its pump margin at the hot crossings, ring_core), and the reading follows their mean. Before the preamplifier pair's well went to vdd the zero code there was 5 (monitor_det). That change also moved the reading at tt from 43.77 to 43.06 deg (1.27 to 1.96 deg off), one code, which we have not traced.
+The bench has not been run at the crossings since the mend. The `monitor_det` bench's figures there are under monitor_det.
 
-The bench on the first comparator, with the 50 MHz clock and the ring on for the whole spacing reading, read self-test codes 0 and 243 at tt, 4 and 246 at ss and 3 and 251 at ff, and took 15.0, 12.7 and 23.7 CPU-minutes.
+### History
 
+- Before the mend the same bench read 43.77, 40.94 and 44.47 deg at tt, ss and ff (1.63, 4.46 and 0.87 deg off, codes 0 and 255 at each, 161, 117 and 236 CPU-seconds), which at ss is below the logic's 42 deg limit for a good part. Earlier runs recorded here read 1.96, 4.06 and 0.42 deg, and 5.43 and 1.84 deg at ss, −40 °C, 1.71 V and at ff, 125 °C, 1.71 V, with the buffers' spacings up to 0.5 deg from today's, which we have not traced. At ff, 125 °C, 1.71 V the buffers' rising and falling spacings of phases 0 and 1 then differed by 31 deg (40.05 and 70.62 deg), which we have not traced (the ring misses its pump margin at the hot crossings, ring_core), and the reading followed their mean.
+- Before the preamplifier pair's well went to vdd the zero code at ff, 125 °C, 1.71 V was 5 (monitor_det). That change also moved the reading at tt from 43.77 to 43.06 deg, one code, which we have not traced.
+- The bench on the first comparator, with the 50 MHz clock and the ring on for the whole spacing reading, read self-test codes 0 and 243 at tt, 4 and 246 at ss and 3 and 251 at ff, and took 15.0, 12.7 and 23.7 CPU-minutes.
 - With a fixed 20 ps step the static self-test alone needed 145,000 steps. The bench instead starts 20 ps breakpoints with the ring. Over 200 ns at tt they put the filter's average 0.2 LSB from a run at a fixed 10 ps step, where a fixed 20 ps step was 0.8 LSB off (scratch runs on the schematic).
 - The first run at tt stopped at signoff's 30-minute limit. ngspice cuts `trtol` to 1 when XSPICE devices are present, and the steps on the ring fell to about 12 ps. The bench sets `xtrtol=7`, because the bridges only carry the logic's slow signals.
 - The first complete run at ss was void, because the Icarus shim printed `time reversal` errors each time ngspice rejected a step a few picoseconds after a logic event. The wrapper's time precision went from 1 ps to 100 ps, which the shim takes as its tick, so those back-steps stay inside one tick. The logic acts on whole clock cycles, so the coarser tick moves nothing.
@@ -477,6 +508,7 @@ The bench on the first comparator, with the 50 MHz clock and the ring on for the
 - The first bench took 13 to 24 CPU-minutes a corner, which CI has no room for. The ring costs about 0.5 CPU-seconds a nanosecond at tt on a loaded machine (a 200 ns scratch run of this deck took 103 s) and 1.4 to 2 times that at ff, where the run takes 14,000 time points for 330 ns against 11,000 at tt, and the static self-test costs about 4,000 points at every corner. The ring used to run for 1.53 us (the whole reading at 20 ns a cycle and 50 ns of start), and now runs for 330 ns. Saving only the written vectors cut the memory from every node of the ring and buffers.
 - The 4 ns clock costs accuracy that the chip's 20 ns clock does not. At ss the average at the search's middle steps fell up to 2 LSB below its settled value and returned to within 0.5 LSB by the last steps, because each ladder step moves the preamplifier's tail, which the pair's gate charge couples onto the smaller filter capacitor, and 12 ns between steps is less than a time constant (scratch copy of the bench at ss with a second AOI22 as below and the inner nodes written). The spacing reading at ss is then about one code lower than with the ring on for a 5 ns clock from full scale (40.94 against 41.65 deg).
 - At ss the reading is 4.1 deg low, and most of it is the selector and XOR path. In a scratch copy of the bench at ss (5 ns clock, spacing reading after the full-scale one, inner nodes written) the XOR driver's mean over the search was 41.0 deg against 44.8 deg at the buffer outputs, and the filter and comparator found that driver's mean within half an LSB. The second selector's path from `clk_ph1` to `b` was 30 ps slower on rising edges and 19 ps slower on falling edges than the first selector's path from `clk_ph0` to `a`, because phase 1 enters its NAND4 on the second input of the stack and phase 0 on the first. The XOR and its drivers then shortened every pulse by about 42 ps against the spacing of `a` and `b`, and we take most of that to be the AOI22's output rising through two PMOS in series (not isolated). The two errors partly cancel, by a different amount for each pair of phases. A second AOI22 with its inputs swapped, tied to the first one's output, did not help (3.53 deg in the same kind of run) and was not kept. Matching the selector's input positions and the XOR's edges is not done yet, so the row stays open at ss.
+- The selector's positions and the XOR's edges are now matched (monitor_det), and the row is met at tt, ss and ff (table above).
 
 ## vco_mirror
 

@@ -49,8 +49,8 @@ Xsa_keep a a_b vdd vss monitor_keeper
 
 * second XOR input, phase k+1 for reading 8+k
 * Each gate here sits at the same position of its NAND4 and NOR3 as the first selector's gate for
-* phase k, so both XOR inputs of a reading take the same path. By phase index, phase 1 entered the
-* second input of its NAND4 while phase 0 entered the first, and b lagged a by 19 to 30 ps at ss.
+* phase k, so both XOR inputs of a reading take the same path. Grouped by phase index, b lagged a
+* wherever phase k+1 sat lower in its stack than phase k.
 Xsb0 clk_ph1 d0 group_b nb0 vdd vss monitor_nand3
 Xsb1 clk_ph2 d1 group_b nb1 vdd vss monitor_nand3
 Xsb2 clk_ph3 d2 group_b nb2 vdd vss monitor_nand3
@@ -70,8 +70,7 @@ Xsb_keep b b_b vdd vss monitor_keeper
 * XOR and filter driver
 * A 45 deg pulse is 208 ps at 600 MHz, not much longer than these edges at ss, so each stage is sized
 * for equal rise and fall. The XOR rises through two PMOS in series, and its inverter has a low
-* threshold to meet that slower edge early. Driven by a smaller XOR into four drivers, the pulses
-* came out 42 ps short at ss.
+* threshold to meet that slower edge early. A smaller XOR into four drivers shortened every pulse.
 Xxor a b a_b b_b xor vdd vss monitor_aoi22
 Xxor_b xor xor_b vdd vss monitor_inv_xor
 Xdrive_a xor_b drive vdd vss monitor_inv_drive

@@ -6,6 +6,8 @@ from scipy.optimize import brentq
 
 # frequency search range for the crossover and the closed loop's corner
 LOWEST = 1e3
+FREF = 50e6
+N = 12
 
 
 class Loop:
@@ -226,3 +228,32 @@ class Loop:
             if index % steps_per_cycle == steps_per_cycle // 2:
                 active.append(detector != 0)
         return {"times": times, "errors": errors, "feedback": np.array(feedback), "active": np.array(active)}
+
+
+def build(icp, filter_values, kvco, mirror_pole, ring_pole, n=N, fref=FREF):
+    """The loop as every model row and the transistors' comparison take it.
+
+    icp is the pump current at the trim in use, filter_values R, C1 and C2, kvco the oscillator gain
+    at lock, and the two poles those of the mirror's gate filter and the ring's supply node. The
+    detector's sampling counts as half a reference period of delay.
+    """
+    r, c1, c2 = filter_values
+    return Loop(icp, r, c1, c2, n, kvco, 0.5 / fref, mirror_pole, ring_pole, fref)
+
+
+def nearest_limit(figures, low=None, high=None):
+    """Name of the figure nearest its limit, for a row that takes the worst of several.
+
+    Each figure's margin is its distance inside the nearer of low and high (negative outside), and
+    the least margin wins; on a tie the first named. A row with only one limit passes None for the other.
+    """
+    if low is None and high is None:
+        raise ValueError("a row needs a lower or an upper limit")
+    if not figures:
+        raise ValueError("no figures to choose from")
+    margins = {}
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+        margins[name] = min(value - low if low is not None else np.inf, high - value if high is not None else np.inf)
+    return min(margins, key=margins.get)

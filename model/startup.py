@@ -4,8 +4,7 @@ import numpy as np
 
 from model.loop import Loop
 
-TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
-NOMINAL_GAIN = 300e6
+TRIM_NAMES = ("TRIM_SPAN_075", "TRIM_SPAN_100", "TRIM_SPAN_125")
 # initial phases of the feedback against the first reference edge after hold drops, in reference periods
 PHASES = np.linspace(-0.45, 0.45, 5)
 
@@ -52,34 +51,50 @@ def search(frequency, middle, package, n, fref):
     return chosen, trials, len(trials) * (settle + trial)
 
 
-def trim_from_counts(low, high, volts, n, fref, cycles, package=None):
-    """Oscillator gain read from the two window-end counts, and the pump trim.
+def trim_code(span, package):
+    """Pump trim code for a window-end span (high count - low count) * N, by the package's thresholds.
 
-    With the package's TRIM_SPAN_075, _100 and _125 the trim is picked as the logic picks it, from
-    the span (high - low) * N against those thresholds; without them, the scale that brings the gain
-    nearest nominal.
+    A span above TRIM_SPAN_075 takes code 0 (x0.75), above TRIM_SPAN_100 code 1, above TRIM_SPAN_125
+    code 2, and any other code 3 (x1.5).
     """
+    if missing := [name for name in TRIM_NAMES if name not in package]:
+        raise CalibrationError(f"the package sets no {', '.join(missing)}")
+    return next((index for index, name in enumerate(TRIM_NAMES) if span > package[name]), len(TRIM_NAMES))
+
+
+def trim_from_counts(low, high, volts, n, fref, cycles, package):
+    """Oscillator gain read from the two window-end counts, and the pump trim the logic picks from them."""
     gain = (high - low) * n * fref / cycles / (volts[1] - volts[0])
     if gain <= 0:
         raise CalibrationError("the window-end counts do not rise with the control voltage")
-    names = ("TRIM_SPAN_075", "TRIM_SPAN_100", "TRIM_SPAN_125")
-    if package is not None and all(name in package for name in names):
-        span = (high - low) * n
-        code = next((index for index, name in enumerate(names) if span > package[name]), len(names))
-    else:
-        code = int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))
-    return gain, code
+    return gain, trim_code((high - low) * n, package)
 
 
-def lowest_trimmed_gain(spread=0.35, points=2001):
-    """Least oscillator gain times trim scale over raw gains within +-spread of nominal, the trim picked exactly.
+def trim_choices(low, high, n, package):
+    """Every trim code the logic can pick when the span's count difference reads one more or one less.
 
-    The worst case sits where the pick changes between two scales: 0.75 and 1 meet at 343 MHz/V,
-    which the lower scale leaves at 257 MHz/V.
+    A count over a window reads its frequency rounded down or up by the phase at which the window
+    opens, so the difference of two counts is good to one count either way.
     """
-    gains = np.linspace(1 - spread, 1 + spread, points) * NOMINAL_GAIN
-    scales = [TRIM_SCALE[int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))] for gain in gains]
-    return float(np.min(gains * np.array(scales)))
+    if not all(isinstance(value, (int, np.integer)) for value in (low, high)) or high <= low:
+        raise CalibrationError(f"window-end counts {low!r} and {high!r} do not rise")
+    return sorted({trim_code((high - low + slip) * n, package) for slip in (-1, 0, 1)})
+
+
+def gain_extremes(codes, icp):
+    """Trim codes that leave the lowest and the highest pump current, from the currents by code."""
+    if not codes:
+        raise CalibrationError("no trim codes")
+    if missing := [code for code in codes if code not in icp]:
+        raise CalibrationError(f"no pump current for trim code {missing[0]}")
+    if not all(np.isfinite(icp[code]) and icp[code] > 0 for code in codes):
+        raise CalibrationError("a pump current is not a positive number")
+    return min(codes, key=lambda code: icp[code]), max(codes, key=lambda code: icp[code])
+
+
+def window_step(count_low, count_high, target):
+    """Band step that the window check asks for: down when the low tap already counts past the target, up when the high tap falls short."""
+    return -1 if count_low > target else (1 if count_high < target else 0)
 
 
 def lock_flag(run, close, package, fref):
@@ -124,7 +139,7 @@ def calibrate(frequency, taps, package, n, fref):
         count_low = count(frequency(band, low), window, n, fref)
         count_high = count(frequency(band, high), window, n, fref)
         elapsed += 2 * (settle + window)
-        step = -1 if count_low > target else (1 if count_high < target else 0)
+        step = window_step(count_low, count_high, target)
         if step == 0:
             break
         if not 0 <= band + step < package["BANDS"] or moved == -step:
@@ -135,25 +150,25 @@ def calibrate(frequency, taps, package, n, fref):
             "trim": trim, "cycles": elapsed}
 
 
-def cold_start(frequency, taps, package, loop, closed_for=20e-6, steps_per_cycle=20):
+def cold_start(frequency, taps, package, loops, trim=None, closed_for=20e-6, steps_per_cycle=20):
     """Power-up to lock through the logic's sequence. Returns calibrate's dict with the close and lock times.
 
-    loop carries the pump current at trim scale 1, the filter, N and the poles; its kvco is replaced
-    by the tuning curve of the chosen band. The closed loop starts from the high tap, where the last
-    count left vctrl, with the feedback's phase at each of PHASES in turn, and the latest lock counts.
+    loops(code) gives the model at pump trim code `code`; its kvco is replaced by the tuning curve of
+    the chosen band. trim, when given, replaces the trim that calibration picks. The closed loop starts
+    from the high tap, where the last count left vctrl, with the feedback's phase at each of PHASES
+    in turn, and the latest lock counts.
     """
-    fref, n = loop.fref, loop.n
+    result = calibrate(frequency, taps, package, loops(0).n, loops(0).fref)
+    band = result["band"]
+    closed = loops(result["trim"] if trim is None else trim)
+    fref = closed.fref
     period = 1 / fref
     high = taps[2]
-    result = calibrate(frequency, taps, package, n, fref)
-    band, trim = result["band"], result["trim"]
 
     # Hold drops on the falling edge after the last count, with vctrl still at the high tap; the
     # next reference edge is t = 0 of the closed run
     close = (result["cycles"] + 0.5) * period
 
-    closed = Loop(loop.icp * TRIM_SCALE[trim], loop.r, loop.c1, loop.c2, n, loop.kvco,
-                  mirror_pole=loop.mirror_pole, ring_pole=loop.ring_pole, fref=fref)
     tuning = lambda volts: frequency(band, volts)
     worst = 0.0
     for phase in PHASES:

@@ -6,9 +6,13 @@ from model.loop import Loop
 from model.package import parse
 from tests.test_model_package import GOOD
 
-PACKAGE = parse(GOOD)
+PACKAGE = dict(parse(GOOD), TRIM_SPAN_075=702, TRIM_SPAN_100=546, TRIM_SPAN_125=447)
 TAPS = (0.5, 0.9, 1.3)
-LOOP = Loop(40e-6, 9e3, 60e-12, 1.5e-12, 12, 300e6, mirror_pole=70e6, fref=50e6)
+SCALES = (0.75, 1.0, 1.25, 1.5)
+
+
+def LOOP(code):
+    return Loop(40e-6 * SCALES[code], 9e3, 60e-12, 1.5e-12, 12, 300e6, mirror_pole=70e6, fref=50e6)
 
 
 def bands(step=25e6, base=380e6, gain=300e6):
@@ -43,18 +47,70 @@ def test_search_reaches_band_zero_and_seven():
 
 def test_trim_from_counts():
     # 0.8 V of window at 300 MHz/V is 240 MHz, 20 MHz at the feedback, 51.2 counts in 128 cycles
-    gain, code = startup.trim_from_counts(100, 151, (0.5, 1.3), 12, 50e6, 128)
+    gain, code = startup.trim_from_counts(100, 151, (0.5, 1.3), 12, 50e6, 128, PACKAGE)
     assert gain == pytest.approx(51 * 12 * 50e6 / 128 / 0.8)
     assert code == 1
-    assert startup.trim_from_counts(100, 125, (0.5, 1.3), 12, 50e6, 128)[1] == 3
-    assert startup.trim_from_counts(100, 170, (0.5, 1.3), 12, 50e6, 128)[1] == 0
+    assert startup.trim_from_counts(100, 125, (0.5, 1.3), 12, 50e6, 128, PACKAGE)[1] == 3
+    assert startup.trim_from_counts(100, 170, (0.5, 1.3), 12, 50e6, 128, PACKAGE)[1] == 0
     with pytest.raises(startup.CalibrationError):
-        startup.trim_from_counts(120, 100, (0.5, 1.3), 12, 50e6, 128)
+        startup.trim_from_counts(120, 100, (0.5, 1.3), 12, 50e6, 128, PACKAGE)
 
 
-def test_lowest_trimmed_gain():
-    # 0.75 and 1 meet at 600/1.75 MHz/V, which the 0.75 scale leaves at 257 MHz/V
-    assert startup.lowest_trimmed_gain() == pytest.approx(0.75 * 600e6 / 1.75, rel=1e-3)
+def test_trim_code_needs_the_thresholds():
+    assert startup.trim_code(546, PACKAGE) == 2
+    assert startup.trim_code(547, PACKAGE) == 1
+    with pytest.raises(startup.CalibrationError):
+        startup.trim_code(600, parse(GOOD))
+
+
+def test_trim_choices_within_one_count():
+    # a difference of 46 counts is a span of 552, six above 546, so one count less takes trim 2
+    assert startup.trim_choices(100, 146, 12, PACKAGE) == [1, 2]
+    # 50 counts is 600, at least 48 from every threshold
+    assert startup.trim_choices(100, 150, 12, PACKAGE) == [1]
+    # 58 counts is 696, six below 702, so one count more takes trim 0
+    assert startup.trim_choices(100, 158, 12, PACKAGE) == [0, 1]
+
+
+def test_trim_choices_fail_on_garbled_counts():
+    with pytest.raises(startup.CalibrationError):
+        startup.trim_choices(150, 100, 12, PACKAGE)
+    with pytest.raises(startup.CalibrationError):
+        startup.trim_choices(100.5, 150, 12, PACKAGE)
+
+
+def test_gain_extremes_in_both_orders():
+    icp = {0: 30e-6, 1: 40e-6, 2: 50e-6, 3: 60e-6}
+    assert startup.gain_extremes([1, 2], icp) == (1, 2)
+    assert startup.gain_extremes([2, 1], icp) == (1, 2)
+    assert startup.gain_extremes([3], icp) == (3, 3)
+    # a pump whose codes run the other way still gives the lowest current first
+    falling = {0: 60e-6, 1: 50e-6, 2: 40e-6, 3: 30e-6}
+    assert startup.gain_extremes([1, 2], falling) == (2, 1)
+
+
+def test_gain_extremes_fail_on_garbled_input():
+    with pytest.raises(startup.CalibrationError):
+        startup.gain_extremes([], {1: 40e-6})
+    with pytest.raises(startup.CalibrationError):
+        startup.gain_extremes([1, 2], {1: 40e-6})
+    with pytest.raises(startup.CalibrationError):
+        startup.gain_extremes([1], {1: float("nan")})
+
+
+def test_window_step():
+    assert startup.window_step(120, 140, 128) == 0
+    assert startup.window_step(130, 140, 128) == -1
+    assert startup.window_step(110, 125, 128) == 1
+
+
+def test_cold_start_at_a_forced_trim():
+    # a forced trim leaves calibration and the close alone and changes only the closed loop
+    low = startup.cold_start(bands(), TAPS, PACKAGE, LOOP, trim=0)
+    high = startup.cold_start(bands(), TAPS, PACKAGE, LOOP, trim=3)
+    assert low["trim"] == high["trim"] == 1
+    assert low["close"] == high["close"]
+    assert low["acquire"] != high["acquire"]
 
 
 def test_cold_start_time():
@@ -78,7 +134,7 @@ def test_cold_start_from_farther_off_takes_longer():
 
 
 def test_trim_from_the_package_thresholds():
-    package = dict(PACKAGE, TRIM_SPAN_075=702, TRIM_SPAN_100=546, TRIM_SPAN_125=447)
+    package = PACKAGE
     # spans of 708, 696, 480 and 444 against 702, 546 and 447
     assert [startup.trim_from_counts(100, 100 + d, (0.5, 1.3), 12, 50e6, 128, package)[1] for d in (59, 58, 40, 37)] == [0, 1, 2, 3]
     assert [startup.trim_from_counts(100, 100 + d, (0.5, 1.3), 12, 50e6, 128, package)[1] for d in (37, 40, 58, 59)] == [3, 2, 1, 0]

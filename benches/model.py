@@ -1,6 +1,5 @@
 """Model bench: the blocks measured at the corner, then the phase-domain model's loop, cold start and jitter."""
 
-import importlib.util
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,25 +9,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from asaro import measure, spice, waves  # noqa: E402
-from model import fit, noise, package, ring, startup  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from asaro import loop_blocks, measure, spice, waves  # noqa: E402
+from asaro.loop_blocks import NOISE_SWEEP, mirror_pole, noise_control, spectrum  # noqa: E402
+from model import noise, package, ring, startup  # noqa: E402
+from model.loop import FREF, N, build, nearest_limit  # noqa: E402
 from model.noise import NoiseError  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
-
-def bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cp_bench = bench("cp")
-loop_bench = bench("loop")
-
-FREF = 50e6
-N = 12
 CARRIER = N * FREF
 # the hold driver's taps, 5/18, 9/18 and 13/18 of vdd (design notes, cp)
 TAP_FRACTIONS = (5 / 18, 9 / 18, 13 / 18)
@@ -54,7 +41,12 @@ KICK_WIDTH = 20e-12
 KICK_FIRST = 45e-9
 KICK_GUARD = 0.75
 NOISE_POINTS = 16
-NOISE_SWEEP = "dec 5 1k 1g"
+# The boosted rails are fed their level at each point through this inductance, which holds them at
+# DC and leaves them free at every offset of the noise sweep, so the pump switches' noise reaches ph0.
+RAIL_FEED = "1e9"
+# the white floor, at which the pump switches' share is read device by device
+FLOOR = 1e9
+PHASE_NODES = {f"ph{k}" for k in range(8)}
 
 # The pump's noise flows only while up and down overlap in the detector's reset, at most 250 ps of
 # each reference period by the plan's reset delay
@@ -64,7 +56,6 @@ RING_NODES = [f"ph{k}" for k in range(8)]
 RAILS = [f"xring.vc{rail}_{side}{stage}" for side in "ab" for stage in range(4) for rail in "pn"]
 INCLUDES_RING = ["spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice", "spice/wires/phase_buffer_wires.spice"]
 INCLUDES_PUMP = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
-FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 # offsets at which the phase noise is summed and integrated
 OFFSETS = np.geomspace(1e3, 100e6, 121)
 
@@ -131,67 +122,6 @@ def ring_figures(data, start, what):
             "iring": float(np.mean(data["i(vsense)"][late]))}
 
 
-def pump(vdd):
-    """Up and down currents by trim code and level, from the pump bench's own operating points."""
-    return cp_bench.currents(vdd)
-
-
-def filter_values():
-    lines = ["alter vctrl ac=1"]
-    for index, f in enumerate(FILTER_FREQUENCIES, 1):
-        lines += [f"ac lin 1 {f:g} {f:g}", f"let y_real_{index} = real(-i(vctrl))", f"let y_imag_{index} = imag(-i(vctrl))",
-                  f"print y_real_{index} y_imag_{index}"]
-    log = spice.run("model_filter", spice.deck("model_filter", "benches/cp.sp", includes=INCLUDES_PUMP, control=lines))
-    found = spice.values(log)
-    y = []
-    for index, _ in enumerate(FILTER_FREQUENCIES, 1):
-        if f"y_real_{index}" not in found or f"y_imag_{index}" not in found:
-            raise spice.SimulationError(f"model_filter printed no admittance {index}")
-        y.append(complex(found[f"y_real_{index}"], found[f"y_imag_{index}"]))
-    return fit.filter_values(FILTER_FREQUENCIES, y)
-
-
-def spectrum(path):
-    table = waves.read(path, scale="frequency")
-    key = next((name for name in table if name.endswith("onoise_spectrum")), None)
-    if key is None:
-        raise waves.WaveError(f"{path}: no onoise_spectrum")
-    return table["frequency"], table[key] ** 2
-
-
-def noise_control(run, source, index):
-    # each noise analysis leaves a spectrum plot and an integrated one, so the k-th spectrum is noise(2k-1)
-    return [f"noise v(sense) {source} {NOISE_SWEEP}", f"setplot noise{2 * index - 1}", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {run}.txt onoise_spectrum"]
-
-
-def mirror(band, vctrl, vring):
-    """Gain and extra lag of the fine V-to-I into the ring's node, the node's capacitance, and its noise current."""
-    run = "model_mirror"
-    # ngspice numbers its plots across analyses, so the noise runs first to keep its spectrum in noise1
-    control = noise_control(f"{run}_noise", "vctl", 1)
-    control += ["ac dec 10 10k 1g", f"wrdata {run}_ac.txt v(sense)", "alter vctl ac=0", "alter vring ac=1",
-                "ac lin 1 10meg 10meg", "let c_ring = imag(i(vring)) / (2 * pi * 10e6)", "print c_ring"]
-    params = {"band": band, "vctrl_set": vctrl, "vring_set": vring}
-    log = spice.run(run, spice.deck(run, "benches/model_mirror.sp", params, ["spice/wires/vco_mirror_wires.spice", "spice/wires/bias_wires.spice"], control))
-    table = np.loadtxt((spice.folder() / f"{run}_ac.txt").read_text().splitlines()[1:], ndmin=2)
-    f, response = table[:, 0], table[:, 1] + 1j * table[:, 2]
-    found = spice.values(log)
-    if "c_ring" not in found:
-        raise spice.SimulationError("model_mirror printed no c_ring")
-    noise_f, noise_i = spectrum(spice.folder() / f"{run}_noise.txt")
-    return f, response, -found["c_ring"], noise_f, noise_i
-
-
-def mirror_pole(f, response, at=5e6):
-    """Single pole that gives the mirror's lag at `at`, against its phase at the lowest frequency."""
-    phase = np.unwrap(np.angle(response))
-    lag = -(np.interp(np.log(at), np.log(f), phase) - phase[0])
-    if not 0 < lag < np.pi / 2:
-        raise measure.MeasureError(f"the mirror's lag at {at / 1e6:g} MHz is {np.degrees(lag):.1f} degrees")
-    return at / np.tan(lag)
-
-
 def kick_source(period, path):
     """A current source into ph0 with KICKS triangular kicks, written to path. Returns the kick centres."""
     spacing = (3 + 1 / KICKS) * period
@@ -254,19 +184,99 @@ def sensitivity(band, vctrl, hertz):
 
 
 def ring_noise(state):
-    """Short-circuit noise current into ph0 (A^2/Hz) with the ring held at each of its cycle's points."""
+    """Short-circuit noise current into ph0 (A^2/Hz) at each point of the ring's cycle, and every device's share at the floor.
+
+    The phases and vring are held by sources, and the boosted rails are fed their level through
+    RAIL_FEED and are otherwise free.
+    """
     run = "model_ring_noise"
     nodes = RING_NODES + RAILS + ["vring"]
     path = spice.folder() / "model_hold.sp"
-    lines = [f"vhold_{node.replace('.', '_')} {node} vss dc {state[node][0]:.6f}" + (" ac 1" if node == "ph0" else "") for node in nodes]
-    path.write_text("* the ring's nodes held\n" + "\n".join(lines) + "\n")
-    control = []
+    lines = []
+    for node in nodes:
+        name = node.replace(".", "_")
+        if node in RAILS:
+            lines += [f"vhold_{name} feed_{name} vss dc {state[node][0]:.6f}", f"lfeed_{name} feed_{name} {node} {RAIL_FEED}"]
+        else:
+            lines.append(f"vhold_{name} {node} vss dc {state[node][0]:.6f}" + (" ac 1" if node == "ph0" else ""))
+    path.write_text("* the ring's nodes held, its rails fed\n" + "\n".join(lines) + "\n")
+
+    # Each point's spectrum, then a second analysis at the floor that writes every device's noise. A
+    # spectrum leaves two plots and the one-point analysis one, its own, which is then the current plot,
+    # so the spectra are noise1, noise4, noise7, ...
+    control = ["set filetype=ascii"]
     for index in range(NOISE_POINTS):
         control += [f"alter vhold_{node.replace('.', '_')} dc={state[node][index]:.6f}" for node in nodes]
-        control += noise_control(f"{run}_{index}", "vhold_ph0", index + 1)
+        control += [f"noise v(sense) vhold_ph0 {NOISE_SWEEP}", f"setplot noise{3 * index + 1}", "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata {run}_{index}.txt onoise_spectrum"]
+        control += [f"noise v(sense) vhold_ph0 lin 1 {FLOOR:g} {FLOOR:g} 1", f"write {run}_{index}_devices.raw"]
     spice.run(run, spice.deck(run, "benches/model_ring_noise.sp", includes=["spice/wires/ring_core_wires.spice", str(path)], control=control), minutes=10)
     spectra = [spectrum(spice.folder() / f"{run}_{index}.txt") for index in range(NOISE_POINTS)]
-    return spectra[0][0], np.array([values for _, values in spectra])
+    devices = [device_noise(spice.folder() / f"{run}_{index}_devices.raw") for index in range(NOISE_POINTS)]
+    return spectra[0][0], np.array([values for _, values in spectra]), devices
+
+
+def device_noise(path):
+    """Output noise density (V^2/Hz) of every device in an ASCII raw file of one noise point, by its instance path."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        start, values = lines.index("Variables:"), lines.index("Values:")
+    except (OSError, ValueError):
+        raise waves.WaveError(f"{path}: no noise summary") from None
+    names = [line.split()[1] for line in lines[start + 1:values]]
+    numbers = [line.split()[-1] for line in lines[values + 1:] if line.strip()]
+    if len(numbers) != len(names):
+        raise waves.WaveError(f"{path}: {len(names)} vectors but {len(numbers)} values")
+    found = {}
+    for name, number in zip(names, numbers):
+        parts = name.split(".")
+        # a device's total is onoise.m.<instance path>.m<model>; its parts have one more level
+        if parts[:2] == ["onoise", "m"] and len(parts) >= 4 and parts[-1].startswith("m"):
+            found[".".join(parts[2:-1])] = float(number) ** 2
+    total = dict(zip(names, numbers)).get("onoise_spectrum")
+    if not found or total is None:
+        raise waves.WaveError(f"{path}: no device noise")
+    return found, float(total) ** 2
+
+
+def pump_switches(netlist):
+    """Instance paths of the ring core's pump switches in a netlist: channels that join a boosted rail or a boost plate to vss or vring, gated by a phase.
+
+    The drawn core is flat, so its devices are found by their nodes; in the schematic core they sit in ring_inverter.
+    """
+    subcircuits, name = {}, None
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            subcircuits[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0][0] in "xm" and len(words) >= 6:
+            subcircuits[name].append(words[:5])
+    found = set()
+    for device, drain, gate, source, _ in subcircuits.get("ring_core", []):
+        channel = {drain, source}
+        pumped = any(node.startswith(("vcp_", "vcn_")) or node.endswith(("_xn", "_xp")) for node in channel)
+        if gate in PHASE_NODES and pumped and channel & {"vss", "vring"}:
+            found.add(f"xring.{device}")
+    for device, drain, gate, source, _ in subcircuits.get("ring_inverter", []):
+        if gate in {"in", "inb"} and {drain, source} & {"vcp", "vcn", "xn", "xp"} and {drain, source} & {"vss", "vring"}:
+            found |= {f"xring.x{stage}.{device}" for stage in ("a0", "b0", "a1", "b1", "a2", "b2", "a3", "b3")}
+    if not found:
+        raise measure.MeasureError("the netlist's ring core has no pump switch")
+    return found
+
+
+def pump_switch_share(devices, switches, sensitivity):
+    """Share of the ring's white phase noise from the pump switches: each point's device noise weighted by the sensitivity squared there."""
+    switched = sum(weight ** 2 * sum(level for path, level in found.items() if path in switches) for (found, _), weight in zip(devices, sensitivity))
+    total = sum(weight ** 2 * total for (_, total), weight in zip(devices, sensitivity))
+    if not total > 0:
+        raise measure.MeasureError("the ring's white noise is zero")
+    return switched / total
 
 
 def pump_spectra(vctrl, trim, vdd):
@@ -300,61 +310,61 @@ def main():
         raise spice.SimulationError("a block holds nfet_g5v0d10v5, whose noise the kit gets wrong when it is fully on")
     counts = package.read()
     tuning = Tuning(vdd)
-
-    # Pump and filter
-    with ThreadPoolExecutor(THREADS) as pool:
-        currents, (r, c1, c2) = pool.map(lambda job: job(), (lambda: pump(vdd), filter_values))
+    bandwidth_limits = loop_blocks.limits("bandwidth")
 
     # The logic's search and window-end counts on the ring's own transients pick the band and the trim
     calibration = startup.calibrate(tuning, tuning.taps, counts, N, FREF)
     band, trim = calibration["band"], calibration["trim"]
+    count_low, count_high = calibration["count_low"], calibration["count_high"]
     probes = tuning.measure_taps(band)
-    volts = [tuning.taps[k] for k in range(3)]
+    volts = list(tuning.taps)
     hertz = [probe["hertz"] for probe in probes]
-    vlock, kvco = loop_bench.lock_point(volts, hertz)
+    vlock, kvco = loop_blocks.lock_point(volts, hertz)
     iring = tuning.curve(band, "iring")
     vring = tuning.curve(band, "vring")
     hz_per_amp = kvco / iring.deriv()(vlock)
-    ring_resistance = vring.deriv()(vlock) / iring.deriv()(vlock)
 
-    # pump current at the lock point, trim 1, mean of up and down
-    levels = cp_bench.LEVELS
-    up = np.interp(vlock, levels, [currents["up", 1, level] for level in levels])
-    down = np.interp(vlock, levels, [currents["dn", 1, level] for level in levels])
-    icp = (up + down) / 2
-    trim_ratio = {code: currents["up", code, 0.9] / currents["up", 1, 0.9] for code in cp_bench.CODES}
-
-    # Sensitivity, mirror and pump noise at the lock point
+    # Sensitivity, mirror, pump and filter at the lock point
     with ThreadPoolExecutor(THREADS) as pool:
         kicked = pool.submit(sensitivity, band, vlock, float(tuning.curve(band, "last_hertz")(vlock)))
-        mirrored = pool.submit(mirror, band, vlock, float(vring(vlock)))
-        kicked, mirrored = kicked.result(), mirrored.result()
+        mirrored = pool.submit(loop_blocks.mirror, "model_mirror", band, vlock, float(vring(vlock)))
+        pumped = pool.submit(loop_blocks.pump_and_filter, "model_pump_filter", vdd, vlock)
+        kicked, mirrored, (icp, filtered) = kicked.result(), mirrored.result(), pumped.result()
     ac_f, ac_response, c_ring, mirror_f, mirror_i = mirrored
     pole_mirror = mirror_pole(ac_f, ac_response)
-    pole_ring = 1 / (2 * np.pi * ring_resistance * c_ring)
+    taps_current = [probe["iring"] for probe in probes]
+    taps_ring = [probe["vring"] for probe in probes]
+    pole_ring = loop_blocks.ring_pole(volts, taps_current, taps_ring, vlock, c_ring)
 
-    # Cold start through the logic's sequence, on the probes the calibration already ran
-    base = Loop(icp, r, c1, c2, N, kvco, mirror_pole=pole_mirror, ring_pole=pole_ring, fref=FREF)
-    cold = startup.cold_start(tuning, tuning.taps, counts, base)
+    # The calibrated loop, and the lowest and highest loop gain that the logic can leave
+    loops = lambda code: build(icp[code], filtered, kvco, pole_mirror, pole_ring)
+    choices = startup.trim_choices(count_low, count_high, N, counts)
+    lowest_code, highest_code = startup.gain_extremes(choices, icp)
+    loop, lowest, highest = loops(trim), loops(lowest_code), loops(highest_code)
+    extremes = {"lowest": lowest, "highest": highest}
+    crossovers = {name: model.crossover() / 1e6 for name, model in extremes.items()}
+    margins = {name: model.phase_margin() for name, model in extremes.items()}
+    worst_crossover = nearest_limit(crossovers, *bandwidth_limits)
+    worst_margin = nearest_limit(margins, *loop_blocks.limits("phase_margin"))
+
+    # Cold start through the logic's sequence at both extremes, on the probes the calibration already ran
+    cold = {name: startup.cold_start(tuning, tuning.taps, counts, loops, code) for name, code in (("lowest", lowest_code), ("highest", highest_code))}
     with ThreadPoolExecutor(THREADS) as pool:
         ringed = pool.submit(ring_noise, kicked["state"])
-        pumped = pool.submit(pump_spectra, vlock, trim, vdd)
-        (noise_f, ring_i), (pump_f, pump_i) = ringed.result(), pumped.result()
+        pump_noise = pool.submit(pump_spectra, vlock, lowest_code, vdd)
+        (noise_f, ring_i, devices), (pump_f, pump_i) = ringed.result(), pump_noise.result()
+    closed_phases = np.concatenate((kicked["phases"] - 1, kicked["phases"], kicked["phases"] + 1))
+    order = np.argsort(closed_phases)
+    at_points = np.interp(kicked["noise_phases"], closed_phases[order], np.tile(kicked["sensitivity"], 3)[order])
+    switches = pump_switches(Path(spice.setting("SIGNOFF_NETLIST")).read_text())
+    switch_share = pump_switch_share(devices, switches, at_points)
 
-    # Loop as calibrated, and at the lowest gain that the trim can leave
-    delay = 0.5 / FREF
-    loop = Loop(icp * trim_ratio[trim], r, c1, c2, N, kvco, delay, pole_mirror, pole_ring, FREF)
-    lowest = Loop(icp, r, c1, c2, N, startup.lowest_trimmed_gain(), delay, pole_mirror, pole_ring, FREF)
-
-    free_ring = noise.ring_phase_noise(OFFSETS, CARRIER, kicked["phases"], kicked["sensitivity"],
-                                       kicked["noise_phases"], noise_f, ring_i)
+    free_ring = noise.ring_phase_noise(OFFSETS, CARRIER, kicked["phases"], kicked["sensitivity"], kicked["noise_phases"], noise_f, ring_i)
     free_mirror = noise.current_fm_noise(OFFSETS, mirror_f, mirror_i, hz_per_amp)
     sources = phase_noise(loop, free_ring, free_mirror, pump_f, pump_i)
     sources_lowest = phase_noise(lowest, free_ring, free_mirror, pump_f, pump_i)
-    total = sum(sources.values())
-    total_lowest = sum(sources_lowest.values())
-    jitter = noise.jitter(OFFSETS, total, carrier=CARRIER)
-    jitter_lowest = noise.jitter(OFFSETS, total_lowest, carrier=CARRIER)
+    jitter = noise.jitter(OFFSETS, sum(sources.values()), carrier=CARRIER)
+    jitter_lowest = noise.jitter(OFFSETS, sum(sources_lowest.values()), carrier=CARRIER)
     ring_1mhz = float(np.interp(np.log(1e6), np.log(OFFSETS), free_ring))
     oscillator_1mhz = ring_1mhz + float(np.interp(np.log(1e6), np.log(OFFSETS), free_mirror))
     power = vdd * kicked["current"]
@@ -365,41 +375,55 @@ def main():
 
     figures = {
         "band": band,
+        "count_low": count_low,
+        "count_high": count_high,
+        "trim": trim,
+        "trim_lowest": lowest_code,
+        "trim_highest": highest_code,
         "vctrl_lock_v": vlock,
         "kvco_mhz_per_v": kvco / 1e6,
-        "count_gain_mhz_per_v": cold["gain"] / 1e6,
-        "trim": trim,
-        "icp_ua": icp * 1e6,
-        "r_kohm": r / 1e3,
-        "c1_pf": c1 * 1e12,
-        "c2_pf": c2 * 1e12,
+        "count_gain_mhz_per_v": calibration["gain"] / 1e6,
+        "icp_ua": icp[trim] * 1e6,
+        "icp_lowest_ua": icp[lowest_code] * 1e6,
+        "icp_highest_ua": icp[highest_code] * 1e6,
+        "r_kohm": filtered[0] / 1e3,
+        "c1_pf": filtered[1] * 1e12,
+        "c2_pf": filtered[2] * 1e12,
         "mirror_pole_mhz": pole_mirror / 1e6,
         "ring_pole_mhz": pole_ring / 1e6,
-        "bandwidth_mhz": loop.crossover() / 1e6,
-        "closed_loop_3db_mhz": loop.closed_loop_3db() / 1e6,
-        "phase_margin_deg": loop.phase_margin(),
-        "lowest_crossover_mhz": lowest.crossover() / 1e6,
-        "lowest_phase_margin_deg": lowest.phase_margin(),
-        "lock_time_us": cold["lock_time"] * 1e6,
-        "acquire_us": cold["acquire"] * 1e6,
+        "crossover_mhz": loop.crossover() / 1e6,
+        "margin_deg": loop.phase_margin(),
+        "lowest_crossover_mhz": crossovers["lowest"],
+        "lowest_phase_margin_deg": margins["lowest"],
+        "highest_crossover_mhz": crossovers["highest"],
+        "highest_phase_margin_deg": margins["highest"],
+        "bandwidth_mhz": crossovers[worst_crossover],
+        "closed_loop_3db_mhz": extremes[worst_crossover].closed_loop_3db() / 1e6,
+        "phase_margin_deg": margins[worst_margin],
+        "lock_time_lowest_us": cold["lowest"]["lock_time"] * 1e6,
+        "lock_time_highest_us": cold["highest"]["lock_time"] * 1e6,
+        "lock_time_us": max(result["lock_time"] for result in cold.values()) * 1e6,
+        "acquire_us": max(result["acquire"] for result in cold.values()) * 1e6,
         "ring_mhz": kicked["hertz"] / 1e6,
         "ring_ma": kicked["current"] * 1e3,
         "isf_mean_ps_per_fc": isf_mean * 1e-3,
         "isf_rms_ps_per_fc": np.sqrt(isf_square) * 1e-3,
         "ring_core_pn_1mhz_dbc": 10 * np.log10(ring_1mhz),
+        "pump_switch_share_pct": switch_share * 100,
         "ring_pn_1mhz_dbc": 10 * np.log10(oscillator_1mhz),
         "ring_core_fom_db": noise.figure_of_merit(ring_1mhz, 1e6, CARRIER, power),
         "ring_fom_db": noise.figure_of_merit(oscillator_1mhz, 1e6, CARRIER, power),
         "jitter_locked_ps": jitter * 1e12,
-        "jitter_lowest_crossover_ps": jitter_lowest * 1e12,
-        "jitter_ps": max(jitter, jitter_lowest) * 1e12,
+        "jitter_ps": jitter_lowest * 1e12,
     }
     for name, parts in (("locked", sources), ("lowest", sources_lowest)):
         for source, level in parts.items():
             figures[f"jitter_{name}_{source}_ps"] = noise.jitter(OFFSETS, level, carrier=CARRIER) * 1e12
     figures["cpu_model_s"], figures["cpu_ngspice_s"] = cpu_seconds()
     figures["cpu_s"] = figures["cpu_model_s"] + figures["cpu_ngspice_s"]
-    print("search: " + ", ".join(f"band {trial} counted {counted}" for trial, counted in cold["trials"]))
+    print("search: " + ", ".join(f"band {trial} counted {counted}" for trial, counted in calibration["trials"]))
+    print(f"window: band {band} counted {count_low} and {count_high}, trim {trim}; the logic can leave trims {choices}")
+    print(f"bandwidth at the {worst_crossover} gain, phase margin at the {worst_margin}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,4 +1,4 @@
-* Model bench: the ring core frozen at one point of its cycle, every phase and boosted rail held
+* Model bench: the ring core frozen at one point of its cycle, every phase held and every boosted rail fed its level
 * The bench writes one source a node (model_hold.sp in the run folder) and alters them point by point.
 
 vdd vdd 0 {vdd}

@@ -1,26 +1,20 @@
-"""Loop bench: the closed loop on transistors from a preset band and vctrl, a phase step, and the model's step response."""
+"""Loop bench: the logic's search and trim on the ring's own runs, the closed loop on transistors, a phase step, and the model's step response."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, spice, waves  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from asaro import bench, loop_blocks, measure, spice, waves  # noqa: E402
+from asaro.loop_blocks import TARGET, lock_point, lock_through_current  # noqa: E402
+from model import package, startup  # noqa: E402
+from model.loop import FREF, N, build  # noqa: E402
+from model.package import PackageError  # noqa: E402
 
-TARGET = 600e6
-REFERENCE_PERIOD = 20e-9
+REFERENCE_PERIOD = 1 / FREF
 RATIO = 3
-DIVIDE = 12
-# Preset band at each corner, the one the search picks (the band nearest 600 MHz at the middle tap).
-# The model bench's search and the spur bench's pick, both run at the corner, keep band 5 at tt, 7 at
-# ss and 1 at ff, where this bench's mid tap reads 600.6, 531.0 and 587.0 MHz.
-PRESET_BAND = {"tt": 5, "ss": 7, "ff": 1}
-# the plan's oscillator gain at lock, which the pump trim restores
-NOMINAL_GAIN = 300e6
-TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
+DIVIDE = N
 TOLERANCE = 100e-12
 # Step limit at each corner. At tt and ss the runs take 33 ps steps, 50 a cycle. At ff, -40 C and
 # 1.89 V the error control sets most steps itself below 33 ps and throws away about a quarter of
@@ -70,10 +64,6 @@ RELEASE_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice",
 # hold drops on average this long after CLOSE
 DROP_AFTER = PLACE_AFTER + REFERENCE_PERIOD
 
-# Pump and filter at the corner, read by the model
-FILTER_FREQUENCIES = (30e3, 3e6, 100e6)
-PUMP_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
-
 
 def simulate(name, params, stop, nodes, before=(), after=()):
     step = STEP[spice.corner()["name"]]
@@ -89,11 +79,18 @@ def ring_frequency(data, start, stop=None):
     return measure.differential_frequency(t[keep], data["v(xclock.ph0)"][keep], data["v(xclock.ph4)"][keep], start=start, min_cycles=8)
 
 
+def probe_middle(band, vdd):
+    """The band's frequency at the middle tap, read as the taps run reads it, for the search's trials."""
+    params = {"band": band, "vinit": TAPS[1] * vdd, "vzero": TAPS[1] * vdd}
+    data, _ = simulate(f"loop_search_b{band}", params, TAP_WINDOWS["mid"][1], ["v(xclock.ph0)", "v(xclock.ph4)"])
+    return ring_frequency(data, *TAP_WINDOWS["mid"])
+
+
 def probe_taps(band, vdd):
-    """The preset band's tuning at the three taps, pump idle and no reference, as calibration sees it."""
+    """The band's tuning at the three taps, pump idle and no reference, as calibration sees it."""
     params = {"band": band, "vinit": 0.9 * vdd / 1.8, "vzero": 0.9 * vdd / 1.8,
               "thigh": TAP_WINDOWS["mid"][1], "tlow": TAP_WINDOWS["high"][1]}
-    data, _ = simulate("loop_taps", params, TAP_WINDOWS["low"][1], ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"])
+    data, _ = simulate(f"loop_taps_b{band}", params, TAP_WINDOWS["low"][1], ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"])
     t = data["time"]
     volts, hertz, rings = [], [], []
     for name in ("low", "mid", "high"):
@@ -139,21 +136,67 @@ def closing_control(vdd, offset=0.0):
     return before, after
 
 
+def calibrate(vdd, counts):
+    """The logic's search at the middle tap and its window-end counts, on this bench's runs.
+
+    Each band that the search visits runs to the end of the middle tap's read, and the chosen band
+    runs the three taps; a band whose window misses the target is left for its neighbour, one way only.
+    """
+    middle = TAPS[1] * vdd
+    middles = {}
+
+    def frequency(band, volts):
+        if abs(volts - middle) > 1e-9:
+            raise measure.MeasureError(f"the search asks for {volts:.3f} V, not the middle tap")
+        if band not in middles:
+            middles[band] = probe_middle(band, vdd)
+        return middles[band]
+
+    band, trials, _ = startup.search(frequency, middle, counts, N, FREF)
+    window = counts["WINDOW_CYCLES"]
+    moved = 0
+    while True:
+        volts, hertz, rings = probe_taps(band, vdd)
+        count_low, count_high = (startup.count(hertz[index], window, N, FREF) for index in (0, 2))
+        step = startup.window_step(count_low, count_high, window)
+        if step == 0:
+            break
+        if not 0 <= band + step < counts["BANDS"] or moved == -step:
+            raise startup.CalibrationError(f"band {band} counts {count_low} to {count_high} over the window, not {window}")
+        band, moved = band + step, step
+    trim = startup.trim_code((count_high - count_low) * N, counts)
+    return {"band": band, "trials": trials, "middles": middles, "count_low": count_low, "count_high": count_high,
+            "trim": trim, "volts": volts, "hertz": hertz, "rings": rings}
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
-    band = PRESET_BAND[corner["name"]]
+    counts = package.read()
 
-    volts, hertz, rings = probe_taps(band, vdd)
-    vlock, gain = lock_through_current(volts, hertz, rings, mirror_curves(band, vdd, rings))
+    calibration = calibrate(vdd, counts)
+    band, trim = calibration["band"], calibration["trim"]
+    volts, hertz, rings = calibration["volts"], calibration["hertz"], calibration["rings"]
+    curves = mirror_curves(band, vdd, rings)
+    vlock, gain = lock_through_current(volts, hertz, rings, curves)
     vquadratic, _ = lock_point(volts, hertz)
-    trim = trim_code(gain)
-    icp, r, c1, c2 = pump_and_filter(vdd, vlock, trim)
+    vring_lock = float(np.interp(vlock, volts, rings))
+    icp, filtered = loop_blocks.pump_and_filter("loop_pump", vdd, vlock)
+    r, c1, c2 = filtered
+
+    # the model's poles at the lock point: the mirror's AC, and the ring's node from the taps
+    ac_f, ac_response, c_ring, _, _ = loop_blocks.mirror("loop_mirror_ac", band, vlock, vring_lock, noise=False)
+    pole_mirror = loop_blocks.mirror_pole(ac_f, ac_response)
+    taps_current = [np.interp(volt, grid, current) for volt, (grid, current) in zip(volts, curves)]
+    pole_ring = loop_blocks.ring_pole(volts, taps_current, rings, vlock, c_ring)
+    loops = lambda code: build(icp[code], filtered, gain, pole_mirror, pole_ring)
+    choices = startup.trim_choices(calibration["count_low"], calibration["count_high"], N, counts)
+    lowest_code, highest_code = startup.gain_extremes(choices, icp)
 
     # The hold driver holds vctrl at the mid tap until the close. C1 starts far enough out that the
     # driver, through R, has pulled it to the lock estimate, less what the release will add, by the
     # time hold drops, and the reference comes where the release will have moved the feedback.
-    c1_shift, area, held = release(band, trim, vlock, float(np.interp(vlock, volts, rings)))
+    c1_shift, area, held = release(band, trim, vlock, vring_lock)
     offset = -gain * area / TARGET
     vzero = held + (vlock - c1_shift - held) * np.exp((CLOSE + DROP_AFTER) / (r * c1))
     params = {"band": band, "trim": trim, "vinit": TAPS[1] * vdd, "vzero": vzero}
@@ -171,23 +214,31 @@ def main():
     step = REFERENCE_PERIOD - (times[step_index] - times[step_index - 1])
     response = errors[step_index:] - errors[step_index - 1]
     after = times[step_index:] - times[step_index]
-    model = Loop(icp, r, c1, c2, DIVIDE, gain, delay=REFERENCE_PERIOD / 2)
+    model = loops(trim)
     predicted = model.phase_step(after, step)
+    extremes = {"lowest": loops(lowest_code), "highest": loops(highest_code)}
+    crossovers = {name: loop.crossover() for name, loop in extremes.items()}
 
     last = t >= t[-1] - 20 * REFERENCE_PERIOD
     figures = {
         "band": band,
+        "count_low": calibration["count_low"],
+        "count_high": calibration["count_high"],
+        "trim": trim,
+        "trim_lowest": lowest_code,
+        "trim_highest": highest_code,
         "f_mid_mhz": hertz[1] / 1e6,
         "gain_mhz_per_v": gain / 1e6,
-        "trim": trim,
         "release_c1_mv": c1_shift * 1e3,
         "release_offset_ps": offset * 1e12,
         "vctrl_start_v": vlock,
         "vctrl_quadratic_v": vquadratic,
-        "icp_ua": icp * 1e6,
+        "icp_ua": icp[trim] * 1e6,
         "r_kohm": r / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,
+        "mirror_pole_mhz": pole_mirror / 1e6,
+        "ring_pole_mhz": pole_ring / 1e6,
         "close_error_ps": errors[0] * 1e12,
         "step_ns": step * 1e9,
         "held_cycles": measure.lock_cycles(t, closed["v(ref)"], closed["v(fb_clk)"], vdd / 2, TOLERANCE),
@@ -197,11 +248,19 @@ def main():
         "vring_lock_v": float(np.mean(closed["v(xclock.vring)"][last])),
         "model_crossover_mhz": model.crossover() / 1e6,
         "model_margin_deg": model.phase_margin(),
+        "model_lowest_crossover_mhz": crossovers["lowest"] / 1e6,
+        "model_highest_crossover_mhz": crossovers["highest"] / 1e6,
+        "model_worst_margin_deg": min(loop.phase_margin() for loop in extremes.values()),
         "model_error_pct": model_error_pct(response, predicted, step),
     }
     # the step's edges with the model's response on the error before the step, for the plot
     np.savetxt(spice.folder() / "loop_step.txt", np.column_stack([times[step_index:], errors[step_index:], predicted + errors[step_index - 1]]),
                header="time error model", comments="")
+    searched = ", ".join(f"band {trial} counted {counted}" for trial, counted in calibration["trials"])
+    middles = ", ".join(f"band {trial} {hertz / 1e6:.1f} MHz" for trial, hertz in sorted(calibration["middles"].items()))
+    print(f"search: {searched} ({middles} at the middle tap)")
+    print(f"window: band {band} counted {calibration['count_low']} and {calibration['count_high']} over "
+          f"{counts['WINDOW_CYCLES']} cycles, trim {trim}; the logic can leave trims {choices}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -232,63 +291,6 @@ def release_figures(t, vctrl, zero, drop):
     after = t >= drop
     area = float(np.trapezoid(vctrl[after] - zero[-1], t[after]))
     return float(zero[-1]) - before, area, float(np.interp(drop, t, vctrl))
-
-
-def pump_and_filter(vdd, vctrl, trim):
-    """Pump current at vctrl and the trim (mean of up and down), and the filter's R, C1 and C2 with the pump's wires, from one deck."""
-    control = [f"alter vctrl dc={vctrl}", f"alter vtrim0 dc={(trim & 1) * vdd}", f"alter vtrim1 dc={(trim >> 1) * vdd}"]
-    for direction, on, off in (("up", "vup", "vupb"), ("dn", "vdn", "vdnb")):
-        control += [f"alter {on} dc={vdd}", f"alter {off} dc=0", "op", f"let i_{direction} = {'' if direction == 'up' else '-'}i(vctrl)",
-                    f"print i_{direction}", f"alter {on} dc=0", f"alter {off} dc={vdd}"]
-    control.append("alter @vctrl[acmag] = 1")
-    for index, frequency in enumerate(FILTER_FREQUENCIES):
-        control += [f"ac lin 1 {frequency} {frequency}", f"let y{index}_re = real(-i(vctrl))", f"let y{index}_im = imag(-i(vctrl))",
-                    f"print y{index}_re y{index}_im"]
-    log = spice.run("loop_pump", spice.deck("loop_pump", "benches/cp.sp", {}, PUMP_INCLUDES, control))
-    found = spice.values(log)
-    keys = ["i_up", "i_dn"] + [f"y{index}_{part}" for index in range(len(FILTER_FREQUENCIES)) for part in ("re", "im")]
-    if missing := [key for key in keys if key not in found]:
-        raise spice.SimulationError(f"loop_pump printed no {', '.join(missing)}")
-    if found["i_up"] <= 0 or found["i_dn"] <= 0:
-        raise measure.MeasureError(f"pump currents {found['i_up']:g} A up and {found['i_dn']:g} A down")
-    admittances = [complex(found[f"y{index}_re"], found[f"y{index}_im"]) for index in range(len(FILTER_FREQUENCIES))]
-    return ((found["i_up"] + found["i_dn"]) / 2, *filter_values(FILTER_FREQUENCIES, admittances))
-
-
-def filter_values(frequencies, admittances):
-    """R, C1 and C2 of R in series with C1, C2 in shunt, fitted to the admittance at three or more frequencies.
-
-    The lowest frequency must lie well below the zero and the highest well above the pole.
-    """
-    f = np.asarray(frequencies, dtype=float)
-    y = np.asarray(admittances, dtype=complex)
-    if f.size != y.size or f.size < 3:
-        raise measure.MeasureError("need the admittance at three or more frequencies")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))) or np.any(f <= 0):
-        raise measure.MeasureError("a frequency or an admittance is not a finite number")
-    if np.any(np.diff(f) <= 0):
-        raise measure.MeasureError("frequencies must rise")
-    w = 2 * np.pi * f
-    if np.any(y.imag <= 0) or y[-1].real <= 0:
-        raise measure.MeasureError("the admittance is not that of a capacitive filter")
-
-    # first guesses: all capacitance at the lowest frequency, R from the highest, C2 from what is left there
-    total = y[0].imag / w[0]
-    r = 1 / y[-1].real
-    c2 = min(max(y[-1].imag / w[-1], total * 1e-3), total * 0.5)
-
-    def model(x):
-        r, c1, c2 = np.exp(x)
-        return 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
-
-    def residual(x):
-        gap = (model(x) - y) / np.abs(y)
-        return np.concatenate([gap.real, gap.imag])
-
-    fit = least_squares(residual, np.log([r, total - c2, c2]), xtol=1e-14, ftol=1e-14)
-    if np.max(np.abs(residual(fit.x))) > 0.02:
-        raise measure.MeasureError("the admittance does not fit R, C1 and C2 within 2%")
-    return tuple(float(value) for value in np.exp(fit.x))
 
 
 def step_errors(ref_edges, fb_edges, hold_drop, step):
@@ -349,80 +351,10 @@ def mirror_curves(band, vdd, rings):
     return curves
 
 
-def lock_through_current(volts, hertz, rings, curves):
-    """Control voltage where the ring reaches the target, and the gain there, through the mirror's DC current.
-
-    volts, hertz and rings are vctrl, the frequency and vring at the three taps, and curves holds for
-    each tap the mirror's current against vctrl with vring held at that tap's level. The frequency is
-    fitted as a quadratic in the ring's current, which is smooth, and the fine path's knee near the
-    low tap stays in the DC curves, which a quadratic in vctrl would have to follow.
-    """
-    volts, hertz, rings = (np.asarray(values, dtype=float) for values in (volts, hertz, rings))
-    if not (volts.shape == hertz.shape == rings.shape == (3,)) or len(curves) != 3:
-        raise measure.MeasureError("need vctrl, frequency, vring and a mirror curve at each of the three taps")
-    if not all(np.all(np.isfinite(values)) for values in (volts, hertz, rings)):
-        raise measure.MeasureError("a tap reading is not a finite number")
-    grids, currents = [], []
-    for grid, current in curves:
-        grid, current = np.asarray(grid, dtype=float), np.asarray(current, dtype=float)
-        if grid.ndim != 1 or grid.shape != current.shape or grid.size < 3 or not np.all(np.isfinite(current)):
-            raise measure.MeasureError("a mirror curve is empty or garbled")
-        if np.any(np.diff(grid) <= 0) or np.any(np.diff(current) < 0):
-            raise measure.MeasureError("a mirror curve does not rise with vctrl")
-        grids.append(grid)
-        currents.append(current)
-    if np.any(np.diff(volts) <= 0):
-        raise measure.MeasureError("the taps' vctrl does not rise from low to high")
-    if any(not grid[0] <= volt <= grid[-1] for grid, volt in zip(grids, volts)):
-        raise measure.MeasureError("a tap lies outside its mirror curve")
-
-    at_taps = np.array([np.interp(volt, grid, current) for volt, grid, current in zip(volts, grids, currents)])
-    if not (np.all(np.diff(at_taps) > 0) and np.all(np.diff(hertz) > 0)):
-        raise measure.MeasureError(f"frequency does not rise with current over the taps: {[round(f / 1e6) for f in hertz]} MHz")
-    if not hertz[0] <= TARGET <= hertz[-1]:
-        raise measure.MeasureError(f"the preset band spans {hertz[0] / 1e6:.0f} to {hertz[-1] / 1e6:.0f} MHz, not the target")
-    ring = np.polynomial.Polynomial.fit(at_taps * 1e3, hertz / 1e6, 2).convert()
-    if np.any(ring.deriv()(np.linspace(at_taps[0], at_taps[-1], 50) * 1e3) <= 0):
-        raise measure.MeasureError("the fitted frequency does not rise with current over the whole window")
-    current = brentq(lambda milliamps: ring(milliamps) - TARGET / 1e6, at_taps[0] * 1e3, at_taps[-1] * 1e3) / 1e3
-
-    # vctrl for that current on each curve, then between the curves at the vring that goes with it
-    order = np.argsort(rings)
-    ring_lock = float(np.interp(current, at_taps, rings))
-    crossing = np.array([np.interp(current, level, grid) for grid, level in zip(grids, currents)])
-    slopes = []
-    for grid, level, volt in zip(grids, currents, crossing):
-        index = int(np.clip(np.searchsorted(grid, volt), 1, grid.size - 1))
-        slopes.append((level[index] - level[index - 1]) / (grid[index] - grid[index - 1]))
-    volt = float(np.interp(ring_lock, rings[order], crossing[order]))
-    slope = float(np.interp(ring_lock, rings[order], np.array(slopes)[order]))
-    if slope <= 0:
-        raise measure.MeasureError("the mirror's current is flat at the lock point")
-    return volt, float(ring.deriv()(current * 1e3)) * 1e9 * slope
-
-
-def lock_point(volts, hertz):
-    """Control voltage where the quadratic through the three taps' frequencies reaches the target, and the gain there."""
-    if not all(np.diff(hertz) > 0):
-        raise measure.MeasureError(f"frequency does not rise over the taps: {[round(f / 1e6) for f in hertz]} MHz")
-    if not hertz[0] <= TARGET <= hertz[-1]:
-        raise measure.MeasureError(f"the preset band spans {hertz[0] / 1e6:.0f} to {hertz[-1] / 1e6:.0f} MHz, not the target")
-    curve = np.polynomial.Polynomial.fit(volts, np.array(hertz) / 1e6, 2).convert()
-    if np.any(curve.deriv()(np.linspace(volts[0], volts[-1], 50)) <= 0):
-        raise measure.MeasureError("the fitted tuning curve does not rise over the whole window")
-    lock = brentq(lambda volt: curve(volt) - TARGET / 1e6, volts[0], volts[-1])
-    return lock, curve.deriv()(lock) * 1e6
-
-
-def trim_code(gain):
-    """The pump trim (0.75, 1, 1.25, 1.5) that brings the loop gain nearest its nominal, as calibration picks it."""
-    return int(np.argmin([abs(scale * gain - NOMINAL_GAIN) for scale in TRIM_SCALE]))
-
-
 def phase_error(ref_edges, fb_edges):
     """Mean time from each feedback edge's nearest reference edge to it; positive when feedback lags."""
     return float(np.mean([edge - ref_edges[np.argmin(np.abs(ref_edges - edge))] for edge in fb_edges]))
 
 
 if __name__ == "__main__":
-    bench.run("loop", main)
+    bench.run("loop", main, (PackageError, startup.CalibrationError))

@@ -38,56 +38,10 @@ def test_lock_point_on_a_falling_curve_fails():
         loop.lock_point([0.5, 0.9, 1.3], [650e6, 600e6, 550e6])
 
 
-@pytest.mark.parametrize("gain, code", [(400e6, 0), (300e6, 1), (240e6, 2), (200e6, 3), (150e6, 3)])
-def test_trim_code(gain, code):
-    assert loop.trim_code(gain) == code
-
-
 def test_phase_error_sign():
     ref = np.arange(10) * 20e-9
     assert loop.phase_error(ref, ref[2:8] + 150e-12) == pytest.approx(150e-12)
     assert loop.phase_error(ref, ref[2:8] - 80e-12) == pytest.approx(-80e-12)
-
-
-# Filter fit
-R, C1, C2 = 9e3, 60e-12, 1.5e-12
-FREQUENCIES = (30e3, 3e6, 100e6)
-
-
-def admittance(frequencies, r=R, c1=C1, c2=C2):
-    w = 2 * np.pi * np.asarray(frequencies)
-    return 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
-
-
-def test_filter_values_known_answer():
-    r, c1, c2 = loop.filter_values(FREQUENCIES, admittance(FREQUENCIES))
-    assert r == pytest.approx(R, rel=1e-6)
-    assert c1 == pytest.approx(C1, rel=1e-6)
-    assert c2 == pytest.approx(C2, rel=1e-6)
-
-
-def test_filter_values_tell_the_capacitors_apart():
-    # C1 and C2 swapped in size give another filter, not the same one
-    r, c1, c2 = loop.filter_values(FREQUENCIES, admittance(FREQUENCIES, R, 30e-12, 3e-12))
-    assert c1 == pytest.approx(30e-12, rel=1e-6)
-    assert c2 == pytest.approx(3e-12, rel=1e-6)
-    assert r == pytest.approx(R, rel=1e-6)
-
-
-def test_filter_values_fail_on_a_resistor():
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES, np.full(3, 1 / R, dtype=complex))
-
-
-def test_filter_values_fail_on_garbled_input():
-    y = admittance(FREQUENCIES)
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES[:2], y[:2])
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES[::-1], y[::-1])
-    y[1] = np.nan
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES, y)
 
 
 # Step errors

@@ -246,3 +246,69 @@ def test_release_fails_on_garbled_input():
         loop.release_figures(t, vctrl, zero, drop)
     with pytest.raises(MeasureError):
         loop.release_figures(*release_waves()[:3], 105e-9)
+
+
+# The logic's calibration on the bench's own runs
+def synthetic_ring(base=450e6, step=25e6, gain=300e6, vdd=1.8):
+    middle = loop.TAPS[1] * vdd
+    return lambda band, volts: base + step * band + gain * (volts - middle)
+
+
+@pytest.fixture
+def probes(monkeypatch):
+    runs = []
+
+    def install(ring, vdd=1.8):
+        def middle(band, supply):
+            runs.append(("middle", band))
+            return ring(band, loop.TAPS[1] * supply)
+
+        def taps(band, supply):
+            runs.append(("taps", band))
+            volts = [fraction * supply for fraction in loop.TAPS]
+            return volts, [ring(band, volt) for volt in volts], [1.2, 1.3, 1.4]
+
+        monkeypatch.setattr(loop, "probe_middle", middle)
+        monkeypatch.setattr(loop, "probe_taps", taps)
+        return runs
+
+    return install
+
+
+def test_calibrate_known_answer(probes):
+    # band 6 runs 600 MHz at the middle tap; the taps 0.4 V either side read 480 and 720 MHz, counts of
+    # 102 and 153, a span of 612 between 546 and 702, so trim 1
+    runs = probes(synthetic_ring())
+    found = loop.calibrate(1.8, loop.package.read())
+    assert found["band"] == 6
+    assert [band for band, _ in found["trials"]] == [4, 6, 5, 5, 6]
+    assert (found["count_low"], found["count_high"]) == (102, 153)
+    assert found["trim"] == 1
+    # each band the search visits runs once at the middle tap, and the chosen band runs its taps
+    assert runs == [("middle", 4), ("middle", 6), ("middle", 5), ("taps", 6)]
+
+
+def test_calibrate_trim_follows_the_gain(probes):
+    probes(synthetic_ring(gain=200e6))
+    assert loop.calibrate(1.8, loop.package.read())["trim"] == 3
+    probes(synthetic_ring(gain=400e6))
+    assert loop.calibrate(1.8, loop.package.read())["trim"] == 0
+
+
+def test_calibrate_moves_to_the_neighbour(probes):
+    # band 6 already counts past the target at the low tap, so the window check moves down to band 5
+    ring = synthetic_ring(gain=300e6)
+
+    def stepped(band, volts):
+        return ring(band, volts) + (150e6 if band == 6 and volts < 0.7 else 0.0)
+
+    runs = probes(stepped)
+    found = loop.calibrate(1.8, loop.package.read())
+    assert found["band"] == 5
+    assert runs[-2:] == [("taps", 6), ("taps", 5)]
+
+
+def test_calibrate_fails_when_no_band_reaches(probes):
+    probes(synthetic_ring(base=100e6))
+    with pytest.raises(loop.startup.CalibrationError):
+        loop.calibrate(1.8, loop.package.read())

@@ -605,6 +605,12 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 
 ## loop
 
+The `loop` bench runs the logic's calibration on its own runs of the whole clock path, then closes the loop on transistors and compares a phase step with the model. Every run holds `start` high for 150 ns from the operating point and reads the ring 100 ns after it falls. Each band that the binary search visits runs to the end of the middle tap's read (270 ns), and its count over 64 trial cycles, as `model.startup` counts it, steers the search exactly as in `asaro_ctrl`. The chosen band then runs the three taps in one run (mid, high, low), and the frequencies at the low and high taps give the two 128-cycle window-end counts. A band whose window misses 600 MHz is left for its neighbour, and the trim comes from the counts' span against the package's `TRIM_SPAN_` thresholds. The bench prints the trials with each band's frequency, the counts and the trim, and the trims that the logic can leave within one count (model notes).
+
+The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step.
+
+### History
+
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
@@ -723,27 +729,34 @@ The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 
 
 ## model
 
-The phase-domain model (`model/`) takes every loop parameter from block simulations that the `model` bench runs at the same corner, through signoff's header and netlist. The open loop is Icp·Z(s)·Kvco/(s·N) with the filter's zero and pole, half a reference period of sampling delay, and single poles for the mirror's gate filter and the ring's supply node. The bandwidth row reads its unity-gain frequency, and the closed loop's −3 dB frequency is printed beside it. The step response and the closed loop of the cold start are time-stepped at 20 to 100 steps a reference period, with an event-driven tri-state detector whose pulses last exactly as long as the edges are apart, so the model samples once a period as the circuit does.
+The phase-domain model (`model/`) takes every loop parameter from block simulations that the `model` bench runs at the same corner, through signoff's header and netlist. One function, `model.loop.build`, makes the loop that every model row signs and that the `loop` bench compares with the transistors: Icp at the trim in use, R, C1 and C2, Kvco at lock, N = 12, half a reference period of sampling delay, and single poles for the mirror's gate filter and the ring's supply node. The open loop is Icp·Z(s)·Kvco/(s·N). The step response and the closed loop of the cold start are time-stepped at 20 to 100 steps a reference period, with an event-driven tri-state detector whose pulses last exactly as long as the edges are apart, so the model samples once a period as the circuit does.
 
 The bench measures, in this order:
 
 | Quantity | Run |
 |---|---|
-| Icp by trim code and level | the `cp` bench's own operating points |
-| R, C1, C2 | AC admittance of the filter with the pump idle on it, at six frequencies, fitted (pump output conductance free) |
-| Band | the logic's binary search and neighbour comparison, on ring transients at the middle tap |
+| Band, window-end counts, trim | the logic's binary search and neighbour comparison on ring transients at the middle tap, then the chosen band's 128-cycle counts at the low and high taps, with the trim from the counts' span against the package's `TRIM_SPAN_` thresholds |
 | Kvco, vctrl at lock | the chosen band at the three hold taps (5/18, 9/18 and 13/18 of vdd), quadratic through them |
+| Icp by trim code, R, C1, C2 | operating points of the pump into `vctrl` held at the lock point, up and down at each code, and the AC admittance of the filter with the pump idle on it at six frequencies, fitted with the pump's output conductance free (`loop_gain.sp`) |
 | Mirror pole, noise into `vring` | AC and `.noise` of bias and mirror with `vring` held at its lock level |
 | Ring-node pole | dV/dI of `vring` from the tap runs, and the node's capacitance from AC |
 | Impulse sensitivity | 24 alternating 5 fC kicks into `ph0` in one transient at the lock point |
-| Ring node noise | `.noise` of the core at 16 points of one cycle, every phase and boosted rail held at its value there |
+| Ring node noise | `.noise` of the core at 16 points of one cycle, every phase held at its value there and every boosted rail fed its value through 1 GH, which holds it at DC and leaves it free at every offset |
 | Pump noise | `.noise` into `vctrl` idle and with up and down both on, weighted by 250 ps of overlap a period |
 
-Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes. The boosted rails' own switches are held in the noise runs and are not kicked, so their share is not in it. Noise of the reference, the detector and the divider is not modelled.
+The logic reads the oscillator's gain as the span of the two window-end counts. A count reads its frequency rounded down or up by the phase at which its window opens, so the difference of the two counts is good to one count, 12 units of span. The bench takes every trim that the logic can pick within that count (`model.startup.trim_choices`), and the lowest and highest pump current among them, with the measured Kvco, are the two gain extremes that the logic can leave. No nominal gain or spread enters. `bandwidth_mhz` is the crossover of the extreme nearer a limit of its row (`model.loop.nearest_limit`: the least distance inside the nearer of 0.8 and 2.4 MHz, negative outside), `phase_margin_deg` the lower margin of the two, `lock_time_us` the later cold start of the two, and `jitter_ps` the jitter at the lowest gain. Both extremes' crossovers and margins are printed.
 
-The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour, and the trim is picked from the span against the package's `TRIM_SPAN_` thresholds. `hold` then drops on a falling edge with `vctrl` still at the high tap, 784 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out.
+Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes and, since the rails are free, the pump switches behind them. `pump_switch_share_pct` is the switches' share of the ring's white floor: a one-point `.noise` at 1 GHz at each of the 16 points writes every device's noise, each point is weighted by the sensitivity squared there, and a pump switch is a channel that joins a boosted rail or a boost capacitor's plate to `vss` or `vring`, gated by a phase. Noise of the reference, the detector and the divider is not modelled.
 
-`jitter_ps`, the row's figure, is the larger of the jitter with the trim the model's calibration picks and the jitter at the lowest loop gain the trim can leave (raw gains within ±35% of 300 MHz/V, the worst at 0.75 × 343 = 257 MHz/V), which is also where the lowest crossover is printed. `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
+The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 784 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out.
+
+`ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
+
+### loop_gain
+
+The `loop_gain` bench is the model's short form for circuit faults in the pump and the filter. It measures Icp at every trim code and R, C1 and C2 at the lock point, as the model bench does, and takes the oscillator's side (band, lock point, Kvco, window-end counts and the two poles) from `model/oscillator.toml`, which `model/oscillator.py` writes from the model bench's logs at the three corners. It prints the crossover and the margin at both gain extremes through `model.loop.build`, and its rows `loop_gain_crossover` and `loop_gain_margin` take the same worst as `bandwidth` and `phase_margin`. The table must be written again whenever the ring, the mirror or the bias changes, because the bench does not measure them.
+
+### History
 
 On the netlist as it stands (the first bias, bias notes) the CI run of commit 73e9c40 read, at tt, ss and ff: band 4, 6 and 1; `bandwidth_mhz` 1.367, 1.241 and 1.628; `phase_margin_deg` 64.5, 65.4 and 62.9; `lock_time_us` 17.93, 17.61 and 17.93; `jitter_ps` 8.94, 8.27 and 9.55; `ring_fom_db` −143.2, −144.7 and −141.8.
 

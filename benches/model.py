@@ -19,7 +19,8 @@ from model.package import PackageError  # noqa: E402
 CARRIER = N * FREF
 # the hold driver's taps, 5/18, 9/18 and 13/18 of vdd (design notes, cp)
 TAP_FRACTIONS = (5 / 18, 9 / 18, 13 / 18)
-THREADS = 2
+# one ngspice run at a time, so that the bench takes one core beside the others
+THREADS = 1
 STEP = "20p"
 
 # Probes release the ring's start at 3 ns and read 4-cycle blocks from 12 ns; the band bias is still

@@ -1,5 +1,6 @@
 """Block runs and lock estimates that the loop, model and loop_gain benches share."""
 
+import resource
 import tomllib
 from pathlib import Path
 
@@ -185,3 +186,9 @@ def lock_through_current(volts, hertz, rings, curves):
     if slope <= 0:
         raise measure.MeasureError("the mirror's current is flat at the lock point")
     return volt, float(ring.deriv()(current * 1e3)) * 1e9 * slope
+
+
+def cpu_seconds():
+    """CPU time of this script and of its finished ngspice runs, in seconds."""
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return tuple(usage.ru_utime + usage.ru_stime for usage in used)

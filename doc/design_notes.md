@@ -623,6 +623,9 @@ The lock estimate comes from the taps' frequencies against the mirror's DC curre
 - Dropping `hold` also kicks `vctrl` down by 18 to 31 mV (a hold release of the pump and filter alone, below), and the kick and the move from the tap to C1 shift the ring's phase within about 40 ns, much like a phase step at the close. At ff, with only the estimate mended, that left the error at 450 ps five cycles after the close and 163 ps at the step, and the model, which only sees the step, missed by 24.4% (26 cycles held). The bench now runs the release first on the pump, filter and mirror alone (80 ns, `hold` dropping at 10 ns with the detector idle and C1 at the lock estimate). It reads how much C1 moves across the release and the area of `vctrl` about its final value, starts C1 higher by the first and places the reference later by the area times the gain over 600 MHz (+106, +2473 and +403 ps at tt, ss and ff). Forcing `vctrl` with `.ic` in that run upset the hold driver's operating point, and it swung by up to 0.1 V for 30 ns, so only C1 is set there.
 - With both, the `loop` bench (`signoff sim`, schematic) holds 26, 26 and 27 cycles at tt, ss and ff, with `model_error_pct` 5.0, 17.4 and 6.7, and locks 0.45, 2.0 and 0.42 mV from the estimate (`vctrl` 0.9017, 1.1670 and 0.9740 V). The runs took 835, 547 and 1337 CPU-s, on a machine that ran about twice as many simulations as it has cores; the unchanged bench took 504, 435 and 861 CPU-s there an hour earlier with fewer runs beside it, so the figures are not comparable with the 8.9, 7.3 and 13.0 CPU-minutes of the entry above. By content the bench adds the DC sweeps (about 5 s) and the 80 ns release run of the pump, filter, bias and mirror.
 
+- The bench had a band typed per corner, a trim picked by the gain nearest 300 MHz/V and a model without the mirror's and ring node's poles (design review, finding 20). With the logic's search on its own runs and the model from `model.loop.build` it reads, at tt, ss and ff (`signoff sim`, extracted core, commits 91f0117 at tt and ss and 9610fc7 at ff): band 4, 7 and 1 (591.1, 549.2 and 588.6 MHz at the middle tap); window-end counts 111 and 147, 108 and 129, 99 and 162, so trims ×1.5, ×1.5 and ×0.75, the only trims within one count; gain at lock 290.8, 176.3 and 483.4 MHz/V; `held_cycles` 27, 23 and 26; `model_error_pct` 4.14, 16.38 and 4.53. At ff the bench took 985.9 CPU-s on a machine loaded to about 20 on 8 cores. The search adds three runs to 270 ns at every corner, about 1.5 times the taps run's wall time at tt, and no saving in the bench pays for them yet.
+- The model bench's own search, on its lighter deck, counts 109 and 147 at tt and so leaves trim ×1.25 or ×1.5, where this bench counts 111 and 147 and leaves only ×1.5. The two benches take the same rules and the same model function, each on its own runs.
+
 ### Run time
 
 Nearly all of the `loop` bench's CPU time goes into two transients of the whole clock path (646 MOSFETs, 3623 equations): the taps run (450 ns) and the closed run (1212 ns). The mirror's three DC sweeps, the hold release and the pump deck take 15 to 50 s together. Each run reads up to its own end, and the start hold and the 100 ns after it are needed (notes above), so the simulated time stays as it is. The bench took 13.3, 11.2 and 20.1 CPU-minutes at tt, ss and ff before the changes below (`signoff sim`, schematic, one bench at a time, on a machine shared with other work at a load of 10 to 16 on 8 cores, which inflates CPU time by up to a third: two runs of a 100 ns deck with the same iteration counts took 195 and 238 CPU-s).

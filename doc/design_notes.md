@@ -799,7 +799,7 @@ With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.p
 - On the netlists with the ring's temperature fix (bias falling with temperature, wider band step), the preset bands read 564.6 MHz at tt (band 4) and 583.5 MHz at ff (band 1) at the mid tap, and band 6 at ss reached only 585 MHz at the high tap, so the bench stopped at ss. With 600 MHz now 120 mV from the mid tap at tt, the taps read 20 ns after each switch were taken while `vctrl` was still moving (1.266 to 1.294 V at the high tap), and the lock estimate came out 19 mV above the locked `vctrl` at tt and 8 mV at ff. The loop then closed with a frequency error and held 0 cycles at tt and 13 at ff, and the model missed by 67% and 41% (`signoff sim` of the `loop` bench, schematic). Each tap is now read over the last 20 ns of an 80 ns stay, but that moved the lock estimate by less than 1 mV (1.0259 V at tt, 0.9887 V at ff), so the settling of the taps was not the cause. Either the tuning curve between the mid and high taps departs from the quadratic through the three taps, or the ring's frequency at a fixed `vctrl` moves between the taps and the lock about 1 us later. Which of them it is was not found, and the bench does not lock at tt on these netlists yet.
 - The rows were taken at the trim that the model's calibration picked, with the jitter also at "the lowest gain the trim can leave", worked out from a typed 300 MHz/V ± 35% (0.75 × 343 = 257 MHz/V). The Kvco measured at lock at ss was 176 MHz/V, outside that spread, and the `loop` bench's model had neither pole, a band typed per corner and a trim picked by the gain nearest 300 MHz/V (design review, finding 20). Both benches now take the band and the trim by the logic's rules on their own runs and the extremes from the counts, and `model.loop.build` makes the model for both.
 - The ring-noise deck held every boosted rail with a source, so the pump switches' noise, which reaches `ph0` only through the rails, was not counted (design review, finding 24). With the rails fed through 1 GH the ring core reads −118.95 dBc/Hz at 1 MHz at tt, against −115.73 in the same run with them held (`signoff sim` at tt on the extracted core, a run of the bench just before commit c5ae3ae that ran both forms). Holding the rails had therefore not left noise out at tt, and why the held form reads higher was not isolated. The free form is kept, and the held run was dropped to save its CPU time.
-- The filter fault reran the whole model bench at three corners in CI, about 15 CPU-minutes. It is now aimed at `loop_gain_margin`, whose bench measures only the pump and the filter.
+- The filter fault reran the whole model bench at three corners in CI, about 15 CPU-minutes. It is now aimed at `loop_gain_margin`, whose bench measures only the pump and the filter in about 1.5 CPU-s a corner. On a patched copy of commit 7cd495a the bench read C2 = 15.05 pF and a margin of 32.0°, 33.8° and 36.3° at tt, ss and ff (`signoff sim`), so the row fails at every corner.
 
 
 ## datasheet

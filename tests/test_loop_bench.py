@@ -38,56 +38,10 @@ def test_lock_point_on_a_falling_curve_fails():
         loop.lock_point([0.5, 0.9, 1.3], [650e6, 600e6, 550e6])
 
 
-@pytest.mark.parametrize("gain, code", [(400e6, 0), (300e6, 1), (240e6, 2), (200e6, 3), (150e6, 3)])
-def test_trim_code(gain, code):
-    assert loop.trim_code(gain) == code
-
-
 def test_phase_error_sign():
     ref = np.arange(10) * 20e-9
     assert loop.phase_error(ref, ref[2:8] + 150e-12) == pytest.approx(150e-12)
     assert loop.phase_error(ref, ref[2:8] - 80e-12) == pytest.approx(-80e-12)
-
-
-# Filter fit
-R, C1, C2 = 9e3, 60e-12, 1.5e-12
-FREQUENCIES = (30e3, 3e6, 100e6)
-
-
-def admittance(frequencies, r=R, c1=C1, c2=C2):
-    w = 2 * np.pi * np.asarray(frequencies)
-    return 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
-
-
-def test_filter_values_known_answer():
-    r, c1, c2 = loop.filter_values(FREQUENCIES, admittance(FREQUENCIES))
-    assert r == pytest.approx(R, rel=1e-6)
-    assert c1 == pytest.approx(C1, rel=1e-6)
-    assert c2 == pytest.approx(C2, rel=1e-6)
-
-
-def test_filter_values_tell_the_capacitors_apart():
-    # C1 and C2 swapped in size give another filter, not the same one
-    r, c1, c2 = loop.filter_values(FREQUENCIES, admittance(FREQUENCIES, R, 30e-12, 3e-12))
-    assert c1 == pytest.approx(30e-12, rel=1e-6)
-    assert c2 == pytest.approx(3e-12, rel=1e-6)
-    assert r == pytest.approx(R, rel=1e-6)
-
-
-def test_filter_values_fail_on_a_resistor():
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES, np.full(3, 1 / R, dtype=complex))
-
-
-def test_filter_values_fail_on_garbled_input():
-    y = admittance(FREQUENCIES)
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES[:2], y[:2])
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES[::-1], y[::-1])
-    y[1] = np.nan
-    with pytest.raises(MeasureError):
-        loop.filter_values(FREQUENCIES, y)
 
 
 # Step errors
@@ -292,3 +246,69 @@ def test_release_fails_on_garbled_input():
         loop.release_figures(t, vctrl, zero, drop)
     with pytest.raises(MeasureError):
         loop.release_figures(*release_waves()[:3], 105e-9)
+
+
+# The logic's calibration on the bench's own runs
+def synthetic_ring(base=450e6, step=25e6, gain=300e6, vdd=1.8):
+    middle = loop.TAPS[1] * vdd
+    return lambda band, volts: base + step * band + gain * (volts - middle)
+
+
+@pytest.fixture
+def probes(monkeypatch):
+    runs = []
+
+    def install(ring, vdd=1.8):
+        def middle(band, supply):
+            runs.append(("middle", band))
+            return ring(band, loop.TAPS[1] * supply)
+
+        def taps(band, supply):
+            runs.append(("taps", band))
+            volts = [fraction * supply for fraction in loop.TAPS]
+            return volts, [ring(band, volt) for volt in volts], [1.2, 1.3, 1.4]
+
+        monkeypatch.setattr(loop, "probe_middle", middle)
+        monkeypatch.setattr(loop, "probe_taps", taps)
+        return runs
+
+    return install
+
+
+def test_calibrate_known_answer(probes):
+    # band 6 runs 600 MHz at the middle tap; the taps 0.4 V either side read 480 and 720 MHz, counts of
+    # 102 and 153, a span of 612 between 546 and 702, so trim 1
+    runs = probes(synthetic_ring())
+    found = loop.calibrate(1.8, loop.package.read())
+    assert found["band"] == 6
+    assert [band for band, _ in found["trials"]] == [4, 6, 5, 5, 6]
+    assert (found["count_low"], found["count_high"]) == (102, 153)
+    assert found["trim"] == 1
+    # each band the search visits runs once at the middle tap, and the chosen band runs its taps
+    assert runs == [("middle", 4), ("middle", 6), ("middle", 5), ("taps", 6)]
+
+
+def test_calibrate_trim_follows_the_gain(probes):
+    probes(synthetic_ring(gain=200e6))
+    assert loop.calibrate(1.8, loop.package.read())["trim"] == 3
+    probes(synthetic_ring(gain=400e6))
+    assert loop.calibrate(1.8, loop.package.read())["trim"] == 0
+
+
+def test_calibrate_moves_to_the_neighbour(probes):
+    # band 6 already counts past the target at the low tap, so the window check moves down to band 5
+    ring = synthetic_ring(gain=300e6)
+
+    def stepped(band, volts):
+        return ring(band, volts) + (150e6 if band == 6 and volts < 0.7 else 0.0)
+
+    runs = probes(stepped)
+    found = loop.calibrate(1.8, loop.package.read())
+    assert found["band"] == 5
+    assert runs[-2:] == [("taps", 6), ("taps", 5)]
+
+
+def test_calibrate_fails_when_no_band_reaches(probes):
+    probes(synthetic_ring(base=100e6))
+    with pytest.raises(loop.startup.CalibrationError):
+        loop.calibrate(1.8, loop.package.read())

@@ -13,7 +13,7 @@ Each design failure met while building Asaro-Phase, with its cause and its fix. 
 
 ## phases
 
-The `phases` bench runs the ring core and the eight loaded phase buffers with one mismatch sample a run. The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
+The `phases` bench runs the ring core and the eight phase buffers with one mismatch sample a run. Every buffer output carries its next stages as the analog top wires them (ring_core, Next stages on the phase outputs). The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
 
 - With a 1:20 bench mirror the frequency was still drifting 10 ns after release. The Miller step from the output device's drain pulled the gate, and 150 uA recovered it only over about 10 ns. The diode is now as wide as the output.
 - Released 2 ns after the operating point, the ring fell into its common-mode latch at ff. Released at 6 or 10 ns, it did so in sample 12 of 20 at tt, but not at 20, 25 or 40 ns. The ring runs in its start mode from about 4 ns, and the release apparently must not come while that mode is still settling. The sequencer holds `start` for 32 reference cycles, so the bench releases at 25 ns. A release that is too early is a hazard of the ring core that no bench covers yet.
@@ -22,15 +22,19 @@ The `phases` bench runs the ring core and the eight loaded phase buffers with on
 
 ## spur
 
-The `spur` bench first derives the oscillator gain at the locked band. Two runs of the ring and buffers at 5% either side of the current for 600 MHz give the ring's slope in MHz/mA and its `vring`. DC sweeps of the bias and oscillator mirror, with `vring` held there, give every band's current against `vctrl`. The bench picks the band nearest 600 MHz at the middle tap, as the search does, and takes the mirror's slope where that band carries the ring's current. The detector, pump and filter then run at three feedback delays to find the static offset, and once more with the feedback edge at that offset, with the mirror loading `vctrl`. The ripple's 50 MHz component over 8 reference cycles, fitted together with a straight line and 20 harmonics, gives the spur. The mirror's current into `vring` gives a second figure (`ref_spur_mirror_dbc`), which includes the mirror's gate filter.
+The `spur` bench takes the oscillator gain from the mirror-fed ring, the `ring` bench's deck with the bias, mirror, ring core, buffers and their next stages, and an ammeter in `vring`. Two of its tuning runs of band 4, 50 mV either side of the middle tap, give the ring's frequency against its current and its `vring`. DC sweeps of the bias and oscillator mirror, with `vring` held there, give every band's current against `vctrl`. The bench picks the band nearest 600 MHz at the middle tap, as the search does, and runs that band 50 mV either side of its estimated lock point, unless the first pair already brackets it. That pair gives the gain (the difference of the two frequencies over 0.1 V), the lock point, the ring's slope against current and `vring` at lock, and the pick is made once more with that slope. The detector, pump and filter then run at three feedback delays to find the static offset, and once more with the feedback edge at that offset, with the mirror loading `vctrl` and its output held at the ring's `vring` at lock. The ripple's 50 MHz component over 8 reference cycles, fitted together with a straight line and 20 harmonics, gives the spur. The mirror's current into `vring` gives a second figure (`ref_spur_mirror_dbc`), which includes the mirror's gate filter.
 
 | Corner | Band | `vctrl` at lock | Gain | Trim | Offset | Ripple at 50 MHz | `ref_spur_dbc` |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 0.902 V | 341 MHz/V | ×1 | −41.4 ps | 16.3 uV | −85.1 dBc |
-| ss | 6 | 0.851 V | 213 MHz/V | ×1.5 | −42.8 ps | 26.7 uV | −84.9 dBc |
-| ff | 1 | 0.952 V | 528 MHz/V | ×0.75 | −40.2 ps | 39.4 uV | −73.6 dBc |
+| tt | 4 | 0.878 V | 278 MHz/V | ×1 | −40.5 ps | 17.0 uV | −86.5 dBc |
+| ss | 7 | 1.052 V | 155 MHz/V | ×1.5 | −49.7 ps | 24.3 uV | −88.4 dBc |
+| ff | 1 | 0.956 V | 460 MHz/V | ×0.75 | −40.3 ps | 40.2 uV | −74.6 dBc |
 
-The bands agree with the `loop` bench's picks at every corner. The gains are 10 to 20% above that bench's tap fits (292, 187 and 440 MHz/V), because the derivation uses the slopes at the lock point, not a quadratic over the whole window.
+These figures are from `signoff sim` on the extracted ring core with merged fingers, every other block on the schematic. The bench took 89, 132 and 216 CPU-s at tt, ss and ff, against 56, 52 and 95 before, because it now runs four ring runs of 124 ns (two at tt) where it ran two of the core alone.
+
+- The bench first took the ring's slope from two runs of the `phases` deck, the ring fed from an ideal current through a bench mirror 5% either side of its current for 600 MHz, and the mirror's slope from the DC sweeps at that `vring` (design review, finding 24). On the extracted core that read 306, 187 and 497 MHz/V, lock at 0.952, 1.213 and 0.976 V and −86.7, −87.3 and −73.3 dBc at tt, ss and ff (`signoff sim` of commit 048f935). At ss the lock point moved down by 0.16 V and the gain by 17%; the cause of the move was not traced.
+
+- On the schematic the first version of the bench agreed with the `loop` bench's band picks at every corner, and its gains were 10 to 20% above that bench's tap fits (292, 187 and 440 MHz/V), because the derivation uses the slopes at the lock point, not a quadratic over the whole window.
 - On the merged sampler load (ring_core, Run time of the ring benches) the three corners took 210 CPU-s against 239 CPU-s on a loaded machine (`signoff sim`, one run at a time). `ref_spur_dbc` read −85.07, −84.82 and −73.63 dBc at tt, ss and ff, against −85.07, −84.90 and −73.63 dBc. The ring's slope at ss moved from 99.0 to 100.1 MHz/mA, because it is the difference of two frequencies only 10% apart in current.
 - In the first `loop` bench run at ss (schematic), the loop closed into a cycle slip. The detector ran while `hold` was high, so its state at close depended on the ring's history (634 MHz in the first 40 ns after `start` fell, 587 MHz at the mid tap), and `hold` fell with a down state left by a feedback edge. The first reference edge only cleared it, and each feedback edge 1.7 ns later set it again until the next reference edge, so the detector read a 1.7 ns lag as an 18.3 ns lead. `vctrl` fell from 0.86 to 0.55 V, the feedback slipped a whole reference period, and at the end of the 0.9 us run the ring was at 599.2 MHz with 3.65 ns of phase error (`held_cycles` 0). The runs at tt and ff had closed in the right state by chance. The detector now takes `hold`, which holds its reset while the pump idles, so it starts clear. The logic must then drop `hold` between reference edges (on the falling edge of `ref_clk`), so that the first edge after it is a reference edge. The plan's detector has no `hold` port; it is added.
 
@@ -159,6 +163,38 @@ Other cuts were looked at for the ring benches and left out:
 - Each window end of the `drift` bench needs its own release. The band bias takes in `vring` when its bypass opens after release, so a tap read after a step in the same run came out up to 1.5% off (vco_mirror, Temperature). The drift runs still keep every node in memory. Keeping only the three they write would leave the figures alone and save little, and it waits for a run of the bench at every corner.
 - The `phases` bench runs the 20 samples a corner that the locked limits set, so it cannot choose fewer.
 
+### Next stages on the phase outputs
+
+In the `ring`, `ring_ends`, `phases` and `spur` benches every buffer output carries what the analog top (`spice/asaro_phase.spice`) puts on it: the four lanes' samplers (the merged sampler load), the divider's clock input on phase 0 and its dummy on the other seven, and the monitor's two selector gates, each with its wire estimate. They sit in one subcircuit, `clock_loads` (`benches/clock_loads.sp`), so the benches cannot drift apart.
+
+| Next stage | In the benches | Why that form |
+|---|---|---|
+| samplers | `sampler_load` on every output | unchanged |
+| divider, phase 0 | its clock buffer (`XMCK1`, `XMCK2`), copied device for device, and `divider_wires` | only the first inverter's gates sit on the phase, so the counter behind it is left out |
+| dummies, phases 1 to 7 | `clock_dummy` of the analog top | the real subcircuit |
+| monitor selector | `selector_input`: input a of the two `monitor_nand3` gates, merged into one device of each kind with a finger for each | idle as between checks (`mon_en` low), outputs at `vdd` |
+
+The selector first went in as the real `monitor_nand3`, two on every phase. That added 96 devices, most of them with a static gate, and the `phases` bench at tt took 257.7 CPU-s against 176.9 CPU-s without the new stages. The merged input has three devices a phase and took 208.2 CPU-s. In a design-time deck at 27 °C (one ramped input, kit models without mismatch) it draws 6.02 fC on a full rise where two `monitor_nand3` draw 6.00 fC at tt, 5.90 against 5.86 fC at ss and 6.15 against 6.13 fC at ff. With the real gates the worst of 20 samples at tt was 2.25° and 1.47%, with the merged input 2.20° and 1.42%.
+
+Runs before and after (`signoff sim`, extracted ring core with merged fingers, every other block on the schematic, one bench at a time on two cores of a machine shared with other work; "before" is commit 048f935, whose figures agree with its CI run):
+
+| Bench, corner | Figures before | Figures after | CPU-s before, after |
+|---|---|---|---|
+| `ring` tt | 327.955, 770.084 MHz, 16.17%, −195.8 mV | 327.955, 770.095 MHz, 16.18%, −201.6 mV | 615, 805 |
+| `ring` ss | 273.191, 615.856 MHz, 17.69%, −253.2 mV | 273.189, 615.856 MHz, 17.68%, −260.7 mV | 614, 619 |
+| `ring` ff | 396.778, 940.731 MHz, 15.39%, −132.6 mV | 396.779, 940.703 MHz, 15.38%, −129.9 mV | 674, 879 |
+| `ring_ends` tt, four points | 339.8, 706.9, 827.8 MHz, −293.1 mV | 339.8, 706.9, 827.8 MHz, −292.0 mV | 484, 507 |
+| `ring_ends` ss, four points | 296.6, 611.9, 712.3 MHz, −284.1 mV (CI) | 296.6, 611.9, 712.3 MHz, −284.9 mV | not run, 495 |
+| `ring_ends` ff, four points | 404.2, 813.8, 959.9 MHz, −284.3 mV (CI) | 404.2, 813.8, 959.9 MHz, −283.2 mV | not run, 508 |
+| `phases` tt, 20 samples | 2.13°, 1.35% | 2.20°, 1.42% | 177, 208 |
+| `phases` ss | 2.13°, 1.35% | 2.62°, 1.40% | 171, 200 |
+| `phases` ff | 2.33°, 2.13% | 2.35°, 2.22% | 192, 234 |
+
+The `ring` figures are `f_low_mhz`, `f_high_mhz`, `band_overlap_pct` and `nonoverlap_mv`, and the `ring_ends` figures the worst of the four points for `ring_ends_low`, `ring_ends_high`, `ring_ends_divider` and `ring_ends_nonoverlap`. The `ring_ends` runs at ss and ff before were not made, so their figures are the CI run of commit a234698. The `phases` figures are the worst `spacing_error_deg` and `duty_error_pct` of the 20 samples. At ss the worst spacing moved from sample 12 (2.13°) to sample 4 (2.62°), the largest move in the table.
+
+The `ring` bench at tt took 31% more CPU after, but at ss 0.8% more, so most of the tt difference is the machine's load at the time rather than the 42 added devices. The frequencies move by under 0.01%, because the new stages load the buffers' outputs, not the ring's nodes. The pump margins move by up to 7.5 mV, within what the release transient already spreads (ring_core above). The `phases` bench takes the larger share, since its deck holds only the core, the buffers and their loads.
+
+
 ### Layout
 
 The ring core is drawn by `layout/ring_core.py`, a gdstk script that `make build` runs to write `build/layout/ring_core.gds` (the GDS is not committed). Every device is drawn from the kit's rules in the script itself: diffusion with vertical gates, contacts, implants, threshold layers, wells and taps, li, four metals and the MIM capacitors. The sizes come from two tables at the top of the script, `DEVICES` (fingers, finger width and length of every transistor) and `CAPACITORS`, which mirror `spice/ring_core.spice`, so a resize is an edit of both files. A test holds every total width, length and model of the table to the schematic, and counts the drawn gate fingers against it. `doc/plots/ring_core_layout.py` plots the layout to `doc/plots/ring_core_layout.png`.
@@ -192,7 +228,7 @@ A transistor row has its source strap on met1 below the diffusion, its drain str
 
 The odd nodes carry about 4 fF more than the even ones, because their met4 run along the channel spans two columns instead of one. Of the 52 fF on `ph0`, 18 fF is to the supplies (11 fF of it to the substrate), 19 fF to the local nets of the half stages, mostly the wells under its spines and the boosted rails, and 15 fF to other ring nodes. Much of it sits in the transistors themselves. A half stage's input alone carried 26.5 fF (Magic on a single drawn half stage, before the gates were strapped on li), and by Magic's poly coefficients (106 aF/um² and 55 aF/um of edge) about 12 fF of that is the poly of its 79 gate fingers and their straps, which no floorplan removes.
 
-The `core` bench (`signoff/ring_core.toml`, row `core_settle`) feeds `vring` from a kit PMOS (480/0.5 um) at a fixed gate bias, with the mirror's 2.9 pF of MIM decoupling, at the ring's lowest and highest currents. Those currents come from a design-time DC deck of `bias` and `vco_mirror` on the schematic into `vring` held at 1.0 V: band 0 at 0.5 V and band 7 at 1.3 V give 2.05 and 5.55 mA at tt, 2.25 and 5.41 mA at ss and 1.98 and 6.06 mA at ff. Each ring node drives two phase buffers, which drive their sampler loads. `start` falls 5 ns into the run through a kit inverter, and the run goes on for 150 ns. `settle_ns` is the time from the release to the first cycle of `ph0` after which every cycle has `ph1` to `ph7` rising once and in order, every spacing within 45 ± 10° and the period within 2% of the median of the last 30 ns.
+The `core` bench (`signoff/ring_core.toml`, row `core_settle`) feeds `vring` from a kit PMOS (480/0.5 um) at a fixed gate bias, with the mirror's 2.9 pF of MIM decoupling, at the ring's lowest and highest currents. Those currents come from the mirror itself: the bench runs a DC deck of `bias` and `vco_mirror` (their schematics and wire estimates, included from the project, because the ring core's configuration lists only the core) into `vring` held at 1.0 V, the drain voltage at which it then sets the PMOS's gate. Band 0 at the hold driver's low tap and band 7 at its high tap (5/18 and 13/18 of the corner's supply) give the two currents, which the bench prints as `iring_low_ma` and `iring_high_ma`. Until the bench ran that deck itself, it took currents typed from a design-time run of the same deck at 0.5 and 1.3 V at every corner (first 2.05 and 5.55 mA at tt, 2.25 and 5.41 mA at ss and 1.98 and 6.06 mA at ff, later those of each mirror in the vco_mirror notes). At ss and ff the taps are not 0.5 and 1.3 V, so the bench's own currents differ from the last typed ones there. The bench read 2.66 and 10.05 mA at tt, 2.15 and 7.85 mA at ss and 3.30 and 13.00 mA at ff, where the typed currents were 2.66 and 10.05, 2.17 and 8.14, and 3.30 and 12.52 mA, and `settle_ns` went from 13.86, 15.76 and 8.37 ns (`signoff sim` of commit 048f935) to 13.72, 16.46 and 8.77 ns, in 46, 45 and 53 CPU-s against 47, 50 and 57. Each ring node drives two phase buffers, which drive their sampler loads. `start` falls 5 ns into the run through a kit inverter, and the run goes on for 150 ns. `settle_ns` is the time from the release to the first cycle of `ph0` after which every cycle has `ph1` to `ph7` rising once and in order, every spacing within 45 ± 10° and the period within 2% of the median of the last 30 ns.
 
 Results of the `core` bench on the extracted core (`signoff run signoff/ring_core.toml`, all three corners), beside the schematic's (`signoff sim --schematic` at tt):
 

@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from asaro import measure, spice, waves  # noqa: E402
+from asaro import loop_blocks, measure, spice, waves  # noqa: E402
+from model import package  # noqa: E402
 import loop  # noqa: E402
 
 TOP = "spice/asaro_phase.spice"
@@ -236,12 +237,13 @@ def start_logic():
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
 
 
-def lock_start(vdd, band):
+def lock_start(vdd):
     """Band, trim, vctrl and C1 to start from, and the reference's offset, as the loop bench finds them."""
-    volts, hertz, rings = loop.probe_taps(band, vdd)
+    calibration = loop.calibrate(vdd, package.read())
+    band, trim = calibration["band"], calibration["trim"]
+    volts, hertz, rings = calibration["volts"], calibration["hertz"], calibration["rings"]
     vlock, gain = loop.lock_through_current(volts, hertz, rings, loop.mirror_curves(band, vdd, rings))
-    trim = loop.trim_code(gain)
-    _, r, c1, _ = loop.pump_and_filter(vdd, vlock, trim)
+    _, (r, c1, _) = loop_blocks.pump_and_filter("power_pump", vdd, vlock)
     c1_shift, area, held = loop.release(band, trim, vlock, float(np.interp(vlock, volts, rings)))
     vzero = held + (vlock - c1_shift - held) * np.exp((loop.CLOSE + loop.DROP_AFTER) / (r * c1))
     return {"band": band, "trim": trim, "vinit": loop.TAPS[1] * vdd, "vzero": vzero}, -gain * area / loop.TARGET, vlock
@@ -300,11 +302,10 @@ def figures(data, close_edge, vdd):
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
-    band = loop.PRESET_BAND[corner["name"]]
 
     logic = start_logic()
     try:
-        params, offset, vlock = lock_start(vdd, band)
+        params, offset, vlock = lock_start(vdd)
         data, close_edge = closed_run(vdd, params, offset)
         result = figures(data, close_edge, vdd)
     except BaseException:
@@ -320,7 +321,7 @@ def main():
         raise measure.MeasureError(f"the feedback was {result['phase_error_ps']:.0f} ps off the reference, not in lock")
 
     # the analog parts print even when the logic's figure is missing, which then fails the bench
-    result["band"] = band
+    result["band"] = params["band"]
     result["vctrl_start_v"] = vlock
     for name in ("band", "vctrl_start_v", "f_lock_mhz", "phase_error_ps", "window_ns", *[f"{part}_mw" for part in PARTS], "analog_mw"):
         print(f"{name} = {result[name]:.6g}")

@@ -54,7 +54,7 @@ def summarise(results, xml):
     }
 
 
-def run(build, cases=None):
+def run(build, cases=None, rtl=ROOT):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
@@ -68,7 +68,7 @@ def run(build, cases=None):
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT)]
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / source for source in SOURCES], hdl_toplevel=TOP, build_dir=build,
+    runner.build(sources=[Path(rtl) / source for source in SOURCES], hdl_toplevel=TOP, build_dir=build,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
     xml = runner.test(hdl_toplevel=TOP, test_module="test_ctrl", build_dir=build, test_dir=build, seed=1, testcase=cases or None,
                       extra_env={"LOGIC_RESULTS": str(results)})

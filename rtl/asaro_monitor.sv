@@ -57,9 +57,11 @@ module asaro_monitor
   // tolerance t, the duty check (50 - t) s <= 100 v <= (50 + t) s becomes 50 |2 v - s| <= t s, and the
   // spacing check (45 - t) s <= 180 (v - d) <= (45 + t) s becomes 45 |4 (v - d) - s| <= t s, with d the
   // rise of the duty code from phase k to k + 1. One offset serves both, and a table gives the least
-  // span that admits each offset up to 31, so no product is formed. Both fail when the span is negative.
-  localparam int DUTY_TOLERANCE = (MON_DUTY_MAX_PCT - MON_DUTY_MIN_PCT) / 2;
-  localparam int SPACING_TOLERANCE = (MON_SPACING_MAX_DEG - MON_SPACING_MIN_DEG) / 2;
+  // span that admits each offset up to 63, so no product is formed. Both fail when the span is negative.
+  // The tolerances are in hundredths, so the table's scales are 5000 and 4500.
+  localparam int DUTY_TOLERANCE = MON_DUTY_SPEC_CPCT + MON_DUTY_ERROR_CPCT;
+  localparam int SPACING_TOLERANCE = MON_SPACING_SPEC_CDEG + MON_SPACING_ERROR_CDEG;
+  localparam int OFFSET_BITS = 6;
 
   function automatic logic [8:0] least_span(input int scale, input int tolerance, input int offset);
     int least;
@@ -102,11 +104,11 @@ module asaro_monitor
 
   always_comb begin
     span_needed = 9'd256;
-    for (int size = 0; size < 32; size++) begin
-      if (offset_size[4:0] == 5'(size))
-        span_needed = spacing ? least_span(45, SPACING_TOLERANCE, size) : least_span(50, DUTY_TOLERANCE, size);
+    for (int size = 0; size < 2 ** OFFSET_BITS; size++) begin
+      if (offset_size[OFFSET_BITS-1:0] == OFFSET_BITS'(size))
+        span_needed = spacing ? least_span(4500, SPACING_TOLERANCE, size) : least_span(5000, DUTY_TOLERANCE, size);
     end
-    if (offset_size[12:5] != '0) span_needed = 9'd256;
+    if (offset_size[12:OFFSET_BITS] != '0) span_needed = 9'd256;
   end
 
   assign reading_bad = span[9] || (span[8:0] < span_needed);

@@ -40,10 +40,18 @@ package asaro_pkg;
   localparam int MON_FREQ_CYCLES = 128;
   localparam int MON_FREQ_TOLERANCE = 1;
   localparam int MON_SELFTEST_CODES = 1;
-  localparam int MON_DUTY_MIN_PCT = 47;
-  localparam int MON_DUTY_MAX_PCT = 53;
-  localparam int MON_SPACING_MIN_DEG = 42;
-  localparam int MON_SPACING_MAX_DEG = 48;
+
+  // Duty and spacing limits around 50% and 45 deg, in hundredths of a percent and of a degree. Each
+  // tolerance is the specification's plus the detector's worst measured reading error, so that a good
+  // part never fails on the detector's error:
+  //   spacing 300 + 543 = 843, so 36.57 to 53.43 deg
+  //   duty    300 + 141 = 441, so 45.59 to 54.41%
+  // The errors are the worst the monitor bench read for a spacing (ss, -40 C, 1.71 V) and the
+  // monitor_det bench for a duty cycle (ff), both on the schematic (design notes, monitor).
+  localparam int MON_SPACING_SPEC_CDEG = 300;
+  localparam int MON_SPACING_ERROR_CDEG = 543;
+  localparam int MON_DUTY_SPEC_CPCT = 300;
+  localparam int MON_DUTY_ERROR_CPCT = 141;
 
   // divide ratio N = RATIO_MIN + ratio
   localparam int RATIO_MIN = 9;

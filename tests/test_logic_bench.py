@@ -1,6 +1,8 @@
 import importlib.util
 import json
 import math
+import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -76,7 +78,6 @@ def test_no_case_fails(tmp_path):
 
 
 def load_plant():
-    import sys
     sys.path.insert(0, str(ROOT / "benches" / "logic"))
     import plant
     return plant
@@ -152,3 +153,45 @@ def test_comparator_against_the_ladder():
     model.outputs = outputs(mon_code=0, mon_en=0)
     assert model.compare() == 0
     assert math.isclose(model.average, 0.25)
+
+
+def test_spacing_error_moves_only_spacing_readings():
+    plant = load_plant()
+    model = plant.Plant(None, None)
+    model.spacing_error_deg = 40.94 - 45.0
+    model.outputs = outputs(mon_sel=10)
+    # 40.94 degrees read for a true 45: the XOR high for 81.88 of 360
+    assert model.monitor_target() == pytest.approx(81.88 / 360)
+    model.outputs = outputs(mon_sel=2)
+    assert model.monitor_target() == pytest.approx(0.5)
+    model.outputs = outputs(mon_sel=16)
+    assert model.monitor_target() == 0.0
+
+
+def test_unknown_output_after_the_first_cycles_fails_the_case(tmp_path):
+    # A copy of the RTL whose band output goes unknown once the ring is enabled, 65 cycles after reset.
+    rtl = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", rtl / "rtl")
+    ctrl = rtl / "rtl" / "asaro_ctrl.sv"
+    text = ctrl.read_text()
+    assert text.count(" band <= band_q;") == 1
+    ctrl.write_text(text.replace(" band <= band_q;", " band <= ring_en ? 3'bxxx : band_q;"))
+    build = tmp_path / "build"
+    build.mkdir()
+    figures = logic.run(build, ["registers"], rtl=rtl)
+    assert figures["crashed"] == []
+    assert figures["failures"] >= 1 and figures["reset_unknown"] >= 1
+    assert any("every output known" in miss for miss in figures["misses"]["registers"])
+
+
+def test_trim_at_a_boundary_admits_either_neighbour():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import test_ctrl
+    from model.tuning import TuningCurve
+    # 300 MHz/V sets trim 1; 266.7 MHz/V lies midway between trims 1 and 1.25
+    assert test_ctrl.expected_trims(TuningCurve([(0, 0.5, 400e6), (0, 1.3, 640e6)]), 0, 1.8, 12) == [1]
+    assert test_ctrl.expected_trims(TuningCurve([(0, 0.5, 400e6), (0, 1.3, 400e6 + 0.8 * 266.67e6)]), 0, 1.8, 12) == [1, 2]
+    # one count of the 128-cycle difference at N = 12 is 5.86 MHz/V, so 20 MHz/V from the boundary is one trim
+    assert test_ctrl.expected_trims(TuningCurve([(0, 0.5, 400e6), (0, 1.3, 400e6 + 0.8 * 246.67e6)]), 0, 1.8, 12) == [2]
+    # the slow-down scales the gain: 300 MHz/V at 0.75 is 225 MHz/V, trim 1.25 (1.5 below 218.2)
+    assert test_ctrl.expected_trims(TuningCurve([(0, 0.5, 400e6), (0, 1.3, 640e6)]), 0, 1.8, 12, scale=0.75) == [2]

@@ -47,6 +47,8 @@ class Plant:
         self.spacing = [45.0] * 8
         self.monitor_gain = 1.0
         self.monitor_offset = 0.0
+        # detector error on every spacing reading, which the self-test does not see
+        self.spacing_error_deg = 0.0
 
         self.time = 0
         self.phase = 0.0
@@ -129,7 +131,7 @@ class Plant:
         k = select - 8
         rising = self.spacing[k]
         falling = rising + 360.0 * (self.duty[(k + 1) % 8] - self.duty[k])
-        return (rising + falling) / 360.0
+        return (rising + falling) / 360.0 + self.spacing_error_deg / 180.0
 
     def compare(self):
         if not self.outputs["mon_en"]:

@@ -1,6 +1,7 @@
 """Cases of the control logic, closed around the plant."""
 
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,12 +13,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from model import package  # noqa: E402
 from model.tuning import TuningCurve  # noqa: E402
 from plant import REFERENCE_PS, TAPS, TRIM_SCALE, Plant  # noqa: E402
 
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 REFERENCE_HZ = 50e6
+TARGET_HZ = 600e6
 NOMINAL_GAIN = 300e6
+COUNTS = package.read(needed=("WINDOW_CYCLES", "MON_SPACING_SPEC_CDEG", "MON_SPACING_ERROR_CDEG"))
 
 # registers
 CONTROL, COMMAND, RATIO, STATUS, EVENTS, CALIBRATION, ENDS, LOCK, MON_FREQ, MON_CHECKS, MON_CODE = (
@@ -38,6 +42,10 @@ class Checks:
         self.misses = []
         self.unknown = 0
         self.figures = {}
+        # falling edges of ref_clk after reset with an unknown or high-impedance output, and the first of them
+        self.unknown_cycles = 0
+        self.first_unknown = None
+        self.watching = False
 
     def __call__(self, condition, what):
         self.count += 1
@@ -46,6 +54,8 @@ class Checks:
             self.dut._log.error(f"miss: {what}")
 
     def save(self):
+        self(self.unknown_cycles == 0, f"every output known at every cycle after reset ({self.unknown_cycles} cycles "
+                                       f"with an unknown output, the first {self.first_unknown})")
         path = os.environ.get("LOGIC_RESULTS")
         if path:
             with open(path, "a") as file:
@@ -88,10 +98,28 @@ def idle_inputs(dut):
     dut.pwdata.value = 0
 
 
-async def bring_up(dut, corner="tt", seed=1, setup=None, check=None):
+async def watch_outputs(dut, check):
+    """Every output at every falling edge of ref_clk from the first release of reset on, in reset too."""
+    released, cycle = False, 0
+    while True:
+        await FallingEdge(dut.ref_clk)
+        released = released or value(dut.rst_n) == 1
+        if not released:
+            continue
+        cycle += 1
+        unknown = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+        if unknown:
+            check.unknown += len(unknown)
+            check.unknown_cycles += 1
+            if check.first_unknown is None:
+                check.first_unknown = f"at cycle {cycle} after release: {', '.join(unknown)}"
+
+
+async def bring_up(dut, check, corner="tt", seed=1, setup=None):
     """Reset the controller with a new plant of the corner's tuning, and release it.
 
-    With check given, outputs still unknown at the second falling edge in reset are counted.
+    Outputs still unknown at the second falling edge in reset are counted, and from the release on every
+    output is watched at every cycle.
     """
     plant = Plant(dut, TuningCurve.load(corner), vdd=VDD[corner], seed=seed)
     if setup:
@@ -101,11 +129,14 @@ async def bring_up(dut, corner="tt", seed=1, setup=None, check=None):
     plant.start()
     for cycle in range(4):
         await RisingEdge(dut.ref_clk)
-        if cycle == 1 and check is not None:
+        if cycle == 1:
             await FallingEdge(dut.ref_clk)
             check.unknown += sum(not getattr(dut, name).value.is_resolvable for name in OUTPUTS)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
+    if not check.watching:
+        check.watching = True
+        cocotb.start_soon(watch_outputs(dut, check))
     return plant
 
 
@@ -126,11 +157,21 @@ def expected_bands(tuning, target, vdd):
     return [band for band in range(8) if errors[band] <= min(errors) + target / 64]
 
 
-def expected_trim(tuning, band, vdd):
-    # the logic takes the taps as 0.8 V apart, as they are at 1.8 V
-    low, high = tuning.frequency(band, TAPS["lo"] * vdd), tuning.frequency(band, TAPS["hi"] * vdd)
+def expected_trims(tuning, band, vdd, divide, scale=1.0):
+    """Trims the logic may pick: each sets the band's gain nearest the nominal, for a gain within one
+    window-end count of the plant's.
+
+    The window-end counts are whole numbers of feedback edges, so the logic sees the gain only to one
+    count of their difference, and at a trim boundary either neighbour is right. The logic takes the
+    taps as 0.8 V apart, as they are at 1.8 V.
+    """
+    low, high = (scale * tuning.frequency(band, TAPS[tap] * vdd) for tap in ("lo", "hi"))
     gain = (high - low) / 0.8
-    return min(range(4), key=lambda code: abs(TRIM_SCALE[code] * gain - NOMINAL_GAIN)) if gain else None
+    count = REFERENCE_HZ / COUNTS["WINDOW_CYCLES"] * divide / 0.8
+
+    def nearest(gain):
+        return min(range(4), key=lambda code: abs(TRIM_SCALE[code] * gain - NOMINAL_GAIN))
+    return sorted({nearest(gain - count), nearest(gain), nearest(gain + count)})
 
 
 async def watch_start(dut, record):
@@ -169,7 +210,8 @@ async def lock_and_hold(dut, check, plant, corner, ratio=3, hold_cycles=1200, lo
     trim = value(dut.trim)
     ends = await read(dut, ENDS)
     dut._log.info(f"{corner}: band {band}, window-end counts {ends & 0x3FF} and {ends >> 16}, trim {trim}")
-    check(trim == expected_trim(plant.tuning, band, vdd), f"{corner}: trim {trim} for the band's gain")
+    trims = expected_trims(plant.tuning, band, vdd, 9 + ratio, plant.frequency_scale)
+    check(trim in trims, f"{corner}: trim {trim} for the band's gain, among {trims}")
     check(starts[:1] == [32], f"{corner}: start high for 32 cycles before the search ({starts})")
     check(bool(falls) and all(level == 0 for _, level in falls), f"{corner}: hold falls while ref_clk is low")
     locked_at = cycles
@@ -220,9 +262,6 @@ async def reset_outputs(dut):
     dut.rst_n.value = 1
     for _ in range(20):
         await FallingEdge(dut.ref_clk)
-        for name in OUTPUTS:
-            if not getattr(dut, name).value.is_resolvable:
-                check.unknown += 1
     check(check.unknown == 0, "no unknown output around reset")
     resets = {CONTROL: 3, RATIO: 12, EVENTS: 0, CALIBRATION: 0x10, ENDS: 0, MON_CHECKS: 0}
     for address, level in resets.items():
@@ -235,7 +274,7 @@ async def reset_outputs(dut):
 @cocotb.test()
 async def cold_start_tt(dut):
     check = Checks(dut, "cold_start_tt")
-    plant = await bring_up(dut, "tt", setup=lambda p: setattr(p, "monitor_offset", 1.5 / 256))
+    plant = await bring_up(dut, check, "tt", setup=lambda p: setattr(p, "monitor_offset", 1.5 / 256))
     locked = await lock_and_hold(dut, check, plant, "tt")
     status = await monitor_done(dut, check)
     if status is not None:
@@ -251,7 +290,7 @@ async def cold_start_tt(dut):
 @cocotb.test()
 async def cold_start_ss(dut):
     check = Checks(dut, "cold_start_ss")
-    plant = await bring_up(dut, "ss", seed=2)
+    plant = await bring_up(dut, check, "ss", seed=2)
     locked = await lock_and_hold(dut, check, plant, "ss")
     if locked is not None:
         check.figures["lock_us_ss"] = locked * REFERENCE_PS * 1e-6
@@ -261,7 +300,7 @@ async def cold_start_ss(dut):
 @cocotb.test()
 async def cold_start_ff(dut):
     check = Checks(dut, "cold_start_ff")
-    plant = await bring_up(dut, "ff", seed=3)
+    plant = await bring_up(dut, check, "ff", seed=3)
     locked = await lock_and_hold(dut, check, plant, "ff")
     if locked is not None:
         check.figures["lock_us_ff"] = locked * REFERENCE_PS * 1e-6
@@ -272,7 +311,7 @@ async def cold_start_ff(dut):
 async def range_low_end(dut):
     """450 MHz (N = 9) at ff, where band 0 must serve."""
     check = Checks(dut, "range_low_end")
-    plant = await bring_up(dut, "ff", seed=4)
+    plant = await bring_up(dut, check, "ff", seed=4)
     await apb(dut, RATIO, 9)
     await FallingEdge(dut.ref_clk)
     check(value(dut.ratio) == 0, "ratio 0 for N = 9")
@@ -281,11 +320,22 @@ async def range_low_end(dut):
     check.save()
 
 
+def high_tap_hz(corner, band):
+    return TuningCurve.load(corner).frequency(band, TAPS["hi"] * VDD[corner])
+
+
 @cocotb.test()
 async def range_high_end(dut):
-    """600 MHz on a ring 7% slower than ss, where only band 7 reaches it."""
+    """600 MHz on a ring slower than ss, slowed until 600 MHz lies midway between bands 6 and 7 at the
+    high tap, so that only band 7 reaches it."""
     check = Checks(dut, "range_high_end")
-    plant = await bring_up(dut, "ss", seed=5, setup=lambda p: setattr(p, "frequency_scale", 0.93))
+    below, above = high_tap_hz("ss", 6), high_tap_hz("ss", 7)
+    scale = TARGET_HZ / math.sqrt(below * above)
+    dut._log.info(f"ss slowed to {scale:.4f}: bands 6 and 7 at the high tap {below * scale / 1e6:.1f} and {above * scale / 1e6:.1f} MHz")
+    # two window-end counts either side, so that the count's resolution cannot move the band
+    check(above / below > (1 + 2 / 128) ** 2, f"bands 6 and 7 at the high tap at ss are more than four counts apart "
+                                               f"({below / 1e6:.1f} and {above / 1e6:.1f} MHz)")
+    plant = await bring_up(dut, check, "ss", seed=5, setup=lambda p: setattr(p, "frequency_scale", scale))
     await lock_and_hold(dut, check, plant, "ss")
     check(value(dut.band) == 7, "band 7 on the slow ring")
     check.save()
@@ -293,9 +343,12 @@ async def range_high_end(dut):
 
 @cocotb.test()
 async def search_cannot_succeed(dut):
-    """A ring 25% slow: no band reaches 600 MHz, so cal_fail, and the pump stays held."""
+    """A ring slowed until band 7 at the high tap runs 3% below 600 MHz at tt: no band reaches it, so
+    cal_fail, and the pump stays held."""
     check = Checks(dut, "search_cannot_succeed")
-    await bring_up(dut, "tt", seed=6, setup=lambda p: setattr(p, "frequency_scale", 0.75))
+    scale = 0.97 * TARGET_HZ / high_tap_hz("tt", 7)
+    dut._log.info(f"tt slowed to {scale:.4f}")
+    await bring_up(dut, check, "tt", seed=6, setup=lambda p: setattr(p, "frequency_scale", scale))
     cycles = await wait_for(dut, lambda: value(dut.cal_fail) or value(dut.lock), 3000)
     check(cycles is not None and value(dut.cal_fail) == 1, "cal_fail set")
     for _ in range(200):
@@ -309,7 +362,7 @@ async def search_cannot_succeed(dut):
 async def aligned_edges(dut):
     """In lock fb_clk edges sit on ref_clk edges within a few ps; every window must still count 16."""
     check = Checks(dut, "aligned_edges")
-    plant = await bring_up(dut, "tt", seed=7, setup=lambda p: setattr(p, "jitter_ps", 3))
+    plant = await bring_up(dut, check, "tt", seed=7, setup=lambda p: setattr(p, "jitter_ps", 3))
     await lock_and_hold(dut, check, plant, "tt", hold_cycles=2000)
     recent = [edge for edge in plant.edges if edge > plant.time - 100 * REFERENCE_PS]
     # ref_clk rises at odd multiples of half a period
@@ -319,12 +372,10 @@ async def aligned_edges(dut):
     check.save()
 
 
-@cocotb.test()
-async def divider_drops_edges(dut):
-    """A divider that drops every other edge above 620 MHz: the fall is seen, the search restarts from
-    band 0, and calibration fails rather than closing on the top of the window."""
-    check = Checks(dut, "divider_drops_edges")
-    await bring_up(dut, "tt", seed=8, setup=lambda p: setattr(p, "divider_limit", 620e6))
+async def divider_fault(dut, check, limit, seed):
+    """A divider that drops every other edge above limit: the fall is seen, the search restarts from band
+    0, and calibration fails rather than closing on the top of the window."""
+    await bring_up(dut, check, "tt", seed=seed, setup=lambda p: setattr(p, "divider_limit", limit))
     bands = []
 
     async def watch():
@@ -340,6 +391,28 @@ async def divider_drops_edges(dut):
     restarted = 0 in bands[1:] and bands.index(0, 1) > 0
     check(restarted, f"search restarted from band 0 (bands {bands})")
     check(value(dut.hold) == 1, "loop never closed")
+
+
+@cocotb.test()
+async def divider_drops_edges(dut):
+    """The divider fails above 620 MHz."""
+    check = Checks(dut, "divider_drops_edges")
+    await divider_fault(dut, check, 620e6, seed=8)
+    check.save()
+
+
+@cocotb.test()
+async def divider_drops_in_window(dut):
+    """The divider fails 3% above the middle tap of the band above the one nearest 600 MHz at tt, so every
+    trial of a correct search counts right and only the window's high tap crosses the limit."""
+    check = Checks(dut, "divider_drops_in_window")
+    tuning, middle = TuningCurve.load("tt"), TAPS["mid"] * VDD["tt"]
+    nearest = expected_bands(tuning, TARGET_HZ, VDD["tt"])
+    limit = 1.03 * tuning.frequency(min(max(nearest) + 1, 7), middle)
+    tops = [tuning.frequency(band, TAPS["hi"] * VDD["tt"]) for band in nearest]
+    dut._log.info(f"divider limit {limit / 1e6:.1f} MHz, bands {nearest} reach {[round(top / 1e6, 1) for top in tops]} MHz at the high tap")
+    check(min(tops) > 1.03 * limit, f"the nearest bands {nearest} run 3% above the divider's limit at the high tap")
+    await divider_fault(dut, check, limit, seed=18)
     check.save()
 
 
@@ -347,7 +420,7 @@ async def divider_drops_edges(dut):
 async def relock_stopped_ring(dut):
     """The ring stops in lock; lock is lost, start repeats for 32 cycles, and the loop locks again."""
     check = Checks(dut, "relock_stopped_ring")
-    plant = await bring_up(dut, "tt", seed=9, setup=lambda p: setattr(p, "monitor_offset", 0.5 / 256))
+    plant = await bring_up(dut, check, "tt", seed=9, setup=lambda p: setattr(p, "monitor_offset", 0.5 / 256))
     starts = []
     cocotb.start_soon(watch_start(dut, starts))
     cycles = await wait_for(dut, lambda: value(dut.lock), 3000)
@@ -368,14 +441,14 @@ async def relock_stopped_ring(dut):
 
 @cocotb.test()
 async def unequal_duty(dut):
-    """Phase 1 rising 5 degrees late with its fall on time passes on the XOR mean (47.5 degrees),
-    and must fail once the duty difference is taken out; a pure duty imbalance must pass."""
+    """Phase 1 rising 10 degrees late with its fall on time passes on the XOR means (50 and 40 degrees),
+    and must fail once the duty difference is taken out (55 and 35); a pure duty imbalance must pass."""
     check = Checks(dut, "unequal_duty")
 
     def late(plant):
-        plant.duty[1] = 0.5 - 5 / 360
-        plant.spacing[0], plant.spacing[1] = 50.0, 40.0
-    plant = await bring_up(dut, "tt", seed=10, setup=late)
+        plant.duty[1] = 0.5 - 10 / 360
+        plant.spacing[0], plant.spacing[1] = 55.0, 35.0
+    plant = await bring_up(dut, check, "tt", seed=10, setup=late)
     await wait_for(dut, lambda: value(dut.lock), 3000)
     status = await monitor_done(dut, check)
     checks = await read(dut, MON_CHECKS)
@@ -388,7 +461,7 @@ async def unequal_duty(dut):
     def imbalance(plant):
         plant.duty[0], plant.duty[1] = 0.475, 0.525
     plant.stop()
-    await bring_up(dut, "tt", seed=11, setup=imbalance)
+    await bring_up(dut, check, "tt", seed=11, setup=imbalance)
     await wait_for(dut, lambda: value(dut.lock), 3000)
     status = await monitor_done(dut, check)
     checks = await read(dut, MON_CHECKS)
@@ -402,7 +475,7 @@ async def unequal_duty(dut):
 async def selftest_fail(dut):
     """The zero self-test reads 3 codes up: mon_fail."""
     check = Checks(dut, "selftest_fail")
-    await bring_up(dut, "tt", seed=12, setup=lambda p: setattr(p, "monitor_offset", 3.2 / 256))
+    await bring_up(dut, check, "tt", seed=12, setup=lambda p: setattr(p, "monitor_offset", 3.2 / 256))
     await wait_for(dut, lambda: value(dut.lock), 3000)
     status = await monitor_done(dut, check)
     check(value(dut.mon_fail) == 1, "mon_fail set")
@@ -416,7 +489,7 @@ async def selftest_fail(dut):
 async def reset_mid_search(dut):
     """Reset during the search returns every output to its reset value, and the next start locks."""
     check = Checks(dut, "reset_mid_search")
-    plant = await bring_up(dut, "tt", seed=13)
+    plant = await bring_up(dut, check, "tt", seed=13)
     await wait_for(dut, lambda: False, 250)
     check(value(dut.start) == 0 and value(dut.hold) == 1 and value(dut.ring_en) == 1, "in the search at cycle 250")
     dut.rst_n.value = 0
@@ -438,7 +511,7 @@ async def reset_mid_search(dut):
 async def registers(dut):
     """Reserved addresses and an out-of-range ratio are refused with pslverr and change nothing."""
     check = Checks(dut, "registers")
-    await bring_up(dut, "tt", seed=14)
+    await bring_up(dut, check, "tt", seed=14)
     before = {address: await read(dut, address) for address in (CONTROL, RATIO, EVENTS)}
     for address in RESERVED:
         _, error = await apb(dut, address, 0xFFFFFFFF)
@@ -465,7 +538,7 @@ async def registers(dut):
 async def relock_off(dut):
     """With relock off a loss leaves the sequencer open until a recalibrate command."""
     check = Checks(dut, "relock_off")
-    plant = await bring_up(dut, "tt", seed=15)
+    plant = await bring_up(dut, check, "tt", seed=15)
     starts = []
     cocotb.start_soon(watch_start(dut, starts))
     await apb(dut, CONTROL, 0)
@@ -478,4 +551,39 @@ async def relock_off(dut):
     await apb(dut, COMMAND, 1)
     check(await wait_for(dut, lambda: value(dut.lock), 3000) is not None, "lock after the recalibrate command")
     check(starts == [32, 32], f"start repeated for 32 cycles on the command ({starts})")
+    check.save()
+
+
+@cocotb.test()
+async def monitor_error(dut):
+    """A good part at ss whose detector reads 40.94 degrees for a true 45 must not set spacing_fail. A part
+    with phase 3 late by more than the specification's 3 degrees plus the detector's error, read without
+    error, must fail both spacings next to phase 3."""
+    check = Checks(dut, "monitor_error")
+
+    def misread(plant):
+        plant.spacing_error_deg = 40.94 - 45.0
+    plant = await bring_up(dut, check, "ss", seed=16, setup=misread)
+    await wait_for(dut, lambda: value(dut.lock), 3000)
+    status = await monitor_done(dut, check)
+    checks = await read(dut, MON_CHECKS)
+    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
+    dut._log.info(f"monitor codes {codes}")
+    check(status is not None and checks == 0 and not status & 0x20,
+          f"good part at ss with spacings read at 40.94 degrees passes (checks {checks:#x})")
+
+    late = (COUNTS["MON_SPACING_SPEC_CDEG"] + COUNTS["MON_SPACING_ERROR_CDEG"]) / 100 + 1.5
+
+    def skewed(plant):
+        plant.spacing[2], plant.spacing[3] = 45.0 + late, 45.0 - late
+    plant.stop()
+    await bring_up(dut, check, "ss", seed=17, setup=skewed)
+    await wait_for(dut, lambda: value(dut.lock), 3000)
+    status = await monitor_done(dut, check)
+    checks = await read(dut, MON_CHECKS)
+    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
+    dut._log.info(f"monitor codes {codes}")
+    check(checks & 0xFF == 0 and (checks >> 8) & 0xFF == 0x0C,
+          f"spacings 2-3 and 3-4 at {45 + late:.2f} and {45 - late:.2f} degrees fail (checks {checks:#x})")
+    check(status is not None and status & 0x20, "monitor error in the status register")
     check.save()

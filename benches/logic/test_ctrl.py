@@ -403,15 +403,17 @@ async def divider_drops_edges(dut):
 
 @cocotb.test()
 async def divider_drops_in_window(dut):
-    """The divider fails 3% above the middle tap of the band above the one nearest 600 MHz at tt, so every
-    trial of a correct search counts right and only the window's high tap crosses the limit."""
+    """The divider fails midway between the highest middle tap and the lowest high tap of the bands
+    nearest 600 MHz at tt, so every trial of a correct search counts right and only the window's high
+    tap crosses the limit."""
     check = Checks(dut, "divider_drops_in_window")
-    tuning, middle = TuningCurve.load("tt"), TAPS["mid"] * VDD["tt"]
+    tuning = TuningCurve.load("tt")
     nearest = expected_bands(tuning, TARGET_HZ, VDD["tt"])
-    limit = 1.03 * tuning.frequency(min(max(nearest) + 1, 7), middle)
-    tops = [tuning.frequency(band, TAPS["hi"] * VDD["tt"]) for band in nearest]
-    dut._log.info(f"divider limit {limit / 1e6:.1f} MHz, bands {nearest} reach {[round(top / 1e6, 1) for top in tops]} MHz at the high tap")
-    check(min(tops) > 1.03 * limit, f"the nearest bands {nearest} run 3% above the divider's limit at the high tap")
+    trial = max(tuning.frequency(band, TAPS["mid"] * VDD["tt"]) for band in nearest)
+    top = min(tuning.frequency(band, TAPS["hi"] * VDD["tt"]) for band in nearest)
+    limit = math.sqrt(trial * top)
+    dut._log.info(f"divider limit {limit / 1e6:.1f} MHz between {trial / 1e6:.1f} and {top / 1e6:.1f} MHz (bands {nearest})")
+    check(top / trial > 1.03 ** 2, f"the high tap of bands {nearest} runs 3% above the limit and their middle tap 3% below it")
     await divider_fault(dut, check, limit, seed=18)
     check.save()
 

@@ -658,15 +658,28 @@ Not changed:
 
 ## logic
 
-`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/` (the `ring` bench's window ends and the `loop` bench's middle tap, schematic), and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench. From reset the sequence takes 784 reference cycles (15.7 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 17.9 us after reset at tt, 17.6 us at ss and 18.3 us at ff.
+`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/`, and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench. From reset the sequence takes 784 reference cycles (15.7 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 17.6 us after reset at tt, 15.4 us at ss and 18.3 us at ff.
+
+The curves are the `ring` bench's tuning runs on the extracted ring core, every band at 0.5 and 1.3 V, with a straight line between them. `tools/tuning_cases.py` writes `tuning_<corner>.csv` from the run folders of `signoff sim signoff/asaro_phase.toml ring --corner X`, names the run in the file and adds a hash of the ring core, mirror and bias netlists that the run simulated. The hash covers each netlist's statements without comments, so a comment change passes and any change to a device or value fails. A pytest compares these hashes with the present `build/layout/ring_core_pex.spice`, `spice/vco_mirror.spice` and `spice/bias.spice`. The extracted core only exists after `make build`, which CI runs before the tests, so the test needs a build on a fresh clone too. After a change to any of them the curves are regenerated in one command, for example `python3 tools/tuning_cases.py build/signoff/asaro_phase.sim.ring_tt build/signoff/asaro_phase.sim.ring_ss build/signoff/asaro_phase.sim.ring_ff` after one ring run per corner, each with its own `--out`. Note that the tuning runs read the top of the range a little high, because they release `start` early (ring_core). At tt band 7 reads 799.3 MHz at 1.3 V in the tuning run and 770.1 MHz in the start-up run, so the plant's ring is up to about 4% fast at the top.
+
+The cases that depend on the ring take their settings from the curves. `range_high_end` slows the ss ring until 600 MHz lies midway between bands 6 and 7 at the high tap (0.972 on today's curves), `search_cannot_succeed` slows the tt ring until band 7 at the high tap runs 3% below 600 MHz (0.728), and `divider_drops_in_window` puts the divider's limit midway between the highest middle tap and the lowest high tap of the bands nearest 600 MHz at tt (650.7 MHz). `range_high_end` and `divider_drops_in_window` first check that the curves leave them room, two window-end counts and 3% either side.
+
+A case fails on any unknown or high-impedance output at a falling edge of `ref_clk`, at every cycle from the first release of reset, and each such output also counts in `reset_unknown`. The trim is checked against the trims that set the band's gain nearest 300 MHz/V for any gain within one window-end count of the plant's (about 6 MHz/V at N = 12), because the logic sees the gain only to a whole count of the difference of its two 128-cycle counts.
+
+The monitor's duty and spacing limits are the specification's ±3% and ±3 deg plus the detector's worst measured reading error, so that a good part is never failed by the detector. The spacing error is 5.43 deg, the `monitor` bench's reading at ss, −40 °C and 1.71 V (table under monitor, schematic), and the duty error is 1.41%, the `monitor_det` bench's reading at ff (monitor_det). The limits are then 36.57 to 53.43 deg and 45.59 to 54.41%, in hundredths in `rtl/asaro_pkg.sv`, and they will move when the detector's path skew and pulse shortening are mended. A part whose true spacing is off by more than 3 deg plus the error is failed when the monitor reads it without error, but with a detector error of the opposite sign it can pass until it is off by 3 deg plus twice the error. The case `monitor_error` runs a good part at ss whose monitor reads 40.94 deg for a true 45 deg, which must not set `spacing_fail`, and a part with phase 3 late by 9.93 deg, read without error, which must fail both spacings next to phase 3. The span table of the monitor's checks grew from 32 to 64 offsets for the wider spacing limit.
+
+The bench reads 2 failures in 157 checks (17 cases) with no unknown output, both in `divider_drops_edges` (pending, logic_bench). That case's divider drops every other edge above 620 MHz at tt, and band 4 at the middle tap now runs 622.6 MHz. The search's first trial therefore reads half its edges, and so does every trial above it, so the counts still rise with the band and the search runs up to band 7. The window check there fails and `cal_fail` is set with the loop open, which is safe, but the divider fault event is not set and the search is not restarted from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises. Telling a divider that fails below the search's first trial from a slow ring is not done yet. The divider bench's row (good to 1.2 times the ring's highest frequency) is what rules that fault out on the chip.
+
+### History
 
 - The first window-end count at tt read 67 edges on band 4 instead of about 105. The measurement task loaded its timer with the count length of the state it was called from, so the low tap was counted over 80 cycles with the settling time in them. Trial and window counts now have their own tasks.
 - The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (a trim of 1.5, and of 0.75 in a later run, where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.
 - At ss the search keeps band 5 (589.6 MHz at the middle tap), where the `loop` bench presets band 6 (609.7 MHz). Both read one edge from 64 in the 64-cycle trial and the tie keeps the lower band. Both bands reach 600 MHz inside the window (window-end counts 111 and 142 for band 5), so this is the search's resolution of 1/64, and the bench accepts any band within one count of the nearest.
 - Working design review case 8 through the first version by hand, with a divider that drops every other edge above 620 MHz at tt, showed that the search does not see it, because its trials stay near 600 MHz. The high tap's count (730 MHz, halved) then falls below the low tap's, and the window check would walk the band up to 7 and set `cal_fail` without naming the divider. The window check now takes a count that falls as `vctrl` rises as a divider fault too. It restarts the search from band 0 once, and on a second fault it sets `cal_fail` with the loop left open, because closing on a window whose top the divider can't count would let `vctrl` stick at the top.
 - `signoff run --only faults` reruns every bench of the configuration on a clean copy (ring, loop and divider among them) beside the faulted run, so it was stopped before the clean run ended. Its faulted run, which ran the `logic_bench` row alone on a patched copy, had already read 7 failures against a limit of 0. The same patch applied by hand to another copy gave `failures = 7` from the logic bench, one for each case that checks that every window after lock counted exactly 16.
-
-The plant's tuning curves in `tests/cases` are still the schematic ring's from before the temperature fix. With the curves of the extracted ring under its first mirror (ring bench, signoff sim), the bench read 7 failures in 124 checks. Three were the trim check, whose expected trim ignores the count resolution at a trim boundary (tt band 4 at 220 MHz/V, where one count spans about 6 MHz/V). The other four came from the cases' slow-downs: a ring 7% slower than ss no longer reaches 600 MHz at band 7's high tap, and a ring 25% slower than tt still does, because they were set for the old curves. The curves are not replaced yet (pending, logic_plant_curves).
+- With the first extracted ring core's curves (first mirror and boost capacitors, ring bench, signoff sim) the bench read 7 failures in 124 checks. Three were the trim check, whose expected trim ignored the count resolution at a trim boundary (tt band 4 at 220 MHz/V, where one count spans about 6 MHz/V), and four came from the cases' fixed slow-downs. A ring 7% slower than ss no longer reached 600 MHz at band 7's high tap, and a ring 25% slower than tt still did, because both were set for the schematic ring's curves from before the temperature fix. The trim check now admits one count, and the slow-downs come from the curves.
+- Until the check at every cycle, the bench looked for unknown outputs only in the first 20 cycles after reset, and the plant read an unknown `band`, `trim` or `hold` as 0. A copy of the RTL whose `band` goes unknown when the ring is enabled now fails the `registers` case (pytest).
+- The monitor's spacing limit of 42 to 48 deg set `spacing_fail` on a good part at ss, whose monitor reads 40.94 deg for a true 45 deg. With the detector's error left out of the limits (a copy of the RTL with both errors at 0), `monitor_error` fails all eight spacings of the good part.
 
 ### Size
 

@@ -1,5 +1,6 @@
 """Drift bench: calibrate the band at one end of -40 to 125 C, then find 600 MHz in its window at the other end."""
 
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,65 +8,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import bench, measure, spice, waves  # noqa: E402
+from model import package, startup  # noqa: E402
+from model.package import PackageError  # noqa: E402
 
 TARGET = 600e6
+FREF = 50e6
+RATIO = 12
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 OTHER = {"cold": "hot", "hot": "cold"}
 BANDS = range(8)
+THREADS = 2
 # the hold driver's ladder taps, as calibration uses them
 TAPS = {"low": 5 / 18, "mid": 9 / 18, "high": 13 / 18}
 
-# Start is held for 150 ns, and the first reading comes 100 ns after release, once the band bias's
-# bypass has opened. Each slot is read for 14 ns (four periods at 290 MHz), after 5 ns for a new band and 12 ns for a new tap,
-# because a tap step moves the fine current by up to 2 mA and the ring then takes about 10 ns to settle.
+# Every probe holds its band and tap from the operating point, releases start at 150 ns as the other
+# ring benches do, and reads 14 ns from 100 ns after release, once the band bias's bypass has opened.
+# A band set after the bypass has opened takes microseconds to settle through the band bias's
+# low-pass, so a probe is never reused for a second band or tap.
 RELEASE = 150e-9
 SETTLE = 100e-9
 READ = 14e-9
-BAND_SETTLE = 5e-9
-TAP_SETTLE = 12e-9
-EDGE = 100e-12
-# 25 ps read the same band frequencies as 20 ps within 0.1% at tt (design notes, vco_mirror)
-STEP = "25p"
+# The loop bench's steps: at ff a longer step limit costs more, in rejected steps
+STEP = {"tt": "33p", "ss": "33p", "ff": "20p"}
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def schedule(slots):
-    """Start of each slot's stimulus, and start and end of its reading."""
-    changes, spans = [], []
-    reading = RELEASE + SETTLE
-    for index, (band, tap) in enumerate(slots):
-        if index:
-            change = spans[-1][1]
-            changes.append(change)
-            reading = change + (TAP_SETTLE if tap != slots[index - 1][1] else BAND_SETTLE)
-        spans.append((reading, reading + READ))
-    return changes, spans
-
-
-def stimulus(slots, vdd):
-    """Band bits and control voltage as piecewise-linear sources, one (band, tap) a slot."""
-    if not slots:
-        raise ValueError("no slots")
-    levels = {"b0_src": [], "b1_src": [], "b2_src": [], "vctl_src": []}
-    for band, tap in slots:
-        if band not in BANDS or tap not in TAPS:
-            raise ValueError(f"no band {band} or tap {tap}")
-        for bit in range(3):
-            levels[f"b{bit}_src"].append(vdd * ((band >> bit) & 1))
-        levels["vctl_src"].append(TAPS[tap] * vdd)
-
-    changes, _ = schedule(slots)
-    lines = []
-    for node, values in levels.items():
-        points = [(0.0, values[0])]
-        for k, edge in enumerate(changes, start=1):
-            points += [(edge, values[k - 1]), (edge + EDGE, values[k])]
-        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-        lines.append(f"v{node} {node} vss pwl({text})")
-    return "\n".join(lines) + "\n"
+def stimulus(band, tap, vdd):
+    """Band bits and control voltage as static sources."""
+    if band not in BANDS or tap not in TAPS:
+        raise ValueError(f"no band {band} or tap {tap}")
+    levels = {f"b{bit}_src": vdd * ((band >> bit) & 1) for bit in range(3)}
+    levels["vctl_src"] = TAPS[tap] * vdd
+    return "".join(f"v{node} {node} vss {value:.6g}\n" for node, value in levels.items())
 
 
 def at_temperature(text, temp):
@@ -83,35 +60,65 @@ def check_temperature(log, temp):
         raise spice.SimulationError(f"the run was at {found[0]:g} C, not {temp:g} C")
 
 
-def simulate(name, slots, temp, vdd):
+def reading(data, name):
+    """Frequency over the read window after release."""
+    start = RELEASE + SETTLE
+    piece = waves.window(data, start, start + READ)
+    try:
+        return measure.differential_frequency(piece["time"], piece["v(ph0)"], piece["v(ph4)"], min_cycles=3)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{name}: {error}") from None
+
+
+def simulate(name, band, tap, temp, vdd):
     folder = spice.folder()
-    (folder / f"{name}_stimulus.sp").write_text(stimulus(slots, vdd))
-    _, spans = schedule(slots)
-    stop = spans[-1][1]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6g} 0 {STEP}", f"wrdata {name}.txt " + " ".join(NODES)]
+    step = STEP[spice.corner()["name"]]
+    (folder / f"{name}_stimulus.sp").write_text(stimulus(band, tap, vdd))
+    stop = RELEASE + SETTLE + READ
+    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), f"tran {step} {stop:.6g} 0 {step}",
+               f"wrdata {name}.txt " + " ".join(NODES), "rusage"]
     text = spice.deck(name, "benches/drift.sp", {"trel": RELEASE}, INCLUDES + [str(folder / f"{name}_stimulus.sp")], control)
     log = spice.run(name, at_temperature(text, temp), minutes=20)
     check_temperature(log, temp)
-    data = waves.read(folder / f"{name}.txt")
-    return slot_frequencies(data, spans, name)
+    return reading(waves.read(folder / f"{name}.txt"), name)
 
 
-def slot_frequencies(data, spans, name):
-    found = []
-    for start, stop in spans:
-        piece = waves.window(data, start, stop)
-        try:
-            found.append(measure.differential_frequency(piece["time"], piece["v(ph0)"], piece["v(ph4)"], min_cycles=3))
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{name}, {start * 1e9:.0f} to {stop * 1e9:.0f} ns: {error}") from None
-    return found
+class Probes:
+    """Settled frequencies at one end of the range, each band and tap run once, when first asked for."""
+
+    def __init__(self, end, vdd, run=simulate):
+        self.end, self.vdd, self.run = end, vdd, run
+        self.found = {}
+
+    def tap(self, volts):
+        for name, fraction in TAPS.items():
+            if abs(volts - fraction * self.vdd) < 1e-6:
+                return name
+        raise ValueError(f"{volts:.4f} V is not a hold tap at {self.vdd:g} V")
+
+    def __call__(self, band, volts):
+        """Frequency in Hz of a band at a hold tap, as the logic's search asks for it."""
+        key = (band, self.tap(volts))
+        if key not in self.found:
+            hertz = self.run(f"drift_{self.end}_b{band}_{key[1]}", band, key[1], TEMPERATURES[self.end], self.vdd)
+            if not (math.isfinite(hertz) and hertz > 0):
+                raise measure.MeasureError(f"band {band} at the {key[1]} tap read {hertz} Hz at the {self.end} end")
+            self.found[key] = hertz
+        return self.found[key]
 
 
-def pick_band(mid):
-    """The band whose mid-tap frequency is nearest the target, the lower one on a tie."""
-    if not mid:
-        raise measure.MeasureError("no band was measured")
-    return min(sorted(mid), key=lambda band: abs(mid[band] - TARGET))
+def calibrate(probes, counts):
+    """The band that the logic's search keeps, and its trials as (band, count) in order.
+
+    counts are the logic's timing parameters. A count that falls as the band rises would be a
+    divider fault to the logic, and here means the probes are wrong, so it ends the bench.
+    """
+    band, trials, _ = startup.search(probes, TAPS["mid"] * probes.vdd, counts, RATIO, FREF)
+    ordered = sorted(dict(trials).items())
+    for (lower, low_count), (upper, high_count) in zip(ordered, ordered[1:]):
+        if high_count < low_count:
+            raise measure.MeasureError(f"band {upper} counts {high_count}, below band {lower}'s {low_count}")
+    return band, trials
 
 
 def window_margin_pct(low, high):
@@ -123,30 +130,28 @@ def window_margin_pct(low, high):
 
 def main():
     vdd = spice.corner()["vdd"]
+    counts = package.read()
+    probes = {end: Probes(end, vdd) for end in TEMPERATURES}
 
-    # calibration at each end: every band at the middle tap
-    with ThreadPoolExecutor(2) as pool:
-        scans = dict(zip(TEMPERATURES, pool.map(
-            lambda end: simulate(f"drift_search_{end}", [(band, "mid") for band in BANDS], TEMPERATURES[end], vdd), TEMPERATURES)))
-    chosen = {end: pick_band(dict(zip(BANDS, scans[end]))) for end in TEMPERATURES}
+    # the logic's search at each end, probes run as it asks for them
+    with ThreadPoolExecutor(THREADS) as pool:
+        searches = dict(zip(TEMPERATURES, pool.map(lambda end: calibrate(probes[end], counts), TEMPERATURES)))
+    chosen = {end: searches[end][0] for end in TEMPERATURES}
 
-    # The chosen band's window at the other end, each tap in its own run. A tap read after another
-    # slot in the same run came out up to 1.5% off, because the step in vring reaches the band bias.
-    def check(item):
-        end, tap = item
-        return simulate(f"drift_check_{end}_{tap}", [(chosen[end], tap)], TEMPERATURES[OTHER[end]], vdd)[0]
-
+    # the chosen band's window at the other end
     items = [(end, tap) for end in TEMPERATURES for tap in ("low", "high")]
-    with ThreadPoolExecutor(2) as pool:
-        readings = dict(zip(items, pool.map(check, items)))
-    checks = {end: (readings[end, "low"], readings[end, "high"]) for end in TEMPERATURES}
+    with ThreadPoolExecutor(THREADS) as pool:
+        list(pool.map(lambda item: probes[OTHER[item[0]]](chosen[item[0]], TAPS[item[1]] * vdd), items))
 
     figures = {}
     for end in TEMPERATURES:
         band = chosen[end]
-        low, high = checks[end]
+        for trial, counted in dict(searches[end][1]).items():
+            figures[f"count_{end}_b{trial}"] = counted
+            figures[f"mid_{end}_b{trial}_mhz"] = probes[end].found[trial, "mid"] / 1e6
+        low = probes[OTHER[end]].found[band, "low"]
+        high = probes[OTHER[end]].found[band, "high"]
         figures[f"band_{end}"] = band
-        figures[f"mid_{end}_mhz"] = scans[end][band] / 1e6
         figures[f"low_{end}_to_{OTHER[end]}_mhz"] = low / 1e6
         figures[f"high_{end}_to_{OTHER[end]}_mhz"] = high / 1e6
         figures[f"margin_{end}_to_{OTHER[end]}_pct"] = window_margin_pct(low, high)
@@ -156,4 +161,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.run("drift", main, errors=(ValueError,))
+    bench.run("drift", main, errors=(ValueError, PackageError, startup.CalibrationError))

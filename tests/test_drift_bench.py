@@ -1,5 +1,5 @@
 import importlib.util
-import re
+import math
 from pathlib import Path
 
 import numpy as np
@@ -7,54 +7,40 @@ import pytest
 
 from asaro import spice
 from asaro.measure import MeasureError
+from model import package
 
 spec = importlib.util.spec_from_file_location("drift_bench", Path(__file__).resolve().parents[1] / "benches" / "drift.py")
 drift = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(drift)
 
-
-def source_points(text, node):
-    line = next(line for line in text.splitlines() if line.startswith(f"v{node} "))
-    numbers = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
-    return list(zip(numbers[::2], numbers[1::2]))
+COUNTS = package.read()
 
 
-def level_at(points, t):
-    times, values = zip(*points)
-    return float(np.interp(t, times, values))
+def levels(text):
+    found = {}
+    for line in text.splitlines():
+        name, node, ground, value = line.split()
+        assert name == f"v{node}" and ground == "vss"
+        found[node] = float(value)
+    return found
 
 
-def test_stimulus_holds_each_slot():
-    slots = [(5, "mid"), (2, "low"), (7, "high")]
-    text = drift.stimulus(slots, 1.8)
-    for (start, stop), (band, tap) in zip(drift.schedule(slots)[1], slots):
-        middle = (start + stop) / 2
-        bits = [level_at(source_points(text, f"b{bit}_src"), middle) for bit in range(3)]
-        assert bits == [1.8 * ((band >> bit) & 1) for bit in range(3)]
-        assert level_at(source_points(text, "vctl_src"), middle) == pytest.approx(drift.TAPS[tap] * 1.8)
+def test_stimulus_sets_band_bits_and_tap():
+    found = levels(drift.stimulus(5, "high", 1.8))
+    assert [found[f"b{bit}_src"] for bit in range(3)] == [1.8, 0.0, 1.8]
+    assert found["vctl_src"] == pytest.approx(1.3)
 
 
 def test_taps_follow_the_supply():
-    text = drift.stimulus([(0, "low"), (0, "high")], 1.71)
-    (start, stop), (later, end) = drift.schedule([(0, "low"), (0, "high")])[1]
-    assert level_at(source_points(text, "vctl_src"), start) == pytest.approx(0.475)
-    assert level_at(source_points(text, "vctl_src"), later) == pytest.approx(1.235)
+    assert levels(drift.stimulus(0, "low", 1.71))["vctl_src"] == pytest.approx(0.475)
+    assert levels(drift.stimulus(0, "high", 1.71))["vctl_src"] == pytest.approx(1.235)
 
 
-def test_schedule_settles_longer_after_a_tap_step():
-    changes, spans = drift.schedule([(3, "mid"), (4, "mid"), (4, "high")])
-    assert spans[0] == pytest.approx((drift.RELEASE + drift.SETTLE, drift.RELEASE + drift.SETTLE + drift.READ))
-    assert changes == pytest.approx([spans[0][1], spans[1][1]])
-    assert spans[1][0] - changes[0] == pytest.approx(drift.BAND_SETTLE)
-    assert spans[2][0] - changes[1] == pytest.approx(drift.TAP_SETTLE)
-    assert drift.TAP_SETTLE > drift.BAND_SETTLE
-
-
-def test_stimulus_rejects_unknown_tap():
+def test_stimulus_rejects_unknown_tap_or_band():
     with pytest.raises(ValueError):
-        drift.stimulus([(3, "top")], 1.8)
+        drift.stimulus(3, "top", 1.8)
     with pytest.raises(ValueError):
-        drift.stimulus([(8, "mid")], 1.8)
+        drift.stimulus(8, "mid", 1.8)
 
 
 def test_temperature_set_after_the_header():
@@ -77,21 +63,123 @@ def test_temperature_read_from_the_log():
         drift.check_temperature("no analysis line\n", -40)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_pick_band_nearest_target(order):
-    mid = {0: 520e6, 1: 560e6, 2: 597e6, 3: 610e6, 4: 650e6}
-    mid = dict(list(mid.items())[::order])
-    assert drift.pick_band(mid) == 2
+def ring(t, pieces):
+    """Complementary sine waves whose frequency steps at the given times."""
+    phase = np.zeros_like(t)
+    for (start, hertz), (stop, _) in zip(pieces, pieces[1:] + [(math.inf, 0)]):
+        inside = (t >= start) & (t < stop)
+        offset = phase[t < start][-1] if start > t[0] else 0.0
+        phase[inside] = offset + hertz * (t[inside] - start)
+    wave = np.sin(2 * np.pi * phase)
+    return {"time": t, "v(ph0)": 0.5 + 0.4 * wave, "v(ph4)": 0.5 - 0.4 * wave, "v(vring)": np.ones_like(t)}
 
 
-def test_pick_band_above_target():
-    assert drift.pick_band({3: 580e6, 4: 605e6}) == 4
-    assert drift.pick_band({4: 605e6, 3: 580e6}) == 4
+def test_reading_known_answer_from_its_window():
+    t = np.arange(0, drift.RELEASE + drift.SETTLE + drift.READ + 1e-12, 2e-12)
+    # twice as fast until the read window, so a read from release would be far off
+    data = ring(t, [(0.0, 1100e6), (drift.RELEASE + drift.SETTLE, 550e6)])
+    assert drift.reading(data, "test") == pytest.approx(550e6, rel=2e-3)
 
 
-def test_pick_band_of_nothing_fails():
+def test_reading_of_a_stopped_ring_fails():
+    t = np.arange(0, drift.RELEASE + drift.SETTLE + drift.READ + 1e-12, 2e-12)
+    data = {"time": t, "v(ph0)": np.full_like(t, 0.9), "v(ph4)": np.full_like(t, 0.1), "v(vring)": np.ones_like(t)}
     with pytest.raises(MeasureError):
-        drift.pick_band({})
+        drift.reading(data, "test")
+
+
+def table_probes(mid, vdd=1.8, end="cold"):
+    """Probes that read a table of mid-tap frequencies, and the list of runs they made."""
+    runs = []
+
+    def run(name, band, tap, temp, supply):
+        runs.append((band, tap, temp))
+        assert supply == vdd and tap == "mid"
+        return mid[band]
+
+    return drift.Probes(end, vdd, run), runs
+
+
+MID = {0: 450e6, 1: 480e6, 2: 510e6, 3: 540e6, 4: 570e6, 5: 590e6, 6: 605e6, 7: 640e6}
+
+
+def test_search_known_answer():
+    # 4 counts 60 and is kept, 6 counts 64 and is not, 5 counts 62 and is kept; 6 is then nearer the target
+    probes, runs = table_probes(MID)
+    band, trials = drift.calibrate(probes, COUNTS)
+    assert band == 6
+    assert trials == [(4, 60), (6, 64), (5, 62), (5, 62), (6, 64)]
+    assert runs == [(4, "mid", -40.0), (6, "mid", -40.0), (5, "mid", -40.0)]
+
+
+def test_search_runs_at_its_end_temperature():
+    probes, runs = table_probes(MID, end="hot")
+    drift.calibrate(probes, COUNTS)
+    assert {temp for _, _, temp in runs} == {125.0}
+
+
+@pytest.mark.parametrize("mid, kept", [
+    # the lower band nearer: 598 MHz counts 63, 620 MHz counts 66
+    ({**MID, 5: 598e6, 6: 620e6}, 5),
+    # the upper band nearer: 580 MHz counts 61, 603 MHz counts 64
+    ({**MID, 5: 580e6, 6: 603e6}, 6),
+])
+def test_search_keeps_the_nearer_of_band_and_neighbour(mid, kept):
+    probes, _ = table_probes(mid)
+    assert drift.calibrate(probes, COUNTS)[0] == kept
+
+
+def test_search_keeps_the_lower_band_on_a_tie():
+    # 582 MHz counts 62 and 619 MHz counts 66, both 2 off the target
+    probes, _ = table_probes({**MID, 5: 582e6, 6: 619e6})
+    assert drift.calibrate(probes, COUNTS)[0] == 5
+
+
+def test_search_that_ends_at_band_zero():
+    probes, runs = table_probes({band: 620e6 + 30e6 * band for band in range(8)})
+    band, trials = drift.calibrate(probes, COUNTS)
+    assert band == 0
+    assert [trial for trial, _ in trials] == [4, 2, 1, 0, 1]
+    assert len(runs) == 4
+
+
+def test_search_that_ends_at_band_seven():
+    probes, runs = table_probes({band: 450e6 + 20e6 * band for band in range(8)})
+    assert drift.calibrate(probes, COUNTS)[0] == 7
+    assert len(runs) == 3
+
+
+def test_search_with_counts_that_fall_fails():
+    # band 6 reads below band 5, which a working ring never does
+    probes, _ = table_probes({**MID, 5: 595e6, 6: 560e6})
+    with pytest.raises(MeasureError):
+        drift.calibrate(probes, COUNTS)
+
+
+def test_probe_that_reads_nothing_fails():
+    probes, _ = table_probes({**MID, 4: float("nan")})
+    with pytest.raises(MeasureError):
+        drift.calibrate(probes, COUNTS)
+
+
+def test_probe_off_the_taps_fails():
+    probes, _ = table_probes(MID)
+    with pytest.raises(ValueError):
+        probes(4, 0.95)
+
+
+def test_probe_runs_once_for_each_band_and_tap():
+    runs = []
+
+    def run(name, band, tap, temp, supply):
+        runs.append(name)
+        return 500e6 + 100e6 * list(drift.TAPS).index(tap)
+
+    probes = drift.Probes("hot", 1.71, run)
+    assert probes(3, 0.475) == 500e6
+    assert probes(3, 1.235) == 700e6
+    assert probes(3, 0.475) == 500e6
+    assert runs == ["drift_hot_b3_low", "drift_hot_b3_high"]
 
 
 def test_window_margin_inside_and_outside():
@@ -105,30 +193,3 @@ def test_window_margin_inside_and_outside():
 def test_window_that_falls_fails():
     with pytest.raises(MeasureError):
         drift.window_margin_pct(660e6, 540e6)
-
-
-def ring(t, pieces):
-    """Complementary sine waves whose frequency steps at the given times."""
-    cycles = np.zeros_like(t)
-    for (start, hertz), (stop, _) in zip(pieces, pieces[1:] + [(t[-1] + 1, 0)]):
-        inside = (t >= start) & (t < stop)
-        cycles[inside] = cycles[t < start][-1] + hertz * (t[inside] - start) if start > t[0] else hertz * (t[inside] - start)
-    wave = np.sin(2 * np.pi * cycles)
-    return {"time": t, "v(ph0)": 0.5 + 0.4 * wave, "v(ph4)": 0.5 - 0.4 * wave, "v(vring)": np.ones_like(t)}
-
-
-def test_slot_frequencies_known_answer():
-    changes, spans = drift.schedule([(2, "mid"), (6, "mid")])
-    t = np.arange(0, spans[-1][1] + 1e-12, 2e-12)
-    pieces = [(0.0, 500e6), (changes[0], 700e6)]
-    found = drift.slot_frequencies(ring(t, pieces), spans, "test")
-    assert found[0] == pytest.approx(500e6, rel=2e-3)
-    assert found[1] == pytest.approx(700e6, rel=2e-3)
-
-
-def test_slot_of_a_stopped_ring_fails():
-    _, spans = drift.schedule([(0, "mid")])
-    t = np.arange(0, spans[-1][1] + 1e-12, 2e-12)
-    data = {"time": t, "v(ph0)": np.full_like(t, 0.9), "v(ph4)": np.full_like(t, 0.1), "v(vring)": np.ones_like(t)}
-    with pytest.raises(MeasureError):
-        drift.slot_frequencies(data, spans, "test")

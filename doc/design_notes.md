@@ -553,11 +553,11 @@ Two benches of our own keep this in CI. Both read the window at the hold driver'
 | Bench | Runs | Figures |
 |---|---|---|
 | `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
-| `drift` | at each end of −40 to 125 °C, every band at the middle tap in one run (a band every 19 ns, read for 14 ns), the band nearest 600 MHz kept as the search does; then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+| `drift` | at each end of −40 to 125 °C, the band that the logic's search keeps from settled frequencies at the middle tap (Band choice in the `drift` bench, below); then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
 
 The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
 
-`drift` bench results (schematic, `signoff sim`, CPU time from `/usr/bin/time` with two runs at once):
+`drift` bench results with the scan that the band choice below replaced (schematic, `signoff sim`, CPU time from `/usr/bin/time` with two runs at once):
 
 | Corner | Band kept cold, its window hot | Band kept hot, its window cold | `drift_margin_pct` | CPU |
 |---|---|---|---|---|

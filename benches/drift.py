@@ -28,8 +28,8 @@ TAPS = {"low": 5 / 18, "mid": 9 / 18, "high": 13 / 18}
 RELEASE = 150e-9
 SETTLE = 100e-9
 READ = 14e-9
-# The loop bench's steps: at ff a longer step limit costs more, in rejected steps
-STEP = {"tt": "33p", "ss": "33p", "ff": "20p"}
+# step limits that read the bands as 20 to 25 ps do (design notes, vco_mirror)
+STEP = {"tt": "33p", "ss": "33p", "ff": "25p"}
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 NODES = ["v(ph0)", "v(ph4)", "v(vring)"]

@@ -603,6 +603,40 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 - With the bias alone (XMN1 at 40/1 um, no sink, band step 5 units and base 36) the same deck read ×0.893 to ×1.088 at tt and ss, but ×1.156 for band 0 at the low tap at ff (428.2 → 495.0 MHz), which also broke the 450 MHz limit there, and 998.6 MHz for band 7 at the high tap at ff and −40 °C. The fine current's rise near the knee was the cause, so the sink was added.
 - A sink of two units moved the knee to about 0.75 to 0.85 V when cold at ss and ff (DC sweep), which left the lower half of the window without gain. One unit was kept.
 
+#### Band choice in the `drift` bench
+
+The bench calibrates as the logic does. At each end of the range it runs the logic's search (the model's `search`, with the counts and timing of the logic's package, N = 12 and a 50 MHz reference): trials at the middle tap from the top bit down, then the kept band against its upper neighbour, and the nearer count kept, the lower band on a tie. Each band and tap that the search asks for is its own run from the operating point, with `start` released at 150 ns and the frequency read over 14 ns from 100 ns after release, as `ring_ends` reads its ends, and a band asked for twice is run once. The search asks for three bands at an end, or four when bands 4, 2 and 1 all reach 600 MHz and band 0 is counted. The kept band's low and high taps at the other end are then read in the same way. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault and no band would be kept. The bench prints every trial's count and frequency, the band kept at each end and its window at the other. Its step limit is 33 ps at tt and ss and 25 ps at ff. At tt 33 ps read within 0.04% of 25 ps (below). At ff, 20 ps as in the `loop` bench read every probe within 0.06% of 25 ps and `drift_margin_pct` as 20.53 against 20.46%, in 21% more time points (132415 against 109047 over the ten runs), so ff keeps 25 ps.
+
+`drift` bench results (ring core extracted, every other block on the schematic, `signoff sim`):
+
+| Corner | Band kept at −40 °C, from the counts | Its window at 125 °C | Band kept at 125 °C, from the counts | Its window at −40 °C | `drift_margin_pct` | CPU |
+|---|---|---|---|---|---|---|
+| tt | 4 (band 4: 63, 6: 71, 5: 67) | 481.5 to 664.6 MHz | 5 (band 4: 60, 6: 66, 5: 63) | 586.8 to 741.7 MHz | 2.20 | 388 s |
+| ss | 7 (band 4: 52, 6: 60, 7: 63) | 502.7 to 611.2 MHz | 7 (band 4: 50, 6: 55, 7: 58) | 583.3 to 664.1 MHz | 1.86 | 308 s |
+| ff | 1 (band 4: 77, 2: 67, 1: 62) | 451.7 to 722.8 MHz | 1 (band 4: 73, 2: 66, 1: 63) | 462.7 to 760.3 MHz | 20.46 | 419 s |
+
+The same bench on the scan it replaced (History) read 7.04%, −4.59% and 20.46% in 253, 258 and 291 CPU-s. CPU is user and system time from `/usr/bin/time` of the whole `signoff sim`, ring core extraction included, two runs at once, at a load of 4 to 6 on 8 cores, where the scan's ran at 6 to 23 (ss and ff with one run at a time). The bench now runs ten probes of 264 ns a corner (twelve when both searches end at band 0), 2640 ns of simulated time against the scan's 1860 ns, and 33 ps at ss took 22% fewer time points than 25 ps (82250 against 105796 over the ten runs). So it costs more than the scan, by 53% at tt, 20% at ss and 44% at ff, about 5.2 CPU-minutes more over the three corners. The probes cannot be shorter (below) or fewer (the logic's rule asks for each), and the two window ends cannot share a run (the tap history in the notes above).
+
+At tt the band kept hot is 5, whose window when cold starts at 586.8 MHz, 2.2% under 600. The scan kept band 4 there, which read 611.6 MHz at the middle tap when hot, where its settled frequency is 570.6 MHz.
+
+##### What a probe stands for
+
+The logic counts a band over 64 reference cycles after 16 cycles of settling, and the probe reads 14 ns. A design-time run of the bench's deck at ss, −40 °C and 1.71 V followed the logic's trial timing at the middle tap from the release at 150 ns: band 4, then bands 6 and 7, 80 reference cycles each (4.95 us, 668 CPU-s). Each band's frequency over its 64 counted cycles, against the bench's probe of the same band (25 ps step, before the steps above):
+
+| Band | Probe | Trial, over its 64 counted cycles | Count, probe and trial | `vbias` in the trial |
+|---|---|---|---|---|
+| 4 (from the release) | 490.43 MHz | 490.13 MHz | 52, 52 | 0.3885 V |
+| 6 (after band 4) | 563.04 MHz | 590.00 MHz | 60, 62 | 0.3796 to 0.3810 V |
+| 7 (after band 6) | 596.97 MHz | 633.61 MHz | 63, 67 | 0.3767 to 0.3785 V |
+
+The first trial starts at the release, as the probe does, and agrees with it within 0.06%, and the band moves by only 0.1% over the trial. So the probe is the band's settled frequency. A band switched in after the bypass has opened reads 4.8% (band 6) and 6.1% (band 7) above its probe. Switching a band source in pulls `vbias` down by 9 to 12 mV (the coupling path was not isolated), and it recovers through the band bias's filter. The band falls by 0.35 to 0.45 MHz each 100 ns during the trial, which against its probe is a time constant of about 8 us, where a trial lasts 1.6 us. The loop sees the settled band once it is locked, so the bench picks from settled frequencies. The logic's own trials after the first are not settled, though: at ss and −40 °C its third trial counts band 7 at 67 and drops it, where the settled search keeps band 7. What the logic then keeps after the neighbour trials was not run. This belongs to the mirror and the logic (a band step with the bypass open, or a settling time of microseconds), and it is not fixed here.
+
+A shorter hold reads high, so the bench keeps the 150 ns of the other ring benches. Released at 80 ns instead (design-time runs of the bench's deck at tt, 25 ps), band 4 at the middle tap and −40 °C read 597.25 against 592.09 MHz, band 5 at the middle tap and 125 °C 601.74 against 598.79 MHz, and band 5 at the low tap and −40 °C 593.60 against 586.87 MHz, 0.5 to 1.15% higher, and the second would count 64 instead of 63. With a 33 ps step the same three points read 592.24, 598.54 and 586.77 MHz, within 0.04% of 25 ps, with 16% fewer time points.
+
+##### History
+
+- The bench first read every band at the middle tap from one run, a band every 19 ns, and kept the band nearest 600 MHz. The later bands read high, which is the effect of the trials above accumulated over seven band steps (the scan did not record `vbias`): at ss and −40 °C band 5 read 601.5 MHz and band 7 702.0 MHz, where band 5 settles at 525.2 MHz (design review, later findings). The scan kept band 5 there, whose window at 125 °C reaches only 572.5 MHz, and the row read −4.59% at ss (CI run of commit 7a342e8, and `signoff sim` on this branch before the change). It read 7.04% at tt (band 3 kept cold, band 4 hot) and 20.46% at ff (band 1 kept at both ends).
+
 ## loop
 
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.

@@ -93,8 +93,7 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.path.insert(0, str(ROOT))
+    from asaro import bench
+
+    bench.run("logic", main, (BenchError,))

@@ -44,14 +44,15 @@ package asaro_pkg;
   // Duty and spacing limits around 50% and 45 deg, in hundredths of a percent and of a degree. Each
   // tolerance is the specification's plus the detector's worst measured reading error, so that a good
   // part never fails on the detector's error:
-  //   spacing 300 + 543 = 843, so 36.57 to 53.43 deg
-  //   duty    300 + 141 = 441, so 45.59 to 54.41%
-  // The errors are the worst the monitor bench read for a spacing (ss, -40 C, 1.71 V) and the
-  // monitor_det bench for a duty cycle (ff), both on the schematic (design notes, monitor).
+  //   spacing 300 + 506 = 806, so 36.94 to 53.06 deg
+  //   duty    300 + 337 = 637, so 43.63 to 56.37%
+  // The errors are the worst that the mended detector read at the crossings of the ranges, both in
+  // the monitor_det bench on the schematic: 55.06 deg for a true 50 at ff, 125 C and 1.71 V, and
+  // 51.37% for a true 48% at ss, -40 C and 1.71 V (design notes, monitor_det).
   localparam int MON_SPACING_SPEC_CDEG = 300;
-  localparam int MON_SPACING_ERROR_CDEG = 543;
+  localparam int MON_SPACING_ERROR_CDEG = 506;
   localparam int MON_DUTY_SPEC_CPCT = 300;
-  localparam int MON_DUTY_ERROR_CPCT = 141;
+  localparam int MON_DUTY_ERROR_CPCT = 337;
 
   // divide ratio N = RATIO_MIN + ratio
   localparam int RATIO_MIN = 9;

@@ -348,3 +348,154 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
      - Bench: the probes read 250 ns. Circuit: the bypass switches are 12 um; a longer bypass delay
        or band sources that couple less of ``vring`` is not built yet.
      - ``model`` bench (design notes, ring_core, Larger boost capacitors on the drawn core).
+
+Third review: the drawn ring core
+---------------------------------
+
+Cases 16 to 26 come from the third review, which read the netlists, the benches and the documents
+of the drawn ring core and reran the project's own benches. Cases R1 to R5 were found while cases
+20 to 26 were answered. Figures are from ``signoff sim`` runs of the benches named, on the
+extracted ring core with every other block on its schematic, unless the case names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The boosted ring leaves its devices' ratings: at tt in band 7 at the high tap the core NMOS
+       sees 2.11 V from gate to source and the low rail sits 0.47 V below the substrate, so the n+
+       sources on that rail are forward-biased every cycle.
+     - serious
+     - Not fixed yet. The ring is to be redesigned inside the ratings (plan, The ring inside its
+       ratings), with rows of the project's own on the device voltages.
+     - Not built yet: ratings rows on the ``ring_ends`` and ``core`` benches.
+   * - 17
+     - Non-overlap can't be met at ss with the drawn core as sized: the clock's high level is above
+       the threshold sum that the kit's 1.8 V NMOS pair allows there.
+     - serious
+     - Not fixed yet: the study of reverse body bias on ``mn2``, less high-side boost,
+       thick-oxide recharge switches and load, in that order, is not run.
+     - ``ring`` and ``ring_ends``, rows ``nonoverlap`` and ``ring_ends_nonoverlap`` (pending).
+   * - 18
+     - Power on the drawn core: the whole IP in lock needs more than the specification's 16 mW.
+     - serious
+     - Measured, not fixed. The logic's share now comes from each cell type's energy on the kit's
+       transistors times the flow netlist's toggle counts in lock, and the ``power`` bench prints
+       ``ip_mw`` on the drawn core. The ring's share is over the plan's 8.5 mW until the redesign
+       of case 17.
+     - ``power`` bench (``make power``, outside CI) and ``logic_power`` bench; pending row
+       ``power``.
+   * - 19
+     - The IP has no off state, and the band current ramps in with ``start`` low.
+     - serious
+     - Not fixed yet: enables on every current path, ``vctrl`` grounded and ``vring`` pulled low
+       while the ring is off.
+     - Pending row ``ring_enable``; the off-current row is not built yet.
+   * - 20
+     - The model that signs ``bandwidth``, ``phase_margin`` and ``jitter`` was not the one compared
+       with the transistors, the ``loop`` bench typed its band per corner and picked the trim by
+       the nearest gain, and the gain extremes came from a typed 300 MHz/V ± 35%.
+     - serious
+     - Fixed: ``model.loop.build`` makes the model for every model row and for
+       ``model_agreement``, mirror and ring-node poles included. Both benches take the band and
+       the trim by the logic's own rules on their own runs (the search's counts and the trim
+       thresholds of ``rtl/asaro_pkg.sv``), and the gain extremes from the counts' one-count
+       resolution. ``bandwidth`` prints the extreme nearer its limit, ``phase_margin`` the lower,
+       and ``jitter`` is taken at the lowest gain.
+     - ``loop``, row ``model_agreement``; ``model``, rows ``bandwidth``, ``phase_margin``,
+       ``jitter`` and ``cold_start_lock``; tests of ``model/loop.py`` and ``model/startup.py``.
+   * - 21
+     - The logic bench's plant followed the schematic ring's curves from before the temperature
+       fix, and an unknown output after the first 20 cycles read as 0.
+     - serious
+     - Fixed: ``tools/tuning_cases.py`` writes the curves from ``ring`` bench runs with a hash of
+       the ring core, mirror and bias netlists, and a test fails when they differ. An unknown or
+       high-impedance output at any cycle after reset fails the case, and the trim check allows
+       one window-end count, stated once. The case ``divider_drops_edges`` now misses two checks
+       on the drawn ring's curves and stays in as a listed miss (R3).
+     - ``logic`` bench; ``tests/test_tuning_cases.py``; pending row ``logic_bench``.
+   * - 22
+     - At ss the monitor read 40.94° for a true 45°, below the logic's 42° limit, so a good part
+       set ``spacing_fail``.
+     - serious
+     - Fixed: the second selector is grouped by reading, so both XOR inputs take the same gate
+       positions, and the XOR and its inverter are sized for equal edges. The logic's limits are
+       the specification's ±3° and ±3% plus the detector's worst measured error. The duty readings
+       rose by up to 2.4% with the larger XOR, and the hot crossing at ff still reads 5° high.
+     - ``monitor`` bench (``make monitor``, outside CI); ``monitor_det`` bench; ``logic`` case
+       ``monitor_error``; ``tests/test_monitor_det_netlist.py``; pending rows ``monitor_row`` and
+       ``crossings``.
+   * - 23
+     - ``bias`` was a threshold-referenced source where the specification names a beta
+       multiplier.
+     - moderate
+     - Fixed: a beta multiplier whose share, about 9% of the fold when cold, is subtracted from a
+       low-threshold threshold branch, so ``i_vco`` falls by about 0.81 over temperature with ff
+       over ss under 1.30 (design notes, bias).
+     - ``bias`` bench at −40, 27 and 125 °C at every corner; ``drift`` and ``ring_ends`` rows.
+   * - 24
+     - The ring's noise deck held the boosted rails with ideal sources, and the ``spur`` bench
+       held ``vring`` with a source and took the gain from a deck fed by an ideal current.
+     - moderate
+     - Fixed in part: the noise deck feeds the rails their level through 1 GH, so they are free at
+       every noise offset, and the ``model`` bench prints the pump switches' share of the ring's
+       noise. ``spur`` takes its gain, ring slope and ``vring`` from the mirror-fed ring at the
+       locked band. Its detector and pump run still holds the mirror's output at the ring's
+       measured ``vring``.
+     - ``model`` and ``spur`` benches.
+   * - 25
+     - On a fresh clone the README's main command stopped, because ``make sim`` did not build the
+       extracted ring core first.
+     - moderate
+     - Fixed: ``make sim`` depends on the extracted netlist, and the GDS is written with a fixed
+       date so that its hash changes only with its drawing.
+     - The README's two commands on a fresh clone with an empty HOME (README, Getting started).
+   * - 26
+     - The ``drift`` bench picked its band from a scan that changed band every 19 ns, while a
+       band's current settles over microseconds.
+     - serious
+     - Fixed: each end's band comes from the logic's search on settled probes, one band and tap a
+       run, and the row is met at ss as well.
+     - ``drift`` bench, row ``drift``.
+   * - R1
+     - The logic counts a band 16 reference cycles after switching it in, while the band bias
+       takes several microseconds to recover, so at ss and −40 °C bands 6 and 7 counted 62 and
+       67 where their settled frequencies count 60 and 63.
+     - serious
+     - Not fixed yet: the fix belongs to the mirror's band bias or the logic's trial timing.
+     - Design-time run of the drift deck in the logic's trial timing; pending row
+       ``drift_logic_trials``.
+   * - R2
+     - The filter fault reran the whole ``model`` bench at three corners, about 15 CPU-minutes.
+     - minor
+     - Fixed: the ``loop_gain`` bench measures the pump and the filter and computes the crossover
+       and margin with ``model.loop.build``, taking the oscillator's side from
+       ``model/oscillator.toml``, which ``model/oscillator.py`` writes from the model bench's runs.
+       The fault is aimed at its row ``loop_gain_margin``.
+     - ``loop_gain`` bench, rows ``loop_gain_margin`` and ``loop_gain_crossover``; the filter
+       fault.
+   * - R3
+     - A divider that drops edges below the search's first trial makes every trial read half, so
+       the search runs up to band 7 and sets ``cal_fail`` without naming a divider fault.
+     - moderate
+     - Not fixed in the logic. The divider's own row, good to 1.2 times the ring's highest
+       frequency, rules it out on the chip.
+     - ``logic`` case ``divider_drops_edges`` (listed miss); ``divider`` bench.
+   * - R4
+     - The stock flow stops in detailed routing (DRT-0218) on the control logic with the wider
+       monitor limits' span table.
+     - moderate
+     - Not fixed yet; the flow's figures on the pending list are of the RTL before that change.
+     - ``make flow``; pending flow rows.
+   * - R5
+     - CI's CPU time does not come down to the 110 CPU-minutes aimed at: the loop bench's own
+       search, the settled probes of the drift bench and the real next stages on the phase outputs
+       each add runs.
+     - minor
+     - Not fixed yet; the filter fault's move to ``loop_gain`` pays for part of it.
+     - CI time in the README; pending row ``ci_time``.

@@ -27,7 +27,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 | `phase_buffer` | Eight level-restoring buffers, each driving one output. |
 | `divider` | TSPC multi-modulus divider on `clk_ph[0]`, N = 9 + `ratio`. Dummy loads keep the eight outputs equally loaded. |
 | `monitor_det` | XOR of two phases (or one phase alone for its duty cycle), an averaging filter, and a clocked comparator against the tap of an R-2R ladder of res_high_po that `mon_code` sets. |
-| `bias` | Beta multiplier with start-up, giving `i_vco` to the mirror and `i_mon` to the monitor. |
+| `bias` | Threshold-referenced branch less about a tenth of a beta multiplier's current, with start-up, giving `i_vco`, which falls slightly with temperature, to the mirror and `i_mon` to the monitor. |
 | `asaro_ctrl` | SystemVerilog logic on `ref_clk`: start-up, band search and trim, lock detection, the monitor's sequence and the registers. |
 
 ## Operation
@@ -108,8 +108,8 @@ The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32
 | | | 15:8 | `inexact_windows` | read | 0 | Windows since lock that did not count exactly 16 (saturates at 255) |
 | 0x20 | MON_FREQ | 9:0 | `count` | read | 0 | Feedback edges in the monitor's 128-cycle frequency count |
 | | | 16 | `fail` | read | 0 | The count is more than one edge from 128 |
-| 0x24 | MON_CHECKS | 7:0 | `duty_fail` | read | 0 | Phase k has a duty cycle outside 50 ± 3% |
-| | | 15:8 | `spacing_fail` | read | 0 | Phases k and k + 1 have a rising spacing outside 45 ± 3° |
+| 0x24 | MON_CHECKS | 7:0 | `duty_fail` | read | 0 | Phase k reads a duty cycle outside 50 ± 6.37% (the specification's 3% plus the detector's worst measured error) |
+| | | 15:8 | `spacing_fail` | read | 0 | Phases k and k + 1 read a rising spacing outside 45 ± 8.06° (the specification's 3° plus the detector's worst measured error) |
 | 0x40 + 4s | MON_CODE[s] | 7:0 | `code` | read | 0 | Raw ladder code of monitor selection s (0 to 17) |
 
 The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty cycle of phase k, 8 to 15 the spacing of phases k and k + 1 (8 + k), 16 the self-test zero (both XOR inputs low) and 17 the self-test full scale (one XOR input held high). The duty and spacing checks use the raw codes corrected by the two self-test codes, so a reading r stands for (r − zero) / (full − zero) of full scale, which is 100% for a duty cycle and 180° for a spacing. The XOR averages the rising and falling spacings, so the rising spacing of phases k and k + 1 is the spacing reading less 180° times (duty of k + 1 − duty of k).

@@ -128,6 +128,17 @@ def test_readme_gets_the_same_results_and_the_cpu(project):
     assert "6.0 CPU-minutes in all" in readme
     assert "holds no `ci_time.txt`" in readme
 
+    # mismatch samples and supply points sum into their corner, and a fault's reruns stand apart
+    case = build / "signoff" / "case"
+    for folder, seconds in (("spec/phases/tt_sample_1", 6), ("spec/phases/tt_sample_2", 12),
+                            ("spec/ends/ss_temp_-40_vdd_1.71", 30), ("faults/slip/run/spec/ring/tt", 60)):
+        (case / folder).mkdir(parents=True)
+        (case / folder / "command.log").write_text(f"cpu_s = {seconds}\n")
+    readme = (root / "README.md").read_text() if run(project) else ""
+    assert "| case | `phases` | 2 | 0.3 | — | — | 0.3 |" in readme
+    assert "| case | `ends` | 1 | — | 0.5 | — | 0.5 |" in readme
+    assert "| case | `ring` (fault slip) | 1 | 1.0 | — | — | 1.0 |" in readme
+
     (build / "ci_time.txt").write_text("wall_s = 1710\nchildren = 140m12.500s 1m30.000s\n")
     readme = (root / "README.md").read_text() if run(project) else ""
     assert "took 28.5 minutes of wall time and 141.7 CPU-minutes (user 140.2, system 1.5)" in readme

@@ -402,11 +402,15 @@ def bench_cpu(folder, corners):
     totals = {}
     for log in sorted(folder.rglob("command.log")):
         parts = log.relative_to(folder).parts[:-1]
-        at = [index for index, part in enumerate(parts) if part in corners]
-        if not at or at[0] == 0:
+        # a run's folder is its corner, or the corner with its sample or its supply and temperature point
+        at = [(index, corner) for index, part in enumerate(parts) for corner in corners
+              if part == corner or part.startswith(corner + "_")]
+        if not at or at[0][0] == 0:
             fail(f"{log}: no bench and corner in its path")
-        group = "/".join(part for part in parts[:at[0] - 1] if part != "spec")
-        key = (group, parts[at[0] - 1], parts[at[0]])
+        index, corner = at[0]
+        group = parts[:index - 1]
+        group = f"fault {group[1]}" if len(group) > 1 and group[0] == "faults" else "/".join(part for part in group if part != "spec")
+        key = (group, parts[index - 1], corner)
         try:
             seconds = runs.cpu_seconds(log)
         except runs.RunError as error:

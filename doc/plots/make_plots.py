@@ -83,7 +83,7 @@ def lock(runs):
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
     held = describe(held_netlists(find(runs, "loop", "tt", "cells.spice")))
-    fig.suptitle(f"Closing at a preset band and vctrl, then a 0.5 ns reference step, loop bench at tt ({held})", fontsize=9)
+    fig.suptitle(f"Loop bench at tt, close then a 0.5 ns reference step\n({held})", fontsize=9)
     fig.tight_layout()
     fig.savefig(HERE / "lock_transient.png", dpi=80)
 

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # ngspice goes on after these, so a run that printed one is void
@@ -140,3 +142,19 @@ def values(log):
     for key, number in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
         found[key.lower()] = float(number)
     return found
+
+
+def at_temperature(text, temp):
+    """The deck with its temperature set after signoff's header, whose own .temp it overrides."""
+    if ".control" not in text:
+        raise ValueError("the deck has no control section")
+    return text.replace(".control", f".temp {temp:g}\n.control", 1)
+
+
+def check_temperature(log, temp):
+    """Fails unless every analysis in an ngspice log ran at temp."""
+    found = [float(value) for value in TEMPERATURE_LINE.findall(log)]
+    if not found:
+        raise SimulationError("the log does not say at which temperature it ran")
+    if any(abs(value - temp) > 1e-6 for value in found):
+        raise SimulationError(f"the run was at {found[0]:g} C, not {temp:g} C")

@@ -25,22 +25,6 @@ TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 BETA = "@m.xbias.xmbn1.msky130_fd_pr__nfet_01v8[id]"
 COLUMNS = ["v(en)", "i(vsense_vco)", "i(vsense_mon)", "i(vdd)", BETA]
 
-TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
-
-
-def at_temperature(text, temp):
-    """The deck with its temperature set after signoff's header, whose own .temp it overrides."""
-    if ".control" not in text:
-        raise ValueError("the deck has no control section")
-    return text.replace(".control", f".temp {temp:g}\n.control", 1)
-
-
-def check_temperature(log, temp):
-    found = [float(value) for value in TEMPERATURE_LINE.findall(log)]
-    if not found:
-        raise spice.SimulationError("the log does not say at which temperature it ran")
-    if any(abs(value - temp) > 1e-6 for value in found):
-        raise spice.SimulationError(f"the run was at {found[0]:g} C, not {temp:g} C")
 
 
 def figures(table, vdd):
@@ -84,7 +68,7 @@ def simulate(name, temp, vdd):
     if temp is None:
         spice.run(name, text)
     else:
-        check_temperature(spice.run(name, at_temperature(text, temp)), temp)
+        spice.check_temperature(spice.run(name, spice.at_temperature(text, temp)), temp)
     return figures(waves.read(spice.folder() / data), vdd)
 
 

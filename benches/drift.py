@@ -33,7 +33,6 @@ STEP = {"tt": "33p", "ss": "33p", "ff": "25p"}
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
-TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
 
 def stimulus(band, tap, vdd):
@@ -43,21 +42,6 @@ def stimulus(band, tap, vdd):
     levels = {f"b{bit}_src": vdd * ((band >> bit) & 1) for bit in range(3)}
     levels["vctl_src"] = TAPS[tap] * vdd
     return "".join(f"v{node} {node} vss {value:.6g}\n" for node, value in levels.items())
-
-
-def at_temperature(text, temp):
-    """The deck with its temperature set after signoff's header, whose own .temp it overrides."""
-    if ".control" not in text:
-        raise ValueError("the deck has no control section")
-    return text.replace(".control", f".temp {temp:g}\n.control", 1)
-
-
-def check_temperature(log, temp):
-    found = [float(value) for value in TEMPERATURE_LINE.findall(log)]
-    if not found:
-        raise spice.SimulationError("the log does not say at which temperature it ran")
-    if any(abs(value - temp) > 1e-6 for value in found):
-        raise spice.SimulationError(f"the run was at {found[0]:g} C, not {temp:g} C")
 
 
 def reading(data, name):
@@ -78,8 +62,8 @@ def simulate(name, band, tap, temp, vdd):
     control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), f"tran {step} {stop:.6g} 0 {step}",
                f"wrdata {name}.txt " + " ".join(NODES), "rusage"]
     text = spice.deck(name, "benches/drift.sp", {"trel": RELEASE}, INCLUDES + [str(folder / f"{name}_stimulus.sp")], control)
-    log = spice.run(name, at_temperature(text, temp), minutes=20)
-    check_temperature(log, temp)
+    log = spice.run(name, spice.at_temperature(text, temp), minutes=20)
+    spice.check_temperature(log, temp)
     return reading(waves.read(folder / f"{name}.txt"), name)
 
 

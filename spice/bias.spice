@@ -18,8 +18,8 @@ XMBOFFN bn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMP1 vz vz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=2 ad=10.44 as=20.88 pd=36.58 ps=73.16
 XMP2 vx vz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=2 ad=10.44 as=20.88 pd=36.58 ps=73.16
 
-* The loop holds the gate-source drop of XMN1 across the resistor, so the current is vgs/R, about
-* 10.6 uA at tt and 27 C. XMN1 is low-threshold and near strong inversion, where its vgs falls
+* The loop holds the gate-source drop of XMN1 across the resistor, so the current is vgs/R.
+* XMN1 is low-threshold and near strong inversion, where its vgs falls
 * slowly with temperature, so this branch alone falls by a factor of about 0.9 from -40 to 125 C.
 XMN1 vx vy vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * XMN2 is low-threshold and wide so that its gate, XMP2's drain, stays clear of vdd when cold

@@ -64,16 +64,16 @@ def test_ratios_are_hot_over_cold():
 
 
 def test_temperature_set_after_the_header():
-    text = bias.at_temperature("* deck\n.include header\n.control\ntran 1n 1u\n.endc\n", -40)
+    text = bias.spice.at_temperature("* deck\n.include header\n.control\ntran 1n 1u\n.endc\n", -40)
     assert text.index(".temp -40") > text.index(".include header")
     assert text.index(".temp -40") < text.index(".control")
     with pytest.raises(ValueError):
-        bias.at_temperature("* deck\n.end\n", 125)
+        bias.spice.at_temperature("* deck\n.end\n", 125)
 
 
 def test_log_at_another_temperature_fails():
-    bias.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n", -40)
+    bias.spice.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n", -40)
     with pytest.raises(spice.SimulationError, match="not 125"):
-        bias.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 125)
+        bias.spice.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 125)
     with pytest.raises(spice.SimulationError, match="does not say"):
-        bias.check_temperature("no analysis here\n", 27)
+        bias.spice.check_temperature("no analysis here\n", 27)

@@ -45,22 +45,22 @@ def test_stimulus_rejects_unknown_tap_or_band():
 
 def test_temperature_set_after_the_header():
     text = "* deck\n.include \"header.spice\"\n.include \"cells.spice\"\n.control\ntran 1n 2n\n.endc\n.end\n"
-    changed = drift.at_temperature(text, -40)
+    changed = drift.spice.at_temperature(text, -40)
     assert changed.index(".temp -40") > changed.index("header.spice")
     assert changed.index(".temp -40") < changed.index(".control")
 
 
 def test_temperature_override_without_control_fails():
     with pytest.raises(ValueError):
-        drift.at_temperature("* deck\n.end\n", 125)
+        drift.spice.at_temperature("* deck\n.end\n", 125)
 
 
 def test_temperature_read_from_the_log():
-    drift.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", 125)
+    drift.spice.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", 125)
     with pytest.raises(spice.SimulationError):
-        drift.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 125)
+        drift.spice.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 125)
     with pytest.raises(spice.SimulationError):
-        drift.check_temperature("no analysis line\n", -40)
+        drift.spice.check_temperature("no analysis line\n", -40)
 
 
 def ring(t, pieces):

@@ -240,6 +240,16 @@ async def monitor_done(dut, check, cycles=3000):
     return None
 
 
+async def monitor_after_lock(dut, check):
+    """Status and MON_CHECKS once the loop has locked and the monitor has run, with the codes logged."""
+    await wait_for(dut, lambda: value(dut.lock), 3000)
+    status = await monitor_done(dut, check)
+    checks = await read(dut, MON_CHECKS)
+    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
+    dut._log.info(f"monitor codes {codes}")
+    return status, checks
+
+
 # cases
 
 @cocotb.test()
@@ -451,11 +461,7 @@ async def unequal_duty(dut):
         plant.duty[1] = 0.5 - 10 / 360
         plant.spacing[0], plant.spacing[1] = 55.0, 35.0
     plant = await bring_up(dut, check, "tt", seed=10, setup=late)
-    await wait_for(dut, lambda: value(dut.lock), 3000)
-    status = await monitor_done(dut, check)
-    checks = await read(dut, MON_CHECKS)
-    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
-    dut._log.info(f"monitor codes {codes}")
+    status, checks = await monitor_after_lock(dut, check)
     check(checks & 0xFF == 0, f"duties within 50 +- 3% (duty fails {checks & 0xFF:#x})")
     check((checks >> 8) & 0xFF == 0x03, f"spacings 0-1 and 1-2 fail (spacing fails {(checks >> 8) & 0xFF:#x})")
     check(status is not None and status & 0x20, "monitor error in the status register")
@@ -464,11 +470,7 @@ async def unequal_duty(dut):
         plant.duty[0], plant.duty[1] = 0.475, 0.525
     plant.stop()
     await bring_up(dut, check, "tt", seed=11, setup=imbalance)
-    await wait_for(dut, lambda: value(dut.lock), 3000)
-    status = await monitor_done(dut, check)
-    checks = await read(dut, MON_CHECKS)
-    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
-    dut._log.info(f"monitor codes {codes}")
+    status, checks = await monitor_after_lock(dut, check)
     check(status is not None and checks == 0, f"duty imbalance with even rising edges passes (checks {checks:#x})")
     check.save()
 
@@ -566,11 +568,7 @@ async def monitor_error(dut):
     def misread(plant):
         plant.spacing_error_deg = 40.94 - 45.0
     plant = await bring_up(dut, check, "ss", seed=16, setup=misread)
-    await wait_for(dut, lambda: value(dut.lock), 3000)
-    status = await monitor_done(dut, check)
-    checks = await read(dut, MON_CHECKS)
-    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
-    dut._log.info(f"monitor codes {codes}")
+    status, checks = await monitor_after_lock(dut, check)
     check(status is not None and checks == 0 and not status & 0x20,
           f"good part at ss with spacings read at 40.94 degrees passes (checks {checks:#x})")
 
@@ -580,11 +578,7 @@ async def monitor_error(dut):
         plant.spacing[2], plant.spacing[3] = 45.0 + late, 45.0 - late
     plant.stop()
     await bring_up(dut, check, "ss", seed=17, setup=skewed)
-    await wait_for(dut, lambda: value(dut.lock), 3000)
-    status = await monitor_done(dut, check)
-    checks = await read(dut, MON_CHECKS)
-    codes = [await read(dut, MON_CODE + 4 * index) for index in range(18)]
-    dut._log.info(f"monitor codes {codes}")
+    status, checks = await monitor_after_lock(dut, check)
     check(checks & 0xFF == 0 and (checks >> 8) & 0xFF == 0x0C,
           f"spacings 2-3 and 3-4 at {45 + late:.2f} and {45 - late:.2f} degrees fail (checks {checks:#x})")
     check(status is not None and status & 0x20, "monitor error in the status register")

@@ -843,7 +843,7 @@ The cases that depend on the ring take their settings from the curves. `range_hi
 
 A case fails on any unknown or high-impedance output at a falling edge of `ref_clk`, at every cycle from the first release of reset, and each such output also counts in `reset_unknown`. The trim is checked against the trims that set the band's gain nearest 300 MHz/V for any gain within one window-end count of the plant's (about 6 MHz/V at N = 12), because the logic sees the gain only to a whole count of the difference of its two 128-cycle counts.
 
-The monitor's duty and spacing limits are the specification's ±3% and ±3 deg plus the detector's worst measured reading error, so that a good part is never failed by the detector. Since the detector's second selector and XOR were mended (monitor_det), its worst readings are at the crossings: 55.06 deg for a true 50 at ff, 125 °C and 1.71 V, and 51.37% for a true 48% at ss, −40 °C and 1.71 V (`monitor_det` bench, schematic). The spacing error is therefore 5.06 deg and the duty error 3.37%, and the limits are 36.94 to 53.06 deg and 43.63 to 56.37%, in hundredths in `rtl/asaro_pkg.sv`. Before the mend they were 5.43 deg (the `monitor` bench at ss, −40 °C and 1.71 V) and 1.41% (the `monitor_det` bench at ff), and the bench read the same 2 failures in 157 checks with either pair. A part whose true spacing is off by more than 3 deg plus the error is failed when the monitor reads it without error, but with a detector error of the opposite sign it can pass until it is off by 3 deg plus twice the error. The case `monitor_error` runs a good part at ss whose monitor reads 40.94 deg for a true 45 deg, which must not set `spacing_fail`, and a part with phase 3 late by 9.93 deg, read without error, which must fail both spacings next to phase 3. The span table of the monitor's checks grew from 32 to 64 offsets for the wider spacing limit, and synthesis now gives 3,000 cells. On that RTL the stock flow stopped in detailed routing with DRT-0218 (a guide not connected to the design, on a net next to an antenna diode), while the previous RTL still routes with 0.74 ns of setup slack (design-time runs today), so the flow's figures below are of the previous RTL (pending, flow rows).
+The monitor's duty and spacing limits are the specification's ±3% and ±3 deg plus the detector's worst measured reading error, so that a good part is never failed by the detector. Since the detector's second selector and XOR were mended (monitor_det), its worst readings are at the crossings: 55.06 deg for a true 50 at ff, 125 °C and 1.71 V, and 51.37% for a true 48% at ss, −40 °C and 1.71 V (`monitor_det` bench, schematic). The spacing error is therefore 5.06 deg and the duty error 3.37%, and the limits are 36.94 to 53.06 deg and 43.63 to 56.37%, in hundredths in `rtl/asaro_pkg.sv`. Before the mend they were 5.43 deg (the `monitor` bench at ss, −40 °C and 1.71 V) and 1.41% (the `monitor_det` bench at ff), and the bench read the same 2 failures in 157 checks with either pair. A part whose true spacing is off by more than 3 deg plus the error is failed when the monitor reads it without error, but with a detector error of the opposite sign it can pass until it is off by 3 deg plus twice the error. The case `monitor_error` runs a good part at ss whose monitor reads 40.94 deg for a true 45 deg, which must not set `spacing_fail`, and a part with phase 3 late by 1.5 deg more than the spacing limit, read without error, which must fail both spacings next to phase 3. The span table of the monitor's checks grew from 32 to 64 offsets for the wider spacing limit, and synthesis now gives 3,000 cells. On that RTL the stock flow stopped in detailed routing with DRT-0218 (a guide not connected to the design, on a net next to an antenna diode), while the previous RTL still routes with 0.74 ns of setup slack (design-time runs today), so the flow's figures below are of the previous RTL (pending, flow rows).
 
 The bench reads 2 failures in 157 checks (17 cases) with no unknown output, both in `divider_drops_edges` (pending, logic_bench). That case's divider drops every other edge above 620 MHz at tt, and band 4 at the middle tap now runs 622.6 MHz. The search's first trial therefore reads half its edges, and so does every trial above it, so the counts still rise with the band and the search runs up to band 7. The window check there fails and `cal_fail` is set with the loop open, which is safe, but the divider fault event is not set and the search is not restarted from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises. Telling a divider that fails below the search's first trial from a slow ring is not done yet. The divider bench's row (good to 1.2 times the ring's highest frequency) is what rules that fault out on the chip.
 
@@ -993,6 +993,7 @@ The results, pending and plot sections of `doc/datasheet.md`, and the results an
 - `values.csv` labels a figure "schematic" as soon as one block of its bench has no layout, and "configured" when all have one (kind models), and it says nothing about the model. The script first named the drawn blocks from the configuration's `layout` keys, but in the models configuration signoff labels the figures of benches whose decks held the extracted ring core "schematic" (a `tool:` row on the pending list). The script now reads each run's `cells.spice` and prints what the decks held beside signoff's own label.
 - `report.json` holds no commit or date. The script names the commit of the checkout that holds the build folder, and the report's file time.
 - An `about` text with a `|` broke the generated table until cells were escaped. The test case keeps such a row.
+- The first CPU table looked for a run folder named after its corner, but signoff names a mismatch sample's folder `tt_sample_1` and a supply and temperature point's `tt_temp_-40_vdd_1.71`, and puts a fault's reruns under `faults/NAME/run/spec`. On the CI run of commit 5e0192a the script stopped at the `phases` bench. It now takes a folder that begins with the corner and a `_`, and lists a fault's reruns under the fault's name. The test case holds all three forms.
 
 ## power
 

@@ -11,9 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from asaro import loop_blocks, measure, spice, waves  # noqa: E402
+from asaro import loop_deck, measure, spice, waves  # noqa: E402
 from model import package  # noqa: E402
-import loop  # noqa: E402
 
 TOP = "spice/asaro_phase.spice"
 INCLUDES = ["benches/sampler_load.sp"] + [f"spice/wires/{block}_wires.spice" for block in (
@@ -38,7 +37,7 @@ PART_OF = {
 # Closed run: the loop bench's start-up and close, then the reference cycles measured
 SETTLE_CYCLES = 2
 CYCLES = 3
-REFERENCE_PERIOD = loop.REFERENCE_PERIOD
+REFERENCE_PERIOD = loop_deck.REFERENCE_PERIOD
 # The loop is still pulling in from the hold release over the measured cycles (feedback about
 # -150 to +120 ps off the reference at tt), which moves the ring by a few tenths of a percent. The
 # bench therefore holds the ring to 0.5% of 600 MHz and the feedback to 250 ps of each reference
@@ -239,26 +238,20 @@ def start_logic():
 
 def lock_start(vdd):
     """Band, trim, vctrl and C1 to start from, and the reference's offset, as the loop bench finds them."""
-    calibration = loop.calibrate(vdd, package.read())
-    band, trim = calibration["band"], calibration["trim"]
-    volts, hertz, rings = calibration["volts"], calibration["hertz"], calibration["rings"]
-    vlock, gain = loop.lock_through_current(volts, hertz, rings, loop.mirror_curves(band, vdd, rings))
-    _, (r, c1, _) = loop_blocks.pump_and_filter("power_pump", vdd, vlock)
-    c1_shift, area, held = loop.release(band, trim, vlock, float(np.interp(vlock, volts, rings)))
-    vzero = held + (vlock - c1_shift - held) * np.exp((loop.CLOSE + loop.DROP_AFTER) / (r * c1))
-    return {"band": band, "trim": trim, "vinit": loop.TAPS[1] * vdd, "vzero": vzero}, -gain * area / loop.TARGET, vlock
+    start = loop_deck.lock_start(vdd, package.read(), "power_pump")
+    return start["params"], start["offset"], start["vlock"]
 
 
 def closed_run(vdd, params, offset):
     """The closed run, from the loop bench's close through SETTLE_CYCLES and CYCLES reference cycles."""
-    stop = loop.CLOSE + loop.PLACE_AFTER + (2 + SETTLE_CYCLES + CYCLES) * REFERENCE_PERIOD
-    before, after = loop.closing_control(vdd, offset)
+    stop = loop_deck.CLOSE + loop_deck.PLACE_AFTER + (2 + SETTLE_CYCLES + CYCLES) * REFERENCE_PERIOD
+    before, after = loop_deck.closing_control(vdd, offset)
     # the loop bench's phase step would come after this run ends, so its part is left out
     step = "stop when time > $&step_stop"
     if step not in after:
         raise PowerError("the loop bench's closing lines have changed: no stop for the step")
     after = after[:after.index(step)] + ["resume"]
-    time_step = loop.STEP[spice.corner()["name"]]
+    time_step = loop_deck.STEP[spice.corner()["name"]]
     nodes = ["v(ref)", "v(fb_clk)", "v(xip.xclock.ph0)", "v(xip.xclock.ph4)", "v(mon_clk)"] + [f"i(vprobe_{part})" for part in PARTS]
     top = spice.folder() / "asaro_phase_probed.spice"
     top.write_text("* Analog top with a supply pin for each part, written by benches/power.py from " + TOP + "\n"
@@ -315,7 +308,7 @@ def main():
         raise
     output, _ = logic.communicate()
     (spice.folder() / "logic_power.log").write_text(output)
-    if abs(result["f_lock_mhz"] / (loop.TARGET / 1e6) - 1) > LOCK_TOLERANCE:
+    if abs(result["f_lock_mhz"] / (loop_deck.TARGET / 1e6) - 1) > LOCK_TOLERANCE:
         raise measure.MeasureError(f"the ring ran at {result['f_lock_mhz']:.2f} MHz over the measured cycles, not in lock")
     if result["phase_error_ps"] > LOCK_ERROR * 1e12:
         raise measure.MeasureError(f"the feedback was {result['phase_error_ps']:.0f} ps off the reference, not in lock")

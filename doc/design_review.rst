@@ -446,7 +446,7 @@ extracted ring core with every other block on its schematic, unless the case nam
        every noise offset, and the ``model`` bench prints the pump switches' share of the ring's
        noise. ``spur`` takes its gain, ring slope and ``vring`` from the mirror-fed ring at the
        locked band. Its detector and pump run still holds the mirror's output at the ring's
-       measured ``vring``.
+       measured ``vring`` (pending row ``spur_ring_source``).
      - ``model`` and ``spur`` benches.
    * - 25
      - On a fresh clone the README's main command stopped, because ``make sim`` did not build the

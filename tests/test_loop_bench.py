@@ -4,7 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from asaro import loop_blocks
+from asaro import loop_deck as deck
 from asaro.measure import MeasureError
+from model import package, startup
 
 spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(spec)
@@ -165,7 +168,7 @@ def true_lock():
 def test_lock_through_current_known_answer():
     volts = [0.5, 0.9, 1.3]
     hertz, rings, curves = tap_readings(volts)
-    volt, gain = loop.lock_through_current(volts, hertz, rings, curves)
+    volt, gain = loop_blocks.lock_through_current(volts, hertz, rings, curves)
     expected_volt, expected_gain = true_lock()
     assert volt == pytest.approx(expected_volt, abs=0.5e-3)
     assert gain == pytest.approx(expected_gain, rel=0.03)
@@ -177,7 +180,7 @@ def test_lock_through_current_beats_the_quadratic_in_vctrl():
     hertz, rings, curves = tap_readings(volts)
     expected, _ = true_lock()
     old, _ = loop.lock_point(volts, hertz)
-    new, _ = loop.lock_through_current(volts, hertz, rings, curves)
+    new, _ = loop_blocks.lock_through_current(volts, hertz, rings, curves)
     assert abs(new - expected) < abs(old - expected) / 3
 
 
@@ -185,7 +188,7 @@ def test_lock_through_current_needs_the_target_inside():
     volts = [0.5, 0.9, 1.3]
     hertz, rings, curves = tap_readings(volts)
     with pytest.raises(MeasureError):
-        loop.lock_through_current(volts, [h - 200e6 for h in hertz], rings, curves)
+        loop_blocks.lock_through_current(volts, [h - 200e6 for h in hertz], rings, curves)
 
 
 def test_lock_through_current_fails_on_a_falling_curve():
@@ -193,9 +196,9 @@ def test_lock_through_current_fails_on_a_falling_curve():
     hertz, rings, curves = tap_readings(volts)
     falling = [(grid, current[::-1]) for grid, current in curves]
     with pytest.raises(MeasureError):
-        loop.lock_through_current(volts, hertz, rings, falling)
+        loop_blocks.lock_through_current(volts, hertz, rings, falling)
     with pytest.raises(MeasureError):
-        loop.lock_through_current(volts, hertz[::-1], rings, curves)
+        loop_blocks.lock_through_current(volts, hertz[::-1], rings, curves)
 
 
 @pytest.mark.parametrize("garble", ["nan", "missing", "short"])
@@ -209,7 +212,7 @@ def test_lock_through_current_fails_on_garbled_input(garble):
     else:
         curves[0] = (GRID[:2], curves[0][1][:2])
     with pytest.raises(MeasureError):
-        loop.lock_through_current(volts, hertz, rings, curves)
+        loop_blocks.lock_through_current(volts, hertz, rings, curves)
 
 
 # Hold release
@@ -223,15 +226,15 @@ def release_waves(kick=-0.02, settle=0.97, c1_before=0.9705, start=0.95, tau=10e
 
 def test_release_known_answer():
     # vctrl 40 mV under C1's end value, decaying with 10 ns: an area of -0.4 mV*us
-    shift, area, held = loop.release_figures(*release_waves(kick=-0.02, start=0.95, settle=0.97, c1_before=0.9705))
+    shift, area, held = deck.release_figures(*release_waves(kick=-0.02, start=0.95, settle=0.97, c1_before=0.9705))
     assert shift == pytest.approx(-0.5e-3)
     assert area == pytest.approx(-0.04 * 10e-9, rel=0.01)
     assert held == pytest.approx(0.95)
 
 
 def test_release_area_sign_follows_vctrl():
-    _, below, _ = loop.release_figures(*release_waves(start=0.95, kick=0.0, settle=0.97))
-    _, above, _ = loop.release_figures(*release_waves(start=0.99, kick=0.0, settle=0.97))
+    _, below, _ = deck.release_figures(*release_waves(start=0.95, kick=0.0, settle=0.97))
+    _, above, _ = deck.release_figures(*release_waves(start=0.99, kick=0.0, settle=0.97))
     assert below == pytest.approx(-above, rel=1e-6)
     assert below < 0
 
@@ -239,18 +242,18 @@ def test_release_area_sign_follows_vctrl():
 def test_release_fails_on_garbled_input():
     t, vctrl, zero, drop = release_waves()
     with pytest.raises(MeasureError):
-        loop.release_figures(t, vctrl[:-1], zero, drop)
+        deck.release_figures(t, vctrl[:-1], zero, drop)
     vctrl = vctrl.copy()
     vctrl[5] = np.nan
     with pytest.raises(MeasureError):
-        loop.release_figures(t, vctrl, zero, drop)
+        deck.release_figures(t, vctrl, zero, drop)
     with pytest.raises(MeasureError):
-        loop.release_figures(*release_waves()[:3], 105e-9)
+        deck.release_figures(*release_waves()[:3], 105e-9)
 
 
 # The logic's calibration on the bench's own runs
 def synthetic_ring(base=450e6, step=25e6, gain=300e6, vdd=1.8):
-    middle = loop.TAPS[1] * vdd
+    middle = deck.TAPS[1] * vdd
     return lambda band, volts: base + step * band + gain * (volts - middle)
 
 
@@ -261,15 +264,15 @@ def probes(monkeypatch):
     def install(ring, vdd=1.8):
         def middle(band, supply):
             runs.append(("middle", band))
-            return ring(band, loop.TAPS[1] * supply)
+            return ring(band, deck.TAPS[1] * supply)
 
         def taps(band, supply):
             runs.append(("taps", band))
-            volts = [fraction * supply for fraction in loop.TAPS]
+            volts = [fraction * supply for fraction in deck.TAPS]
             return volts, [ring(band, volt) for volt in volts], [1.2, 1.3, 1.4]
 
-        monkeypatch.setattr(loop, "probe_middle", middle)
-        monkeypatch.setattr(loop, "probe_taps", taps)
+        monkeypatch.setattr(deck, "probe_middle", middle)
+        monkeypatch.setattr(deck, "probe_taps", taps)
         return runs
 
     return install
@@ -279,7 +282,7 @@ def test_calibrate_known_answer(probes):
     # band 6 runs 600 MHz at the middle tap; the taps 0.4 V either side read 480 and 720 MHz, counts of
     # 102 and 153, a span of 612 between 546 and 702, so trim 1
     runs = probes(synthetic_ring())
-    found = loop.calibrate(1.8, loop.package.read())
+    found = deck.calibrate(1.8, package.read())
     assert found["band"] == 6
     assert [band for band, _ in found["trials"]] == [4, 6, 5, 5, 6]
     assert (found["count_low"], found["count_high"]) == (102, 153)
@@ -290,9 +293,9 @@ def test_calibrate_known_answer(probes):
 
 def test_calibrate_trim_follows_the_gain(probes):
     probes(synthetic_ring(gain=200e6))
-    assert loop.calibrate(1.8, loop.package.read())["trim"] == 3
+    assert deck.calibrate(1.8, package.read())["trim"] == 3
     probes(synthetic_ring(gain=400e6))
-    assert loop.calibrate(1.8, loop.package.read())["trim"] == 0
+    assert deck.calibrate(1.8, package.read())["trim"] == 0
 
 
 def test_calibrate_moves_to_the_neighbour(probes):
@@ -303,12 +306,12 @@ def test_calibrate_moves_to_the_neighbour(probes):
         return ring(band, volts) + (150e6 if band == 6 and volts < 0.7 else 0.0)
 
     runs = probes(stepped)
-    found = loop.calibrate(1.8, loop.package.read())
+    found = deck.calibrate(1.8, package.read())
     assert found["band"] == 5
     assert runs[-2:] == [("taps", 6), ("taps", 5)]
 
 
 def test_calibrate_fails_when_no_band_reaches(probes):
     probes(synthetic_ring(base=100e6))
-    with pytest.raises(loop.startup.CalibrationError):
-        loop.calibrate(1.8, loop.package.read())
+    with pytest.raises(startup.CalibrationError):
+        deck.calibrate(1.8, package.read())

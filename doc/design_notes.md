@@ -775,7 +775,7 @@ A shorter hold reads high, so the bench keeps the 150 ns of the other ring bench
 
 The `loop` bench runs the logic's calibration on its own runs of the whole clock path, then closes the loop on transistors and compares a phase step with the model. Every run holds `start` high for 150 ns from the operating point and reads the ring 100 ns after it falls. Each band that the binary search visits runs to the end of the middle tap's read (270 ns), and its count over 64 trial cycles, as `model.startup` counts it, steers the search exactly as in `asaro_ctrl`. The chosen band then runs the three taps in one run (mid, high, low), and the frequencies at the low and high taps give the two 128-cycle window-end counts. A band whose window misses 600 MHz is left for its neighbour, and the trim comes from the counts' span against the package's `TRIM_SPAN_` thresholds. The bench prints the trials with each band's frequency, the counts and the trim, and the trims that the logic can leave within one count (model notes).
 
-The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step.
+The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step. The deck's runs, the calibration and the closed run's start live in `asaro/loop_deck.py`, from which the `power` bench closes the loop the same way.
 
 ### History
 
@@ -827,6 +827,11 @@ The bench therefore runs ff with a 20 ps limit and keeps 33 ps at tt and ss. A s
 
 Every other printed figure agrees to the last digit at tt and ss. At ff the 20 ps limit moves the ring's frequency at the mid tap by 0.07%, the lock point by 1 mV and the release's correction of the reference from 402.7 to 394.7 ps, while `held_cycles` stays at 27 and `model_error_pct` moves by 0.04 points. The CPU times before ran at a load of 10 to 16 and those after at 4 to 10, so at tt and ss, where the work was the same, the whole gap is the load, and only the iteration counts compare the work. At ff the bench as it was, rerun at the same load as the run after, printed the same figures again and took 13.09 CPU-minutes against 11.99, with 506508 Newton iterations against 433307 (15% fewer) and 20412 rejected steps against 91.
 
+
+Two simulator settings were tried against CI's CPU time and left out (`signoff sim` at tt on the extracted core, commit b7d6279, each bench against its own run without the setting on the same netlists; CPU times from a shim that timed every ngspice run):
+
+- Device bypass (`.option bypass=1`, given to signoff's header through `[spice] options`) took 22% off a 124 ns tuning run of the `ring` deck and 29% off a 270 ns search probe of this bench's deck, run alone. In the whole benches it changed the figures: this bench read band 4 at 699.2 MHz at the middle tap where it reads 591.6 MHz without it, so the search kept band 2, the closed run held no cycle and `model_error_pct` read 211.5%. The `model` bench kept its band but its highest trim moved from ×1.5 to ×1.25, and the `ring` bench's margins moved by up to 7.7 mV with its frequencies within 0.02%. A setting that moves a mid-tap frequency by 18% is not an accuracy trade, so every bench runs without it.
+- A 25 ps step limit in the ring deck (`asaro/ring_deck.py`) moved every frequency of the `ring` bench by under 0.07% but its margins by up to 25 mV (the maxima of fast differences between rails and clocks, read from the samples), and the bench took 791.7 CPU-s against 712.0 at 20 ps. A 755 ns start-up run alone took 164 CPU-s at 25 ps, 146 at 33 ps and 160 at 40 ps against 195 at 20 ps (more steps rejected at the larger limits), so no limit saves more than a quarter of a run, and the ring deck stays at 20 ps.
 
 Not changed:
 

@@ -490,7 +490,9 @@ extracted ring core with every other block on its schematic, unless the case nam
      - The stock flow stops in detailed routing (DRT-0218) on the control logic with the wider
        monitor limits' span table.
      - moderate
-     - Not fixed yet; the flow's figures on the pending list are of the RTL before that change.
+     - Not seen on the present RTL: the stock flow routes it with 0 violations and positive
+       slack at both corners (design notes, flow); which change removed the stop was not
+       isolated, and CI does not run the flow.
      - ``make flow``; pending flow rows.
    * - R5
      - CI's CPU time does not come down to the 110 CPU-minutes aimed at: the loop bench's own

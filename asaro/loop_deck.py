@@ -68,7 +68,7 @@ def simulate(name, params, stop, nodes, before=(), after=()):
     step = STEP[spice.corner()["name"]]
     lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes), *before, f"tran {step} {stop} 0 {step}", *after,
              f"wrdata {name}.txt " + " ".join(nodes)]
-    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=40)
+    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=60)
     return waves.read(spice.folder() / f"{name}.txt"), spice.values(log)
 
 

@@ -949,6 +949,8 @@ The `loop_gain` bench is the model's short form for circuit faults in the pump a
 
 ### History
 
+- The CI run of commit 7d0fc6d stopped the bench at every corner at its 15-minute time-out, after the search's three probes and one tap run: each 250 ns probe took 3 to 5 minutes of wall time there, where the bench had taken about 7 CPU-minutes a corner in the CI run of commit 5e0192a. The machine ran every bench about twice as slowly in that run as alone earlier the same day (the `ring` bench at tt took 1561 against 712 CPU-s on the same netlists), and the bench runs one ngspice run at a time, so its wall time is its CPU time. The time-out is now 45 minutes; the bench's runs are unchanged.
+
 On the netlist as it stands (the first bias, bias notes) the CI run of commit 73e9c40 read, at tt, ss and ff: band 4, 6 and 1; `bandwidth_mhz` 1.367, 1.241 and 1.628; `phase_margin_deg` 64.5, 65.4 and 62.9; `lock_time_us` 17.93, 17.61 and 17.93; `jitter_ps` 8.94, 8.27 and 9.55; `ring_fom_db` −143.2, −144.7 and −141.8.
 
 Results of `signoff sim` of the `model` bench at each corner (schematic, model), 2026-12-22, on the temperature fix of commit 12181dc before the sink's gate filter (bias notes), which is not in the netlist:

@@ -208,7 +208,7 @@ Each figure is the worst at that corner, over its mismatch samples and supply an
 | row `logic_bench` | 2 failures in 157 checks on the extracted ring core's curves at tt, ss and ff (logic bench, CI run of commit 5e0192a, on tuning files written by tools/tuning_cases.py from ring bench runs on that commit's ring core, mirror and bias netlists): both in divider_drops_edges, whose divider drops every other edge above 620 MHz at tt; band 4 at the middle tap now runs 622.6 MHz, so the search's first trial already reads half its edges, every later trial reads low as well, the search runs up to band 7 and ends in cal_fail with the loop open but without the divider fault event or a restart from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises; the same fault set between the search's trials and the window's high tap (divider_drops_in_window) is caught; a divider fault below the search's first trial is not told from a slow ring yet (design notes, logic) |
 | part `drift_logic_trials` | the logic counts a band 16 reference cycles after switching it in, while the band bias takes several microseconds to recover from the switch: at ss, -40 C and 1.71 V bands 6 and 7, trialled after bands 4 and 6, counted 62 and 67 where their settled frequencies count 60 and 63 (590.0 and 633.6 against 563.0 and 597.0 MHz, design-time run of the drift bench's deck in the logic's trial timing, extracted ring core), so the logic drops band 7 where a search on settled frequencies keeps it; the drift bench picks from settled frequencies, and the fix belongs to the mirror or the logic |
 | `asaro_phase:faults:logic_rising_sample` | the planted Gray-counter fault (sampled on the rising edge) still fails the logic bench, with 9 failures in 157 checks against the clean bench's 2 (CI run of commit 5e0192a), but signoff can't count it as caught while logic_bench itself fails in divider_drops_edges (row logic_bench, pending) |
-| part `ci_time` | CI is over its budget: the CI run of commit d2ac419 took 235.8 CPU-minutes and 36.5 minutes of wall time on an 8-core machine (README, CI time), where the same benches printed the same figures as in the CI run of commit 5e0192a, which took 198.0 CPU-minutes, against the 150 that CI may use and the 110 aimed at to leave room for the flow, the monitor under its sequencer and the power bench. Where the time goes, from every ngspice run of the five largest benches at tt timed alone (signoff sim of commit b7d6279, four benches at once): loop 1376 CPU-s (closed run 745, taps run 236, three search probes 105 to 151 each), ring 712 (two 32-cycle start-up runs about 195 each, sixteen tuning runs 55 to 64 a pair), ring_ends 8 runs of 80 to 99 a corner, drift 10 runs of 38 to 71, model 5 probes of 54 to 85 and the kicks 38; device bypass and larger step limits were tried and left out, because bypass moved the loop bench's mid-tap frequency by 18% and a 25 ps limit was no faster on the whole ring bench and moved its margins by up to 25 mV (design notes, loop, Run time); what is left is the runs themselves: the search probes and taps run in the loop bench, the start-up hold in the ring bench and the settled probes in drift, none of which is cut yet; the CI run of commit 7d0fc6d failed because the model bench passed its 15-minute time-out at every corner, and took 319.5 CPU-minutes and 52.8 minutes of wall time: the same benches took about twice the CPU time they took alone earlier that day (ring at tt 1561 against 712 CPU-s, the loop bench's first search probe at ff 11.5 minutes of wall time), so the time-outs of the model, loop, ring_ends, drift and spur benches were raised, and the machine's speed under load, not only the runs, sets the CI figure; with the raised time-outs the run of commit d2ac419 passed |
+| part `ci_time` | CI is over its budget: the CI run of commit d2ac419 took 235.8 CPU-minutes and 36.5 minutes of wall time on an 8-core machine (README, CI time), where the same benches printed the same figures as in the CI run of commit 5e0192a, which took 198.0 CPU-minutes, against the 150 that CI may use and the 110 aimed at to leave room for the flow, the monitor under its sequencer and the power bench. Where the time goes at tt, from each ngspice run timed on its own (signoff sim of commit b7d6279, with four benches running at once): loop 1376 CPU-s (closed run 745, taps run 236, three search probes 105 to 151 each), ring_ends 8 runs of 80 to 99, drift 10 runs of 38 to 71, model 5 probes of 54 to 85 and the kicks 38; the ring bench took 712 CPU-s with no other bench beside it, and its 32-cycle start-up run of band 7, rerun beside one other run, took 195 of them; device bypass and larger step limits were tried and left out, because bypass moved the loop bench's mid-tap frequency by 18% and a 25 ps limit was no faster on the whole ring bench and moved its margins by up to 25 mV (design notes, loop, Run time); what is left is the runs themselves: the search probes and taps run in the loop bench, the start-up hold in the ring bench and the settled probes in drift, none of which is cut yet; the CI run of commit 7d0fc6d failed because the model bench passed its 15-minute time-out at every corner, and took 319.5 CPU-minutes and 52.8 minutes of wall time: the same benches took about twice the CPU time they took alone earlier that day (ring at tt 1561 against 712 CPU-s, the loop bench's first search probe at ff 11.5 minutes of wall time), so the time-outs of the model, loop, ring_ends, drift and spur benches were raised, and the machine's speed under load, not only the runs, sets the CI figure; with the raised time-outs the run of commit d2ac419 passed |
 | part `ring_ratings` | not built: rows on the device ratings of the ring core and the phase buffers' inputs; the drawn core leaves them, with the core NMOS at 2.11 V from gate to source and the low rail 0.47 V below the substrate at tt in band 7 at the high tap, and 2.107 V and -0.477 V at ss, 125 C in band 7 at the high tap (design review, finding 16, from a bench outside the project on the drawn core's extraction at commit 048f935); the ring is not yet redesigned inside them |
 | part `spur_ring_source` | the spur bench's pump runs (detector, pump, filter, bias and mirror in lock) hold the mirror's output with an ideal voltage source at the vring that the mirror-fed ring reads at the lock point, and read the reference tone of the mirror's current into it; the ring core that the mirror feeds is not in those runs, because it would have to oscillate through every run of the bench (benches/spur.sp, benches/spur.py); a kit-device stand-in for the ring's load on vring, or the ring itself in the ripple run, is not built |
 <!-- end generated: pending -->

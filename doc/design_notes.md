@@ -830,8 +830,8 @@ Every other printed figure agrees to the last digit at tt and ss. At ff the 20 p
 
 Two simulator settings were tried against CI's CPU time and left out (`signoff sim` at tt on the extracted core, commit b7d6279, each bench against its own run without the setting on the same netlists; CPU times from a shim that timed every ngspice run):
 
-- Device bypass (`.option bypass=1`, given to signoff's header through `[spice] options`) took 22% off a 124 ns tuning run of the `ring` deck and 29% off a 270 ns search probe of this bench's deck, run alone. In the whole benches it changed the figures: this bench read band 4 at 699.2 MHz at the middle tap where it reads 591.6 MHz without it, so the search kept band 2, the closed run held no cycle and `model_error_pct` read 211.5%. The `model` bench kept its band but its highest trim moved from ×1.5 to ×1.25, and the `ring` bench's margins moved by up to 7.7 mV with its frequencies within 0.02%. A setting that moves a mid-tap frequency by 18% is not an accuracy trade, so every bench runs without it.
-- A 25 ps step limit in the ring deck (`asaro/ring_deck.py`) moved every frequency of the `ring` bench by under 0.07% but its margins by up to 25 mV (the maxima of fast differences between rails and clocks, read from the samples), and the bench took 791.7 CPU-s against 712.0 at 20 ps. A 755 ns start-up run alone took 164 CPU-s at 25 ps, 146 at 33 ps and 160 at 40 ps against 195 at 20 ps (more steps rejected at the larger limits), so no limit saves more than a quarter of a run, and the ring deck stays at 20 ps.
+- Device bypass (`.option bypass=1`, given to signoff's header through `[spice] options`) took 22% off a 124 ns tuning run of the `ring` deck (both forms among five runs at once) and 29% off the transient of a 270 ns search probe of this bench's deck (the two forms run at different machine loads, so that share is rough). In the whole benches it changed the figures: this bench read band 4 at 699.2 MHz at the middle tap where it reads 591.6 MHz without it, so the search kept band 2, the closed run held no cycle and `model_error_pct` read 211.5%. The `model` bench kept its band but its highest trim moved from ×1.5 to ×1.25, and the `ring` bench's margins moved by up to 11.2 mV with its frequencies within 0.08% (that run shared the machine with three other benches). A setting that moves a mid-tap frequency by 18% is not an accuracy trade, so every bench runs without it.
+- A 25 ps step limit in the ring deck (`asaro/ring_deck.py`) moved every frequency of the `ring` bench by under 0.07% but its margins by up to 25 mV (the maxima of fast differences between rails and clocks, read from the samples), and the bench took 791.7 CPU-s against 712.0 at 20 ps, each run with no other bench beside it. The 755 ns start-up run of band 7 took 164 CPU-s at 25 ps, 146 at 33 ps and 160 at 40 ps, four runs at once, and 195 at 20 ps beside one other run, so the larger limits (which reject more steps) save at most about a quarter of a run even before the load is counted, and the ring deck stays at 20 ps.
 
 Not changed:
 
@@ -905,7 +905,7 @@ Figures of the design-time run of these settings and this RTL (make on a copy, o
 | Cells after synthesis, and placed with buffers | 2,732 and 2,997 | |
 | CPU time, one thread | 16.6 minutes | |
 
-On the present RTL, whose monitor limits took in the detector's error (commits 67c3519 and ac8273b), `python3 flow/run_flow.py` on commit 41ac4f1 routed with 0 violations, 0.203 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner (final reports read by `benches/flow.py`'s reader), in 20.6 CPU-minutes on one thread beside a second flow run. The stop in detailed routing with DRT-0218, a guide not connected to the design for a net next to an antenna diode, seen on the RTL of commit 67c3519, did not recur; which change between the two removed it was not isolated. The setup slack fell from 0.743 ns with the wider limits' span table.
+On the present RTL, whose monitor limits took in the detector's error (commits 67c3519 and ac8273b), `python3 flow/run_flow.py` on commit 41ac4f1 routed with 0 violations, 0.203 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner (final reports read by `benches/flow.py`'s reader), in 20.6 CPU-minutes on one thread beside a second flow run. The stop in detailed routing with DRT-0218, a guide not connected to the design for a net next to an antenna diode, seen on the RTL of commit 67c3519, did not recur; which change between the two removed it was not isolated. The setup slack is 0.54 ns below the 0.743 ns of the RTL before those commits; the path that binds was not compared.
 
 The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 mW at the fast one, 96% of it in the clock tree and the flip-flops.
 
@@ -949,7 +949,7 @@ The `loop_gain` bench is the model's short form for circuit faults in the pump a
 
 ### History
 
-- The CI run of commit 7d0fc6d stopped the bench at every corner at its 15-minute time-out, after the search's three probes and one tap run: each 250 ns probe took 3 to 5 minutes of wall time there, where the bench had taken about 7 CPU-minutes a corner in the CI run of commit 5e0192a. The machine ran every bench about twice as slowly in that run as alone earlier the same day (the `ring` bench at tt took 1561 against 712 CPU-s on the same netlists), and the bench runs one ngspice run at a time, so its wall time is its CPU time. The time-out is now 45 minutes; the bench's runs are unchanged.
+- The CI run of commit 7d0fc6d stopped the bench at every corner at its 15-minute time-out, after the search's three probes and one tap run: each 250 ns run took 1.6 to 5 minutes of wall time there, where the whole bench had taken 5.3 to 9.8 CPU-minutes a corner in the CI run of commit 5e0192a. The machine ran every bench about twice as slowly in that run as alone earlier the same day (the `ring` bench at tt took 1561 against 712 CPU-s on the same netlists), and the bench runs one ngspice run at a time, so its wall time is its CPU time. The time-out is now 45 minutes; the bench's runs are unchanged.
 
 On the netlist as it stands (the first bias, bias notes) the CI run of commit 73e9c40 read, at tt, ss and ff: band 4, 6 and 1; `bandwidth_mhz` 1.367, 1.241 and 1.628; `phase_margin_deg` 64.5, 65.4 and 62.9; `lock_time_us` 17.93, 17.61 and 17.93; `jitter_ps` 8.94, 8.27 and 9.55; `ring_fom_db` −143.2, −144.7 and −141.8.
 

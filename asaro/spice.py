@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from asaro import slots
+
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -119,7 +121,9 @@ def run(name, text, where=None, minutes=30, may_fail=()):
     path = where / f"{name}.sp"
     path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
+        # one run a core across the benches that run at once (asaro/slots.py); the time-out starts with the run
+        with slots.slot():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:

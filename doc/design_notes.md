@@ -216,6 +216,8 @@ The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded ma
 
 The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.53, 1.54 and 1.57 CPU-minutes a point at tt, ss and ff on the loaded machine. At tt it read 313.9 to 328.7 MHz at the low end and 715.3 to 819.4 MHz at the high end. The `ring` bench at ss on the same netlists read `f_low_mhz` 265.94, `f_high_mhz` 625.47, `band_overlap_pct` 29.81 and `nonoverlap_mv` −37.1, against 265.9, 625.5, 29.8 and −37.3 in the vco_mirror notes, and took 8.4 CPU-minutes.
 
+The start-up runs' hold was also tried at the 150 ns that `ring_ends`, `drift` and the `loop` deck use (`signoff sim` of the `ring` bench at each corner on commit dd61fd6 with only the hold changed, extracted ring core, against that commit's CI run). It took the bench from 969.9, 980.9 and 1250.5 to 728.5, 694.5 and 873.0 CPU-s at tt, ss and ff, but it read the range ends high: `f_high_mhz` 775.42 against 770.66 MHz at tt, 625.24 against 619.46 at ss and 938.89 against 935.61 at ff, and `f_low_mhz` 0.15 to 0.23% high. The band bias has not settled after 150 ns, so the bench keeps the sequencer's 32 cycles. The same bias lies in the 150 ns holds of `ring_ends` and `drift`, whose `ring_ends_high` figure at ss (615.6 MHz) would read about 0.9% lower after the sequencer's hold. That row and `drift` are still met with that much off, and those benches were not rerun with the longer hold.
+
 The ring benches read the pump switches' sizes from the ring core's schematic (`spice/ring_core.spice`), which LVS ties to the layout, and no longer from the simulated netlist, because an extracted core is flat and has no `ring_inverter` to read. On the schematic nothing changes: the ten decks of the `ring` bench at tt came out the same, character for character, before and after, and so do the switch sizes behind the threshold tables. The margins still read the core's rails (`xring.vcn_a0` and the others) by name. The layout labels only the ports, so whether the extracted netlist keeps those names was not checked, because no extracted netlist was at hand.
 
 Other cuts were looked at for the ring benches and left out:
@@ -832,6 +834,8 @@ Two simulator settings were tried against CI's CPU time and left out (`signoff s
 
 - Device bypass (`.option bypass=1`, given to signoff's header through `[spice] options`) took 22% off a 124 ns tuning run of the `ring` deck (both forms among five runs at once) and 29% off the transient of a 270 ns search probe of this bench's deck (the two forms run at different machine loads, so that share is rough). In the whole benches it changed the figures: this bench read band 4 at 699.2 MHz at the middle tap where it reads 591.6 MHz without it, so the search kept band 2, the closed run held no cycle and `model_error_pct` read 211.5%. The `model` bench kept its band but its highest trim moved from ×1.5 to ×1.25, and the `ring` bench's margins moved by up to 11.2 mV with its frequencies within 0.08% (that run shared the machine with three other benches). A setting that moves a mid-tap frequency by 18% is not an accuracy trade, so every bench runs without it.
 - A 25 ps step limit in the ring deck (`asaro/ring_deck.py`) moved every frequency of the `ring` bench by under 0.07% but its margins by up to 25 mV (the maxima of fast differences between rails and clocks, read from the samples), and the bench took 791.7 CPU-s against 712.0 at 20 ps, each run with no other bench beside it. The 755 ns start-up run of band 7 took 164 CPU-s at 25 ps, 146 at 33 ps and 160 at 40 ps, four runs at once, and 195 at 20 ps beside one other run, so the larger limits (which reject more steps) save at most about a quarter of a run even before the load is counted, and the ring deck stays at 20 ps.
+
+Every ngspice run of a bench now holds one slot of a machine-wide pool with one slot a core (`asaro/slots.py`), so the benches that signoff runs side by side never hold more runs than cores. Before it, the `ring` bench alone started five runs, `ring_ends` two a point and `drift` two, on top of the eight bench commands that signoff runs at once. On a quiet machine, eight copies of the first 60 ns of the ring's start-up deck at tt took 20.1 CPU-s each when run together and sixteen took 29.9 CPU-s each, against 22.4 CPU-s for one copy alone (scratch runs of a deck from the CI run of commit d2ac419). In CI the pool did not show: the run of commit dd61fd6 took 247.5 CPU-minutes against 235.8 for commit d2ac419, with the same benches and netlists, and its benches moved both ways (`ring` 53.4 against 59.2 CPU-minutes, `loop` 69.3 against 61.7). The host's own load moves CI's CPU time more than the pool does. The pool stays, because on a two-core machine the ring bench alone would otherwise run five decks on two cores.
 
 Not changed:
 

@@ -129,18 +129,19 @@ def margins(data, table, vdd, start):
     return worst
 
 
-def keep():
+def keep(extra=()):
     """Keep only the recorded nodes in memory."""
-    return "save " + " ".join(NODES)
+    return "save " + " ".join([*NODES, *extra])
 
 
-def record(name):
-    return f"wrdata {name}.txt " + " ".join(NODES)
+def record(name, extra=()):
+    return f"wrdata {name}.txt " + " ".join([*NODES, *extra])
 
 
-def run_deck(name, band, volts, release, read_from, stop):
+def run_deck(name, band, volts, release, read_from, stop, extra=()):
     """Deck of one ring run: band and control voltage, start released at release, saved from read_from."""
-    control = [*PRELUDE, keep(), f"tran {STEP} {stop:.6g} {read_from - LEAD:.6g} {STEP}", record(name)]
+    extra = [node for node in extra if node not in NODES]
+    control = [*PRELUDE, keep(extra), f"tran {STEP} {stop:.6g} {read_from - LEAD:.6g} {STEP}", record(name, extra)]
     params = {"trel": f"{release:.6g}", "band": band, "vctrl_set": f"{volts:.6g}"}
     return name, spice.deck(name, DECK, params, INCLUDES, control)
 

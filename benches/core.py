@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, spice, waves  # noqa: E402
+from asaro import bench, measure, ratings, spice, waves  # noqa: E402
 from asaro.ring_deck import PRELUDE, TAPS  # noqa: E402
 
 BENCH = "benches/core.sp"
@@ -26,6 +26,8 @@ VRING = 1.0
 RELEASE = 5e-9
 RUN = 150e-9
 FINAL = 30e-9
+# ratings are read as in ring_ends, from this long after release
+RATED_FROM = 10e-9
 STEP = "20p"
 SPACING_TOLERANCE_DEG = 10.0
 PERIOD_TOLERANCE = 0.02
@@ -139,9 +141,21 @@ def gate_bias(targets):
     return [gate_for_current(data["v-sweep"], data["i(vdrain)"], target) for target in targets]
 
 
-def startup(level, vgate):
-    control = [*PRELUDE, f"tran {STEP} {RELEASE + RUN} 0 {STEP}",
-               f"wrdata core_{level}.txt " + " ".join(f"v(ph{k})" for k in range(8)) + " i(vdd) v(vring)"]
+def rated_devices():
+    """The core's devices and the buffers' input devices, from the cells' netlist and the buffer schematic."""
+    netlist = spice.setting("SIGNOFF_NETLIST")
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read the cells' netlist {netlist}: {error}") from error
+    text += (spice.ROOT / "spice" / "phase_buffer.spice").read_text()
+    return ratings.ring_devices(text, (spice.ROOT / BENCH).read_text())
+
+
+def startup(level, vgate, extra=()):
+    nodes = [f"v(ph{k})" for k in range(8)] + ["i(vdd)", "v(vring)"]
+    nodes += [node for node in extra if node not in nodes]
+    control = [*PRELUDE, f"tran {STEP} {RELEASE + RUN} 0 {STEP}", f"wrdata core_{level}.txt " + " ".join(nodes)]
     name = f"core_{level}"
     return name, spice.deck(name, BENCH, {"vgate": f"{vgate:.4f}", "trel": RELEASE}, INCLUDES, control)
 
@@ -150,11 +164,12 @@ def main():
     corner = spice.corner()
     targets = mirror_currents(corner["vdd"])
     gates = gate_bias(targets)
-    decks = [startup(level, gate) for level, gate in zip(("low", "high"), gates)]
+    devices = rated_devices()
+    decks = [startup(level, gate, ratings.nodes(devices)) for level, gate in zip(("low", "high"), gates)]
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(lambda deck: spice.run(*deck, minutes=20), decks))
 
-    figures = {}
+    figures, worst = {}, {}
     times = []
     for level, gate, target in zip(("low", "high"), gates, targets):
         data = waves.read(spice.folder() / f"core_{level}.txt")
@@ -167,7 +182,16 @@ def main():
         figures[f"vring_{level}_v"] = float(np.mean(data["v(vring)"][tail]))
         figures[f"vgate_{level}_v"] = gate
         figures[f"iring_{level}_ma"] = target * 1e3
+
+        # device ratings from 10 ns after release, the start-up included
+        for key, found in ratings.stress(data, devices, corner["vdd"], RELEASE + RATED_FROM).items():
+            figures[f"{key}_{level}_v"] = found[0]
+            if key not in worst or found[0] > worst[key][0]:
+                worst[key] = (*found, level)
     figures["settle_ns"] = worse(*times) * 1e9
+    for key, (volts, device, what, when, level) in worst.items():
+        figures[f"{key}_v"] = volts
+        print(f"{key}: {device} {what} {volts:.3f} V at the {level} current, {(when - RELEASE) * 1e9:.2f} ns after release")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, ring_deck, spice, waves  # noqa: E402
+from asaro import bench, ratings, ring_deck, spice, waves  # noqa: E402
 
 # calibration measures the window at the hold driver's taps, so the range ends are read there
 ENDS = {"low": (0, ring_deck.TAPS[0]), "high": (7, ring_deck.TAPS[-1])}
@@ -25,10 +25,20 @@ MARGIN_FROM = ring_deck.MARGIN_FROM
 RUN = {"low": 25e-9, "high": 15e-9}
 
 
-def deck(end, vdd):
+def deck(end, vdd, extra=()):
     band, tap = ENDS[end]
     return ring_deck.run_deck(f"ring_ends_b{band}_{end}", band, tap * vdd, RELEASE, RELEASE + MARGIN_FROM,
-                              RELEASE + SETTLE + RUN[end])
+                              RELEASE + SETTLE + RUN[end], extra)
+
+
+def rated_devices():
+    """The ring core's devices and the buffers' input devices, as the deck's netlist holds them."""
+    netlist = spice.setting("SIGNOFF_NETLIST")
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read the cells' netlist {netlist}: {error}") from error
+    return ratings.ring_devices(text, (spice.ROOT / ring_deck.DECK).read_text())
 
 
 def measure_end(data, table, vdd, end):
@@ -43,18 +53,28 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     table = ring_deck.thresholds(ring_deck.pump_switches())
-    decks = [deck(end, vdd) for end in ENDS]
+    devices = rated_devices()
+    decks = [deck(end, vdd, ratings.nodes(devices)) for end in ENDS]
     with ThreadPoolExecutor(len(decks)) as pool:
         list(pool.map(lambda item: spice.run(*item, minutes=20), decks))
 
-    figures = {}
+    figures, worst = {}, {}
     for end, (band, _) in ENDS.items():
         data = waves.read(spice.folder() / f"ring_ends_b{band}_{end}.txt")
         mhz, margin = measure_end(data, table, vdd, end)
         figures[f"f_{end}_mhz"] = mhz
         figures[f"nonoverlap_{end}_mv"] = margin
         figures[f"vring_{end}_v"] = float(np.mean(data["v(vring)"][data["time"] >= RELEASE + SETTLE]))
+
+        # device ratings from 10 ns after release, the release transient included
+        for key, found in ratings.stress(data, devices, vdd, RELEASE + MARGIN_FROM).items():
+            figures[f"{key}_{end}_v"] = found[0]
+            if key not in worst or found[0] > worst[key][0]:
+                worst[key] = (*found, end)
     figures["nonoverlap_mv"] = min(figures["nonoverlap_low_mv"], figures["nonoverlap_high_mv"])
+    for key, (volts, device, what, when, end) in worst.items():
+        figures[f"{key}_v"] = volts
+        print(f"{key}: {device} {what} {volts:.3f} V at the {end} end, {(when - RELEASE) * 1e9:.2f} ns after release")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -372,8 +372,11 @@ extracted ring core with every other block on its schematic, unless the case nam
        sources on that rail are forward-biased every cycle.
      - serious
      - Not fixed yet. The ring is to be redesigned inside the ratings (plan, The ring inside its
-       ratings), with rows of the project's own on the device voltages.
-     - Not built yet: ratings rows on the ``ring_ends`` and ``core`` benches.
+       ratings). The rows on the device voltages are built and read every device of the core and
+       every phase buffer's input devices from the netlist the run holds.
+     - ``ring_ends``, rows ``ring_ratings_terminal``, ``ring_ratings_body_n`` and
+       ``ring_ratings_body_p`` at its twelve points, and ``core``, rows ``core_ratings_terminal``,
+       ``core_ratings_body_n`` and ``core_ratings_body_p`` (all pending, figures there).
    * - 17
      - Non-overlap can't be met at ss with the drawn core as sized: the clock's high level is above
        the threshold sum that the kit's 1.8 V NMOS pair allows there.

@@ -170,6 +170,17 @@ The ring was settled first, at ss and 125 °C, because the non-overlap bound lea
 
 At a fixed current the ring moves by less than 10%, and by less than 2% above 4 mA, because `vring` falls as the thresholds fall (0.983 to 0.888 V at 2 mA at tt) and the swing shrinks with it. The factor of 1.3 to 1.8 that the first bias gave came from the current, not from the ring. With the mirror fed 50 uA from a bench current source (same deck with the mirror, `start` released at 150 ns, read from 250 to 290 ns) the frequency still rose at tt from 353.8 to 444.7 MHz in band 0 at 0.5 V (×1.257), 552.9 to 644.6 MHz in band 4 at 0.9 V (×1.166) and 752.4 to 796.1 MHz in band 7 at 1.3 V (×1.058), so a further 10 to 25% came from the mirror (vco_mirror).
 
+### Device ratings
+
+The `ring_ends` and `core` benches read the device ratings from the node voltages over each device's own terminals (`asaro/ratings.py`). The devices are every MOSFET of the ring core as the run's netlist holds it, flattened to ngspice's node names, and the four input devices of every phase buffer. For each the benches take the largest of |Vgs|, |Vgd| and |Vds| and the forward bias of both body junctions, from 10 ns after release, and print the device, the junction or pair, and when. The kit's device details allow 1.95 V across a 1.8 V device and 0.3 V (NMOS) or 0.1 V (PMOS) of forward body bias. The drawn core misses all three, as the third review found (design review, finding 16).
+
+| Run (extracted ring core, commit dd61fd6 with the ratings rows, `signoff sim` at tt) | Terminal | NMOS body | PMOS body |
+|---|---|---|---|
+| `core`, both currents | 2.28 V, keeper's start-up PMOS from vdd to the keeper gate on the low rail | 0.48 V, core NMOS source on the low rail in the substrate | 0.39 V, keeper's start-up PMOS, well on the high rail, 10 ns after release |
+| `ring_ends`, four points | 2.16 to 2.39 V, the keepers' start-up NMOS (gate at vdd, channel on the low rail); at 27 C a buffer's input PMOS whose gate follows the ring node below ground | 0.45 to 0.50 V, core NMOS sources on the low rails | 0.32 to 0.55 V, start-up PMOS and a high pump switch, well on the high rail with vring above it in the release transient |
+
+The `ring_ends` runs now save the 75 terminal nodes besides their own, and the four points took 144 to 182 CPU-s against 127 to 146 in the CI run of commit dd61fd6, on a machine loaded by other runs. Their frequencies and pump margins came out the same to the printed digit.
+
 ### Run time of the ring benches
 
 The `ring` bench took 10.3, 9.6 and 11.9 CPU-minutes at tt, ss and ff, and `ring_ends` 1.8 to 1.9 a point, before the changes below. Every change was checked against those runs (`signoff sim`, schematic, first bias).

@@ -177,7 +177,7 @@ The `ring_ends` and `core` benches read the device ratings from the node voltage
 | Run (extracted ring core, commit dd61fd6 with the ratings rows, `signoff sim` at tt) | Terminal | NMOS body | PMOS body |
 |---|---|---|---|
 | `core`, both currents | 2.28 V, keeper's start-up PMOS from vdd to the keeper gate on the low rail | 0.48 V, core NMOS source on the low rail in the substrate | 0.39 V, keeper's start-up PMOS, well on the high rail, 10 ns after release |
-| `ring_ends`, four points | 2.16 to 2.39 V, the keepers' start-up NMOS (gate at vdd, channel on the low rail); at 27 C a buffer's input PMOS whose gate follows the ring node below ground | 0.45 to 0.50 V, core NMOS sources on the low rails | 0.32 to 0.55 V, start-up PMOS and a high pump switch, well on the high rail with vring above it in the release transient |
+| `ring_ends`, four points | 2.16 to 2.39 V, the keepers' start-up NMOS (gate at vdd, channel on the low rail); at −40 °C and 1.71 V a buffer's input PMOS whose gate follows the ring node below ground | 0.45 to 0.50 V, core NMOS sources on the low rails | 0.32 to 0.55 V, start-up PMOS and a high pump switch, well on the high rail with vring above it in the release transient |
 
 The `ring_ends` runs now save the 75 terminal nodes besides their own, and the four points took 144 to 182 CPU-s against 127 to 146 in the CI run of commit dd61fd6, on a machine loaded by other runs. Their frequencies and pump margins came out the same to the printed digit.
 

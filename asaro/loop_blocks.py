@@ -137,7 +137,13 @@ def lock_point(volts, hertz):
 
 
 def lock_through_current(volts, hertz, rings, curves):
-    """Control voltage where the ring reaches the target, and the gain there, through the mirror's DC current.
+    """Control voltage where the ring reaches the target, and the gain there, through the mirror's DC current (lock_figures)."""
+    found = lock_figures(volts, hertz, rings, curves)
+    return found["vlock"], found["gain"]
+
+
+def lock_figures(volts, hertz, rings, curves):
+    """Lock point through the mirror's DC current: vctrl, the gain in Hz/V, the ring's current and its slope in Hz/A, and the mirror's A/V.
 
     volts, hertz and rings are vctrl, the frequency and vring at the three taps, and curves holds for
     each tap the mirror's current against vctrl with vring held at that tap's level. The frequency is
@@ -185,7 +191,8 @@ def lock_through_current(volts, hertz, rings, curves):
     slope = float(np.interp(ring_lock, rings[order], np.array(slopes)[order]))
     if slope <= 0:
         raise measure.MeasureError("the mirror's current is flat at the lock point")
-    return volt, float(ring.deriv()(current * 1e3)) * 1e9 * slope
+    hz_per_amp = float(ring.deriv()(current * 1e3)) * 1e9
+    return {"vlock": volt, "gain": hz_per_amp * slope, "current": float(current), "hz_per_amp": hz_per_amp, "transconductance": slope}
 
 
 def cpu_seconds():

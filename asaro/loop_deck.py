@@ -7,7 +7,7 @@ trim, control voltage and reference placement.
 import numpy as np
 
 from asaro import loop_blocks, measure, spice, waves
-from asaro.loop_blocks import TARGET, lock_through_current
+from asaro.loop_blocks import TARGET
 from model import startup
 from model.loop import FREF, N
 
@@ -64,11 +64,11 @@ RELEASE_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice",
 DROP_AFTER = PLACE_AFTER + REFERENCE_PERIOD
 
 
-def simulate(name, params, stop, nodes, before=(), after=()):
+def simulate(name, params, stop, nodes, before=(), after=(), shared=False):
     step = STEP[spice.corner()["name"]]
     lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes), *before, f"tran {step} {stop} 0 {step}", *after,
              f"wrdata {name}.txt " + " ".join(nodes)]
-    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=60)
+    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=60, shared=shared)
     return waves.read(spice.folder() / f"{name}.txt"), spice.values(log)
 
 
@@ -81,7 +81,7 @@ def ring_frequency(data, start, stop=None):
 def probe_middle(band, vdd):
     """The band's frequency at the middle tap, read as the taps run reads it, for the search's trials."""
     params = {"band": band, "vinit": TAPS[1] * vdd, "vzero": TAPS[1] * vdd}
-    data, _ = simulate(f"loop_search_b{band}", params, TAP_WINDOWS["mid"][1], ["v(xclock.ph0)", "v(xclock.ph4)"])
+    data, _ = simulate(f"loop_search_b{band}", params, TAP_WINDOWS["mid"][1], ["v(xclock.ph0)", "v(xclock.ph4)"], shared=True)
     return ring_frequency(data, *TAP_WINDOWS["mid"])
 
 
@@ -89,7 +89,8 @@ def probe_taps(band, vdd):
     """The band's tuning at the three taps, pump idle and no reference, as calibration sees it."""
     params = {"band": band, "vinit": 0.9 * vdd / 1.8, "vzero": 0.9 * vdd / 1.8,
               "thigh": TAP_WINDOWS["mid"][1], "tlow": TAP_WINDOWS["high"][1]}
-    data, _ = simulate(f"loop_taps_b{band}", params, TAP_WINDOWS["low"][1], ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"])
+    nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"]
+    data, _ = simulate(f"loop_taps_b{band}", params, TAP_WINDOWS["low"][1], nodes, shared=True)
     t = data["time"]
     volts, hertz, rings = [], [], []
     for name in ("low", "mid", "high"):
@@ -140,9 +141,10 @@ def calibrate(vdd, counts):
 
     Each band that the search visits runs to the end of the middle tap's read, and the chosen band
     runs the three taps; a band whose window misses the target is left for its neighbour, one way only.
+    Every run is shared with the other benches of the signoff run that calibrate on this deck.
     """
     middle = TAPS[1] * vdd
-    middles = {}
+    middles, taps = {}, {}
 
     def frequency(band, volts):
         if abs(volts - middle) > 1e-9:
@@ -155,7 +157,7 @@ def calibrate(vdd, counts):
     window = counts["WINDOW_CYCLES"]
     moved = 0
     while True:
-        volts, hertz, rings = probe_taps(band, vdd)
+        volts, hertz, rings = taps[band] = probe_taps(band, vdd)
         count_low, count_high = (startup.count(hertz[index], window, N, FREF) for index in (0, 2))
         step = startup.window_step(count_low, count_high, window)
         if step == 0:
@@ -164,7 +166,7 @@ def calibrate(vdd, counts):
             raise startup.CalibrationError(f"band {band} counts {count_low} to {count_high} over the window, not {window}")
         band, moved = band + step, step
     trim = startup.trim_code((count_high - count_low) * N, counts)
-    return {"band": band, "trials": trials, "middles": middles, "count_low": count_low, "count_high": count_high,
+    return {"band": band, "trials": trials, "middles": middles, "taps": taps, "count_low": count_low, "count_high": count_high,
             "trim": trim, "volts": volts, "hertz": hertz, "rings": rings}
 
 
@@ -202,13 +204,29 @@ def mirror_curves(band, vdd, rings):
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(rings):
         control += [f"alter vring dc={level:.6g}", f"dc vctl {low:.4f} {high:.4f} {MIRROR_STEP}", f"wrdata loop_mirror{index}.txt i(vring)"]
-    spice.run("loop_mirror", spice.deck("loop_mirror", "benches/loop_mirror.sp", {"band": band}, MIRROR_INCLUDES, control))
+    spice.run("loop_mirror", spice.deck("loop_mirror", "benches/loop_mirror.sp", {"band": band}, MIRROR_INCLUDES, control), shared=True)
     curves = []
     for index in range(len(rings)):
         data = waves.read(spice.folder() / f"loop_mirror{index}.txt", scale="v-sweep")
         # the mirror drives current into the holding source's positive end
         curves.append((data["v-sweep"], data["i(vring)"]))
     return curves
+
+
+def tuning(vdd, counts):
+    """Calibration, the mirror's curves at the taps' vring levels, and the lock point through the mirror's current.
+
+    The loop, model and spur benches all take the ring's tuning at the corner from here, so that they
+    work on one set of runs.
+    """
+    calibration = calibrate(vdd, counts)
+    band = calibration["band"]
+    volts, hertz, rings = calibration["volts"], calibration["hertz"], calibration["rings"]
+    curves = mirror_curves(band, vdd, rings)
+    lock = loop_blocks.lock_figures(volts, hertz, rings, curves)
+    taps_current = [float(np.interp(volt, grid, current)) for volt, (grid, current) in zip(volts, curves)]
+    return lock | {"calibration": calibration, "curves": curves, "vring_lock": float(np.interp(lock["vlock"], volts, rings)),
+                   "taps_current": taps_current}
 
 
 def lock_start(vdd, counts, pump_run):
@@ -218,16 +236,14 @@ def lock_start(vdd, counts, pump_run):
     driver, through R, has pulled it to the lock estimate, less what the release will add, by the
     time hold drops, and the reference comes where the release will have moved the feedback.
     """
-    calibration = calibrate(vdd, counts)
+    tuned = tuning(vdd, counts)
+    calibration = tuned["calibration"]
     band, trim = calibration["band"], calibration["trim"]
-    volts, hertz, rings = calibration["volts"], calibration["hertz"], calibration["rings"]
-    curves = mirror_curves(band, vdd, rings)
-    vlock, gain = lock_through_current(volts, hertz, rings, curves)
-    vring_lock = float(np.interp(vlock, volts, rings))
+    vlock, gain, vring_lock = tuned["vlock"], tuned["gain"], tuned["vring_lock"]
     icp, filtered = loop_blocks.pump_and_filter(pump_run, vdd, vlock)
     r, c1, _ = filtered
     c1_shift, area, held = release(band, trim, vlock, vring_lock)
     vzero = held + (vlock - c1_shift - held) * np.exp((CLOSE + DROP_AFTER) / (r * c1))
-    return {"calibration": calibration, "curves": curves, "vlock": vlock, "gain": gain, "vring_lock": vring_lock,
-            "icp": icp, "filtered": filtered, "c1_shift": c1_shift, "offset": -gain * area / TARGET,
+    return {"calibration": calibration, "curves": tuned["curves"], "taps_current": tuned["taps_current"], "vlock": vlock, "gain": gain,
+            "vring_lock": vring_lock, "icp": icp, "filtered": filtered, "c1_shift": c1_shift, "offset": -gain * area / TARGET,
             "params": {"band": band, "trim": trim, "vinit": TAPS[1] * vdd, "vzero": vzero}}

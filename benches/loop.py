@@ -21,7 +21,7 @@ def main():
     counts = package.read()
 
     start = lock_start(vdd, counts, "loop_pump")
-    calibration, curves, params = start["calibration"], start["curves"], start["params"]
+    calibration, params = start["calibration"], start["params"]
     band, trim = calibration["band"], calibration["trim"]
     volts, hertz, rings = calibration["volts"], calibration["hertz"], calibration["rings"]
     vlock, gain, vring_lock, offset = start["vlock"], start["gain"], start["vring_lock"], start["offset"]
@@ -32,7 +32,7 @@ def main():
     # the model's poles at the lock point: the mirror's AC, and the ring's node from the taps
     ac_f, ac_response, c_ring, _, _ = loop_blocks.mirror("loop_mirror_ac", band, vlock, vring_lock, noise=False)
     pole_mirror = loop_blocks.mirror_pole(ac_f, ac_response)
-    taps_current = [np.interp(volt, grid, current) for volt, (grid, current) in zip(volts, curves)]
+    taps_current = start["taps_current"]
     pole_ring = loop_blocks.ring_pole(volts, taps_current, rings, vlock, c_ring)
     loops = lambda code: build(icp[code], filtered, gain, pole_mirror, pole_ring)
     choices = startup.trim_choices(calibration["count_low"], calibration["count_high"], N, counts)
@@ -99,6 +99,7 @@ def main():
     print(f"search: {searched} ({middles} at the middle tap)")
     print(f"window: band {band} counted {calibration['count_low']} and {calibration['count_high']} over "
           f"{counts['WINDOW_CYCLES']} cycles, trim {trim}; the logic can leave trims {choices}")
+    figures |= spice.shared_figures()
     figures["cpu_bench_s"], figures["cpu_ngspice_s"] = loop_blocks.cpu_seconds()
     figures["cpu_s"] = figures["cpu_bench_s"] + figures["cpu_ngspice_s"]
     for name, value in figures.items():

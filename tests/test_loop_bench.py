@@ -315,3 +315,50 @@ def test_calibrate_fails_when_no_band_reaches(probes):
     probes(synthetic_ring(base=100e6))
     with pytest.raises(startup.CalibrationError):
         deck.calibrate(1.8, package.read())
+
+
+def test_calibrate_keeps_every_band_it_ran_taps_for(probes):
+    ring = synthetic_ring(gain=300e6)
+    probes(lambda band, volts: ring(band, volts) + (150e6 if band == 6 and volts < 0.7 else 0.0))
+    found = deck.calibrate(1.8, package.read())
+    assert sorted(found["taps"]) == [5, 6]
+    assert found["taps"][5] == (found["volts"], found["hertz"], found["rings"])
+    assert found["middles"] == {4: ring(4, 0.9), 6: ring(6, 0.9), 5: ring(5, 0.9)}
+
+
+def test_lock_figures_known_answer():
+    # straight lines: 3 mA/V from the mirror at every vring, and 100 MHz/mA in the ring, so 300 MHz/V;
+    # 500 MHz at 0.5 V, so 600 MHz at 0.8333 V and 4 mA + 1 mA
+    volts = [0.5, 0.9, 1.3]
+    currents = [4e-3 + 3e-3 * (v - 0.5) for v in volts]
+    hertz = [500e6 + 100e9 * (current - 4e-3) for current in currents]
+    rings = [1.1, 1.2, 1.3]
+    curves = [(GRID, 4e-3 + 3e-3 * (GRID - 0.5)) for _ in rings]
+    found = loop_blocks.lock_figures(volts, hertz, rings, curves)
+    assert found["vlock"] == pytest.approx(0.5 + 1 / 3, abs=1e-6)
+    assert found["current"] == pytest.approx(5e-3, rel=1e-6)
+    assert found["hz_per_amp"] == pytest.approx(100e9, rel=1e-6)
+    assert found["transconductance"] == pytest.approx(3e-3, rel=1e-6)
+    assert found["gain"] == pytest.approx(300e6, rel=1e-6)
+    assert loop_blocks.lock_through_current(volts, hertz, rings, curves) == (found["vlock"], found["gain"])
+
+
+def test_tuning_reads_the_lock_point_from_the_calibration(monkeypatch):
+    volts = [0.5, 0.9, 1.3]
+    rings = [1.1, 1.2, 1.3]
+    hertz = [500e6 + 100e9 * 3e-3 * (v - 0.5) for v in volts]
+    calibration = {"band": 3, "trim": 1, "volts": volts, "hertz": hertz, "rings": rings}
+    asked = []
+    monkeypatch.setattr(deck, "calibrate", lambda vdd, counts: calibration)
+
+    def mirror(band, vdd, levels):
+        asked.append((band, levels))
+        return [(GRID, 4e-3 + 3e-3 * (GRID - 0.5)) for _ in levels]
+
+    monkeypatch.setattr(deck, "mirror_curves", mirror)
+    found = deck.tuning(1.8, {})
+    assert asked == [(3, rings)]
+    assert found["calibration"] is calibration
+    assert found["vlock"] == pytest.approx(0.5 + 1 / 3, abs=1e-6)
+    assert found["vring_lock"] == pytest.approx(1.1 + 0.1 * (1 / 3) / 0.4, abs=1e-6)
+    assert found["taps_current"] == pytest.approx([4e-3, 5.2e-3, 6.4e-3])

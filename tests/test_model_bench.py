@@ -126,3 +126,68 @@ def test_pump_switch_share_weights_by_the_sensitivity():
     assert bench.pump_switch_share(devices[::-1], {"xring.xm1"}, [2.0, 1.0]) == pytest.approx((1 + 4 * 3) / (4 + 4 * 4))
     with pytest.raises(MeasureError):
         bench.pump_switch_share([({}, 0.0)], {"xring.xm1"}, [1.0])
+
+
+# The ring's tuning from the loop deck's calibration
+def synthetic_calibration(monkeypatch, vdd=1.8):
+    """The loop deck's calibration on a straight ring (450 MHz + 25 MHz a band + 300 MHz/V about the middle tap)."""
+    from asaro import loop_deck
+    from model import package
+
+    middle = loop_deck.TAPS[1] * vdd
+    ring = lambda band, volts: 450e6 + 25e6 * band + 300e6 * (volts - middle)
+    runs = []
+
+    def probe_middle(band, supply):
+        runs.append(("middle", band))
+        return ring(band, middle)
+
+    def probe_taps(band, supply):
+        runs.append(("taps", band))
+        # the hold driver lands 2 mV off each tap
+        volts = [fraction * supply + 2e-3 for fraction in loop_deck.TAPS]
+        return volts, [ring(band, volt) for volt in volts], [1.2, 1.3, 1.4]
+
+    monkeypatch.setattr(loop_deck, "probe_middle", probe_middle)
+    monkeypatch.setattr(loop_deck, "probe_taps", probe_taps)
+    return loop_deck.calibrate(vdd, package.read()), ring, runs
+
+
+def test_tuning_reads_the_calibration_runs(monkeypatch):
+    calibration, ring, runs = synthetic_calibration(monkeypatch)
+    tuning = bench.Tuning(1.8, calibration)
+    asked = len(runs)
+    low, middle, high = tuning.taps
+    # a tap reads the taps run there, the middle tap of a searched band its search probe
+    assert tuning(6, low) == pytest.approx(ring(6, low + 2e-3))
+    assert tuning(6, high) == pytest.approx(ring(6, high + 2e-3))
+    assert tuning(4, middle) == pytest.approx(ring(4, middle))
+    # between the taps the quadratic, beyond them a straight line, here both the ring itself
+    assert tuning(6, 0.7) == pytest.approx(ring(6, 0.7))
+    assert tuning(6, 1.4) == pytest.approx(ring(6, 1.4))
+    assert tuning(6, 0.3) == pytest.approx(ring(6, 0.3))
+    assert len(runs) == asked
+
+
+def test_tuning_runs_what_calibration_did_not(monkeypatch):
+    calibration, ring, runs = synthetic_calibration(monkeypatch)
+    tuning = bench.Tuning(1.8, calibration)
+    asked = len(runs)
+    assert tuning(2, tuning.taps[1]) == pytest.approx(ring(2, tuning.taps[1]))
+    assert tuning(3, tuning.taps[0]) == pytest.approx(ring(3, tuning.taps[0] + 2e-3))
+    assert runs[asked:] == [("middle", 2), ("taps", 3)]
+    tuning(2, tuning.taps[1])
+    assert len(runs) == asked + 2
+
+
+def test_cold_start_calibrates_as_the_loop_deck_did(monkeypatch):
+    from model import package, startup
+    from model.loop import FREF, N
+
+    calibration, _, runs = synthetic_calibration(monkeypatch)
+    tuning = bench.Tuning(1.8, calibration)
+    asked = len(runs)
+    found = startup.calibrate(tuning, tuning.taps, package.read(), N, FREF)
+    assert (found["band"], found["trim"], found["trials"]) == (calibration["band"], calibration["trim"], calibration["trials"])
+    assert (found["count_low"], found["count_high"]) == (calibration["count_low"], calibration["count_high"])
+    assert len(runs) == asked

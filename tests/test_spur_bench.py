@@ -5,81 +5,65 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaro.measure import MeasureError
-
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 spec = importlib.util.spec_from_file_location("spur_bench", BENCHES / "spur.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-VDD = 1.8
-SLOPE = 120e9  # Hz per ampere, 120 MHz/mA
-RING_CURRENT = 3.7e-3
-
-
-def curves(step=0.25e-3, transconductance=2.8e-3, base=2.4e-3):
-    """Straight mirror curves, each band a fixed step above the last."""
-    volts = np.arange(0.35, 1.45, 0.005)
-    return [(volts, base + band * step + transconductance * (volts - 0.9)) for band in range(8)]
-
-
-def test_locked_band_is_the_nearest_at_the_middle_tap():
-    # bands 4 and 5 carry 3.4 and 3.65 mA at 0.9 V, so band 5 is nearest 3.7 mA and locks at 0.918 V
-    band, lock, transconductance = bench.locked_band(curves(), VDD, RING_CURRENT, SLOPE)
-    assert band == 5
-    assert lock == pytest.approx(0.9 + 0.05e-3 / 2.8e-3, abs=1e-4)
-    assert transconductance == pytest.approx(2.8e-3, rel=1e-6)
-
-
-@pytest.mark.parametrize("current, expected", [(3.40e-3 + 0.10e-3, 4), (3.40e-3 + 0.15e-3, 5)])
-def test_locked_band_from_either_side(current, expected):
-    band, lock, _ = bench.locked_band(curves(), VDD, current, SLOPE)
-    assert band == expected
-    assert 5 / 18 * VDD <= lock <= 13 / 18 * VDD
-
-
-def test_locked_band_refuses_a_target_out_of_reach():
-    with pytest.raises(MeasureError, match="not the ring's"):
-        bench.locked_band(curves(), VDD, 20e-3, SLOPE)
-    with pytest.raises(MeasureError, match="outside the hold driver's taps"):
-        bench.locked_band(curves(step=1e-3, transconductance=0.5e-3), VDD, 3.65e-3, SLOPE)
-
-
-def test_locked_band_refuses_a_falling_mirror():
-    falling = [(volts, amps[::-1]) for volts, amps in curves()]
-    with pytest.raises(MeasureError, match="does not rise"):
-        bench.locked_band(falling, VDD, RING_CURRENT, SLOPE)
-
-
 def test_cycle_windows_open_before_each_reference_edge():
     assert bench.cycle_start(2) == pytest.approx(bench.FIRST + 2 * bench.PERIOD - bench.PERIOD / 4)
     assert bench.cycle_start(3) - bench.cycle_start(2) == pytest.approx(bench.PERIOD)
 
 
-def test_lock_point_known_answer():
-    # 580 and 620 MHz at 0.85 and 0.95 V: 600 MHz at 0.9 V, 400 MHz/V, 4 mA/V, so 100 MHz/mA
-    points = [(580e6, 5.0e-3, 1.20), (620e6, 5.4e-3, 1.24)]
-    lock, gain, slope, transconductance, current, vring = bench.lock_point((0.85, 0.95), points)
-    assert lock == pytest.approx(0.9)
-    assert gain == pytest.approx(400e6)
-    assert slope == pytest.approx(100e9)
-    assert transconductance == pytest.approx(4e-3)
-    assert current == pytest.approx(5.2e-3)
-    assert vring == pytest.approx(1.22)
+TUNED = {"calibration": {"band": 4, "trim": 3}, "vlock": 0.9, "gain": 300e6, "vring_lock": 1.25, "hz_per_amp": 100e9,
+         "transconductance": 3e-3, "current": 5e-3}
 
 
-def test_lock_point_off_the_pair_extrapolates():
-    lock, *_, current, _ = bench.lock_point((0.85, 0.95), [(560e6, 5.0e-3, 1.2), (580e6, 5.4e-3, 1.24)])
-    assert lock == pytest.approx(1.05)
-    assert current == pytest.approx(5.8e-3)
+@pytest.fixture
+def pumped(monkeypatch):
+    """The bench on the loop deck's tuning above, with pump runs whose charge is zero 30 ps early and whose ripple is known."""
+    runs = []
+    monkeypatch.setattr(bench.loop_deck, "tuning", lambda vdd, counts: TUNED)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+    def pump(params, delays, cycles, nodes):
+        runs.append((params, list(delays), nodes))
+        t = np.linspace(0, bench.FIRST + (bench.WARM_CYCLES + cycles) * bench.PERIOD, 20001)
+        if nodes == "i(vsense)":
+            # 1 fC a cycle for every 10 ps of delay past -30 ps
+            return [{"time": t, "i(vsense)": np.full(t.size, (delay + 30e-12) / 10e-12 * 1e-15 / bench.PERIOD)} for delay in delays]
+        tone = np.sin(2 * np.pi * bench.REFERENCE * t)
+        return [{"time": t, "v(vctrl)": 0.9 + 20e-6 * tone, "i(vring)": 40e-9 * tone}]
+
+    monkeypatch.setattr(bench, "pump", pump)
+    return runs
 
 
-def test_lock_point_refuses_swapped_or_falling_runs():
-    points = [(580e6, 5.0e-3, 1.20), (620e6, 5.4e-3, 1.24)]
-    with pytest.raises(MeasureError, match="rising order"):
-        bench.lock_point((0.95, 0.85), points)
-    with pytest.raises(MeasureError, match="speed up"):
-        bench.lock_point((0.85, 0.95), points[::-1])
-    with pytest.raises(MeasureError, match="speed up"):
-        bench.lock_point((0.85, 0.95), [(580e6, 5.4e-3, 1.2), (620e6, 5.0e-3, 1.24)])
+def test_spur_on_the_loop_decks_tuning(pumped, capsys):
+    bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the logic's band and trim, and the loop deck's lock point and vring, go into the pump runs
+    assert pumped[0][0] == {"trim": 3, "vlock": "0.9", "band": 4, "vring_lock": "1.25"}
+    assert pumped[0][1] == list(bench.DELAYS)
+    assert pumped[1][1] == [pytest.approx(-30e-12, rel=1e-6, abs=0)]
+    assert float(printed["trim"]) == 3 and float(printed["band"]) == 4
+    assert float(printed["offset_ps"]) == pytest.approx(30, abs=0.01)
+    assert float(printed["gain_mhz_per_v"]) == pytest.approx(300)
+    assert float(printed["ripple_uv"]) == pytest.approx(20, rel=1e-3)
+    # 300 MHz/V on 20 uV at 50 MHz is a deviation of 6 kHz, a sideband of 20 log(6k / 100M) = -84.4 dBc
+    assert float(printed["ref_spur_dbc"]) == pytest.approx(20 * np.log10(300e6 * 20e-6 / 2 / 50e6), abs=0.01)
+    assert float(printed["ref_spur_mirror_dbc"]) == pytest.approx(20 * np.log10(100e9 * 40e-9 / 2 / 50e6), abs=0.01)
+
+
+def test_spur_fails_without_a_calibration(pumped, monkeypatch):
+    def fail(vdd, counts):
+        raise bench.startup.CalibrationError("band 7 counts 50 to 60 over the window, not 128")
+
+    monkeypatch.setattr(bench.loop_deck, "tuning", fail)
+    with pytest.raises(bench.startup.CalibrationError):
+        bench.main()
+    assert pumped == []

@@ -144,7 +144,7 @@ def calibrate(vdd, counts):
     Every run is shared with the other benches of the signoff run that calibrate on this deck.
     """
     middle = TAPS[1] * vdd
-    middles, taps = {}, {}
+    middles = {}
 
     def frequency(band, volts):
         if abs(volts - middle) > 1e-9:
@@ -157,7 +157,7 @@ def calibrate(vdd, counts):
     window = counts["WINDOW_CYCLES"]
     moved = 0
     while True:
-        volts, hertz, rings = taps[band] = probe_taps(band, vdd)
+        volts, hertz, rings = probe_taps(band, vdd)
         count_low, count_high = (startup.count(hertz[index], window, N, FREF) for index in (0, 2))
         step = startup.window_step(count_low, count_high, window)
         if step == 0:
@@ -166,7 +166,7 @@ def calibrate(vdd, counts):
             raise startup.CalibrationError(f"band {band} counts {count_low} to {count_high} over the window, not {window}")
         band, moved = band + step, step
     trim = startup.trim_code((count_high - count_low) * N, counts)
-    return {"band": band, "trials": trials, "middles": middles, "taps": taps, "count_low": count_low, "count_high": count_high,
+    return {"band": band, "trials": trials, "middles": middles, "count_low": count_low, "count_high": count_high,
             "trim": trim, "volts": volts, "hertz": hertz, "rings": rings}
 
 
@@ -216,8 +216,8 @@ def mirror_curves(band, vdd, rings):
 def tuning(vdd, counts):
     """Calibration, the mirror's curves at the taps' vring levels, and the lock point through the mirror's current.
 
-    The loop, model and spur benches all take the ring's tuning at the corner from here, so that they
-    work on one set of runs.
+    The loop and spur benches take the ring's tuning at the corner from here, so that they work on
+    one set of runs.
     """
     calibration = calibrate(vdd, counts)
     band = calibration["band"]

@@ -1,7 +1,4 @@
-"""Model bench: the blocks measured at the corner, then the phase-domain model's loop, cold start and jitter.
-
-The ring's tuning comes from the loop deck's calibration runs, which the loop and spur benches share.
-"""
+"""Model bench: the blocks measured at the corner, then the phase-domain model's loop, cold start and jitter."""
 
 import resource
 import sys
@@ -12,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from asaro import loop_blocks, loop_deck, measure, spice, waves  # noqa: E402
+from asaro import loop_blocks, measure, spice, waves  # noqa: E402
 from asaro.loop_blocks import NOISE_SWEEP, mirror_pole, noise_control, spectrum  # noqa: E402
 from model import noise, package, ring, startup  # noqa: E402
 from model.loop import FREF, N, build, nearest_limit  # noqa: E402
@@ -20,14 +17,21 @@ from model.noise import NoiseError  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
 CARRIER = N * FREF
+# the hold driver's taps, 5/18, 9/18 and 13/18 of vdd (design notes, cp)
+TAP_FRACTIONS = (5 / 18, 9 / 18, 13 / 18)
 # one ngspice run at a time, so that the bench takes one core beside the others
 THREADS = 1
 STEP = "20p"
 
-# The kicked run releases the ring's start at 3 ns. Its clean cycles are read from 22 ns and the
-# kicks' shifts from 32 ns, once the release's first swing is over.
+# Probes release the ring's start at 3 ns and read 4-cycle blocks from 12 ns; the band bias is still
+# recovering from the release, so the settled frequency is fitted (model.ring.settled_frequency).
+# The release kicks vbias by about 20 mV through the band sources, which recovers over about 100 ns,
+# so a 100 ns probe left the fit 7% from its last block at tt and 200 ns 5.5% at ss; 250 ns reads
+# within the fit's 3% at every corner and moves the rows by under 1% against 300 ns.
 RELEASE = 3e-9
-READ_FROM = 12e-9
+PROBE_RUN = 250e-9
+PROBE_FROM = 12e-9
+BLOCK = 4
 
 # Charge kicks into ph0 for the impulse sensitivity: 24 kicks of 5 fC, triangles 20 ps wide, each
 # 3 1/24 periods after the last, so that together they step once through the cycle. Their signs
@@ -62,41 +66,61 @@ def wave(run, nodes):
 
 
 class Tuning:
-    """The ring's frequency by band and control voltage, from the loop deck's calibration runs.
+    """The ring's frequency by band and control voltage, from transients run as the search asks for them."""
 
-    A tap reads what the calibration read there, the middle tap of a searched band its search probe,
-    and any other control voltage the quadratic through the band's taps, straight beyond them. A
-    band or tap that calibration did not run is run through the same shared decks.
-    """
-
-    def __init__(self, vdd, calibration):
+    def __init__(self, vdd):
         self.vdd = vdd
-        self.taps = tuple(fraction * vdd for fraction in loop_deck.TAPS)
-        self.middles = dict(calibration["middles"])
-        self.bands = dict(calibration["taps"])
+        self.taps = tuple(fraction * vdd for fraction in TAP_FRACTIONS)
+        self.probes = {}
 
-    def band(self, band):
-        if band not in self.bands:
-            self.bands[band] = loop_deck.probe_taps(band, self.vdd)
-        return self.bands[band]
+    def probe(self, band, volts):
+        key = (band, round(volts, 6))
+        if key not in self.probes:
+            run = f"model_b{band}_{round(volts * 1000):04d}mv"
+            control = [f"tran {STEP} {PROBE_RUN} 0 {STEP}", *wave(run, ["v(ph0)", "v(ph4)", "v(vring)", "i(vsense)"])]
+            text = spice.deck(run, "benches/model_ring.sp", {"band": band, "vctrl_set": volts, "trel": RELEASE}, INCLUDES_RING, control)
+            spice.run(run, text, minutes=10)
+            data = waves.read(spice.folder() / f"{run}.txt")
+            self.probes[key] = ring_figures(data, PROBE_FROM, f"band {band} at {volts:.3f} V")
+        return self.probes[key]
+
+    def measure_taps(self, band):
+        missing = [volts for volts in self.taps if (band, round(volts, 6)) not in self.probes]
+        with ThreadPoolExecutor(THREADS) as pool:
+            list(pool.map(lambda volts: self.probe(band, volts), missing))
+        return [self.probe(band, volts) for volts in self.taps]
+
+    def curve(self, band, quantity="hertz"):
+        values = [self.probe(band, volts)[quantity] for volts in self.taps]
+        return np.polynomial.Polynomial.fit(self.taps, values, 2).convert()
 
     def __call__(self, band, volts):
-        """Frequency in Hz of the band at volts."""
-        tap = next((index for index, level in enumerate(self.taps) if abs(volts - level) < 1e-9), None)
-        if tap == 1 and (band in self.middles or band not in self.bands):
-            if band not in self.middles:
-                self.middles[band] = loop_deck.probe_middle(band, self.vdd)
-            return self.middles[band]
-        measured, hertz, _ = self.band(band)
-        if tap is not None:
-            return hertz[tap]
-        curve = np.polynomial.Polynomial.fit(measured, hertz, 2).convert()
-        low, high = measured[0], measured[-1]
+        """Frequency in Hz: measured at a tap, else the quadratic through the taps, straight beyond them."""
+        for tap in self.taps:
+            if abs(volts - tap) < 1e-9:
+                return self.probe(band, tap)["hertz"]
+        curve = self.curve(band)
+        low, high = self.taps[0], self.taps[-1]
         if volts < low:
             return float(curve(low) + curve.deriv()(low) * (volts - low))
         if volts > high:
             return float(curve(high) + curve.deriv()(high) * (volts - high))
         return float(curve(volts))
+
+
+def ring_figures(data, start, what):
+    """Settled frequency, and the ring's supply level and current over the last quarter of a probe."""
+    t = data["time"]
+    edges = measure.crossings(t, data["v(ph0)"] - data["v(ph4)"], 0.0, "rise")
+    edges = edges[edges >= start]
+    try:
+        times, hertz = ring.block_frequencies(edges, BLOCK)
+        settled = ring.settled_frequency(times, hertz, limit=0.05)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{what}: {error}") from None
+    late = t >= t[-1] - (t[-1] - start) / 4
+    return {"hertz": settled, "last_hertz": float(hertz[-1]), "vring": float(np.mean(data["v(vring)"][late])),
+            "iring": float(np.mean(data["i(vsense)"][late]))}
 
 
 def kick_source(period, path):
@@ -115,8 +139,8 @@ def kick_source(period, path):
 def sensitivity(band, vctrl, hertz):
     """Kicked run at the lock point: the sensitivity of ph0, and the ring's state at points of one cycle.
 
-    hertz is the ring's frequency near the lock point, which spaces the kicks so that they step
-    through the cycle.
+    hertz is the ring's frequency while it is kicked, still settling from the release, which spaces
+    the kicks so that they step through the cycle.
     """
     run = "model_kicks"
     path = spice.folder() / "model_kicks_source.sp"
@@ -143,7 +167,7 @@ def sensitivity(band, vctrl, hertz):
     rising = crossings[kinds == 0]
 
     # one clean cycle before the first kick: frequency, power and the points where noise is read
-    before = rising[(rising > READ_FROM + 10e-9) & (rising < KICK_FIRST - period)]
+    before = rising[(rising > PROBE_FROM + 10e-9) & (rising < KICK_FIRST - period)]
     if before.size < 9:
         raise measure.MeasureError("fewer than eight clean cycles before the first kick")
     hertz = 8 / (before[-1] - before[-9])
@@ -153,7 +177,7 @@ def sensitivity(band, vctrl, hertz):
     clean = (t >= before[-9]) & (t <= before[-1])
     current = float(np.mean(data["i(vsense)"][clean]))
 
-    fitted = crossings >= READ_FROM + 20e-9
+    fitted = crossings >= PROBE_FROM + 20e-9
     shifts = ring.kick_shifts(crossings[fitted], kinds[fitted], centres, KICK_GUARD * period) * signs
     phases = ring.kick_phases(centres, rising)
     return {"hertz": hertz, "current": current, "phases": phases, "sensitivity": shifts / KICK_CHARGE,
@@ -286,30 +310,32 @@ def main():
     if "nfet_g5v0d10v5" in Path(spice.setting("SIGNOFF_NETLIST")).read_text().lower():
         raise spice.SimulationError("a block holds nfet_g5v0d10v5, whose noise the kit gets wrong when it is fully on")
     counts = package.read()
+    tuning = Tuning(vdd)
     bandwidth_limits = loop_blocks.limits("bandwidth")
 
-    # The logic's search and trim, taps and mirror curves: the loop bench's calibration runs
-    tuned = loop_deck.tuning(vdd, counts)
-    calibration = tuned["calibration"]
+    # The logic's search and window-end counts on the ring's own transients pick the band and the trim
+    calibration = startup.calibrate(tuning, tuning.taps, counts, N, FREF)
     band, trim = calibration["band"], calibration["trim"]
     count_low, count_high = calibration["count_low"], calibration["count_high"]
-    volts, hertz, taps_ring = calibration["volts"], calibration["hertz"], calibration["rings"]
-    vlock, kvco, hz_per_amp = tuned["vlock"], tuned["gain"], tuned["hz_per_amp"]
-    tuning = Tuning(vdd, calibration)
-    count_gain, _ = startup.trim_from_counts(count_low, count_high, (tuning.taps[0], tuning.taps[2]), N, FREF,
-                                             counts["WINDOW_CYCLES"], counts)
-    # the kicks are spaced on the taps run's frequency at the lock point
-    ring_hertz = float(np.polynomial.Polynomial.fit(volts, hertz, 2)(vlock))
+    probes = tuning.measure_taps(band)
+    volts = list(tuning.taps)
+    hertz = [probe["hertz"] for probe in probes]
+    vlock, kvco = loop_blocks.lock_point(volts, hertz)
+    iring = tuning.curve(band, "iring")
+    vring = tuning.curve(band, "vring")
+    hz_per_amp = kvco / iring.deriv()(vlock)
 
     # Sensitivity, mirror, pump and filter at the lock point
     with ThreadPoolExecutor(THREADS) as pool:
-        kicked = pool.submit(sensitivity, band, vlock, ring_hertz)
-        mirrored = pool.submit(loop_blocks.mirror, "model_mirror", band, vlock, tuned["vring_lock"])
+        kicked = pool.submit(sensitivity, band, vlock, float(tuning.curve(band, "last_hertz")(vlock)))
+        mirrored = pool.submit(loop_blocks.mirror, "model_mirror", band, vlock, float(vring(vlock)))
         pumped = pool.submit(loop_blocks.pump_and_filter, "model_pump_filter", vdd, vlock)
         kicked, mirrored, (icp, filtered) = kicked.result(), mirrored.result(), pumped.result()
     ac_f, ac_response, c_ring, mirror_f, mirror_i = mirrored
     pole_mirror = mirror_pole(ac_f, ac_response)
-    pole_ring = loop_blocks.ring_pole(volts, tuned["taps_current"], taps_ring, vlock, c_ring)
+    taps_current = [probe["iring"] for probe in probes]
+    taps_ring = [probe["vring"] for probe in probes]
+    pole_ring = loop_blocks.ring_pole(volts, taps_current, taps_ring, vlock, c_ring)
 
     # The calibrated loop, and the lowest and highest loop gain that the logic can leave
     loops = lambda code: build(icp[code], filtered, kvco, pole_mirror, pole_ring)
@@ -322,10 +348,8 @@ def main():
     worst_crossover = nearest_limit(crossovers, *bandwidth_limits)
     worst_margin = nearest_limit(margins, *loop_blocks.limits("phase_margin"))
 
-    # Cold start through the logic's sequence at both extremes, on the calibration's runs
+    # Cold start through the logic's sequence at both extremes, on the probes the calibration already ran
     cold = {name: startup.cold_start(tuning, tuning.taps, counts, loops, code) for name, code in (("lowest", lowest_code), ("highest", highest_code))}
-    if any((result["band"], result["trim"]) != (band, trim) for result in cold.values()):
-        raise startup.CalibrationError("the cold start's calibration left another band or trim than the loop deck's")
     with ThreadPoolExecutor(THREADS) as pool:
         ringed = pool.submit(ring_noise, kicked["state"])
         pump_noise = pool.submit(pump_spectra, vlock, lowest_code, vdd)
@@ -359,7 +383,7 @@ def main():
         "trim_highest": highest_code,
         "vctrl_lock_v": vlock,
         "kvco_mhz_per_v": kvco / 1e6,
-        "count_gain_mhz_per_v": count_gain / 1e6,
+        "count_gain_mhz_per_v": calibration["gain"] / 1e6,
         "icp_ua": icp[trim] * 1e6,
         "icp_lowest_ua": icp[lowest_code] * 1e6,
         "icp_highest_ua": icp[highest_code] * 1e6,
@@ -396,7 +420,6 @@ def main():
     for name, parts in (("locked", sources), ("lowest", sources_lowest)):
         for source, level in parts.items():
             figures[f"jitter_{name}_{source}_ps"] = noise.jitter(OFFSETS, level, carrier=CARRIER) * 1e12
-    figures |= spice.shared_figures()
     figures["cpu_model_s"], figures["cpu_ngspice_s"] = cpu_seconds()
     figures["cpu_s"] = figures["cpu_model_s"] + figures["cpu_ngspice_s"]
     print("search: " + ", ".join(f"band {trial} counted {counted}" for trial, counted in calibration["trials"]))

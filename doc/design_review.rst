@@ -444,9 +444,10 @@ extracted ring core with every other block on its schematic, unless the case nam
      - moderate
      - Fixed in part: the noise deck feeds the rails their level through 1 GH, so they are free at
        every noise offset, and the ``model`` bench prints the pump switches' share of the ring's
-       noise. ``spur`` takes its gain, ring slope and ``vring`` from the mirror-fed ring at the
-       locked band. Its detector and pump run still holds the mirror's output at the ring's
-       measured ``vring`` (pending row ``spur_ring_source``).
+       noise. ``spur`` takes its band, trim, gain, ring slope and ``vring`` from the ``loop``
+       bench's calibration runs of the whole clock path and the mirror's DC curves at the taps.
+       Its detector and pump run still holds the mirror's output at that ``vring`` (pending row
+       ``spur_ring_source``).
      - ``model`` and ``spur`` benches.
    * - 25
      - On a fresh clone the README's main command stopped, because ``make sim`` did not build the
@@ -499,5 +500,8 @@ extracted ring core with every other block on its schematic, unless the case nam
        search, the settled probes of the drift bench and the real next stages on the phase outputs
        each add runs.
      - minor
-     - Not fixed yet; the filter fault's move to ``loop_gain`` pays for part of it.
+     - Not fixed yet; the filter fault's move to ``loop_gain`` pays for part of it, and the
+       ``spur`` bench now shares the ``loop`` bench's calibration runs within a signoff run instead
+       of tuning the ring on its own. The ``model`` bench still runs its own probes, because on the
+       ``loop`` bench's tuning ``ring_fom`` misses at ff (design notes, model).
      - CI time in the README; pending row ``ci_time``.

@@ -317,15 +317,6 @@ def test_calibrate_fails_when_no_band_reaches(probes):
         deck.calibrate(1.8, package.read())
 
 
-def test_calibrate_keeps_every_band_it_ran_taps_for(probes):
-    ring = synthetic_ring(gain=300e6)
-    probes(lambda band, volts: ring(band, volts) + (150e6 if band == 6 and volts < 0.7 else 0.0))
-    found = deck.calibrate(1.8, package.read())
-    assert sorted(found["taps"]) == [5, 6]
-    assert found["taps"][5] == (found["volts"], found["hertz"], found["rings"])
-    assert found["middles"] == {4: ring(4, 0.9), 6: ring(6, 0.9), 5: ring(5, 0.9)}
-
-
 def test_lock_figures_known_answer():
     # straight lines: 3 mA/V from the mirror at every vring, and 100 MHz/mA in the ring, so 300 MHz/V;
     # 500 MHz at 0.5 V, so 600 MHz at 0.8333 V and 4 mA + 1 mA

@@ -280,8 +280,10 @@ def run_shared(name, text, minutes=30, may_fail=()):
             ran = not done.is_file()
             if ran:
                 for stale in store.iterdir():
-                    if stale.name != LOCK:
-                        shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
+                    if stale.is_dir():
+                        shutil.rmtree(stale)
+                    elif stale.name != LOCK:
+                        stale.unlink()
                 _, cpu = run_here(name, text, store, minutes, may_fail)
                 done.write_text(json.dumps({"name": name, "cpu_s": cpu}) + "\n")
             try:
@@ -291,7 +293,7 @@ def run_shared(name, text, minutes=30, may_fail=()):
                 raise SimulationError(f"{name}: the shared run's done marker {done} is garbled ({error})") from None
             if record.get("name") != name:
                 raise SimulationError(f"{name}: the shared run {store} was made as {record.get('name')}")
-            # the bench's own deck text, which names its own header and cells, beside the run's files
+            # the run's files, and the bench's own deck, which names its own header and cells
             here = folder()
             for made in store.iterdir():
                 if made.name not in (LOCK, DONE, f"{name}.sp") and made.is_file():

@@ -178,3 +178,41 @@ def test_a_shared_run_is_not_placed_elsewhere(signoff, runner, tmp_path):
     signoff["ask"]("loop")
     with pytest.raises(ValueError):
         spice.run("divider", deck(signoff["folders"]["loop"], signoff["header"], signoff["project"]), where=tmp_path, shared=True)
+
+
+# ngspice's own process
+def fake_ngspice(tmp_path, monkeypatch, body):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    return deck
+
+
+def test_a_run_past_its_time_is_stopped(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "exec /bin/sleep 5")
+    started = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.execute(deck, minutes=0.005)
+    assert time.monotonic() - started < 3
+
+
+def test_a_run_gives_its_exit_code_log_and_cpu_time(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "echo vout = 0.5; echo warning >&2; exit 3")
+    returncode, log, cpu = spice.execute(deck, minutes=1)
+    assert (returncode, log) == (3, "vout = 0.5\nwarning\n")
+    assert cpu >= 0
+    with pytest.raises(spice.SimulationError, match="exited with 3"):
+        spice.check("deck", log, returncode, tmp_path)
+
+
+def test_no_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(spice.SimulationError, match="not installed"):
+        spice.execute(deck, minutes=1)

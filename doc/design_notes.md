@@ -26,15 +26,56 @@ The `phases` bench runs the ring core and the eight phase buffers with one misma
 
 ## spur
 
-The `spur` bench takes the oscillator gain from the mirror-fed ring, the `ring` bench's deck with the bias, mirror, ring core, buffers and their next stages, and an ammeter in `vring`. Two of its tuning runs of band 4, 50 mV either side of the middle tap, give the ring's frequency against its current and its `vring`. DC sweeps of the bias and oscillator mirror, with `vring` held there, give every band's current against `vctrl`. The bench picks the band nearest 600 MHz at the middle tap, as the search does, and runs that band 50 mV either side of its estimated lock point, unless the first pair already brackets it. That pair gives the gain (the difference of the two frequencies over 0.1 V), the lock point, the ring's slope against current and `vring` at lock, and the pick is made once more with that slope. The detector, pump and filter then run at three feedback delays to find the static offset, and once more with the feedback edge at that offset, with the mirror loading `vctrl` and its output held at the ring's `vring` at lock. The ripple's 50 MHz component over 8 reference cycles, fitted together with a straight line and 20 harmonics, gives the spur. The mirror's current into `vring` gives a second figure (`ref_spur_mirror_dbc`), which includes the mirror's gate filter.
+The `spur` bench takes the locked band, the trim and the oscillator gain from the `loop` bench's calibration (`asaro/loop_deck.py`, `tuning`). That is the logic's search on the whole clock path at the middle tap, the chosen band's three taps in one run, and DC sweeps of the bias and mirror with `vring` held at each tap's level (loop notes). The band and the trim are the logic's, from its counts. The lock point, the gain there, the ring's slope in Hz/A, the mirror's transconductance and `vring` at lock come from the taps' frequencies against the mirror's current, as the `loop` bench finds them. The detector, pump and filter then run at three feedback delays to find the static offset, and once more with the feedback edge at that offset, with the mirror loading `vctrl` and its output held at `vring` at lock. The ripple's 50 MHz component over 8 reference cycles, fitted together with a straight line and 20 harmonics, gives the spur. The mirror's current into `vring` gives a second figure (`ref_spur_mirror_dbc`), which includes the mirror's gate filter.
+
+| Corner | Band | `vctrl` at lock | Gain | Trim | Offset | Ripple at 50 MHz | `ref_spur_dbc` |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.934 V | 290.9 MHz/V | ×1.5 | −39.6 ps | 23.4 uV | −83.4 dBc |
+| ss | 7 | 1.156 V | 174.0 MHz/V | ×1.5 | −57.5 ps | 24.1 uV | −87.5 dBc |
+| ff | 1 | 0.983 V | 485.9 MHz/V | ×0.75 | −41.3 ps | 44.3 uV | −73.3 dBc |
+
+These figures are from `signoff sim` of commit 8e49875 on the extracted ring core with merged fingers, every other block on the schematic. The band, trim, gain and lock point are exactly those of the `loop` bench's runs on the same commit.
+
+### Shared calibration runs
+
+The calibration's runs (the search probes `loop_search_b{band}`, the taps run `loop_taps_b{band}` and the mirror sweeps `loop_mirror`) are shared runs (`spice.run(..., shared=True)`). A shared run is keyed by its deck's content: the deck text with signoff's header and cells replaced by hashes of their lines without comments (signoff's cells file opens with a comment that names the bench), and every file that the deck includes from the project or the bench's folder replaced by the hash of its content. The first bench to ask for a key runs the deck in `shared_runs/KEY` beside the benches' folders of the signoff run (`build/signoff/NAME/spec/shared_runs`), under an exclusive lock on the key's lock file. A bench that asks meanwhile waits on that lock, holding no ngspice slot, and then copies the run's files into its own folder and checks the log against its own list of allowed failed measures. A run that failed leaves no done marker, so the next bench runs it again and meets the same failure. signoff empties its folder before every run, so each signoff run simulates each shared deck once.
+
+The decks hold the whole clock path, so the `spur` bench lists the `loop` bench's cells, and its time-out is the `loop` bench's 90 minutes, because it may wait that long for the runs. Within one `signoff run` the bench then simulates only its two pump decks. Under `signoff sim` every bench has its own folder, so the bench runs the calibration itself. Both benches print how many shared runs they ran (`shared_ran`, `cpu_shared_ran_s`) and how many they copied (`shared_copied`, `cpu_shared_copied_s`), with each run's CPU time as its ngspice process used it.
+
+| `spur` CPU-s | tt | ss | ff |
+|---|---|---|---|
+| before, own ring runs and mirror sweeps (CI run of commit dd61fd6) | 148.2 | 205.3 | 365.8 |
+| now, `signoff sim` of commit 8e49875 (calibration run by the bench) | 652.4 | 588.4 | 813.6 |
+| of which the five shared runs | 606.6 | 544.8 | 769.3 |
+| now, left in one signoff run beside the `loop` bench | 45.8 | 43.6 | 44.3 |
+
+The last row is the `signoff sim` figure less its shared runs, because `signoff run` does not take single benches (`--only` takes check groups), so the three benches were not run in one folder. Each `signoff sim` folder held the same five keys for the `loop`, `model` and `spur` benches at each corner, which is the condition for sharing. The `signoff sim` runs had up to nine benches and other work on the machine's eight cores, and the CI figures ran at another load, so only the split, not the absolute CPU time, compares well. Over the three corners the bench drops from 719 to about 134 CPU-s in a signoff run.
+
+### History
+
+- The bench first tuned the ring itself. Two tuning runs of the mirror-fed ring (the `ring` bench's deck) in band 4, 50 mV either side of the middle tap, gave the ring's frequency against its current. DC sweeps of every band's mirror current at that `vring` picked the band nearest 600 MHz at the middle tap, another pair of runs about the lock point gave the gain, and the trim was the one whose scale brought that gain nearest a typed nominal 300 MHz/V. It did not share the `loop` bench's calibration, so the two benches signed on different lock points and, at tt, on different trims. The figures below compare that form (CI run of commit dd61fd6) with the present one (`signoff sim` of commit 8e49875), on the same netlists.
+
+| Figure | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| band | 4 | 4 | 7 | 7 | 1 | 1 |
+| trim | ×1 | ×1.5 | ×1.5 | ×1.5 | ×0.75 | ×0.75 |
+| `vctrl` at lock (V) | 0.876 | 0.934 | 1.025 | 1.156 | 0.966 | 0.983 |
+| gain (MHz/V) | 278.0 | 290.9 | 153.0 | 174.0 | 461.5 | 485.9 |
+| ring slope (MHz/mA), mirror (mA/V) | 64.4, 4.31 | 61.2, 4.75 | 46.3, 3.30 | 46.0, 3.78 | 75.7, 6.10 | 73.4, 6.62 |
+| offset (ps) | −40.4 | −39.6 | −48.5 | −57.5 | −40.7 | −41.3 |
+| ripple at 50 MHz (uV) | 17.1 | 23.4 | 24.2 | 24.1 | 41.9 | 44.3 |
+| `ref_spur_dbc` | −86.5 | −83.4 | −88.6 | −87.5 | −74.3 | −73.3 |
+| `ref_spur_mirror_dbc` | −90.8 | −87.3 | −92.6 | −91.8 | −76.3 | −76.0 |
+
+The trim at tt follows the logic's counts (111 and 148 over the window, so ×1.5) rather than the gain at lock, because the counts read the band's average slope over the window (217 MHz/V), which is lower than its slope at lock. The larger pump current raises the ripple by 37% and the spur by 3.1 dB. The lock points move up by 17 to 131 mV. The two forms differ in the start (a 150 ns hold against a release 4 ns after the operating point) and in what holds `vctrl` (the hold driver against a source), and which of them moves the lock point was not isolated. The row is met at every corner with at least 38 dB to spare, as before.
+
+- An earlier `signoff sim` of that form, on the extracted ring core with merged fingers and every other block on the schematic, read the figures below. The bench took 89, 132 and 216 CPU-s at tt, ss and ff, against 56, 52 and 95 before, because it then ran four ring runs of 124 ns (two at tt) where it ran two of the core alone.
 
 | Corner | Band | `vctrl` at lock | Gain | Trim | Offset | Ripple at 50 MHz | `ref_spur_dbc` |
 |---|---|---|---|---|---|---|---|
 | tt | 4 | 0.878 V | 278 MHz/V | ×1 | −40.5 ps | 17.0 uV | −86.5 dBc |
 | ss | 7 | 1.052 V | 155 MHz/V | ×1.5 | −49.7 ps | 24.3 uV | −88.4 dBc |
 | ff | 1 | 0.956 V | 460 MHz/V | ×0.75 | −40.3 ps | 40.2 uV | −74.6 dBc |
-
-These figures are from `signoff sim` on the extracted ring core with merged fingers, every other block on the schematic. The bench took 89, 132 and 216 CPU-s at tt, ss and ff, against 56, 52 and 95 before, because it now runs four ring runs of 124 ns (two at tt) where it ran two of the core alone.
 
 - The bench first took the ring's slope from two runs of the `phases` deck, the ring fed from an ideal current through a bench mirror 5% either side of its current for 600 MHz, and the mirror's slope from the DC sweeps at that `vring` (design review, finding 24). On the extracted core that read 306, 187 and 497 MHz/V, lock at 0.952, 1.213 and 0.976 V and −86.7, −87.3 and −73.3 dBc at tt, ss and ff (`signoff sim` of commit 048f935). At ss the lock point moved down by 0.16 V and the gain by 17%; the cause of the move was not traced.
 
@@ -775,7 +816,7 @@ A shorter hold reads high, so the bench keeps the 150 ns of the other ring bench
 
 The `loop` bench runs the logic's calibration on its own runs of the whole clock path, then closes the loop on transistors and compares a phase step with the model. Every run holds `start` high for 150 ns from the operating point and reads the ring 100 ns after it falls. Each band that the binary search visits runs to the end of the middle tap's read (270 ns), and its count over 64 trial cycles, as `model.startup` counts it, steers the search exactly as in `asaro_ctrl`. The chosen band then runs the three taps in one run (mid, high, low), and the frequencies at the low and high taps give the two 128-cycle window-end counts. A band whose window misses 600 MHz is left for its neighbour, and the trim comes from the counts' span against the package's `TRIM_SPAN_` thresholds. The bench prints the trials with each band's frequency, the counts and the trim, and the trims that the logic can leave within one count (model notes).
 
-The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step. The deck's runs, the calibration and the closed run's start live in `asaro/loop_deck.py`, from which the `power` bench closes the loop the same way.
+The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step. The deck's runs, the calibration and the closed run's start live in `asaro/loop_deck.py`, from which the `power` bench closes the loop the same way. The `spur` bench takes its band, trim and gain from the same calibration, whose runs are shared within a signoff run (spur, Shared calibration runs).
 
 ### History
 
@@ -990,6 +1031,24 @@ With the filter's C2 drawn at ten times its area (`tests/faults/lpf_c2_tenfold.p
 - The rows were taken at the trim that the model's calibration picked, with the jitter also at "the lowest gain the trim can leave", worked out from a typed 300 MHz/V ± 35% (0.75 × 343 = 257 MHz/V). The Kvco measured at lock at ss was 176 MHz/V, outside that spread, and the `loop` bench's model had neither pole, a band typed per corner and a trim picked by the gain nearest 300 MHz/V (design review, finding 20). Both benches now take the band and the trim by the logic's rules on their own runs and the extremes from the counts, and `model.loop.build` makes the model for both.
 - The ring-noise deck held every boosted rail with a source, so the pump switches' noise, which reaches `ph0` only through the rails, was not counted (design review, finding 24). With the rails fed through 1 GH the ring core reads −118.95 dBc/Hz at 1 MHz at tt, against −115.73 in the same run with them held (`signoff sim` at tt on the extracted core, a run of the bench just before commit c5ae3ae that ran both forms). Holding the rails had therefore not left noise out at tt, and why the held form reads higher was not isolated. The free form is kept, and the held run was dropped to save its CPU time.
 - The filter fault reran the whole model bench at three corners in CI, about 15 CPU-minutes. It is now aimed at `loop_gain_margin`, whose bench measures only the pump and the filter in about 1.5 CPU-s a corner. On a patched copy of commit 7cd495a the bench read C2 = 15.05 pF and a margin of 32.0°, 33.8° and 36.3° at tt, ss and ff (`signoff sim`), so the row fails at every corner.
+- The bench was moved onto the `loop` bench's calibration and then moved back (commit 8e49875 holds that form). It took the band, trim, counts, the taps' `vctrl`, frequencies and `vring` from `asaro/loop_deck.py` (`tuning`), the lock point, gain and Hz/A through the mirror's current, the ring's current at the taps from the mirror sweeps, the kicks' spacing from the taps run's frequency at the lock point, and it ran the cold start on the same runs. Within a signoff run it would have shared the calibration's five runs with the `loop` and `spur` benches (spur, Shared calibration runs). Every row was met on that form except `ring_fom` at ff, which read −140.56 dB against its stretch limit of −141 dB, so the bench keeps its own probes. The figures below are from the CI run of commit dd61fd6 (before) and `signoff sim` of commit 8e49875 (on the `loop` bench's tuning), with the same netlists and the ring core extracted.
+
+| Figure | tt before | tt loop's tuning | ss before | ss loop's tuning | ff before | ff loop's tuning |
+|---|---|---|---|---|---|---|
+| band, trim | 4, ×1.25 | 4, ×1.5 | 7, ×1.5 | 7, ×1.5 | 2, ×0.75 | 1, ×0.75 |
+| window-end counts | 109, 147 | 111, 148 | 105, 128 | 109, 130 | 109, 168 | 98, 161 |
+| `vctrl` at lock (V) | 0.962 | 0.934 | 1.214 | 1.156 | 0.857 | 0.983 |
+| Kvco at lock (MHz/V) | 238.9 | 290.9 | 175.7 | 174.0 | 308.5 | 485.9 |
+| `bandwidth_mhz` | 1.398 | 2.001 | 1.159 | 1.153 | 1.180 | 1.796 |
+| `phase_margin_deg` | 62.68 | 60.78 | 64.75 | 64.91 | 60.74 | 61.87 |
+| `jitter_ps` | 6.19 | 5.45 | 6.10 | 5.95 | 7.12 | 6.95 |
+| `lock_time_us` | 17.61 | 17.61 | 15.37 | 15.37 | 18.25 | 17.93 |
+| whole oscillator at 1 MHz (dBc/Hz) | −97.89 | −98.29 | −98.99 | −99.27 | −97.47 | −95.50 |
+| `ring_fom_db` | −142.51 | −142.99 | −143.06 | −143.43 | −142.53 | **−140.56** |
+| CPU-s, bench alone | 490.6 | 675.7 | 380.0 | 577.0 | 764.6 | 861.3 |
+| CPU-s, in a signoff run beside the `loop` bench | 490.6 | 67.5 | 380.0 | 50.2 | 764.6 | 92.7 |
+
+The last row takes the shared runs' CPU time (608.2, 526.8 and 768.6 s) off the `signoff sim` figure, as for the `spur` bench. At ff the clock path's search keeps band 1, which counted 62 over the 64 trial cycles against 67 for band 2, where the bench's own probes count 61 and 66 and keep band 2. The lock point moves from 0.857 to 0.983 V, and the mirror chain's noise current into `vring` at 1 MHz rises from 0.261 to 0.323 nA/√Hz (design-time runs of the bench's mirror deck at ff on the same netlists, band 2 at 0.857 V and band 1 at 0.983 V, `vring` at 1.110 V). That is 1.8 dB, nearly all of the 2.0 dB by which the oscillator's phase noise rises. The model rows at ff are therefore signed on band 2, which the clock path's own calibration does not pick. The two picks are one count apart in the search, and which of them silicon would make was not settled.
 
 
 ## datasheet

@@ -40,7 +40,7 @@ These figures are from `signoff sim` of commit 8e49875 on the extracted ring cor
 
 The calibration's runs (the search probes `loop_search_b{band}`, the taps run `loop_taps_b{band}` and the mirror sweeps `loop_mirror`) are shared runs (`spice.run(..., shared=True)`). A shared run is keyed by its deck's content: the deck text with signoff's header and cells replaced by hashes of their lines without comments (signoff's cells file opens with a comment that names the bench), and every file that the deck includes from the project or the bench's folder replaced by the hash of its content. The first bench to ask for a key runs the deck in `shared_runs/KEY` beside the benches' folders of the signoff run (`build/signoff/NAME/spec/shared_runs`), under an exclusive lock on the key's lock file. A bench that asks meanwhile waits on that lock, holding no ngspice slot, and then copies the run's files into its own folder and checks the log against its own list of allowed failed measures. A run that failed leaves no done marker, so the next bench runs it again and meets the same failure. signoff empties its folder before every run, so each signoff run simulates each shared deck once.
 
-The decks hold the whole clock path, so the `spur` bench lists the `loop` bench's cells, and its time-out is the `loop` bench's 90 minutes, because it may wait that long for the runs. Within one `signoff run` the bench then simulates only its two pump decks. Under `signoff sim` every bench has its own folder, so the bench runs the calibration itself. Both benches print how many shared runs they ran (`shared_ran`, `cpu_shared_ran_s`) and how many they copied (`shared_copied`, `cpu_shared_copied_s`), with each run's CPU time as its ngspice process used it.
+The decks hold the whole clock path, so the `spur` bench lists the `loop` bench's cells, and its time-out is the `loop` bench's 90 minutes, because it may wait that long for the runs. Within one `signoff run` the bench then simulates only its two pump decks. Under `signoff sim` every bench has its own folder, so the bench runs the calibration itself. The `loop` and `spur` benches print how many shared runs they ran (`shared_ran`, `cpu_shared_ran_s`) and how many they copied (`shared_copied`, `cpu_shared_copied_s`), with each run's CPU time as its ngspice process used it.
 
 | `spur` CPU-s | tt | ss | ff |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The decks hold the whole clock path, so the `spur` bench lists the `loop` bench'
 | of which the five shared runs | 606.6 | 544.8 | 769.3 |
 | now, left in one signoff run beside the `loop` bench | 45.8 | 43.6 | 44.3 |
 
-The last row is the `signoff sim` figure less its shared runs, because `signoff run` does not take single benches (`--only` takes check groups), so the three benches were not run in one folder. Each `signoff sim` folder held the same five keys for the `loop`, `model` and `spur` benches at each corner, which is the condition for sharing. The `signoff sim` runs had up to nine benches and other work on the machine's eight cores, and the CI figures ran at another load, so only the split, not the absolute CPU time, compares well. Over the three corners the bench drops from 719 to about 134 CPU-s in a signoff run.
+The last row is the `signoff sim` figure less its shared runs, because `signoff run` does not take single benches (`--only` takes check groups), so the three benches were not run in one folder. Each `signoff sim` folder held the same five keys for the `loop` and `spur` benches at each corner (and for the `model` bench in the form that its History describes), which is the condition for sharing. The `signoff sim` runs had up to nine benches and other work on the machine's eight cores, and the CI figures ran at another load, so only the split, not the absolute CPU time, compares well. Over the three corners the bench drops from 719 to about 134 CPU-s in a signoff run. The `loop` bench printed every figure exactly as in the CI run of commit dd61fd6 at all three corners (`signoff sim` of commit 8e49875, 1123, 954 and 1401 CPU-s, of which the shared runs 602, 561 and 820), and so did the `model` bench on its own probes (`signoff sim` of commit 0405b3c, 334, 295 and 608 CPU-s). Those two benches do the same work as before, so the saving in a signoff run is the `spur` bench's, about 585 CPU-s or 9.8 CPU-minutes over the three corners.
 
 ### History
 

@@ -353,7 +353,7 @@ Third review: the drawn ring core
 ---------------------------------
 
 Cases 16 to 26 come from the third review, which read the netlists, the benches and the documents
-of the drawn ring core and reran the project's own benches. Cases R1 to R5 were found while cases
+of the drawn ring core and reran the project's own benches. Cases R1 to R6 were found while cases
 20 to 26 were answered. Figures are from ``signoff sim`` runs of the benches named, on the
 extracted ring core with every other block on its schematic, unless the case names the CI run.
 
@@ -508,3 +508,11 @@ extracted ring core with every other block on its schematic, unless the case nam
        of tuning the ring on its own. The ``model`` bench still runs its own probes, because on the
        ``loop`` bench's tuning ``ring_fom`` misses at ff (design notes, model).
      - CI time in the README; pending row ``ci_time``.
+   * - R6
+     - The model rows are signed on a band that the clock path does not keep at ff: the ``model``
+       bench's own probes keep band 2, while the logic's search on the whole clock path keeps band
+       1, one count away. On band 1 the model reads ``ring_fom`` at −140.56 dB against −141.
+     - moderate
+     - Not fixed yet. The ``model`` bench keeps its own probes, so its rows stay signed as before,
+       and the disagreement is listed.
+     - Pending row ``model_tuning``; design notes, model.

@@ -1,10 +1,10 @@
 """Device ratings of the ring core and the phase buffers' inputs, from the node voltages over each device's terminals."""
 
-import re
-
 import numpy as np
 
+from asaro import spice
 from asaro.measure import MeasureError
+from asaro.netlist import cards
 
 # The kit's device details give these for the 1.8 V FETs ("Operating Voltages where SPICE models are valid")
 TERMINAL_MAX = 1.95
@@ -20,17 +20,8 @@ GROUNDS = {"0", "vss", "gnd"}
 
 
 def _lines(text):
-    """Netlist lines with continuations joined, comments and inline comments dropped, lower case."""
-    joined = []
-    for raw in text.lower().splitlines():
-        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line.strip())
-    return joined
+    """Netlist cards in lower case."""
+    return [line.lower() for line in cards(text)]
 
 
 def subcircuits(text):
@@ -172,3 +163,14 @@ def stress(data, devices, vdd, start):
         if not worst[kind][1]:
             raise MeasureError(f"no {name} to rate")
     return worst
+
+
+def deck_devices(deck, *extra):
+    """ring_devices of a bench deck on the cells' netlist that signoff hands over, with extra netlists after it."""
+    netlist = spice.setting("SIGNOFF_NETLIST")
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read the cells' netlist {netlist}: {error}") from error
+    text += "".join((spice.ROOT / path).read_text() for path in extra)
+    return ring_devices(text, (spice.ROOT / deck).read_text())

@@ -151,19 +151,3 @@ def frequency(data, start, run):
         return measure.differential_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start=start, min_cycles=3)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{run}: {error}") from None
-
-
-def operating_point(data, start, cycles, run):
-    """Frequency, mean ring current and mean vring over whole cycles from start."""
-    t = data["time"]
-    try:
-        first, last = measure.cycle_window(t, data["v(ph0)"] - data["v(ph4)"], 0.0, start, cycles)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{run}: {error}") from None
-    window = waves.window(data, first, last)
-    span = last - first
-
-    def mean(name):
-        return float(np.trapezoid(window[name], window["time"]) / span)
-
-    return cycles / span, mean("i(vsense)"), mean("v(vring)")

@@ -141,17 +141,6 @@ def gate_bias(targets):
     return [gate_for_current(data["v-sweep"], data["i(vdrain)"], target) for target in targets]
 
 
-def rated_devices():
-    """The core's devices and the buffers' input devices, from the cells' netlist and the buffer schematic."""
-    netlist = spice.setting("SIGNOFF_NETLIST")
-    try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise spice.SimulationError(f"cannot read the cells' netlist {netlist}: {error}") from error
-    text += (spice.ROOT / "spice" / "phase_buffer.spice").read_text()
-    return ratings.ring_devices(text, (spice.ROOT / BENCH).read_text())
-
-
 def startup(level, vgate, extra=()):
     nodes = [f"v(ph{k})" for k in range(8)] + ["i(vdd)", "v(vring)"]
     nodes += [node for node in extra if node not in nodes]
@@ -164,7 +153,7 @@ def main():
     corner = spice.corner()
     targets = mirror_currents(corner["vdd"])
     gates = gate_bias(targets)
-    devices = rated_devices()
+    devices = ratings.deck_devices(BENCH, "spice/phase_buffer.spice")
     decks = [startup(level, gate, ratings.nodes(devices)) for level, gate in zip(("low", "high"), gates)]
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(lambda deck: spice.run(*deck, minutes=20), decks))

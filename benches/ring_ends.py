@@ -31,16 +31,6 @@ def deck(end, vdd, extra=()):
                               RELEASE + SETTLE + RUN[end], extra)
 
 
-def rated_devices():
-    """The ring core's devices and the buffers' input devices, as the deck's netlist holds them."""
-    netlist = spice.setting("SIGNOFF_NETLIST")
-    try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise spice.SimulationError(f"cannot read the cells' netlist {netlist}: {error}") from error
-    return ratings.ring_devices(text, (spice.ROOT / ring_deck.DECK).read_text())
-
-
 def measure_end(data, table, vdd, end):
     """Frequency in MHz and least pump margin in mV of one range end."""
     band, _ = ENDS[end]
@@ -53,7 +43,7 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     table = ring_deck.thresholds(ring_deck.pump_switches())
-    devices = rated_devices()
+    devices = ratings.deck_devices(ring_deck.DECK)
     decks = [deck(end, vdd, ratings.nodes(devices)) for end in ENDS]
     with ThreadPoolExecutor(len(decks)) as pool:
         list(pool.map(lambda item: spice.run(*item, minutes=20), decks))

@@ -1,6 +1,6 @@
 """Spur bench: reference spur from the ripple on vctrl in lock, with the oscillator gain at the locked band.
 
-Band, trim and lock point come from the loop deck's calibration runs, which the loop and model benches share.
+Band, trim and lock point come from the loop deck's calibration runs, which the loop bench shares.
 """
 
 import sys

@@ -1,40 +1,10 @@
 import re
 
-import numpy as np
 import pytest
 
 from asaro import ring_deck, spice
-from asaro.measure import MeasureError
 
 ROOT = spice.ROOT
-
-
-def ring(hertz=600e6, stop=40e-9, current=5e-3, vring=1.2):
-    t = np.linspace(0, stop, 40001)
-    data = {"time": t, "i(vsense)": current + 1e-4 * np.sin(2 * np.pi * hertz * t), "v(vring)": vring + 0.01 * np.sin(2 * np.pi * hertz * t)}
-    for k in range(8):
-        data[f"v(ph{k})"] = 0.5 + 0.6 * np.sin(2 * np.pi * hertz * t - k * np.pi / 4)
-    return data
-
-
-@pytest.mark.parametrize("hertz", [300e6, 600e6])
-def test_operating_point_known_answer(hertz):
-    found, current, vring = ring_deck.operating_point(ring(hertz), 5e-9, 8, "run")
-    assert found == pytest.approx(hertz, rel=1e-4)
-    assert current == pytest.approx(5e-3, rel=1e-3)
-    assert vring == pytest.approx(1.2, rel=1e-4)
-
-
-def test_operating_point_of_a_stopped_or_short_run_fails():
-    data = ring()
-    for k in range(8):
-        data[f"v(ph{k})"] = np.full_like(data["time"], 0.9 if k < 4 else 0.1)
-    with pytest.raises(MeasureError, match="stopped run"):
-        ring_deck.operating_point(data, 5e-9, 8, "stopped run")
-    with pytest.raises(MeasureError):
-        ring_deck.operating_point(ring(stop=12e-9), 5e-9, 8, "short run")
-    with pytest.raises(KeyError):
-        ring_deck.operating_point({key: value for key, value in ring().items() if key != "i(vsense)"}, 5e-9, 8, "run")
 
 
 def devices(text, names):

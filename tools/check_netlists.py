@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from asaro.netlist import cards  # noqa: E402
+
 PORTS = {
     "bias": "vdd vss en i_vco i_mon",
     "pfd": "vdd vss ref fb up upb dn dnb pe hold",
@@ -19,20 +22,6 @@ PORTS = {
 }
 KIT = re.compile(r"^sky130_fd_pr__\w+$")
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
-
-
-def cards(text):
-    """Lines of a netlist with continuations joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        line = re.sub(r"\s+[;$].*", "", line).rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line.strip())
-    return joined
 
 
 def check(path):

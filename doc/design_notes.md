@@ -268,7 +268,7 @@ The `ring` bench's figures hold. Its CPU time fell by 11 to 19% on the loaded ma
 
 The shortened benches were also run on the temperature fix of commit 12181dc (its `bias.spice` and `vco_mirror.spice` over a scratch copy of this branch, not committed). `ring_ends` printed every point at ss and ff, with the low end at least 264 MHz, so its read windows hold at least five whole cycles. Its frequencies agree with the Temperature table (vco_mirror) within 0.1 MHz at the four points listed there: 424.9 and 907.2 MHz at ff, 125 °C and 1.89 V, 395.7 and 988.7 MHz at ff, −40 °C and 1.89 V, 264.0 and 613.3 MHz at ss, 125 °C and 1.71 V, and 276.6 and 624.0 MHz at ss, −40 °C and 1.71 V. The margins at the high end agree within 0.3 mV, and those at the low end moved as on the first bias (ff, −40 °C, 1.89 V read 1.3 mV against 45.1 mV). It took 1.53, 1.54 and 1.57 CPU-minutes a point at tt, ss and ff on the loaded machine. At tt it read 313.9 to 328.7 MHz at the low end and 715.3 to 819.4 MHz at the high end. The `ring` bench at ss on the same netlists read `f_low_mhz` 265.94, `f_high_mhz` 625.47, `band_overlap_pct` 29.81 and `nonoverlap_mv` −37.1, against 265.9, 625.5, 29.8 and −37.3 in the vco_mirror notes, and took 8.4 CPU-minutes.
 
-The start-up runs' hold was also tried at the 150 ns that `ring_ends`, `drift` and the `loop` deck use (`signoff sim` of the `ring` bench at each corner on commit dd61fd6 with only the hold changed, extracted ring core, against that commit's CI run). It took the bench from 969.9, 980.9 and 1250.5 to 728.5, 694.5 and 873.0 CPU-s at tt, ss and ff, but it read the range ends high: `f_high_mhz` 775.42 against 770.66 MHz at tt, 625.24 against 619.46 at ss and 938.89 against 935.61 at ff, and `f_low_mhz` 0.15 to 0.23% high. The band bias has not settled after 150 ns, so the bench keeps the sequencer's 32 cycles. The 150 ns holds of `ring_ends` and `drift` may read high by a similar share. The `ring_ends_high` figure at ss (615.6 MHz in that CI run) would still be met 0.9% lower, but those benches were not rerun with the longer hold, so their bias is not measured.
+The start-up runs' hold was also tried at the 150 ns that `ring_ends`, `drift` and the `loop` deck use (`signoff sim` of the `ring` bench at each corner on commit dd61fd6 with only the hold changed, extracted ring core, against that commit's CI run). It took the bench from 969.9, 980.9 and 1250.5 to 728.5, 694.5 and 873.0 CPU-s at tt, ss and ff, but it read the range ends high: `f_high_mhz` 775.42 against 770.66 MHz at tt, 625.24 against 619.46 at ss and 938.89 against 935.61 at ff, and `f_low_mhz` 0.14 to 0.23% high. The band bias has not settled after 150 ns, so the bench keeps the sequencer's 32 cycles. The 150 ns holds of `ring_ends` and `drift` may read high by a similar share. The `ring_ends_high` figure at ss (615.6 MHz in that CI run) would still be met 0.9% lower, but those benches were not rerun with the longer hold, so their bias is not measured.
 
 The ring benches read the pump switches' sizes from the ring core's schematic (`spice/ring_core.spice`), which LVS ties to the layout, and no longer from the simulated netlist, because an extracted core is flat and has no `ring_inverter` to read. On the schematic nothing changes: the ten decks of the `ring` bench at tt came out the same, character for character, before and after, and so do the switch sizes behind the threshold tables. The margins still read the core's rails (`xring.vcn_a0` and the others) by name. The layout labels only the ports, so whether the extracted netlist keeps those names was not checked, because no extracted netlist was at hand.
 

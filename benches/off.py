@@ -1,4 +1,4 @@
-"""Off bench: the whole analog IP's supply current with the bias and the ring disabled."""
+"""Off bench: the whole analog IP's supply current with its enable low."""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-* Off bench: the whole analog IP with the bias and ring disabled, the reference still running
+* Off bench: the whole analog IP with its enable low, the reference still running
 .param ratio=3 trim=1
 
 * supplies: the IP's own, and the lanes' for the samplers on its outputs
@@ -6,11 +6,10 @@ vdd vdd 0 {vdd}
 vdd_lanes vdd_lanes 0 {vdd}
 vss vss 0 0
 
-* the logic's outputs in reset, through a real source impedance
+* the logic's outputs in reset, through a real source impedance; en is the only enable that the
+* analog top takes, and it reaches only the bias
 ven en_src vss 0
 ren en_src en 1k
-vring_en ring_en_src vss 0
-rring_en ring_en_src ring_en 1k
 vst start_src vss 0
 rst start_src start 500
 vhold hold_src vss {vdd}
@@ -48,7 +47,7 @@ rcode7 vss mon_code7 1k
 vref ref_src vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rref ref_src ref 200
 
-xip vdd vss en ring_en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
+xip vdd vss en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
 + clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 fb_clk pe
 + mon_en mon_sel0 mon_sel1 mon_sel2 mon_sel3 mon_sel4 mon_code0 mon_code1 mon_code2 mon_code3
 + mon_code4 mon_code5 mon_code6 mon_code7 mon_clk mon_cmp asaro_phase

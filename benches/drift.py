@@ -17,7 +17,7 @@ RATIO = 12
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 OTHER = {"cold": "hot", "hot": "cold"}
 BANDS = range(8)
-THREADS = 2
+THREADS = 1
 
 # Every probe holds its band and tap from the operating point, releases start at 150 ns as the other
 # ring benches do, and reads 14 ns from 100 ns after release, once the band bias's bypass has opened.

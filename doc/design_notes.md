@@ -843,6 +843,7 @@ The lock estimate comes from the taps' frequencies against the mirror's DC curre
 
 ### History
 
+- The mirror with its filter bypass closed by `hold`, its enable and the smaller temperature sink, and the pump with its bandgap taps and enable, each met their own benches, but merged together with the analog top's `ring_en` they broke this bench (CI run of commit 161b18a, extracted ring core, the rest schematic). At ss the closed run held no cycle: the ring ran at 22.2 ns a feedback period (about 540 MHz) when `hold` fell, `vctrl` climbed from the middle tap through 1.34 V and the loop slipped cycles until the bench stopped at a reference edge with no feedback edge. A run of the same tree with the old pump and the ladder taps also held no cycle at ss (`close_error_ps` −1191, gain 135.7 MHz/V against 174.0 before), so the mirror's change is the likely cause. At ff the band 1 search probe's operating point failed every stepping method under the deck's `.ic` and its transient operating point ran for over an hour, and the `spur` bench, which waited for that shared run, timed out. The same probe with the old mirror, the old pump and the old top also failed the stepping methods (design-time `tran` of the deck's first 40 ps), so the operating point at ff is marginal on its own; the plain `op` converged in every variant. Neither is mended, so the mirror, pump and drift work stays off this tree (pending rows `ring_enable`, `hold_taps`, `temperature_knee`, `drift_logic_trials`).
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.

@@ -521,7 +521,10 @@ Fourth review: the bound and the clock path
 -------------------------------------------
 
 Cases 27 to 35 come from the fourth review, which read the plan's answer to the third. The rows here
-are the control logic's part of cases 27 and 32.
+are the cases answered in this tree so far: the control logic's part of cases 27 and 32, and case 30.
+Cases 28 and 31 and the analog part of 32 (the band bias that settles inside a trial, the pump's
+replica and fixed taps, the enables) are pending (``drift_logic_trials``, ``hold_taps``,
+``ring_enable``, ``off_current``).
 
 .. list-table::
    :header-rows: 1
@@ -553,3 +556,13 @@ are the control logic's part of cases 27 and 32.
        cycle before ``hold`` falls. The enables on every current path belong to the analog
        blocks and are not in this row.
      - ``logic`` case ``trim_at_first_comparison``, which fails on the previous RTL.
+   * - 30
+     - The divider's 6 fF route loads ``clk_ph[0]`` alone, so phase 0 is 0.5 to 1.1° late on
+       average over the ``phases`` samples.
+     - moderate
+     - Fixed: every other phase carries a dummy of the divider's clock input (its first inverter,
+       loaded by the second inverter's gates) with the divider's own wire estimate. Phase 0 now
+       sits between its neighbours within about 0.2° on average at every corner, and every other
+       pair moved by under 0.05° (design notes, phases).
+     - ``phases`` bench, each pair's signed spacing (``spacing_rise_01_deg`` and the others),
+       20 samples at tt, ss and ff, before and after (commits 85aa667 and f50c4e4).

@@ -565,4 +565,4 @@ replica and fixed taps, the enables) are pending (``drift_logic_trials``, ``hold
        sits between its neighbours within about 0.2° on average at every corner, and every other
        pair moved by under 0.05° (design notes, phases).
      - ``phases`` bench, each pair's signed spacing (``spacing_rise_01_deg`` and the others),
-       20 samples at tt, ss and ff, before and after (commits 85aa667 and f50c4e4).
+       20 samples at tt, ss and ff, before and after (commits dc723f4 and 2b69de1).

@@ -19,7 +19,7 @@ The detector is the usual tri-state pair of static flip-flops, clocked by buffer
 
 The `phases` bench runs the ring core and the eight phase buffers with one mismatch sample a run. Every buffer output carries its next stages as the analog top wires them (ring_core, Next stages on the phase outputs). The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
 
-Every output carries the same next stage besides its samplers and the monitor's selector: `clk_ph[0]` the divider's clock input, and the other seven a dummy of it (`clock_dummy` in the analog top, the divider's first inverter loaded by the gates of its second), each with the divider's own wire estimate. The bench prints each adjacent pair's signed departure from 45 deg (`spacing_rise_01_deg` is from phase 0 to phase 1), so a load on one phase shows in the mean over the samples. The means below are over the 20 samples of `signoff sim` at each corner (extracted ring core, buffers on the schematic), before the dummies got the route and the second inverter's gates (commit 85aa667 with the per-pair figures added) and after (commit f50c4e4).
+Every output carries the same next stage besides its samplers and the monitor's selector: `clk_ph[0]` the divider's clock input, and the other seven a dummy of it (`clock_dummy` in the analog top, the divider's first inverter loaded by the gates of its second), each with the divider's own wire estimate. The bench prints each adjacent pair's signed departure from 45 deg (`spacing_rise_01_deg` is from phase 0 to phase 1), so a load on one phase shows in the mean over the samples. The means below are over the 20 samples of `signoff sim` at each corner (extracted ring core, buffers on the schematic), before the dummies got the route and the second inverter's gates (commit dc723f4 with the per-pair figures added) and after (commit 2b69de1).
 
 | Corner | Rising 7 to 0, before, after | Rising 0 to 1, before, after | Falling 7 to 0, before, after | Falling 0 to 1, before, after | Worst sample, before, after |
 |---|---|---|---|---|---|
@@ -843,7 +843,7 @@ The lock estimate comes from the taps' frequencies against the mirror's DC curre
 
 ### History
 
-- The mirror with its filter bypass closed by `hold`, its enable and the smaller temperature sink, and the pump with its bandgap taps and enable, each met their own benches, but merged together with the analog top's `ring_en` they broke this bench (CI run of commit 161b18a, extracted ring core, the rest schematic). At ss the closed run held no cycle: the ring ran at 22.2 ns a feedback period (about 540 MHz) when `hold` fell, `vctrl` climbed from the middle tap through 1.34 V and the loop slipped cycles until the bench stopped at a reference edge with no feedback edge. A run of the same tree with the old pump and the ladder taps also held no cycle at ss (`close_error_ps` −1191, gain 135.7 MHz/V against 174.0 before), so the mirror's change is the likely cause. At ff the band 1 search probe's operating point failed every stepping method under the deck's `.ic` and its transient operating point ran for over an hour, and the `spur` bench, which waited for that shared run, timed out. The same probe with the old mirror, the old pump and the old top also failed the stepping methods (design-time `tran` of the deck's first 40 ps), so the operating point at ff is marginal on its own; the plain `op` converged in every variant. Neither is mended, so the mirror, pump and drift work stays off this tree (pending rows `ring_enable`, `hold_taps`, `temperature_knee`, `drift_logic_trials`).
+- The mirror with its filter bypass closed by `hold`, its enable and the smaller temperature sink, and the pump with its bandgap taps and enable, each met their own benches, but merged together with the analog top's `ring_en` they broke this bench (a clean-clone CI run of that merge on a side branch, not merged here, extracted ring core, the rest schematic). At ss the closed run held no cycle: the ring ran at 22.2 ns a feedback period (about 540 MHz) when `hold` fell, `vctrl` climbed from the middle tap through 1.34 V and the loop slipped cycles until the bench stopped at a reference edge with no feedback edge. A run of the same tree with the old pump and the ladder taps also held no cycle at ss (`close_error_ps` −1191, gain 135.7 MHz/V against 174.0 before), so the mirror's change is the likely cause. At ff the band 1 search probe's operating point failed every stepping method under the deck's `.ic` and its transient operating point ran for over an hour, and the `spur` bench, which waited for that shared run, timed out. The same probe with the old mirror, the old pump and the old top also failed the stepping methods (design-time `tran` of the deck's first 40 ps), so the operating point at ff is marginal on its own; the plain `op` converged in every variant. Neither is mended, so the mirror, pump and drift work stays off this tree (pending rows `ring_enable`, `hold_taps`, `temperature_knee`, `drift_logic_trials`).
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
@@ -915,7 +915,7 @@ The threshold is set against the slowest ring that runs. The lowest band at the 
 
 The pump trim is picked on the rising edge that ends the high tap's window count, and `trim` is that register itself. It is therefore in force half a cycle before `hold` falls, and the detector's first comparison after the close already pumps at the new trim.
 
-The logic bench closes the logic around a plant in Python: the ring follows the tuning curves in `tests/cases/`, and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The ring gives edges only while `bias_en` and `ring_en` are high and once `start` has been high, and a case can make it latch at a number of releases, after which it gives no edges until `start` rises again. The figures below come from that bench (`signoff sim` of the `logic` bench on commit d84f3a3). From reset the sequence takes 804 reference cycles (16.1 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 18.02 us after reset at tt, 15.78 us at ss and 18.66 us at ff.
+The logic bench closes the logic around a plant in Python: the ring follows the tuning curves in `tests/cases/`, and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The ring gives edges only while `bias_en` and `ring_en` are high and once `start` has been high, and a case can make it latch at a number of releases, after which it gives no edges until `start` rises again. The figures below come from that bench (`signoff sim` of the `logic` bench on commit ce5b90c). From reset the sequence takes 804 reference cycles (16.1 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 18.02 us after reset at tt, 15.78 us at ss and 18.66 us at ff.
 
 The curves are the `ring` bench's tuning runs on the extracted ring core, every band at 0.5 and 1.3 V, with a straight line between them. `tools/tuning_cases.py` writes `tuning_<corner>.csv` from the run folders of `signoff sim signoff/asaro_phase.toml ring --corner X`, names the run in the file and adds a hash of the ring core, mirror and bias netlists that the run simulated. The hash covers each netlist's statements without comments, so a comment change passes and any change to a device or value fails. A pytest compares these hashes with the present `build/layout/ring_core_pex.spice`, `spice/vco_mirror.spice` and `spice/bias.spice`. The extracted core only exists after `make build`, which CI runs before the tests, so the test needs a build on a fresh clone too. After a change to any of them the curves are regenerated in one command, for example `python3 tools/tuning_cases.py build/signoff/asaro_phase.sim.ring_tt build/signoff/asaro_phase.sim.ring_ss build/signoff/asaro_phase.sim.ring_ff` after one ring run per corner, each with its own `--out`. Note that the tuning runs read the top of the range a little high, because they release `start` early (ring_core). At tt band 7 reads 799.3 MHz at 1.3 V in the tuning run and 770.1 MHz in the start-up run, so the plant's ring is up to about 4% fast at the top.
 
@@ -986,7 +986,7 @@ Figures of the design-time run of these settings and this RTL (make on a copy, o
 
 On the present RTL, whose monitor limits took in the detector's error (commits 67c3519 and ac8273b), `python3 flow/run_flow.py` on commit 41ac4f1 routed with 0 violations, 0.203 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner (final reports read by `benches/flow.py`'s reader), in 20.6 CPU-minutes on one thread beside a second flow run. The stop in detailed routing with DRT-0218, a guide not connected to the design for a net next to an antenna diode, seen on the RTL of commit 67c3519, did not recur; which change between the two removed it was not isolated. The setup slack is 0.54 ns below the 0.743 ns of the RTL before those commits; the path that binds was not compared.
 
-On the RTL with the release check (commit d84f3a3) the same flow routed with 0 violations, 0.633 ns of setup slack at the slow corner and 0.151 ns of hold slack at the fast corner, with 2,989 cells after synthesis, in 17.3 CPU-minutes on one thread (`signoff sim` of the `flow` bench in the sweeps configuration, as `make flow` runs it).
+On the RTL with the release check (the RTL of commit ce5b90c) the same flow routed with 0 violations, 0.633 ns of setup slack at the slow corner and 0.151 ns of hold slack at the fast corner, with 2,989 cells after synthesis, in 17.3 CPU-minutes on one thread (`signoff sim` of the `flow` bench in the sweeps configuration, as `make flow` runs it).
 
 The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 mW at the fast one, 96% of it in the clock tree and the flip-flops.
 
@@ -1001,7 +1001,7 @@ The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 
 
 ### Power-up on transistors
 
-A `power_up` bench was built beside the release check: it ramps `vdd` from 0 V under the whole clock path on transistors with `asaro_ctrl` in ngspice's `d_cosim`, through the sequencer to the first band trial, and checks that `start` leads `ring_en`, that the ring gives no edge before `ring_en`, and that the release check counts enough edges. It needs the analog top's `ring_en` pin and the mirror's and pump's enables, which are not in this tree (pending, `power_up`), so the bench is not here either. On a tree with those pins but without the enables (commit 6727733) it read a release count of 9 at ss and 15 at ff, and the ring's first edge 5.0 ns before `ring_en` at ff, because nothing in the mirror or pump followed `ring_en` yet; it took 294 and 626 CPU-s.
+A `power_up` bench was built beside the release check: it ramps `vdd` from 0 V under the whole clock path on transistors with `asaro_ctrl` in ngspice's `d_cosim`, through the sequencer to the first band trial, and checks that `start` leads `ring_en`, that the ring gives no edge before `ring_en`, and that the release check counts enough edges. It needs the analog top's `ring_en` pin and the mirror's and pump's enables, which are not in this tree (pending, `power_up`), so the bench is not here either. On a side branch with those pins but without the enables, not merged here, it read a release count of 9 at ss and 15 at ff, and the ring's first edge 5.0 ns before `ring_en` at ff, because nothing in the mirror or pump followed `ring_en` yet; it took 294 and 626 CPU-s.
 
 ## model
 
@@ -1024,7 +1024,7 @@ The logic reads the oscillator's gain as the span of the two window-end counts. 
 
 Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes and, since the rails are free, the pump switches behind them. `pump_switch_share_pct` is the switches' share of the ring's white floor: a one-point `.noise` at 1 GHz at each of the 16 points writes every device's noise, each point is weighted by the sensitivity squared there, and a pump switch is a channel that joins a boosted rail or a boost capacitor's plate to `vss` or `vring`, gated by a phase. Noise of the reference, the detector and the divider is not modelled.
 
-The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, the release check (`model.startup.release`, 4 cycles and a 16-cycle count of band 0 at the middle tap, with another start of 32 cycles for each release at which a case makes the ring latch, and a calibration error after `START_TRIES` starts), three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 804 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out. The release check's 20 cycles moved `cold_start_lock` at tt from 17.61 us (CI run of commit 1aa66f1) to 18.01 us (`signoff sim` of the `model` bench on commit 36241b4), with `bandwidth`, `phase_margin`, `jitter` and `ring_fom` unchanged there. The bench has not been rerun at ss and ff since, where the same 0.4 us is added to 15.37 and 18.25 us.
+The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, the release check (`model.startup.release`, 4 cycles and a 16-cycle count of band 0 at the middle tap, with another start of 32 cycles for each release at which a case makes the ring latch, and a calibration error after `START_TRIES` starts), three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 804 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out. The release check's 20 cycles moved `cold_start_lock` at tt from 17.61 us (CI run of commit 1aa66f1) to 18.01 us (`signoff sim` of the `model` bench on commit ce5b90c), with `bandwidth`, `phase_margin`, `jitter` and `ring_fom` unchanged there. The bench has not been rerun at ss and ff since, where the same 0.4 us is added to 15.37 and 18.25 us.
 
 `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
 

@@ -32,7 +32,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 
 ## Operation
 
-After reset the logic enables the bias for 64 reference cycles. It raises `start` in the last of them and `ring_en` one cycle later, so the mirror's and the pump's current ramps in with the ring's start-up devices already on, and it releases `start` after 32 cycles with `ring_en` high. It then waits 4 cycles and counts `fb_clk` over 16. The slowest running ring, the lowest band at the low tap at N = 12, gives about 8 edges there, and a ring caught in its latch gives none, so a count below 2 raises `start` for another 32 cycles and checks again. After four starts in a row without edges the logic sets `cal_fail` and leaves the loop open. A binary search over the three band bits follows, with `vctrl` held at the middle tap. Each trial settles for 16 cycles and counts `fb_clk` over 64. The chosen band and its upper neighbour are both counted and the nearer one is kept. Two 128-cycle counts at the low and high taps then check that the band reaches the target and give the oscillator gain, from which the pump trim is picked. If no band reaches the target inside the window, `cal_fail` is set and the loop stays open. Otherwise the new trim is applied on the rising edge that ends the count, and `hold` drops on the falling edge after it, so the detector's first comparison already runs at the new trim.
+After reset the logic enables the bias for 64 reference cycles. It raises `start` in the last of them and `ring_en` one cycle later, so that once the mirror and the pump follow `ring_en` their current will ramp in with the ring's start-up devices already on (their enables are not built yet), and it releases `start` after 32 cycles with `ring_en` high. It then waits 4 cycles and counts `fb_clk` over 16. The slowest running ring, the lowest band at the low tap at N = 12, gives about 8 edges there, and a ring caught in its latch gives none, so a count below 2 raises `start` for another 32 cycles and checks again. After four starts in a row without edges the logic sets `cal_fail` and leaves the loop open. A binary search over the three band bits follows, with `vctrl` held at the middle tap. Each trial settles for 16 cycles and counts `fb_clk` over 64. The chosen band and its upper neighbour are both counted and the nearer one is kept. Two 128-cycle counts at the low and high taps then check that the band reaches the target and give the oscillator gain, from which the pump trim is picked. If no band reaches the target inside the window, `cal_fail` is set and the loop stays open. Otherwise the new trim is applied on the rising edge that ends the count, and `hold` drops on the falling edge after it, so the detector's first comparison already runs at the new trim.
 
 Lock is declared after four consecutive 16-cycle windows of exactly 16 feedback edges with `pe` low at every falling edge of `ref_clk`. A window two or more edges off, or `pe` high at four falling edges in a row, is a loss of lock. It clears `lock`, sets `lock_lost`, and repeats the start-up step and the search unless `relock` is off. The monitor runs each time lock is reached (with `monitor_auto` set) and on command, and reports through the MON registers and the `mon_error` and `mon_fail` bits.
 

@@ -12,7 +12,7 @@ Vtrim0 trim0 0 {vdd}
 Vtrim1 trim1 0 0
 Vctrl vctrl 0 0.9
 
-Xcp vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
-Xcp_wires vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
+Xcp vdd 0 vdd up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
+Xcp_wires vdd 0 vdd up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 Xlpf vctrl 0 lpf
 Xlpf_wires vctrl 0 lpf_wires

@@ -38,7 +38,7 @@ rst start_src start 500
 vref ref_src vss pulse(0 {vdd*ref_on} {tref} 100p 100p 9.9n 20n)
 rref ref_src ref 200
 
-xclock vdd vss en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
+xclock vdd vss en en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
 + clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 fb_clk pe i_mon asaro_clock
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
 

@@ -19,6 +19,6 @@ vctl vctrl vss {vctrl_set}
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xmirror vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror_wires
 vring vring vss {vring_hold}

@@ -31,8 +31,8 @@ ren en_src en 1k
 vst start_src vss 0
 rst start_src start 500
 
-xcp vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
-xcp_wires vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
+xcp vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
+xcp_wires vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 xlpf vctrl vss lpf
 xlpf_wires vctrl vss lpf_wires
 
@@ -40,8 +40,8 @@ xlpf_wires vctrl vss lpf_wires
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xmirror vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror_wires
 vring vring vss {vring_hold}
 
 * C1 starts at the lock estimate; vctrl is left to the hold driver, because forcing it too upsets the

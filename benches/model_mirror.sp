@@ -21,8 +21,8 @@ vctl vctrl vss dc {vctrl_set} ac 1
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror_wires
 
 * The ring's node held at its level; the current into it is read as a voltage across 1 Ohm
 vring vring vss {vring_set}

@@ -14,8 +14,8 @@ vtrim1 trim1 0 {vdd*floor(trim/2)}
 vctrl vctrl 0 dc {vctrl_set} ac 1
 hsense sense 0 vctrl 1
 
-xcp vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
-xcp_wires vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
+xcp vdd 0 vdd up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
+xcp_wires vdd 0 vdd up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 xlpf vctrl 0 lpf
 xlpf_wires vctrl 0 lpf_wires
 

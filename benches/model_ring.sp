@@ -29,8 +29,8 @@ rctl vctl_src vctrl 1k
 * the IP's analog path, the ring's current read by a sense source
 xbias vdd vss en i_vco i_mon bias
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss vctrl band0 band1 band2 start_mirror i_vco vmirror vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start_mirror i_vco vmirror vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start_mirror vss i_vco vmirror vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start_mirror vss i_vco vmirror vco_mirror_wires
 vsense vmirror vring 0
 xring vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core
 xring_wires vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core_wires

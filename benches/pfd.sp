@@ -14,8 +14,8 @@ Vtrim1 trim1 0 0
 
 Xpfd vdd 0 ref fb up upb dn dnb pe 0 pfd
 Xpfd_wires vdd 0 ref fb up upb dn dnb pe 0 pfd_wires
-Xcp vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
-Xcp_wires vdd 0 up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
+Xcp vdd 0 vdd up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
+Xcp_wires vdd 0 vdd up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 
 * the ammeter reads the charge that reaches the filter
 Vsense vctrl filter 0

@@ -41,7 +41,7 @@ rst start_src start 500
 vref ref_src vss pulse(0 {vdd*ref_on} {tref} 100p 100p 9.9n 20n)
 rref ref_src ref 200
 
-xip vdd_ring vdd_pump vdd_buffers vdd_divider vdd_monitor vss en ref band0 band1 band2 ratio0 ratio1 hold
+xip vdd_ring vdd_pump vdd_buffers vdd_divider vdd_monitor vss en en ref band0 band1 band2 ratio0 ratio1 hold
 + sel_lo sel_hi trim0 trim1 start clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 fb_clk pe
 + mon_en mon_sel0 mon_sel1 mon_sel2 mon_sel3 mon_sel4 mon_code0 mon_code1 mon_code2 mon_code3
 + mon_code4 mon_code5 mon_code6 mon_code7 mon_clk mon_cmp asaro_phase_probed

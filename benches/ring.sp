@@ -27,8 +27,8 @@ xlpf vctrl vss lpf
 * the IP's analog path
 xbias vdd vss en i_vco i_mon bias
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss vctrl band0 band1 band2 start i_vco feed vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco feed vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco feed vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco feed vco_mirror_wires
 
 * ammeter of the ring's current
 vsense feed vring 0

@@ -23,8 +23,8 @@ rt1 t1_src trim1 1k
 
 xpfd vdd vss ref fb up upb dn dnb pe hold pfd
 xpfd_wires vdd vss ref fb up upb dn dnb pe hold pfd_wires
-xcp vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
-xcp_wires vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
+xcp vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
+xcp_wires vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 
 * the ammeter reads the charge that reaches the filter
 vsense vctrl filter 0
@@ -45,8 +45,8 @@ rst start_src start 500
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss filter band0 band1 band2 start i_vco vring vco_mirror
-xmirror_wires vdd vss filter band0 band1 band2 start i_vco vring vco_mirror_wires
+xmirror vdd vss en filter band0 band1 band2 start hold i_vco vring vco_mirror
+xmirror_wires vdd vss en filter band0 band1 band2 start hold i_vco vring vco_mirror_wires
 vring vring vss {vring_lock}
 
 .ic v(vctrl)={vlock} v(filter)={vlock} v(xlpf.zero)={vlock}

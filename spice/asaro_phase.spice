@@ -1,7 +1,7 @@
 * Asaro-Phase analog top: the loop and its eight phases, and the monitor beside them
 
 * The clock path alone, as the loop bench runs it
-.subckt asaro_clock vdd vss en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
+.subckt asaro_clock vdd vss en ring_en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
 + clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 fb_clk pe i_mon
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
@@ -9,14 +9,14 @@ xbias_wires vdd vss en i_vco i_mon bias_wires
 * detector, pump and filter
 xpfd vdd vss ref fb_clk up upb dn dnb pe hold pfd
 xpfd_wires vdd vss ref fb_clk up upb dn dnb pe hold pfd_wires
-xcp vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
-xcp_wires vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
+xcp vdd vss ring_en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp
+xcp_wires vdd vss ring_en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1 cp_wires
 xlpf vctrl vss lpf
 xlpf_wires vctrl vss lpf_wires
 
 * oscillator
-xmirror vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror
-xmirror_wires vdd vss vctrl band0 band1 band2 start i_vco vring vco_mirror_wires
+xmirror vdd vss ring_en vctrl band0 band1 band2 start hold i_vco vring vco_mirror
+xmirror_wires vdd vss ring_en vctrl band0 band1 band2 start hold i_vco vring vco_mirror_wires
 xring vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core
 xring_wires vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core_wires
 
@@ -57,11 +57,11 @@ xp out clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 .ends
 
 * The whole analog IP: the clock path and the monitor's detector
-.subckt asaro_phase vdd vss en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
+.subckt asaro_phase vdd vss en ring_en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
 + clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 fb_clk pe
 + mon_en mon_sel0 mon_sel1 mon_sel2 mon_sel3 mon_sel4 mon_code0 mon_code1 mon_code2 mon_code3
 + mon_code4 mon_code5 mon_code6 mon_code7 mon_clk mon_cmp
-xclock vdd vss en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
+xclock vdd vss en ring_en ref band0 band1 band2 ratio0 ratio1 hold sel_lo sel_hi trim0 trim1 start
 + clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7 fb_clk pe i_mon asaro_clock
 xmon vdd vss clk_ph0 clk_ph1 clk_ph2 clk_ph3 clk_ph4 clk_ph5 clk_ph6 clk_ph7
 + mon_sel0 mon_sel1 mon_sel2 mon_sel3 mon_sel4 mon_code0 mon_code1 mon_code2 mon_code3

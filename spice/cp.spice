@@ -1,6 +1,6 @@
 * Current-steering charge pump with replica buffer, trim and hold driver
 
-.subckt cp vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1
+.subckt cp vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1
 
 * control inverters
 Xhb_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
 * Oscillator current: filtered band current plus a fine V-to-I, both fed into the ring's supply
-.subckt vco_mirror vdd vss vctrl band0 band1 band2 start i_vco vring
+.subckt vco_mirror vdd vss en vctrl band0 band1 band2 start hold i_vco vring
 
 * band reference from the bias current
 xpref i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=2 ad=3.91 as=7.83 pd=0.58 ps=28.2 ; 50 uA at about 0.25 V overdrive, long for flicker

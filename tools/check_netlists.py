@@ -11,9 +11,9 @@ from asaro.netlist import cards  # noqa: E402
 PORTS = {
     "bias": "vdd vss en i_vco i_mon",
     "pfd": "vdd vss ref fb up upb dn dnb pe hold",
-    "cp": "vdd vss up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1",
+    "cp": "vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1",
     "lpf": "vctrl vss",
-    "vco_mirror": "vdd vss vctrl band0 band1 band2 start i_vco vring",
+    "vco_mirror": "vdd vss en vctrl band0 band1 band2 start hold i_vco vring",
     "ring_core": "vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7",
     "phase_buffer": "vdd vss inp inn out",
     "divider": "vdd vss clk ratio0 ratio1 out",

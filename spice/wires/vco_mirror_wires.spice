@@ -1,5 +1,5 @@
 * Estimated wiring of the oscillator mirror's ports, as plain capacitors like those extraction writes
-.subckt vco_mirror_wires vdd vss vctrl band0 band1 band2 start i_vco vring
+.subckt vco_mirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vring
 cvctrl vctrl vss 20f
 cband0 band0 vss 10f
 cband1 band1 vss 10f

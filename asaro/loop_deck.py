@@ -6,7 +6,7 @@ trim, control voltage and reference placement.
 
 import numpy as np
 
-from asaro import loop_blocks, measure, spice, waves
+from asaro import loop_blocks, measure, spice, taps, waves
 from asaro.loop_blocks import TARGET
 from model import startup
 from model.loop import FREF, N
@@ -45,8 +45,7 @@ STEP_CYCLES = 34
 # the reference pulse before the closing edge starts at least this long after CLOSE
 PLACE_AFTER = 2e-9
 
-# the hold driver's ladder taps; the mirror's DC sweep runs a little past them
-TAPS = (5 / 18, 9 / 18, 13 / 18)
+# the mirror's DC sweep runs a little past the hold taps
 MIRROR_MARGIN = 0.05
 MIRROR_STEP = 0.002
 MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires.spice"]
@@ -80,14 +79,14 @@ def ring_frequency(data, start, stop=None):
 
 def probe_middle(band, vdd):
     """The band's frequency at the middle tap, read as the taps run reads it, for the search's trials."""
-    params = {"band": band, "vinit": TAPS[1] * vdd, "vzero": TAPS[1] * vdd}
+    params = {"band": band, "vinit": taps.volts("mid", vdd), "vzero": taps.volts("mid", vdd)}
     data, _ = simulate(f"loop_search_b{band}", params, TAP_WINDOWS["mid"][1], ["v(xclock.ph0)", "v(xclock.ph4)"], shared=True)
     return ring_frequency(data, *TAP_WINDOWS["mid"])
 
 
 def probe_taps(band, vdd):
     """The band's tuning at the three taps, pump idle and no reference, as calibration sees it."""
-    params = {"band": band, "vinit": 0.9 * vdd / 1.8, "vzero": 0.9 * vdd / 1.8,
+    params = {"band": band, "vinit": taps.volts("mid", vdd), "vzero": taps.volts("mid", vdd),
               "thigh": TAP_WINDOWS["mid"][1], "tlow": TAP_WINDOWS["high"][1]}
     nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"]
     data, _ = simulate(f"loop_taps_b{band}", params, TAP_WINDOWS["low"][1], nodes, shared=True)
@@ -143,7 +142,7 @@ def calibrate(vdd, counts):
     runs the three taps; a band whose window misses the target is left for its neighbour, one way only.
     Every run is shared with the other benches of the signoff run that calibrate on this deck.
     """
-    middle = TAPS[1] * vdd
+    middle = taps.volts("mid", vdd)
     middles = {}
 
     def frequency(band, volts):
@@ -200,7 +199,7 @@ def release_figures(t, vctrl, zero, drop):
 
 def mirror_curves(band, vdd, rings):
     """Current into vring against vctrl for the band, one DC sweep for each vring level given."""
-    low, high = TAPS[0] * vdd - MIRROR_MARGIN, TAPS[-1] * vdd + MIRROR_MARGIN
+    low, high = taps.volts("low", vdd) - MIRROR_MARGIN, taps.volts("high", vdd) + MIRROR_MARGIN
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(rings):
         control += [f"alter vring dc={level:.6g}", f"dc vctl {low:.4f} {high:.4f} {MIRROR_STEP}", f"wrdata loop_mirror{index}.txt i(vring)"]
@@ -246,4 +245,4 @@ def lock_start(vdd, counts, pump_run):
     vzero = held + (vlock - c1_shift - held) * np.exp((CLOSE + DROP_AFTER) / (r * c1))
     return {"calibration": calibration, "curves": tuned["curves"], "taps_current": tuned["taps_current"], "vlock": vlock, "gain": gain,
             "vring_lock": vring_lock, "icp": icp, "filtered": filtered, "c1_shift": c1_shift, "offset": -gain * area / TARGET,
-            "params": {"band": band, "trim": trim, "vinit": TAPS[1] * vdd, "vzero": vzero}}
+            "params": {"band": band, "trim": trim, "vinit": taps.volts("mid", vdd), "vzero": vzero}}

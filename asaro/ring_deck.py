@@ -9,8 +9,6 @@ from asaro import measure, spice, waves
 
 TARGET = 600e6
 REFERENCE_PERIOD = 20e-9
-# the hold driver's ladder: 5/18, 9/18 and 13/18 of vdd, the levels calibration measures
-TAPS = (5 / 18, 9 / 18, 13 / 18)
 
 # The sequencer holds start for 32 reference cycles. The margin in the release transient depends on
 # where in its cycle the ring is released, and at ff band 0 read -12.7 mV after 16 cycles against

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, ratings, spice, waves  # noqa: E402
-from asaro.ring_deck import PRELUDE, TAPS  # noqa: E402
+from asaro import bench, measure, ratings, spice, taps, waves  # noqa: E402
+from asaro.ring_deck import PRELUDE  # noqa: E402
 
 BENCH = "benches/core.sp"
 # the phase buffers are loads here, so their schematic comes in with the bench
@@ -21,7 +21,7 @@ INCLUDES = ["spice/phase_buffer.spice", "benches/sampler_load.sp"]
 MIRROR = "benches/core_mirror.sp"
 MIRROR_INCLUDES = ["spice/bias.spice", "spice/vco_mirror.spice", "spice/wires/bias_wires.spice",
                    "spice/wires/vco_mirror_wires.spice"]
-ENDS = {"low": (0, TAPS[0]), "high": (7, TAPS[-1])}
+ENDS = {"low": (0, "low"), "high": (7, "high")}
 VRING = 1.0
 RELEASE = 5e-9
 RUN = 150e-9
@@ -112,7 +112,7 @@ def mirror_currents(vdd):
     """The mirror's current into vring at each end, in amperes, from one DC run."""
     control = list(PRELUDE)
     for level, (band, tap) in ENDS.items():
-        control += [f"alterparam band={band}", f"alterparam vctrl_set={tap * vdd:.6g}", "reset", "op",
+        control += [f"alterparam band={band}", f"alterparam vctrl_set={taps.volts(tap, vdd):.6g}", "reset", "op",
                     f"let i_{level} = i(vring)", f"print i_{level}"]
     log = spice.run("core_mirror", spice.deck("core_mirror", MIRROR, {"vring_set": VRING}, MIRROR_INCLUDES, control))
     return [ring_current(log, level) for level in ENDS]

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, spice, waves  # noqa: E402
+from asaro import bench, measure, spice, taps, waves  # noqa: E402
 from model import package, startup  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
@@ -18,8 +18,6 @@ TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 OTHER = {"cold": "hot", "hot": "cold"}
 BANDS = range(8)
 THREADS = 2
-# the hold driver's ladder taps, as calibration uses them
-TAPS = {"low": 5 / 18, "mid": 9 / 18, "high": 13 / 18}
 
 # Every probe holds its band and tap from the operating point, releases start at 150 ns as the other
 # ring benches do, and reads 14 ns from 100 ns after release, once the band bias's bypass has opened.
@@ -37,10 +35,10 @@ NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
 
 def stimulus(band, tap, vdd):
     """Band bits and control voltage as static sources."""
-    if band not in BANDS or tap not in TAPS:
+    if band not in BANDS or tap not in taps.NAMES:
         raise ValueError(f"no band {band} or tap {tap}")
     levels = {f"b{bit}_src": vdd * ((band >> bit) & 1) for bit in range(3)}
-    levels["vctl_src"] = TAPS[tap] * vdd
+    levels["vctl_src"] = taps.volts(tap, vdd)
     return "".join(f"v{node} {node} vss {value:.6g}\n" for node, value in levels.items())
 
 
@@ -75,8 +73,8 @@ class Probes:
         self.found = {}
 
     def tap(self, volts):
-        for name, fraction in TAPS.items():
-            if abs(volts - fraction * self.vdd) < 1e-6:
+        for name in taps.NAMES:
+            if abs(volts - taps.volts(name, self.vdd)) < 1e-6:
                 return name
         raise ValueError(f"{volts:.4f} V is not a hold tap at {self.vdd:g} V")
 
@@ -97,7 +95,7 @@ def calibrate(probes, counts):
     counts are the logic's timing parameters. A count that falls as the band rises would be a
     divider fault to the logic, and here means the probes are wrong, so it ends the bench.
     """
-    band, trials, _ = startup.search(probes, TAPS["mid"] * probes.vdd, counts, RATIO, FREF)
+    band, trials, _ = startup.search(probes, taps.volts("mid", probes.vdd), counts, RATIO, FREF)
     ordered = sorted(dict(trials).items())
     for (lower, low_count), (upper, high_count) in zip(ordered, ordered[1:]):
         if high_count < low_count:
@@ -125,7 +123,7 @@ def main():
     # the chosen band's window at the other end
     items = [(end, tap) for end in TEMPERATURES for tap in ("low", "high")]
     with ThreadPoolExecutor(THREADS) as pool:
-        list(pool.map(lambda item: probes[OTHER[item[0]]](chosen[item[0]], TAPS[item[1]] * vdd), items))
+        list(pool.map(lambda item: probes[OTHER[item[0]]](chosen[item[0]], taps.volts(item[1], vdd)), items))
 
     figures = {}
     for end in TEMPERATURES:

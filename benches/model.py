@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from asaro import loop_blocks, measure, spice, waves  # noqa: E402
+from asaro import loop_blocks, measure, spice, taps, waves  # noqa: E402
 from asaro.loop_blocks import NOISE_SWEEP, mirror_pole, noise_control, spectrum  # noqa: E402
 from model import noise, package, ring, startup  # noqa: E402
 from model.loop import FREF, N, build, nearest_limit  # noqa: E402
@@ -17,8 +17,6 @@ from model.noise import NoiseError  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
 CARRIER = N * FREF
-# the hold driver's taps, 5/18, 9/18 and 13/18 of vdd (design notes, cp)
-TAP_FRACTIONS = (5 / 18, 9 / 18, 13 / 18)
 # one ngspice run at a time, so that the bench takes one core beside the others
 THREADS = 1
 STEP = "20p"
@@ -70,7 +68,7 @@ class Tuning:
 
     def __init__(self, vdd):
         self.vdd = vdd
-        self.taps = tuple(fraction * vdd for fraction in TAP_FRACTIONS)
+        self.taps = taps.all_volts(vdd)
         self.probes = {}
 
     def probe(self, band, volts):

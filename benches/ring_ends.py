@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, ratings, ring_deck, spice, waves  # noqa: E402
+from asaro import bench, ratings, ring_deck, spice, taps, waves  # noqa: E402
 
 # calibration measures the window at the hold driver's taps, so the range ends are read there
-ENDS = {"low": (0, ring_deck.TAPS[0]), "high": (7, ring_deck.TAPS[-1])}
+ENDS = {"low": (0, "low"), "high": (7, "high")}
 
 # Start is held for 150 ns, not the sequencer's 32 reference cycles, to keep the bench short. The
 # frequency is read from 100 ns after release, once the band bias's bypass has opened, and the
@@ -27,7 +27,7 @@ RUN = {"low": 25e-9, "high": 15e-9}
 
 def deck(end, vdd, extra=()):
     band, tap = ENDS[end]
-    return ring_deck.run_deck(f"ring_ends_b{band}_{end}", band, tap * vdd, RELEASE, RELEASE + MARGIN_FROM,
+    return ring_deck.run_deck(f"ring_ends_b{band}_{end}", band, taps.volts(tap, vdd), RELEASE, RELEASE + MARGIN_FROM,
                               RELEASE + SETTLE + RUN[end], extra)
 
 

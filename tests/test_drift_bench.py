@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaro import spice
+from asaro import spice, taps
 from asaro.measure import MeasureError
 from model import package
 
@@ -173,7 +173,7 @@ def test_probe_runs_once_for_each_band_and_tap():
 
     def run(name, band, tap, temp, supply):
         runs.append(name)
-        return 500e6 + 100e6 * list(drift.TAPS).index(tap)
+        return 500e6 + 100e6 * taps.NAMES.index(tap)
 
     probes = drift.Probes("hot", 1.71, run)
     assert probes(3, 0.475) == 500e6

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaro import loop_blocks
+from asaro import loop_blocks, taps
 from asaro import loop_deck as deck
 from asaro.measure import MeasureError
 from model import package, startup
@@ -253,7 +253,7 @@ def test_release_fails_on_garbled_input():
 
 # The logic's calibration on the bench's own runs
 def synthetic_ring(base=450e6, step=25e6, gain=300e6, vdd=1.8):
-    middle = deck.TAPS[1] * vdd
+    middle = taps.volts("mid", vdd)
     return lambda band, volts: base + step * band + gain * (volts - middle)
 
 
@@ -264,15 +264,15 @@ def probes(monkeypatch):
     def install(ring, vdd=1.8):
         def middle(band, supply):
             runs.append(("middle", band))
-            return ring(band, deck.TAPS[1] * supply)
+            return ring(band, taps.volts("mid", supply))
 
-        def taps(band, supply):
+        def three_taps(band, supply):
             runs.append(("taps", band))
-            volts = [fraction * supply for fraction in deck.TAPS]
+            volts = list(taps.all_volts(supply))
             return volts, [ring(band, volt) for volt in volts], [1.2, 1.3, 1.4]
 
         monkeypatch.setattr(deck, "probe_middle", middle)
-        monkeypatch.setattr(deck, "probe_taps", taps)
+        monkeypatch.setattr(deck, "probe_taps", three_taps)
         return runs
 
     return install

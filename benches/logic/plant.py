@@ -6,6 +6,8 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
+from asaro import taps
+
 REFERENCE_PS = 20000
 ICP = 40e-6
 TRIM_SCALE = (0.75, 1.0, 1.25, 1.5)
@@ -14,7 +16,6 @@ C1 = 60e-12
 C2 = 1.5e-12
 # hold driver settles within about 110 ns from either rail (cp notes)
 HOLD_TAU = 20e-9
-TAPS = {"lo": 5 / 18, "mid": 9 / 18, "hi": 13 / 18}
 PFD_RESET_PS = 220
 # averaging filter of the detector, about 28 ns at tt with its 0.59 pF (monitor_det notes)
 MONITOR_TAU = 28e-9
@@ -97,8 +98,8 @@ class Plant:
 
     def tap(self):
         out = self.outputs
-        name = "lo" if out["sel_lo"] else "hi" if out["sel_hi"] else "mid"
-        return TAPS[name] * self.vdd
+        name = "low" if out["sel_lo"] else "high" if out["sel_hi"] else "mid"
+        return taps.volts(name, self.vdd)
 
     # filter over dt with the pump current
     def advance_filter(self, dt):

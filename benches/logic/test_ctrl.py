@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import package  # noqa: E402
 from model.tuning import TuningCurve  # noqa: E402
-from plant import REFERENCE_PS, TAPS, TRIM_SCALE, Plant  # noqa: E402
+from asaro import taps  # noqa: E402
+from plant import REFERENCE_PS, TRIM_SCALE, Plant  # noqa: E402
 
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 REFERENCE_HZ = 50e6
@@ -152,7 +153,7 @@ async def wait_for(dut, condition, cycles):
 def expected_bands(tuning, target, vdd):
     """Bands a correct search may keep: the nearest to the target at the middle tap, and any other within
     one count of the 64-cycle trial (1/64 of the target) of it."""
-    mid = TAPS["mid"] * vdd
+    mid = taps.volts("mid", vdd)
     errors = [abs(tuning.frequency(band, mid) - target) for band in range(8)]
     return [band for band in range(8) if errors[band] <= min(errors) + target / 64]
 
@@ -165,7 +166,7 @@ def expected_trims(tuning, band, vdd, divide, scale=1.0):
     count of their difference, and at a trim boundary either neighbour is right. The logic takes the
     taps as 0.8 V apart, as they are at 1.8 V.
     """
-    low, high = (scale * tuning.frequency(band, TAPS[tap] * vdd) for tap in ("lo", "hi"))
+    low, high = (scale * tuning.frequency(band, taps.volts(tap, vdd)) for tap in ("low", "high"))
     gain = (high - low) / 0.8
     count = REFERENCE_HZ / COUNTS["WINDOW_CYCLES"] * divide / 0.8
 
@@ -331,7 +332,7 @@ async def range_low_end(dut):
 
 
 def high_tap_hz(corner, band):
-    return TuningCurve.load(corner).frequency(band, TAPS["hi"] * VDD[corner])
+    return TuningCurve.load(corner).frequency(band, taps.volts("high", VDD[corner]))
 
 
 @cocotb.test()
@@ -419,8 +420,8 @@ async def divider_drops_in_window(dut):
     check = Checks(dut, "divider_drops_in_window")
     tuning = TuningCurve.load("tt")
     nearest = expected_bands(tuning, TARGET_HZ, VDD["tt"])
-    trial = max(tuning.frequency(band, TAPS["mid"] * VDD["tt"]) for band in nearest)
-    top = min(tuning.frequency(band, TAPS["hi"] * VDD["tt"]) for band in nearest)
+    trial = max(tuning.frequency(band, taps.volts("mid", VDD["tt"])) for band in nearest)
+    top = min(tuning.frequency(band, taps.volts("high", VDD["tt"])) for band in nearest)
     limit = math.sqrt(trial * top)
     dut._log.info(f"divider limit {limit / 1e6:.1f} MHz between {trial / 1e6:.1f} and {top / 1e6:.1f} MHz (bands {nearest})")
     check(top / trial > 1.03 ** 2, f"the high tap of bands {nearest} runs 3% above the limit and their middle tap 3% below it")

@@ -178,6 +178,13 @@ def phase_deg(t, a, b, level, edge="rise", start=None):
     return 0.0 if mean >= 360 else float(mean)
 
 
+def spacings(t, phases, level, edge, start=None):
+    """Spacing in degrees from each phase to the next, last to first included, on one kind of edge."""
+    if len(phases) < 2:
+        raise MeasureError("fewer than two phases")
+    return [phase_deg(t, phase, phases[(index + 1) % len(phases)], level, edge, start) for index, phase in enumerate(phases)]
+
+
 def spacing_errors(t, phases, level, start=None):
     """Largest |spacing - 360/n| in degrees over adjacent pairs of n phases in order, last to first included.
 
@@ -186,15 +193,7 @@ def spacing_errors(t, phases, level, start=None):
     if len(phases) < 2:
         raise MeasureError("fewer than two phases")
     nominal = 360 / len(phases)
-    worst = []
-    for edge in ("rise", "fall"):
-        errors = []
-        for index, phase in enumerate(phases):
-            following = phases[(index + 1) % len(phases)]
-            spacing = phase_deg(t, phase, following, level, edge, start)
-            errors.append(abs(spacing - nominal))
-        worst.append(max(errors))
-    return tuple(worst)
+    return tuple(max(abs(spacing - nominal) for spacing in spacings(t, phases, level, edge, start)) for edge in ("rise", "fall"))
 
 
 def duty_errors(t, phases, level, start=None):

@@ -12,7 +12,8 @@ xload6 clk_ph6 vdd vss sampler_load
 xload7 clk_ph7 vdd vss sampler_load
 
 * The divider on phase 0 is its clock buffer alone, copied from the divider's devices. Only the first
-* inverter's gates sit on the phase, so the counter behind the buffer is left out.
+* inverter's gates sit on the phase, so the counter behind the buffer is left out. The other phases
+* carry the top's dummy of it, and every phase the divider's wire estimate, as in asaro_phase.
 xck1n ckb clk_ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xck1p ckb clk_ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -25,6 +26,13 @@ xdummy4 vdd vss clk_ph4 clock_dummy
 xdummy5 vdd vss clk_ph5 clock_dummy
 xdummy6 vdd vss clk_ph6 clock_dummy
 xdummy7 vdd vss clk_ph7 clock_dummy
+xdummy1_wires vdd vss clk_ph1 vss vss vss divider_wires
+xdummy2_wires vdd vss clk_ph2 vss vss vss divider_wires
+xdummy3_wires vdd vss clk_ph3 vss vss vss divider_wires
+xdummy4_wires vdd vss clk_ph4 vss vss vss divider_wires
+xdummy5_wires vdd vss clk_ph5 vss vss vss divider_wires
+xdummy6_wires vdd vss clk_ph6 vss vss vss divider_wires
+xdummy7_wires vdd vss clk_ph7 vss vss vss divider_wires
 
 * the monitor's two selector gates on every phase
 xsel0 clk_ph0 vdd vss selector_input

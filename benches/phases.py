@@ -65,6 +65,7 @@ def main():
         raise measure.MeasureError(f"the ring ran at {hertz / 1e6:.1f} MHz, not near {TARGET / 1e6:.0f} MHz, so its current needs setting again")
     phases = [data[name] for name in OUTPUTS]
     rise, fall = measure.spacing_errors(t, phases, vdd / 2, start)
+    pairs = {edge: measure.spacings(t, phases, vdd / 2, edge, start) for edge in ("rise", "fall")}
     duty = measure.duty_errors(t, phases, vdd / 2, start)
 
     figures = {
@@ -76,6 +77,10 @@ def main():
         "spacing_error_deg": max(rise, fall),
         "duty_error_pct": duty,
     }
+    # each adjacent pair's departure from 45 deg, signed, so a load on one phase shows in the mean over samples
+    for edge, values in pairs.items():
+        for index, spacing in enumerate(values):
+            figures[f"spacing_{edge}_{index}{(index + 1) % 8}_deg"] = spacing - 45
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

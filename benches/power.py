@@ -25,7 +25,7 @@ PART_OF = {
     "asaro_clock": [
         (r"x(bias|mirror|ring)(_wires)?", "ring"),
         (r"x(pfd|cp|lpf)(_wires)?", "pump"),
-        (r"xbuf\d(_wires)?|xdummy\d", "buffers"),
+        (r"xbuf\d(_wires)?|xdummy\d(_wires)?", "buffers"),
         (r"xdiv(_wires)?", "divider"),
     ],
     "asaro_phase": [

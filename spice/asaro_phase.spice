@@ -38,7 +38,8 @@ xbuf5_wires vdd vss ph5 ph1 clk_ph5 phase_buffer_wires
 xbuf6_wires vdd vss ph6 ph2 clk_ph6 phase_buffer_wires
 xbuf7_wires vdd vss ph7 ph3 clk_ph7 phase_buffer_wires
 
-* divider on phase 0, and its input copied on the other seven so the phases stay equally loaded
+* divider on phase 0, and its clock input copied on the other seven, each with the divider's own
+* wire estimate, so every phase carries the same load
 xdiv vdd vss clk_ph0 ratio0 ratio1 fb_clk divider
 xdiv_wires vdd vss clk_ph0 ratio0 ratio1 fb_clk divider_wires
 xdummy1 vdd vss clk_ph1 clock_dummy
@@ -48,12 +49,22 @@ xdummy4 vdd vss clk_ph4 clock_dummy
 xdummy5 vdd vss clk_ph5 clock_dummy
 xdummy6 vdd vss clk_ph6 clock_dummy
 xdummy7 vdd vss clk_ph7 clock_dummy
+xdummy1_wires vdd vss clk_ph1 vss vss vss divider_wires
+xdummy2_wires vdd vss clk_ph2 vss vss vss divider_wires
+xdummy3_wires vdd vss clk_ph3 vss vss vss divider_wires
+xdummy4_wires vdd vss clk_ph4 vss vss vss divider_wires
+xdummy5_wires vdd vss clk_ph5 vss vss vss divider_wires
+xdummy6_wires vdd vss clk_ph6 vss vss vss divider_wires
+xdummy7_wires vdd vss clk_ph7 vss vss vss divider_wires
 .ends
 
-* The divider's clock input inverter, as a dummy load
+* The divider's clock input as a dummy load: its first inverter, loaded by the second inverter's gates
+* alone. The second stage's drains sit on their rails, so the dummy switches no output of its own.
 .subckt clock_dummy vdd vss clk
-xn out clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp out clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn2 vss ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
 
 * The whole analog IP: the clock path and the monitor's detector

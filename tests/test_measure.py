@@ -235,6 +235,25 @@ def test_spacing_errors_include_last_to_first():
     assert fall == pytest.approx(7, abs=1e-6)
 
 
+def test_spacings_give_each_pair_with_its_sign():
+    t = grid(20e-9)
+    rise = 45.0 * np.arange(8)
+    rise[0] += 1.5
+    phases = eight_phases(t, 600e6, rise, fall_deg=45 * np.arange(8) + 180)
+    spacing = measure.spacings(t, phases, MID, "rise")
+    # phase 0 late: the pair from 7 to 0 widens, the pair from 0 to 1 narrows
+    assert spacing[0] == pytest.approx(43.5, abs=1e-6)
+    assert spacing[7] == pytest.approx(46.5, abs=1e-6)
+    assert spacing[1:7] == pytest.approx([45] * 6, abs=1e-6)
+    assert measure.spacings(t, phases, MID, "fall") == pytest.approx([45] * 8, abs=1e-6)
+
+
+def test_spacings_need_two_phases():
+    t = grid(20e-9)
+    with pytest.raises(MeasureError):
+        measure.spacings(t, [square(t, 600e6)], MID, "rise")
+
+
 @pytest.mark.parametrize("duties, expected", [([50, 47, 50, 52, 50, 50, 50, 50], 3), ([50, 53, 50, 48, 50, 50, 50, 50], 3), ([49, 50, 50, 50, 50, 50, 50, 54], 4)])
 def test_duty_errors_find_the_worst(duties, expected):
     t = grid(20e-9)

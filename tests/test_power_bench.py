@@ -116,7 +116,7 @@ def test_the_project_top_splits():
     text = power.probed_top((ROOT / power.TOP).read_text())
     body = text[text.index(".subckt asaro_clock_probed"):]
     lines = [line for line in body.splitlines() if line.startswith("x") and " vdd " in f" {line} "]
-    assert lines == [line for line in lines if line.startswith(("xn ", "xp "))]
+    assert lines == [line for line in lines if line.startswith(("xn1 ", "xp1 ", "xn2 ", "xp2 "))]
 
 
 def test_block_without_a_part_fails():

@@ -19,6 +19,16 @@ The detector is the usual tri-state pair of static flip-flops, clocked by buffer
 
 The `phases` bench runs the ring core and the eight phase buffers with one mismatch sample a run. Every buffer output carries its next stages as the analog top wires them (ring_core, Next stages on the phase outputs). The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
 
+Every output carries the same next stage besides its samplers and the monitor's selector: `clk_ph[0]` the divider's clock input, and the other seven a dummy of it (`clock_dummy` in the analog top, the divider's first inverter loaded by the gates of its second), each with the divider's own wire estimate. The bench prints each adjacent pair's signed departure from 45 deg (`spacing_rise_01_deg` is from phase 0 to phase 1), so a load on one phase shows in the mean over the samples. The means below are over the 20 samples of `signoff sim` at each corner (extracted ring core, buffers on the schematic), before and after the dummies got the route and the second inverter's gates, on commit f50c4e4 and the same tree without that change.
+
+| Corner | Rising 7 to 0, before, after | Rising 0 to 1, before, after | Falling 7 to 0, before, after | Falling 0 to 1, before, after | Worst sample, before, after |
+|---|---|---|---|---|---|
+| tt | +0.90, +0.20 deg | −0.24, +0.47 deg | +0.89, +0.26 deg | −0.05, +0.58 deg | 2.20, 2.22 deg |
+| ss | +1.01, +0.22 deg | −0.20, +0.58 deg | +1.37, +0.51 deg | −0.33, +0.53 deg | 2.62, 2.15 deg |
+| ff | +0.80, +0.19 deg | −0.24, +0.39 deg | +0.35, −0.15 deg | +0.17, +0.64 deg | 2.35, 2.36 deg |
+
+Phase 0 was 0.6 to 0.8 deg late on average, and it now sits between its neighbours within about 0.2 deg, which is the spread of a 20-sample mean. Every other pair moved by under 0.05 deg. The worst sample at tt and ff is set by other pairs and moved by 0.02 deg. The falling edge of phase 3 is early by about 1.1 to 1.6 deg on average at every corner (falling 2 to 3 at −1.12 to −1.60, 3 to 4 at +0.99 to +1.11), before and after, which points at the ring or its layout rather than at the loads, and it is not traced yet.
+
 - With a 1:20 bench mirror the frequency was still drifting 10 ns after release. The Miller step from the output device's drain pulled the gate, and 150 uA recovered it only over about 10 ns. The diode is now as wide as the output.
 - Released 2 ns after the operating point, the ring fell into its common-mode latch at ff. Released at 6 or 10 ns, it did so in sample 12 of 20 at tt, but not at 20, 25 or 40 ns. The ring runs in its start mode from about 4 ns, and the release apparently must not come while that mode is still settling. The sequencer holds `start` for 32 reference cycles, so the bench releases at 25 ns. A release that is too early is a hazard of the ring core that no bench covers yet.
 - A 5 ps step (ff, sample 1) moved the spacing error by 0.03 deg and the duty error by under 0.01% against 20 ps. A 35 ps step moved the spacing error by 0.7 deg.
@@ -180,7 +190,7 @@ The `ring` bench took 692, 620 and 727 CPU-s at tt, ss and ff, `ring_ends` 442, 
 
 ## divider
 
-The divider is a TSPC Johnson counter of six stages clocked from `clk_ph[0]`, with the tap and one added gate chosen by `ratio` for N = 9 to 12. The added gate removes every parasitic cycle that a power-up state could fall into, so the counter reaches its single cycle within 19 clocks from any state. A small first inverter keeps its load on the phase buffer close to the dummies on the other seven outputs.
+The divider is a TSPC Johnson counter of six stages clocked from `clk_ph[0]`, with the tap and one added gate chosen by `ratio` for N = 9 to 12. The added gate removes every parasitic cycle that a power-up state could fall into, so the counter reaches its single cycle within 19 clocks from any state. A small first inverter keeps its load on the phase buffer near 4 fF, and the other seven outputs carry a dummy of it with the same wire estimate (phases).
 
 ### History
 

@@ -19,7 +19,7 @@ The detector is the usual tri-state pair of static flip-flops, clocked by buffer
 
 The `phases` bench runs the ring core and the eight phase buffers with one mismatch sample a run. Every buffer output carries its next stages as the analog top wires them (ring_core, Next stages on the phase outputs). The kit's mismatch models are switched on by the header's `MC_MM_SWITCH=1` and draw from `.option seed`, which signoff sets to the sample number. In the run of the bench at tt the 20 samples gave 20 different spacing errors, from 0.84 to 2.04 deg. The ring is fed by the bench's own 1:1 mirror of long PMOS devices, at a current that gives about 600 MHz at each corner, with the oscillator mirror's decoupling copied onto `vring`. The band bias and the fine current do not enter the figures, so changes to the bias and mirror leave the bench alone. The bench measures 8 cycles of `clk_ph0`, from 10 ns after `start` falls, at a 20 ps step.
 
-Every output carries the same next stage besides its samplers and the monitor's selector: `clk_ph[0]` the divider's clock input, and the other seven a dummy of it (`clock_dummy` in the analog top, the divider's first inverter loaded by the gates of its second), each with the divider's own wire estimate. The bench prints each adjacent pair's signed departure from 45 deg (`spacing_rise_01_deg` is from phase 0 to phase 1), so a load on one phase shows in the mean over the samples. The means below are over the 20 samples of `signoff sim` at each corner (extracted ring core, buffers on the schematic), before and after the dummies got the route and the second inverter's gates, on commit f50c4e4 and the same tree without that change.
+Every output carries the same next stage besides its samplers and the monitor's selector: `clk_ph[0]` the divider's clock input, and the other seven a dummy of it (`clock_dummy` in the analog top, the divider's first inverter loaded by the gates of its second), each with the divider's own wire estimate. The bench prints each adjacent pair's signed departure from 45 deg (`spacing_rise_01_deg` is from phase 0 to phase 1), so a load on one phase shows in the mean over the samples. The means below are over the 20 samples of `signoff sim` at each corner (extracted ring core, buffers on the schematic), before the dummies got the route and the second inverter's gates (commit 85aa667 with the per-pair figures added) and after (commit f50c4e4).
 
 | Corner | Rising 7 to 0, before, after | Rising 0 to 1, before, after | Falling 7 to 0, before, after | Falling 0 to 1, before, after | Worst sample, before, after |
 |---|---|---|---|---|---|

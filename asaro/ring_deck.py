@@ -15,12 +15,18 @@ REFERENCE_PERIOD = 20e-9
 # +104.6 mV after 32, so the hold is part of the start-up figures.
 START_CYCLES = 32
 START_RELEASE = START_CYCLES * REFERENCE_PERIOD
-# A tuning run releases start 4 ns after the operating point, which the sequencer never does, so it
-# is read from 100 ns after release, once the bypass of the band bias has opened. Its frequency
-# still reads about 1.4% above a start-up run's at the same point.
+# Hold is high through every run, so the band bias stays on its reference diode and settles from a
+# release within tens of ns. A tuning run releases start 4 ns after the operating point, which the
+# sequencer never does, and both kinds of run read the frequency from 30 ns after release.
 TUNING_RELEASE = 4e-9
-SETTLE = 100e-9
+SETTLE = 30e-9
 MARGIN_FROM = 10e-9
+# The operating point has the ring stopped and vring 0.2 to 0.3 V above its running level, and once
+# the ring runs that step kicks the band bias, which then takes 300 to 400 ns to recover. Two short
+# runs estimate the running vring, each from an operating point held at the last estimate, and the
+# measured run starts from the second.
+ESTIMATE = 20e-9
+ESTIMATES = 2
 # waveforms are saved from a little before each read starts, so the first point lies ahead of it
 LEAD = 2e-9
 # 20 ps moved the frequency by under 0.1% against 10 ps in a design-time run at tt
@@ -136,10 +142,19 @@ def record(name, extra=()):
     return f"wrdata {name}.txt " + " ".join([*NODES, *extra])
 
 
+def estimate():
+    """Control lines that set vring_ic to the running vring, from short runs with start high."""
+    lines = []
+    for _ in range(ESTIMATES):
+        lines += [f"tran {STEP} {ESTIMATE:.6g}", f"meas tran vring_run avg v(vring) from={ESTIMATE / 2:.6g} to={ESTIMATE:.6g}",
+                  "alterparam vring_ic=$&vring_run", "reset"]
+    return lines
+
+
 def run_deck(name, band, volts, release, read_from, stop, extra=()):
     """Deck of one ring run: band and control voltage, start released at release, saved from read_from."""
     extra = [node for node in extra if node not in NODES]
-    control = [*PRELUDE, keep(extra), f"tran {STEP} {stop:.6g} {read_from - LEAD:.6g} {STEP}", record(name, extra)]
+    control = [*PRELUDE, keep(extra), *estimate(), f"tran {STEP} {stop:.6g} {read_from - LEAD:.6g} {STEP}", record(name, extra)]
     params = {"trel": f"{release:.6g}", "band": band, "vctrl_set": f"{volts:.6g}"}
     return name, spice.deck(name, DECK, params, INCLUDES, control)
 

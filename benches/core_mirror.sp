@@ -14,11 +14,13 @@ ven en_src vss {vdd}
 ren en_src en 1k
 vst start_src vss 0
 rst start_src start 500
+vhold hold_src vss {vdd}
+rhold hold_src hold 1k
 vctl vctrl vss {vctrl_set}
 
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror
-xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror_wires
 vring vring vss {vring_set}

@@ -12,13 +12,16 @@ rb1 b1_src band1 1k
 rb2 b2_src band2 1k
 ven en_src vss {vdd}
 ren en_src en 1k
+* start and hold low, as in lock
 vst start_src vss 0
 rst start_src start 500
+vhold hold_src vss 0
+rhold hold_src hold 1k
 vctl vctrl vss {vctrl_set}
 
 xbias vdd vss en i_vco i_mon bias
 xbias_wires vdd vss en i_vco i_mon bias_wires
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror
-xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror_wires
 vring vring vss {vring_hold}

@@ -15,12 +15,12 @@ rb0 b0_src band0 1k
 rb1 b1_src band1 1k
 rb2 b2_src band2 1k
 
-* The ring's start is released at trel. The mirror's start is held high, so the band bias's bypass
-* stays closed and vbias recovers from the release within tens of ns rather than the filter's
-* microseconds; in steady state vbias is the same either way, since its filter carries no current.
+* start released at trel; hold stays high, as while calibration counts the ring, so the band
+* bias sits on its reference diode and its filter carries no current
 vst start_src vss pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 rst start_src start 500
-vst_mirror start_mirror vss {vdd}
+vhold hold_src vss {vdd}
+rhold hold_src hold 1k
 
 * control voltage from the pump's side, held
 vctl vctl_src vss {vctrl_set}
@@ -29,8 +29,8 @@ rctl vctl_src vctrl 1k
 * the IP's analog path, the ring's current read by a sense source
 xbias vdd vss en i_vco i_mon bias
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss en vctrl band0 band1 band2 start_mirror vss i_vco vmirror vco_mirror
-xmirror_wires vdd vss en vctrl band0 band1 band2 start_mirror vss i_vco vmirror vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco vmirror vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vmirror vco_mirror_wires
 vsense vmirror vring 0
 xring vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core
 xring_wires vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core_wires

@@ -9,14 +9,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from asaro import bench, measure, spice, waves  # noqa: E402
 from asaro.ring_deck import (BIAS_POINTS, INCLUDES, INVERTERS, LEAD, MARGIN_FROM, PRELUDE, SCHEMATIC, SETTLE,  # noqa: E402,F401
-                             START_RELEASE, STEP, SWITCHES, TUNING_RELEASE, frequency, keep, margins, pump_switches,
-                             record, run_deck, thresholds, vth)
+                             START_RELEASE, STEP, SWITCHES, TUNING_RELEASE, estimate, frequency, keep, margins,
+                             pump_switches, record, run_deck, thresholds, vth)
 
 BANDS = range(8)
 WINDOW = (0.5, 1.3)
-# The tuning runs' frequency and margins are read in the steady state, once the band bias has
-# recovered from their early release (100 ns on). The start-up runs' margins are read from 10 ns
-# after release, the release transient included. Both read the frequency from 100 ns after release.
+# The tuning runs' frequency and margins are read in the steady state (30 ns after their early
+# release). The start-up runs' margins are read from 10 ns after release, the release transient
+# included. Both read the frequency from 30 ns after release.
 # the low end of the window reads longer, so that a slow band 0 still gives three whole cycles
 RUN = {"lo": 20e-9, "hi": 15e-9}
 THREADS = 5
@@ -26,7 +26,7 @@ def tuning(band):
     """One band at both ends of the window, in one ngspice run."""
     control = list(PRELUDE)
     for level, volts in zip(("lo", "hi"), WINDOW):
-        control += [f"alterparam vctrl_set={volts}", "reset", keep(),
+        control += [f"alterparam vctrl_set={volts}", "reset", keep(), *estimate(),
                     f"tran {STEP} {TUNING_RELEASE + SETTLE + RUN[level]} {TUNING_RELEASE + SETTLE - LEAD} {STEP}",
                     record(f"ring_b{band}_{level}")]
     name = f"ring_b{band}"
@@ -73,9 +73,8 @@ def main():
         for kind, value in run_margins.items():
             worst[kind] = min(worst[kind], value)
 
-    # The range ends come from the start-up runs, which hold start high long enough for the band bias
-    # to settle before release, as the sequencer does. The tuning runs read about 1.4% high; they
-    # serve the overlap of adjacent bands, which both read high alike, and the margins.
+    # The range ends come from the start-up runs, which release start after the sequencer's hold. The
+    # tuning runs serve the overlap of adjacent bands and the margins.
     figures["f_low_mhz"] = figures["startup_b0_mhz"]
     figures["f_high_mhz"] = figures["startup_b7_mhz"]
     figures["band_overlap_pct"] = measure.band_overlap_pct(bands)

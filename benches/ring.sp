@@ -1,5 +1,9 @@
 * Ring bench: bias, oscillator mirror, ring core and loaded phase buffers at one band and control voltage
-.param band=7 vctrl_set=1.3 trel=4n
+.param band=7 vctrl_set=1.3 trel=4n vring_ic=1.2
+
+* The operating point has the ring stopped, with vring well above its running level. The runs set
+* vring_ic to the running level estimated by short runs first, so the band bias is not kicked.
+.ic v(vring)={vring_ic}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -15,9 +19,11 @@ rb0 b0_src band0 1k
 rb1 b1_src band1 1k
 rb2 b2_src band2 1k
 
-* start-up devices released at trel
+* start-up devices released at trel; hold stays high, as through calibration
 vst start_src vss pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 rst start_src start 500
+vhold hold_src vss {vdd}
+rhold hold_src hold 1k
 
 * control voltage held on the loop filter through the pump's output resistance
 vctl vctl_src vss {vctrl_set}
@@ -27,8 +33,8 @@ xlpf vctrl vss lpf
 * the IP's analog path
 xbias vdd vss en i_vco i_mon bias
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco feed vco_mirror
-xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco feed vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco feed vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco feed vco_mirror_wires
 
 * ammeter of the ring's current
 vsense feed vring 0

@@ -12,12 +12,11 @@ from asaro import bench, ratings, ring_deck, spice, taps, waves  # noqa: E402
 # calibration measures the window at the hold driver's taps, so the range ends are read there
 ENDS = {"low": (0, "low"), "high": (7, "high")}
 
-# Start is held for 150 ns, not the sequencer's 32 reference cycles, to keep the bench short. The
-# frequency is read from 100 ns after release, once the band bias's bypass has opened, and the
-# margins from 10 ns after release, so the release transient is in them. The band bias is still
-# settling then, so both times belong to the figures' definition. At ss and 27 C band 7 read 0.15%
-# higher after a 100 ns hold, and 0.3% higher from 20 ns after release.
-RELEASE = 150e-9
+# Start is held for 40 ns, not the sequencer's 32 reference cycles, to keep the bench short. Hold is
+# high, so the band bias stays on its reference diode, and the run starts with vring at its running
+# level (ring_deck), so the bias has settled by then. The frequency is read from 30 ns after release
+# and the margins from 10 ns after it, so the release transient is in them.
+RELEASE = 40e-9
 SETTLE = ring_deck.SETTLE
 MARGIN_FROM = ring_deck.MARGIN_FROM
 # The low end reads for 25 ns, which holds three whole cycles down to 160 MHz. On the first bias

@@ -8,13 +8,17 @@ xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * band reference from the bias current
 xpref i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=2 ad=3.91 as=7.83 pd=0.58 ps=28.2 ; 50 uA at about 0.25 V overdrive, long for flicker
 
-* band bias low-pass in the tens of kilohertz with the sources' gate capacitance,
-* bypassed in calibration (start or hold high) so every band trial settles on the reference diode
-xrlp i_vco vbias vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
-xclp1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
-xclp2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xclp3 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xclp4 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Band bias low-pass in the tens of kilohertz with the sources' gate capacitance. In calibration
+* (start or hold high) the bypass ties vbias to the reference diode and the filter's capacitors are
+* set apart, so a band switch settles with the sources' gates alone on the diode. The capacitors still
+* follow the diode through the resistor, so nothing steps when they return as hold falls.
+xrlp i_vco vfilt vss sky130_fd_pr__res_high_po w=0.35 l=270 ; about 250 kOhm
+xclp1 vfilt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF with the three below
+xclp2 vfilt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xclp3 vfilt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xclp4 vfilt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xfltn vfilt bypass_b vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfltp vfilt bypass vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The bypass stays closed for the delay below after start falls. Releasing start drops vring as the
 * ring leaves its start mode, and through the band sources' drain overlap that step would otherwise

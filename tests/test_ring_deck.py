@@ -58,6 +58,28 @@ def test_run_deck_holds_the_loads_and_the_ammeter(tmp_path, monkeypatch):
     assert re.search(r"(?m)^vsense feed vring 0$", deck) and re.search(r"(?m)^xloads .* clock_loads$", deck)
 
 
+def test_run_deck_estimates_vring_before_the_measured_run(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    _, text = ring_deck.run_deck("probe", 5, 0.9, 4e-9, 104e-9, 124e-9)
+    control = text.split(".control\n")[1].splitlines()
+    trans = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert [control[index] for index in trans[:-1]] == ["tran 20p 2e-08"] * ring_deck.ESTIMATES
+    # every estimate is set before the next run starts, and the measured run comes last
+    for index in trans[:-1]:
+        assert control[index + 1] == "meas tran vring_run avg v(vring) from=1e-08 to=2e-08"
+        assert control[index + 2:index + 4] == ["alterparam vring_ic=$&vring_run", "reset"]
+    assert control[trans[-1]].startswith("tran 20p 1.24e-07")
+
+
+def test_ring_deck_holds_hold_high_and_starts_at_the_estimate():
+    deck = (ROOT / "benches" / "ring.sp").read_text()
+    assert re.search(r"(?m)^vhold hold_src vss \{vdd\}$", deck) and re.search(r"(?m)^rhold hold_src hold 1k$", deck)
+    assert re.search(r"(?m)^xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco feed vco_mirror$", deck)
+    assert re.search(r"(?m)^\.ic v\(vring\)=\{vring_ic\}$", deck)
+
+
 def sizes(words):
     values = dict(word.lower().split("=") for word in words if "=" in word)
     return words[5], float(values["w"]) / float(values.get("nf", 1)), float(values["l"])

@@ -65,7 +65,7 @@ def test_stopped_end_fails():
 def test_low_end_holds_three_cycles_at_160_mhz(signoff):
     # three whole cycles need up to four periods after the read starts
     _, text = ends.deck("low", 1.71)
-    stop = float(text.split("tran 20p ")[1].split()[0])
+    stop = float(text.split("tran 20p ")[-1].split()[0])
     assert stop - (ends.RELEASE + ends.SETTLE) >= 0.999 * 4 / 160e6
 
 

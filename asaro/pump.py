@@ -29,6 +29,12 @@ def match_pct(up, down):
     return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
 
 
+def worst(errors):
+    """The error of largest magnitude, sign kept."""
+    errors = _finite(errors, "errors")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def resistance(admittance):
     """Series resistance of the filter from its admittance well above the zero, where C1 is a short.
 

@@ -1,15 +1,15 @@
 """The hold driver's taps: the control voltages at which calibration counts the ring."""
 
 NAMES = ("low", "mid", "high")
-# the driver's resistor ladder, 5/18, 9/18 and 13/18 of vdd (design notes, cp)
-LADDER = {"low": 5 / 18, "mid": 9 / 18, "high": 13 / 18}
+# the driver's bandgap string (design notes, cp), the same at every supply
+FIXED = {"low": 0.5, "mid": 0.9, "high": 1.3}
 
 
 def volts(name, vdd):
-    """The tap's voltage at a supply of vdd."""
-    if name not in LADDER:
+    """The tap's voltage. vdd is kept so that callers need not know that the taps no longer follow it."""
+    if name not in FIXED:
         raise ValueError(f"no hold tap {name!r}")
-    return LADDER[name] * vdd
+    return FIXED[name]
 
 
 def all_volts(vdd):

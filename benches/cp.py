@@ -1,12 +1,12 @@
-"""Charge pump currents, matching, trim, Icp times the filter's R, and hold settling."""
+"""Charge pump currents, matching, trim, Icp times the filter's R, replica and hold driver at the taps, and the off state."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from asaro import measure, spice, waves
-from asaro.pump import match_pct, resistance
+from asaro import measure, spice, taps, waves
+from asaro.pump import match_pct, resistance, worst
 
 LEVELS = (0.5, 0.9, 1.3)
 CODES = (0, 1, 2, 3)
@@ -17,6 +17,44 @@ INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
 
 def name(direction, code, level):
     return f"{direction}_c{code}_{round(level * 10):02d}"
+
+
+def replica(vdd):
+    """Replica minus vctrl in volts with the pump idle, by (code, level)."""
+    control = []
+    cases = [(code, level) for level in LEVELS for code in CODES]
+    for code, level in cases:
+        key = name("rep", code, level)
+        control += [f"alter vtrim0 dc={(code & 1) * vdd}", f"alter vtrim1 dc={(code >> 1) * vdd}", f"alter vctrl dc={level}",
+                    "op", f"let {key} = v(xcp.vrep) - v(vctrl)", f"print {key}"]
+
+    log = spice.run("cp_replica", spice.deck("cp_replica", "benches/cp.sp", includes=INCLUDES, control=control))
+    found = spice.values(log)
+    result = {}
+    for code, level in cases:
+        key = name("rep", code, level)
+        if key not in found:
+            raise spice.SimulationError(f"cp_replica printed no {key}")
+        result[code, level] = found[key]
+    return result
+
+
+def hold_taps(vdd):
+    """vctrl settled by the hold driver at each tap, the tap it follows, and the off state, from operating points."""
+    selects = {"low": (vdd, 0), "mid": (0, 0), "high": (0, vdd)}
+    control = []
+    for tap, (low, high) in selects.items():
+        control += [f"alter vsel_lo dc={low}", f"alter vsel_hi dc={high}", "op",
+                    f"let held_{tap} = v(vctrl)", f"let tap_{tap} = v(xcp.vtap)", f"print held_{tap} tap_{tap}"]
+    control += ["alter ven dc=0", "op", "let off_supply = -i(vdd)", "let off_vctrl = v(vctrl)", "print off_supply off_vctrl"]
+
+    log = spice.run("cp_taps", spice.deck("cp_taps", "benches/cp_hold.sp", includes=INCLUDES, control=control))
+    found = spice.values(log)
+    keys = [f"{kind}_{tap}" for tap in selects for kind in ("held", "tap")] + ["off_supply", "off_vctrl"]
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise spice.SimulationError(f"cp_taps printed no {', '.join(missing)}")
+    return found
 
 
 def currents(vdd):
@@ -55,7 +93,7 @@ def filter_resistance():
 
 
 def hold_settle(vdd, start):
-    tap = vdd * 0.9 / 1.8
+    tap = taps.volts("mid", vdd)
     run = f"cp_hold_{'low' if start == 0 else 'high'}"
     control = ["tran 0.5n 600n", "set wr_singlescale", "set wr_vecnames", f"wrdata {run}.txt v(vctrl)"]
     spice.run(run, spice.deck(run, "benches/cp_hold.sp", {"start": start}, INCLUDES, control))
@@ -77,6 +115,8 @@ def main():
     for code in CODES:
         print(f"trim code {code}: up {by_code[code] * 1e6:.3f} uA, down {found['dn', code, 0.9] * 1e6:.3f} uA")
     settle = max(hold_settle(vdd, 0.0), hold_settle(vdd, vdd))
+    errors = replica(vdd)
+    held = hold_taps(vdd)
 
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"r_filter_kohm = {r_filter / 1e3:.4f}")
@@ -86,6 +126,13 @@ def main():
     print(f"trim_mid_ratio = {by_code[2] / icp:.4f}")
     print(f"trim_high_ratio = {by_code[3] / icp:.4f}")
     print(f"hold_settle_ns = {settle * 1e9:.1f}")
+    for tap, level in zip(taps.NAMES, LEVELS):
+        print(f"replica_{tap}_mv = {worst([errors[code, level] for code in CODES]) * 1e3:.2f}")
+    for tap in taps.NAMES:
+        print(f"tap_{tap}_v = {held[f'tap_{tap}']:.4f}")
+        print(f"hold_{tap}_mv = {(held[f'held_{tap}'] - taps.volts(tap, vdd)) * 1e3:.2f}")
+    print(f"off_na = {held['off_supply'] * 1e9:.2f}")
+    print(f"off_vctrl_mv = {held['off_vctrl'] * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,20 @@
-* Current-steering charge pump with replica buffer, trim and hold driver
+* Current-steering charge pump with replica buffer, trim, hold driver and its bandgap taps
 
 .subckt cp vdd vss en up upb dn dnb vctrl hold sel_lo sel_hi trim0 trim1
 
 * control inverters
+Xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhb_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhb_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* the hold driver runs only with hold and en both high
+Xdvb_p1 driveb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdvb_p2 driveb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdvb_n1 driveb hold dvbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdvb_n2 dvbx en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdv_n drive driveb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdv_p drive driveb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt0b_n t0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xt0b_p t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt1b_n t1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -26,25 +36,85 @@ Xmid_n2 mid sel_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Xmidb_n midb mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmidb_p midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* hold ladder, 18 equal units with taps at 5, 9 and 13
-Xl01 vss l01 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl02 l01 l02 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl03 l02 l03 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl04 l03 l04 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl05 l04 tap_lo vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl06 tap_lo l06 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl07 l06 l07 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl08 l07 l08 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl09 l08 tap_mid vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl10 tap_mid l10 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl11 l10 l11 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl12 l11 l12 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl13 l12 tap_hi vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl14 tap_hi l14 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl15 l14 l15 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl16 l15 l16 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl17 l16 l17 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xl18 l17 vdd vss sky130_fd_pr__res_high_po w=0.35 l=20
+* tap reference, a current-mode bandgap: each branch carries vbe/R1 plus the pnp pair's difference over R0
+* The taps are a string of the same resistor, so the resistor's corner and temperature drop out of the ratio.
+Xbgm_d bgg bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbgm_a bga bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbgm_b bgb bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbgm_t tap_hi bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbgq_a vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b1 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b2 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b3 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b4 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b5 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b6 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b7 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xbgq_b8 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* R1 beside each junction, R0 in series with the eight
+Xbra01 bga Xbra1 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra02 Xbra1 Xbra2 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra03 Xbra2 Xbra3 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra04 Xbra3 Xbra4 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra05 Xbra4 Xbra5 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra06 Xbra5 Xbra6 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra07 Xbra6 Xbra7 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra08 Xbra7 Xbra8 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra09 Xbra8 Xbra9 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra10 Xbra9 Xbra10 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra11 Xbra10 Xbra11 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra12 Xbra11 Xbra12 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra13 Xbra12 vss vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb01 bgb Xbrb1 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb02 Xbrb1 Xbrb2 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb03 Xbrb2 Xbrb3 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb04 Xbrb3 Xbrb4 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb05 Xbrb4 Xbrb5 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb06 Xbrb5 Xbrb6 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb07 Xbrb6 Xbrb7 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb08 Xbrb7 Xbrb8 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb09 Xbrb8 Xbrb9 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb10 Xbrb9 Xbrb10 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb11 Xbrb10 Xbrb11 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb12 Xbrb11 Xbrb12 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb13 Xbrb12 vss vss sky130_fd_pr__res_high_po w=1 l=80
+Xbr0 bgb bge vss sky130_fd_pr__res_high_po w=1 l=104
+
+* tap string, 13 units from 1.3 V with taps at 5 and 9
+Xts01 tap_hi Xts1 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts02 Xts1 Xts2 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts03 Xts2 Xts3 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts04 Xts3 tap_mid vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts05 tap_mid Xts5 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts06 Xts5 Xts6 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts07 Xts6 Xts7 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts08 Xts7 tap_lo vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts09 tap_lo Xts9 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts10 Xts9 Xts10 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts11 Xts10 Xts11 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts12 Xts11 Xts12 vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts13 Xts12 vss vss sky130_fd_pr__res_high_po w=1 l=84.7
+
+* bandgap amplifier: a PMOS pair whose load matches the second stage's gate, so it has little systematic offset
+Xbga_t bgs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbga_a bgd bga bgs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbga_b bgo bgb bgs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbga_c bgd bgd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbga_d bgo bgd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbga_o bgg bgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbgc bgo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* bandgap start-up pulls the mirror on while bga sits near ground
+Xbgs_p1 bgu enb bgux vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbgs_p2 bgux enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbgs_n bgu bga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbgs_g bgg bgu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bandgap off with en low
+Xbgo_g bgg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbgo_o bgo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbgo_u bgu enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap switches
 Xslo_n vtap sel_lo tap_lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,14 +129,19 @@ Xbt_p vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 Xrbt1 vbt rbt1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 Xrbt2 rbt1 rbt2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 Xrbt3 rbt2 rbt3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-Xrbt4 rbt3 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+Xrbt4 rbt3 rbt4 vss sky130_fd_pr__res_high_po w=0.35 l=40
+Xbt_en rbt4 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbt_off vbt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbtn_p vbnt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbtn_n vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference divider, a fifth of vdd
 Xrd1 vss vref vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xrd2 vref rd2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xrd5 rd4 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xrd_en rd5 enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; long against leakage when hot, wide so its drop stays near 0.2% of the divider
 
 * reference amplifier forces vref across two filter resistors
 Xa1t a1s vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,6 +152,8 @@ Xa1d a1o a1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 Xr_n vbp0 a1o rref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low threshold keeps its gate inside the amplifier's swing
 Xrr1 rref rr1 vss sky130_fd_pr__res_high_po w=1.41 l=37.9
 Xrr2 rr1 vss vss sky130_fd_pr__res_high_po w=1.41 l=37.9
+Xa1_off a1o enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xp0_off vbp0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference mirror and trim legs, equal units of 5 uA
 Xp0_0 vbp0 vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide units keep vbp0 high enough for the reference device
@@ -108,9 +185,11 @@ Xrbp vbp vbpc vss sky130_fd_pr__res_high_po w=1.41 l=31
 Xcp2 vbp vbpc xp2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xp2 xp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* hold turns the pump off at its bias
+* hold or en low turns the pump off at its bias
 Xoffn vbn hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffp vbp holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoffn_en vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffp_en vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * up source and steering
 Xp1_0 xp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; twice the bias stack
@@ -129,29 +208,49 @@ Xsdn vctrl dn nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Xsdi vrep dnb nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica buffer holds the idle branches at vctrl
-Xa2t a2s vbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The PMOS pair covers the low taps and the NMOS pair the high tap, and both drive vrep.
+Xa2t a2s vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xa2a a2d vctrl a2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xa2b vrep vrep a2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xa2c a2d a2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa2d vrep a2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa2c a2d a2d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xa2d vrep a2d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xa3t a3s vbnt vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xa3a a3d vctrl a3s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xa3b vrep vrep a3s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xa3c a3d a3d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low threshold leaves the NMOS pair in saturation at the high tap
+Xa3d vrep a3d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF takes the pulses that the buffer's small tail cannot
 
-* hold amplifier, first stage
-Xh0 h0 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold amplifier, first stage, PMOS pair
+Xh0 h0 driveb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xh1 hs vbt h0 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xha hd vctrl hs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhb h1 vtap hs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhc hd hd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhd h1 hd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhoff h1 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhoff h1 driveb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold amplifier, first stage, NMOS pair for the high tap
+* Both drains are folded through PMOS mirrors, because h1 sits below the pair's sources when hot.
+Xhn0 hn0 drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhn1 hns vbnt hn0 vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xhna hpa vctrl hns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhnb hpb vtap hns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhpa hpa hpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xhpa_o h1 hpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xhpb hpb hpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xhpb_o hd hpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * hold amplifier, output stage
 Xh2 vctrl h1 vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-Xh4 h4 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xh4 h4 driveb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xh3 vctrl vbp0 h4 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; about 200 uA, the filter current from 0 V to the high tap
 * The compensation capacitor is switched off vctrl outside hold, so it does not add to C2 in lock
-Xcc_n hc hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcc_p hc holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcc_n hc drive vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcc_p hc driveb vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcc h1 hc sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* en low grounds vctrl
+Xgnd vctrl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cp

@@ -129,7 +129,7 @@ def test_ring_current_missing_garbled_or_reversed_fails():
         core.ring_current("i_high = -1.0e-03\n", "high")
 
 
-@pytest.mark.parametrize("vdd, low, high", [(1.71, 0.475, 1.235), (1.89, 0.525, 1.365)])
+@pytest.mark.parametrize("vdd, low, high", [(1.71, 0.5, 1.3), (1.89, 0.5, 1.3)])
 def test_mirror_runs_band_0_at_the_low_tap_and_band_7_at_the_high_tap(tmp_path, monkeypatch, vdd, low, high):
     (tmp_path / "cells.spice").write_text("* cells\n")
     for key, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",

@@ -31,9 +31,10 @@ def test_stimulus_sets_band_bits_and_tap():
     assert found["vctl_src"] == pytest.approx(1.3)
 
 
-def test_taps_follow_the_supply():
-    assert levels(drift.stimulus(0, "low", 1.71))["vctl_src"] == pytest.approx(0.475)
-    assert levels(drift.stimulus(0, "high", 1.71))["vctl_src"] == pytest.approx(1.235)
+def test_taps_stay_fixed_at_either_supply():
+    for vdd in (1.71, 1.89):
+        assert levels(drift.stimulus(0, "low", vdd))["vctl_src"] == pytest.approx(0.5)
+        assert levels(drift.stimulus(0, "high", vdd))["vctl_src"] == pytest.approx(1.3)
 
 
 def test_stimulus_rejects_unknown_tap_or_band():
@@ -176,9 +177,9 @@ def test_probe_runs_once_for_each_band_and_tap():
         return 500e6 + 100e6 * taps.NAMES.index(tap)
 
     probes = drift.Probes("hot", 1.71, run)
-    assert probes(3, 0.475) == 500e6
-    assert probes(3, 1.235) == 700e6
-    assert probes(3, 0.475) == 500e6
+    assert probes(3, 0.5) == 500e6
+    assert probes(3, 1.3) == 700e6
+    assert probes(3, 0.5) == 500e6
     assert runs == ["drift_hot_b3_low", "drift_hot_b3_high"]
 
 

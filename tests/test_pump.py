@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from asaro.measure import MeasureError
-from asaro.pump import charge, dead_zone, early_ok, match_pct, overlap, pulse, resistance
+from asaro.pump import charge, dead_zone, early_ok, match_pct, overlap, pulse, resistance, worst
 
 
 # match_pct
@@ -28,6 +28,21 @@ def test_match_catches_half_current():
 def test_match_refuses_garbled_currents(up, down):
     with pytest.raises(MeasureError):
         match_pct(up, down)
+
+
+# worst
+
+def test_worst_keeps_the_sign_of_the_largest_error():
+    assert worst([0.011, -0.002, -0.017]) == pytest.approx(-0.017)
+    assert worst([-0.017, -0.002, 0.011]) == pytest.approx(-0.017)
+    assert worst([0.004, 0.009]) == pytest.approx(0.009)
+    assert worst([0.009, 0.004]) == pytest.approx(0.009)
+
+
+@pytest.mark.parametrize("errors", [[], [0.01, np.nan], [[0.01], [0.02]]])
+def test_worst_refuses_garbled_errors(errors):
+    with pytest.raises(MeasureError):
+        worst(errors)
 
 
 # resistance

@@ -20,7 +20,7 @@ def signoff(monkeypatch, tmp_path):
     (tmp_path / "cells.spice").write_text("* cells\n")
 
 
-@pytest.mark.parametrize("vdd, low, high", [(1.71, 0.475, 1.235), (1.89, 0.525, 1.365)])
+@pytest.mark.parametrize("vdd, low, high", [(1.71, 0.5, 1.3), (1.89, 0.5, 1.3)])
 def test_decks_use_the_hold_taps(signoff, vdd, low, high):
     for end, band, volts in (("low", 0, low), ("high", 7, high)):
         name, text = ends.deck(end, vdd)

@@ -516,3 +516,31 @@ extracted ring core with every other block on its schematic, unless the case nam
      - Not fixed yet. The ``model`` bench keeps its own probes, so its rows stay signed as before,
        and the disagreement is listed.
      - Pending row ``model_tuning``; design notes, model.
+
+Fourth review
+-------------
+
+The fourth review reran the project's own netlists at the crossings of the specification's ranges.
+Figures are from ``signoff sim`` runs of the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - With the pump idle at trim ×1.5 at ss, −40 °C and 1.71 V the replica reached only 1.115 V,
+       139 mV below ``vctrl`` at 1.25 V, near where ss locks, and the hold driver could not reach
+       its high tap, which followed ``vdd`` (1.235 V at 1.71 V).
+     - moderate
+     - Fixed: the replica buffer and the hold amplifier have an NMOS input pair beside the PMOS
+       pair, and the taps come from a bandgap into a resistor string, 0.4965 to 0.5029, 0.8936 to
+       0.9051 and 1.2908 to 1.3074 V at every crossing. The replica stays within 17 mV of
+       ``vctrl`` and the hold driver within 9 mV of the plan's tap (design notes, cp).
+     - ``cp`` bench (``replica_*_mv``, ``tap_*_v``, ``hold_*_mv``) at tt, ss and ff and at the
+       twelve crossings of process, −40 and 125 °C and 1.71 and 1.89 V, commit c6bc736; tests
+       of the bench's readings.

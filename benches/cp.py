@@ -1,4 +1,4 @@
-"""Charge pump currents, matching, trim, Icp times the filter's R, replica and hold driver at the taps, and the off state."""
+"""Charge pump currents, matching, trim, Icp times the filter's R, replica and hold driver at the taps, the off state and the start from it."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ LEVELS = (0.5, 0.9, 1.3)
 CODES = (0, 1, 2, 3)
 NOMINAL_CODE = 1
 HOLD_BAND = 0.010
+ENABLE_AT = 20e-9
 INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice"]
 
 
@@ -101,6 +102,14 @@ def hold_settle(vdd, start):
     return measure.settling(table["time"], table["v(vctrl)"], tap, HOLD_BAND, 0.0)
 
 
+def enable_settle(vdd, final):
+    """Time from en rising until vctrl stays within the band of final, with hold high on the high tap."""
+    control = ["tran 0.5n 2u", "set wr_singlescale", "set wr_vecnames", "wrdata cp_enable.txt v(vctrl)"]
+    spice.run("cp_enable", spice.deck("cp_enable", "benches/cp_enable.sp", {"ton": ENABLE_AT}, INCLUDES, control))
+    table = waves.read(spice.folder() / "cp_enable.txt")
+    return measure.settling(table["time"], table["v(vctrl)"], final, HOLD_BAND, ENABLE_AT) - ENABLE_AT
+
+
 def main():
     vdd = spice.corner()["vdd"]
     found = currents(vdd)
@@ -117,6 +126,7 @@ def main():
     settle = max(hold_settle(vdd, 0.0), hold_settle(vdd, vdd))
     errors = replica(vdd)
     held = hold_taps(vdd)
+    enable = enable_settle(vdd, held["held_high"])
 
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"r_filter_kohm = {r_filter / 1e3:.4f}")
@@ -132,6 +142,7 @@ def main():
         print(f"tap_{tap}_v = {held[f'tap_{tap}']:.4f}")
         print(f"hold_{tap}_mv = {(held[f'held_{tap}'] - taps.volts(tap, vdd)) * 1e3:.2f}")
     print(f"off_na = {held['off_supply'] * 1e9:.2f}")
+    print(f"enable_settle_ns = {enable * 1e9:.1f}")
     print(f"off_vctrl_mv = {held['off_vctrl'] * 1e3:.3f}")
 
 

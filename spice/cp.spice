@@ -38,10 +38,10 @@ Xmidb_p midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 
 * tap reference, a current-mode bandgap: each branch carries vbe/R1 plus the pnp pair's difference over R0
 * The taps are a string of the same resistor, so the resistor's corner and temperature drop out of the ratio.
-Xbgm_d bgg bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xbgm_a bga bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xbgm_b bgb bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xbgm_t tap_hi bgg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbgm_d bgg bgg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbgm_a bga bgg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbgm_b bgb bgg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbgm_t tap_hi bgg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xbgq_a vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xbgq_b1 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xbgq_b2 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -82,19 +82,19 @@ Xbrb13 Xbrb12 vss vss sky130_fd_pr__res_high_po w=1 l=80
 Xbr0 bgb bge vss sky130_fd_pr__res_high_po w=1 l=104
 
 * tap string, 13 units from 1.3 V with taps at 5 and 9
-Xts01 tap_hi Xts1 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts02 Xts1 Xts2 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts03 Xts2 Xts3 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts04 Xts3 tap_mid vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts05 tap_mid Xts5 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts06 Xts5 Xts6 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts07 Xts6 Xts7 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts08 Xts7 tap_lo vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts09 tap_lo Xts9 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts10 Xts9 Xts10 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts11 Xts10 Xts11 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts12 Xts11 Xts12 vss sky130_fd_pr__res_high_po w=1 l=84.7
-Xts13 Xts12 vss vss sky130_fd_pr__res_high_po w=1 l=84.7
+Xts01 tap_hi Xts1 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts02 Xts1 Xts2 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts03 Xts2 Xts3 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts04 Xts3 tap_mid vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts05 tap_mid Xts5 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts06 Xts5 Xts6 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts07 Xts6 Xts7 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts08 Xts7 tap_lo vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts09 tap_lo Xts9 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts10 Xts9 Xts10 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts11 Xts10 Xts11 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts12 Xts11 Xts12 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts13 Xts12 vss vss sky130_fd_pr__res_high_po w=1 l=85.1
 
 * bandgap amplifier: a PMOS pair whose load matches the second stage's gate, so it has little systematic offset
 Xbga_t bgs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -105,11 +105,11 @@ Xbga_d bgo bgd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 Xbga_o bgg bgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbgc bgo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* bandgap start-up pulls the mirror on while bga sits near ground
+* bandgap start-up lifts the amplifier's output while bga sits near ground
 Xbgs_p1 bgu enb bgux vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbgs_p2 bgux enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbgs_n bgu bga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbgs_g bgg bgu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbgs_g vdd bgu bgo vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bandgap off with en low
 Xbgo_g bgg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

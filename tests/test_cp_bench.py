@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 spec = importlib.util.spec_from_file_location("cp_bench", Path(__file__).resolve().parents[1] / "benches" / "cp.py")
@@ -12,7 +13,9 @@ spec.loader.exec_module(cp)
 def signoff(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "cells.spice").write_text("* cells\n")
+    return tmp_path
 
 
 def fake_run(monkeypatch, log, decks):
@@ -75,3 +78,32 @@ def test_hold_taps_missing_reading_fails(signoff, monkeypatch, missing):
     fake_run(monkeypatch, log, [])
     with pytest.raises(cp.spice.SimulationError):
         cp.hold_taps(1.71)
+
+
+def write_enable(folder, final, tau, end=2e-6):
+    t = np.linspace(0, end, 20001)
+    v = np.where(t < cp.ENABLE_AT, 0.0, final * (1 - np.exp(-(t - cp.ENABLE_AT) / tau)))
+    rows = "\n".join(f"{a:.9e} {b:.9e}" for a, b in zip(t, v))
+    (folder / "cp_enable.txt").write_text("time v(vctrl)\n" + rows + "\n")
+
+
+def test_enable_settle_known_answer(signoff, monkeypatch):
+    decks = []
+    fake_run(monkeypatch, "", decks)
+    write_enable(signoff, 1.3, 50e-9)
+    # 1.3 V * exp(-t / 50 ns) falls to 10 mV at 50 ns * ln(130)
+    assert cp.enable_settle(1.8, 1.3) == pytest.approx(50e-9 * np.log(130), rel=2e-3)
+    assert "benches/cp_enable.sp" in decks[0]
+
+
+def test_enable_that_never_settles_fails(signoff, monkeypatch):
+    fake_run(monkeypatch, "", [])
+    write_enable(signoff, 1.3, 1e-6)
+    with pytest.raises(cp.measure.MeasureError):
+        cp.enable_settle(1.8, 1.3)
+
+
+def test_enable_without_waveform_fails(signoff, monkeypatch):
+    fake_run(monkeypatch, "", [])
+    with pytest.raises(cp.waves.WaveError):
+        cp.enable_settle(1.8, 1.3)

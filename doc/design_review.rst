@@ -538,9 +538,9 @@ Figures are from ``signoff sim`` runs of the benches named, on the schematic.
        its high tap, which followed ``vdd`` (1.235 V at 1.71 V).
      - moderate
      - Fixed: the replica buffer and the hold amplifier have an NMOS input pair beside the PMOS
-       pair, and the taps come from a bandgap into a resistor string, 0.4965 to 0.5029, 0.8936 to
-       0.9051 and 1.2908 to 1.3074 V at every crossing. The replica stays within 17 mV of
-       ``vctrl`` and the hold driver within 9 mV of the plan's tap (design notes, cp).
+       pair, and the taps come from a bandgap into a resistor string, 0.4966 to 0.5027, 0.8938 to
+       0.9049 and 1.2911 to 1.3071 V at every crossing. The replica stays within 17 mV of
+       ``vctrl`` and the hold driver within 8.4 mV of the plan's tap (design notes, cp).
      - ``cp`` bench (``replica_*_mv``, ``tap_*_v``, ``hold_*_mv``) at tt, ss and ff and at the
-       twelve crossings of process, −40 and 125 °C and 1.71 and 1.89 V, commit c6bc736; tests
+       twelve crossings of process, −40 and 125 °C and 1.71 and 1.89 V, commit 46b523a; tests
        of the bench's readings.

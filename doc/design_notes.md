@@ -91,15 +91,15 @@ The replica buffer holds the idle branches' node `vrep` at `vctrl`, so that a st
 
 With `hold` high the pump idles and the hold driver ties `vctrl` to the tap that the logic selects (`sel_lo` for the low tap, `sel_hi` for the high tap, the middle tap otherwise). The driver is a two-stage amplifier whose first stage also has a PMOS and an NMOS pair. The NMOS pair's two drains are folded through PMOS mirrors into the first stage's output and into its NMOS load, because that output sits at the output device's gate voltage (about 0.6 V), below the NMOS pair's sources when the die is hot. The output stage sinks through an 80 um NMOS against a PMOS source of about 200 uA, and its Miller capacitor is switched off `vctrl` outside hold.
 
-The taps come from a current-mode bandgap inside the pump. Each of its two branches carries a pnp junction (one unit against eight) with R1 across it, and R0 in series with the eight. An amplifier holds the two branches at the same voltage, so each branch carries VBE/R1 plus ΔVBE/R0, and a third copy of that current flows into a string of 13 equal res_high_po units. The string gives 1.3 V at its top and 0.9 and 0.5 V at units 9 and 5. We chose a junction reference over a threshold-referenced current because a gate-source voltage moves by 0.25 V or more over −40 to 125 °C, while the bandgap's first-order drift cancels by the ratio of R1 to R0. Every resistor is the same res_high_po, so its corner and temperature coefficient drop out of the taps. The amplifier's first stage has a diode load whose level matches the second stage's gate, which keeps the two branches within about 0.5 mV of each other (design-time runs of the bandgap alone at every process, both supplies and three temperatures). That matters because ΔVBE is only about 54 mV, so a millivolt of offset moves the taps by nearly 1%. A weak start-up branch pulls the mirror on while the junction node sits near ground.
+The taps come from a current-mode bandgap inside the pump. Each of its two branches carries a pnp junction (one unit against eight) with R1 across it, and R0 in series with the eight. An amplifier holds the two branches at the same voltage, so each branch carries VBE/R1 plus ΔVBE/R0, and a third copy of that current flows into a string of 13 equal res_high_po units. The string gives 1.3 V at its top and 0.9 and 0.5 V at units 9 and 5. We chose a junction reference over a threshold-referenced current because a gate-source voltage moves by 0.25 V or more over −40 to 125 °C, while the bandgap's first-order drift cancels by the ratio of R1 to R0. Every resistor is the same res_high_po, so its corner and temperature coefficient drop out of the taps. The amplifier's first stage has a diode load whose level matches the second stage's gate, which keeps the two branches within about 0.5 mV of each other (design-time runs of the bandgap alone at every process, both supplies and three temperatures). That matters because ΔVBE is only about 54 mV, so a millivolt of offset moves the taps by nearly 1%. A weak start-up branch lifts the amplifier's output through an NMOS follower while the junction node sits near ground, so the amplifier itself turns the mirror on.
 
 | Tap | Plan | Over every crossing (ss, tt, ff; −40 and 125 °C; 1.71 and 1.89 V) |
 |---|---|---|
-| low | 0.5 V | 0.4965 to 0.5029 V |
-| mid | 0.9 V | 0.8936 to 0.9051 V |
-| high | 1.3 V | 1.2908 to 1.3074 V |
+| low | 0.5 V | 0.4966 to 0.5027 V |
+| mid | 0.9 V | 0.8938 to 0.9049 V |
+| high | 1.3 V | 1.2911 to 1.3071 V |
 
-The tap figures are the `cp` bench's `tap_*_v` (schematic, commit c6bc736), run at tt, ss and ff and with `--at temp=-40,125 --at vdd=1.71,1.89` at each. Every tap stays within 0.7% of the plan's value. The four crossings of `sweeps/crossings.toml`, with the passives at the other extreme, read inside the same ranges (doc/crossings.md). The taps move about 5 mV from 1.71 to 1.89 V at one process and temperature, through the mirror's output conductance (the top of the string leaves its output device only about 0.4 V at 1.71 V), and a few millivolts over temperature, the bandgap's curvature.
+The tap figures are the `cp` bench's `tap_*_v` (schematic, commit 46b523a), run at tt, ss and ff and with `--at temp=-40,125 --at vdd=1.71,1.89` at each. Every tap stays within 0.7% of the plan's value. The four crossings of `sweeps/crossings.toml`, with the passives at the other extreme, read inside the same ranges (doc/crossings.md). The high tap moves by 8 to 12 mV from 1.71 to 1.89 V at one process and temperature, through the mirror's output conductance (the top of the string leaves its output device only about 0.4 V at 1.71 V), and by a few millivolts over temperature, the bandgap's curvature.
 
 With `en` low the pump is off. The bandgap's mirror gate is pulled to `vdd`, its amplifier's output and start-up node to ground, the amplifiers' tail bias loses its resistor, the fifth-of-`vdd` divider is opened at its top, the reference and both source biases are pulled to their rails, the hold driver is held off (it runs only with `hold` and `en` both high), and `vctrl` is pulled to ground. With `en` high and `hold` high the pump behaves as before, apart from the fixed taps.
 
@@ -111,26 +111,27 @@ The `cp` bench reads, besides the currents and trim:
 | `tap_low_v`, `tap_mid_v`, `tap_high_v` | the tap that the hold driver follows |
 | `hold_low_mv`, `hold_mid_mv`, `hold_high_mv` | `vctrl` settled by the hold driver on the filter minus the plan's tap (0.5, 0.9 or 1.3 V), so the bandgap's error is included |
 | `off_na`, `off_vctrl_mv` | supply current and `vctrl` with `en` low, `hold` high and the filter on `vctrl` |
+| `enable_settle_ns` | time from `en` rising, with `hold` high and the high tap selected, until `vctrl` stays within 10 mV of where it settles |
 
-The `cp` bench on commit c6bc736 (schematic, `signoff sim` at tt, ss and ff, and with `--at temp=-40,125 --at vdd=1.71,1.89` at each) reads as below. The replica is the worst of the four trims at each level, and the hold driver's error is against the plan's tap, so it holds the bandgap's own error.
+The `cp` bench on commit 46b523a (schematic, `signoff sim` at tt, ss and ff, and with `--at temp=-40,125 --at vdd=1.71,1.89` at each) reads as below. The replica is the worst of the four trims at each level, and the hold driver's error is against the plan's tap, so it holds the bandgap's own error.
 
-| Process | °C | V | Replica at 0.5 / 0.9 / 1.3 V (mV) | Taps (V) | Hold driver against 0.5 / 0.9 / 1.3 V (mV) | `hold_settle_ns` | `off_na` | `icp_r_v` | `match_pct` |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 1.71 | 8.83 / −4.97 / −12.01 | 0.4972 / 0.8949 / 1.2926 | −0.61 / −5.07 / −6.88 | 69.0 | 0.17 | 0.3360 | 1.062 |
-| tt | −40 | 1.89 | 11.62 / −0.81 / −8.51 | 0.4998 / 0.8997 / 1.2996 | 1.56 / −0.72 / −0.54 | 62.7 | 0.24 | 0.3740 | 0.606 |
-| tt | 27 | 1.8 | 11.65 / −1.50 / −10.22 | 0.5010 / 0.9017 / 1.3025 | 2.32 / 1.33 / 2.41 | 60.0 | 2.49 | 0.3562 | 0.812 |
-| tt | 125 | 1.71 | 12.59 / −2.26 / −14.27 | 0.4988 / 0.8979 / 1.2969 | −0.27 / −2.75 / −3.53 | 77.2 | 259.97 | 0.3395 | 0.977 |
-| tt | 125 | 1.89 | 15.04 / 0.77 / −10.06 | 0.5023 / 0.9041 / 1.3059 | 2.64 / 2.99 / 4.76 | 72.4 | 300.58 | 0.3774 | 0.615 |
-| ss | −40 | 1.71 | 8.48 / −5.19 / −12.30 | 0.4977 / 0.8959 / 1.2940 | −0.07 / −4.21 / −5.56 | 152.7 | 0.15 | 0.3358 | 0.989 |
-| ss | −40 | 1.89 | 11.23 / −1.26 / −7.46 | 0.5005 / 0.9009 / 1.3013 | 2.20 / 0.34 / 1.27 | 66.1 | 0.22 | 0.3738 | 0.567 |
-| ss | 125 | 1.71 | 11.85 / −2.26 / −12.77 | 0.4996 / 0.8994 / 1.2991 | 0.29 / −1.45 / −1.26 | 86.5 | 59.55 | 0.3393 | 0.926 |
-| ss | 125 | 1.89 | 14.22 / 0.51 / −9.61 | 0.5029 / 0.9051 / 1.3074 | 3.06 / 3.88 / 6.28 | 83.6 | 68.07 | 0.3771 | 0.491 |
-| ff | −40 | 1.71 | 9.21 / −5.28 / −13.68 | 0.4965 / 0.8936 / 1.2908 | −1.29 / −6.17 / −8.67 | 55.5 | 0.32 | 0.3360 | 1.197 |
-| ff | −40 | 1.89 | 12.12 / −0.45 / −9.44 | 0.4992 / 0.8985 / 1.2978 | 0.91 / −1.80 / −2.38 | 54.1 | 0.49 | 0.3740 | 0.681 |
-| ff | 125 | 1.71 | 13.27 / −3.16 / −16.99 | 0.4978 / 0.8960 / 1.2942 | −0.59 / −4.41 / −6.23 | 64.4 | 1200.7 | 0.3394 | 0.921 |
-| ff | 125 | 1.89 | 15.99 / 0.49 / −11.22 | 0.5017 / 0.9031 / 1.3045 | 2.50 / 2.21 / 3.51 | 58.4 | 1439.1 | 0.3777 | 0.983 |
+| Process | °C | V | Replica at 0.5 / 0.9 / 1.3 V (mV) | Taps (V) | Hold driver against 0.5 / 0.9 / 1.3 V (mV) | `hold_settle_ns` | `enable_settle_ns` | `off_na` | `icp_r_v` | `match_pct` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 1.71 | 8.83 / −4.97 / −12.01 | 0.4973 / 0.8952 / 1.2930 | −0.46 / −4.80 / −6.49 | 79.8 | 330.1 | 0.16 | 0.3360 | 1.062 |
+| tt | −40 | 1.89 | 11.62 / −0.81 / −8.51 | 0.5004 / 0.9006 / 1.3009 | 2.07 / 0.21 / 0.82 | 67.9 | 255.8 | 0.23 | 0.3740 | 0.606 |
+| tt | 27 | 1.8 | 11.65 / −1.50 / −10.22 | 0.5010 / 0.9018 / 1.3026 | 2.37 / 1.41 / 2.53 | 65.5 | 295.7 | 2.49 | 0.3562 | 0.812 |
+| tt | 125 | 1.71 | 12.59 / −2.26 / −14.27 | 0.4981 / 0.8966 / 1.2951 | −0.94 / −3.97 / −5.30 | 90.1 | 338.2 | 259.75 | 0.3395 | 0.977 |
+| tt | 125 | 1.89 | 15.04 / 0.77 / −10.06 | 0.5021 / 0.9038 / 1.3054 | 2.48 / 2.69 / 4.33 | 77.1 | 285.2 | 300.35 | 0.3774 | 0.615 |
+| ss | −40 | 1.71 | 8.48 / −5.19 / −12.30 | 0.4979 / 0.8962 / 1.2945 | 0.12 / −3.86 / −5.07 | 152.6 | 378.2 | 0.15 | 0.3358 | 0.989 |
+| ss | −40 | 1.89 | 11.23 / −1.26 / −7.46 | 0.5011 / 0.9019 / 1.3027 | 2.75 / 1.34 / 2.72 | 71.7 | 303.7 | 0.21 | 0.3738 | 0.567 |
+| ss | 125 | 1.71 | 11.85 / −2.26 / −12.77 | 0.4990 / 0.8982 / 1.2974 | −0.34 / −2.59 / −2.93 | 98.3 | 393.1 | 59.33 | 0.3393 | 0.926 |
+| ss | 125 | 1.89 | 14.22 / 0.51 / −9.61 | 0.5027 / 0.9049 / 1.3071 | 2.94 / 3.66 / 5.96 | 88.3 | 332.6 | 67.84 | 0.3771 | 0.491 |
+| ff | −40 | 1.71 | 9.21 / −5.28 / −13.68 | 0.4966 / 0.8938 / 1.2911 | −1.18 / −5.96 / −8.36 | 72.8 | 275.1 | 0.32 | 0.3360 | 1.197 |
+| ff | −40 | 1.89 | 12.12 / −0.45 / −9.44 | 0.4997 / 0.8994 / 1.2991 | 1.39 / −0.92 / −1.10 | 59.4 | 228.8 | 0.47 | 0.3740 | 0.681 |
+| ff | 125 | 1.71 | 13.27 / −3.16 / −16.99 | 0.4971 / 0.8947 / 1.2924 | −1.28 / −5.69 / −8.09 | 78.7 | 286.3 | 1200.50 | 0.3394 | 0.921 |
+| ff | 125 | 1.89 | 15.99 / 0.49 / −11.22 | 0.5015 / 0.9028 / 1.3040 | 2.30 / 1.85 / 2.98 | 62.0 | 242.1 | 1438.90 | 0.3777 | 0.983 |
 
-The hold driver reaches the high tap at every point. Against the bandgap's own tap (the table's hold error less the tap's), it settles within −1.1 to +0.5 mV at the high tap, −1.2 to +0.2 mV at the middle tap and +0.2 to +2.2 mV at the low tap, so nearly all of the error against the plan is the bandgap's. The replica stays within 17 mV of `vctrl` from 0.5 to 1.3 V at every point, reading high at the low tap and low at the high tap, where one pair works alone. From either rail, `vctrl` settles to within 10 mV of 0.9 V in 54 to 153 ns, the slowest at ss, −40 °C and 1.71 V (123 ns there before). With `en` low the pump draws at most 1.44 uA (ff, 125 °C, 1.89 V), most of it the leakage of the off devices in its control gates, and `vctrl` sits about 1 uV above ground.
+The hold driver reaches the high tap at every point. Against the bandgap's own tap (the table's hold error less the tap's), it settles within −1.1 to +0.5 mV at the high tap, −1.2 to +0.2 mV at the middle tap and +0.2 to +2.2 mV at the low tap, so nearly all of the error against the plan is the bandgap's. The replica stays within 17 mV of `vctrl` from 0.5 to 1.3 V at every point, reading high at the low tap and low at the high tap, where one pair works alone. From either rail, `vctrl` settles to within 10 mV of 0.9 V in 59 to 153 ns, the slowest at ss, −40 °C and 1.71 V (123 ns there before). From the off state, the bandgap and the hold driver bring `vctrl` to the high tap within 229 to 393 ns of `en` rising. With `en` low the pump draws at most 1.44 uA (ff, 125 °C, 1.89 V), most of it the leakage of the off devices in its control gates, and `vctrl` sits about 1 uV above ground.
 
 ### History
 
@@ -145,6 +146,7 @@ The hold driver reaches the high tap at every point. Against the bandgap's own t
 - With the NMOS pair added, the hold loop oscillated at the middle tap at tt, −40 °C and 1.71 V (about 95 MHz and 340 mV from peak to peak, `cp` bench at that crossing on commit cb34c2d), where both pairs conduct. With the NMOS pair switched off in a copy of the netlist the same transient settled. Design-time transients of the bench's hold deck then tried one change at a time. PMOS mirrors of 4/0.5 um in place of 16/1 um on the NMOS pair cut the swing to about 0.2 V, a Miller capacitor of four times the area beside those mirrors did not stop it, and Miller switches four times wider on the old mirrors left 14 mV of ringing at tt and a full oscillation at ss, −40 °C and 1.71 V. The small mirrors and the wide switches together settled, every tap from either rail within 0.5 mV from 450 to 600 ns at all twelve crossings, and the bench passes at all of them. We did not run a loop-gain analysis, so the margin left is not known.
 - The hold taps were 5/18, 9/18 and 13/18 of `vdd` from a resistor ladder, so at ss (1.71 V) calibration's window ended at 1.235 V and at ff (1.89 V) at 1.365 V. The bandgap string replaced the ladder.
 - The first bandgap amplifier drove the mirror gate from a single stage with a diode load. Its output followed `vdd` while its diode did not, and the systematic offset moved the high tap from 1.337 to 1.393 V between 1.71 and 1.89 V at tt and −40 °C (design-time run of the bandgap alone). The second stage that now sets the mirror's current fixed it. In the same run the start-up device turned on at ss, 125 °C and 1.89 V and lifted the high tap to 1.79 V, so the start-up pull-up is two long devices in series and its sense device is four times wider.
+- The first start-up pulled the mirror's gate down directly. From the off state it fought the mirror's diode whenever the amplifier's output sat low, and the taps swung between 0.3 and 1.0 V for microseconds at tt (design-time transient of `en` rising, 0.1 ns steps, whose 1 ns samples had first looked like a slow drift). Lifting the amplifier's output instead started the bandgap at every corner tried, but the high tap still rang for about 800 ns at tt. A larger or a Miller capacitor on the amplifier's output made the ringing worse, and a mirror of 10/2 um units in place of 20/4 um, which quarters the capacitance on its gate node, settled the tap within 5 mV in about 300 ns. The smaller units moved the taps down by about 5 mV, which a string unit of 85.1 um in place of 84.7 um puts back. The `cp` bench now reads this start as `enable_settle_ns`.
 - The divider's enable switch first was a 20/0.15 um PMOS, which leaked 1.13 uA at ff, 125 °C and 1.71 V with `en` low, the largest share of the off current (device currents in a design-time operating point). At L = 0.5 um the design-time deck, which holds two pumps, drew 1.70 uA with `en` low there against 3.83 uA before. The switch's drop costs about 0.2% of Icp·R (`icp_r_v` 0.3562 V at tt against 0.3569 V before the change, `cp` bench).
 
 ## lpf

@@ -53,48 +53,48 @@ Xbgq_b7 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xbgq_b8 vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * R1 beside each junction, R0 in series with the eight
-Xbra01 bga Xbra1 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra02 Xbra1 Xbra2 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra03 Xbra2 Xbra3 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra04 Xbra3 Xbra4 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra05 Xbra4 Xbra5 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra06 Xbra5 Xbra6 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra07 Xbra6 Xbra7 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra08 Xbra7 Xbra8 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra09 Xbra8 Xbra9 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra10 Xbra9 Xbra10 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra11 Xbra10 Xbra11 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra12 Xbra11 Xbra12 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbra13 Xbra12 vss vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb01 bgb Xbrb1 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb02 Xbrb1 Xbrb2 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb03 Xbrb2 Xbrb3 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb04 Xbrb3 Xbrb4 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb05 Xbrb4 Xbrb5 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb06 Xbrb5 Xbrb6 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb07 Xbrb6 Xbrb7 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb08 Xbrb7 Xbrb8 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb09 Xbrb8 Xbrb9 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb10 Xbrb9 Xbrb10 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb11 Xbrb10 Xbrb11 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb12 Xbrb11 Xbrb12 vss sky130_fd_pr__res_high_po w=1 l=80
-Xbrb13 Xbrb12 vss vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra01 bga ra1 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra02 ra1 ra2 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra03 ra2 ra3 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra04 ra3 ra4 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra05 ra4 ra5 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra06 ra5 ra6 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra07 ra6 ra7 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra08 ra7 ra8 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra09 ra8 ra9 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra10 ra9 ra10 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra11 ra10 ra11 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra12 ra11 ra12 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbra13 ra12 vss vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb01 bgb rb1 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb02 rb1 rb2 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb03 rb2 rb3 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb04 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb05 rb4 rb5 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb06 rb5 rb6 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb07 rb6 rb7 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb08 rb7 rb8 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb09 rb8 rb9 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb10 rb9 rb10 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb11 rb10 rb11 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb12 rb11 rb12 vss sky130_fd_pr__res_high_po w=1 l=80
+Xbrb13 rb12 vss vss sky130_fd_pr__res_high_po w=1 l=80
 Xbr0 bgb bge vss sky130_fd_pr__res_high_po w=1 l=104
 
 * tap string, 13 units from 1.3 V with taps at 5 and 9
-Xts01 tap_hi Xts1 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts02 Xts1 Xts2 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts03 Xts2 Xts3 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts04 Xts3 tap_mid vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts05 tap_mid Xts5 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts06 Xts5 Xts6 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts07 Xts6 Xts7 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts08 Xts7 tap_lo vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts09 tap_lo Xts9 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts10 Xts9 Xts10 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts11 Xts10 Xts11 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts12 Xts11 Xts12 vss sky130_fd_pr__res_high_po w=1 l=85.1
-Xts13 Xts12 vss vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts01 tap_hi ts1 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts02 ts1 ts2 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts03 ts2 ts3 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts04 ts3 tap_mid vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts05 tap_mid ts5 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts06 ts5 ts6 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts07 ts6 ts7 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts08 ts7 tap_lo vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts09 tap_lo ts9 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts10 ts9 ts10 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts11 ts10 ts11 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts12 ts11 ts12 vss sky130_fd_pr__res_high_po w=1 l=85.1
+Xts13 ts12 vss vss sky130_fd_pr__res_high_po w=1 l=85.1
 
 * bandgap amplifier: a PMOS pair whose load matches the second stage's gate, so it has little systematic offset
 Xbga_t bgs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "rtl" / "asaro_pkg.sv"
 
 NEEDED = ("BIAS_CYCLES", "START_CYCLES", "BANDS", "SETTLE_CYCLES", "TRIAL_CYCLES", "WINDOW_CYCLES",
-          "LOCK_WINDOW", "LOCK_WINDOWS", "LOSS_COUNT_OFF", "LOSS_PE_EDGES")
+          "LOCK_WINDOW", "LOCK_WINDOWS", "LOSS_COUNT_OFF", "LOSS_PE_EDGES", "RELEASE_SETTLE_CYCLES", "RELEASE_CYCLES",
+          "RELEASE_MIN_EDGES", "START_TRIES")
 
 LINE = re.compile(r"^\s*localparam\s+int\s+([A-Za-z_]\w*)\s*=\s*(\d+)\s*;\s*(//.*)?$")
 

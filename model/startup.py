@@ -92,6 +92,25 @@ def gain_extremes(codes, icp):
     return min(codes, key=lambda code: icp[code]), max(codes, key=lambda code: icp[code])
 
 
+def release(frequency, middle, package, n, fref, latches=0):
+    """The start and the release check, repeated while the ring gives too few edges after release.
+
+    The ring sits in band 0 at the middle tap from reset. It latches at the first `latches` releases
+    and counts nothing there. Returns the last release's count, the starts made and the cycles spent.
+    """
+    tries = package["START_TRIES"]
+    if tries < 1:
+        raise CalibrationError(f"START_TRIES of {tries} allows no start")
+    each = package["START_CYCLES"] + package["RELEASE_SETTLE_CYCLES"] + package["RELEASE_CYCLES"]
+    running = count(frequency(0, middle), package["RELEASE_CYCLES"], n, fref)
+    for start in range(1, tries + 1):
+        counted = 0 if start <= latches else running
+        if counted >= package["RELEASE_MIN_EDGES"]:
+            return counted, start, start * each
+    raise CalibrationError(f"the ring counted {counted} edges after each of {tries} releases, below "
+                           f"{package['RELEASE_MIN_EDGES']}")
+
+
 def window_step(count_low, count_high, target):
     """Band step that the window check asks for: down when the low tap already counts past the target, up when the high tap falls short."""
     return -1 if count_low > target else (1 if count_high < target else 0)
@@ -120,14 +139,15 @@ def lock_flag(run, close, package, fref):
     return None
 
 
-def calibrate(frequency, taps, package, n, fref):
+def calibrate(frequency, taps, package, n, fref, latches=0):
     """The logic's start-up, search and window-end counts. Returns the band, trim, counts and cycles spent.
 
     frequency(band, volts) gives the oscillator's frequency; taps are the hold driver's low, middle
-    and high control voltages.
+    and high control voltages. The ring latches at the first `latches` releases.
     """
     low, middle, high = taps
-    elapsed = package["BIAS_CYCLES"] + package["START_CYCLES"]
+    released, starts, elapsed = release(frequency, middle, package, n, fref, latches)
+    elapsed += package["BIAS_CYCLES"]
     band, trials, spent = search(frequency, middle, package, n, fref)
     elapsed += spent
 
@@ -147,10 +167,10 @@ def calibrate(frequency, taps, package, n, fref):
         band, moved = band + step, step
     gain, trim = trim_from_counts(count_low, count_high, (low, high), n, fref, window, package)
     return {"band": band, "trials": trials, "count_low": count_low, "count_high": count_high, "gain": gain,
-            "trim": trim, "cycles": elapsed}
+            "trim": trim, "cycles": elapsed, "release_count": released, "starts": starts}
 
 
-def cold_start(frequency, taps, package, loops, trim=None, closed_for=20e-6, steps_per_cycle=20):
+def cold_start(frequency, taps, package, loops, trim=None, closed_for=20e-6, steps_per_cycle=20, latches=0):
     """Power-up to lock through the logic's sequence. Returns calibrate's dict with the close and lock times.
 
     loops(code) gives the model at pump trim code `code`; its kvco is replaced by the tuning curve of
@@ -158,7 +178,7 @@ def cold_start(frequency, taps, package, loops, trim=None, closed_for=20e-6, ste
     from the high tap, where the last count left vctrl, with the feedback's phase at each of PHASES
     in turn, and the latest lock counts.
     """
-    result = calibrate(frequency, taps, package, loops(0).n, loops(0).fref)
+    result = calibrate(frequency, taps, package, loops(0).n, loops(0).fref, latches)
     band = result["band"]
     closed = loops(result["trim"] if trim is None else trim)
     fref = closed.fref

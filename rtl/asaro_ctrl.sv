@@ -1,10 +1,11 @@
 // Asaro-Phase control on ref_clk: start-up, band search and trim, lock detection, monitor and registers
 //
-// After reset we enable the bias, then hold the ring's start devices and the pump for START_CYCLES, and
-// search the band by counting fb_clk at the middle tap. The chosen band is counted again at both ends of
-// the control window, which checks that it reaches the target and sets the pump trim, and then hold
-// drops and the loop closes. Lock and loss of lock are judged on exact window counts, and a loss repeats
-// the start-up step before a new search, because a stopped ring never restarts by itself.
+// After reset we enable the bias, raise start, and then enable the ring's mirror and pump, which ramp in
+// over START_CYCLES with the start devices on. After each release we count fb_clk briefly, and a ring
+// that gives next to no edges (latched) gets start again, up to START_TRIES starts before cal_fail. The
+// band is then searched at the middle tap and counted at both ends of the control window, which checks
+// the target and sets the pump trim, and the trim is in force before hold drops and the loop closes.
+// Lock and loss of lock are judged on exact window counts, and a loss repeats the start-up step.
 module asaro_ctrl
   import asaro_pkg::*;
 (
@@ -46,7 +47,8 @@ module asaro_ctrl
 );
 
   localparam logic [3:0] OFF = 4'd0, BIAS = 4'd1, START = 4'd2, TRIAL = 4'd3, NEIGHBOUR = 4'd4,
-                         LINEAR = 4'd5, ENDS = 4'd6, CLOSED = 4'd7, FAILED = 4'd8, OPEN = 4'd9;
+                         LINEAR = 4'd5, ENDS = 4'd6, CLOSED = 4'd7, FAILED = 4'd8, OPEN = 4'd9,
+                         RELEASE = 4'd10;
 
   // register addresses
   localparam logic [7:0] REG_CONTROL = 8'h00, REG_COMMAND = 8'h04, REG_RATIO = 8'h08, REG_STATUS = 8'h0c,
@@ -82,7 +84,7 @@ module asaro_ctrl
   logic       relock_auto, monitor_auto;
   logic [3:0] divide;
   logic       recalibrate, monitor_request;
-  logic       lock_lost, divider_fault;
+  logic       lock_lost, divider_fault, start_retry;
 
   // sequencer state
   logic [3:0] state;
@@ -102,6 +104,8 @@ module asaro_ctrl
   logic [2:0] band_q;
   logic [1:0] trim_q;
   logic       cal_fail_q;
+  logic [1:0] retries;
+  logic [7:0] release_count;
 
   // lock detection
   logic [4:0] window_timer;
@@ -115,7 +119,13 @@ module asaro_ctrl
   logic       lock_q;
 
   // measurement: settle, then count over the last length cycles
-  assign length = (state == TRIAL || state == NEIGHBOUR || state == LINEAR) ? 8'(TRIAL_CYCLES) : 8'(WINDOW_CYCLES);
+  always_comb begin
+    case (state)
+      TRIAL, NEIGHBOUR, LINEAR: length = 8'(TRIAL_CYCLES);
+      RELEASE: length = 8'(RELEASE_CYCLES);
+      default: length = 8'(WINDOW_CYCLES);
+    endcase
+  end
   assign total = counted + 10'(edges);
 
   function automatic logic [9:0] distance(input logic [9:0] count, input int target);
@@ -219,6 +229,8 @@ module asaro_ctrl
       ends_high <= '0;
       band_q <= '0;
       cal_fail_q <= 1'b0;
+      retries <= '0;
+      release_count <= '0;
       window_timer <= '0;
       window_total <= '0;
       window_count <= '0;
@@ -230,6 +242,7 @@ module asaro_ctrl
       lock_q <= 1'b0;
       lock_lost <= 1'b0;
       divider_fault <= 1'b0;
+      start_retry <= 1'b0;
     end else begin
       if (state != OFF && state != BIAS && state != START && timer != 8'd0) timer <= timer - 8'd1;
       if (timer < length) counted <= total;
@@ -249,22 +262,45 @@ module asaro_ctrl
           end
         end
 
-        // start devices on and pump held, then a new search from the top bit
+        // start devices on and pump held, then the release check
         START: begin
           if (timer == 8'd0) begin
-            sar_bit <= 3'b100;
-            sar_code <= '0;
-            valid <= '0;
-            linear_done <= 1'b0;
-            moved_up <= 1'b0;
-            moved_down <= 1'b0;
-            cal_fail_q <= 1'b0;
-            state <= TRIAL;
-            band_q <= 3'b100;
-            timer <= 8'(SETTLE_CYCLES + TRIAL_CYCLES - 1);
+            state <= RELEASE;
+            timer <= 8'(RELEASE_SETTLE_CYCLES + RELEASE_CYCLES - 1);
             counted <= '0;
           end else begin
             timer <= timer - 8'd1;
+          end
+        end
+
+        // a latched ring gives no edges after release, so start again, else a new search from the top bit
+        RELEASE: begin
+          if (timer == 8'd0) begin
+            release_count <= (total > 10'd255) ? 8'd255 : total[7:0];
+            if (int'(total) < RELEASE_MIN_EDGES) begin
+              start_retry <= 1'b1;
+              if (int'(retries) + 1 >= START_TRIES) begin
+                cal_fail_q <= 1'b1;
+                state <= FAILED;
+              end else begin
+                retries <= retries + 2'd1;
+                timer <= 8'(START_CYCLES - 1);
+                state <= START;
+              end
+            end else begin
+              retries <= '0;
+              sar_bit <= 3'b100;
+              sar_code <= '0;
+              valid <= '0;
+              linear_done <= 1'b0;
+              moved_up <= 1'b0;
+              moved_down <= 1'b0;
+              cal_fail_q <= 1'b0;
+              state <= TRIAL;
+              band_q <= 3'b100;
+              timer <= 8'(SETTLE_CYCLES + TRIAL_CYCLES - 1);
+              counted <= '0;
+            end
           end
         end
 
@@ -446,6 +482,7 @@ module asaro_ctrl
       if (recalibrate && state != OFF && state != BIAS) begin
         lock_q <= 1'b0;
         cal_fail_q <= 1'b0;
+        retries <= '0;
         timer <= 8'(START_CYCLES - 1);
         state <= START;
       end
@@ -454,6 +491,7 @@ module asaro_ctrl
       if (psel && penable && pwrite && paddr == REG_EVENTS) begin
         if (pwdata[0] && !lose) lock_lost <= 1'b0;
         if (pwdata[1]) divider_fault <= 1'b0;
+        if (pwdata[2] && !(state == RELEASE && timer == 8'd0 && int'(total) < RELEASE_MIN_EDGES)) start_retry <= 1'b0;
       end
     end
   end
@@ -461,6 +499,11 @@ module asaro_ctrl
   // analog controls, registered from the state
   logic hold_next;
   assign hold_next = !(state == CLOSED || state == OPEN);
+
+  // Start rises a cycle before ring_en, so the mirror's and pump's current ramps in with the start
+  // devices already on, and ring_en then stays high for the whole START_CYCLES.
+  logic start_next;
+  assign start_next = (state == START) || (state == BIAS && timer == 8'd0);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -470,19 +513,21 @@ module asaro_ctrl
       sel_lo <= 1'b0;
       sel_hi <= 1'b0;
       band <= '0;
-      trim <= 2'd1;
       trim_q <= 2'd1;
     end else begin
       bias_en <= (state != OFF);
       ring_en <= (state != OFF && state != BIAS);
-      start <= (state == START);
+      start <= start_next;
       sel_lo <= (state == ENDS) && !second;
       sel_hi <= (state == ENDS) && second;
       band <= band_q;
       if (state == ENDS && timer == 8'd0 && second) trim_q <= trim_pick;
-      trim <= trim_q;
     end
   end
+
+  // The trim changes on the edge that ends the window counts, half a cycle before hold falls, so the
+  // first comparison after the close already pumps at the new trim.
+  assign trim = trim_q;
 
   // hold falls between reference edges, so the detector's first edge after it is a reference edge
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -555,9 +600,9 @@ module asaro_ctrl
                                monitor_done, monitor_busy, selftest_fail, cal_fail_q, lock_q};
       REG_EVENTS: begin
         address_writable = 1'b1;
-        read_data = {30'd0, divider_fault, lock_lost};
+        read_data = {29'd0, start_retry, divider_fault, lock_lost};
       end
-      REG_CALIBRATION: read_data = {26'd0, trim_q, 1'b0, band_q};
+      REG_CALIBRATION: read_data = {14'd0, retries, release_count, 2'd0, trim_q, 1'b0, band_q};
       REG_ENDS: read_data = {6'd0, ends_high, 6'd0, ends_low};
       REG_LOCK: read_data = {16'd0, inexact_windows, 2'd0, window_count};
       REG_MON_FREQ: read_data = {15'd0, freq_fail, 6'd0, freq_count};

@@ -5,6 +5,16 @@ package asaro_pkg;
   localparam int BIAS_CYCLES = 64;
   localparam int START_CYCLES = 32;
 
+  // Release check: fb_clk counted over RELEASE_CYCLES after RELEASE_SETTLE_CYCLES, and a count below
+  // RELEASE_MIN_EDGES repeats the start, at most START_TRIES starts in a row. The lowest band at the low
+  // tap runs 298.4 MHz (ss, over temperature and supply), 7.96 edges in 16 cycles at N = 12, so a
+  // running ring reads 7 or more and a latched one 0. The settle covers the counter's three cycles of
+  // synchroniser.
+  localparam int RELEASE_SETTLE_CYCLES = 4;
+  localparam int RELEASE_CYCLES = 16;
+  localparam int RELEASE_MIN_EDGES = 2;
+  localparam int START_TRIES = 4;
+
   // band search and window-end counts
   localparam int BANDS = 8;
   localparam int SETTLE_CYCLES = 16;

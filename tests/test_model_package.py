@@ -15,6 +15,10 @@ GOOD = """package asaro_pkg;
   localparam int LOCK_WINDOWS = 4;
   localparam int LOSS_COUNT_OFF = 2;
   localparam int LOSS_PE_EDGES = 4;
+  localparam int RELEASE_SETTLE_CYCLES = 4;
+  localparam int RELEASE_CYCLES = 16;
+  localparam int RELEASE_MIN_EDGES = 2;
+  localparam int START_TRIES = 4;
 endpackage
 """
 
@@ -24,7 +28,7 @@ def test_parse():
     assert found["BIAS_CYCLES"] == 64
     assert found["START_CYCLES"] == 32
     assert found["WINDOW_CYCLES"] == 128
-    assert len(found) == 10
+    assert len(found) == 14
 
 
 def test_the_project_package_reads():

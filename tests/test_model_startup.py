@@ -115,8 +115,8 @@ def test_cold_start_at_a_forced_trim():
 
 def test_cold_start_time():
     result = startup.cold_start(bands(), TAPS, PACKAGE, LOOP)
-    fixed = 64 + 32 + 5 * (16 + 64) + 2 * (16 + 128)
-    assert fixed == 784
+    fixed = 64 + 32 + (4 + 16) + 5 * (16 + 64) + 2 * (16 + 128)
+    assert fixed == 804
     assert result["band"] == 4
     assert result["trim"] == 1
     assert result["close"] == pytest.approx((fixed + 0.5) * 20e-9)
@@ -152,7 +152,7 @@ def test_window_check_moves_to_the_neighbour():
     assert result["band"] == 1
     with pytest.raises(startup.CalibrationError):
         startup.cold_start(lambda band, volts: 700e6 + band, TAPS, PACKAGE, LOOP)
-    assert result["close"] == pytest.approx((784 + 2 * 144 + 0.5) * 20e-9)
+    assert result["close"] == pytest.approx((804 + 2 * 144 + 0.5) * 20e-9)
 
 
 def test_cold_start_fails_when_no_band_reaches():
@@ -170,3 +170,24 @@ def test_lock_flag_needs_four_clean_windows():
     assert startup.lock_flag(run, 0.0, PACKAGE, 50e6) == pytest.approx((96 - 0.5) * period)
     slipped = {"feedback": np.delete(feedback, 40), "active": np.zeros(200, bool)}
     assert startup.lock_flag(slipped, 0.0, PACKAGE, 50e6) == pytest.approx((112 - 0.5) * period)
+
+
+def test_release_check_repeats_the_start_of_a_latched_ring():
+    # band 0 at the middle tap runs 500 MHz, 13 edges in 16 cycles at N = 12
+    clean = startup.calibrate(bands(), TAPS, PACKAGE, 12, 50e6)
+    assert (clean["release_count"], clean["starts"]) == (13, 1)
+    latched = startup.calibrate(bands(), TAPS, PACKAGE, 12, 50e6, latches=2)
+    assert latched["starts"] == 3
+    assert latched["cycles"] == clean["cycles"] + 2 * (32 + 4 + 16)
+    assert latched["band"] == clean["band"]
+    with pytest.raises(startup.CalibrationError):
+        startup.calibrate(bands(), TAPS, PACKAGE, 12, 50e6, latches=4)
+
+
+def test_release_check_threshold():
+    # 2 edges in 16 cycles at N = 12 is 75 MHz and passes; 70 MHz counts 1, which no start mends
+    assert startup.release(lambda band, volts: 75e6, 0.9, PACKAGE, 12, 50e6)[:2] == (2, 1)
+    with pytest.raises(startup.CalibrationError):
+        startup.release(lambda band, volts: 70e6, 0.9, PACKAGE, 12, 50e6)
+    with pytest.raises(startup.CalibrationError):
+        startup.release(bands(), 0.9, dict(PACKAGE, START_TRIES=0), 12, 50e6)

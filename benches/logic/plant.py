@@ -29,7 +29,9 @@ def bit(handle):
 class Plant:
     """Drives ref_clk, fb_clk, pe and mon_cmp from the controller's outputs, at picosecond resolution.
 
-    The ring runs once start has been high with the bias on, and a stopped ring gives no feedback edges.
+    The ring runs once start has been high with the bias on, and only while the bias and ring_en are on.
+    A stopped ring gives no feedback edges. A ring set to latch stops at each release of start until its
+    count of latches is spent, and runs again when start next rises.
     """
 
     def __init__(self, dut, tuning, vdd=1.8, seed=1):
@@ -39,6 +41,9 @@ class Plant:
         self.random = random.Random(seed)
         self.frequency_scale = 1.0
         self.running = False
+        self.latches = 0
+        self.releases = 0
+        self.start_level = 0
         # divider fault: every other output edge dropped while the ring runs above this frequency
         self.divider_limit = None
         # feedback edge jitter, uniform within +-jitter_ps
@@ -72,7 +77,7 @@ class Plant:
     # controller outputs
     def read(self):
         dut = self.dut
-        names = ("bias_en", "start", "hold", "sel_lo", "sel_hi", "mon_en", "mon_clk")
+        names = ("bias_en", "ring_en", "start", "hold", "sel_lo", "sel_hi", "mon_en", "mon_clk")
         out = {name: bit(getattr(dut, name)) if getattr(dut, name).value.is_resolvable else 0 for name in names}
         for name in ("trim", "band", "ratio", "mon_sel", "mon_code"):
             handle = getattr(dut, name)
@@ -82,7 +87,7 @@ class Plant:
 
     def ring_hz(self):
         out = self.outputs
-        if not self.running or not out["bias_en"]:
+        if not self.running or not out["bias_en"] or not out["ring_en"]:
             return 0.0
         return self.scale_hz(self.tuning.frequency(out["band"], self.v2))
 
@@ -179,6 +184,12 @@ class Plant:
 
             if self.outputs["start"] and self.outputs["bias_en"]:
                 self.running = True
+            if self.start_level and not self.outputs["start"]:
+                self.releases += 1
+                if self.latches:
+                    self.latches -= 1
+                    self.stop_ring()
+            self.start_level = self.outputs["start"]
             if self.outputs["hold"]:
                 self.up = self.down = 0
                 self.reset_at = None

@@ -22,7 +22,9 @@ VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 REFERENCE_HZ = 50e6
 TARGET_HZ = 600e6
 NOMINAL_GAIN = 300e6
-COUNTS = package.read(needed=("WINDOW_CYCLES", "MON_SPACING_SPEC_CDEG", "MON_SPACING_ERROR_CDEG"))
+COUNTS = package.read(needed=("WINDOW_CYCLES", "MON_SPACING_SPEC_CDEG", "MON_SPACING_ERROR_CDEG", "START_CYCLES",
+                               "START_TRIES", "RELEASE_MIN_EDGES"))
+FAILED_STATE = 8
 
 # registers
 CONTROL, COMMAND, RATIO, STATUS, EVENTS, CALIBRATION, ENDS, LOCK, MON_FREQ, MON_CHECKS, MON_CODE = (
@@ -175,16 +177,21 @@ def expected_trims(tuning, band, vdd, divide, scale=1.0):
     return sorted({nearest(gain - count), nearest(gain), nearest(gain + count)})
 
 
-async def watch_start(dut, record):
-    """Lengths in reference cycles of every start pulse."""
-    length = 0
+async def watch_start(dut, record, order=None):
+    """Reference cycles of every start pulse with ring_en high, and in order, for each rise of ring_en,
+    whether start was already high in the cycle before."""
+    length, ring_before, start_before = 0, value(dut.ring_en), value(dut.start)
     while True:
         await RisingEdge(dut.ref_clk)
-        if value(dut.start):
+        start, ring = value(dut.start), value(dut.ring_en)
+        if order is not None and ring and not ring_before:
+            order.append(bool(start and start_before))
+        if start and ring:
             length += 1
-        elif length:
+        elif length and not start:
             record.append(length)
             length = 0
+        ring_before, start_before = ring, start
 
 
 async def watch_hold(dut, record):
@@ -194,12 +201,13 @@ async def watch_hold(dut, record):
         record.append((cocotb.utils.get_sim_time("ps"), value(dut.ref_clk)))
 
 
-async def lock_and_hold(dut, check, plant, corner, ratio=3, hold_cycles=1200, lock_limit_cycles=3000):
-    """Cold start to lock at a ratio, checked against the plant's own tuning."""
+async def lock_and_hold(dut, check, plant, corner, ratio=3, hold_cycles=1200, lock_limit_cycles=3000, from_reset=True):
+    """Cold start to lock at a ratio, checked against the plant's own tuning; the start's checks need
+    the call before the first start."""
     target = (9 + ratio) * REFERENCE_HZ
     vdd = VDD[corner]
-    starts, falls = [], []
-    cocotb.start_soon(watch_start(dut, starts))
+    starts, falls, order = [], [], []
+    cocotb.start_soon(watch_start(dut, starts, order))
     cocotb.start_soon(watch_hold(dut, falls))
     cycles = await wait_for(dut, lambda: value(dut.lock) or value(dut.cal_fail), lock_limit_cycles)
     check(cycles is not None and value(dut.lock) == 1, f"{corner}: lock within {lock_limit_cycles} cycles")
@@ -213,7 +221,9 @@ async def lock_and_hold(dut, check, plant, corner, ratio=3, hold_cycles=1200, lo
     dut._log.info(f"{corner}: band {band}, window-end counts {ends & 0x3FF} and {ends >> 16}, trim {trim}")
     trims = expected_trims(plant.tuning, band, vdd, 9 + ratio, plant.frequency_scale)
     check(trim in trims, f"{corner}: trim {trim} for the band's gain, among {trims}")
-    check(starts[:1] == [32], f"{corner}: start high for 32 cycles before the search ({starts})")
+    if from_reset:
+        check(starts[:1] == [32], f"{corner}: start high for 32 cycles with ring_en high before the search ({starts})")
+        check(order == [True], f"{corner}: ring_en rises once, with start already high ({order})")
     check(bool(falls) and all(level == 0 for _, level in falls), f"{corner}: hold falls while ref_clk is low")
     locked_at = cycles
 
@@ -583,4 +593,83 @@ async def monitor_error(dut):
     check(checks & 0xFF == 0 and (checks >> 8) & 0xFF == 0x0C,
           f"spacings 2-3 and 3-4 at {45 + late:.2f} and {45 - late:.2f} degrees fail (checks {checks:#x})")
     check(status is not None and status & 0x20, "monitor error in the status register")
+    check.save()
+
+
+@cocotb.test()
+async def latched_first_release(dut):
+    """The ring latches at the first release and gives no edges until start rises again: the release
+    check raises start once more, and the loop locks."""
+    check = Checks(dut, "latched_first_release")
+    plant = await bring_up(dut, check, "tt", seed=19, setup=lambda p: setattr(p, "latches", 1))
+    starts, order = [], []
+    cocotb.start_soon(watch_start(dut, starts, order))
+    again = await wait_for(dut, lambda: len(starts) == 1 and value(dut.start), 400)
+    check(again is not None, f"start raised again after the latched release ({starts})")
+    calibration = await read(dut, CALIBRATION)
+    check((calibration >> 8) & 0xFF < COUNTS["RELEASE_MIN_EDGES"] and (calibration >> 16) & 0x3 == 1,
+          f"release count {(calibration >> 8) & 0xFF} and one retry (register {calibration:#x})")
+    locked = await lock_and_hold(dut, check, plant, "tt", hold_cycles=300, from_reset=False)
+    check(starts == [32, 32], f"start high for 32 cycles with ring_en high, twice ({starts})")
+    check(order == [True], f"ring_en rises once, with start already high ({order})")
+    check(plant.releases == 2, f"two releases ({plant.releases})")
+    events = await read(dut, EVENTS)
+    check(events & 0x04 == 0x04, f"start retry event set (events {events:#x})")
+    calibration = await read(dut, CALIBRATION)
+    check((calibration >> 8) & 0xFF >= COUNTS["RELEASE_MIN_EDGES"] and (calibration >> 16) & 0x3 == 0,
+          f"release count {(calibration >> 8) & 0xFF} passes and the retries clear (register {calibration:#x})")
+    await apb(dut, EVENTS, 4)
+    check((await read(dut, EVENTS)) & 0x04 == 0, "start retry cleared by writing one")
+    if locked is not None:
+        check.figures["lock_us_latched"] = locked * REFERENCE_PS * 1e-6
+    check.save()
+
+
+@cocotb.test()
+async def ring_never_starts(dut):
+    """A ring that gives no edges after any release: start is raised START_TRIES times, then cal_fail
+    with the pump held."""
+    check = Checks(dut, "ring_never_starts")
+    plant = await bring_up(dut, check, "tt", seed=20, setup=lambda p: setattr(p, "latches", 1000))
+    starts = []
+    cocotb.start_soon(watch_start(dut, starts))
+    cycles = await wait_for(dut, lambda: value(dut.cal_fail) or value(dut.lock), 1000)
+    check(cycles is not None and value(dut.cal_fail) == 1, "cal_fail set")
+    for _ in range(200):
+        await RisingEdge(dut.ref_clk)
+    tries = COUNTS["START_TRIES"]
+    check(starts == [COUNTS["START_CYCLES"]] * tries, f"start raised {tries} times for 32 cycles each ({starts})")
+    check(plant.releases == tries, f"{tries} releases ({plant.releases})")
+    check(value(dut.lock) == 0 and value(dut.hold) == 1 and value(dut.start) == 0, "no lock, hold high, start low")
+    status = await read(dut, STATUS)
+    check(status & 0x02 == 0x02 and (status >> 8) & 0xF == FAILED_STATE, f"cal_fail and the failed state in the status register ({status:#x})")
+    calibration = await read(dut, CALIBRATION)
+    check((calibration >> 8) & 0xFF == 0 and (calibration >> 16) & 0x3 == tries - 1,
+          f"release count 0 after {tries - 1} retries (register {calibration:#x})")
+    check((await read(dut, EVENTS)) & 0x04 == 0x04, "start retry event set")
+    check.save()
+
+
+async def watch_close(dut, record):
+    """The trim when hold falls, and the trim that the first reference edge after it sees."""
+    await FallingEdge(dut.hold)
+    record["at_fall"] = value(dut.trim)
+    await RisingEdge(dut.ref_clk)
+    record["first_edge"] = value(dut.trim)
+
+
+@cocotb.test()
+async def trim_at_first_comparison(dut):
+    """A ring at ff slowed to 0.85 picks a trim other than the reset's 1, and that trim is in force when
+    hold falls and at the detector's first reference edge after it."""
+    check = Checks(dut, "trim_at_first_comparison")
+    plant = await bring_up(dut, check, "ff", seed=21, setup=lambda p: setattr(p, "frequency_scale", 0.85))
+    close = {}
+    cocotb.start_soon(watch_close(dut, close))
+    await lock_and_hold(dut, check, plant, "ff", hold_cycles=200)
+    trim = ((await read(dut, CALIBRATION)) >> 4) & 0x3
+    check(trim != 1, f"the calibrated trim {trim} differs from the reset trim 1")
+    check(close.get("at_fall") == trim and close.get("first_edge") == trim,
+          f"trim {close.get('at_fall')} at the fall of hold and {close.get('first_edge')} at the first reference edge, "
+          f"calibrated {trim}")
     check.save()

@@ -516,3 +516,39 @@ extracted ring core with every other block on its schematic, unless the case nam
      - Not fixed yet. The ``model`` bench keeps its own probes, so its rows stay signed as before,
        and the disagreement is listed.
      - Pending row ``model_tuning``; design notes, model.
+
+Fourth review: the bound and the clock path
+-------------------------------------------
+
+Cases 27 to 35 come from the fourth review, which read the plan's answer to the third. The rows here
+are the control logic's part of cases 27 and 32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Halved boost is the capacitor size that latched on the drawn core, and whether the ring
+       latches depends on its state at release, so a few releases that start cleanly prove
+       nothing.
+     - serious
+     - The logic's part is fixed: after every release of ``start`` it counts ``fb_clk`` over 16
+       cycles, and a count below 2, where the slowest running ring counts 7, raises ``start``
+       again, up to four starts before ``cal_fail``. ``start`` rises a cycle before ``ring_en``
+       and stays high for 32 cycles with ``ring_en`` high. The ring's own redesign is not part
+       of this row.
+     - ``logic`` cases ``latched_first_release`` and ``ring_never_starts``; tests of
+       ``model/startup.py``; ``power_up`` bench, row ``power_up_start`` at ss and ff.
+   * - 32
+     - ``trim`` is registered on the edge after ``hold`` falls, so the first comparison after the
+       close uses the previous trim.
+     - serious
+     - Fixed in the logic: ``trim`` is the register that the last window count writes, half a
+       cycle before ``hold`` falls. The enables on every current path belong to the analog
+       blocks and are not in this row.
+     - ``logic`` case ``trim_at_first_comparison``, which fails on the previous RTL.

@@ -32,7 +32,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 
 ## Operation
 
-After reset the logic enables the bias for 64 reference cycles, then runs the ring for 32 cycles with `start` and `hold` high, and releases `start`. A binary search over the three band bits follows, with `vctrl` held at the middle tap. Each trial settles for 16 cycles and counts `fb_clk` over 64. The chosen band and its upper neighbour are both counted and the nearer one is kept. Two 128-cycle counts at the low and high taps then check that the band reaches the target and give the oscillator gain, from which the pump trim is picked. If no band reaches the target inside the window, `cal_fail` is set and the loop stays open. Otherwise `hold` drops on a falling edge of `ref_clk` and the loop closes.
+After reset the logic enables the bias for 64 reference cycles. It raises `start` in the last of them and `ring_en` one cycle later, so the mirror's and the pump's current ramps in with the ring's start-up devices already on, and it releases `start` after 32 cycles with `ring_en` high. It then waits 4 cycles and counts `fb_clk` over 16. The slowest running ring, the lowest band at the low tap at N = 12, gives about 8 edges there, and a ring caught in its latch gives none, so a count below 2 raises `start` for another 32 cycles and checks again. After four starts in a row without edges the logic sets `cal_fail` and leaves the loop open. A binary search over the three band bits follows, with `vctrl` held at the middle tap. Each trial settles for 16 cycles and counts `fb_clk` over 64. The chosen band and its upper neighbour are both counted and the nearer one is kept. Two 128-cycle counts at the low and high taps then check that the band reaches the target and give the oscillator gain, from which the pump trim is picked. If no band reaches the target inside the window, `cal_fail` is set and the loop stays open. Otherwise the new trim is applied on the rising edge that ends the count, and `hold` drops on the falling edge after it, so the detector's first comparison already runs at the new trim.
 
 Lock is declared after four consecutive 16-cycle windows of exactly 16 feedback edges with `pe` low at every falling edge of `ref_clk`. A window two or more edges off, or `pe` high at four falling edges in a row, is a loss of lock. It clears `lock`, sets `lock_lost`, and repeats the start-up step and the search unless `relock` is off. The monitor runs each time lock is reached (with `monitor_auto` set) and on command, and reports through the MON registers and the `mon_error` and `mon_fail` bits.
 
@@ -56,7 +56,7 @@ The IP comes as two views that are connected at integration: the analog top `asa
 | `pslverr` | out | `ref_clk` | Error response (see Registers) |
 | `clk_ph[7:0]` | out | `vdd` | The eight phases, 0 to 1.8 V, each into 80 fF. `clk_ph[k]` runs k·45° after `clk_ph[0]`. |
 | `lock` | out | `ref_clk` | The loop is locked |
-| `cal_fail` | out | `ref_clk` | No band reaches the target |
+| `cal_fail` | out | `ref_clk` | No band reaches the target, or the ring gave no edges after four starts |
 | `mon_fail` | out | `ref_clk` | The monitor's self-test failed |
 
 The logic and the analog top are connected as follows. The analog top's buses are split into single bits (`band0` is `band[0]`).
@@ -64,7 +64,7 @@ The logic and the analog top are connected as follows. The analog top's buses ar
 | Logic port | Analog port | Direction | Meaning |
 |---|---|---|---|
 | `bias_en` | `en` | to analog | Enables the bias |
-| `ring_en` | | to analog | The analog top has no input for it, so the mirror is fed as soon as `en` enables the bias |
+| `ring_en` | `ring_en` | to analog | Enables the oscillator mirror and the pump. Their enable circuits are not built yet, so the mirror is fed as soon as `en` enables the bias |
 | `start` | `start` | to analog | Holds the ring's start-up devices on |
 | `hold` | `hold` | to analog | Idles the pump with `vctrl` on a tap, and holds the detector reset |
 | `sel_lo`, `sel_hi` | `sel_lo`, `sel_hi` | to analog | Low or high tap in place of the middle one while `hold` is high (`sel_lo` wins) |
@@ -97,11 +97,14 @@ The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32
 | | | 3 | `mon_busy` | read | 0 | The monitor is running |
 | | | 4 | `mon_done` | read | 0 | The monitor has finished its last run |
 | | | 5 | `mon_error` | read | 0 | Frequency, a duty cycle or a spacing is outside its limits |
-| | | 11:8 | `state` | read | 0 | Sequencer state (0 off, 1 bias, 2 start, 3 search, 4 neighbour, 5 search after a divider fault, 6 window ends, 7 closed, 8 failed, 9 open after a loss with `relock` off) |
+| | | 11:8 | `state` | read | 0 | Sequencer state (0 off, 1 bias, 2 start, 3 search, 4 neighbour, 5 search after a divider fault, 6 window ends, 7 closed, 8 failed, 9 open after a loss with `relock` off, 10 release check) |
 | 0x10 | EVENTS | 0 | `lock_lost` | read/write 1 to clear | 0 | Lock was lost |
 | | | 1 | `divider_fault` | read/write 1 to clear | 0 | A count fell as the band or the control voltage rose |
+| | | 2 | `start_retry` | read/write 1 to clear | 0 | A release check counted fewer than 2 edges, and `start` was raised again or `cal_fail` set |
 | 0x14 | CALIBRATION | 2:0 | `band` | read | 0 | Band chosen by the search |
 | | | 5:4 | `trim` | read | 1 | Pump trim (0 to 3 for 0.75, 1, 1.25 and 1.5 times 40 µA) |
+| | | 15:8 | `release_count` | read | 0 | Feedback edges in the last release check's 16 cycles (saturates at 255) |
+| | | 17:16 | `retries` | read | 0 | Starts repeated since the last release check that passed |
 | 0x18 | ENDS | 9:0 | `low_count` | read | 0 | Feedback edges in 128 cycles at the low tap |
 | | | 25:16 | `high_count` | read | 0 | Feedback edges in 128 cycles at the high tap |
 | 0x1C | LOCK | 5:0 | `window_count` | read | 0 | Feedback edges in the last 16-cycle window |

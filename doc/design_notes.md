@@ -896,7 +896,15 @@ Not changed:
 
 ## logic
 
-`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the search, the window ends, lock and the monitor alike. The logic bench closes it around a plant in Python: the ring follows the tuning curves in `tests/cases/`, and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The figures below come from that bench. From reset the sequence takes 784 reference cycles (15.7 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 17.6 us after reset at tt, 15.4 us at ss and 18.3 us at ff.
+`asaro_ctrl` runs every step on `ref_clk` and counts `fb_clk` through one Gray counter, sampled on the falling edge of `ref_clk` and passed through two flip-flops, for the release check, the search, the window ends, lock and the monitor alike.
+
+After reset the logic enables the bias for 64 cycles. It raises `start` in the last of them and `ring_en` one cycle later, so the mirror's and the pump's current ramps in with the ring's start-up devices already on, and it releases `start` after 32 cycles with `ring_en` high. Whether the ring then runs or falls into its common-mode latch depends on its state at release, so the logic checks every release. It waits 4 cycles, which covers the counter's synchroniser, and counts `fb_clk` over 16 cycles (`RELEASE_SETTLE_CYCLES` and `RELEASE_CYCLES`). A count below 2 (`RELEASE_MIN_EDGES`) sets the `start_retry` event and raises `start` for another 32 cycles, and the fourth start in a row that fails (`START_TRIES`) sets `cal_fail` with `hold` high. A check that passes starts the band search. Every start goes through the check, after a loss of lock and after the recalibrate command as well, and CALIBRATION holds the last count and the retries since the last pass.
+
+The threshold is set against the slowest ring that runs. The lowest band at the hold driver's low tap runs 298.4 MHz at ss, the lowest of the `ring_ends_low` row over its four temperature and supply points at every corner (`ring_ends` bench, CI run of commit 1aa66f1, extracted ring core). At N = 12 that is 24.9 MHz at `fb_clk`, or 7.96 edges in 16 cycles, which the counter reads as 7 or 8. During the check the ring sits at the middle tap in band 0 after reset, or in its last band after a loss of lock, so a running ring counts at least that. A latched ring gives none. A threshold of 2 fails a ring that gives one stray edge as it falls into the latch, and leaves a running ring more than three times the count it needs.
+
+The pump trim is picked on the rising edge that ends the high tap's window count, and `trim` is that register itself. It is therefore in force half a cycle before `hold` falls, and the detector's first comparison after the close already pumps at the new trim.
+
+The logic bench closes the logic around a plant in Python: the ring follows the tuning curves in `tests/cases/`, and the detector, pump and filter are modelled in the phase domain at picosecond resolution. The ring gives edges only while `bias_en` and `ring_en` are high and once `start` has been high, and a case can make it latch at a number of releases, after which it gives no edges until `start` rises again. The figures below come from that bench (`signoff sim` of the `logic` bench on commit d84f3a3). From reset the sequence takes 804 reference cycles (16.1 us) to close the loop when the first band chosen passes its window check, and the bench's cold starts reach lock 18.02 us after reset at tt, 15.78 us at ss and 18.66 us at ff.
 
 The curves are the `ring` bench's tuning runs on the extracted ring core, every band at 0.5 and 1.3 V, with a straight line between them. `tools/tuning_cases.py` writes `tuning_<corner>.csv` from the run folders of `signoff sim signoff/asaro_phase.toml ring --corner X`, names the run in the file and adds a hash of the ring core, mirror and bias netlists that the run simulated. The hash covers each netlist's statements without comments, so a comment change passes and any change to a device or value fails. A pytest compares these hashes with the present `build/layout/ring_core_pex.spice`, `spice/vco_mirror.spice` and `spice/bias.spice`. The extracted core only exists after `make build`, which CI runs before the tests, so the test needs a build on a fresh clone too. After a change to any of them the curves are regenerated in one command, for example `python3 tools/tuning_cases.py build/signoff/asaro_phase.sim.ring_tt build/signoff/asaro_phase.sim.ring_ss build/signoff/asaro_phase.sim.ring_ff` after one ring run per corner, each with its own `--out`. Note that the tuning runs read the top of the range a little high, because they release `start` early (ring_core). At tt band 7 reads 799.3 MHz at 1.3 V in the tuning run and 770.1 MHz in the start-up run, so the plant's ring is up to about 4% fast at the top.
 
@@ -906,10 +914,14 @@ A case fails on any unknown or high-impedance output at a falling edge of `ref_c
 
 The monitor's duty and spacing limits are the specification's ±3% and ±3 deg plus the detector's worst measured reading error, so that a good part is never failed by the detector. Since the detector's second selector and XOR were mended (monitor_det), its worst readings are at the crossings: 55.06 deg for a true 50 at ff, 125 °C and 1.71 V, and 51.37% for a true 48% at ss, −40 °C and 1.71 V (`monitor_det` bench, schematic). The spacing error is therefore 5.06 deg and the duty error 3.37%, and the limits are 36.94 to 53.06 deg and 43.63 to 56.37%, in hundredths in `rtl/asaro_pkg.sv`. Before the mend they were 5.43 deg (the `monitor` bench at ss, −40 °C and 1.71 V) and 1.41% (the `monitor_det` bench at ff), and the bench read the same 2 failures in 157 checks with either pair. A part whose true spacing is off by more than 3 deg plus the error is failed when the monitor reads it without error, but with a detector error of the opposite sign it can pass until it is off by 3 deg plus twice the error. The case `monitor_error` runs a good part at ss whose monitor reads 40.94 deg for a true 45 deg, which must not set `spacing_fail`, and a part with phase 3 late by 1.5 deg more than the spacing limit, read without error, which must fail both spacings next to phase 3. The span table of the monitor's checks grew from 32 to 64 offsets for the wider spacing limit, and synthesis now gives 3,000 cells. On that RTL the stock flow stopped in detailed routing with DRT-0218 (a guide not connected to the design, on a net next to an antenna diode), while the previous RTL still routes with 0.74 ns of setup slack (design-time runs today), so the flow's figures below are of the previous RTL (pending, flow rows).
 
-The bench reads 2 failures in 157 checks (17 cases) with no unknown output, both in `divider_drops_edges` (pending, logic_bench). That case's divider drops every other edge above 620 MHz at tt, and band 4 at the middle tap now runs 622.6 MHz. The search's first trial therefore reads half its edges, and so does every trial above it, so the counts still rise with the band and the search runs up to band 7. The window check there fails and `cal_fail` is set with the loop open, which is safe, but the divider fault event is not set and the search is not restarted from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises. Telling a divider that fails below the search's first trial from a slow ring is not done yet. The divider bench's row (good to 1.2 times the ring's highest frequency) is what rules that fault out on the chip.
+Three cases cover the start-up. In `latched_first_release` the tt ring latches at the first release. The check counts 0 edges, `start` is raised for 32 more cycles, and after the second release the ring runs, the check passes, and the loop locks 16.62 us after reset. In `ring_never_starts` the ring latches at every release. `start` is raised four times for 32 cycles each, and then `cal_fail` is set with `hold` high, the state reads failed, and CALIBRATION reads a count of 0 after 3 retries. In `trim_at_first_comparison` the ff ring is slowed to 0.85 so that calibration picks trim 2 rather than the reset's 1, and the case reads `trim` at the fall of `hold` and at the first reference edge after it. Every cold start also checks that `ring_en` rises with `start` already high and that `start` stays high for exactly 32 cycles with `ring_en` high.
+
+The bench reads 2 failures in 200 checks (20 cases) with no unknown output, both in `divider_drops_edges` (pending, logic_bench). That case's divider drops every other edge above 620 MHz at tt, and band 4 at the middle tap now runs 622.6 MHz. The search's first trial therefore reads half its edges, and so does every trial above it, so the counts still rise with the band and the search runs up to band 7. The window check there fails and `cal_fail` is set with the loop open, which is safe, but the divider fault event is not set and the search is not restarted from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises. Telling a divider that fails below the search's first trial from a slow ring is not done yet. The divider bench's row (good to 1.2 times the ring's highest frequency) is what rules that fault out on the chip.
 
 ### History
 
+- `trim` followed its register one edge later, on the rising edge after `hold` had fallen, so the first comparison after the close pumped at the previous trim (design review, finding 32). It is now the register itself. On a copy of the previous RTL the case `trim_at_first_comparison` read trim 1 at the fall of `hold` and at the first reference edge against a calibrated 2 (design-time run of that case alone).
+- `start` and `ring_en` rose on the same edge, so nothing held the start-up devices on ahead of the ring's current. The same run of the previous RTL read `ring_en` rising without `start` high before it. `start` now rises one cycle earlier.
 - The first window-end count at tt read 67 edges on band 4 instead of about 105. The measurement task loaded its timer with the count length of the state it was called from, so the low tap was counted over 80 cycles with the settling time in them. Trial and window counts now have their own tasks.
 - The pump trim was picked from the high-tap count register on the same edge that wrote it, so it used the previous value (a trim of 1.5, and of 0.75 in a later run, where the band's gain of about 300 MHz/V needs 1). It now takes the count as it completes.
 - At ss the search keeps band 5 (589.6 MHz at the middle tap), where the `loop` bench presets band 6 (609.7 MHz). Both read one edge from 64 in the 64-cycle trial and the tie keeps the lower band. Both bands reach 600 MHz inside the window (window-end counts 111 and 142 for band 5), so this is the search's resolution of 1/64, and the bench accepts any band within one count of the nearest.
@@ -995,7 +1007,7 @@ The logic reads the oscillator's gain as the span of the two window-end counts. 
 
 Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes and, since the rails are free, the pump switches behind them. `pump_switch_share_pct` is the switches' share of the ring's white floor: a one-point `.noise` at 1 GHz at each of the 16 points writes every device's noise, each point is weighted by the sensitivity squared there, and a pump switch is a channel that joins a boosted rail or a boost capacitor's plate to `vss` or `vring`, gated by a phase. Noise of the reference, the detector and the divider is not modelled.
 
-The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 784 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out.
+The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, the release check (`model.startup.release`, 4 cycles and a 16-cycle count of band 0 at the middle tap, with another start of 32 cycles for each release at which a case makes the ring latch, and a calibration error after `START_TRIES` starts), three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 804 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out.
 
 `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
 

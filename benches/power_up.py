@@ -25,8 +25,9 @@ RAMP = 1e-6
 RESET = 1.2e-6
 # the run ends this many reference cycles after the first band trial begins
 AFTER_TRIAL = 2
-# step limit, as the loop bench at tt and ss; the ramp and the bias alone take far larger steps
-STEP = {"tt": "33p", "ss": "33p", "ff": "20p"}
+# Step limit once the bias is enabled, as the loop bench's at each corner, and before it
+STEP = {"tt": 33e-12, "ss": 33e-12, "ff": 20e-12}
+RAMP_STEP = "1n"
 NODES = ["v(start)", "v(ring_en)", "v(en)", "v(clk_ph0)", "v(fb_clk)", "vsup#branch"]
 
 STATE = re.compile(r"^logic state (\d+) at ([\d.]+) ns\s*$", re.MULTILINE)
@@ -139,7 +140,7 @@ def control(times, step):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {nodes}",
-        f"tran {step} {times['end']:.6g} 0 {step}",
+        f"tran {step:.6g} {times['end']:.6g} 0 {RAMP_STEP}",
         f"wrdata power_up.txt {nodes}",
     ]
 
@@ -150,14 +151,16 @@ def main():
     constants = package.read(needed=CONSTANTS)
     times = schedule(constants)
     compile_sequencer(spice.folder())
-    params = {"tramp": f"{RAMP:.6g}", "trst": f"{RESET:.6g}", "tclk": f"{CLOCK_PERIOD:.6g}"}
+    step = STEP[corner["name"]]
+    params = {"tramp": f"{RAMP:.6g}", "trst": f"{RESET:.6g}", "tclk": f"{CLOCK_PERIOD:.6g}",
+              "tfast": f"{times['first_edge'] - CLOCK_PERIOD / 4:.6g}", "tstep": f"{step:.6g}"}
     log = spice.run("power_up", spice.deck("power_up", "benches/power_up.sp", params, INCLUDES,
-                                           control(times, STEP[corner["name"]])), minutes=40)
+                                           control(times, step)), minutes=40)
     states, releases = logic_report(log)
     table = waves.read(spice.folder() / "power_up.txt")
     figures = sequence(table, vdd, states, releases, constants)
     figures["idd_off_ua"] = off_current(table, RAMP + 0.1e-6, RESET)
-    print("states = " + " ".join(f"{state}@{time * 1e9:.0f}ns" for state, time in states))
+    print("sequencer states: " + ", ".join(f"{state} at {time * 1e9:.0f} ns" for state, time in states))
     for name, number in figures.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
 

@@ -1,5 +1,5 @@
 * Power-up bench: supply ramp, the clock path on transistors and its controls from asaro_ctrl in d_cosim
-.param tramp=1u trst=1.2u tclk=20n
+.param tramp=1u trst=1.2u tclk=20n tfast=1.2u tstep=33p
 
 * supply ramp from 0 V
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
@@ -54,3 +54,8 @@ xload4 clk_ph4 vdd vss sampler_load
 xload5 clk_ph5 vdd vss sampler_load
 xload6 clk_ph6 vdd vss sampler_load
 xload7 clk_ph7 vdd vss sampler_load
+
+* Breakpoints every tstep from tfast, when the bias may start the ring, in place of a maximum step,
+* which would hold the ramp and the reset to the ring's steps too.
+vstep step vss pulse(0 1 {tfast} {tstep} {tstep} 0 {2*tstep})
+rstep step vss 1k

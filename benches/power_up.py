@@ -91,12 +91,16 @@ def sequence(table, vdd, states, releases, constants, reset=RESET, period=CLOCK_
     release = releases[0]
     trial = [time for state, time in states if state == TRIAL_STATE]
 
+    running = rising_edges(t, table["v(clk_ph0)"], half, bias_rise, t[-1])
+    if running.size == 0:
+        raise measure.MeasureError("the ring gave no edge after the bias was enabled")
     before = rising_edges(t, table["v(clk_ph0)"], half, bias_rise, ring_rise).size
     held = rising_edges(t, table["v(clk_ph0)"], half, ring_rise, start_fall).size
     after = rising_edges(t, table["v(clk_ph0)"], half, start_fall, t[-1])
     figures = {
         "ring_en_lead_ns": (ring_rise - start_rise) * 1e9,
         "start_with_ring_cycles": (start_fall - ring_rise) / period,
+        "ring_first_edge_ns": (running[0] - ring_rise) * 1e9,
         "ring_edges_before_enable": before,
         "ring_edges_in_start": held,
         "release_count": release,

@@ -58,6 +58,8 @@ def test_sequence_in_order():
     assert figures["start_with_ring_cycles"] == pytest.approx(32, abs=0.01)
     assert figures["ring_edges_before_enable"] == 0
     assert figures["ring_edges_in_start"] == 0
+    # the first rise of a sine from 3.16 us is at once
+    assert figures["ring_first_edge_ns"] == pytest.approx(650, abs=0.1)
     assert figures["f_release_mhz"] == pytest.approx(500, rel=1e-3)
     assert figures["start_ok"] == 1
 
@@ -68,6 +70,7 @@ def test_sequence_out_of_order():
     assert bench.sequence(table(start=(2.49e-6, 3.10e-6)), VDD, STATES, [7], CONSTANTS)["start_ok"] == 0
     early = bench.sequence(table(early=1.5e-6), VDD, STATES, [7], CONSTANTS)
     assert early["ring_edges_before_enable"] == 5 and early["start_ok"] == 0
+    assert early["ring_first_edge_ns"] == pytest.approx(-1010, abs=1)
     assert bench.sequence(table(), VDD, STATES, [1], CONSTANTS)["start_ok"] == 0
     assert bench.sequence(table(), VDD, STATES[:3], [7], CONSTANTS)["start_ok"] == 0
 
@@ -79,6 +82,10 @@ def test_sequence_fails_on_missing_input():
     flat["v(start)"] = np.zeros_like(flat["time"])
     with pytest.raises(MeasureError):
         bench.sequence(flat, VDD, STATES, [7], CONSTANTS)
+    dead = table()
+    dead["v(clk_ph0)"] = np.zeros_like(dead["time"])
+    with pytest.raises(MeasureError):
+        bench.sequence(dead, VDD, STATES, [7], CONSTANTS)
 
 
 def test_off_current():

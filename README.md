@@ -80,7 +80,7 @@ Three benches run outside CI as make targets, because CI has no room for them ye
 
 ## How it is verified
 
-The `loop` bench closes the loop on transistors. It first runs the logic's own band search and trim on its own transistor runs of the ring and mirror, then closes from that band with `vctrl` preset at the lock estimate and a phase error, and steps the reference 0.5 ns early once the loop has settled. The phase-domain model, built by the same function and from the same measured blocks as the one that signs `bandwidth`, `phase_margin` and `jitter`, predicts that step response, and `model_agreement` is the largest gap between the two as a share of the step. The model's cold start runs the logic's sequence with the counts read from `rtl/asaro_pkg.sv`.
+The `loop` bench closes the loop on transistors. It first runs the logic's own band search and trim on its own transistor runs of the ring and mirror, then closes from that band with `vctrl` preset at the lock estimate and a phase error, and steps the reference 0.5 ns early once the loop has settled. The phase-domain model, built by the same function and from the same measured blocks as the one that signs `bandwidth`, `phase_margin` and `jitter`, predicts that step response, and `model_agreement` is the largest gap between the two as a share of the step. The model's cold start runs the logic's sequence with the counts read from `rtl/asaro_pkg.sv`. The `power_up` bench ramps the supply from 0 V with `asaro_ctrl` in ngspice's `d_cosim` driving the clock path on transistors through kit inverters, until the first band trial has begun, and checks at ss and ff that `start` leads `ring_en`, that the ring gives no edge before `ring_en`, and that the release check counts enough edges.
 
 ngspice has no periodic noise analysis, so the jitter and the phase noise are model estimates. They combine the ring's impulse sensitivity, from charge kicks in one transient, with `.noise` of the ring at points of its cycle, of the bias, V-to-I and mirror chain, and of the pump, each shaped by the loop.
 

@@ -517,11 +517,12 @@ extracted ring core with every other block on its schematic, unless the case nam
        and the disagreement is listed.
      - Pending row ``model_tuning``; design notes, model.
 
-Fourth review
--------------
+Fourth review: the bound and the clock path
+-------------------------------------------
 
-The fourth review reran the project's own netlists at the crossings of the specification's ranges.
-Figures are from ``signoff sim`` runs of the benches named, on the schematic.
+Cases 27 to 35 come from the fourth review, which read the plan's answer to the third and reran
+the project's own netlists at the crossings of the specification's ranges. Figures are from
+``signoff sim`` runs of the benches named.
 
 .. list-table::
    :header-rows: 1
@@ -532,6 +533,26 @@ Figures are from ``signoff sim`` runs of the benches named, on the schematic.
      - Severity
      - Fix
      - Covered by
+   * - 27
+     - Halved boost is the capacitor size that latched on the drawn core, and whether the ring
+       latches depends on its state at release, so a few releases that start cleanly prove
+       nothing.
+     - serious
+     - The logic's part is fixed: after every release of ``start`` it counts ``fb_clk`` over 16
+       cycles, and a count below 2, where the slowest running ring counts 7, raises ``start``
+       again, up to four starts before ``cal_fail``. ``start`` rises a cycle before ``ring_en``
+       and stays high for 32 cycles with ``ring_en`` high. The ring's own redesign is not part
+       of this row.
+     - ``logic`` cases ``latched_first_release`` and ``ring_never_starts``; tests of
+       ``model/startup.py``; ``power_up`` bench, row ``power_up_start`` at ss and ff.
+   * - 32
+     - ``trim`` is registered on the edge after ``hold`` falls, so the first comparison after the
+       close uses the previous trim.
+     - serious
+     - Fixed in the logic: ``trim`` is the register that the last window count writes, half a
+       cycle before ``hold`` falls. The enables on every current path belong to the analog
+       blocks and are not in this row.
+     - ``logic`` case ``trim_at_first_comparison``, which fails on the previous RTL.
    * - 31
      - With the pump idle at trim ×1.5 at ss, −40 °C and 1.71 V the replica reached only 1.115 V,
        139 mV below ``vctrl`` at 1.25 V, near where ss locks, and the hold driver could not reach

@@ -1,13 +1,17 @@
 """Drift bench: calibrate the band at one end of -40 to 125 C, then find 600 MHz in its window at the other end."""
 
+import argparse
 import math
-import re
+import os
+import select
+import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, spice, taps, waves  # noqa: E402
+from asaro import bench, measure, slots, spice, taps, waves  # noqa: E402
 from model import package, startup  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
@@ -18,6 +22,7 @@ TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 OTHER = {"cold": "hot", "hot": "cold"}
 BANDS = range(8)
 THREADS = 2
+PICKS = ("logic", "whole", "settled")
 
 # Every probe holds its band and tap from the operating point, releases start at 150 ns as the other
 # ring benches do, and reads 14 ns from 100 ns after release, once the band bias's bypass has opened.
@@ -31,6 +36,13 @@ STEP = {"tt": "33p", "ss": "33p", "ff": "25p"}
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
+
+# The search run follows the logic: band 0 and start high for the sequencer's hold, then band 4 as
+# start falls, and each trial 16 settling cycles before its count. CI reads the first 20 ns of each
+# counted window and switches the next band there; the whole 64 cycles are read outside CI (--pick whole)
+# to show that both give the same counts.
+COUNT_READ = 20e-9
+MAX_TRIALS = 5
 
 
 def stimulus(band, tap, vdd):
@@ -63,6 +75,133 @@ def simulate(name, band, tap, temp, vdd):
     log = spice.run(name, spice.at_temperature(text, temp), minutes=20)
     spice.check_temperature(log, temp)
     return reading(waves.read(folder / f"{name}.txt"), name)
+
+
+class Session:
+    """One ngspice run in pipe mode, stopped and resumed between the search's trials.
+
+    It holds a slot of the pool for its whole life. Every batch of commands ends in an echo of a
+    marker, and the output up to the marker is that batch's log.
+    """
+
+    def __init__(self, name, text, minutes):
+        self.name, self.folder = name, spice.folder()
+        self.deadline = time.monotonic() + minutes * 60
+        self.log, self.marks, self.cpu = [], 0, None
+        (self.folder / f"{name}.sp").write_text(text)
+        self.slot = slots.slot()
+        self.slot.__enter__()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            self.slot.__exit__(None, None, None)
+            raise spice.SimulationError("ngspice is not installed") from error
+        self.pending = b""
+        self.send([])
+
+    def send(self, commands):
+        """Run commands and return what ngspice printed; raises on a fatal line, an exit or the time-out."""
+        self.marks += 1
+        marker = f"@@{self.name}_{self.marks}@@"
+        self.process.stdin.write(("".join(f"{line}\n" for line in commands) + f"echo {marker}\n").encode())
+        self.process.stdin.flush()
+        # ngspice echoes each command after its prompt, so only the marker at a line's start counts
+        output, line = self.pending, b"\n" + marker.encode() + b"\n"
+        while (end := output.find(line)) < 0:
+            left = self.deadline - time.monotonic()
+            if left <= 0:
+                self.abort()
+                raise spice.SimulationError(f"{self.name}: ngspice ran past its time-out")
+            ready, _, _ = select.select([self.process.stdout], [], [], left)
+            chunk = os.read(self.process.stdout.fileno(), 65536) if ready else b""
+            if ready and not chunk:
+                self.abort()
+                raise spice.SimulationError(f"{self.name}: ngspice exited before {marker}")
+            output += chunk
+        text, self.pending = output[:end + 1].decode(errors="replace"), output[end + len(line):]
+        self.log.append(text)
+        if found := spice.FATAL.search(text):
+            self.abort()
+            raise spice.SimulationError(f"{self.name}: ngspice printed '{found.group(0).strip()}'")
+        return text
+
+    def abort(self):
+        if self.cpu is None:
+            self.process.kill()
+            self.finish()
+
+    def finish(self):
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        self.slot.__exit__(None, None, None)
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+        return os.waitstatus_to_exitcode(status)
+
+    def close(self):
+        """Quits ngspice; raises unless it exits cleanly. Returns the whole log."""
+        self.process.stdin.write(b"quit\n")
+        self.process.stdin.close()
+        self.log.append(self.process.stdout.read().decode(errors="replace"))
+        log = "".join(self.log)
+        spice.check(self.name, log, self.finish(), self.folder)
+        return log
+
+
+class Trials:
+    """The logic's search at one end in one run: each trial switches the band bits and reads the next count.
+
+    whole reads the whole counted window; otherwise the first COUNT_READ of it, after which the next
+    trial starts.
+    """
+
+    def __init__(self, end, vdd, counts, whole=False, session=Session):
+        self.end, self.vdd, self.whole = end, vdd, whole
+        self.hold = counts["START_CYCLES"] / FREF
+        self.settle = counts["SETTLE_CYCLES"] / FREF
+        self.read = counts["TRIAL_CYCLES"] / FREF if whole else COUNT_READ
+        self.middle = taps.volts("mid", vdd)
+        self.name = f"drift_{end}_{'whole' if whole else 'search'}"
+        self.switch = self.hold
+        self.frequencies = []
+        stop = self.hold + MAX_TRIALS * (self.settle + self.read) + 1e-9
+        self.session = session(self.name, self.deck(stop), minutes=30)
+
+    def deck(self, stop):
+        folder = spice.folder()
+        step = STEP[spice.corner()["name"]]
+        (folder / f"{self.name}_stimulus.sp").write_text(stimulus(0, "mid", self.vdd))
+        control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), f"stop when time > {self.hold:.6g}",
+                   f"tran {step} {stop:.6g} 0 {step}"]
+        text = spice.deck(self.name, "benches/drift.sp", {"trel": self.hold},
+                          INCLUDES + [str(folder / f"{self.name}_stimulus.sp")], control)
+        return spice.at_temperature(text, TEMPERATURES[self.end])
+
+    def __call__(self, band, volts):
+        """Frequency in Hz over the trial's read, as the logic's search asks for it."""
+        if band not in BANDS or abs(volts - self.middle) > 1e-6:
+            raise ValueError(f"the search asks for band {band} at {volts:.4f} V, not a band at the middle tap")
+        if len(self.frequencies) == MAX_TRIALS:
+            raise ValueError(f"the search asks for more than {MAX_TRIALS} trials")
+        start = self.switch + self.settle
+        stop = start + self.read
+        bits = [f"alter vb{bit}_src dc = {self.vdd * ((band >> bit) & 1):.6g}" for bit in range(3)]
+        data = spice.folder() / f"{self.name}.txt"
+        self.session.send(bits + ["delete all", f"stop when time > {stop:.6g}", "resume",
+                                  f"wrdata {data.name} " + " ".join(NODES)])
+        piece = waves.window(waves.read(data), start, stop)
+        name = f"{self.name} trial {len(self.frequencies) + 1} (band {band})"
+        try:
+            hertz = measure.differential_frequency(piece["time"], piece["v(ph0)"], piece["v(ph4)"], min_cycles=3)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: {error}") from None
+        self.frequencies.append(hertz)
+        self.switch = stop
+        return hertz
+
+    def close(self):
+        log = self.session.close()
+        spice.check_temperature(log, TEMPERATURES[self.end])
 
 
 class Probes:
@@ -110,29 +249,50 @@ def window_margin_pct(low, high):
     return min(high - TARGET, TARGET - low) / TARGET * 100
 
 
-def main():
+def searched(end, vdd, counts, pick):
+    """The band kept at one end and its trials as (band, count, frequency), by the chosen pick."""
+    if pick == "settled":
+        probes = Probes(end, vdd)
+        band, trials = calibrate(probes, counts)
+        return band, [(trial, counted, probes.found[trial, "mid"]) for trial, counted in trials]
+    trials = Trials(end, vdd, counts, whole=(pick == "whole"))
+    try:
+        band, counted = calibrate(trials, counts)
+    except BaseException:
+        trials.session.abort()
+        raise
+    trials.close()
+    return band, [(trial, number, hertz) for (trial, number), hertz in zip(counted, trials.frequencies)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pick", choices=PICKS, default="logic",
+                        help="band choice: the logic's trials with a short read (CI), with whole counted windows, or settled probes")
+    pick = parser.parse_args(argv).pick
     vdd = spice.corner()["vdd"]
     counts = package.read()
-    probes = {end: Probes(end, vdd) for end in TEMPERATURES}
 
-    # the logic's search at each end, probes run as it asks for them
+    # the logic's search at each end
     with ThreadPoolExecutor(THREADS) as pool:
-        searches = dict(zip(TEMPERATURES, pool.map(lambda end: calibrate(probes[end], counts), TEMPERATURES)))
+        searches = dict(zip(TEMPERATURES, pool.map(lambda end: searched(end, vdd, counts, pick), TEMPERATURES)))
     chosen = {end: searches[end][0] for end in TEMPERATURES}
 
-    # the chosen band's window at the other end
+    # the chosen band's window at the other end, settled
+    windows = {end: Probes(end, vdd) for end in TEMPERATURES}
     items = [(end, tap) for end in TEMPERATURES for tap in ("low", "high")]
     with ThreadPoolExecutor(THREADS) as pool:
-        list(pool.map(lambda item: probes[OTHER[item[0]]](chosen[item[0]], taps.volts(item[1], vdd)), items))
+        list(pool.map(lambda item: windows[OTHER[item[0]]](chosen[item[0]], taps.volts(item[1], vdd)), items))
 
     figures = {}
     for end in TEMPERATURES:
         band = chosen[end]
-        for trial, counted in dict(searches[end][1]).items():
-            figures[f"count_{end}_b{trial}"] = counted
-            figures[f"mid_{end}_b{trial}_mhz"] = probes[end].found[trial, "mid"] / 1e6
-        low = probes[OTHER[end]].found[band, "low"]
-        high = probes[OTHER[end]].found[band, "high"]
+        for index, (trial, counted, hertz) in enumerate(searches[end][1], 1):
+            figures[f"trial{index}_{end}_band"] = trial
+            figures[f"trial{index}_{end}_count"] = counted
+            figures[f"trial{index}_{end}_mhz"] = hertz / 1e6
+        low = windows[OTHER[end]].found[band, "low"]
+        high = windows[OTHER[end]].found[band, "high"]
         figures[f"band_{end}"] = band
         figures[f"low_{end}_to_{OTHER[end]}_mhz"] = low / 1e6
         figures[f"high_{end}_to_{OTHER[end]}_mhz"] = high / 1e6

@@ -1,4 +1,4 @@
-* Drift bench: bias, oscillator mirror, ring core and loaded phase buffers, band and control voltage stepped by the stimulus
+* Drift bench: bias, oscillator mirror, ring core and loaded phase buffers, band and control voltage from the stimulus
 .param trel=150n
 
 * supplies
@@ -18,6 +18,10 @@ rb2 b2_src band2 1k
 * few nanoseconds. The filter's C1 would take microseconds through its resistor at each step.
 rctl vctl_src vctrl 1k
 
+* hold high all through, as the logic holds it through calibration
+vhold hold_src vss {vdd}
+rhold hold_src hold 1k
+
 * start-up devices released at trel
 vst start_src vss pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 rst start_src start 500
@@ -25,8 +29,8 @@ rst start_src start 500
 * the IP's analog path
 xbias vdd vss en i_vco i_mon bias
 xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmirror vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror
-xmirror_wires vdd vss en vctrl band0 band1 band2 start vss i_vco vring vco_mirror_wires
+xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror
+xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror_wires
 xring vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core
 xring_wires vdd vss vring start ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_core_wires
 

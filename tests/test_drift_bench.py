@@ -193,3 +193,149 @@ def test_window_margin_inside_and_outside():
 def test_window_that_falls_fails():
     with pytest.raises(MeasureError):
         drift.window_margin_pct(660e6, 540e6)
+
+
+# The search run
+HOLD = COUNTS["START_CYCLES"] / drift.FREF
+SETTLE = COUNTS["SETTLE_CYCLES"] / drift.FREF
+COUNTED = COUNTS["TRIAL_CYCLES"] / drift.FREF
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    settings = {"SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                "SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "ASARO_SLOTS": tmp_path / "slots"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    return tmp_path / "run"
+
+
+class FakeRun:
+    """Stands in for the ngspice session: a ring whose frequency follows the band bits.
+
+    The ring runs at twice its band's frequency for the 16 settling cycles after a switch, and at
+    late times its share of the band's frequency, so a read from the switch, or past the
+    counted window's start, reads off. Each resume writes the samples since the last stop.
+    """
+
+    def __init__(self, table, late=1.0, step=10e-12):
+        self.table, self.late, self.step = table, late, step
+        self.now, self.phase, self.bits, self.stop = HOLD, 0.0, [0, 0, 0], None
+        self.switches, self.commands, self.closed = [], [], False
+
+    def __call__(self, name, text, minutes):
+        self.name, self.text = name, text
+        assert f"stop when time > {HOLD:.6g}" in text
+        return self
+
+    def hertz(self, t, switch, band):
+        since = t - switch
+        return self.table[band] * np.where(since < SETTLE, 2.0, np.where(since < SETTLE + COUNTED_READ, 1.0, self.late))
+
+    def send(self, commands):
+        self.commands += commands
+        for line in commands:
+            words = line.split()
+            if words[0] == "alter":
+                self.bits[int(words[1][2])] = float(words[-1]) > 0.9
+            elif words[:3] == ["stop", "when", "time"]:
+                self.stop = float(words[-1])
+            elif words[0] == "resume":
+                band = sum(int(bit) << index for index, bit in enumerate(self.bits))
+                self.switches.append((self.now, band))
+                t = np.arange(self.now, self.stop + 2 * self.step, self.step)
+                phase = self.phase + np.concatenate([[0.0], np.cumsum(self.hertz(t[:-1], self.now, band) * self.step)])
+                self.phase, self.now = phase[-1], t[-1]
+                wave = np.sin(2 * np.pi * phase)
+                self.rows = np.column_stack([t, 0.9 + 0.8 * wave, 0.9 - 0.8 * wave, np.ones_like(t)])
+            elif words[0] == "wrdata":
+                path = spice.folder() / words[1]
+                np.savetxt(path, self.rows, header="time " + " ".join(words[2:]), comments="")
+        return ""
+
+    def close(self):
+        self.closed = True
+        return "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+
+    def abort(self):
+        pass
+
+
+COUNTED_READ = drift.COUNT_READ
+
+
+def test_trials_known_answer(corner):
+    fake = FakeRun(MID, late=0.9)
+    trials = drift.Trials("cold", 1.8, COUNTS, session=fake)
+    band, counted = drift.calibrate(trials, COUNTS)
+    assert band == 6
+    assert counted == [(4, 60), (6, 64), (5, 62), (5, 62), (6, 64)]
+    assert trials.frequencies == pytest.approx([MID[trial] for trial, _ in counted], rel=1e-3)
+
+    # band 4 as start falls, then one trial every settle and read, in the search's order
+    length = SETTLE + drift.COUNT_READ
+    assert [band for _, band in fake.switches] == [4, 6, 5, 5, 6]
+    assert [start for start, _ in fake.switches] == pytest.approx([HOLD + k * length for k in range(5)], abs=3 * fake.step)
+    assert "trel=6.4e-07" in fake.text and ".temp -40" in fake.text
+
+
+def test_trials_whole_window_reads_the_logic_timing(corner):
+    # 3% slower after the first 20 ns of the count, so the whole window reads 2.95% under the band
+    fake = FakeRun(MID, late=0.97, step=40e-12)
+    trials = drift.Trials("hot", 1.8, COUNTS, whole=True, session=fake)
+    assert trials(4, taps.volts("mid", 1.8)) == pytest.approx(MID[4] * (0.97 + 0.03 * drift.COUNT_READ / COUNTED), rel=2e-4)
+    trials(6, taps.volts("mid", 1.8))
+    assert [start for start, _ in fake.switches] == pytest.approx([HOLD, HOLD + SETTLE + COUNTED], abs=3 * fake.step)
+
+
+def test_trials_refuse_another_tap_or_a_sixth_trial(corner):
+    trials = drift.Trials("cold", 1.8, COUNTS, session=FakeRun(MID))
+    with pytest.raises(ValueError):
+        trials(4, taps.volts("high", 1.8))
+    for _ in range(drift.MAX_TRIALS):
+        trials(4, taps.volts("mid", 1.8))
+    with pytest.raises(ValueError):
+        trials(4, taps.volts("mid", 1.8))
+
+
+def test_trials_of_a_stopped_ring_fail(corner):
+    trials = drift.Trials("cold", 1.8, COUNTS, session=FakeRun({**MID, 4: 0.0}))
+    with pytest.raises(MeasureError):
+        trials(4, taps.volts("mid", 1.8))
+
+
+RC_DECK = """* rc
+v1 a 0 0
+r1 a b 1k
+c1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(b)
+stop when time > 5n
+tran 10p 40n
+.endc
+.end
+"""
+
+
+def test_session_stops_alters_and_resumes(corner):
+    session = drift.Session("rc", RC_DECK, minutes=1)
+    session.send(["alter v1 dc = 1", "delete all", "stop when time > 10n", "resume", "wrdata rc.txt v(b)"])
+    data = drift.waves.read(spice.folder() / "rc.txt")
+    assert data["time"][-1] == pytest.approx(10e-9, abs=20e-12)
+    # 0 until the alter at 5 ns, then the 1 ns RC charging to 1 V
+    assert data["v(b)"][data["time"] < 4.9e-9].max() < 1e-6
+    assert data["v(b)"][-1] == pytest.approx(1 - math.exp(-5), abs=0.01)
+    assert "Doing analysis" in session.close()
+    assert session.cpu is not None
+
+
+def test_session_fails_on_a_fatal_line(corner):
+    session = drift.Session("rc", RC_DECK, minutes=1)
+    with pytest.raises(spice.SimulationError):
+        session.send(["wrdata rc.txt v(nothing)"])
+    assert session.cpu is not None

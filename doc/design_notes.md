@@ -99,7 +99,7 @@ The taps come from a current-mode bandgap inside the pump. Each of its two branc
 | mid | 0.9 V | 0.8938 to 0.9049 V |
 | high | 1.3 V | 1.2911 to 1.3071 V |
 
-The tap figures are the `cp` bench's `tap_*_v` (schematic, commit 46b523a), run at tt, ss and ff and with `--at temp=-40,125 --at vdd=1.71,1.89` at each. Every tap stays within 0.7% of the plan's value. The four crossings of `sweeps/crossings.toml`, with the passives at the other extreme, read inside the same ranges (doc/crossings.md). The high tap moves by 8 to 12 mV from 1.71 to 1.89 V at one process and temperature, through the mirror's output conductance (the top of the string leaves its output device only about 0.4 V at 1.71 V), and by a few millivolts over temperature, the bandgap's curvature.
+The tap figures are the `cp` bench's `tap_*_v` (schematic, commit 46b523a), run at tt, ss and ff and with `--at temp=-40,125 --at vdd=1.71,1.89` at each. Every tap stays within 0.7% of the plan's value. The four crossings of `sweeps/crossings.toml`, with the passives at the other extreme, read inside the same ranges (Sweep record: crossings). The high tap moves by 8 to 12 mV from 1.71 to 1.89 V at one process and temperature, through the mirror's output conductance (the top of the string leaves its output device only about 0.4 V at 1.71 V), and by a few millivolts over temperature, the bandgap's curvature.
 
 With `en` low the pump is off. The bandgap's mirror gate is pulled to `vdd`, its amplifier's output and start-up node to ground, the amplifiers' tail bias loses its resistor, the fifth-of-`vdd` divider is opened at its top, the reference and both source biases are pulled to their rails, the hold driver is held off (it runs only with `hold` and `en` both high), and `vctrl` is pulled to ground. With `en` high and `hold` high the pump behaves as before, apart from the fixed taps.
 

@@ -25,7 +25,9 @@ RAMP = 1e-6
 RESET = 1.2e-6
 # the run ends this many reference cycles after the first band trial begins
 AFTER_TRIAL = 2
-# Step limit once the bias is enabled, as the loop bench's at each corner, and before it
+# Step limit from a quarter cycle before start rises, as the loop bench's at each corner, and before it.
+# Over the bias phase the ring gives no edge with start low (the runs with the limit from the ramp's
+# start, design notes, logic), so it runs without the limit.
 STEP = {"tt": 33e-12, "ss": 33e-12, "ff": 20e-12}
 RAMP_STEP = "1n"
 NODES = ["v(start)", "v(ring_en)", "v(en)", "v(clk_ph0)", "v(fb_clk)", "vsup#branch"]
@@ -40,7 +42,8 @@ class SequenceError(ValueError):
 
 def schedule(constants, period=CLOCK_PERIOD, ramp=RAMP, reset=RESET):
     """Times of the sequence from the package's counts: the first reference edge after reset, on which
-    the logic leaves its off state, the start of the first band trial, and the end of the run."""
+    the logic leaves its off state, the edge that raises start, the start of the first band trial, and
+    the end of the run."""
     if period <= 0 or reset <= ramp:
         raise SequenceError(f"period {period} and reset {reset} after the ramp {ramp} do not make a sequence")
     first = ramp + period / 2
@@ -48,7 +51,8 @@ def schedule(constants, period=CLOCK_PERIOD, ramp=RAMP, reset=RESET):
         first += period
     cycles = 1 + constants["BIAS_CYCLES"] + constants["START_CYCLES"] + constants["RELEASE_SETTLE_CYCLES"] + constants["RELEASE_CYCLES"]
     trial = first + cycles * period
-    return {"first_edge": first, "trial": trial, "end": trial + AFTER_TRIAL * period}
+    start = first + constants["BIAS_CYCLES"] * period
+    return {"first_edge": first, "start": start, "trial": trial, "end": trial + AFTER_TRIAL * period}
 
 
 def logic_report(log):
@@ -157,7 +161,7 @@ def main():
     compile_sequencer(spice.folder())
     step = STEP[corner["name"]]
     params = {"tramp": f"{RAMP:.6g}", "trst": f"{RESET:.6g}", "tclk": f"{CLOCK_PERIOD:.6g}",
-              "tfast": f"{times['first_edge'] - CLOCK_PERIOD / 4:.6g}", "tstep": f"{step:.6g}"}
+              "tfast": f"{times['start'] - CLOCK_PERIOD / 4:.6g}", "tstep": f"{step:.6g}"}
     log = spice.run("power_up", spice.deck("power_up", "benches/power_up.sp", params, INCLUDES,
                                            control(times, step)), minutes=40)
     states, releases = logic_report(log)

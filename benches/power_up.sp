@@ -55,7 +55,7 @@ xload5 clk_ph5 vdd vss sampler_load
 xload6 clk_ph6 vdd vss sampler_load
 xload7 clk_ph7 vdd vss sampler_load
 
-* Breakpoints every tstep from tfast, when the bias may start the ring, in place of a maximum step,
-* which would hold the ramp and the reset to the ring's steps too.
+* Breakpoints every tstep from tfast, just before start rises, in place of a maximum step, which would
+* hold the ramp, the reset and the bias phase to the ring's steps too.
 vstep step vss pulse(0 1 {tfast} {tstep} {tstep} 0 {2*tstep})
 rstep step vss 1k

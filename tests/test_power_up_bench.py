@@ -37,6 +37,7 @@ def test_schedule_from_the_counts():
     # begins 117 cycles later
     times = bench.schedule(CONSTANTS)
     assert times["first_edge"] == pytest.approx(1.21e-6)
+    assert times["start"] == pytest.approx(1.21e-6 + 64 * 20e-9)
     assert times["trial"] == pytest.approx(1.21e-6 + 117 * 20e-9)
     assert times["end"] == pytest.approx(times["trial"] + 40e-9)
     with pytest.raises(bench.SequenceError):

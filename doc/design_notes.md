@@ -975,6 +975,8 @@ Figures of the design-time run of these settings and this RTL (make on a copy, o
 
 On the present RTL, whose monitor limits took in the detector's error (commits 67c3519 and ac8273b), `python3 flow/run_flow.py` on commit 41ac4f1 routed with 0 violations, 0.203 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner (final reports read by `benches/flow.py`'s reader), in 20.6 CPU-minutes on one thread beside a second flow run. The stop in detailed routing with DRT-0218, a guide not connected to the design for a net next to an antenna diode, seen on the RTL of commit 67c3519, did not recur; which change between the two removed it was not isolated. The setup slack is 0.54 ns below the 0.743 ns of the RTL before those commits; the path that binds was not compared.
 
+On the RTL with the release check (commit d84f3a3) the same flow routed with 0 violations, 0.633 ns of setup slack at the slow corner and 0.151 ns of hold slack at the fast corner, with 2,989 cells after synthesis, in 17.3 CPU-minutes on one thread (`signoff sim` of the `flow` bench in the sweeps configuration, as `make flow` runs it).
+
 The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 mW at the fast one, 96% of it in the clock tree and the flip-flops.
 
 - With the platform's adder map, synthesis of the first version built the monitor's duty and spacing checks from ripple chains of full adders. The path from the monitor's reading index through the select, the subtraction, the multiplication by 180 and the compare to `spacing_fail` took 19.5 ns at the slow corner, and the routed design missed setup by 0.09 ns (`ref_clk`, slow corner). That version closed with the adder map dropped and abc mapping for area (1.593 ns of setup slack, 0.141 ns of hold slack, 21.3 CPU-minutes). The checks of the present version have no products, and with the adder map and mapping for speed it closes with 0.743 ns.

@@ -6,10 +6,10 @@ package asaro_pkg;
   localparam int START_CYCLES = 32;
 
   // Release check: fb_clk counted over RELEASE_CYCLES after RELEASE_SETTLE_CYCLES, and a count below
-  // RELEASE_MIN_EDGES repeats the start, at most START_TRIES starts in a row. The lowest band at the low
-  // tap runs 298.4 MHz (ss, over temperature and supply), 7.96 edges in 16 cycles at N = 12, so a
-  // running ring reads 7 or more and a latched one 0. The settle covers the counter's three cycles of
-  // synchroniser.
+  // RELEASE_MIN_EDGES repeats the start, at most START_TRIES starts in a row. The threshold sits far
+  // below the count of the lowest band at the low tap at N = 12, and a latched ring counts 0 (design
+  // notes, logic). The settle covers the counter's synchroniser. START_TRIES may be at most 4, because
+  // the retries are counted in two bits.
   localparam int RELEASE_SETTLE_CYCLES = 4;
   localparam int RELEASE_CYCLES = 16;
   localparam int RELEASE_MIN_EDGES = 2;

@@ -988,6 +988,28 @@ The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 
 - The logic's power has no transistor figure yet. The run on the first version's netlist (5,752 cells, 42,599 transistors, 70 ns at tt with steps of at most 200 ps) had used 46 CPU-minutes without finishing when it was stopped. Its deck also ran the transient twice, once in batch mode and once more for the run command in its control section, so that command is gone.
 - On the present netlist (2,997 cells) the transient alone took about 5.5 CPU-minutes at tt with device bypass and a tolerance of 3e-3, when it started without an operating point (uic). That start is void: every net without an initial value begins at 0 V, so the reset tree clears the flip-flops in the first steps, and `mon_clk` stayed low at 50 ns where the gate-level run had it high (it read 0.830 mA, 1.49 mW, which is not the logic's figure). The bench therefore keeps the operating point with the flip-flops' states, and with it the same deck had not left the operating point after 13 CPU-minutes in a design-time run (tt, one thread), so the bench still does not finish in a few minutes. Giving every net its gate-level value as a starting guess (`.nodeset`) is the next step, not tried yet.
 
+### Power-up on transistors
+
+The `power_up` bench ramps `vdd` from 0 V to the corner's supply in 1 us under the whole clock path on transistors (`asaro_clock`, ring core extracted, every phase loaded with the samplers as in the `loop` bench), with `asaro_ctrl` in ngspice's `d_cosim` under Icarus. A thin wrapper (`benches/power_up/power_up_bench.sv`) packs the logic's ports into one input and one output vector, ties the APB port idle, and prints each state that the sequencer enters and each release check's count. Each of the logic's outputs goes through a dac bridge into two kit inverters on the ramped supply, as the logic's output cells would be, and `ref_clk`, `rst_n`, `fb_clk` and `pe` return through adc bridges. The reference starts once the supply is up, reset is released at 1.2 us, and the run ends two reference cycles after the first band trial has begun, which the package's counts place 117 cycles after the first edge after reset. The steps are free over the ramp, the reset and the bias phase, and breakpoints every 33 ps (20 ps at ff, as in the `loop` bench) limit them from a quarter cycle before `start` rises.
+
+The bench prints the time from the rise of `start` to that of `ring_en`, the cycles of `start` with `ring_en` high, the ring's first rising edge at `clk_ph0` against the rise of `ring_en` and its edges before `ring_en` and during `start`, the release check's count, the ring's frequency after release, and the supply current in reset once the supply is up. `start_ok` is 1 when `start` leads `ring_en`, stays high for `START_CYCLES` with it, the ring gives no edge before `ring_en`, the count reaches `RELEASE_MIN_EDGES` and the first trial begins. The row `power_up_start` asks for it at ss and ff.
+
+Figures of `signoff sim` of the `power_up` bench on commit 6727733 (ring core extracted, the other blocks on the schematic):
+
+| Figure | ss | ff |
+|---|---|---|
+| `ring_en` after `start` (ns) | 19.9 | FF_LEAD |
+| `start` high with `ring_en` (cycles) | 32.0 | FF_CYCLES |
+| Ring's first edge after `ring_en` (ns) | 1.8 | FF_FIRST |
+| Ring edges during `start` | 132 | FF_HELD |
+| Release count (at least 2) | 9 | FF_COUNT |
+| Ring after release (MHz) | 375.3 | FF_MHZ |
+| `start_ok` | 1 | FF_OK |
+| Supply current in reset (mA) | 3.19 | FF_IDD |
+| CPU time (s) | 294 | FF_CPU |
+
+The ring gives no edge over the bias phase with its mirror fed and `start` low, and starts in its start mode 15 to 24 ns after `start` rises. The mirror and the pump do not use `ring_en` yet (pending, ring_enable), so that start does not wait for `ring_en`, and whether the first edge falls before or after `ring_en`, 20 ns after `start`, is decided by a few nanoseconds. At ss the same circuit gave its first edge 1.7 ns before `ring_en` when the step limit began at the first edge after reset (commit 0f15292, 295 CPU-seconds) and 4.2 ns after it with a 33 ps maximum step over the whole run (a scratch copy, 635 CPU-seconds), so `start_ok` at ss is not yet a finding. Until `ring_en` gates the current, the bench shows the logic's order and the release check on the transistors' `fb_clk`, and the ring's own order stays open. The supply current in reset is the clock path with `en` low and `hold` high, which has no off state yet (design review, finding 32). In reset the logic drives `bias_en`, `ring_en`, `start`, `sel_lo`, `sel_hi`, `band`, `mon_en`, `mon_sel` and `mon_clk` low, `hold` high, `trim` to 1, `ratio` to 3 (N = 12) and `mon_code` to 255.
+
 ## model
 
 The phase-domain model (`model/`) takes every loop parameter from block simulations that the `model` bench runs at the same corner, through signoff's header and netlist. One function, `model.loop.build`, makes the loop that every model row signs and that the `loop` bench compares with the transistors: Icp at the trim in use, R, C1 and C2, Kvco at lock, N = 12, half a reference period of sampling delay, and single poles for the mirror's gate filter and the ring's supply node. The open loop is Icp·Z(s)·Kvco/(s·N). The step response and the closed loop of the cold start are time-stepped at 20 to 100 steps a reference period, with an event-driven tri-state detector whose pulses last exactly as long as the edges are apart, so the model samples once a period as the circuit does.
@@ -1009,7 +1031,7 @@ The logic reads the oscillator's gain as the span of the two window-end counts. 
 
 Ring and mirror noise reach the output through 1/(1+G), and pump and filter noise through the closed loop. Random jitter is integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise, not a measurement of a noisy run. The ring's estimate counts the devices on the eight phase nodes and, since the rails are free, the pump switches behind them. `pump_switch_share_pct` is the switches' share of the ring's white floor: a one-point `.noise` at 1 GHz at each of the 16 points writes every device's noise, each point is weighted by the sensitivity squared there, and a pump switch is a channel that joins a boosted rail or a boost capacitor's plate to `vss` or `vring`, gated by a phase. Noise of the reference, the detector and the divider is not modelled.
 
-The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, the release check (`model.startup.release`, 4 cycles and a 16-cycle count of band 0 at the middle tap, with another start of 32 cycles for each release at which a case makes the ring latch, and a calibration error after `START_TRIES` starts), three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 804 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out.
+The cold start follows `asaro_ctrl` with the counts read from `rtl/asaro_pkg.sv`: bias, start, the release check (`model.startup.release`, 4 cycles and a 16-cycle count of band 0 at the middle tap, with another start of 32 cycles for each release at which a case makes the ring latch, and a calibration error after `START_TRIES` starts), three binary-search trials that keep a bit while the band counts below 64, the chosen band and its upper neighbour with the lower kept on a tie, each trial 64 cycles after 16 settling cycles, and the two 128-cycle window-end counts. A band whose window misses the target is left for its neighbour. `hold` then drops on a falling edge with `vctrl` still at the high tap, 804 cycles after reset when the first band passes, so the closed loop starts well above 600 MHz and the detector pulls it in. Lock is four 16-cycle windows of exactly 16 feedback edges with the detector idle at every falling edge. The closed loop is run from five phases across the reference period and the latest lock counts. The synchroniser's two cycles are left out. The release check's 20 cycles moved `cold_start_lock` at tt from 17.61 us (CI run of commit 1aa66f1) to 18.01 us (`signoff sim` of the `model` bench on commit 36241b4), with `bandwidth`, `phase_margin`, `jitter` and `ring_fom` unchanged there. The bench has not been rerun at ss and ff since, where the same 0.4 us is added to 15.37 and 18.25 us.
 
 `ring_fom_db` counts the ring core's noise with that of the bias, V-to-I and mirror, on the power of the ring's current from `vdd`; `ring_core_fom_db` counts the core alone.
 

@@ -994,21 +994,21 @@ The `power_up` bench ramps `vdd` from 0 V to the corner's supply in 1 us under t
 
 The bench prints the time from the rise of `start` to that of `ring_en`, the cycles of `start` with `ring_en` high, the ring's first rising edge at `clk_ph0` against the rise of `ring_en` and its edges before `ring_en` and during `start`, the release check's count, the ring's frequency after release, and the supply current in reset once the supply is up. `start_ok` is 1 when `start` leads `ring_en`, stays high for `START_CYCLES` with it, the ring gives no edge before `ring_en`, the count reaches `RELEASE_MIN_EDGES` and the first trial begins. The row `power_up_start` asks for it at ss and ff.
 
-Figures of `signoff sim` of the `power_up` bench on commit 6727733 (ring core extracted, the other blocks on the schematic):
+Figures of `signoff sim` of the `power_up` bench on commit 6727733 (ring core extracted, the other blocks on the schematic). The CPU time is over the 4 CPU-minutes a corner aimed at, and most of it is the ring running in its start mode for the 32 cycles of `start` and after release:
 
 | Figure | ss | ff |
 |---|---|---|
-| `ring_en` after `start` (ns) | 19.9 | FF_LEAD |
-| `start` high with `ring_en` (cycles) | 32.0 | FF_CYCLES |
-| Ring's first edge after `ring_en` (ns) | 1.8 | FF_FIRST |
-| Ring edges during `start` | 132 | FF_HELD |
-| Release count (at least 2) | 9 | FF_COUNT |
-| Ring after release (MHz) | 375.3 | FF_MHZ |
-| `start_ok` | 1 | FF_OK |
-| Supply current in reset (mA) | 3.19 | FF_IDD |
-| CPU time (s) | 294 | FF_CPU |
+| `ring_en` after `start` (ns) | 19.9 | 19.9 |
+| `start` high with `ring_en` (cycles) | 32.0 | 32.0 |
+| Ring's first edge after `ring_en` (ns) | 1.8 | −5.0 |
+| Ring edges during `start` | 132 | 253 |
+| Release count (at least 2) | 9 | 15 |
+| Ring after release (MHz) | 375.3 | 573.9 |
+| `start_ok` | 1 | 0 |
+| Supply current in reset (mA) | 3.19 | 4.55 |
+| CPU time (s) | 294 | 626 |
 
-The ring gives no edge over the bias phase with its mirror fed and `start` low, and starts in its start mode 15 to 24 ns after `start` rises. The mirror and the pump do not use `ring_en` yet (pending, ring_enable), so that start does not wait for `ring_en`, and whether the first edge falls before or after `ring_en`, 20 ns after `start`, is decided by a few nanoseconds. At ss the same circuit gave its first edge 1.7 ns before `ring_en` when the step limit began at the first edge after reset (commit 0f15292, 295 CPU-seconds) and 4.2 ns after it with a 33 ps maximum step over the whole run (a scratch copy, 635 CPU-seconds), so `start_ok` at ss is not yet a finding. Until `ring_en` gates the current, the bench shows the logic's order and the release check on the transistors' `fb_clk`, and the ring's own order stays open. The supply current in reset is the clock path with `en` low and `hold` high, which has no off state yet (design review, finding 32). In reset the logic drives `bias_en`, `ring_en`, `start`, `sel_lo`, `sel_hi`, `band`, `mon_en`, `mon_sel` and `mon_clk` low, `hold` high, `trim` to 1, `ratio` to 3 (N = 12) and `mon_code` to 255.
+The ring gives no edge over the bias phase with its mirror fed and `start` low, and starts in its start mode 15 to 24 ns after `start` rises. The mirror and the pump do not use `ring_en` yet (pending, ring_enable), so that start does not wait for `ring_en`, and whether the first edge falls before or after `ring_en`, 20 ns after `start`, is decided by a few nanoseconds. At ff it falls 5.0 ns before, so the row misses there. At ss the same circuit gave its first edge 1.7 ns before `ring_en` when the step limit began at the first edge after reset (commit 0f15292, 295 CPU-seconds) and 4.2 ns after it with a 33 ps maximum step over the whole run (a scratch copy, 635 CPU-seconds), so `start_ok` at ss is not yet a finding. Until `ring_en` gates the current, the bench shows the logic's order and the release check on the transistors' `fb_clk`, and the ring's own order stays open. The supply current in reset is the clock path with `en` low and `hold` high, which has no off state yet (design review, finding 32). In reset the logic drives `bias_en`, `ring_en`, `start`, `sel_lo`, `sel_hi`, `band`, `mon_en`, `mon_sel` and `mon_clk` low, `hold` high, `trim` to 1, `ratio` to 3 (N = 12) and `mon_code` to 255.
 
 ## model
 

@@ -543,7 +543,8 @@ are the control logic's part of cases 27 and 32.
        and stays high for 32 cycles with ``ring_en`` high. The ring's own redesign is not part
        of this row.
      - ``logic`` cases ``latched_first_release`` and ``ring_never_starts``; tests of
-       ``model/startup.py``; ``power_up`` bench, row ``power_up_start`` at ss and ff.
+       ``model/startup.py``; ``power_up`` bench, row ``power_up_start`` at ss and ff, pending
+       until ``ring_en`` gates the mirror's and the pump's current.
    * - 32
      - ``trim`` is registered on the edge after ``hold`` falls, so the first comparison after the
        close uses the previous trim.

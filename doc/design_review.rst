@@ -227,9 +227,12 @@ of the fix.
      - The sink moves the fine path's knee into the window when cold: at tt and −40 °C band 6 reads
        564.8 to 565.3 MHz from 0.5 to 0.7 V, so the gain near the low tap is 5 to 50 MHz/V.
      - moderate
-     - Not fixed yet: a sink that is near zero when cold, or a window that starts at the knee. No
-       calibrated lock point found in that zone (tt locks at 0.84 to 1.0 V).
-     - pending row ``temperature_knee``.
+     - The sink is near zero when cold: 0.8 of a unit less a copy of the band bias. The knee is at
+       or below the low tap when cold at tt and ff, but at ss and −40 °C the fine path's own offset
+       leaves it near 0.55 V. No calibrated lock point found in that zone (tt locks at 0.84 to
+       1.0 V).
+     - Design-time DC runs of bias and mirror (design notes, vco_mirror); pending row
+       ``temperature_knee`` for ss.
    * - T4
      - At ff, −40 °C and 1.89 V band 7 at the high tap reads 1012.5 MHz with ``vctrl`` driven
        through 1 kΩ (the drift bench's circuit), against 988.7 MHz in ``ring_ends`` (through
@@ -292,8 +295,9 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
      - The control logic drives ``ring_en``, but the analog top has no pin for it, so the mirror runs
        as soon as ``en`` enables the bias.
      - minor
-     - Not fixed yet: an enable input on the mirror.
-     - pending row ``ring_enable``.
+     - Fixed in the mirror: its ``en`` input takes ``ring_en`` and turns every current path of the
+       mirror off.
+     - Design-time DC runs of bias and mirror with ``en`` low (design notes, vco_mirror).
    * - L4
      - Under the sequencer's clocking (comparator clock one cycle high, two low) the monitor's
        comparator misjudges inputs of 33 to 37 mV, so the self-test reads 0 and 243 at tt, 4 and 246
@@ -396,9 +400,11 @@ extracted ring core with every other block on its schematic, unless the case nam
    * - 19
      - The IP has no off state, and the band current ramps in with ``start`` low.
      - serious
-     - Not fixed yet: enables on every current path, ``vctrl`` grounded and ``vring`` pulled low
-       while the ring is off.
-     - Pending row ``ring_enable``; the off-current row is not built yet.
+     - In the mirror: with ``en`` low its sources, fine V-to-I, sink and their start-up are off and
+       ``vring`` is pulled low, and it draws at most 1.57 uA with ``i_vco`` off. The rest of the
+       clock path is not done yet.
+     - Design-time DC runs of bias and mirror with ``en`` low (design notes, vco_mirror); the
+       off-current row is not built yet.
    * - 20
      - The model that signs ``bandwidth``, ``phase_margin`` and ``jitter`` was not the one compared
        with the transistors, the ``loop`` bench typed its band per corner and picked the trim by
@@ -471,7 +477,7 @@ extracted ring core with every other block on its schematic, unless the case nam
        takes several microseconds to recover, so at ss and −40 °C bands 6 and 7 counted 62 and
        67 where their settled frequencies count 60 and 63.
      - serious
-     - Not fixed yet: the fix belongs to the mirror's band bias or the logic's trial timing.
+     - In the mirror: its band bias stays on the reference diode while ``hold`` is high (case 28).
      - Design-time run of the drift deck in the logic's trial timing; pending row
        ``drift_logic_trials``.
    * - R2
@@ -516,3 +522,33 @@ extracted ring core with every other block on its schematic, unless the case nam
      - Not fixed yet. The ``model`` bench keeps its own probes, so its rows stay signed as before,
        and the disagreement is listed.
      - Pending row ``model_tuning``; design notes, model.
+
+Fourth review
+-------------
+
+Cases from the fourth review, which ran the project's own netlists on a clean clone and read the
+loop's blocks with short runs of them. Only the cases answered so far are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A band switch pulls the shared band bias down through the idle source's channel charge, and
+       the 250 kΩ filter recovers over about 10 µs, while the logic counts 320 ns after the switch.
+       At ss, −40 °C and 1.71 V bands 6 and 7 trialled 10.5 and 12.5% high in current, so the
+       search keeps band 6.
+     - serious
+     - The mirror's bypass stays closed while ``hold`` is high, and the filter's capacitors are set
+       apart meanwhile, so a band settles on the reference diode with the sources' gates alone
+       (time constant about 80 ns at ss, 125 °C and 1.71 V). At ss, 125 °C and
+       1.71 V, where ``i_vco`` is least, bands 4, 6 and 7 end their settling 0.23, 0.11 and 0.05%
+       above their settled frequencies, and every count equals the settled one.
+     - Design-time run of bias, mirror, extracted ring core and loaded buffers in the logic's
+       trial order and timing (design notes, vco_mirror, Band settling in calibration); the
+       ``drift`` bench picking its band in the logic's trial order is not built yet.

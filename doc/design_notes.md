@@ -279,6 +279,35 @@ Other cuts were looked at for the ring benches and left out:
 - Each window end of the `drift` bench needs its own release. The band bias takes in `vring` when its bypass opens after release, so a tap read after a step in the same run came out up to 1.5% off (vco_mirror, Temperature). The drift runs still keep every node in memory. Keeping only the three they write would leave the figures alone and save little, and it waits for a run of the bench at every corner.
 - The `phases` bench runs the 20 samples a corner that the locked limits set, so it cannot choose fewer.
 
+#### Hold high and a running `vring` at the start
+
+The ring benches now hold `hold` high through every run, as calibration does, so the mirror's band bias stays on its reference diode and recovers from a kick with the diode's time constant (about 80 ns at ss, 125 °C and 1.71 V) instead of the filter's microseconds (vco_mirror). The largest kick in a run is the operating point itself: the ring is stopped there, with `vring` 0.2 to 0.3 V above its running level (1.63 against 1.31 V at ss, 125 °C, 1.71 V, band 7 at 1.3 V), and once the ring runs that step pulls the band bias down. In a design-time run of the `ring` deck at that point (extracted ring core, released 4 ns after the operating point) band 7 read 666.2 MHz 15 ns after release, 645.4 MHz at 90 ns and 623.2 MHz at 375 ns. The same run started from an operating point with `vring` held at 1.31 V (an `.ic`) read 621.8 MHz 15 ns after release and 621.3 MHz from 300 ns on. So every ring run now starts from `vring` at its running level, taken from two 20 ns runs with `start` high (the first from the operating point, the second from the first's estimate). One estimate alone read 623.8 MHz 30 ns after release, 0.4% high.
+
+Every run then reads the frequency from 30 ns after release instead of 100 ns, and `ring_ends` releases at 40 ns instead of 150 ns. The start-up runs of the `ring` bench keep the sequencer's 32 reference cycles of hold, because the pump margin in the release transient depends on the release phase (above) and review case 7 asks for that release, so most of that bench's time is still those two runs. The margins are read from 10 ns after release, as before. The tuning runs now agree with the start-up runs, where they read about 1.4% high before: band 7 at 1.3 V read 772.71, 621.45 and 936.99 MHz in the tuning runs against 772.45, 621.03 and 937.19 MHz in the start-up runs at tt, ss and ff, and band 0 at 0.5 V 342.47, 296.35 and 401.57 against 342.76, 296.37 and 402.18 MHz.
+
+Before is the CI run of commit 1aa66f1 (README, Results and CI time). After is `signoff sim` of each bench at each corner on commit f5e9b57 (extracted ring core, the rest schematic), two ngspice runs at a time, with other helpers' benches on the machine. The after runs also hold the mirror's smaller temperature sink, which raised the ring's current by 1.3 to 5.6% near the low tap (vco_mirror), so the frequencies did not move through the timing alone.
+
+| `ring` | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `f_low_mhz` | 328.5 | 342.76 | 276.6 | 296.37 | 392.2 | 402.18 |
+| `f_high_mhz` | 770.7 | 772.45 | 619.5 | 621.03 | 935.6 | 937.19 |
+| `band_overlap_pct` | 16.11 | 18.09 | 17.14 | 17.69 | 15.82 | 18.48 |
+| `nonoverlap_mv` | −202.3 | −186.9 | −260.9 | −253.4 | −119.8 | −111.2 |
+| CPU-minutes | 12.5 | 10.3 | 10.6 | 9.5 | 14.7 | 14.1 |
+
+| `ring_ends`, worst of the four points | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `ring_ends_low` (MHz) | 338.8 | 363.1 | 298.4 | 309.7 | 396.5 | 430.1 |
+| `ring_ends_high` (MHz) | 705.8 | 703.1 | 615.6 | 613.2 | 806.1 | 803.2 |
+| `ring_ends_divider` (MHz) | 826.7 | 824.2 | 714.3 | 714.3 | 955.1 | 950.8 |
+| `ring_ends_nonoverlap` (mV) | −292.5 | −286.6 | −287.5 | −282.2 | −278.7 | −276.3 |
+| `ring_ratings_terminal` (V) | 2.386 | 2.385 | 2.432 | 2.429 | 2.350 | 2.349 |
+| `ring_ratings_body_n` (V) | 0.4958 | 0.4941 | 0.5416 | 0.5386 | 0.4598 | 0.4580 |
+| `ring_ratings_body_p` (V) | 0.5535 | 0.5533 | 0.5464 | 0.5473 | 0.4861 | 0.4838 |
+| CPU-minutes, four points | 9.4 | 4.1 | 9.4 | 4.5 | 8.7 | 4.4 |
+
+Over the three corners `ring` went from 37.8 to 33.9 CPU-minutes and `ring_ends` from 27.4 to 13.0, so the two together from 65.2 to 46.9. The high ends read 0.3 to 0.4% lower than before, where the earlier runs read the band bias before it had settled. The low ends rose with the mirror's smaller sink when hot, most at ff, 125 °C and 1.89 V (430.1 MHz, 4.4% under the 450 MHz limit). Each row keeps its verdict.
+
 ### Next stages on the phase outputs
 
 In the `ring`, `ring_ends`, `phases` and `spur` benches every buffer output carries what the analog top (`spice/asaro_phase.spice`) puts on it: the four lanes' samplers (the merged sampler load), the divider's clock input on phase 0 and its dummy on the other seven, and the monitor's two selector gates, each with its wire estimate. They sit in one subcircuit, `clock_loads` (`benches/clock_loads.sp`), so the benches cannot drift apart.
@@ -668,6 +697,85 @@ The bench has not been run at the crossings since the mend. The `monitor_det` be
 
 ## vco_mirror
 
+The mirror turns the bias's `i_vco` (about 50 uA) into the ring's supply current at `vring`. A PMOS diode (27/1 um) carries `i_vco`, and its gate voltage, the band bias `vbias`, drives a base source of 58 units of that diode and three band sources of 12.5, 25 and 50 units, each switched at its drain by a band bit. A fine V-to-I adds current with `vctrl`: a native follower drives 7.5 kOhm into a low-threshold NMOS diode, and the current is folded up twice, by two at the NMOS mirror and by 35 at the PMOS output. The output device is low-threshold, and it reaches `vdd` through a standard-threshold switch.
+
+In lock the band bias passes a 250 kOhm resistor and 8 pF, a pole in the tens of kilohertz with the sources' gate capacitance, so the bias's noise stays below the loop's bandwidth. In calibration a transmission gate ties `vbias` straight to the reference diode, and a second one sets the filter's capacitors apart, so after a band switch `vbias` settles on the diode with the sources' gates alone. The capacitors keep following the diode through the resistor, so they return at the diode's voltage when calibration ends. The bypass is closed while `hold` is high, and while `start` is high and for about 70 ns after it falls (an RC on `start`), because the ring's release moves `vring` and through the sources' drains kicks `vbias`. With `en` low it is open.
+
+A sink from a local beta multiplier takes current out of the fine diode as the die warms, which cancels the fall of the fine path's own offset with temperature (Temperature, below). A copy of the band bias (2.66/1 um) feeds the same node, so that the two cancel when cold and the fine path's knee stays where the follower and diode alone put it.
+
+| Port | Direction | Function |
+|---|---|---|
+| `en` | in | The logic's `ring_en`. Low turns the mirror off |
+| `vctrl` | in | Control voltage from the loop filter |
+| `band0`, `band1`, `band2` | in | Band bits |
+| `start` | in | High while the ring starts, closes the bypass |
+| `hold` | in | High through calibration, closes the bypass |
+| `i_vco` | in | Reference current from the bias |
+| `vring` | out | The ring's supply node |
+
+With `en` low the mirror is off:
+
+| Part | State with `en` low |
+|---|---|
+| Band and base sources | gates pulled to `vdd` |
+| Bypass | open, filter capacitors on `vbias` |
+| Fine V-to-I | follower's drain switched off, NMOS diode's gate to `vss`, PMOS diode's gate to `vdd` |
+| Fine output | source switch open, so its gate sits above its source |
+| Temperature sink | both diodes to their rails, start-up held off |
+| `vring` | pulled to `vss` through a 4/0.15 um NMOS |
+
+When `en` rises, `start` is already high (the logic raises `ring_en` with `start`), so the bypass is closed while the ring's current ramps in, and nothing in the mirror releases the ring.
+
+The mirror's own supply current with `en` low, from design-time DC runs of bias and mirror (schematic, `vring` left to the mirror's pull-down) at every corner, −40, 27 and 125 °C and 1.71 and 1.89 V:
+
+| `i_vco` | tt | ss | ff |
+|---|---|---|---|
+| off (bias disabled) | 0.23 uA at most (125 °C, 1.89 V) | 0.04 uA | 1.57 uA (125 °C, 1.89 V) |
+| on | `i_vco` itself (40.9 to 50.8 uA) through the reference diode, plus 0.23 uA at most | 37.4 to 46.1 uA, plus 0.04 uA | 46.0 to 57.9 uA, plus 1.57 uA |
+
+With `i_vco` on the diode still carries it, so that current belongs to the bias's budget while the logic keeps `ring_en` low after `bias_en` rises.
+
+### Band settling in calibration
+
+A design-time deck of bias, mirror, extracted ring core and loaded buffers (the `ring` bench's circuit with `hold` high) follows the logic's sequence at the middle tap: `start` released after 32 reference cycles, then trials of band 4, 6 and 7, 80 reference cycles each, as the search asks at ss and 125 °C. It ran at ss, 125 °C and 1.71 V, where `i_vco` is least (37.4 uA) and the diode slowest, with a 33 ps step (5.44 us, 815 CPU-s). Each band's frequency and current over the last 20 ns of its 16 settling cycles, against the last 20 ns of its trial:
+
+| Trial | Frequency, end of settling | End of trial | Error | Current error | `vbias` step at the switch | Count over the 64 cycles (settled) |
+|---|---|---|---|---|---|---|
+| band 4, from the release | 491.12 MHz | 490.02 MHz | +0.225% | +0.37% | −26 mV | 52 (52) |
+| band 6, after band 4 | 537.94 MHz | 537.37 MHz | +0.107% | +0.16% | −13 mV | 57 (57) |
+| band 7, after band 6 | 559.99 MHz | 559.69 MHz | +0.053% | +0.04% | −7 mV | 59 (59) |
+
+Every trial is within 0.5% of its settled frequency when the logic starts counting, and every count equals the settled one. `vbias` ends each trial at the diode's 0.6245 V. When `hold` falls the filter's capacitors return at the diode's voltage, because they have followed it through the resistor for the whole calibration, so the bias in lock starts where calibration left it.
+
+### Temperature sink when cold
+
+The sink is 0.8 of a unit of the beta multiplier (3.2/4 um), and the copy of the band bias returns about 0.12 of `i_vco` to the same node. The beta multiplier's current rises with temperature and `i_vco` falls, so the net sink rises from about zero when cold by about as much as the one-unit sink did (5.1, 4.0 and 6.9 uA from −40 to 125 °C at tt, ss and ff). Design-time DC runs of bias and mirror (schematic, band 4, `vctrl` 0.5 V, `vring` held at 1.0 V, 1.71 V):
+
+| Corner | Sink, −40 °C | Copy, −40 °C | Net, −40 °C | Net, 125 °C | Net before, −40 and 125 °C |
+|---|---|---|---|---|---|
+| tt | 5.82 uA | 6.03 uA | −0.21 uA | 5.09 uA | 7.48, 12.59 uA |
+| ss | 4.74 uA | 5.43 uA | −0.69 uA | 3.45 uA | 6.12, 10.07 uA |
+| ff | 7.59 uA | 6.87 uA | +0.72 uA | 7.91 uA | 9.68, 16.57 uA |
+
+The fine path's gain near the low tap, band 6, `vring` held at 1.0 V (design-time DC sweeps of `vctrl`, the corner's own supply), in mA/V of current into `vring`:
+
+| Corner, temperature | 0.5 V | 0.6 V | 0.7 V | 0.9 V | 1.3 V | 0.5 V before | 0.6 V before |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 0.68 | 1.83 | 3.19 | 5.02 | 5.93 | 0.02 | 0.24 |
+| ss, −40 °C | 0.04 | 0.67 | 1.76 | 3.61 | 4.78 | 0.00 | 0.05 |
+| ff, −40 °C | 1.72 | 3.53 | 5.10 | 6.71 | 7.33 | 0.08 | 0.84 |
+| tt, 125 °C | 3.16 | 3.96 | 4.46 | 4.99 | 5.26 | 1.66 | 3.11 |
+| ss, 125 °C | 2.17 | 2.91 | 3.43 | 4.04 | 4.42 | 0.97 | 2.08 |
+| ff, 125 °C | 4.16 | 5.13 | 5.67 | 6.15 | 6.31 | 2.21 | 4.02 |
+
+At tt and ff the knee is now at or below the low tap when cold. At ss and −40 °C it is still near 0.55 V, where the follower and the diode alone put it: with no net current at the diode the follower conducts only once `vctrl` exceeds the diode's gate-source drop. A net source at that node does not help, because it raises the diode's voltage and the knee with it (a copy 1.2 and 1.5 times as large read 0.01 and 0.00 mA/V at 0.5 V at ss, −40 °C). The ring's currents rose with the smaller sink: band 4 at 0.5 V by 1.3% at tt and −40 °C and 5.6% at 125 °C.
+
+### History
+
+- Design review, finding 28: in calibration the bypass used to open about 85 ns after `start` fell, so every band switch after the first trial pulled `vbias` down through the idle source's channel charge and recovered through the 250 kOhm filter over about 10 us, while the logic counts 320 ns after the switch. At ss, −40 °C and 1.71 V bands 6 and 7 trialled 10.5 and 12.5% high in current. The bypass now stays closed while `hold` is high. With the bypass alone the diode recovered with a time constant of about 110 ns at ss, 125 °C and 1.71 V, the corner with the least `i_vco` (37.4 uA), because it also carried the filter's 8 pF (design-time run of the `ring` deck from the operating point, extracted ring core). Setting the capacitors apart while the bypass is closed brought it to about 80 ns. The trial figures are below (Band settling in calibration).
+- The first off state pulled `vring` low and the fine output's gate to `vdd`, but the low-threshold output (840/0.35 um) still leaked 93 uA at tt and 125 °C and 462 uA at ff, 125 °C and 1.89 V. A standard-threshold switch in its source (1200/0.25 um) leaves 1.57 uA at that point. At 1200 um the switch gives back what it costs at the high tap: band 7 at 1.3 V with `vring` held at 1.35 V draws 7.52 mA at ss, 125 °C and 1.71 V, against 7.47 mA with the earlier netlist (design-time DC runs of bias and mirror, schematic). At 400 um it read 6.96 mA, and at 800 um 7.29 mA.
+- Pending row `temperature_knee`: the one-unit sink took 6 to 10 uA out of the fine diode when cold, which moved the fine path's knee into the window at tt (band 6 read 564.8 to 565.3 MHz from 0.5 to 0.7 V). The sink is now 0.8 of a unit, less the copy of the band bias (below, Temperature).
+
 - A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
 - The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
 - With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss. The ring core's later widths fall into their common-mode latch below 1.9 mA at ff and −40 °C (ring_core), so the base went back up to 1053 um (1.89 mA at tt with `vring` at 1.0 V, design-time operating point). With the 0.2 mA band step, band 0 at 0.5 V now reads 398.8 MHz at ss in the `ring` bench's start-up run (schematic), inside the 450 MHz limit.
@@ -736,11 +844,11 @@ Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with
 Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
 
 
-Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and neither holds `start` for the sequencer's 32 reference cycles, to stay within their time: `ring_ends` releases it at 40 ns with `hold` high (ring_core, Run time of the ring benches), and `drift` at 150 ns, as the `loop` bench does.
 
 | Bench | Runs | Figures |
 |---|---|---|
-| `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
+| `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 30 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
 | `drift` | at each end of −40 to 125 °C, the band that the logic's search keeps from settled frequencies at the middle tap (Band choice in the `drift` bench, below); then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
 
 The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).

@@ -82,7 +82,7 @@ xpout vring fine_g fine_vs vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.35 nf=70 ad
 * 125 C, which would add up to 0.7 mA to the ring at every band and tap when hot. A sink that rises
 * with temperature takes that back at the diode. It is a beta multiplier, whose current goes as
 * 1/(mu R^2), less a share of the band reference that matches it when cold (below), so that the
-* fine path's knee stays under the window's low end when cold.
+* sink does not move the fine path's knee when cold.
 xqp1 qp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xqp2 qn qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xqn1 qn qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -548,7 +548,8 @@ loop's blocks with short runs of them. Only the cases answered so far are listed
        apart meanwhile, so a band settles on the reference diode with the sources' gates alone
        (time constant about 80 ns at ss, 125 °C and 1.71 V). At ss, 125 °C and
        1.71 V, where ``i_vco`` is least, bands 4, 6 and 7 end their settling 0.23, 0.11 and 0.05%
-       above their settled frequencies, and every count equals the settled one.
+       above their settled frequencies, and every count equals the settled one; at ss, −40 °C and
+       1.71 V 0.08, 0.03 and 0.01%.
      - Design-time run of bias, mirror, extracted ring core and loaded buffers in the logic's
        trial order and timing (design notes, vco_mirror, Band settling in calibration); the
        ``drift`` bench picking its band in the logic's trial order is not built yet.

@@ -745,7 +745,7 @@ A design-time deck of bias, mirror, extracted ring core and loaded buffers (the 
 | band 6, after band 4 | 537.94 MHz | 537.37 MHz | +0.107% | +0.16% | −13 mV | 57 (57) |
 | band 7, after band 6 | 559.99 MHz | 559.69 MHz | +0.053% | +0.04% | −7 mV | 59 (59) |
 
-Every trial is within 0.5% of its settled frequency when the logic starts counting, and every count equals the settled one. `vbias` ends each trial at the diode's 0.6245 V. When `hold` falls the filter's capacitors return at the diode's voltage, because they have followed it through the resistor for the whole calibration, so the bias in lock starts where calibration left it.
+Every trial is within 0.5% of its settled frequency when the logic starts counting, and every count equals the settled one. At the review's corner, ss, −40 °C and 1.71 V (same deck, 846 CPU-s), bands 4, 6 and 7 end their settling 0.078, 0.028 and 0.009% above their settled 506.74, 574.64 and 606.41 MHz and count 54, 61 and 64, each the settled count, where the review read bands 6 and 7 10.5 and 12.5% high in current with the earlier bypass. `vbias` ends each trial at the diode's 0.6245 V. When `hold` falls the filter's capacitors return at the diode's voltage, because they have followed it through the resistor for the whole calibration, so the bias in lock starts where calibration left it.
 
 ### Temperature sink when cold
 

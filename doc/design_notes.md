@@ -770,6 +770,8 @@ The fine path's gain near the low tap, band 6, `vring` held at 1.0 V (design-tim
 
 At tt and ff the knee is now at or below the low tap when cold. At ss and −40 °C it is still near 0.55 V, where the follower and the diode alone put it: with no net current at the diode the follower conducts only once `vctrl` exceeds the diode's gate-source drop. A net source at that node does not help, because it raises the diode's voltage and the knee with it (a copy 1.2 and 1.5 times as large read 0.01 and 0.00 mA/V at 0.5 V at ss, −40 °C). The ring's currents rose with the smaller sink: band 4 at 0.5 V by 1.3% at tt and −40 °C and 5.6% at 125 °C.
 
+The temperature rows still hold on this netlist (`signoff sim`, extracted ring core, the rest schematic, commit f5e9b57 or its netlist): `drift` reads 2.15, 2.33 and 19.08% at tt, ss and ff, against 2.48, 2.43 and 19.60% in the CI run of commit 1aa66f1, and `ring_ends` keeps every range and divider row (ring_core, Run time of the ring benches). The `drift` bench still ties `hold` low and reads 100 ns after a 150 ns hold, so its probes see the bypass open about 70 ns after release, as before.
+
 ### History
 
 - Design review, finding 28: in calibration the bypass used to open about 85 ns after `start` fell, so every band switch after the first trial pulled `vbias` down through the idle source's channel charge and recovered through the 250 kOhm filter over about 10 us, while the logic counts 320 ns after the switch. At ss, −40 °C and 1.71 V bands 6 and 7 trialled 10.5 and 12.5% high in current. The bypass now stays closed while `hold` is high. With the bypass alone the diode recovered with a time constant of about 110 ns at ss, 125 °C and 1.71 V, the corner with the least `i_vco` (37.4 uA), because it also carried the filter's 8 pF (design-time run of the `ring` deck from the operating point, extracted ring core). Setting the capacitors apart while the bypass is closed brought it to about 80 ns. The trial figures are below (Band settling in calibration).

@@ -285,7 +285,7 @@ The ring benches now hold `hold` high through every run, as calibration does, so
 
 Every run then reads the frequency from 30 ns after release instead of 100 ns, and `ring_ends` releases at 40 ns instead of 150 ns. The start-up runs of the `ring` bench keep the sequencer's 32 reference cycles of hold, because the pump margin in the release transient depends on the release phase (above) and review case 7 asks for that release, so most of that bench's time is still those two runs. The margins are read from 10 ns after release, as before. The tuning runs now agree with the start-up runs, where they read about 1.4% high before: band 7 at 1.3 V read 772.71, 621.45 and 936.99 MHz in the tuning runs against 772.45, 621.03 and 937.19 MHz in the start-up runs at tt, ss and ff, and band 0 at 0.5 V 342.47, 296.35 and 401.57 against 342.76, 296.37 and 402.18 MHz.
 
-Before is the CI run of commit 1aa66f1 (README, Results and CI time). After is `signoff sim` of each bench at each corner on commit f5e9b57 (extracted ring core, the rest schematic), two ngspice runs at a time, with other helpers' benches on the machine. The after runs also hold the mirror's smaller temperature sink, which raised the ring's current by 1.3 to 5.6% near the low tap (vco_mirror), so the frequencies did not move through the timing alone.
+Before is the CI run of commit 1aa66f1 (README, Results and CI time). After is `signoff sim` of each bench at each corner on commit f5e9b57 (extracted ring core, the rest schematic), two ngspice runs at a time, with other benches on the machine. The after runs also hold the mirror's smaller temperature sink, which raised the ring's current by 1.3 to 5.6% near the low tap (vco_mirror), so the frequencies did not move through the timing alone.
 
 | `ring` | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|

@@ -25,9 +25,8 @@ THREADS = 2
 PICKS = ("logic", "whole", "settled")
 
 # Every probe holds its band and tap from the operating point, releases start at 150 ns as the other
-# ring benches do, and reads 14 ns from 100 ns after release, once the band bias's bypass has opened.
-# A band set after the bypass has opened takes microseconds to settle through the band bias's
-# low-pass, so a probe is never reused for a second band or tap.
+# ring benches do, and reads 14 ns from 100 ns after release. A band or tap step moves the band bias,
+# so a probe is never reused for a second band or tap.
 RELEASE = 150e-9
 SETTLE = 100e-9
 READ = 14e-9
@@ -39,8 +38,8 @@ NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
 
 # The search run follows the logic: band 0 and start high for the sequencer's hold, then band 4 as
 # start falls, and each trial 16 settling cycles before its count. CI reads the first 20 ns of each
-# counted window and switches the next band there; the whole 64 cycles are read outside CI (--pick whole)
-# to show that both give the same counts.
+# counted window and switches the next band there. The whole 64 cycles are read outside CI only
+# (--pick whole), because they take four times the simulated time.
 COUNT_READ = 20e-9
 MAX_TRIALS = 5
 

@@ -339,3 +339,8 @@ def test_session_fails_on_a_fatal_line(corner):
     with pytest.raises(spice.SimulationError):
         session.send(["wrdata rc.txt v(nothing)"])
     assert session.cpu is not None
+
+
+def test_unknown_pick_fails():
+    with pytest.raises(SystemExit):
+        drift.main(["--pick", "nokit"])

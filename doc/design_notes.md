@@ -736,12 +736,12 @@ Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with
 Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
 
 
-Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both read those ends in runs that release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time. The `drift` bench's band search keeps the sequencer's 32 cycles (below).
 
 | Bench | Runs | Figures |
 |---|---|---|
 | `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
-| `drift` | at each end of −40 to 125 °C, the band that the logic's search keeps from settled frequencies at the middle tap (Band choice in the `drift` bench, below); then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+| `drift` | at each end of −40 to 125 °C, the band that the logic's search keeps in its own trial order and timing, one run an end (Band choice in the `drift` bench, below); then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
 
 The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
 
@@ -793,37 +793,39 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 
 #### Band choice in the `drift` bench
 
-The bench calibrates as the logic does. At each end of the range it runs the logic's search (the model's `search`, with the counts and timing of the logic's package, N = 12 and a 50 MHz reference): trials at the middle tap from the top bit down, then the kept band against its upper neighbour, and the nearer count kept, the lower band on a tie. Each band and tap that the search asks for is its own run from the operating point, with `start` released at 150 ns and the frequency read over 14 ns from 100 ns after release, as `ring_ends` reads its ends, and a band asked for twice is run once. The search asks for three bands at an end, or four when bands 4, 2 and 1 all reach 600 MHz and band 0 is counted. The kept band's low and high taps at the other end are then read in the same way. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault and no band would be kept. The bench prints every trial's count and frequency, the band kept at each end and its window at the other. Its step limit is 33 ps at tt and ss and 25 ps at ff. At tt 33 ps read within 0.04% of 25 ps (below). At ff, 20 ps as in the `loop` bench read every probe within 0.06% of 25 ps and `drift_margin_pct` as 20.53 against 20.46%, in 21% more time points (132415 against 109047 over the ten runs), so ff keeps 25 ps.
+The bench calibrates as the logic does, on the clock path of `benches/drift.sp` (bias, mirror, extracted ring core, loaded buffers). At each end of the range one run follows the logic's sequence at the middle tap. It starts from the operating point, which stands for the bias's 64 enable cycles, holds band 0 with `start` high for the sequencer's 32 reference cycles (640 ns), and switches band 4 in as `start` falls. `hold` is high in every run of the bench, as the logic holds it all through calibration, so the mirror's band-bias bypass stays closed (vco_mirror). From there the model's `search` drives the run. For each trial it asks for, the bench sets the band bits, lets 16 reference cycles (320 ns) pass, and reads the frequency over the first 20 ns of the counted window. The count is the logic's, the ring's edges divided by N = 12 over 64 cycles of the 50 MHz reference (`count` in the model), taken from that frequency, and the next trial's band goes in at the end of the read. The search asks for five trials, three bits and then the kept band and its upper neighbour counted again, or four when it keeps band 7, so a run simulates at most 640 ns and five trials of 340 ns.
 
-`drift` bench results (ring core extracted, every other block on the schematic, `signoff sim`):
+The next band depends on each count, so the run is stopped and resumed. ngspice runs in pipe mode (`ngspice -p`): the deck stops at the release (`stop when`), and for each trial the bench sends `alter` for the band sources, a new `stop when` at the end of the read, `resume` and `wrdata`, then reads the file. Every batch of commands ends in an `echo` of a marker, which is how the bench finds the end of ngspice's answer. The run holds one slot of the pool for its whole life, a fatal line in any answer ends it, and its CPU time is part of the bench's `cpu_s`.
 
-| Corner | Band kept at −40 °C, from the counts | Its window at 125 °C | Band kept at 125 °C, from the counts | Its window at −40 °C | `drift_margin_pct` | CPU |
-|---|---|---|---|---|---|---|
-| tt | 4 (band 4: 63, 6: 71, 5: 67) | 481.5 to 664.6 MHz | 5 (band 4: 60, 6: 66, 5: 63) | 586.8 to 741.7 MHz | 2.20 | 388 s |
-| ss | 7 (band 4: 52, 6: 60, 7: 63) | 502.7 to 611.2 MHz | 7 (band 4: 50, 6: 55, 7: 58) | 583.3 to 664.1 MHz | 1.86 | 308 s |
-| ff | 1 (band 4: 77, 2: 67, 1: 62) | 451.7 to 722.8 MHz | 1 (band 4: 73, 2: 66, 1: 63) | 462.7 to 760.3 MHz | 20.46 | 419 s |
+The kept band's window at the other end is read as before, settled: the low and high taps, each its own run from the operating point, `start` released at 150 ns and the frequency read over 14 ns from 100 ns after release. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault.
 
-The same bench on the scan it replaced (History) read 7.04%, −4.59% and 20.46% in 253, 258 and 291 CPU-s. CPU is user and system time from `/usr/bin/time` of the whole `signoff sim`, ring core extraction included, two runs at once, at a load of 4 to 6 on 8 cores, where the scan's ran at 6 to 23 (ss and ff with one run at a time). The bench now runs ten probes of 264 ns a corner (twelve when both searches end at band 0), 2640 ns of simulated time against the scan's 1860 ns, and 33 ps at ss took 22% fewer time points than 25 ps (82250 against 105796 over the ten runs). So it costs more than the scan, by 53% at tt, 20% at ss and 44% at ff, about 5.2 CPU-minutes more over the three corners. The probes cannot be shorter (below) or fewer (the logic's rule asks for each), and the two window ends cannot share a run (the tap history in the notes above).
+The same script has two picks that run outside CI. `--pick whole` reads each trial's whole counted window, 64 reference cycles, and starts the next trial at its end, which is the logic's own timing. `--pick settled` is the method it replaced (History): each band that the search asks for is its own run from the operating point, read as the window ends are.
 
-At tt the band kept hot is 5, whose window when cold starts at 586.8 MHz, 2.2% under 600. The scan kept band 4 there, which read 611.6 MHz at the middle tap when hot, where its settled frequency is 570.6 MHz.
+`drift` bench results on the mirror whose bypass is closed while `hold` is high (commit 5906fb4, ring core extracted, every other block on the schematic; the logic pick by `signoff sim`, the settled pick by the same script with `--pick settled` on the netlists and settings of that run). Each trial is given as band and count, in the order run:
 
-##### What a probe stands for
+| Corner | End | Logic pick: trials, band kept | Settled pick: trials, band kept | Window of the logic's band at the other end | `drift_margin_pct` |
+|---|---|---|---|---|---|
+| tt | −40 °C | 4: 65, 2: 56, 3: 60, 3: 60, 4: 64; band 4 | 4: 65, 2: 56, 3: 61, 3: 61, 4: 65; band 4 | 498.7 to 664.2 MHz at 125 °C | 2.02 |
+| tt | 125 °C | 4: 62, 6: 67, 5: 65, 4: 62, 5: 65; band 5 | 4: 62, 6: 67, 5: 65, 4: 62, 5: 65; band 5 | 587.9 to 741.8 MHz at −40 °C | |
+| ss | −40 °C | 4: 54, 6: 61, 7: 64, 6: 61, 7: 64; band 7 | 4: 54, 6: 62, 7: 65, 6: 62, 7: 65; band 7 | 516.9 to 618.5 MHz at 125 °C | 1.61 |
+| ss | 125 °C | 4: 52, 6: 57, 7: 59, 7: 59; band 7 | 4: 52, 6: 57, 7: 60, 7: 60; band 7 | 590.4 to 671.9 MHz at −40 °C | |
+| ff | −40 °C | 4: 78, 2: 69, 1: 64, 0: 59, 1: 64; band 1 | 4: 79, 2: 69, 1: 65, 0: 59, 1: 65; band 1 | 473.7 to 714.5 MHz at 125 °C | 19.08 |
+| ff | 125 °C | 4: 74, 2: 67, 1: 64, 0: 60, 1: 64; band 1 | 4: 74, 2: 67, 1: 64, 0: 61, 1: 64; band 1 | 468.8 to 751.2 MHz at −40 °C | |
 
-The logic counts a band over 64 reference cycles after 16 cycles of settling, and the probe reads 14 ns. A design-time run of the bench's deck at ss, −40 °C and 1.71 V followed the logic's trial timing at the middle tap from the release at 150 ns: band 4, then bands 6 and 7, 80 reference cycles each (4.95 us, 668 CPU-s). Each band's frequency over its 64 counted cycles, against the bench's probe of the same band (25 ps step, before the steps above):
+The two picks keep the same band at every corner and end, so the row's figure is the same either way: 2.02% at tt, 1.61% at ss and 19.08% at ff, each the smaller of its corner's two ways. The settled probes read from 0.05% below to 1.2% above the trials (band 7 at ss and −40 °C 614.0 against 606.8 MHz), so a count can differ by one, but no choice moved. In each logic run a band counted twice, after different bands, read within 0.38% of itself (band 4 at tt and 125 °C, 585.3 and 583.1 MHz), and within 0.12% everywhere else.
 
-| Band | Probe | Trial, over its 64 counted cycles | Count, probe and trial | `vbias` in the trial |
-|---|---|---|---|---|
-| 4 (from the release) | 490.43 MHz | 490.13 MHz | 52, 52 | 0.3885 V |
-| 6 (after band 4) | 563.04 MHz | 590.00 MHz | 60, 62 | 0.3796 to 0.3810 V |
-| 7 (after band 6) | 596.97 MHz | 633.61 MHz | 63, 67 | 0.3767 to 0.3785 V |
+CPU time (`cpu_s` that the bench prints, user and system time of the script and its ngspice runs) was 906.3 s at tt, 743.4 s at ss and 1049.7 s at ff for the logic pick, 45.0 CPU-minutes over the three corners, where the settled pick took 7.0, 6.4 and 7.6 CPU-minutes (21.0) in the CI run of commit 1aa66f1 and 400.6, 366.1 and 490.1 s in the settled runs above. Those runs, like the logic pick's, ran two ngspice runs at a time on a machine shared with other work. A search run simulates 2340 ns, or 2000 ns when it keeps band 7, against three or four probes of 264 ns before, and most of it is the logic's own settling: 640 ns of hold and 320 ns before every count. So the bench now costs about twice what it did (pending, ci_time). Its step limit is still 33 ps at tt and ss and 25 ps at ff, and the window runs keep the 150 ns hold of the other ring benches, because a shorter hold reads high (80 ns read 0.5 to 1.15% high at tt, design-time runs of the bench's deck on the mirror before the hold bypass).
 
-The first trial starts at the release, as the probe does, and agrees with it within 0.06%, and the band moves by only 0.1% over the trial. So the probe is the band's settled frequency. A band switched in after the bypass has opened reads 4.8% (band 6) and 6.1% (band 7) above its probe. Switching a band source in pulls `vbias` down by 9 to 12 mV (the coupling path was not isolated), and it recovers through the band bias's filter. The band falls by 0.35 to 0.45 MHz each 100 ns during the trial, which against its probe is a time constant of about 8 us, where a trial lasts 1.6 us. The loop sees the settled band once it is locked, so the bench picks from settled frequencies. The logic's own trials after the first are not settled, though: at ss and −40 °C its third trial counts band 7 at 67 and drops it, where the settled search keeps band 7. What the logic then keeps after the neighbour trials was not run. This belongs to the mirror and the logic (a band step with the bypass open, or a settling time of microseconds), and it is not fixed here.
+##### Short read against the whole counted window
 
-A shorter hold reads high, so the bench keeps the 150 ns of the other ring benches. Released at 80 ns instead (design-time runs of the bench's deck at tt, 25 ps), band 4 at the middle tap and −40 °C read 597.25 against 592.09 MHz, band 5 at the middle tap and 125 °C 601.74 against 598.79 MHz, and band 5 at the low tap and −40 °C 593.60 against 586.87 MHz, 0.5 to 1.15% higher, and the second would count 64 instead of 63. With a 33 ps step the same three points read 592.24, 598.54 and 586.77 MHz, within 0.04% of 25 ps, with 16% fewer time points.
+WHOLE
 
 ##### History
 
-- The bench first read every band at the middle tap from one run, a band every 19 ns, and kept the band nearest 600 MHz. The later bands read high, which is the effect of the trials above accumulated over seven band steps (the scan did not record `vbias`): at ss and −40 °C band 5 read 601.5 MHz and band 7 702.0 MHz, where band 5 settles at 525.2 MHz (design review, later findings). The scan kept band 5 there, whose window at 125 °C reaches only 572.5 MHz, and the row read −4.59% at ss (CI run of commit 7a342e8, and `signoff sim` on this branch before the change). It read 7.04% at tt (band 3 kept cold, band 4 hot) and 20.46% at ff (band 1 kept at both ends).
+- The bench first read every band at the middle tap from one run, a band every 19 ns, and kept the band nearest 600 MHz. The later bands read high, because each band switch pulls the band bias down and the filter recovers over microseconds: at ss and −40 °C band 5 read 601.5 MHz and band 7 702.0 MHz, where band 5 settles at 525.2 MHz (design review, later findings). The scan kept band 5 there, whose window at 125 °C reaches only 572.5 MHz, and the row read −4.59% at ss (CI run of commit 7a342e8). It read 7.04% at tt and 20.46% at ff.
+- The scan was replaced by the logic's search on settled probes: each band that the search asked for was its own run from the operating point, released at 150 ns and read over 14 ns from 100 ns after release, and a band asked for twice was run once (now `--pick settled`). In the CI run of commit 1aa66f1 it read 2.476, 2.428 and 19.6% at tt, ss and ff, in 7.0, 6.4 and 7.6 CPU-minutes. Its step limits come from that bench: at tt 33 ps read within 0.04% of 25 ps, and at ff 20 ps read every probe within 0.06% of 25 ps in 21% more time points.
+- A design-time run of that bench's deck at ss, −40 °C and 1.71 V then followed the logic's trial timing for bands 4, 6 and 7 (4.95 us, 668 CPU-s, 25 ps step). Band 4 from the release read within 0.06% of its probe, but band 6 after band 4 read 590.0 against 563.0 MHz and band 7 after band 6 633.6 against 597.0 MHz, counting 62 and 67 where the probes count 60 and 63. Switching a band in pulled `vbias` down by 9 to 12 mV, which the filter recovered with a time constant of about 8 us, where a trial lasts 1.6 us. So the settled probes did not stand for what the logic counts.
+- The first runs of the logic pick, on the mirror before the hold bypass (commit 92c91da, `signoff sim`), showed the same on the whole search. At ss the cold search counted band 6 after band 4 at 64 (603.9 MHz) and dropped band 7, then kept band 6 (5: 58, 6: 64), whose window at 125 °C tops out at 595.4 MHz, so the row read −0.77% (cold 4: 53, 6: 64, 5: 58, 5: 58, 6: 64; hot 4: 52, 6: 59, 7: 63, 7: 63; 698.8 CPU-s). At tt it kept band 4 at both ends and read 9.97% (cold 4: 64, 2: 52, 3: 58, 3: 58, 4: 64; hot 4: 62, 6: 70, 5: 66, 4: 62, 5: 66; 868.4 CPU-s). The mirror now closes the band-bias bypass while `hold` is high (vco_mirror), and on it the same cold search at ss counts band 6 at 61 and keeps band 7 (table above).
 
 ## loop
 

@@ -812,20 +812,20 @@ The same script has two picks that run outside CI. `--pick whole` reads each tri
 | ff | −40 °C | 4: 78, 2: 69, 1: 64, 0: 59, 1: 64; band 1 | 4: 79, 2: 69, 1: 65, 0: 59, 1: 65; band 1 | 473.7 to 714.5 MHz at 125 °C | 19.08 |
 | ff | 125 °C | 4: 74, 2: 67, 1: 64, 0: 60, 1: 64; band 1 | 4: 74, 2: 67, 1: 64, 0: 61, 1: 64; band 1 | 468.8 to 751.2 MHz at −40 °C | |
 
-The two picks keep the same band at every corner and end, so the row's figure is the same either way: 2.02% at tt, 1.61% at ss and 19.08% at ff, each the smaller of its corner's two ways. The settled probes read from 0.05% below to 1.2% above the trials (band 7 at ss and −40 °C 614.0 against 606.8 MHz), so a count can differ by one, but no choice moved. In each logic run a band counted twice, after different bands, read within 0.38% of itself (band 4 at tt and 125 °C, 585.3 and 583.1 MHz), and within 0.12% everywhere else.
+The two picks keep the same band at every corner and end, so the row's figure is the same either way: 2.02% at tt, 1.61% at ss and 19.08% at ff, each the smaller of its corner's two ways. Before the hold bypass the settled pick read 2.476, 2.428 and 19.6% (CI run of commit 1aa66f1), and the mirror change moved the windows as well as the counts. The settled probes read from 0.05% below to 1.2% above the trials (band 7 at ss and −40 °C 614.0 against 606.8 MHz), so a count can differ by one, but no choice moved. In each logic run a band counted twice, after different bands, read within 0.38% of itself (band 4 at tt and 125 °C, 585.3 and 583.1 MHz), and within 0.12% everywhere else.
 
 CPU time (`cpu_s` that the bench prints, user and system time of the script and its ngspice runs) was 906.3 s at tt, 743.4 s at ss and 1049.7 s at ff for the logic pick, 45.0 CPU-minutes over the three corners, where the settled pick took 7.0, 6.4 and 7.6 CPU-minutes (21.0) in the CI run of commit 1aa66f1 and 400.6, 366.1 and 490.1 s in the settled runs above. Those runs, like the logic pick's, ran two ngspice runs at a time on a machine shared with other work. A search run simulates 2340 ns, or 2000 ns when it keeps band 7, against three or four probes of 264 ns before, and most of it is the logic's own settling: 640 ns of hold and 320 ns before every count. So the bench now costs about twice what it did (pending, ci_time). Its step limit is still 33 ps at tt and ss and 25 ps at ff, and the window runs keep the 150 ns hold of the other ring benches, because a shorter hold reads high (80 ns read 0.5 to 1.15% high at tt, design-time runs of the bench's deck on the mirror before the hold bypass).
 
 ##### Short read against the whole counted window
 
-WHOLE
+The first 20 ns stand for the whole count only if the band has settled by the start of the counted window. At ss, the corner with the least band current, the whole pick (`--pick whole`, on the netlists and settings of the logic pick's run of commit 5906fb4, 1995.7 CPU-s) counted every trial at both ends as the logic pick did (cold 4: 54, 6: 61, 7: 64, 6: 61, 7: 64; hot 4: 52, 6: 57, 7: 59, 7: 59), kept band 7 at both ends and read 1.61%. Over the whole window each band read 0.03 to 0.40% below its first 20 ns (band 4 at 125 °C, 490.2 against 492.2 MHz), so the band is still settling by that much when the count starts. At tt and ff the whole pick was not run, because it takes about 20 minutes of wall time a corner on two cores, so there the short read is checked only by the repeated trials above, not against the whole window.
 
 ##### History
 
 - The bench first read every band at the middle tap from one run, a band every 19 ns, and kept the band nearest 600 MHz. The later bands read high, because each band switch pulls the band bias down and the filter recovers over microseconds: at ss and −40 °C band 5 read 601.5 MHz and band 7 702.0 MHz, where band 5 settles at 525.2 MHz (design review, later findings). The scan kept band 5 there, whose window at 125 °C reaches only 572.5 MHz, and the row read −4.59% at ss (CI run of commit 7a342e8). It read 7.04% at tt and 20.46% at ff.
 - The scan was replaced by the logic's search on settled probes: each band that the search asked for was its own run from the operating point, released at 150 ns and read over 14 ns from 100 ns after release, and a band asked for twice was run once (now `--pick settled`). In the CI run of commit 1aa66f1 it read 2.476, 2.428 and 19.6% at tt, ss and ff, in 7.0, 6.4 and 7.6 CPU-minutes. Its step limits come from that bench: at tt 33 ps read within 0.04% of 25 ps, and at ff 20 ps read every probe within 0.06% of 25 ps in 21% more time points.
 - A design-time run of that bench's deck at ss, −40 °C and 1.71 V then followed the logic's trial timing for bands 4, 6 and 7 (4.95 us, 668 CPU-s, 25 ps step). Band 4 from the release read within 0.06% of its probe, but band 6 after band 4 read 590.0 against 563.0 MHz and band 7 after band 6 633.6 against 597.0 MHz, counting 62 and 67 where the probes count 60 and 63. Switching a band in pulled `vbias` down by 9 to 12 mV, which the filter recovered with a time constant of about 8 us, where a trial lasts 1.6 us. So the settled probes did not stand for what the logic counts.
-- The first runs of the logic pick, on the mirror before the hold bypass (commit 92c91da, `signoff sim`), showed the same on the whole search. At ss the cold search counted band 6 after band 4 at 64 (603.9 MHz) and dropped band 7, then kept band 6 (5: 58, 6: 64), whose window at 125 °C tops out at 595.4 MHz, so the row read −0.77% (cold 4: 53, 6: 64, 5: 58, 5: 58, 6: 64; hot 4: 52, 6: 59, 7: 63, 7: 63; 698.8 CPU-s). At tt it kept band 4 at both ends and read 9.97% (cold 4: 64, 2: 52, 3: 58, 3: 58, 4: 64; hot 4: 62, 6: 70, 5: 66, 4: 62, 5: 66; 868.4 CPU-s). The mirror now closes the band-bias bypass while `hold` is high (vco_mirror), and on it the same cold search at ss counts band 6 at 61 and keeps band 7 (table above).
+- The first runs of the logic pick, on the mirror before the hold bypass (commit 92c91da, `signoff sim`), showed the same on the whole search. At ss the cold search counted band 6 after band 4 at 64 (603.9 MHz), so it never tried band 7, and between band 5 (58) and band 6 (64) it kept band 6, whose window at 125 °C tops out at 595.4 MHz, so the row read −0.77% (cold 4: 53, 6: 64, 5: 58, 5: 58, 6: 64; hot 4: 52, 6: 59, 7: 63, 7: 63; 698.8 CPU-s). At tt it kept band 4 at both ends and read 9.97% (cold 4: 64, 2: 52, 3: 58, 3: 58, 4: 64; hot 4: 62, 6: 70, 5: 66, 4: 62, 5: 66; 868.4 CPU-s). The mirror now closes the band-bias bypass while `hold` is high (vco_mirror), and on it the same cold search at ss counts band 6 at 61 and keeps band 7 (table above).
 
 ## loop
 

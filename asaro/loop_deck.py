@@ -63,11 +63,11 @@ RELEASE_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice",
 DROP_AFTER = PLACE_AFTER + REFERENCE_PERIOD
 
 
-def simulate(name, params, stop, nodes, before=(), after=(), shared=False):
+def simulate(name, params, stop, nodes, before=(), after=()):
     step = STEP[spice.corner()["name"]]
     lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes), *before, f"tran {step} {stop} 0 {step}", *after,
              f"wrdata {name}.txt " + " ".join(nodes)]
-    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=60, shared=shared)
+    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=60)
     return waves.read(spice.folder() / f"{name}.txt"), spice.values(log)
 
 
@@ -80,7 +80,7 @@ def ring_frequency(data, start, stop=None):
 def probe_middle(band, vdd):
     """The band's frequency at the middle tap, read as the taps run reads it, for the search's trials."""
     params = {"band": band, "vinit": taps.volts("mid", vdd), "vzero": taps.volts("mid", vdd)}
-    data, _ = simulate(f"loop_search_b{band}", params, TAP_WINDOWS["mid"][1], ["v(xclock.ph0)", "v(xclock.ph4)"], shared=True)
+    data, _ = simulate(f"loop_search_b{band}", params, TAP_WINDOWS["mid"][1], ["v(xclock.ph0)", "v(xclock.ph4)"])
     return ring_frequency(data, *TAP_WINDOWS["mid"])
 
 
@@ -89,7 +89,7 @@ def probe_taps(band, vdd):
     params = {"band": band, "vinit": taps.volts("mid", vdd), "vzero": taps.volts("mid", vdd),
               "thigh": TAP_WINDOWS["mid"][1], "tlow": TAP_WINDOWS["high"][1]}
     nodes = ["v(xclock.ph0)", "v(xclock.ph4)", "v(xclock.vctrl)", "v(xclock.vring)"]
-    data, _ = simulate(f"loop_taps_b{band}", params, TAP_WINDOWS["low"][1], nodes, shared=True)
+    data, _ = simulate(f"loop_taps_b{band}", params, TAP_WINDOWS["low"][1], nodes)
     t = data["time"]
     volts, hertz, rings = [], [], []
     for name in ("low", "mid", "high"):
@@ -140,7 +140,6 @@ def calibrate(vdd, counts):
 
     Each band that the search visits runs to the end of the middle tap's read, and the chosen band
     runs the three taps; a band whose window misses the target is left for its neighbour, one way only.
-    Every run is shared with the other benches of the signoff run that calibrate on this deck.
     """
     middle = taps.volts("mid", vdd)
     middles = {}
@@ -203,7 +202,7 @@ def mirror_curves(band, vdd, rings):
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(rings):
         control += [f"alter vring dc={level:.6g}", f"dc vctl {low:.4f} {high:.4f} {MIRROR_STEP}", f"wrdata loop_mirror{index}.txt i(vring)"]
-    spice.run("loop_mirror", spice.deck("loop_mirror", "benches/loop_mirror.sp", {"band": band}, MIRROR_INCLUDES, control), shared=True)
+    spice.run("loop_mirror", spice.deck("loop_mirror", "benches/loop_mirror.sp", {"band": band}, MIRROR_INCLUDES, control))
     curves = []
     for index in range(len(rings)):
         data = waves.read(spice.folder() / f"loop_mirror{index}.txt", scale="v-sweep")

@@ -1,16 +1,11 @@
 """ngspice runs for the benches, on the models and cells that signoff hands over."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
-import shutil
 import subprocess
 import time
 from pathlib import Path
 
-from asaro import slots
 
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
@@ -159,159 +154,16 @@ def check(name, log, returncode, where, may_fail=()):
         raise SimulationError(f"{name}: measure {', '.join(unexpected)} failed")
 
 
-def run(name, text, where=None, minutes=30, may_fail=(), shared=False):
-    """Run one deck in batch mode. Returns the log; raises on any error or unexpected failed measure.
-
-    With shared, the deck runs once for every bench of the signoff run that asks for the same deck
-    (run_shared); where must then be left to the bench's folder.
-    """
-    if shared:
-        if where is not None:
-            raise ValueError("a shared run is copied into the bench's own folder")
-        return run_shared(name, text, minutes, may_fail)
-    log, _ = run_here(name, text, where, minutes, may_fail)
-    return log
-
-
-def run_here(name, text, where=None, minutes=30, may_fail=()):
-    """Run one deck in where. Returns the log and the run's CPU seconds."""
+def run(name, text, where=None, minutes=30, may_fail=()):
+    """Run one deck in batch mode in where (the bench's folder by default). Returns the log; raises on any error or unexpected failed measure."""
     where = Path(where or folder())
     where.mkdir(parents=True, exist_ok=True)
     path = where / f"{name}.sp"
     path.write_text(text)
-    # one run a core across the benches that run at once (asaro/slots.py); the time-out starts with the run
-    with slots.slot():
-        returncode, log, cpu = execute(path, minutes)
+    returncode, log, _ = execute(path, minutes)
     (where / f"{name}.log").write_text(log)
     check(name, log, returncode, where, may_fail)
-    return log, cpu
-
-
-# Shared runs
-SHARED_FOLDER = "shared_runs"
-INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$', re.IGNORECASE)
-LOCK = "lock"
-DONE = "done.json"
-# runs this process asked for through the cache: name, whether it ran here, and the run's CPU seconds
-LEDGER = []
-
-
-def shared_folder():
-    """Where shared runs live: beside the benches' folders of this signoff run (SIGNOFF_DIR is .../spec/BENCH/CORNER)."""
-    path = Path(setting("SIGNOFF_DIR")).resolve()
-    if len(path.parents) < 3:
-        raise SimulationError(f"SIGNOFF_DIR {path} lies too near the root for a shared folder beside it")
-    return path.parents[1] / SHARED_FOLDER
-
-
-def content(path, what):
-    """A deck file's lines without comments and blank lines; signoff's cells begin with a comment that names the bench."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SimulationError(f"cannot read {what} {path}: {error}") from error
-    if "\0" in text:
-        raise SimulationError(f"{what} {path} is not a text file")
-    lines = [line.rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    if not lines:
-        raise SimulationError(f"{what} {path} holds no deck lines")
-    return lines
-
-
-def file_digest(path, what, seen):
-    """Hash of a file's lines with every project file that it includes hashed in place of its path."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise SimulationError(f"{path} includes itself")
-    lines = []
-    for line in content(path, what):
-        lines.append(include_line(line, path.parent, seen | {path}))
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-
-def include_line(line, base, seen):
-    found = INCLUDE.match(line)
-    if not found:
-        return line
-    path = Path(found.group(2))
-    path = path if path.is_absolute() else base / path
-    resolved = path.resolve()
-    # the kit's files stay by path; the project's and the bench's own by content
-    if resolved.is_relative_to(ROOT) or resolved.is_relative_to(Path(setting("SIGNOFF_DIR")).resolve()):
-        return f".{found.group(1).lower()} {file_digest(resolved, 'the included file', seen)}{found.group(3)}"
-    return line
-
-
-def run_key(text):
-    """Key of a deck by content: signoff's header and cells and the project's included files by the hash of their lines."""
-    header, netlist = (Path(setting(name)).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    lines, found = [], set()
-    for line in text.splitlines():
-        include = INCLUDE.match(line)
-        path = Path(include.group(2)).resolve() if include else None
-        if path == header:
-            found.add("header")
-            line = "header " + file_digest(path, "signoff's header", frozenset())
-        elif path == netlist:
-            found.add("cells")
-            line = "cells " + file_digest(path, "the cells' netlist", frozenset())
-        else:
-            line = include_line(line, folder(), frozenset())
-        lines.append(line)
-    if found != {"header", "cells"}:
-        raise SimulationError("a shared deck must include signoff's header and cells")
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:32]
-
-
-def run_shared(name, text, minutes=30, may_fail=()):
-    """Run a deck once for every bench of this signoff run that asks for the same deck, and copy its files here.
-
-    The first bench to ask runs it in the shared folder under the key's lock, and a bench that asks
-    meanwhile waits on the lock, holding no ngspice slot, then copies the finished run. A failed run
-    leaves no done marker, so the next bench runs it again and meets the same failure.
-    """
-    key = run_key(text)
-    store = shared_folder() / key
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / LOCK, "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            done = store / DONE
-            ran = not done.is_file()
-            if ran:
-                for stale in store.iterdir():
-                    if stale.is_dir():
-                        shutil.rmtree(stale)
-                    elif stale.name != LOCK:
-                        stale.unlink()
-                _, cpu = run_here(name, text, store, minutes, may_fail)
-                done.write_text(json.dumps({"name": name, "cpu_s": cpu}) + "\n")
-            try:
-                record = json.loads(done.read_text())
-                cpu = float(record["cpu_s"])
-            except (OSError, ValueError, KeyError, TypeError) as error:
-                raise SimulationError(f"{name}: the shared run's done marker {done} is garbled ({error})") from None
-            if record.get("name") != name:
-                raise SimulationError(f"{name}: the shared run {store} was made as {record.get('name')}")
-            # the run's files, and the bench's own deck, which names its own header and cells
-            here = folder()
-            for made in store.iterdir():
-                if made.name not in (LOCK, DONE, f"{name}.sp") and made.is_file():
-                    shutil.copyfile(made, here / made.name)
-            (here / f"{name}.sp").write_text(text)
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
-    LEDGER.append((name, ran, cpu))
-    log = (here / f"{name}.log").read_text()
-    check(name, log, 0, here, may_fail)
     return log
-
-
-def shared_figures():
-    """Counts and CPU seconds of the shared runs that this bench ran itself and that it copied."""
-    ran = [cpu for _, here, cpu in LEDGER if here]
-    copied = [cpu for _, here, cpu in LEDGER if not here]
-    return {"shared_ran": len(ran), "cpu_shared_ran_s": sum(ran), "shared_copied": len(copied), "cpu_shared_copied_s": sum(copied)}
 
 
 def values(log):

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, slots, spice, taps, waves  # noqa: E402
+from asaro import bench, measure, spice, taps, waves  # noqa: E402
 from model import package, startup  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
@@ -79,8 +79,8 @@ def simulate(name, band, tap, temp, vdd):
 class Session:
     """One ngspice run in pipe mode, stopped and resumed between the search's trials.
 
-    It holds a slot of the pool for its whole life. Every batch of commands ends in an echo of a
-    marker, and the output up to the marker is that batch's log.
+    Every batch of commands ends in an echo of a marker, and the output up to the marker is that
+    batch's log.
     """
 
     def __init__(self, name, text, minutes):
@@ -88,13 +88,10 @@ class Session:
         self.deadline = time.monotonic() + minutes * 60
         self.log, self.marks, self.cpu = [], 0, None
         (self.folder / f"{name}.sp").write_text(text)
-        self.slot = slots.slot()
-        self.slot.__enter__()
         try:
             self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
-            self.slot.__exit__(None, None, None)
             raise spice.SimulationError("ngspice is not installed") from error
         self.pending = b""
         self.send([])
@@ -133,7 +130,6 @@ class Session:
     def finish(self):
         _, status, usage = os.wait4(self.process.pid, 0)
         self.cpu = usage.ru_utime + usage.ru_stime
-        self.slot.__exit__(None, None, None)
         (self.folder / f"{self.name}.log").write_text("".join(self.log))
         return os.waitstatus_to_exitcode(status)
 

@@ -99,7 +99,6 @@ def main():
     print(f"search: {searched} ({middles} at the middle tap)")
     print(f"window: band {band} counted {calibration['count_low']} and {calibration['count_high']} over "
           f"{counts['WINDOW_CYCLES']} cycles, trim {trim}; the logic can leave trims {choices}")
-    figures |= spice.shared_figures()
     figures["cpu_bench_s"], figures["cpu_ngspice_s"] = loop_blocks.cpu_seconds()
     figures["cpu_s"] = figures["cpu_bench_s"] + figures["cpu_ngspice_s"]
     for name, value in figures.items():

@@ -1,6 +1,6 @@
 """Spur bench: reference spur from the ripple on vctrl in lock, with the oscillator gain at the locked band.
 
-Band, trim and lock point come from the loop deck's calibration runs, which the loop bench shares.
+Band, trim and lock point come from the loop deck's calibration, which this bench runs on its own.
 """
 
 import sys
@@ -83,7 +83,6 @@ def main():
         "ref_spur_dbc": measure.sideband_dbc(gain, ripple, REFERENCE),
         "ref_spur_mirror_dbc": measure.sideband_dbc(slope, ripple_current, REFERENCE),
     }
-    figures |= spice.shared_figures()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -155,7 +155,7 @@ def main():
     gates = gate_bias(targets)
     devices = ratings.deck_devices(BENCH, "spice/phase_buffer.spice")
     decks = [startup(level, gate, ratings.nodes(devices)) for level, gate in zip(("low", "high"), gates)]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(1) as pool:
         list(pool.map(lambda deck: spice.run(*deck, minutes=20), decks))
 
     figures, worst = {}, {}

@@ -21,7 +21,7 @@ RATIO = 12
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 OTHER = {"cold": "hot", "hot": "cold"}
 BANDS = range(8)
-THREADS = 2
+THREADS = 1
 PICKS = ("logic", "whole", "settled")
 
 # Every probe holds its band and tap from the operating point, releases start at 150 ns as the other

@@ -19,7 +19,7 @@ WINDOW = (0.5, 1.3)
 # included. Both read the frequency from 30 ns after release.
 # the low end of the window reads longer, so that a slow band 0 still gives three whole cycles
 RUN = {"lo": 20e-9, "hi": 15e-9}
-THREADS = 5
+THREADS = 1
 
 
 def tuning(band):
@@ -42,7 +42,7 @@ def startup(band, volts, level):
 def main():
     corner = spice.corner()
     table = thresholds(pump_switches())
-    # ten ngspice runs, one thread each, five at a time, the two long start-up runs first
+    # ten ngspice runs, one after another, the two long start-up runs first
     decks = [startup(7, WINDOW[1], "hi"), startup(0, WINDOW[0], "lo")] + [tuning(band) for band in BANDS]
     with ThreadPoolExecutor(THREADS) as pool:
         list(pool.map(lambda deck: spice.run(*deck, minutes=35), decks))

@@ -44,7 +44,7 @@ def main():
     table = ring_deck.thresholds(ring_deck.pump_switches())
     devices = ratings.deck_devices(ring_deck.DECK)
     decks = [deck(end, vdd, ratings.nodes(devices)) for end in ENDS]
-    with ThreadPoolExecutor(len(decks)) as pool:
+    with ThreadPoolExecutor(1) as pool:
         list(pool.map(lambda item: spice.run(*item, minutes=20), decks))
 
     figures, worst = {}, {}

@@ -67,7 +67,8 @@ def simulate(name, params, stop, nodes, before=(), after=()):
     step = STEP[spice.corner()["name"]]
     lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes), *before, f"tran {step} {stop} 0 {step}", *after,
              f"wrdata {name}.txt " + " ".join(nodes)]
-    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines), minutes=60)
+    nodeset = spice.operating_point(name, "benches/loop.sp", params, INCLUDES)
+    log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines, nodeset), minutes=60)
     return waves.read(spice.folder() / f"{name}.txt"), spice.values(log)
 
 
@@ -176,7 +177,8 @@ def release(band, trim, vlock, vring):
     params = {"band": band, "trim": trim, "vzero": vlock, "vring_hold": f"{vring:.6g}", "tdrop": RELEASE_DROP}
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xlpf.zero)", f"tran {RELEASE_STEP} {RELEASE_DROP + RELEASE_SPAN} 0 {RELEASE_STEP}",
                "wrdata loop_release.txt v(vctrl) v(xlpf.zero)"]
-    spice.run("loop_release", spice.deck("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES, control))
+    nodeset = spice.operating_point("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES)
+    spice.run("loop_release", spice.deck("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES, control, nodeset))
     data = waves.read(spice.folder() / "loop_release.txt")
     return release_figures(data["time"], data["v(vctrl)"], data["v(xlpf.zero)"], RELEASE_DROP)
 

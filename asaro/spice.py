@@ -92,12 +92,13 @@ def wiring(includes, netlist_text):
     return swapped
 
 
-def deck(name, bench, params=None, includes=(), control=None):
+def deck(name, bench, params=None, includes=(), control=None, nodeset=()):
     """Text of a deck: signoff's header and cells, the project's upper levels, the bench, then overrides.
 
     The overrides come last because the last .param of a name wins, so a bench deck keeps its own
     defaults for reading and running by hand. A drawn block's wire estimate is swapped for its drawn
-    form (wiring).
+    form (wiring). nodeset gives .nodeset lines (operating_point) that start the operating point's
+    iteration.
     """
     netlist = setting("SIGNOFF_NETLIST")
     try:
@@ -108,6 +109,7 @@ def deck(name, bench, params=None, includes=(), control=None):
     lines += [f'.include "{ROOT / path}"' for path in wiring(includes, netlist_text)]
     lines.append(f'.include "{ROOT / bench}"')
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    lines += list(nodeset)
     if control:
         lines += [".control", *control, ".endc"]
     lines.append(".end")
@@ -164,6 +166,46 @@ def run(name, text, where=None, minutes=30, may_fail=()):
     (where / f"{name}.log").write_text(log)
     check(name, log, returncode, where, may_fail)
     return log
+
+
+# one line of ngspice's "print all": a vector's name, "=", its value
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def nodesets(text):
+    """.nodeset lines for every node voltage in the text of ngspice's "print all" after an op.
+
+    Branch currents and devices' internal nodes (names with '#' or '@') are left out. A line that is
+    not a name and a value, or a text without a node, raises.
+    """
+    lines = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = PRINTED.match(line)
+        if not found:
+            raise SimulationError(f"unreadable operating-point line: {line.strip()!r}")
+        name, value = found.groups()
+        if "#" in name or "@" in name:
+            continue
+        lines.append(f".nodeset v({name})={float(value):.9g}")
+    if not lines:
+        raise SimulationError("the operating point printed no node voltage")
+    return lines
+
+
+def operating_point(name, bench, params=None, includes=()):
+    """.nodeset lines from a plain op of the deck, so that a transient of the same deck under its own .ic
+    starts its iteration at the circuit's DC point and does not fall back to ngspice's transient
+    operating point, which runs the circuit for a fixed time and leaves a slow node (the band filter's
+    capacitors while the mirror's bypass is closed) short of its DC value."""
+    op = f"{name}_op"
+    run(op, deck(op, bench, params, includes, ["op", f"print all > {op}.txt"]))
+    try:
+        text = (folder() / f"{op}.txt").read_text()
+    except OSError as error:
+        raise SimulationError(f"{op}: no operating point written: {error}") from error
+    return nodesets(text)
 
 
 def values(log):

@@ -227,9 +227,12 @@ of the fix.
      - The sink moves the fine path's knee into the window when cold: at tt and −40 °C band 6 reads
        564.8 to 565.3 MHz from 0.5 to 0.7 V, so the gain near the low tap is 5 to 50 MHz/V.
      - moderate
-     - Not fixed yet: a sink that is near zero when cold, or a window that starts at the knee. No
-       calibrated lock point found in that zone (tt locks at 0.84 to 1.0 V).
-     - pending row ``temperature_knee``.
+     - The sink is near zero when cold: 0.8 of a unit less a copy of the band bias. The knee is at
+       or below the low tap when cold at tt and ff, but at ss and −40 °C the fine path's own offset
+       leaves it near 0.55 V. No calibrated lock point found in that zone (tt locks at 0.84 to
+       1.0 V).
+     - Design-time DC runs of bias and mirror (design notes, vco_mirror); pending row
+       ``temperature_knee`` for ss.
    * - T4
      - At ff, −40 °C and 1.89 V band 7 at the high tap reads 1012.5 MHz with ``vctrl`` driven
        through 1 kΩ (the drift bench's circuit), against 988.7 MHz in ``ring_ends`` (through
@@ -292,8 +295,9 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
      - The control logic drives ``ring_en``, but the analog top has no pin for it, so the mirror runs
        as soon as ``en`` enables the bias.
      - minor
-     - Not fixed yet: an enable input on the mirror.
-     - pending row ``ring_enable``.
+     - Fixed in the mirror: its ``en`` input takes ``ring_en`` and turns every current path of the
+       mirror off.
+     - Design-time DC runs of bias and mirror with ``en`` low (design notes, vco_mirror).
    * - L4
      - Under the sequencer's clocking (comparator clock one cycle high, two low) the monitor's
        comparator misjudges inputs of 33 to 37 mV, so the self-test reads 0 and 243 at tt, 4 and 246
@@ -396,9 +400,11 @@ extracted ring core with every other block on its schematic, unless the case nam
    * - 19
      - The IP has no off state, and the band current ramps in with ``start`` low.
      - serious
-     - Not fixed yet: enables on every current path, ``vctrl`` grounded and ``vring`` pulled low
-       while the ring is off.
-     - Pending row ``ring_enable``; the off-current row is not built yet.
+     - In the mirror: with ``en`` low its sources, fine V-to-I, sink and their start-up are off and
+       ``vring`` is pulled low, and it draws at most 1.57 uA with ``i_vco`` off. The rest of the
+       clock path is not done yet.
+     - Design-time DC runs of bias and mirror with ``en`` low (design notes, vco_mirror); the
+       off-current row is not built yet.
    * - 20
      - The model that signs ``bandwidth``, ``phase_margin`` and ``jitter`` was not the one compared
        with the transistors, the ``loop`` bench typed its band per corner and picked the trim by
@@ -471,7 +477,7 @@ extracted ring core with every other block on its schematic, unless the case nam
        takes several microseconds to recover, so at ss and −40 °C bands 6 and 7 counted 62 and
        67 where their settled frequencies count 60 and 63.
      - serious
-     - Not fixed yet: the fix belongs to the mirror's band bias or the logic's trial timing.
+     - In the mirror: its band bias stays on the reference diode while ``hold`` is high (case 28).
      - Design-time run of the drift deck in the logic's trial timing; pending row
        ``drift_logic_trials``.
    * - R2
@@ -520,11 +526,9 @@ extracted ring core with every other block on its schematic, unless the case nam
 Fourth review: the bound and the clock path
 -------------------------------------------
 
-Cases 27 to 35 come from the fourth review, which read the plan's answer to the third. The rows here
-are the cases answered in this tree so far: the control logic's part of cases 27 and 32, and case 30.
-Cases 28 and 31 and the analog part of 32 (the band bias that settles inside a trial, the pump's
-replica and fixed taps, the enables) are pending (``drift_logic_trials``, ``hold_taps``,
-``ring_enable``, ``off_current``).
+Cases 27 to 35 come from the fourth review, which read the plan's answer to the third and reran
+the project's own netlists at the crossings of the specification's ranges. Figures are from
+``signoff sim`` runs of the benches named.
 
 .. list-table::
    :header-rows: 1
@@ -548,6 +552,8 @@ replica and fixed taps, the enables) are pending (``drift_logic_trials``, ``hold
      - ``logic`` cases ``latched_first_release`` and ``ring_never_starts``; tests of
        ``model/startup.py``. The transient from a supply ramp under the sequencer is pending
        (``power_up``).
+       ``model/startup.py``; ``power_up`` bench, row ``power_up_start`` at ss and ff, pending
+       until ``ring_en`` gates the mirror's and the pump's current.
    * - 32
      - ``trim`` is registered on the edge after ``hold`` falls, so the first comparison after the
        close uses the previous trim.
@@ -556,13 +562,15 @@ replica and fixed taps, the enables) are pending (``drift_logic_trials``, ``hold
        cycle before ``hold`` falls. The enables on every current path belong to the analog
        blocks and are not in this row.
      - ``logic`` case ``trim_at_first_comparison``, which fails on the previous RTL.
-   * - 30
-     - The divider's 6 fF route loads ``clk_ph[0]`` alone, so phase 0 is 0.5 to 1.1° late on
-       average over the ``phases`` samples.
+   * - 31
+     - With the pump idle at trim ×1.5 at ss, −40 °C and 1.71 V the replica reached only 1.115 V,
+       139 mV below ``vctrl`` at 1.25 V, near where ss locks, and the hold driver could not reach
+       its high tap, which followed ``vdd`` (1.235 V at 1.71 V).
      - moderate
-     - Fixed: every other phase carries a dummy of the divider's clock input (its first inverter,
-       loaded by the second inverter's gates) with the divider's own wire estimate. Phase 0 now
-       sits between its neighbours within about 0.2° on average at every corner, and every other
-       pair moved by under 0.05° (design notes, phases).
-     - ``phases`` bench, each pair's signed spacing (``spacing_rise_01_deg`` and the others),
-       20 samples at tt, ss and ff, before and after (commits dc723f4 and 2b69de1).
+     - Fixed: the replica buffer and the hold amplifier have an NMOS input pair beside the PMOS
+       pair, and the taps come from a bandgap into a resistor string, 0.4966 to 0.5027, 0.8938 to
+       0.9049 and 1.2911 to 1.3071 V at every crossing. The replica stays within 17 mV of
+       ``vctrl`` and the hold driver within 8.4 mV of the plan's tap (design notes, cp).
+     - ``cp`` bench (``replica_*_mv``, ``tap_*_v``, ``hold_*_mv``) at tt, ss and ff and at the
+       twelve crossings of process, −40 and 125 °C and 1.71 and 1.89 V, commit 46b523a; tests
+       of the bench's readings.

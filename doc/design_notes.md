@@ -95,7 +95,53 @@ The trim at tt follows the logic's counts (111 and 148 over the window, so ×1.5
 
 ## cp
 
-The pump steers a reference current between its output and a replica-driven idle branch, one stack for up and one for down, each cascoded. The reference is a fraction of `vdd` across a res_high_po resistor of the filter's width, so Icp·R follows the supply and not the resistor's corner. Every leg is a repeated unit, and the trim adds legs for ×0.75, ×1, ×1.25 and ×1.5. With `hold` high the pump idles and a driver ties `vctrl` to one of the ladder taps that calibration uses.
+The pump steers a reference current between its output and a replica-driven idle branch, one stack for up and one for down, each cascoded. The reference is a fifth of `vdd` forced across a res_high_po resistor of the filter's width, so Icp·R follows the supply and not the resistor's corner (design review, case 3). Every leg is a repeated unit, and the trim adds legs for ×0.75, ×1, ×1.25 and ×1.5.
+
+The replica buffer holds the idle branches' node `vrep` at `vctrl`, so that a steering switch finds its source or sink at the output's level when it closes. It is a unity-gain follower with two input pairs side by side: a PMOS pair (pfet_01v8_lvt) that works from the low tap to about 1 V, and an NMOS pair (nfet_01v8_lvt) with low-threshold PMOS loads that takes over towards the high tap. Both pairs drive `vrep` directly.
+
+With `hold` high the pump idles and the hold driver ties `vctrl` to the tap that the logic selects (`sel_lo` for the low tap, `sel_hi` for the high tap, the middle tap otherwise). The driver is a two-stage amplifier whose first stage also has a PMOS and an NMOS pair. The NMOS pair's two drains are folded through PMOS mirrors into the first stage's output and into its NMOS load, because that output sits at the output device's gate voltage (about 0.6 V), below the NMOS pair's sources when the die is hot. The output stage sinks through an 80 um NMOS against a PMOS source of about 200 uA, and its Miller capacitor is switched off `vctrl` outside hold.
+
+The taps come from a current-mode bandgap inside the pump. Each of its two branches carries a pnp junction (one unit against eight) with R1 across it, and R0 in series with the eight. An amplifier holds the two branches at the same voltage, so each branch carries VBE/R1 plus ΔVBE/R0, and a third copy of that current flows into a string of 13 equal res_high_po units. The string gives 1.3 V at its top and 0.9 and 0.5 V at units 9 and 5. We chose a junction reference over a threshold-referenced current because a gate-source voltage moves by 0.25 V or more over −40 to 125 °C, while the bandgap's first-order drift cancels by the ratio of R1 to R0. Every resistor is the same res_high_po, so its corner and temperature coefficient drop out of the taps. The amplifier's first stage has a diode load whose level matches the second stage's gate, which keeps the two branches within about 0.5 mV of each other (design-time runs of the bandgap alone at every process, both supplies and three temperatures). That matters because ΔVBE is only about 54 mV, so a millivolt of offset moves the taps by nearly 1%. A weak start-up branch lifts the amplifier's output through an NMOS follower while the junction node sits near ground, so the amplifier itself turns the mirror on.
+
+| Tap | Plan | Over every crossing (ss, tt, ff; −40 and 125 °C; 1.71 and 1.89 V) |
+|---|---|---|
+| low | 0.5 V | 0.4966 to 0.5027 V |
+| mid | 0.9 V | 0.8938 to 0.9049 V |
+| high | 1.3 V | 1.2911 to 1.3071 V |
+
+The tap figures are the `cp` bench's `tap_*_v` (schematic, commit 46b523a), run at tt, ss and ff and with `--at temp=-40,125 --at vdd=1.71,1.89` at each. Every tap stays within 0.7% of the plan's value. The four crossings of `sweeps/crossings.toml`, with the passives at the other extreme, read inside the same ranges (Sweep record: crossings). The high tap moves by 8 to 12 mV from 1.71 to 1.89 V at one process and temperature, through the mirror's output conductance (the top of the string leaves its output device only about 0.4 V at 1.71 V), and by a few millivolts over temperature, the bandgap's curvature.
+
+With `en` low the pump is off. The bandgap's mirror gate is pulled to `vdd`, its amplifier's output and start-up node to ground, the amplifiers' tail bias loses its resistor, the fifth-of-`vdd` divider is opened at its top, the reference and both source biases are pulled to their rails, the hold driver is held off (it runs only with `hold` and `en` both high), and `vctrl` is pulled to ground. With `en` high and `hold` high the pump behaves as before, apart from the fixed taps.
+
+The `cp` bench reads, besides the currents and trim:
+
+| Figure | Meaning |
+|---|---|
+| `replica_low_mv`, `replica_mid_mv`, `replica_high_mv` | `vrep` minus `vctrl` with the pump idle and `vctrl` held at 0.5, 0.9 and 1.3 V, the worst of the four trims |
+| `tap_low_v`, `tap_mid_v`, `tap_high_v` | the tap that the hold driver follows |
+| `hold_low_mv`, `hold_mid_mv`, `hold_high_mv` | `vctrl` settled by the hold driver on the filter minus the plan's tap (0.5, 0.9 or 1.3 V), so the bandgap's error is included |
+| `off_na`, `off_vctrl_mv` | supply current and `vctrl` with `en` low, `hold` high and the filter on `vctrl` |
+| `enable_settle_ns` | time from `en` rising, with `hold` high and the high tap selected, until `vctrl` stays within 10 mV of where it settles |
+
+The `cp` bench on commit 46b523a (schematic, `signoff sim` at tt, ss and ff, and with `--at temp=-40,125 --at vdd=1.71,1.89` at each) reads as below. The replica is the worst of the four trims at each level, and the hold driver's error is against the plan's tap, so it holds the bandgap's own error.
+
+| Process | °C | V | Replica at 0.5 / 0.9 / 1.3 V (mV) | Taps (V) | Hold driver against 0.5 / 0.9 / 1.3 V (mV) | `hold_settle_ns` | `enable_settle_ns` | `off_na` | `icp_r_v` | `match_pct` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 1.71 | 8.83 / −4.97 / −12.01 | 0.4973 / 0.8952 / 1.2930 | −0.46 / −4.80 / −6.49 | 79.8 | 330.1 | 0.16 | 0.3360 | 1.062 |
+| tt | −40 | 1.89 | 11.62 / −0.81 / −8.51 | 0.5004 / 0.9006 / 1.3009 | 2.07 / 0.21 / 0.82 | 67.9 | 255.8 | 0.23 | 0.3740 | 0.606 |
+| tt | 27 | 1.8 | 11.65 / −1.50 / −10.22 | 0.5010 / 0.9018 / 1.3026 | 2.37 / 1.41 / 2.53 | 65.5 | 295.7 | 2.49 | 0.3562 | 0.812 |
+| tt | 125 | 1.71 | 12.59 / −2.26 / −14.27 | 0.4981 / 0.8966 / 1.2951 | −0.94 / −3.97 / −5.30 | 90.1 | 338.2 | 259.75 | 0.3395 | 0.977 |
+| tt | 125 | 1.89 | 15.04 / 0.77 / −10.06 | 0.5021 / 0.9038 / 1.3054 | 2.48 / 2.69 / 4.33 | 77.1 | 285.2 | 300.35 | 0.3774 | 0.615 |
+| ss | −40 | 1.71 | 8.48 / −5.19 / −12.30 | 0.4979 / 0.8962 / 1.2945 | 0.12 / −3.86 / −5.07 | 152.6 | 378.2 | 0.15 | 0.3358 | 0.989 |
+| ss | −40 | 1.89 | 11.23 / −1.26 / −7.46 | 0.5011 / 0.9019 / 1.3027 | 2.75 / 1.34 / 2.72 | 71.7 | 303.7 | 0.21 | 0.3738 | 0.567 |
+| ss | 125 | 1.71 | 11.85 / −2.26 / −12.77 | 0.4990 / 0.8982 / 1.2974 | −0.34 / −2.59 / −2.93 | 98.3 | 393.1 | 59.33 | 0.3393 | 0.926 |
+| ss | 125 | 1.89 | 14.22 / 0.51 / −9.61 | 0.5027 / 0.9049 / 1.3071 | 2.94 / 3.66 / 5.96 | 88.3 | 332.6 | 67.84 | 0.3771 | 0.491 |
+| ff | −40 | 1.71 | 9.21 / −5.28 / −13.68 | 0.4966 / 0.8938 / 1.2911 | −1.18 / −5.96 / −8.36 | 72.8 | 275.1 | 0.32 | 0.3360 | 1.197 |
+| ff | −40 | 1.89 | 12.12 / −0.45 / −9.44 | 0.4997 / 0.8994 / 1.2991 | 1.39 / −0.92 / −1.10 | 59.4 | 228.8 | 0.47 | 0.3740 | 0.681 |
+| ff | 125 | 1.71 | 13.27 / −3.16 / −16.99 | 0.4971 / 0.8947 / 1.2924 | −1.28 / −5.69 / −8.09 | 78.7 | 286.3 | 1200.50 | 0.3394 | 0.921 |
+| ff | 125 | 1.89 | 15.99 / 0.49 / −11.22 | 0.5015 / 0.9028 / 1.3040 | 2.30 / 1.85 / 2.98 | 62.0 | 242.1 | 1438.90 | 0.3777 | 0.983 |
+
+The hold driver reaches the high tap at every point. Against the bandgap's own tap (the table's hold error less the tap's), it settles within −1.1 to +0.5 mV at the high tap, −1.2 to +0.2 mV at the middle tap and +0.2 to +2.2 mV at the low tap, so nearly all of the error against the plan is the bandgap's. The replica stays within 17 mV of `vctrl` from 0.5 to 1.3 V at every point, reading high at the low tap and low at the high tap, where one pair works alone. From either rail, `vctrl` settles to within 10 mV of 0.9 V in 59 to 153 ns, the slowest at ss, −40 °C and 1.71 V (123 ns there before). From the off state, the bandgap and the hold driver bring `vctrl` to the high tap within 229 to 393 ns of `en` rising. With `en` low the pump draws at most 1.44 uA (ff, 125 °C, 1.89 V), most of it the leakage of the off devices in its control gates, and `vctrl` sits about 1 uV above ground.
 
 ### History
 
@@ -104,8 +150,14 @@ The pump steers a reference current between its output and a replica-driven idle
 - The reference amplifier held `rref` 0.45% below `vref` because its output sat 0.28 V above its diode node. Narrow, long loads (1/8 um) moved the diode node up to the output level, and the error fell to 0.1%.
 - The hold driver left `vctrl` stuck at 0.27 V from a 0 V start. Its source device had been sized against the old reference diode and gave only 24 uA, while the filter needs 100 uA through R. At 120 uA the middle tap settled in 80 ns, but the high tap (1.365 V at ff) still took 363 ns. The driver now sources about 200 uA with an 80 um sink. Every tap settles within 110 ns from either rail, and the driver runs only while `hold` is high.
 - Icp times the filter's R follows 0.2·vdd to within 1% at every corner, because both resistors are res_high_po of the same width. The supply's own ±5% therefore spends the whole ±5% budget. In the `cp` bench (schematic) it reads 0.357 V at tt, 0.340 V at ss (−5.5%) and 0.375 V at ff (+4.1%).
-- Scratch runs at two crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) kept up and down within 2% at trim codes 1 and 3. The hold driver failed at ss cold on the high tap, where it ended 21 mV above 1.235 V from a 0 V start and was still 7 mV short at 540 ns from 1.71 V. The pfet_01v8_lvt pair's threshold is near 0.6 V there, so a 1.235 V input leaves its tail no headroom. Comparing half of vctrl with taps at half the targets fixed the headroom, but it tripled the settled error at the locked corners (6 to 8 mV), so it was not kept. This case is not fixed yet. An NMOS-input amplifier for the high tap is the next attempt. The replica buffer uses the same pair, so near 1.3 V at ss cold it cannot hold `vrep` either. That affects only the pump's switching transients, not its steady currents.
-- Open: the hold driver's taps are 5/18, 9/18 and 13/18 of `vdd`, not the plan's fixed 0.5, 0.9 and 1.3 V, because the ladder runs from the supply. At ss (1.71 V) the window that calibration sees therefore ends at 1.235 V, and at ff (1.89 V) at 1.365 V. The `ring` bench keeps the plan's 0.5 and 1.3 V, so at ss it reads `f_high_mhz` 65 mV above the highest tap that calibration can reach; in the `loop` bench at ss that tap still gave 677.2 MHz on band 6, the band the search picks there. A tap from a reference that does not follow the supply is the fix; the kit's bandgap is not part of this IP yet.
+- The replica buffer and the hold amplifier had only a pfet_01v8_lvt input pair, whose threshold is near 0.6 V at ss and −40 °C, so at 1.71 V neither could follow a high tap. With the pump idle at trim ×1.5 the replica read 1.115 V, 24, 72 and 139 mV below `vctrl` at 0.9, 1.15 and 1.25 V, and the hold driver ended 21 mV off its high tap (1.235 V then) from a 0 V start. Halving `vctrl` and the taps at the driver's input fixed the headroom but tripled the settled error at the locked corners (6 to 8 mV), so it was not kept. Both amplifiers now have an NMOS pair beside the PMOS pair.
+- The NMOS pair's loads were first pfet_01v8 (design-time operating point at ss, −40 °C and 1.71 V). They needed about 1.2 V of source-gate voltage there, which left the NMOS pair's drains at 0.48 V and the pair in triode, so the replica still read 18 mV low at 1.3 V. They are pfet_01v8_lvt now.
+- In the hold amplifier the NMOS pair's output side first drove the first stage's output directly. At ff, 125 °C and 1.71 V that output (about 0.6 V) sat below the pair's sources (about 0.85 V), and the driver ended 70 mV under the high tap (48 mV at ss, 125 °C). Folding both drains through PMOS mirrors brought every tap within 2.2 mV of the bandgap's tap in design-time operating points at seven crossings.
+- With the NMOS pair added, the hold loop oscillated at the middle tap at tt, −40 °C and 1.71 V (about 95 MHz and 340 mV from peak to peak, `cp` bench at that crossing on commit cb34c2d), where both pairs conduct. With the NMOS pair switched off in a copy of the netlist the same transient settled. Design-time transients of the bench's hold deck then tried one change at a time. PMOS mirrors of 4/0.5 um in place of 16/1 um on the NMOS pair cut the swing to about 0.2 V, a Miller capacitor of four times the area beside those mirrors did not stop it, and Miller switches four times wider on the old mirrors left 14 mV of ringing at tt and a full oscillation at ss, −40 °C and 1.71 V. The small mirrors and the wide switches together settled, every tap from either rail within 0.5 mV from 450 to 600 ns at all twelve crossings, and the bench passes at all of them. We did not run a loop-gain analysis, so the margin left is not known.
+- The hold taps were 5/18, 9/18 and 13/18 of `vdd` from a resistor ladder, so at ss (1.71 V) calibration's window ended at 1.235 V and at ff (1.89 V) at 1.365 V. The bandgap string replaced the ladder.
+- The first bandgap amplifier drove the mirror gate from a single stage with a diode load. Its output followed `vdd` while its diode did not, and the systematic offset moved the high tap from 1.337 to 1.393 V between 1.71 and 1.89 V at tt and −40 °C (design-time run of the bandgap alone). The second stage that now sets the mirror's current fixed it. In the same run the start-up device turned on at ss, 125 °C and 1.89 V and lifted the high tap to 1.79 V, so the start-up pull-up is two long devices in series and its sense device is four times wider.
+- The first start-up pulled the mirror's gate down directly. From the off state it fought the mirror's diode whenever the amplifier's output sat low, and the taps swung between 0.3 and 1.0 V for microseconds at tt (design-time transient of `en` rising, 0.1 ns steps, whose 1 ns samples had first looked like a slow drift). Lifting the amplifier's output instead started the bandgap at every corner tried, but the high tap still rang for about 800 ns at tt. A larger or a Miller capacitor on the amplifier's output made the ringing worse, and a mirror of 10/2 um units in place of 20/4 um, which quarters the capacitance on its gate node, settled the tap within 5 mV in about 300 ns. The smaller units moved the taps down by about 5 mV, which a string unit of 85.1 um in place of 84.7 um puts back. The `cp` bench now reads this start as `enable_settle_ns`.
+- The divider's enable switch first was a 20/0.15 um PMOS, which leaked 1.13 uA at ff, 125 °C and 1.71 V with `en` low, the largest share of the off current (device currents in a design-time operating point). At L = 0.5 um the design-time deck, which holds two pumps, drew 1.70 uA with `en` low there against 3.83 uA before. The switch's drop costs about 0.2% of Icp·R (`icp_r_v` 0.3562 V at tt against 0.3569 V before the change, `cp` bench).
 
 ## lpf
 
@@ -288,6 +340,35 @@ Other cuts were looked at for the ring benches and left out:
 - `signoff` runs `ring_ends` once for each point, and benches share no results, so two points cannot share a run. Within a point the two ends differ in band and `vctrl` from the operating point on. At ss the tuning runs take every step at the 20 ps limit and reject none (4.0 Newton iterations a step), so a smaller limit would only add steps, unlike the loop at ff.
 - Each window end of the `drift` bench needs its own release. The band bias takes in `vring` when its bypass opens after release, so a tap read after a step in the same run came out up to 1.5% off (vco_mirror, Temperature). The drift runs still keep every node in memory. Keeping only the three they write would leave the figures alone and save little, and it waits for a run of the bench at every corner.
 - The `phases` bench runs the 20 samples a corner that the locked limits set, so it cannot choose fewer.
+
+#### Hold high and a running `vring` at the start
+
+The ring benches now hold `hold` high through every run, as calibration does, so the mirror's band bias stays on its reference diode and recovers from a kick with the diode's time constant (about 80 ns at ss, 125 °C and 1.71 V) instead of the filter's microseconds (vco_mirror). The largest kick in a run is the operating point itself: the ring is stopped there, with `vring` 0.2 to 0.3 V above its running level (1.63 against 1.31 V at ss, 125 °C, 1.71 V, band 7 at 1.3 V), and once the ring runs that step pulls the band bias down. In a design-time run of the `ring` deck at that point (extracted ring core, released 4 ns after the operating point) band 7 read 666.2 MHz 15 ns after release, 645.4 MHz at 90 ns and 623.2 MHz at 375 ns. The same run started from an operating point with `vring` held at 1.31 V (an `.ic`) read 621.8 MHz 15 ns after release and 621.3 MHz from 300 ns on. So every ring run now starts from `vring` at its running level, taken from two 20 ns runs with `start` high (the first from the operating point, the second from the first's estimate). One estimate alone read 623.8 MHz 30 ns after release, 0.4% high.
+
+Every run then reads the frequency from 30 ns after release instead of 100 ns, and `ring_ends` releases at 40 ns instead of 150 ns. The start-up runs of the `ring` bench keep the sequencer's 32 reference cycles of hold, because the pump margin in the release transient depends on the release phase (above) and review case 7 asks for that release, so most of that bench's time is still those two runs. The margins are read from 10 ns after release, as before. The tuning runs now agree with the start-up runs, where they read about 1.4% high before: band 7 at 1.3 V read 772.71, 621.45 and 936.99 MHz in the tuning runs against 772.45, 621.03 and 937.19 MHz in the start-up runs at tt, ss and ff, and band 0 at 0.5 V 342.47, 296.35 and 401.57 against 342.76, 296.37 and 402.18 MHz.
+
+Before is the CI run of commit 1aa66f1 (README, Results and CI time). After is `signoff sim` of each bench at each corner on commit f5e9b57 (extracted ring core, the rest schematic), two ngspice runs at a time, with other benches on the machine. The after runs also hold the mirror's smaller temperature sink, which raised the ring's current by 1.3 to 5.6% near the low tap (vco_mirror), so the frequencies did not move through the timing alone.
+
+| `ring` | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `f_low_mhz` | 328.5 | 342.76 | 276.6 | 296.37 | 392.2 | 402.18 |
+| `f_high_mhz` | 770.7 | 772.45 | 619.5 | 621.03 | 935.6 | 937.19 |
+| `band_overlap_pct` | 16.11 | 18.09 | 17.14 | 17.69 | 15.82 | 18.48 |
+| `nonoverlap_mv` | −202.3 | −186.9 | −260.9 | −253.4 | −119.8 | −111.2 |
+| CPU-minutes | 12.5 | 10.3 | 10.6 | 9.5 | 14.7 | 14.1 |
+
+| `ring_ends`, worst of the four points | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `ring_ends_low` (MHz) | 338.8 | 363.1 | 298.4 | 309.7 | 396.5 | 430.1 |
+| `ring_ends_high` (MHz) | 705.8 | 703.1 | 615.6 | 613.2 | 806.1 | 803.2 |
+| `ring_ends_divider` (MHz) | 826.7 | 824.2 | 714.3 | 714.3 | 955.1 | 950.8 |
+| `ring_ends_nonoverlap` (mV) | −292.5 | −286.6 | −287.5 | −282.2 | −278.7 | −276.3 |
+| `ring_ratings_terminal` (V) | 2.386 | 2.385 | 2.432 | 2.429 | 2.350 | 2.349 |
+| `ring_ratings_body_n` (V) | 0.4958 | 0.4941 | 0.5416 | 0.5386 | 0.4598 | 0.4580 |
+| `ring_ratings_body_p` (V) | 0.5535 | 0.5533 | 0.5464 | 0.5473 | 0.4861 | 0.4838 |
+| CPU-minutes, four points | 9.4 | 4.1 | 9.4 | 4.5 | 8.7 | 4.4 |
+
+Over the three corners `ring` went from 37.8 to 33.9 CPU-minutes and `ring_ends` from 27.4 to 13.0, so the two together from 65.2 to 46.9. The high ends read 0.3 to 0.4% lower than before, where the earlier runs read the band bias before it had settled. The low ends rose with the mirror's smaller sink when hot, most at ff, 125 °C and 1.89 V (430.1 MHz, 4.4% under the 450 MHz limit). Each row keeps its verdict.
 
 ### Next stages on the phase outputs
 
@@ -678,6 +759,87 @@ The bench has not been run at the crossings since the mend. The `monitor_det` be
 
 ## vco_mirror
 
+The mirror turns the bias's `i_vco` (about 50 uA) into the ring's supply current at `vring`. A PMOS diode (27/1 um) carries `i_vco`, and its gate voltage, the band bias `vbias`, drives a base source of 58 units of that diode and three band sources of 12.5, 25 and 50 units, each switched at its drain by a band bit. A fine V-to-I adds current with `vctrl`: a native follower drives 7.5 kOhm into a low-threshold NMOS diode, and the current is folded up twice, by two at the NMOS mirror and by 35 at the PMOS output. The output device is low-threshold, and it reaches `vdd` through a standard-threshold switch.
+
+In lock the band bias passes a 250 kOhm resistor and 8 pF, a pole in the tens of kilohertz with the sources' gate capacitance, so the bias's noise stays below the loop's bandwidth. In calibration a transmission gate ties `vbias` straight to the reference diode, and a second one sets the filter's capacitors apart, so after a band switch `vbias` settles on the diode with the sources' gates alone. The capacitors keep following the diode through the resistor, so they return at the diode's voltage when calibration ends. The bypass is closed while `hold` is high, and while `start` is high and for about 70 ns after it falls (an RC on `start`), because the ring's release moves `vring` and through the sources' drains kicks `vbias`. With `en` low it is open.
+
+A sink from a local beta multiplier takes current out of the fine diode as the die warms, which cancels the fall of the fine path's own offset with temperature (Temperature, below). A copy of the band bias (2.66/1 um) feeds the same node, so that the two cancel when cold and the fine path's knee stays where the follower and diode alone put it.
+
+| Port | Direction | Function |
+|---|---|---|
+| `en` | in | The logic's `ring_en`. Low turns the mirror off |
+| `vctrl` | in | Control voltage from the loop filter |
+| `band0`, `band1`, `band2` | in | Band bits |
+| `start` | in | High while the ring starts, closes the bypass |
+| `hold` | in | High through calibration, closes the bypass |
+| `i_vco` | in | Reference current from the bias |
+| `vring` | out | The ring's supply node |
+
+With `en` low the mirror is off:
+
+| Part | State with `en` low |
+|---|---|
+| Band and base sources | gates pulled to `vdd` |
+| Bypass | open, filter capacitors on `vbias` |
+| Fine V-to-I | follower's drain switched off, NMOS diode's gate to `vss`, PMOS diode's gate to `vdd` |
+| Fine output | source switch open, so its gate sits above its source |
+| Temperature sink | both diodes to their rails, start-up held off |
+| `vring` | pulled to `vss` through a 4/0.15 um NMOS |
+
+When `en` rises, `start` is already high (the logic raises `ring_en` with `start`), so the bypass is closed while the ring's current ramps in, and nothing in the mirror releases the ring.
+
+The mirror's own supply current with `en` low, from design-time DC runs of bias and mirror (schematic, `vring` left to the mirror's pull-down) at every corner, −40, 27 and 125 °C and 1.71 and 1.89 V:
+
+| `i_vco` | tt | ss | ff |
+|---|---|---|---|
+| off (bias disabled) | 0.23 uA at most (125 °C, 1.89 V) | 0.04 uA | 1.57 uA (125 °C, 1.89 V) |
+| on | `i_vco` itself (40.9 to 50.8 uA) through the reference diode, plus 0.23 uA at most | 37.4 to 46.1 uA, plus 0.04 uA | 46.0 to 57.9 uA, plus 1.57 uA |
+
+With `i_vco` on the diode still carries it, so that current belongs to the bias's budget while the logic keeps `ring_en` low after `bias_en` rises.
+
+### Band settling in calibration
+
+A design-time deck of bias, mirror, extracted ring core and loaded buffers (the `ring` bench's circuit with `hold` high) follows the logic's sequence at the middle tap: `start` released after 32 reference cycles, then trials of band 4, 6 and 7, 80 reference cycles each, as the search asks at ss and 125 °C. It ran at ss, 125 °C and 1.71 V, where `i_vco` is least (37.4 uA) and the diode slowest, with a 33 ps step (5.44 us, 815 CPU-s). Each band's frequency and current over the last 20 ns of its 16 settling cycles, against the last 20 ns of its trial:
+
+| Trial | Frequency, end of settling | End of trial | Error | Current error | `vbias` step at the switch | Count over the 64 cycles (settled) |
+|---|---|---|---|---|---|---|
+| band 4, from the release | 491.12 MHz | 490.02 MHz | +0.225% | +0.37% | −26 mV | 52 (52) |
+| band 6, after band 4 | 537.94 MHz | 537.37 MHz | +0.107% | +0.16% | −13 mV | 57 (57) |
+| band 7, after band 6 | 559.99 MHz | 559.69 MHz | +0.053% | +0.04% | −7 mV | 59 (59) |
+
+Every trial is within 0.5% of its settled frequency when the logic starts counting, and every count equals the settled one. At the review's corner, ss, −40 °C and 1.71 V (same deck, 846 CPU-s), bands 4, 6 and 7 end their settling 0.078, 0.028 and 0.009% above their settled 506.74, 574.64 and 606.41 MHz and count 54, 61 and 64, each the settled count, where the review read bands 6 and 7 10.5 and 12.5% high in current with the earlier bypass. `vbias` ends each trial at the diode's 0.6245 V. When `hold` falls the filter's capacitors return at the diode's voltage, because they have followed it through the resistor for the whole calibration, so the bias in lock starts where calibration left it.
+
+### Temperature sink when cold
+
+The sink is 0.8 of a unit of the beta multiplier (3.2/4 um), and the copy of the band bias returns about 0.12 of `i_vco` to the same node. The beta multiplier's current rises with temperature and `i_vco` falls, so the net sink rises from about zero when cold by about as much as the one-unit sink did (5.1, 4.0 and 6.9 uA from −40 to 125 °C at tt, ss and ff). Design-time DC runs of bias and mirror (schematic, band 4, `vctrl` 0.5 V, `vring` held at 1.0 V, 1.71 V):
+
+| Corner | Sink, −40 °C | Copy, −40 °C | Net, −40 °C | Net, 125 °C | Net before, −40 and 125 °C |
+|---|---|---|---|---|---|
+| tt | 5.82 uA | 6.03 uA | −0.21 uA | 5.09 uA | 7.48, 12.59 uA |
+| ss | 4.74 uA | 5.43 uA | −0.69 uA | 3.45 uA | 6.12, 10.07 uA |
+| ff | 7.59 uA | 6.87 uA | +0.72 uA | 7.91 uA | 9.68, 16.57 uA |
+
+The fine path's gain near the low tap, band 6, `vring` held at 1.0 V (design-time DC sweeps of `vctrl`, the corner's own supply), in mA/V of current into `vring`:
+
+| Corner, temperature | 0.5 V | 0.6 V | 0.7 V | 0.9 V | 1.3 V | 0.5 V before | 0.6 V before |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 0.68 | 1.83 | 3.19 | 5.02 | 5.93 | 0.02 | 0.24 |
+| ss, −40 °C | 0.04 | 0.67 | 1.76 | 3.61 | 4.78 | 0.00 | 0.05 |
+| ff, −40 °C | 1.72 | 3.53 | 5.10 | 6.71 | 7.33 | 0.08 | 0.84 |
+| tt, 125 °C | 3.16 | 3.96 | 4.46 | 4.99 | 5.26 | 1.66 | 3.11 |
+| ss, 125 °C | 2.17 | 2.91 | 3.43 | 4.04 | 4.42 | 0.97 | 2.08 |
+| ff, 125 °C | 4.16 | 5.13 | 5.67 | 6.15 | 6.31 | 2.21 | 4.02 |
+
+At tt and ff the knee is now at or below the low tap when cold. At ss and −40 °C it is still near 0.55 V, where the follower and the diode alone put it: with no net current at the diode the follower conducts only once `vctrl` exceeds the diode's gate-source drop. A net source at that node does not help, because it raises the diode's voltage and the knee with it (a copy 1.2 and 1.5 times as large read 0.01 and 0.00 mA/V at 0.5 V at ss, −40 °C). The ring's currents rose with the smaller sink: band 4 at 0.5 V by 1.3% at tt and −40 °C and 5.6% at 125 °C.
+
+The temperature rows still hold on this netlist (`signoff sim`, extracted ring core, the rest schematic, commit f5e9b57 or its netlist): `drift` reads 2.15, 2.33 and 19.08% at tt, ss and ff, against 2.48, 2.43 and 19.60% in the CI run of commit 1aa66f1, and `ring_ends` keeps every range and divider row (ring_core, Run time of the ring benches). The `drift` bench still ties `hold` low and reads 100 ns after a 150 ns hold, so its probes see the bypass open about 70 ns after release, as before.
+
+### History
+
+- Design review, finding 28: in calibration the bypass used to open about 85 ns after `start` fell, so every band switch after the first trial pulled `vbias` down through the idle source's channel charge and recovered through the 250 kOhm filter over about 10 us, while the logic counts 320 ns after the switch. At ss, −40 °C and 1.71 V bands 6 and 7 trialled 10.5 and 12.5% high in current. The bypass now stays closed while `hold` is high. With the bypass alone the diode recovered with a time constant of about 110 ns at ss, 125 °C and 1.71 V, the corner with the least `i_vco` (37.4 uA), because it also carried the filter's 8 pF (design-time run of the `ring` deck from the operating point, extracted ring core). Setting the capacitors apart while the bypass is closed brought it to about 80 ns. The trial figures are below (Band settling in calibration).
+- The first off state pulled `vring` low and the fine output's gate to `vdd`, but the low-threshold output (840/0.35 um) still leaked 93 uA at tt and 125 °C and 462 uA at ff, 125 °C and 1.89 V. A standard-threshold switch in its source (1200/0.25 um) leaves 1.57 uA at that point. At 1200 um the switch gives back what it costs at the high tap: band 7 at 1.3 V with `vring` held at 1.35 V draws 7.52 mA at ss, 125 °C and 1.71 V, against 7.47 mA with the earlier netlist (design-time DC runs of bias and mirror, schematic). At 400 um it read 6.96 mA, and at 800 um 7.29 mA.
+- Pending row `temperature_knee`: the one-unit sink took 6 to 10 uA out of the fine diode when cold, which moved the fine path's knee into the window at tt (band 6 read 564.8 to 565.3 MHz from 0.5 to 0.7 V). The sink is now 0.8 of a unit, less the copy of the band bias (below, Temperature).
+
 - A native-device follower from `vctrl` into the degeneration resistor ran out of headroom: its source follows `vctrl` up to 1.3 V, so the PMOS diode above its drain would need under 0.3 V, and the fine current stayed flat above 0.8 V. An amplifier forcing `vctrl` across the resistor through a PMOS had the same limit on its output swing, and a native pair's tail follows the input up to 1.4 V. The kept design drives the resistor from a native follower with its drain at `vdd` into a low-threshold NMOS diode, and folds the current up through an NMOS and a PMOS mirror.
 - The first band sources were sized at 8 um for 50 uA at L = 2 um, and needed 1.6 V of gate drive. They are now sized from the current density of the reference device (50 uA per 27 um at L = 1 um).
 - With the base current at 1.93 mA, the `ring` bench (schematic, ss) read 463 MHz at band 0 and 0.5 V, above the 450 MHz limit. The base came down to 1.5 mA with a larger band step, which moved band 0 at 0.5 V to 371 MHz at ss. The ring core's later widths fall into their common-mode latch below 1.9 mA at ff and −40 °C (ring_core), so the base went back up to 1053 um (1.89 mA at tt with `vring` at 1.0 V, design-time operating point). With the 0.2 mA band step, band 0 at 0.5 V now reads 398.8 MHz at ss in the `ring` bench's start-up run (schematic), inside the 450 MHz limit.
@@ -746,12 +908,12 @@ Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with
 Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
 
 
-Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time.
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both read those ends in runs that release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time. The `drift` bench's band search keeps the sequencer's 32 cycles (below).
 
 | Bench | Runs | Figures |
 |---|---|---|
 | `ring_ends` | band 0 at the low tap and band 7 at the high tap, frequency from 100 ns after release, pump margins from 10 ns after it, with the `ring` bench's threshold tables and margins; every corner at −40 and 125 °C and 1.71 and 1.89 V | `f_low_mhz`, `f_high_mhz`, `nonoverlap_mv` |
-| `drift` | at each end of −40 to 125 °C, the band that the logic's search keeps from settled frequencies at the middle tap (Band choice in the `drift` bench, below); then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
+| `drift` | at each end of −40 to 125 °C, the band that the logic's search keeps in its own trial order and timing, one run an end (Band choice in the `drift` bench, below); then that band's low and high taps at the other end, each in its own run | `drift_margin_pct`, the least distance of 600 MHz inside the window over both ways, as a share of 600 MHz |
 
 The `drift` bench sets the temperature with a `.temp` line after signoff's header, whose own `.temp` it overrides, and checks in each log that ngspice ran at that temperature. It drives `vctrl` through 1 kOhm without the loop filter, so a tap settles in about 10 ns (the first version read a tap 5 ns after the step and found the periods spread by 6.4%). A 25 ps step read the same band frequencies as 20 ps within 0.06% at tt (bands 0 to 3 at −40 °C).
 
@@ -803,37 +965,39 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 
 #### Band choice in the `drift` bench
 
-The bench calibrates as the logic does. At each end of the range it runs the logic's search (the model's `search`, with the counts and timing of the logic's package, N = 12 and a 50 MHz reference): trials at the middle tap from the top bit down, then the kept band against its upper neighbour, and the nearer count kept, the lower band on a tie. Each band and tap that the search asks for is its own run from the operating point, with `start` released at 150 ns and the frequency read over 14 ns from 100 ns after release, as `ring_ends` reads its ends, and a band asked for twice is run once. The search asks for three bands at an end, or four when bands 4, 2 and 1 all reach 600 MHz and band 0 is counted. The kept band's low and high taps at the other end are then read in the same way. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault and no band would be kept. The bench prints every trial's count and frequency, the band kept at each end and its window at the other. Its step limit is 33 ps at tt and ss and 25 ps at ff. At tt 33 ps read within 0.04% of 25 ps (below). At ff, 20 ps as in the `loop` bench read every probe within 0.06% of 25 ps and `drift_margin_pct` as 20.53 against 20.46%, in 21% more time points (132415 against 109047 over the ten runs), so ff keeps 25 ps.
+The bench calibrates as the logic does, on the clock path of `benches/drift.sp` (bias, mirror, extracted ring core, loaded buffers). At each end of the range one run follows the logic's sequence at the middle tap. It starts from the operating point, which stands for the bias's 64 enable cycles, holds band 0 with `start` high for the sequencer's 32 reference cycles (640 ns), and switches band 4 in as `start` falls. `hold` is high in every run of the bench, as the logic holds it all through calibration, so the mirror's band-bias bypass stays closed (vco_mirror). From there the model's `search` drives the run. For each trial it asks for, the bench sets the band bits, lets 16 reference cycles (320 ns) pass, and reads the frequency over the first 20 ns of the counted window. The count is the logic's, the ring's edges divided by N = 12 over 64 cycles of the 50 MHz reference (`count` in the model), taken from that frequency, and the next trial's band goes in at the end of the read. The search asks for five trials, three bits and then the kept band and its upper neighbour counted again, or four when it keeps band 7, so a run simulates at most 640 ns and five trials of 340 ns.
 
-`drift` bench results (ring core extracted, every other block on the schematic, `signoff sim`):
+The next band depends on each count, so the run is stopped and resumed. ngspice runs in pipe mode (`ngspice -p`): the deck stops at the release (`stop when`), and for each trial the bench sends `alter` for the band sources, a new `stop when` at the end of the read, `resume` and `wrdata`, then reads the file. Every batch of commands ends in an `echo` of a marker, which is how the bench finds the end of ngspice's answer. The run holds one slot of the pool for its whole life, a fatal line in any answer ends it, and its CPU time is part of the bench's `cpu_s`.
 
-| Corner | Band kept at −40 °C, from the counts | Its window at 125 °C | Band kept at 125 °C, from the counts | Its window at −40 °C | `drift_margin_pct` | CPU |
-|---|---|---|---|---|---|---|
-| tt | 4 (band 4: 63, 6: 71, 5: 67) | 481.5 to 664.6 MHz | 5 (band 4: 60, 6: 66, 5: 63) | 586.8 to 741.7 MHz | 2.20 | 388 s |
-| ss | 7 (band 4: 52, 6: 60, 7: 63) | 502.7 to 611.2 MHz | 7 (band 4: 50, 6: 55, 7: 58) | 583.3 to 664.1 MHz | 1.86 | 308 s |
-| ff | 1 (band 4: 77, 2: 67, 1: 62) | 451.7 to 722.8 MHz | 1 (band 4: 73, 2: 66, 1: 63) | 462.7 to 760.3 MHz | 20.46 | 419 s |
+The kept band's window at the other end is read as before, settled: the low and high taps, each its own run from the operating point, `start` released at 150 ns and the frequency read over 14 ns from 100 ns after release. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault.
 
-The same bench on the scan it replaced (History) read 7.04%, −4.59% and 20.46% in 253, 258 and 291 CPU-s. CPU is user and system time from `/usr/bin/time` of the whole `signoff sim`, ring core extraction included, two runs at once, at a load of 4 to 6 on 8 cores, where the scan's ran at 6 to 23 (ss and ff with one run at a time). The bench now runs ten probes of 264 ns a corner (twelve when both searches end at band 0), 2640 ns of simulated time against the scan's 1860 ns, and 33 ps at ss took 22% fewer time points than 25 ps (82250 against 105796 over the ten runs). So it costs more than the scan, by 53% at tt, 20% at ss and 44% at ff, about 5.2 CPU-minutes more over the three corners. The probes cannot be shorter (below) or fewer (the logic's rule asks for each), and the two window ends cannot share a run (the tap history in the notes above).
+The same script has two picks that run outside CI. `--pick whole` reads each trial's whole counted window, 64 reference cycles, and starts the next trial at its end, which is the logic's own timing. `--pick settled` is the method it replaced (History): each band that the search asks for is its own run from the operating point, read as the window ends are.
 
-At tt the band kept hot is 5, whose window when cold starts at 586.8 MHz, 2.2% under 600. The scan kept band 4 there, which read 611.6 MHz at the middle tap when hot, where its settled frequency is 570.6 MHz.
+`drift` bench results on the mirror whose bypass is closed while `hold` is high (commit 5906fb4, ring core extracted, every other block on the schematic; the logic pick by `signoff sim`, the settled pick by the same script with `--pick settled` on the netlists and settings of that run). Each trial is given as band and count, in the order run:
 
-##### What a probe stands for
+| Corner | End | Logic pick: trials, band kept | Settled pick: trials, band kept | Window of the logic's band at the other end | `drift_margin_pct` |
+|---|---|---|---|---|---|
+| tt | −40 °C | 4: 65, 2: 56, 3: 60, 3: 60, 4: 64; band 4 | 4: 65, 2: 56, 3: 61, 3: 61, 4: 65; band 4 | 498.7 to 664.2 MHz at 125 °C | 2.02 |
+| tt | 125 °C | 4: 62, 6: 67, 5: 65, 4: 62, 5: 65; band 5 | 4: 62, 6: 67, 5: 65, 4: 62, 5: 65; band 5 | 587.9 to 741.8 MHz at −40 °C | |
+| ss | −40 °C | 4: 54, 6: 61, 7: 64, 6: 61, 7: 64; band 7 | 4: 54, 6: 62, 7: 65, 6: 62, 7: 65; band 7 | 516.9 to 618.5 MHz at 125 °C | 1.61 |
+| ss | 125 °C | 4: 52, 6: 57, 7: 59, 7: 59; band 7 | 4: 52, 6: 57, 7: 60, 7: 60; band 7 | 590.4 to 671.9 MHz at −40 °C | |
+| ff | −40 °C | 4: 78, 2: 69, 1: 64, 0: 59, 1: 64; band 1 | 4: 79, 2: 69, 1: 65, 0: 59, 1: 65; band 1 | 473.7 to 714.5 MHz at 125 °C | 19.08 |
+| ff | 125 °C | 4: 74, 2: 67, 1: 64, 0: 60, 1: 64; band 1 | 4: 74, 2: 67, 1: 64, 0: 61, 1: 64; band 1 | 468.8 to 751.2 MHz at −40 °C | |
 
-The logic counts a band over 64 reference cycles after 16 cycles of settling, and the probe reads 14 ns. A design-time run of the bench's deck at ss, −40 °C and 1.71 V followed the logic's trial timing at the middle tap from the release at 150 ns: band 4, then bands 6 and 7, 80 reference cycles each (4.95 us, 668 CPU-s). Each band's frequency over its 64 counted cycles, against the bench's probe of the same band (25 ps step, before the steps above):
+The two picks keep the same band at every corner and end, so the row's figure is the same either way: 2.02% at tt, 1.61% at ss and 19.08% at ff, each the smaller of its corner's two ways. Before the hold bypass the settled pick read 2.476, 2.428 and 19.6% (CI run of commit 1aa66f1), and the mirror change moved the windows as well as the counts. The settled probes read from 0.05% below to 1.2% above the trials (band 7 at ss and −40 °C 614.0 against 606.8 MHz), so a count can differ by one, but no choice moved. In each logic run a band counted twice, after different bands, read within 0.38% of itself (band 4 at tt and 125 °C, 585.3 and 583.1 MHz), and within 0.12% everywhere else.
 
-| Band | Probe | Trial, over its 64 counted cycles | Count, probe and trial | `vbias` in the trial |
-|---|---|---|---|---|
-| 4 (from the release) | 490.43 MHz | 490.13 MHz | 52, 52 | 0.3885 V |
-| 6 (after band 4) | 563.04 MHz | 590.00 MHz | 60, 62 | 0.3796 to 0.3810 V |
-| 7 (after band 6) | 596.97 MHz | 633.61 MHz | 63, 67 | 0.3767 to 0.3785 V |
+CPU time (`cpu_s` that the bench prints, user and system time of the script and its ngspice runs) was 906.3 s at tt, 743.4 s at ss and 1049.7 s at ff for the logic pick, 45.0 CPU-minutes over the three corners, where the settled pick took 7.0, 6.4 and 7.6 CPU-minutes (21.0) in the CI run of commit 1aa66f1 and 400.6, 366.1 and 490.1 s in the settled runs above. Those runs, like the logic pick's, ran two ngspice runs at a time on a machine shared with other work. A search run simulates 2340 ns, or 2000 ns when it keeps band 7, against three or four probes of 264 ns before, and most of it is the logic's own settling: 640 ns of hold and 320 ns before every count. So the bench now costs about twice what it did (pending, ci_time). Its step limit is still 33 ps at tt and ss and 25 ps at ff, and the window runs keep the 150 ns hold of the other ring benches, because a shorter hold reads high (80 ns read 0.5 to 1.15% high at tt, design-time runs of the bench's deck on the mirror before the hold bypass).
 
-The first trial starts at the release, as the probe does, and agrees with it within 0.06%, and the band moves by only 0.1% over the trial. So the probe is the band's settled frequency. A band switched in after the bypass has opened reads 4.8% (band 6) and 6.1% (band 7) above its probe. Switching a band source in pulls `vbias` down by 9 to 12 mV (the coupling path was not isolated), and it recovers through the band bias's filter. The band falls by 0.35 to 0.45 MHz each 100 ns during the trial, which against its probe is a time constant of about 8 us, where a trial lasts 1.6 us. The loop sees the settled band once it is locked, so the bench picks from settled frequencies. The logic's own trials after the first are not settled, though: at ss and −40 °C its third trial counts band 7 at 67 and drops it, where the settled search keeps band 7. What the logic then keeps after the neighbour trials was not run. This belongs to the mirror and the logic (a band step with the bypass open, or a settling time of microseconds), and it is not fixed here.
+##### Short read against the whole counted window
 
-A shorter hold reads high, so the bench keeps the 150 ns of the other ring benches. Released at 80 ns instead (design-time runs of the bench's deck at tt, 25 ps), band 4 at the middle tap and −40 °C read 597.25 against 592.09 MHz, band 5 at the middle tap and 125 °C 601.74 against 598.79 MHz, and band 5 at the low tap and −40 °C 593.60 against 586.87 MHz, 0.5 to 1.15% higher, and the second would count 64 instead of 63. With a 33 ps step the same three points read 592.24, 598.54 and 586.77 MHz, within 0.04% of 25 ps, with 16% fewer time points.
+The first 20 ns stand for the whole count only if the band has settled by the start of the counted window. At ss, the corner with the least band current, the whole pick (`--pick whole`, on the netlists and settings of the logic pick's run of commit 5906fb4, 1995.7 CPU-s) counted every trial at both ends as the logic pick did (cold 4: 54, 6: 61, 7: 64, 6: 61, 7: 64; hot 4: 52, 6: 57, 7: 59, 7: 59), kept band 7 at both ends and read 1.61%. Over the whole window each band read 0.03 to 0.40% below its first 20 ns (band 4 at 125 °C, 490.2 against 492.2 MHz), so the band is still settling by that much when the count starts. At tt and ff the whole pick was not run, because it takes about 20 minutes of wall time a corner on two cores, so there the short read is checked only by the repeated trials above, not against the whole window.
 
 ##### History
 
-- The bench first read every band at the middle tap from one run, a band every 19 ns, and kept the band nearest 600 MHz. The later bands read high, which is the effect of the trials above accumulated over seven band steps (the scan did not record `vbias`): at ss and −40 °C band 5 read 601.5 MHz and band 7 702.0 MHz, where band 5 settles at 525.2 MHz (design review, later findings). The scan kept band 5 there, whose window at 125 °C reaches only 572.5 MHz, and the row read −4.59% at ss (CI run of commit 7a342e8, and `signoff sim` on this branch before the change). It read 7.04% at tt (band 3 kept cold, band 4 hot) and 20.46% at ff (band 1 kept at both ends).
+- The bench first read every band at the middle tap from one run, a band every 19 ns, and kept the band nearest 600 MHz. The later bands read high, because each band switch pulls the band bias down and the filter recovers over microseconds: at ss and −40 °C band 5 read 601.5 MHz and band 7 702.0 MHz, where band 5 settles at 525.2 MHz (design review, later findings). The scan kept band 5 there, whose window at 125 °C reaches only 572.5 MHz, and the row read −4.59% at ss (CI run of commit 7a342e8). It read 7.04% at tt and 20.46% at ff.
+- The scan was replaced by the logic's search on settled probes: each band that the search asked for was its own run from the operating point, released at 150 ns and read over 14 ns from 100 ns after release, and a band asked for twice was run once (now `--pick settled`). In the CI run of commit 1aa66f1 it read 2.476, 2.428 and 19.6% at tt, ss and ff, in 7.0, 6.4 and 7.6 CPU-minutes. Its step limits come from that bench: at tt 33 ps read within 0.04% of 25 ps, and at ff 20 ps read every probe within 0.06% of 25 ps in 21% more time points.
+- A design-time run of that bench's deck at ss, −40 °C and 1.71 V then followed the logic's trial timing for bands 4, 6 and 7 (4.95 us, 668 CPU-s, 25 ps step). Band 4 from the release read within 0.06% of its probe, but band 6 after band 4 read 590.0 against 563.0 MHz and band 7 after band 6 633.6 against 597.0 MHz, counting 62 and 67 where the probes count 60 and 63. Switching a band in pulled `vbias` down by 9 to 12 mV, which the filter recovered with a time constant of about 8 us, where a trial lasts 1.6 us. So the settled probes did not stand for what the logic counts.
+- The first runs of the logic pick, on the mirror before the hold bypass (commit 92c91da, `signoff sim`), showed the same on the whole search. At ss the cold search counted band 6 after band 4 at 64 (603.9 MHz), so it never tried band 7, and between band 5 (58) and band 6 (64) it kept band 6, whose window at 125 °C tops out at 595.4 MHz, so the row read −0.77% (cold 4: 53, 6: 64, 5: 58, 5: 58, 6: 64; hot 4: 52, 6: 59, 7: 63, 7: 63; 698.8 CPU-s). At tt it kept band 4 at both ends and read 9.97% (cold 4: 64, 2: 52, 3: 58, 3: 58, 4: 64; hot 4: 62, 6: 70, 5: 66, 4: 62, 5: 66; 868.4 CPU-s). The mirror now closes the band-bias bypass while `hold` is high (vco_mirror), and on it the same cold search at ss counts band 6 at 61 and keeps band 7 (table above).
 
 ## loop
 
@@ -1001,7 +1165,25 @@ The flow's own vectorless power estimate is 1.88 mW at the slow corner and 2.75 
 
 ### Power-up on transistors
 
-A `power_up` bench was built beside the release check: it ramps `vdd` from 0 V under the whole clock path on transistors with `asaro_ctrl` in ngspice's `d_cosim`, through the sequencer to the first band trial, and checks that `start` leads `ring_en`, that the ring gives no edge before `ring_en`, and that the release check counts enough edges. It needs the analog top's `ring_en` pin and the mirror's and pump's enables, which are not in this tree (pending, `power_up`), so the bench is not here either. On a side branch with those pins but without the enables, not merged here, it read a release count of 9 at ss and 15 at ff, and the ring's first edge 5.0 ns before `ring_en` at ff, because nothing in the mirror or pump followed `ring_en` yet; it took 294 and 626 CPU-s.
+The `power_up` bench ramps `vdd` from 0 V to the corner's supply in 1 us under the whole clock path on transistors (`asaro_clock`, ring core extracted, every phase loaded with the samplers as in the `loop` bench), with `asaro_ctrl` in ngspice's `d_cosim` under Icarus. A thin wrapper (`benches/power_up/power_up_bench.sv`) packs the logic's ports into one input and one output vector, ties the APB port idle, and prints each state that the sequencer enters and each release check's count. Each of the logic's outputs goes through a dac bridge into two kit inverters on the ramped supply, as the logic's output cells would be, and `ref_clk`, `rst_n`, `fb_clk` and `pe` return through adc bridges. The reference starts once the supply is up, reset is released at 1.2 us, and the run ends two reference cycles after the first band trial has begun, which the package's counts place 117 cycles after the first edge after reset. The steps are free over the ramp, the reset and the bias phase, and breakpoints every 33 ps (20 ps at ff, as in the `loop` bench) limit them from a quarter cycle before `start` rises.
+
+The bench prints the time from the rise of `start` to that of `ring_en`, the cycles of `start` with `ring_en` high, the ring's first rising edge at `clk_ph0` against the rise of `ring_en` and its edges before `ring_en` and during `start`, the release check's count, the ring's frequency after release, and the supply current in reset once the supply is up. `start_ok` is 1 when `start` leads `ring_en`, stays high for `START_CYCLES` with it, the ring gives no edge before `ring_en`, the count reaches `RELEASE_MIN_EDGES` and the first trial begins. The row `power_up_start` asks for it at ss and ff.
+
+Figures of `signoff sim` of the `power_up` bench on commit 6727733 (ring core extracted, the other blocks on the schematic). The CPU time is over the 4 CPU-minutes a corner aimed at, and most of it is the ring running in its start mode for the 32 cycles of `start` and after release:
+
+| Figure | ss | ff |
+|---|---|---|
+| `ring_en` after `start` (ns) | 19.9 | 19.9 |
+| `start` high with `ring_en` (cycles) | 32.0 | 32.0 |
+| Ring's first edge after `ring_en` (ns) | 1.8 | −5.0 |
+| Ring edges during `start` | 132 | 253 |
+| Release count (at least 2) | 9 | 15 |
+| Ring after release (MHz) | 375.3 | 573.9 |
+| `start_ok` | 1 | 0 |
+| Supply current in reset (mA) | 3.19 | 4.55 |
+| CPU time (s) | 294 | 626 |
+
+The ring gives no edge over the bias phase with its mirror fed and `start` low, and starts in its start mode 15 to 24 ns after `start` rises. The mirror and the pump do not use `ring_en` yet (pending, ring_enable), so that start does not wait for `ring_en`, and whether the first edge falls before or after `ring_en`, 20 ns after `start`, is decided by a few nanoseconds. At ff it falls 5.0 ns before, so the row misses there. At ss the same circuit gave its first edge 1.7 ns before `ring_en` when the step limit began at the first edge after reset (commit 0f15292, 295 CPU-seconds) and 4.2 ns after it with a 33 ps maximum step over the whole run (a scratch copy, 635 CPU-seconds), so `start_ok` at ss is not yet a finding. Until `ring_en` gates the current, the bench shows the logic's order and the release check on the transistors' `fb_clk`, and the ring's own order stays open. The supply current in reset is the clock path with `en` low and `hold` high, which has no off state yet (design review, finding 32). In reset the logic drives `bias_en`, `ring_en`, `start`, `sel_lo`, `sel_hi`, `band`, `mon_en`, `mon_sel` and `mon_clk` low, `hold` high, `trim` to 1, `ratio` to 3 (N = 12) and `mon_code` to 255.
 
 ## model
 

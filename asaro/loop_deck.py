@@ -63,11 +63,36 @@ RELEASE_INCLUDES = ["spice/wires/cp_wires.spice", "spice/wires/lpf_wires.spice",
 DROP_AFTER = PLACE_AFTER + REFERENCE_PERIOD
 
 
+# the last operating point found by this bench's runs, as .nodeset lines for the next one
+found_state = []
+
+
+def starting_state(name, params):
+    """The deck's operating point with C1 at the control voltage, as .nodeset lines for the run itself.
+
+    With C1 preset away from vctrl every stepping method failed at ss, and ngspice fell back to its
+    transient operating point, whose fixed time left the band filter's capacitors (held apart by the
+    mirror's bypass) millivolts short of the band bias, so the ring ran slow once hold fell. With C1 at
+    vctrl the stepping converges, here started from the bench's previous operating point, which
+    also helps a band whose own stepping fails.
+    """
+    step = STEP[spice.corner()["name"]]
+    first = f"{name}_start"
+    control = ["set filetype=ascii", f"tran {step} {step}", f"write {first}.raw"]
+    spice.run(first, spice.deck(first, "benches/loop.sp", params | {"vzero": params["vinit"]}, INCLUDES, control, found_state))
+    try:
+        text = (spice.folder() / f"{first}.raw").read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"{first}: no rawfile written: {error}") from error
+    found_state[:] = spice.initial_state(text)
+    return list(found_state)
+
+
 def simulate(name, params, stop, nodes, before=(), after=()):
     step = STEP[spice.corner()["name"]]
     lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes), *before, f"tran {step} {stop} 0 {step}", *after,
              f"wrdata {name}.txt " + " ".join(nodes)]
-    nodeset = spice.operating_point(name, "benches/loop.sp", params, INCLUDES)
+    nodeset = starting_state(name, params)
     log = spice.run(name, spice.deck(name, "benches/loop.sp", params, INCLUDES, lines, nodeset), minutes=60)
     return waves.read(spice.folder() / f"{name}.txt"), spice.values(log)
 
@@ -177,8 +202,7 @@ def release(band, trim, vlock, vring):
     params = {"band": band, "trim": trim, "vzero": vlock, "vring_hold": f"{vring:.6g}", "tdrop": RELEASE_DROP}
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xlpf.zero)", f"tran {RELEASE_STEP} {RELEASE_DROP + RELEASE_SPAN} 0 {RELEASE_STEP}",
                "wrdata loop_release.txt v(vctrl) v(xlpf.zero)"]
-    nodeset = spice.operating_point("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES)
-    spice.run("loop_release", spice.deck("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES, control, nodeset))
+    spice.run("loop_release", spice.deck("loop_release", "benches/loop_release.sp", params, RELEASE_INCLUDES, control))
     data = waves.read(spice.folder() / "loop_release.txt")
     return release_figures(data["time"], data["v(vctrl)"], data["v(xlpf.zero)"], RELEASE_DROP)
 

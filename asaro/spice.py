@@ -97,7 +97,7 @@ def deck(name, bench, params=None, includes=(), control=None, nodeset=()):
 
     The overrides come last because the last .param of a name wins, so a bench deck keeps its own
     defaults for reading and running by hand. A drawn block's wire estimate is swapped for its drawn
-    form (wiring). nodeset gives .nodeset lines (operating_point) that start the operating point's
+    form (wiring). nodeset gives .nodeset lines that start the operating point's
     iteration.
     """
     netlist = setting("SIGNOFF_NETLIST")
@@ -168,44 +168,34 @@ def run(name, text, where=None, minutes=30, may_fail=()):
     return log
 
 
-# one line of ngspice's "print all": a vector's name, "=", its value
-PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+def initial_state(text):
+    """.nodeset lines for every node voltage at the first point of an ASCII rawfile (ngspice's write).
 
-
-def nodesets(text):
-    """.nodeset lines for every node voltage in the text of ngspice's "print all" after an op.
-
-    Branch currents and devices' internal nodes (names with '#' or '@') are left out. A line that is
-    not a name and a value, or a text without a node, raises.
+    Branch currents and devices' internal nodes (names with '#') are left out. A file without the
+    header, the variable list or the whole first point raises.
     """
-    lines = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        found = PRINTED.match(line)
-        if not found:
-            raise SimulationError(f"unreadable operating-point line: {line.strip()!r}")
-        name, value = found.groups()
-        if "#" in name or "@" in name:
-            continue
-        lines.append(f".nodeset v({name})={float(value):.9g}")
-    if not lines:
-        raise SimulationError("the operating point printed no node voltage")
-    return lines
-
-
-def operating_point(name, bench, params=None, includes=()):
-    """.nodeset lines from a plain op of the deck, so that a transient of the same deck under its own .ic
-    starts its iteration at the circuit's DC point and does not fall back to ngspice's transient
-    operating point, which runs the circuit for a fixed time and leaves a slow node (the band filter's
-    capacitors while the mirror's bypass is closed) short of its DC value."""
-    op = f"{name}_op"
-    run(op, deck(op, bench, params, includes, ["op", f"print all > {op}.txt"]))
+    lines = text.splitlines()
     try:
-        text = (folder() / f"{op}.txt").read_text()
-    except OSError as error:
-        raise SimulationError(f"{op}: no operating point written: {error}") from error
-    return nodesets(text)
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError("the rawfile has no variable count, variable list or values") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    point = lines[values_at:values_at + count]
+    if len(variables) != count or len(point) != count or any(len(words) != 3 for words in variables):
+        raise SimulationError("the rawfile's variable list or first point is cut short")
+    try:
+        values = [float(point[0].split()[1])] + [float(line) for line in point[1:]]
+    except (ValueError, IndexError):
+        raise SimulationError("the rawfile's first point is not a list of numbers") from None
+    found = []
+    for (_, name, kind), value in zip(variables, values):
+        if kind == "voltage" and "#" not in name and name.startswith("v(") and name.endswith(")"):
+            found.append(f".nodeset {name}={value:.9g}")
+    if not found:
+        raise SimulationError("the rawfile holds no node voltage")
+    return found
 
 
 def values(log):

@@ -1,30 +1,45 @@
-"""Tests of the .nodeset lines read from an operating point's "print all"."""
+"""Tests of the .nodeset lines read from the first point of an ASCII rawfile."""
 
 import pytest
 
 from asaro import spice
 
-PRINTED = """b0_src = 1.710000e+00
-xclock.i_vco = 6.244868e-01
-xclock.xmirror.vfilt = 6.244834e-01
-m.xclock.xbias.xmbn1.msky130_fd_pr__nfet_01v8#body = 5.732310e-10
-vdd#branch = -9.403770e-03
-@m.xclock.xbias.xmbn1[id] = 1.0e-06
+RAW = """Title: * loop_search_b4_start
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(b0_src)\tvoltage
+\t2\tv(xclock.i_vco)\tvoltage
+\t3\tv(m.xclock.xmbn1.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.710000000000000e+00
+\t6.244868000000000e-01
+\t5.7e-10
+\t-9.4e-03
+ 1\t3.300000000000000e-11
+\t1.710000000000000e+00
+\t-6.200000000000000e-01
+\t5.7e-10
+\t-9.4e-03
 """
 
 
-def test_every_node_and_only_nodes():
-    lines = spice.nodesets(PRINTED)
-    assert lines == [".nodeset v(b0_src)=1.71", ".nodeset v(xclock.i_vco)=0.6244868", ".nodeset v(xclock.xmirror.vfilt)=0.6244834"]
+def test_first_point_and_only_node_voltages():
+    assert spice.initial_state(RAW) == [".nodeset v(b0_src)=1.71", ".nodeset v(xclock.i_vco)=0.6244868"]
 
 
-def test_value_kept_with_sign_and_exponent():
-    (line,) = spice.nodesets("xneg.node = -2.500000e-03\n")
-    assert line == ".nodeset v(xneg.node)=-0.0025"
+def test_second_point_is_not_read():
+    assert ".nodeset v(xclock.i_vco)=-0.62" not in spice.initial_state(RAW)
 
 
-@pytest.mark.parametrize("text", ["", "vdd#branch = 1e-3\n", "xclock.i_vco 6.2e-01\n", "xclock.i_vco = six\n",
-                                  "xclock.i_vco = 6.2e-01 extra\n"])
-def test_missing_or_garbled_fails(text):
+@pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Points:"), RAW.replace("No. Variables: 5", "No. Variables: 9"),
+                                  RAW.replace("\t6.244868000000000e-01\n", "\tsix\n", 1),
+                                  RAW.replace("voltage", "current")])
+def test_missing_cut_or_garbled_fails(text):
     with pytest.raises(spice.SimulationError):
-        spice.nodesets(text)
+        spice.initial_state(text)

@@ -47,7 +47,10 @@ PLACE_AFTER = 2e-9
 
 # the mirror's DC sweep runs a little past the hold taps
 MIRROR_MARGIN = 0.05
-MIRROR_STEP = 0.002
+# At ff every point of the sweep falls back to gmin stepping, and at the default reltol the points
+# then scatter by tens of uA, so the curve no longer rises; the sweep deck runs at a tighter reltol,
+# which costs about half as much again a point, and takes a coarser step at ff.
+MIRROR_STEP = {"tt": 0.002, "ss": 0.002, "ff": 0.01}
 MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires.spice"]
 
 # Hold release, in a run of the pump, filter and mirror alone. Dropping hold kicks vctrl down (loop notes),
@@ -227,7 +230,7 @@ def mirror_curves(band, vdd, rings):
     low, high = taps.volts("low", vdd) - MIRROR_MARGIN, taps.volts("high", vdd) + MIRROR_MARGIN
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(rings):
-        control += [f"alter vring dc={level:.6g}", f"dc vctl {low:.4f} {high:.4f} {MIRROR_STEP}", f"wrdata loop_mirror{index}.txt i(vring)"]
+        control += [f"alter vring dc={level:.6g}", f"dc vctl {low:.4f} {high:.4f} {MIRROR_STEP[spice.corner()['name']]}", f"wrdata loop_mirror{index}.txt i(vring)"]
     spice.run("loop_mirror", spice.deck("loop_mirror", "benches/loop_mirror.sp", {"band": band}, MIRROR_INCLUDES, control))
     curves = []
     for index in range(len(rings)):

@@ -25,3 +25,6 @@ xmon_load i_mon i_mon vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.56
 xmirror vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror
 xmirror_wires vdd vss en vctrl band0 band1 band2 start hold i_vco vring vco_mirror_wires
 vring vring vss {vring_hold}
+
+* the sweep's points converge from gmin stepping at some corners, so they need the tighter tolerance
+.option reltol=1e-5

@@ -539,6 +539,22 @@ the project's own netlists at the crossings of the specification's ranges. Figur
      - Severity
      - Fix
      - Covered by
+   * - 28
+     - A band switch pulls the shared band bias down through the idle source's channel charge, and
+       the 250 kΩ filter recovers over about 10 µs, while the logic counts 320 ns after the switch.
+       At ss, −40 °C and 1.71 V bands 6 and 7 trialled 10.5 and 12.5% high in current, so the
+       search keeps band 6.
+     - serious
+     - The mirror's bypass stays closed while ``hold`` is high, and the filter's capacitors are set
+       apart meanwhile, so a band settles on the reference diode with the sources' gates alone
+       (time constant about 80 ns at ss, 125 °C and 1.71 V). At ss, 125 °C and
+       1.71 V, where ``i_vco`` is least, bands 4, 6 and 7 end their settling 0.23, 0.11 and 0.05%
+       above their settled frequencies, and every count equals the settled one; at ss, −40 °C and
+       1.71 V 0.08, 0.03 and 0.01%.
+     - Design-time run of bias, mirror, extracted ring core and loaded buffers in the logic's
+       trial order and timing (design notes, vco_mirror, Band settling in calibration); the
+       ``drift`` bench, which runs the logic's search in its own trial order and timing at both
+       ends of the temperature range and signs ``drift_margin_pct`` on the band it keeps.
    * - 27
      - Halved boost is the capacitor size that latched on the drawn core, and whether the ring
        latches depends on its state at release, so a few releases that start cleanly prove
@@ -550,18 +566,19 @@ the project's own netlists at the crossings of the specification's ranges. Figur
        and stays high for 32 cycles with ``ring_en`` high. The ring's own redesign is not part
        of this row.
      - ``logic`` cases ``latched_first_release`` and ``ring_never_starts``; tests of
-       ``model/startup.py``. The transient from a supply ramp under the sequencer is pending
-       (``power_up``).
-       ``model/startup.py``; ``power_up`` bench, row ``power_up_start`` at ss and ff, pending
-       until ``ring_en`` gates the mirror's and the pump's current.
+       ``model/startup.py``; ``power_up`` bench from a supply ramp with ``asaro_ctrl`` in
+       ``d_cosim``, row ``power_up_start`` at ss and ff.
    * - 32
      - ``trim`` is registered on the edge after ``hold`` falls, so the first comparison after the
        close uses the previous trim.
      - serious
      - Fixed in the logic: ``trim`` is the register that the last window count writes, half a
-       cycle before ``hold`` falls. The enables on every current path belong to the analog
-       blocks and are not in this row.
-     - ``logic`` case ``trim_at_first_comparison``, which fails on the previous RTL.
+       cycle before ``hold`` falls. The mirror and the pump take ``ring_en`` as their enable,
+       which turns off the fine V-to-I, its temperature sink, the band sources and the hold
+       driver, grounds ``vctrl`` and pulls ``vring`` low. The phase buffers and the divider have
+       no enable yet, so the IP's off current still misses its 10 µA.
+     - ``logic`` case ``trim_at_first_comparison``, which fails on the previous RTL; ``off``
+       bench, row ``off_current`` (pending).
    * - 31
      - With the pump idle at trim ×1.5 at ss, −40 °C and 1.71 V the replica reached only 1.115 V,
        139 mV below ``vctrl`` at 1.25 V, near where ss locks, and the hold driver could not reach
@@ -574,3 +591,13 @@ the project's own netlists at the crossings of the specification's ranges. Figur
      - ``cp`` bench (``replica_*_mv``, ``tap_*_v``, ``hold_*_mv``) at tt, ss and ff and at the
        twelve crossings of process, −40 and 125 °C and 1.71 and 1.89 V, commit 46b523a; tests
        of the bench's readings.
+   * - 30
+     - The divider's 6 fF route loads ``clk_ph[0]`` alone, so phase 0 is 0.5 to 1.1° late on
+       average over the ``phases`` samples.
+     - moderate
+     - Fixed: every other phase carries a dummy of the divider's clock input (its first inverter,
+       loaded by the second inverter's gates) with the divider's own wire estimate. Phase 0 now
+       sits between its neighbours within about 0.2° on average at every corner, and every other
+       pair moved by under 0.05° (design notes, phases).
+     - ``phases`` bench, each pair's signed spacing (``spacing_rise_01_deg`` and the others),
+       20 samples at tt, ss and ff, before and after (commits dc723f4 and 2b69de1).

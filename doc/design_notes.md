@@ -46,9 +46,9 @@ The `spur` bench takes the locked band, the trim and the oscillator gain from th
 
 These figures are from `signoff sim` of commit 8e49875 on the extracted ring core with merged fingers, every other block on the schematic. The band, trim, gain and lock point are exactly those of the `loop` bench's runs on the same commit.
 
-### Shared calibration runs
+### History
 
-The calibration's runs (the search probes `loop_search_b{band}`, the taps run `loop_taps_b{band}` and the mirror sweeps `loop_mirror`) are shared runs (`spice.run(..., shared=True)`). A shared run is keyed by its deck's content: the deck text with signoff's header and cells replaced by hashes of their lines without comments (signoff's cells file opens with a comment that names the bench), and every file that the deck includes from the project or the bench's folder replaced by the hash of its content. The first bench to ask for a key runs the deck in `shared_runs/KEY` beside the benches' folders of the signoff run (`build/signoff/NAME/spec/shared_runs`), under an exclusive lock on the key's lock file. A bench that asks meanwhile waits on that lock, holding no ngspice slot, and then copies the run's files into its own folder and checks the log against its own list of allowed failed measures. A run that failed leaves no done marker, so the next bench runs it again and meets the same failure. signoff empties its folder before every run, so each signoff run simulates each shared deck once.
+- Benches now share no runs, so the bench runs the `loop` bench's calibration itself (27.0 CPU-minutes over the three corners in the CI run of commit ce5b90c, against 2.0 in that of commit 1aa66f1), and `spice.run` has no shared form. The form that was removed is described here. The calibration's runs (the search probes `loop_search_b{band}`, the taps run `loop_taps_b{band}` and the mirror sweeps `loop_mirror`) were shared runs (`spice.run(..., shared=True)`). A shared run is keyed by its deck's content: the deck text with signoff's header and cells replaced by hashes of their lines without comments (signoff's cells file opens with a comment that names the bench), and every file that the deck includes from the project or the bench's folder replaced by the hash of its content. The first bench to ask for a key runs the deck in `shared_runs/KEY` beside the benches' folders of the signoff run (`build/signoff/NAME/spec/shared_runs`), under an exclusive lock on the key's lock file. A bench that asks meanwhile waits on that lock, holding no ngspice slot, and then copies the run's files into its own folder and checks the log against its own list of allowed failed measures. A run that failed leaves no done marker, so the next bench runs it again and meets the same failure. signoff empties its folder before every run, so each signoff run simulates each shared deck once.
 
 The decks hold the whole clock path, so the `spur` bench lists the `loop` bench's cells, and its time-out is the `loop` bench's 90 minutes, because it may wait that long for the runs. Within one `signoff run` the bench then simulates only its two pump decks. Under `signoff sim` every bench has its own folder, so the bench runs the calibration itself. The `loop` and `spur` benches print how many shared runs they ran (`shared_ran`, `cpu_shared_ran_s`) and how many they copied (`shared_copied`, `cpu_shared_copied_s`), with each run's CPU time as its ngspice process used it.
 
@@ -61,7 +61,6 @@ The decks hold the whole clock path, so the `spur` bench lists the `loop` bench'
 
 The last row is the `signoff sim` figure less its shared runs, because `signoff run` does not take single benches (`--only` takes check groups), so the three benches were not run in one folder. Each `signoff sim` folder held the same five keys for the `loop` and `spur` benches at each corner (and for the `model` bench in the form that its History describes), which is the condition for sharing. The `signoff sim` runs had up to nine benches and other work on the machine's eight cores, and the CI figures ran at another load, so only the split, not the absolute CPU time, compares well. Over the three corners the bench drops from 719 to about 134 CPU-s in a signoff run. The `loop` bench printed every figure exactly as in the CI run of commit dd61fd6 at all three corners (`signoff sim` of commit 8e49875, 1123, 954 and 1401 CPU-s, of which the shared runs 602, 561 and 820), and so did the `model` bench on its own probes (`signoff sim` of commit 0405b3c, 334, 295 and 608 CPU-s). Those two benches do the same work as before, so the saving in a signoff run is the `spur` bench's, about 585 CPU-s or 9.8 CPU-minutes over the three corners.
 
-### History
 
 - The bench first tuned the ring itself. Two tuning runs of the mirror-fed ring (the `ring` bench's deck) in band 4, 50 mV either side of the middle tap, gave the ring's frequency against its current. DC sweeps of every band's mirror current at that `vring` picked the band nearest 600 MHz at the middle tap, another pair of runs about the lock point gave the gain, and the trim was the one whose scale brought that gain nearest a typed nominal 300 MHz/V. It did not share the `loop` bench's calibration, so the two benches signed on different lock points and, at tt, on different trims. The figures below compare that form (CI run of commit dd61fd6) with the present one (`signoff sim` of commit 8e49875), on the same netlists.
 
@@ -807,7 +806,7 @@ A design-time deck of bias, mirror, extracted ring core and loaded buffers (the 
 | band 6, after band 4 | 537.94 MHz | 537.37 MHz | +0.107% | +0.16% | −13 mV | 57 (57) |
 | band 7, after band 6 | 559.99 MHz | 559.69 MHz | +0.053% | +0.04% | −7 mV | 59 (59) |
 
-Every trial is within 0.5% of its settled frequency when the logic starts counting, and every count equals the settled one. At the review's corner, ss, −40 °C and 1.71 V (same deck, 846 CPU-s), bands 4, 6 and 7 end their settling 0.078, 0.028 and 0.009% above their settled 506.74, 574.64 and 606.41 MHz and count 54, 61 and 64, each the settled count, where the review read bands 6 and 7 10.5 and 12.5% high in current with the earlier bypass. `vbias` ends each trial at the diode's 0.6245 V. When `hold` falls the filter's capacitors return at the diode's voltage, because they have followed it through the resistor for the whole calibration, so the bias in lock starts where calibration left it.
+Every trial is within 0.5% of its settled frequency when the logic starts counting, and every count equals the settled one. At the review's corner, ss, −40 °C and 1.71 V (same deck, 846 CPU-s), bands 4, 6 and 7 end their settling 0.078, 0.028 and 0.009% above their settled 506.74, 574.64 and 606.41 MHz and count 54, 61 and 64, each the settled count, where the review read bands 6 and 7 10.5 and 12.5% high in current with the earlier bypass. `vbias` ends each trial at the diode's 0.6245 V. When `hold` falls the filter's capacitors return at the diode's voltage, because they have followed it through the resistor for the whole calibration, so the bias in lock starts where calibration left it. A simulation shows this only from the circuit's DC point: a transient operating point, which ngspice falls back to when its stepping fails, can leave the capacitors short of the diode's voltage (loop, History).
 
 ### Temperature sink when cold
 
@@ -1003,11 +1002,12 @@ The first 20 ns stand for the whole count only if the band has settled by the st
 
 The `loop` bench runs the logic's calibration on its own runs of the whole clock path, then closes the loop on transistors and compares a phase step with the model. Every run holds `start` high for 150 ns from the operating point and reads the ring 100 ns after it falls. Each band that the binary search visits runs to the end of the middle tap's read (270 ns), and its count over 64 trial cycles, as `model.startup` counts it, steers the search exactly as in `asaro_ctrl`. The chosen band then runs the three taps in one run (mid, high, low), and the frequencies at the low and high taps give the two 128-cycle window-end counts. A band whose window misses 600 MHz is left for its neighbour, and the trim comes from the counts' span against the package's `TRIM_SPAN_` thresholds. The bench prints the trials with each band's frequency, the counts and the trim, and the trims that the logic can leave within one count (model notes).
 
-The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step. The deck's runs, the calibration and the closed run's start live in `asaro/loop_deck.py`, from which the `power` bench closes the loop the same way. The `spur` bench takes its band, trim and gain from the same calibration, whose runs are shared within a signoff run (spur, Shared calibration runs).
+The lock estimate comes from the taps' frequencies against the mirror's DC current at each tap. The bench measures Icp at every trim code and R, C1 and C2 at that estimate, the mirror's pole by AC and the ring node's pole from the taps, and builds the model with `model.loop.build`, the same function that signs the model rows. A run of the pump, filter and mirror alone reads what dropping `hold` does to C1 and `vctrl`. The closed run presets C1 for it, stops 100 ns after `start` falls, places the reference on the next feedback edge and drops `hold` on the reference's falling edge before it. Twelve cycles later the reference steps 0.5 ns early, and 34 cycles follow. `model_error_pct` is the largest gap between the transistors' and the model's responses to that step, as a percentage of the step. The deck's runs, the calibration and the closed run's start live in `asaro/loop_deck.py`, from which the `power` bench closes the loop the same way. The `spur` bench runs the same calibration on its own runs for its band, trim and gain.
 
 ### History
 
-- The mirror with its filter bypass closed by `hold`, its enable and the smaller temperature sink, and the pump with its bandgap taps and enable, each met their own benches, but merged together with the analog top's `ring_en` they broke this bench (a clean-clone CI run of that merge on a side branch, not merged here, extracted ring core, the rest schematic). At ss the closed run held no cycle: the ring ran at 22.2 ns a feedback period (about 540 MHz) when `hold` fell, `vctrl` climbed from the middle tap through 1.34 V and the loop slipped cycles until the bench stopped at a reference edge with no feedback edge. A run of the same tree with the old pump and the ladder taps also held no cycle at ss (`close_error_ps` −1191, gain 135.7 MHz/V against 174.0 before), so the mirror's change is the likely cause. At ff the band 1 search probe's operating point failed every stepping method under the deck's `.ic` and its transient operating point ran for over an hour, and the `spur` bench, which waited for that shared run, timed out. The same probe with the old mirror, the old pump and the old top also failed the stepping methods (design-time `tran` of the deck's first 40 ps), so the operating point at ff is marginal on its own; the plain `op` converged in every variant. Neither is mended, so the mirror, pump and drift work stays off this tree (pending rows `ring_enable`, `hold_taps`, `temperature_knee`, `drift_logic_trials`).
+- The mirror with its filter bypass closed by `hold`, its enable and the smaller temperature sink, and the pump with its bandgap taps and enable, each met their own benches, but merged together with the analog top's `ring_en` they broke this bench (a clean-clone CI run of that merge, commit 161b18a, extracted ring core, the rest schematic). At ss the closed run held no cycle. Before `hold` fell the ring ran at 21.2 ns a feedback period, as the taps run had read at the middle tap, but after it the loop needed `vctrl` near 1.29 V for 600 MHz, where the taps run had put 600 MHz near 1.15 V, and it slipped cycles until the bench stopped at a reference edge with no feedback edge. The closed run presets C1 0.35 V above `vctrl` by `.ic`, and with that preset every stepping method failed and ngspice fell back to its transient operating point (the run's log). That point comes from a fixed run of the circuit, and the mirror's filter capacitors, which the bypass sets apart from the band bias while `hold` is high, follow the reference diode only through 250 kOhm, a time constant near 2 us, so they need not have reached the diode's voltage. When `hold` fell the band bias joined them, and the ring ran slower than the taps had read. The old mirror kept the capacitors on the band bias, so it did not show this. At ff the band 1 search probe's operating point failed every stepping method under the deck's `.ic` and its transient operating point ran for over an hour, and the `spur` bench, which then waited for that shared run, timed out.
+- Fix: every run of the deck now takes its operating point from a short run of the same deck with C1 at `vctrl` (`loop_deck.starting_state`), where source or gmin stepping converges, and that short run starts from the bench's previous operating point by `.nodeset`. The run itself then starts from that point by `.nodeset` and converges without stepping. A design-time `tran` of the failing closed deck at ss with such nodesets found its operating point in 4.4 s with the filter capacitors at the band bias (0.6245 V), where the deck alone had fallen back to the transient operating point. On this tree the bench (`signoff sim`, extracted ring core, the rest schematic) then held 20 cycles at ss, locking 3.5 mV above the estimate (`vctrl` 1.1317 V), with `model_error_pct` 4.98; at ss the lower oscillator gain of the mirror's fine path (138.8 MHz/V at lock, where the old mirror read 176.3) leaves the loop's crossover at 0.93 MHz, so 20 cycles is the least that the row takes. The stepping at ff converged from the previous probe's point in the same run.
 - With the detector cleared by `hold`, the `loop` bench at ss (schematic) closed without a slip and reached 600.1 MHz, but it still ended with 265 ps of phase error and `held_cycles` 0. At a constant `vctrl` of 1.010 V the ring slowed from 601.7 to 600.1 MHz over the last 0.65 us, and the loop tracked that ramp with a standing phase error. The bench had released `start` 3 ns after the operating point, so the band bias's bypass opened only about 85 ns later, before it had settled from the ring's start (the ring bench's start-up runs show about 200 ns), and the rest recovered through the filter over microseconds. The sequencer holds `start` high for 32 reference cycles, so a bench run held it for 150 ns, read the taps and closed the loop 100 ns after release. Without the drift the loop still held no cycle in 0.8 us: at tt the phase error swung from +1.2 ns through zero to −228 ps and was returning at about 4 ps in 10 ns (−131 ps at the end), and at ss it swung to −870 ps. The oscillator gain at lock was 161 MHz/V at tt and 111 MHz/V at ss (the bench's tap fit), against the plan's 300 MHz/V, so even with the pump trim at 1.5 the crossover Icp·R·Kvco/N is about 1.1 MHz at tt and 0.75 MHz at ss, 2.5 to 4 times the filter's zero, and the phase error decays with the filter's 540 ns time constant. That run would need about 1.6 us to hold 20 cycles, twice the bench's budget, so the bench keeps the 3 ns start, and the fix is at the oscillator gain: the fine current's output device went from 10 to 20 times its diode (240 to 480 um), with its gate resistor halved so that the pole stays where it was (74 MHz in a later design-time AC run at tt with `vring` held at 1.0 V). In the `ring` bench (schematic) a band now spans about 240 MHz over the window at tt (300 MHz/V on average) and 190 MHz at ss.
 - The `loop` bench's preset bands (tt 4, ss 5, ff 2) had been read off the ring bench's tuning runs, which do not run the mid tap. Scratch runs of the loop bench's own mid-tap probe on the neighbouring bands (schematic, `start` released at 150 ns as below) read 578.7, 600.6 and 622.3 MHz for bands 3, 4 and 5 at tt, 582.6, 601.5 and 619.9 MHz for bands 5, 6 and 7 at ss, and 572.3, 597.4 and 622.2 MHz for bands 0, 1 and 2 at ff, so the search, which keeps the band nearest 600 MHz, picks 4, 6 and 1. With bands 6 and 1 the bench failed in three ways. At ff, hold fell at its fixed 100 ns between a reference edge at 99.4 ns and a feedback edge at 100.4 ns, so the detector's first edge was a feedback edge and it read a 1 ns lag as a 19 ns lead; `vctrl` fell from 0.95 to 0.83 V and no cycle was held. This is the slip of the pfd notes, which the logic avoids by dropping `hold` on the falling edge of `ref_clk`; the bench had not. At ss, the loop ended 143 ps off with `vctrl` still creeping up at 3 mV/us: `start` fell 3 ns after the operating point, the band bias was still recovering, and the tap probes, read across the bypass's opening, put the lock estimate 14 mV below the locked `vctrl`. The bench placed the reference against the mid-tap run's feedback edges, but the closed run starts from another operating point (C1 and the trim), and its edges sat 0.9 ns later at ss, so the initial errors were 1.9 ns at ss and 0.14 ns at tt rather than 1 ns; the earlier figures (tt 1.38, ss 1.37, ff 1.08 ns) had the same cause. Fixes, all in the bench: `start` falls at 150 ns and the taps are read from 100 ns after it, which puts the lock estimate within 1.2 mV of the locked `vctrl` at every corner; a run of the closed deck with `hold` left high gives the feedback edge that the reference is placed against; and `hold` drops on the falling edge of the reference pulse before it. The initial error is then 0.99 to 1.05 ns. With a true 1 ns step the loop at tt overshoots to −110 ps, past the 100 ps tolerance, and returns with the filter's zero (about 40 ps at 1.05 us), so the 0.8 us closed run held only 13 cycles at tt (26 at ss, 20 at ff). The closed run is now 1.6 us, still short of the plan's 3 us, and holds 53 cycles at tt, 66 at ss and 60 at ff (`signoff sim` of the `loop` bench, schematic). It takes about 19 minutes at tt and 28 at ff with the three corners running at once, so ff is near the plan's 30 minutes a corner. In CI, with the ring bench running beside it, it took 25 minutes at tt, 22 at ss and 34.6 at ff, past the 30 minutes at ff; the specification's two-run form is the fix, and it is not built yet (pending row `loop_two_run`).
 - A CI run of an earlier commit (the phase buffer and monitor first cuts) failed the `loop` bench at ss with "periods spread by 13.0%". Rerun at that commit with `signoff sim` (schematic, ss), the high-tap probe showed `vctrl` falling from its 1.3 V start to 0.11 V within 1 ns of the operating point that source stepping had found, then climbing back to 1.21 V by 108 ns, so the ring swept from 528 to 619 MHz inside the 40 to 110 ns read window. The same CI run failed at tt with `held_cycles` 0 (the drift in the vco_mirror notes) and in the `ring` bench at ff with a stopped ring at band 0 (the common-mode latch in the ring_core notes). The loop bench's filter start is the same at the current commit, where the high-tap probe at ss moves `vctrl` at most 112 mV from its 1.235 V start (1.347 V at 3 ns), is within 6 mV of it from 70 ns on, and reads periods within 0.8% (CI run of the final commit). The commits between changed the ring core, the mirror's bypass, the taps (scaled with `vdd`) and the read window (70 to 140 ns); which of them removed the drop was not isolated.
@@ -1062,7 +1062,7 @@ Two simulator settings were tried against CI's CPU time and left out (`signoff s
 - Device bypass (`.option bypass=1`, given to signoff's header through `[spice] options`) took 22% off a 124 ns tuning run of the `ring` deck (both forms among five runs at once) and 29% off the transient of a 270 ns search probe of this bench's deck (the two forms run at different machine loads, so that share is rough). In the whole benches it changed the figures: this bench read band 4 at 699.2 MHz at the middle tap where it reads 591.6 MHz without it, so the search kept band 2, the closed run held no cycle and `model_error_pct` read 211.5%. The `model` bench kept its band but its highest trim moved from ×1.5 to ×1.25, and the `ring` bench's margins moved by up to 11.2 mV with its frequencies within 0.08% (that run shared the machine with three other benches). A setting that moves a mid-tap frequency by 18% is not an accuracy trade, so every bench runs without it.
 - A 25 ps step limit in the ring deck (`asaro/ring_deck.py`) moved every frequency of the `ring` bench by under 0.07% but its margins by up to 25 mV (the maxima of fast differences between rails and clocks, read from the samples), and the bench took 791.7 CPU-s against 712.0 at 20 ps, each run with no other bench beside it. The 755 ns start-up run of band 7 took 164 CPU-s at 25 ps, 146 at 33 ps and 160 at 40 ps, four runs at once, and 195 at 20 ps beside one other run, so the larger limits (which reject more steps) save at most about a quarter of a run even before the load is counted, and the ring deck stays at 20 ps.
 
-Every ngspice run of a bench now holds one slot of a machine-wide pool with one slot a core (`asaro/slots.py`), so the benches that signoff runs side by side never hold more runs than cores. Before it, the `ring` bench alone started five runs, `ring_ends` two a point and `drift` two, on top of the eight bench commands that signoff runs at once. On a quiet machine, eight copies of the first 60 ns of the ring's start-up deck at tt took 20.1 CPU-s each when run together and sixteen took 29.9 CPU-s each, against 22.4 CPU-s for one copy alone (scratch runs of a deck from the CI run of commit d2ac419). In CI the pool did not show: the run of commit dd61fd6 took 247.5 CPU-minutes against 235.8 for commit d2ac419, with the same benches and netlists, and its benches moved both ways (`ring` 53.4 against 59.2 CPU-minutes, `loop` 69.3 against 61.7). The host's own load moves CI's CPU time more than the pool does. The pool stays, because on a two-core machine the ring bench alone would otherwise run five decks on two cores.
+Every ngspice run of a bench once held one slot of a machine-wide pool with one slot a core (`asaro/slots.py`, since removed, because nothing beside signoff may schedule the benches' runs), so the benches that signoff runs side by side never hold more runs than cores. Before it, the `ring` bench alone started five runs, `ring_ends` two a point and `drift` two, on top of the eight bench commands that signoff runs at once. On a quiet machine, eight copies of the first 60 ns of the ring's start-up deck at tt took 20.1 CPU-s each when run together and sixteen took 29.9 CPU-s each, against 22.4 CPU-s for one copy alone (scratch runs of a deck from the CI run of commit d2ac419). In CI the pool did not show: the run of commit dd61fd6 took 247.5 CPU-minutes against 235.8 for commit d2ac419, with the same benches and netlists, and its benches moved both ways (`ring` 53.4 against 59.2 CPU-minutes, `loop` 69.3 against 61.7). The host's own load moves CI's CPU time more than the pool did. The benches now run their decks one after another instead.
 
 Not changed:
 

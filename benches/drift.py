@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from asaro import bench, measure, spice, taps, waves  # noqa: E402
+from asaro import bench, measure, ring_deck, spice, taps, waves  # noqa: E402
 from model import package, startup  # noqa: E402
 from model.package import PackageError  # noqa: E402
 
@@ -24,24 +24,40 @@ BANDS = range(8)
 THREADS = 1
 PICKS = ("logic", "whole", "settled")
 
-# Every probe holds its band and tap from the operating point, releases start at 150 ns as the other
-# ring benches do, and reads 14 ns from 100 ns after release. A band or tap step moves the band bias,
-# so a probe is never reused for a second band or tap.
-RELEASE = 150e-9
-SETTLE = 100e-9
+# Every probe holds its band and tap from the operating point, so a probe is never reused for a second
+# band or tap. It starts from vring at its running level and releases start 4 ns in, as the ring deck's
+# tuning runs do: with hold high the band bias sits on its reference diode, and without the operating
+# point's vring step it has settled well inside the 30 ns before the read.
+RELEASE = ring_deck.TUNING_RELEASE
+SETTLE = ring_deck.SETTLE
 READ = 14e-9
+LEAD = ring_deck.LEAD
 # step limits that read the bands as 20 to 25 ps do (design notes, vco_mirror)
 STEP = {"tt": "33p", "ss": "33p", "ff": "25p"}
 INCLUDES = ["benches/sampler_load.sp", "spice/wires/vco_mirror_wires.spice", "spice/wires/ring_core_wires.spice",
             "spice/wires/phase_buffer_wires.spice"]
 NODES = ["v(ph0)", "v(ph4)", "v(vring)"]
 
-# The search run follows the logic: band 0 and start high for the sequencer's hold, then band 4 as
-# start falls, and each trial 16 settling cycles before its count. CI reads the first 20 ns of each
-# counted window and switches the next band there. The whole 64 cycles are read outside CI only
-# (--pick whole), because they take four times the simulated time.
+# The search run follows the logic: band 0 and start high, then band 4 as start falls, and each trial
+# 16 settling cycles before its count. CI reads the first 20 ns of each counted window and switches
+# the next band there. The whole 64 cycles are read outside CI only (--pick whole), because they take
+# four times the simulated time.
 COUNT_READ = 20e-9
 MAX_TRIALS = 5
+
+# The search run releases start 4 ns in, not after the sequencer's 32 reference cycles. It starts from
+# vring at its running level, so the operating point does not kick the band bias, and the first count
+# still comes 16 settling cycles after the release and the switch to band 4, as every later count
+# comes after its own switch.
+START_HOLD = ring_deck.TUNING_RELEASE
+
+# vring_ic from two short runs of the same deck, each from an operating point held at the last
+# estimate. A run averages vring from 20 ns, because with start falling 4 ns in the ring's start-up
+# transient lasts past 10 ns, and an average from there left vring_ic well above the running level
+# when cold.
+ESTIMATE = 30e-9
+ESTIMATE_FROM = 20e-9
+ESTIMATES = 2
 
 
 def stimulus(band, tap, vdd):
@@ -51,6 +67,15 @@ def stimulus(band, tap, vdd):
     levels = {f"b{bit}_src": vdd * ((band >> bit) & 1) for bit in range(3)}
     levels["vctl_src"] = taps.volts(tap, vdd)
     return "".join(f"v{node} {node} vss {value:.6g}\n" for node, value in levels.items())
+
+
+def estimate(step):
+    """Control lines that set vring_ic to the mean vring over the end of each short run."""
+    lines = []
+    for _ in range(ESTIMATES):
+        lines += [f"tran {step} {ESTIMATE:.6g}", f"meas tran vring_run avg v(vring) from={ESTIMATE_FROM:.6g} to={ESTIMATE:.6g}",
+                  "alterparam vring_ic=$&vring_run", "reset"]
+    return lines
 
 
 def reading(data, name):
@@ -68,8 +93,8 @@ def simulate(name, band, tap, temp, vdd):
     step = STEP[spice.corner()["name"]]
     (folder / f"{name}_stimulus.sp").write_text(stimulus(band, tap, vdd))
     stop = RELEASE + SETTLE + READ
-    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), f"tran {step} {stop:.6g} 0 {step}",
-               f"wrdata {name}.txt " + " ".join(NODES), "rusage"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), *estimate(step),
+               f"tran {step} {stop:.6g} {RELEASE + SETTLE - LEAD:.6g} {step}", f"wrdata {name}.txt " + " ".join(NODES), "rusage"]
     text = spice.deck(name, "benches/drift.sp", {"trel": RELEASE}, INCLUDES + [str(folder / f"{name}_stimulus.sp")], control)
     log = spice.run(name, spice.at_temperature(text, temp), minutes=20)
     spice.check_temperature(log, temp)
@@ -152,7 +177,7 @@ class Trials:
 
     def __init__(self, end, vdd, counts, whole=False, session=Session):
         self.end, self.vdd, self.whole = end, vdd, whole
-        self.hold = counts["START_CYCLES"] / FREF
+        self.hold = START_HOLD
         self.settle = counts["SETTLE_CYCLES"] / FREF
         self.read = counts["TRIAL_CYCLES"] / FREF if whole else COUNT_READ
         self.middle = taps.volts("mid", vdd)
@@ -166,8 +191,8 @@ class Trials:
         folder = spice.folder()
         step = STEP[spice.corner()["name"]]
         (folder / f"{self.name}_stimulus.sp").write_text(stimulus(0, "mid", self.vdd))
-        control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), f"stop when time > {self.hold:.6g}",
-                   f"tran {step} {stop:.6g} 0 {step}"]
+        control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(NODES), *estimate(step),
+                   f"stop when time > {self.hold:.6g}", f"tran {step} {stop:.6g} 0 {step}"]
         text = spice.deck(self.name, "benches/drift.sp", {"trel": self.hold},
                           INCLUDES + [str(folder / f"{self.name}_stimulus.sp")], control)
         return spice.at_temperature(text, TEMPERATURES[self.end])

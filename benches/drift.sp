@@ -1,5 +1,9 @@
 * Drift bench: bias, oscillator mirror, ring core and loaded phase buffers, band and control voltage from the stimulus
-.param trel=150n
+.param trel=4n vring_ic=1.2
+
+* The ring is stopped at the operating point and vring sits well above its running level, which kicks
+* the band bias once the ring runs. The bench sets vring_ic from short estimate runs to avoid that.
+.ic v(vring)={vring_ic}
 
 * supplies
 vdd vdd 0 {vdd}

@@ -197,7 +197,7 @@ def test_window_that_falls_fails():
 
 
 # The search run
-HOLD = COUNTS["START_CYCLES"] / drift.FREF
+HOLD = drift.START_HOLD
 SETTLE = COUNTS["SETTLE_CYCLES"] / drift.FREF
 COUNTED = COUNTS["TRIAL_CYCLES"] / drift.FREF
 
@@ -280,7 +280,11 @@ def test_trials_known_answer(corner):
     length = SETTLE + drift.COUNT_READ
     assert [band for _, band in fake.switches] == [4, 6, 5, 5, 6]
     assert [start for start, _ in fake.switches] == pytest.approx([HOLD + k * length for k in range(5)], abs=3 * fake.step)
-    assert "trel=6.4e-07" in fake.text and ".temp -40" in fake.text
+    assert "trel=4e-09" in fake.text and ".temp -40" in fake.text
+
+    # the estimates run before the stop at the release
+    assert fake.text.count("alterparam vring_ic=$&vring_run") == drift.ESTIMATES
+    assert fake.text.rindex("alterparam vring_ic") < fake.text.index(f"stop when time > {HOLD:.6g}")
 
 
 def test_trials_whole_window_reads_the_logic_timing(corner):
@@ -306,6 +310,27 @@ def test_trials_of_a_stopped_ring_fail(corner):
     trials = drift.Trials("cold", 1.8, COUNTS, session=FakeRun({**MID, 4: 0.0}))
     with pytest.raises(MeasureError):
         trials(4, taps.volts("mid", 1.8))
+
+
+def estimate_deck(node):
+    """1 V through a 20 ns RC into node, with the bench's estimates ahead of the measured run."""
+    lines = ["* estimate", ".param vring_ic=0", f".ic v({node})={{vring_ic}}", "v1 a 0 1", f"r1 a {node} 1k",
+             f"c1 {node} 0 20p", ".control", "set wr_singlescale", "set wr_vecnames", *drift.estimate("10p"),
+             "tran 10p 1n", f"wrdata estimate.txt v({node})", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_estimate_starts_the_run_at_the_running_level(corner):
+    # Over 20 to 30 ns the RC is short of 1 V by a share 2 (1/e - 1/e^1.5) = 0.2895 of its start, so the
+    # first estimate from 0 V reads 0.7105 and the second, from there, 1 - 0.2895^2 = 0.9162.
+    spice.run("estimate", estimate_deck("vring"), minutes=1)
+    data = drift.waves.read(spice.folder() / "estimate.txt")
+    assert data["v(vring)"][0] == pytest.approx(0.9162, abs=2e-3)
+
+
+def test_estimate_without_a_ring_node_fails(corner):
+    with pytest.raises(spice.SimulationError):
+        spice.run("estimate", estimate_deck("vout"), minutes=1)
 
 
 RC_DECK = """* rc

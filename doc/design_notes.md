@@ -908,7 +908,7 @@ Frequency at a fixed band and tap, −40 → 125 °C, in a design-time deck with
 Every point moves by less than 11%, where the first bias moved them by a factor of 1.3 to 1.8 (runs of the same netlists outside the project, and the plan, Temperature and the crossings). The spread that is left comes from the band current, which now falls a little more than the fine current where a band has little fine current (band 7 at the low tap), and the knee's shape near the low tap. Note that band 7 at the high tap at ff and −40 °C is 988.7 MHz, only 1% under the 1.0 GHz that the divider is sized against, and band 7 at the high tap at ss is 613.3 MHz.
 
 
-Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both read those ends in runs that release `start` at 150 ns, as the `loop` bench does, rather than after 32 reference cycles, to stay within their time. The `drift` bench's band search keeps the sequencer's 32 cycles (below).
+Two benches of our own keep this in CI. Both read the window at the hold driver's taps, 5/18, 9/18 and 13/18 of `vdd`, because those are the levels calibration measures, and both read those ends in short runs from `vring` at its running level rather than after 32 reference cycles, to stay within their time (`ring_ends` releases `start` at 40 ns, the `drift` bench's window runs at 4 ns). The `drift` bench's band search also releases `start` at 4 ns (below).
 
 | Bench | Runs | Figures |
 |---|---|---|
@@ -965,11 +965,13 @@ The temperature sink's current reaches the ring through the fine V-to-I's mirror
 
 #### Band choice in the `drift` bench
 
-The bench calibrates as the logic does, on the clock path of `benches/drift.sp` (bias, mirror, extracted ring core, loaded buffers). At each end of the range one run follows the logic's sequence at the middle tap. It starts from the operating point, which stands for the bias's 64 enable cycles, holds band 0 with `start` high for the sequencer's 32 reference cycles (640 ns), and switches band 4 in as `start` falls. `hold` is high in every run of the bench, as the logic holds it all through calibration, so the mirror's band-bias bypass stays closed (vco_mirror). From there the model's `search` drives the run. For each trial it asks for, the bench sets the band bits, lets 16 reference cycles (320 ns) pass, and reads the frequency over the first 20 ns of the counted window. The count is the logic's, the ring's edges divided by N = 12 over 64 cycles of the 50 MHz reference (`count` in the model), taken from that frequency, and the next trial's band goes in at the end of the read. The search asks for five trials, three bits and then the kept band and its upper neighbour counted again, or four when it keeps band 7, so a run simulates at most 640 ns and five trials of 340 ns.
+The bench calibrates as the logic does, on the clock path of `benches/drift.sp` (bias, mirror, extracted ring core, loaded buffers). At each end of the range one run follows the logic's sequence at the middle tap. It starts from the operating point, which stands for the bias's 64 enable cycles, with `vring` held at its running level, holds band 0 with `start` high for 4 ns, and switches band 4 in as `start` falls. `hold` is high in every run of the bench, as the logic holds it all through calibration, so the mirror's band-bias bypass stays closed (vco_mirror). From there the model's `search` drives the run. For each trial it asks for, the bench sets the band bits, lets 16 reference cycles (320 ns) pass, and reads the frequency over the first 20 ns of the counted window. The count is the logic's, the ring's edges divided by N = 12 over 64 cycles of the 50 MHz reference (`count` in the model), taken from that frequency, and the next trial's band goes in at the end of the read. The search asks for five trials, three bits and then the kept band and its upper neighbour counted again, or four when it keeps band 7, so a run simulates two estimates of 30 ns, 4 ns of hold and at most five trials of 340 ns (1764 ns).
+
+The bench does not simulate the sequencer's 32 reference cycles (640 ns) of hold. In a run they would only give the band bias time to recover from the ring's start before the first trial. In the bench the ring starts without the operating point's kick, because `vring` begins at its running level (`vring_ic`, from two 30 ns runs of the same deck averaged from 20 ns, as the ring benches do with 20 ns runs), and with `hold` high the band bias recovers from the release on its reference diode. The first count then still comes 16 reference cycles after the release and the switch to band 4, the same wait that every later count has after its own switch. The estimates average from 20 ns because the ring's start-up transient, with `start` falling 4 ns in, lasts past 10 ns (History).
 
 The next band depends on each count, so the run is stopped and resumed. ngspice runs in pipe mode (`ngspice -p`): the deck stops at the release (`stop when`), and for each trial the bench sends `alter` for the band sources, a new `stop when` at the end of the read, `resume` and `wrdata`, then reads the file. Every batch of commands ends in an `echo` of a marker, which is how the bench finds the end of ngspice's answer. The run holds one slot of the pool for its whole life, a fatal line in any answer ends it, and its CPU time is part of the bench's `cpu_s`.
 
-The kept band's window at the other end is read as before, settled: the low and high taps, each its own run from the operating point, `start` released at 150 ns and the frequency read over 14 ns from 100 ns after release. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault.
+The kept band's window at the other end is read in runs of a fixed band and tap: the low and high taps, each its own run from the operating point with `vring` at its running level (the same two estimates), `start` released at 4 ns and the frequency read over 14 ns from 30 ns after release, as in the ring bench's tuning runs. A count that falls as the band rises stops the bench, because the logic would take it for a divider fault.
 
 The same script has two picks that run outside CI. `--pick whole` reads each trial's whole counted window, 64 reference cycles, and starts the next trial at its end, which is the logic's own timing. `--pick settled` is the method it replaced (History): each band that the search asks for is its own run from the operating point, read as the window ends are.
 
@@ -986,7 +988,7 @@ The same script has two picks that run outside CI. `--pick whole` reads each tri
 
 The two picks keep the same band at every corner and end, so the row's figure is the same either way: 2.02% at tt, 1.61% at ss and 19.08% at ff, each the smaller of its corner's two ways. Before the hold bypass the settled pick read 2.476, 2.428 and 19.6% (CI run of commit 1aa66f1), and the mirror change moved the windows as well as the counts. The settled probes read from 0.05% below to 1.2% above the trials (band 7 at ss and −40 °C 614.0 against 606.8 MHz), so a count can differ by one, but no choice moved. In each logic run a band counted twice, after different bands, read within 0.38% of itself (band 4 at tt and 125 °C, 585.3 and 583.1 MHz), and within 0.12% everywhere else.
 
-CPU time (`cpu_s` that the bench prints, user and system time of the script and its ngspice runs) was 906.3 s at tt, 743.4 s at ss and 1049.7 s at ff for the logic pick, 45.0 CPU-minutes over the three corners, where the settled pick took 7.0, 6.4 and 7.6 CPU-minutes (21.0) in the CI run of commit 1aa66f1 and 400.6, 366.1 and 490.1 s in the settled runs above. Those runs, like the logic pick's, ran two ngspice runs at a time on a machine shared with other work. A search run simulates 2340 ns, or 2000 ns when it keeps band 7, against three or four probes of 264 ns before, and most of it is the logic's own settling: 640 ns of hold and 320 ns before every count. So the bench now costs about twice what it did (pending, ci_time). Its step limit is still 33 ps at tt and ss and 25 ps at ff, and the window runs keep the 150 ns hold of the other ring benches, because a shorter hold reads high (80 ns read 0.5 to 1.15% high at tt, design-time runs of the bench's deck on the mirror before the hold bypass).
+CPU time (`cpu_s` that the bench prints, user and system time of the script and its ngspice runs) was 906.3 s at tt, 743.4 s at ss and 1049.7 s at ff for the logic pick, 45.0 CPU-minutes over the three corners, where the settled pick took 7.0, 6.4 and 7.6 CPU-minutes (21.0) in the CI run of commit 1aa66f1 and 400.6, 366.1 and 490.1 s in the settled runs above. Those runs, like the logic pick's, ran two ngspice runs at a time on a machine shared with other work. A search run simulates 2340 ns, or 2000 ns when it keeps band 7, against three or four probes of 264 ns before, and most of it is the logic's own settling: 640 ns of hold and 320 ns before every count. So the bench now costs about twice what it did (pending, ci_time). Its step limit is still 33 ps at tt and ss and 25 ps at ff. The window runs then kept the 150 ns hold of the other ring benches, because on the mirror before the hold bypass a shorter hold read high (80 ns read 0.5 to 1.15% high at tt, design-time runs of the bench's deck). The bench's time has since been cut (History).
 
 ##### Short read against the whole counted window
 
@@ -998,6 +1000,26 @@ The first 20 ns stand for the whole count only if the band has settled by the st
 - The scan was replaced by the logic's search on settled probes: each band that the search asked for was its own run from the operating point, released at 150 ns and read over 14 ns from 100 ns after release, and a band asked for twice was run once (now `--pick settled`). In the CI run of commit 1aa66f1 it read 2.476, 2.428 and 19.6% at tt, ss and ff, in 7.0, 6.4 and 7.6 CPU-minutes. Its step limits come from that bench: at tt 33 ps read within 0.04% of 25 ps, and at ff 20 ps read every probe within 0.06% of 25 ps in 21% more time points.
 - A design-time run of that bench's deck at ss, −40 °C and 1.71 V then followed the logic's trial timing for bands 4, 6 and 7 (4.95 us, 668 CPU-s, 25 ps step). Band 4 from the release read within 0.06% of its probe, but band 6 after band 4 read 590.0 against 563.0 MHz and band 7 after band 6 633.6 against 597.0 MHz, counting 62 and 67 where the probes count 60 and 63. Switching a band in pulled `vbias` down by 9 to 12 mV, which the filter recovered with a time constant of about 8 us, where a trial lasts 1.6 us. So the settled probes did not stand for what the logic counts.
 - The first runs of the logic pick, on the mirror before the hold bypass (commit 92c91da, `signoff sim`), showed the same on the whole search. At ss the cold search counted band 6 after band 4 at 64 (603.9 MHz), so it never tried band 7, and between band 5 (58) and band 6 (64) it kept band 6, whose window at 125 °C tops out at 595.4 MHz, so the row read −0.77% (cold 4: 53, 6: 64, 5: 58, 5: 58, 6: 64; hot 4: 52, 6: 59, 7: 63, 7: 63; 698.8 CPU-s). At tt it kept band 4 at both ends and read 9.97% (cold 4: 64, 2: 52, 3: 58, 3: 58, 4: 64; hot 4: 62, 6: 70, 5: 66, 4: 62, 5: 66; 868.4 CPU-s). The mirror now closes the band-bias bypass while `hold` is high (vco_mirror), and on it the same cold search at ss counts band 6 at 61 and keeps band 7 (table above).
+- The bench's run time was cut. The search run had held `start` for the sequencer's 640 ns from a plain operating point, and each window run held it for 150 ns and read from 100 ns after release. Both now start from `vring` at its running level, the search releases `start` at 4 ns, and the window runs release at 4 ns and read from 30 ns after release (Band choice, above). A corner's simulated time went from at most 5736 ns to at most 3960 ns. Before is `signoff sim` of commit 88b67b7 and after of commit b83bdf8, at tt, ss and ff with the three corners running at once, one ngspice run each (extracted ring core, the rest schematic, on a machine shared with other benches at a load average of 4 to 11 on 8 cores). Trials are band, count and frequency in MHz, in the order run:
+
+| Corner | End | Trials before | Trials after | Window at the other end, before (MHz) | After (MHz) | Margin before, after (%) |
+|---|---|---|---|---|---|---|
+| tt | −40 °C | 4: 64 (609.22), 2: 56 (527.71), 3: 60 (570.25), 3: 60 (570.21), 4: 64 (609.09); band 4 | 4: 64 (609.27), 2: 56 (527.72), 3: 60 (570.24), 3: 60 (570.17), 4: 64 (609.04); band 4 | 497.86 to 663.17 | 496.96 to 662.19 | 10.53, 10.37 |
+| tt | 125 °C | 4: 62 (584.27), 6: 67 (634.20), 5: 65 (609.80), 4: 62 (583.41), 5: 65 (610.01); band 5 | 4: 62 (584.26), 6: 67 (634.32), 5: 65 (609.82), 4: 62 (583.43), 5: 65 (610.01); band 5 | 585.60 to 740.12 | 584.71 to 739.77 | 2.40, 2.55 |
+| ss | −40 °C | 4: 54 (515.40), 6: 62 (582.04), 7: 65 (613.04), 6: 62 (581.77), 7: 65 (613.03); band 7 | 4: 54 (515.46), 6: 62 (582.06), 7: 65 (613.14), 6: 62 (581.95), 7: 65 (613.12); band 7 | 515.77 to 623.69 | 512.40 to 620.88 | 3.95, 3.48 |
+| ss | 125 °C | 4: 53 (498.94), 6: 58 (544.94), 7: 60 (566.47), 7: 60 (566.25); band 7 | 4: 53 (498.94), 6: 58 (544.92), 7: 60 (566.47), 7: 60 (566.25); band 7 | 586.07 to 678.18 | 585.89 to 678.00 | 2.32, 2.35 |
+| ff | −40 °C | 4: 77 (726.46), 2: 68 (638.56), 1: 63 (592.18), 1: 63 (592.19), 2: 68 (638.62); band 1 | 4: 77 (726.54), 2: 68 (638.57), 1: 63 (592.14), 1: 63 (592.18), 2: 68 (638.64); band 1 | 466.15 to 699.37 | 465.99 to 699.21 | 16.56, 16.53 |
+| ff | 125 °C | 4: 73 (685.33), 2: 66 (623.95), 1: 63 (592.24), 1: 63 (592.37), 2: 66 (624.38); band 1 | 4: 73 (685.33), 2: 66 (623.95), 1: 63 (592.23), 1: 63 (592.37), 2: 66 (624.38); band 1 | 464.42 to 731.33 | 464.26 to 731.05 | 21.89, 21.84 |
+
+| Corner | `drift_margin_pct` before | After | `cpu_s` before | After |
+|---|---|---|---|---|
+| tt | 2.400 | 2.548 | 1137.6 | 713.7 |
+| ss | 2.321 | 2.352 | 883.7 | 574.3 |
+| ff | 16.562 | 16.535 | 1248.4 | 834.4 |
+
+Over the three corners the bench went from 54.5 to 35.4 CPU-minutes. Every trial counted the same, within 0.032% in frequency, so each end kept its band, and the row keeps its verdict at every corner. The windows read up to 0.65% lower, most at ss and 125 °C. There the old window runs had not settled: in the before run's own waveform band 7 at the low tap fell from 522.77 MHz 20 ns after release to 515.77 MHz at 100 ns, still by about 0.06 MHz a nanosecond. A design-time run of the new window deck at that point, with 40 ns estimates and run to 250 ns, read 512.40 MHz 30 ns after release and 511.96 MHz 230 ns after it. At tt and −40 °C, band 5 at the low tap (the end that sets the row at tt) read 584.71 MHz 30 ns after release and 583.43 MHz 230 ns after it in a design-time run of the new deck, against 585.60 MHz before.
+- At ss and −40 °C the window runs read about 0.7% above where the ring ends up, both before and after. In a design-time run of the new window deck (band 7, low tap, run to 250 ns) the frequency fell from 585.89 MHz 30 ns after release to 582.09 MHz at 230 ns, and a 400 ns run with the first estimates (below) read about 582.0 MHz from 300 ns on. A low end read high makes the margin smaller, so there it errs on the safe side. A high end read high would not, but the high ends at −40 °C are 678 to 740 MHz in these runs, far above the target. Why the band bias settles this slowly after the release when cold at ss was not looked into.
+- The first estimates averaged `vring` from 10 to 20 ns of 20 ns runs, as the ring benches do. With `start` falling 4 ns in, the ring is then still in its start-up transient (periods spread by 9.3% over the 14 ns from 10 ns after release, at ss, −40 °C, band 7 and the low tap), and the estimate set `vring_ic` to 1.312 V where the ring runs at 1.182 V. That window run read 589.52 MHz against 586.07 MHz before, and `drift_margin_pct` at ss fell from 2.32 to 1.75% (`signoff sim` at ss of that version, not committed). Averaged from 20 ns of 30 ns runs the estimate is 1.187 V there, and the run reads 585.89 MHz.
 
 ## loop
 

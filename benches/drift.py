@@ -25,9 +25,10 @@ THREADS = 1
 PICKS = ("logic", "whole", "settled")
 
 # Every probe holds its band and tap from the operating point, so a probe is never reused for a second
-# band or tap. It starts from vring at its running level and releases start 4 ns in, as the ring deck's
-# tuning runs do: with hold high the band bias sits on its reference diode, and without the operating
-# point's vring step it has settled well inside the 30 ns before the read.
+# band or tap. It starts from vring at its running level, releases start 4 ns in and reads from 30 ns
+# after release, as the ring deck's tuning runs do. With hold high the band bias recovers from the
+# release on its reference diode, mostly within those 30 ns. At ss and -40 C it is still settling then,
+# as it was 100 ns after the old 150 ns hold (design notes, Band choice in the drift bench).
 RELEASE = ring_deck.TUNING_RELEASE
 SETTLE = ring_deck.SETTLE
 READ = 14e-9

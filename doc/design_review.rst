@@ -478,8 +478,8 @@ extracted ring core with every other block on its schematic, unless the case nam
        67 where their settled frequencies count 60 and 63.
      - serious
      - In the mirror: its band bias stays on the reference diode while ``hold`` is high (case 28).
-     - Design-time run of the drift deck in the logic's trial timing; pending row
-       ``drift_logic_trials``.
+     - Design-time run of the drift deck in the logic's trial timing; the ``drift`` bench, which
+       now runs the logic's search in its own trial order and timing.
    * - R2
      - The filter fault reran the whole ``model`` bench at three corners, about 15 CPU-minutes.
      - minor

@@ -1207,7 +1207,7 @@ Figures of `signoff sim` of the `power_up` bench on commit 6727733 (ring core ex
 | Supply current in reset (mA) | 3.19 | 4.55 |
 | CPU time (s) | 294 | 626 |
 
-The ring gives no edge over the bias phase with its mirror fed and `start` low, and starts in its start mode 15 to 24 ns after `start` rises. The mirror and the pump do not use `ring_en` yet (pending, ring_enable), so that start does not wait for `ring_en`, and whether the first edge falls before or after `ring_en`, 20 ns after `start`, is decided by a few nanoseconds. At ff it falls 5.0 ns before, so the row misses there. At ss the same circuit gave its first edge 1.7 ns before `ring_en` when the step limit began at the first edge after reset (commit 0f15292, 295 CPU-seconds) and 4.2 ns after it with a 33 ps maximum step over the whole run (a scratch copy, 635 CPU-seconds), so `start_ok` at ss is not yet a finding. Until `ring_en` gates the current, the bench shows the logic's order and the release check on the transistors' `fb_clk`, and the ring's own order stays open. The supply current in reset is the clock path with `en` low and `hold` high, which has no off state yet (design review, finding 32). In reset the logic drives `bias_en`, `ring_en`, `start`, `sel_lo`, `sel_hi`, `band`, `mon_en`, `mon_sel` and `mon_clk` low, `hold` high, `trim` to 1, `ratio` to 3 (N = 12) and `mon_code` to 255.
+Those figures come from the tree before the mirror and the pump took `ring_en` as their enable. With the enables (the clean-clone CI run of commit 161b18a, same netlists otherwise) the ring gives no edge before `ring_en` at ss or ff, and its first edge comes 246.1 and 157.5 ns after `start` rises, once the mirror's current has ramped in. `ring_en` follows `start` by 20.08 and 19.98 ns, `start` stays high for 32.0 cycles with it, the release check counts 10 and 15 edges, the ring runs at 414.7 and 576.8 MHz after release and the first trial begins, so `start_ok` is 1 at both corners (311.9 and 522.3 CPU-seconds). The supply current in reset read 2374 and 3535 uA, the phase buffers' latch contention with the ring stopped (off bench, pending `off_current`). In reset the logic drives `bias_en`, `ring_en`, `start`, `sel_lo`, `sel_hi`, `band`, `mon_en`, `mon_sel` and `mon_clk` low, `hold` high, `trim` to 1, `ratio` to 3 (N = 12) and `mon_code` to 255.
 
 ## model
 

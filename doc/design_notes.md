@@ -1115,7 +1115,7 @@ The monitor's duty and spacing limits are the specification's ±3% and ±3 deg p
 
 Three cases cover the start-up. In `latched_first_release` the tt ring latches at the first release. The check counts 0 edges, `start` is raised for 32 more cycles, and after the second release the ring runs, the check passes, and the loop locks 16.62 us after reset. In `ring_never_starts` the ring latches at every release. `start` is raised four times for 32 cycles each, and then `cal_fail` is set with `hold` high, the state reads failed, and CALIBRATION reads a count of 0 after 3 retries. In `trim_at_first_comparison` the ff ring is slowed to 0.85 so that calibration picks trim 2 rather than the reset's 1, and the case reads `trim` at the fall of `hold` and at the first reference edge after it. Every cold start also checks that `ring_en` rises with `start` already high and that `start` stays high for exactly 32 cycles with `ring_en` high.
 
-The bench reads 2 failures in 200 checks (20 cases) with no unknown output, both in `divider_drops_edges` (pending, logic_bench). That case's divider drops every other edge above 620 MHz at tt, and band 4 at the middle tap now runs 622.6 MHz. The search's first trial therefore reads half its edges, and so does every trial above it, so the counts still rise with the band and the search runs up to band 7. The window check there fails and `cal_fail` is set with the loop open, which is safe, but the divider fault event is not set and the search is not restarted from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises. Telling a divider that fails below the search's first trial from a slow ring is not done yet. The divider bench's row (good to 1.2 times the ring's highest frequency) is what rules that fault out on the chip.
+On the tuning files regenerated from ring bench runs on the mirror with its hold bypass, the bench reads 1 failure in 200 checks (20 cases) with no unknown output (CI run of commit f3f869a): `range_high_end` finds bands 6 and 7 at the high tap at ss more than four counts apart (603.4 and 621.5 MHz), so the overlap of the top bands at ss is short of what the case asks (pending, logic_bench). On the earlier curves (commit ce5b90c) the bench read 2 failures, both in `divider_drops_edges`, which passes now. That case's divider drops every other edge above 620 MHz at tt, and band 4 at the middle tap then ran 622.6 MHz, so the search's first trial read half its edges, and so did every trial above it. The counts still rose with the band and the search ran up to band 7, where the window check failed and `cal_fail` was set with the loop open, which is safe, but the divider fault event was not set and the search was not restarted from band 0, because the logic names a divider fault only from a count that falls as the band or the tap rises. Telling a divider that fails below the search's first trial from a slow ring is not done yet. The divider bench's row (good to 1.2 times the ring's highest frequency) is what rules that fault out on the chip.
 
 ### History
 

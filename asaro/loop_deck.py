@@ -48,8 +48,8 @@ PLACE_AFTER = 2e-9
 # the mirror's DC sweep runs a little past the hold taps
 MIRROR_MARGIN = 0.05
 # At ff every point of the sweep falls back to gmin stepping, and at the default reltol the points
-# then scatter by tens of uA, so the curve no longer rises; the sweep deck runs at a tighter reltol,
-# which costs about half as much again a point, and takes a coarser step at ff.
+# then scatter enough that the curve no longer rises. The sweep deck runs at a tighter reltol, which
+# costs more a point, so ff takes a coarser step.
 MIRROR_STEP = {"tt": 0.002, "ss": 0.002, "ff": 0.01}
 MIRROR_INCLUDES = ["spice/wires/bias_wires.spice", "spice/wires/vco_mirror_wires.spice"]
 
@@ -74,8 +74,8 @@ def starting_state(name, params):
     """The deck's operating point with C1 at the control voltage, as .nodeset lines for the run itself.
 
     With C1 preset away from vctrl every stepping method failed at ss, and ngspice fell back to its
-    transient operating point, whose fixed time left the band filter's capacitors (held apart by the
-    mirror's bypass) millivolts short of the band bias, so the ring ran slow once hold fell. With C1 at
+    transient operating point, which dropped C1's preset and left the band filter's capacitors (held
+    apart by the mirror's bypass) off the band bias, so the ring ran slow once hold fell. With C1 at
     vctrl the stepping converges, here started from the bench's previous operating point, which
     also helps a band whose own stepping fails.
     """

@@ -199,31 +199,32 @@ Each figure is the worst at that corner, over its mismatch samples and supply an
 
 | Item | Reason |
 |---|---|
-| row `nonoverlap` | missed at every corner on the extracted core with the larger boost capacitors: -202.3 mV at tt, -260.9 mV at ss and -119.8 mV at ff with every phase output carrying its next stages and the bias with its beta-multiplier subtraction (ring bench, CI run of commit 5e0192a; -195.8, -253.2 and -132.6 mV with the samplers alone, CI run of commit 7a342e8); the schematic core read +12.3, -38.7 and +31.5 mV (CI run of commit b702732) and the extracted core with the first capacitors -45.2, -123.9 and +1.1 mV, but that core fell into its common-mode latch after release; the capacitors that keep the drawn core out of the latch pump the low rails deeper, and pump switches with thresholds set against the deeper rails are not built; the release transient's margin also depends on the release phase (design notes, vco_mirror and ring_core); best of three recorded attempts and two width searches at ss on the schematic, and two capacitor sizes on the drawn core |
+| row `nonoverlap` | missed at every corner on the extracted core with the larger boost capacitors: -186.9 mV at tt, -253.4 mV at ss and -108.9 mV at ff, best ff (ring bench, CI run of commit f3f869a, on the mirror with its hold bypass; -202.3, -260.9 and -119.8 mV in the CI run of commit 5e0192a; -195.8, -253.2 and -132.6 mV with the samplers alone, CI run of commit 7a342e8); the schematic core read +12.3, -38.7 and +31.5 mV (CI run of commit b702732) and the extracted core with the first capacitors -45.2, -123.9 and +1.1 mV, but that core fell into its common-mode latch after release; the capacitors that keep the drawn core out of the latch pump the low rails deeper, and pump switches with thresholds set against the deeper rails are not built; the release transient's margin also depends on the release phase (design notes, vco_mirror and ring_core); best of three recorded attempts and two width searches at ss on the schematic, and two capacitor sizes on the drawn core |
 | row `flow_routing` | met outside CI on the present RTL: 0 violations after detailed routing (signoff sim of the flow bench in the sweeps configuration, as make flow runs it, on the RTL of commit ce5b90c, which has the release check, routed layout, figures read by benches/flow.py's report reader), but the stock flow took 17.3 CPU-minutes on one thread, most of it in detailed routing, which CI has no room for (ci_time), so signoff run does not measure it; on the RTL before the release check (commit 41ac4f1) the same flow gave 0 violations, 0.203 ns and 0.142 ns in 20.6 CPU-minutes, and the earlier stop in detailed routing with DRT-0218 (RTL of commit 67c3519) has not recurred since |
 | row `flow_setup` | met outside CI on the present RTL: 0.633 ns of setup slack at the slow corner with the 5% derate (signoff sim of the flow bench in the sweeps configuration, as make flow runs it, on the RTL of commit ce5b90c, which has the release check, routed layout, figures read by benches/flow.py's report reader), but the stock flow took 17.3 CPU-minutes on one thread, most of it in detailed routing, which CI has no room for (ci_time), so signoff run does not measure it; on the RTL before the release check (commit 41ac4f1) the same flow gave 0 violations, 0.203 ns and 0.142 ns in 20.6 CPU-minutes, and the earlier stop in detailed routing with DRT-0218 (RTL of commit 67c3519) has not recurred since |
 | row `flow_hold` | met outside CI on the present RTL: 0.151 ns of hold slack at the fast corner with the 5% derate (signoff sim of the flow bench in the sweeps configuration, as make flow runs it, on the RTL of commit ce5b90c, which has the release check, routed layout, figures read by benches/flow.py's report reader), but the stock flow took 17.3 CPU-minutes on one thread, most of it in detailed routing, which CI has no room for (ci_time), so signoff run does not measure it; on the RTL before the release check (commit 41ac4f1) the same flow gave 0 violations, 0.203 ns and 0.142 ns in 20.6 CPU-minutes, and the earlier stop in detailed routing with DRT-0218 (RTL of commit 67c3519) has not recurred since |
-| row `power` | missed outside CI on the drawn ring core: 17.24 mW at tt against 16 (make power, power bench by signoff sim on the extracted ring core with the other blocks schematic, design-time run of commit 49510a5, 607.9 CPU-seconds), of which the analog IP is 15.76 mW (ring 11.47, buffers 3.18, monitor 0.65 still converting, pump 0.29, divider 0.17) and the logic 1.48 mW (logic_power bench, the flow's routed netlist in lock with the monitor off: clock 1.40, switching 0.08, leakage 0.001; 294.6 CPU-seconds on its own); the ring part is 3 mW over the plan's 8.5 mW and the ring is not yet redesigned for it; the bench stays outside CI because the logic part needs the flow's netlist and SPEF, which CI does not build, and a Yosys netlist of the RTL, which CI could build, reads 0.88 mW (logic_power_synth bench, 147.4 CPU-seconds) because it has no clock tree |
+| row `power` | missed outside CI on the drawn ring core: 17.24 mW at tt against 16 (make power, power bench by signoff sim on the extracted ring core with the other blocks schematic, design-time run of commit 49510a5, 607.9 CPU-seconds), of which the analog IP is 15.76 mW (ring 11.47, buffers 3.18, monitor 0.65 still converting, pump 0.29, divider 0.17) and the logic 1.48 mW (logic_power bench, the flow's routed netlist in lock with the monitor off: clock 1.40, switching 0.08, leakage 0.001; 294.6 CPU-seconds on its own); the ring part is 3 mW over the plan's 8.5 mW and the ring is not yet redesigned for it; the bench has not been rerun since the mirror's hold bypass and enable and the pump's bandgap taps, and its closed run does not take the loop deck's starting point from a run with C1 at vctrl (loop notes, History); the bench stays outside CI because the logic part needs the flow's netlist and SPEF, which CI does not build, and a Yosys netlist of the RTL, which CI could build, reads 0.88 mW (logic_power_synth bench, 147.4 CPU-seconds) because it has no clock tree |
 | part `crossings` | make crossings ran the bias, pfd, cp, phase_buffer, divider, monitor_det and ring benches at ss cold, ff hot at 1.71 V and tt at both ends with the passives opposite (doc/crossings.md, commit f0c6eea, schematic): every bench ran; the ring's pump margin misses in the hot runs (-403.8 mV at ff hot, -49.4 mV at tt hot, the same cause as ring_ends_nonoverlap), the monitor detector read 55.5 deg for a true 50 at ff hot (55.76 deg on the final comparator, and 55.06 deg after the mend of its selector and XOR, monitor_det bench, signoff sim of commit 5b463cc, schematic), read 51.37% for a true 48% duty at ss cold after that mend (49.02% before), and at tt hot stopped at the bench's settling check (0.51 LSB against 0.5), and the bias gave 44.0 to 49.5 uA on i_vco there before its beta-multiplier subtraction, which the crossings have not rerun; these misses are not mended yet |
-| row `ring_ends_nonoverlap` | missed at all twelve points on the extracted core with the larger boost capacitors, from -82.6 mV (ss, -40 C, 1.71 V) to -292.5 mV (tt, 125 C, 1.89 V) with every phase output carrying its next stages (ring_ends bench, CI run of commit 5e0192a; -85.2 to -293.1 mV with the samplers alone, CI run of commit 7a342e8); on the schematic core it missed at the six 125 C points and at ff, -40 C, 1.89 V (CI run of commit 0d41d67); the same cause as nonoverlap, and the core's pumps are not resized for the drawn load yet |
+| row `ring_ends_nonoverlap` | missed at all twelve points on the extracted core with the larger boost capacitors, from -86.1 mV at best (ss, -40 C, 1.71 V) to -278.3 mV (tt, 125 C, 1.89 V) with every phase output carrying its next stages (ring_ends bench, CI run of commit f3f869a; -82.6 to -292.5 mV in the CI run of commit 5e0192a; -85.2 to -293.1 mV with the samplers alone, CI run of commit 7a342e8); on the schematic core it missed at the six 125 C points and at ff, -40 C, 1.89 V (CI run of commit 0d41d67); the same cause as nonoverlap, and the core's pumps are not resized for the drawn load yet |
 | part `temperature_knee` | the temperature sink is now near zero when cold (-0.21, -0.69 and +0.72 uA at tt, ss and ff, -40 C, 1.71 V, design-time DC runs of bias and mirror on the schematic, commit d4aa2bc), which puts the fine path's knee at or below the low tap when cold at tt and ff (0.68 and 1.72 mA/V into vring at 0.5 V, band 6, against 0.02 and 0.08 before), but at ss and -40 C the follower and the diode alone leave the knee near 0.55 V (0.04 mA/V at 0.5 V, 0.67 at 0.6 V); calibrated lock points sit at 0.90 to 1.17 V, clear of it; a fine path whose own offset clears the low tap at ss when cold is not built (design notes, vco_mirror) |
-| part `drift_supply` | the drift row runs each corner at its own supply only; the other supply doubles the bench's runs, two search runs of up to 2340 ns and four window runs of 264 ns a corner more (up to 5736 ns of simulated time, 12.4 to 17.5 CPU-minutes a corner by the drift bench's signoff sim runs of commit 5906fb4), and is left until CI's time allows it |
+| part `drift_supply` | the drift row runs each corner at its own supply only; the other supply doubles the bench's runs, two search runs of up to 1764 ns after their estimates and four window runs of 48 ns after their estimates a corner more (34.2 CPU-minutes for the bench over the three corners in the CI run of commit f3f869a), and is left until CI's time allows it |
 | part `monitor_row` | the monitor bench runs outside CI (make monitor, 2.2 to 4.5 CPU-minutes a corner on a loaded machine, 9.2 for the three corners), so signoff run does not measure the stretch row monitor_spacing; by that bench (commit 5b463cc, ring core extracted, other blocks on the schematic) the self-test reads codes 0 and 255 at every corner and the row is met at tt (0.93 deg), ss (0.45 deg) and ff (0.54 deg) since the second selector's gates were grouped by reading and the XOR and its inverter resized (1.63, 4.46 and 0.87 deg before); the bench has not been run at the crossings since, and the monitor_det bench at 50 deg reads 2.2 deg high at ss and ff and 5.1 deg high at ff, 125 C, 1.71 V, which is not mended; the same mend moved the duty readings of the monitor_det bench 0.4 to 2.4% up, to 1.4 to 1.8% high at the corners and 3.4% high at ss, -40 C, 1.71 V (design notes, monitor_det) |
 | part `loop_logic` | not built: the closed loop on transistors with asaro_ctrl in d_cosim driving hold and its lock detector counting the transistors' fb_clk, printing the reference cycle at which lock rises; the loop bench drops hold from the bench itself, and the logic's lock detector runs only in the logic bench around its Python plant |
 | `signoff:netlist_label` | tool: in the models configuration signoff labels every figure of a bench that holds ring_core "schematic" (values.csv netlist column, and "met on the schematic" in table.md), while the decks it wrote held the extracted core (each run's cells.spice reads "ring_core, extracted by the project"; seen in signoff sim of the phases bench at tt on commit 048f935); the datasheet and the README print the netlist that each run's cells.spice names beside signoff's label (tools/fill_datasheet.py, asaro/runs.py) |
 | row `logic_bench` | 1 failure in 200 checks (20 cases) at tt (logic bench, CI run of commit f3f869a, on the tuning files regenerated from ring bench runs on the mirror with its hold bypass): the case range_high_end finds bands 6 and 7 at the high tap at ss more than four counts apart (603.4 and 621.5 MHz), so the bands' overlap at the window's top is short of what the case asks at ss; divider_drops_edges, which failed twice on the earlier curves (commit ce5b90c), passes on these (the loop bench read band 4 at 608.5 MHz at the middle tap at tt in the same CI run, below the divider's 620 MHz); the band step at ss is not redesigned yet (design notes, logic) |
 | `asaro_phase:faults:logic_rising_sample` | the planted Gray-counter fault (sampled on the rising edge) still fails the logic bench (11 failures in 200 checks on commit ce5b90c against the clean bench's 2 then, the patch applied to a copy and the logic bench run there by hand), but signoff can't count it as caught while logic_bench itself fails, now once in range_high_end (row logic_bench, pending) |
 | part `ci_time` | CI is over its budget: the CI run of commit f3f869a on a clean clone took 253.2 CPU-minutes and 42.2 minutes of wall time on an 8-core machine (README, CI time), against the 150 aimed at and the 160 that a 2-core machine can finish within 120 minutes; a 2-core run was not made, and at the 0.69 minutes of wall time a CPU-minute that the earlier estimate took it would need about 175 minutes. For the first 20 minutes of that run three more ngspice runs shared the machine, which inflates CPU time: the model bench, whose code and netlists did not change, took 28.4 CPU-minutes against 22.0 in the CI run of commit ce5b90c. By bench: loop 59.9, ring 39.5, spur 34.5, drift 34.2, model 28.4, power_up 16.7 (new in CI), phases 13.1, ring_ends 12.6 (24.2 before the mirror's hold bypass). The loop and spur benches now run an operating-point run before each of their ring runs (loop notes, History). Built on side branches and not in this tree: the model bench's probes started at the running vring and fitted from 30 to 130 ns after release, 20.9 CPU-minutes over the three corners against 27.5 before with every row met and the same bands and trims (signoff sim at a load of 5 to 12 on 8 cores); the loop deck's calibration released early (loop, Run time), which held too few cycles at ss |
-| row `ring_ratings_terminal` | missed at all twelve points: 2.12 to 2.43 V against 1.95 (CI run of commit a81aa70, extracted ring core, ring_ends bench; 2.16 to 2.39 V at tt, 2.20 to 2.43 V at ss, 2.12 to 2.35 V at ff, highest at 1.89 V): the keepers' start-up NMOS, whose gate sits at vdd once start falls while their channel sits on the pumped low rail, a phase buffer's input PMOS, whose gate follows the ring node below ground, at tt, -40 C, 1.71 V and ss, -40 C, 1.89 V, and a PMOS on a boosted high rail, gate to drain, at ss, -40 C, 1.71 V; the ring is not yet redesigned inside the ratings (design review, finding 16) |
-| row `ring_ratings_body_n` | missed at all twelve points: 0.41 to 0.54 V against 0.3 (CI run of commit a81aa70, extracted ring core, ring_ends bench; 0.45 to 0.50 V at tt, 0.49 to 0.54 V at ss, 0.41 to 0.46 V at ff), the core NMOS whose n+ sources sit on the pumped low rails in the substrate; not redesigned yet (design review, finding 16) |
-| row `ring_ratings_body_p` | missed at all twelve points: 0.32 to 0.55 V against 0.1 (CI run of commit a81aa70, extracted ring core, ring_ends bench; 0.32 to 0.55 V at tt, 0.33 to 0.55 V at ss, 0.36 to 0.49 V at ff), the keepers' start-up PMOS and a high pump switch, each with its well on a boosted high rail and vring above it in the release transient; not redesigned yet (design review, finding 16) |
-| `ring_core:spec:core_ratings_terminal` | missed: 2.28, 2.20 and 2.35 V at tt, ss and ff against 1.95 (CI run of commit a81aa70, extracted ring core, core bench), a keeper's start-up PMOS from vdd to the keeper gate that follows the pumped low rail at tt and a keeper's start-up NMOS across to the low rail at ss and ff; not redesigned yet (design review, finding 16) |
-| `ring_core:spec:core_ratings_body_n` | missed: 0.48, 0.49 and 0.46 V at tt, ss and ff against 0.3 (CI run of commit a81aa70, extracted ring core, core bench), a core NMOS with its source on a pumped low rail in the substrate; not redesigned yet (design review, finding 16) |
-| `ring_core:spec:core_ratings_body_p` | missed: 0.39, 0.33 and 0.49 V at tt, ss and ff against 0.1 (CI run of commit a81aa70, extracted ring core, core bench), the keepers' start-up PMOS or a high pump switch with its well on a boosted high rail, 10 to 11 ns after release; not redesigned yet (design review, finding 16) |
+| row `ring_ratings_terminal` | missed at all twelve points: 2.12 V at best (ff, 125 C, 1.71 V) to 2.43 V against 1.95 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 2.17 to 2.38 V at tt, 2.20 to 2.43 V at ss, 2.12 to 2.35 V at ff, highest at ss, -40 C, 1.89 V; the same spread as in the CI run of commit a81aa70): the keepers' start-up NMOS, whose gate sits at vdd once start falls while their channel sits on the pumped low rail, a phase buffer's input PMOS, whose gate follows the ring node below ground, at tt, -40 C, 1.71 V and ss, -40 C, 1.89 V, and a PMOS on a boosted high rail, gate to drain, at ss, -40 C, 1.71 V; the ring is not yet redesigned inside the ratings (design review, finding 16) |
+| row `ring_ratings_body_n` | missed at all twelve points: 0.41 V at best (ff, 125 C, 1.71 V) to 0.54 V against 0.3 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 0.46 to 0.49 V at tt, 0.49 to 0.54 V at ss, 0.41 to 0.46 V at ff), the core NMOS whose n+ sources sit on the pumped low rails in the substrate; not redesigned yet (design review, finding 16) |
+| row `ring_ratings_body_p` | missed at all twelve points: 0.33 V at best (tt, 125 C, 1.71 V) to 0.55 V against 0.1 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 0.33 to 0.55 V at tt, 0.33 to 0.55 V at ss, 0.36 to 0.48 V at ff), the keepers' start-up PMOS and a high pump switch, each with its well on a boosted high rail and vring above it in the release transient; not redesigned yet (design review, finding 16) |
+| `ring_core:spec:core_ratings_terminal` | missed: 2.28, 2.20 and 2.35 V at tt, ss and ff against 1.95, best ss (CI run of commit f3f869a, extracted ring core, core bench; the same in that of commit a81aa70), a keeper's start-up PMOS from vdd to the keeper gate that follows the pumped low rail at tt and a keeper's start-up NMOS across to the low rail at ss and ff; not redesigned yet (design review, finding 16) |
+| `ring_core:spec:core_ratings_body_n` | missed: 0.48, 0.49 and 0.46 V at tt, ss and ff against 0.3, best ff (CI run of commit f3f869a, extracted ring core, core bench; the same in that of commit a81aa70), a core NMOS with its source on a pumped low rail in the substrate; not redesigned yet (design review, finding 16) |
+| `ring_core:spec:core_ratings_body_p` | missed: 0.38, 0.34 and 0.48 V at tt, ss and ff against 0.1, best ss (CI run of commit f3f869a, extracted ring core, core bench; 0.39, 0.33 and 0.49 V in that of commit a81aa70), the keepers' start-up PMOS or a high pump switch with its well on a boosted high rail, 10 to 11 ns after release; not redesigned yet (design review, finding 16) |
 | part `spur_ring_source` | the spur bench's pump runs (detector, pump, filter, bias and mirror in lock) hold the mirror's output with an ideal voltage source at the vring that the mirror-fed ring reads at the lock point, and read the reference tone of the mirror's current into it; the ring core that the mirror feeds is not in those runs, because it would have to oscillate through every run of the bench (benches/spur.sp, benches/spur.py); a kit-device stand-in for the ring's load on vring, or the ring itself in the ripple run, is not built |
 | part `model_tuning` | not built: the model bench signs bandwidth, phase_margin, jitter, cold_start_lock and ring_fom on its own tuning probes (model_ring deck, released 3 ns after the operating point, settled frequency fitted), while the loop bench's search runs on the whole clock path; at ff the two keep different bands one count apart (band 2 counted 66 on the model's probes, band 1 counted 62 and band 2 counted 67 on the clock path), and on the clock path's band 1 the model reads ring_fom -140.56 dB against -141 at ff, with every other model row met (design notes, model; signoff sim of commit 8e49875), so the model bench was left on its own probes and the model rows at ff are signed on a band that the clock path's search does not keep |
 | row `off_current` | missed: 2858 to 3584 uA against 10 at 1.89 V, -40 and 125 C, worst ff at -40 C (off bench, CI run of commit f3f869a, extracted ring core, the rest schematic): the mirror and the pump now turn off with ring_en, and vring and vctrl sit at ground, but with every ring node low both inputs of each phase buffer are equal and its cross-coupled stage fights itself (2.823 mA over the eight buffers in a probed-supply .op at ss, -40 C), and the divider's dynamic nodes draw 42 uA with its clock stopped; an enable in the buffer's latch pull-ups and pull-ups on the divider's nodes were built on a side branch and cut this to 1 to 8 uA at tt and ss and 44 uA at ff, 125 C, where the monitor detector alone leaks 14 uA, but the changed buffer drew a new mismatch set in which phase_spacing read 3.11 deg at ss (3.07 deg with the switches bypassed), so that change is not in this tree |
 | part `ring_deck_estimate` | the ring deck (asaro/ring_deck.py) estimates the running vring from 10 to 20 ns of a run that releases start at 4 ns, which overlaps the ring's start-up transient; the same window in the drift deck at ss and -40 C set vring 0.13 V above the running level and moved drift_margin_pct from 2.32 to 1.75% (design notes, drift), so the drift deck now reads 20 to 30 ns of 30 ns runs; in the ring bench's start-up runs, which release start at 640 ns, the same estimate reads a stopped ring's vring (read from the code, not run); and .ic holds vring only at the operating point, so with the ring stopped the mirror lifts vring by 0.1 to 0.15 V before the release at 4 ns, which left the model bench's probes 0.04 to 0.13% above their settled frequency 30 ns after release (design-time runs of the model_ring deck on a side branch); whether the ring and ring_ends benches read high by about 0.1% from it was not checked |
+| part `mirror_pump_ratings` | the ratings rows read the ring core's and the phase buffers' inputs only (asaro/ratings.py); the mirror's new enable and bypass switches, its temperature sink and the pump's bandgap and hold driver have no check of their terminal voltages and body bias at the range ends, which has not been run |
 <!-- end generated: pending -->
 
 ## Plots

@@ -112,7 +112,8 @@ module asaro_monitor
   end
 
   assign reading_bad = span[9] || (span[8:0] < span_needed);
-  assign selftest_bad = (int'(zero) > MON_SELFTEST_CODES) || (int'(found) < 255 - MON_SELFTEST_CODES);
+  assign selftest_bad = (int'(zero) < MON_ZERO_MIN) || (int'(zero) > MON_ZERO_MAX)
+                     || (int'(found) < MON_FULL_MIN) || (int'(found) > MON_FULL_MAX);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cmp_q <= 1'b0;

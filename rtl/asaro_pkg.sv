@@ -49,7 +49,11 @@ package asaro_pkg;
   localparam int MON_SETTLE_CYCLES = 48;
   localparam int MON_FREQ_CYCLES = 128;
   localparam int MON_FREQ_TOLERANCE = 1;
-  localparam int MON_SELFTEST_CODES = 1;
+  // Codes that the zero (select 16) and full-scale (select 17) self-test readings must fall within
+  localparam int MON_ZERO_MIN = 0;
+  localparam int MON_ZERO_MAX = 1;
+  localparam int MON_FULL_MIN = 254;
+  localparam int MON_FULL_MAX = 255;
 
   // Duty and spacing limits around 50% and 45 deg, in hundredths of a percent and of a degree. Each
   // tolerance is the specification's plus the detector's worst measured reading error, so that a good

@@ -56,7 +56,7 @@ def schedule(constants, spacings=SPACINGS, period=CLOCK_PERIOD):
     The wrapper requests a run on the first clock edge after reset, and the sequencer starts on
     the next. A reading is the settling wait and three clock cycles for each bit of the search.
     The wrapper runs the spacing readings after the zero reading, so that their average starts
-    from 0 V rather than from full scale, and the full-scale reading last.
+    from the zero reading's pedestal rather than from full scale, and the full-scale reading last.
     """
     if spacings < 1:
         raise ScheduleError("the bench needs at least one spacing reading")

@@ -19,8 +19,8 @@ DUTY0 = 0.48
 OFFSET1_DEG = 50.0
 CLOCK_PERIOD = 20e-9
 BITS = 8
-FILTER_RATIO = 0.4
-LSB_AT_COMPARATOR = FILTER_RATIO / 256
+# the ladder's tap spans 0 to 0.4 of vdd
+LSB_AT_COMPARATOR = 0.4 / 256
 
 # reading: select code, whether the phases run, and the settling time before the search
 READINGS = {
@@ -70,7 +70,7 @@ def search_control(name, times, vdd, data):
         if step < BITS:
             lines += [f"let trial = code + {2 ** (BITS - 1 - step)}", *set_code("trial", vdd)]
         lines += ["resume"]
-    lines += [f'echo "{name}_code = $&code"', "set wr_singlescale", "set wr_vecnames", f"wrdata {data} v(xdet.avg)"]
+    lines += [f'echo "{name}_code = $&code"', "set wr_singlescale", "set wr_vecnames", f"wrdata {data} v(xdet.avg) v(xdet.drive) v(xdet.ped)"]
     return lines
 
 
@@ -78,7 +78,20 @@ def select_params(select, vdd):
     return {f"sel{bit}": vdd * ((select >> bit) & 1) for bit in range(5)}
 
 
-def preset(name, select, vdd, drive=None):
+def steady_state(drive, ends):
+    """avg and the pedestal driver's level for a mean XOR drive, from the self-tests' operating points.
+
+    The filter is linear in the drive, so avg lies on the line through the zero and full-scale points,
+    each a (drive, avg, ped) triple read at t = 0 of that self-test's run.
+    """
+    (drive0, avg0, ped0), (drive1, avg1, ped1) = ends["zero"], ends["full"]
+    if drive1 - drive0 < 0.5:
+        raise measure.MeasureError(f"the self-tests' drives {drive0:.3f} and {drive1:.3f} V do not span the XOR's swing")
+    avg = avg0 + (avg1 - avg0) * (drive - drive0) / (drive1 - drive0)
+    return avg, (ped0 + ped1) / 2
+
+
+def preset(name, select, vdd, ends, drive=None):
     """Mean of the XOR driver over whole phase cycles of a short run, which sets the filter's steady state.
 
     The driver's levels sag with the current that charges the filter, so a run from an empty filter
@@ -91,7 +104,8 @@ def preset(name, select, vdd, drive=None):
     params.update(select_params(select, vdd))
     includes = list(INCLUDES)
     if drive is not None:
-        params.update(start_drive=f"{drive:.6g}", start_avg=f"{FILTER_RATIO * drive:.6g}")
+        avg, ped = steady_state(drive, ends)
+        params.update(start_drive=f"{drive:.6g}", start_avg=f"{avg:.6g}", ped_level=f"{ped:.6g}")
         includes.append("benches/monitor_det_start.sp")
     control = ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} v(xdet.drive) v(clk_ph0) v(clk_ph1)"]
     spice.run(run, spice.deck(run, "benches/monitor_det.sp", params, includes, control))
@@ -101,7 +115,7 @@ def preset(name, select, vdd, drive=None):
     return mean, table
 
 
-def search(name, vdd, presets):
+def search(name, vdd, presets, ends):
     """Code found for one reading. A reading with running phases leaves its preset run's waveforms in presets."""
     select, phases, settle = READINGS[name]
     times = search_times(settle)
@@ -114,10 +128,10 @@ def search(name, vdd, presets):
     if phases:
         # The filter starts at its steady state, which saves the six time constants that the logic
         # waits after a select change; the check below shows the start was right.
-        drive, _ = preset(name, select, vdd)
-        drive, presets[name] = preset(name, select, vdd, drive)
-        start = FILTER_RATIO * drive
-        params.update(start_drive=f"{drive:.6g}", start_avg=f"{start:.6g}")
+        drive, _ = preset(name, select, vdd, ends)
+        drive, presets[name] = preset(name, select, vdd, ends, drive)
+        start, ped = steady_state(drive, ends)
+        params.update(start_drive=f"{drive:.6g}", start_avg=f"{start:.6g}", ped_level=f"{ped:.6g}")
         includes.append("benches/monitor_det_start.sp")
     log = spice.run(run, spice.deck(run, "benches/monitor_det.sp", params, includes,
                                     search_control(name, times, vdd, data)))
@@ -125,8 +139,11 @@ def search(name, vdd, presets):
     if f"{name}_code" not in found:
         raise spice.SimulationError(f"{run}: the search printed no code")
 
-    if phases:
-        average = waves.read(spice.folder() / data)
+    average = waves.read(spice.folder() / data)
+    if not phases:
+        # a self-test starts from its operating point, which places the filter's line for the phase readings
+        ends[name] = tuple(float(average[node][0]) for node in ("v(xdet.drive)", "v(xdet.avg)", "v(xdet.ped)"))
+    else:
         drift = drift_lsb(average["time"], average["v(xdet.avg)"], start, times[0], vdd)
         if drift > 0.5:
             raise measure.MeasureError(f"{run}: the average moved {drift:.2f} LSB before the search, so it did not start settled")
@@ -159,8 +176,8 @@ def corrected(code, zero, full):
 
 def main():
     vdd = spice.corner()["vdd"]
-    presets = {}
-    codes = {name: search(name, vdd, presets) for name in READINGS}
+    presets, ends = {}, {}
+    codes = {name: search(name, vdd, presets, ends) for name in READINGS}
     duty_true, spacing_true = true_values(presets["spacing01"], PRESET_START)
 
     print(f"zero_code = {codes['zero']}")

@@ -8,10 +8,10 @@ which is one comparison every three cycles of the 50 MHz reference (asaro_monito
 both codes and their margin inside the window that the logic accepts (rtl/asaro_pkg.sv), and signoff
 runs it at each corner under the kit's mismatch, one sample a run.
 
-The latch regenerates within a few nanoseconds of each clock edge, and a step of 0.2 ns or more
-leaves that unresolved, so a source that drives nothing but its own resistor puts a breakpoint every
-50 ps over the first 2.5 ns of each evaluation; elsewhere the step is at most 1 ns. Against runs at a
-fixed 10 ps step the codes agreed in every run compared (design notes, monitor_det).
+The latch regenerates within a few nanoseconds of each clock edge, which a coarse step can leave
+unresolved, so a source that drives nothing but its own resistor puts a breakpoint every 50 ps over
+the first 2.5 ns of each evaluation; elsewhere the step is at most 1 ns. Against runs at a fixed 10 ps
+step the codes agreed in every run compared (design notes, monitor_det).
 """
 
 import re

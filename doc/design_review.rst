@@ -304,8 +304,8 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
        at ss and 3 and 251 at ff, and ``mon_fail`` would be set.
      - moderate
      - Fixed: the latch gets a kick, the preamplifier a low-threshold pair with its well at ``vdd``,
-       and the filter 0.59 pF; the self-test reads codes 0 and 255 at every corner and crossing
-       (design notes, monitor_det and monitor). The spacing reading still misses at ss.
+       and the filter 0.59 pF; the self-test reads codes 22 and 228, at its filter's ratios, at
+       every corner (design notes, monitor_det and monitor).
      - ``monitor`` bench (``make monitor``); pending row ``monitor_row``.
    * - L5
      - The start-up release's pump margin depends on where in its cycle the ring is released: a
@@ -352,6 +352,13 @@ monitor ran under its sequencer. No reviewer outside the work has read them yet.
      - Bench: the probes read 250 ns. Circuit: the bypass switches are 12 um; a longer bypass delay
        or band sources that couple less of ``vring`` is not built yet.
      - ``model`` bench (design notes, ring_core, Larger boost capacitors on the drawn core).
+   * - L10
+     - Under mismatch the comparator's offset took the self-test outside its one-code window in
+       14 of 20 samples.
+     - serious
+     - Fixed: a pedestal keeps both readings inside the ladder; the window reaches 20 codes either
+       side.
+     - ``monitor_selftest`` rows; pedestal fault.
 
 Third review: the drawn ring core
 ---------------------------------

@@ -49,20 +49,24 @@ package asaro_pkg;
   localparam int MON_SETTLE_CYCLES = 48;
   localparam int MON_FREQ_CYCLES = 128;
   localparam int MON_FREQ_TOLERANCE = 1;
-  // Codes that the zero (select 16) and full-scale (select 17) self-test readings must fall within
-  localparam int MON_ZERO_MIN = 0;
-  localparam int MON_ZERO_MAX = 1;
-  localparam int MON_FULL_MIN = 254;
-  localparam int MON_FULL_MAX = 255;
+  // Codes that the zero (select 16) and full-scale (select 17) self-test readings must fall within. The
+  // detector's filter ratios put zero near code 23 and full scale near 229 (spice/monitor_det.spice),
+  // and each window reaches about 20 codes, 56 mV at the comparator, to either side for the comparator's
+  // offset from mismatch, which moves both readings the same way and which the readings' correction
+  // takes out.
+  localparam int MON_ZERO_MIN = 2;
+  localparam int MON_ZERO_MAX = 43;
+  localparam int MON_FULL_MIN = 208;
+  localparam int MON_FULL_MAX = 248;
 
   // Duty and spacing limits around 50% and 45 deg, in hundredths of a percent and of a degree. Each
   // tolerance is the specification's plus the detector's worst measured reading error, so that a good
   // part never fails on the detector's error:
   //   spacing 300 + 506 = 806, so 36.94 to 53.06 deg
   //   duty    300 + 337 = 637, so 43.63 to 56.37%
-  // The errors are the worst that the mended detector read at the crossings of the ranges, both in
-  // the monitor_det bench on the schematic: 55.06 deg for a true 50 at ff, 125 C and 1.71 V, and
-  // 51.37% for a true 48% at ss, -40 C and 1.71 V (design notes, monitor_det).
+  // The errors are the worst that the detector read at the crossings of the ranges in the monitor_det
+  // bench on the schematic before its pedestal, spacing at ff, 125 C and 1.71 V and duty at ss, -40 C
+  // and 1.71 V; with the pedestal both read within them (design notes, monitor_det).
   localparam int MON_SPACING_SPEC_CDEG = 300;
   localparam int MON_SPACING_ERROR_CDEG = 506;
   localparam int MON_DUTY_SPEC_CPCT = 300;

@@ -76,8 +76,11 @@ Xxor_b xor xor_b vdd vss monitor_inv_xor
 Xdrive_a xor_b drive vdd vss monitor_inv_drive
 Xdrive_b xor_b drive vdd vss monitor_inv_drive
 
-* averaging filter, 0.4 of the XOR average at avg
-* Filter and ladder divide by the same unit ratio (12:8 here, 3:2 there), so their gains match.
+* averaging filter with a pedestal: the XOR average at avg is 0.321 of vdd over 0.036 of vdd
+* The ladder's tap spans 0 to 0.4 of vdd. The pedestal puts the zero self-test near code 23 and the
+* 16:8 divide puts full scale near code 229, so the comparator's offset from mismatch moves both
+* readings inside the ladder in either direction, and the self-test's codes take it out of every reading.
+* Units 13 to 16 of the divide and the pedestal chain are written at the end of this subcircuit.
 XRf1 drive f1 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRf2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRf3 f2 f3 vss sky130_fd_pr__res_high_po w=1 l=29.6
@@ -89,7 +92,7 @@ XRf8 f7 f8 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRf9 f8 f9 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRf10 f9 f10 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRf11 f10 f11 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRf12 f11 avg vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRf12 f11 f12 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg1 avg g1 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg2 g1 g2 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg3 g2 g3 vss sky130_fd_pr__res_high_po w=1 l=29.6
@@ -98,7 +101,7 @@ XRg5 g4 g5 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg6 g5 g6 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg7 g6 g7 vss sky130_fd_pr__res_high_po w=1 l=29.6
 XRg8 g7 vss vss sky130_fd_pr__res_high_po w=1 l=29.6
-XCf avg vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 0.59 pF on 48 kOhm: about 28 ns at tt, 21 ns at ff, 38 ns at ss
+XCf avg vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 0.59 pF on 51 kOhm: time constant near 30 ns, well inside the 48-cycle settling
 
 * code drivers
 Xcode0_b code0 en code0_b vdd vss monitor_nand2
@@ -218,6 +221,30 @@ Xhold_b s2_b held en held_b vdd vss monitor_nand3
 Xout held_b cmp vdd vss monitor_inv
 Xout_twin held twin vdd vss monitor_inv
 
+* divide units 13 to 16 and the pedestal, last in the subcircuit so that every earlier device keeps
+* the kit's mismatch draw of a given seed, as in the runs before the pedestal
+XRf13 f12 f13 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRf14 f13 f14 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRf15 f14 f15 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRf16 f15 avg vss sky130_fd_pr__res_high_po w=1 l=29.6
+* pedestal from vdd while en is high, off with it: 14 segments of about 100 kOhm, 1.4 MOhm against the
+* 51 kOhm of the divide. It is res_high_po like the divide, so its share moves only with the narrow
+* segments' end resistance, and the self-test measures it in every run.
+Xped en_b ped vdd vss monitor_inv
+XRp1 ped p1 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp2 p1 p2 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp3 p2 p3 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp4 p3 p4 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp5 p4 p5 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp6 p5 p6 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp7 p6 p7 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp8 p7 p8 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp9 p8 p9 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp10 p9 p10 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp11 p10 p11 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp12 p11 p12 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp13 p12 p13 vss sky130_fd_pr__res_high_po w=0.35 l=103.6
+XRp14 p13 avg vss sky130_fd_pr__res_high_po w=0.35 l=103.6
 .ends monitor_det
 
 .subckt monitor_inv a y vdd vss

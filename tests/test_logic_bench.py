@@ -142,14 +142,29 @@ def test_monitor_reads_the_mean_of_rising_and_falling_spacing():
     assert model.monitor_target() == 1.0
 
 
+def test_filter_shares_follow_the_divide_and_the_pedestal():
+    plant = load_plant()
+    # 16 units from the XOR driver, 8 to ground and 140 from the pedestal, against a ladder of 0.4 vdd
+    total = 1 / 16 + 1 / 8 + 1 / 140
+    assert plant.MONITOR_ZERO == pytest.approx((1 / 140) / total / 0.4)
+    assert plant.MONITOR_FULL == pytest.approx((1 / 16 + 1 / 140) / total / 0.4)
+    assert 23 < 256 * plant.MONITOR_ZERO < 24
+    assert 228 < 256 * plant.MONITOR_FULL < 229
+
+
 def test_comparator_against_the_ladder():
     plant = load_plant()
     model = plant.Plant(None, None)
+    # a quarter of the XOR's swing sits a quarter of the way from the pedestal to full scale, near code 74.9
     model.average = 0.25
-    model.outputs = outputs(mon_code=63)
+    model.outputs = outputs(mon_code=74)
     assert model.compare() == 1
-    model.outputs = outputs(mon_code=64)
+    model.outputs = outputs(mon_code=75)
     assert model.compare() == 0
+    assert model.code(0.25) == 74
+    assert (model.code(0.0), model.code(1.0)) == (23, 228)
+    model.monitor_offset = 3 / 256
+    assert (model.code(0.0), model.code(1.0)) == (26, 231)
     model.outputs = outputs(mon_code=0, mon_en=0)
     assert model.compare() == 0
     assert math.isclose(model.average, 0.25)

@@ -93,3 +93,23 @@ def test_true_values_fail_on_a_still_phase(corner):
     table = {"time": t, "v(clk_ph0)": clock(t, 0.0, 0.5), "v(clk_ph1)": np.zeros_like(t)}
     with pytest.raises(MeasureError):
         bench.true_values(table, 5e-9)
+
+
+ENDS = {"zero": (0.0, 0.065, 1.80), "full": (1.78, 0.643, 1.78)}
+
+
+def test_steady_state_lies_on_the_line_through_both_self_tests():
+    avg, ped = bench.steady_state(0.89, ENDS)
+    assert avg == pytest.approx((0.065 + 0.643) / 2)
+    assert ped == pytest.approx(1.79)
+    assert bench.steady_state(0.0, ENDS)[0] == pytest.approx(0.065)
+    assert bench.steady_state(1.78, ENDS)[0] == pytest.approx(0.643)
+    # a drive at a quarter of the swing is a quarter of the way up from the pedestal, not from 0 V
+    assert bench.steady_state(0.445, ENDS)[0] == pytest.approx(0.065 + 0.25 * 0.578)
+
+
+def test_steady_state_refuses_self_tests_that_do_not_span_the_swing():
+    with pytest.raises(MeasureError):
+        bench.steady_state(0.9, {"zero": ENDS["full"], "full": ENDS["zero"]})
+    with pytest.raises(MeasureError):
+        bench.steady_state(0.9, {"zero": (0.0, 0.065, 1.8), "full": (0.2, 0.1, 1.8)})

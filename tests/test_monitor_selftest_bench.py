@@ -24,7 +24,7 @@ def test_window_is_read_from_the_package():
     assert bench.acceptance(PACKAGE) == WINDOW
 
 
-def test_the_window_in_the_tree_is_the_one_the_logic_uses():
+def test_the_window_in_the_tree_reads_and_is_ordered():
     window = bench.acceptance(bench.PACKAGE.read_text())
     assert window["MON_ZERO_MAX"] < window["MON_FULL_MIN"]
 

@@ -17,8 +17,13 @@ C2 = 1.5e-12
 # hold driver settles within about 110 ns from either rail (cp notes)
 HOLD_TAU = 20e-9
 PFD_RESET_PS = 220
-# averaging filter of the detector, about 28 ns at tt with its 0.59 pF (monitor_det notes)
-MONITOR_TAU = 28e-9
+# averaging filter of the detector, its 0.59 pF on about 51 kOhm (spice/monitor_det.spice)
+MONITOR_TAU = 30e-9
+# The detector's filter puts the XOR average over a pedestal, in shares of the ladder's 0.4 of vdd: the
+# divide from the XOR driver is 16 units, to ground 8 and from the pedestal 140 (spice/monitor_det.spice)
+_FILTER = (1 / 16, 1 / 8, 1 / 140)
+MONITOR_ZERO = _FILTER[2] / sum(_FILTER) / 0.4
+MONITOR_FULL = (_FILTER[0] + _FILTER[2]) / sum(_FILTER) / 0.4
 MAX_STEP_PS = 2000
 
 
@@ -142,8 +147,15 @@ class Plant:
     def compare(self):
         if not self.outputs["mon_en"]:
             return 0
-        reading = self.average * self.monitor_gain + self.monitor_offset
-        return int(reading > self.outputs["mon_code"] / 256)
+        return int(self.reading(self.average) > self.outputs["mon_code"] / 256)
+
+    def reading(self, average):
+        """The comparator's side of the tap for an XOR average, as a share of the ladder's full scale."""
+        return (MONITOR_ZERO + average * (MONITOR_FULL - MONITOR_ZERO)) * self.monitor_gain + self.monitor_offset
+
+    def code(self, average):
+        """The code that a binary search finds for a settled XOR average: the largest with the reading above the tap."""
+        return min(255, max(0, math.ceil(self.reading(average) * 256) - 1))
 
     async def run(self):
         dut = self.dut

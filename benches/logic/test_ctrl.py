@@ -23,7 +23,8 @@ REFERENCE_HZ = 50e6
 TARGET_HZ = 600e6
 NOMINAL_GAIN = 300e6
 COUNTS = package.read(needed=("WINDOW_CYCLES", "MON_SPACING_SPEC_CDEG", "MON_SPACING_ERROR_CDEG", "START_CYCLES",
-                               "START_TRIES", "RELEASE_MIN_EDGES"))
+                               "START_TRIES", "RELEASE_MIN_EDGES", "MON_ZERO_MIN", "MON_ZERO_MAX", "MON_FULL_MIN",
+                               "MON_FULL_MAX"))
 FAILED_STATE = 8
 
 # registers
@@ -299,10 +300,11 @@ async def cold_start_tt(dut):
     locked = await lock_and_hold(dut, check, plant, "tt")
     status = await monitor_done(dut, check)
     if status is not None:
-        check(status & 0x04 == 0, "tt: self-test within one code (zero at 1)")
+        check(status & 0x04 == 0, "tt: self-test inside its window")
         check(status & 0x20 == 0, "tt: frequency, duty and spacing within limits")
     zero, full = await read(dut, MON_CODE + 4 * 16), await read(dut, MON_CODE + 4 * 17)
-    check((zero, full) == (1, 255), f"tt: self-test codes {zero} and {full}")
+    expected = (plant.code(0.0), plant.code(1.0))
+    check((zero, full) == expected, f"tt: self-test codes {zero} and {full}, expected {expected}")
     if locked is not None:
         check.figures["lock_us_tt"] = locked * REFERENCE_PS * 1e-6
     check.save()
@@ -488,15 +490,17 @@ async def unequal_duty(dut):
 
 @cocotb.test()
 async def selftest_fail(dut):
-    """The zero self-test reads 3 codes up: mon_fail."""
+    """The zero self-test reads 3 codes past the top of its window: mon_fail."""
     check = Checks(dut, "selftest_fail")
-    await bring_up(dut, check, "tt", seed=12, setup=lambda p: setattr(p, "monitor_offset", 3.2 / 256))
+    past = COUNTS["MON_ZERO_MAX"] + 3
+    offset = lambda p: (past + 0.5) / 256 - p.reading(0.0)  # noqa: E731
+    plant = await bring_up(dut, check, "tt", seed=12, setup=lambda p: setattr(p, "monitor_offset", offset(p)))
     await wait_for(dut, lambda: value(dut.lock), 3000)
     status = await monitor_done(dut, check)
     check(value(dut.mon_fail) == 1, "mon_fail set")
     check(status is not None and status & 0x04, "mon_fail in the status register")
     zero = await read(dut, MON_CODE + 4 * 16)
-    check(zero == 3, f"zero code reads 3 ({zero})")
+    check(zero == past == plant.code(0.0), f"zero code reads {past} ({zero})")
     check.save()
 
 

@@ -26,7 +26,7 @@ bias ──► i_vco to vco_mirror, i_mon to monitor_det
 | `ring_core` | Four pseudo-differential bootstrap stages. `ph(k)` runs k·45° after `ph0`, and `ph(k+4)` is the complement of `ph(k)`. |
 | `phase_buffer` | Eight level-restoring buffers, each driving one output. |
 | `divider` | TSPC multi-modulus divider on `clk_ph[0]`, N = 9 + `ratio`. Dummy loads keep the eight outputs equally loaded. |
-| `monitor_det` | XOR of two phases (or one phase alone for its duty cycle), an averaging filter, and a clocked comparator against the tap of an R-2R ladder of res_high_po that `mon_code` sets. |
+| `monitor_det` | XOR of two phases (or one phase alone for its duty cycle), an averaging filter over a pedestal, and a clocked comparator against the tap of an R-2R ladder of res_high_po that `mon_code` sets. |
 | `bias` | Threshold-referenced branch less about a tenth of a beta multiplier's current, with start-up, giving `i_vco`, which falls slightly with temperature, to the mirror and `i_mon` to the monitor. |
 | `asaro_ctrl` | SystemVerilog logic on `ref_clk`: start-up, band search and trim, lock detection, the monitor's sequence and the registers. |
 
@@ -93,7 +93,7 @@ The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32
 | 0x08 | RATIO | 3:0 | `n` | read/write | 12 | Divide ratio N, 9 to 12 (the target is N × 50 MHz) |
 | 0x0C | STATUS | 0 | `lock` | read | 0 | Four consecutive 16-cycle windows of exactly 16 feedback edges, with `pe` low |
 | | | 1 | `cal_fail` | read | 0 | No band reaches the target inside the control window |
-| | | 2 | `mon_fail` | read | 0 | A self-test reading is more than one code from its end of the ladder |
+| | | 2 | `mon_fail` | read | 0 | A self-test reading is outside its window: zero at codes 2 to 43, full scale at 208 to 248 |
 | | | 3 | `mon_busy` | read | 0 | The monitor is running |
 | | | 4 | `mon_done` | read | 0 | The monitor has finished its last run |
 | | | 5 | `mon_error` | read | 0 | Frequency, a duty cycle or a spacing is outside its limits |
@@ -115,7 +115,7 @@ The control logic has an APB3 port on `ref_clk` with 8-bit byte addresses and 32
 | | | 15:8 | `spacing_fail` | read | 0 | Phases k and k + 1 read a rising spacing outside 45 ± 8.06° (the specification's 3° plus the detector's worst measured error) |
 | 0x40 + 4s | MON_CODE[s] | 7:0 | `code` | read | 0 | Raw ladder code of monitor selection s (0 to 17) |
 
-The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty cycle of phase k, 8 to 15 the spacing of phases k and k + 1 (8 + k), 16 the self-test zero (both XOR inputs low) and 17 the self-test full scale (one XOR input held high). The duty and spacing checks use the raw codes corrected by the two self-test codes, so a reading r stands for (r − zero) / (full − zero) of full scale, which is 100% for a duty cycle and 180° for a spacing. The XOR averages the rising and falling spacings, so the rising spacing of phases k and k + 1 is the spacing reading less 180° times (duty of k + 1 − duty of k).
+The monitor's selections follow the detector's `sel` input: 0 to 7 read the duty cycle of phase k, 8 to 15 the spacing of phases k and k + 1 (8 + k), 16 the self-test zero (both XOR inputs low) and 17 the self-test full scale (one XOR input held high). The detector's filter puts zero near code 23 and full scale near code 229 by its resistor ratios, so the comparator's offset moves both self-test readings inside the ladder, whichever its sign, and the correction below takes it out. The duty and spacing checks use the raw codes corrected by the two self-test codes, so a reading r stands for (r − zero) / (full − zero) of full scale, which is 100% for a duty cycle and 180° for a spacing. The XOR averages the rising and falling spacings, so the rising spacing of phases k and k + 1 is the spacing reading less 180° times (duty of k + 1 − duty of k).
 
 ## Performance
 
@@ -204,16 +204,16 @@ Each figure is the worst at that corner, over its mismatch samples and supply an
 | row `flow_setup` | met outside CI on the present RTL: 0.633 ns of setup slack at the slow corner with the 5% derate (signoff sim of the flow bench in the sweeps configuration, as make flow runs it, on the RTL of commit ce5b90c, which has the release check, routed layout, figures read by benches/flow.py's report reader), but the stock flow took 17.3 CPU-minutes on one thread, most of it in detailed routing, which CI has no room for (ci_time), so signoff run does not measure it; on the RTL before the release check (commit 41ac4f1) the same flow gave 0 violations, 0.203 ns and 0.142 ns in 20.6 CPU-minutes, and the earlier stop in detailed routing with DRT-0218 (RTL of commit 67c3519) has not recurred since |
 | row `flow_hold` | met outside CI on the present RTL: 0.151 ns of hold slack at the fast corner with the 5% derate (signoff sim of the flow bench in the sweeps configuration, as make flow runs it, on the RTL of commit ce5b90c, which has the release check, routed layout, figures read by benches/flow.py's report reader), but the stock flow took 17.3 CPU-minutes on one thread, most of it in detailed routing, which CI has no room for (ci_time), so signoff run does not measure it; on the RTL before the release check (commit 41ac4f1) the same flow gave 0 violations, 0.203 ns and 0.142 ns in 20.6 CPU-minutes, and the earlier stop in detailed routing with DRT-0218 (RTL of commit 67c3519) has not recurred since |
 | row `power` | missed outside CI on the drawn ring core: 17.24 mW at tt against 16 (make power, power bench by signoff sim on the extracted ring core with the other blocks schematic, design-time run of commit 49510a5, 607.9 CPU-seconds), of which the analog IP is 15.76 mW (ring 11.47, buffers 3.18, monitor 0.65 still converting, pump 0.29, divider 0.17) and the logic 1.48 mW (logic_power bench, the flow's routed netlist in lock with the monitor off: clock 1.40, switching 0.08, leakage 0.001; 294.6 CPU-seconds on its own); the ring part is 3 mW over the plan's 8.5 mW and the ring is not yet redesigned for it; the bench has not been rerun since the mirror's hold bypass and enable and the pump's bandgap taps, and its closed run does not take the loop deck's starting point from a run with C1 at vctrl (loop notes, History); the bench stays outside CI because the logic part needs the flow's netlist and SPEF, which CI does not build, and a Yosys netlist of the RTL, which CI could build, reads 0.88 mW (logic_power_synth bench, 147.4 CPU-seconds) because it has no clock tree |
-| part `crossings` | make crossings ran the bias, pfd, cp, phase_buffer, divider, monitor_det and ring benches at ss cold, ff hot at 1.71 V and tt at both ends with the passives opposite (doc/crossings.md, commit f0c6eea, schematic): every bench ran; the ring's pump margin misses in the hot runs (-403.8 mV at ff hot, -49.4 mV at tt hot, the same cause as ring_ends_nonoverlap), the monitor detector read 55.5 deg for a true 50 at ff hot (55.76 deg on the final comparator, and 55.06 deg after the mend of its selector and XOR, monitor_det bench, signoff sim of commit 5b463cc, schematic), read 51.37% for a true 48% duty at ss cold after that mend (49.02% before), and at tt hot stopped at the bench's settling check (0.51 LSB against 0.5), and the bias gave 44.0 to 49.5 uA on i_vco there before its beta-multiplier subtraction, which the crossings have not rerun; these misses are not mended yet |
+| part `crossings` | make crossings ran the bias, pfd, cp, phase_buffer, divider, monitor_det and ring benches at ss cold, ff hot at 1.71 V and tt at both ends with the passives opposite (doc/crossings.md, commit f0c6eea, schematic): every bench ran; the ring's pump margin misses in the hot runs (-403.8 mV at ff hot, -49.4 mV at tt hot, the same cause as ring_ends_nonoverlap), the monitor detector read 55.5 deg for a true 50 at ff hot (55.05 deg with its pedestal, monitor_det bench, design-time signoff sim of the crossings configuration, schematic; 55.06 deg before the pedestal), read 50.73% for a true 48% duty at ss cold with the pedestal (51.37% before it), and at tt hot stopped at the bench's settling check before the pedestal (0.51 LSB against 0.5; not rerun since), and the bias gave 44.0 to 49.5 uA on i_vco there before its beta-multiplier subtraction, which the crossings have not rerun; these misses are not mended yet |
 | row `ring_ends_nonoverlap` | missed at all twelve points on the extracted core with the larger boost capacitors, from -86.1 mV at best (ss, -40 C, 1.71 V) to -278.3 mV (tt, 125 C, 1.89 V) with every phase output carrying its next stages (ring_ends bench, CI run of commit f3f869a; -82.6 to -292.5 mV in the CI run of commit 5e0192a; -85.2 to -293.1 mV with the samplers alone, CI run of commit 7a342e8); on the schematic core it missed at the six 125 C points and at ff, -40 C, 1.89 V (CI run of commit 0d41d67); the same cause as nonoverlap, and the core's pumps are not resized for the drawn load yet |
 | part `temperature_knee` | the temperature sink is now near zero when cold (-0.21, -0.69 and +0.72 uA at tt, ss and ff, -40 C, 1.71 V, design-time DC runs of bias and mirror on the schematic, commit d4aa2bc), which puts the fine path's knee at or below the low tap when cold at tt and ff (0.68 and 1.72 mA/V into vring at 0.5 V, band 6, against 0.02 and 0.08 before), but at ss and -40 C the follower and the diode alone leave the knee near 0.55 V (0.04 mA/V at 0.5 V, 0.67 at 0.6 V); calibrated lock points sit at 0.90 to 1.17 V, clear of it; a fine path whose own offset clears the low tap at ss when cold is not built (design notes, vco_mirror) |
 | part `drift_supply` | the drift row runs each corner at its own supply only; the other supply doubles the bench's runs, two search runs of up to 1764 ns after their estimates and four window runs of 48 ns after their estimates a corner more (34.2 CPU-minutes for the bench over the three corners in the CI run of commit f3f869a), and is left until CI's time allows it |
-| part `monitor_row` | the monitor bench runs outside CI (make monitor, 2.2 to 4.5 CPU-minutes a corner on a loaded machine, 9.2 for the three corners), so signoff run does not measure the stretch row monitor_spacing; by that bench (commit 5b463cc, ring core extracted, other blocks on the schematic) the self-test reads codes 0 and 255 at every corner and the row is met at tt (0.93 deg), ss (0.45 deg) and ff (0.54 deg) since the second selector's gates were grouped by reading and the XOR and its inverter resized (1.63, 4.46 and 0.87 deg before); the bench has not been run at the crossings since, and the monitor_det bench at 50 deg reads 2.2 deg high at ss and ff and 5.1 deg high at ff, 125 C, 1.71 V, which is not mended; the same mend moved the duty readings of the monitor_det bench 0.4 to 2.4% up, to 1.4 to 1.8% high at the corners and 3.4% high at ss, -40 C, 1.71 V (design notes, monitor_det) |
+| part `monitor_row` | the monitor bench runs outside CI (make monitor, 2.2 to 4.5 CPU-minutes a corner on a loaded machine), so signoff run does not measure the stretch row monitor_spacing; by that bench on the detector with its pedestal (design-time signoff sim of the sweeps configuration, ring core extracted, other blocks on the schematic) the self-test reads codes 22 and 228 at tt, ss and ff and the row is met at tt (1.51 deg), ss (0.98 deg) and ff (0.89 deg), against 0.93, 0.45 and 0.54 deg with codes 0 and 255 before the pedestal; under the kit's mismatch the monitor_selftest rows hold the self-test inside the window that the logic accepts in every sample run (20 at tt, 5 at ss and ff, CI), but the monitor bench itself has run without mismatch only, and not at the crossings since the pedestal; the monitor_det bench at 50 deg reads 2.4 deg high at ss and ff and 5.05 deg high at ff, 125 C, 1.71 V, and its duty readings 1.0 to 2.7% high, which is not mended; under the kit's mismatch the same bench read the 50 deg spacing up to 4.44 deg high at tt (samples 1 to 15) and 5.92 deg high at ss (samples 1 to 5), past the 5.06 deg that the logic allows for the detector's error, from the mismatch of the selectors and the XOR, which the self-test does not see and which is not mended (design notes, monitor_det) |
 | part `loop_logic` | not built: the closed loop on transistors with asaro_ctrl in d_cosim driving hold and its lock detector counting the transistors' fb_clk, printing the reference cycle at which lock rises; the loop bench drops hold from the bench itself, and the logic's lock detector runs only in the logic bench around its Python plant |
 | `signoff:netlist_label` | tool: in the models configuration signoff labels every figure of a bench that holds ring_core "schematic" (values.csv netlist column, and "met on the schematic" in table.md), while the decks it wrote held the extracted core (each run's cells.spice reads "ring_core, extracted by the project"; seen in signoff sim of the phases bench at tt on commit 048f935); the datasheet and the README print the netlist that each run's cells.spice names beside signoff's label (tools/fill_datasheet.py, asaro/runs.py) |
 | row `logic_bench` | 1 failure in 200 checks (20 cases) at tt (logic bench, CI run of commit f3f869a, on the tuning files regenerated from ring bench runs on the mirror with its hold bypass): the case range_high_end finds bands 6 and 7 at the high tap at ss more than four counts apart (603.4 and 621.5 MHz), so the bands' overlap at the window's top is short of what the case asks at ss; divider_drops_edges, which failed twice on the earlier curves (commit ce5b90c), passes on these (the loop bench read band 4 at 608.5 MHz at the middle tap at tt in the same CI run, below the divider's 620 MHz); the band step at ss is not redesigned yet (design notes, logic) |
 | `asaro_phase:faults:logic_rising_sample` | the planted Gray-counter fault (sampled on the rising edge) still fails the logic bench (11 failures in 200 checks on commit ce5b90c against the clean bench's 2 then, the patch applied to a copy and the logic bench run there by hand), but signoff can't count it as caught while logic_bench itself fails, now once in range_high_end (row logic_bench, pending) |
-| part `ci_time` | CI is over its budget: the CI run of commit f3f869a on a clean clone took 253.2 CPU-minutes and 42.2 minutes of wall time on an 8-core machine (README, CI time), against the 150 aimed at and the 160 that a 2-core machine can finish within 120 minutes; a 2-core run was not made, and at the 0.69 minutes of wall time a CPU-minute that the earlier estimate took it would need about 175 minutes. For the first 20 minutes of that run three more ngspice runs shared the machine, which inflates CPU time: the model bench, whose code and netlists did not change, took 28.4 CPU-minutes against 22.0 in the CI run of commit ce5b90c. By bench: loop 59.9, ring 39.5, spur 34.5, drift 34.2, model 28.4, power_up 16.7 (new in CI), phases 13.1, ring_ends 12.6 (24.2 before the mirror's hold bypass). The loop and spur benches now run an operating-point run before each of their ring runs (loop notes, History). Built on side branches and not in this tree: the model bench's probes started at the running vring and fitted from 30 to 130 ns after release, 20.9 CPU-minutes over the three corners against 27.5 before with every row met and the same bands and trims (signoff sim at a load of 5 to 12 on 8 cores); the loop deck's calibration released early (loop, Run time), which held too few cycles at ss |
+| part `ci_time` | CI is over its budget: the CI run of commit f3f869a on a clean clone took 253.2 CPU-minutes and 42.2 minutes of wall time on an 8-core machine (README, CI time), against the 150 aimed at and the 160 that a 2-core machine can finish within 120 minutes; a 2-core run was not made, and at the 0.69 minutes of wall time a CPU-minute that the earlier estimate took it would need about 175 minutes. For the first 20 minutes of that run three more ngspice runs shared the machine, which inflates CPU time: the model bench, whose code and netlists did not change, took 28.4 CPU-minutes against 22.0 in the CI run of commit ce5b90c. The monitor_selftest bench is new since that run: 20 samples at tt and 5 each at ss and ff, about 25 to 57 CPU-seconds a sample in design-time runs on a loaded machine, so about 15 to 25 CPU-minutes, and its planted pedestal fault reruns the 10 samples at ss and ff, about 7 to 10 more. By bench: loop 59.9, ring 39.5, spur 34.5, drift 34.2, model 28.4, power_up 16.7 (new in CI), phases 13.1, ring_ends 12.6 (24.2 before the mirror's hold bypass). The loop and spur benches now run an operating-point run before each of their ring runs (loop notes, History). Built on side branches and not in this tree: the model bench's probes started at the running vring and fitted from 30 to 130 ns after release, 20.9 CPU-minutes over the three corners against 27.5 before with every row met and the same bands and trims (signoff sim at a load of 5 to 12 on 8 cores); the loop deck's calibration released early (loop, Run time), which held too few cycles at ss |
 | row `ring_ratings_terminal` | missed at all twelve points: 2.12 V at best (ff, 125 C, 1.71 V) to 2.43 V against 1.95 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 2.17 to 2.38 V at tt, 2.20 to 2.43 V at ss, 2.12 to 2.35 V at ff, highest at ss, -40 C, 1.89 V; the same spread as in the CI run of commit a81aa70): the keepers' start-up NMOS, whose gate sits at vdd once start falls while their channel sits on the pumped low rail, a phase buffer's input PMOS, whose gate follows the ring node below ground, at tt, -40 C, 1.71 V and ss, -40 C, 1.89 V, and a PMOS on a boosted high rail, gate to drain, at ss, -40 C, 1.71 V; the ring is not yet redesigned inside the ratings (design review, finding 16) |
 | row `ring_ratings_body_n` | missed at all twelve points: 0.41 V at best (ff, 125 C, 1.71 V) to 0.54 V against 0.3 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 0.46 to 0.49 V at tt, 0.49 to 0.54 V at ss, 0.41 to 0.46 V at ff), the core NMOS whose n+ sources sit on the pumped low rails in the substrate; not redesigned yet (design review, finding 16) |
 | row `ring_ratings_body_p` | missed at all twelve points: 0.33 V at best (tt, 125 C, 1.71 V) to 0.55 V against 0.1 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 0.33 to 0.55 V at tt, 0.33 to 0.55 V at ss, 0.36 to 0.48 V at ff), the keepers' start-up PMOS and a high pump switch, each with its well on a boosted high rail and vring above it in the release transient; not redesigned yet (design review, finding 16) |

@@ -689,21 +689,46 @@ The detector turns the spacing of two phases, or the duty of one, into a voltage
 | 16 | both held low | zero of the self-test |
 | 17 | first held high | full scale of the self-test |
 
-Each of the two selectors is a one-hot decoder, eight NAND3 gates, two NAND4 gates and a NOR3, and gives its phase as a true and complement pair from two inverters with a half-strength cross-coupled pair between them. The second selector's gates are grouped by reading, not by phase, so for every spacing reading both XOR inputs pass the same input positions of their NAND4 and NOR3. An AOI22 forms the XOR, and an inverter with a low threshold and two drivers feed the averaging filter, a 12:8 res_high_po divider with 0.59 pF at its tap (`avg`, 0.4 of the XOR average). A low-threshold PMOS preamplifier with resistor loads and a clocked latch compare `avg` with the R-2R ladder's tap, which is divided by 0.4 as well. The logic holds the code at 255 while the average settles and then decides one bit a comparator clock.
+Each of the two selectors is a one-hot decoder, eight NAND3 gates, two NAND4 gates and a NOR3, and gives its phase as a true and complement pair from two inverters with a half-strength cross-coupled pair between them. The second selector's gates are grouped by reading, not by phase, so for every spacing reading both XOR inputs pass the same input positions of their NAND4 and NOR3. An AOI22 forms the XOR, and an inverter with a low threshold and two drivers feed the averaging filter: a 16:8 res_high_po divide with 0.59 pF at its tap (`avg`), and a 1.4 MOhm res_high_po chain into `avg` from a pedestal driver that follows `en`. A low-threshold PMOS preamplifier with resistor loads and a clocked latch compare `avg` with the tap of the R-2R ladder, which spans 0 to 0.4 of vdd. The logic holds the code at 255 while the average settles and then decides one bit every three reference cycles.
 
-The `monitor_det` bench (signoff sim, schematic of the detector and bias block, phases from sources through 300 Ohm) read the following after the mend of the selector and XOR path below. The true values are 48% and 50 deg.
+The filter's ratios put the XOR's zero near code 23 and its full scale near code 229, and both lie away from the ladder's ends. The comparator's offset from mismatch moves both self-test readings the same way, whichever its sign, so the self-test records it, and the logic's correction (r − zero) / (full − zero) takes it out of every duty and spacing reading. The logic accepts zero at codes 2 to 43 and full scale at 208 to 248, about 20 codes (56 mV at the comparator) to either side of the filter's ratios. A reading outside its window raises `mon_fail`. A detector whose pedestal is not connected reads zero at the bottom of the ladder, where only a large positive offset lifts it into the window (History).
 
-| Corner | Self-test codes | Duty reading | Spacing reading | CPU-seconds |
-|---|---|---|---|---|
-| tt | 0, 255 | 49.41% | 50.12 deg | 135 |
-| ss | 0, 255 | 49.80% | 52.24 deg | 115 |
-| ff | 0, 255 | 49.41% | 52.24 deg (true 49.99) | 208 |
-| ff, 125 °C, 1.71 V (crossings configuration) | 0, 255 | 49.80% | 55.06 deg | 132 |
-| ss, −40 °C, 1.71 V (crossings configuration) | 0, 255 | 51.37% | 50.12 deg (true 50.01) | 118 |
+The `monitor_selftest` bench runs both self-test readings under the sequencer's search and timing: the detector and bias block from their operating point at code 255, a trial code every 60 ns with 100 ps edges behind 500 Ohm, and the comparator clock high for the middle 20 ns. Under the kit's mismatch (signoff sim of this tree's netlists, schematic) it read:
 
-Before the mend the same bench read 48.63, 49.02 and 49.41% and 48.71, 51.53 and 50.82 deg at tt, ss and ff, and 47.84% and 55.76 deg at ff, 125 °C, 1.71 V. The mend brought the 45 deg reading of the `monitor` bench within 1 deg at every corner (monitor), but at 50 deg this bench now reads 2.2 deg high at ss and ff, and 5.1 deg high at ff, 125 °C, 1.71 V, which is not mended. At tt, 125 °C, 1.71 V with the passives low (crossings configuration) the bench stopped at its own check, because the average moved 0.51 LSB before the spacing search (limit 0.5), so it printed no figures there (117 CPU-seconds).
+| Corner | Samples | Zero codes | Full-scale codes | Least margin in the window | CPU-seconds a sample, on a loaded machine |
+|---|---|---|---|---|---|
+| tt | 20 | 17 to 27 | 222 to 233 | 14 codes | 29.1 to 39.0 |
+| ss | 5 | 19 to 28 | 224 to 233 | 15 codes | 41.4 to 47.3 |
+| ff | 5 | 19 to 25 | 225 to 231 | 17 codes | 47.6 to 57.4 |
 
-The duty readings moved up by 0.4 to 2.4% with the mend and read 1.4 to 1.8% high at the three corners and 3.4% high at ss, −40 °C, 1.71 V, against 0.6 to 1.4% and 1.0% before. A scratch deck of the detector alone at ss, −40 °C, 1.71 V (phase 0 at 48%, phase 1 50 deg later, phases 2 to 7 held low) put `a` at 48.77% and the XOR output at 50.33% high time, where the previous XOR gave 48.91 and 49.13%. With `b` held low the larger XOR rises through its 4 um PMOS sooner than it falls, so it lengthens every high pulse of `a` by about 26 ps there. This duty error is not mended.
+Without mismatch the same bench read 22 and 228 at tt, 23 and 228 at ss, −40 °C, 1.71 V and 22 and 228 at ff, 125 °C, 1.89 V. Each sample's zero and full-scale readings sit the same few codes from 22 and 228, which is the comparator's offset: at tt it spans −5 to +5 codes, about −14 to +14 mV. The bench puts a breakpoint every 50 ps over the first 2.5 ns of each evaluation and allows at most 1 ns elsewhere, about 2,550 time points a reading. Scratch copies of its decks at a fixed 10 ps step (about 49,000 points) found the same codes in all 13 runs compared at tt: the zero and full-scale readings of samples 1, 2 and 12 and the full-scale reading of sample 4 before the pedestal, and both readings of samples 6, 7 and 18 after it.
+
+The `monitor_det` bench (signoff sim, schematic of the detector with its pedestal and of the bias block, phases from sources through 300 Ohm) reads the following without mismatch. The true values are 48% and 50 deg.
+
+| Corner | Self-test codes | Duty reading | Spacing reading |
+|---|---|---|---|
+| tt | 22, 228 | 49.51% | 50.68 deg |
+| ss | 22, 228 | 50.49% (true 48.01) | 52.43 deg (true 50.01) |
+| ff | 22, 228 | 49.03% | 52.43 deg (true 49.99) |
+| ff, 125 °C, 1.71 V (crossings configuration) | 22, 228 | 50.00% | 55.05 deg |
+| ss, −40 °C, 1.71 V (crossings configuration) | 23, 228 | 50.73% | 50.05 deg (true 50.01) |
+
+Under the kit's mismatch the same bench, on samples 1 to 15 at tt, of which 11 failed the self-test before the pedestal, read 48.29 to 50.24% for the true 48% and 47.41 to 54.44 deg for the true 50 deg, and on samples 1 to 5 at ss 48.29 to 50.73% and 50.05 to 55.92 deg. Without the pedestal the same draws of samples 1 to 8 at tt (signoff sim of commit ba9e1c8's netlists) read as follows; samples 1, 4, 5 and 8 failed its self-test.
+
+| Sample at tt | Codes before | Duty before | Spacing before | Codes with the pedestal | Duty with it | Spacing with it |
+|---|---|---|---|---|---|---|
+| 1 | 3, 255 | 49.21% | 55.00 deg | 26, 232 | 48.54% | 54.17 deg |
+| 2 | 0, 254 | 49.61% | 48.19 deg | 22, 227 | 49.76% | 49.17 deg |
+| 3 | 0, 255 | 49.02% | 52.24 deg | 21, 227 | 49.03% | 53.30 deg |
+| 4 | 0, 252 | 47.62% | 52.14 deg | 19, 224 | 48.29% | 54.44 deg |
+| 5 | 3, 255 | 50.00% | 52.86 deg | 26, 232 | 49.03% | 52.43 deg |
+| 6 | 1, 255 | 49.61% | 52.44 deg | 24, 229 | 49.27% | 52.68 deg |
+| 7 | 0, 255 | 49.41% | 50.82 deg | 23, 228 | 49.27% | 50.93 deg |
+| 8 | 3, 255 | 50.79% | 50.71 deg | 26, 233 | 49.28% | 49.57 deg |
+
+On the four samples that failed, the worst duty error went from 2.79 to 1.28% and the worst spacing error from 5.00 to 4.44 deg, though sample 4 reads 2.3 deg further off than before. Most of the spacing spread is the mismatch of the selectors and the XOR, which the self-test does not see, and at ss it reaches 5.92 deg, past the 5.06 deg that the logic allows for the detector's error (pending, monitor_row).
+
+The spacing reading is 2.4 deg high at ss and ff and 5.1 deg high at ff, 125 °C, 1.71 V, and the duty reading 1.0 to 2.7% high, which is not mended. The readings step by about 0.87 deg and 0.49% a code over the span of about 206 codes. A scratch deck of the detector alone at ss, −40 °C, 1.71 V (phase 0 at 48%, phase 1 50 deg later, phases 2 to 7 held low) put `a` at 48.77% and the XOR output at 50.33% high time. With `b` held low the XOR rises through its 4 um PMOS sooner than it falls, so it lengthens every high pulse of `a` by about 26 ps there. The tt, 125 °C, 1.71 V crossing with the passives low has not been run since the pedestal.
 
 At ss the reading rises faster than the spacing. A scratch deck of the detector alone (ideal phases with 50 ps edges through 300 Ohm, the filter driver's mean over four cycles, 2 ps steps) put the driver 0.29 deg low at 42 deg and 0.36, 0.85 and 1.12 deg high at 45, 48 and 50 deg at ss, and within 0.13 to 0.40 deg at tt and 0.72 to 0.76 deg at ff over 42 to 48 deg. The XOR output rises through two PMOS in series over about 150 ps at ss, so a 200 ps pulse does not reach its full level before it falls. With the bench's own inputs (48% duty, 50 deg, phases 2 to 7 held low) the driver read 1.17 deg high at ss and 3.04 deg high at ff, 125 °C, 1.71 V, so about 1 and 2 deg of the bench's errors there arise after the driver, in the filter, ladder or comparator, which we have not split further.
 
@@ -725,24 +750,28 @@ At ss the reading rises faster than the spacing. A scratch deck of the detector 
 - With the low-threshold pair in its own well at the tail, the zero self-test read code 5 at ff, 125 °C and 1.71 V in the `monitor` bench. A scratch copy of the self-test there showed the preamplifier's gain near 0.9 at the bottom of the range and the latch deciding 1 against 12.5 and 13.5 mV at its inputs. With the inputs near 0 V the tail sat only 0.47 V up, and the outputs at 0.26 V left the pair at the edge of triode, because its threshold is lowest when fast and hot. Two load resistors a side in place of three lowered the outputs to 0.17 V but still read code 2, with the gain still near 0.9, and were not kept. The pair's well is now at vdd. The body effect then raises its threshold most where the tail is lowest, so at the bottom of the range the tail sits at 0.63 V, the gain is about 1.9 and every decision of the same run was right down to 1.3 LSB. At the top at ss the tail sits at 1.31 V, and the full-scale reading still read 255 (scratch self-test at ss).
 - With the final preamplifier and latch (low-threshold pair with its well at vdd, latch pair 1/0.15, 0.59 pF filter) the `monitor_det` bench read the self-test codes 0 and 255 at tt, ss, ff and ff, 125 °C, 1.71 V. It read 48.63, 49.02 and 49.41% for a true 48% duty and 48.71, 51.53 and 50.82 deg for a true 50 deg spacing at tt, ss and ff, and 47.84% and 55.76 deg at ff, 125 °C, 1.71 V, where the crossings had recorded 55.5 deg on the first comparator. That spacing error is the selector and XOR path (monitor) and is not mended.
 - The selector and XOR path is now mended. In a scratch deck of the detector alone at ss (ideal phases 45 deg apart, 2 ps steps) the second selector's `b` lagged `a` by 27 ps on rising and 19 ps on falling edges, because phase 1 entered its NAND4 on the second input and phase 0 on the first, and the XOR, its inverter and four drivers shortened each pulse by about 23 ps. The driver's mean read 40.16 deg for 45. Grouping the second selector's gates by reading took the lag to within 1.4 ps, but alone it left the driver at 30.5 deg, because the lag had hidden most of the shortening. The XOR output then rose through two 2 um PMOS in series to only 1.58 V before it fell, and the inverter after it, loaded by four drivers, fell only to 0.51 V. The XOR's devices went to 1.5 and 4 um, its inverter to 1.25 and 2.5 um, and two drivers replaced four. The XOR's PMOS width is steep: 6 um read 6.7 deg high at ss. With these sizes the same deck read 0.36, 0.29 and 0.75 deg high at ss, tt and ff for 45 deg on readings 8, 11 and 15 alike, and 2.79 deg low at ss, −40 °C, 1.71 V and 2.89 deg high at ff, 125 °C, 1.71 V, where the XOR's rise moves with temperature. An XOR of three NAND2 gates driving the filter directly was tried as well. It read nearly in proportion to the spacing (0.95 and 1.04 deg high at 45 and 50 deg at ss) but spread from −0.85 to +0.95 deg over the corners and −2.48 deg at ss, −40 °C, so it was not kept.
+- Before the pedestal the filter was a 12:8 divide, `avg` was 0.4 of the XOR average, and the self-test read codes 0 and 255 without mismatch. The `monitor_det` bench then read 49.41, 49.80 and 49.41% for a true 48% duty and 50.12, 52.24 and 52.24 deg for a true 50 deg at tt, ss and ff, 49.80% and 55.06 deg at ff, 125 °C, 1.71 V and 51.37% and 50.12 deg at ss, −40 °C, 1.71 V. At tt, 125 °C, 1.71 V with the passives low the bench stopped at its own check, because the average moved 0.51 LSB before the spacing search (limit 0.5). The duty readings had moved up by 0.4 to 2.4% with the larger XOR of the selector mend.
+- Under the kit's mismatch the self-test failed on good parts. The `monitor_selftest` bench (commit ba9e1c8, 20 samples a corner) found 14 of 20 samples outside the window the logic then accepted, zero at most 1 and full scale at least 254, at tt, ss and ff alike (3 of the first 5 at ss and at ff). The zero readings reached code 4 and the full-scale readings fell to 248, a least margin of −5, −6 and −5 codes. The comparator's offset from mismatch moved both readings, and with zero and full scale at the ladder's two ends the self-test could neither absorb an offset in its one-code window nor record one past either end. The kit's mismatch models give a threshold spread of 10.9 mV um for the low-threshold pair and 5.86 mV um for the pfet of the 1/0.15 latch pair, which with a preamplifier gain near 2 comes to about 11 mV sigma at the comparator's input from the latch pair alone (an estimate, not simulated apart); a preamplifier pair of 1 mV would need some hundreds of um2 on `avg`, whose gate charge the filter cannot take, so the detector was not mended by sizing. The pedestal moves both readings away from the ends instead, and the window reaches 20 codes to either side. The new divide units and the pedestal are written after the comparator in the netlist, so each seed draws the same devices as before: every sample's readings now sit about the same number of codes from 22 and 228 as they sat from the ends before, sample 12 for instance at 17 and 222 against 0 and 249, and sample 16 at 27 and 232 against 4 and 255 (tt). A copy of the netlist with the pedestal driver's output left unconnected read zero at 0 to 4 and full scale at 209 to 218 at ss, and 3 of its 5 samples fell outside the window (the planted fault of `monitor_selftest_extremes`, design-time signoff sim).
 
 ## monitor
 
 The `monitor` bench runs the detector on the ring and its eight loaded buffers, with the bias block for `i_mon`, in one transient a corner. Its select, ladder code, enable and comparator clock come from `asaro_monitor` in ngspice's `d_cosim` under Icarus, through dac bridges with 100 ps edges and 1 kOhm of driver, and the comparator output goes back through an adc bridge. A thin wrapper (`benches/monitor/monitor_bench.sv`) packs the ports into one input and one output vector, requests one run after reset, and prints each reading through the sequencer's register port. The ring is fed its current for 600 MHz by the phases bench's mirror rather than closed in the loop. Every output carries the samplers' load and a copy of the divider's input.
 
-The bench runs the zero self-test reading, the spacing reading of phases 0 and 1, and the full-scale self-test reading, in that order, and leaves out the eight duty readings and the other seven spacing readings. The wrapper moves the sequencer's index from the zero reading to the spacing reading, and from there back to the full-scale reading, half a clock cycle after each reading is stored, so the spacing reading's average settles from 0 V (64 LSB away) rather than from full scale (192 LSB away). The sequencer is clocked at 4 ns in place of the 50 MHz reference, which gives the filter 192 ns to settle (five time constants at ss) and the ladder and comparator 4 ns a step. The ring's current is on from 40 ns before the spacing reading to its end, and only the written vectors are saved. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs of the same run, which is what the XOR averages.
+The bench runs the zero self-test reading, the spacing reading of phases 0 and 1, and the full-scale self-test reading, in that order, and leaves out the eight duty readings and the other seven spacing readings. The wrapper moves the sequencer's index from the zero reading to the spacing reading, and from there back to the full-scale reading, half a clock cycle after each reading is stored, so the spacing reading's average settles from the zero reading's pedestal (about 53 LSB away) rather than from full scale (about 153 LSB away). The sequencer is clocked at 4 ns in place of the 50 MHz reference, which gives the filter 192 ns to settle (five time constants at ss) and the ladder and comparator 4 ns a step. The ring's current is on from 40 ns before the spacing reading to its end, and only the written vectors are saved. Without the duty readings the logic cannot correct the rising spacing, so the bench compares the self-test-corrected reading with the mean of the rising and falling spacings at the buffer outputs of the same run, which is what the XOR averages.
 
-The bench's figures below come from `signoff sim` of the `monitor` bench in the sweeps configuration, with the ring core extracted and the other blocks on the schematic, after the mend of the selector and XOR path (monitor_det). CPU time is from `/usr/bin/time` on a machine shared with other runs.
+The bench's figures below come from `signoff sim` of the `monitor` bench in the sweeps configuration, with the ring core extracted and the other blocks on the schematic, on the detector with its pedestal.
 
-| Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` | CPU-seconds |
-|---|---|---|---|---|---|
-| tt | 0, 255 | 46.59 deg | 45.59, 45.73 deg | 0.93 | 151 |
-| ss | 0, 255 | 45.88 deg | 45.42, 45.44 deg | 0.45 | 131 |
-| ff | 0, 255 | 45.88 deg | 45.17, 45.52 deg | 0.54 | 270 |
+| Corner | Self-test codes | Reading | Buffers, rising and falling | `spacing_error_deg` |
+|---|---|---|---|---|
+| tt | 22, 228 | 47.18 deg | 45.50, 45.85 deg | 1.51 |
+| ss | 22, 228 | 46.31 deg | 45.39, 45.28 deg | 0.98 |
+| ff | 22, 228 | 46.31 deg | 45.25, 45.60 deg | 0.89 |
 
-The bench has not been run at the crossings since the mend. The `monitor_det` bench's figures there are under monitor_det.
+The bench has not been run at the crossings since the pedestal. The `monitor_det` bench's figures there are under monitor_det.
 
 ### History
+
+- Before the pedestal (monitor_det) the same bench read self-test codes 0 and 255 and 46.59, 45.88 and 45.88 deg at tt, ss and ff against buffer spacings of 45.59 and 45.73, 45.42 and 45.44, and 45.17 and 45.52 deg, `spacing_error_deg` 0.93, 0.45 and 0.54, in 151, 131 and 270 CPU-seconds. The pedestal's shorter span makes each code about 0.87 deg where it was 0.71.
 
 - Before the mend the same bench read 43.77, 40.94 and 44.47 deg at tt, ss and ff (1.63, 4.46 and 0.87 deg off, codes 0 and 255 at each, 161, 117 and 236 CPU-seconds), which at ss is below the logic's 42 deg limit for a good part. Earlier runs recorded here read 1.96, 4.06 and 0.42 deg, and 5.43 and 1.84 deg at ss, −40 °C, 1.71 V and at ff, 125 °C, 1.71 V, with the buffers' spacings up to 0.5 deg from today's, which we have not traced. At ff, 125 °C, 1.71 V the buffers' rising and falling spacings of phases 0 and 1 then differed by 31 deg (40.05 and 70.62 deg), which we have not traced (the ring misses its pump margin at the hot crossings, ring_core), and the reading followed their mean.
 - Before the preamplifier pair's well went to vdd the zero code at ff, 125 °C, 1.71 V was 5 (monitor_det). That change also moved the reading at tt from 43.77 to 43.06 deg, one code, which we have not traced.

@@ -701,7 +701,7 @@ The `monitor_selftest` bench runs both self-test readings under the sequencer's 
 | ss | 5 | 19 to 28 | 224 to 233 | 15 codes | 41.4 to 47.3 |
 | ff | 5 | 19 to 25 | 225 to 231 | 17 codes | 47.6 to 57.4 |
 
-Without mismatch the same bench read 22 and 228 at tt, 23 and 228 at ss, −40 °C, 1.71 V and 22 and 228 at ff, 125 °C, 1.89 V. Each sample's zero and full-scale readings sit the same few codes from 22 and 228, which is the comparator's offset: at tt it spans −5 to +5 codes, about −14 to +14 mV. The bench puts a breakpoint every 50 ps over the first 2.5 ns of each evaluation and allows at most 1 ns elsewhere, about 2,550 time points a reading. Scratch copies of its decks at a fixed 10 ps step (about 49,000 points) found the same codes in all 13 runs compared at tt: the zero and full-scale readings of samples 1, 2 and 12 and the full-scale reading of sample 4 before the pedestal, and both readings of samples 6, 7 and 18 after it.
+Without mismatch the same bench read 22 and 228 at tt, 23 and 228 at ss, −40 °C, 1.71 V and 22 and 228 at ff, 125 °C, 1.89 V. Each sample's zero and full-scale readings sit about the same few codes from 22 and 228, which is the comparator's offset: at tt it spans −5 to +5 codes, about −14 to +14 mV. The bench puts a breakpoint every 50 ps over the first 2.5 ns of each evaluation and allows at most 1 ns elsewhere, about 2,550 time points a reading. Scratch copies of its decks at a fixed 10 ps step (about 49,000 points) found the same codes in all 13 runs compared at tt: the zero and full-scale readings of samples 1, 2 and 12 and the full-scale reading of sample 4 before the pedestal, and both readings of samples 6, 7 and 18 after it.
 
 The `monitor_det` bench (signoff sim, schematic of the detector with its pedestal and of the bias block, phases from sources through 300 Ohm) reads the following without mismatch. The true values are 48% and 50 deg.
 
@@ -726,7 +726,7 @@ Under the kit's mismatch the same bench, on samples 1 to 15 at tt, of which 11 f
 | 7 | 0, 255 | 49.41% | 50.82 deg | 23, 228 | 49.27% | 50.93 deg |
 | 8 | 3, 255 | 50.79% | 50.71 deg | 26, 233 | 49.28% | 49.57 deg |
 
-On the four samples that failed, the worst duty error went from 2.79 to 1.28% and the worst spacing error from 5.00 to 4.44 deg, though sample 4 reads 2.3 deg further off than before. Most of the spacing spread is the mismatch of the selectors and the XOR, which the self-test does not see, and at ss it reaches 5.92 deg, past the 5.06 deg that the logic allows for the detector's error (pending, monitor_row).
+On the four samples that failed, the worst duty error went from 2.79 to 1.28% and the worst spacing error from 5.00 to 4.44 deg, though sample 4 reads 2.3 deg further off than before. The spread that remains is not the offset at the two self-test points, which the correction removes; we take it to be the mismatch of the selectors and the XOR, which the self-test does not see (not isolated). At ss it reaches 5.92 deg, past the 5.06 deg that the logic allows for the detector's error (pending, monitor_row).
 
 The spacing reading is 2.4 deg high at ss and ff and 5.1 deg high at ff, 125 °C, 1.71 V, and the duty reading 1.0 to 2.7% high, which is not mended. The readings step by about 0.87 deg and 0.49% a code over the span of about 206 codes. A scratch deck of the detector alone at ss, −40 °C, 1.71 V (phase 0 at 48%, phase 1 50 deg later, phases 2 to 7 held low) put `a` at 48.77% and the XOR output at 50.33% high time. With `b` held low the XOR rises through its 4 um PMOS sooner than it falls, so it lengthens every high pulse of `a` by about 26 ps there. The tt, 125 °C, 1.71 V crossing with the passives low has not been run since the pedestal.
 

@@ -215,7 +215,7 @@ Each figure is the worst at that corner, over its mismatch samples and supply an
 | `signoff:netlist_label` | tool: in the models configuration signoff labels every figure of a bench that holds ring_core "schematic" (values.csv netlist column, and "met on the schematic" in table.md), while the decks it wrote held the extracted core (each run's cells.spice reads "ring_core, extracted by the project"; seen in signoff sim of the phases bench at tt on commit 048f935); the datasheet and the README print the netlist that each run's cells.spice names beside signoff's label (tools/fill_datasheet.py, asaro/runs.py) |
 | row `logic_bench` | 1 failure in 200 checks (20 cases) at tt (logic bench, CI run of commit f3f869a, on the tuning files regenerated from ring bench runs on the mirror with its hold bypass): the case range_high_end finds bands 6 and 7 at the high tap at ss more than four counts apart (603.4 and 621.5 MHz), so the bands' overlap at the window's top is short of what the case asks at ss; divider_drops_edges, which failed twice on the earlier curves (commit ce5b90c), passes on these (the loop bench read band 4 at 608.5 MHz at the middle tap at tt in the same CI run, below the divider's 620 MHz); the band step at ss is not redesigned yet (design notes, logic) |
 | `asaro_phase:faults:logic_rising_sample` | the planted Gray-counter fault (sampled on the rising edge) still fails the logic bench (11 failures in 200 checks on commit ce5b90c against the clean bench's 2 then, the patch applied to a copy and the logic bench run there by hand), but signoff can't count it as caught while logic_bench itself fails, now once in range_high_end (row logic_bench, pending) |
-| part `ci_time` | CI is over its budget: the CI run of commit 522ba3c on a clean clone took 630.0 CPU-minutes and 91.1 minutes of wall time on an 8-core machine (README, CI time), against the 150 aimed at and the 160 that a 2-core machine can finish within 120 minutes; a 2-core run was not made. Every bench took 1.9 to 3.0 times the CPU time it took in the CI run of commit f3f869a (253.2 CPU-minutes, 42.2 minutes of wall time), the logic bench in Icarus too (2.1 against 0.9 CPU-minutes) and the ring core's bench, whose netlists did not change (4.8 against 2.5), so this run's machine did less work a CPU-minute and the two totals are not comparable; the monitor_selftest bench, new in that run, took 22.2 CPU-minutes over its 30 samples and its planted pedestal fault 6.0 over 10. In the run of commit f3f869a, for the first 20 minutes three more ngspice runs shared the machine, and by bench it took: loop 59.9, ring 39.5, spur 34.5, drift 34.2, model 28.4, power_up 16.7 (new in CI), phases 13.1, ring_ends 12.6 (24.2 before the mirror's hold bypass). The loop and spur benches now run an operating-point run before each of their ring runs (loop notes, History). Built on side branches and not in this tree: the model bench's probes started at the running vring and fitted from 30 to 130 ns after release, 20.9 CPU-minutes over the three corners against 27.5 before with every row met and the same bands and trims (signoff sim at a load of 5 to 12 on 8 cores); the loop deck's calibration released early (loop, Run time), which held too few cycles at ss |
+| part `ci_time` | CI is over its budget: the CI run of commit 522ba3c on a clean clone took 630.0 CPU-minutes and 91.1 minutes of wall time on an 8-core machine (README, CI time), against the 150 aimed at and the 160 that a 2-core machine can finish within 120 minutes; a 2-core run was not made, and at about 0.69 minutes of wall time a CPU-minute it would need about 435 minutes, so on such a machine CI runs far past its 120 minutes and nothing lands. The best figure is 253.2 CPU-minutes, the CI run of commit f3f869a on a faster machine, itself over the 160. Every bench took 1.9 to 3.0 times the CPU time it took in the CI run of commit f3f869a (253.2 CPU-minutes, 42.2 minutes of wall time), the logic bench in Icarus too (2.1 against 0.9 CPU-minutes) and the ring core's bench, whose netlists did not change (4.8 against 2.5), so this run's machine did less work a CPU-minute and the two totals are not comparable; the monitor_selftest bench, new in that run, took 22.2 CPU-minutes over its 30 samples and its planted pedestal fault 6.0 over 10. In the run of commit f3f869a, for the first 20 minutes three more ngspice runs shared the machine, and by bench it took: loop 59.9, ring 39.5, spur 34.5, drift 34.2, model 28.4, power_up 16.7 (new in CI), phases 13.1, ring_ends 12.6 (24.2 before the mirror's hold bypass). The loop and spur benches now run an operating-point run before each of their ring runs (loop notes, History). Built on side branches and not in this tree: the model bench's probes started at the running vring and fitted from 30 to 130 ns after release, 20.9 CPU-minutes over the three corners against 27.5 before with every row met and the same bands and trims (signoff sim at a load of 5 to 12 on 8 cores); the loop deck's calibration released early (loop, Run time), which held too few cycles at ss |
 | row `ring_ratings_terminal` | missed at all twelve points: 2.12 V at best (ff, 125 C, 1.71 V) to 2.43 V against 1.95 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 2.17 to 2.38 V at tt, 2.20 to 2.43 V at ss, 2.12 to 2.35 V at ff, highest at ss, -40 C, 1.89 V; the same spread as in the CI run of commit a81aa70): the keepers' start-up NMOS, whose gate sits at vdd once start falls while their channel sits on the pumped low rail, a phase buffer's input PMOS, whose gate follows the ring node below ground, at tt, -40 C, 1.71 V and ss, -40 C, 1.89 V, and a PMOS on a boosted high rail, gate to drain, at ss, -40 C, 1.71 V; the ring is not yet redesigned inside the ratings (design review, finding 16) |
 | row `ring_ratings_body_n` | missed at all twelve points: 0.41 V at best (ff, 125 C, 1.71 V) to 0.54 V against 0.3 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 0.46 to 0.49 V at tt, 0.49 to 0.54 V at ss, 0.41 to 0.46 V at ff), the core NMOS whose n+ sources sit on the pumped low rails in the substrate; not redesigned yet (design review, finding 16) |
 | row `ring_ratings_body_p` | missed at all twelve points: 0.33 V at best (tt, 125 C, 1.71 V) to 0.55 V against 0.1 (CI run of commit f3f869a, extracted ring core, ring_ends bench; 0.33 to 0.55 V at tt, 0.33 to 0.55 V at ss, 0.36 to 0.48 V at ff), the keepers' start-up PMOS and a high pump switch, each with its well on a boosted high rail and vring above it in the release transient; not redesigned yet (design review, finding 16) |

@@ -703,7 +703,7 @@ The `monitor_selftest` bench runs both self-test readings under the sequencer's 
 
 Without mismatch the same bench read 22 and 228 at tt, 23 and 228 at ss, −40 °C, 1.71 V and 22 and 228 at ff, 125 °C, 1.89 V. Each sample's zero and full-scale readings sit about the same few codes from 22 and 228, which is the comparator's offset: at tt it spans −5 to +5 codes, about −14 to +14 mV. The bench puts a breakpoint every 50 ps over the first 2.5 ns of each evaluation and allows at most 1 ns elsewhere, about 2,550 time points a reading. Scratch copies of its decks at a fixed 10 ps step (about 49,000 points) found the same codes in all 13 runs compared at tt: the zero and full-scale readings of samples 1, 2 and 12 and the full-scale reading of sample 4 before the pedestal, and both readings of samples 6, 7 and 18 after it.
 
-The `monitor_det` bench (signoff sim, schematic of the detector with its pedestal and of the bias block, phases from sources through 300 Ohm) reads the following without mismatch. The true values are 48% and 50 deg.
+The pedestal adds no port, so the detector's wire estimate, which loads its ports, is unchanged; its new internal nets carry no estimate, as none of the detector's internal nets does. The `monitor_det` bench starts each phase reading's filter on the line through the two self-tests' operating points, since `avg` is no longer a fixed share of the drive. The `monitor_det` bench (signoff sim, schematic of the detector with its pedestal and of the bias block, phases from sources through 300 Ohm) reads the following without mismatch. The true values are 48% and 50 deg.
 
 | Corner | Self-test codes | Duty reading | Spacing reading |
 |---|---|---|---|
@@ -752,6 +752,8 @@ At ss the reading rises faster than the spacing. A scratch deck of the detector 
 - The selector and XOR path is now mended. In a scratch deck of the detector alone at ss (ideal phases 45 deg apart, 2 ps steps) the second selector's `b` lagged `a` by 27 ps on rising and 19 ps on falling edges, because phase 1 entered its NAND4 on the second input and phase 0 on the first, and the XOR, its inverter and four drivers shortened each pulse by about 23 ps. The driver's mean read 40.16 deg for 45. Grouping the second selector's gates by reading took the lag to within 1.4 ps, but alone it left the driver at 30.5 deg, because the lag had hidden most of the shortening. The XOR output then rose through two 2 um PMOS in series to only 1.58 V before it fell, and the inverter after it, loaded by four drivers, fell only to 0.51 V. The XOR's devices went to 1.5 and 4 um, its inverter to 1.25 and 2.5 um, and two drivers replaced four. The XOR's PMOS width is steep: 6 um read 6.7 deg high at ss. With these sizes the same deck read 0.36, 0.29 and 0.75 deg high at ss, tt and ff for 45 deg on readings 8, 11 and 15 alike, and 2.79 deg low at ss, −40 °C, 1.71 V and 2.89 deg high at ff, 125 °C, 1.71 V, where the XOR's rise moves with temperature. An XOR of three NAND2 gates driving the filter directly was tried as well. It read nearly in proportion to the spacing (0.95 and 1.04 deg high at 45 and 50 deg at ss) but spread from −0.85 to +0.95 deg over the corners and −2.48 deg at ss, −40 °C, so it was not kept.
 - Before the pedestal the filter was a 12:8 divide, `avg` was 0.4 of the XOR average, and the self-test read codes 0 and 255 without mismatch. The `monitor_det` bench then read 49.41, 49.80 and 49.41% for a true 48% duty and 50.12, 52.24 and 52.24 deg for a true 50 deg at tt, ss and ff, 49.80% and 55.06 deg at ff, 125 °C, 1.71 V and 51.37% and 50.12 deg at ss, −40 °C, 1.71 V. At tt, 125 °C, 1.71 V with the passives low the bench stopped at its own check, because the average moved 0.51 LSB before the spacing search (limit 0.5). The duty readings had moved up by 0.4 to 2.4% with the larger XOR of the selector mend.
 - Under the kit's mismatch the self-test failed on good parts. The `monitor_selftest` bench (commit ba9e1c8, 20 samples a corner) found 14 of 20 samples outside the window the logic then accepted, zero at most 1 and full scale at least 254, at tt, ss and ff alike (3 of the first 5 at ss and at ff). The zero readings reached code 4 and the full-scale readings fell to 248, a least margin of −5, −6 and −5 codes. The comparator's offset from mismatch moved both readings, and with zero and full scale at the ladder's two ends the self-test could neither absorb an offset in its one-code window nor record one past either end. The kit's mismatch models give a threshold spread of 10.9 mV um for the low-threshold pair and 5.86 mV um for the pfet of the 1/0.15 latch pair, which with a preamplifier gain near 2 comes to about 11 mV sigma at the comparator's input from the latch pair alone (an estimate, not simulated apart); a preamplifier pair of 1 mV would need some hundreds of um2 on `avg`, whose gate charge the filter cannot take, so the detector was not mended by sizing. The pedestal moves both readings away from the ends instead, and the window reaches 20 codes to either side. The new divide units and the pedestal are written after the comparator in the netlist, so each seed draws the same devices as before: every sample's readings now sit about the same number of codes from 22 and 228 as they sat from the ends before, sample 12 for instance at 17 and 222 against 0 and 249, and sample 16 at 27 and 232 against 4 and 255 (tt). A copy of the netlist with the pedestal driver's output left unconnected read zero at 0 to 4 and full scale at 209 to 218 at ss, and 3 of its 5 samples fell outside the window (the planted fault of `monitor_selftest_extremes`, design-time signoff sim).
+- The first form of the `monitor_selftest` bench put a breakpoint every 10 ps over 4 ns of each evaluation and allowed 0.2 ns elsewhere. It took about 16,700 time points a reading and 63 CPU-minutes for 20 samples at tt on a loaded machine, more than CI can take. Breakpoints every 50 ps over 2.5 ns and at most 1 ns elsewhere take about 2,550 points, and gave the same codes as a fixed 10 ps step (above).
+- The first netlist with the pedestal placed the new divide units and the pedestal chain inside the filter's lines, ahead of the comparator. Each seed then drew other devices from the kit's mismatch models, so the 20 samples at tt (zero 18 to 27, full scale 222 to 233, least margin 14 codes) were not the parts that had failed, and sample 12, which read full scale at 249 before, read 21 and 225. Writing the new devices after the comparator restored each seed's draws, as the table of samples 1 to 8 shows.
 
 ## monitor
 
